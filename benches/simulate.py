@@ -1,0 +1,168 @@
+"""Runs kokinj's ngspice decks: one deck, one folder, one ngspice thread.
+
+Under signoff the corner's header and the cells' netlist come from $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST (with $SIGNOFF_DIR as the work folder). While designing, the same decks run
+from the command line at a corner of the locked limits file:
+
+    python3 benches/simulate.py --corner tt benches/ring_free.sp [--param bank=12 ...]
+
+which builds the header itself (models, temperature, vdd, cap_scale) and takes the netlists
+that `make netlists` wrote into build/cells/.
+
+A deck is a plain ngspice deck without models or cells: it .includes nothing of the kit. Its
+figures are the lines 'name = number' that its .meas and print lines write.
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "kokinj.limits.toml"
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+# Lines of an ngspice log that void a run (a failed .meas is handled apart).
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|simulation\(s\) aborted|Timestep too small|"
+                   r"no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
+                   r"^Too (few|many) parameters for subcircuit|could not find a valid modelname", re.M)
+FAILED = re.compile(r"^\s*(?:Error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I | re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:$|\s(?:at|from|targ|trig)\b)", re.M)
+
+
+class SimulationFailed(RuntimeError):
+    """ngspice stopped, or printed an error: nothing of that run may be used."""
+
+
+class Corner:
+    """One [[corner]] of the locked limits file, or the one signoff gives through its environment."""
+
+    def __init__(self, name, process, vdd, temp, params):
+        self.name, self.process, self.vdd, self.temp, self.params = name, process, float(vdd), float(temp), dict(params)
+
+    @classmethod
+    def from_limits(cls, name):
+        for entry in tomllib.loads(LIMITS.read_text())["corner"]:
+            if entry["name"] == name:
+                return cls(name, entry["process"], entry["vdd"], entry["temp"], entry.get("params", {}))
+        raise SystemExit(f"no corner {name} in {LIMITS}")
+
+    @classmethod
+    def from_signoff(cls):
+        env = os.environ
+        params = {"cap_scale": float(env["SIGNOFF_CAP_SCALE"])} if "SIGNOFF_CAP_SCALE" in env else {}
+        return cls(env["SIGNOFF_CORNER"], env["SIGNOFF_PROCESS"], env["SIGNOFF_VDD"], env["SIGNOFF_TEMP"], params)
+
+    def header(self):
+        lines = [f".include {PDK}/asap7/models/ngspice/7nm_{self.process.upper()}.pm",
+                 f".temp {self.temp}", f".param vdd={self.vdd}"]
+        lines += [f".param {name}={value}" for name, value in self.params.items()]
+        return "\n".join(lines) + "\n"
+
+
+def spiceinit(folder):
+    """The start-up file that signoff also writes: the BSIM-CMG OSDI model, one thread."""
+    text = (f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+            f"osdi {PDK}/asap7/models/osdi/bsimcmg.osdi\n")
+    (folder / ".spiceinit").write_text(text)
+    return {"SPICE_USERINIT_DIR": str(folder)}
+
+
+def dev_netlist(folder):
+    """Every leaf cell's netlist from build/cells, each subcircuit once (as signoff's netlist holds them)."""
+    seen, parts = set(), []
+    for path in sorted((ROOT / "build" / "cells").glob("*.spice")):
+        text = path.read_text()
+        for block in re.findall(r"(?ims)^\.subckt\s.*?^\.ends\b[^\n]*", text):
+            name = block.split()[1].lower()
+            if name not in seen:
+                seen.add(name)
+                parts.append(block)
+    if not parts:
+        raise SystemExit("build/cells holds no netlist: run `make netlists` first")
+    out = folder / "cells.spice"
+    out.write_text("* leaf cells from build/cells (make netlists)\n" + "\n".join(parts) + "\n")
+    return out
+
+
+class Session:
+    """Where a bench's decks run: its folder, header and netlist, under signoff or from the command line."""
+
+    def __init__(self, folder=None, corner=None):
+        if "SIGNOFF_HEADER" in os.environ and corner is None:
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.corner = Corner.from_signoff()
+            self.env = dict(os.environ)
+        else:
+            self.corner = corner or Corner.from_limits("tt")
+            self.folder = Path(folder or ROOT / "build" / "dev" / self.corner.name).resolve()
+            self.folder.mkdir(parents=True, exist_ok=True)
+            self.header = self.folder / "header.spice"
+            self.header.write_text(f"* {self.corner.name}\n" + self.corner.header())
+            self.netlist = dev_netlist(self.folder)
+            self.env = dict(os.environ) | spiceinit(self.folder)
+        self.runs = 0
+
+    def run(self, deck, params=None, name=None, may_fail=(), timeout_minutes=60):
+        """Run one deck (a path or its text) with .param overrides; returns {figure: value}.
+
+        A failed .meas gives nan, unless it is listed in may_fail, and nothing else of the run is
+        voided by it; an ngspice error or a non-zero exit raises SimulationFailed."""
+        self.runs += 1
+        text = Path(deck).read_text() if isinstance(deck, Path) else deck
+        stem = name or (Path(deck).stem if isinstance(deck, Path) else f"run{self.runs}")
+        title = text.split("\n", 1)[0] if not text.startswith(".") else f"* {stem}"
+        body = text.split("\n", 1)[1] if not text.startswith(".") else text
+        body = re.sub(r"\$ROOT\b", str(ROOT), body)
+        lines = [title, f'.include "{self.header}"', f'.include "{self.netlist}"']
+        lines += [f".param {key}={value}" for key, value in (params or {}).items()]
+        path = self.folder / f"{stem}.sp"
+        # Parameters given here come after the deck's own defaults, so they win.
+        body = re.sub(r"(?im)^\.end\s*$", "", body)
+        path.write_text("\n".join(lines[:3]) + "\n" + body + "\n" + "\n".join(lines[3:]) + "\n.end\n")
+        log = path.with_suffix(".log")
+        with open(log, "w") as stream:
+            done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=self.folder, env=self.env,
+                                  stdout=stream, stderr=subprocess.STDOUT, timeout=timeout_minutes * 60)
+        out = log.read_text(errors="replace")
+        if done.returncode != 0 or ERROR.search(out):
+            first = ERROR.search(out)
+            raise SimulationFailed(f"{path.name}: " + (first.group(0) if first else f"exit code {done.returncode}")
+                                   + f" (see {log})")
+        if "Doing analysis at TEMP" not in out and "Transient Analysis" not in out and "No. of Data Rows" not in out:
+            raise SimulationFailed(f"{path.name}: ran no analysis (see {log})")
+        figures = {}
+        for match in VALUE.finditer(out):
+            figures[match.group(1).lower()] = float(match.group(2))
+        for match in FAILED.finditer(out):
+            figure = (match.group(1) or match.group(2)).lower()
+            if figure not in may_fail:
+                figures[figure] = math.nan
+            else:
+                figures.pop(figure, None)
+        return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("deck", type=Path)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE")
+    parser.add_argument("--folder", type=Path)
+    args = parser.parse_args(argv)
+    session = Session(args.folder, Corner.from_limits(args.corner))
+    params = dict(item.split("=", 1) for item in args.param)
+    figures = session.run(args.deck.resolve(), params)
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    print(f"log: {session.folder / (args.deck.stem + '.log')}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()
