@@ -1,0 +1,150 @@
+`timescale 1ps/1ps
+// kokinj logic, top: registers, sequencer, band search, tracking and lock detection at the
+// reference rate (rclk, the reference delayed by the pulse generator to just after each
+// injection pulse), and the div_clk edge counter with its Gray-code crossing. Every output
+// for the analog side leaves one output register clocked by rclk, so bank, fine, N and trim
+// change together at one defined instant after an injection (R6).
+// Port order is the d_cosim order: inputs, then outputs, buses most significant bit first.
+module kokinj_logic (
+  input  logic        rclk,
+  input  logic        rst_n,        // active low; holds the loop, not the register file
+  input  logic        div_clk,      // the divider's output, about 250 MHz when locked
+  input  logic        early,        // detector: 1 = ring early (too fast)
+  input  logic        reg_we,
+  input  logic [7:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  output logic [6:0]  bank,         // switched-capacitor bank; more code = more load = slower
+  output logic [9:0]  fine,         // fine load, binary; more code = slower
+  output logic [4:0]  ndiv,         // N to the divider, taken at its next division boundary
+  output logic        inj_en,       // injection pulses enabled
+  output logic [2:0]  w,            // pulse width
+  output logic [3:0]  trim,         // smp trim of the ratio in use
+  output logic        oe,           // output enable: locked in TRACK
+  output logic        bias_en,      // ring bias on
+  output logic        locked,
+  output logic [15:0] reg_rdata,
+  output logic        reg_err
+);
+  localparam int         CW      = 20;
+  localparam logic [2:0] S_OFF   = 3'd0, S_BAND = 3'd2, S_INJECT = 3'd3, S_TRACK = 3'd4;
+
+  logic rst_n_r;
+  kokinj_reset_sync u_reset_sync (.clk(rclk), .rst_n(rst_n), .rst_n_sync(rst_n_r));
+
+  // ---- div_clk edge count, into the reference domain through Gray code ----------------------
+  logic [CW-1:0] count_gray, count;
+  kokinj_divcount  #(.CW(CW)) u_divcount  (.div_clk(div_clk), .rst_n(rst_n), .count_gray(count_gray));
+  kokinj_gray_sync #(.CW(CW)) u_gray_sync (.clk(rclk), .rst_n(rst_n_r), .gray_in(count_gray),
+                                           .count_bin(count));
+
+  // ---- detector sign, two synchronising flops ------------------------------------------------
+  logic early_meta, early_s;
+  always_ff @(posedge rclk or negedge rst_n_r)
+    if (!rst_n_r) {early_s, early_meta} <= 2'b00;
+    else          {early_s, early_meta} <= {early_meta, early};
+
+  // ---- blocks --------------------------------------------------------------------------------
+  logic        en, warm;
+  logic [4:0]  ratio_reg, ratio_cur;
+  logic [2:0]  width_reg, gwin;
+  logic [3:0]  kgain;
+  logic [11:0] window;
+  logic [31:0] drift0, drift;
+  logic [8:0][6:0]  tab_bank;
+  logic [8:0][9:0]  tab_fine;
+  logic [8:0][15:0] tab_gain;
+  logic [8:0][3:0]  tab_trim;
+  logic [8:0][11:0] tab_step_up, tab_step_dn;
+  logic [8:0]  gain_changed, fresh;
+
+  logic [2:0]  state;
+  logic        band_start, band_all, hop, track_start, drift_load, drift_load_saved, hop_pending;
+  logic        band_done, band_all_done, band_we, band_fail;
+  logic [3:0]  band_idx, cur_idx, target_idx;
+  logic [6:0]  band_bank, wb_bank, code_bank;
+  logic [9:0]  band_fine, wb_fine, code_fine;
+  logic [15:0] wb_gain;
+  logic [11:0] wb_step_up, wb_step_dn;
+  logic [1:0]  carry;
+  logic        sat_hi, sat_lo;
+  logic        locked_int, loss, blank;
+  logic [15:0] last_count, last_early, misses, losses;
+
+  assign cur_idx    = 4'(ratio_cur - 5'd8);
+  assign target_idx = 4'(ratio_reg - 5'd8);
+
+  kokinj_seq u_seq (
+    .clk(rclk), .rst_n(rst_n_r), .en(en), .warm(warm), .ratio_reg(ratio_reg), .fresh(fresh),
+    .band_done(band_done), .loss(loss), .state(state), .ratio_cur(ratio_cur),
+    .band_start(band_start), .band_all(band_all), .hop(hop), .track_start(track_start),
+    .drift_load(drift_load), .drift_load_saved(drift_load_saved), .hop_pending(hop_pending));
+
+  kokinj_band #(.CW(CW)) u_band (
+    .clk(rclk), .rst_n(rst_n_r), .start(band_start), .all(band_all), .ratio_one(ratio_cur),
+    .window(window), .gwin(gwin), .count(count), .done(band_done),
+    .all_done(band_all_done), .idx(band_idx), .bank(band_bank), .fine(band_fine),
+    .wb_we(band_we), .wb_bank(wb_bank), .wb_fine(wb_fine), .wb_gain(wb_gain),
+    .wb_step_up(wb_step_up), .wb_step_dn(wb_step_dn), .fail(band_fail));
+
+  kokinj_track u_track (
+    .clk(rclk), .rst_n(rst_n_r), .run(state == S_TRACK && !blank), .early(early_s),
+    .kgain(kgain), .drift_load(drift_load), .drift_value(drift_load_saved ? drift0 : 32'd0),
+    .cur_idx(cur_idx), .target_idx(target_idx), .tab_bank(tab_bank), .tab_fine(tab_fine),
+    .tab_gain(tab_gain), .tab_step_up(tab_step_up), .tab_step_dn(tab_step_dn),
+    .gain_changed(gain_changed), .drift(drift), .fresh(fresh), .code_bank(code_bank),
+    .code_fine(code_fine), .carry(carry), .sat_hi(sat_hi), .sat_lo(sat_lo));
+
+  kokinj_lock #(.CW(CW)) u_lock (
+    .clk(rclk), .rst_n(rst_n_r), .run(state == S_TRACK), .restart(track_start), .hop(hop),
+    .count(count), .early(early_s), .window(window), .sat_hi(sat_hi), .sat_lo(sat_lo),
+    .locked(locked_int), .loss(loss), .blank(blank), .last_count(last_count),
+    .last_early(last_early), .misses(misses), .losses(losses));
+
+  logic [15:0] status;
+  assign status = {en, warm, ratio_cur, carry, sat_hi | sat_lo, hop_pending,
+                   oe, locked, state};
+
+  kokinj_regs u_regs (
+    .clk(rclk), .rst_n(rst_n_r), .we(reg_we), .addr(reg_addr), .wdata(reg_wdata),
+    .rdata(reg_rdata), .err(reg_err), .state(state), .cur_idx(cur_idx), .status(status),
+    .drift(drift), .last_count(last_count), .last_early(last_early),
+    .out_bank_word({3'b0, ndiv, 1'b0, bank}), .out_fine(fine), .misses(misses),
+    .losses(losses), .band_we(band_we), .band_idx(band_idx), .band_bank(wb_bank),
+    .band_fine(wb_fine), .band_gain(wb_gain), .band_step_up(wb_step_up),
+    .band_step_dn(wb_step_dn), .band_all_done(band_all_done), .band_fail(band_fail),
+    .en(en), .warm(warm), .ratio(ratio_reg), .width(width_reg), .kgain(kgain),
+    .window(window), .gwin(gwin), .drift0(drift0), .tab_bank(tab_bank), .tab_fine(tab_fine),
+    .tab_gain(tab_gain), .tab_trim(tab_trim), .tab_step_up(tab_step_up),
+    .tab_step_dn(tab_step_dn), .gain_changed(gain_changed));
+
+  // ---- the output register ---------------------------------------------------------------------
+  always_ff @(posedge rclk or negedge rst_n_r)
+    if (!rst_n_r) begin
+      bank    <= 7'd64;
+      fine    <= 10'd512;
+      ndiv    <= 5'd16;
+      inj_en  <= 1'b0;
+      w       <= 3'd0;
+      trim    <= 4'd8;
+      oe      <= 1'b0;
+      bias_en <= 1'b0;
+      locked  <= 1'b0;
+    end else begin
+      if (state == S_BAND) begin
+        bank <= band_bank;
+        fine <= band_fine;
+        ndiv <= 5'(band_idx) + 5'd8;
+        trim <= tab_trim[band_idx];
+      end else begin
+        bank <= code_bank;
+        fine <= code_fine;
+        ndiv <= ratio_cur;
+        trim <= tab_trim[cur_idx];
+      end
+      inj_en  <= (state == S_INJECT) || (state == S_TRACK);
+      w       <= width_reg;
+      oe      <= locked_int && (state == S_TRACK) && !loss;
+      bias_en <= (state != S_OFF);
+      locked  <= locked_int && !loss;
+    end
+endmodule

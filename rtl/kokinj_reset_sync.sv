@@ -1,0 +1,20 @@
+`timescale 1ps/1ps
+// Reset synchroniser for one clock domain: rst_n low resets at once (asynchronously); the
+// release reaches the domain two of its own clock edges after rst_n rises, so no flop of the
+// domain leaves reset close to an edge.
+module kokinj_reset_sync (
+  input  logic clk,
+  input  logic rst_n,
+  output logic rst_n_sync
+);
+  logic meta;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      meta       <= 1'b0;
+      rst_n_sync <= 1'b0;
+    end else begin
+      meta       <= 1'b1;
+      rst_n_sync <= meta;
+    end
+endmodule

@@ -1,0 +1,99 @@
+"""Build kokinj_logic with Icarus into build/logic and run the cocotb cases of logic_cases.py,
+one simulator process a case, with fixed seeds."""
+import contextlib
+import io
+import os
+import sys
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+BUILD = ROOT / "build" / "logic"
+SEED = 20240611
+
+# every case of the bench, in the order it runs
+CASES = [
+    "cold_start_to_lock",
+    "warm_start",
+    "hop_every_pair",
+    "refused_ratio_write",
+    "refused_width_write",
+    "track_carry_and_hysteresis",
+    "track_fine_saturation",
+    "track_accumulator_saturation",
+    "hop_mid_window",
+    "pullin_tail_after_hop",
+    "beat_note_no_lock",
+    "half_ratio_no_lock",
+    "loss_and_relock",
+]
+
+
+def _runner():
+    import warnings
+    warnings.filterwarnings("ignore", message="Python runners")
+    from cocotb.runner import get_runner
+    if str(HERE) not in sys.path:
+        sys.path.insert(0, str(HERE))
+    return get_runner("icarus")
+
+
+def build():
+    """Compile the RTL; raises on a failed compile."""
+    runner = _runner()
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        raise RuntimeError("no RTL in rtl/")
+    BUILD.mkdir(parents=True, exist_ok=True)
+    with contextlib.redirect_stdout(io.StringIO()):
+        runner.build(sources=sources, hdl_toplevel="kokinj_logic", build_dir=BUILD,
+                     build_args=["-Wall"], always=True, log_file=BUILD / "build.log")
+    if not (BUILD / "sim.vvp").is_file():
+        raise RuntimeError("Icarus wrote no build/logic/sim.vvp")
+    return runner
+
+
+def run_case(runner, name):
+    """Run one case; returns (passed, detail). A case whose simulation ends without a result
+    counts as failed."""
+    results = BUILD / f"results_{name}.xml"
+    log = BUILD / f"{name}.log"
+    for p in (results,):
+        if p.exists():
+            p.unlink()
+    env_pytest = os.environ.pop("PYTEST_CURRENT_TEST", None)
+    try:
+        with contextlib.redirect_stdout(io.StringIO()):
+            runner.test(test_module="logic_cases", hdl_toplevel="kokinj_logic",
+                        testcase=name, seed=SEED, build_dir=BUILD, test_dir=BUILD,
+                        results_xml=str(results), log_file=log)
+    except BaseException as exc:          # a crashed simulator is a failed case
+        return False, f"simulator: {exc!r}"
+    finally:
+        if env_pytest is not None:
+            os.environ["PYTEST_CURRENT_TEST"] = env_pytest
+    if not results.is_file():
+        return False, "no results file"
+    tree = ET.parse(results)
+    cases = list(tree.iter("testcase"))
+    if len(cases) != 1:
+        return False, f"{len(cases)} results"
+    failures = list(cases[0].iter("failure")) + list(cases[0].iter("error"))
+    if failures:
+        return False, _first_error(log) or failures[0].get("message") or "failed"
+    return True, "pass"
+
+
+def _first_error(log):
+    """The first exception line of a case's log, for the report."""
+    try:
+        lines = Path(log).read_text(errors="replace").splitlines()
+    except OSError:
+        return None
+    for line in lines:
+        text = line.strip()
+        if text.startswith(("AssertionError", "Exception", "TypeError", "ValueError",
+                            "AttributeError", "NameError", "KeyError", "IndexError")):
+            return text[:300]
+    return None

@@ -1,0 +1,20 @@
+"""pytest entry of the logic's bench: builds kokinj_logic once (build/logic) and runs each
+cocotb case of logic_cases.py in its own simulator process."""
+import shutil
+
+import pytest
+
+import logic_sim
+
+
+@pytest.fixture(scope="module")
+def runner():
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not installed: the logic bench cannot run"
+    return logic_sim.build()
+
+
+@pytest.mark.parametrize("case", logic_sim.CASES)
+def test_logic_case(runner, case):
+    ok, detail = logic_sim.run_case(runner, case)
+    assert ok, f"{case}: {detail}"
