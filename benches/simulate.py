@@ -27,7 +27,7 @@ LIMITS = ROOT / "signoff" / "kokinj.limits.toml"
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 # Lines of an ngspice log that void a run (a failed .meas is handled apart).
-ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|simulation\(s\) aborted|Timestep too small|"
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)(?!:\s*measure\b)|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
                    r"^Too (few|many) parameters for subcircuit|could not find a valid modelname", re.M)
 FAILED = re.compile(r"^\s*(?:Error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I | re.M)
@@ -76,7 +76,9 @@ def dev_netlist(folder):
     """Every leaf cell's netlist from build/cells, each subcircuit once (as signoff's netlist holds them)."""
     seen, parts = set(), []
     for path in sorted((ROOT / "build" / "cells").glob("*.spice")):
-        text = path.read_text()
+        # As signoff does for this kit: a schematic's M device becomes an N (OSDI) instance, no w.
+        text = re.sub(r"(?im)^M(\S*)(\s.*?\s[np]mos_(?:lvt|rvt|slvt|sram)\b.*)$",
+                      lambda m: "N" + m.group(1) + re.sub(r"(?i)\sw=\S+", "", m.group(2)), path.read_text())
         for block in re.findall(r"(?ims)^\.subckt\s.*?^\.ends\b[^\n]*", text):
             name = block.split()[1].lower()
             if name not in seen:
