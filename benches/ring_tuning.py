@@ -1,0 +1,546 @@
+"""kokinj ring benches: tuning against the codes, and the injection curve.
+
+The level above imports this module (benches/ must be on sys.path, as for simulate.py):
+
+    from simulate import Session
+    import ring_tuning
+    table = ring_tuning.measure_tuning(session)          # every bank code at fine 0 and 1023, fine weights, power
+    bank, fine = ring_tuning.codes_for(table, 3.0e9)     # codes for a target frequency
+    theta, beta = ring_tuning.measure_injection_curve(session, 16, 50, phases)
+
+Every figure comes from a simulation of this call: nothing is cached or read back from an earlier run. A
+simulation that fails, or a code whose cycles cannot be counted, raises SimulationFailed.
+
+Frequencies are taken from the differential output of stage 0 (p0 - n0): rising zero crossings, each placed
+by a cubic through the four samples around it, counted over whole cycles after a code has settled. At 50 steps
+a cycle (trap) the ring reads about 0.2 % slower than at 150 steps (measured at ss, 4 GHz): a deck that uses
+this table must run the ring at the same step. Measured run times on one core: measure_tuning 10 to 11.5
+minutes a corner, measure_injection (ratios 8, 12, 16) 10 to 11.5 minutes a corner.
+"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from simulate import ROOT, Session, SimulationFailed
+
+SWEEP_DECK = ROOT / "benches" / "ring_sweep.sp"
+INJ_DECK = ROOT / "benches" / "inj_curve.sp"
+BANK_CODES = 128
+FINE_FULL = 1023
+PLAN_HZ = [250e6 * n for n in range(8, 17)]
+PLAN_TOL = 0.012          # the frequency plan's band: N f_ref +- 1.2 %
+EDGE = 20e-12             # code edges, full logic swing
+
+
+# ----------------------------------------------------------------------------------------------------------------
+# waveform helpers
+
+def crossings(t, v):
+    """Rising zero crossings of v(t), each by a cubic through the four samples around the sign change."""
+    i = np.where((v[:-1] < 0) & (v[1:] >= 0))[0]
+    i = i[(i >= 1) & (i + 2 < len(v))]
+    out = np.empty(len(i))
+    for k, j in enumerate(i):
+        tl = t[j] - v[j] * (t[j + 1] - t[j]) / (v[j + 1] - v[j])
+        tt, vv = t[j - 1:j + 3] - tl, v[j - 1:j + 3]
+        roots = np.roots(np.polyfit(tt, vv, 3))
+        roots = roots[np.abs(roots.imag) < 1e-30].real
+        roots = roots[(roots >= tt[1]) & (roots <= tt[2])]
+        out[k] = tl + (roots[np.argmin(np.abs(roots))] if len(roots) else 0.0)
+    return out
+
+
+def _read_wave(path, columns):
+    """wrdata output: (time, value) pairs per vector; returns time and the value columns."""
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * columns:
+        raise SimulationFailed(f"{path}: unexpected waveform file")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def _bits(value, n):
+    return [(value >> b) & 1 for b in range(n)]
+
+
+def _code_sources(starts, codes):
+    """PWL sources for bank6..0 and fine9..0 stepping through codes, each held from its start time."""
+    lines = []
+    for name, nbits, idx in (("bank", 7, 0), ("fine", 10, 1)):
+        for bit in range(nbits):
+            prev, pts = None, []
+            for t, code in zip(starts, codes):
+                v = (code[idx] >> bit) & 1
+                if prev is None:
+                    pts.append(f"0 {{{v}*vdd}}")
+                elif v != prev:
+                    pts.append(f"{t:.6e} {{{prev}*vdd}} {t + EDGE:.6e} {{{v}*vdd}}")
+                prev = v
+            lines.append(f"V{name}{bit} {name}{bit} 0 pwl({' '.join(pts)})")
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------------------------------------------
+# one transient through a list of codes
+
+def run_codes(session, codes, periods, *, settle=2.0, cycles=5, spare=1.5, steps=50, lead=6e-9, name="ring_sweep",
+              params=None):
+    """Step the ring through codes [(bank, fine), ...] in one transient.
+
+    periods: an upper estimate of each code's period (s); a code is held for (settle + cycles + spare) of them
+    and measured over `cycles` whole cycles starting `settle` estimated periods after its edge. The time step
+    is at most 1/steps of the shortest period estimate. params: .param overrides (wire_scale=2 for the doubled
+    wire loads). Returns [(f_hz, power_w, vring_v), ...]."""
+    periods = [float(p) for p in periods]
+    starts, t = [], lead
+    for p in periods:
+        starts.append(t)
+        t += (settle + cycles + spare) * p
+    tstop = t
+    tmax = min(periods) / steps
+    text = SWEEP_DECK.read_text()
+    text += _code_sources(starts, codes)
+    text += (".control\n"
+             f"tran {tmax:.4e} {tstop:.6e} 0 {tmax:.4e} uic\n"
+             "let vd = v(p0)-v(n0)\n"
+             "let isup = -i(Vdd)\n"
+             "wrdata ring_sweep_wave.txt vd isup v(vring)\n"
+             ".endc\n.end\n")
+    session.run(text, params=params, name=name)
+    time, (vd, isup, vring) = _read_wave(session.folder / "ring_sweep_wave.txt", 3)
+    xs = crossings(time, vd)
+    vdd = session.corner.vdd
+    out = []
+    for start, p, code in zip(starts, periods, codes):
+        m = xs[(xs > start + settle * p) & (xs < start + (settle + cycles + spare) * p)]
+        if len(m) < cycles + 1:
+            raise SimulationFailed(f"{name}: code {code} gave {len(m)} crossings, {cycles + 1} needed "
+                                   f"(ring stopped or far slower than expected)")
+        a, b = m[0], m[cycles]
+        k = (time >= a) & (time <= b)
+        power = vdd * np.trapezoid(isup[k], time[k]) / (time[k][-1] - time[k][0])
+        out.append((cycles / (b - a), power, float(np.mean(vring[k]))))
+    return out
+
+
+# ----------------------------------------------------------------------------------------------------------------
+# tuning
+
+def _period_model(f_top, f_bottom):
+    """Upper estimate of the period at (bank, fine): linear in load between the two measured ends (the ring's
+    period grows faster than linearly with its load, so the chord lies above the curve)."""
+    t0, t1 = 1.0 / f_top, 1.0 / f_bottom
+
+    def period(bank, fine):
+        x = (bank + 2.0 * fine / FINE_FULL) / (BANK_CODES - 1 + 2.0)
+        return t0 + (t1 - t0) * x
+    return period
+
+
+def _bank_runs(period):
+    """The bank sweep in a snake order (one of bank or fine moves at a time), cut into runs whose periods
+    stay within 1.6 : 1, so that the step of each run is 1/50 of its own shortest period."""
+    order = []
+    for n in range(BANK_CODES):
+        pair = [(n, 0), (n, FINE_FULL)] if n % 2 == 0 else [(n, FINE_FULL), (n, 0)]
+        order += pair
+    runs, current = [], []
+    for code in order:
+        if current and period(*code) > 1.6 * period(*current[0]):
+            runs.append(current)
+            current = []
+        current.append(code)
+    runs.append(current)
+    return runs
+
+
+def fine_weight_codes(bank):
+    """Codes for the fine weights at one bank code: the base (fine 0) between every measurement, each single
+    bit, the full word, and the three largest carries (2^b - 1 against 2^b)."""
+    codes = [(bank, 0)]
+    for b in range(10):
+        codes += [(bank, 1 << b), (bank, 0)]
+    codes += [(bank, FINE_FULL), (bank, 0)]
+    for b in (7, 8, 9):
+        codes += [(bank, (1 << b) - 1), (bank, 1 << b)]
+    codes += [(bank, 0)]
+    return codes
+
+
+def measure_fine_weights(session, bank, period, name="ring_fine", params=None):
+    """Fine weights at one bank code, 80 steps a cycle and 8 cycles a code.
+
+    Returns {'bank', 'f0_hz' (fine 0), 'weight' (10 fractional frequency drops, one per bit, each against the
+    mean of the fine-0 codes around it), 'range' (fine 1023, same way), 'carry' ({b: drop from 2^b - 1 to 2^b}),
+    'lsb' (mean of bits 0..3 scaled to one LSB), 'dnl_lsb' ({b: carry step in LSB minus 1})}.
+    Single-bit weights from fine 0 carry the ring's 1/C curvature (the largest bit reads about 0.5 % light at
+    4 GHz), so binary exactness is judged by the carries, which compare neighbouring codes."""
+    codes = fine_weight_codes(bank)
+    res = run_codes(session, codes, [period(*c) for c in codes], settle=2.5, cycles=8, spare=1.0, steps=80,
+                    lead=10e-9, name=name, params=params)
+    f = [r[0] for r in res]
+    drop = lambda i: 1.0 - f[i] / (0.5 * (f[i - 1] + f[i + 1]))
+    weight = [drop(1 + 2 * b) for b in range(10)]
+    rng = drop(21)
+    carry = {}
+    for k, b in enumerate((7, 8, 9)):
+        i = 23 + 2 * k
+        carry[b] = 1.0 - f[i + 1] / f[i]
+    lsb = float(np.mean([weight[b] / 2 ** b for b in range(4)]))
+    dnl = {b: carry[b] / lsb - 1.0 for b in carry}
+    return {"bank": bank, "f0_hz": f[0], "weight": weight, "range": rng, "carry": carry, "lsb": lsb,
+            "dnl_lsb": dnl}
+
+
+def measure_tuning(session, fine_banks=None, params=None):
+    """The ring's frequency against its codes at the session's corner.
+
+    Returns a dict:
+      corner, vdd
+      f_fine0_hz[128], f_fine1023_hz[128]  every bank code at fine 0 and at fine 1023
+      power_fine0_w[128], vring_v[128]     supply power (bias and ring, at vdd) and vring at fine 0
+      fine: [measure_fine_weights(...)]    at the bank codes nearest 4.0 and 2.0 GHz (or fine_banks)
+      summary: fmax_hz, fmin_hz, spans, bank steps and overlaps over the frequency plan, LSB at 4 GHz,
+               power at the code nearest 4 GHz
+    The whole measurement is a calibration run, four or five sweep runs and two fine runs (10 to 11 minutes
+    at one corner on one core, measured)."""
+    # calibration: the two ends of the range, held a fixed time (long enough for the slowest corner)
+    ends = run_codes(session, [(0, 0), (BANK_CODES - 1, FINE_FULL)], [1.0 / 3.0e9, 1.0 / 0.55e9],
+                     settle=2.0, cycles=4, spare=0.5, steps=200, name="ring_ends", params=params)
+    period = _period_model(ends[0][0], ends[1][0])
+    f0 = [math.nan] * BANK_CODES
+    f1 = [math.nan] * BANK_CODES
+    p0 = [math.nan] * BANK_CODES
+    v0 = [math.nan] * BANK_CODES
+    for k, codes in enumerate(_bank_runs(period)):
+        res = run_codes(session, codes, [1.15 * period(*c) for c in codes], settle=1.5, cycles=4, spare=1.0,
+                        name=f"ring_sweep{k}", params=params)
+        for code, (f, p, v) in zip(codes, res):
+            if code[1] == 0:
+                f0[code[0]], p0[code[0]], v0[code[0]] = f, p, v
+            else:
+                f1[code[0]] = f
+    table = {"corner": session.corner.name, "vdd": session.corner.vdd, "params": dict(params or {}),
+             "f_fine0_hz": f0, "f_fine1023_hz": f1, "power_fine0_w": p0, "vring_v": v0}
+    if fine_banks is None:
+        fine_banks = [_nearest_bank(table, 4.0e9), _nearest_bank(table, 2.0e9)]
+    fine = []
+    for k, bank in enumerate(fine_banks):
+        fine.append(measure_fine_weights(session, bank, lambda b, m: 1.15 * period(b, m), name=f"ring_fine{k}",
+                                         params=params))
+    table["fine"] = fine
+    table["summary"] = summarize(table)
+    return table
+
+
+def _nearest_bank(table, f_hz):
+    """Bank code whose fine range holds f_hz nearest its middle (or, failing that, whose middle is nearest)."""
+    best, score = None, None
+    for n in range(BANK_CODES):
+        hi, lo = table["f_fine0_hz"][n], table["f_fine1023_hz"][n]
+        mid = 0.5 * (hi + lo)
+        s = abs(f_hz - mid) / (hi - lo)
+        if score is None or s < score:
+            best, score = n, s
+    return best
+
+
+def summarize(table):
+    """Figures of one corner's table: range ends, bank steps and overlaps over the frequency plan, the fine LSB
+    and range near 4 GHz, and the power at the code nearest 4 GHz."""
+    f0 = np.array(table["f_fine0_hz"])
+    f1 = np.array(table["f_fine1023_hz"])
+    step = 1.0 - f0[1:] / f0[:-1]                 # bank step at fine 0, fraction of frequency
+    overlap = (f0[1:] - f1[:-1]) / f0[1:]         # fine range of n reaching below the top of n+1, fraction
+    # codes the plan uses: a code whose fine range meets some N f_ref +- 1.2 %; each with its neighbours
+    used_by = {fp: [n for n in range(BANK_CODES) if f1[n] <= fp * (1 + PLAN_TOL) and f0[n] >= fp * (1 - PLAN_TOL)]
+               for fp in PLAN_HZ}
+    used = sorted(set(n for codes in used_by.values() for n in codes))
+    pairs = sorted(set([n for n in used if n + 1 < BANK_CODES] + [n - 1 for n in used if n >= 1]))
+    near4 = sorted(set(n for m in used_by[4.0e9] for n in (m - 1, m) if 0 <= n < BANK_CODES - 1))
+    n4 = _nearest_bank(table, 4.0e9)
+    fine4 = next((w for w in table.get("fine", []) if w["bank"] == n4), None)
+    covered = all(any(f1[n] < fp < f0[n] for n in range(BANK_CODES)) for fp in PLAN_HZ)
+    overlap_min = float(min(overlap[n] for n in pairs)) if pairs else math.nan
+    return {
+        # the figures of the locked rows tuning_low, tuning_high and band_overlap
+        "ring_fmax_ghz": float(f0[0]) / 1e9, "ring_fmin_ghz": float(f1[-1]) / 1e9,
+        "band_overlap_pct": 100 * overlap_min,
+        "fmax_hz": float(f0[0]), "fmin_hz": float(f1[-1]),
+        "plan_covered": bool(covered),
+        "plan_codes": used,
+        "band_overlap_min": overlap_min,
+        "band_overlap_at": int(min(pairs, key=lambda n: overlap[n])) if pairs else -1,
+        "bank_step_max_near4g": float(max(step[n] for n in near4)) if near4 else math.nan,
+        "bank_step_max_plan": float(max(step[n] for n in pairs)) if pairs else math.nan,
+        "fine_range_near4g": float(1.0 - f1[n4] / f0[n4]),
+        "fine_lsb_near4g": float(fine4["lsb"]) if fine4 else math.nan,
+        "fine_dnl_lsb_near4g": ({b: float(v) for b, v in fine4["dnl_lsb"].items()} if fine4 else {}),
+        "power_near4g_w": float(table["power_fine0_w"][n4]),
+        "bank_near4g": int(n4),
+        "monotonic_bank": bool(np.all(np.diff(f0) < 0) and np.all(np.diff(f1) < 0)),
+    }
+
+
+def codes_for(table, f_hz):
+    """(bank, fine) for a target frequency: the bank code whose fine range holds f_hz nearest its middle, then the
+    fine word by the measured fine weights of the nearest measured bank code, scaled to this code's own range."""
+    n = _nearest_bank(table, f_hz)
+    hi, lo = table["f_fine0_hz"][n], table["f_fine1023_hz"][n]
+    want = 1.0 - f_hz / hi                                  # fractional drop from fine 0
+    if want <= 0:
+        return n, 0
+    fines = table.get("fine", [])
+    if fines:
+        ref = min(fines, key=lambda w: abs(w["bank"] - n))
+        scale = (1.0 - lo / hi) / ref["range"]              # this code's range against the measured one's
+        weights = [w * scale for w in ref["weight"]]
+    else:
+        weights = [(1.0 - lo / hi) * (2 ** b) / FINE_FULL for b in range(10)]
+    # greedy from the most significant bit on the measured weights (monotonic word)
+    fine, acc = 0, 0.0
+    for b in range(9, -1, -1):
+        if acc + weights[b] <= want + 0.5 * weights[0]:
+            fine |= 1 << b
+            acc += weights[b]
+    return n, min(fine, FINE_FULL)
+
+
+# ----------------------------------------------------------------------------------------------------------------
+# injection
+
+F_REF = 250e6
+PULSE_EDGE = 2e-12
+
+
+def _inj_deck(bank, fine, gate_pwl, tstop, tmax, name):
+    text = INJ_DECK.read_text()
+    text = text.replace(".param bank=0 fine=0", f".param bank={bank} fine={fine}")
+    text += f"Vg g 0 pwl({gate_pwl})\n" if gate_pwl else "Vg g 0 0\n"
+    text += (".control\n"
+             f"tran {tmax:.4e} {tstop:.6e} 0 {tmax:.4e} uic\n"
+             "let vd = v(p0)-v(n0)\n"
+             f"wrdata {name}_wave.txt vd\n"
+             ".endc\n.end\n")
+    return text
+
+
+def _pulse_pwl(centres, width):
+    """Rectangular gate pulses at full swing: 50 % width `width`, 2 ps edges."""
+    pts = ["0 0"]
+    for c in centres:
+        a, b = c - 0.5 * width, c + 0.5 * width
+        pts.append(f"{a - 0.5 * PULSE_EDGE:.6e} 0 {a + 0.5 * PULSE_EDGE:.6e} {{vdd}} "
+                   f"{b - 0.5 * PULSE_EDGE:.6e} {{vdd}} {b + 0.5 * PULSE_EDGE:.6e} 0")
+    return " ".join(pts)
+
+
+def find_codes(session, f_hz, name="inj_codes"):
+    """(bank, fine) near f_hz from two short runs of the ring (a coarse bank scan at fine 512, then the three
+    nearest bank codes at fine 0, 512 and 1023); for the injection bench, where the ring's load matters and
+    its exact frequency does not (the curve is taken pulse by pulse, not in lock)."""
+    scan = [(n, 512) for n in range(0, BANK_CODES, 16)] + [(BANK_CODES - 1, 512)]
+    res = run_codes(session, scan, [1.0 / 0.5e9 if n > 48 else 1.0 / 1.2e9 for n, _ in scan],
+                    settle=1.5, cycles=3, spare=0.5, steps=50 * 12e9 / 1.2e9, name=name + "0")
+    per = np.array([1.0 / r[0] for r in res])
+    banks = np.array([c[0] for c in scan])
+    n0 = int(round(np.interp(1.0 / f_hz, per, banks))) if per[0] < 1.0 / f_hz < per[-1] else \
+        (0 if 1.0 / f_hz <= per[0] else BANK_CODES - 1)
+    near = [n for n in (n0 - 1, n0, n0 + 1) if 0 <= n < BANK_CODES]
+    codes = [(n, m) for n in near for m in (0, 512, FINE_FULL)]
+    est = float(np.interp(n0, banks, per))
+    res = run_codes(session, codes, [1.2 * est] * len(codes), settle=2.0, cycles=4, spare=1.0,
+                    steps=50 / 1.2 * 1.3, name=name + "1")
+    best = min(range(len(codes)), key=lambda i: abs(res[i][0] - f_hz))
+    return codes[best], res[best][0]
+
+
+def _phase_fit(xs, lo, hi, t0):
+    """Least-squares line through crossings xs[lo:hi] at period t0: the time of crossing 0 of that line."""
+    k = np.arange(lo, hi)
+    return float(np.mean(xs[lo:hi] - k * t0))
+
+
+def _scrambled(count):
+    """Visiting order for the pulses: consecutive pulses far apart in phase (golden-ratio steps), so that the
+    ring never sees a steady pulse train it could lock to."""
+    return list(np.argsort(np.mod(np.arange(count) * 0.6180339887, 1.0)))
+
+
+def _beta_model(theta, beta, harmonics=3):
+    """Least-squares pi-periodic Fourier series through the samples: beta(theta) = sum a_m cos(2 m theta) +
+    b_m sin(2 m theta), m = 0..harmonics."""
+    th = np.asarray(theta)
+    cols = [np.ones_like(th)]
+    for m in range(1, harmonics + 1):
+        cols += [np.cos(2 * m * th), np.sin(2 * m * th)]
+    coef = np.linalg.lstsq(np.array(cols).T, np.asarray(beta), rcond=None)[0]
+
+    def model(x):
+        x = np.asarray(x, dtype=float)
+        out = coef[0] * np.ones_like(x)
+        for m in range(1, harmonics + 1):
+            out = out + coef[2 * m - 1] * np.cos(2 * m * x) + coef[2 * m] * np.sin(2 * m * x)
+        return out
+    return model
+
+
+def _pulse_response(xs, c, width, n, t0):
+    """theta and beta of one pulse centred at c from the crossings xs: lines through the crossings before it
+    (from 4 cycles after the previous pulse) and after it (from 4 cycles on), each with its own period."""
+    before = xs[(xs < c - 0.6 * width) & (xs > c - (n - 4) * t0)]
+    after = xs[(xs > c + 4 * t0) & (xs < c + (n - 1.5) * t0)]
+    if len(before) < 2 or len(after) < 2:
+        return None
+    kb = np.round((before - before[-1]) / t0)
+    ka = np.round((after - before[-1]) / t0)
+    fb, fa = np.polyfit(kb, before, 1), np.polyfit(ka, after, 1)
+    period = 0.5 * (fb[0] + fa[0])
+    theta = float(np.angle(np.exp(2j * np.pi * (c - fb[1]) / period)))
+    return theta, 2 * np.pi * (fa[1] - fb[1]) / period
+
+
+def measure_injection_curve(session, ratio, width_ps, phases, *, codes=None, table=None, name=None,
+                            passes=3, tol=0.15):
+    """beta(theta) of the injection device on the ring at `ratio` (the ring near ratio x 250 MHz).
+
+    One pulse of the given width (ps, 50 % points, full swing on inj's gate, 2 ps edges) every `ratio` output
+    cycles, each aimed at one of `phases` (radians of the output after a rising zero crossing of p0 - n0).
+    Returns two arrays, one entry per phase asked for, in the loop model's convention (theta -= beta(theta)):
+      theta: the ring's phase at the pulse centre, measured from the rising crossing of p0 - n0, in (-pi, pi]
+             (a ring running ahead of the pulses shows a larger theta); the measured value, normally within
+             `tol` of the phase asked for;
+      beta:  the phase the pulse takes off the ring, radians of the output (the ring's crossings after the pulse
+             come beta / (2 pi f) later than its free run before the pulse predicts).
+    A shorting injector corrects the rising and the falling crossing alike: beta is pi-periodic.
+    Each pulse shifts the ring for all later ones, so the pulses are placed from a model: a free run gives the
+    ring's period and phase; then up to `passes` runs of pulses in a scrambled phase order (the ring never sees a
+    steady train it could lock to), each placing pulse k with the cumulative correction that a pi-periodic
+    Fourier fit to every pulse measured so far predicts for pulses 0..k-1, until every pulse lands within tol.
+    Codes: `codes` if given, else codes_for(table, ...), else find_codes."""
+    name = name or f"inj_r{ratio}"
+    n = int(ratio)
+    if codes is None:
+        codes = codes_for(table, n * F_REF) if table is not None else find_codes(session, n * F_REF,
+                                                                                  name=name + "_codes")[0]
+    bank, fine = codes
+    want = np.array([float(p) for p in phases])
+    order = _scrambled(len(want))
+    width = float(width_ps) * 1e-12
+    lead = 10e-9
+    guess = 1.0 / (n * F_REF)
+    tmax = guess / 50
+    session.run(_inj_deck(bank, fine, None, lead + 40 * guess, tmax, name + "_free"), name=name + "_free")
+    t, (vd,) = _read_wave(session.folder / f"{name}_free_wave.txt", 1)
+    xs = crossings(t, vd)
+    xs = xs[xs > 0.8 * lead]
+    t0 = float(np.polyfit(np.arange(len(xs)), xs, 1)[0])
+    tref = float(xs[0])
+    first = int(np.ceil((lead - tref) / t0)) + 4
+    tstop = tref + (first + n * (len(want) + 1)) * t0
+    seen_t, seen_b = [], []
+    model = None
+    for attempt in range(passes):
+        centres, retard = [], 0.0
+        for k, idx in enumerate(order):
+            centres.append(tref + (first + k * n) * t0 + want[idx] / (2 * np.pi) * t0 + retard)
+            if model is not None:
+                guess_beta = float(np.clip(model(want[idx]), min(seen_b), max(seen_b)))
+                retard += guess_beta / (2 * np.pi) * t0
+        run = f"{name}_p{attempt}"
+        stop = max(tstop, centres[-1] + n * t0)
+        session.run(_inj_deck(bank, fine, _pulse_pwl(centres, width), stop, tmax, run), name=run)
+        t, (vd,) = _read_wave(session.folder / f"{run}_wave.txt", 1)
+        xs = crossings(t, vd)
+        theta, beta = np.zeros(len(want)), np.zeros(len(want))
+        for k, (idx, c) in enumerate(zip(order, centres)):
+            r = _pulse_response(xs, c, width, n, t0)
+            if r is None:
+                raise SimulationFailed(f"{run}: too few crossings around pulse {k} (ring stopped?)")
+            theta[idx], beta[idx] = r
+        seen_t += list(theta)
+        seen_b += list(beta)
+        miss = np.abs(np.angle(np.exp(2j * (theta - want)))) / 2     # distance modulo pi
+        if np.max(miss) < tol:
+            break
+        model = _beta_model(seen_t, seen_b, harmonics=3 if attempt == 0 else 5)
+    return theta, beta
+
+
+def injection_figures(theta, beta, ratio):
+    """Figures of one beta(theta) curve. With theta -= beta(theta) each reference cycle and a ring that gains
+    2 pi N eps a cycle (eps: its free-running frequency over N f_ref, less 1), lock holds where beta = 2 pi N eps
+    on the rising branch (0 < beta' < 2). So beta_max / (2 pi N) is the furthest the reference can sit below the
+    free-running frequency, and -beta_min / (2 pi N) the furthest above it, both in % of the output, measured
+    from the ring's own free-running frequency (the zero of beta). lock_theta and slope_at_lock: the rising zero
+    of beta and beta' there; slope_at_centre: beta' where beta is midway between its extremes, the point a
+    tracking loop that centres the ring in its locking range holds."""
+    th = np.mod(np.asarray(theta), np.pi)          # pi-periodic: fold onto [0, pi)
+    be = np.asarray(beta)
+    o = np.argsort(th)
+    tf, bf = th[o], be[o]
+    tt = np.concatenate([tf - np.pi, tf, tf + np.pi])
+    bb = np.concatenate([bf, bf, bf])
+
+    def rising_through(level):
+        for i in range(len(tf), 2 * len(tf)):
+            if bb[i] <= level < bb[i + 1]:
+                x = tt[i] + (level - bb[i]) * (tt[i + 1] - tt[i]) / (bb[i + 1] - bb[i])
+                w = slice(i - 1, i + 3)
+                return float(np.mod(x, np.pi)), float(np.polyfit(tt[w], bb[w], 1)[0])
+        return math.nan, math.nan
+    lock, slope = rising_through(0.0)
+    centre_level = 0.5 * (float(np.max(be)) + float(np.min(be)))
+    centre, slope_c = rising_through(centre_level)
+    return {"beta_max": float(np.max(be)), "beta_min": float(np.min(be)),
+            "reference_below_pct": 100 * float(np.max(be)) / (2 * np.pi * ratio),
+            "reference_above_pct": 100 * float(-np.min(be)) / (2 * np.pi * ratio),
+            "span_pct": 100 * float(np.max(be) - np.min(be)) / (2 * np.pi * ratio),
+            "lock_theta": lock, "slope_at_lock": slope,
+            "centre_beta": centre_level, "centre_theta": centre, "slope_at_centre": slope_c}
+
+
+def measure_injection(session, ratios=(8, 12, 16), width_ps=50.0, count=24, table=None):
+    """beta(theta) at each ratio (24 phases over a full cycle, 50 ps pulses unless told otherwise), with the
+    codes from `table` when given. Returns {ratio: {'codes', 'theta', 'beta', **injection_figures}}."""
+    phases = np.linspace(0.0, 2 * np.pi, count, endpoint=False)
+    out = {}
+    for r in ratios:
+        codes = codes_for(table, r * F_REF) if table is not None else find_codes(session, r * F_REF,
+                                                                                 name=f"inj_r{r}_codes")[0]
+        theta, beta = measure_injection_curve(session, r, width_ps, phases, codes=codes, name=f"inj_r{r}")
+        out[r] = {"codes": tuple(int(c) for c in codes), "theta": theta.tolist(), "beta": beta.tolist(),
+                  **injection_figures(theta, beta, r)}
+    return out
+
+
+def measure_settling(session, code_from, code_to, windows=6, t_window=4e-9, name="ring_settle"):
+    """Frequency after a code step, in consecutive windows of one reference cycle (4 ns): the ring held at
+    code_from, then at code_to for `windows` windows, then back at code_from for as many. Returns the fractional
+    frequency of each window against the last window at the same code: {'to': [...], 'back': [...]}; the check
+    that a bank unit switched off (or on) settles within a reference cycle. Each window counts the whole cycles
+    that start 0.3 ns after its code edge."""
+    est = run_codes(session, [code_from, code_to], [1.0 / 3e9, 1.0 / 3e9], settle=2, cycles=3, spare=2,
+                    steps=120, name=name + "_est")
+    codes = [code_from] * 3 + [code_to] * windows + [code_from] * windows
+    starts = [10e-9 + k * t_window for k in range(len(codes))]
+    tstop = starts[-1] + t_window
+    tmax = 1.0 / max(est[0][0], est[1][0]) / 50
+    deck = SWEEP_DECK.read_text() + _code_sources(starts, codes)
+    deck += (".control\n"
+             f"tran {tmax:.4e} {tstop:.6e} 0 {tmax:.4e} uic\n"
+             "let vd = v(p0)-v(n0)\n"
+             "wrdata ring_settle_wave.txt vd\n"
+             ".endc\n.end\n")
+    session.run(deck, name=name)
+    time, (vd,) = _read_wave(session.folder / "ring_settle_wave.txt", 1)
+    xs = crossings(time, vd)
+    freqs = []
+    for s0 in starts:
+        m = xs[(xs > s0 + 0.3e-9) & (xs < s0 + t_window)]
+        if len(m) < 3:
+            raise SimulationFailed(f"{name}: too few crossings in a window")
+        freqs.append((len(m) - 1) / (m[-1] - m[0]))
+    to, back = freqs[3:3 + windows], freqs[3 + windows:]
+    return {"to": [f / to[-1] - 1 for f in to], "back": [f / back[-1] - 1 for f in back]}

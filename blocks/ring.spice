@@ -1,0 +1,210 @@
+* ring: kokinj's four-stage pseudo-differential ring oscillator with its coarse bank and fine load.
+*
+* Stage k drives (pk, nk); stage 0 takes (n3, p3) as (inp, inn), the crossing that makes the ring of four
+* non-inverting stages oscillate; stage k >= 1 takes (p(k-1), n(k-1)). The injection device shorts p0 and n0
+* (stage 0's outputs) at the level above. vring is the ring supply from the bias cell.
+*
+* Loads. Every ring node carries its 1.0 fF wire load, one bankunit per bank bit and one fineunit per fine bit:
+* the bank and fine loads are split equally over all eight nodes, so every stage and both polarities see the
+* same capacitance and the outputs stay symmetric.
+*
+* bank6..bank0 (binary, 127 unit steps): a unit of about 1.05 fF per node (explicit 0.885 fF, the cell's
+* 0.15 fF wire load and its device caps). Measured near 4 GHz the step is 2.5 % at ss, 1.9 % at tt, 1.4 % at
+* ff; near 2 GHz at ff 0.7 %. With every unit on the ring reaches 1.84 GHz at ff; with every unit off it runs
+* 4.39 GHz at ss. The ring's spread between ss and ff at one code is 2.08 (bank 0) to 2.24 (all on), so the
+* seven bits hold with about 2 % to spare at the low end. Bit b is an exact 2^b copy of bit 0: c and the switch
+* fins times 2^b, plus (2^b - 1) times the cell's fixed parasitic on x (0.15 fF wire load and the 1-fin
+* pull-down drain), so the weights stay binary at every corner.
+*
+* fine9..fine0 (binary-coded): bit b is cf, cp and switch fins times 2^b of the least bit, plus (2^b - 1)
+* times 0.15 fF on cp for the cell's own wire load on x. The least bit steps a node by cf^2/(cf+cp_total),
+* about 2.3 aF: 6.5e-5 of frequency at 4 GHz at ss, 4.3e-5 at tt, 2.8e-5 at ff. The 1023 steps span 6.3 % at
+* 4 GHz at ss and 1.37 % at 2 GHz at ff, where the bank step is 0.69 %: the fine ranges of neighbouring bank
+* codes overlap by 0.57 % at least over the frequency plan (ff), 1.1 % at tt, 1.9 % at ss. The fine is sized
+* for that overlap; with 10 bits its least step at ss then exceeds 5e-5 (a capacitive step weighs less as the
+* ring's load grows, by 4.4 between ss at 4 GHz and ff at 2 GHz). Carries 2^b - 1 -> 2^b measure within
+* 0.25 LSB of one LSB at every corner.
+*
+* Devices: 4 x 8 in the stages, 7 x 8 x 2 in the bank, 10 x 8 in the fine load: 224 FinFETs.
+.subckt ring p0 p1 p2 p3 n0 n1 n2 n3 bank6 bank5 bank4 bank3 bank2 bank1 bank0
++ fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vring vss
+.param bank_c0=0.885f      $ explicit capacitor of the least bank bit on one node
+.param bank_nfin0=3        $ its switch: 3 fins, R*C about 5 ps
+.param bank_xpar=0.162f    $ fixed parasitic of a bankunit on x: 0.15 fF wire load, 12 aF pull-down drain
+.param fine_cf0=0.02352f   $ series capacitor of the least fine bit
+.param fine_cp0=0.05f      $ its divider capacitor; with the 0.15 fF wire load and the switch drain, 0.21 fF
+.param fine_xpar=0.15f     $ fixed wire load of a fineunit on x
+
+* the four stages
+Xs0 n3 p3 p0 n0 vring vss dcell
+Xs1 p0 n0 p1 n1 vring vss dcell
+Xs2 p1 n1 p2 n2 vring vss dcell
+Xs3 p2 n2 p3 n3 vring vss dcell
+
+* 1.0 fF wire load on every ring node (they leave the cells)
+Cwp0 p0 vss {1f*cap_scale*wire_scale}
+Cwp1 p1 vss {1f*cap_scale*wire_scale}
+Cwp2 p2 vss {1f*cap_scale*wire_scale}
+Cwp3 p3 vss {1f*cap_scale*wire_scale}
+Cwn0 n0 vss {1f*cap_scale*wire_scale}
+Cwn1 n1 vss {1f*cap_scale*wire_scale}
+Cwn2 n2 vss {1f*cap_scale*wire_scale}
+Cwn3 n3 vss {1f*cap_scale*wire_scale}
+
+* bank: bit b on every node, c = 2^b*bank_c0 + (2^b-1)*bank_xpar, switch 2^b*3 fins
+* bank6: weight 64
+Xb6p0 p0 bank6 vss vring bankunit c={64*bank_c0+63*bank_xpar} nfin={64*bank_nfin0}
+Xb6p1 p1 bank6 vss vring bankunit c={64*bank_c0+63*bank_xpar} nfin={64*bank_nfin0}
+Xb6p2 p2 bank6 vss vring bankunit c={64*bank_c0+63*bank_xpar} nfin={64*bank_nfin0}
+Xb6p3 p3 bank6 vss vring bankunit c={64*bank_c0+63*bank_xpar} nfin={64*bank_nfin0}
+Xb6n0 n0 bank6 vss vring bankunit c={64*bank_c0+63*bank_xpar} nfin={64*bank_nfin0}
+Xb6n1 n1 bank6 vss vring bankunit c={64*bank_c0+63*bank_xpar} nfin={64*bank_nfin0}
+Xb6n2 n2 bank6 vss vring bankunit c={64*bank_c0+63*bank_xpar} nfin={64*bank_nfin0}
+Xb6n3 n3 bank6 vss vring bankunit c={64*bank_c0+63*bank_xpar} nfin={64*bank_nfin0}
+* bank5: weight 32
+Xb5p0 p0 bank5 vss vring bankunit c={32*bank_c0+31*bank_xpar} nfin={32*bank_nfin0}
+Xb5p1 p1 bank5 vss vring bankunit c={32*bank_c0+31*bank_xpar} nfin={32*bank_nfin0}
+Xb5p2 p2 bank5 vss vring bankunit c={32*bank_c0+31*bank_xpar} nfin={32*bank_nfin0}
+Xb5p3 p3 bank5 vss vring bankunit c={32*bank_c0+31*bank_xpar} nfin={32*bank_nfin0}
+Xb5n0 n0 bank5 vss vring bankunit c={32*bank_c0+31*bank_xpar} nfin={32*bank_nfin0}
+Xb5n1 n1 bank5 vss vring bankunit c={32*bank_c0+31*bank_xpar} nfin={32*bank_nfin0}
+Xb5n2 n2 bank5 vss vring bankunit c={32*bank_c0+31*bank_xpar} nfin={32*bank_nfin0}
+Xb5n3 n3 bank5 vss vring bankunit c={32*bank_c0+31*bank_xpar} nfin={32*bank_nfin0}
+* bank4: weight 16
+Xb4p0 p0 bank4 vss vring bankunit c={16*bank_c0+15*bank_xpar} nfin={16*bank_nfin0}
+Xb4p1 p1 bank4 vss vring bankunit c={16*bank_c0+15*bank_xpar} nfin={16*bank_nfin0}
+Xb4p2 p2 bank4 vss vring bankunit c={16*bank_c0+15*bank_xpar} nfin={16*bank_nfin0}
+Xb4p3 p3 bank4 vss vring bankunit c={16*bank_c0+15*bank_xpar} nfin={16*bank_nfin0}
+Xb4n0 n0 bank4 vss vring bankunit c={16*bank_c0+15*bank_xpar} nfin={16*bank_nfin0}
+Xb4n1 n1 bank4 vss vring bankunit c={16*bank_c0+15*bank_xpar} nfin={16*bank_nfin0}
+Xb4n2 n2 bank4 vss vring bankunit c={16*bank_c0+15*bank_xpar} nfin={16*bank_nfin0}
+Xb4n3 n3 bank4 vss vring bankunit c={16*bank_c0+15*bank_xpar} nfin={16*bank_nfin0}
+* bank3: weight 8
+Xb3p0 p0 bank3 vss vring bankunit c={8*bank_c0+7*bank_xpar} nfin={8*bank_nfin0}
+Xb3p1 p1 bank3 vss vring bankunit c={8*bank_c0+7*bank_xpar} nfin={8*bank_nfin0}
+Xb3p2 p2 bank3 vss vring bankunit c={8*bank_c0+7*bank_xpar} nfin={8*bank_nfin0}
+Xb3p3 p3 bank3 vss vring bankunit c={8*bank_c0+7*bank_xpar} nfin={8*bank_nfin0}
+Xb3n0 n0 bank3 vss vring bankunit c={8*bank_c0+7*bank_xpar} nfin={8*bank_nfin0}
+Xb3n1 n1 bank3 vss vring bankunit c={8*bank_c0+7*bank_xpar} nfin={8*bank_nfin0}
+Xb3n2 n2 bank3 vss vring bankunit c={8*bank_c0+7*bank_xpar} nfin={8*bank_nfin0}
+Xb3n3 n3 bank3 vss vring bankunit c={8*bank_c0+7*bank_xpar} nfin={8*bank_nfin0}
+* bank2: weight 4
+Xb2p0 p0 bank2 vss vring bankunit c={4*bank_c0+3*bank_xpar} nfin={4*bank_nfin0}
+Xb2p1 p1 bank2 vss vring bankunit c={4*bank_c0+3*bank_xpar} nfin={4*bank_nfin0}
+Xb2p2 p2 bank2 vss vring bankunit c={4*bank_c0+3*bank_xpar} nfin={4*bank_nfin0}
+Xb2p3 p3 bank2 vss vring bankunit c={4*bank_c0+3*bank_xpar} nfin={4*bank_nfin0}
+Xb2n0 n0 bank2 vss vring bankunit c={4*bank_c0+3*bank_xpar} nfin={4*bank_nfin0}
+Xb2n1 n1 bank2 vss vring bankunit c={4*bank_c0+3*bank_xpar} nfin={4*bank_nfin0}
+Xb2n2 n2 bank2 vss vring bankunit c={4*bank_c0+3*bank_xpar} nfin={4*bank_nfin0}
+Xb2n3 n3 bank2 vss vring bankunit c={4*bank_c0+3*bank_xpar} nfin={4*bank_nfin0}
+* bank1: weight 2
+Xb1p0 p0 bank1 vss vring bankunit c={2*bank_c0+1*bank_xpar} nfin={2*bank_nfin0}
+Xb1p1 p1 bank1 vss vring bankunit c={2*bank_c0+1*bank_xpar} nfin={2*bank_nfin0}
+Xb1p2 p2 bank1 vss vring bankunit c={2*bank_c0+1*bank_xpar} nfin={2*bank_nfin0}
+Xb1p3 p3 bank1 vss vring bankunit c={2*bank_c0+1*bank_xpar} nfin={2*bank_nfin0}
+Xb1n0 n0 bank1 vss vring bankunit c={2*bank_c0+1*bank_xpar} nfin={2*bank_nfin0}
+Xb1n1 n1 bank1 vss vring bankunit c={2*bank_c0+1*bank_xpar} nfin={2*bank_nfin0}
+Xb1n2 n2 bank1 vss vring bankunit c={2*bank_c0+1*bank_xpar} nfin={2*bank_nfin0}
+Xb1n3 n3 bank1 vss vring bankunit c={2*bank_c0+1*bank_xpar} nfin={2*bank_nfin0}
+* bank0: weight 1
+Xb0p0 p0 bank0 vss vring bankunit c={bank_c0} nfin={bank_nfin0}
+Xb0p1 p1 bank0 vss vring bankunit c={bank_c0} nfin={bank_nfin0}
+Xb0p2 p2 bank0 vss vring bankunit c={bank_c0} nfin={bank_nfin0}
+Xb0p3 p3 bank0 vss vring bankunit c={bank_c0} nfin={bank_nfin0}
+Xb0n0 n0 bank0 vss vring bankunit c={bank_c0} nfin={bank_nfin0}
+Xb0n1 n1 bank0 vss vring bankunit c={bank_c0} nfin={bank_nfin0}
+Xb0n2 n2 bank0 vss vring bankunit c={bank_c0} nfin={bank_nfin0}
+Xb0n3 n3 bank0 vss vring bankunit c={bank_c0} nfin={bank_nfin0}
+
+* fine: bit b on every node, cf = 2^b*fine_cf0, cp = 2^b*fine_cp0 + (2^b-1)*fine_xpar, switch 2^b fins
+* fine9: weight 512
+Xf9p0 p0 fine9 vss fineunit cf={512*fine_cf0} cp={512*fine_cp0+511*fine_xpar} nfin=512
+Xf9p1 p1 fine9 vss fineunit cf={512*fine_cf0} cp={512*fine_cp0+511*fine_xpar} nfin=512
+Xf9p2 p2 fine9 vss fineunit cf={512*fine_cf0} cp={512*fine_cp0+511*fine_xpar} nfin=512
+Xf9p3 p3 fine9 vss fineunit cf={512*fine_cf0} cp={512*fine_cp0+511*fine_xpar} nfin=512
+Xf9n0 n0 fine9 vss fineunit cf={512*fine_cf0} cp={512*fine_cp0+511*fine_xpar} nfin=512
+Xf9n1 n1 fine9 vss fineunit cf={512*fine_cf0} cp={512*fine_cp0+511*fine_xpar} nfin=512
+Xf9n2 n2 fine9 vss fineunit cf={512*fine_cf0} cp={512*fine_cp0+511*fine_xpar} nfin=512
+Xf9n3 n3 fine9 vss fineunit cf={512*fine_cf0} cp={512*fine_cp0+511*fine_xpar} nfin=512
+* fine8: weight 256
+Xf8p0 p0 fine8 vss fineunit cf={256*fine_cf0} cp={256*fine_cp0+255*fine_xpar} nfin=256
+Xf8p1 p1 fine8 vss fineunit cf={256*fine_cf0} cp={256*fine_cp0+255*fine_xpar} nfin=256
+Xf8p2 p2 fine8 vss fineunit cf={256*fine_cf0} cp={256*fine_cp0+255*fine_xpar} nfin=256
+Xf8p3 p3 fine8 vss fineunit cf={256*fine_cf0} cp={256*fine_cp0+255*fine_xpar} nfin=256
+Xf8n0 n0 fine8 vss fineunit cf={256*fine_cf0} cp={256*fine_cp0+255*fine_xpar} nfin=256
+Xf8n1 n1 fine8 vss fineunit cf={256*fine_cf0} cp={256*fine_cp0+255*fine_xpar} nfin=256
+Xf8n2 n2 fine8 vss fineunit cf={256*fine_cf0} cp={256*fine_cp0+255*fine_xpar} nfin=256
+Xf8n3 n3 fine8 vss fineunit cf={256*fine_cf0} cp={256*fine_cp0+255*fine_xpar} nfin=256
+* fine7: weight 128
+Xf7p0 p0 fine7 vss fineunit cf={128*fine_cf0} cp={128*fine_cp0+127*fine_xpar} nfin=128
+Xf7p1 p1 fine7 vss fineunit cf={128*fine_cf0} cp={128*fine_cp0+127*fine_xpar} nfin=128
+Xf7p2 p2 fine7 vss fineunit cf={128*fine_cf0} cp={128*fine_cp0+127*fine_xpar} nfin=128
+Xf7p3 p3 fine7 vss fineunit cf={128*fine_cf0} cp={128*fine_cp0+127*fine_xpar} nfin=128
+Xf7n0 n0 fine7 vss fineunit cf={128*fine_cf0} cp={128*fine_cp0+127*fine_xpar} nfin=128
+Xf7n1 n1 fine7 vss fineunit cf={128*fine_cf0} cp={128*fine_cp0+127*fine_xpar} nfin=128
+Xf7n2 n2 fine7 vss fineunit cf={128*fine_cf0} cp={128*fine_cp0+127*fine_xpar} nfin=128
+Xf7n3 n3 fine7 vss fineunit cf={128*fine_cf0} cp={128*fine_cp0+127*fine_xpar} nfin=128
+* fine6: weight 64
+Xf6p0 p0 fine6 vss fineunit cf={64*fine_cf0} cp={64*fine_cp0+63*fine_xpar} nfin=64
+Xf6p1 p1 fine6 vss fineunit cf={64*fine_cf0} cp={64*fine_cp0+63*fine_xpar} nfin=64
+Xf6p2 p2 fine6 vss fineunit cf={64*fine_cf0} cp={64*fine_cp0+63*fine_xpar} nfin=64
+Xf6p3 p3 fine6 vss fineunit cf={64*fine_cf0} cp={64*fine_cp0+63*fine_xpar} nfin=64
+Xf6n0 n0 fine6 vss fineunit cf={64*fine_cf0} cp={64*fine_cp0+63*fine_xpar} nfin=64
+Xf6n1 n1 fine6 vss fineunit cf={64*fine_cf0} cp={64*fine_cp0+63*fine_xpar} nfin=64
+Xf6n2 n2 fine6 vss fineunit cf={64*fine_cf0} cp={64*fine_cp0+63*fine_xpar} nfin=64
+Xf6n3 n3 fine6 vss fineunit cf={64*fine_cf0} cp={64*fine_cp0+63*fine_xpar} nfin=64
+* fine5: weight 32
+Xf5p0 p0 fine5 vss fineunit cf={32*fine_cf0} cp={32*fine_cp0+31*fine_xpar} nfin=32
+Xf5p1 p1 fine5 vss fineunit cf={32*fine_cf0} cp={32*fine_cp0+31*fine_xpar} nfin=32
+Xf5p2 p2 fine5 vss fineunit cf={32*fine_cf0} cp={32*fine_cp0+31*fine_xpar} nfin=32
+Xf5p3 p3 fine5 vss fineunit cf={32*fine_cf0} cp={32*fine_cp0+31*fine_xpar} nfin=32
+Xf5n0 n0 fine5 vss fineunit cf={32*fine_cf0} cp={32*fine_cp0+31*fine_xpar} nfin=32
+Xf5n1 n1 fine5 vss fineunit cf={32*fine_cf0} cp={32*fine_cp0+31*fine_xpar} nfin=32
+Xf5n2 n2 fine5 vss fineunit cf={32*fine_cf0} cp={32*fine_cp0+31*fine_xpar} nfin=32
+Xf5n3 n3 fine5 vss fineunit cf={32*fine_cf0} cp={32*fine_cp0+31*fine_xpar} nfin=32
+* fine4: weight 16
+Xf4p0 p0 fine4 vss fineunit cf={16*fine_cf0} cp={16*fine_cp0+15*fine_xpar} nfin=16
+Xf4p1 p1 fine4 vss fineunit cf={16*fine_cf0} cp={16*fine_cp0+15*fine_xpar} nfin=16
+Xf4p2 p2 fine4 vss fineunit cf={16*fine_cf0} cp={16*fine_cp0+15*fine_xpar} nfin=16
+Xf4p3 p3 fine4 vss fineunit cf={16*fine_cf0} cp={16*fine_cp0+15*fine_xpar} nfin=16
+Xf4n0 n0 fine4 vss fineunit cf={16*fine_cf0} cp={16*fine_cp0+15*fine_xpar} nfin=16
+Xf4n1 n1 fine4 vss fineunit cf={16*fine_cf0} cp={16*fine_cp0+15*fine_xpar} nfin=16
+Xf4n2 n2 fine4 vss fineunit cf={16*fine_cf0} cp={16*fine_cp0+15*fine_xpar} nfin=16
+Xf4n3 n3 fine4 vss fineunit cf={16*fine_cf0} cp={16*fine_cp0+15*fine_xpar} nfin=16
+* fine3: weight 8
+Xf3p0 p0 fine3 vss fineunit cf={8*fine_cf0} cp={8*fine_cp0+7*fine_xpar} nfin=8
+Xf3p1 p1 fine3 vss fineunit cf={8*fine_cf0} cp={8*fine_cp0+7*fine_xpar} nfin=8
+Xf3p2 p2 fine3 vss fineunit cf={8*fine_cf0} cp={8*fine_cp0+7*fine_xpar} nfin=8
+Xf3p3 p3 fine3 vss fineunit cf={8*fine_cf0} cp={8*fine_cp0+7*fine_xpar} nfin=8
+Xf3n0 n0 fine3 vss fineunit cf={8*fine_cf0} cp={8*fine_cp0+7*fine_xpar} nfin=8
+Xf3n1 n1 fine3 vss fineunit cf={8*fine_cf0} cp={8*fine_cp0+7*fine_xpar} nfin=8
+Xf3n2 n2 fine3 vss fineunit cf={8*fine_cf0} cp={8*fine_cp0+7*fine_xpar} nfin=8
+Xf3n3 n3 fine3 vss fineunit cf={8*fine_cf0} cp={8*fine_cp0+7*fine_xpar} nfin=8
+* fine2: weight 4
+Xf2p0 p0 fine2 vss fineunit cf={4*fine_cf0} cp={4*fine_cp0+3*fine_xpar} nfin=4
+Xf2p1 p1 fine2 vss fineunit cf={4*fine_cf0} cp={4*fine_cp0+3*fine_xpar} nfin=4
+Xf2p2 p2 fine2 vss fineunit cf={4*fine_cf0} cp={4*fine_cp0+3*fine_xpar} nfin=4
+Xf2p3 p3 fine2 vss fineunit cf={4*fine_cf0} cp={4*fine_cp0+3*fine_xpar} nfin=4
+Xf2n0 n0 fine2 vss fineunit cf={4*fine_cf0} cp={4*fine_cp0+3*fine_xpar} nfin=4
+Xf2n1 n1 fine2 vss fineunit cf={4*fine_cf0} cp={4*fine_cp0+3*fine_xpar} nfin=4
+Xf2n2 n2 fine2 vss fineunit cf={4*fine_cf0} cp={4*fine_cp0+3*fine_xpar} nfin=4
+Xf2n3 n3 fine2 vss fineunit cf={4*fine_cf0} cp={4*fine_cp0+3*fine_xpar} nfin=4
+* fine1: weight 2
+Xf1p0 p0 fine1 vss fineunit cf={2*fine_cf0} cp={2*fine_cp0+1*fine_xpar} nfin=2
+Xf1p1 p1 fine1 vss fineunit cf={2*fine_cf0} cp={2*fine_cp0+1*fine_xpar} nfin=2
+Xf1p2 p2 fine1 vss fineunit cf={2*fine_cf0} cp={2*fine_cp0+1*fine_xpar} nfin=2
+Xf1p3 p3 fine1 vss fineunit cf={2*fine_cf0} cp={2*fine_cp0+1*fine_xpar} nfin=2
+Xf1n0 n0 fine1 vss fineunit cf={2*fine_cf0} cp={2*fine_cp0+1*fine_xpar} nfin=2
+Xf1n1 n1 fine1 vss fineunit cf={2*fine_cf0} cp={2*fine_cp0+1*fine_xpar} nfin=2
+Xf1n2 n2 fine1 vss fineunit cf={2*fine_cf0} cp={2*fine_cp0+1*fine_xpar} nfin=2
+Xf1n3 n3 fine1 vss fineunit cf={2*fine_cf0} cp={2*fine_cp0+1*fine_xpar} nfin=2
+* fine0: weight 1
+Xf0p0 p0 fine0 vss fineunit cf={fine_cf0} cp={fine_cp0} nfin=1
+Xf0p1 p1 fine0 vss fineunit cf={fine_cf0} cp={fine_cp0} nfin=1
+Xf0p2 p2 fine0 vss fineunit cf={fine_cf0} cp={fine_cp0} nfin=1
+Xf0p3 p3 fine0 vss fineunit cf={fine_cf0} cp={fine_cp0} nfin=1
+Xf0n0 n0 fine0 vss fineunit cf={fine_cf0} cp={fine_cp0} nfin=1
+Xf0n1 n1 fine0 vss fineunit cf={fine_cf0} cp={fine_cp0} nfin=1
+Xf0n2 n2 fine0 vss fineunit cf={fine_cf0} cp={fine_cp0} nfin=1
+Xf0n3 n3 fine0 vss fineunit cf={fine_cf0} cp={fine_cp0} nfin=1
+.ends ring
