@@ -1,0 +1,32 @@
+* bbpd offset: a vernier sweep of the sampling instant through one tap crossing
+* The tap pair (inp, inn) and its quadrature (qp, qn, 90 degrees later) are ideal trapezoids shaped like
+* the ring's taps: 0 to vsw with tedge ramps at ftap. clk rises once every nper/ftap + eps, so each event
+* samples eps later relative to the same crossing (rising crossing of inp for pol=0, falling for pol=1),
+* from dstart on. early turns from 0 to 1 once the sampling instant passes the detector's null;
+* dnull_ps is that null, clk's 50 % point minus the tap crossing (minus the detector's aperture delay).
+* xdut names the detector's subcircuit, so a bench can swap in a copy with mismatch.
+.param wire_scale=1
+.param ftap=4g vsw=0.62 tedge=25p pol=0 dstart=-8p eps=0.1p nev=80 nper=2 tclkr=10p tclkw=100p
+.param ttap={1/ftap} per={nper/ftap + eps} td=100p
+.param tcross={td + tedge/2 + 4/ftap + pol/(2*ftap)}
+.param tev0={tcross + dstart}
+Vdd vdd 0 {vdd}
+Vinp inp 0 pulse(0 {vsw} {td} {tedge} {tedge} {ttap/2 - tedge} {ttap})
+Vinn inn 0 pulse({vsw} 0 {td} {tedge} {tedge} {ttap/2 - tedge} {ttap})
+Vqp qp 0 pulse(0 {vsw} {td + ttap/4} {tedge} {tedge} {ttap/2 - tedge} {ttap})
+Vqn qn 0 pulse({vsw} 0 {td + ttap/4} {tedge} {tedge} {ttap/2 - tedge} {ttap})
+* two warm-up events before tev0 set the hold latch from its start-up state
+Vclk clk 0 pulse(0 {vdd} {tev0 - 2*per - tclkr/2} {tclkr} {tclkr} {tclkw} {per})
+Xdut clk inp inn qp qn early vdd 0 bbpd
+Cearly early 0 {1f*cap_scale*wire_scale}
+* uic: no operating point (the symmetric latches have none that converges at every corner); the
+* circuit starts from 0 V and settles before the first event
+.options minbreak=0.05p
+.tran 0.5p {tev0 + (nev + 0.5)*per} uic
+.meas tran e_first find v(early) at={tev0 + per/2}
+.meas tran e_last find v(early) at={tev0 + (nev - 0.5)*per}
+.meas tran tflip when v(early)={vdd/2} rise=last
+.meas tran kflip param='floor((tflip - tev0)/per)'
+.meas tran dnull_ps param='(dstart + eps*(kflip - 0.5))*1e12'
+.meas tran dly_null_ps param='(tflip - tev0 - kflip*per)*1e12'
+.end

@@ -1,0 +1,466 @@
+"""Detector timing and output-buffer duty for kokinj's blocks bench, from transistor decks.
+
+The lead's blocks command calls, with a Session of this run and corner:
+
+    from detector_timing import measure_bbpd, measure_outbuf_duty, measure_outbuf_oe, measure_div, measure_div_hop
+    bbpd = measure_bbpd(session)            # dict, see measure_bbpd
+    duty = measure_outbuf_duty(session, range(1, 33))
+    gate = measure_outbuf_oe(session)       # runts when oe switches
+    div = measure_div(session)              # ratios, power, highest clk frequency
+    hop = measure_div_hop(session)          # N changed at instants across the division cycle
+
+They run the decks benches/bbpd_*.sp, benches/outbuf_*.sp and benches/div_*.sp on the leaf cells of
+the session's netlist; each takes wire_scale (1, or 2 for the doubled-wire-load run). Mismatch is a
+threshold shift `delvtrand` on every device of a generated copy of the cell
+(ASAP7 has no mismatch models): Gaussian, sigma 15 mV / sqrt(nfin), from a fixed seed per copy.
+Every figure comes from a simulation of this call; a failed simulation or .meas raises
+SimulationFailed, and nothing is replaced by a default.
+
+From the command line (one corner, one folder of your own):
+
+    python3 benches/detector_timing.py --corner ss --folder build/dev/NAME/ss [bbpd] [outbuf]
+"""
+
+import argparse
+import math
+import random
+import re
+import statistics
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from simulate import ERROR, Corner, Session, SimulationFailed  # noqa: E402
+
+BENCHES = Path(__file__).resolve().parent
+SIGMA_VT_1FIN = 0.015  # V, threshold mismatch of a one-fin device (specification)
+TAP_SWING = 0.62       # V, the ring's tap swing (0 to about vring)
+TAP_EDGE = 25e-12      # s, 0-to-swing ramp of an ideal tap at 4 GHz
+TAP_SLOPE = 2 * TAP_SWING / TAP_EDGE  # V/s, differential slope of a tap pair at its crossing
+
+
+# ----------------------------------------------------------------------------------------------
+# Mismatch copies of a leaf cell
+# ----------------------------------------------------------------------------------------------
+
+def _subckt(netlist, name):
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*", netlist)
+    if not match:
+        raise SimulationFailed(f"no .subckt {name} in the netlist")
+    return match.group(0)
+
+
+def mismatch_copy(netlist, cell, seed, suffix):
+    """The subcircuit `cell` (and every subcircuit it instantiates) renamed CELL_SUFFIX, each device
+    given delvtrand = N(0, 15 mV / sqrt(nfin)) from random.Random(seed). Returns the text."""
+    rng = random.Random(seed)
+    done, out = set(), []
+
+    def copy(name):
+        if name in done:
+            return
+        done.add(name)
+        lines = _subckt(netlist, name).split("\n")
+        lines[0] = re.sub(rf"(?i)^(\.subckt\s+){re.escape(name)}\b", rf"\g<1>{name}_{suffix}", lines[0])
+        for i, line in enumerate(lines):
+            words = line.split()
+            if not words or words[0].startswith(("*", ".")):
+                continue
+            if re.match(r"(?i)^[nm]", words[0]) and len(words) > 5 and re.match(r"(?i)^[np]mos_", words[5]):
+                nfin = re.search(r"(?i)\bnfin\s*=\s*([0-9.]+)", line)
+                if not nfin:
+                    raise SimulationFailed(f"{name}: device without nfin: {line}")
+                sigma = SIGMA_VT_1FIN / math.sqrt(float(nfin.group(1)))
+                lines[i] = line + f" delvtrand={rng.gauss(0.0, sigma):.6f}"
+            elif words[0][0] in "xX":
+                child = words[-1]
+                if re.search(rf"(?im)^\.subckt\s+{re.escape(child)}\s", netlist):
+                    copy(child)
+                    lines[i] = " ".join(words[:-1] + [f"{child}_{suffix}"])
+        out.append("\n".join(lines))
+
+    copy(cell)
+    return "\n".join(out) + "\n"
+
+
+class _WireScaled:
+    """The session, with wire_scale set in every deck it runs (1 nominal, 2 for doubled wire loads)."""
+
+    def __init__(self, session, wire_scale):
+        self._session, self._wire = session, wire_scale
+
+    def __getattr__(self, name):
+        return getattr(self._session, name)
+
+    def run(self, deck, params=None, name=None, may_fail=()):
+        return self._session.run(deck, dict(params or {}) | {"wire_scale": self._wire}, name=name,
+                                 may_fail=may_fail)
+
+
+def _deck(name):
+    return (BENCHES / name).read_text()
+
+
+def _netlist(session):
+    return Path(session.netlist).read_text()
+
+
+def _need(figures, *names):
+    for name in names:
+        value = figures.get(name)
+        if value is None or not math.isfinite(value):
+            raise SimulationFailed(f"figure {name} missing or failed: {figures}")
+    return [figures[name] for name in names]
+
+
+# ----------------------------------------------------------------------------------------------
+# bbpd
+# ----------------------------------------------------------------------------------------------
+
+def _bbpd_null(session, pol, ftap="4g", tedge="25p", tag=""):
+    """The detector's null (clk 50 % minus tap crossing, s) for one crossing polarity: a coarse
+    vernier sweep, then a fine one around the coarse result."""
+    deck = BENCHES / "bbpd_offset.sp"
+    base = {"pol": pol, "ftap": ftap, "tedge": tedge, "nper": 1}
+    coarse = session.run(deck, base | {"dstart": "-16p", "eps": "0.4p", "nev": 45},
+                         name=f"bbpd_null{tag}_p{pol}_coarse")
+    _need(coarse, "e_first", "e_last")
+    if coarse["e_first"] > 0.1 or coarse["e_last"] < 0.5:
+        raise SimulationFailed(f"bbpd null outside -16..+2 ps (pol {pol}): {coarse}")
+    (d0,) = _need(coarse, "dnull_ps")
+    fine = session.run(deck, base | {"dstart": f"{d0 - 0.6:.4f}p", "eps": "0.02p", "nev": 60},
+                       name=f"bbpd_null{tag}_p{pol}_fine")
+    _need(fine, "e_first", "e_last")
+    if fine["e_first"] > 0.1 or fine["e_last"] < 0.5:
+        raise SimulationFailed(f"bbpd fine sweep missed the null (pol {pol}): {fine}")
+    dnull, dly = _need(fine, "dnull_ps", "dly_null_ps")
+    return dnull * 1e-12, dly * 1e-12
+
+
+def _bbpd_mismatch(session, seeds, center, span=1.2e-12, eps=0.05e-12):
+    """Nulls of mismatched copies (s), all in one deck on the same ideal taps (pol 0)."""
+    netlist = _netlist(session)
+    text = _deck("bbpd_offset.sp")
+    inst = "Xdut clk inp inn qp qn early vdd 0 bbpd"
+    if inst not in text:
+        raise SimulationFailed("bbpd_offset.sp: instance line not found")
+    cells, lines, meas = [], [], []
+    for seed in seeds:
+        cells.append(mismatch_copy(netlist, "bbpd", seed, f"s{seed}"))
+        lines.append(f"Xdut{seed} clk inp inn qp qn early{seed} vdd 0 bbpd_s{seed}\n"
+                     f"Cearly{seed} early{seed} 0 {{1f*cap_scale*wire_scale}}")
+        meas.append(f".meas tran ef{seed} find v(early{seed}) at={{tev0 + per/2}}\n"
+                    f".meas tran el{seed} find v(early{seed}) at={{tev0 + (nev - 0.5)*per}}\n"
+                    f".meas tran tf{seed} when v(early{seed})={{vdd/2}} rise=last\n"
+                    f".meas tran dn{seed} param='(dstart + eps*(floor((tf{seed} - tev0)/per) - 0.5))*1e12'")
+    body = text.replace(inst + "\nCearly early 0 {1f*cap_scale*wire_scale}", "\n".join(lines))
+    body = re.sub(r"(?m)^\.meas.*\n?", "", body)
+    body = body.replace(".end", "\n".join(meas) + "\n.end")
+    # the copies go in front of the deck's body (after its title line)
+    title, rest = body.split("\n", 1)
+    deck = title + "\n" + "".join(cells) + rest
+    nev = int(round(2 * span / eps))
+    figures = session.run(deck, {"pol": 0, "nper": 1, "dstart": f"{(center - span) * 1e12:.4f}p",
+                                 "eps": f"{eps * 1e12:.4f}p", "nev": nev}, name="bbpd_mismatch")
+    nulls = []
+    for seed in seeds:
+        first, last, dn = _need(figures, f"ef{seed}", f"el{seed}", f"dn{seed}")
+        if first > 0.1 or last < 0.5:
+            raise SimulationFailed(f"bbpd seed {seed}: null outside +-{span * 1e12:.1f} ps of nominal")
+        nulls.append(dn * 1e-12)
+    return nulls
+
+
+def _bbpd_delay(session, dnull, dd, name, may_fail=()):
+    return session.run(BENCHES / "bbpd_delay.sp", {"dnull": f"{dnull * 1e12:.4f}p", "dd": dd}, name=name,
+                       may_fail=may_fail)
+
+
+def measure_bbpd(session, seeds=range(1, 33), wire_scale=1):
+    """Detector timing at the session's corner, taps as ideal 0..0.62 V trapezoids (25 ps ramps, 4 GHz).
+
+    Returns (times in ps, charges in fC, power in uW):
+      aperture_ps            clk's 50 % point to the instant the detector samples (mean of both
+                             polarities): the smp trim absorbs it (systematic, same for every unit)
+      aperture_2g_ps         the same with 2 GHz taps (50 ps ramps)
+      polarity_skew_ps       half the difference of the nulls at a rising and a falling crossing:
+                             systematic, opposite in the two lock polarities, no trim removes it
+      offset_mean_ps         mean shift of the mismatched copies' nulls from the nominal one
+      offset_sigma_ps        sigma of the nulls over the seeds (latch offset through the tap slope)
+      offset_sigma_mv        the same as an input-referred differential voltage at the 4 GHz slope
+      timing_error_ps        |polarity_skew| + |offset_mean| + 3 offset_sigma (against 2.6 ps)
+      dly_rise_ps, dly_fall_ps   clk to early (50 %), 10 ps from the null (0.5 V differential)
+      dly_1p_ps              the slower of the two, 1 ps from the null
+      dly_null_ps            clk to early for the fine vernier event that crossed the null, within
+                             0.02 ps (1 mV) of it: the metastable case, still decided while clk is high
+      power_uw, qkick_fc     supply power at 250 MHz, kickback charge into one tap per sample
+    """
+    session = _WireScaled(session, wire_scale)
+    seeds = list(seeds)
+    rise, dly_r = _bbpd_null(session, 0)
+    fall, dly_f = _bbpd_null(session, 1)
+    rise2, _ = _bbpd_null(session, 0, ftap="2g", tedge="50p", tag="_2g")
+    fall2, _ = _bbpd_null(session, 1, ftap="2g", tedge="50p", tag="_2g")
+    center = 0.5 * (rise + fall)
+    nulls = _bbpd_mismatch(session, seeds, rise)
+    mean_shift = statistics.fmean(nulls) - rise
+    sigma = statistics.stdev(nulls)
+    out = {
+        "aperture_ps": -center * 1e12,
+        "aperture_2g_ps": -0.5 * (rise2 + fall2) * 1e12,
+        "polarity_skew_ps": 0.5 * (rise - fall) * 1e12,
+        "offset_mean_ps": mean_shift * 1e12,
+        "offset_sigma_ps": sigma * 1e12,
+        "offset_sigma_mv": sigma * TAP_SLOPE * 1e3,
+        "seeds": len(seeds),
+        "dly_null_ps": max(dly_r, dly_f) * 1e12,
+    }
+    out["timing_error_ps"] = abs(out["polarity_skew_ps"]) + abs(out["offset_mean_ps"]) + 3 * out["offset_sigma_ps"]
+    nominal = _bbpd_delay(session, center, "10p", "bbpd_delay")
+    out["dly_rise_ps"], out["dly_fall_ps"], out["power_uw"], out["qkick_fc"] = _need(
+        nominal, "dly_rise_ps", "dly_fall_ps", "power_uw", "qkick_fc")
+    near = _bbpd_delay(session, center, "1p", "bbpd_delay_1p")
+    out["dly_1p_ps"] = max(_need(near, "dly_rise_ps", "dly_fall_ps"))
+    return out
+
+
+# ----------------------------------------------------------------------------------------------
+# outbuf
+# ----------------------------------------------------------------------------------------------
+
+def measure_outbuf_duty(session, seeds=range(1, 33), wire_scale=1):
+    """Output duty at 4 GHz (ideal taps, 25 ps ramps; out into 20 fF plus wire), nominal and over
+    mismatch seeds, all copies in one deck on the same taps. Returns (duty in %, power in uW):
+      duty_nominal_pct, duty_mean_pct, duty_sigma_pct, duty_low_pct (mean - 3 sigma),
+      duty_high_pct (mean + 3 sigma), duty_min_pct, duty_max_pct (over the seeds), seeds,
+      power_uw (nominal, 4 GHz)."""
+    session = _WireScaled(session, wire_scale)
+    seeds = list(seeds)
+    nominal = session.run(BENCHES / "outbuf_duty.sp", name="outbuf_duty")
+    out = {"duty_nominal_pct": _need(nominal, "duty_pct")[0], "power_uw": _need(nominal, "power_uw")[0]}
+    netlist = _netlist(session)
+    text = _deck("outbuf_duty.sp")
+    inst = "Xdut inp inn oe out vdd 0 outbuf\nCload out 0 {20f*cap_scale + 1f*cap_scale*wire_scale}"
+    if inst not in text:
+        raise SimulationFailed("outbuf_duty.sp: instance lines not found")
+    cells, lines = [], []
+    for seed in seeds:
+        cells.append(mismatch_copy(netlist, "outbuf", seed, f"s{seed}"))
+        lines.append(f"Xdut{seed} inp inn oe out{seed} vdd 0 outbuf_s{seed}\n"
+                     f"Cload{seed} out{seed} 0 {{20f*cap_scale + 1f*cap_scale*wire_scale}}")
+    body = text.replace(inst, "\n".join(lines))
+    meas = [line for line in body.split("\n") if line.startswith(".meas") and "v(out)" in line]
+    body = "\n".join(line for line in body.split("\n") if not line.startswith(".meas"))
+    extra = []
+    for seed in seeds:
+        for line in meas:
+            name = line.split()[2]
+            extra.append(line.replace(f" {name} ", f" {name}_{seed} ", 1).replace("v(out)", f"v(out{seed})"))
+        extra.append(f".meas tran duty_{seed} param='100*(hi1_{seed} + hi2_{seed} + hi3_{seed} + hi4_{seed})"
+                     f"/(tr5_{seed} - tr1_{seed})'")
+    body = body.replace("\n.end", "\n" + "\n".join(extra) + "\n.end")
+    title, rest = body.split("\n", 1)
+    figures = session.run(title + "\n" + "".join(cells) + rest, name="outbuf_duty_mismatch")
+    duties = [_need(figures, f"duty_{seed}")[0] for seed in seeds]
+    mean, sigma = statistics.fmean(duties), statistics.stdev(duties)
+    out |= {"duty_mean_pct": mean, "duty_sigma_pct": sigma, "duty_low_pct": mean - 3 * sigma,
+            "duty_high_pct": mean + 3 * sigma, "duty_min_pct": min(duties), "duty_max_pct": max(duties),
+            "seeds": len(seeds)}
+    return out
+
+
+def _pulses(path, vdd):
+    """Pulses of out in outbuf_oe.txt (time, out, time, oe): high widths, runts, out while oe low."""
+    rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    t = [float(r[0]) for r in rows]
+    v = [float(r[1]) for r in rows]
+    oe = [float(r[3]) for r in rows]
+    lo, mid, hi = 0.1 * vdd, 0.5 * vdd, 0.9 * vdd
+    widths, runts, rise = [], 0, None
+    state, peak_reached = "low", False
+    for i in range(1, len(t)):
+        if state == "low":
+            if v[i] > lo >= v[i - 1]:
+                state, peak_reached = "up", False
+        elif state == "up":  # above 10 %: a pulse has started
+            if v[i] > mid >= v[i - 1]:
+                rise = t[i - 1] + (mid - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1])
+            if v[i] > hi:
+                peak_reached = True
+            if v[i] < mid <= v[i - 1] and rise is not None:
+                fall = t[i - 1] + (v[i - 1] - mid) * (t[i] - t[i - 1]) / (v[i - 1] - v[i])
+                widths.append(fall - rise)
+                rise = None
+            if v[i] < lo <= v[i - 1]:
+                if not peak_reached:
+                    runts += 1
+                state = "low"
+    return t, v, oe, widths, runts
+
+
+def measure_outbuf_oe(session, ftap="4g", dstep="6.1p", nedge=42, wire_scale=1):
+    """oe toggled at nedge phases dstep apart across a tap period (benches/outbuf_oe.sp). Returns
+    runts (count of runt pulses: narrower than 40 % of a period or never reaching 90 % of vdd),
+    min_high_ps, max_high_ps, pulses, oe_low_vmax (highest out once oe has been low 3 periods,
+    over every low phase of oe), power_uw. The enable itself passes ideal (20 ps edges)."""
+    session = _WireScaled(session, wire_scale)
+    figures = session.run(BENCHES / "outbuf_oe.sp", {"ftap": ftap, "dstep": dstep, "nedge": nedge},
+                          name="outbuf_oe")
+    _need(figures, "power_uw")
+    vdd = session.corner.vdd
+    t, v, oe, widths, runts = _pulses(Path(session.folder) / "outbuf_oe.txt", vdd)
+    freq = float(re.sub("g$", "e9", ftap)) if isinstance(ftap, str) else float(ftap)
+    period = 1.0 / freq
+    narrow = sum(1 for w in widths if w < 0.4 * period)
+    # out while oe has been low for at least 3 tap periods
+    worst, low_since = 0.0, None
+    for i in range(len(t)):
+        if oe[i] < 0.5 * vdd:
+            low_since = t[i] if low_since is None else low_since
+            if t[i] - low_since > 3 * period:
+                worst = max(worst, v[i])
+        else:
+            low_since = None
+    if not widths:
+        raise SimulationFailed("outbuf_oe: no pulse on out")
+    return {"runts": runts + narrow, "min_high_ps": min(widths) * 1e12, "max_high_ps": max(widths) * 1e12,
+            "pulses": len(widths), "oe_low_vmax": worst, "power_uw": figures["power_uw"]}
+
+
+# ----------------------------------------------------------------------------------------------
+# div
+# ----------------------------------------------------------------------------------------------
+
+def _div_ok(session, nsel, fclk, name):
+    """True when four consecutive output periods all equal nsel clk periods (benches/div_ratio.sp)."""
+    try:
+        figures = session.run(BENCHES / "div_ratio.sp", {"nsel": nsel, "fclk": f"{fclk:.6g}"}, name=name)
+    except SimulationFailed:
+        # out did not toggle four times: the divider failed at this frequency. Any other error stands.
+        log = (Path(session.folder) / f"{name}.log").read_text(errors="replace")
+        errors = [line for line in log.splitlines() if ERROR.search(line)]
+        if errors and all(line.strip().startswith("Error: measure") for line in errors):
+            return False, {}
+        raise
+    ratios = [figures.get(f"r{k}") for k in range(1, 5)]
+    return all(r is not None and math.isfinite(r) and abs(r - nsel) < 0.05 for r in ratios), figures
+
+
+def measure_div(session, f_use=4e9, f_low=1.5e9, f_search=(4e9, 48e9), bisect=7, wire_scale=1):
+    """Divider at the session's corner, clk an ideal tap (0..0.62 V, ramps a tenth of the period).
+    Returns: ratios_ok (1 when N = 8..16 all divide exactly at f_use and at f_low), power_uw
+    (N = 16 at f_use), fmax_ghz (highest clk frequency, found by bisection in f_search, at which
+    N = 8, 9, 15 and 16 all divide exactly; if every step passes, it is the search's own limit and
+    fmax_at_limit is 1), fmax_all_ok (1 when all N = 8..16 divide at fmax)."""
+    session = _WireScaled(session, wire_scale)
+    out = {}
+    ok = True
+    for f in (f_use, f_low):
+        for nsel in range(8, 17):
+            good, figures = _div_ok(session, nsel, f, f"div_ratio_{nsel}_{f / 1e9:.2f}g")
+            ok &= good
+            if nsel == 16 and f == f_use:
+                out["power_uw"] = _need(figures, "power_uw")[0]
+    out["ratios_ok"] = 1.0 if ok else 0.0
+    lo, hi = f_search
+    for k in range(bisect):
+        mid = math.sqrt(lo * hi)
+        if all(_div_ok(session, n, mid, f"div_fmax_{k}_{n}")[0] for n in (8, 9, 15, 16)):
+            lo = mid
+        else:
+            hi = mid
+    out["fmax_ghz"] = lo / 1e9
+    out["fmax_at_limit"] = 1.0 if hi == f_search[1] else 0.0
+    out["fmax_all_ok"] = 1.0 if all(_div_ok(session, n, lo, f"div_fmax_all_{n}")[0] for n in range(8, 17)) else 0.0
+    return out
+
+
+def _edges(path, vdd):
+    rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    edges = []
+    for (t0, v0, *_), (t1, v1, *_) in zip(rows, rows[1:]):
+        t0, v0, t1, v1 = float(t0), float(v0), float(t1), float(v1)
+        if v0 < vdd / 2 <= v1:
+            edges.append(t0 + (vdd / 2 - v0) * (t1 - t0) / (v1 - v0))
+    return edges
+
+
+def measure_div_hop(session, pairs=((8, 16), (15, 16), (8, 15), (10, 13), (12, 11), (9, 14)), fclk=4e9,
+                    nchange=16, nhold=3, wire_scale=1):
+    """N switched between each pair nchange times per run, each change at a phase of the division
+    cycle further along a golden-ratio sequence (benches/div_hop.sp). Across each change the
+    periods must run old..., new...: the change takes effect at one division boundary. A change
+    that arrives while the program latches close (their aperture, tens of ps before a boundary)
+    may leave one period of a third value at that boundary, a mix of old and new bits; it is
+    counted apart. Returns changes (tested), bad_changes (any other pattern: a short or long
+    period away from the boundary, a return to the old ratio, no change), bad_cycles (periods of
+    neither ratio, boundary mixes excluded), boundary_mixed (changes that left one mixed period
+    at their boundary), latency_max_cycles (output periods from a change to the first period at
+    the new ratio, the period holding the change counted as 1)."""
+    session = _WireScaled(session, wire_scale)
+    tclk = 1.0 / fclk
+    tfirst = 300e-12 + 3 * 16 * tclk + 0.37 * tclk   # as in the deck (tshift 0)
+    thold = nhold * 16 * tclk
+    change = [tfirst + k * thold + ((0.618 * k) % 1.0) * 16 * tclk for k in range(nchange + 1)]
+    bad_cycles = bad_changes = changes = latency = mixed = 0
+    failures = []
+    for na, nb in pairs:
+        name = f"div_hop_{na}_{nb}"
+        figures = session.run(BENCHES / "div_hop.sp", {"na": na, "nb": nb, "fclk": f"{fclk:.6g}",
+                                                       "nchange": nchange, "nhold": nhold}, name=name)
+        _need(figures, "nrise_t")
+        wave = Path(session.folder) / f"{name}.txt"
+        (Path(session.folder) / "div_hop.txt").replace(wave)
+        edges = _edges(wave, session.corner.vdd)
+        periods = [((b - a) / tclk, b) for a, b in zip(edges, edges[1:]) if a > tfirst - 2 * 16 * tclk]
+        odd = sum(1 for p, _ in periods if abs(p - round(p)) > 0.05 or round(p) not in (na, nb))
+        for k in range(nchange):
+            old, new = (na, nb) if k % 2 == 0 else (nb, na)
+            # periods ending after change k and up to change k + 1 (the one holding it included)
+            seen = [round(p) for p, end in periods if change[k] < end <= change[k + 1]]
+            changes += 1
+            first_new = next((i for i, v in enumerate(seen) if v == new), None)
+            head = seen[:first_new] if first_new is not None else seen
+            clean = first_new is not None and all(v == new for v in seen[first_new:])
+            if clean and all(v == old for v in head):
+                latency = max(latency, first_new + 1)
+            elif clean and head and all(v == old for v in head[:-1]) and head[-1] not in (old, new):
+                mixed += 1
+                odd -= 1
+                latency = max(latency, first_new + 1)
+                failures.append((na, nb, k, seen[:6], "mixed at the boundary"))
+            else:
+                bad_changes += 1
+                failures.append((na, nb, k, seen[:6], "bad"))
+        bad_cycles += odd
+    for na, nb, k, seen, what in failures:
+        print(f"div hop {na}<->{nb}, change {k}: periods after it {seen} ({what})", file=sys.stderr)
+    return {"changes": changes, "bad_changes": bad_changes, "bad_cycles": bad_cycles,
+            "boundary_mixed": mixed, "latency_max_cycles": latency}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("what", nargs="*", default=["bbpd", "outbuf", "div"])
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder", type=Path)
+    parser.add_argument("--seeds", type=int, default=32)
+    parser.add_argument("--wire-scale", type=float, default=1.0)
+    args = parser.parse_args(argv)
+    session = Session(args.folder, Corner.from_limits(args.corner))
+    seeds = range(1, args.seeds + 1)
+    results = {}
+    if "bbpd" in args.what:
+        results.update({f"bbpd_{k}": v for k, v in measure_bbpd(session, seeds, wire_scale=args.wire_scale).items()})
+    if "outbuf" in args.what:
+        results.update({f"outbuf_{k}": v for k, v in measure_outbuf_duty(session, seeds, wire_scale=args.wire_scale).items()})
+        results.update({f"outbuf_oe_{k}": v for k, v in measure_outbuf_oe(session, wire_scale=args.wire_scale).items()})
+    if "div" in args.what:
+        results.update({f"div_{k}": v for k, v in measure_div(session, wire_scale=args.wire_scale).items()})
+        results.update({f"div_hop_{k}": v for k, v in measure_div_hop(session, wire_scale=args.wire_scale).items()})
+    for key, value in results.items():
+        print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
