@@ -1,6 +1,6 @@
 """Detector timing and output-buffer duty for kokinj's blocks bench, from transistor decks.
 
-The lead's blocks command calls, with a Session of this run and corner:
+The blocks bench calls, with a Session of this run and corner:
 
     from detector_timing import measure_bbpd, measure_outbuf_duty, measure_outbuf_oe, measure_div, measure_div_hop
     bbpd = measure_bbpd(session)            # dict, see measure_bbpd

@@ -19,6 +19,7 @@ minutes a corner, measure_injection (ratios 8, 12, 16) 10 to 11.5 minutes a corn
 """
 
 import math
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -98,17 +99,19 @@ def run_codes(session, codes, periods, *, settle=2.0, cycles=5, spare=1.5, steps
         starts.append(t)
         t += (settle + cycles + spare) * p
     tstop = t
-    tmax = min(periods) / steps
+    # At most 3 ps a step: with the divider and the detector on the taps, larger steps stop the
+    # transient at start-up ("timestep too small" at the bias's reference node).
+    tmax = min(min(periods) / steps, 3e-12)
     text = SWEEP_DECK.read_text()
     text += _code_sources(starts, codes)
     text += (".control\n"
              f"tran {tmax:.4e} {tstop:.6e} 0 {tmax:.4e} uic\n"
              "let vd = v(p0)-v(n0)\n"
              "let isup = -i(Vdd)\n"
-             "wrdata ring_sweep_wave.txt vd isup v(vring)\n"
+             f"wrdata {name}_wave.txt vd isup v(vring)\n"
              ".endc\n.end\n")
     session.run(text, params=params, name=name)
-    time, (vd, isup, vring) = _read_wave(session.folder / "ring_sweep_wave.txt", 3)
+    time, (vd, isup, vring) = _read_wave(session.folder / f"{name}_wave.txt", 3)
     xs = crossings(time, vd)
     vdd = session.corner.vdd
     out = []
@@ -169,7 +172,7 @@ def fine_weight_codes(bank):
 
 
 def measure_fine_weights(session, bank, period, name="ring_fine", params=None):
-    """Fine weights at one bank code, 80 steps a cycle and 8 cycles a code.
+    """Fine weights at one bank code, 80 steps a cycle and 5 cycles a code.
 
     Returns {'bank', 'f0_hz' (fine 0), 'weight' (10 fractional frequency drops, one per bit, each against the
     mean of the fine-0 codes around it), 'range' (fine 1023, same way), 'carry' ({b: drop from 2^b - 1 to 2^b}),
@@ -177,8 +180,8 @@ def measure_fine_weights(session, bank, period, name="ring_fine", params=None):
     Single-bit weights from fine 0 carry the ring's 1/C curvature (the largest bit reads about 0.5 % light at
     4 GHz), so binary exactness is judged by the carries, which compare neighbouring codes."""
     codes = fine_weight_codes(bank)
-    res = run_codes(session, codes, [period(*c) for c in codes], settle=2.5, cycles=8, spare=1.0, steps=80,
-                    lead=10e-9, name=name, params=params)
+    res = run_codes(session, codes, [period(*c) for c in codes], settle=2.0, cycles=5, spare=1.0, steps=80,
+                    lead=6e-9, name=name, params=params)
     f = [r[0] for r in res]
     drop = lambda i: 1.0 - f[i] / (0.5 * (f[i - 1] + f[i + 1]))
     weight = [drop(1 + 2 * b) for b in range(10)]
@@ -193,43 +196,51 @@ def measure_fine_weights(session, bank, period, name="ring_fine", params=None):
             "dnl_lsb": dnl}
 
 
-def measure_tuning(session, fine_banks=None, params=None):
+def measure_tuning(session, fine_banks=None, params=None, workers=2):
     """The ring's frequency against its codes at the session's corner.
 
     Returns a dict:
       corner, vdd
       f_fine0_hz[128], f_fine1023_hz[128]  every bank code at fine 0 and at fine 1023
       power_fine0_w[128], vring_v[128]     supply power (bias and ring, at vdd) and vring at fine 0
-      fine: [measure_fine_weights(...)]    at the bank codes nearest 4.0 and 2.0 GHz (or fine_banks)
+      fine: [measure_fine_weights(...)]    at the bank code that the ends' period model puts at 4.0 GHz
+                                           (or fine_banks)
       summary: fmax_hz, fmin_hz, spans, bank steps and overlaps over the frequency plan, LSB at 4 GHz,
                power at the code nearest 4 GHz
-    The whole measurement is a calibration run, four or five sweep runs and two fine runs (10 to 11 minutes
-    at one corner on one core, measured)."""
-    # calibration: the two ends of the range, held a fixed time (long enough for the slowest corner)
+    A calibration run, then the sweep runs and the fine runs, `workers` at a time, each in its own
+    folder under the session's."""
     ends = run_codes(session, [(0, 0), (BANK_CODES - 1, FINE_FULL)], [1.0 / 3.0e9, 1.0 / 0.55e9],
                      settle=2.0, cycles=4, spare=0.5, steps=200, name="ring_ends", params=params)
     period = _period_model(ends[0][0], ends[1][0])
+    if fine_banks is None:
+        fine_banks = [min(range(BANK_CODES), key=lambda n: abs(period(n, FINE_FULL // 2) / 1.15 - 0.25e-9))]
+    sweeps = _bank_runs(period)
+    jobs = [("sweep", k, codes) for k, codes in enumerate(sweeps)] + [("fine", k, bank) for k, bank in enumerate(fine_banks)]
+
+    def run(job):
+        kind, k, what = job
+        worker = session.worker(f"{kind}{k}")
+        if kind == "sweep":
+            return run_codes(worker, what, [1.15 * period(*c) for c in what], settle=1.5, cycles=3, spare=0.8,
+                             name=f"ring_sweep{k}", params=params)
+        return measure_fine_weights(worker, what, lambda b, m: 1.15 * period(b, m), name=f"ring_fine{k}",
+                                    params=params)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        done = list(pool.map(run, jobs))
     f0 = [math.nan] * BANK_CODES
     f1 = [math.nan] * BANK_CODES
     p0 = [math.nan] * BANK_CODES
     v0 = [math.nan] * BANK_CODES
-    for k, codes in enumerate(_bank_runs(period)):
-        res = run_codes(session, codes, [1.15 * period(*c) for c in codes], settle=1.5, cycles=4, spare=1.0,
-                        name=f"ring_sweep{k}", params=params)
+    for codes, res in zip(sweeps, done):
         for code, (f, p, v) in zip(codes, res):
             if code[1] == 0:
                 f0[code[0]], p0[code[0]], v0[code[0]] = f, p, v
             else:
                 f1[code[0]] = f
     table = {"corner": session.corner.name, "vdd": session.corner.vdd, "params": dict(params or {}),
-             "f_fine0_hz": f0, "f_fine1023_hz": f1, "power_fine0_w": p0, "vring_v": v0}
-    if fine_banks is None:
-        fine_banks = [_nearest_bank(table, 4.0e9), _nearest_bank(table, 2.0e9)]
-    fine = []
-    for k, bank in enumerate(fine_banks):
-        fine.append(measure_fine_weights(session, bank, lambda b, m: 1.15 * period(b, m), name=f"ring_fine{k}",
-                                         params=params))
-    table["fine"] = fine
+             "f_fine0_hz": f0, "f_fine1023_hz": f1, "power_fine0_w": p0, "vring_v": v0,
+             "fine": done[len(sweeps):]}
     table["summary"] = summarize(table)
     return table
 
@@ -260,7 +271,7 @@ def summarize(table):
     pairs = sorted(set([n for n in used if n + 1 < BANK_CODES] + [n - 1 for n in used if n >= 1]))
     near4 = sorted(set(n for m in used_by[4.0e9] for n in (m - 1, m) if 0 <= n < BANK_CODES - 1))
     n4 = _nearest_bank(table, 4.0e9)
-    fine4 = next((w for w in table.get("fine", []) if w["bank"] == n4), None)
+    fine4 = min(table.get("fine", []), key=lambda w: abs(w["bank"] - n4), default=None)
     covered = all(any(f1[n] < fp < f0[n] for n in range(BANK_CODES)) for fp in PLAN_HZ)
     overlap_min = float(min(overlap[n] for n in pairs)) if pairs else math.nan
     return {

@@ -109,7 +109,19 @@ class Session:
             self.header.write_text(f"* {self.corner.name}\n" + self.corner.header())
             self.netlist = dev_netlist(self.folder)
             self.env = dict(os.environ) | spiceinit(self.folder)
+        # Decks include the project's files as $ROOT/...; ngspice reads it from the environment.
+        self.env["ROOT"] = str(ROOT)
         self.runs = 0
+
+    def worker(self, name):
+        """A session of its own for a run that goes side by side with others: same corner, header,
+        netlist and environment, its own folder under this one's."""
+        other = object.__new__(Session)
+        other.__dict__.update(self.__dict__)
+        other.folder = self.folder / name
+        other.folder.mkdir(parents=True, exist_ok=True)
+        other.runs = 0
+        return other
 
     def run(self, deck, params=None, name=None, may_fail=(), timeout_minutes=60):
         """Run one deck (a path or its text) with .param overrides; returns {figure: value}.
