@@ -92,6 +92,14 @@ def measure_pulse_timing(session, params=None):
     return out
 
 
+def measure_trim_step(session, width, params=None):
+    """The smp trim's mean step (ps) at one width code: (trim 15 - trim 0) / 15."""
+    deck = BENCHES / "pulse_timing.sp"
+    figures = session.run(deck, {**(params or {}), "w": width}, name=f"pulse_timing_w{width}")
+    first, last = _need(figures, ["smp_t0", f"smp_t{TRIM_CODES[-1]}"], deck.name)
+    return (last - first) / (len(TRIM_CODES) - 1)
+
+
 def _analysis_free(deck):
     """A deck's circuit without its own analysis (everything from the '* analysis' line on)."""
     text = deck.read_text()

@@ -1,0 +1,86 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import os
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import loop_run  # noqa: E402
+import pulse_timing  # noqa: E402
+import ring_tuning  # noqa: E402
+from simulate import ROOT, Corner, Session, SimulationFailed  # noqa: E402
+
+LOOP_TABLE = "loop_cycles_r16.csv"
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def note(text):
+    print(f"# {text}", flush=True)
+
+
+# ---- BENCHES ------------------------------------------------------------------------------------
+
+def blocks(session):
+    table = ring_tuning.measure_tuning(session)
+    summary = table["summary"]
+    for name in ("ring_fmin_ghz", "ring_fmax_ghz", "band_overlap_pct"):
+        say(name, summary[name])
+    say("bank_step_max_near4g_pct", 100 * summary["bank_step_max_near4g"])
+    say("fine_lsb_near4g_ppm", 1e6 * summary["fine_lsb_near4g"])
+    say("fine_range_near4g_pct", 100 * summary["fine_range_near4g"])
+    say("fine_dnl_worst_lsb", max(abs(v) for v in summary["fine_dnl_lsb_near4g"].values()))
+    say("bank_near4g", summary["bank_near4g"])
+    say("plan_covered", int(summary["plan_covered"]))
+    say("bank_monotonic", int(summary["monotonic_bank"]))
+    return 0
+
+
+def loop(session, cycles=loop_run.RUN_CYCLES):
+    step = pulse_timing.measure_trim_step(session, loop_run.WIDTH_CODE)
+    result, rows = loop_run.run_loop(session, step, ratio=16, cycles_after_release=cycles)
+    result["trim_step_ps"] = step
+    with open(session.folder / LOOP_TABLE, "w", newline="") as stream:
+        out = csv.writer(stream)
+        out.writerow(["ref_cycle", "freq_error_ppm", "phase_rad", "locked", "oe", "fine"])
+        for k, f, p, lk, oe, fine in rows:
+            out.writerow([k, f"{f:.3f}", f"{p:.5f}", lk, oe, f"{fine:.1f}"])
+    for key, value in result.items():
+        say(key, value)
+    note(f"per-cycle table: {session.folder / LOOP_TABLE}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="kokinj's command benches: blocks or loop, at one corner")
+    parser.add_argument("mode", choices=("blocks", "loop"))
+    parser.add_argument("--corner", help="run from the command line at this corner (not under signoff)")
+    parser.add_argument("--cycles", type=int, default=loop_run.RUN_CYCLES,
+                        help="loop: reference cycles after reset (a shorter run while designing)")
+    args = parser.parse_args(argv)
+    if args.corner:
+        corner = Corner.from_limits(args.corner)
+        session = Session(ROOT / "build" / "dev" / f"bench-{args.mode}-{corner.name}-{args.cycles}", corner)
+    elif "SIGNOFF_HEADER" in os.environ:
+        session = Session()
+    else:
+        print("Error: no $SIGNOFF_HEADER: run under signoff, or give --corner", file=sys.stderr)
+        return 2
+    note(f"kokinj {args.mode} bench at corner {session.corner.name}, work folder {session.folder}")
+    started = time.time()
+    try:
+        status = blocks(session) if args.mode == "blocks" else loop(session, args.cycles)
+    except (SimulationFailed, FileNotFoundError, ValueError) as error:
+        print(f"Error: {args.mode} bench stopped: {error}", file=sys.stderr)
+        return 1
+    say("bench_minutes", (time.time() - started) / 60)
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

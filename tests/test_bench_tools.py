@@ -1,0 +1,185 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop_run  # noqa: E402
+import simulate  # noqa: E402
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+# ---- the deck runner --------------------------------------------------------------------------
+
+def session_for(tmp_path):
+    """A runner session at tt on an empty cell netlist (these decks use ideal elements only)."""
+    session = simulate.Session.__new__(simulate.Session)
+    session.corner = simulate.Corner.from_limits("tt")
+    session.folder = tmp_path
+    session.header = tmp_path / "header.spice"
+    session.header.write_text("* tt, no models needed\n.param vdd=0.7\n.param cap_scale=1\n")
+    session.netlist = tmp_path / "cells.spice"
+    session.netlist.write_text("* no cells\n")
+    session.env = simulate.os.environ | simulate.spiceinit(tmp_path) | {"ROOT": str(ROOT)}
+    session.runs = 0
+    return session
+
+
+def test_corners_come_from_the_locked_limits():
+    tt, ss = simulate.Corner.from_limits("tt"), simulate.Corner.from_limits("ss")
+    assert (tt.vdd, tt.temp, tt.params["cap_scale"]) == (0.70, 25, 1.0)
+    assert (ss.vdd, ss.temp, ss.params["cap_scale"]) == (0.665, 125, 1.1)
+    assert "7nm_SS.pm" in ss.header()
+
+
+def test_an_unknown_corner_is_refused():
+    with pytest.raises(SystemExit):
+        simulate.Corner.from_limits("nokit")
+
+
+@needs_ngspice
+def test_figures_are_read_and_a_failed_measure_is_nan(tmp_path):
+    deck = ("* rc\n.param wire_scale=1\nv1 a 0 pulse(0 {vdd} 1n 10p 10p 5n 10n)\nr1 a b 1k\nc1 b 0 {1p*cap_scale}\n"
+            ".tran 10p 20n\n.meas tran vmax max v(b)\n.meas tran never when v(b)=5\n")
+    figures = session_for(tmp_path).run(deck, name="rc")
+    assert figures["vmax"] == pytest.approx(0.7 * (1 - math.exp(-5)), rel=1e-3)
+    assert math.isnan(figures["never"])
+
+
+@needs_ngspice
+def test_an_ngspice_error_fails_the_run(tmp_path):
+    deck = "* broken\nv1 a 0 1\nr1 a 0 {nosuchparam}\n.tran 1n 2n\n"
+    with pytest.raises(simulate.SimulationFailed):
+        session_for(tmp_path).run(deck, name="broken")
+
+
+def test_the_development_netlist_turns_device_lines_into_osdi_instances(tmp_path, monkeypatch):
+    cells = tmp_path / "build" / "cells"
+    cells.mkdir(parents=True)
+    (cells / "inv.spice").write_text(".subckt inv a y vdd vss\nM1 y a vss vss nmos_lvt w=81n l=20n nfin=3\n.ends\n")
+    monkeypatch.setattr(simulate, "ROOT", tmp_path)
+    text = simulate.dev_netlist(tmp_path).read_text()
+    assert "N1 y a vss vss nmos_lvt l=20n nfin=3" in text
+    assert "w=" not in text
+
+
+# ---- the loop bench's stimulus and measures ---------------------------------------------------
+
+def test_the_register_port_stimulus_writes_one_word_a_cycle_then_releases_reset():
+    writes = [(0x00, 0x8000), (0x80, 19), (0x01, 16)]
+    lines = loop_run.regport_stimulus(writes, release_cycle=6).strip().split("\n")[1:]
+    states = [line.split() for line in lines]
+    assert all(len(state) == 1 + 26 for state in states)
+    # the writes: reg_we high, address and data most significant bit first
+    addr_bits = "".join(bit[0] for bit in states[2][3:11])
+    data_bits = "".join(bit[0] for bit in states[2][11:27])
+    assert states[2][2] == "1s" and int(addr_bits, 2) == 0x80 and int(data_bits, 2) == 19
+    # reset stays low through every write and rises last
+    assert [state[1] for state in states[:-1]] == ["0s"] * (len(states) - 1)
+    assert states[-1][1] == "1s"
+    times = [float(state[0]) for state in states]
+    assert times == sorted(times)
+
+
+def test_reset_may_not_be_released_before_the_last_write():
+    with pytest.raises(ValueError):
+        loop_run.regport_stimulus([(0, 0x8000)] * 4, release_cycle=3)
+
+
+def test_the_warm_start_follows_the_register_map():
+    entry = {"bank": 19, "fine": 417, "gain": 4.0e-5, "trim": 3}
+    writes = loop_run.warm_start_writes({16: entry}, 16, 3, 0, 64)
+    assert writes[0] == (0x00, 0x8000)
+    table = dict(writes[1:7])
+    assert table[0x80] == 19 and table[0x81] == 417 and table[0x83] == 3
+    assert table[0x82] == round(4.0e-5 * 2 ** 28)
+    assert writes[-2:] == [(0x01, 16), (0x00, 0x0003)]
+
+
+def test_a_fine_gain_that_does_not_fit_its_register_is_refused():
+    with pytest.raises(ValueError):
+        loop_run.warm_start_writes({16: {"bank": 1, "fine": 1, "gain": 1e-9, "trim": 0}}, 16, 3, 0, 64)
+
+
+def test_frequency_error_over_whole_reference_cycles_ignores_a_periodic_disturbance():
+    """A clock at exactly 16 f_ref whose edges are pulled by a disturbance once a reference
+    cycle (as injection pulls them) reads 0 ppm; one 100 ppm fast reads 100 ppm."""
+    f_ref, ratio = loop_run.F_REF, 16
+    for offset_ppm in (0.0, 100.0):
+        f = ratio * f_ref * (1 + offset_ppm * 1e-6)
+        t = np.arange(0, 40 / f_ref, 1 / (f * 64))
+        phase = 2 * np.pi * f * t + 0.3 * np.sin(2 * np.pi * f_ref * t) ** 8
+        ppm, counted = loop_run.frequency_error_ppm(t, np.sin(phase), 0.0, ratio, 3.1e-9, 32)
+        assert ppm == pytest.approx(offset_ppm, abs=0.5 if offset_ppm == 0 else 5)
+        assert len(counted) == pytest.approx(32 * ratio, abs=1)
+
+
+def test_no_edges_give_no_frequency():
+    t = np.linspace(0, 200e-9, 1000)
+    ppm, _ = loop_run.frequency_error_ppm(t, np.zeros_like(t), 0.35, 16, 10e-9, 32)
+    assert ppm == math.inf
+
+
+def test_the_cycle_table_reads_a_known_offset_and_phase():
+    """A clock 200 ppm fast reads 200 ppm in every cycle; one that starts a quarter of an output
+    period after each reference edge and is on frequency reads a phase of pi/2, wrapped to zero
+    against its own final value."""
+    f_ref, ratio = loop_run.F_REF, 16
+    ref_edges = np.arange(0, 6) / f_ref
+    t = np.arange(0, 6 / f_ref, 1 / (ratio * f_ref * 200))
+    fast = np.sin(2 * np.pi * ratio * f_ref * (1 + 200e-6) * t)
+    rows = loop_run.cycle_table(t, fast, ratio, ref_edges)
+    assert len(rows) == 5
+    assert all(f == pytest.approx(200, abs=3) for _, f, _ in rows)
+    late = np.sin(2 * np.pi * ratio * f_ref * t - np.pi / 2)
+    rows = loop_run.cycle_table(t, late, ratio, ref_edges)
+    assert all(p == pytest.approx(0, abs=1e-3) for _, _, p in rows)
+    steps = np.where(t < 3 / f_ref, 0.0, 0.5)
+    stepped = np.sin(2 * np.pi * ratio * f_ref * t - np.pi / 2 - steps)
+    rows = loop_run.cycle_table(t, stepped, ratio, ref_edges)
+    assert rows[0][2] == pytest.approx(-0.5, abs=1e-2) and rows[-1][2] == pytest.approx(0, abs=1e-3)
+
+
+def test_time_points_come_from_the_log_and_a_log_without_them_fails(tmp_path):
+    session = session_for(tmp_path)
+    (tmp_path / "good.log").write_text("No. of Data Rows : 12\nTransient timepoints = 4321\n")
+    assert loop_run.time_points(session, "good") == 4321
+    (tmp_path / "bad.log").write_text("No. of Data Rows : 12\n")
+    with pytest.raises(simulate.SimulationFailed):
+        loop_run.time_points(session, "bad")
+
+
+def test_a_garbled_waveform_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 1 0\n1 2 1\n")
+    with pytest.raises(simulate.SimulationFailed):
+        loop_run.read_wrdata(path)
+    path.write_text("")
+    with pytest.raises(simulate.SimulationFailed):
+        loop_run.read_wrdata(path)
+
+
+def test_the_bench_without_its_corner_stops():
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "kokinj_bench.py"), "loop"], env=env,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "SIGNOFF_HEADER" in done.stderr
+    assert " = " not in done.stdout
+
+
+def test_a_worker_session_runs_in_its_own_folder(tmp_path):
+    session = session_for(tmp_path)
+    one, two = session.worker("sweep0"), session.worker("sweep1")
+    assert one.folder == tmp_path / "sweep0" and two.folder == tmp_path / "sweep1"
+    assert one.folder.is_dir() and two.folder.is_dir()
+    assert one.header == session.header and one.netlist == session.netlist and one.corner is session.corner
+    assert session.folder == tmp_path
