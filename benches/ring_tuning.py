@@ -141,23 +141,6 @@ def _period_model(f_top, f_bottom):
     return period
 
 
-def _bank_runs(period):
-    """The bank sweep in a snake order (one of bank or fine moves at a time), cut into runs whose periods
-    stay within 1.6 : 1, so that the step of each run is 1/50 of its own shortest period."""
-    order = []
-    for n in range(BANK_CODES):
-        pair = [(n, 0), (n, FINE_FULL)] if n % 2 == 0 else [(n, FINE_FULL), (n, 0)]
-        order += pair
-    runs, current = [], []
-    for code in order:
-        if current and period(*code) > 1.6 * period(*current[0]):
-            runs.append(current)
-            current = []
-        current.append(code)
-    runs.append(current)
-    return runs
-
-
 def fine_weight_codes(bank):
     """Codes for the fine weights at one bank code: the base (fine 0) between every measurement, each single
     bit, the full word, and the three largest carries (2^b - 1 against 2^b)."""
@@ -196,51 +179,81 @@ def measure_fine_weights(session, bank, period, name="ring_fine", params=None):
             "dnl_lsb": dnl}
 
 
+COARSE_BANKS = (0, 16, 32, 48, 64, 80, 96, 112, 127)
+PLAN_MARGIN = 0.01        # on the interpolated ranges, when choosing the codes to measure
+
+
 def measure_tuning(session, fine_banks=None, params=None, workers=2):
     """The ring's frequency against its codes at the session's corner.
 
     Returns a dict:
       corner, vdd
-      f_fine0_hz[128], f_fine1023_hz[128]  every bank code at fine 0 and at fine 1023
+      f_fine0_hz[128], f_fine1023_hz[128]  bank codes at fine 0 and at fine 1023 (nan where not measured)
       power_fine0_w[128], vring_v[128]     supply power (bias and ring, at vdd) and vring at fine 0
-      fine: [measure_fine_weights(...)]    at the bank code that the ends' period model puts at 4.0 GHz
+      fine: [measure_fine_weights(...)]    at the bank code that the coarse run puts at 4.0 GHz
                                            (or fine_banks)
       summary: fmax_hz, fmin_hz, spans, bank steps and overlaps over the frequency plan, LSB at 4 GHz,
                power at the code nearest 4 GHz
-    A calibration run, then the sweep runs and the fine runs, `workers` at a time, each in its own
-    folder under the session's."""
+    A calibration run through the two ends; a coarse run at every 16th bank code, both fine ends; then
+    every bank code whose interpolated fine range comes within PLAN_MARGIN of a plan frequency
+    +- 1.2 %, with its neighbours, at both fine ends, and the fine weights, `workers` runs at a time,
+    each in its own folder under the session's."""
     ends = run_codes(session, [(0, 0), (BANK_CODES - 1, FINE_FULL)], [1.0 / 3.0e9, 1.0 / 0.55e9],
                      settle=2.0, cycles=4, spare=0.5, steps=200, name="ring_ends", params=params)
     period = _period_model(ends[0][0], ends[1][0])
-    if fine_banks is None:
-        fine_banks = [min(range(BANK_CODES), key=lambda n: abs(period(n, FINE_FULL // 2) / 1.15 - 0.25e-9))]
-    sweeps = _bank_runs(period)
-    jobs = [("sweep", k, codes) for k, codes in enumerate(sweeps)] + [("fine", k, bank) for k, bank in enumerate(fine_banks)]
-
-    def run(job):
-        kind, k, what = job
-        worker = session.worker(f"{kind}{k}")
-        if kind == "sweep":
-            return run_codes(worker, what, [1.15 * period(*c) for c in what], settle=1.5, cycles=3, spare=0.8,
-                             name=f"ring_sweep{k}", params=params)
-        return measure_fine_weights(worker, what, lambda b, m: 1.15 * period(b, m), name=f"ring_fine{k}",
-                                    params=params)
-
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        done = list(pool.map(run, jobs))
     f0 = [math.nan] * BANK_CODES
     f1 = [math.nan] * BANK_CODES
     p0 = [math.nan] * BANK_CODES
     v0 = [math.nan] * BANK_CODES
-    for codes, res in zip(sweeps, done):
+
+    def sweep(job, estimate=lambda code: 1.15 * period(*code)):
+        k, codes = job
+        worker = session.worker(f"sweep{k}")
+        return run_codes(worker, codes, [estimate(c) for c in codes], settle=1.5, cycles=3, spare=0.8,
+                         name=f"ring_sweep{k}", params=params)
+
+    def store(codes, res):
         for code, (f, p, v) in zip(codes, res):
             if code[1] == 0:
                 f0[code[0]], p0[code[0]], v0[code[0]] = f, p, v
             else:
                 f1[code[0]] = f
+
+    coarse = [[(n, fine) for n in COARSE_BANKS] for fine in (0, FINE_FULL)]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        for codes, res in zip(coarse, pool.map(sweep, enumerate(coarse))):
+            store(codes, res)
+    banks = np.arange(BANK_CODES)
+    est0 = 1.0 / np.interp(banks, COARSE_BANKS, [1.0 / f0[n] for n in COARSE_BANKS])
+    est1 = 1.0 / np.interp(banks, COARSE_BANKS, [1.0 / f1[n] for n in COARSE_BANKS])
+    chosen = set()
+    for fp in PLAN_HZ:
+        for n in banks:
+            if est1[n] * (1 - PLAN_MARGIN) <= fp * (1 + PLAN_TOL) and est0[n] * (1 + PLAN_MARGIN) >= fp * (1 - PLAN_TOL):
+                chosen.update(m for m in (n - 1, n, n + 1) if 0 <= m < BANK_CODES)
+    chosen = sorted(chosen - set(COARSE_BANKS))
+    if fine_banks is None:
+        fine_banks = [int(np.argmin(np.abs(2.0 / (est0 + est1) - 1 / 4.0e9)))]
+    halves = [[c for i, n in enumerate(chosen[k::2]) for c in ((n, 0), (n, FINE_FULL))[::1 - 2 * (i % 2)]]
+              for k in (0, 1)]
+    jobs = [("sweep", k + 2, codes) for k, codes in enumerate(halves) if codes]
+    jobs += [("fine", k, bank) for k, bank in enumerate(fine_banks)]
+
+    def run(job):
+        kind, k, what = job
+        if kind == "sweep":
+            return sweep((k, what), lambda code: 1.08 / (est0 if code[1] == 0 else est1)[code[0]])
+        return measure_fine_weights(session.worker(f"fine{k}"), what, lambda b, m: 1.15 * period(b, m),
+                                    name=f"ring_fine{k}", params=params)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        done = list(pool.map(run, jobs))
+    for (kind, _, what), res in zip(jobs, done):
+        if kind == "sweep":
+            store(what, res)
     table = {"corner": session.corner.name, "vdd": session.corner.vdd, "params": dict(params or {}),
              "f_fine0_hz": f0, "f_fine1023_hz": f1, "power_fine0_w": p0, "vring_v": v0,
-             "fine": done[len(sweeps):]}
+             "fine": [res for (kind, _, _), res in zip(jobs, done) if kind == "fine"]}
     table["summary"] = summarize(table)
     return table
 
@@ -252,6 +265,8 @@ def _nearest_bank(table, f_hz):
         hi, lo = table["f_fine0_hz"][n], table["f_fine1023_hz"][n]
         mid = 0.5 * (hi + lo)
         s = abs(f_hz - mid) / (hi - lo)
+        if not math.isfinite(s):
+            continue
         if score is None or s < score:
             best, score = n, s
     return best
@@ -290,7 +305,8 @@ def summarize(table):
         "fine_dnl_lsb_near4g": ({b: float(v) for b, v in fine4["dnl_lsb"].items()} if fine4 else {}),
         "power_near4g_w": float(table["power_fine0_w"][n4]),
         "bank_near4g": int(n4),
-        "monotonic_bank": bool(np.all(np.diff(f0) < 0) and np.all(np.diff(f1) < 0)),
+        "monotonic_bank": bool(np.all(np.diff(f0[np.isfinite(f0)]) < 0) and np.all(np.diff(f1[np.isfinite(f1)]) < 0)),
+        "codes_measured": int(np.sum(np.isfinite(f0))),
     }
 
 
