@@ -100,20 +100,20 @@ def frequency_error_ppm(times, clk, level, ratio, t_from, ref_cycles):
 
 
 def cycle_table(times, tap, ratio, ref_edges):
-    """Per reference cycle k, from its reference edge to the next: the output's mean frequency error
-    (ppm, from the first to the last rising crossing inside the cycle) and its phase at the cycle's
-    start (radians of the output, the first rising crossing after the edge against the edge, wrapped
-    to +-pi about its final value)."""
+    """Per reference cycle k: the output's mean frequency error (ppm) from the first rising crossing
+    after edge k to the first after edge k + 1, and its phase at edge k (radians of the output, that
+    first crossing against the edge, wrapped to +-pi about its final value)."""
     xs = edges(times, tap, 0.0)
     t_out = 1 / (ratio * F_REF)
+    first = [xs[xs >= e][0] if np.any(xs >= e) else math.nan for e in ref_edges]
     rows = []
-    for k, (a, b) in enumerate(zip(ref_edges[:-1], ref_edges[1:])):
-        inside = xs[(xs >= a) & (xs < b)]
-        if len(inside) < 2:
+    for k in range(len(ref_edges) - 1):
+        a, b = first[k], first[k + 1]
+        if not (math.isfinite(a) and math.isfinite(b)) or b - a < t_out / 2:
             rows.append((k, math.nan, math.nan))
             continue
-        f = (len(inside) - 1) / (inside[-1] - inside[0])
-        rows.append((k, (f / (ratio * F_REF) - 1) * 1e6, 2 * math.pi * (inside[0] - a) / t_out))
+        cycles = np.count_nonzero((xs >= a) & (xs < b))
+        rows.append((k, (cycles / (b - a) / (ratio * F_REF) - 1) * 1e6, 2 * math.pi * (a - ref_edges[k]) / t_out))
     phases = np.array([r[2] for r in rows])
     final = phases[np.isfinite(phases)][-1] if np.any(np.isfinite(phases)) else 0.0
     wrapped = (phases - final + math.pi) % (2 * math.pi) - math.pi
