@@ -178,7 +178,7 @@ def run_deck(session, writes, cycles_after_release, name="loop", params=None, mi
              + "".join(f"meas tran i_{s} avg i(v{s}_sup) from={twin:.6e} to={tstop:.6e}\n" for s in supplies)
              + "let tap = v(xtop.p2)-v(xtop.n2)\n"
              "let fine = (" + " + ".join(f"{2 ** b}*v(fine{b})" for b in range(10)) + f")/{session.corner.vdd}\n"
-             f"wrdata {name}_wave.txt v(clk_out) v(locked) v(oe) tap v(early) fine\n"
+             f"wrdata {name}_wave.txt v(clk_out) v(locked) v(oe) tap v(early) fine v(div_clk)\n"
              ".endc\n")
     figures = session.run(text, name=name, timeout_minutes=minutes)
     times, columns = read_wrdata(session.folder / f"{name}_wave.txt")
@@ -355,12 +355,13 @@ def run_loop(session, trim_step_ps, ratio=16, cycles_after_release=RUN_CYCLES):
     writes = warm_start_writes({ratio: entry}, ratio, WIDTH_CODE, KGAIN, WINDOW)
     figures, times, columns, at = run_deck(session, writes, cycles_after_release, name=f"loop_r{ratio}")
     vdd = session.corner.vdd
-    clk, locked, oe, tap, early, fine = columns.T
+    clk, locked, oe, tap, early, fine, div_clk = columns.T
     t_from = at["tstop"] - (FREQ_WINDOW + 1) * T_REF
     # judged at the output buffer's input (the tap pair that it buffers), whether or not oe passes it
     ppm, counted = frequency_error_ppm(times, tap, 0.0, ratio, t_from, FREQ_WINDOW)
-    judged = times >= t_from
+    judged = times >= at["tstop"] - FREQ_WINDOW * T_REF
     out_edges = len(edges(times[judged], clk[judged], vdd / 2))
+    div_edges = len(edges(times[judged], div_clk[judged], vdd / 2))
     supplies = ("i_ref", "i_ring", "i_det", "i_div", "i_out")
     missing = [s for s in ("lock_flag",) + supplies if not math.isfinite(figures.get(s, math.nan))]
     if missing:
@@ -371,12 +372,16 @@ def run_loop(session, trim_step_ps, ratio=16, cycles_after_release=RUN_CYCLES):
               float(np.interp(e + T_REF / 2, times, oe)) > vdd / 2,
               float(np.interp(e + T_REF / 2, times, fine))) for e in ref_edges[:-1]]
     lock_at = next((k for k, (lk, _, _) in enumerate(flags) if lk), -1)
+    # the detector's decision, held from its sample until the next; read mid-cycle
+    early_late = [float(np.interp(e + T_REF / 2, times, early)) > vdd / 2 for e in ref_edges[-FREQ_WINDOW - 1:-1]]
     result = {
         f"freq_error_r{ratio}_ppm": abs(ppm),
         f"lock_r{ratio}": 1 if figures["lock_flag"] > vdd / 2 else 0,
         f"lock_cycle_r{ratio}": lock_at,
         f"edges_counted_r{ratio}": len(counted),
         f"clk_out_edges_r{ratio}": out_edges,
+        f"div_edges_r{ratio}": div_edges,
+        f"early_share_r{ratio}": sum(early_late) / len(early_late),
         f"bank_r{ratio}": entry["bank"], f"fine_r{ratio}": entry["fine"], f"trim_r{ratio}": trim,
         f"trim_residual_r{ratio}_ps": residual,
         f"fine_end_r{ratio}": flags[-1][2],
