@@ -1,9 +1,3 @@
-# kokinj: injection-locked ring clock multiplier on ASAP7.
-#   make loop      the main job: the transistor loop at the typical corner (signoff sim)
-#   make test      the project's own tests (netlists, RTL bench, model)
-#   make signoff   the whole sign-off run, every corner (long: start it in the background)
-# Generated files go to build/ and are never committed.
-
 SHELL      := /bin/bash
 PYTHON     ?= python3
 XSCHEM     ?= xschem
@@ -12,12 +6,24 @@ BUILD      := build
 CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(CELLS:%=$(BUILD)/cells/%.spice)
 RTL        := $(wildcard rtl/*.sv)
+VENV       := $(BUILD)/venv
 
-.PHONY: all netlists rtl test loop signoff clean
+# the project's Python packages, first on PATH for the benches that signoff starts
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all venv netlists rtl test loop signoff plots clean
 
 all: netlists rtl
 
-# Each leaf cell's xschem schematic becomes build/cells/CELL.spice, its top as a .subckt.
+# PYTHON
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q -r requirements.txt
+	touch $@
+
+# LEAF CELLS
 netlists: $(NETLISTS)
 
 $(BUILD)/cells/%.spice: cells/%.sch $(wildcard cells/*.sym cells/devices/*.sym) xschemrc
@@ -25,21 +31,26 @@ $(BUILD)/cells/%.spice: cells/%.sch $(wildcard cells/*.sym cells/devices/*.sym) 
 	HOME=$(abspath $(BUILD)/xschem-home) $(XSCHEM) -n -s -q -x --rcfile xschemrc -o $(abspath $(BUILD)/cells) $<
 	@test -s $@ || { echo "xschem wrote no $@"; exit 1; }
 
-# The logic, compiled for ngspice's d_cosim (Icarus) under the loop deck.
+# LOGIC, for d_cosim
 rtl: $(BUILD)/rtl/kokinj_logic.vvp
 
 $(BUILD)/rtl/kokinj_logic.vvp: $(RTL)
 	@mkdir -p $(BUILD)/rtl
 	$(IVERILOG) -g2012 -Wall -o $@ -s kokinj_logic $(RTL)
 
-test: netlists rtl
+# RUNS
+test: venv netlists rtl
 	$(PYTHON) -m pytest -q tests
 
-loop: netlists rtl
+loop: venv netlists rtl
 	signoff sim signoff/kokinj.toml loop --corner tt
 
-signoff: netlists rtl
+signoff: venv netlists rtl
 	signoff run signoff/kokinj.toml
+
+# lock transient plot from the last `make loop`
+plots: venv
+	$(PYTHON) doc/lock_transient.py
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,163 @@
+kokinj design review
+====================
+
+The plan was reviewed before any circuit existed, then read again against the specification
+(P1 to P5) and after the first transistor benches (R10 to R15). Each line below is a case that
+held against the plan. The status says only what has been run in this project: "built" means
+the part exists and the named test or run shows it, "open" means that test or run does not
+exist yet, and the open part is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28 12
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - R1
+     - A short locks in both output polarities and at (N + 1/2) f_ref; a polarity-blind
+       detector then pushes the ring out of lock.
+     - high
+     - Second detector latch on the quadrature tap; lock only on an exact count over W >= 4N.
+     - cocotb cases half_ratio_no_lock and beat_note_no_lock (built); loop bench from both
+       polarities and a model case at N + 1/2 (open).
+     - partly built
+   * - R2
+     - The detector's null is a fixed delay while the injection's neutral instant moves with
+       width, ratio and corner; a 10 ps error parks the ring 0.25 % off centre.
+     - high
+     - Per-ratio smp trim placed on the injection's zero; timing error budget 2.6 ps.
+     - Loop bench places the trim from its own alignment run and prints trim_residual_r16_ps
+       (built); blocks bench residual per ratio and corner, spur with a 3-sigma offset (open).
+     - partly built
+   * - R3
+     - An 8-bit fine word is non-monotonic or too coarse for the tracking dither.
+     - medium
+     - 10-bit binary-coded fine load, LSB <= 0.005 % at 4 GHz, range >= largest bank step
+       + 0.5 %.
+     - Ring tuning bench measures fine weights and carries at the banks nearest 4 and 2 GHz
+       (built); dither jitter in the model (open).
+     - partly built
+   * - R4
+     - Drift absorbed in fine codes at one ratio is wrong at another and is counted twice.
+     - high
+     - Drift held once as a fraction, converted per entry by the measured fine gain;
+       saturating accumulator.
+     - cocotb cases track_carry_and_hysteresis and track_accumulator_saturation (built); model
+       case on a drifted ring (open).
+     - partly built
+   * - R5
+     - div_clk sampled by the reference aliases; balanced signs occur in a beat note; a
+       pull-in after a hop trips loss of lock.
+     - high
+     - Window counter on div_clk read through Gray code; lock on count and sign balance;
+       windows blanked at a hop; oe low until lock.
+     - cocotb cases hop_mid_window, pullin_tail_after_hop, beat_note_no_lock,
+       half_ratio_no_lock (built); no clk_out edge while oe is low in the loop bench (open).
+     - partly built
+   * - R6
+     - Codes leaving reference-clocked flops reach the bank after the pulse; one fitted curve
+       overstates pull-in at ratio 8.
+     - medium
+     - Output register clocked by pulsegen's rclk just after the pulse; injection curve at
+       ratios 8, 12 and 16.
+     - rclk timing in the pulse timing bench (built); loop hop 16 to 8 against the model
+       (open).
+     - partly built
+   * - R7
+     - The locking-range condition for a continuous tone in every stage misjudges one pulsed
+       stage.
+     - medium
+     - First size from the condition with four stages and the pulse train's component at
+       f_out; the injection bench decides.
+     - First estimate (6 fins) beside the chosen 96 in the inj cell; lockrange bench with the
+       predicted half range (open).
+     - partly built
+   * - R8
+     - A transistor cold start is hours a corner.
+     - high
+     - Warm start from the table the bench measures itself; cold start in cocotb.
+     - Loop bench warm-starts through the register port and prints sim_ref_cycles and
+       sim_points (built); cold start in cocotb case cold_start_to_lock (built).
+     - built at tt
+   * - R9
+     - Jitter, spur and hop pull the injection slope in opposite directions.
+     - medium
+     - One window, beta' between 0.5 and 1.2.
+     - Blocks bench beta' per corner and ratio (open).
+     - open
+   * - P1
+     - smp from the pulse's trailing edge samples after the short has removed the error.
+     - high
+     - smp first, the pulse a matched delay later.
+     - Transistor sign test with the ring 0.3 % fast and slow (open).
+     - open
+   * - P2
+     - A re-search after loss of lock stores a hot base code and the drift is applied twice.
+     - high
+     - With a valid table, keep the base codes and store the difference as drift.
+     - cocotb drift case (open).
+     - open
+   * - P3
+     - One count window of 64 cycles cannot find the fine code or its gain.
+     - high
+     - Band window of at least 4096 cycles; hop row judged on the searched table.
+     - Model hop row on the RTL's searched table (open).
+     - open
+   * - P4
+     - Nothing sets the smp trim in the start-up sequence.
+     - high
+     - Trim search after the fine search, injection on and tracking held.
+     - Loop bench at ss with the searched trim (open).
+     - open
+   * - P5
+     - Carries into the bank use a step that is never measured.
+     - medium
+     - Band search measures both neighbouring bank steps in fine LSBs.
+     - Hop row with hops across a bank boundary (open).
+     - open
+   * - R10
+     - A short advances the ring by at most about 0.5 rad at ss, ratio 16: single-edge range
+       above is 0.51 % against 0.8 %.
+     - high
+     - A pulse at each reference edge with a skew loop on the falling one.
+     - Injection curve at ss (built, single-edge); lockrange bench in dual-edge mode (open).
+     - open
+   * - R11
+     - A re-search after a large drift cannot apply it through fine and one carry.
+     - high
+     - Drift as the fractional change of drive, split into any number of bank codes; word
+       covers +-12 %.
+     - Model and cocotb cases for a 10 % drift (open).
+     - open
+   * - R12
+     - A width write or temperature moves the detector's null off its stored trim.
+     - medium
+     - A width write clears the trims; null measured at three temperatures.
+     - cocotb case refused_width_write (built for the refusal); width write then warm start
+       and the null over temperature (open).
+     - open
+   * - R13
+     - The two edges' pulses leave through gates switching in opposite directions.
+     - medium
+     - The skewed complement drives a copy of the rising-edge circuit.
+     - Pulse-to-pulse interval against smp-to-smp over seeds (open).
+     - open
+   * - R14
+     - The falling pulse turns on before its skew is known.
+     - high
+     - Skew searched with the falling pulse off; dual writes refused in INJECT and TRACK.
+     - cocotb cases at 49 % and 51 % duty and a refused dual write (open).
+     - open
+   * - R15
+     - The whole loop bench cannot fit 30 minutes a corner as one run; the model misses the
+       pulses' own offset.
+     - high
+     - Independent transistor decks side by side, each sized from the measured step cost;
+       pulse-to-pulse interval against the skew code measured.
+     - Loop bench prints sim_ref_cycles, sim_points and its run time (built at tt); skew
+       interval bench (open).
+     - partly built

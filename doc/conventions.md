@@ -13,7 +13,7 @@ How kokinj's sources are written, so that every block fits the level above it an
 | `model/` | the sampled z-domain loop model (Python) |
 | `tests/` | the project's tests; own inputs in `tests/cases/`, files from elsewhere in `tests/fixtures/` |
 | `signoff/` | sign-off configuration, the locked limits (unchanged copy) and `pending` |
-| `docs/` | datasheet, review table, plots |
+| `doc/` | datasheet, review table, plots |
 | `notes/failures/` | one short note per design failure: symptom, cause, fix |
 
 ## Leaf cells (xschem)
