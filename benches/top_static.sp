@@ -9,9 +9,9 @@ vring_sup vdd_ring 0 {vdd}
 vdet_sup vdd_det  0 {vdd}
 vdiv_sup vdd_div  0 {vdd}
 vout_sup vdd_out  0 {vdd}
-* reference: 250 MHz at 49 % duty, 50 ps edges, through a 50 ohm source
-vrefin ref_src 0 pulse(0 {vdd} {tref0} {tedge} {tedge} {1.96n-tedge} 4n)
-rrefin ref_src ref_in 50
+* reference: an ideal 250 MHz source with 50 ps edges (a 50 ohm source at 49 % duty stops the
+* transient at a reference edge, notes/failures/loop-bench-step-size.md)
+vrefin ref_in 0 pulse(0 {vdd} {tref0} {tedge} {tedge} {2n-tedge} 4n)
 
 xtop ref_in clk_out div_clk early rclk
 + bank6 bank5 bank4 bank3 bank2 bank1 bank0

@@ -25,3 +25,10 @@ reference buffer alone and the pulse generator alone (ideal reference) both run 
 together stop at 3 ps unless reltol is 1e-4, and the whole deck stops even then. `method=gear`,
 `trtol=1`, `abstol=1e-10 vntol=1e-7` and a 200 ohm source did not help. The loop bench therefore fails
 at ff, and its ff rows are listed as open.
+
+**The reference's source.** Driven at 49 % duty through 50 ohm, as the loop bench should drive it, the
+whole deck ran 13 ns at tt and ss at 3 ps with fixed codes and injection on, but the loop bench's
+first deck (injection off, codes at the range's ends) stopped at tt at the second reference edge
+("timestep too small" on `ref_in`). The decks went back to the ideal source at 50 % duty with 50 ps
+edges, with which every deck of the bench ran at tt and ss; the source impedance and the 49 % duty
+are listed as open.
