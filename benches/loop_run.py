@@ -15,8 +15,9 @@ DECK = ROOT / "benches" / "loop_top.sp"
 STATIC_DECK = ROOT / "benches" / "top_static.sp"
 
 # The whole deck's largest time step: 83 steps a cycle at 4 GHz. At 4 ps and more the reference
-# buffer's input edge stops the transient ("timestep too small" on ref_in or ref_inv), and every
-# deck of this bench uses the same step so that the codes it finds hold in the loop run.
+# buffer's input edge stops the transient ("timestep too small" on ref_in or ref_inv), at ff even
+# at 3 ps, and every deck of this bench uses the same step so that the codes it finds hold in the
+# loop run.
 TSTEP = 3e-12
 
 # Register-port timing: a write is presented half a reference cycle before the rclk edge
@@ -359,6 +360,8 @@ def run_loop(session, trim_step_ps, ratio=16, cycles_after_release=RUN_CYCLES):
     t_from = at["tstop"] - (FREQ_WINDOW + 1) * T_REF
     # judged at the output buffer's input (the tap pair that it buffers), whether or not oe passes it
     ppm, counted = frequency_error_ppm(times, tap, 0.0, ratio, t_from, FREQ_WINDOW)
+    if not math.isfinite(ppm):
+        raise SimulationFailed(f"loop_r{ratio}: the ring's tap has no edges to count in the judged cycles")
     judged = times >= at["tstop"] - FREQ_WINDOW * T_REF
     out_edges = len(edges(times[judged], clk[judged], vdd / 2))
     div_edges = len(edges(times[judged], div_clk[judged], vdd / 2))
