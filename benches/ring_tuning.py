@@ -1,23 +1,3 @@
-"""kokinj ring benches: tuning against the codes, and the injection curve.
-
-The level above imports this module (benches/ must be on sys.path, as for simulate.py):
-
-    from simulate import Session
-    import ring_tuning
-    table = ring_tuning.measure_tuning(session)          # every bank code at fine 0 and 1023, fine weights, power
-    bank, fine = ring_tuning.codes_for(table, 3.0e9)     # codes for a target frequency
-    theta, beta = ring_tuning.measure_injection_curve(session, 16, 50, phases)
-
-Every figure comes from a simulation of this call: nothing is cached or read back from an earlier run. A
-simulation that fails, or a code whose cycles cannot be counted, raises SimulationFailed.
-
-Frequencies are taken from the differential output of stage 0 (p0 - n0): rising zero crossings, each placed
-by a cubic through the four samples around it, counted over whole cycles after a code has settled. At 50 steps
-a cycle (trap) the ring reads about 0.2 % slower than at 150 steps (measured at ss, 4 GHz): a deck that uses
-this table must run the ring at the same step. Measured run times on one core: measure_tuning 10 to 11.5
-minutes a corner, measure_injection (ratios 8, 12, 16) 10 to 11.5 minutes a corner.
-"""
-
 import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
