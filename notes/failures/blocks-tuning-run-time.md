@@ -10,4 +10,5 @@ costs about twice as much, and the step is held at 3 ps for the detector and div
 **Fix.** A coarse run at every 16th bank code (both fine ends) gives the ranges by interpolation; only
 the codes whose range comes within 1 % of a plan frequency +- 1.2 %, and their neighbours, are then
 measured, and the runs go two at a time in folders of their own. The bench took 22, 19 and 25 minutes
-at tt, ss and ff in CI, and every code that the band overlap is taken over is measured.
+at tt, ss and ff in CI. The band overlap is taken over the measured codes only, so a code that the
+interpolation misplaces by more than the margin would be missed.
