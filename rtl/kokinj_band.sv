@@ -1,18 +1,5 @@
 `timescale 1ps/1ps
-// kokinj band search: for one ratio, or for every ratio 8..16 at a cold start, with injection
-// off, by counting div_clk edges (the divider set to N) over windows of reference cycles:
-//   1. bank, binary search, fine at mid-scale: a trial bit stays when the ring counts more
-//      than W edges in W cycles (too fast; more bank code is more load, so slower);
-//   2. the found bank b* or b*+1, whichever counts nearer to W;
-//   3. fine, binary search at that bank, same rule; the result is the last code that still
-//      counts more than W, on average 1/(2W) fast, so step 6 adds that half count back;
-//   4. fine gain: counts at fine 0 and 1023 over the long window T = W * 2^GWIN,
-//      gain = (count(0) - count(1023)) / (T * 1023) of frequency per LSB, as UQ0.28 (16 bits);
-//   5. bank steps, in fine LSBs (UQ10.2): counts at (b+1, F), (b, F), (b-1, F) over T,
-//      step = 1023 * (count difference) / (count(0) - count(1023));
-//   6. fine += 1/(2W) of frequency in LSBs, (1023 * 2^GWIN) / (2 (count(0) - count(1023))),
-//      rounded, at most 1023.
-// Every window starts SETTLE cycles after its codes leave the output register.
+// Band search of one ratio, or of every ratio, by counting div_clk edges with injection off.
 module kokinj_band #(
   parameter int CW     = 20,
   parameter int SETTLE = 6              // output register, ring settling, 3-clock count latency

@@ -1,9 +1,5 @@
 `timescale 1ps/1ps
-// Free-running count of div_clk rising edges, in the div_clk domain, published in Gray code
-// from a flop so that the reference domain can sample it at any instant: between two samples
-// at most one bit changes, so a sample is the count before or after an edge, never a mix.
-// The reference domain takes differences of its samples (modulo 2^CW), so the start value
-// does not matter; the reset only keeps the simulation free of unknowns.
+// Free-running count of div_clk edges, published in Gray code.
 module kokinj_divcount #(
   parameter int CW = 20                 // 2^20 edges: the longest count window (4095 x 128
                                         // reference cycles) at up to twice the nominal rate

@@ -1,7 +1,5 @@
 `timescale 1ps/1ps
-// Sequential restoring divider: quo = num / den (unsigned, truncated), STEPS quotient bits a
-// clock, NW / STEPS clocks from start to done. A division by zero gives all ones; the callers
-// never ask for one. start while busy restarts with the new operands.
+// Sequential restoring divider, a few quotient bits a clock.
 module kokinj_divider #(
   parameter int NW    = 32,             // numerator and quotient width (a multiple of STEPS)
   parameter int DW    = 16,             // denominator width

@@ -1,7 +1,5 @@
 `timescale 1ps/1ps
-// The div_clk edge count brought into the reference domain: two synchronising flops on the
-// Gray word, then Gray to binary into a third flop. Latency: the binary count seen at an rclk
-// edge is the Gray word sampled three edges earlier.
+// The Gray-coded div_clk count brought into the reference domain.
 module kokinj_gray_sync #(
   parameter int CW = 20
 ) (

@@ -1,15 +1,11 @@
 `timescale 1ps/1ps
-// kokinj logic, top: registers, sequencer, band search, tracking and lock detection at the
-// reference rate (rclk, the reference delayed by the pulse generator to just after each
-// injection pulse), and the div_clk edge counter with its Gray-code crossing. Every output
-// for the analog side leaves one output register clocked by rclk, so bank, fine, N and trim
-// change together at one defined instant after an injection (R6).
-// Port order is the d_cosim order: inputs, then outputs, buses most significant bit first.
+// Control logic of the kokinj injection-locked clock multiplier.
 module kokinj_logic (
   input  logic        rclk,
   input  logic        rst_n,        // active low; holds the loop, not the register file
   input  logic        div_clk,      // the divider's output, about 250 MHz when locked
-  input  logic        early,        // detector: 1 = ring early (too fast)
+  input  logic        early_r,      // rising-edge decision: 1 = ring early (too fast)
+  input  logic        early_f,      // falling-edge decision
   input  logic        reg_we,
   input  logic [7:0]  reg_addr,
   input  logic [15:0] reg_wdata,
@@ -17,8 +13,10 @@ module kokinj_logic (
   output logic [9:0]  fine,         // fine load, binary; more code = slower
   output logic [4:0]  ndiv,         // N to the divider, taken at its next division boundary
   output logic        inj_en,       // injection pulses enabled
+  output logic        dual,         // falling-edge pulse enabled
   output logic [2:0]  w,            // pulse width
-  output logic [3:0]  trim,         // smp trim of the ratio in use
+  output logic [5:0]  trim,         // smp trim of the ratio in use
+  output logic [7:0]  skew,         // falling-edge delay, 128 the middle
   output logic        oe,           // output enable: locked in TRACK
   output logic        bias_en,      // ring bias on
   output logic        locked,
@@ -31,19 +29,19 @@ module kokinj_logic (
   logic rst_n_r;
   kokinj_reset_sync u_reset_sync (.clk(rclk), .rst_n(rst_n), .rst_n_sync(rst_n_r));
 
-  // ---- div_clk edge count, into the reference domain through Gray code ----------------------
+  // DIV_CLK EDGE COUNT
   logic [CW-1:0] count_gray, count;
   kokinj_divcount  #(.CW(CW)) u_divcount  (.div_clk(div_clk), .rst_n(rst_n), .count_gray(count_gray));
   kokinj_gray_sync #(.CW(CW)) u_gray_sync (.clk(rclk), .rst_n(rst_n_r), .gray_in(count_gray),
                                            .count_bin(count));
 
-  // ---- detector sign, two synchronising flops ------------------------------------------------
-  logic early_meta, early_s;
+  // DETECTOR SIGNS
+  logic [1:0] early_meta, early_s;          // {falling, rising}
   always_ff @(posedge rclk or negedge rst_n_r)
-    if (!rst_n_r) {early_s, early_meta} <= 2'b00;
-    else          {early_s, early_meta} <= {early_meta, early};
+    if (!rst_n_r) {early_s, early_meta} <= '0;
+    else          {early_s, early_meta} <= {early_meta, early_f, early_r};
 
-  // ---- blocks --------------------------------------------------------------------------------
+  // BLOCKS
   logic        en, warm;
   logic [4:0]  ratio_reg, ratio_cur;
   logic [2:0]  width_reg, gwin;
@@ -53,7 +51,9 @@ module kokinj_logic (
   logic [8:0][6:0]  tab_bank;
   logic [8:0][9:0]  tab_fine;
   logic [8:0][15:0] tab_gain;
-  logic [8:0][3:0]  tab_trim;
+  logic [8:0][5:0]  tab_trim;
+  logic        dual_reg;
+  logic [7:0]  skew_reg;
   logic [8:0][11:0] tab_step_up, tab_step_dn;
   logic [8:0]  gain_changed, fresh;
 
@@ -68,7 +68,8 @@ module kokinj_logic (
   logic [1:0]  carry;
   logic        sat_hi, sat_lo;
   logic        locked_int, loss, blank;
-  logic [15:0] last_count, last_early, misses, losses;
+  logic [15:0] last_count, last_early, last_early_f, misses, losses;
+  logic        skew_up, skew_dn;
 
   assign cur_idx    = 4'(ratio_cur - 5'd8);
   assign target_idx = 4'(ratio_reg - 5'd8);
@@ -87,7 +88,7 @@ module kokinj_logic (
     .wb_step_up(wb_step_up), .wb_step_dn(wb_step_dn), .fail(band_fail));
 
   kokinj_track u_track (
-    .clk(rclk), .rst_n(rst_n_r), .run(state == S_TRACK && !blank), .early(early_s),
+    .clk(rclk), .rst_n(rst_n_r), .run(state == S_TRACK && !blank), .early_r(early_s[0]), .early_f(early_s[1]), .dual(dual_reg),
     .kgain(kgain), .drift_load(drift_load), .drift_value(drift_load_saved ? drift0 : 32'd0),
     .cur_idx(cur_idx), .target_idx(target_idx), .tab_bank(tab_bank), .tab_fine(tab_fine),
     .tab_gain(tab_gain), .tab_step_up(tab_step_up), .tab_step_dn(tab_step_dn),
@@ -96,9 +97,9 @@ module kokinj_logic (
 
   kokinj_lock #(.CW(CW)) u_lock (
     .clk(rclk), .rst_n(rst_n_r), .run(state == S_TRACK), .restart(track_start), .hop(hop),
-    .count(count), .early(early_s), .window(window), .sat_hi(sat_hi), .sat_lo(sat_lo),
-    .locked(locked_int), .loss(loss), .blank(blank), .last_count(last_count),
-    .last_early(last_early), .misses(misses), .losses(losses));
+    .count(count), .early_r(early_s[0]), .early_f(early_s[1]), .dual(dual_reg), .window(window), .sat_hi(sat_hi), .sat_lo(sat_lo),
+    .locked(locked_int), .loss(loss), .blank(blank), .skew_up(skew_up), .skew_dn(skew_dn),
+    .last_count(last_count), .last_early(last_early), .last_early_f(last_early_f), .misses(misses), .losses(losses));
 
   logic [15:0] status;
   assign status = {en, warm, ratio_cur, carry, sat_hi | sat_lo, hop_pending,
@@ -115,9 +116,10 @@ module kokinj_logic (
     .en(en), .warm(warm), .ratio(ratio_reg), .width(width_reg), .kgain(kgain),
     .window(window), .gwin(gwin), .drift0(drift0), .tab_bank(tab_bank), .tab_fine(tab_fine),
     .tab_gain(tab_gain), .tab_trim(tab_trim), .tab_step_up(tab_step_up),
-    .tab_step_dn(tab_step_dn), .gain_changed(gain_changed));
+    .tab_step_dn(tab_step_dn), .gain_changed(gain_changed), .dual(dual_reg), .skew(skew_reg),
+    .skew_up(skew_up), .skew_dn(skew_dn), .last_early_f(last_early_f));
 
-  // ---- the output register ---------------------------------------------------------------------
+  // OUTPUT REGISTER
   always_ff @(posedge rclk or negedge rst_n_r)
     if (!rst_n_r) begin
       bank    <= 7'd64;
@@ -125,7 +127,9 @@ module kokinj_logic (
       ndiv    <= 5'd16;
       inj_en  <= 1'b0;
       w       <= 3'd0;
-      trim    <= 4'd8;
+      trim    <= 6'd32;
+      skew    <= 8'd128;
+      dual    <= 1'b0;
       oe      <= 1'b0;
       bias_en <= 1'b0;
       locked  <= 1'b0;
@@ -142,6 +146,8 @@ module kokinj_logic (
         trim <= tab_trim[cur_idx];
       end
       inj_en  <= (state == S_INJECT) || (state == S_TRACK);
+      dual    <= dual_reg && ((state == S_INJECT) || (state == S_TRACK));
+      skew    <= skew_reg;
       w       <= width_reg;
       oe      <= locked_int && (state == S_TRACK) && !loss;
       bias_en <= (state != S_OFF);

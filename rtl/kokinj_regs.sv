@@ -1,21 +1,15 @@
 `timescale 1ps/1ps
-// kokinj register block: the tile power manager's synchronous write/read port, the global
-// settings, the per-ratio table (base codes, fine gain, smp trim, bank steps) and the rules by
-// which a write is refused. The register file has no reset: rst_n holds the loop, not the
-// settings, so the power manager can write them while rst_n is low. The INIT command
-// (CTRL bit 15) loads every register and table entry with its documented value and clears
-// the error flags; it is the first write after power-up. Map and formats: "kokinj logic:
-// ports, registers and sequencer", section Register map.
+// Register file and write port of the kokinj logic, with the rules that refuse a write.
 module kokinj_regs (
   input  logic            clk,
   input  logic            rst_n,          // clears the read-data and error output flops only
-  // the port
+  // PORT
   input  logic            we,
   input  logic [7:0]      addr,
   input  logic [15:0]     wdata,
   output logic [15:0]     rdata,          // word at the address of the previous clock
   output logic            err,            // OR of the sticky error flags
-  // loop state, for the refusal rules and the read-only words
+  // LOOP STATE
   input  logic [2:0]      state,
   input  logic [3:0]      cur_idx,        // entry in use (ratio - 8)
   input  logic [15:0]     status,
@@ -26,7 +20,7 @@ module kokinj_regs (
   input  logic [9:0]      out_fine,
   input  logic [15:0]     misses,
   input  logic [15:0]     losses,
-  // band search write-back
+  // BAND SEARCH WRITE-BACK
   input  logic            band_we,
   input  logic [3:0]      band_idx,
   input  logic [6:0]      band_bank,
@@ -36,7 +30,7 @@ module kokinj_regs (
   input  logic [11:0]     band_step_dn,
   input  logic            band_all_done,  // a cold start has filled the table: set WARM
   input  logic            band_fail,      // a fine-gain count came out non-positive
-  // settings
+  // SETTINGS
   output logic            en,
   output logic            warm,
   output logic [4:0]      ratio,
@@ -48,10 +42,15 @@ module kokinj_regs (
   output logic [8:0][6:0] tab_bank,
   output logic [8:0][9:0] tab_fine,
   output logic [8:0][15:0] tab_gain,
-  output logic [8:0][3:0] tab_trim,
+  output logic [8:0][5:0] tab_trim,
   output logic [8:0][11:0] tab_step_up,
   output logic [8:0][11:0] tab_step_dn,
-  output logic [8:0]      gain_changed    // this clock's write replaces that entry's gain
+  output logic [8:0]      gain_changed,   // this clock's write replaces that entry's gain
+  output logic            dual,           // dual-edge mode
+  output logic [7:0]      skew,           // skew code
+  input  logic            skew_up,        // skew loop steps
+  input  logic            skew_dn,
+  input  logic [15:0]     last_early_f
 );
   // sequencer states (kokinj_seq)
   localparam logic [2:0] S_BAND = 3'd2, S_INJECT = 3'd3, S_TRACK = 3'd4;
@@ -62,7 +61,8 @@ module kokinj_regs (
                          A_DRIFT0_HI = 8'h07, A_STATUS = 8'h08, A_ERR = 8'h09,
                          A_DRIFT_LO = 8'h0A, A_DRIFT_HI = 8'h0B, A_COUNT = 8'h0C,
                          A_EARLY = 8'h0D, A_OUT_BANK = 8'h0E, A_OUT_FINE = 8'h0F,
-                         A_MISSES = 8'h10, A_LOSSES = 8'h11;
+                         A_MISSES = 8'h10, A_LOSSES = 8'h11,
+                         A_DUAL = 8'h12, A_SKEW = 8'h13, A_EARLY_F = 8'h14;
   // table fields: address = 8 * N + field, N = 8 .. 16
   localparam logic [2:0] F_BANK = 3'd0, F_FINE = 3'd1, F_GAIN = 3'd2, F_TRIM = 3'd3,
                          F_STEP_UP = 3'd4, F_STEP_DN = 3'd5;
@@ -105,7 +105,7 @@ module kokinj_regs (
           F_BANK:    refuse[E_VALUE] = (wdata > 16'd127);
           F_FINE:    refuse[E_VALUE] = (wdata > 16'd1023);
           F_GAIN:    refuse[E_GAIN]  = (wdata < 16'd1024);
-          F_TRIM:    refuse[E_VALUE] = (wdata > 16'd15);
+          F_TRIM:    refuse[E_VALUE] = (wdata > 16'd63);
           default:   refuse[E_VALUE] = (wdata > 16'd4095);   // the two bank steps
         endcase
       end else case (addr)
@@ -118,6 +118,14 @@ module kokinj_regs (
         A_KGAIN:     refuse[E_KGAIN]   = (wdata > 16'd13);
         A_WINDOW:    refuse[E_WINDOW]  = (wdata < 16'd64) || (wdata > 16'd4095);
         A_GWIN:      refuse[E_VALUE]   = (wdata > 16'd7);
+        A_DUAL:      begin
+                       refuse[E_WIDTH] = injecting;
+                       refuse[E_VALUE] = !injecting && (wdata > 16'd1);
+                     end
+        A_SKEW:      begin
+                       refuse[E_WIDTH] = injecting;
+                       refuse[E_VALUE] = !injecting && (wdata > 16'd255);
+                     end
         A_DRIFT0_LO, A_DRIFT0_HI, A_ERR: ;
         default:     refuse[E_ADDRESS] = 1'b1;                // unknown or read-only
       endcase
@@ -151,7 +159,7 @@ module kokinj_regs (
           F_BANK:  tab_bank[tidx]    <= wdata[6:0];
           F_FINE:  tab_fine[tidx]    <= wdata[9:0];
           F_GAIN:  tab_gain[tidx]    <= wdata;
-          F_TRIM:  tab_trim[tidx]    <= wdata[3:0];
+          F_TRIM:  tab_trim[tidx]    <= wdata[5:0];
           F_STEP_UP: tab_step_up[tidx] <= wdata[11:0];
           default: tab_step_dn[tidx] <= wdata[11:0];
         endcase
@@ -167,11 +175,13 @@ module kokinj_regs (
             gwin        <= 3'd3;
             drift0      <= '0;
             err_flags   <= {band_fail, 8'b0};
+            dual        <= 1'b0;
+            skew        <= 8'd128;
             for (int n = 0; n < 9; n++) begin
               tab_bank[n]    <= 7'd64;
               tab_fine[n]    <= 10'd512;
               tab_gain[n]    <= 16'd4096;
-              tab_trim[n]    <= 4'd8;
+              tab_trim[n]    <= 6'd32;
               tab_step_up[n] <= '0;
               tab_step_dn[n] <= '0;
             end
@@ -185,9 +195,14 @@ module kokinj_regs (
         A_DRIFT0_LO: drift0[15:0]  <= wdata;
         A_DRIFT0_HI: drift0[31:16] <= wdata;
         A_ERR:       err_flags     <= (err_flags & ~wdata[8:0]) | {band_fail, 8'b0};
+        A_DUAL:      dual          <= wdata[0];
+        A_SKEW:      skew          <= wdata[7:0];
         default: ;
       endcase
     end
+    // skew loop, saturating
+    if (skew_up && skew != 8'd255) skew <= skew + 1'b1;
+    if (skew_dn && skew != 8'd0)   skew <= skew - 1'b1;
   end
 
   // The read port: the word at the address of this clock appears after the edge.
@@ -222,6 +237,9 @@ module kokinj_regs (
       A_OUT_FINE:  rword = 16'(out_fine);
       A_MISSES:    rword = misses;
       A_LOSSES:    rword = losses;
+      A_DUAL:      rword = 16'(dual);
+      A_SKEW:      rword = 16'(skew);
+      A_EARLY_F:   rword = last_early_f;
       default:     rword = '0;
     endcase
   end

@@ -1,7 +1,5 @@
 `timescale 1ps/1ps
-// Reset synchroniser for one clock domain: rst_n low resets at once (asynchronously); the
-// release reaches the domain two of its own clock edges after rst_n rises, so no flop of the
-// domain leaves reset close to an edge.
+// Reset synchroniser: asynchronous assert, release after two clock edges.
 module kokinj_reset_sync (
   input  logic clk,
   input  logic rst_n,

@@ -1,7 +1,5 @@
 `timescale 1ps/1ps
-// kokinj sequencer: OFF -> BIAS -> (BAND, cold) -> INJECT -> TRACK, hops in TRACK, and the
-// return to BAND for the current ratio on a loss of lock. State codes: OFF 0, BIAS 1, BAND 2,
-// INJECT 3, TRACK 4.
+// Sequencer of the kokinj logic: start-up, band search, injection, tracking and hops.
 module kokinj_seq #(
   parameter int BIAS_CYCLES   = 8,      // 32 ns for the bias and the ring to start
   parameter int INJECT_CYCLES = 4       // injection alone before tracking starts

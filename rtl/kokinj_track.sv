@@ -1,23 +1,12 @@
 `timescale 1ps/1ps
-// kokinj frequency tracking. One drift accumulator D, held once for every ratio as a
-// fractional frequency (signed, LSB 2^-35, |D| <= 2^31 - 1, so +-6.25 %): how much faster
-// the ring runs than at its calibration. Each clock in TRACK, outside the lock detector's
-// blanking, D moves by 2^(15 - k) LSBs (2^-(20 + k) of frequency) up on early (ring too
-// fast) and down otherwise; it saturates at full scale and never wraps, and it holds while
-// the fine code is saturated in the direction it would move (no wind-up). Base codes are
-// never written here (R4). Each entry n sees D as a fine offset o_n = D / g_n in fine LSBs
-// (signed, two fraction bits), from a sequential divider that serves the entry in use every
-// other conversion and the others in turn; an entry is "fresh" once converted with its
-// present gain since the last reload of D. Near either end of fine the entry's
-// bank code moves by one across the overlap, the fine code by the measured bank step, with
-// hysteresis:
-//   carry up   when F + o >= 991 (1023 - 32), back when F + o <= 959 (1023 - 64);
-//   carry down when F + o <= 32,              back when F + o >= 64.
+// Frequency tracking: the drift accumulator and its conversion into each entry's codes.
 module kokinj_track (
   input  logic             clk,
   input  logic             rst_n,
   input  logic             run,             // TRACK and not blanked
-  input  logic             early,           // synchronised detector sign
+  input  logic             early_r,         // synchronised detector signs
+  input  logic             early_f,
+  input  logic             dual,            // count early_f too
   input  logic [3:0]       kgain,           // k, 0 .. 13
   input  logic             drift_load,      // pulse: D <= drift_value
   input  logic [31:0]      drift_value,
@@ -44,15 +33,19 @@ module kokinj_track (
   localparam logic signed [19:0] DN_OFF = 20'sd256;       // 4 * 64
   localparam logic signed [31:0] D_MAX  = 32'sh7FFF_FFFF;
 
-  // ---- the drift accumulator -------------------------------------------------------------
+  // THE DRIFT ACCUMULATOR
   logic signed [31:0] d;
   logic signed [32:0] d_sum;
   logic signed [31:0] d_step;
   logic               hold;
 
+  logic signed [2:0]  votes;             // early minus late samples this clock
+  assign votes  = dual ? (early_r ? 3'sd1 : -3'sd1) + (early_f ? 3'sd1 : -3'sd1)
+                       : (early_r ? 3'sd1 : -3'sd1);
   assign d_step = 32'sd1 <<< (4'd15 - kgain);
-  assign d_sum  = early ? 33'(d) + 33'(d_step) : 33'(d) - 33'(d_step);
-  assign hold   = (early && sat_hi) || (!early && sat_lo);
+  assign d_sum  = (votes > 0) ? 33'(d) + 33'(d_step) + ((votes > 1) ? 33'(d_step) : 33'sd0)
+                              : 33'(d) - 33'(d_step) - ((votes < -1) ? 33'(d_step) : 33'sd0);
+  assign hold   = (votes == 0) || (votes > 0 && sat_hi) || (votes < 0 && sat_lo);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) d <= '0;
@@ -64,7 +57,7 @@ module kokinj_track (
     end
   assign drift = d;
 
-  // ---- o_n = D / g_n, one entry at a time ----------------------------------------------------
+  // O_N = D / G_N, ONE ENTRY AT A TIME
   logic                        conv_start, conv_busy, conv_done;
   logic [31:0]                 conv_quo;
   logic [3:0]                  conv_idx, rr_idx, pick;
@@ -120,7 +113,7 @@ module kokinj_track (
                                & ~gain_changed;
     end
 
-  // ---- codes of the entry in use ------------------------------------------------------------
+  // CODES OF THE ENTRY IN USE
   logic signed [19:0] f0, fc, fr;
   logic               up_ok, dn_ok;
   logic [1:0]         c_q, c_new;

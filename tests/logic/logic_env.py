@@ -54,7 +54,8 @@ class Env:
         d.reg_we.value = 0
         d.reg_addr.value = 0
         d.reg_wdata.value = 0
-        d.early.value = 0
+        d.early_r.value = 0
+        d.early_f.value = 0
         d.div_clk.value = 0
         cocotb.start_soon(Clock(d.rclk, T_REF_PS, units="ps").start(start_high=False))
         cocotb.start_soon(self._ring_task())
@@ -166,7 +167,8 @@ class Env:
             tick.set()
             early, edges = self.ring.step(s.bank, s.fine, s.ndiv, s.inj_en, s.bias_en)
             await Timer(1, units="ps")
-            d.early.value = early
+            d.early_r.value = early
+            d.early_f.value = early
             for e in edges:
                 self._edges.append(t0 + max(1, int(round(e * 1e12))))
             if edges:
