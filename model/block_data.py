@@ -171,7 +171,7 @@ class Pulse:
 
     def interval(self, skew_code, duty_pct=50.0):
         """Rising to falling pulse, seconds, for a reference of the given duty."""
-        base = float(np.interp(skew_code, self.skew, self.interval_ps)) * 1e-12
+        base = np.interp(skew_code, self.skew, self.interval_ps) * 1e-12
         return base + (duty_pct - self.duty_pct) / 100.0 * 4e-9
 
     def step_ps(self):

@@ -1,0 +1,73 @@
+import argparse
+import json
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import figures, jitter
+from .block_data import BlockDataError, load
+from .loop import Loop
+
+
+def operating_slope(data, table, ratio, dual=True, duty_pct=50.0):
+    """beta' where the loop holds the ring at `ratio`: the mean phase after a settled run of the model."""
+    entries, skew, kgain = figures.check_table(table)
+    loop = Loop(data, entries, batch=8, ratio=ratio, kgain=kgain, dual=dual, skew=skew, duty_pct=duty_pct)
+    theta, _ = loop.run(200)
+    settled = figures.settled_phase(theta[-50:])
+    return float(data.injection.slope(settled, ratio)), settled
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m model", description="Loop model figures at one corner.")
+    parser.add_argument("block_data", help="block-data JSON of the corner")
+    parser.add_argument("--table", help="code table JSON (the one the RTL's band search wrote); without it the "
+                                        "model searches its own from the block data")
+    parser.add_argument("--out", help="write the figures here as JSON")
+    parser.add_argument("--duty", type=float, default=50.0, help="reference duty, %% (default 50)")
+    parser.add_argument("--single", action="store_true", help="single-edge injection")
+    parser.add_argument("--seeds", type=int, default=32, help="start phases per hop pair (default 32)")
+    parser.add_argument("--skip-hops", action="store_true", help="leave out the hop sweep (its figure is then absent)")
+    args = parser.parse_args(argv)
+    dual = not args.single
+    try:
+        data = load(args.block_data)
+        if args.table:
+            try:
+                table = json.loads(Path(args.table).read_text())
+            except (OSError, json.JSONDecodeError) as exc:
+                raise BlockDataError(f"{args.table}: {exc}") from None
+        else:
+            table = figures.search_table(data, args.duty)
+        figures.check_table(table)
+    except (BlockDataError, ValueError) as exc:
+        print(f"model: {exc}", file=sys.stderr)
+        return 2
+
+    out = {"corner": data.corner, "block_data": str(args.block_data),
+           "table": args.table or table["source"], "dual": dual, "duty_pct": args.duty}
+    out.update(figures.lock_range(data))
+    start = time.process_time()
+    if not args.skip_hops:
+        out.update(figures.hop_settle(data, table, batch=args.seeds, dual=dual, duty_pct=args.duty))
+    bandwidth = figures.track_bandwidth(data, table, dual=dual, duty_pct=args.duty)
+    out.update(bandwidth)
+    out.update(figures.phase_step(data, table, dual=dual, duty_pct=args.duty))
+    slope, theta = operating_slope(data, table, data.noise.ratio, dual, args.duty)
+    out["operating_theta_rad"] = theta
+    out.update(jitter.jitter(data, slope, edges=2 if dual else 1, kgain=bandwidth["track_kgain"],
+                             tracking_pole=float(np.exp(-1.0 / bandwidth["track_tau_cycles"]))))
+    out.update(figures.run_speed(data, table))
+    out["model_cpu_s"] = time.process_time() - start
+    text = json.dumps(out, indent=1, default=float)
+    if args.out:
+        Path(args.out).write_text(text + "\n")
+    summary = {k: v for k, v in out.items() if k not in ("hops", "lock_range")}
+    print(json.dumps(summary, indent=1, default=float))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,244 @@
+import itertools
+import math
+import time
+
+import numpy as np
+
+from .block_data import BANK_CODES, FINE_FULL, RATIOS
+from .loop import TWO_PI, Logic, Loop, Ring, wrap_half
+
+HOP_RATIOS = tuple(range(8, 17))
+FREQ_LIMIT = 1e-3             # 0.1 %
+PHASE_LIMIT_S = 5e-12
+
+
+# ----------------------------------------------------------------------------------------------------------------
+# THE MODEL'S OWN TABLE
+
+def lock_theta(data, f_free, ratio, edges=1):
+    """Rising zero of beta(theta) - 2 pi (f_free / f_ref - ratio) / edges: where injection holds a ring that
+    runs f_free freely."""
+    ring = Ring(data, batch=1)
+    theta = np.linspace(-math.pi / 2, math.pi / 2, 4001)
+    level = TWO_PI * (f_free / data.f_ref_hz - ratio) / edges
+    beta = ring.beta(theta, np.full(theta.shape, f_free / data.f_ref_hz)) - level
+    up = np.where((beta[:-1] < 0) & (beta[1:] >= 0))[0]
+    if not len(up):
+        raise ValueError(f"ratio {ratio}: the ring at {f_free / 1e9:.4f} GHz is outside the locking range")
+    i = up[0]
+    return float(theta[i] - beta[i] * (theta[i + 1] - theta[i]) / (beta[i + 1] - beta[i]))
+
+
+def search_table(data, duty_pct=50.0):
+    """Codes a perfect band and trim search would store: for each ratio the bank code whose fine range holds
+    N f_ref nearest its middle, the fine code nearest N f_ref, the local fine gain, both bank steps and the
+    trim whose null is nearest the single-edge lock point. Register units as the RTL's."""
+    ring = data.ring
+    entries = {}
+    for n in HOP_RATIOS:
+        target = n * data.f_ref_hz
+        score = []
+        for bank in range(BANK_CODES):
+            hi, lo = ring.frequency(bank, 0), ring.frequency(bank, FINE_FULL)
+            score.append(abs(target - 0.5 * (hi + lo)) / (hi - lo) if lo < target < hi else math.inf)
+        bank = int(np.argmin(score))
+        if not math.isfinite(score[bank]):
+            raise ValueError(f"ratio {n}: no bank code reaches {target / 1e9:.3f} GHz")
+        low, high = 0, FINE_FULL
+        while high - low > 1:
+            mid = (low + high) // 2
+            low, high = (mid, high) if ring.frequency(bank, mid) > target else (low, mid)
+        fine = min((low, high), key=lambda m: abs(ring.frequency(bank, m) - target))
+        f = ring.frequency(bank, fine)
+        probe = 32 if fine + 32 <= FINE_FULL else -32
+        gain = abs(1.0 - ring.frequency(bank, fine + probe) / f) / abs(probe)
+        steps = {}
+        for name, other in (("step_up", bank + 1), ("step_dn", bank - 1)):
+            if 0 <= other < BANK_CODES:
+                steps[name] = int(round(4 * abs(f / ring.frequency(other, fine) - 1.0) / gain))
+            else:
+                steps[name] = 0
+        theta = lock_theta(data, f, n)
+        trims = np.arange(64)
+        nulls = np.array([TWO_PI * f * data.detector.null(t, n) for t in trims])
+        trim = int(trims[np.argmin(np.abs(wrap_half(nulls - theta)))])
+        entries[n] = {"bank": bank, "fine": int(fine), "gain": int(round(gain * 2 ** 28)), "trim": trim, **steps}
+    half = 0.5 / data.f_ref_hz - (duty_pct - data.pulse.duty_pct) / 100.0 / data.f_ref_hz
+    skew = int(round(np.interp(half * 1e12, data.pulse.interval_ps, data.pulse.skew)))
+    return {"entries": entries, "skew": skew, "kgain": 2, "source": "model search on the block data"}
+
+
+def check_table(table):
+    entries = table.get("entries") if isinstance(table, dict) else None
+    if not isinstance(entries, dict):
+        raise ValueError("table: entries missing")
+    out = {}
+    for n in HOP_RATIOS:
+        entry = entries.get(str(n), entries.get(n))
+        if not isinstance(entry, dict):
+            raise ValueError(f"table: entry {n} missing")
+        for key, high in (("bank", 127), ("fine", 1023), ("gain", 65535), ("trim", 63), ("step_up", 4095),
+                          ("step_dn", 4095)):
+            value = entry.get(key)
+            if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= high:
+                raise ValueError(f"table: entry {n}.{key} missing or outside 0..{high} ({value!r})")
+        if entry["gain"] < 1024:
+            raise ValueError(f"table: entry {n}.gain below 1024")
+        out[n] = {k: entry[k] for k in ("bank", "fine", "gain", "trim", "step_up", "step_dn")}
+    skew = table.get("skew", 128)
+    kgain = table.get("kgain", 2)
+    if not isinstance(skew, int) or not 0 <= skew <= 255:
+        raise ValueError(f"table: skew outside 0..255 ({skew!r})")
+    if not isinstance(kgain, int) or not 0 <= kgain <= 13:
+        raise ValueError(f"table: kgain outside 0..13 ({kgain!r})")
+    return out, skew, kgain
+
+
+# ----------------------------------------------------------------------------------------------------------------
+# HOP
+
+def settle_cycles(theta, advance, ratio, f_ref, theta_settled):
+    """Cycles from the ratio write until every later cycle is within 0.1 % in frequency and 5 ps in phase.
+    theta[k]: phase at the rising pulse that starts cycle k; advance[k]: output cycles over cycle k. Returns one
+    count per batch element (the run's length where it never settles)."""
+    cycles = advance.shape[0]
+    freq_err = np.abs(advance / ratio - 1.0)
+    phase_err = np.abs(wrap_half(theta[1:] - theta_settled)) / (TWO_PI * ratio * f_ref)
+    fail = (freq_err[:cycles - 1] > FREQ_LIMIT) | (phase_err > PHASE_LIMIT_S)
+    last = np.where(fail.any(axis=0), cycles - 2 - np.argmax(fail[::-1], axis=0), -1)
+    return last + 1
+
+
+def settled_phase(theta):
+    """Circular mean modulo pi over the cycles and batch given."""
+    return float(np.angle(np.mean(np.exp(2j * np.asarray(theta)))) / 2)
+
+
+def hop(data, entries, skew, kgain, start, stop, drift=0.0, batch=32, seed=1, before=40, after=60, dual=True,
+        duty_pct=50.0, random_phase=True):
+    """Hops start -> stop for a batch: locked at `start` with the drift register holding the ring's drift, then a
+    ratio write; the second half of the batch gets a random ring phase at the write (R1). Returns the settling
+    cycles per element and the error trace."""
+    loop = Loop(data, entries, batch=batch, seed=seed, ratio=start, kgain=kgain, dual=dual, skew=skew,
+                duty_pct=duty_pct)
+    loop.ring.drift[:] = drift
+    loop.logic.load_drift(drift)
+    loop.ring.set_codes(loop.logic.bank, loop.logic.fine)
+    loop.run(before)
+    if random_phase:
+        half = batch // 2
+        loop.ring.phase[half:] = loop.ring.rng.uniform(0.0, 1.0, batch - half)
+    loop.logic.write_ratio(stop)
+    theta, advance = loop.run(after)
+    reference = settled_phase(theta[-20:])
+    return settle_cycles(theta, advance, stop, data.f_ref_hz, reference), theta, advance, reference
+
+
+def hop_settle(data, table, drifts=(0.0, 0.015, -0.015, 0.04, -0.04), batch=32, seed=1, dual=True, duty_pct=50.0):
+    """Worst hop settling over every ordered pair of ratios 8..16 and each ring drift (the drift register
+    preloaded with it, so drifted entries carry into neighbouring bank codes)."""
+    entries, skew, kgain = check_table(table)
+    worst, rows = -1, []
+    for k, (drift, (a, b)) in enumerate(itertools.product(drifts, itertools.permutations(HOP_RATIOS, 2))):
+        cycles, *_ = hop(data, entries, skew, kgain, a, b, drift=drift, batch=batch, seed=seed + k, dual=dual,
+                         duty_pct=duty_pct)
+        logic = Logic(entries, batch=1, ratio=b, kgain=kgain)
+        logic.load_drift(drift)
+        rows.append({"from": a, "to": b, "drift": drift, "cycles": int(cycles.max()),
+                     "bank_carry": int(logic.bank[0]) - entries[b]["bank"]})
+        worst = max(worst, int(cycles.max()))
+    worst_row = max(rows, key=lambda r: r["cycles"])
+    return {"hop_settle_cycles": worst, "hop_worst": worst_row, "hops": rows,
+            "hop_pairs_with_carry": sum(1 for r in rows if r["bank_carry"])}
+
+
+# ----------------------------------------------------------------------------------------------------------------
+# TRACKING BANDWIDTH
+
+def track_bandwidth(data, table, ratio=16, kgain=None, batch=256, seed=7, dual=True, duty_pct=50.0,
+                    extra_sigma_s=0.0):
+    """-3 dB bandwidth of the tracking loop from its mean step response: a small step of the ring's drift (well
+    inside the detector's noise, where the bang-bang loop is linear), the drift register's mean response fitted
+    as a first-order discrete loop."""
+    entries, skew, table_k = check_table(table)
+    kgain = table_k if kgain is None else kgain
+    sigma = math.hypot(data.detector.sigma_ps * 1e-12, extra_sigma_s)
+    if sigma <= 0:
+        raise ValueError("detector.sigma_ps is zero: the tracking loop has no small-signal bandwidth")
+    loop = Loop(data, entries, batch=batch, seed=seed, ratio=ratio, kgain=kgain, dual=dual, skew=skew,
+                duty_pct=duty_pct)
+    loop.ring.sigma_s = sigma
+    f_out = ratio * data.f_ref_hz
+    theta0 = lock_theta(data, f_out, ratio, edges=2 if dual else 1)
+    slope = float(data.injection.slope(theta0, ratio))
+    edges = 2 if dual else 1
+    sigma_theta = TWO_PI * f_out * sigma
+    step = 0.5 * sigma_theta * slope * edges / (TWO_PI * ratio)
+    mu = 2.0 ** -(20 + kgain)
+    gain_estimate = mu * edges * math.sqrt(2 / math.pi) / sigma_theta * TWO_PI * ratio / (slope * edges)
+    settle = int(min(max(6.0 / gain_estimate, 400), 200000))
+    loop.run(settle // 2)
+    base = loop.logic.drift.mean() * Logic.DRIFT_LSB
+    loop.ring.drift += step
+    loop.ring.set_codes(*loop.ring.codes)
+    response = np.empty(settle)
+    for k in range(settle):
+        loop.cycle()
+        response[k] = (loop.logic.drift.mean() * Logic.DRIFT_LSB - base) / step
+    span = (response > 0.1) & (response < 0.8)
+    k = np.nonzero(span)[0]
+    if len(k) < 5:
+        raise ValueError("tracking step response too short to fit")
+    tau = -1.0 / np.polyfit(k, np.log(1.0 - response[k]), 1)[0]
+    a = math.exp(-1.0 / tau)
+    cos_w = 1.0 - (1.0 - a) ** 2 / (2.0 * a)
+    f3db = math.acos(max(-1.0, cos_w)) / TWO_PI * data.f_ref_hz
+    return {"track_bw_mhz": f3db / 1e6, "track_tau_cycles": tau, "track_kgain": kgain,
+            "track_step_fraction": step, "track_bw_estimate_mhz": gain_estimate * data.f_ref_hz / TWO_PI / 1e6,
+            "track_sigma_ps": sigma * 1e12}
+
+
+# ----------------------------------------------------------------------------------------------------------------
+# LOCKING RANGE, PHASE STEP, SPEED
+
+def lock_range(data):
+    """From beta's sampled extremes: the reference may sit beta_max / (2 pi N) below the ring's free-running
+    frequency and -beta_min / (2 pi N) above it, doubled with a pulse at each edge."""
+    out = {}
+    for ratio, (theta, beta) in sorted(data.injection.curves.items()):
+        below = 100 * float(np.max(beta)) / (TWO_PI * ratio)
+        above = 100 * float(-np.min(beta)) / (TWO_PI * ratio)
+        out[ratio] = {"single_below_pct": below, "single_above_pct": above,
+                      "dual_below_pct": 2 * below, "dual_above_pct": 2 * above}
+    r16 = out[16]
+    return {"lock_range_predicted_pct": min(r16["dual_below_pct"], r16["dual_above_pct"]),
+            "lock_range_single_predicted_pct": min(r16["single_below_pct"], r16["single_above_pct"]),
+            "lock_range": out}
+
+
+def phase_step(data, table, ratio=16, step_ps=20.0, cycles=16, batch=16, seed=3, dual=True, duty_pct=50.0):
+    """Phase error after the reference steps later by step_ps, at each rising pulse, ps (mean over the batch).
+    Entry 0 is the error at the first pulse after the step."""
+    entries, skew, kgain = check_table(table)
+    loop = Loop(data, entries, batch=batch, seed=seed, ratio=ratio, kgain=kgain, dual=dual, skew=skew,
+                duty_pct=duty_pct)
+    theta, _ = loop.run(80)
+    settled = settled_phase(theta[-20:])
+    loop.ring.run(step_ps * 1e-12)
+    theta, _ = loop.run(cycles)
+    f_out = ratio * data.f_ref_hz
+    error = wrap_half(theta - settled).mean(axis=1) / (TWO_PI * f_out) * 1e12
+    return {"phase_step_ps": step_ps, "phase_step_ratio": ratio, "phase_step_error_ps": [float(e) for e in error]}
+
+
+def run_speed(data, table, cycles=2000, batch=256):
+    """Reference cycles per second of one core: one ring (as the cocotb bench steps it) and a batch."""
+    entries, skew, kgain = check_table(table)
+    out = {}
+    for name, size, count in (("single", 1, cycles), ("batch", batch, cycles // 4)):
+        loop = Loop(data, entries, batch=size, ratio=16, kgain=kgain, skew=skew)
+        start = time.process_time()
+        loop.run(count)
+        spent = time.process_time() - start
+        out[f"speed_{name}_cycles_per_s"] = size * count / spent
+    return out
