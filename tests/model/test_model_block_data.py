@@ -1,0 +1,119 @@
+import copy
+import json
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from model import block_data  # noqa: E402
+from model.block_data import BlockDataError, parse, ring_section  # noqa: E402
+
+EXAMPLE = ROOT / "tests" / "cases" / "model_block_data_example.json"
+
+
+@pytest.fixture
+def doc():
+    return json.loads(EXAMPLE.read_text())
+
+
+def test_example_loads(doc):
+    data = parse(doc)
+    assert data.corner == "tt"
+    assert sorted(data.injection.curves) == [8, 12, 16]
+
+
+# ---- missing and garbled figures ----------------------------------------------------------------
+
+def _drop(doc, path):
+    *head, last = path.split(".")
+    node = doc
+    for key in head:
+        node = node[key]
+    del node[last]
+
+
+@pytest.mark.parametrize("path", ["corner", "f_ref_hz", "ring.f_fine0_hz", "injection.width_ps", "detector.sigma_ps",
+                                  "pulse.interval_ps", "pulse.rclk_delay_ps", "noise.q_max_c", "noise.isf.gamma",
+                                  "noise.bias.sensitivity_hz_per_v", "noise.reference_path"])
+def test_missing_figure_is_named(doc, path):
+    _drop(doc, path)
+    with pytest.raises(BlockDataError, match=path.replace(".", r"\.")):
+        parse(doc)
+
+
+def test_missing_ratio_is_named(doc):
+    doc["injection"]["curves"] = [c for c in doc["injection"]["curves"] if c["ratio"] != 12]
+    with pytest.raises(BlockDataError, match="injection.curves: no entry for ratio 12"):
+        parse(doc)
+
+
+@pytest.mark.parametrize("edit, match", [
+    (lambda d: d["injection"]["curves"][0]["beta_rad"].__setitem__(3, "nan"), r"injection\.curves\[0\]\.beta_rad\[3\]"),
+    (lambda d: d["injection"]["curves"][1]["beta_rad"].pop(), r"injection\.curves\[1\]\.beta_rad: 23 values"),
+    (lambda d: d["detector"]["null"][2]["null_ps"].reverse(), r"detector\.null\[2\]\.null_ps: must rise"),
+    (lambda d: d["ring"].__setitem__("f_fine1023_hz", d["ring"]["f_fine0_hz"]), r"ring\.f_fine1023_hz"),
+    (lambda d: d["ring"]["f_fine0_hz"].reverse(), r"ring\.f_fine"),
+    (lambda d: d["pulse"]["interval_ps"].reverse(), r"pulse\.interval_ps: must rise"),
+    (lambda d: d["noise"]["sources"][0].__setitem__("white_a2_per_hz", [1e-23]), r"noise\.sources\[0\]\.white_a2"),
+    (lambda d: d.__setitem__("schema", "kokinj.block_data.0"), "schema"),
+    (lambda d: d["noise"].__setitem__("q_max_c", None), r"noise\.q_max_c"),
+])
+def test_garbled_figure_is_named(doc, edit, match):
+    edit(doc)
+    with pytest.raises(BlockDataError, match=match):
+        parse(doc)
+
+
+def test_command_line_fails_with_the_name(tmp_path, doc):
+    _drop(doc, "detector.sigma_ps")
+    path = tmp_path / "broken.json"
+    path.write_text(json.dumps(doc))
+    for module in ("model.block_data", "model"):
+        run = subprocess.run([sys.executable, "-m", module, str(path)], cwd=ROOT, capture_output=True, text=True)
+        assert run.returncode == 2
+        assert "detector.sigma_ps" in run.stderr
+    run = subprocess.run([sys.executable, "-m", "model.block_data", str(tmp_path / "absent.json")], cwd=ROOT,
+                         capture_output=True, text=True)
+    assert run.returncode == 2 and "absent.json" in run.stderr
+    (tmp_path / "half.json").write_text(EXAMPLE.read_text()[:500])
+    run = subprocess.run([sys.executable, "-m", "model", str(tmp_path / "half.json")], cwd=ROOT,
+                         capture_output=True, text=True)
+    assert run.returncode == 2 and "not JSON" in run.stderr
+
+
+# ---- the ring ---------------------------------------------------------------------------------
+
+def test_ring_codes_slow_the_ring(doc):
+    ring = parse(doc).ring
+    assert ring.frequency(40, 0) > ring.frequency(40, 1) > ring.frequency(40, 1023) > ring.frequency(41, 1023)
+    assert ring.frequency(40, 0) > ring.frequency(41, 0)
+    assert ring.frequency(40, 0, drift=0.01) == pytest.approx(1.01 * ring.frequency(40, 0), rel=1e-12)
+    assert ring.frequency(40, 1023) == pytest.approx(doc["ring"]["f_fine1023_hz"][40], rel=1e-9)
+
+
+def test_ring_section_from_tuning_table():
+    f0 = [math.nan] * 128
+    f1 = [math.nan] * 128
+    for n, (a, b) in {10: (5.0e9, 4.9e9), 11: (4.95e9, 4.85e9), 40: (4.0e9, 3.93e9)}.items():
+        f0[n], f1[n] = a, b
+    f1[20] = 4.5e9                                          # one end alone is not a measured code
+    table = {"f_fine0_hz": f0, "f_fine1023_hz": f1,
+             "fine": [{"bank": 40, "weight": [1e-5 * 2 ** b for b in range(10)], "range": 0.0175}]}
+    section = ring_section(table)
+    assert section["bank"] == [10, 11, 40]
+    assert section["f_fine1023_hz"] == [4.9e9, 4.85e9, 3.93e9]
+    doc = json.loads(EXAMPLE.read_text())
+    doc["ring"] = section
+    ring = parse(doc).ring
+    # unmeasured codes interpolate in period
+    assert 1 / ring.frequency(25, 0) == pytest.approx(0.5 * (1 / 4.95e9 + 1 / 4.0e9), rel=1e-9)
+    assert ring.frequency(40, 1023) == pytest.approx(3.93e9, rel=1e-9)
+    # the measured bit weights shape the fine word: bit 9 against bit 0
+    loads = ring.bit_loads(40)
+    assert loads[9] / loads[0] == pytest.approx(512, rel=0.01)

@@ -1,0 +1,119 @@
+import copy
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from model import figures, jitter  # noqa: E402
+from model.block_data import load, parse  # noqa: E402
+
+EXAMPLE = ROOT / "tests" / "cases" / "model_block_data_example.json"
+TWO_PI = 2 * math.pi
+
+
+def silent_doc():
+    """The example with every noise input at zero."""
+    doc = json.loads(EXAMPLE.read_text())
+    noise = doc["noise"]
+    for source in noise["sources"]:
+        source["white_a2_per_hz"] = [0.0] * len(source["phase_rad"])
+        source["flicker_a2"] = [0.0] * len(source["phase_rad"])
+    noise["bias"].update(white_v2_per_hz=0.0, flicker_v2=0.0)
+    noise["reference_path"] = []
+    return doc
+
+
+def test_reference_profile_points():
+    f = np.array([1e4, 1e5, 1e6, 1e7])
+    assert list(jitter.reference_profile_dbc(f)) == pytest.approx([-130, -140, -150, -150])
+
+
+def test_reference_alone_is_n_squared_its_integral():
+    data = parse(silent_doc())
+    out = jitter.jitter(data, slope=1.0, ratio=16)
+    assert out["jitter_rms_ps"] == 0.0
+    f = np.logspace(4, math.log10(125e6), 20001)
+    phase = 2 * 10 ** (jitter.reference_profile_dbc(f) / 10)
+    want = math.sqrt(256 * np.trapezoid(phase, f)) / (TWO_PI * 4e9) * 1e12
+    assert out["jitter_ref_rms_ps"] == pytest.approx(want, rel=1e-3)
+    # about 0.3 ps: N = 8 at the same output frequency gives half of it
+    assert jitter.jitter(data, slope=1.0, ratio=8)["jitter_ref_rms_ps"] == pytest.approx(want / 2, rel=1e-3)
+
+
+@pytest.mark.parametrize("slope", [0.5, 1.0])
+def test_reference_path_first_order_bandwidth(slope):
+    doc = silent_doc()
+    doc["noise"]["reference_path"] = [{"name": "flat", "white_s2_per_hz": 1e-34, "flicker_s2": 0.0}]
+    data = parse(doc)
+    out = jitter.jitter(data, slope=slope, edges=1)
+    # single edge: f_ref / 2 is the Nyquist frequency; the first-order loop passes slope / (2 - slope) of it
+    want = (TWO_PI * 4e9) ** 2 * 1e-34 * 125e6 * slope / (2 - slope)
+    assert (out["jitter_rms_ps"] * 1e-12 * TWO_PI * 4e9) ** 2 == pytest.approx(want, rel=0.01)
+    assert out["jitter_ref_rms_ps"] > 0
+
+
+def _one_source(gamma, white, flicker, count=1, q_max=5e-15):
+    doc = silent_doc()
+    noise = doc["noise"]
+    phase = np.linspace(0, TWO_PI, 64, endpoint=False)
+    noise["isf"] = {"phase_rad": list(phase), "gamma": list(gamma(phase))}
+    noise["q_max_c"] = q_max
+    noise["sources"] = [{"name": "only", "count": count, "phase_rad": [0.0], "white_a2_per_hz": [white],
+                         "flicker_a2": [flicker]}]
+    return parse(doc)
+
+
+def test_ring_white_noise_by_isf():
+    c, white, q = 0.4, 1e-23, 5e-15
+    data = _one_source(lambda x: np.full(x.shape, c), white, 0.0, q_max=q)
+    out = jitter.jitter(data, slope=1.0, edges=1)
+    # beta' = 1 leaves the phase gathered over one reference period: |1 - z^-1|^2 = 4 sin^2(pi f / f_ref)
+    u = np.linspace(1e-9, math.pi / 2, 200001)
+    shape = np.trapezoid(np.sin(u) ** 2 / u ** 2, u)
+    want = c ** 2 * white / q ** 2 / (math.pi * 250e6) * shape
+    got = (out["jitter_rms_ps"] * 1e-12 * TWO_PI * 4e9) ** 2
+    assert got == pytest.approx(want, rel=0.01)
+    double = jitter.jitter(_one_source(lambda x: np.full(x.shape, c), white, 0.0, count=2, q_max=q), 1.0, edges=1)
+    assert double["jitter_rms_ps"] == pytest.approx(math.sqrt(2) * out["jitter_rms_ps"], rel=1e-9)
+    wider = jitter.jitter(_one_source(lambda x: np.full(x.shape, c), white, 0.0, q_max=2 * q), 1.0, edges=1)
+    assert wider["jitter_rms_ps"] == pytest.approx(out["jitter_rms_ps"] / 2, rel=1e-9)
+
+
+def test_flicker_needs_a_dc_isf():
+    odd = jitter.jitter(_one_source(lambda x: 0.5 * np.sin(x), 0.0, 1e-15), 0.8)
+    biased = jitter.jitter(_one_source(lambda x: 0.5 * np.sin(x) + 0.05, 0.0, 1e-15), 0.8)
+    assert odd["jitter_rms_ps"] < 1e-6 * biased["jitter_rms_ps"]
+    assert biased["jitter_rms_ps"] > 0
+
+
+def test_more_injection_suppresses_ring_noise():
+    data = load(EXAMPLE)
+    weak = jitter.jitter(data, 0.5)["jitter_by_source_ps"]
+    strong = jitter.jitter(data, 1.0)["jitter_by_source_ps"]
+    assert strong["ring: dcell inverters"] < weak["ring: dcell inverters"]
+    assert strong["reference path: refbuf"] > weak["reference path: refbuf"]
+
+
+def test_bias_noise_scale():
+    doc = silent_doc()
+    doc["noise"]["bias"].update(white_v2_per_hz=1e-16)
+    one = jitter.jitter(parse(doc), 0.8)["jitter_by_source_ps"]["bias"]
+    doc["noise"]["bias"]["sensitivity_hz_per_v"] *= 2
+    two = jitter.jitter(parse(doc), 0.8)["jitter_by_source_ps"]["bias"]
+    assert two == pytest.approx(2 * one, rel=1e-9)
+
+
+def test_tracking_bandwidth_scales_with_gain():
+    data = load(EXAMPLE)
+    table = figures.search_table(data)
+    fast = figures.track_bandwidth(data, table, kgain=0, batch=128)
+    slow = figures.track_bandwidth(data, table, kgain=1, batch=128)
+    assert fast["track_bw_mhz"] / slow["track_bw_mhz"] == pytest.approx(2.0, rel=0.25)
+    assert fast["track_bw_mhz"] < 1.0
+    assert fast["track_bw_mhz"] == pytest.approx(fast["track_bw_estimate_mhz"], rel=0.6)

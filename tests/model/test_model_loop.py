@@ -1,0 +1,263 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests" / "logic"))
+
+from model import figures  # noqa: E402
+from model.block_data import load  # noqa: E402
+from model.loop import TWO_PI, Logic, Loop, Ring, RingStep, wrap_half  # noqa: E402
+from ring_model import drift_units, expected_codes  # noqa: E402
+
+EXAMPLE = ROOT / "tests" / "cases" / "model_block_data_example.json"
+THETA0 = 1.1
+
+
+@pytest.fixture(scope="module")
+def data():
+    return load(EXAMPLE)
+
+
+@pytest.fixture(scope="module")
+def table(data):
+    return figures.search_table(data)
+
+
+def linear_beta(slope):
+    return lambda self, theta, ratio: slope * wrap_half(theta - THETA0)
+
+
+def exact_ring(data, ratio, phase):
+    """A ring at exactly ratio x f_ref: codes that give it, with the drift making up the rest."""
+    entry = figures.search_table(data)["entries"][ratio]
+    ring = Ring(data, batch=1, phase=phase)
+    ring.set_codes(entry["bank"], entry["fine"])
+    ring.drift[:] = ratio * data.f_ref_hz / ring.f_now[0] - 1.0
+    ring.set_codes(entry["bank"], entry["fine"])
+    return ring, entry
+
+
+# ---- injection: the textbook pull-in ----------------------------------------------------------------
+
+@pytest.mark.parametrize("slope", [0.5, 0.8])
+@pytest.mark.parametrize("dual", [False, True])
+def test_linear_beta_pull_in(data, monkeypatch, slope, dual):
+    monkeypatch.setattr(Ring, "beta", linear_beta(slope))
+    ring, entry = exact_ring(data, 16, phase=(THETA0 + 0.3) / TWO_PI)
+    half_period_skew = float(np.interp(2000.0, data.pulse.interval_ps, data.pulse.skew))
+    errors = []
+    for _ in range(4):
+        errors.append(float(wrap_half(ring.theta()[0] - THETA0)))
+        ring.rising(entry["trim"], True)
+        ring.rest(entry["bank"], entry["fine"], True, dual, entry["trim"], half_period_skew)
+    per_cycle = (1 - slope) ** (2 if dual else 1)
+    for a, b in zip(errors, errors[1:]):
+        assert b / a == pytest.approx(per_cycle, rel=1e-3)
+    assert errors[0] == pytest.approx(0.3, abs=1e-9)
+
+
+def test_injection_retards_the_ring(data):
+    ring = Ring(data, batch=1, phase=0.0)
+    ring.set_codes(28, 600)
+    theta = np.array([0.5])
+    beta = ring.beta(theta, np.array([16.0]))[0]
+    before = ring.phase.copy()
+    ring.phase[:] = theta / TWO_PI
+    ring.inject(np.array([True]))
+    assert ring.phase[0] == pytest.approx(theta[0] / TWO_PI - beta / TWO_PI)
+    assert data.injection.beta(0.5, 16) == pytest.approx(beta)
+
+
+def test_beta_interpolates_in_ratio(data):
+    ring = Ring(data, batch=3)
+    theta = np.full(3, 0.3)
+    b = ring.beta(theta, np.array([8.0, 10.0, 12.0]))
+    assert b[1] == pytest.approx(0.5 * (b[0] + b[2]))
+    assert b[0] != pytest.approx(b[2])
+
+
+# ---- detector ----------------------------------------------------------------------------------------
+
+def test_detector_sign_and_polarity(data):
+    ring = Ring(data, batch=6)
+    ring.sigma_s = 0.0
+    ring.set_codes(28, 600)
+    null = TWO_PI * ring.f_now[0] * ring.null(24, ring.f_now / data.f_ref_hz)[0]
+    offsets = np.array([0.05, -0.05, math.pi + 0.05, math.pi - 0.05, 0.5 * math.pi + 0.05, -0.5 * math.pi - 0.05])
+    ring.phase[:] = (null + offsets) / TWO_PI
+    assert list(ring.decide(24)) == [True, False, True, False, False, True]
+
+
+def test_larger_trim_reads_less_early(data):
+    ring = Ring(data, batch=64)
+    ring.sigma_s = 0.0
+    ring.set_codes(28, 600)
+    ring.phase[:] = TWO_PI * ring.f_now[0] * data.detector.null(30, 16) / TWO_PI
+    early = [bool(ring.decide(t)[0]) for t in (28, 32)]
+    assert early == [True, False]
+
+
+# ---- logic twin ----------------------------------------------------------------------------------------
+
+ENTRY = {"bank": 40, "fine": 500, "gain": 4096, "trim": 20, "step_up": 2600, "step_dn": 2620}
+
+
+def test_tracking_sign_both_orders():
+    for early, direction in ((True, 1), (False, -1)):
+        logic = Logic({16: ENTRY}, ratio=16, kgain=0)
+        fine0 = int(logic.fine[0])
+        for _ in range(1600):
+            logic.step(np.array([early]), np.array([early]))
+        assert np.sign(int(logic.fine[0]) - fine0) == direction
+        assert int(logic.bank[0]) == 40
+        # two decisions a cycle, each 2^-20 of frequency, in fine LSBs of 4096 * 2^-28
+        moved = 1600 * 2 * 2.0 ** -20 / (4096 * 2.0 ** -28)
+        assert abs(int(logic.fine[0]) - fine0) == pytest.approx(moved, abs=1.5)
+
+
+@pytest.mark.parametrize("fraction", [0.0012, -0.0009, 0.0027, -0.0031, 0.0041])
+def test_single_carry_matches_the_logic_stand_in(fraction):
+    logic = Logic({16: ENTRY}, ratio=16)
+    logic.load_drift(fraction)
+    bank, fine, carry, _ = expected_codes(ENTRY, drift_units(fraction))
+    assert (int(logic.bank[0]), int(logic.fine[0])) == (bank, fine)
+
+
+def test_carry_hysteresis_and_many_carries():
+    entry = dict(ENTRY, fine=900)
+    logic = Logic({16: entry}, ratio=16)
+    lsb = entry["gain"] * 2.0 ** -28
+    logic.load_drift(95 * lsb)                    # 995: carry up
+    assert int(logic.bank[0]) == 41
+    logic.drift[:] = int(round(70 * lsb / Logic.DRIFT_LSB))     # 970: inside the hysteresis, keep
+    logic.step(np.array([True]), np.array([False]))
+    assert int(logic.bank[0]) == 41
+    logic.drift[:] = int(round(55 * lsb / Logic.DRIFT_LSB))     # 955: back
+    logic.step(np.array([True]), np.array([False]))
+    assert int(logic.bank[0]) == 40
+    logic.load_drift(0.08)                         # 8 %: several bank codes
+    carries = int(logic.bank[0]) - 40
+    assert carries > 2
+    remainder = 900 + 0.08 / lsb - carries * entry["step_up"] / 4
+    assert int(logic.fine[0]) == pytest.approx(remainder, abs=1)
+    logic.load_drift(-0.08)
+    assert int(logic.bank[0]) < 40 - 2
+
+
+def test_skew_loop_sign_and_dead_band():
+    cases = [((1, 0), 128), ((0, 1), 127), ((1, 1), 128)]
+    for (r, f), want in cases:
+        logic = Logic({16: ENTRY}, ratio=16, window=64)
+        logic.blank = 0
+        for _ in range(64):
+            logic.step(np.array([bool(r)]), np.array([bool(f)]))
+        assert int(logic.skew[0]) == (129 if (r, f) == (1, 0) else want)
+
+
+def test_hop_waits_for_the_next_rclk():
+    logic = Logic({16: ENTRY, 8: dict(ENTRY, bank=110)}, ratio=16)
+    logic.write_ratio(8)
+    assert logic.step(np.array([True]), np.array([True]))[2] == 16
+    assert logic.step(np.array([True]), np.array([True]))[2] == 8
+    assert int(logic.bank[0]) == 110
+    with pytest.raises(ValueError):
+        logic.write_ratio(7)
+
+
+# ---- closed loop ----------------------------------------------------------------------------------------
+
+def test_skew_loop_finds_the_duty(data, table):
+    entries, skew, kgain = figures.check_table(table)
+    loop = Loop(data, entries, batch=1, ratio=16, kgain=kgain, skew=skew, duty_pct=49.8, window=64)
+    loop.run(64 * 24)
+    want = np.interp(2000 + 8.0, data.pulse.interval_ps, data.pulse.skew)
+    assert want > skew + 5
+    assert abs(int(loop.logic.skew[0]) - want) <= 2
+
+
+def test_ring_step_for_the_logic_bench(data, table):
+    entry = table["entries"][16]
+    step = RingStep(data, seed=2, phase=0.3, bank=entry["bank"], fine=entry["fine"], ndiv=16)
+    edges = []
+    for _ in range(40):
+        early_r, early_f, e = step.step(entry["bank"], entry["fine"], 16, True, True, entry["trim"], table["skew"])
+        assert isinstance(early_r, bool) and isinstance(early_f, bool)
+        edges.append(e)
+    assert [len(e) for e in edges[10:]] == [1] * 30
+    counts = [len(step.step(entry["bank"], entry["fine"], 8, True, True, entry["trim"], table["skew"])[2])
+              for _ in range(20)]
+    assert counts[-10:] == [2] * 10
+    assert all(0 <= t < 4e-9 for e in edges for t in e)
+
+
+def test_settle_count_and_worst_in_both_orders():
+    cycles, ratio, f_ref = 10, 16, 250e6
+    theta = np.zeros((cycles, 2))
+    advance = np.full((cycles, 2), 16.0)
+    theta[:4, 0] = 0.5                             # phase off until pulse 3
+    advance[:6, 1] = 16.1                          # frequency off over cycles 0..5
+    out = figures.settle_cycles(theta, advance, ratio, f_ref, 0.0)
+    assert list(out) == [3, 6]
+    assert list(figures.settle_cycles(theta[:, ::-1], advance[:, ::-1], ratio, f_ref, 0.0)) == [6, 3]
+
+
+def test_lock_range_sides(data, monkeypatch):
+    theta = np.linspace(-math.pi / 2, math.pi / 2, 12, endpoint=False)
+    beta = np.array([-0.2, 0.0, 0.2, 0.4, 0.6, 0.8, 1.0, -0.5, -0.4, -0.3, -0.3, -0.25])
+    curves = dict(data.injection.curves)
+    curves[16] = (theta, beta)
+    monkeypatch.setattr(data.injection, "curves", curves)
+    out = figures.lock_range(data)["lock_range"][16]
+    assert out["single_below_pct"] == pytest.approx(100 / (TWO_PI * 16))
+    assert out["single_above_pct"] == pytest.approx(50 / (TWO_PI * 16))
+    assert out["dual_above_pct"] == pytest.approx(2 * out["single_above_pct"])
+    assert figures.lock_range(data)["lock_range_predicted_pct"] == pytest.approx(100 / (TWO_PI * 16))
+
+
+def test_phase_step_follows_the_slope(data, table, monkeypatch):
+    monkeypatch.setattr(Ring, "beta", linear_beta(0.6))
+    out = figures.phase_step(data, table, step_ps=10.0, cycles=5)
+    error = out["phase_step_error_ps"]
+    assert error[0] == pytest.approx(10.0, abs=0.3)
+    assert error[1] / error[0] == pytest.approx(0.4 ** 2, rel=0.15)
+
+
+def test_hop_worst_in_both_orders(data, table, monkeypatch):
+    for slow in ((9, 14), (14, 9)):
+        def fake(data, entries, skew, kgain, a, b, **kw):
+            return np.array([7 if (a, b) == slow else 2, 3]), None, None, 0.0
+        monkeypatch.setattr(figures, "hop", fake)
+        out = figures.hop_settle(data, table, drifts=(0.0, 0.01))
+        assert out["hop_settle_cycles"] == 7
+        assert (out["hop_worst"]["from"], out["hop_worst"]["to"]) == slow
+        assert len(out["hops"]) == 2 * 72
+
+
+def test_hop_settles_on_the_searched_table(data, table):
+    entries, skew, kgain = figures.check_table(table)
+    cycles, theta, advance, settled = figures.hop(data, entries, skew, kgain, 16, 8, batch=8)
+    assert 1 <= cycles.max() <= 12
+    assert abs(advance[0, 0] / 8 - 2.0) < 0.02          # the write's own cycle still runs at 16
+
+
+def test_hop_from_a_landing_out_of_range_does_not_settle(data, table):
+    entries, skew, kgain = figures.check_table(table)
+    entries = {n: dict(e) for n, e in entries.items()}
+    entries[8]["bank"] += 6                               # about 3.5 % slow at ratio 8
+    cycles, *_ = figures.hop(data, entries, skew, kgain, 16, 8, batch=4, after=40)
+    assert cycles.min() >= 20
+
+
+def test_table_check_names_the_field(table):
+    broken = {"entries": {n: dict(e) for n, e in table["entries"].items()}}
+    del broken["entries"][13]["step_dn"]
+    with pytest.raises(ValueError, match="entry 13.step_dn"):
+        figures.check_table(broken)
+    broken = {"entries": {n: dict(e) for n, e in table["entries"].items() if n != 9}}
+    with pytest.raises(ValueError, match="entry 9 missing"):
+        figures.check_table(broken)
