@@ -29,6 +29,8 @@ def main(argv=None):
     parser.add_argument("--duty", type=float, default=50.0, help="reference duty, %% (default 50)")
     parser.add_argument("--single", action="store_true", help="single-edge injection")
     parser.add_argument("--seeds", type=int, default=32, help="start phases per hop pair (default 32)")
+    parser.add_argument("--step-ps", type=float, default=20.0, help="reference phase step, ps (default 20)")
+    parser.add_argument("--step-ratio", type=int, default=16, help="ratio of the phase step (default 16)")
     parser.add_argument("--skip-hops", action="store_true", help="leave out the hop sweep (its figure is then absent)")
     args = parser.parse_args(argv)
     dual = not args.single
@@ -54,7 +56,8 @@ def main(argv=None):
         out.update(figures.hop_settle(data, table, batch=args.seeds, dual=dual, duty_pct=args.duty))
     bandwidth = figures.track_bandwidth(data, table, dual=dual, duty_pct=args.duty)
     out.update(bandwidth)
-    out.update(figures.phase_step(data, table, dual=dual, duty_pct=args.duty))
+    out.update(figures.phase_step(data, table, ratio=args.step_ratio, step_ps=args.step_ps, dual=dual,
+                                  duty_pct=args.duty))
     slope, theta = operating_slope(data, table, data.noise.ratio, dual, args.duty)
     out["operating_theta_rad"] = theta
     out.update(jitter.jitter(data, slope, edges=2 if dual else 1, kgain=bandwidth["track_kgain"],

@@ -231,6 +231,18 @@ def phase_step(data, table, ratio=16, step_ps=20.0, cycles=16, batch=16, seed=3,
     return {"phase_step_ps": step_ps, "phase_step_ratio": ratio, "phase_step_error_ps": [float(e) for e in error]}
 
 
+def phase_step_agreement(model_ps, measured_ps, step_ps):
+    """Worst difference between two phase-step responses, cycle by cycle over the shorter one, in % of the
+    step."""
+    count = min(len(model_ps), len(measured_ps))
+    if count == 0 or not step_ps:
+        raise ValueError("phase step: empty response or zero step")
+    difference = np.abs(np.asarray(model_ps[:count], dtype=float) - np.asarray(measured_ps[:count], dtype=float))
+    if not np.all(np.isfinite(difference)):
+        raise ValueError("phase step: response not finite")
+    return 100.0 * float(np.max(difference)) / abs(step_ps)
+
+
 def run_speed(data, table, cycles=2000, batch=256):
     """Reference cycles per second of one core: one ring (as the cocotb bench steps it) and a batch."""
     entries, skew, kgain = check_table(table)

@@ -75,6 +75,15 @@ def dither_psd(f, ratio, f_ref, kgain, edges, tracking_pole):
 # ----------------------------------------------------------------------------------------------------------------
 # LOOP TRANSFER
 
+def aliased(psd, f, f_sample, terms=64):
+    """Sum of a free-running phase PSD over the images f + n f_sample: the ring's phase is seen only at the
+    pulses, so its noise above the sampling rate folds into the band."""
+    total = np.zeros_like(f)
+    for n in range(-terms, terms + 1):
+        total += psd(np.abs(f + n * f_sample))
+    return total
+
+
 def transfers(f, slope, f_ref, edges):
     """Linearised injection with slope beta' at each of `edges` injections a reference cycle:
     theta <- (1 - beta') theta. Returns |H|^2 for the reference (low-pass) and the ring (high-pass)."""
@@ -86,8 +95,9 @@ def transfers(f, slope, f_ref, edges):
 
 
 def jitter(data, slope, ratio=None, edges=2, kgain=2, tracking_pole=None, points=4000):
-    """Integrated jitter 10 kHz to 125 MHz at the noise data's output frequency. Every term is a noise PSD input
-    shaped by the injection-locked loop. Returns jitter_rms_ps (everything but the reference), jitter_ref_rms_ps
+    """Integrated jitter 10 kHz to 125 MHz at the noise data's output frequency, of the phase at the pulses.
+    Every term is a noise PSD input shaped by the injection-locked loop; the ring's and the bias's noise fold
+    in from above the pulse rate. Returns jitter_rms_ps (everything but the reference), jitter_ref_rms_ps
     (the reference profile) and a table by source (ps rms each)."""
     noise = data.noise
     ratio = noise.ratio if ratio is None else ratio
@@ -96,9 +106,11 @@ def jitter(data, slope, ratio=None, edges=2, kgain=2, tracking_pole=None, points
     low, high = transfers(f, slope, data.f_ref_hz, edges)
     to_ps = 1e12 / (TWO_PI * f_out)
     table = {}
+    rate = edges * data.f_ref_hz
     for source in noise.sources:
-        table[f"ring: {source.name}"] = integrate(ring_source_psd(noise, source, f) * high, f)
-    table["bias"] = integrate(bias_psd(noise, f) * high, f)
+        psd = aliased(lambda x: ring_source_psd(noise, source, x), f, rate)
+        table[f"ring: {source.name}"] = integrate(psd * high, f)
+    table["bias"] = integrate(aliased(lambda x: bias_psd(noise, x), f, rate) * high, f)
     for entry in noise.reference_path:
         table[f"reference path: {entry['name']}"] = integrate(reference_path_psd(entry, f, f_out) * low, f)
     if tracking_pole is not None:

@@ -31,6 +31,7 @@ class Ring:
         self.rng = np.random.default_rng(seed)
         self.phase = self.rng.uniform(0.0, 1.0, batch) if phase is None else np.full(batch, float(phase))
         self.drift = np.zeros(batch)
+        self.diffusion = 0.0            # white frequency noise of the free run: phase variance rad^2 per second
         self.sigma_s = data.detector.sigma_ps * 1e-12
         self.rclk_s = data.pulse.rclk_delay_ps * 1e-12
 
@@ -44,6 +45,7 @@ class Ring:
         # injection and detector, one row per fitted ratio
         self.ratios = np.array(sorted(data.injection.coefficients), dtype=float)
         self.beta_coef = np.array([data.injection.coefficients[int(r)] for r in self.ratios])
+        self.harmonics = 2.0 * np.arange(1, (self.beta_coef.shape[1] - 1) // 2 + 1)
         det_ratios = sorted(data.detector.null_ps)
         self.null_ratios = np.array(det_ratios, dtype=float)
         self.null_s = np.array([data.detector.null_ps[r] for r in det_ratios]) * 1e-12
@@ -69,8 +71,8 @@ class Ring:
 
     # ---- injection ---------------------------------------------------------------------------------------------
     def _ratio_weights(self, ratio, grid):
-        r = np.clip(ratio, grid[0], grid[-1])
-        upper = np.clip(np.searchsorted(grid, r), 1, len(grid) - 1)
+        r = np.minimum(np.maximum(ratio, grid[0]), grid[-1])
+        upper = np.minimum(np.maximum(np.searchsorted(grid, r), 1), len(grid) - 1)
         lower = upper - 1
         w = (r - grid[lower]) / (grid[upper] - grid[lower])
         return lower, upper, w
@@ -78,10 +80,8 @@ class Ring:
     def beta(self, theta, ratio):
         lower, upper, w = self._ratio_weights(np.asarray(ratio, dtype=float), self.ratios)
         coef = (1.0 - w)[:, None] * self.beta_coef[lower] + w[:, None] * self.beta_coef[upper]
-        out = coef[:, 0].copy()
-        for m in range(1, (coef.shape[1] - 1) // 2 + 1):
-            out += coef[:, 2 * m - 1] * np.cos(2 * m * theta) + coef[:, 2 * m] * np.sin(2 * m * theta)
-        return out
+        angle = np.multiply.outer(theta, self.harmonics)
+        return coef[:, 0] + np.sum(coef[:, 1::2] * np.cos(angle) + coef[:, 2::2] * np.sin(angle), axis=1)
 
     def inject(self, enable):
         if not np.any(enable):
@@ -106,6 +106,9 @@ class Ring:
     # ---- free run ----------------------------------------------------------------------------------------------
     def run(self, seconds):
         self.phase = self.phase + self.f_now * seconds
+        if self.diffusion:
+            spread = np.sqrt(self.diffusion * np.asarray(seconds)) / TWO_PI
+            self.phase = self.phase + spread * self.rng.standard_normal(self.batch)
 
     def interval(self, skew):
         return self.data.pulse.interval(skew, self.duty_pct)

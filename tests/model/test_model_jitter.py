@@ -69,20 +69,53 @@ def _one_source(gamma, white, flicker, count=1, q_max=5e-15):
     return parse(doc)
 
 
-def test_ring_white_noise_by_isf():
+@pytest.mark.parametrize("slope", [0.5, 1.0])
+def test_ring_white_noise_by_isf(slope):
     c, white, q = 0.4, 1e-23, 5e-15
     data = _one_source(lambda x: np.full(x.shape, c), white, 0.0, q_max=q)
-    out = jitter.jitter(data, slope=1.0, edges=1)
-    # beta' = 1 leaves the phase gathered over one reference period: |1 - z^-1|^2 = 4 sin^2(pi f / f_ref)
-    u = np.linspace(1e-9, math.pi / 2, 200001)
-    shape = np.trapezoid(np.sin(u) ** 2 / u ** 2, u)
-    want = c ** 2 * white / q ** 2 / (math.pi * 250e6) * shape
+    out = jitter.jitter(data, slope=slope, edges=1)
+    # the ring's phase spreads by D per second (S = D / (2 pi^2 f^2)); sampled once a period T and pulled in by
+    # (1 - beta') each time, its variance is D T / (1 - (1 - beta')^2)
+    diffusion = 2 * math.pi ** 2 * c ** 2 * white / (q ** 2 * TWO_PI ** 2)
+    want = diffusion * 4e-9 / (1 - (1 - slope) ** 2)
     got = (out["jitter_rms_ps"] * 1e-12 * TWO_PI * 4e9) ** 2
-    assert got == pytest.approx(want, rel=0.01)
-    double = jitter.jitter(_one_source(lambda x: np.full(x.shape, c), white, 0.0, count=2, q_max=q), 1.0, edges=1)
+    assert got == pytest.approx(want, rel=0.02)
+    double = jitter.jitter(_one_source(lambda x: np.full(x.shape, c), white, 0.0, count=2, q_max=q), slope, edges=1)
     assert double["jitter_rms_ps"] == pytest.approx(math.sqrt(2) * out["jitter_rms_ps"], rel=1e-9)
-    wider = jitter.jitter(_one_source(lambda x: np.full(x.shape, c), white, 0.0, q_max=2 * q), 1.0, edges=1)
+    wider = jitter.jitter(_one_source(lambda x: np.full(x.shape, c), white, 0.0, q_max=2 * q), slope, edges=1)
     assert wider["jitter_rms_ps"] == pytest.approx(out["jitter_rms_ps"] / 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("dual", [False, True])
+def test_time_domain_noise_run_agrees(monkeypatch, dual):
+    from model.loop import Ring, wrap_half
+    slope, diffusion = 0.6, 2e7                   # rad^2/s: about 0.3 ps rms gathered over one period at 4 GHz
+    monkeypatch.setattr(Ring, "beta", lambda self, theta, ratio: slope * wrap_half(theta - 1.1))
+    data = load(EXAMPLE)
+    entry = figures.search_table(data)["entries"][16]
+    ring = Ring(data, batch=4000, seed=5, phase=1.1 / TWO_PI)
+    ring.set_codes(entry["bank"], entry["fine"])
+    ring.drift[:] = 4e9 / ring.f_now[0] - 1.0
+    ring.set_codes(entry["bank"], entry["fine"])
+    ring.diffusion = diffusion
+    skew = float(np.interp(2000.0, data.pulse.interval_ps, data.pulse.skew))
+    for _ in range(30):
+        ring.rising(entry["trim"], True)
+        ring.rest(entry["bank"], entry["fine"], True, dual, entry["trim"], skew)
+    measured = float(np.var(wrap_half(ring.theta() - 1.1)))
+    interval = 2e-9 if dual else 4e-9
+    assert measured == pytest.approx(diffusion * interval / (1 - (1 - slope) ** 2), rel=0.08)
+    # the same ring noise as an ISF source through the frequency-domain model
+    c, q = 0.4, 5e-15
+    white = diffusion * q ** 2 * TWO_PI ** 2 / (2 * math.pi ** 2 * c ** 2)
+    out = jitter.jitter(_one_source(lambda x: np.full(x.shape, c), white, 0.0, q_max=q), slope,
+                        edges=2 if dual else 1)
+    model = (out["jitter_rms_ps"] * 1e-12 * TWO_PI * 4e9) ** 2
+    # dual edge: the integral stops at 125 MHz, half of the pulse rate's Nyquist band, which holds
+    # (2 / pi) atan((1 + a) / (1 - a)) of a first-order sequence with pole a = 1 - beta'
+    pole = 1 - slope
+    share = 2 / math.pi * math.atan((1 + pole) / (1 - pole)) if dual else 1.0
+    assert model == pytest.approx(measured * share, rel=0.08)
 
 
 def test_flicker_needs_a_dc_isf():

@@ -261,3 +261,15 @@ def test_table_check_names_the_field(table):
     broken = {"entries": {n: dict(e) for n, e in table["entries"].items() if n != 9}}
     with pytest.raises(ValueError, match="entry 9 missing"):
         figures.check_table(broken)
+
+
+def test_phase_step_agreement():
+    model = [20.0, 4.0, 0.8, 0.2]
+    measured = [20.0, 6.0, 1.0]
+    assert figures.phase_step_agreement(model, measured, 20.0) == pytest.approx(10.0)
+    assert figures.phase_step_agreement(measured, model, 20.0) == pytest.approx(10.0)
+    assert figures.phase_step_agreement(model, [-x for x in model], 20.0) == pytest.approx(200.0)
+    with pytest.raises(ValueError):
+        figures.phase_step_agreement(model, [20.0, math.nan], 20.0)
+    with pytest.raises(ValueError):
+        figures.phase_step_agreement([], measured, 20.0)
