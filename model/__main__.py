@@ -26,6 +26,8 @@ def main(argv=None):
     parser.add_argument("--table", help="code table JSON (the one the RTL's band search wrote); without it the "
                                         "model searches its own from the block data")
     parser.add_argument("--out", help="write the figures here as JSON")
+    parser.add_argument("--calibrated-on", help="block-data JSON of the corner the table was searched on; the hops "
+                                                "then run on this corner's ring with the drift that tracking holds")
     parser.add_argument("--duty", type=float, default=50.0, help="reference duty, %% (default 50)")
     parser.add_argument("--single", action="store_true", help="single-edge injection")
     parser.add_argument("--seeds", type=int, default=32, help="start phases per hop pair (default 32)")
@@ -41,19 +43,21 @@ def main(argv=None):
                 table = json.loads(Path(args.table).read_text())
             except (OSError, json.JSONDecodeError) as exc:
                 raise BlockDataError(f"{args.table}: {exc}") from None
-        else:
-            table = figures.search_table(data, args.duty)
+        calibration = load(args.calibrated_on) if args.calibrated_on else None
+        if not args.table:
+            table = figures.search_table(calibration or data, args.duty)
         figures.check_table(table)
     except (BlockDataError, ValueError) as exc:
         print(f"model: {exc}", file=sys.stderr)
         return 2
 
-    out = {"corner": data.corner, "block_data": str(args.block_data),
+    out = {"corner": data.corner, "block_data": str(args.block_data), "calibrated_on": args.calibrated_on,
            "table": args.table or table["source"], "dual": dual, "duty_pct": args.duty}
     out.update(figures.lock_range(data))
     start = time.process_time()
     if not args.skip_hops:
-        out.update(figures.hop_settle(data, table, batch=args.seeds, dual=dual, duty_pct=args.duty))
+        out.update(figures.hop_settle(data, table, batch=args.seeds, dual=dual, duty_pct=args.duty,
+                                      calibration=calibration))
     bandwidth = figures.track_bandwidth(data, table, dual=dual, duty_pct=args.duty)
     out.update(bandwidth)
     out.update(figures.phase_step(data, table, ratio=args.step_ratio, step_ps=args.step_ps, dual=dual,

@@ -115,14 +115,14 @@ def settled_phase(theta):
 
 
 def hop(data, entries, skew, kgain, start, stop, drift=0.0, batch=32, seed=1, before=40, after=60, dual=True,
-        duty_pct=50.0, random_phase=True):
-    """Hops start -> stop for a batch: locked at `start` with the drift register holding the ring's drift, then a
-    ratio write; the second half of the batch gets a random ring phase at the write (R1). Returns the settling
-    cycles per element and the error trace."""
+        duty_pct=50.0, random_phase=True, register=None):
+    """Hops start -> stop for a batch: locked at `start` with the drift register holding the ring's drift (or
+    `register`), then a ratio write; the second half of the batch gets a random ring phase at the write (R1).
+    Returns the settling cycles per element, theta and advance per cycle, and the settled phase."""
     loop = Loop(data, entries, batch=batch, seed=seed, ratio=start, kgain=kgain, dual=dual, skew=skew,
                 duty_pct=duty_pct)
     loop.ring.drift[:] = drift
-    loop.logic.load_drift(drift)
+    loop.logic.load_drift(drift if register is None else register)
     loop.ring.set_codes(loop.logic.bank, loop.logic.fine)
     loop.run(before)
     if random_phase:
@@ -130,20 +130,35 @@ def hop(data, entries, skew, kgain, start, stop, drift=0.0, batch=32, seed=1, be
         loop.ring.phase[half:] = loop.ring.rng.uniform(0.0, 1.0, batch - half)
     loop.logic.write_ratio(stop)
     theta, advance = loop.run(after)
-    reference = settled_phase(theta[-20:])
+    reference = null_phase(data, entries, stop)
     return settle_cycles(theta, advance, stop, data.f_ref_hz, reference), theta, advance, reference
 
 
-def hop_settle(data, table, drifts=(0.0, 0.015, -0.015, 0.04, -0.04), batch=32, seed=1, dual=True, duty_pct=50.0):
+def null_phase(data, entries, ratio):
+    """The phase at which the loop settles at a ratio: tracking centres the ring until the detector balances,
+    so theta sits at the detector's null for the entry's trim, at N f_ref."""
+    f_out = ratio * data.f_ref_hz
+    return float(wrap_half(TWO_PI * f_out * data.detector.null(entries[ratio]["trim"], ratio)))
+
+
+def hop_settle(data, table, drifts=(0.0, 0.015, -0.015, 0.04, -0.04), batch=32, seed=1, dual=True, duty_pct=50.0,
+               calibration=None):
     """Worst hop settling over every ordered pair of ratios 8..16 and each ring drift (the drift register
-    preloaded with it, so drifted entries carry into neighbouring bank codes)."""
+    preloaded with it, so drifted entries carry into neighbouring bank codes). With `calibration` (the block
+    data the table was searched on) the ring is this data's, and the drift register holds the ring's change
+    against the calibration at the start entry, as tracking would leave it."""
     entries, skew, kgain = check_table(table)
     worst, rows = -1, []
     for k, (drift, (a, b)) in enumerate(itertools.product(drifts, itertools.permutations(HOP_RATIOS, 2))):
+        register = drift
+        if calibration is not None:
+            start = entries[a]
+            register = (1 + drift) * data.ring.frequency(start["bank"], start["fine"]) / \
+                calibration.ring.frequency(start["bank"], start["fine"]) - 1.0
         cycles, *_ = hop(data, entries, skew, kgain, a, b, drift=drift, batch=batch, seed=seed + k, dual=dual,
-                         duty_pct=duty_pct)
+                         duty_pct=duty_pct, register=register)
         logic = Logic(entries, batch=1, ratio=b, kgain=kgain)
-        logic.load_drift(drift)
+        logic.load_drift(register)
         rows.append({"from": a, "to": b, "drift": drift, "cycles": int(cycles.max()),
                      "bank_carry": int(logic.bank[0]) - entries[b]["bank"]})
         worst = max(worst, int(cycles.max()))

@@ -1,3 +1,4 @@
+import json
 import math
 import sys
 from pathlib import Path
@@ -10,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
 from model import figures  # noqa: E402
-from model.block_data import load  # noqa: E402
+from model.block_data import load, parse  # noqa: E402
 from model.loop import TWO_PI, Logic, Loop, Ring, RingStep, wrap_half  # noqa: E402
 from ring_model import drift_units, expected_codes  # noqa: E402
 
@@ -273,3 +274,16 @@ def test_phase_step_agreement():
         figures.phase_step_agreement(model, [20.0, math.nan], 20.0)
     with pytest.raises(ValueError):
         figures.phase_step_agreement([], measured, 20.0)
+
+
+def test_hop_on_a_drifted_ring_counts_the_static_offset(data, table):
+    doc = json.loads(EXAMPLE.read_text())
+    for key in ("f_fine0_hz", "f_fine1023_hz"):
+        doc["ring"][key] = [f * (0.95 - 0.01 * n / 127) for n, f in zip(doc["ring"]["bank"], doc["ring"][key])]
+    hot = parse(doc)
+    flat = figures.hop_settle(data, table, drifts=(0.0,), batch=2)
+    tilted = figures.hop_settle(hot, table, drifts=(0.0,), batch=2, calibration=data)
+    assert flat["hop_settle_cycles"] <= 12
+    # tracking needs thousands of cycles to remove a landing error of 0.1 %
+    assert tilted["hop_settle_cycles"] > 12
+    assert tilted["hop_pairs_with_carry"] > 0
