@@ -1,10 +1,11 @@
 * inj_curve: the ring under its bias at one (bank, fine) code, with the injection device across stage 0
 *
 * benches/ring_tuning.py (measure_injection_curve) appends the gate source (PWL: rectangular pulses at full
-* swing, 2 ps edges, one every N output cycles, each placed at a chosen phase of the ring) and the transient
+* swing, 2 ps edges, one every ten output cycles or so, each placed at a chosen phase of the ring) and the transient
 * that writes the differential output of stage 0; it reads each pulse's phase from the crossings before it
 * and the phase correction from the crossings after it. Trap, at most 1/50 of the ring's period per step;
-* the pulse edges are breakpoints.
+* the pulse edges are breakpoints. The taps' blocks are stood in for by their input devices, which is the
+* load they put on the ring; with the blocks themselves a step must stay under 3 ps and a run costs twice.
 .param wire_scale=1
 .param bank=0 fine=0
 .include "$ROOT/blocks/ring.spice"
@@ -16,6 +17,74 @@ Xring p0 p1 p2 p3 n0 n1 n2 n3 bank6 bank5 bank4 bank3 bank2 bank1 bank0
 + fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vring 0 ring
 * the injection device shorts stage 0's outputs while its gate is high
 Xinj p0 n0 g 0 inj
+
+* GATE LOADS: the taps' input devices on every node, as the whole deck's taps and dummy gates give them
+* (detector input pair device, divider clock inverter, output buffer input inverter); drains on stubs
+Vtaps vdd_taps 0 {vdd}
+Ndb_p0_n dbp0 p0 0 0 nmos_slvt l=20n nfin=12
+Ndb_p1_n dbp1 p1 0 0 nmos_slvt l=20n nfin=12
+Ndb_p2_n dbp2 p2 0 0 nmos_slvt l=20n nfin=12
+Ndb_p3_n dbp3 p3 0 0 nmos_slvt l=20n nfin=12
+Ndb_n0_n dbn0 n0 0 0 nmos_slvt l=20n nfin=12
+Ndb_n1_n dbn1 n1 0 0 nmos_slvt l=20n nfin=12
+Ndb_n2_n dbn2 n2 0 0 nmos_slvt l=20n nfin=12
+Ndb_n3_n dbn3 n3 0 0 nmos_slvt l=20n nfin=12
+Ndd_p0_p ddp0 p0 vdd_taps vdd_taps pmos_lvt l=20n nfin=3
+Ndd_p0_n ddp0 p0 0 0 nmos_lvt l=20n nfin=3
+Ndd_p1_p ddp1 p1 vdd_taps vdd_taps pmos_lvt l=20n nfin=3
+Ndd_p1_n ddp1 p1 0 0 nmos_lvt l=20n nfin=3
+Ndd_p2_p ddp2 p2 vdd_taps vdd_taps pmos_lvt l=20n nfin=3
+Ndd_p2_n ddp2 p2 0 0 nmos_lvt l=20n nfin=3
+Ndd_p3_p ddp3 p3 vdd_taps vdd_taps pmos_lvt l=20n nfin=3
+Ndd_p3_n ddp3 p3 0 0 nmos_lvt l=20n nfin=3
+Ndd_n0_p ddn0 n0 vdd_taps vdd_taps pmos_lvt l=20n nfin=3
+Ndd_n0_n ddn0 n0 0 0 nmos_lvt l=20n nfin=3
+Ndd_n1_p ddn1 n1 vdd_taps vdd_taps pmos_lvt l=20n nfin=3
+Ndd_n1_n ddn1 n1 0 0 nmos_lvt l=20n nfin=3
+Ndd_n2_p ddn2 n2 vdd_taps vdd_taps pmos_lvt l=20n nfin=3
+Ndd_n2_n ddn2 n2 0 0 nmos_lvt l=20n nfin=3
+Ndd_n3_p ddn3 n3 vdd_taps vdd_taps pmos_lvt l=20n nfin=3
+Ndd_n3_n ddn3 n3 0 0 nmos_lvt l=20n nfin=3
+Ndo_p0_p dop0 p0 vdd_taps vdd_taps pmos_lvt l=20n nfin=2
+Ndo_p0_n dop0 p0 0 0 nmos_lvt l=20n nfin=2
+Ndo_p1_p dop1 p1 vdd_taps vdd_taps pmos_lvt l=20n nfin=2
+Ndo_p1_n dop1 p1 0 0 nmos_lvt l=20n nfin=2
+Ndo_p2_p dop2 p2 vdd_taps vdd_taps pmos_lvt l=20n nfin=2
+Ndo_p2_n dop2 p2 0 0 nmos_lvt l=20n nfin=2
+Ndo_p3_p dop3 p3 vdd_taps vdd_taps pmos_lvt l=20n nfin=2
+Ndo_p3_n dop3 p3 0 0 nmos_lvt l=20n nfin=2
+Ndo_n0_p don0 n0 vdd_taps vdd_taps pmos_lvt l=20n nfin=2
+Ndo_n0_n don0 n0 0 0 nmos_lvt l=20n nfin=2
+Ndo_n1_p don1 n1 vdd_taps vdd_taps pmos_lvt l=20n nfin=2
+Ndo_n1_n don1 n1 0 0 nmos_lvt l=20n nfin=2
+Ndo_n2_p don2 n2 vdd_taps vdd_taps pmos_lvt l=20n nfin=2
+Ndo_n2_n don2 n2 0 0 nmos_lvt l=20n nfin=2
+Ndo_n3_p don3 n3 vdd_taps vdd_taps pmos_lvt l=20n nfin=2
+Ndo_n3_n don3 n3 0 0 nmos_lvt l=20n nfin=2
+Cw_dbp0 dbp0 0 {0.15f*cap_scale*wire_scale}
+Cw_dbp1 dbp1 0 {0.15f*cap_scale*wire_scale}
+Cw_dbp2 dbp2 0 {0.15f*cap_scale*wire_scale}
+Cw_dbp3 dbp3 0 {0.15f*cap_scale*wire_scale}
+Cw_dbn0 dbn0 0 {0.15f*cap_scale*wire_scale}
+Cw_dbn1 dbn1 0 {0.15f*cap_scale*wire_scale}
+Cw_dbn2 dbn2 0 {0.15f*cap_scale*wire_scale}
+Cw_dbn3 dbn3 0 {0.15f*cap_scale*wire_scale}
+Cw_ddp0 ddp0 0 {0.15f*cap_scale*wire_scale}
+Cw_ddp1 ddp1 0 {0.15f*cap_scale*wire_scale}
+Cw_ddp2 ddp2 0 {0.15f*cap_scale*wire_scale}
+Cw_ddp3 ddp3 0 {0.15f*cap_scale*wire_scale}
+Cw_ddn0 ddn0 0 {0.15f*cap_scale*wire_scale}
+Cw_ddn1 ddn1 0 {0.15f*cap_scale*wire_scale}
+Cw_ddn2 ddn2 0 {0.15f*cap_scale*wire_scale}
+Cw_ddn3 ddn3 0 {0.15f*cap_scale*wire_scale}
+Cw_dop0 dop0 0 {0.15f*cap_scale*wire_scale}
+Cw_dop1 dop1 0 {0.15f*cap_scale*wire_scale}
+Cw_dop2 dop2 0 {0.15f*cap_scale*wire_scale}
+Cw_dop3 dop3 0 {0.15f*cap_scale*wire_scale}
+Cw_don0 don0 0 {0.15f*cap_scale*wire_scale}
+Cw_don1 don1 0 {0.15f*cap_scale*wire_scale}
+Cw_don2 don2 0 {0.15f*cap_scale*wire_scale}
+Cw_don3 don3 0 {0.15f*cap_scale*wire_scale}
 
 * code bits at full logic swing: bit b of the decimal code
 Vb6 bank6 0 {vdd*(floor(bank/64)-2*floor(bank/128))}

@@ -66,13 +66,13 @@ def _code_sources(starts, codes):
 # one transient through a list of codes
 
 def run_codes(session, codes, periods, *, settle=2.0, cycles=5, spare=1.5, steps=50, lead=6e-9, name="ring_sweep",
-              params=None):
+              params=None, deck=SWEEP_DECK):
     """Step the ring through codes [(bank, fine), ...] in one transient.
 
     periods: an upper estimate of each code's period (s); a code is held for (settle + cycles + spare) of them
     and measured over `cycles` whole cycles starting `settle` estimated periods after its edge. The time step
     is at most 1/steps of the shortest period estimate. params: .param overrides (wire_scale=2 for the doubled
-    wire loads). Returns [(f_hz, power_w, vring_v), ...]."""
+    wire loads). deck: a deck with the ring's code nets undriven and Vdd as its supply. Returns [(f_hz, power_w, vring_v), ...]."""
     periods = [float(p) for p in periods]
     starts, t = [], lead
     for p in periods:
@@ -82,7 +82,7 @@ def run_codes(session, codes, periods, *, settle=2.0, cycles=5, spare=1.5, steps
     # At most 3 ps a step: with the divider and the detector on the taps, larger steps stop the
     # transient at start-up ("timestep too small" at the bias's reference node).
     tmax = min(min(periods) / steps, 3e-12)
-    text = SWEEP_DECK.read_text()
+    text = Path(deck).read_text()
     text += _code_sources(starts, codes)
     text += (".control\n"
              f"tran {tmax:.4e} {tstop:.6e} 0 {tmax:.4e} uic\n"
@@ -409,12 +409,13 @@ def _pulse_response(xs, c, width, n, t0):
 
 
 def measure_injection_curve(session, ratio, width_ps, phases, *, codes=None, table=None, name=None,
-                            passes=3, tol=0.15):
+                            passes=3, tol=0.15, spacing=None):
     """beta(theta) of the injection device on the ring at `ratio` (the ring near ratio x 250 MHz).
 
-    One pulse of the given width (ps, 50 % points, full swing on inj's gate, 2 ps edges) every `ratio` output
-    cycles, each aimed at one of `phases` (radians of the output after a rising zero crossing of p0 - n0).
-    Returns two arrays, one entry per phase asked for, in the loop model's convention (theta -= beta(theta)):
+    One pulse of the given width (ps, 50 % points, full swing on inj's gate, 2 ps edges) every `spacing` output
+    cycles (the ratio unless told), each aimed at one of `phases` (radians of the output after a rising zero
+    crossing of p0 - n0). Returns two arrays, one entry per phase asked for, in the loop model's convention
+    (theta -= beta(theta)):
       theta: the ring's phase at the pulse centre, measured from the rising crossing of p0 - n0, in (-pi, pi]
              (a ring running ahead of the pulses shows a larger theta); the measured value, normally within
              `tol` of the phase asked for;
@@ -428,6 +429,9 @@ def measure_injection_curve(session, ratio, width_ps, phases, *, codes=None, tab
     Codes: `codes` if given, else codes_for(table, ...), else find_codes."""
     name = name or f"inj_r{ratio}"
     n = int(ratio)
+    gap = int(spacing or n)
+    if gap < 8:
+        raise ValueError(f"pulse spacing {gap} cycles: at least 8 needed (4 to settle, 4 to read)")
     if codes is None:
         codes = codes_for(table, n * F_REF) if table is not None else find_codes(session, n * F_REF,
                                                                                   name=name + "_codes")[0]
@@ -438,31 +442,33 @@ def measure_injection_curve(session, ratio, width_ps, phases, *, codes=None, tab
     lead = 10e-9
     guess = 1.0 / (n * F_REF)
     tmax = guess / 50
-    session.run(_inj_deck(bank, fine, None, lead + 40 * guess, tmax, name + "_free"), name=name + "_free")
+    session.run(_inj_deck(bank, fine, None, lead + 24 * guess, tmax, name + "_free"), name=name + "_free")
     t, (vd,) = _read_wave(session.folder / f"{name}_free_wave.txt", 1)
     xs = crossings(t, vd)
     xs = xs[xs > 0.8 * lead]
+    if len(xs) < 8:
+        raise SimulationFailed(f"{name}_free: {len(xs)} crossings after the lead (ring stopped?)")
     t0 = float(np.polyfit(np.arange(len(xs)), xs, 1)[0])
     tref = float(xs[0])
     first = int(np.ceil((lead - tref) / t0)) + 4
-    tstop = tref + (first + n * (len(want) + 1)) * t0
+    tstop = tref + (first + gap * (len(want) + 1)) * t0
     seen_t, seen_b = [], []
     model = None
     for attempt in range(passes):
         centres, retard = [], 0.0
         for k, idx in enumerate(order):
-            centres.append(tref + (first + k * n) * t0 + want[idx] / (2 * np.pi) * t0 + retard)
+            centres.append(tref + (first + k * gap) * t0 + want[idx] / (2 * np.pi) * t0 + retard)
             if model is not None:
                 guess_beta = float(np.clip(model(want[idx]), min(seen_b), max(seen_b)))
                 retard += guess_beta / (2 * np.pi) * t0
         run = f"{name}_p{attempt}"
-        stop = max(tstop, centres[-1] + n * t0)
+        stop = max(tstop, centres[-1] + gap * t0)
         session.run(_inj_deck(bank, fine, _pulse_pwl(centres, width), stop, tmax, run), name=run)
         t, (vd,) = _read_wave(session.folder / f"{run}_wave.txt", 1)
         xs = crossings(t, vd)
         theta, beta = np.zeros(len(want)), np.zeros(len(want))
         for k, (idx, c) in enumerate(zip(order, centres)):
-            r = _pulse_response(xs, c, width, n, t0)
+            r = _pulse_response(xs, c, width, gap, t0)
             if r is None:
                 raise SimulationFailed(f"{run}: too few crossings around pulse {k} (ring stopped?)")
             theta[idx], beta[idx] = r
@@ -475,16 +481,35 @@ def measure_injection_curve(session, ratio, width_ps, phases, *, codes=None, tab
     return theta, beta
 
 
-def injection_figures(theta, beta, ratio):
-    """Figures of one beta(theta) curve. With theta -= beta(theta) each reference cycle and a ring that gains
-    2 pi N eps a cycle (eps: its free-running frequency over N f_ref, less 1), lock holds where beta = 2 pi N eps
-    on the rising branch (0 < beta' < 2). So beta_max / (2 pi N) is the furthest the reference can sit below the
-    free-running frequency, and -beta_min / (2 pi N) the furthest above it, both in % of the output, measured
-    from the ring's own free-running frequency (the zero of beta). lock_theta and slope_at_lock: the rising zero
-    of beta and beta' there; slope_at_centre: beta' where beta is midway between its extremes, the point a
-    tracking loop that centres the ring in its locking range holds."""
-    th = np.mod(np.asarray(theta), np.pi)          # pi-periodic: fold onto [0, pi)
-    be = np.asarray(beta)
+SLOPE_BUDGET = (0.5, 1.2)      # beta' at the neutral point
+CURVE_HARMONICS = 5
+
+
+def curve_fit(theta, beta, harmonics=CURVE_HARMONICS):
+    """pi-periodic Fourier fit of beta(theta): coefficients [a0, a1, b1, ...] of a0 + sum a_m cos(2 m theta) +
+    b_m sin(2 m theta), with at most (points - 1) // 2 harmonics."""
+    th, be = np.asarray(theta, dtype=float), np.asarray(beta, dtype=float)
+    if th.shape != be.shape or len(th) < 5 or not (np.all(np.isfinite(th)) and np.all(np.isfinite(be))):
+        raise ValueError(f"injection curve: {len(th)} theta against {len(be)} beta, finite, at least 5 needed")
+    return _beta_model(th, be, harmonics=min(harmonics, (len(th) - 1) // 2))
+
+
+def injection_figures(theta, beta, ratio, edges=2):
+    """Figures of one beta(theta) curve. With theta -= beta(theta) at each pulse and a ring that gains
+    2 pi N eps a reference cycle (eps: its free-running frequency over N f_ref, less 1), lock holds where the
+    pulses' corrections add up to 2 pi N eps on the rising branch (0 < beta' < 2). With one pulse a reference
+    cycle, beta_max / (2 pi N) is the furthest the reference can sit below the free-running frequency and
+    -beta_min / (2 pi N) the furthest above it, in % of the output (reference_below_pct, reference_above_pct);
+    with a pulse at each edge (edges=2, dual-edge) both double (dual_below_pct, dual_above_pct).
+    lock_theta and slope_at_lock: the rising zero of beta, the neutral point where a centred ring gets no
+    correction, and beta' there from the samples; neutral_theta and slope_at_neutral: the same from the
+    pi-periodic Fourier fit, with slope_in_budget when it lies within SLOPE_BUDGET. fit_beta_max and
+    fit_beta_min: the fit's extremes; fit_residual: rms of the samples about the fit (the rising and the
+    falling crossing's pulses fold onto one curve, so a large residual means they differ).
+    slope_at_centre: beta' where beta is midway between its extremes."""
+    th = np.mod(np.asarray(theta, dtype=float), np.pi)          # pi-periodic: fold onto [0, pi)
+    be = np.asarray(beta, dtype=float)
+    model = curve_fit(th, be)
     o = np.argsort(th)
     tf, bf = th[o], be[o]
     tt = np.concatenate([tf - np.pi, tf, tf + np.pi])
@@ -500,26 +525,61 @@ def injection_figures(theta, beta, ratio):
     lock, slope = rising_through(0.0)
     centre_level = 0.5 * (float(np.max(be)) + float(np.min(be)))
     centre, slope_c = rising_through(centre_level)
+
+    grid = np.linspace(0.0, np.pi, 2880, endpoint=False)
+    curve = model(grid)
+    step = grid[1] - grid[0]
+    rising = np.where((curve <= 0.0) & (np.roll(curve, -1) > 0.0))[0]
+    neutral, slope_n = math.nan, math.nan
+    if len(rising):
+        i = int(rising[np.argmax(np.roll(curve, -1)[rising] - curve[rising])])
+        neutral = float(np.mod(grid[i] - curve[i] * step / (curve[(i + 1) % len(grid)] - curve[i]), np.pi))
+        slope_n = float((model(neutral + 1e-4) - model(neutral - 1e-4)) / 2e-4)
+    fit_max, fit_min = float(np.max(curve)), float(np.min(curve))
+    residual = float(np.sqrt(np.mean((be - model(th)) ** 2)))
     return {"beta_max": float(np.max(be)), "beta_min": float(np.min(be)),
             "reference_below_pct": 100 * float(np.max(be)) / (2 * np.pi * ratio),
             "reference_above_pct": 100 * float(-np.min(be)) / (2 * np.pi * ratio),
             "span_pct": 100 * float(np.max(be) - np.min(be)) / (2 * np.pi * ratio),
             "lock_theta": lock, "slope_at_lock": slope,
-            "centre_beta": centre_level, "centre_theta": centre, "slope_at_centre": slope_c}
+            "centre_beta": centre_level, "centre_theta": centre, "slope_at_centre": slope_c,
+            "fit_beta_max": fit_max, "fit_beta_min": fit_min,
+            "dual_below_pct": 100 * edges * fit_max / (2 * np.pi * ratio),
+            "dual_above_pct": 100 * edges * -fit_min / (2 * np.pi * ratio),
+            "neutral_theta": neutral, "slope_at_neutral": slope_n,
+            "slope_in_budget": bool(SLOPE_BUDGET[0] <= slope_n <= SLOPE_BUDGET[1]),
+            "fit_residual": residual}
 
 
-def measure_injection(session, ratios=(8, 12, 16), width_ps=50.0, count=24, table=None):
-    """beta(theta) at each ratio (24 phases over a full cycle, 50 ps pulses unless told otherwise), with the
-    codes from `table` when given. Returns {ratio: {'codes', 'theta', 'beta', **injection_figures}}."""
-    phases = np.linspace(0.0, 2 * np.pi, count, endpoint=False)
-    out = {}
-    for r in ratios:
-        codes = codes_for(table, r * F_REF) if table is not None else find_codes(session, r * F_REF,
-                                                                                 name=f"inj_r{r}_codes")[0]
-        theta, beta = measure_injection_curve(session, r, width_ps, phases, codes=codes, name=f"inj_r{r}")
-        out[r] = {"codes": tuple(int(c) for c in codes), "theta": theta.tolist(), "beta": beta.tolist(),
-                  **injection_figures(theta, beta, r)}
-    return out
+def dual_edge_phases(count):
+    """count phases over the whole cycle whose folds onto [0, pi) are count distinct, evenly spaced points,
+    alternately on the rising and on the falling crossing's half, so the fit sees both crossings."""
+    return [(k * np.pi / count + (np.pi if k % 2 else 0.0)) for k in range(count)]
+
+
+def measure_injection(session, ratios=(8, 12, 16), width_ps=50.0, count=16, table=None, spacing=10, passes=2,
+                      workers=2, codes=None):
+    """beta(theta) at each ratio (16 phases that fold onto 16 distinct points of the pi-periodic curve, half on
+    each crossing, 50 ps pulses unless told otherwise, a pulse every `spacing` output cycles), with the codes
+    from `codes` ({ratio: (bank, fine)}) or `table` when given, `workers` ratios side by side, each in a folder
+    of its own. Returns {ratio: {'codes', 'theta', 'beta', **injection_figures}}."""
+    phases = dual_edge_phases(count)
+
+    def one(r):
+        worker = session.worker(f"inj_r{r}")
+        if codes is not None and r in codes:
+            code = codes[r]
+        elif table is not None:
+            code = codes_for(table, r * F_REF)
+        else:
+            code = find_codes(worker, r * F_REF, name=f"inj_r{r}_codes")[0]
+        theta, beta = measure_injection_curve(worker, r, width_ps, phases, codes=code, name=f"inj_r{r}",
+                                              spacing=spacing, passes=passes, tol=0.2)
+        return r, {"codes": tuple(int(c) for c in code), "theta": theta.tolist(), "beta": beta.tolist(),
+                   **injection_figures(theta, beta, r)}
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return dict(pool.map(one, ratios))
 
 
 def measure_settling(session, code_from, code_to, windows=6, t_window=4e-9, name="ring_settle"):
@@ -551,3 +611,42 @@ def measure_settling(session, code_from, code_to, windows=6, t_window=4e-9, name
         freqs.append((len(m) - 1) / (m[-1] - m[0]))
     to, back = freqs[3:3 + windows], freqs[3 + windows:]
     return {"to": [f / to[-1] - 1 for f in to], "back": [f / back[-1] - 1 for f in back]}
+
+
+def main(argv=None):
+    import argparse
+    import sys
+    import time
+
+    from simulate import Corner
+    parser = argparse.ArgumentParser(description="beta(theta) at ratios 8, 12, 16 and its dual-edge figures")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--codes", help="r8 bank,fine;r12 bank,fine;r16 bank,fine (skips the code scan)")
+    parser.add_argument("--width-ps", type=float, default=50.0)
+    args = parser.parse_args(argv)
+    corner = Corner.from_limits(args.corner)
+    session = Session(ROOT / "build" / "dev" / "ringnoise" / f"inj-{corner.name}", corner)
+    started = time.time()
+    ratios = (8, 12, 16)
+    try:
+        if args.codes:
+            codes = {r: tuple(int(c) for c in part.split(",")) for r, part in zip(ratios, args.codes.split(";"))}
+        else:
+            import ring_noise
+            codes = dict(zip(ratios, ring_noise.codes_near(session, [r * F_REF for r in ratios], name="inj_codes")))
+        curves = measure_injection(session, ratios, width_ps=args.width_ps, codes=codes)
+    except (SimulationFailed, ValueError) as error:
+        print(f"Error: injection bench stopped: {error}", file=sys.stderr)
+        return 1
+    for r, c in curves.items():
+        for key in ("codes", "fit_beta_max", "fit_beta_min", "dual_below_pct", "dual_above_pct", "neutral_theta",
+                    "slope_at_neutral", "slope_in_budget", "fit_residual", "beta_max", "beta_min"):
+            print(f"r{r}_{key} = {c[key]}")
+        print(f"r{r}_theta = {[round(x, 4) for x in c['theta']]}")
+        print(f"r{r}_beta = {[round(x, 4) for x in c['beta']]}")
+    print(f"run_minutes = {(time.time() - started) / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
