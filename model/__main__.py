@@ -8,16 +8,13 @@ import numpy as np
 
 from . import figures, jitter
 from .block_data import BlockDataError, load
-from .loop import Loop
 
 
-def operating_slope(data, table, ratio, dual=True, duty_pct=50.0):
-    """beta' where the loop holds the ring at `ratio`: the mean phase after a settled run of the model."""
-    entries, skew, kgain = figures.check_table(table)
-    loop = Loop(data, entries, batch=8, ratio=ratio, kgain=kgain, dual=dual, skew=skew, duty_pct=duty_pct)
-    theta, _ = loop.run(200)
-    settled = figures.settled_phase(theta[-50:])
-    return float(data.injection.slope(settled, ratio)), settled
+def operating_slope(data, table, ratio):
+    """beta' where tracking holds the ring at `ratio`: the detector's null for the entry's trim."""
+    entries, _, _ = figures.check_table(table)
+    theta = figures.null_phase(data, entries, ratio)
+    return float(data.injection.slope(theta, ratio)), theta
 
 
 def main(argv=None):
@@ -62,7 +59,7 @@ def main(argv=None):
     out.update(bandwidth)
     out.update(figures.phase_step(data, table, ratio=args.step_ratio, step_ps=args.step_ps, dual=dual,
                                   duty_pct=args.duty))
-    slope, theta = operating_slope(data, table, data.noise.ratio, dual, args.duty)
+    slope, theta = operating_slope(data, table, data.noise.ratio)
     out["operating_theta_rad"] = theta
     out.update(jitter.jitter(data, slope, edges=2 if dual else 1, kgain=bandwidth["track_kgain"],
                              tracking_pole=float(np.exp(-1.0 / bandwidth["track_tau_cycles"]))))

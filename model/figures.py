@@ -227,6 +227,8 @@ def lock_range(data):
                       "dual_below_pct": 2 * below, "dual_above_pct": 2 * above}
     r16 = out[16]
     return {"lock_range_predicted_pct": min(r16["dual_below_pct"], r16["dual_above_pct"]),
+            "lock_range_predicted_below_pct": r16["dual_below_pct"],
+            "lock_range_predicted_above_pct": r16["dual_above_pct"],
             "lock_range_single_predicted_pct": min(r16["single_below_pct"], r16["single_above_pct"]),
             "lock_range": out}
 
