@@ -177,8 +177,15 @@ class RingStep:
         ring.phase[0] = end
         return edges
 
-    def step(self, bank, fine, ndiv, inj_en, dual, trim, skew):
+    @classmethod
+    def from_file(cls, path, **kw):
+        from .block_data import load
+        return cls(load(path), **kw)
+
+    def step(self, bank, fine, ndiv, inj_en, dual, trim, skew, bias_en=True):
         ring = self.ring
+        if not bias_en:
+            return False, False, []
         early_r = bool(ring.rising(trim, inj_en)[0])
         interval = float(ring.interval(skew))
         edges = self._count(0.0, ring.rclk_s, ndiv)

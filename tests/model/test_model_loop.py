@@ -287,3 +287,10 @@ def test_hop_on_a_drifted_ring_counts_the_static_offset(data, table):
     # tracking needs thousands of cycles to remove a landing error of 0.1 %
     assert tilted["hop_settle_cycles"] > 12
     assert tilted["hop_pairs_with_carry"] > 0
+
+
+def test_ring_step_stops_without_bias():
+    step = RingStep.from_file(EXAMPLE, seed=1, phase=0.2)
+    before = float(step.ring.phase[0])
+    assert step.step(28, 600, 16, True, True, 24, 128, bias_en=False) == (False, False, [])
+    assert float(step.ring.phase[0]) == before

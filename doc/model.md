@@ -56,6 +56,18 @@ code. Unmeasured bank codes are interpolated linearly in period. The fine bits a
 `model.block_data.ring_section(table)` turns the ring tuning bench's table into the ring
 section, and `injection_section(curves, width_ps)` does the same for its injection result.
 
+How the benches can fill the other sections:
+
+- `detector.null`: the injection bench's pulse placement with pulsegen and bbpd attached and the
+  injection device's gate held low, so the ring runs freely past the pulse instants; the null is the
+  pulse-centre phase where early changes from 0 to 1, per trim code, at ratios 8, 12 and 16.
+- `pulse.interval_ps`: the pulsegen bench's rising-to-falling pulse interval at each skew code, with
+  the reference duty it used in `duty_pct`.
+- `noise.isf.gamma`: from charge kicks dq at phases x in one transient, gamma(x) = dtheta(x) q_max / dq,
+  where dtheta is the ring's phase shift after the kick. `noise.sources`: the .noise current PSDs of
+  the devices on that node at bias points over the cycle (the ring stopped at each point by the
+  operating point at that phase), white and flicker apart.
+
 ## Code table
 
 Hops run on a table in the register units of the RTL, as its band search writes them:
@@ -67,3 +79,60 @@ Hops run on a table in the register units of the RTL, as its band search writes 
 
 `gain` is UQ0.28 fractional frequency per fine LSB and the steps are UQ10.2 fine LSBs. Without a
 table the model searches one itself from the block data and says so in its output.
+
+## Command
+
+```
+python -m model BLOCK_DATA [--table TABLE] [--calibrated-on BLOCK_DATA] [--duty PCT] [--single]
+                [--seeds N] [--step-ps PS] [--step-ratio N] [--skip-hops] [--out FIGURES.json]
+```
+
+It prints the figures as JSON and writes them, with every hop, to `--out`. A missing or garbled
+input exits with 2 and names the figure. `--calibrated-on` runs the hops on this corner's ring with
+a table searched on another corner's block data, and the drift register loaded with the ring's
+change at the start entry (the R4 case).
+
+| figure | how |
+|---|---|
+| `hop_settle_cycles` | worst over every ordered pair of ratios 8 to 16, at ring drifts 0, +-1.5 % and +-4 % with the drift register holding the drift (these carry into neighbouring bank codes); 32 seeds per pair, half of them with a random ring phase at the write. Cycles from the write until every later cycle holds 0.1 % in frequency and 5 ps in phase against the detector's null at the new ratio. The write takes effect at the next rclk. |
+| `track_bw_mhz` | mean step response of the drift register to a ring drift step of half the detector's noise (256 rings), fitted as a first-order loop; -3 dB of that loop at the table's `kgain` |
+| `lock_range_predicted_pct` | beta's sampled extremes at ratio 16: beta_max / (2 pi N) with the ring fast, -beta_min / (2 pi N) with it slow, doubled in dual-edge mode; the smaller side |
+| `phase_step_error_ps` | phase error at each rising pulse after the reference steps `--step-ps` later, mean over 16 seeds |
+| `jitter_rms_ps`, `jitter_ref_rms_ps` | phase PSD of each noise input, shaped by the linearised injection with beta' at the detector's null, integrated from 10 kHz to 125 MHz |
+| `speed_*_cycles_per_s` | reference cycles per CPU second: one ring as the cocotb bench steps it, and a batch of 256 |
+
+The jitter treats the ring and the bias as free-running phase noise: each ring source through its
+ISF (white noise through the mean of gamma squared times its level over the cycle, flicker through
+the square of the mean of gamma times its amplitude), the bias through df/dvring. The ring is
+corrected only at the pulses, so each spectrum is folded over its images at the pulse rate and
+high-passed by (1 - z^-1) / (1 - (1 - beta') z^-1), with two pulses a reference cycle in dual-edge
+mode. The reference profile (times N^2) and the reference path's timing noise are low-passed by
+beta' z^-1 / (1 - (1 - beta') z^-1). Tracking dither is the detector-noise-driven random walk of the
+drift register, shaped by the tracking loop. Every term comes from a noise PSD input, never from a
+noiseless run.
+
+## Figures on the example data
+
+The example block data are made up, so these figures only show that the chain runs
+(`python -m model tests/cases/model_block_data_example.json`, the model's own table).
+
+| figure | value |
+|---|---|
+| hop_settle_cycles | 5 (11 to 15 at -4 % drift) |
+| track_bw_mhz | 0.035 (kgain 2, detector sigma 0.6 ps) |
+| lock_range_predicted_pct | 0.83 (ring fast 2.8 %, ring slow 0.83 %) |
+| phase step, 20 ps at ratio 16 | 20.0, 1.9, 0.06 ps at the first three pulses |
+| jitter_rms_ps | 0.63 (beta' 0.85) |
+| jitter_ref_rms_ps | 0.30 |
+| speed | about 1,000 cycles/s for one ring, 150,000 to 200,000 for a batch |
+
+## Limits of the model
+
+- beta is interpolated in the ring's frequency between ratios 8, 12 and 16; the bank's own load is
+  not a separate input.
+- The model's own table stands for a perfect band and trim search. The hop row must run on the
+  table that the RTL's search wrote in the cocotb bench (`--table`).
+- The falling-edge detector and pulse use the same null and beta curve as the rising ones; the
+  mismatch between the two copies is not an input yet.
+- The skew loop's dither and the spur are not in the jitter.
+- The linearised transfer uses one beta' for both edges.
