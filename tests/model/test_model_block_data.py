@@ -117,3 +117,20 @@ def test_ring_section_from_tuning_table():
     # the measured bit weights shape the fine word: bit 9 against bit 0
     loads = ring.bit_loads(40)
     assert loads[9] / loads[0] == pytest.approx(512, rel=0.01)
+
+
+def test_command_runs_and_refuses_a_broken_table(tmp_path):
+    table = tmp_path / "table.json"
+    table.write_text(json.dumps({"entries": {"8": {"bank": 3}}}))
+    run = subprocess.run([sys.executable, "-m", "model", str(EXAMPLE), "--table", str(table)], cwd=ROOT,
+                         capture_output=True, text=True)
+    assert run.returncode == 2 and "entry 8.fine" in run.stderr
+    out = tmp_path / "figures.json"
+    run = subprocess.run([sys.executable, "-m", "model", str(EXAMPLE), "--skip-hops", "--out", str(out)], cwd=ROOT,
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    figures = json.loads(out.read_text())
+    for key in ("track_bw_mhz", "lock_range_predicted_pct", "phase_step_error_ps", "jitter_rms_ps",
+                "jitter_ref_rms_ps", "speed_single_cycles_per_s"):
+        assert math.isfinite(figures[key] if not isinstance(figures[key], list) else figures[key][0])
+    assert "hop_settle_cycles" not in figures
