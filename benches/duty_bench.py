@@ -1,0 +1,479 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import random
+import re
+import statistics
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import ring_tuning  # noqa: E402
+from detector_timing import SIGMA_VT_1FIN, mismatch_copy  # noqa: E402
+from simulate import ROOT, Corner, Session, SimulationFailed  # noqa: E402
+
+DECK = ROOT / "benches" / "duty_lock.sp"
+RING = ROOT / "blocks" / "ring.spice"
+F_REF = 250e6
+RATIO = 16
+TSTEP = 3e-12             # the whole deck's step: larger steps stop at the reference buffer's input
+WIDTH_CODE = 3            # pulse width code, as the loop bench (about 50 ps at tt)
+SKEW_MID = 128
+SEEDS = range(1, 33)
+LOAD_PER_BANK = 460       # fine LSBs in one bank code's load, by design
+PHASE_BOUND = math.pi / 2  # a slip of the pi-periodic injection curve moves the phase by pi
+DRIFT_BOUND = 0.2          # rad over the duty bench's judged cycle: 0.2 % of frequency off lock
+
+
+# ---- WAVEFORM MEASURES ------------------------------------------------------------------------
+
+def level_crossings(t, v, level):
+    """Rising and falling crossings of a level, linearly interpolated: (rising, falling)."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 3 or not np.all(np.isfinite(v)) or np.any(np.diff(t) <= 0):
+        raise SimulationFailed("waveform missing, garbled or not in time order")
+    above = v >= level
+    up = np.nonzero(~above[:-1] & above[1:])[0]
+    down = np.nonzero(above[:-1] & ~above[1:])[0]
+
+    def at(i):
+        return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+    return at(up), at(down)
+
+
+def duty_cycle(t, v, level, t_from, t_to):
+    """Share of time above level over the whole cycles between the first and the last rising
+    crossing inside [t_from, t_to], in %. Returns (duty, cycles)."""
+    rising, falling = level_crossings(t, v, level)
+    r = rising[(rising >= t_from) & (rising <= t_to)]
+    if len(r) < 3:
+        raise SimulationFailed(f"{len(r)} rising edges between {t_from:.4g} and {t_to:.4g} s: too few to judge a duty")
+    high = 0.0
+    for a, b in zip(r[:-1], r[1:]):
+        f = falling[(falling > a) & (falling < b)]
+        if len(f) != 1:
+            raise SimulationFailed(f"{len(f)} falling edges in the cycle from {a:.6g} s: not a clock")
+        high += f[0] - a
+    return 100.0 * high / (r[-1] - r[0]), len(r) - 1
+
+
+def ring_phase(crossings, ref_edges, ratio):
+    """The ring's phase against the reference at each reference edge, radians of the output: the
+    ring's cycles counted up to the edge (with the fraction of the cycle in progress) less `ratio`
+    a reference cycle. Bounded while locked, walking while not."""
+    xs = np.asarray(crossings, dtype=float)
+    out = []
+    for edge in ref_edges:
+        i = int(np.searchsorted(xs, edge))
+        if i < 1 or i >= len(xs):
+            raise SimulationFailed(f"no ring crossing on both sides of the reference edge at {edge:.6g} s")
+        cycles = i - (xs[i] - edge) / (xs[i] - xs[i - 1])
+        out.append(cycles)
+    out = np.array(out)
+    return 2 * math.pi * (out - out[0] - ratio * np.arange(len(out)))
+
+
+def phase_bounded(phases, bound=PHASE_BOUND):
+    """Lock: the phase spans less than `bound` over the judged cycles."""
+    phases = np.asarray(phases, dtype=float)
+    if len(phases) < 2 or not np.all(np.isfinite(phases)):
+        raise SimulationFailed("too few judged reference cycles to tell lock")
+    return bool(np.ptp(phases) < bound)
+
+
+def duty_limits(duties):
+    """The worse of the extremes over the seeds and mean -+ 3 sigma: (low, high, mean, sigma)."""
+    duties = [float(d) for d in duties]
+    if len(duties) < 2 or not all(math.isfinite(d) for d in duties):
+        raise SimulationFailed(f"duty over seeds missing or not a number: {duties}")
+    mean, sigma = statistics.fmean(duties), statistics.stdev(duties)
+    return min(min(duties), mean - 3 * sigma), max(max(duties), mean + 3 * sigma), mean, sigma
+
+
+def read_wave(path, columns):
+    """wrdata columns (time, value) per vector: time and the value columns."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SimulationFailed(f"{path}: {error}") from None
+    if data.shape[0] < 10 or data.shape[1] != 2 * columns:
+        raise SimulationFailed(f"{path}: not a waveform of {columns} vectors")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+# ---- MISMATCH COPIES --------------------------------------------------------------------------
+
+def ring_copy(cells, seed, suffix):
+    """blocks/ring.spice's ring renamed RING_SUFFIX with every device given delvtrand: its dcells as
+    mismatch copies, and each bank and fine unit instance its own normal draws (their switch's fins
+    are an instance parameter, so the draw is scaled inside the copied unit)."""
+    rng = random.Random(f"{seed}/ring")
+    text = RING.read_text()
+    ring = re.search(r"(?ims)^\.subckt\s+ring\s.*?^\.ends\b[^\n]*", text).group(0)
+    ring = re.sub(r"(?im)^(\.subckt\s+)ring\b", rf"\g<1>ring_{suffix}", ring)
+    ring = re.sub(r"(?im)\bdcell\s*$", f"dcell_{suffix}", ring)
+    out = [mismatch_copy(cells, "dcell", f"{seed}/dcell", suffix)]
+    for unit in ("bankunit", "fineunit"):
+        body = re.search(rf"(?ims)^\.subckt\s+{unit}\s.*?^\.ends\b[^\n]*", cells)
+        if not body:
+            raise SimulationFailed(f"no .subckt {unit} in the netlist")
+        lines, k = body.group(0).split("\n"), 0
+        lines[0] = re.sub(rf"(?i)^(\.subckt\s+){unit}\b", rf"\g<1>{unit}_{suffix}", lines[0])
+        for i, line in enumerate(lines):
+            if re.match(r"(?i)^[nm]\S*\s", line) and re.search(r"(?i)\s[np]mos_\w+", line):
+                fins = re.search(r"(?i)\bnfin\s*=\s*(\{[^}]*\}|[0-9.]+)", line).group(1).strip("{}")
+                k += 1
+                lines[i] = line + f" delvtrand={{z{k}*{SIGMA_VT_1FIN}/sqrt({fins})}}"
+        params = " ".join(f"z{j}=0" for j in range(1, k + 1))
+        lines.insert(-1, f".param {params}")
+        out.append("\n".join(lines))
+
+        def draw(match, count=k):
+            draws = " ".join(f"z{j}={rng.gauss(0.0, 1.0):.5f}" for j in range(1, count + 1))
+            return f"{unit}_{suffix} {match.group(1)} {draws}"
+        ring = re.sub(rf"(?im)\b{unit}\s+(.*)$", draw, ring)
+    return "\n".join(out) + "\n" + ring + "\n"
+
+
+# ---- THE DECK ---------------------------------------------------------------------------------
+
+def ports(cells, name):
+    found = re.search(rf"(?im)^\.subckt\s+{name}\s+(.*(?:\n\+.*)*)", cells)
+    if not found:
+        raise SimulationFailed(f"no .subckt {name} in the netlist")
+    return [word for word in found.group(1).replace("\n+", " ").split() if "=" not in word]
+
+
+def has_dual(cells):
+    return "dual" in ports(cells, "pulsegen")
+
+
+def pulsegen_nodes(cells, dual):
+    """pulsegen's instance nodes by port name (single-edge cell: ref w trim en pulse smp rclk; dual-edge
+    cell: also skew, dual and rise) and the levels of its controls."""
+    names = ports(cells, "pulsegen")
+    trims = sorted(int(p[4:]) for p in names if re.fullmatch(r"trim\d+", p))
+    levels = {"en": 1}
+    nodes = []
+    for port in names:
+        bit = re.fullmatch(r"(w|trim|skew)(\d+)", port)
+        if bit:
+            code = {"w": WIDTH_CODE, "trim": 1 << (len(trims) - 1), "skew": SKEW_MID}[bit.group(1)]
+            levels[port] = (code >> int(bit.group(2))) & 1
+            nodes.append(f"c_{port}")
+        elif port in ("en", "dual"):
+            levels.setdefault(port, 1)
+            nodes.append(f"c_{port}")
+        elif port in ("ref", "pulse", "smp", "rclk", "rise", "vdd", "vss"):
+            nodes.append({"ref": "refb", "vss": "0"}.get(port, port))
+        else:
+            raise SimulationFailed(f"pulsegen port {port} is not known to this bench")
+    if "dual" in names:
+        levels["dual"] = int(bool(dual))
+    elif dual:
+        raise SimulationFailed("the pulsegen in this netlist has no dual port: single-edge injection only")
+    return nodes, levels
+
+
+def bbpd_nodes(cells):
+    table = {"clk": "smp", "sel": "rise", "inp": "p3", "inn": "n3", "qp": "p1", "qn": "n1", "vdd": "vdd", "vss": "0"}
+    nodes = []
+    for port in ports(cells, "bbpd"):
+        if port in table:
+            nodes.append(table[port])
+        elif port.startswith("early"):
+            nodes.append(port)
+        else:
+            raise SimulationFailed(f"bbpd port {port} is not known to this bench")
+    return nodes
+
+
+def chain_deck(cells, seed=None, *, dual=False, inject=True, levels=None):
+    """The bench's circuit: nominal cells (seed None) or the seed's mismatch copies of the reference
+    path, injection device, bias, ring and output buffer. levels: {node: 0/1} held by sources."""
+    suffix = f"s{seed}" if seed is not None else None
+    parts = []
+
+    def cell(name):
+        if suffix is None:
+            return name
+        parts.append(mismatch_copy(cells, name, f"{seed}/{name}", suffix))
+        return f"{name}_{suffix}"
+
+    pulse_nodes, controls = pulsegen_nodes(cells, dual)
+    if not inject:
+        controls["en"] = 0
+    ring = "ring"
+    if suffix is not None:
+        parts.append(ring_copy(cells, seed, suffix))
+        ring = f"ring_{suffix}"
+    lines = [f"Xrefbuf ref_in refb vdd 0 {cell('refbuf')}",
+             f"Xpulse {' '.join(pulse_nodes)} {cell('pulsegen')}",
+             f"Xinj p0 n0 pulse 0 {cell('inj')}",
+             f"Xbias c_bias_en vdd vring 0 {cell('bias')}",
+             "Xring p0 p1 p2 p3 n0 n1 n2 n3 bank6 bank5 bank4 bank3 bank2 bank1 bank0",
+             f"+ fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vring 0 {ring}",
+             f"Xbbpd {' '.join(bbpd_nodes(cells))} bbpd",
+             "Xdiv p2 c_n4 c_n3 c_n2 c_n1 c_n0 div_clk vdd 0 div",
+             f"Xoutbuf p2 n2 c_oe clk_out vdd 0 {cell('outbuf')}"]
+    lines += [f"Cw_{p} {p} 0 {{1f*cap_scale*wire_scale}}" for p in ports(cells, "bbpd") if p.startswith("early")]
+    if "rise" in ports(cells, "pulsegen"):
+        lines.append("Cw_rise rise 0 {1f*cap_scale*wire_scale}")
+    controls |= {"bias_en": 1, "oe": 1} | {f"n{b}": (RATIO >> b) & 1 for b in range(5)}
+    lines += [f"Vc_{node} c_{node} 0 {{{bit}*vdd}}" for node, bit in controls.items()]
+    lines += [f"Vl_{node} {node} 0 {{{bit}*vdd}}" for node, bit in (levels or {}).items()]
+    return "".join(parts), "\n".join(lines) + "\n"
+
+
+def deck_text(session, seed=None, *, dual=False, inject=True, levels=None, sources="", control=""):
+    cells = Path(session.netlist).read_text()
+    copies, lines = chain_deck(cells, seed, dual=dual, inject=inject, levels=levels)
+    title, body = DECK.read_text().split("\n", 1)
+    return (title + "\n" + f'.include "{RING}"\n' + copies + body + lines + sources
+            + ".control\n" + control + ".endc\n.end\n")
+
+
+def code_levels(bank, fine):
+    return {f"bank{b}": (bank >> b) & 1 for b in range(7)} | {f"fine{b}": (fine >> b) & 1 for b in range(10)}
+
+
+# ---- CODES NEAR N F_REF IN THE BENCH'S OWN LOADING --------------------------------------------
+
+def free_run(session, codes, periods, *, settle, cycles, name, params=None):
+    """Free-running frequency of the nominal chain (injection off) at each code, stepped in one
+    transient. Returns the frequencies."""
+    holds = [(settle + cycles + 1.5) * p for p in periods]
+    lead = 2e-9
+    starts = list(lead + np.cumsum([0.0] + holds[:-1]))
+    tstop = lead + sum(holds)
+    control = (f"tran {TSTEP:.1e} {tstop:.6e} 0 {TSTEP:.1e} uic\n"
+               "let vd = v(p0)-v(n0)\n"
+               f"wrdata {name}_wave.txt vd\n")
+    session.run(deck_text(session, inject=False, sources=ring_tuning._code_sources(starts, codes), control=control),
+                params=params, name=name)
+    t, (vd,) = read_wave(session.folder / f"{name}_wave.txt", 1)
+    xs = ring_tuning.crossings(t, vd)
+    out = []
+    for start, code, p, hold in zip(starts, codes, periods, holds):
+        m = xs[(xs > start + settle * p) & (xs < start + hold)]
+        if len(m) < cycles + 1:
+            raise SimulationFailed(f"{name}: code {code} gave {len(m)} crossings, {cycles + 1} needed")
+        out.append(cycles / (m[cycles] - m[0]))
+    return out
+
+
+def find_codes(session, f_hz, params=None, workers=2):
+    """(bank, fine) for f_hz in this bench's loading, two runs at a time: two bank codes at fine 0 place
+    the bank (the period is about linear in the load), then the two nearest bank codes at both fine
+    ends make a tuning table for ring_tuning.codes_for. Returns the codes and the table."""
+    def runs(jobs, name):
+        def one(job):
+            k, (codes, periods) = job
+            return free_run(session.worker(f"{name}{k}"), codes, periods, settle=2, cycles=6, name=name,
+                            params=params)
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            return [f for found in pool.map(one, enumerate(jobs)) for f in found]
+
+    probe = [(0, 0), (32, 0)]
+    f_probe = runs([([(0, 0)], [1 / 3.5e9]), ([(32, 0)], [1 / 2.2e9])], "codes_probe")
+    slope, offset = np.polyfit([b for b, _ in probe], [1 / f for f in f_probe], 1)
+    x = (1 / f_hz - offset) / slope
+    if slope <= 0 or not -1023 / LOAD_PER_BANK <= x <= ring_tuning.BANK_CODES:
+        raise SimulationFailed(f"{f_hz / 1e9:.3f} GHz is outside the ring's range (probe: {f_probe})")
+    bank = int(min(max(round(x - 0.5 * 1023 / LOAD_PER_BANK), 0), ring_tuning.BANK_CODES - 2))
+    near = [bank, bank + 1] if x - 0.5 * 1023 / LOAD_PER_BANK >= bank else [max(bank - 1, 0), max(bank - 1, 0) + 1]
+    jobs = []
+    for n in near:
+        codes = [(n, 0), (n, ring_tuning.FINE_FULL)]
+        jobs.append((codes, [1.05 * (offset + slope * (c + m / LOAD_PER_BANK)) for c, m in codes]))
+    found = runs(jobs, "codes_near")
+    table = {"f_fine0_hz": [math.nan] * ring_tuning.BANK_CODES, "f_fine1023_hz": [math.nan] * ring_tuning.BANK_CODES,
+             "fine": []}
+    for (n, m), f in zip([c for codes, _ in jobs for c in codes], found):
+        table["f_fine0_hz" if m == 0 else "f_fine1023_hz"][n] = f
+    if not any(table["f_fine1023_hz"][n] <= f_hz <= table["f_fine0_hz"][n] for n in near):
+        raise SimulationFailed(f"no measured bank code holds {f_hz / 1e9:.3f} GHz in its fine range: {found}")
+    return ring_tuning.codes_for(table, f_hz), table
+
+
+def measure_free(session, codes, *, cycles=24, name="free", params=None):
+    """Free-running frequency of the nominal chain at one code, injection off."""
+    return free_run(session, [codes], [1.05 / (RATIO * F_REF)], settle=6, cycles=cycles, name=name, params=params)[0]
+
+
+# ---- LOCKED RUNS ------------------------------------------------------------------------------
+
+def read_state(path):
+    """Node voltages at the last point of an ascii raw file: {node: volts}."""
+    try:
+        text = Path(path).read_text(errors="replace")
+        head, values = text.split("\nValues:\n", 1)
+        names = re.findall(r"(?m)^\s+(\d+)\s+(\S+)\s+(\S+)\s*$", head.split("Variables:", 1)[1])
+        points = int(re.search(r"No\. Points:\s*(\d+)", head).group(1))
+        numbers = [float(x) for x in values.split()]
+    except (OSError, ValueError, IndexError, AttributeError) as error:
+        raise SimulationFailed(f"{path}: not an ascii raw file ({error})") from None
+    width = len(names) + 1                      # each point starts with its index
+    if points < 1 or len(numbers) != points * width:
+        raise SimulationFailed(f"{path}: {len(numbers)} numbers for {points} points of {len(names)} vectors")
+    last = numbers[(points - 1) * width + 1:]
+    state = {}
+    for (_, name, kind), value in zip(names, last):
+        node = re.fullmatch(r"v\((.*)\)", name)
+        if kind == "voltage" and node and "#" not in node.group(1) and math.isfinite(value):
+            state[node.group(1)] = value
+    if len(state) < 10:
+        raise SimulationFailed(f"{path}: only {len(state)} node voltages")
+    return state
+
+
+def warm_state(session, codes, *, cycles, fref=F_REF, dual=False, name="warm", params=None):
+    """The nominal chain injection-locked from a cold start for `cycles` reference cycles, stopped
+    half a nanosecond before a reference edge (reference low): its node voltages there."""
+    tref0 = 1e-9
+    t_stop = tref0 + cycles / fref - 0.5e-9
+    control = ("set filetype=ascii\n"
+               f"tran {TSTEP:.1e} {t_stop:.6e} {t_stop - 2 * TSTEP:.6e} {TSTEP:.1e} uic\n"
+               f"write {name}.raw\n")
+    text = deck_text(session, None, dual=dual, levels=code_levels(*codes), control=control)
+    session.run(text, params=(params or {}) | {"fref": f"{fref:.9g}", "tref0": f"{tref0:.3g}"}, name=name)
+    return read_state(session.folder / f"{name}.raw")
+
+
+def locked_run(session, codes, seed=None, *, settle_cycles, judge_cycles, fref=F_REF, dual=False, state=None,
+               keep=None, bound=DRIFT_BOUND, name, params=None):
+    """The chain injection-locked at fixed codes for settle + judge reference cycles, from a cold start
+    or from `state` (node voltages half a nanosecond before a reference edge). Returns the clk_out duty
+    over the judged cycles (%), the ring's phase at each judged reference edge (radians of the output),
+    lock (phase bounded), the output frequency, the injection pulses' widths at half swing, the run's
+    step count, and with `keep` (node names) their voltages half a nanosecond before the last judged
+    reference edge, a state for the next run."""
+    tref0 = 0.5e-9 if state else 1e-9
+    t_from = tref0 + settle_cycles / fref
+    tstop = t_from + judge_cycles / fref + 0.2e-9
+    control = (f"tran {TSTEP:.1e} {tstop:.6e} {t_from - 0.5e-9:.6e} {TSTEP:.1e} uic\n"
+               "rusage tranpoints\n"
+               "let vd = v(p0)-v(n0)\n"
+               f"wrdata {name}_wave.txt vd v(clk_out) v(pulse)\n")
+    keep = list(keep or [])
+    t_keep = t_from + judge_cycles / fref - 0.5e-9
+    control += "".join(f"meas tran keep{k} find v({node}) at={t_keep:.6e}\n" for k, node in enumerate(keep))
+    start = "".join(f".ic v({node})={value:.6g}\n" for node, value in (state or {}).items())
+    text = deck_text(session, seed, dual=dual, levels=code_levels(*codes), sources=start, control=control)
+    if state:
+        text = text.replace(".ic v(p0)=0 v(n0)={vdd}\n", "")
+    figures = session.run(text, params=(params or {}) | {"fref": f"{fref:.9g}", "tref0": f"{tref0:.3g}"}, name=name)
+    t, (vd, clk, pulse) = read_wave(session.folder / f"{name}_wave.txt", 3)
+    ref_edges = tref0 + np.arange(settle_cycles, settle_cycles + judge_cycles + 1) / fref
+    xs = ring_tuning.crossings(t, vd)
+    phases = ring_phase(xs, ref_edges, RATIO)
+    duty, cycles = duty_cycle(t, clk, session.corner.vdd / 2, ref_edges[0], ref_edges[-1])
+    rising, _ = level_crossings(t, clk, session.corner.vdd / 2)
+    r = rising[(rising >= ref_edges[0]) & (rising <= ref_edges[-1])]
+    log = (session.folder / f"{name}.log").read_text(errors="replace")
+    points = re.search(r"Transient timepoints\s*=\s*(\d+)", log)
+    up, down = level_crossings(t, pulse, session.corner.vdd / 2)
+    widths = [float(down[down > u][0] - u) for u in up if np.any(down > u)]
+    saved = {}
+    for k, node in enumerate(keep):
+        value = figures.get(f"keep{k}", math.nan)
+        if not math.isfinite(value):
+            raise SimulationFailed(f"{name}: no voltage of {node} at the state's instant")
+        saved[node] = value
+    return {"duty_pct": duty, "cycles": cycles, "phases": phases, "locked": phase_bounded(phases, bound),
+            "freq_hz": (len(r) - 1) / (r[-1] - r[0]), "points": int(points.group(1)) if points else -1,
+            "pulse_widths": widths, "state": saved}
+
+
+# ---- THE BENCH --------------------------------------------------------------------------------
+
+def say(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def note(text):
+    print(f"# {text}", flush=True)
+
+
+def duty_bench(session, seeds=SEEDS, warm_cycles=4, settle_cycles=1, judge_cycles=1, workers=2, dual=False):
+    started = time.time()
+    target = RATIO * F_REF
+    codes, table = find_codes(session, target, workers=workers)
+    say("bank", codes[0])
+    say("fine", codes[1])
+    say("codes_minutes", (time.time() - started) / 60)
+    begun = time.time()
+    state = warm_state(session.worker("warm"), codes, cycles=warm_cycles, dual=dual)
+    say("warm_minutes", (time.time() - begun) / 60)
+
+    def run(seed):
+        worker = session.worker(f"seed{seed}" if seed is not None else "nominal")
+        begun = time.time()
+        out = locked_run(worker, codes, seed, settle_cycles=settle_cycles, judge_cycles=judge_cycles, dual=dual,
+                         state=state, name="duty")
+        out["seconds"] = time.time() - begun
+        return seed, out
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        done = dict(pool.map(run, [None] + list(seeds)))
+    nominal = done.pop(None)
+    say("duty_nominal_pct", nominal["duty_pct"])
+    say("nominal_freq_error_ppm", 1e6 * (nominal["freq_hz"] / target - 1))
+    duties = [done[s]["duty_pct"] for s in seeds]
+    low, high, mean, sigma = duty_limits(duties)
+    unlocked = [s for s in seeds if not done[s]["locked"]] + ([] if nominal["locked"] else ["nominal"])
+    say("duty_low_pct", low)
+    say("duty_high_pct", high)
+    say("duty_min_pct", min(duties))
+    say("duty_max_pct", max(duties))
+    say("duty_mean_pct", mean)
+    say("duty_sigma_pct", sigma)
+    say("seeds", len(duties))
+    say("judged_output_cycles", nominal["cycles"])
+    say("phase_drift_worst_rad", max(float(np.ptp(d["phases"])) for d in list(done.values()) + [nominal]))
+    say("seeds_unlocked", len(unlocked))
+    say("seed_minutes_mean", statistics.fmean(d["seconds"] for d in done.values()) / 60)
+    say("dual", int(bool(dual)))
+    if unlocked:
+        raise SimulationFailed(f"not locked over the judged cycles: {unlocked}")
+    return 0
+
+
+def open_session(corner_name, mode):
+    if corner_name:
+        corner = Corner.from_limits(corner_name)
+        return Session(ROOT / "build" / "dev" / "benches" / f"{mode}-{corner.name}", corner)
+    if "SIGNOFF_HEADER" in os.environ:
+        return Session()
+    raise SystemExit("no $SIGNOFF_HEADER: run under signoff, or give --corner")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="output duty at 4 GHz under mismatch, ring and outbuf locked")
+    parser.add_argument("--corner", help="run from the command line at this corner (not under signoff)")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS))
+    parser.add_argument("--warm", type=int, default=4, help="reference cycles of the nominal cold start")
+    parser.add_argument("--settle", type=int, default=1, help="reference cycles from the warm state to the judged ones")
+    parser.add_argument("--judge", type=int, default=1, help="reference cycles judged")
+    parser.add_argument("--dual", type=int, default=0, help="1: dual-edge injection (the pulsegen needs a dual port)")
+    args = parser.parse_args(argv)
+    session = open_session(args.corner, "duty")
+    note(f"duty bench at corner {session.corner.name}, work folder {session.folder}")
+    started = time.time()
+    try:
+        status = duty_bench(session, range(1, args.seeds + 1), args.warm, args.settle, args.judge, dual=args.dual)
+    except (SimulationFailed, FileNotFoundError, ValueError) as error:
+        print(f"Error: duty bench stopped: {error}", file=sys.stderr)
+        return 1
+    say("bench_minutes", (time.time() - started) / 60)
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,158 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import duty_bench  # noqa: E402
+import ring_tuning  # noqa: E402
+from duty_bench import F_REF, RATIO, SimulationFailed, has_dual, note, say  # noqa: E402
+
+CURVE_PHASES = 12         # injection curve points over one output cycle
+SETTLE_CYCLES = 3         # reference cycles after a frequency step before lock is judged
+JUDGE_CYCLES = 8          # reference cycles over which the phase must stay bounded
+BUDGET_MINUTES = 30
+
+
+# ---- EDGE SEARCH ------------------------------------------------------------------------------
+
+def edge_search(test, predicted, steps):
+    """The largest offset that still locks, by a count of tests: first the predicted edge, then 1.5
+    times the largest locked offset until one fails, then halving the bracket. test(offset) -> bool;
+    offset 0 locks by definition. Returns (largest locked, smallest unlocked or inf, tests made)."""
+    if not predicted > 0 or steps < 1:
+        raise ValueError(f"edge search needs a positive predicted edge and a step: {predicted}, {steps}")
+    locked, unlocked, made = 0.0, math.inf, []
+    for _ in range(steps):
+        if not made:
+            offset = predicted
+        elif math.isinf(unlocked):
+            offset = 1.5 * locked
+        else:
+            offset = 0.5 * (locked + unlocked)
+        ok = bool(test(offset))
+        made.append((offset, ok))
+        if ok:
+            locked = max(locked, offset)
+        else:
+            unlocked = min(unlocked, offset)
+    return locked, unlocked, made
+
+
+def predicted_range(theta, beta, pulses):
+    """Locking range from the injection curve's extremes, % of output, with `pulses` corrections a
+    reference cycle: (below, above)."""
+    figures = ring_tuning.injection_figures(theta, beta, RATIO)
+    below, above = pulses * figures["reference_below_pct"], pulses * figures["reference_above_pct"]
+    if not (below > 0 and above > 0):
+        raise SimulationFailed(f"injection curve has no rising branch through zero: below {below}, above {above}")
+    return below, above
+
+
+# ---- THE BENCH --------------------------------------------------------------------------------
+
+def lockrange_bench(session, dual=None, budget_minutes=BUDGET_MINUTES, workers=2):
+    started = time.time()
+    cells = Path(session.netlist).read_text()
+    dual = has_dual(cells) if dual is None else bool(dual)
+    say("dual", int(dual))
+    target = RATIO * F_REF
+    codes, _ = duty_bench.find_codes(session, target, workers=workers)
+    say("bank", codes[0])
+    say("fine", codes[1])
+    nodes = list(duty_bench.warm_state(session.worker("nodes"), codes, cycles=0.2, dual=dual, name="nodes"))
+
+    # free run and a cold lock side by side
+    def free():
+        return duty_bench.measure_free(session.worker("free"), codes)
+
+    def cold():
+        begun = time.time()
+        run = duty_bench.locked_run(session.worker("cold"), codes, settle_cycles=4, judge_cycles=2, dual=dual,
+                                    keep=nodes, bound=duty_bench.PHASE_BOUND, name="cold")
+        return run, time.time() - begun
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        got_free, got_cold = pool.submit(free), pool.submit(cold)
+        f_free, (warm, warm_seconds) = got_free.result(), got_cold.result()
+    if not warm["locked"]:
+        raise SimulationFailed("the ring does not lock at 250 MHz from a cold start at its own codes")
+    width = float(np.median(warm["pulse_widths"])) if warm["pulse_widths"] else math.nan
+    if not 5e-12 < width < 200e-12:
+        raise SimulationFailed(f"injection pulse width {width} s out of reason")
+    say("free_ghz", f_free / 1e9)
+    say("free_error_pct", 100 * (f_free / target - 1))
+    say("pulse_width_ps", width * 1e12)
+    seconds_per_ns = warm_seconds / ((4 + 2) / F_REF * 1e9 + 1.2)
+
+    # injection curve on the same codes and pulse width
+    phases = np.linspace(0.0, 2 * np.pi, CURVE_PHASES, endpoint=False)
+    theta, beta = ring_tuning.measure_injection_curve(session.worker("curve"), RATIO, width * 1e12, phases,
+                                                      codes=codes, name="curve")
+    pulses = 2 if dual else 1
+    pred_below, pred_above = predicted_range(theta, beta, pulses)
+    say("predicted_below_pct", pred_below)
+    say("predicted_above_pct", pred_above)
+    say("predicted_pct", min(pred_below, pred_above))
+
+    # both edges side by side, each test from the state of the side's last lock
+    run_ns = (SETTLE_CYCLES + JUDGE_CYCLES) / F_REF * 1e9 + 0.7
+    left = budget_minutes * 60 - (time.time() - started)
+    steps = max(int(left / (1.1 * run_ns * seconds_per_ns)), 1)
+    say("run_seconds_estimate", run_ns * seconds_per_ns)
+    say("tests_per_edge", steps)
+
+    def side(sign, predicted):
+        worker = session.worker("below" if sign < 0 else "above")
+        state = {"now": warm["state"]}
+
+        def test(offset):
+            fref = f_free / RATIO * (1 + sign * offset / 100)
+            run = duty_bench.locked_run(worker, codes, settle_cycles=SETTLE_CYCLES, judge_cycles=JUDGE_CYCLES,
+                                        fref=fref, dual=dual, state=state["now"], keep=nodes,
+                                        bound=duty_bench.PHASE_BOUND, name=f"test{len(tests)}")
+            tests.append((offset, run["locked"], float(np.ptp(run["phases"]))))
+            note(f"{'below' if sign < 0 else 'above'} {offset:.4f} %: {'locked' if run['locked'] else 'not locked'}, "
+                 f"phase span {np.ptp(run['phases']):.3f} rad")
+            if run["locked"]:
+                state["now"] = run["state"]
+            return run["locked"]
+        tests = []
+        return edge_search(test, predicted, steps)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        below = pool.submit(side, -1, pred_below)
+        above = pool.submit(side, +1, pred_above)
+        (below_ok, below_bad, _), (above_ok, above_bad, _) = below.result(), above.result()
+    say("below_pct", below_ok)
+    say("above_pct", above_ok)
+    say("below_unlocked_pct", below_bad)
+    say("above_unlocked_pct", above_bad)
+    say("bench_minutes", (time.time() - started) / 60)
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="locking range at ratio 16, codes held, reference swept to both edges")
+    parser.add_argument("--corner", help="run from the command line at this corner (not under signoff)")
+    parser.add_argument("--dual", type=int, choices=(0, 1), help="injection mode (default: dual-edge where the "
+                        "pulsegen has a dual port)")
+    parser.add_argument("--minutes", type=float, default=BUDGET_MINUTES, help="time the edge searches are sized to")
+    args = parser.parse_args(argv)
+    session = duty_bench.open_session(args.corner, "lockrange")
+    note(f"lockrange bench at corner {session.corner.name}, work folder {session.folder}")
+    try:
+        return lockrange_bench(session, args.dual, args.minutes)
+    except (SimulationFailed, FileNotFoundError, ValueError) as error:
+        print(f"Error: lockrange bench stopped: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,225 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import duty_bench  # noqa: E402
+from simulate import SimulationFailed  # noqa: E402
+
+
+def square(duty, period=250e-12, cycles=20, step=1e-12, edge=10e-12, vdd=0.7, delay=37e-12):
+    """A trapezoid clock: `duty` of each period above vdd/2, linear edges."""
+    t = np.arange(0.0, cycles * period, step)
+    high = duty * period
+    low = period - high
+    phase = np.mod(t - delay + low / 2, period) - low / 2
+    v = np.clip(np.minimum((phase + edge / 2) / edge, (high + edge / 2 - phase) / edge), 0.0, 1.0) * vdd
+    return t, v
+
+
+# ---- DUTY ----
+
+@pytest.mark.parametrize("duty", [0.30, 0.47, 0.50, 0.53, 0.70])
+def test_duty_of_a_known_square_wave(duty):
+    t, v = square(duty)
+    found, cycles = duty_bench.duty_cycle(t, v, 0.35, 1e-9, 4.5e-9)
+    assert found == pytest.approx(100 * duty, abs=0.05)
+    assert cycles >= 12
+
+
+def test_duty_is_not_its_complement():
+    t, v = square(0.40)
+    found, _ = duty_bench.duty_cycle(t, v, 0.35, 1e-9, 4.5e-9)
+    inverted, _ = duty_bench.duty_cycle(t, 0.7 - v, 0.35, 1e-9, 4.5e-9)
+    assert found == pytest.approx(40, abs=0.05)
+    assert inverted == pytest.approx(60, abs=0.05)
+
+
+def test_a_flat_or_missing_wave_fails():
+    t = np.linspace(0, 5e-9, 1000)
+    with pytest.raises(SimulationFailed):
+        duty_bench.duty_cycle(t, np.full_like(t, 0.7), 0.35, 1e-9, 4e-9)
+    with pytest.raises(SimulationFailed):
+        duty_bench.duty_cycle([], [], 0.35, 1e-9, 4e-9)
+
+
+def test_a_garbled_wave_fails():
+    t, v = square(0.5)
+    v = v.copy()
+    v[1000] = math.nan
+    with pytest.raises(SimulationFailed):
+        duty_bench.duty_cycle(t, v, 0.35, 1e-9, 4.5e-9)
+    with pytest.raises(SimulationFailed):
+        duty_bench.duty_cycle(t[::-1], v, 0.35, 1e-9, 4.5e-9)
+
+
+def test_an_unreadable_wave_file_fails(tmp_path):
+    bad = tmp_path / "w.txt"
+    bad.write_text("1e-9 0.3 1e-9\nnot numbers\n")
+    with pytest.raises(SimulationFailed):
+        duty_bench.read_wave(bad, 2)
+    with pytest.raises(SimulationFailed):
+        duty_bench.read_wave(tmp_path / "missing.txt", 2)
+
+
+def test_the_worst_duty_is_picked_in_either_order():
+    duties = [49.0, 50.0, 51.5, 50.2, 49.8]
+    for order in (duties, duties[::-1]):
+        low, high, mean, sigma = duty_bench.duty_limits(order)
+        assert mean == pytest.approx(50.1)
+        assert low == pytest.approx(min(49.0, mean - 3 * sigma))
+        assert high == pytest.approx(max(51.5, mean + 3 * sigma))
+        assert low < 49.0 - 0.5 and high > 51.5 + 0.5
+
+
+def test_an_outlier_seed_sets_the_limit():
+    low, high, _, _ = duty_bench.duty_limits([50.0] * 31 + [44.0])
+    assert low == pytest.approx(44.0)
+    assert high < 53
+
+
+def test_duty_limits_refuse_a_missing_seed():
+    with pytest.raises(SimulationFailed):
+        duty_bench.duty_limits([50.0, math.nan, 49.0])
+    with pytest.raises(SimulationFailed):
+        duty_bench.duty_limits([50.0])
+
+
+# ---- PHASE AGAINST THE REFERENCE ----
+
+def ring_edges(f_ring, t_end, jitter=None, phase=0.0):
+    k = np.arange(int(t_end * f_ring) + 2)
+    return (k + phase) / f_ring
+
+
+def test_a_ring_at_n_f_ref_stays_bounded():
+    ref = 1e-9 + np.arange(6) * 4e-9
+    xs = ring_edges(4e9, 30e-9, phase=0.3)
+    phases = duty_bench.ring_phase(xs, ref, 16)
+    assert np.ptp(phases) < 1e-9
+    assert duty_bench.phase_bounded(phases)
+
+
+def test_a_ring_off_frequency_walks_with_the_right_sign():
+    ref = 1e-9 + np.arange(6) * 4e-9
+    fast = duty_bench.ring_phase(ring_edges(4e9 * 1.01, 30e-9), ref, 16)
+    slow = duty_bench.ring_phase(ring_edges(4e9 * 0.99, 30e-9), ref, 16)
+    step = 2 * math.pi * 16 * 0.01
+    assert np.diff(fast) == pytest.approx([step] * 5, rel=1e-6)
+    assert np.diff(slow) == pytest.approx([-step] * 5, rel=1e-6)
+    assert not duty_bench.phase_bounded(fast)
+    assert not duty_bench.phase_bounded(slow)
+
+
+def test_a_ring_locked_at_half_a_ratio_off_walks():
+    ref = 1e-9 + np.arange(6) * 4e-9
+    phases = duty_bench.ring_phase(ring_edges(16.5 * 250e6, 30e-9), ref, 16)
+    assert not duty_bench.phase_bounded(phases)
+
+
+def test_a_small_drift_passes_the_wide_bound_but_not_the_duty_bench_one():
+    ref = 1e-9 + np.arange(2) * 4e-9
+    phases = duty_bench.ring_phase(ring_edges(4e9 * 1.004, 12e-9), ref, 16)
+    assert duty_bench.phase_bounded(phases, duty_bench.PHASE_BOUND)
+    assert not duty_bench.phase_bounded(phases, duty_bench.DRIFT_BOUND)
+
+
+def test_phase_needs_ring_edges_around_every_reference_edge():
+    with pytest.raises(SimulationFailed):
+        duty_bench.ring_phase(ring_edges(4e9, 10e-9), [1e-9, 5e-9, 20e-9], 16)
+    with pytest.raises(SimulationFailed):
+        duty_bench.phase_bounded([0.0])
+
+
+# ---- NETLIST COPIES AND PORTS ----
+
+CELLS = """.subckt dcell inp inn outp outn vdd vss
+N1 outn inp vdd vdd pmos_slvt l=20n nfin=28
+N2 outn inp vss vss nmos_slvt l=20n nfin=28
+.ends
+.subckt bankunit node en vss vdd
+N1 node en x vss nmos_slvt l=20n nfin={nfin}
+N2 vss en x vdd pmos_slvt l=20n nfin=1
+C1 x vss {c*cap_scale} m=1
+.param c=1f nfin=1
+.ends
+.subckt fineunit node en vss
+C1 node x {cf*cap_scale} m=1
+N1 x en vss vss nmos_rvt l=20n nfin={nfin}
+.param cf=0.02f cp=0.05f nfin=1
+.ends
+.subckt pulsegen ref w2 w1 w0 trim3 trim2 trim1 trim0 en pulse smp rclk vdd vss
+.ends
+.subckt bbpd clk inp inn qp qn early vdd vss
+.ends
+"""
+
+NEW_PORTS = """.subckt pulsegen ref w2 w1 w0 trim5 trim4 trim3 trim2 trim1 trim0 skew7 skew6 skew5 skew4 skew3
++ skew2 skew1 skew0 dual en pulse smp rise rclk vdd vss
+.ends
+.subckt bbpd clk sel inp inn qp qn early_r early_f vdd vss
+.ends
+"""
+
+
+def test_every_ring_device_gets_its_own_draw_and_seeds_repeat():
+    first = duty_bench.ring_copy(CELLS, 7, "s7")
+    again = duty_bench.ring_copy(CELLS, 7, "s7")
+    other = duty_bench.ring_copy(CELLS, 8, "s8")
+    assert first == again and first.replace("s7", "s8") != other
+    assert ".subckt ring_s7 " in first and "dcell_s7" in first
+    units = [line for line in first.split("\n") if line.startswith("Xb") or line.startswith("Xf")]
+    assert len(units) == 7 * 8 + 10 * 8
+    assert all(" z1=" in line for line in units)
+    assert all(" z2=" in line for line in units if line.startswith("Xb"))
+    assert "delvtrand={z1*0.015/sqrt(nfin)}" in first
+    assert "delvtrand={z2*0.015/sqrt(1)}" in first
+    dcell = first[first.index(".subckt dcell_s7"):first.index(".ends")]
+    assert dcell.count("delvtrand=") == 2
+
+
+def test_the_committed_pulsegen_gets_its_controls_by_name():
+    nodes, levels = duty_bench.pulsegen_nodes(CELLS, dual=False)
+    assert nodes[0] == "refb" and nodes[-5:] == ["pulse", "smp", "rclk", "vdd", "0"]
+    assert [levels[f"w{b}"] for b in (2, 1, 0)] == [0, 1, 1]          # width code 3
+    assert [levels[f"trim{b}"] for b in (3, 2, 1, 0)] == [1, 0, 0, 0]  # middle of 4 bits
+    assert levels["en"] == 1
+    with pytest.raises(SimulationFailed):
+        duty_bench.pulsegen_nodes(CELLS, dual=True)
+
+
+def test_the_dual_edge_pulsegen_and_detector_ports_are_wired_by_name():
+    nodes, levels = duty_bench.pulsegen_nodes(NEW_PORTS, dual=True)
+    assert len(nodes) == 26 and nodes[-6:] == ["pulse", "smp", "rise", "rclk", "vdd", "0"]
+    assert levels["dual"] == 1
+    assert sum(levels[f"skew{b}"] << b for b in range(8)) == 128
+    assert sum(levels[f"trim{b}"] << b for b in range(6)) == 32
+    assert duty_bench.has_dual(NEW_PORTS) and not duty_bench.has_dual(CELLS)
+    assert duty_bench.bbpd_nodes(NEW_PORTS) == ["smp", "rise", "p3", "n3", "p1", "n1", "early_r", "early_f", "vdd", "0"]
+
+
+def test_an_unknown_port_is_refused():
+    with pytest.raises(SimulationFailed):
+        duty_bench.pulsegen_nodes(".subckt pulsegen ref nokit pulse vdd vss\n.ends\n", dual=False)
+
+
+def test_a_state_is_read_from_the_last_point(tmp_path):
+    raw = tmp_path / "s.raw"
+    raw.write_text("Title: t\nNo. Variables: 3\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n"
+                   "\t2\ti(v1)\tcurrent\nValues:\n 0\t1e-9\n\t0.1\n\t-1e-3\n\n 1\t2e-9\n\t0.2\n\t-2e-3\n")
+    with pytest.raises(SimulationFailed):
+        duty_bench.read_state(raw)                     # too few nodes to be a circuit's state
+    names = "".join(f"\t{k + 1}\tv(n{k})\tvoltage\n" for k in range(12))
+    values = "".join(f"\t{0.01 * k}\n" for k in range(12))
+    raw.write_text(f"Title: t\nNo. Variables: 13\nNo. Points: 1\nVariables:\n\t0\ttime\ttime\n{names}"
+                   f"Values:\n 0\t1e-9\n{values}")
+    state = duty_bench.read_state(raw)
+    assert state["n0"] == 0 and state["n11"] == pytest.approx(0.11)
+    raw.write_text(raw.read_text()[:-10])
+    with pytest.raises(SimulationFailed):
+        duty_bench.read_state(raw)
