@@ -25,6 +25,8 @@ def main(argv=None):
     parser.add_argument("--out", help="write the figures here as JSON")
     parser.add_argument("--calibrated-on", help="block-data JSON of the corner the table was searched on; the hops "
                                                 "then run on this corner's ring with the drift that tracking holds")
+    parser.add_argument("--exact-table", action="store_true",
+                        help="without --table, store exact codes instead of running the count search")
     parser.add_argument("--duty", type=float, default=50.0, help="reference duty, %% (default 50)")
     parser.add_argument("--single", action="store_true", help="single-edge injection")
     parser.add_argument("--seeds", type=int, default=32, help="start phases per hop pair (default 32)")
@@ -42,7 +44,8 @@ def main(argv=None):
                 raise BlockDataError(f"{args.table}: {exc}") from None
         calibration = load(args.calibrated_on) if args.calibrated_on else None
         if not args.table:
-            table = figures.search_table(calibration or data, args.duty)
+            search = figures.search_table if args.exact_table else figures.count_search_table
+            table = search(calibration or data, duty_pct=args.duty)
         figures.check_table(table)
     except (BlockDataError, ValueError) as exc:
         print(f"model: {exc}", file=sys.stderr)

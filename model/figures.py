@@ -29,6 +29,19 @@ def lock_theta(data, f_free, ratio, edges=1):
     return float(theta[i] - beta[i] * (theta[i + 1] - theta[i]) / (beta[i + 1] - beta[i]))
 
 
+def _trim_and_skew(data, entries, duty_pct):
+    """Trim whose null is nearest the single-edge lock point of each entry (the trim search, with tracking
+    held and the falling pulse off), and the skew code that puts the falling pulse half a period after the
+    rising one."""
+    for n, entry in entries.items():
+        f = data.ring.frequency(entry["bank"], entry["fine"])
+        theta = lock_theta(data, f, n)
+        nulls = np.array([TWO_PI * f * data.detector.null(t, n) for t in range(64)])
+        entry["trim"] = int(np.argmin(np.abs(wrap_half(nulls - theta))))
+    half = 0.5 / data.f_ref_hz - (duty_pct - data.pulse.duty_pct) / 100.0 / data.f_ref_hz
+    return int(round(np.interp(half * 1e12, data.pulse.interval_ps, data.pulse.skew)))
+
+
 def search_table(data, duty_pct=50.0):
     """Codes a perfect band and trim search would store: for each ratio the bank code whose fine range holds
     N f_ref nearest its middle, the fine code nearest N f_ref, the local fine gain, both bank steps and the
@@ -58,14 +71,60 @@ def search_table(data, duty_pct=50.0):
                 steps[name] = int(round(4 * abs(f / ring.frequency(other, fine) - 1.0) / gain))
             else:
                 steps[name] = 0
-        theta = lock_theta(data, f, n)
-        trims = np.arange(64)
-        nulls = np.array([TWO_PI * f * data.detector.null(t, n) for t in trims])
-        trim = int(trims[np.argmin(np.abs(wrap_half(nulls - theta)))])
-        entries[n] = {"bank": bank, "fine": int(fine), "gain": int(round(gain * 2 ** 28)), "trim": trim, **steps}
-    half = 0.5 / data.f_ref_hz - (duty_pct - data.pulse.duty_pct) / 100.0 / data.f_ref_hz
-    skew = int(round(np.interp(half * 1e12, data.pulse.interval_ps, data.pulse.skew)))
-    return {"entries": entries, "skew": skew, "kgain": 2, "source": "model search on the block data"}
+        entries[n] = {"bank": bank, "fine": int(fine), "gain": int(round(gain * 2 ** 28)), **steps}
+    skew = _trim_and_skew(data, entries, duty_pct)
+    return {"entries": entries, "skew": skew, "kgain": 2, "source": "model search on the block data (exact)"}
+
+
+def count_search_table(data, window=256, band_window=4096, duty_pct=50.0, seed=11):
+    """The band search as the logic runs it, injection off, by counting divider edges over reference windows
+    (a count holds f W / (N f_ref) plus the divider's random phase, truncated): bank bits from the top at
+    fine 512, the nearer of the found code and the next, fine bits at that code, then band windows at the
+    found fine code, fine 0, fine 1023 and both neighbouring bank codes for the fine code in quarter LSBs,
+    the gain and the steps. Trim and skew as in search_table."""
+    ring = data.ring
+    rng = np.random.default_rng(seed)
+    entries = {}
+    for n in HOP_RATIOS:
+        def count(bank, fine, cycles):
+            return int(math.floor(ring.frequency(bank, fine) * cycles / (n * data.f_ref_hz) + rng.uniform()))
+
+        bank = 0
+        for bit in range(6, -1, -1):
+            trial = bank | (1 << bit)
+            if count(trial, 512, window) > window:
+                bank = trial
+        if bank < BANK_CODES - 1 and abs(count(bank + 1, 512, window) - window) < abs(count(bank, 512, window) - window):
+            bank += 1
+        fine = 0
+        for bit in range(9, -1, -1):
+            trial = fine | (1 << bit)
+            if count(bank, trial, window) > window:
+                fine = trial
+        c_f, c_0, c_1 = (count(bank, m, band_window) for m in (fine, 0, FINE_FULL))
+        per_lsb = (c_0 - c_1) / FINE_FULL
+        if per_lsb <= 0:
+            raise ValueError(f"ratio {n}: the fine range counts no difference over {band_window} cycles")
+        quarters = 4 * fine + 4 * (c_f - band_window) / per_lsb
+        steps = {}
+        for name, other, sign in (("step_up", bank + 1, 1), ("step_dn", bank - 1, -1)):
+            if 0 <= other < BANK_CODES:
+                steps[name] = int(min(4095, max(0, round(4 * sign * (c_f - count(other, fine, band_window))
+                                                          / per_lsb))))
+            else:
+                steps[name] = 0
+        if quarters > 4 * FINE_FULL and steps["step_up"]:
+            bank, quarters = bank + 1, quarters - steps["step_up"]
+        elif quarters < 0 and steps["step_dn"]:
+            bank, quarters = bank - 1, quarters + steps["step_dn"]
+        if not 0 <= quarters <= 4 * FINE_FULL + 2:
+            raise ValueError(f"ratio {n}: band search cannot reach {n * data.f_ref_hz / 1e9:.3f} GHz")
+        gain = per_lsb / band_window
+        entries[n] = {"bank": bank, "fine": int(min(FINE_FULL, round(quarters / 4))),
+                      "gain": int(min(65535, round(gain * 2 ** 28))), **steps}
+    skew = _trim_and_skew(data, entries, duty_pct)
+    return {"entries": entries, "skew": skew, "kgain": 2,
+            "source": f"model count search (windows {window} and {band_window})"}
 
 
 def check_table(table):

@@ -294,3 +294,23 @@ def test_ring_step_stops_without_bias():
     before = float(step.ring.phase[0])
     assert step.step(28, 600, 16, True, True, 24, 128, bias_en=False) == (False, False, [])
     assert float(step.ring.phase[0]) == before
+
+
+def test_count_search_lands_within_the_budget(data):
+    for seed in (1, 2):
+        table = figures.count_search_table(data, seed=seed)
+        entries, _, _ = figures.check_table(table)
+        for n, entry in entries.items():
+            error = data.ring.frequency(entry["bank"], entry["fine"]) / (n * data.f_ref_hz) - 1.0
+            assert abs(error) < 5e-4
+            exact = figures.search_table(data)["entries"][n]
+            assert entry["gain"] == pytest.approx(exact["gain"], rel=0.05)
+            assert entry["step_up"] == pytest.approx(exact["step_up"], rel=0.1)
+
+
+def test_count_search_on_a_ring_out_of_reach_fails(data):
+    doc = json.loads(EXAMPLE.read_text())
+    doc["ring"]["f_fine0_hz"] = [f * 0.5 for f in doc["ring"]["f_fine0_hz"]]
+    doc["ring"]["f_fine1023_hz"] = [f * 0.5 for f in doc["ring"]["f_fine1023_hz"]]
+    with pytest.raises(ValueError, match="ratio"):
+        figures.count_search_table(parse(doc))
