@@ -5,8 +5,9 @@ With the detector, divider and output buffer on the taps, as in the transient, t
 (dynamic and true gmin stepping, source stepping, then the transient op: time step too small), after
 5 minutes of one core.
 
-**Cause.** With their clocks frozen at a mid-swing level the divider's TSPC stages and the detector's
-latches have no single DC point, and the held ring nodes give them none.
+**Cause.** Not isolated to one block. The three hold dynamic and latching nodes (TSPC stages, the
+detector's latches) that a frozen clock leaves without a well-defined DC point; the same deck without
+them converges.
 
 **Fix.** The .noise deck leaves those three blocks out and keeps the whole deck's dummy gates on every
 node. None of the taps' devices drives p0, where the noise is read, and p0's gate load (C_node) is its
