@@ -78,7 +78,14 @@ Hops run on a table in the register units of the RTL, as its band search writes 
 ```
 
 `gain` is UQ0.28 fractional frequency per fine LSB and the steps are UQ10.2 fine LSBs. Without a
-table the model searches one itself from the block data and says so in its output.
+table the model runs the band search itself by counting divider edges, with injection off: bank
+bits from the top at fine 512 over the lock window (256 cycles), the nearer of the found code and
+the next, fine bits over the same window, then band windows of 4096 cycles at the found fine code,
+fine 0, fine 1023 and both neighbouring bank codes for the fine code in quarter LSBs, the gain and
+the steps. Each count carries the divider's random phase. The trim is the code whose null is
+nearest the single-edge lock point at those codes, and the skew puts the falling pulse half a
+period after the rising one. On the example data this lands within 0.02 % of N f_ref. The output
+names the table it used; `--exact-table` stores exact codes instead.
 
 ## Command
 
@@ -114,14 +121,14 @@ noiseless run.
 ## Figures on the example data
 
 The example block data are made up, so these figures only show that the chain runs
-(`python -m model tests/cases/model_block_data_example.json`, the model's own table).
+(`python -m model tests/cases/model_block_data_example.json`, on the model's count-search table).
 
 | figure | value |
 |---|---|
-| hop_settle_cycles | 5 (11 to 15 at -4 % drift) |
-| track_bw_mhz | 0.035 (kgain 2, detector sigma 0.6 ps) |
+| hop_settle_cycles | 5 (10 to 14 at -1.5 % drift); 288 of 360 hops carry into another bank code |
+| track_bw_mhz | 0.052 (kgain 2, detector sigma 0.6 ps) |
 | lock_range_predicted_pct | 0.83 (ring fast 2.8 %, ring slow 0.83 %) |
-| phase step, 20 ps at ratio 16 | 20.0, 1.9, 0.06 ps at the first three pulses |
+| phase step, 20 ps at ratio 16 | 20.0, 2.0, 0.08 ps at the first three pulses |
 | jitter_rms_ps | 0.63 (beta' 0.85) |
 | jitter_ref_rms_ps | 0.30 |
 | speed | about 1,000 cycles/s for one ring, 150,000 to 200,000 for a batch |
@@ -130,8 +137,11 @@ The example block data are made up, so these figures only show that the chain ru
 
 - beta is interpolated in the ring's frequency between ratios 8, 12 and 16; the bank's own load is
   not a separate input.
-- The model's own table stands for a perfect band and trim search. The hop row must run on the
-  table that the RTL's search wrote in the cocotb bench (`--table`).
+- The model's count search follows the logic's band search but is not the RTL. The hop row must
+  run on the table that the RTL's search wrote in the cocotb bench (`--table`).
+- The tracking bandwidth depends on the detector's noise and on how far the skew code leaves the
+  two edges apart (a bang-bang loop), so it moves with the table: 0.035 MHz on the exact table and
+  0.052 MHz on the count-search table of the example.
 - The falling-edge detector and pulse use the same null and beta curve as the rising ones; the
   mismatch between the two copies is not an input yet.
 - The skew loop's dither and the spur are not in the jitter.
