@@ -314,3 +314,16 @@ def test_count_search_on_a_ring_out_of_reach_fails(data):
     doc["ring"]["f_fine1023_hz"] = [f * 0.5 for f in doc["ring"]["f_fine1023_hz"]]
     with pytest.raises(ValueError, match="ratio"):
         figures.count_search_table(parse(doc))
+
+
+@pytest.mark.parametrize("ratio_seen, locked", [(16.0, True), (16.5, False)])
+def test_lock_needs_the_exact_count(data, table, ratio_seen, locked):
+    entries, skew, kgain = figures.check_table(table)
+    loop = Loop(data, entries, batch=1, ratio=16, kgain=kgain, dual=False, skew=skew, window=64, seed=4)
+    loop.logic.tracking = False
+    f = data.ring.frequency(entries[16]["bank"], entries[16]["fine"])
+    loop.ring.drift[:] = ratio_seen * data.f_ref_hz / f - 1.0
+    loop.ring.set_codes(*loop.ring.codes)
+    theta, advance = loop.run(3 * 64)
+    assert abs(advance[-1, 0] - ratio_seen) < 1e-3          # injection holds it there, single-edge
+    assert bool(loop.logic.locked[0]) == locked
