@@ -8,12 +8,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
 from model import figures  # noqa: E402
 from model.block_data import load, parse  # noqa: E402
 from model.loop import TWO_PI, Logic, Loop, Ring, RingStep, wrap_half  # noqa: E402
-from ring_model import drift_units, expected_codes  # noqa: E402
 
 EXAMPLE = ROOT / "tests" / "cases" / "model_block_data_example.json"
 THETA0 = 1.1
@@ -121,12 +119,15 @@ def test_tracking_sign_both_orders():
         assert abs(int(logic.fine[0]) - fine0) == pytest.approx(moved, abs=1.5)
 
 
-@pytest.mark.parametrize("fraction", [0.0012, -0.0009, 0.0027, -0.0031, 0.0041])
-def test_single_carry_matches_the_logic_stand_in(fraction):
+# codes from the logic's conversion rule (fine offset D / g truncated to quarter LSBs, carry at 991 and 32,
+# nearest fine code), worked out once with the logic bench's stand-in ring model
+@pytest.mark.parametrize("fraction, codes", [(0.0012, (40, 579)), (-0.0009, (40, 441)), (0.0027, (40, 677)),
+                                             (-0.0031, (40, 297)), (0.0041, (40, 769)), (0.0080, (41, 374)),
+                                             (-0.0085, (39, 598))])
+def test_conversion_matches_the_logic_rule(fraction, codes):
     logic = Logic({16: ENTRY}, ratio=16)
     logic.load_drift(fraction)
-    bank, fine, carry, _ = expected_codes(ENTRY, drift_units(fraction))
-    assert (int(logic.bank[0]), int(logic.fine[0])) == (bank, fine)
+    assert (int(logic.bank[0]), int(logic.fine[0])) == codes
 
 
 def test_carry_hysteresis_and_many_carries():
