@@ -94,7 +94,8 @@ python -m model BLOCK_DATA [--table TABLE] [--calibrated-on BLOCK_DATA] [--duty 
                 [--seeds N] [--step-ps PS] [--step-ratio N] [--skip-hops] [--out FIGURES.json]
 ```
 
-It prints the figures as JSON and writes them, with every hop, to `--out`. A missing or garbled
+It prints the figures as JSON and writes them, with every hop, to `--out`. The same figures come
+from `model.run.compute(data, table)` for a bench that calls the model directly. A missing or garbled
 input exits with 2 and names the figure. `--calibrated-on` runs the hops on this corner's ring with
 a table searched on another corner's block data, and the drift register loaded with the ring's
 change at the start entry (the R4 case).
@@ -126,10 +127,11 @@ The example block data are made up, so these figures only show that the chain ru
 | figure | value |
 |---|---|
 | hop_settle_cycles | 5 (10 to 14 at -1.5 % drift); 288 of 360 hops carry into another bank code |
+| hop_settle_cycles, single-edge | 7 (10 to 14, 8 seeds a pair) |
 | track_bw_mhz | 0.052 (kgain 2, detector sigma 0.6 ps) |
 | lock_range_predicted_pct | 0.83 (ring fast 2.8 %, ring slow 0.83 %) |
 | phase step, 20 ps at ratio 16 | 20.0, 2.0, 0.08 ps at the first three pulses |
-| jitter_rms_ps | 0.63 (beta' 0.85) |
+| jitter_rms_ps | 0.63 (beta' 0.85); 1.16 single-edge |
 | jitter_ref_rms_ps | 0.30 |
 | speed | about 1,000 cycles/s for one ring, 150,000 to 200,000 for a batch |
 
