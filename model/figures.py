@@ -5,7 +5,7 @@ import time
 import numpy as np
 
 from .block_data import BANK_CODES, FINE_FULL, RATIOS
-from .loop import TWO_PI, Logic, Loop, Ring, wrap_half
+from .loop import TWO_PI, Logic, Loop, Ring, RingStep, wrap_half
 
 HOP_RATIOS = tuple(range(8, 17))
 FREQ_LIMIT = 1e-3             # 0.1 %
@@ -319,14 +319,19 @@ def phase_step_agreement(model_ps, measured_ps, step_ps):
     return 100.0 * float(np.max(difference)) / abs(step_ps)
 
 
-def run_speed(data, table, cycles=2000, batch=256):
-    """Reference cycles per second of one core: one ring (as the cocotb bench steps it) and a batch."""
+def run_speed(data, table, cycles=20000, batch=256):
+    """Reference cycles per CPU second of one core: the cocotb bench's ring step, and the closed loop for a
+    batch (cycles times rings)."""
     entries, skew, kgain = check_table(table)
-    out = {}
-    for name, size, count in (("single", 1, cycles), ("batch", batch, cycles // 4)):
-        loop = Loop(data, entries, batch=size, ratio=16, kgain=kgain, skew=skew)
-        start = time.process_time()
-        loop.run(count)
-        spent = time.process_time() - start
-        out[f"speed_{name}_cycles_per_s"] = size * count / spent
+    entry = entries[16]
+    step = RingStep(data, bank=entry["bank"], fine=entry["fine"])
+    start = time.process_time()
+    for _ in range(cycles):
+        step.step(entry["bank"], entry["fine"], 16, True, True, entry["trim"], skew)
+    out = {"speed_ring_step_cycles_per_s": cycles / (time.process_time() - start)}
+    loop = Loop(data, entries, batch=batch, ratio=16, kgain=kgain, skew=skew)
+    count = cycles // 40
+    start = time.process_time()
+    loop.run(count)
+    out["speed_loop_batch_cycles_per_s"] = batch * count / (time.process_time() - start)
     return out

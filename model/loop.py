@@ -140,7 +140,8 @@ class RingStep:
     step() returns (early_r, early_f, edges): early_r is this cycle's rising decision (made before rclk, so
     the logic reads it at this rclk), early_f this cycle's falling decision (read at the next rclk), and
     edges the div_clk rising edges in this cycle, seconds after the rising pulse. A new N takes effect at
-    the next division boundary."""
+    the next division boundary. The step works on plain floats for speed and draws the same random numbers
+    as Ring does, so both give the same run for a seed."""
 
     def __init__(self, data, seed=1, duty_pct=50.0, phase=None, bank=64, fine=512, ndiv=16):
         self.ring = Ring(data, batch=1, seed=seed, duty_pct=duty_pct, phase=phase)
@@ -148,6 +149,19 @@ class RingStep:
         self.n_active = ndiv
         self.div_count = 0
         self.last_edge = math.floor(self.ring.phase[0])
+        ring = self.ring
+        self._beta_rows = [list(map(float, c)) for c in ring.beta_coef]
+        self._beta_grid = list(map(float, ring.ratios))
+        self._null_rows = [list(map(float, r)) for r in ring.null_s]
+        self._null_grid = list(map(float, ring.null_ratios))
+        self._base = {}
+        self._interval = {}
+        self._codes = (bank, fine)
+
+    @classmethod
+    def from_file(cls, path, **kw):
+        from .block_data import load
+        return cls(load(path), **kw)
 
     @property
     def drift(self):
@@ -158,43 +172,90 @@ class RingStep:
         self.ring.drift[:] = value
         self.ring.f_now = self.ring.frequency(*self.ring.codes)
 
-    def _count(self, t_start, seconds, ndiv):
-        """Divider edges while the ring runs freely from t_start for `seconds`."""
+    # ---- scalar ring -------------------------------------------------------------------------------------------
+    def _frequency(self, bank, fine):
+        base = self._base.get((bank, fine))
+        if base is None:
+            base = float(self.ring.frequency(bank, fine)[0]) / (1.0 + float(self.ring.drift[0]))
+            self._base[(bank, fine)] = base
+        return base * (1.0 + float(self.ring.drift[0]))
+
+    @staticmethod
+    def _blend(grid, rows, r):
+        r = min(max(r, grid[0]), grid[-1])
+        upper = 1
+        while upper < len(grid) - 1 and grid[upper] < r:
+            upper += 1
+        w = (r - grid[upper - 1]) / (grid[upper] - grid[upper - 1])
+        return rows[upper - 1], rows[upper], w
+
+    def _beta(self, theta, ratio):
+        low, high, w = self._blend(self._beta_grid, self._beta_rows, ratio)
+        out = (1.0 - w) * low[0] + w * high[0]
+        for m in range(1, (len(low) - 1) // 2 + 1):
+            a = (1.0 - w) * low[2 * m - 1] + w * high[2 * m - 1]
+            b = (1.0 - w) * low[2 * m] + w * high[2 * m]
+            out += a * math.cos(2 * m * theta) + b * math.sin(2 * m * theta)
+        return out
+
+    def _decide(self, phase, f, trim):
         ring = self.ring
-        f = float(ring.f_now[0])
-        start = float(ring.phase[0])
-        end = start + f * seconds
-        edges = []
-        m = max(self.last_edge + 1, math.floor(start) + 1)
+        noise = ring.rng.standard_normal()
+        low, high, w = self._blend(self._null_grid, self._null_rows, f / ring.f_ref)
+        null = (1.0 - w) * low[trim] + w * high[trim]
+        theta = TWO_PI * ((phase + 0.5) % 1.0 - 0.5)
+        offset = theta + TWO_PI * f * ring.sigma_s * noise - TWO_PI * f * null
+        return (offset % math.pi) < 0.5 * math.pi
+
+    def _inject(self, phase, f):
+        theta = TWO_PI * ((phase + 0.5) % 1.0 - 0.5)
+        return phase - self._beta(theta, f / self.ring.f_ref) / TWO_PI
+
+    def _run(self, phase, f, t_start, seconds, ndiv, edges):
+        """Free run from t_start for `seconds`, counting divider edges."""
+        end = phase + f * seconds
+        m = max(self.last_edge + 1, math.floor(phase) + 1)
         while m <= end:
             self.div_count += 1
             if self.div_count >= self.n_active:
                 self.div_count = 0
                 self.n_active = ndiv
-                edges.append(t_start + (m - start) / f)
+                edges.append(t_start + (m - phase) / f)
             m += 1
         self.last_edge = max(self.last_edge, math.floor(end))
-        ring.phase[0] = end
-        return edges
-
-    @classmethod
-    def from_file(cls, path, **kw):
-        from .block_data import load
-        return cls(load(path), **kw)
+        if self.ring.diffusion:
+            end += math.sqrt(self.ring.diffusion * seconds) / TWO_PI * self.ring.rng.standard_normal()
+        return end
 
     def step(self, bank, fine, ndiv, inj_en, dual, trim, skew, bias_en=True):
-        ring = self.ring
         if not bias_en:
             return False, False, []
-        early_r = bool(ring.rising(trim, inj_en)[0])
-        interval = float(ring.interval(skew))
-        edges = self._count(0.0, ring.rclk_s, ndiv)
-        ring.set_codes(bank, fine)
-        edges += self._count(ring.rclk_s, interval - ring.rclk_s, ndiv)
-        early_f = bool(ring.decide(trim)[0])
-        ring.inject(np.array([bool(inj_en) and bool(dual)]))
-        edges += self._count(interval, ring.t_ref - interval, ndiv)
-        return early_r, early_f, edges
+        ring = self.ring
+        trim = int(trim)
+        phase = float(ring.phase[0])
+        f = float(ring.f_now[0])
+        interval = self._interval.get(skew)
+        if interval is None:
+            interval = self._interval[skew] = float(ring.interval(skew))
+        edges = []
+
+        early_r = self._decide(phase, f, trim)
+        if inj_en:
+            phase = self._inject(phase, f)
+        phase = self._run(phase, f, 0.0, ring.rclk_s, ndiv, edges)
+        if (bank, fine) != self._codes:
+            self._codes = (bank, fine)
+            ring.codes = (np.array([bank]), np.array([fine]))
+        f = self._frequency(bank, fine)
+        phase = self._run(phase, f, ring.rclk_s, interval - ring.rclk_s, ndiv, edges)
+        early_f = self._decide(phase, f, trim)
+        if inj_en and dual:
+            phase = self._inject(phase, f)
+        phase = self._run(phase, f, interval, ring.t_ref - interval, ndiv, edges)
+
+        ring.phase[0] = phase
+        ring.f_now[0] = f
+        return bool(early_r), bool(early_f), edges
 
 
 # ----------------------------------------------------------------------------------------------------------------

@@ -131,6 +131,6 @@ def test_command_runs_and_refuses_a_broken_table(tmp_path):
     assert run.returncode == 0, run.stderr
     figures = json.loads(out.read_text())
     for key in ("track_bw_mhz", "lock_range_predicted_pct", "phase_step_error_ps", "jitter_rms_ps",
-                "jitter_ref_rms_ps", "speed_single_cycles_per_s"):
+                "jitter_ref_rms_ps", "speed_ring_step_cycles_per_s"):
         assert math.isfinite(figures[key] if not isinstance(figures[key], list) else figures[key][0])
     assert "hop_settle_cycles" not in figures

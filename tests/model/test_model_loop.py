@@ -328,3 +328,21 @@ def test_lock_needs_the_exact_count(data, table, ratio_seen, locked):
     theta, advance = loop.run(3 * 64)
     assert abs(advance[-1, 0] - ratio_seen) < 1e-3          # injection holds it there, single-edge
     assert bool(loop.logic.locked[0]) == locked
+
+
+def test_ring_step_runs_as_the_batch_ring(data, table):
+    """The cocotb step's scalar path against Ring, same seed, codes and ratio changing on the way."""
+    entries = table["entries"]
+    step = RingStep(data, seed=9, phase=0.37, bank=entries[16]["bank"], fine=entries[16]["fine"])
+    ring = Ring(data, batch=1, seed=9, phase=0.37)
+    ring.set_codes(entries[16]["bank"], entries[16]["fine"])
+    step.ring.diffusion = ring.diffusion = 1e7
+    for k in range(60):
+        n = 16 if k < 30 else 12
+        e = entries[n]
+        dual = k % 7 != 3
+        a = step.step(e["bank"], e["fine"], n, True, dual, e["trim"], 120 + k % 5)
+        r = bool(ring.rising(e["trim"], True)[0])
+        f = bool(ring.rest(e["bank"], e["fine"], True, dual, e["trim"], 120 + k % 5)[0])
+        assert (a[0], a[1]) == (r, f)
+        assert step.ring.phase[0] == pytest.approx(ring.phase[0], abs=1e-9)

@@ -107,7 +107,7 @@ change at the start entry (the R4 case).
 | `lock_range_predicted_pct` | beta's sampled extremes at ratio 16: beta_max / (2 pi N) with the ring fast, -beta_min / (2 pi N) with it slow, doubled in dual-edge mode; the smaller side |
 | `phase_step_error_ps` | phase error at each rising pulse after the reference steps `--step-ps` later, mean over 16 seeds |
 | `jitter_rms_ps`, `jitter_ref_rms_ps` | phase PSD of each noise input, shaped by the linearised injection with beta' at the detector's null, integrated from 10 kHz to 125 MHz |
-| `speed_*_cycles_per_s` | reference cycles per CPU second: one ring as the cocotb bench steps it, and a batch of 256 |
+| `speed_*_cycles_per_s` | reference cycles per CPU second: the cocotb bench's ring step, and the closed loop for a batch of 256 rings |
 
 The jitter treats the ring and the bias as free-running phase noise: each ring source through its
 ISF (white noise through the mean of gamma squared times its level over the cycle, flicker through
@@ -133,7 +133,7 @@ The example block data are made up, so these figures only show that the chain ru
 | phase step, 20 ps at ratio 16 | 20.0, 2.0, 0.08 ps at the first three pulses |
 | jitter_rms_ps | 0.63 (beta' 0.85); 1.16 single-edge |
 | jitter_ref_rms_ps | 0.30 |
-| speed | about 1,000 cycles/s for one ring, 150,000 to 200,000 for a batch |
+| speed | about 20,000 cycles/s for the ring step, 150,000 to 200,000 for the batch loop |
 
 ## Limits of the model
 
