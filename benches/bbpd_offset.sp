@@ -17,8 +17,11 @@ Vqp qp 0 pulse(0 {vsw} {td + ttap/4} {tedge} {tedge} {ttap/2 - tedge} {ttap})
 Vqn qn 0 pulse({vsw} 0 {td + ttap/4} {tedge} {tedge} {ttap/2 - tedge} {ttap})
 * two warm-up events before tev0 set the hold latch from its start-up state
 Vclk clk 0 pulse(0 {vdd} {tev0 - 2*per - tclkr/2} {tclkr} {tclkr} {tclkw} {per})
-Xdut clk inp inn qp qn early vdd 0 bbpd
+* sel high: every decision goes to early_r (net early), which the sweep reads
+Vsel sel 0 {vdd}
+Xdut clk sel inp inn qp qn early early_f vdd 0 bbpd
 Cearly early 0 {1f*cap_scale*wire_scale}
+Cearlyf early_f 0 {1f*cap_scale*wire_scale}
 * uic: no operating point (the symmetric latches have none that converges at every corner); the
 * circuit starts from 0 V and settles before the first event
 .options minbreak=0.05p
