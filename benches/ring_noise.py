@@ -1,4 +1,5 @@
 import argparse
+import json
 import math
 import sys
 import time
@@ -20,11 +21,12 @@ KICK_FLAT = 2e-12         # kick pulse, flat part
 KICK_EDGE = 0.5e-12       # and each edge
 GOLDEN = 0.6180339887
 SETTLE_CYCLES = 3         # cycles skipped after a kick before its phase is read
-HARMONICS = 4             # Fourier terms of the fitted ISF
+HARMONICS = 6             # Fourier terms of the fitted ISF
 # devices of stage 0 that drive p0 (dcell: N3/N4 the inverter on inn, N7/N8 the latch)
 P0_DEVICES = ("xring.xs0.n3", "xring.xs0.n4", "xring.xs0.n7", "xring.xs0.n8")
 NOISE_FREQS = [10.0 ** k for k in range(3, 11)]
 WHITE_FREQ = 1e9          # the thermal part is read here; flicker is far below it
+BIAS_WHITE_FREQ = 1e8
 FLICKER_FREQ = 1e3
 
 
@@ -202,6 +204,7 @@ def measure_isf(session, codes, q_fractions=(0.005, 0.01), kicks=32, spacing=8, 
     dv = float(np.mean(vring[t > t_step + 20 * period]) - np.mean(vring[(t > before[0]) & (t < t_step)]))
     return {"codes": (bank, fine), "period_s": period_free, "v_swing_v": v_swing, "runs": runs,
             "ring_current_a": ring_current, "hz_per_a": (f_after - f_before) / step, "vring_step_v": dv,
+            "vring_ohm": dv / step,
             "vring_v": float(np.mean(vring[window])),
             "wave": (t, cols), "ref_crossing": ref, "tmax": tmax}
 
@@ -247,18 +250,21 @@ def _read_spectra(path, columns):
     return data[:, 0], [data[:, 2 * k + 1] ** 2 for k in range(columns)]
 
 
-def white_and_flicker(freqs, psd):
-    """(white A^2/Hz, flicker coefficient A^2 at 1 Hz, exponent) of a PSD: white at WHITE_FREQ less the
-    flicker there, flicker from FLICKER_FREQ with the exponent of its slope over the lowest three decades."""
-    freqs, psd = np.asarray(freqs), np.asarray(psd)
-    lo = psd[np.argmin(np.abs(freqs - FLICKER_FREQ))]
-    k = np.argmin(np.abs(freqs - 1e6))
-    white_tail = psd[np.argmin(np.abs(freqs - WHITE_FREQ))]
-    excess = np.maximum(psd[:k + 1] - white_tail, 1e-300)
-    exponent = float(-np.polyfit(np.log10(freqs[:k + 1][:4]), np.log10(excess[:4]), 1)[0])
-    flicker = max(lo - white_tail, 0.0) * FLICKER_FREQ ** exponent
-    white = max(white_tail - flicker / WHITE_FREQ ** exponent, 0.0)
-    return white, flicker, exponent
+def white_and_flicker(freqs, psd, white_freq=WHITE_FREQ):
+    """(white A^2/Hz, flicker A^2, exponent) of a PSD, S(f) = white + flicker / f: white at white_freq less the
+    flicker there; flicker from the excess over white at FLICKER_FREQ, with the exponent of the excess's slope
+    over the next decade (reported; the sources take it as 1/f). No excess: flicker 0, exponent nan."""
+    freqs, psd = np.asarray(freqs, dtype=float), np.asarray(psd, dtype=float)
+    if freqs.shape != psd.shape or not np.all(np.isfinite(psd)) or np.any(psd < 0):
+        raise SimulationFailed("noise spectrum: garbled")
+    tail = float(psd[np.argmin(np.abs(freqs - white_freq))])
+    i = int(np.argmin(np.abs(freqs - FLICKER_FREQ)))
+    e1, e2 = psd[i] - tail, psd[i + 1] - tail
+    if e1 <= 0 or e2 <= 0:
+        return tail, 0.0, math.nan
+    exponent = float(math.log10(e1 / e2) / math.log10(freqs[i + 1] / freqs[i]))
+    flicker = float(e1 * freqs[i])
+    return max(tail - flicker / white_freq, 0.0), flicker, exponent
 
 
 def measure_device_noise(session, codes, isf, count=16):
@@ -288,7 +294,8 @@ def measure_device_noise(session, codes, isf, count=16):
         per_point.append({"x": float(x), "white": w_tot, "flicker": f_tot, "exponent": e_tot, "devices": devices,
                           "rest": {"white": rest_w, "flicker": rest_f}, "c_node_f": c_node})
     freqs, (bias,) = _read_spectra(worker.folder / f"{name}_bias.txt", 1)
-    bw, bf, be = white_and_flicker(freqs, bias)
+    # the header's white is read below its gate node's pole (a few hundred MHz)
+    bw, bf, be = white_and_flicker(freqs, bias, white_freq=BIAS_WHITE_FREQ)
     c_nodes = [p["c_node_f"] for p in per_point]
     if not all(math.isfinite(c) and c > 0 for c in c_nodes):
         raise SimulationFailed(f"{name}: C_node missing at some frozen point")
@@ -359,9 +366,9 @@ def measure_ring_noise(session, f_hz=4.0e9, kicks=32, q_fractions=(0.005, 0.01),
         "isf_size_spread_rms": spread,
         "kick_x": [r["x"].tolist() for r in isf["runs"]], "kick_dphi": [r["dphi"].tolist() for r in isf["runs"]],
         "ring_white_a2_hz": white, "ring_flicker_a2": flicker, "ring_flicker_corner_hz": corner_hz,
-        "flicker_exponent": float(np.median([p["exponent"] for p in noise["points"]])),
+        "flicker_exponent": float(np.nanmedian([p["exponent"] for p in noise["points"]])),
         "bias_white_a2_hz": bias["white"], "bias_flicker_a2": bias["flicker"],
-        "hz_per_a": isf["hz_per_a"], "ring_current_a": isf["ring_current_a"],
+        "hz_per_a": isf["hz_per_a"], "ring_current_a": isf["ring_current_a"], "vring_ohm": isf["vring_ohm"],
         "points": noise["points"],
         "pn_1mhz_dbc_hz": total, "pn_1mhz_ring_dbc_hz": ring, "pn_1mhz_bias_dbc_hz": header,
         "run_minutes": (time.time() - started) / 60,
@@ -378,6 +385,38 @@ def phase_psd_coefficients(r):
     h2 = r["ring_white_a2_hz"] / (2 * np.pi * q) ** 2 + k ** 2 * r["bias_white_a2_hz"]
     h3 = r["ring_flicker_a2"] / (2 * np.pi * q) ** 2 + k ** 2 * r["bias_flicker_a2"]
     return {"h2_rad2_hz2": float(h2), "h3_rad2_hz3": float(h3)}
+
+
+def noise_section(r, ratio=16, reference_path=()):
+    """The noise section of the model's block data (model/block_data.py) from measure_ring_noise's result.
+    Sources are per node (count 8, every ring node alike): stage 0's four devices on p0 and the rest of p0's
+    devices, each white and flicker at the frozen points. The header's current noise goes in as vring noise
+    through vring's low-frequency impedance (the DC current step's vring over its current), so the model's
+    K_v^2 S_v equals K_i^2 S_i; above vring's 5 pF pole this overstates it."""
+    grid = np.linspace(0.0, 2 * np.pi, 32, endpoint=False)
+    gamma = fourier_eval(r["isf_coef"], grid)
+    points = r["points"]
+    phases = [p["x"] for p in points]
+    names = {"xring.xs0.n3": "stage pMOS", "xring.xs0.n4": "stage nMOS", "xring.xs0.n7": "latch pMOS",
+             "xring.xs0.n8": "latch nMOS"}
+    sources = []
+    for dev, label in names.items():
+        sources.append({"name": label, "count": len(NODES), "phase_rad": phases,
+                        "white_a2_per_hz": [p["devices"][dev]["white"] for p in points],
+                        "flicker_a2": [p["devices"][dev]["flicker"] for p in points]})
+    sources.append({"name": "node rest (bank, fine, injector, gate loads)", "count": len(NODES),
+                    "phase_rad": phases,
+                    "white_a2_per_hz": [max(p["white"] - sum(d["white"] for d in p["devices"].values()), 0.0)
+                                        for p in points],
+                    "flicker_a2": [p["rest"]["flicker"] for p in points]})
+    ohm = abs(r["vring_ohm"])
+    return {"ratio": int(ratio), "f_out_hz": float(r["f_hz"]), "q_max_c": float(r["q_max_c"]),
+            "isf": {"phase_rad": grid.tolist(), "gamma": gamma.tolist()},
+            "sources": sources,
+            "bias": {"sensitivity_hz_per_v": abs(r["hz_per_a"]) / ohm,
+                     "white_v2_per_hz": r["bias_white_a2_hz"] * ohm ** 2,
+                     "flicker_v2": r["bias_flicker_a2"] * ohm ** 2},
+            "reference_path": list(reference_path)}
 
 
 def main(argv=None):
@@ -400,6 +439,9 @@ def main(argv=None):
                 "bias_flicker_a2", "hz_per_a", "ring_current_a", "pn_1mhz_dbc_hz", "pn_1mhz_ring_dbc_hz",
                 "pn_1mhz_bias_dbc_hz", "phase_psd", "run_minutes"):
         print(f"{key} = {r[key]}")
+    out = session.folder / "noise_section.json"
+    out.write_text(json.dumps({"noise": noise_section(r)}, indent=1))
+    print(f"# noise section of the block data: {out}")
     return 0
 
 

@@ -167,6 +167,22 @@ def test_phase_noise_known_answer():
         ring_noise.phase_noise_dbc(f, -q, s, 0.0)
 
 
+def test_garbled_spectrum_fails():
+    f = np.array(ring_noise.NOISE_FREQS)
+    psd = 3e-23 + 2e-16 / f
+    psd[2] = np.nan
+    with pytest.raises(SimulationFailed):
+        ring_noise.white_and_flicker(f, psd)
+    with pytest.raises(SimulationFailed):
+        ring_noise.white_and_flicker(f, -np.abs(psd))
+
+
+def test_white_only_has_no_flicker():
+    f = np.array(ring_noise.NOISE_FREQS)
+    w, fl, e = ring_noise.white_and_flicker(f, np.full(len(f), 3e-23))
+    assert w == pytest.approx(3e-23) and fl == 0.0 and math.isnan(e)
+
+
 def test_garbled_noise_file_fails(tmp_path):
     bad = tmp_path / "n.txt"
     bad.write_text("1e3 1e-10\n1e4 3e-11\n")
@@ -230,3 +246,38 @@ def test_garbled_curve_fails():
         ring_tuning.injection_figures(theta, beta, 16)
     with pytest.raises(ValueError):
         ring_tuning.injection_figures(theta[:10], skewed_curve(theta), 16)
+
+
+# ---- BLOCK DATA ---------------------------------------------------------------------------------------------
+
+def synthetic_result():
+    x = 2 * np.pi * np.arange(16) / 16
+    devices = ("xring.xs0.n3", "xring.xs0.n4", "xring.xs0.n7", "xring.xs0.n8")
+    points = []
+    for a in x:
+        on = {d: 0.5 + 0.5 * np.cos(a - k * np.pi / 2) for k, d in enumerate(devices)}
+        points.append({"x": float(a), "white": sum(4e-24 * v for v in on.values()) + 1e-25,
+                       "devices": {d: {"white": 4e-24 * v, "flicker": 1e-16 * v} for d, v in on.items()},
+                       "rest": {"white": 1e-25, "flicker": 1e-19}})
+    coef = [0.05, 0.1, 0.5, -0.05, 0.02, 0, 0, 0, 0]
+    return {"isf_coef": coef, "points": points, "f_hz": 4.0e9, "q_max_c": 40e-15, "hz_per_a": 2e12,
+            "vring_ohm": 150.0, "bias_white_a2_hz": 1e-23, "bias_flicker_a2": 1e-16}
+
+
+def test_noise_section_loads_in_the_model_and_agrees():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+    from model import block_data, jitter
+    r = synthetic_result()
+    section = ring_noise.noise_section(r, ratio=16)
+    noise = block_data._noise({"noise": section})
+    assert noise.q_max_c == pytest.approx(40e-15)
+    assert len(noise.sources) == 5 and all(s.count == 8 for s in noise.sources)
+    # the model's ring phase PSD against this bench's own sum, at 1 MHz
+    white, flicker = ring_noise.effective_sources(r["isf_coef"], r["points"])
+    f = 1e6
+    ours = (white + flicker / f) / (r["q_max_c"] * 2 * np.pi * f) ** 2
+    model = sum(float(jitter.ring_source_psd(noise, s, np.array([f]))[0]) for s in noise.sources)
+    assert model == pytest.approx(ours, rel=0.1)
+    # the header: K_v^2 S_v equals K_i^2 S_i
+    bias = float(jitter.bias_psd(noise, np.array([f]))[0])
+    assert bias == pytest.approx(2e12 ** 2 * (1e-23 + 1e-16 / f) / f ** 2, rel=1e-6)
