@@ -1,30 +1,37 @@
-"""Timing, power and added jitter of kokinj's reference path (refbuf and pulsegen) at one corner.
-
-    from simulate import Session
-    from pulse_timing import measure_pulse_timing, measure_refbuf_jitter
-    timing = measure_pulse_timing(Session())      # about 1 minute a corner on one core
-    jitter = measure_refbuf_jitter(Session())     # about 2 minutes a corner on one core
-
-Both run the decks beside this file at the session's corner (under signoff, the corner signoff gives)
-and raise simulate.SimulationFailed when a run fails or a measurement is missing: no figure is ever
-filled in. Times are in ps, power in uW, unless the key says otherwise.
-
-Run from the command line for a table:  python3 benches/pulse_timing.py --corner tt [--jitter]
-"""
-
 import argparse
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from simulate import Corner, Session, SimulationFailed  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
+
+PERIOD = 4e-9
+FIRST_EDGE = 0.1e-9                # the source's first rising edge starts here
+CODE_CHANGE = 1.5e-9               # codes move this long after a rising edge starts, with every ramp at rest
+CODE_EDGE = 20e-12
+WINDOW = 1.5e-9                    # an edge's smp and pulse must fall inside this window after it
 W_CODES = range(8)
-TRIM_CODES = range(16)
-K_BOLTZMANN = 1.380649e-23
+TRIM_FULL = 63
+SKEW_MID = 128
+DEFAULT_W, DEFAULT_TRIM = 3, 32
+# every carry into trim bit 3 or above, and the two lowest bits in full
+TRIM_SWEEP = (0, 1, 2, 3, 4, 7, 8, 15, 16, 23, 24, 31, 32, 39, 40, 47, 48, 55, 56, 62, 63)
+# every carry into skew bit 4 or above, the two lowest bits in full, and both ends
+SKEW_SWEEP = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 95, 96, 127, 128, 129, 159, 160, 191, 192,
+              223, 224, 254, 255)
+MISMATCH_SKEWS = (0, SKEW_MID, 255)
+MISMATCH_SEEDS = range(8)
+SIGMA_VT_1FIN = 0.015              # V, threshold mismatch of a one-fin device
+PINS = ("w2", "w1", "w0", "t5", "t4", "t3", "t2", "t1", "t0", "s7", "s6", "s5", "s4", "s3", "s2", "s1", "s0",
+        "dual", "en")
+NODES = ("ref", "smp", "pulse", "rclk", "rise")
 
 
 def _need(figures, names, deck):
@@ -35,69 +42,361 @@ def _need(figures, names, deck):
     return [figures[name] for name in names]
 
 
-def measure_pulse_timing(session, params=None):
-    """Pulse width, smp and rclk timing, enable behaviour, power and refbuf timing at the session's corner.
+# WAVEFORM MEASUREMENTS
 
-    params: extra deck parameters for every run, e.g. {"wire_scale": 2} for the doubled wire loads.
+def crossings(t, v, level):
+    """Times where v crosses level, linearly interpolated, with +1 for a rising and -1 for a falling one."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2 or not np.all(np.isfinite(v)) or np.any(np.diff(t) < 0):
+        raise SimulationFailed("waveform garbled: unequal, too short, unordered or not finite")
+    above = v > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    out = []
+    for i in index:
+        f = (level - v[i]) / (v[i + 1] - v[i])
+        out.append((float(t[i] + f * (t[i + 1] - t[i])), 1 if v[i + 1] > v[i] else -1))
+    return out
 
-    Returns a dict:
-      width_ps[w]            pulse width at the injection gate, 50 % to 50 %, w = 0..7 (trim 0)
-      lead_ps[w]             ref (pulsegen input) rising 50 % to pulse rising 50 %
-      smp_delay_ps[w][trim]  smp rising 50 % after the pulse's falling 50 %, w = 0..7, trim = 0..15
-      smp_step_ps            mean trim step, (trim 15 - trim 0) / 15, averaged over w
-      smp_step_max_ps        largest single trim step over all w
-      smp_range_ps           trim 15 - trim 0, averaged over w
-      rclk_delay_ps          ref rising to rclk rising (mean over w; it does not depend on w)
-      rclk_after_widest_ps   pulse's falling edge at w=7 to rclk rising (must stay positive)
-      chain_delay_ps         ref_in rising to ref rising (refbuf delay in the chain)
-      power_uw               pulsegen supply power, en high, w=7, trim=15 (the most switched capacitance)
-      power_off_uw           the same with en low
-      pulse_peak_off_mv      highest voltage of the held-low pulse with en low
-      smp_shift_off_ps       smp with en low minus smp with en high (smp keeps running)
-      smp_high_ns            smp's high time (evaluate phase of the detector)
-      refbuf_delay_rise_ps, refbuf_delay_fall_ps, refbuf_out_rise_ps, refbuf_out_fall_ps (10-90 %),
-      refbuf_out_duty_pct, refbuf_power_uw, refbuf_in_rise_ps (10-90 % of the 125 ps input ramp)
-    """
-    out = {"corner": session.corner.name, "width_ps": [], "lead_ps": [], "smp_delay_ps": []}
-    rclk, after = [], None
-    for w in W_CODES:
-        deck = BENCHES / "pulse_timing.sp"
-        figures = session.run(deck, {**(params or {}), "w": w}, name=f"pulse_timing_w{w}")
-        width, lead, rclk_delay, rclk_after, chain = _need(
-            figures, ["width", "lead", "rclk_delay", "rclk_after", "chain_delay"], deck.name)
-        out["width_ps"].append(width)
-        out["lead_ps"].append(lead)
-        out["smp_delay_ps"].append(_need(figures, [f"smp_t{k}" for k in TRIM_CODES], deck.name))
-        rclk.append(rclk_delay)
-        after = rclk_after
-        out["chain_delay_ps"] = chain
-    rows = out["smp_delay_ps"]
-    out["smp_range_ps"] = sum(row[-1] - row[0] for row in rows) / len(rows)
-    out["smp_step_ps"] = out["smp_range_ps"] / (len(TRIM_CODES) - 1)
-    out["smp_step_max_ps"] = max(b - a for row in rows for a, b in zip(row, row[1:]))
-    out["rclk_delay_ps"] = sum(rclk) / len(rclk)
-    out["rclk_after_widest_ps"] = after
 
+def _after(events, start, stop, sense):
+    return [time for time, s in events if start < time <= stop and s == sense]
+
+
+def edge_timing(t, waves, vdd, edge_time, sense, pulse_expected):
+    """One reference edge (ref at pulsegen's input crossing vdd/2 near edge_time, rising if sense > 0):
+    smp must rise exactly once in the window after it, the pulse must come once after smp (or never
+    when it is gated off). Times in s; raises on anything else."""
+    level = vdd / 2
+    ref = crossings(t, waves["ref"], level)
+    found = [time for time, s in ref if s == sense and abs(time - edge_time) < 0.6e-9]
+    if len(found) != 1:
+        raise SimulationFailed(f"ref edge near {edge_time * 1e9:.2f} ns: {len(found)} found")
+    t_ref = found[0]
+    stop = t_ref + WINDOW
+    smp_rise = _after(crossings(t, waves["smp"], level), t_ref, stop, 1)
+    if len(smp_rise) != 1:
+        raise SimulationFailed(f"{len(smp_rise)} smp edges after the ref edge at {t_ref * 1e9:.3f} ns")
+    pulse = crossings(t, waves["pulse"], level)
+    rises, falls = _after(pulse, t_ref, stop, 1), _after(pulse, t_ref, stop, -1)
+    out = {"ref": t_ref, "smp": smp_rise[0]}
+    if not pulse_expected:
+        if rises or falls:
+            raise SimulationFailed(f"a pulse at the gated-off edge at {t_ref * 1e9:.3f} ns")
+        inside = (np.asarray(t) > t_ref) & (np.asarray(t) <= stop)
+        out["peak_off"] = float(np.max(np.asarray(waves["pulse"])[inside]))
+        return out
+    if len(rises) != 1 or len(falls) != 1 or falls[0] <= rises[0]:
+        raise SimulationFailed(f"pulse after the ref edge at {t_ref * 1e9:.3f} ns: {len(rises)} rising, "
+                               f"{len(falls)} falling edges")
+    if rises[0] <= out["smp"]:
+        raise SimulationFailed(f"the pulse at {rises[0] * 1e9:.4f} ns starts before its smp")
+    out.update(pulse_rise=rises[0], pulse_fall=falls[0])
+    out["width"] = falls[0] - rises[0]
+    out["lead"] = rises[0] - out["smp"]
+    out["centre"] = (rises[0] + falls[0]) / 2 - out["smp"]
+    rise = crossings(t, waves["rise"], level)
+    before = [time for time, s in rise if s == sense and time < out["smp"] and time > t_ref - 0.3e-9]
+    later = [time for time, s in rise if time > out["smp"]]
+    if len(before) != 1:
+        raise SimulationFailed(f"rise has {len(before)} edges before smp at {out['smp'] * 1e9:.3f} ns")
+    out["rise_setup"] = out["smp"] - before[0]
+    out["rise_hold"] = (later[0] if later else t[-1]) - out["smp"]
+    return out
+
+
+def code_steps(codes, values):
+    """Worst step between neighbouring codes, mean step, range and monotonicity of values measured
+    at codes (sorted, unique). Raises if fewer than two neighbouring codes were measured."""
+    codes, values = list(codes), list(values)
+    if len(codes) != len(values) or len(codes) < 2 or sorted(set(codes)) != codes:
+        raise SimulationFailed("code sweep garbled: codes unsorted, repeated, or not one value each")
+    if not all(math.isfinite(v) for v in values):
+        raise SimulationFailed("code sweep holds a value that is not finite")
+    unit = [values[i + 1] - values[i] for i in range(len(codes) - 1) if codes[i + 1] - codes[i] == 1]
+    if not unit:
+        raise SimulationFailed("code sweep has no neighbouring codes")
+    return {"step_max": max(unit), "step_min": min(unit),
+            "step_mean": (values[-1] - values[0]) / (codes[-1] - codes[0]),
+            "range": values[-1] - values[0],
+            "monotonic": all(b > a for a, b in zip(values, values[1:]))}
+
+
+# DECKS
+
+def _circuit():
+    text = (BENCHES / "pulse_timing.sp").read_text()
+    if "\n* CODES" not in text:
+        raise SimulationFailed("pulse_timing.sp has no '* CODES' section")
+    return text.split("\n* CODES", 1)[0] + "\n"
+
+
+def _bits(code, count):
+    return [(code >> k) & 1 for k in reversed(range(count))]
+
+
+def _pin_levels(codes):
+    """Pin levels (0/1, in PINS order) for one cycle's codes {w, trim, skew, dual, en}."""
+    return _bits(codes["w"], 3) + _bits(codes["trim"], 6) + _bits(codes["skew"], 8) + [codes["dual"], codes["en"]]
+
+
+def _pwl(levels, vdd):
+    """A code pin's source: level k from the code change in cycle k's high half (level 0 from the start)."""
+    points = [(0.0, levels[0])]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            change = FIRST_EDGE + k * PERIOD + CODE_CHANGE
+            points += [(change, levels[k - 1]), (change + CODE_EDGE, levels[k])]
+    return "pwl(" + " ".join(f"{time:.6e} {level * vdd:.4f}" for time, level in points) + ")"
+
+
+def cycle_edges(k):
+    """Cycle k's falling and rising source edges (start of each ramp): cycle k's codes hold for both."""
+    falling = FIRST_EDGE + k * PERIOD + PERIOD / 2
+    return falling, falling + PERIOD / 2
+
+
+def _deck(session, chains, cycles, tag, netlist_extra=""):
+    """chains: list of (name, subckt or None, [codes per cycle]). Returns deck text and the data file."""
+    vdd = session.corner.vdd
+    circuit = _circuit()
+    lines = [netlist_extra, "* CODES"]
+    for name, gen, seq in chains:
+        if len(seq) != cycles:
+            raise ValueError(f"chain {name}: {len(seq)} code sets for {cycles} cycles")
+        levels = [_pin_levels(codes) for codes in seq]
+        for p, pin in enumerate(PINS):
+            lines.append(f"V{pin}_{name} {pin}_{name} 0 {_pwl([row[p] for row in levels], vdd)}")
+        chain = "chain" if gen is None else f"chain_{gen}"
+        pins = " ".join(f"{pin}_{name}" for pin in PINS)
+        lines.append(f"X{name} ref_in {pins} pulse_{name} smp_{name} rise_{name} rclk_{name} ref_{name} vdd vddp "
+                     f"{chain}")
+    stop = cycle_edges(cycles - 1)[1] + 1.0e-9
+    data = session.folder / f"{tag}.txt"
+    vectors = " ".join(f"v({node}_{name})" for name, _, _ in chains for node in NODES)
+    lines += ["* analysis", f".tran 1p {stop:.4e} 0 3p", ".control", "run", f"wrdata {data} {vectors}",
+              ".endc", ".end"]
+    return circuit + "\n".join(lines) + "\n", data
+
+
+def _waves(data, chains):
+    if not data.exists():
+        raise SimulationFailed(f"{data.name}: no waveform written")
+    rows = np.loadtxt(data, ndmin=2)
+    expected = 2 * len(chains) * len(NODES)
+    if rows.shape[1] != expected or rows.shape[0] < 100:
+        raise SimulationFailed(f"{data.name}: {rows.shape} values, expected {expected} columns")
+    out, col = {}, 0
+    for name, _, _ in chains:
+        out[name] = {}
+        for node in NODES:
+            out[name][node] = rows[:, col + 1]
+            col += 2
+    return rows[:, 0], out
+
+
+def _run_chains(session, chains, cycles, tag, params=None, netlist_extra=""):
+    text, data = _deck(session, chains, cycles, tag, netlist_extra)
+    if data.exists():
+        data.unlink()
+    session.run(text, params, name=tag)
+    t, waves = _waves(data, chains)
+    vdd = session.corner.vdd
+    result = {}
+    for name, _, seq in chains:
+        rows = []
+        for k, codes in enumerate(seq):
+            falling, rising = cycle_edges(k)
+            # ref at pulsegen's input crosses about 80 ps after the source edge starts
+            f = edge_timing(t, waves[name], vdd, falling + 80e-12, -1, bool(codes["en"] and codes["dual"]))
+            r = edge_timing(t, waves[name], vdd, rising + 80e-12, 1, bool(codes["en"]))
+            rclk = _after(crossings(t, waves[name]["rclk"], vdd / 2), r["ref"], r["ref"] + WINDOW, 1)
+            if len(rclk) != 1:
+                raise SimulationFailed(f"{tag}: {len(rclk)} rclk edges after the rising edge of cycle {k}")
+            r["rclk"] = rclk[0]
+            rows.append({"codes": codes, "falling": f, "rising": r})
+        result[name] = rows
+    return result
+
+
+def _mismatch_netlist(session, seed):
+    """pulsegen renamed pulsegen_mSEED with delvtrand = N(0, 15 mV/sqrt(nfin)) on every device, and a
+    chain subcircuit that uses it."""
+    rng = np.random.default_rng(seed)
+    netlist = Path(session.netlist).read_text()
+    match = re.search(r"(?ims)^\.subckt\s+pulsegen\s.*?^\.ends\b[^\n]*", netlist)
+    if not match:
+        raise SimulationFailed("no .subckt pulsegen in the netlist")
+    lines = match.group(0).split("\n")
+    lines[0] = re.sub(r"(?i)^(\.subckt\s+)pulsegen\b", rf"\g<1>pulsegen_m{seed}", lines[0])
+    devices = 0
+    for i, line in enumerate(lines):
+        if re.match(r"(?i)^n\S*\s.*\s[np]mos_\w+", line):
+            nfin = re.search(r"(?i)\bnfin\s*=\s*([0-9.]+)", line)
+            if not nfin:
+                raise SimulationFailed(f"pulsegen device without nfin: {line}")
+            lines[i] = line + f" delvtrand={rng.normal(0.0, SIGMA_VT_1FIN / math.sqrt(float(nfin.group(1)))):.6f}"
+            devices += 1
+    if devices < 50:
+        raise SimulationFailed(f"pulsegen: {devices} devices found for mismatch")
+    chain = re.search(r"(?ims)^\.subckt\s+chain\s.*?^\.ends\b[^\n]*", _circuit()).group(0)
+    chain = re.sub(r"(?i)^(\.subckt\s+)chain\b", rf"\g<1>chain_m{seed}", chain)
+    chain = re.sub(r"(?im)(^Xgen\s.*\s)pulsegen\s*$", rf"\g<1>pulsegen_m{seed}", chain)
+    return "\n".join(lines) + "\n" + chain + "\n"
+
+
+# RUNS
+
+def _codes(w=DEFAULT_W, trim=DEFAULT_TRIM, skew=SKEW_MID, dual=1, en=1):
+    return {"w": w, "trim": trim, "skew": skew, "dual": dual, "en": en}
+
+
+def _width_run(session, params):
+    seq = [_codes(w=w, trim=0) for w in W_CODES] + [_codes(w=w, trim=TRIM_FULL) for w in W_CODES]
+    seq += [_codes(w=7, dual=0), _codes(w=7, en=0), _codes(w=7, dual=0, en=0)]
+    return _run_chains(session, [("a", None, seq)], len(seq), "pulse_width", params)["a"]
+
+
+def _trim_run(session, width, params):
+    seq = [_codes(w=width, trim=code) for code in TRIM_SWEEP]
+    return _run_chains(session, [("a", None, seq)], len(seq), f"pulse_trim_w{width}", params)["a"]
+
+
+def _skew_run(session, params):
+    seq = [_codes(skew=code) for code in SKEW_SWEEP]
+    return _run_chains(session, [("a", None, seq)], len(seq), "pulse_skew", params)["a"]
+
+
+def _mismatch_run(session, seeds, params):
+    # one deck a seed: with eight chains in one deck the DC solution did not converge
+    seq = [_codes(skew=code) for code in MISMATCH_SKEWS]
+    out = {}
+    for seed in seeds:
+        extra = _mismatch_netlist(session, seed)
+        rows = _run_chains(session, [(f"m{seed}", f"m{seed}", seq)], len(seq), f"pulse_mismatch_s{seed}", params,
+                           netlist_extra=extra)
+        out[seed] = rows[f"m{seed}"]
+    return out
+
+
+def _centre(edge):
+    return (edge["pulse_rise"] + edge["pulse_fall"]) / 2
+
+
+def pulse_interval(row):
+    """Rising pulse's centre to the falling pulse's centre (s) in one reference period, from one cycle's
+    falling edge and the rising edge after it (same codes, exact period); the same for smp, and ref's
+    own high time at pulsegen's input."""
+    f, r = row["falling"], row["rising"]
+    return {"pulse": PERIOD - (_centre(r) - _centre(f)), "smp": PERIOD - (r["smp"] - f["smp"]),
+            "ref_high": PERIOD - (r["ref"] - f["ref"])}
+
+
+def summarise(width_rows, trim_rows, skew_rows, mismatch=None, width=DEFAULT_W):
+    """Figures (ps) from the runs' rows. Raises where a run does not hold the codes it should."""
+    ps = 1e12
+    out = {}
+    if [row["codes"]["w"] for row in width_rows[:16]] != list(W_CODES) * 2:
+        raise SimulationFailed("width run garbled")
+    for edge in ("rising", "falling"):
+        key = edge[0]
+        out[f"width_{key}_ps"] = [width_rows[w][edge]["width"] * ps for w in W_CODES]
+        out[f"centre_{key}_trim0_ps"] = [width_rows[w][edge]["centre"] * ps for w in W_CODES]
+        out[f"centre_{key}_trim63_ps"] = [width_rows[8 + w][edge]["centre"] * ps for w in W_CODES]
+        out[f"lead_{key}_trim0_ps"] = [width_rows[w][edge]["lead"] * ps for w in W_CODES]
+    out["width_match_ps"] = max((abs(a - b) for a, b in zip(out["width_r_ps"], out["width_f_ps"])), key=abs)
+    gated = width_rows[16:19]
+    if [(row["codes"]["dual"], row["codes"]["en"]) for row in gated] != [(0, 1), (1, 0), (0, 0)]:
+        raise SimulationFailed("width run: gating cycles garbled")
+    peaks = [gated[0]["falling"]["peak_off"]] + [row[e]["peak_off"] for row in gated[1:] for e in ("rising", "falling")]
+    out["pulse_peak_off_mv"] = max(peaks) * 1e3
+
+    codes = [row["codes"]["trim"] for row in trim_rows]
+    if codes != list(TRIM_SWEEP) or any(row["codes"]["w"] != width for row in trim_rows):
+        raise SimulationFailed("trim run garbled")
+    for edge in ("rising", "falling"):
+        key = edge[0]
+        steps = code_steps(codes, [row[edge]["lead"] * ps for row in trim_rows])
+        out[f"trim_step_max_{key}_ps"] = steps["step_max"]
+        out[f"trim_step_min_{key}_ps"] = steps["step_min"]
+        out[f"trim_step_mean_{key}_ps"] = steps["step_mean"]
+        out[f"trim_range_{key}_ps"] = steps["range"]
+        out[f"trim_monotonic_{key}"] = int(steps["monotonic"])
+        out[f"centre_{key}_ps"] = [row[edge]["centre"] * ps for row in trim_rows]
+    diffs = [(row["rising"]["centre"] - row["falling"]["centre"]) * ps for row in trim_rows]
+    out["match_centre_ps"] = max(diffs, key=abs)
+    out["match_lead_ps"] = max(((row["rising"]["lead"] - row["falling"]["lead"]) * ps for row in trim_rows), key=abs)
+    out["match_centre_mean_ps"] = sum(diffs) / len(diffs)
+
+    codes = [row["codes"]["skew"] for row in skew_rows]
+    if codes != list(SKEW_SWEEP):
+        raise SimulationFailed("skew run garbled")
+    intervals = [pulse_interval(row) for row in skew_rows]
+    pulse = [i["pulse"] * ps for i in intervals]
+    steps = code_steps(codes, pulse)
+    mid = codes.index(SKEW_MID)
+    out["skew_interval_ps"] = pulse
+    out["skew_below_ps"] = pulse[mid] - pulse[0]
+    out["skew_above_ps"] = pulse[-1] - pulse[mid]
+    out["skew_step_max_ps"] = steps["step_max"]
+    out["skew_step_min_ps"] = steps["step_min"]
+    out["skew_step_mean_ps"] = steps["step_mean"]
+    out["skew_monotonic"] = int(steps["monotonic"])
+    out["interval_mid_ps"] = pulse[mid]
+    out["interval_mid_minus_ref_high_ps"] = pulse[mid] - intervals[mid]["ref_high"] * ps
+    out["pulse_minus_smp_interval_ps"] = max(((i["pulse"] - i["smp"]) * ps for i in intervals), key=abs)
+
+    rows = width_rows + trim_rows + skew_rows
+    with_pulse = [row for row in rows if row["codes"]["en"]]
+    out["rclk_after_pulse_min_ps"] = min((row["rising"]["rclk"] - row["rising"]["pulse_fall"]) * ps
+                                         for row in with_pulse)
+    out["rclk_delay_max_ps"] = max((row["rising"]["rclk"] - row["rising"]["ref"]) * ps for row in rows)
+    timed = [row[e] for row in with_pulse for e in ("rising", "falling") if "rise_setup" in row[e]]
+    out["rise_setup_min_ps"] = min(edge["rise_setup"] for edge in timed) * ps
+    out["rise_hold_min_ps"] = min(edge["rise_hold"] for edge in timed) * ps
+    out["smp_after_ref_r_ps"] = skew_rows[mid]["rising"]["smp"] * ps - skew_rows[mid]["rising"]["ref"] * ps
+
+    if mismatch:
+        nominal = {code: pulse[codes.index(code)] for code in MISMATCH_SKEWS}
+        dev, match = [], []
+        for seed_rows in mismatch.values():
+            for row in seed_rows:
+                dev.append(pulse_interval(row)["pulse"] * ps - nominal[row["codes"]["skew"]])
+                match.append((row["rising"]["centre"] - row["falling"]["centre"]) * ps)
+        out["mismatch_seeds"] = len(mismatch)
+        out["mismatch_interval_sigma_ps"] = float(np.std(dev, ddof=1)) if len(dev) > 1 else math.nan
+        out["mismatch_interval_worst_ps"] = max(dev, key=abs)
+        out["mismatch_match_sigma_ps"] = float(np.std(match, ddof=1)) if len(match) > 1 else math.nan
+        out["mismatch_match_worst_ps"] = max(match, key=abs)
+    return out
+
+
+def measure_pulse_timing(session, params=None, seeds=MISMATCH_SEEDS, jobs=1):
+    """Both edges' pulse width and smp-to-pulse timing over w, trim and skew, rclk and rise timing,
+    the gated pulse, and the pulse-to-pulse interval over mismatch seeds, at the session's corner.
+    Every run goes in a folder of its own; jobs runs that many side by side. Figures in ps."""
+    tasks = {"width": lambda s: _width_run(s, params),
+             "trim": lambda s: _trim_run(s, DEFAULT_W, params),
+             "skew": lambda s: _skew_run(s, params)}
+    if seeds:
+        tasks["mismatch"] = lambda s: _mismatch_run(s, list(seeds), params)
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {name: pool.submit(task, session.worker(f"pulse_{name}")) for name, task in tasks.items()}
+        rows = {name: future.result() for name, future in futures.items()}
+    out = {"corner": session.corner.name}
+    out.update(summarise(rows["width"], rows["trim"], rows["skew"], rows.get("mismatch")))
     deck = BENCHES / "pulse_enable.sp"
-    figures = session.run(deck, params, name="pulse_enable")
-    (out["power_uw"], out["power_off_uw"], out["pulse_peak_off_mv"], out["smp_shift_off_ps"],
-     out["smp_high_ns"]) = _need(figures, ["power_on_uw", "power_off_uw", "pulse_peak_off_mv", "smp_shift_off",
-                                           "smp_high_ns"], deck.name)
-
-    deck = BENCHES / "refbuf_timing.sp"
-    figures = session.run(deck, params, name="refbuf_timing")
-    names = ["delay_rise", "delay_fall", "out_rise", "out_fall", "out_duty_pct", "power_uw", "in_rise"]
-    for name, value in zip(names, _need(figures, names, deck.name)):
-        out["refbuf_" + (name if name.endswith(("pct", "uw")) else name + "_ps")] = value
+    figures = session.worker("pulse_enable").run(deck, params, name="pulse_enable")
+    out["power_uw"], out["power_off_uw"], out["power_single_uw"] = _need(
+        figures, ["power_on_uw", "power_off_uw", "power_single_uw"], deck.name)
     return out
 
 
 def measure_trim_step(session, width, params=None):
-    """The smp trim's mean step (ps) at one width code: (trim 15 - trim 0) / 15."""
-    deck = BENCHES / "pulse_timing.sp"
-    figures = session.run(deck, {**(params or {}), "w": width}, name=f"pulse_timing_w{width}")
-    first, last = _need(figures, ["smp_t0", f"smp_t{TRIM_CODES[-1]}"], deck.name)
-    return (last - first) / (len(TRIM_CODES) - 1)
+    """The smp trim's mean step (ps per code) at one width code: the rising edge's smp-to-pulse delay,
+    (trim 63 - trim 0) / 63."""
+    rows = _trim_run(session.worker(f"pulse_trim_w{width}"), width, params)
+    steps = code_steps([row["codes"]["trim"] for row in rows], [row["rising"]["lead"] * 1e12 for row in rows])
+    return steps["step_mean"]
 
 
 def _analysis_free(deck):
@@ -192,12 +491,13 @@ def measure_refbuf_jitter(session, tr_in=125e-12, kick_q=0.01e-15, step=1e-12, f
 
 
 def _table(timing):
-    lines = [f"corner {timing['corner']}",
-             "w  width  lead   smp after trailing edge, trim 0 .. 15 (ps)"]
+    lines = [f"corner {timing['corner']}", "w  width r/f (ps)   smp to pulse centre r/f, trim 0 and 63 (ps)"]
     for w in W_CODES:
-        row = timing["smp_delay_ps"][w]
-        lines.append(f"{w}  {timing['width_ps'][w]:5.1f}  {timing['lead_ps'][w]:4.1f}   "
-                     + " ".join(f"{x:5.1f}" for x in row))
+        lines.append(f"{w}  {timing['width_r_ps'][w]:5.1f} {timing['width_f_ps'][w]:5.1f}   "
+                     f"{timing['centre_r_trim0_ps'][w]:6.1f} {timing['centre_f_trim0_ps'][w]:6.1f}  "
+                     f"{timing['centre_r_trim63_ps'][w]:6.1f} {timing['centre_f_trim63_ps'][w]:6.1f}")
+    lines.append("skew code: interval (ps)  " + "  ".join(
+        f"{c}:{v:.1f}" for c, v in zip(SKEW_SWEEP, timing["skew_interval_ps"])))
     for key, value in timing.items():
         if not isinstance(value, (list, str)):
             lines.append(f"{key} = {value:.4g}")
@@ -205,15 +505,24 @@ def _table(timing):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser = argparse.ArgumentParser(description="pulsegen timing (and refbuf jitter) at one corner")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", type=Path)
+    parser.add_argument("--temp", type=float, help="temperature instead of the corner's")
+    parser.add_argument("--vdd", type=float, help="supply instead of the corner's")
+    parser.add_argument("--seeds", type=int, default=len(MISMATCH_SEEDS), help="mismatch seeds (0 for none)")
+    parser.add_argument("--jobs", type=int, default=1, help="runs side by side")
     parser.add_argument("--jitter", action="store_true", help="also run measure_refbuf_jitter")
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE")
     args = parser.parse_args(argv)
-    session = Session(args.folder, Corner.from_limits(args.corner))
+    corner = Corner.from_limits(args.corner)
+    if args.temp is not None:
+        corner.temp, corner.name = args.temp, f"{corner.name}_{args.temp:g}C"
+    if args.vdd is not None:
+        corner.vdd, corner.name = args.vdd, f"{corner.name}_{args.vdd:g}V"
+    session = Session(args.folder, corner)
     params = dict(item.split("=", 1) for item in args.param)
-    print(_table(measure_pulse_timing(session, params)))
+    print(_table(measure_pulse_timing(session, params, seeds=range(args.seeds), jobs=args.jobs)))
     if args.jitter:
         for key, value in measure_refbuf_jitter(session, params=params).items():
             print(f"{key} = {value}")

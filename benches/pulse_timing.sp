@@ -1,113 +1,84 @@
-* pulse_timing: kokinj reference path, pulse width, smp delay per trim code and rclk at one w code
-* 16 chains ref_in -> refbuf -> pulsegen, one per trim code, all at width code w (and en high).
-* ref_in: 250 MHz, rail to rail, linear edges of 125 ps (100 ps 10-90 %), the slowest the specification
-* allows. Each pulsegen drives the injection device's gate (20 fins nmos_slvt, gate only) plus 1 fF wire;
-* smp a StrongARM clock input (2 fF) plus 1 fF wire; rclk the logic's register clock (2 fF) plus 1 fF wire.
-* Timing is read on the first rising edge after the DC state with ref low (every node has settled by
-* then, as it has 2 ns after a falling edge; at tt the second edge agrees within 0.05 ps). Power: pulse_enable.
-* Figures (ps): width, lead (ref to pulse rise), smp_tK (smp rise after the pulse's fall, trim K),
-* rclk_delay (ref to rclk), rclk_after (pulse fall to rclk), chain_delay (ref_in to ref).
+* pulse_timing: kokinj reference path, both edges' pulse and smp timing against the w, trim and skew codes
 .param wire_scale=1
-.param w=0 en=1 tr_in=125p
-.param b2='floor(w/4)' b1='floor(w/2)-2*floor(w/4)' b0='w-2*floor(w/2)'
+.param tr_in=125p r_src=50 duty=0.5
+.param w=3 trim=32 skew=128 dual=1 en=1
 
-.subckt chain ref_in w2 w1 w0 t3 t2 t1 t0 en pulse smp rclk ref vdd vddp
+.subckt chain ref_in w2 w1 w0 t5 t4 t3 t2 t1 t0 s7 s6 s5 s4 s3 s2 s1 s0 dual en pulse smp rise rclk ref vdd vddp
 Xbuf ref_in ref vdd 0 refbuf
 Cref ref 0 {1f*cap_scale*wire_scale}
-Xgen ref w2 w1 w0 t3 t2 t1 t0 en pulse smp rclk vddp 0 pulsegen
-* injection device, gate only: drain, source and body at ground give its largest gate capacitance (the
-* source through its own 0 V source: with all three on one node the DC solution can meet a singular matrix)
-Ninj 0 pulse inj_s 0 nmos_slvt l=20n nfin=20
-Vinj inj_s 0 0
+Xgen ref w2 w1 w0 t5 t4 t3 t2 t1 t0 s7 s6 s5 s4 s3 s2 s1 s0 dual en pulse smp rise rclk vddp 0 pulsegen
+* injection device, its channel at ground (largest gate capacitance)
+Xinj inj_a inj_b pulse 0 inj
+Vinja inj_a 0 0
+Vinjb inj_b 0 0
 Cpw pulse 0 {1f*cap_scale*wire_scale}
-Csa smp 0 {2f*cap_scale}
+* detector clock: gates of the StrongARM's two tails (25 fins) and precharge devices (10 fins), sel: 6 fins,
+* register clock: a flop's clock inverters (8 fins), at 0.075 fF a fin. Capacitors stand in for these gates:
+* gate-only transistors left the DC solution singular once eight chains shared a deck.
+Csa smp 0 {2.6f*cap_scale}
 Csw smp 0 {1f*cap_scale*wire_scale}
-Crl rclk 0 {2f*cap_scale}
-Crw rclk 0 {1f*cap_scale*wire_scale}
+Csel rise 0 {0.45f*cap_scale}
+Crw rise 0 {1f*cap_scale*wire_scale}
+Crl rclk 0 {0.6f*cap_scale}
+Crcw rclk 0 {1f*cap_scale*wire_scale}
 .ends
 
+* SUPPLY AND REFERENCE
 Vdd vdd 0 {vdd}
-Vin ref_in 0 pulse(0 {vdd} 0.1n {tr_in} {tr_in} {2n-tr_in} 4n)
-Vw2 w2 0 {b2*vdd}
-Vw1 w1 0 {b1*vdd}
-Vw0 w0 0 {b0*vdd}
+Vp vddp 0 {vdd}
+Vsrc ref_src 0 pulse(0 {vdd} 0.1n {tr_in} {tr_in} {4n*duty-tr_in} 4n)
+Rsrc ref_src ref_in {r_src}
+
+* CODES
+.param b_w2='floor(w/4)' b_w1='floor(w/2)-2*floor(w/4)' b_w0='w-2*floor(w/2)'
+.param b_t5='floor(trim/32)' b_t4='floor(trim/16)-2*floor(trim/32)' b_t3='floor(trim/8)-2*floor(trim/16)'
+.param b_t2='floor(trim/4)-2*floor(trim/8)' b_t1='floor(trim/2)-2*floor(trim/4)' b_t0='trim-2*floor(trim/2)'
+.param b_s7='floor(skew/128)' b_s6='floor(skew/64)-2*floor(skew/128)' b_s5='floor(skew/32)-2*floor(skew/64)'
+.param b_s4='floor(skew/16)-2*floor(skew/32)' b_s3='floor(skew/8)-2*floor(skew/16)' b_s2='floor(skew/4)-2*floor(skew/8)'
+.param b_s1='floor(skew/2)-2*floor(skew/4)' b_s0='skew-2*floor(skew/2)'
+Vw2 w2 0 {b_w2*vdd}
+Vw1 w1 0 {b_w1*vdd}
+Vw0 w0 0 {b_w0*vdd}
+Vt5 t5 0 {b_t5*vdd}
+Vt4 t4 0 {b_t4*vdd}
+Vt3 t3 0 {b_t3*vdd}
+Vt2 t2 0 {b_t2*vdd}
+Vt1 t1 0 {b_t1*vdd}
+Vt0 t0 0 {b_t0*vdd}
+Vs7 s7 0 {b_s7*vdd}
+Vs6 s6 0 {b_s6*vdd}
+Vs5 s5 0 {b_s5*vdd}
+Vs4 s4 0 {b_s4*vdd}
+Vs3 s3 0 {b_s3*vdd}
+Vs2 s2 0 {b_s2*vdd}
+Vs1 s1 0 {b_s1*vdd}
+Vs0 s0 0 {b_s0*vdd}
+Vdual dual 0 {dual*vdd}
 Ven en 0 {en*vdd}
+X0 ref_in w2 w1 w0 t5 t4 t3 t2 t1 t0 s7 s6 s5 s4 s3 s2 s1 s0 dual en p0 s0o r0 c0 f0 vdd vddp chain
 
-X0 ref_in w2 w1 w0 0 0 0 0 en p0 s0 c0 r0 vdd vdd chain
-X1 ref_in w2 w1 w0 0 0 0 vdd en p1 s1 c1 r1 vdd vdd chain
-X2 ref_in w2 w1 w0 0 0 vdd 0 en p2 s2 c2 r2 vdd vdd chain
-X3 ref_in w2 w1 w0 0 0 vdd vdd en p3 s3 c3 r3 vdd vdd chain
-X4 ref_in w2 w1 w0 0 vdd 0 0 en p4 s4 c4 r4 vdd vdd chain
-X5 ref_in w2 w1 w0 0 vdd 0 vdd en p5 s5 c5 r5 vdd vdd chain
-X6 ref_in w2 w1 w0 0 vdd vdd 0 en p6 s6 c6 r6 vdd vdd chain
-X7 ref_in w2 w1 w0 0 vdd vdd vdd en p7 s7 c7 r7 vdd vdd chain
-X8 ref_in w2 w1 w0 vdd 0 0 0 en p8 s8 c8 r8 vdd vdd chain
-X9 ref_in w2 w1 w0 vdd 0 0 vdd en p9 s9 c9 r9 vdd vdd chain
-X10 ref_in w2 w1 w0 vdd 0 vdd 0 en p10 s10 c10 r10 vdd vdd chain
-X11 ref_in w2 w1 w0 vdd 0 vdd vdd en p11 s11 c11 r11 vdd vdd chain
-X12 ref_in w2 w1 w0 vdd vdd 0 0 en p12 s12 c12 r12 vdd vdd chain
-X13 ref_in w2 w1 w0 vdd vdd 0 vdd en p13 s13 c13 r13 vdd vdd chain
-X14 ref_in w2 w1 w0 vdd vdd vdd 0 en p14 s14 c14 r14 vdd vdd chain
-X15 ref_in w2 w1 w0 vdd vdd vdd vdd en p15 s15 c15 r15 vdd vdd chain
-
-.tran 0.5p 0.75n 0 1p
-.meas tran tin when v(ref_in)='vdd/2' rise=1
-.meas tran tref when v(r0)='vdd/2' rise=1
-.meas tran tpr when v(p0)='vdd/2' rise=1
-.meas tran tpf when v(p0)='vdd/2' fall=1
-.meas tran trc when v(c0)='vdd/2' rise=1
-.meas tran width param='(tpf-tpr)*1e12'
-.meas tran lead param='(tpr-tref)*1e12'
-.meas tran chain_delay param='(tref-tin)*1e12'
-.meas tran rclk_delay param='(trc-tref)*1e12'
-.meas tran rclk_after param='(trc-tpf)*1e12'
+* analysis
+.tran 1p 8.2n 0 2p
+.meas tran tref_r when v(f0)='vdd/2' rise=1
+.meas tran tref_f when v(f0)='vdd/2' fall=1
+.meas tran tsmp_r when v(s0o)='vdd/2' rise=1
+.meas tran tsmp_f when v(s0o)='vdd/2' rise=2
+.meas tran tpr_r when v(p0)='vdd/2' rise=1
+.meas tran tpf_r when v(p0)='vdd/2' fall=1
+.meas tran tpr_f when v(p0)='vdd/2' rise=2
+.meas tran tpf_f when v(p0)='vdd/2' fall=2
+.meas tran trclk when v(c0)='vdd/2' rise=1
+.meas tran tsmpe_r when v(s0o)='vdd/2' fall=1
+.meas tran width_r param='(tpf_r-tpr_r)*1e12'
+.meas tran width_f param='(tpf_f-tpr_f)*1e12'
+.meas tran lead_r param='(tpr_r-tsmp_r)*1e12'
+.meas tran lead_f param='(tpr_f-tsmp_f)*1e12'
+.meas tran centre_r param='((tpr_r+tpf_r)/2-tsmp_r)*1e12'
+.meas tran centre_f param='((tpr_f+tpf_f)/2-tsmp_f)*1e12'
+.meas tran interval param='(tpr_f-tpr_r)*1e12'
+.meas tran smp_r_after_ref param='(tsmp_r-tref_r)*1e12'
+.meas tran smp_f_after_ref param='(tsmp_f-tref_f)*1e12'
+.meas tran rclk_after_pulse param='(trclk-tpf_r)*1e12'
+.meas tran smp_high param='(tsmpe_r-tsmp_r)*1e12'
 .meas tran pulse_peak max v(p0)
-.meas tran tf0 when v(p0)='vdd/2' fall=1
-.meas tran ts0 when v(s0)='vdd/2' rise=1
-.meas tran smp_t0 param='(ts0-tf0)*1e12'
-.meas tran tf1 when v(p1)='vdd/2' fall=1
-.meas tran ts1 when v(s1)='vdd/2' rise=1
-.meas tran smp_t1 param='(ts1-tf1)*1e12'
-.meas tran tf2 when v(p2)='vdd/2' fall=1
-.meas tran ts2 when v(s2)='vdd/2' rise=1
-.meas tran smp_t2 param='(ts2-tf2)*1e12'
-.meas tran tf3 when v(p3)='vdd/2' fall=1
-.meas tran ts3 when v(s3)='vdd/2' rise=1
-.meas tran smp_t3 param='(ts3-tf3)*1e12'
-.meas tran tf4 when v(p4)='vdd/2' fall=1
-.meas tran ts4 when v(s4)='vdd/2' rise=1
-.meas tran smp_t4 param='(ts4-tf4)*1e12'
-.meas tran tf5 when v(p5)='vdd/2' fall=1
-.meas tran ts5 when v(s5)='vdd/2' rise=1
-.meas tran smp_t5 param='(ts5-tf5)*1e12'
-.meas tran tf6 when v(p6)='vdd/2' fall=1
-.meas tran ts6 when v(s6)='vdd/2' rise=1
-.meas tran smp_t6 param='(ts6-tf6)*1e12'
-.meas tran tf7 when v(p7)='vdd/2' fall=1
-.meas tran ts7 when v(s7)='vdd/2' rise=1
-.meas tran smp_t7 param='(ts7-tf7)*1e12'
-.meas tran tf8 when v(p8)='vdd/2' fall=1
-.meas tran ts8 when v(s8)='vdd/2' rise=1
-.meas tran smp_t8 param='(ts8-tf8)*1e12'
-.meas tran tf9 when v(p9)='vdd/2' fall=1
-.meas tran ts9 when v(s9)='vdd/2' rise=1
-.meas tran smp_t9 param='(ts9-tf9)*1e12'
-.meas tran tf10 when v(p10)='vdd/2' fall=1
-.meas tran ts10 when v(s10)='vdd/2' rise=1
-.meas tran smp_t10 param='(ts10-tf10)*1e12'
-.meas tran tf11 when v(p11)='vdd/2' fall=1
-.meas tran ts11 when v(s11)='vdd/2' rise=1
-.meas tran smp_t11 param='(ts11-tf11)*1e12'
-.meas tran tf12 when v(p12)='vdd/2' fall=1
-.meas tran ts12 when v(s12)='vdd/2' rise=1
-.meas tran smp_t12 param='(ts12-tf12)*1e12'
-.meas tran tf13 when v(p13)='vdd/2' fall=1
-.meas tran ts13 when v(s13)='vdd/2' rise=1
-.meas tran smp_t13 param='(ts13-tf13)*1e12'
-.meas tran tf14 when v(p14)='vdd/2' fall=1
-.meas tran ts14 when v(s14)='vdd/2' rise=1
-.meas tran smp_t14 param='(ts14-tf14)*1e12'
-.meas tran tf15 when v(p15)='vdd/2' fall=1
-.meas tran ts15 when v(s15)='vdd/2' rise=1
-.meas tran smp_t15 param='(ts15-tf15)*1e12'
 .end
