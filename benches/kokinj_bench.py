@@ -9,7 +9,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import loop_run  # noqa: E402
-import pulse_timing  # noqa: E402
 import ring_tuning  # noqa: E402
 from simulate import ROOT, Corner, Session, SimulationFailed  # noqa: E402
 
@@ -41,15 +40,13 @@ def blocks(session):
     return 0
 
 
-def loop(session, cycles=loop_run.RUN_CYCLES):
-    step = pulse_timing.measure_trim_step(session, loop_run.WIDTH_CODE)
-    result, rows = loop_run.run_loop(session, step, ratio=16, cycles_after_release=cycles)
-    result["trim_step_ps"] = step
+def loop(session, cycles=loop_run.RUN_CYCLES, dual=1):
+    result, rows = loop_run.run_loop(session, ratio=16, cycles_after_release=cycles, dual=dual)
     with open(session.folder / LOOP_TABLE, "w", newline="") as stream:
         out = csv.writer(stream)
-        out.writerow(["ref_cycle", "freq_error_ppm", "phase_rad", "locked", "oe", "fine"])
-        for k, f, p, lk, oe, fine in rows:
-            out.writerow([k, f"{f:.3f}", f"{p:.5f}", lk, oe, f"{fine:.1f}"])
+        out.writerow(["ref_cycle", "freq_error_ppm", "phase_rad", "locked", "oe", "fine", "skew"])
+        for k, f, p, lk, oe, fine, skew in rows:
+            out.writerow([k, f"{f:.3f}", f"{p:.5f}", lk, oe, f"{fine:.1f}", f"{skew:.1f}"])
     for key, value in result.items():
         say(key, value)
     note(f"per-cycle table: {session.folder / LOOP_TABLE}")
@@ -62,10 +59,12 @@ def main(argv=None):
     parser.add_argument("--corner", help="run from the command line at this corner (not under signoff)")
     parser.add_argument("--cycles", type=int, default=loop_run.RUN_CYCLES,
                         help="loop: reference cycles after reset (a shorter run while designing)")
+    parser.add_argument("--single-edge", action="store_true", help="loop: inject at rising edges only")
     args = parser.parse_args(argv)
     if args.corner:
         corner = Corner.from_limits(args.corner)
-        session = Session(ROOT / "build" / "dev" / f"bench-{args.mode}-{corner.name}-{args.cycles}", corner)
+        tag = "-single" if args.single_edge else ""
+        session = Session(ROOT / "build" / "dev" / f"bench-{args.mode}-{corner.name}-{args.cycles}{tag}", corner)
     elif "SIGNOFF_HEADER" in os.environ:
         session = Session()
     else:
@@ -74,7 +73,7 @@ def main(argv=None):
     note(f"kokinj {args.mode} bench at corner {session.corner.name}, work folder {session.folder}")
     started = time.time()
     try:
-        status = blocks(session) if args.mode == "blocks" else loop(session, args.cycles)
+        status = blocks(session) if args.mode == "blocks" else loop(session, args.cycles, 0 if args.single_edge else 1)
     except (SimulationFailed, FileNotFoundError, ValueError) as error:
         print(f"Error: {args.mode} bench stopped: {error}", file=sys.stderr)
         return 1

@@ -14,11 +14,10 @@ VVP = ROOT / "build" / "rtl" / "kokinj_logic.vvp"
 DECK = ROOT / "benches" / "loop_top.sp"
 STATIC_DECK = ROOT / "benches" / "top_static.sp"
 
-# The whole deck's largest time step: 83 steps a cycle at 4 GHz. At 4 ps and more the reference
-# buffer's input edge stops the transient ("timestep too small" on ref_in or ref_inv), at ff even
-# at 3 ps, and every deck of this bench uses the same step so that the codes it finds hold in the
-# loop run.
-TSTEP = 3e-12
+# The whole deck's largest time step: 50 steps a cycle at 4 GHz. The decks' charge tolerance
+# lets the truncation error set the step below it on every edge; every deck of this bench uses
+# the same step and options so that the codes it finds hold in the loop run.
+TSTEP = 5e-12
 
 # Register-port timing: a write is presented half a reference cycle before the rclk edge
 # that takes it (rclk is the reference delayed by the pulse generator, about 0.1 ns).
@@ -26,7 +25,8 @@ REF_DELAY = 1e-9          # the first reference rising edge
 WRITE_START_CYCLES = 2    # reset is held low from t = 0; writes start after this many cycles
 
 WIDTH_CODE = 3            # pulse width code (about 50 ps at tt, 77 ps at ss, 34 ps at ff)
-TRIM_MID = 8              # trim at which the detector's alignment is measured
+TRIM_MID = 32             # trim at which the detector's alignment is measured
+SKEW_MID = 128            # the skew code's middle
 KGAIN = 0                 # tracking gain k: the fastest setting, 2^-20 of frequency a cycle
 WINDOW = 64               # lock window W = 4 N at N = 16
 FREQ_WINDOW = 32          # reference cycles over which the output frequency is judged
@@ -58,27 +58,16 @@ def regport_stimulus(writes, release_cycle):
 
 
 def edges(times, volts, level):
-    """Rising crossings of a level, linearly interpolated."""
-    above = volts >= level
-    idx = np.nonzero(~above[:-1] & above[1:])[0]
-    t0, t1, v0, v1 = times[idx], times[idx + 1], volts[idx], volts[idx + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    """Rising crossings of a level (ring_tuning's crossing finder)."""
+    return ring_tuning.crossings(times, volts - level)
 
 
 def all_crossings(t, v):
-    """Rising and falling zero crossings of v(t), linearly interpolated: (times, +1 rising / -1 falling)."""
-    s = np.signbit(v)
-    i = np.nonzero(s[:-1] != s[1:])[0]
-    times = t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
-    return times, np.where(v[i + 1] > v[i], 1, -1)
-
-
-def read_wrdata(path):
-    """ngspice wrdata columns: time value [time value ...]; returns time and the value columns."""
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[0] < 10 or data.shape[1] < 2 or data.shape[1] % 2:
-        raise SimulationFailed(f"{path}: no waveform")
-    return data[:, 0], data[:, 1::2]
+    """Rising and falling zero crossings of v(t), in time order: (times, +1 rising / -1 falling)."""
+    up, down = ring_tuning.crossings(t, v), ring_tuning.crossings(t, -v)
+    times = np.concatenate([up, down])
+    order = np.argsort(times)
+    return times[order], np.concatenate([np.ones(len(up), int), -np.ones(len(down), int)])[order]
 
 
 def frequency_error_ppm(times, clk, level, ratio, t_from, ref_cycles):
@@ -141,7 +130,7 @@ def time_points(session, name):
 
 # ---- warm start and the loop run ---------------------------------------------------------------
 
-def warm_start_writes(entries, ratio, width, kgain, window):
+def warm_start_writes(entries, ratio, width, kgain, window, dual=0, skew=SKEW_MID):
     """The register writes of a warm start (doc/registers.md, section Warm start).
 
     entries: {N: {"bank", "fine", "gain" (fraction per fine LSB), "trim", "step_up", "step_dn"
@@ -155,7 +144,8 @@ def warm_start_writes(entries, ratio, width, kgain, window):
         writes += [(base + 0, entry["bank"]), (base + 1, entry["fine"]), (base + 2, gain), (base + 3, entry["trim"]),
                    (base + 4, int(round(4 * entry.get("step_up", 0))) & 0xFFF),
                    (base + 5, int(round(4 * entry.get("step_dn", 0))) & 0xFFF)]
-    writes += [(0x02, width), (0x03, kgain), (0x04, window), (0x01, ratio), (0x00, 0x0003)]
+    writes += [(0x02, width), (0x03, kgain), (0x04, window), (0x12, dual), (0x13, skew), (0x01, ratio),
+               (0x00, 0x0003)]
     return writes
 
 
@@ -179,10 +169,11 @@ def run_deck(session, writes, cycles_after_release, name="loop", params=None, mi
              + "".join(f"meas tran i_{s} avg i(v{s}_sup) from={twin:.6e} to={tstop:.6e}\n" for s in supplies)
              + "let tap = v(xtop.p2)-v(xtop.n2)\n"
              "let fine = (" + " + ".join(f"{2 ** b}*v(fine{b})" for b in range(10)) + f")/{session.corner.vdd}\n"
-             f"wrdata {name}_wave.txt v(clk_out) v(locked) v(oe) tap v(early) fine v(div_clk)\n"
+             "let skew = (" + " + ".join(f"{2 ** b}*v(skew{b})" for b in range(8)) + f")/{session.corner.vdd}\n"
+             f"wrdata {name}_wave.txt v(clk_out) v(locked) v(oe) tap v(early_r) v(early_f) fine v(div_clk) skew\n"
              ".endc\n")
     figures = session.run(text, name=name, timeout_minutes=minutes)
-    times, columns = read_wrdata(session.folder / f"{name}_wave.txt")
+    times, columns = ring_tuning._read_wave(session.folder / f"{name}_wave.txt", 9)
     at = {"release_cycle": release, "t_release": t_release, "tstop": tstop, "twin": twin,
           "points": time_points(session, name)}
     return figures, times, columns, at
@@ -195,12 +186,13 @@ def level_sources(values):
     return "".join(f"vc_{node} {node} 0 {{{int(bit)}*vdd}}\n" for node, bit in values.items())
 
 
-def control_levels(ratio, width, trim, inj_en, oe=1, bias_en=1):
+def control_levels(ratio, width, trim, inj_en, oe=1, bias_en=1, dual=0, skew=SKEW_MID):
     """The logic's static outputs other than bank and fine, as levels."""
     levels = {f"ndiv{b}": (ratio >> b) & 1 for b in range(5)}
     levels |= {f"w{b}": (width >> b) & 1 for b in range(3)}
-    levels |= {f"trim{b}": (trim >> b) & 1 for b in range(4)}
-    levels |= {"inj_en": inj_en, "oe": oe, "bias_en": bias_en}
+    levels |= {f"trim{b}": (trim >> b) & 1 for b in range(6)}
+    levels |= {f"skew{b}": (skew >> b) & 1 for b in range(8)}
+    levels |= {"inj_en": inj_en, "dual": dual, "oe": oe, "bias_en": bias_en}
     return levels
 
 
@@ -238,39 +230,109 @@ def measure_loaded_frequency(session, codes, periods, ratio, *, cycles, settle_c
     return out, time_points(session, name)
 
 
-def measure_alignment(session, bank, fine, ratio, trim, ref_cycles=8, last=4, name="top_align"):
-    """The ring injection-locked at fixed codes (no tracking): the detector tap's (p1 - n1) crossing
-    against smp's rising edge, and the detector's output, over the last reference cycles.
+def stepped_sources(before, after, t_step):
+    """Levels that change from `before` to `after` at t_step (20 ps edges); the rest held."""
+    lines = []
+    for node, b0 in before.items():
+        b1 = after.get(node, b0)
+        if b1 == b0:
+            lines.append(f"vc_{node} {node} 0 {{{int(b0)}*vdd}}\n")
+        else:
+            lines.append(f"vc_{node} {node} 0 pwl(0 {{{int(b0)}*vdd}} {t_step:.6e} {{{int(b0)}*vdd}} "
+                         f"{t_step + 20e-12:.6e} {{{int(b1)}*vdd}})\n")
+    return "".join(lines)
 
-    Returns {"dt_ps": mean of (crossing - smp), "dt_spread_ps", "early": [...], "freq_error_ppm",
-    "points"}."""
-    tstop = REF_DELAY + ref_cycles * T_REF
+
+def smp_offsets(t, vd, smp, rise, vdd):
+    """Each smp rising edge: the main tap's nearest crossing less the edge (s), and whether the
+    reference was high there (a rising-edge smp). Returns (times, offsets, rising)."""
+    t_smp = edges(t, smp, vdd / 2)
+    xs, _ = all_crossings(t, vd)
+    if len(xs) == 0:
+        return t_smp, np.full(len(t_smp), math.nan), np.zeros(len(t_smp), bool)
+    near = np.array([xs[np.argmin(np.abs(xs - ts))] for ts in t_smp])
+    rising = np.interp(t_smp, t, rise) > vdd / 2
+    return t_smp, near - t_smp, rising
+
+
+ALIGN_CYCLES = (7, 5)      # reference cycles at the middle codes, then at the stepped codes
+ALIGN_JUDGED = 3           # the last cycles of each part that are judged
+TRIM_STEP = 16             # trim codes stepped in the second part
+SKEW_STEP = 32             # skew codes stepped in the second part
+
+
+def measure_alignment(session, bank, fine, ratio, name="top_align"):
+    """The ring injection-locked by the rising-edge pulses at fixed codes (no tracking), first at
+    the middle trim and skew, then at trim + TRIM_STEP and skew + SKEW_STEP: the detector's main
+    tap (p3 - n3) crossing against each smp, rising-edge and falling-edge apart.
+
+    A larger trim delays the pulse against smp, and the locked ring with it: the rising-edge
+    offset grows by the trim step. A larger skew delays the falling-edge smp: its offset shrinks
+    by the skew step (and grows by the trim's shift of the ring). Returns {"dt_r_ps", "dt_f_ps"
+    (crossing less smp at the middle codes), "trim_step_ps" (ring delay against smp a trim code),
+    "skew_step_ps" (falling smp delay a skew code), "early_r", "early_f" (decisions at the middle
+    codes), "freq_error_ppm", "points"}."""
+    first, second = ALIGN_CYCLES
+    t_step = REF_DELAY + first * T_REF + T_REF / 4
+    tstop = REF_DELAY + (first + second) * T_REF
+    judged = [(REF_DELAY + (first - ALIGN_JUDGED) * T_REF, REF_DELAY + first * T_REF),
+              (tstop - ALIGN_JUDGED * T_REF, tstop)]
+    codes = code_levels(bank, fine)
+    middle = control_levels(ratio, WIDTH_CODE, TRIM_MID, inj_en=1)
+    stepped = control_levels(ratio, WIDTH_CODE, TRIM_MID + TRIM_STEP, inj_en=1, skew=SKEW_MID + SKEW_STEP)
     text = STATIC_DECK.read_text()
-    text += level_sources(code_levels(bank, fine) | control_levels(ratio, WIDTH_CODE, trim, inj_en=1))
+    text += level_sources(codes) + stepped_sources(middle, stepped, t_step)
     text += ".ic v(xtop.p0)=0 v(xtop.n0)={vdd}\n"
     text += (".control\n"
-             f"tran {TSTEP:.1e} {tstop:.6e} {tstop - last * T_REF - T_REF / 2:.6e} {TSTEP:.1e} uic\n"
+             f"tran {TSTEP:.1e} {tstop:.6e} {judged[0][0] - T_REF / 2:.6e} {TSTEP:.1e} uic\n"
              "rusage tranpoints\n"
-             "let vd = v(xtop.p1)-v(xtop.n1)\n"
+             "let vd = v(xtop.p3)-v(xtop.n3)\n"
              "let vq = v(xtop.p0)-v(xtop.n0)\n"
-             f"wrdata {name}_wave.txt vd v(xtop.smp) v(early) vq\n"
+             f"wrdata {name}_wave.txt vd v(xtop.smp) v(xtop.rise) v(early_r) v(early_f) vq\n"
              ".endc\n")
     session.run(text, name=name)
-    t, (vd, smp, early, vq) = ring_tuning._read_wave(session.folder / f"{name}_wave.txt", 4)
+    t, (vd, smp, rise, early_r, early_f, vq) = ring_tuning._read_wave(session.folder / f"{name}_wave.txt", 6)
     vdd = session.corner.vdd
-    t_smp = edges(t, smp, vdd / 2)
-    if len(t_smp) < 3:
-        raise SimulationFailed(f"{name}: {len(t_smp)} smp edges in the judged cycles")
-    xs, _ = all_crossings(t, vd)
-    dts, signs = [], []
-    for ts in t_smp[:-1]:
-        near = xs[np.argmin(np.abs(xs - ts))]
-        dts.append(near - ts)
-        later = (t > ts + 0.5e-9) & (t < ts + 1.5e-9)
-        signs.append(int(np.mean(early[later]) > vdd / 2))
-    ppm, _ = frequency_error_ppm(t, vq, 0.0, ratio, t_smp[0], len(t_smp) - 2)
-    return {"dt_ps": float(np.mean(dts)) * 1e12, "dt_spread_ps": float(np.ptp(dts)) * 1e12, "early": signs,
-            "freq_error_ppm": ppm, "points": time_points(session, name)}
+    t_smp, dt, rising = smp_offsets(t, vd, smp, rise, vdd)
+    found = {}
+    for part, (a, b) in enumerate(judged):
+        inside = (t_smp >= a) & (t_smp < b)
+        for edge, mask in (("r", rising), ("f", ~rising)):
+            picked = dt[inside & mask]
+            if len(picked) < ALIGN_JUDGED - 1 or not np.all(np.isfinite(picked)):
+                raise SimulationFailed(f"{name}: {len(picked)} {'rising' if edge == 'r' else 'falling'}-edge smp "
+                                       f"offsets in judged part {part + 1}")
+            found[(part, edge)] = float(np.mean(picked))
+    trim_step = (found[(1, "r")] - found[(0, "r")]) / TRIM_STEP
+    skew_step = ((found[(1, "r")] - found[(0, "r")]) - (found[(1, "f")] - found[(0, "f")])) / SKEW_STEP
+    first_part = (t_smp >= judged[0][0]) & (t_smp < judged[0][1])
+    decisions = {"r": [], "f": []}
+    for ts, up in zip(t_smp[first_part], rising[first_part]):
+        held = (t > ts + 0.6e-9) & (t < ts + 1.4e-9)
+        decisions["r" if up else "f"].append(int(np.mean((early_r if up else early_f)[held]) > vdd / 2))
+    ppm, _ = frequency_error_ppm(t, vq, 0.0, ratio, judged[0][0], ALIGN_JUDGED - 1)
+    return {"dt_r_ps": found[(0, "r")] * 1e12, "dt_f_ps": found[(0, "f")] * 1e12,
+            "trim_step_ps": trim_step * 1e12, "skew_step_ps": skew_step * 1e12,
+            "early_r": decisions["r"], "early_f": decisions["f"], "freq_error_ppm": ppm,
+            "points": time_points(session, name)}
+
+
+def preload_codes(found):
+    """Trim and skew from an alignment: the trim that puts the rising-edge smp on its crossing,
+    then the skew that puts the falling-edge one on its own. Returns (trim, skew, residual_r_ps,
+    residual_f_ps) (the rounding's timing errors)."""
+    if not found["trim_step_ps"] > 0:
+        raise SimulationFailed(f"a larger trim moved the pulse {found['trim_step_ps']:.3g} ps against smp; "
+                               f"the pulse generator's interface asks for a later pulse (smp earlier)")
+    if not found["skew_step_ps"] > 0:
+        raise SimulationFailed(f"a larger skew moved the falling-edge smp {found['skew_step_ps']:.3g} ps; "
+                               f"the pulse generator's interface asks for later")
+    trim = int(min(max(round(TRIM_MID - found["dt_r_ps"] / found["trim_step_ps"]), 0), 63))
+    residual_r = found["dt_r_ps"] + (trim - TRIM_MID) * found["trim_step_ps"]
+    skew_error = found["dt_f_ps"] + (trim - TRIM_MID) * found["trim_step_ps"]
+    skew = int(min(max(round(SKEW_MID + skew_error / found["skew_step_ps"]), 0), 255))
+    residual_f = skew_error - (skew - SKEW_MID) * found["skew_step_ps"]
+    return trim, skew, residual_r, residual_f
 
 
 # ---- the loop bench's flow at one corner -------------------------------------------------------
@@ -334,29 +396,19 @@ def refine_codes(session, bank, ratio, period, step_lsb=128):
     return entry, points
 
 
-def calibrate_trim(session, entry, ratio, trim_step_ps):
-    """Place the detector's instant on its tap's crossing with the ring centred (free-running at
-    N f_ref, so injection is neutral): the crossing against smp at the middle trim, then the trim
-    that cancels it. Returns the trim, the residual timing error of the trim's rounding (ps) and
-    the alignment run."""
-    found = measure_alignment(session, entry["bank"], entry["fine"], ratio, TRIM_MID, name=f"top_align_r{ratio}")
-    shift = found["dt_ps"] / trim_step_ps
-    trim = int(min(max(round(TRIM_MID + shift), 0), 15))
-    residual = found["dt_ps"] - (trim - TRIM_MID) * trim_step_ps
-    return trim, residual, found
-
-
-def run_loop(session, trim_step_ps, ratio=16, cycles_after_release=RUN_CYCLES):
-    """Warm start at ratio N from this run's own measurements, then the loop for a number of
-    reference cycles. Returns the figures of the run and its per-cycle table."""
+def run_loop(session, ratio=16, cycles_after_release=RUN_CYCLES, dual=1):
+    """Warm start at ratio N from this run's own measurements (codes, trim and skew), then the
+    loop for a number of reference cycles, with dual-edge injection when dual is 1. Returns the
+    figures of the run and its per-cycle table."""
     entry, ends, points = find_codes(session, ratio)
-    trim, residual, align = calibrate_trim(session, entry, ratio, trim_step_ps)
+    align = measure_alignment(session, entry["bank"], entry["fine"], ratio, name=f"top_align_r{ratio}")
     points += align["points"]
+    trim, skew, residual_r, residual_f = preload_codes(align)
     entry["trim"] = trim
-    writes = warm_start_writes({ratio: entry}, ratio, WIDTH_CODE, KGAIN, WINDOW)
+    writes = warm_start_writes({ratio: entry}, ratio, WIDTH_CODE, KGAIN, WINDOW, dual=dual, skew=skew)
     figures, times, columns, at = run_deck(session, writes, cycles_after_release, name=f"loop_r{ratio}")
     vdd = session.corner.vdd
-    clk, locked, oe, tap, early, fine, div_clk = columns.T
+    clk, locked, oe, tap, early_r, early_f, fine, div_clk, skew_code = columns
     t_from = at["tstop"] - (FREQ_WINDOW + 1) * T_REF
     # judged at the output buffer's input (the tap pair that it buffers), whether or not oe passes it
     ppm, counted = frequency_error_ppm(times, tap, 0.0, ratio, t_from, FREQ_WINDOW)
@@ -373,10 +425,14 @@ def run_loop(session, trim_step_ps, ratio=16, cycles_after_release=RUN_CYCLES):
     table = cycle_table(times, tap, ratio, ref_edges)
     flags = [(float(np.interp(e + T_REF / 2, times, locked)) > vdd / 2,
               float(np.interp(e + T_REF / 2, times, oe)) > vdd / 2,
-              float(np.interp(e + T_REF / 2, times, fine))) for e in ref_edges[:-1]]
-    lock_at = next((k for k, (lk, _, _) in enumerate(flags) if lk), -1)
-    # the detector's decision, held from its sample until the next; read mid-cycle
-    early_late = [float(np.interp(e + T_REF / 2, times, early)) > vdd / 2 for e in ref_edges[-FREQ_WINDOW - 1:-1]]
+              float(np.interp(e + T_REF / 2, times, fine)),
+              float(np.interp(e + T_REF / 2, times, skew_code))) for e in ref_edges[:-1]]
+    lock_at = next((k for k, (lk, _, _, _) in enumerate(flags) if lk), -1)
+    # each edge's decision, held from its sample until its own next one; read before the next
+    # rising edge (both decisions of the cycle are in by then)
+    last = ref_edges[-FREQ_WINDOW - 1:-1] + 0.9 * T_REF
+    share_r = float(np.mean(np.interp(last, times, early_r) > vdd / 2))
+    share_f = float(np.mean(np.interp(last, times, early_f) > vdd / 2))
     result = {
         f"freq_error_r{ratio}_ppm": abs(ppm),
         f"lock_r{ratio}": 1 if figures["lock_flag"] > vdd / 2 else 0,
@@ -384,10 +440,15 @@ def run_loop(session, trim_step_ps, ratio=16, cycles_after_release=RUN_CYCLES):
         f"edges_counted_r{ratio}": len(counted),
         f"clk_out_edges_r{ratio}": out_edges,
         f"div_edges_r{ratio}": div_edges,
-        f"early_share_r{ratio}": sum(early_late) / len(early_late),
-        f"bank_r{ratio}": entry["bank"], f"fine_r{ratio}": entry["fine"], f"trim_r{ratio}": trim,
-        f"trim_residual_r{ratio}_ps": residual,
+        f"early_r_share_r{ratio}": share_r,
+        f"early_f_share_r{ratio}": share_f,
+        f"dual_r{ratio}": dual,
+        f"bank_r{ratio}": entry["bank"], f"fine_r{ratio}": entry["fine"],
+        f"trim_r{ratio}": trim, f"skew_r{ratio}": skew,
+        f"trim_residual_r{ratio}_ps": residual_r, f"skew_residual_r{ratio}_ps": residual_f,
+        f"trim_step_r{ratio}_ps": align["trim_step_ps"], f"skew_step_r{ratio}_ps": align["skew_step_ps"],
         f"fine_end_r{ratio}": flags[-1][2],
+        f"skew_end_r{ratio}": flags[-1][3],
         "sim_ref_cycles": at["release_cycle"] + cycles_after_release,
         "sim_points": at["points"],
         "calibration_points": points,
@@ -397,5 +458,5 @@ def run_loop(session, trim_step_ps, ratio=16, cycles_after_release=RUN_CYCLES):
     if ratio == 16:
         result["power_mw"] = -sum(figures[s] for s in supplies) * vdd * 1e3
         result |= {f"power_{s[2:]}_mw": -figures[s] * vdd * 1e3 for s in supplies}
-    rows = [(k, f, p, int(lk), int(o), fc) for (k, f, p), (lk, o, fc) in zip(table, flags)]
+    rows = [(k, f, p, int(lk), int(o), fc, sk) for (k, f, p), (lk, o, fc, sk) in zip(table, flags)]
     return result, rows

@@ -1,27 +1,135 @@
 * kokinj: the whole analog deck; the logic sits outside it, in the bench, through d_cosim
-.subckt kokinj ref_in clk_out div_clk early rclk
+.subckt kokinj ref_in clk_out div_clk early_r early_f rclk
 + bank6 bank5 bank4 bank3 bank2 bank1 bank0
 + fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ ndiv4 ndiv3 ndiv2 ndiv1 ndiv0 inj_en w2 w1 w0 trim3 trim2 trim1 trim0 oe bias_en
++ ndiv4 ndiv3 ndiv2 ndiv1 ndiv0 inj_en dual w2 w1 w0 trim5 trim4 trim3 trim2 trim1 trim0
++ skew7 skew6 skew5 skew4 skew3 skew2 skew1 skew0 oe bias_en
 + vdd_ref vdd_ring vdd_det vdd_div vdd_out vss
-* TAPS: p0/n0 injection, p1/n1 detector, p3/n3 its quadrature latch, p2/n2 output buffer and
-* divider (p2). Each block has its own supply port, so a bench measures its power apart.
+* TAPS: p0/n0 injection, p3/n3 the detector's main latch (one stage before the injected stage, so
+* its crossing at the neutral point comes before the pulse), p1/n1 its quadrature latch, p2/n2 the
+* output buffer and the divider (p2). Each block has its own supply port, so a bench measures its
+* power apart.
 xrefbuf  ref_in refb vdd_ref vss refbuf
-xpulse   refb w2 w1 w0 trim3 trim2 trim1 trim0 inj_en pulse smp rclk vdd_ref vss pulsegen
+xpulse   refb w2 w1 w0 trim5 trim4 trim3 trim2 trim1 trim0
++        skew7 skew6 skew5 skew4 skew3 skew2 skew1 skew0 dual inj_en pulse smp rise rclk vdd_ref vss pulsegen
 xinj     p0 n0 pulse vss inj
 xbias    bias_en vdd_ring vring vss bias
 xring    p0 p1 p2 p3 n0 n1 n2 n3 bank6 bank5 bank4 bank3 bank2 bank1 bank0
 +        fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vring vss ring
-xbbpd    smp p1 n1 p3 n3 early vdd_det vss bbpd
+* quadrature pair as (n1, p1): p1 leads p3 by a quarter cycle, so n1 is the lagging tap the
+* detector's polarity needs; rise steers each decision to early_r or early_f
+xbbpd    smp rise p3 n3 n1 p1 early_r early_f vdd_det vss bbpd
 xdiv     p2 ndiv4 ndiv3 ndiv2 ndiv1 ndiv0 div_clk vdd_div vss div
 xoutbuf  p2 n2 oe clk_out vdd_out vss outbuf
-* wire loads on the nets that leave a cell (the ring nodes carry theirs inside the ring block)
+
+* DUMMY GATES: every ring node carries one detector input device, one divider clock inverter and
+* one output buffer input inverter, real or dummy, so the eight nodes see the same gate load
+* detector input device (12 fins nmos_slvt, as bbpd's pair); drain on a stub, as an idle pair's
+Ndb_p0_n dbp0 p0 vss vss nmos_slvt l=20n nfin=12
+Ndb_n0_n dbn0 n0 vss vss nmos_slvt l=20n nfin=12
+Ndb_p2_n dbp2 p2 vss vss nmos_slvt l=20n nfin=12
+Ndb_n2_n dbn2 n2 vss vss nmos_slvt l=20n nfin=12
+* divider clock inverter (3 + 3 fins lvt, as div's input); output to a stub
+Ndd_p0_p ddp0 p0 vdd_div vdd_div pmos_lvt l=20n nfin=3
+Ndd_p0_n ddp0 p0 vss vss nmos_lvt l=20n nfin=3
+Ndd_p1_p ddp1 p1 vdd_div vdd_div pmos_lvt l=20n nfin=3
+Ndd_p1_n ddp1 p1 vss vss nmos_lvt l=20n nfin=3
+Ndd_p3_p ddp3 p3 vdd_div vdd_div pmos_lvt l=20n nfin=3
+Ndd_p3_n ddp3 p3 vss vss nmos_lvt l=20n nfin=3
+Ndd_n0_p ddn0 n0 vdd_div vdd_div pmos_lvt l=20n nfin=3
+Ndd_n0_n ddn0 n0 vss vss nmos_lvt l=20n nfin=3
+Ndd_n1_p ddn1 n1 vdd_div vdd_div pmos_lvt l=20n nfin=3
+Ndd_n1_n ddn1 n1 vss vss nmos_lvt l=20n nfin=3
+Ndd_n2_p ddn2 n2 vdd_div vdd_div pmos_lvt l=20n nfin=3
+Ndd_n2_n ddn2 n2 vss vss nmos_lvt l=20n nfin=3
+Ndd_n3_p ddn3 n3 vdd_div vdd_div pmos_lvt l=20n nfin=3
+Ndd_n3_n ddn3 n3 vss vss nmos_lvt l=20n nfin=3
+* output buffer input inverter (2 + 2 fins lvt, as outbuf's); output to a stub
+Ndo_p0_p dop0 p0 vdd_out vdd_out pmos_lvt l=20n nfin=2
+Ndo_p0_n dop0 p0 vss vss nmos_lvt l=20n nfin=2
+Ndo_p1_p dop1 p1 vdd_out vdd_out pmos_lvt l=20n nfin=2
+Ndo_p1_n dop1 p1 vss vss nmos_lvt l=20n nfin=2
+Ndo_p3_p dop3 p3 vdd_out vdd_out pmos_lvt l=20n nfin=2
+Ndo_p3_n dop3 p3 vss vss nmos_lvt l=20n nfin=2
+Ndo_n0_p don0 n0 vdd_out vdd_out pmos_lvt l=20n nfin=2
+Ndo_n0_n don0 n0 vss vss nmos_lvt l=20n nfin=2
+Ndo_n1_p don1 n1 vdd_out vdd_out pmos_lvt l=20n nfin=2
+Ndo_n1_n don1 n1 vss vss nmos_lvt l=20n nfin=2
+Ndo_n3_p don3 n3 vdd_out vdd_out pmos_lvt l=20n nfin=2
+Ndo_n3_n don3 n3 vss vss nmos_lvt l=20n nfin=2
+* the stubs' local wire
+cw_dbp0  dbp0  vss {0.15f*cap_scale*wire_scale}
+cw_dbn0  dbn0  vss {0.15f*cap_scale*wire_scale}
+cw_dbp2  dbp2  vss {0.15f*cap_scale*wire_scale}
+cw_dbn2  dbn2  vss {0.15f*cap_scale*wire_scale}
+cw_ddp0  ddp0  vss {0.15f*cap_scale*wire_scale}
+cw_ddp1  ddp1  vss {0.15f*cap_scale*wire_scale}
+cw_ddp3  ddp3  vss {0.15f*cap_scale*wire_scale}
+cw_ddn0  ddn0  vss {0.15f*cap_scale*wire_scale}
+cw_ddn1  ddn1  vss {0.15f*cap_scale*wire_scale}
+cw_ddn2  ddn2  vss {0.15f*cap_scale*wire_scale}
+cw_ddn3  ddn3  vss {0.15f*cap_scale*wire_scale}
+cw_dop0  dop0  vss {0.15f*cap_scale*wire_scale}
+cw_dop1  dop1  vss {0.15f*cap_scale*wire_scale}
+cw_dop3  dop3  vss {0.15f*cap_scale*wire_scale}
+cw_don0  don0  vss {0.15f*cap_scale*wire_scale}
+cw_don1  don1  vss {0.15f*cap_scale*wire_scale}
+cw_don3  don3  vss {0.15f*cap_scale*wire_scale}
+
+* WIRE LOADS on the nets that leave a cell (the ring nodes carry theirs inside the ring block)
+cw_ref   ref_in  vss {1f*cap_scale*wire_scale}
 cw_refb  refb    vss {1f*cap_scale*wire_scale}
 cw_pulse pulse   vss {1f*cap_scale*wire_scale}
 cw_smp   smp     vss {1f*cap_scale*wire_scale}
+cw_rise  rise    vss {1f*cap_scale*wire_scale}
 cw_rclk  rclk    vss {1f*cap_scale*wire_scale}
-cw_early early   vss {1f*cap_scale*wire_scale}
+cw_er    early_r vss {1f*cap_scale*wire_scale}
+cw_ef    early_f vss {1f*cap_scale*wire_scale}
 cw_div   div_clk vss {1f*cap_scale*wire_scale}
 cw_out   clk_out vss {1f*cap_scale*wire_scale}
 cw_vring vring   vss {1f*cap_scale*wire_scale}
+* the logic's outputs: each leaves the logic for its cell
+cw_bank6   bank6   vss {1f*cap_scale*wire_scale}
+cw_bank5   bank5   vss {1f*cap_scale*wire_scale}
+cw_bank4   bank4   vss {1f*cap_scale*wire_scale}
+cw_bank3   bank3   vss {1f*cap_scale*wire_scale}
+cw_bank2   bank2   vss {1f*cap_scale*wire_scale}
+cw_bank1   bank1   vss {1f*cap_scale*wire_scale}
+cw_bank0   bank0   vss {1f*cap_scale*wire_scale}
+cw_fine9   fine9   vss {1f*cap_scale*wire_scale}
+cw_fine8   fine8   vss {1f*cap_scale*wire_scale}
+cw_fine7   fine7   vss {1f*cap_scale*wire_scale}
+cw_fine6   fine6   vss {1f*cap_scale*wire_scale}
+cw_fine5   fine5   vss {1f*cap_scale*wire_scale}
+cw_fine4   fine4   vss {1f*cap_scale*wire_scale}
+cw_fine3   fine3   vss {1f*cap_scale*wire_scale}
+cw_fine2   fine2   vss {1f*cap_scale*wire_scale}
+cw_fine1   fine1   vss {1f*cap_scale*wire_scale}
+cw_fine0   fine0   vss {1f*cap_scale*wire_scale}
+cw_ndiv4   ndiv4   vss {1f*cap_scale*wire_scale}
+cw_ndiv3   ndiv3   vss {1f*cap_scale*wire_scale}
+cw_ndiv2   ndiv2   vss {1f*cap_scale*wire_scale}
+cw_ndiv1   ndiv1   vss {1f*cap_scale*wire_scale}
+cw_ndiv0   ndiv0   vss {1f*cap_scale*wire_scale}
+cw_inj_en  inj_en  vss {1f*cap_scale*wire_scale}
+cw_dual    dual    vss {1f*cap_scale*wire_scale}
+cw_w2      w2      vss {1f*cap_scale*wire_scale}
+cw_w1      w1      vss {1f*cap_scale*wire_scale}
+cw_w0      w0      vss {1f*cap_scale*wire_scale}
+cw_trim5   trim5   vss {1f*cap_scale*wire_scale}
+cw_trim4   trim4   vss {1f*cap_scale*wire_scale}
+cw_trim3   trim3   vss {1f*cap_scale*wire_scale}
+cw_trim2   trim2   vss {1f*cap_scale*wire_scale}
+cw_trim1   trim1   vss {1f*cap_scale*wire_scale}
+cw_trim0   trim0   vss {1f*cap_scale*wire_scale}
+cw_skew7   skew7   vss {1f*cap_scale*wire_scale}
+cw_skew6   skew6   vss {1f*cap_scale*wire_scale}
+cw_skew5   skew5   vss {1f*cap_scale*wire_scale}
+cw_skew4   skew4   vss {1f*cap_scale*wire_scale}
+cw_skew3   skew3   vss {1f*cap_scale*wire_scale}
+cw_skew2   skew2   vss {1f*cap_scale*wire_scale}
+cw_skew1   skew1   vss {1f*cap_scale*wire_scale}
+cw_skew0   skew0   vss {1f*cap_scale*wire_scale}
+cw_oe      oe      vss {1f*cap_scale*wire_scale}
+cw_bias_en bias_en vss {1f*cap_scale*wire_scale}
 .ends kokinj

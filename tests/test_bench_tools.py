@@ -104,6 +104,59 @@ def test_the_warm_start_follows_the_register_map():
     assert writes[-2:] == [(0x01, 16), (0x00, 0x0003)]
 
 
+def test_the_warm_start_writes_dual_edge_mode_and_skew_before_enabling():
+    entry = {"bank": 19, "fine": 417, "gain": 4.0e-5, "trim": 40}
+    writes = loop_run.warm_start_writes({16: entry}, 16, 3, 0, 64, dual=1, skew=141)
+    order = [addr for addr, _ in writes]
+    assert dict(writes)[0x12] == 1 and dict(writes)[0x13] == 141 and dict(writes)[0x83] == 40
+    assert order.index(0x12) < order.index(0x00, 1) and order.index(0x13) < order.index(0x00, 1)
+    single = loop_run.warm_start_writes({16: entry}, 16, 3, 0, 64)
+    assert dict(single)[0x12] == 0 and dict(single)[0x13] == loop_run.SKEW_MID
+
+
+def test_preload_codes_cancel_each_edge_offset_with_the_interface_senses():
+    # crossing 12 ps after the rising smp, 2 ps a trim code: the ring must move 12 ps earlier, six
+    # codes down; the falling smp then sits 30 - 12 = 18 ps before its crossing: 18 codes later
+    found = {"dt_r_ps": 12.0, "dt_f_ps": 30.0, "trim_step_ps": 2.0, "skew_step_ps": 1.0}
+    trim, skew, res_r, res_f = loop_run.preload_codes(found)
+    assert (trim, skew) == (loop_run.TRIM_MID - 6, loop_run.SKEW_MID + 18)
+    assert abs(res_r) < 1e-9 and abs(res_f) < 1e-9
+    found = {"dt_r_ps": -12.0, "dt_f_ps": -30.0, "trim_step_ps": 2.0, "skew_step_ps": 1.0}
+    trim, skew, _, _ = loop_run.preload_codes(found)
+    assert (trim, skew) == (loop_run.TRIM_MID + 6, loop_run.SKEW_MID - 18)
+    found = {"dt_r_ps": 0.0, "dt_f_ps": 500.0, "trim_step_ps": 2.0, "skew_step_ps": 1.0}
+    assert loop_run.preload_codes(found)[1] == 255
+
+
+@pytest.mark.parametrize("bad", [{"trim_step_ps": -2.0}, {"skew_step_ps": -1.0}, {"trim_step_ps": math.nan}])
+def test_a_code_that_moves_the_wrong_way_fails_the_preload(bad):
+    found = {"dt_r_ps": 1.0, "dt_f_ps": 2.0, "trim_step_ps": 2.0, "skew_step_ps": 1.0} | bad
+    with pytest.raises(simulate.SimulationFailed):
+        loop_run.preload_codes(found)
+
+
+def test_stepped_levels_change_only_the_bits_that_differ():
+    text = loop_run.stepped_sources({"trim5": 1, "trim4": 0, "dual": 1}, {"trim5": 0, "trim4": 1, "dual": 1}, 5e-9)
+    lines = dict(line.split(" ", 1) for line in text.strip().split("\n"))
+    assert lines["vc_dual"] == "dual 0 {1*vdd}"
+    assert lines["vc_trim5"] == "trim5 0 pwl(0 {1*vdd} 5.000000e-09 {1*vdd} 5.020000e-09 {0*vdd})"
+    assert lines["vc_trim4"] == "trim4 0 pwl(0 {0*vdd} 5.000000e-09 {0*vdd} 5.020000e-09 {1*vdd})"
+
+
+def test_smp_offsets_read_each_edge_and_its_half():
+    vdd, f = 0.7, 4e9
+    t = np.arange(0, 8e-9, 0.5e-12)
+    vd = np.sin(2 * np.pi * f * t)                      # a crossing every 125 ps
+    rise = np.where((t % 4e-9) < 1.96e-9, vdd, 0.0)     # 49 % duty
+    # smp crossing vdd / 2 at 7 ps before a crossing (rising edges) and 9 ps after one (falling edge)
+    smp = np.zeros_like(t)
+    for mid in (1.0e-9 - 7e-12, 3.0e-9 + 9e-12, 5.0e-9 - 7e-12):
+        smp = np.maximum(smp, np.clip((t - mid) / 10e-12 + 0.5, 0, 1) * np.clip((mid + 50e-12 - t) / 10e-12, 0, 1) * vdd)
+    times, dt, rising = loop_run.smp_offsets(t, vd, smp, rise, vdd)
+    assert list(rising) == [True, False, True]
+    assert dt * 1e12 == pytest.approx([7.0, -9.0, 7.0], abs=0.2)
+
+
 def test_a_fine_gain_that_does_not_fit_its_register_is_refused():
     with pytest.raises(ValueError):
         loop_run.warm_start_writes({16: {"bank": 1, "fine": 1, "gain": 1e-9, "trim": 0}}, 16, 3, 0, 64)
@@ -157,14 +210,26 @@ def test_time_points_come_from_the_log_and_a_log_without_them_fails(tmp_path):
         loop_run.time_points(session, "bad")
 
 
-def test_a_garbled_waveform_fails(tmp_path):
+def test_a_garbled_loop_waveform_fails(tmp_path):
+    """The loop run reads its seven columns through ring_tuning's reader."""
     path = tmp_path / "wave.txt"
-    path.write_text("0 1 0\n1 2 1\n")
+    path.write_text("0 1 0 2\n1 2 1 3\n")
     with pytest.raises(simulate.SimulationFailed):
-        loop_run.read_wrdata(path)
+        loop_run.ring_tuning._read_wave(path, 7)
     path.write_text("")
     with pytest.raises(simulate.SimulationFailed):
-        loop_run.read_wrdata(path)
+        loop_run.ring_tuning._read_wave(path, 7)
+
+
+def test_crossings_of_both_directions_come_in_time_order_with_their_sense():
+    t = np.linspace(0, 1e-9, 2001)
+    v = np.sin(2 * np.pi * 3e9 * t + 0.3)
+    times, sense = loop_run.all_crossings(t, v)
+    expected = (np.arange(1, 7) * np.pi - 0.3) / (2 * np.pi * 3e9)
+    assert np.allclose(times, expected, atol=1e-15)
+    assert list(sense) == [-1, 1, -1, 1, -1, 1]
+    up = loop_run.edges(t, 0.7 * v, 0.35)
+    assert np.allclose(up, (np.arcsin(0.5) - 0.3 + 2 * np.pi * np.arange(0, 3)) / (2 * np.pi * 3e9), atol=1e-15)
 
 
 def test_the_bench_without_its_corner_stops():

@@ -18,8 +18,9 @@ PORTS = {
     "bias": "en vdd vring vss",
     "inj": "a b g vss",
     "refbuf": "ref_in ref_out vdd vss",
-    "pulsegen": "ref w2 w1 w0 trim3 trim2 trim1 trim0 en pulse smp rclk vdd vss",
-    "bbpd": "clk inp inn qp qn early vdd vss",
+    "pulsegen": "ref w2 w1 w0 trim5 trim4 trim3 trim2 trim1 trim0 skew7 skew6 skew5 skew4 skew3 skew2 skew1 skew0 "
+                "dual en pulse smp rise rclk vdd vss",
+    "bbpd": "clk sel inp inn qp qn early_r early_f vdd vss",
     "div": "clk n4 n3 n2 n1 n0 out vdd vss",
     "outbuf": "inp inn oe out vdd vss",
 }
@@ -45,7 +46,7 @@ def test_every_block_cell_is_drawn():
 
 @pytest.mark.parametrize("cell", sorted(PORTS))
 def test_ports_are_those_the_level_above_uses(netlists, cell):
-    head = netlists[cell][cell].split("\n")[0].split()
+    head = netlists[cell][cell].replace("\n+", " ").split("\n")[0].split()
     ports = [word for word in head[2:] if "=" not in word]
     assert " ".join(ports) == PORTS[cell]
 
@@ -84,8 +85,9 @@ def test_capacitors_in_the_blocks_follow_the_corner():
                 assert "wire_scale" in line or "load" in line.lower(), line
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending, device_budget): the deck holds 479 FinFETs, "
-                   "the divider (127) and the ring's bank and fine units (192) over their shares")
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending, device_budget): the deck holds 620 FinFETs, "
+                   "the pulse generator's two edge copies, the divider (127), the ring's bank and fine units "
+                   "(192) and the 30 dummy gates that even the ring's loads")
 def test_the_transistor_deck_stays_within_its_device_budget(netlists):
     """The architecture's simulation budget: about 400 FinFET instances in the whole deck."""
     def count(cell, seen=()):
@@ -107,3 +109,46 @@ def test_the_transistor_deck_stays_within_its_device_budget(netlists):
     total = count("kokinj")
     print(f"FinFET instances in the whole deck: {total}")
     assert total <= 400
+
+
+RING_NODES = ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3")
+
+
+def gate_loads(netlists):
+    """Per ring node of the whole deck: the (model, fins) of every device gate on it, through the
+    cells that blocks/kokinj.spice instantiates on the ring and its own dummy devices."""
+    cells = {name: block for blocks in netlists.values() for name, block in blocks.items()}
+    top = re.search(r"(?ims)^\.subckt\s+kokinj\b.*?^\.ends", (ROOT / "blocks" / "kokinj.spice").read_text())[0]
+    loads = {node: [] for node in RING_NODES}
+    for line in subckt_lines(top):
+        words = [word for word in line.split() if "=" not in word]
+        if line[0] in "Nn" and words[2] in loads:
+            loads[words[2]].append((words[5].lower(), re.search(r"nfin=(\d+)", line)[1]))
+        elif line[0] in "Xx" and words[-1].lower() in ("bbpd", "div", "outbuf"):
+            block = cells[words[-1].lower()]
+            ports = [w for w in block.replace("\n+", " ").split("\n")[0].split()[2:] if "=" not in w]
+            for port, net in zip(ports, words[1:-1]):
+                if net not in loads:
+                    continue
+                for inner in subckt_lines(block):
+                    parts = inner.split()
+                    if re.search(r"\s[np]mos_\w+", inner) and parts[2] == port:
+                        loads[net].append((parts[5].lower(), re.search(r"nfin=(\d+)", inner)[1]))
+    return {node: sorted(found) for node, found in loads.items()}
+
+
+def test_every_ring_node_carries_the_same_gate_load(netlists):
+    loads = gate_loads(netlists)
+    assert loads["p3"] and loads["p2"], "the detector and the divider sit on p3 and p2"
+    for node in RING_NODES:
+        assert loads[node] == loads["p0"], f"{node}: {loads[node]} against p0: {loads['p0']}"
+
+
+def test_the_gate_load_check_sees_a_missing_dummy(netlists, monkeypatch):
+    text = (ROOT / "blocks" / "kokinj.spice").read_text()
+    dummy = next(line for line in text.split("\n") if re.match(r"N\S+ \S+ n3 ", line))
+    real = Path.read_text
+    monkeypatch.setattr(Path, "read_text", lambda self, *a, **k: real(self, *a, **k).replace(dummy + "\n", "")
+                        if self.name == "kokinj.spice" else real(self, *a, **k))
+    loads = gate_loads(netlists)
+    assert loads["n3"] != loads["p0"]

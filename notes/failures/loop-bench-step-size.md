@@ -32,3 +32,7 @@ first deck (injection off, codes at the range's ends) stopped at tt at the secon
 ("timestep too small" on `ref_in`). The decks went back to the ideal source at 50 % duty with 50 ps
 edges, with which every deck of the bench ran at tt and ss; the source impedance and the 49 % duty
 are listed as open.
+
+**Closed.** Both open items had one cause, the default charge tolerance, which left the step
+control off (notes/failures/loop-bench-charge-tolerance.md). With `chgtol=1e-17` the decks run at
+ff and through the 50 ohm source at 49 % duty, at a 5 ps largest step.
