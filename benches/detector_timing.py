@@ -1,26 +1,3 @@
-"""Detector timing and output-buffer duty for kokinj's blocks bench, from transistor decks.
-
-The blocks bench calls, with a Session of this run and corner:
-
-    from detector_timing import measure_bbpd, measure_outbuf_duty, measure_outbuf_oe, measure_div, measure_div_hop
-    bbpd = measure_bbpd(session)            # dict, see measure_bbpd
-    duty = measure_outbuf_duty(session, range(1, 33))
-    gate = measure_outbuf_oe(session)       # runts when oe switches
-    div = measure_div(session)              # ratios, power, highest clk frequency
-    hop = measure_div_hop(session)          # N changed at instants across the division cycle
-
-They run the decks benches/bbpd_*.sp, benches/outbuf_*.sp and benches/div_*.sp on the leaf cells of
-the session's netlist; each takes wire_scale (1, or 2 for the doubled-wire-load run). Mismatch is a
-threshold shift `delvtrand` on every device of a generated copy of the cell
-(ASAP7 has no mismatch models): Gaussian, sigma 15 mV / sqrt(nfin), from a fixed seed per copy.
-Every figure comes from a simulation of this call; a failed simulation or .meas raises
-SimulationFailed, and nothing is replaced by a default.
-
-From the command line (one corner, one folder of your own):
-
-    python3 benches/detector_timing.py --corner ss --folder build/dev/NAME/ss [bbpd] [outbuf]
-"""
-
 import argparse
 import math
 import random
@@ -137,23 +114,25 @@ def _bbpd_null(session, pol, ftap="4g", tedge="25p", tag=""):
     return dnull * 1e-12, dly * 1e-12
 
 
-def _bbpd_mismatch(session, seeds, center, span=1.2e-12, eps=0.05e-12):
+def _bbpd_mismatch(session, seeds, center, span=0.8e-12, eps=0.05e-12):
     """Nulls of mismatched copies (s), all in one deck on the same ideal taps (pol 0)."""
     netlist = _netlist(session)
     text = _deck("bbpd_offset.sp")
-    inst = "Xdut clk inp inn qp qn early vdd 0 bbpd"
+    inst = ("Xdut clk sel inp inn qp qn early early_f vdd 0 bbpd\nCearly early 0 {1f*cap_scale*wire_scale}\n"
+            "Cearlyf early_f 0 {1f*cap_scale*wire_scale}")
     if inst not in text:
-        raise SimulationFailed("bbpd_offset.sp: instance line not found")
+        raise SimulationFailed("bbpd_offset.sp: instance lines not found")
     cells, lines, meas = [], [], []
     for seed in seeds:
         cells.append(mismatch_copy(netlist, "bbpd", seed, f"s{seed}"))
-        lines.append(f"Xdut{seed} clk inp inn qp qn early{seed} vdd 0 bbpd_s{seed}\n"
-                     f"Cearly{seed} early{seed} 0 {{1f*cap_scale*wire_scale}}")
+        lines.append(f"Xdut{seed} clk sel inp inn qp qn early{seed} earlyf{seed} vdd 0 bbpd_s{seed}\n"
+                     f"Cearly{seed} early{seed} 0 {{1f*cap_scale*wire_scale}}\n"
+                     f"Cearlyf{seed} earlyf{seed} 0 {{1f*cap_scale*wire_scale}}")
         meas.append(f".meas tran ef{seed} find v(early{seed}) at={{tev0 + per/2}}\n"
                     f".meas tran el{seed} find v(early{seed}) at={{tev0 + (nev - 0.5)*per}}\n"
                     f".meas tran tf{seed} when v(early{seed})={{vdd/2}} rise=last\n"
                     f".meas tran dn{seed} param='(dstart + eps*(floor((tf{seed} - tev0)/per) - 0.5))*1e12'")
-    body = text.replace(inst + "\nCearly early 0 {1f*cap_scale*wire_scale}", "\n".join(lines))
+    body = text.replace(inst, "\n".join(lines))
     body = re.sub(r"(?m)^\.meas.*\n?", "", body)
     body = body.replace(".end", "\n".join(meas) + "\n.end")
     # the copies go in front of the deck's body (after its title line)
@@ -171,9 +150,95 @@ def _bbpd_mismatch(session, seeds, center, span=1.2e-12, eps=0.05e-12):
     return nulls
 
 
-def _bbpd_delay(session, dnull, dd, name, may_fail=()):
-    return session.run(BENCHES / "bbpd_delay.sp", {"dnull": f"{dnull * 1e12:.4f}p", "dd": dd}, name=name,
-                       may_fail=may_fail)
+def bbpd_nulls(session, wire_scale=1):
+    """The detector's nulls (s, clk 50 % minus tap crossing) at a rising and a falling crossing of inp,
+    ideal 4 GHz taps."""
+    session = _WireScaled(session, wire_scale)
+    return _bbpd_null(session, 0)[0], _bbpd_null(session, 1)[0]
+
+
+R_SIGNS = (1, 0, 1, 0)   # rising-edge decisions of cycles 0..3 in bbpd_delay.sp (1 = early)
+F_SIGNS = (1, 1, 0, 0)   # falling-edge decisions
+STEER_SETTLE = 0.3e-9    # s, from a decision's clk edge to the first instant its output is judged
+
+
+def _rising(t, v, level):
+    """Rising crossings of v through level, linearly interpolated."""
+    out = []
+    for i in range(1, len(t)):
+        if v[i - 1] < level <= v[i]:
+            out.append(t[i - 1] + (level - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1]))
+    return out
+
+
+def _at(t, v, when):
+    """v at time `when`, linearly interpolated (t ascending)."""
+    lo, hi = 0, len(t) - 1
+    if not t[lo] <= when <= t[hi]:
+        raise SimulationFailed(f"no waveform at {when:.4g} s")
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        lo, hi = (mid, hi) if t[mid] <= when else (lo, mid)
+    if t[hi] == t[lo]:
+        return v[lo]
+    return v[lo] + (v[hi] - v[lo]) * (when - t[lo]) / (t[hi] - t[lo])
+
+
+def steering(t, clk, sel, early_r, early_f, vdd, r_signs=R_SIGNS, f_signs=F_SIGNS, settle=STEER_SETTLE):
+    """Judge the two held decisions of a bbpd_delay.sp waveform.
+
+    Each clk rising edge is one decision: taken while sel is high it belongs to early_r, while low to
+    early_f; the k-th decision of an edge must read r_signs[k % len] (f_signs) from `settle` after its
+    clk edge until the next decision of the same edge, while the other output keeps its own.
+    Returns events (decisions judged), wrong (judged stretches whose level is wrong, on either output),
+    glitch_mv (largest excursion of an output from its held level over those stretches, mV), and
+    order_ok (1 when the decisions alternate r, f, r, ... as the deck makes them)."""
+    if not (len(t) == len(clk) == len(sel) == len(early_r) == len(early_f)) or len(t) < 10:
+        raise SimulationFailed("bbpd steering: waveform columns missing or of unequal length")
+    edges = _rising(t, clk, vdd / 2)
+    if len(edges) < 4:
+        raise SimulationFailed(f"bbpd steering: {len(edges)} clk edges, at least 4 needed")
+    kinds = ["r" if _at(t, sel, e) > vdd / 2 else "f" for e in edges]
+    order_ok = all(k == ("r" if i % 2 == 0 else "f") for i, k in enumerate(kinds))
+    wave = {"r": early_r, "f": early_f}
+    signs = {"r": r_signs, "f": f_signs}
+    count = {"r": 0, "f": 0}
+    wrong, glitch, events = 0, 0.0, 0
+    for i, (edge, kind) in enumerate(zip(edges, kinds)):
+        expected = signs[kind][count[kind] % len(signs[kind])]
+        count[kind] += 1
+        following = [e for e, k in zip(edges[i + 1:], kinds[i + 1:]) if k == kind]
+        stop = following[0] if following else t[-1]
+        start = edge + settle
+        if start >= stop:
+            raise SimulationFailed("bbpd steering: decisions closer than the settling time")
+        level = expected * vdd
+        v = wave[kind]
+        stretch = [v[j] for j in range(len(t)) if start <= t[j] <= stop]
+        if not stretch:
+            raise SimulationFailed("bbpd steering: no samples between two decisions")
+        worst = max(abs(x - level) for x in stretch)
+        glitch = max(glitch, worst)
+        wrong += 1 if worst > vdd / 2 else 0
+        events += 1
+    return {"events": events, "wrong": wrong, "glitch_mv": glitch * 1e3, "order_ok": 1.0 if order_ok else 0.0}
+
+
+def read_steering(path, vdd):
+    """steering() on a bbpd_delay.txt file (wrdata: time, clk, time, sel, time, early_r, time, early_f)."""
+    rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if not rows or any(len(r) != 8 for r in rows):
+        raise SimulationFailed(f"{path}: expected 8 columns (time and value of clk, sel, early_r, early_f)")
+    cols = list(zip(*[[float(x) for x in r] for r in rows]))
+    return steering(cols[0], cols[1], cols[3], cols[5], cols[7], vdd)
+
+
+def _bbpd_delay(session, dnull, name, **params):
+    """bbpd_delay.sp at dnull (s); returns its figures and the steering judgement of its waveform."""
+    figures = session.run(BENCHES / "bbpd_delay.sp", {"dnull": f"{dnull * 1e12:.4f}p"} | params, name=name)
+    wave = Path(session.folder) / f"{name}.txt"
+    (Path(session.folder) / "bbpd_delay.txt").replace(wave)
+    return figures, read_steering(wave, session.corner.vdd)
 
 
 def measure_bbpd(session, seeds=range(1, 33), wire_scale=1):
@@ -189,11 +254,18 @@ def measure_bbpd(session, seeds=range(1, 33), wire_scale=1):
       offset_sigma_ps        sigma of the nulls over the seeds (latch offset through the tap slope)
       offset_sigma_mv        the same as an input-referred differential voltage at the 4 GHz slope
       timing_error_ps        |polarity_skew| + |offset_mean| + 3 offset_sigma (against 2.6 ps)
-      dly_rise_ps, dly_fall_ps   clk to early (50 %), 10 ps from the null (0.5 V differential)
-      dly_1p_ps              the slower of the two, 1 ps from the null
-      dly_null_ps            clk to early for the fine vernier event that crossed the null, within
+      dly_rise_ps, dly_fall_ps   clk to early_r (50 %), 10 ps from the null (0.5 V differential)
+      dlyf_rise_ps, dlyf_fall_ps the same for early_f
+      dly_1p_ps              the slowest of the four, 1 ps from the null
+      dly_null_ps            clk to early_r for the fine vernier event that crossed the null, within
                              0.02 ps (1 mV) of it: the metastable case, still decided while clk is high
-      power_uw, qkick_fc     supply power at 250 MHz, kickback charge into one tap per sample
+      steer_events, steer_wrong, steer_glitch_mv, steer_order_ok
+                             decisions at both reference edges with known alternating signs, both
+                             crossing polarities, sel changing 0.5 ns after each event (clk still high)
+                             and 10 ps before it: decisions judged, stretches where early_r or early_f
+                             held a wrong level, the largest excursion of a held output, and 1 when
+                             every run's decisions came in the deck's order
+      power_uw, qkick_fc     supply power at both edges of 250 MHz, kickback charge into one tap
     """
     session = _WireScaled(session, wire_scale)
     seeds = list(seeds)
@@ -216,11 +288,22 @@ def measure_bbpd(session, seeds=range(1, 33), wire_scale=1):
         "dly_null_ps": max(dly_r, dly_f) * 1e12,
     }
     out["timing_error_ps"] = abs(out["polarity_skew_ps"]) + abs(out["offset_mean_ps"]) + 3 * out["offset_sigma_ps"]
-    nominal = _bbpd_delay(session, center, "10p", "bbpd_delay")
-    out["dly_rise_ps"], out["dly_fall_ps"], out["power_uw"], out["qkick_fc"] = _need(
-        nominal, "dly_rise_ps", "dly_fall_ps", "power_uw", "qkick_fc")
-    near = _bbpd_delay(session, center, "1p", "bbpd_delay_1p")
-    out["dly_1p_ps"] = max(_need(near, "dly_rise_ps", "dly_fall_ps"))
+    steer = []
+    for pol, tsel, null in ((0, "500p", rise), (1, "500p", fall), (0, "1.99n", rise), (1, "1.99n", fall)):
+        figures, judged = _bbpd_delay(session, null, f"bbpd_delay_p{pol}_{tsel.replace('.', '')}",
+                                      pol=pol, tsel=tsel, dd="10p")
+        steer.append(judged)
+        if pol == 0 and tsel == "500p":
+            out["dly_rise_ps"], out["dly_fall_ps"], out["dlyf_rise_ps"], out["dlyf_fall_ps"], out["power_uw"], \
+                out["qkick_fc"] = _need(figures, "dly_rise_ps", "dly_fall_ps", "dlyf_rise_ps", "dlyf_fall_ps",
+                                        "power_uw", "qkick_fc")
+    near, judged = _bbpd_delay(session, rise, "bbpd_delay_1p", pol=0, dd="1p")
+    steer.append(judged)
+    out["dly_1p_ps"] = max(_need(near, "dly_rise_ps", "dly_fall_ps", "dlyf_rise_ps", "dlyf_fall_ps"))
+    out["steer_events"] = sum(s["events"] for s in steer)
+    out["steer_wrong"] = sum(s["wrong"] for s in steer)
+    out["steer_glitch_mv"] = max(s["glitch_mv"] for s in steer)
+    out["steer_order_ok"] = min(s["order_ok"] for s in steer)
     return out
 
 
@@ -440,7 +523,7 @@ def measure_div_hop(session, pairs=((8, 16), (15, 16), (8, 15), (10, 13), (12, 1
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser = argparse.ArgumentParser(description="Detector, output buffer and divider figures at one corner.")
     parser.add_argument("what", nargs="*", default=["bbpd", "outbuf", "div"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", type=Path)

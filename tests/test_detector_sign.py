@@ -1,0 +1,135 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import detector_sign as ds  # noqa: E402
+from simulate import SimulationFailed  # noqa: E402
+
+VDD = 0.7
+F_TAP = 4e9
+TREF = 4e-9
+
+
+def test_frequency_of_a_known_tone():
+    t = np.arange(0, 6e-9, 1e-12)
+    vd = np.sin(2 * np.pi * 4.012e9 * t + 0.3)
+    assert ds.frequency(t, vd, 1e-9, 5e-9) == pytest.approx(4.012e9, rel=1e-5)
+    with pytest.raises(SimulationFailed):
+        ds.frequency(t, vd, 1e-9, 1.3e-9)
+
+
+def locked_wave(lead_r=3e-12, lead_f=-4e-12, early_r=1, early_f=0, ncyc=4, swap=False):
+    """A locked ring's main tap (p3 - n3 at 4 GHz) with smp at each reference edge, lead_r / lead_f
+    after a tap crossing, the pulse 40 ps after smp, and the two held outputs."""
+    t = np.arange(0, ncyc * TREF + 0.5e-9, 0.2e-12)
+    phase = 2 * np.pi * F_TAP * t
+    wave = {"t": t, "p3": 0.3 + 0.3 * np.sin(phase), "n3": 0.3 - 0.3 * np.sin(phase),
+            "p0": 0.3 + 0.3 * np.sin(phase - 0.7), "n0": 0.3 - 0.3 * np.sin(phase - 0.7)}
+    smp, pulse, sel = np.zeros_like(t), np.zeros_like(t), np.zeros_like(t)
+    er, ef = np.zeros_like(t), np.zeros_like(t)
+    for k in range(ncyc):
+        # tap crossings sit at multiples of 125 ps; the reference edges on crossings 8k*... apart
+        tr = k * TREF + 1e-9 + lead_r
+        tf = k * TREF + 3e-9 + lead_f
+        for ts in (tr, tf):
+            smp[(t >= ts) & (t < ts + 80e-12)] = VDD
+            pulse[(t >= ts + 40e-12) & (t < ts + 90e-12)] = VDD
+        sel[(t >= tr - 0.5e-9) & (t < tf - 0.5e-9)] = VDD
+        er[t >= tr + 60e-12] = early_r * VDD
+        ef[t >= tf + 60e-12] = early_f * VDD
+    # start-up: the other level before the first decision
+    er[t < 1e-9] = (1 - early_r) * VDD
+    ef[t < 3e-9] = (1 - early_f) * VDD
+    if swap:
+        er, ef = ef, er
+    wave |= {"smp": smp, "pulse": pulse, "sel": sel, "early_r": er, "early_f": ef}
+    return wave
+
+
+def test_decisions_read_timing_and_signs_per_edge():
+    rows = ds.decisions(locked_wave(), VDD, 0.0)
+    r = ds.edge_summary(rows, "r")
+    f = ds.edge_summary(rows, "f")
+    assert r["smp_to_cross_ps"] == pytest.approx(3.0, abs=0.15)
+    assert f["smp_to_cross_ps"] == pytest.approx(-4.0, abs=0.15)
+    assert r["smp_to_pulse_ps"] == pytest.approx(40.0, abs=1.0)
+    assert (r["early_frac"], f["early_frac"]) == (1.0, 0.0)
+    assert r["decisions"] == 3 and f["decisions"] == 3
+
+
+def test_swapped_outputs_swap_the_signs():
+    rows = ds.decisions(locked_wave(swap=True), VDD, 0.0)
+    assert (ds.edge_summary(rows, "r")["early_frac"], ds.edge_summary(rows, "f")["early_frac"]) == (0.0, 1.0)
+
+
+def test_the_crossing_polarity_is_reported():
+    rows = ds.decisions(locked_wave(), VDD, 0.0)
+    # at 1 ns the tap pair crosses rising (sin phase 8 pi); at 3 ns too
+    assert ds.edge_summary(rows, "r")["cross_sense"] == 1
+    rows = ds.decisions(locked_wave(lead_r=128e-12), VDD, 0.0)
+    assert ds.edge_summary(rows, "r")["cross_sense"] == -1
+
+
+def test_an_edge_without_decisions_fails():
+    wave = locked_wave()
+    wave["sel"] = np.full_like(wave["t"], VDD)
+    rows = ds.decisions(wave, VDD, 0.0)
+    with pytest.raises(SimulationFailed):
+        ds.edge_summary(rows, "f")
+    wave["smp"] = np.zeros_like(wave["t"])
+    with pytest.raises(SimulationFailed):
+        ds.decisions(wave, VDD, 0.0)
+
+
+def test_pulsegen_ports_pick_the_instance():
+    netlist = ".subckt pulsegen " + " ".join(ds.DUAL_PORTS[:20]) + "\n+ " + " ".join(ds.DUAL_PORTS[20:]) + "\n.ends\n"
+    ports = ds.subckt_ports(netlist, "pulsegen")
+    line, dual = ds.pulsegen_lines(ports)
+    assert dual and " smp sel rclk " in line
+    line, dual = ds.pulsegen_lines(ds.SINGLE_PORTS)
+    assert not dual and "Vsel sel 0 {vdd}" in line
+    with pytest.raises(SimulationFailed):
+        ds.pulsegen_lines(ds.SINGLE_PORTS[:-1])
+    with pytest.raises(SimulationFailed):
+        ds.subckt_ports(netlist, "nokit")
+
+
+def test_deck_text_places_the_instance_and_the_transient():
+    text = ds.deck_text("Xpulse a b pulsegen", 28e-9)
+    assert "PULSEGEN_INSTANCE" not in text and "Xpulse a b pulsegen" in text
+    assert "tran 3.0000e-12 2.800000e-08" in text and "wrdata detector_sign.txt v(p0)" in text
+
+
+def test_read_wave_refuses_missing_columns(tmp_path):
+    path = tmp_path / "w.txt"
+    np.savetxt(path, np.zeros((200, 2 * len(ds.WAVE) - 2)))
+    with pytest.raises(SimulationFailed):
+        ds.read_wave(path)
+    np.savetxt(path, np.zeros((200, 2 * len(ds.WAVE))))
+    assert set(ds.read_wave(path)) == set(ds.WAVE) | {"t"}
+
+
+def test_find_codes_on_a_model_ring(monkeypatch):
+    # period linear in the load, 1.9 % a bank code near 4 GHz
+    def model(bank, fine):
+        return 1 / (0.2e-9 + 0.0045e-9 * (bank + fine / ds.FINE_PER_BANK))
+
+    monkeypatch.setattr(ds, "free_runs", lambda session, instance, codes, name: [model(*c) for c in codes])
+    targets = [4e9 * 1.003, 4e9, 4e9 * 0.997]
+    codes, search = ds.find_codes(None, "", targets)
+    for f in targets:
+        assert model(*codes[f]) == pytest.approx(f, rel=2e-4)
+    assert codes[targets[0]][1] < codes[targets[1]][1] < codes[targets[2]][1]
+    codes_rev, _ = ds.find_codes(None, "", targets[::-1])
+    assert codes_rev == codes
+
+
+def test_find_codes_out_of_range_fails(monkeypatch):
+    monkeypatch.setattr(ds, "free_runs", lambda session, instance, codes, name: [3e9 for _ in codes])
+    with pytest.raises(SimulationFailed):
+        ds.find_codes(None, "", [4e9])
