@@ -20,12 +20,12 @@ OFFSET = 0.003            # the ring's free-running offset in the sign runs, fas
 TSTEP = 3e-12             # largest time step, as the whole deck's (the reference edge needs it)
 T_FREE = (2.5e-9, 5e-9)   # free runs (injection off): frequency measured over this span
 T_ON = 0.05e-9            # injected runs: en rises before the first reference edge
-LOCK_CYCLES = 7           # reference cycles of an injected run (about 7 minutes at tt)
+LOCK_CYCLES = 6           # reference cycles of an injected run (about 7 minutes at tt)
 JUDGE_CYCLES = 3          # the last ones, judged
 FINE_FULL = 1023
 FINE_PER_BANK = 460       # fine LSBs in one bank code's load, by design (2.3 aF against 1.05 fF a node)
 TRIM_PROBE = {6: (16, 48), 4: (4, 12)}  # two trim codes that place the null, by trim width
-WAVE = ["p0", "n0", "p3", "n3", "smp", "sel", "pulse", "early_r", "early_f"]
+WAVE = ["p0", "n0", "p3", "n3", "smp", "sel", "pulse", "rclk", "early_r", "early_f"]
 
 DUAL_PORTS = ("ref w2 w1 w0 trim5 trim4 trim3 trim2 trim1 trim0 skew7 skew6 skew5 skew4 skew3 skew2 skew1 skew0 "
               "dual en pulse smp rise rclk vdd vss").split()
@@ -109,10 +109,12 @@ def decisions(wave, vdd, t_from):
     """One row per smp rising edge at or after t_from: (time, edge 'r' or 'f', crossing polarity of
     p3 - n3 nearest to it (+1 rising), smp minus that crossing (s), the first pulse edge after smp
     minus smp (s, nan if none within 0.5 ns), decision (1 early, read on the edge's own output just
-    before the next smp of the same edge; None for the last of each edge))."""
+    before the next smp of the same edge; None for the last of each edge), the next rclk edge minus
+    smp (s, when the logic samples))."""
     t = wave["t"]
     smp = rising(t, wave["smp"], vdd / 2)
     pulse = rising(t, wave["pulse"], vdd / 2)
+    rclk = rising(t, wave["rclk"], vdd / 2)
     cross, sense = crossings(t, wave["p3"] - wave["n3"])
     if len(smp) < 2 or len(cross) < 2:
         raise SimulationFailed("detector_sign: no smp edges or no tap crossings")
@@ -123,7 +125,9 @@ def decisions(wave, vdd, t_from):
         kind = "r" if np.interp(ts, t, wave["sel"]) > vdd / 2 else "f"
         j = int(np.argmin(np.abs(cross - ts)))
         after = pulse[(pulse > ts) & (pulse < ts + 0.5e-9)]
-        rows.append([ts, kind, int(sense[j]), ts - cross[j], after[0] - ts if len(after) else math.nan, None])
+        logic = rclk[(rclk > ts) & (rclk < ts + T_REF)]
+        rows.append([ts, kind, int(sense[j]), ts - cross[j], after[0] - ts if len(after) else math.nan, None,
+                     logic[0] - ts if len(logic) else math.nan])
     for i, row in enumerate(rows):
         later = [r for r in rows[i + 1:] if r[1] == row[1]]
         if later:
@@ -141,37 +145,43 @@ def edge_summary(rows, kind):
     return {"early_frac": sum(judged) / len(judged), "decisions": len(judged),
             "smp_to_cross_ps": float(np.mean([r[3] for r in mine])) * 1e12,
             "smp_to_pulse_ps": float(np.nanmean([r[4] for r in mine])) * 1e12,
+            "smp_to_rclk_ps": float(np.nanmean([r[6] for r in mine])) * 1e12,
             "cross_sense": int(round(np.mean([r[2] for r in mine])))}
 
 
 # ---- codes -------------------------------------------------------------------------------------
 
+WORKERS = 2               # ngspice runs side by side
+
+
 def free_runs(session, instance, codes, name):
-    """Free-running frequency (Hz) at each (bank, fine), two runs side by side."""
+    """Free-running frequency (Hz) at each (bank, fine), WORKERS runs side by side."""
     def one(job):
         i, (bank, fine) = job
         worker = session.worker(f"{name}_{i}")
         wave = run_deck(worker, f"{name}_{i}", {"bank": bank, "fine": fine, "ton": "1"}, T_FREE[1], instance)
         return frequency(wave["t"], wave["p0"] - wave["n0"], *T_FREE)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         return list(pool.map(one, enumerate(codes)))
 
 
-def find_codes(session, instance, targets):
+def find_codes(session, instance, targets, bank=None):
     """(bank, fine) for each target frequency, from short free runs in this deck's loading: the range's
-    two ends place the bank (period about linear in the load), then fine 0 and 1023 at that bank, the
-    fine code interpolated in period. Returns {target: (bank, fine)} and the runs' frequencies."""
+    codes (0, 0) and (32, 512) place the bank (period about linear in the load) unless a start bank is given, then fine 0
+    and 1023 at that bank, the fine code interpolated in period; the bank moves by one while the targets
+    fall outside its fine range. Returns {target: (bank, fine)} and the runs' frequencies."""
     centre = float(np.mean(targets))
-    ends = [(0, 0), (127, FINE_FULL)]
-    f_ends = free_runs(session, instance, ends, "free_ends")
-    if not (f_ends[1] < min(targets) and max(targets) < f_ends[0]):
-        raise SimulationFailed(f"{min(targets):.4g} to {max(targets):.4g} Hz is outside the ring's range "
-                               f"({f_ends[1]:.4g} to {f_ends[0]:.4g} Hz)")
-    load = [n + m / FINE_PER_BANK for n, m in ends]
-    slope = (1 / f_ends[1] - 1 / f_ends[0]) / (load[1] - load[0])
-    bank = int(min(max(round((1 / centre - 1 / f_ends[0]) / slope - 512 / FINE_PER_BANK), 0), 127))
+    if bank is None:
+        ends = [(0, 0), (32, 512)]
+        f_ends = free_runs(session, instance, ends, "free_ends")
+        if not f_ends[1] < f_ends[0] or max(targets) > f_ends[0]:
+            raise SimulationFailed(f"{max(targets):.4g} Hz is above the ring's fastest code ({f_ends[0]:.4g} Hz), "
+                                   f"or the load does not slow it ({f_ends[1]:.4g} Hz at (32, 512))")
+        load = [n + m / FINE_PER_BANK for n, m in ends]
+        slope = (1 / f_ends[1] - 1 / f_ends[0]) / (load[1] - load[0])
+        bank = int(min(max(round((1 / centre - 1 / f_ends[0]) / slope - 512 / FINE_PER_BANK), 0), 127))
     seen = {}
-    for _ in range(4):
+    for _ in range(6):
         f_lo, f_hi = free_runs(session, instance, [(bank, 0), (bank, FINE_FULL)], f"free_b{bank}")
         seen[bank] = (f_lo, f_hi)
         if f_hi <= min(targets) and max(targets) <= f_lo:
@@ -191,72 +201,120 @@ def find_codes(session, instance, targets):
 
 # ---- the injected runs -------------------------------------------------------------------------
 
-def injected_run(session, instance, name, bank, fine, trim, dual):
+def injected_run(session, instance, name, bank, fine, trim, skew, dual, both_edges):
+    """One injected run; figures of the judged cycles per edge. both_edges: the pulse generator has a
+    falling-edge smp (its decisions go to early_f), whether or not dual enables the falling pulse."""
     tstop = T_ON + LOCK_CYCLES * T_REF
-    wave = run_deck(session, name, {"bank": bank, "fine": fine, "trim": trim, "dual": dual,
+    wave = run_deck(session, name, {"bank": bank, "fine": fine, "trim": trim, "skew": skew, "dual": dual,
                                     "ton": f"{T_ON:.4e}"}, tstop, instance)
     vdd = session.corner.vdd
     judged_from = tstop - JUDGE_CYCLES * T_REF - 0.5 * T_REF
     f_lock = frequency(wave["t"], wave["p0"] - wave["n0"], tstop - JUDGE_CYCLES * T_REF, tstop)
     rows = decisions(wave, vdd, judged_from)
     out = {"f_locked_offset_ppm": (f_lock / (RATIO * F_REF) - 1) * 1e6}
-    kinds = ("r", "f") if dual else ("r",)
-    for kind in kinds:
+    for kind in ("r", "f") if both_edges else ("r",):
         out |= {f"{k}_{kind}": v for k, v in edge_summary(rows, kind).items()}
     return out
 
 
-def run_corner(session, confirm=True):
+SKEW_MID = 128
+SKEW_PROBE = 32           # the second neutral probe's skew code lies this far above the middle
+
+
+def neutral_codes(e_a, e_b, t_a, t_b, skew_b):
+    """Trim and skew codes that put each edge's smp on the detector's null, from two neutral probes
+    (ring at exactly N f_ref, falling pulse off): e_a, e_b are (rising, falling) sampling errors in ps
+    (positive: smp after the null) at (trim t_a, skew SKEW_MID) and (t_b, skew_b). The trim moves both
+    edges' smp alike; the skew moves the falling edge's alone (a larger code later). Returns the trim
+    step, skew step (ps a code), the trim and skew codes and their residual errors."""
+    if t_a == t_b or skew_b == SKEW_MID or e_a[0] == e_b[0]:
+        raise SimulationFailed("the two probes do not tell the trim's and the skew's steps apart")
+    trim_step = (e_b[0] - e_a[0]) / (t_b - t_a)
+    skew_step = ((e_b[1] - e_a[1]) - trim_step * (t_b - t_a)) / (skew_b - SKEW_MID)
+    if skew_step <= 0:
+        raise SimulationFailed(f"a larger skew code does not delay the falling smp ({skew_step:.3g} ps a code)")
+    trim = t_a - e_a[0] / trim_step
+    e_f = e_a[1] + (round(trim) - t_a) * trim_step
+    skew = SKEW_MID - e_f / skew_step
+    return {"trim_step_ps": trim_step, "skew_step_ps": skew_step, "trim": round(trim), "skew": round(skew),
+            "residual_r_ps": e_a[0] + (round(trim) - t_a) * trim_step,
+            "residual_f_ps": e_f + (round(skew) - SKEW_MID) * skew_step}
+
+
+def run_corner(session, confirm=False, bank=None, probe_trim=32, steps=None):
+    """The P1 sign test at the session's corner. steps: (trim, skew) ps a code measured at another
+    corner, for one neutral probe instead of two (the codes are then an estimate)."""
     netlist = Path(session.netlist).read_text()
-    ports = subckt_ports(netlist, "pulsegen")
-    instance, dual = pulsegen_lines(ports)
-    trim_bits = 6 if dual else 4
+    instance, both = pulsegen_lines(subckt_ports(netlist, "pulsegen"))
+    trim_bits = 6 if both else 4
     f0 = RATIO * F_REF
     targets = [f0 * (1 + OFFSET), f0, f0 * (1 - OFFSET)]
-    codes, search = find_codes(session, instance, targets)
+    codes, search = find_codes(session, instance, targets, bank)
     fast, exact, slow = (codes[f] for f in targets)
     rise, fall = bbpd_nulls(session.worker("nulls"))
     null = {1: rise, -1: fall}
 
     def injected(jobs):
         def one(job):
-            name, code, trim = job
-            return injected_run(session.worker(name), instance, name, *code, trim, int(dual))
-        with ThreadPoolExecutor(max_workers=2) as pool:
+            name, code, trim, skew, dual = job
+            return injected_run(session.worker(name), instance, name, *code, trim, skew, dual, both)
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             return list(pool.map(one, jobs))
 
-    def error_ps(res):
-        """The rising-edge sampling instant against the detector's null (positive: samples after it)."""
-        return res["smp_to_cross_ps_r"] - null[res["cross_sense_r"]] * 1e12
+    def errors_ps(res):
+        """Each edge's sampling instant against the detector's null (positive: samples after it)."""
+        return tuple(res[f"smp_to_cross_ps_{k}"] - null[res[f"cross_sense_{k}"]] * 1e12
+                     for k in (("r", "f") if both else ("r",)))
 
-    t_a, t_b = TRIM_PROBE[trim_bits]
-    probe = injected([(f"neutral_t{t_a}", exact, t_a), (f"neutral_t{t_b}", exact, t_b)])
-    e_a, e_b = error_ps(probe[0]), error_ps(probe[1])
-    if e_a == e_b:
-        raise SimulationFailed("trim does not move smp against the ring")
-    step = (e_b - e_a) / (t_b - t_a)
-    trim = int(min(max(round(t_a - e_a / step), 0), 2 ** trim_bits - 1))
     f_lo, f_hi = search["f_fine0_hz"], search["f_fine1023_hz"]
 
     def free_pct(fine):
         """The free-running offset at a fine code, interpolated in period between fine 0 and 1023."""
         return (1 / (1 / f_lo + fine / FINE_FULL * (1 / f_hi - 1 / f_lo)) / f0 - 1) * 100
 
-    out = {"pulsegen_dual": int(dual), "bank": search["bank"], "fine_fast": fast[1], "fine_exact": exact[1],
+    out = {"pulsegen_dual": int(both), "bank": search["bank"], "fine_fast": fast[1], "fine_exact": exact[1],
            "fine_slow": slow[1], "free_fast_pct": free_pct(fast[1]), "free_exact_pct": free_pct(exact[1]),
-           "free_slow_pct": free_pct(slow[1]), "trim_step_ps": step, f"null_error_t{t_a}_ps": e_a, f"null_error_t{t_b}_ps": e_b,
-           "trim_neutral": trim, "null_error_neutral_ps": e_a + (trim - t_a) * step}
+           "free_slow_pct": free_pct(slow[1])}
+    # neutral probes: rising pulse only (the falling smp still fires), ring at exactly N f_ref
+    if steps is None:
+        t_a, t_b = TRIM_PROBE[trim_bits]
+        skew_b = SKEW_MID + SKEW_PROBE
+        probe = injected([(f"neutral_t{t_a}", exact, t_a, SKEW_MID, 0), (f"neutral_t{t_b}_s{skew_b}", exact, t_b, skew_b, 0)])
+        e_a, e_b = errors_ps(probe[0]), errors_ps(probe[1])
+        out |= {f"null_error_r_t{t_a}_ps": e_a[0], f"null_error_r_t{t_b}_ps": e_b[0]}
+        if both:
+            found = neutral_codes(e_a, e_b, t_a, t_b, skew_b)
+            out |= {f"null_error_f_t{t_a}_ps": e_a[1], f"null_error_f_t{t_b}_s{skew_b}_ps": e_b[1]}
+        else:
+            step = (e_b[0] - e_a[0]) / (t_b - t_a)
+            found = {"trim_step_ps": step, "trim": round(t_a - e_a[0] / step), "skew": SKEW_MID}
+            found["residual_r_ps"] = e_a[0] + (found["trim"] - t_a) * step
+    else:
+        t_a = probe_trim
+        e_a = errors_ps(injected([(f"neutral_t{t_a}", exact, t_a, SKEW_MID, 0)])[0])
+        trim_step, skew_step = steps
+        trim = round(t_a - e_a[0] / trim_step)
+        found = {"trim_step_ps": trim_step, "trim": trim, "residual_r_ps": e_a[0] + (trim - t_a) * trim_step,
+                 "steps_given": 1}
+        if both:
+            e_f = e_a[1] + (trim - t_a) * trim_step
+            found |= {"skew_step_ps": skew_step, "skew": round(SKEW_MID - e_f / skew_step)}
+            found["residual_f_ps"] = e_f + (found["skew"] - SKEW_MID) * skew_step
+        out |= {f"null_error_r_t{t_a}_ps": e_a[0]} | ({f"null_error_f_t{t_a}_ps": e_a[1]} if both else {})
+    trim = int(min(max(found["trim"], 0), 2 ** trim_bits - 1))
+    skew = int(min(max(found["skew"], 0), 255))
+    out |= {k: v for k, v in found.items() if k not in ("trim", "skew")} | {"trim_neutral": trim, "skew_neutral": skew}
     if confirm:
-        other = trim + 1 if e_a + (trim - t_a) * step > 0 else trim - 1
-        other = min(max(other, 0), 2 ** trim_bits - 1)
-        check = injected([(f"neutral_t{trim}", exact, trim), (f"neutral_t{other}", exact, other)])
-        out |= {"confirm_trim": trim, "confirm_early_r": check[0]["early_frac_r"],
-                "confirm_other_trim": other, "confirm_other_early_r": check[1]["early_frac_r"]}
-    signs = injected([("fast", fast, trim), ("slow", slow, trim)])
+        other = min(max(trim + (1 if found["residual_r_ps"] > 0 else -1), 0), 2 ** trim_bits - 1)
+        check = injected([(f"neutral_t{trim}", exact, trim, skew, 0), (f"neutral_t{other}", exact, other, skew, 0)])
+        out |= {"confirm_early_r": check[0]["early_frac_r"], "confirm_other_trim": other,
+                "confirm_other_early_r": check[1]["early_frac_r"]}
+    dual = int(both)
+    signs = injected([("fast", fast, trim, skew, dual), ("slow", slow, trim, skew, dual)])
     for label, res in zip(("fast", "slow"), signs):
         out |= {f"{label}_{k}": v for k, v in res.items()}
     right = [signs[0]["early_frac_r"] == 1.0, signs[1]["early_frac_r"] == 0.0]
-    if dual:
+    if both:
         right += [signs[0]["early_frac_f"] == 1.0, signs[1]["early_frac_f"] == 0.0]
     out["signs_right"] = 1 if all(right) else 0
     return out
@@ -267,10 +325,18 @@ def main(argv=None):
                                                  "free-running 0.3 % fast and slow, at one corner.")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", type=Path)
-    parser.add_argument("--no-confirm", action="store_true", help="skip the two runs that confirm the trim")
+    parser.add_argument("--confirm", action="store_true", help="two more runs at the neutral trim and its neighbour")
+    parser.add_argument("--bank", type=int, help="start the bank search here instead of at the range's ends")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs side by side")
+    parser.add_argument("--steps", type=float, nargs=2, metavar=("TRIM_PS", "SKEW_PS"),
+                        help="ps a trim and a skew code, from another corner: one neutral probe instead of two")
+    parser.add_argument("--probe-trim", type=int, default=32, help="the trim code of that probe")
     args = parser.parse_args(argv)
+    globals()["WORKERS"] = args.workers
     session = Session(args.folder, Corner.from_limits(args.corner))
-    for key, value in run_corner(session, confirm=not args.no_confirm).items():
+    figures = run_corner(session, confirm=args.confirm, bank=args.bank, probe_trim=args.probe_trim,
+                         steps=args.steps)
+    for key, value in figures.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
 
 

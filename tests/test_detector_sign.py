@@ -30,7 +30,7 @@ def locked_wave(lead_r=3e-12, lead_f=-4e-12, early_r=1, early_f=0, ncyc=4, swap=
     phase = 2 * np.pi * F_TAP * t
     wave = {"t": t, "p3": 0.3 + 0.3 * np.sin(phase), "n3": 0.3 - 0.3 * np.sin(phase),
             "p0": 0.3 + 0.3 * np.sin(phase - 0.7), "n0": 0.3 - 0.3 * np.sin(phase - 0.7)}
-    smp, pulse, sel = np.zeros_like(t), np.zeros_like(t), np.zeros_like(t)
+    smp, pulse, sel, rclk = np.zeros_like(t), np.zeros_like(t), np.zeros_like(t), np.zeros_like(t)
     er, ef = np.zeros_like(t), np.zeros_like(t)
     for k in range(ncyc):
         # tap crossings sit at multiples of 125 ps; the reference edges on crossings 8k*... apart
@@ -39,6 +39,7 @@ def locked_wave(lead_r=3e-12, lead_f=-4e-12, early_r=1, early_f=0, ncyc=4, swap=
         for ts in (tr, tf):
             smp[(t >= ts) & (t < ts + 80e-12)] = VDD
             pulse[(t >= ts + 40e-12) & (t < ts + 90e-12)] = VDD
+        rclk[(t >= tr + 150e-12) & (t < tr + 1e-9)] = VDD
         sel[(t >= tr - 0.5e-9) & (t < tf - 0.5e-9)] = VDD
         er[t >= tr + 60e-12] = early_r * VDD
         ef[t >= tf + 60e-12] = early_f * VDD
@@ -47,7 +48,7 @@ def locked_wave(lead_r=3e-12, lead_f=-4e-12, early_r=1, early_f=0, ncyc=4, swap=
     ef[t < 3e-9] = (1 - early_f) * VDD
     if swap:
         er, ef = ef, er
-    wave |= {"smp": smp, "pulse": pulse, "sel": sel, "early_r": er, "early_f": ef}
+    wave |= {"smp": smp, "pulse": pulse, "sel": sel, "rclk": rclk, "early_r": er, "early_f": ef}
     return wave
 
 
@@ -58,6 +59,7 @@ def test_decisions_read_timing_and_signs_per_edge():
     assert r["smp_to_cross_ps"] == pytest.approx(3.0, abs=0.15)
     assert f["smp_to_cross_ps"] == pytest.approx(-4.0, abs=0.15)
     assert r["smp_to_pulse_ps"] == pytest.approx(40.0, abs=1.0)
+    assert r["smp_to_rclk_ps"] == pytest.approx(150.0, abs=1.0)
     assert (r["early_frac"], f["early_frac"]) == (1.0, 0.0)
     assert r["decisions"] == 3 and f["decisions"] == 3
 
@@ -133,3 +135,24 @@ def test_find_codes_out_of_range_fails(monkeypatch):
     monkeypatch.setattr(ds, "free_runs", lambda session, instance, codes, name: [3e9 for _ in codes])
     with pytest.raises(SimulationFailed):
         ds.find_codes(None, "", [4e9])
+
+
+def test_neutral_codes_from_two_probes():
+    # trim: -1.5 ps a code on both edges; skew: +0.8 ps a code on the falling edge only
+    def errors(trim, skew, e_r0=12.0, e_f0=-5.0):
+        return (e_r0 - 1.5 * (trim - 16), e_f0 - 1.5 * (trim - 16) + 0.8 * (skew - 128))
+
+    found = ds.neutral_codes(errors(16, 128), errors(48, 160), 16, 48, 160)
+    assert found["trim_step_ps"] == pytest.approx(-1.5)
+    assert found["skew_step_ps"] == pytest.approx(0.8)
+    assert found["trim"] == 24
+    assert abs(found["residual_r_ps"]) <= 0.75
+    assert abs(found["residual_f_ps"]) <= 0.4
+    assert errors(found["trim"], found["skew"])[1] == pytest.approx(found["residual_f_ps"])
+    with pytest.raises(SimulationFailed):
+        ds.neutral_codes(errors(16, 128), errors(16, 160), 16, 16 + 0, 160)
+
+
+def test_neutral_codes_refuse_a_skew_that_does_not_delay():
+    with pytest.raises(SimulationFailed):
+        ds.neutral_codes((12.0, -5.0), (-36.0, -53.0 - 10.0), 16, 48, 160)
