@@ -1,7 +1,7 @@
 * inj_curve: the ring under its bias at one (bank, fine) code, with the injection device across stage 0
 *
 * benches/ring_tuning.py (measure_injection_curve) appends the gate source (PWL: rectangular pulses at full
-* swing, 2 ps edges, one every ten output cycles or so, each placed at a chosen phase of the ring) and the transient
+* swing, 5 ps edges, one every ten output cycles or so, each placed at a chosen phase of the ring) and the transient
 * that writes the differential output of stage 0; it reads each pulse's phase from the crossings before it
 * and the phase correction from the crossings after it. Trap, at most 1/50 of the ring's period per step;
 * the pulse edges are breakpoints. The taps' blocks are stood in for by their input devices, which is the

@@ -129,6 +129,13 @@ def _isf_deck(bank, fine, kicks_pwl, vring_pwl, tstop, tmax, name):
 SCAN_BANKS = (0, 8, 16, 24, 32, 48, 64, 96)
 
 
+def codes_near_from(plan, f_hz):
+    ratio = int(round(f_hz / 250e6))
+    if ratio not in plan:
+        raise ValueError(f"no scanned codes for {f_hz / 1e9:.2f} GHz")
+    return plan[ratio]
+
+
 def codes_near(session, targets_hz, name="isf_codes"):
     """[(bank, 512), ...] with the ring near each target in its product loading: one run through SCAN_BANKS at
     fine 512, each bank placed by interpolating the period, which is about linear in the load."""
@@ -340,7 +347,10 @@ def measure_ring_noise(session, f_hz=4.0e9, kicks=32, q_fractions=(0.005, 0.01),
     frozen points, the header's noise and the frequency's sensitivity to its current, and the combined
     phase-noise coefficients. Returns a plain dict (see noise_section)."""
     started = time.time()
-    codes = codes or codes_near(session, [f_hz])[0]
+    plan = {}
+    if codes is None:
+        plan = dict(zip((8, 12, 16), codes_near(session, [2.0e9, 3.0e9, 4.0e9])))
+        codes = codes_near_from(plan, f_hz)
     isf = measure_isf(session, codes, q_fractions=q_fractions, kicks=kicks)
     noise = measure_device_noise(session, codes, isf, count=points)
     q_max = noise["c_node_f"] * isf["v_swing_v"]
@@ -371,7 +381,7 @@ def measure_ring_noise(session, f_hz=4.0e9, kicks=32, q_fractions=(0.005, 0.01),
         "hz_per_a": isf["hz_per_a"], "ring_current_a": isf["ring_current_a"], "vring_ohm": isf["vring_ohm"],
         "points": noise["points"],
         "pn_1mhz_dbc_hz": total, "pn_1mhz_ring_dbc_hz": ring, "pn_1mhz_bias_dbc_hz": header,
-        "run_minutes": (time.time() - started) / 60,
+        "run_minutes": (time.time() - started) / 60, "scanned_codes": plan,
     }
     result["phase_psd"] = phase_psd_coefficients(result)
     return result
@@ -437,7 +447,7 @@ def main(argv=None):
                 "gamma_rms_by_size", "gamma_dc_by_size", "isf_size_spread_rms", "ring_white_a2_hz",
                 "ring_flicker_a2", "ring_flicker_corner_hz", "flicker_exponent", "bias_white_a2_hz",
                 "bias_flicker_a2", "hz_per_a", "ring_current_a", "pn_1mhz_dbc_hz", "pn_1mhz_ring_dbc_hz",
-                "pn_1mhz_bias_dbc_hz", "phase_psd", "run_minutes"):
+                "pn_1mhz_bias_dbc_hz", "phase_psd", "scanned_codes", "run_minutes"):
         print(f"{key} = {r[key]}")
     out = session.folder / "noise_section.json"
     out.write_text(json.dumps({"noise": noise_section(r)}, indent=1))

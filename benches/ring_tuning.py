@@ -318,7 +318,9 @@ def codes_for(table, f_hz):
 # injection
 
 F_REF = 250e6
-PULSE_EDGE = 2e-12
+# 5 ps gate edges: with 2 ps edges and the gate loads on the ring, the transient stopped at a pulse's edge
+# ("timestep too small") at tt, ratio 8
+PULSE_EDGE = 5e-12
 
 
 def _inj_deck(bank, fine, gate_pwl, tstop, tmax, name):
@@ -334,7 +336,7 @@ def _inj_deck(bank, fine, gate_pwl, tstop, tmax, name):
 
 
 def _pulse_pwl(centres, width):
-    """Rectangular gate pulses at full swing: 50 % width `width`, 2 ps edges."""
+    """Rectangular gate pulses at full swing: 50 % width `width`, PULSE_EDGE edges."""
     pts = ["0 0"]
     for c in centres:
         a, b = c - 0.5 * width, c + 0.5 * width
@@ -409,10 +411,10 @@ def _pulse_response(xs, c, width, n, t0):
 
 
 def measure_injection_curve(session, ratio, width_ps, phases, *, codes=None, table=None, name=None,
-                            passes=3, tol=0.15, spacing=None):
+                            passes=3, tol=0.15, spacing=None, every_pass=False):
     """beta(theta) of the injection device on the ring at `ratio` (the ring near ratio x 250 MHz).
 
-    One pulse of the given width (ps, 50 % points, full swing on inj's gate, 2 ps edges) every `spacing` output
+    One pulse of the given width (ps, 50 % points, full swing on inj's gate, 5 ps edges) every `spacing` output
     cycles (the ratio unless told), each aimed at one of `phases` (radians of the output after a rising zero
     crossing of p0 - n0). Returns two arrays, one entry per phase asked for, in the loop model's convention
     (theta -= beta(theta)):
@@ -426,7 +428,8 @@ def measure_injection_curve(session, ratio, width_ps, phases, *, codes=None, tab
     ring's period and phase; then up to `passes` runs of pulses in a scrambled phase order (the ring never sees a
     steady train it could lock to), each placing pulse k with the cumulative correction that a pi-periodic
     Fourier fit to every pulse measured so far predicts for pulses 0..k-1, until every pulse lands within tol.
-    Codes: `codes` if given, else codes_for(table, ...), else find_codes."""
+    Codes: `codes` if given, else codes_for(table, ...), else find_codes. every_pass: return the pulses of
+    every pass, not only the last (each is a measurement of beta at its own theta)."""
     name = name or f"inj_r{ratio}"
     n = int(ratio)
     gap = int(spacing or n)
@@ -441,7 +444,9 @@ def measure_injection_curve(session, ratio, width_ps, phases, *, codes=None, tab
     width = float(width_ps) * 1e-12
     lead = 10e-9
     guess = 1.0 / (n * F_REF)
-    tmax = guess / 50
+    # At most 3 ps a step: with the gate loads on the ring, larger steps stop the transient at start-up
+    # ("timestep too small" at the bias's reference node).
+    tmax = min(guess / 50, 3e-12)
     session.run(_inj_deck(bank, fine, None, lead + 24 * guess, tmax, name + "_free"), name=name + "_free")
     t, (vd,) = _read_wave(session.folder / f"{name}_free_wave.txt", 1)
     xs = crossings(t, vd)
@@ -478,6 +483,8 @@ def measure_injection_curve(session, ratio, width_ps, phases, *, codes=None, tab
         if np.max(miss) < tol:
             break
         model = _beta_model(seen_t, seen_b, harmonics=3 if attempt == 0 else 5)
+    if every_pass:
+        return np.array(seen_t), np.array(seen_b)
     return theta, beta
 
 
@@ -557,10 +564,11 @@ def dual_edge_phases(count):
     return [(k * np.pi / count + (np.pi if k % 2 else 0.0)) for k in range(count)]
 
 
-def measure_injection(session, ratios=(8, 12, 16), width_ps=50.0, count=16, table=None, spacing=10, passes=2,
+def measure_injection(session, ratios=(8, 12, 16), width_ps=50.0, count=12, table=None, spacing=10, passes=2,
                       workers=2, codes=None):
-    """beta(theta) at each ratio (16 phases that fold onto 16 distinct points of the pi-periodic curve, half on
-    each crossing, 50 ps pulses unless told otherwise, a pulse every `spacing` output cycles), with the codes
+    """beta(theta) at each ratio (12 phases that fold onto 12 distinct points of the pi-periodic curve, half on
+    each crossing, 50 ps pulses unless told otherwise, a pulse every `spacing` output cycles, two passes whose
+    pulses are all kept), with the codes
     from `codes` ({ratio: (bank, fine)}) or `table` when given, `workers` ratios side by side, each in a folder
     of its own. Returns {ratio: {'codes', 'theta', 'beta', **injection_figures}}."""
     phases = dual_edge_phases(count)
@@ -574,7 +582,7 @@ def measure_injection(session, ratios=(8, 12, 16), width_ps=50.0, count=16, tabl
         else:
             code = find_codes(worker, r * F_REF, name=f"inj_r{r}_codes")[0]
         theta, beta = measure_injection_curve(worker, r, width_ps, phases, codes=code, name=f"inj_r{r}",
-                                              spacing=spacing, passes=passes, tol=0.2)
+                                              spacing=spacing, passes=passes, tol=0.2, every_pass=True)
         return r, {"codes": tuple(int(c) for c in code), "theta": theta.tolist(), "beta": beta.tolist(),
                    **injection_figures(theta, beta, r)}
 
