@@ -288,7 +288,20 @@ def measure_bbpd(session, seeds=range(1, 33), wire_scale=1):
         "dly_null_ps": max(dly_r, dly_f) * 1e12,
     }
     out["timing_error_ps"] = abs(out["polarity_skew_ps"]) + abs(out["offset_mean_ps"]) + 3 * out["offset_sigma_ps"]
-    steer = []
+    return out | _bbpd_steering(session, rise, fall)
+
+
+def measure_bbpd_steering(session, wire_scale=1):
+    """The nominal detector's decision delays, power, kickback and steering (the figures of
+    measure_bbpd without the mismatch seeds), with its nulls at a rising and a falling crossing."""
+    session = _WireScaled(session, wire_scale)
+    rise, _ = _bbpd_null(session, 0)
+    fall, _ = _bbpd_null(session, 1)
+    return {"null_rise_ps": rise * 1e12, "null_fall_ps": fall * 1e12} | _bbpd_steering(session, rise, fall)
+
+
+def _bbpd_steering(session, rise, fall):
+    out, steer = {}, []
     for pol, tsel, null in ((0, "500p", rise), (1, "500p", fall), (0, "1.99n", rise), (1, "1.99n", fall)):
         figures, judged = _bbpd_delay(session, null, f"bbpd_delay_p{pol}_{tsel.replace('.', '')}",
                                       pol=pol, tsel=tsel, dd="10p")
@@ -524,7 +537,8 @@ def measure_div_hop(session, pairs=((8, 16), (15, 16), (8, 15), (10, 13), (12, 1
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Detector, output buffer and divider figures at one corner.")
-    parser.add_argument("what", nargs="*", default=["bbpd", "outbuf", "div"])
+    parser.add_argument("what", nargs="*", default=["bbpd", "outbuf", "div"],
+                        help="bbpd, bbpd_steer (bbpd without the mismatch seeds), outbuf, div")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", type=Path)
     parser.add_argument("--seeds", type=int, default=32)
@@ -535,6 +549,8 @@ def main(argv=None):
     results = {}
     if "bbpd" in args.what:
         results.update({f"bbpd_{k}": v for k, v in measure_bbpd(session, seeds, wire_scale=args.wire_scale).items()})
+    if "bbpd_steer" in args.what:
+        results.update({f"bbpd_{k}": v for k, v in measure_bbpd_steering(session, wire_scale=args.wire_scale).items()})
     if "outbuf" in args.what:
         results.update({f"outbuf_{k}": v for k, v in measure_outbuf_duty(session, seeds, wire_scale=args.wire_scale).items()})
         results.update({f"outbuf_oe_{k}": v for k, v in measure_outbuf_oe(session, wire_scale=args.wire_scale).items()})
