@@ -181,12 +181,15 @@ def find_codes(session, instance, targets, bank=None):
         slope = (1 / f_ends[1] - 1 / f_ends[0]) / (load[1] - load[0])
         bank = int(min(max(round((1 / centre - 1 / f_ends[0]) / slope - 512 / FINE_PER_BANK), 0), 127))
     seen = {}
-    for _ in range(6):
+    for _ in range(8):
         f_lo, f_hi = free_runs(session, instance, [(bank, 0), (bank, FINE_FULL)], f"free_b{bank}")
         seen[bank] = (f_lo, f_hi)
         if f_hi <= min(targets) and max(targets) <= f_lo:
             break
-        bank = bank + (1 if max(targets) < f_hi else -1)
+        # the fine range's own slope places the next bank (period about linear in the load)
+        per_bank = (1 / f_hi - 1 / f_lo) * FINE_PER_BANK / FINE_FULL
+        move = round((1 / centre - 1 / f_lo) / per_bank - 0.5 * FINE_FULL / FINE_PER_BANK)
+        bank = bank + (move or (1 if max(targets) < f_hi else -1))
         if bank in seen or not 0 <= bank <= 127:
             raise SimulationFailed(f"no bank code holds {min(targets):.4g} to {max(targets):.4g} Hz in its fine range")
     else:
@@ -201,7 +204,7 @@ def find_codes(session, instance, targets, bank=None):
 
 # ---- the injected runs -------------------------------------------------------------------------
 
-def injected_run(session, instance, name, bank, fine, trim, skew, dual, both_edges):
+def injected_run(session, instance, name, bank, fine, trim, skew, dual, both_edges, ratio=RATIO):
     """One injected run; figures of the judged cycles per edge. both_edges: the pulse generator has a
     falling-edge smp (its decisions go to early_f), whether or not dual enables the falling pulse."""
     tstop = T_ON + LOCK_CYCLES * T_REF
@@ -211,7 +214,7 @@ def injected_run(session, instance, name, bank, fine, trim, skew, dual, both_edg
     judged_from = tstop - JUDGE_CYCLES * T_REF - 0.5 * T_REF
     f_lock = frequency(wave["t"], wave["p0"] - wave["n0"], tstop - JUDGE_CYCLES * T_REF, tstop)
     rows = decisions(wave, vdd, judged_from)
-    out = {"f_locked_offset_ppm": (f_lock / (RATIO * F_REF) - 1) * 1e6}
+    out = {"f_locked_offset_ppm": (f_lock / (ratio * F_REF) - 1) * 1e6}
     for kind in ("r", "f") if both_edges else ("r",):
         out |= {f"{k}_{kind}": v for k, v in edge_summary(rows, kind).items()}
     return out
@@ -320,6 +323,30 @@ def run_corner(session, confirm=False, bank=None, probe_trim=32, steps=None):
     return out
 
 
+def neutral_nulls(session, ratio, trims, bank=None):
+    """The detector's sampling error against its null (ps, positive: smp after it) on each edge at the
+    neutral point (ring at exactly ratio f_ref, rising pulse only, skew at its middle), for each trim
+    code: R12's null per trim code and temperature. The nulls are those of ideal 4 GHz taps."""
+    netlist = Path(session.netlist).read_text()
+    instance, both = pulsegen_lines(subckt_ports(netlist, "pulsegen"))
+    f0 = ratio * F_REF
+    codes, search = find_codes(session, instance, [f0], bank)
+    rise, fall = bbpd_nulls(session.worker("nulls"))
+    null = {1: rise, -1: fall}
+
+    def one(trim):
+        name = f"neutral_r{ratio}_t{trim}"
+        res = injected_run(session.worker(name), instance, name, *codes[f0], trim, SKEW_MID, 0, both, ratio)
+        return {f"null_error_{k}_t{trim}_ps": res[f"smp_to_cross_ps_{k}"] - null[res[f"cross_sense_{k}"]] * 1e12
+                for k in (("r", "f") if both else ("r",))} | {f"early_r_t{trim}": res["early_frac_r"]}
+
+    out = {"ratio": ratio, "bank": codes[f0][0], "fine": codes[f0][1], "temp_c": session.corner.temp}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for res in pool.map(one, trims):
+            out |= res
+    return out
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="P1 sign test: detector decisions with the ring injected, "
                                                  "free-running 0.3 % fast and slow, at one corner.")
@@ -331,11 +358,21 @@ def main(argv=None):
     parser.add_argument("--steps", type=float, nargs=2, metavar=("TRIM_PS", "SKEW_PS"),
                         help="ps a trim and a skew code, from another corner: one neutral probe instead of two")
     parser.add_argument("--probe-trim", type=int, default=32, help="the trim code of that probe")
+    parser.add_argument("--neutral", type=int, nargs="+", metavar="TRIM",
+                        help="only the null at the neutral point for these trim codes (R12)")
+    parser.add_argument("--ratio", type=int, default=RATIO, help="with --neutral: the ratio N")
+    parser.add_argument("--temp", type=float, help="with --neutral: the corner at this temperature (C)")
     args = parser.parse_args(argv)
     globals()["WORKERS"] = args.workers
-    session = Session(args.folder, Corner.from_limits(args.corner))
-    figures = run_corner(session, confirm=args.confirm, bank=args.bank, probe_trim=args.probe_trim,
-                         steps=args.steps)
+    corner = Corner.from_limits(args.corner)
+    if args.temp is not None:
+        corner.temp = args.temp
+    session = Session(args.folder, corner)
+    if args.neutral:
+        figures = neutral_nulls(session, args.ratio, args.neutral, bank=args.bank)
+    else:
+        figures = run_corner(session, confirm=args.confirm, bank=args.bank, probe_trim=args.probe_trim,
+                             steps=args.steps)
     for key, value in figures.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
 

@@ -156,3 +156,19 @@ def test_neutral_codes_from_two_probes():
 def test_neutral_codes_refuse_a_skew_that_does_not_delay():
     with pytest.raises(SimulationFailed):
         ds.neutral_codes((12.0, -5.0), (-36.0, -53.0 - 10.0), 16, 48, 160)
+
+
+def test_find_codes_walks_from_a_far_start_bank(monkeypatch):
+    def model(bank, fine):
+        return 1 / (0.2e-9 + 0.0045e-9 * (bank + fine / ds.FINE_PER_BANK))
+
+    calls = []
+
+    def runs(session, instance, codes, name):
+        calls.append(codes)
+        return [model(*c) for c in codes]
+
+    monkeypatch.setattr(ds, "free_runs", runs)
+    codes, search = ds.find_codes(None, "", [2e9], bank=120)
+    assert model(*codes[2e9]) == pytest.approx(2e9, rel=2e-4)
+    assert len(calls) <= 3
