@@ -1,5 +1,5 @@
 `timescale 1ps/1ps
-// Band search of one ratio, or of every ratio, by counting div_clk edges with injection off.
+// Band search of one ratio by counting div_clk edges, injection off.
 module kokinj_band #(
   parameter int CW     = 20,
   parameter int SETTLE = 6              // output register, ring settling, 3-clock count latency
@@ -7,149 +7,196 @@ module kokinj_band #(
   input  logic          clk,
   input  logic          rst_n,
   input  logic          start,          // pulse
-  input  logic          all,            // with start: ratios 8..16 (1) or ratio_one only (0)
-  input  logic [4:0]    ratio_one,
-  input  logic [11:0]   window,         // W
-  input  logic [2:0]    gwin,           // long window T = W << gwin
+  input  logic          keep,           // with start: keep the base codes, find the drift
+  input  logic [3:0]    start_idx,      // with start: ratio - 8
+  input  logic [11:0]   window,         // W, the binary searches
+  input  logic [15:0]   band_window,    // T, fine code, gain and bank steps
   input  logic [CW-1:0] count,          // div_clk edge count, reference domain
+  // BASE ENTRY (keep)
+  input  logic [6:0]    base_bank,
+  input  logic [9:0]    base_fine,
+  input  logic [15:0]   base_gain,
+  input  logic [11:0]   base_step_up,
+  input  logic [11:0]   base_step_dn,
+  // RESULTS
   output logic          done,           // pulse: the search has ended
-  output logic          all_done,       // pulse with done when every ratio was searched
-  output logic [3:0]    idx,            // entry under search: ratio - 8 (the divider's N)
+  output logic          fail,           // pulse with done: the ring cannot reach the ratio
+  output logic [3:0]    idx,            // entry under search
   output logic [6:0]    bank,           // trial codes
   output logic [9:0]    fine,
-  output logic          wb_we,          // pulse: write entry idx
+  output logic          wb_we,          // pulse: write entry idx (not keep)
   output logic [6:0]    wb_bank,
   output logic [9:0]    wb_fine,
   output logic [15:0]   wb_gain,
   output logic [11:0]   wb_step_up,
   output logic [11:0]   wb_step_dn,
-  output logic          fail            // pulse: the fine-gain counts were not in order
+  output logic          drift_we,       // pulse: load the drift (keep)
+  output logic [31:0]   drift_value,
+  output logic          drift_clipped
 );
   localparam logic [3:0] B_IDLE = 4'd0, B_BANK = 4'd1, B_PICK0 = 4'd2, B_PICK1 = 4'd3,
-                         B_FINE = 4'd4, B_GAIN0 = 4'd5, B_GAIN1 = 4'd6, B_MID = 4'd7,
-                         B_UP = 4'd8, B_DN = 4'd9, B_DIVG = 4'd10, B_DIVU = 4'd11,
-                         B_DIVD = 4'd12, B_DIVC = 4'd13, B_WRITE = 4'd14;
+                         B_FINE = 4'd4, B_LF = 4'd5, B_L0 = 4'd6, B_L1 = 4'd7, B_LU = 4'd8,
+                         B_LD = 4'd9, B_DIVG = 4'd10, B_DIVU = 4'd11, B_DIVD = 4'd12,
+                         B_DIVF = 4'd13, B_END = 4'd14, B_DRIFT = 4'd15;
   localparam logic [1:0] M_IDLE = 2'd0, M_SETTLE = 2'd1, M_COUNT = 2'd2, M_DONE = 2'd3;
+  localparam logic signed [21:0] FQ_MAX = 22'sd4094;   // 4 * 1023.5
+  localparam logic signed [21:0] FQ_MIN = -22'sd2;
+  localparam logic signed [47:0] D_MAX  = 48'sh7FFF_FFFF;
 
   logic [3:0]    step;
-  logic          search_all;
+  logic          keep_q;
   logic [3:0]    bit_i;
+  logic [1:0]    rounds;                 // long-window rounds after a bank walk
+  logic [4:0]    moves;                  // bank codes walked this round
   logic [6:0]    bank_acc;
   logic [9:0]    fine_acc;
-  logic [CW-1:0] c0, ca, cb, cm, cu;
+  logic [CW-1:0] c_pick, c_f, c_0, c_1, c_u, c_d;
 
-  // one counting window at a time
+  // COUNTING WINDOW
   logic [1:0]    m_state;
   logic          m_long;
   logic [CW-1:0] m_timer, m_start, m_result;
-  logic [CW-1:0] m_window;
-  logic [11:0]   win_q;                   // W and GWIN as they were when the search began
-  logic [2:0]    gwin_q;
-  assign m_window = m_long ? CW'({8'b0, win_q} << gwin_q) : CW'(win_q);
+  logic [11:0]   w_q;                    // W and T as they were when the search began
+  logic [15:0]   t_q;
+  logic          m_go;                   // start a window with this clock's codes
+  logic          window_done;
+  assign window_done = (m_state == M_DONE);
 
-  // the divider for the gain and the steps
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      m_state  <= M_IDLE;
+      m_timer  <= '0;
+      m_start  <= '0;
+      m_result <= '0;
+    end else case (m_state)
+      M_SETTLE:
+        if (m_timer != '0) m_timer <= m_timer - 1'b1;
+        else begin
+          m_start <= count;
+          m_timer <= (m_long ? CW'(t_q) : CW'(w_q)) - 1'b1;
+          m_state <= M_COUNT;
+        end
+      M_COUNT:
+        if (m_timer != '0) m_timer <= m_timer - 1'b1;
+        else begin
+          m_result <= count - m_start;
+          m_state  <= M_DONE;
+        end
+      M_DONE:
+        m_state <= M_IDLE;
+      default:
+        if (m_go) begin
+          m_state <= M_SETTLE;
+          m_timer <= CW'(SETTLE - 1);
+        end
+    endcase
+
+
+  // DIVIDER
   logic          div_start, div_done;
   logic [47:0]   div_num, div_quo;
-  logic [21:0]   div_den;
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic          div_busy;                // the steps below wait for div_done instead
-  /* verilator lint_on UNUSEDSIGNAL */
-  kokinj_divider #(.NW(48), .DW(22), .STEPS(2)) u_divider (
+  logic [27:0]   div_den;
+  logic          div_busy;
+  kokinj_divider #(.NW(48), .DW(28), .STEPS(4)) u_divider (
     .clk(clk), .rst_n(rst_n), .start(div_start), .num(div_num), .den(div_den),
     .busy(div_busy), .done(div_done), .quo(div_quo));
 
-  logic [CW-1:0] w_cnt;                   // W as a count
-  logic          faster;                  // the last short window counted more than W
-  logic [CW-1:0] dist0, dist1;
-  logic [CW-1:0] gain_diff;
-  assign w_cnt     = CW'(win_q);
+  // COMPARISONS
+  logic [CW-1:0] w_cnt, t_cnt, dist0, dist1, gain_diff, f_fast, f_slow;
+  logic          faster;
+  assign w_cnt     = CW'(w_q);
+  assign t_cnt     = CW'(t_q);
   assign faster    = m_result > w_cnt;
-  assign dist0     = (c0 > w_cnt) ? c0 - w_cnt : w_cnt - c0;
+  assign dist0     = (c_pick > w_cnt) ? c_pick - w_cnt : w_cnt - c_pick;
   assign dist1     = (m_result > w_cnt) ? m_result - w_cnt : w_cnt - m_result;
-  assign gain_diff = ca - cb;
+  assign gain_diff = c_0 - c_1;
+  assign f_fast    = c_f - t_cnt;         // used when c_f > T
+  assign f_slow    = t_cnt - c_f;
 
-  // a trial bit stays when the ring counted fast
   logic [6:0]    bank_kept;
   logic [9:0]    fine_kept;
   assign bank_kept = faster ? bank : bank_acc;
   assign fine_kept = faster ? fine : fine_acc;
 
-  // start a window with the codes of this clock's assignment
-  task automatic measure(input logic long_window);
-    m_state <= M_SETTLE;
-    m_long  <= long_window;
-    m_timer <= CW'(SETTLE - 1);
-  endtask
+  // FINE CODE AND DRIFT
+  logic signed [21:0] fq, fq_shift;       // found fine code, quarter LSBs, before the limits
+  logic [6:0]         bank_end;
+  logic               shift_up, shift_dn, reach;
+  logic signed [21:0] dq;                 // found minus base, quarter LSBs at the base bank
+  logic signed [8:0]  bank_moves;
+  logic signed [47:0] drift_wide;
+  logic [11:0]        walk_up, walk_dn;   // steps for a walk: measured now, or the entry's
+  assign walk_up    = keep_q ? base_step_up : wb_step_up;
+  assign walk_dn    = keep_q ? base_step_dn : wb_step_dn;
+  assign shift_up   = fq > FQ_MAX && bank_acc != 7'd127 && walk_up != '0;
+  assign shift_dn   = fq < FQ_MIN && bank_acc != 7'd0   && walk_dn != '0;
+  assign fq_shift   = shift_up ? fq - 22'(walk_up) : shift_dn ? fq + 22'(walk_dn) : fq;
+  assign bank_end   = shift_up ? bank_acc + 1'b1 : shift_dn ? bank_acc - 1'b1 : bank_acc;
+  assign reach      = fq <= FQ_MAX && fq >= FQ_MIN;
+  assign bank_moves = $signed({2'b0, bank_acc}) - $signed({2'b0, base_bank});
+  assign dq         = fq - $signed(22'({base_fine, 2'b00}))
+                      + 22'(bank_moves) * $signed({10'b0, (bank_moves > 0) ? base_step_up
+                                                                         : base_step_dn});
+  assign drift_wide = 48'(dq) * $signed({32'b0, base_gain}) * 48'sd16;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      step       <= B_IDLE;
-      search_all <= 1'b0;
-      win_q      <= 12'd64;
-      gwin_q     <= '0;
-      idx        <= '0;
-      bit_i      <= '0;
-      bank       <= 7'd64;
-      fine       <= 10'd512;
-      bank_acc   <= '0;
-      fine_acc   <= '0;
-      {c0, ca, cb, cm, cu} <= '0;
-      m_state    <= M_IDLE;
-      m_long     <= 1'b0;
-      m_timer    <= '0;
-      m_start    <= '0;
-      m_result   <= '0;
-      div_start  <= 1'b0;
-      div_num    <= '0;
-      div_den    <= '0;
-      done       <= 1'b0;
-      all_done   <= 1'b0;
-      wb_we      <= 1'b0;
-      wb_bank    <= '0;
-      wb_fine    <= '0;
-      wb_gain    <= '0;
-      wb_step_up <= '0;
-      wb_step_dn <= '0;
-      fail       <= 1'b0;
+      step          <= B_IDLE;
+      keep_q        <= 1'b0;
+      w_q           <= 12'd64;
+      t_q           <= 16'd4096;
+      idx           <= '0;
+      bit_i         <= '0;
+      rounds        <= '0;
+      moves         <= '0;
+      bank          <= 7'd64;
+      fine          <= 10'd512;
+      bank_acc      <= '0;
+      fine_acc      <= '0;
+      m_long        <= 1'b0;
+      m_go          <= 1'b0;
+      {c_pick, c_f, c_0, c_1, c_u, c_d} <= '0;
+      fq            <= '0;
+      div_start     <= 1'b0;
+      div_num       <= '0;
+      div_den       <= '0;
+      done          <= 1'b0;
+      fail          <= 1'b0;
+      wb_we         <= 1'b0;
+      wb_bank       <= '0;
+      wb_fine       <= '0;
+      wb_gain       <= '0;
+      wb_step_up    <= '0;
+      wb_step_dn    <= '0;
+      drift_we      <= 1'b0;
+      drift_value   <= '0;
+      drift_clipped <= 1'b0;
     end else begin
-      done      <= 1'b0;
-      all_done  <= 1'b0;
-      wb_we     <= 1'b0;
-      div_start <= 1'b0;
-      fail      <= 1'b0;
-
-      // the counting window
-      case (m_state)
-        M_SETTLE:
-          if (m_timer != '0) m_timer <= m_timer - 1'b1;
-          else begin
-            m_start <= count;
-            m_timer <= m_window - 1'b1;
-            m_state <= M_COUNT;
-          end
-        M_COUNT:
-          if (m_timer != '0) m_timer <= m_timer - 1'b1;
-          else begin
-            m_result <= count - m_start;
-            m_state  <= M_DONE;
-          end
-        default: ;
-      endcase
+      done          <= 1'b0;
+      fail          <= 1'b0;
+      wb_we         <= 1'b0;
+      drift_we      <= 1'b0;
+      drift_clipped <= 1'b0;
+      div_start     <= 1'b0;
+      m_go          <= 1'b0;
 
       if (start) begin
-        search_all <= all;
-        win_q      <= window;
-        gwin_q     <= gwin;
-        idx        <= all ? 4'd0 : 4'(ratio_one - 5'd8);
-        step       <= B_BANK;
-        bit_i      <= 4'd6;
-        bank_acc   <= '0;
-        bank       <= 7'd64;
-        fine       <= 10'd512;
-        measure(1'b0);
-      end else if (m_state == M_DONE || step >= B_DIVG) begin
-        if (m_state == M_DONE) m_state <= M_IDLE;
+        keep_q   <= keep;
+        w_q      <= window;
+        t_q      <= band_window;
+        idx      <= start_idx;
+        rounds   <= '0;
+        moves    <= '0;
+        step     <= B_BANK;
+        bit_i    <= 4'd6;
+        bank_acc <= '0;
+        bank     <= 7'd64;
+        fine     <= 10'd512;
+        m_long   <= 1'b0;
+        m_go     <= 1'b1;
+      end else if (window_done || step >= B_DIVG) begin
         case (step)
+          // bank, binary: a trial bit stays when the ring counts fast (more bank is slower)
           B_BANK: begin
             bank_acc <= bank_kept;
             if (bit_i == 4'd0) begin
@@ -159,10 +206,10 @@ module kokinj_band #(
               bit_i <= bit_i - 1'b1;
               bank  <= bank_kept | (7'd1 << (bit_i - 1'b1));
             end
-            measure(1'b0);
+            m_go <= 1'b1;
           end
           B_PICK0: begin
-            c0 <= m_result;
+            c_pick <= m_result;
             if (bank_acc == 7'd127) begin
               step     <= B_FINE;
               bit_i    <= 4'd9;
@@ -172,7 +219,7 @@ module kokinj_band #(
               step <= B_PICK1;
               bank <= bank_acc + 1'b1;
             end
-            measure(1'b0);
+            m_go <= 1'b1;
           end
           B_PICK1: begin
             // keep b* unless b*+1 counts nearer to W
@@ -182,125 +229,148 @@ module kokinj_band #(
             bit_i    <= 4'd9;
             fine_acc <= '0;
             fine     <= 10'd512;
-            measure(1'b0);
+            m_go     <= 1'b1;
           end
+          // fine, binary, same rule
           B_FINE: begin
             fine_acc <= fine_kept;
             if (bit_i == 4'd0) begin
-              step <= B_GAIN0;
-              fine <= 10'd0;
-              measure(1'b1);
+              step   <= B_LF;
+              fine   <= fine_kept;
+              m_long <= 1'b1;
             end else begin
               bit_i <= bit_i - 1'b1;
               fine  <= fine_kept | (10'd1 << (bit_i - 1'b1));
-              measure(1'b0);
             end
+            m_go <= 1'b1;
           end
-          B_GAIN0: begin
-            ca   <= m_result;
-            step <= B_GAIN1;
+          // long windows
+          B_LF: begin
+            c_f  <= m_result;
+            step <= B_L0;
+            fine <= 10'd0;
+            m_go <= 1'b1;
+          end
+          B_L0: begin
+            c_0  <= m_result;
+            step <= B_L1;
             fine <= 10'd1023;
-            measure(1'b1);
+            m_go <= 1'b1;
           end
-          B_GAIN1: begin
-            cb   <= m_result;
-            step <= B_MID;
+          B_L1: begin
+            c_1  <= m_result;
             fine <= fine_acc;
-            measure(1'b1);
-          end
-          B_MID: begin
-            cm <= m_result;
-            if (bank_acc != 7'd127) begin
-              step <= B_UP;
+            c_u  <= c_f;                          // no step measured: zero difference
+            c_d  <= c_f;
+            if (!keep_q && bank_acc != 7'd127) begin
+              step <= B_LU;
               bank <= bank_acc + 1'b1;
-              measure(1'b1);
-            end else if (bank_acc != 7'd0) begin
-              cu   <= m_result;                  // no step up: zero difference
-              step <= B_DN;
+              m_go <= 1'b1;
+            end else if (!keep_q && bank_acc != 7'd0) begin
+              step <= B_LD;
               bank <= bank_acc - 1'b1;
-              measure(1'b1);
-            end else begin
-              cu        <= m_result;
-              step      <= B_DIVG;
-              div_start <= 1'b1;
-              div_num   <= 48'(gain_diff) << (5'd28 - 5'(gwin_q));
-              div_den   <= 22'(win_q) * 22'd1023;
-            end
+              m_go <= 1'b1;
+            end else step <= B_DIVG;
           end
-          B_UP: begin
-            cu <= m_result;
+          B_LU: begin
+            c_u <= m_result;
             if (bank_acc != 7'd0) begin
-              step <= B_DN;
+              step <= B_LD;
               bank <= bank_acc - 1'b1;
-              measure(1'b1);
+              m_go <= 1'b1;
             end else begin
-              m_result  <= cm;                   // no step down: zero difference
-              step      <= B_DIVG;
-              bank      <= bank_acc;
-              div_start <= 1'b1;
-              div_num   <= 48'(gain_diff) << (5'd28 - 5'(gwin_q));
-              div_den   <= 22'(win_q) * 22'd1023;
+              step <= B_DIVG;
+              bank <= bank_acc;
             end
           end
-          B_DN: begin
-            // m_result keeps count(b-1, F) for B_DIVD
-            step      <= B_DIVG;
-            bank      <= bank_acc;
-            div_start <= 1'b1;
-            div_num   <= 48'(gain_diff) << (5'd28 - 5'(gwin_q));
-            div_den   <= 22'(win_q) * 22'd1023;
+          B_LD: begin
+            c_d  <= m_result;
+            step <= B_DIVG;
+            bank <= bank_acc;
           end
+          // GAIN = (c(b,0) - c(b,1023)) 2^28 / (T 1023), UQ0.28 a fine LSB
           B_DIVG:
-            if (div_done) begin
-              if (ca <= cb || div_quo < 48'd1024) begin
-                wb_gain <= 16'd1024;
-                fail    <= 1'b1;
-              end else if (div_quo > 48'd65535) wb_gain <= 16'hFFFF;
-              else                               wb_gain <= div_quo[15:0];
+            if (!div_start && !div_busy && !div_done) begin
+              if (c_0 <= c_1) begin
+                step <= B_IDLE;
+                done <= 1'b1;
+                fail <= 1'b1;
+              end else begin
+                div_start <= 1'b1;
+                div_num   <= 48'(gain_diff) << 28;
+                div_den   <= 28'(t_q) * 28'd1023;
+              end
+            end else if (div_done) begin
+              wb_gain   <= (div_quo < 48'd1024) ? 16'd1024 :
+                           (div_quo > 48'd65535) ? 16'hFFFF : div_quo[15:0];
               step      <= B_DIVU;
               div_start <= 1'b1;
-              div_num   <= (cm > cu) ? 48'(cm - cu) * 48'd4092 : 48'd0;
-              div_den   <= (ca > cb) ? 22'(gain_diff) : 22'd1;
+              div_num   <= (c_f > c_u) ? 48'(c_f - c_u) * 48'd4092 : 48'd0;
+              div_den   <= 28'(gain_diff);
             end
+          // bank steps, UQ10.2 fine LSBs
           B_DIVU:
             if (div_done) begin
               wb_step_up <= (div_quo > 48'd4095) ? 12'd4095 : div_quo[11:0];
               step       <= B_DIVD;
               div_start  <= 1'b1;
-              div_num    <= (m_result > cm) ? 48'(m_result - cm) * 48'd4092 : 48'd0;
-              div_den    <= (ca > cb) ? 22'(gain_diff) : 22'd1;
+              div_num    <= (c_d > c_f) ? 48'(c_d - c_f) * 48'd4092 : 48'd0;
+              div_den    <= 28'(gain_diff);
             end
           B_DIVD:
             if (div_done) begin
               wb_step_dn <= (div_quo > 48'd4095) ? 12'd4095 : div_quo[11:0];
-              step       <= B_DIVC;
+              step       <= B_DIVF;
               div_start  <= 1'b1;
-              div_num    <= (48'd1023 << gwin_q) + 48'(gain_diff);
-              div_den    <= (ca > cb) ? {1'b0, gain_diff, 1'b0} : 22'd2;
+              div_num    <= 48'((c_f > t_cnt) ? f_fast : f_slow) * 48'd4092;
+              div_den    <= 28'(gain_diff);
             end
-          B_DIVC:
+          // the count over T off by c - T: fine moves by 1023 (c - T) / (c(b,0) - c(b,1023))
+          B_DIVF:
             if (div_done) begin
-              if (ca <= cb)                               wb_fine <= fine_acc;
-              else if (48'(fine_acc) + div_quo > 48'd1023) wb_fine <= 10'd1023;
-              else                                        wb_fine <= fine_acc + div_quo[9:0];
+              if (div_quo > 48'd1048575) fq <= (c_f > t_cnt) ? 22'sh0FFFFF : -22'sh0FFFFF;
+              else if (c_f > t_cnt) fq <= $signed(22'({fine_acc, 2'b00})) + $signed(22'(div_quo[19:0]));
+              else                  fq <= $signed(22'({fine_acc, 2'b00})) - $signed(22'(div_quo[19:0]));
+              step <= B_END;
+            end
+          // a coarse bank search off by more than the fine range: walk the bank by the
+          // measured steps, then measure the long windows again at the new bank
+          B_END:
+            if ((fq > FQ_MAX || fq < FQ_MIN) && rounds != 2'd2 && (shift_up || shift_dn) &&
+                moves != 5'd31) begin
+              fq       <= fq_shift;
+              bank_acc <= bank_end;
+              moves    <= moves + 1'b1;
+            end else if (moves != '0 && rounds != 2'd2) begin
+              rounds   <= rounds + 1'b1;
+              moves    <= '0;
+              fine_acc <= (fq > 22'sd4092) ? 10'd1023 : (fq < 0) ? 10'd0 : 10'((fq + 22'sd2) >>> 2);
+              fine     <= (fq > 22'sd4092) ? 10'd1023 : (fq < 0) ? 10'd0 : 10'((fq + 22'sd2) >>> 2);
+              bank     <= bank_acc;
+              step     <= B_LF;
+              m_go     <= 1'b1;
+            end else if (!reach) begin
+              step <= B_IDLE;
+              done <= 1'b1;
+              fail <= 1'b1;
+            end else if (keep_q) step <= B_DRIFT;
+            else begin
               wb_bank <= bank_acc;
+              wb_fine <= (fq > 22'sd4092) ? 10'd1023 : (fq < 0) ? 10'd0
+                         : 10'((fq + 22'sd2) >>> 2);
               wb_we   <= 1'b1;
-              step    <= B_WRITE;
+              step    <= B_IDLE;
+              done    <= 1'b1;
             end
-          B_WRITE:
-            if (search_all && idx != 4'd8) begin
-              idx      <= idx + 1'b1;
-              step     <= B_BANK;
-              bit_i    <= 4'd6;
-              bank_acc <= '0;
-              bank     <= 7'd64;
-              fine     <= 10'd512;
-              measure(1'b0);
-            end else begin
-              step     <= B_IDLE;
-              done     <= 1'b1;
-              all_done <= search_all;
-            end
+          B_DRIFT: begin
+            if (drift_wide > D_MAX)       drift_value <= 32'(D_MAX);
+            else if (drift_wide < -D_MAX) drift_value <= 32'(-D_MAX);
+            else                          drift_value <= drift_wide[31:0];
+            drift_clipped <= (drift_wide > D_MAX) || (drift_wide < -D_MAX);
+            drift_we      <= 1'b1;
+            step          <= B_IDLE;
+            done          <= 1'b1;
+          end
           default: step <= B_IDLE;
         endcase
       end

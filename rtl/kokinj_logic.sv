@@ -2,7 +2,7 @@
 // Control logic of the kokinj injection-locked clock multiplier.
 module kokinj_logic (
   input  logic        rclk,
-  input  logic        rst_n,        // active low; holds the loop, not the register file
+  input  logic        rst_n,        // active low; resets the loop and the register file
   input  logic        div_clk,      // the divider's output, about 250 MHz when locked
   input  logic        early_r,      // rising-edge decision: 1 = ring early (too fast)
   input  logic        early_f,      // falling-edge decision
@@ -23,8 +23,9 @@ module kokinj_logic (
   output logic [15:0] reg_rdata,
   output logic        reg_err
 );
-  localparam int         CW      = 20;
-  localparam logic [2:0] S_OFF   = 3'd0, S_BAND = 3'd2, S_INJECT = 3'd3, S_TRACK = 3'd4;
+  localparam int         CW       = 20;
+  localparam logic [2:0] S_OFF    = 3'd0, S_BAND = 3'd2, S_INJECT = 3'd3, S_TRACK = 3'd4,
+                         S_TRIM   = 3'd5, S_SKEW = 3'd6, S_HALT = 3'd7;
 
   logic rst_n_r;
   kokinj_reset_sync u_reset_sync (.clk(rclk), .rst_n(rst_n), .rst_n_sync(rst_n_r));
@@ -41,116 +42,135 @@ module kokinj_logic (
     if (!rst_n_r) {early_s, early_meta} <= '0;
     else          {early_s, early_meta} <= {early_meta, early_f, early_r};
 
-  // BLOCKS
-  logic        en, warm;
+  // SETTINGS AND TABLE
+  logic        en, warm, dual_reg, skew_found;
   logic [4:0]  ratio_reg, ratio_cur;
-  logic [2:0]  width_reg, gwin;
+  logic [2:0]  width_reg;
   logic [3:0]  kgain;
   logic [11:0] window;
+  logic [15:0] band_window;
   logic [31:0] drift0, drift;
+  logic [7:0]  skew_reg;
   logic [8:0][6:0]  tab_bank;
   logic [8:0][9:0]  tab_fine;
   logic [8:0][15:0] tab_gain;
   logic [8:0][5:0]  tab_trim;
-  logic        dual_reg;
-  logic [7:0]  skew_reg;
   logic [8:0][11:0] tab_step_up, tab_step_dn;
-  logic [8:0]  gain_changed, fresh;
+  logic [8:0]  trim_found, entry_changed, fresh;
 
+  // LOOP
   logic [2:0]  state;
-  logic        band_start, band_all, hop, track_start, drift_load, drift_load_saved, hop_pending;
-  logic        band_done, band_all_done, band_we, band_fail;
+  logic        band_start, band_keep, search_start, trim_we, skew_we, hop, track_start;
+  logic        drift_load, drift_load_saved, sweep_done, hop_pending;
+  logic        band_done, band_fail, band_we, band_drift_we, drift_clipped;
   logic [3:0]  band_idx, cur_idx, target_idx;
   logic [6:0]  band_bank, wb_bank, code_bank;
   logic [9:0]  band_fine, wb_fine, code_fine;
   logic [15:0] wb_gain;
   logic [11:0] wb_step_up, wb_step_dn;
-  logic [1:0]  carry;
+  logic [31:0] band_drift;
+  logic signed [7:0] carry;
   logic        sat_hi, sat_lo;
-  logic        locked_int, loss, blank;
+  logic        locked_int, loss, blank, skew_up, skew_dn;
   logic [15:0] last_count, last_early, last_early_f, misses, losses;
-  logic        skew_up, skew_dn;
+  logic        search_busy, search_done;
+  logic [7:0]  search_code, search_result;
 
   assign cur_idx    = 4'(ratio_cur - 5'd8);
   assign target_idx = 4'(ratio_reg - 5'd8);
 
   kokinj_seq u_seq (
-    .clk(rclk), .rst_n(rst_n_r), .en(en), .warm(warm), .ratio_reg(ratio_reg), .fresh(fresh),
-    .band_done(band_done), .loss(loss), .state(state), .ratio_cur(ratio_cur),
-    .band_start(band_start), .band_all(band_all), .hop(hop), .track_start(track_start),
-    .drift_load(drift_load), .drift_load_saved(drift_load_saved), .hop_pending(hop_pending));
+    .clk(rclk), .rst_n(rst_n_r), .en(en), .warm(warm), .dual_mode(dual_reg),
+    .ratio_reg(ratio_reg), .fresh(fresh), .trim_found(trim_found), .skew_found(skew_found),
+    .band_done(band_done), .band_fail(band_fail), .search_done(search_done), .loss(loss),
+    .state(state), .ratio_cur(ratio_cur), .band_start(band_start), .band_keep(band_keep),
+    .search_start(search_start), .trim_we(trim_we), .skew_we(skew_we), .hop(hop),
+    .track_start(track_start), .drift_load(drift_load), .drift_load_saved(drift_load_saved),
+    .sweep_done(sweep_done), .hop_pending(hop_pending));
 
   kokinj_band #(.CW(CW)) u_band (
-    .clk(rclk), .rst_n(rst_n_r), .start(band_start), .all(band_all), .ratio_one(ratio_cur),
-    .window(window), .gwin(gwin), .count(count), .done(band_done),
-    .all_done(band_all_done), .idx(band_idx), .bank(band_bank), .fine(band_fine),
-    .wb_we(band_we), .wb_bank(wb_bank), .wb_fine(wb_fine), .wb_gain(wb_gain),
-    .wb_step_up(wb_step_up), .wb_step_dn(wb_step_dn), .fail(band_fail));
+    .clk(rclk), .rst_n(rst_n_r), .start(band_start), .keep(band_keep), .start_idx(cur_idx),
+    .window(window), .band_window(band_window), .count(count),
+    .base_bank(tab_bank[cur_idx]), .base_fine(tab_fine[cur_idx]),
+    .base_gain(tab_gain[cur_idx]), .base_step_up(tab_step_up[cur_idx]),
+    .base_step_dn(tab_step_dn[cur_idx]), .done(band_done), .fail(band_fail),
+    .idx(band_idx), .bank(band_bank), .fine(band_fine), .wb_we(band_we), .wb_bank(wb_bank),
+    .wb_fine(wb_fine), .wb_gain(wb_gain), .wb_step_up(wb_step_up), .wb_step_dn(wb_step_dn),
+    .drift_we(band_drift_we), .drift_value(band_drift), .drift_clipped(drift_clipped));
+
+  kokinj_null_search u_search (
+    .clk(rclk), .rst_n(rst_n_r), .start(search_start), .skew_mode(state == S_SKEW),
+    .window(window), .early_r(early_s[0]), .early_f(early_s[1]), .code(search_code),
+    .busy(search_busy), .done(search_done), .result(search_result));
 
   kokinj_track u_track (
-    .clk(rclk), .rst_n(rst_n_r), .run(state == S_TRACK && !blank), .early_r(early_s[0]), .early_f(early_s[1]), .dual(dual_reg),
-    .kgain(kgain), .drift_load(drift_load), .drift_value(drift_load_saved ? drift0 : 32'd0),
+    .clk(rclk), .rst_n(rst_n_r), .run(state == S_TRACK && !blank), .early_r(early_s[0]),
+    .early_f(early_s[1]), .dual(dual_reg), .kgain(kgain),
+    .drift_load(drift_load || band_drift_we),
+    .drift_value(band_drift_we ? band_drift : drift_load_saved ? drift0 : 32'd0),
     .cur_idx(cur_idx), .target_idx(target_idx), .tab_bank(tab_bank), .tab_fine(tab_fine),
     .tab_gain(tab_gain), .tab_step_up(tab_step_up), .tab_step_dn(tab_step_dn),
-    .gain_changed(gain_changed), .drift(drift), .fresh(fresh), .code_bank(code_bank),
+    .entry_changed(entry_changed), .drift(drift), .fresh(fresh), .code_bank(code_bank),
     .code_fine(code_fine), .carry(carry), .sat_hi(sat_hi), .sat_lo(sat_lo));
 
   kokinj_lock #(.CW(CW)) u_lock (
     .clk(rclk), .rst_n(rst_n_r), .run(state == S_TRACK), .restart(track_start), .hop(hop),
-    .count(count), .early_r(early_s[0]), .early_f(early_s[1]), .dual(dual_reg), .window(window), .sat_hi(sat_hi), .sat_lo(sat_lo),
-    .locked(locked_int), .loss(loss), .blank(blank), .skew_up(skew_up), .skew_dn(skew_dn),
-    .last_count(last_count), .last_early(last_early), .last_early_f(last_early_f), .misses(misses), .losses(losses));
+    .count(count), .early_r(early_s[0]), .early_f(early_s[1]), .dual(dual_reg),
+    .window(window), .sat_hi(sat_hi), .sat_lo(sat_lo), .locked(locked_int), .loss(loss),
+    .blank(blank), .skew_up(skew_up), .skew_dn(skew_dn), .last_count(last_count),
+    .last_early(last_early), .last_early_f(last_early_f), .misses(misses), .losses(losses));
 
   logic [15:0] status;
-  assign status = {en, warm, ratio_cur, carry, sat_hi | sat_lo, hop_pending,
+  assign status = {en, warm, ratio_cur, dual, carry != 8'sd0, sat_hi | sat_lo, hop_pending,
                    oe, locked, state};
 
   kokinj_regs u_regs (
     .clk(rclk), .rst_n(rst_n_r), .we(reg_we), .addr(reg_addr), .wdata(reg_wdata),
     .rdata(reg_rdata), .err(reg_err), .state(state), .cur_idx(cur_idx), .status(status),
     .drift(drift), .last_count(last_count), .last_early(last_early),
-    .out_bank_word({3'b0, ndiv, 1'b0, bank}), .out_fine(fine), .misses(misses),
-    .losses(losses), .band_we(band_we), .band_idx(band_idx), .band_bank(wb_bank),
-    .band_fine(wb_fine), .band_gain(wb_gain), .band_step_up(wb_step_up),
-    .band_step_dn(wb_step_dn), .band_all_done(band_all_done), .band_fail(band_fail),
-    .en(en), .warm(warm), .ratio(ratio_reg), .width(width_reg), .kgain(kgain),
-    .window(window), .gwin(gwin), .drift0(drift0), .tab_bank(tab_bank), .tab_fine(tab_fine),
-    .tab_gain(tab_gain), .tab_trim(tab_trim), .tab_step_up(tab_step_up),
-    .tab_step_dn(tab_step_dn), .gain_changed(gain_changed), .dual(dual_reg), .skew(skew_reg),
-    .skew_up(skew_up), .skew_dn(skew_dn), .last_early_f(last_early_f));
+    .last_early_f(last_early_f), .out_bank_word({3'b0, ndiv, 1'b0, bank}), .out_fine(fine),
+    .misses(misses), .losses(losses), .band_we(band_we), .band_idx(band_idx),
+    .band_bank(wb_bank), .band_fine(wb_fine), .band_gain(wb_gain),
+    .band_step_up(wb_step_up), .band_step_dn(wb_step_dn), .band_fail(band_fail),
+    .drift_clipped(drift_clipped), .sweep_done(sweep_done), .trim_we(trim_we),
+    .trim_value(search_result[5:0]), .skew_we(skew_we), .skew_value(search_result),
+    .skew_up(skew_up), .skew_dn(skew_dn), .en(en), .warm(warm), .ratio(ratio_reg),
+    .width(width_reg), .kgain(kgain), .window(window), .band_window(band_window),
+    .drift0(drift0), .dual(dual_reg), .skew(skew_reg), .skew_found(skew_found),
+    .tab_bank(tab_bank), .tab_fine(tab_fine), .tab_gain(tab_gain), .tab_trim(tab_trim),
+    .trim_found(trim_found), .tab_step_up(tab_step_up), .tab_step_dn(tab_step_dn),
+    .entry_changed(entry_changed));
 
   // OUTPUT REGISTER
+  logic injecting;
+  assign injecting = (state == S_INJECT) || (state == S_TRACK) || (state == S_TRIM) ||
+                     (state == S_SKEW);
+
   always_ff @(posedge rclk or negedge rst_n_r)
     if (!rst_n_r) begin
       bank    <= 7'd64;
       fine    <= 10'd512;
       ndiv    <= 5'd16;
       inj_en  <= 1'b0;
-      w       <= 3'd0;
+      dual    <= 1'b0;
+      w       <= 3'd4;
       trim    <= 6'd32;
       skew    <= 8'd128;
-      dual    <= 1'b0;
       oe      <= 1'b0;
       bias_en <= 1'b0;
       locked  <= 1'b0;
     end else begin
-      if (state == S_BAND) begin
-        bank <= band_bank;
-        fine <= band_fine;
-        ndiv <= 5'(band_idx) + 5'd8;
-        trim <= tab_trim[band_idx];
-      end else begin
-        bank <= code_bank;
-        fine <= code_fine;
-        ndiv <= ratio_cur;
-        trim <= tab_trim[cur_idx];
-      end
-      inj_en  <= (state == S_INJECT) || (state == S_TRACK);
-      dual    <= dual_reg && ((state == S_INJECT) || (state == S_TRACK));
-      skew    <= skew_reg;
+      // the band search works on the ratio in use, as every other state does
+      bank <= (state == S_BAND) ? band_bank : code_bank;
+      fine <= (state == S_BAND) ? band_fine : code_fine;
+      ndiv <= ratio_cur;
+      trim    <= (state == S_TRIM && search_busy) ? search_code[5:0] : tab_trim[cur_idx];
+      skew    <= (state == S_SKEW && search_busy) ? search_code : skew_reg;
+      inj_en  <= injecting;
+      dual    <= dual_reg && (state == S_INJECT || state == S_TRACK);
       w       <= width_reg;
       oe      <= locked_int && (state == S_TRACK) && !loss;
-      bias_en <= (state != S_OFF);
+      bias_en <= (state != S_OFF) && (state != S_HALT);
       locked  <= locked_int && !loss;
     end
 endmodule

@@ -1,5 +1,5 @@
 `timescale 1ps/1ps
-// Sequencer of the kokinj logic: start-up, band search, injection, tracking and hops.
+// Sequencer of the kokinj logic: start-up, searches, injection, tracking and hops.
 module kokinj_seq #(
   parameter int BIAS_CYCLES   = 8,      // 32 ns for the bias and the ring to start
   parameter int INJECT_CYCLES = 4       // injection alone before tracking starts
@@ -8,78 +8,141 @@ module kokinj_seq #(
   input  logic       rst_n,
   input  logic       en,
   input  logic       warm,               // the table is valid
+  input  logic       dual_mode,          // the DUAL register
   input  logic [4:0] ratio_reg,          // the RATIO register
   input  logic [8:0] fresh,              // each entry's drift conversion is current
+  input  logic [8:0] trim_found,
+  input  logic       skew_found,
   input  logic       band_done,
+  input  logic       band_fail,
+  input  logic       search_done,        // trim or skew search
   input  logic       loss,               // loss of lock (kokinj_lock)
   output logic [2:0] state,
   output logic [4:0] ratio_cur,          // the ratio in use
-  output logic       band_start,         // this clock's edge enters BAND
-  output logic       band_all,           // with band_start: every ratio (cold) or ratio_cur only
+  output logic       band_start,         // pulse
+  output logic       band_keep,          // with band_start: keep the base codes
+  output logic       search_start,       // pulse
+  output logic       trim_we,            // pulse: the trim search's result for ratio_cur
+  output logic       skew_we,            // pulse: the skew search's result
   output logic       hop,                // pulse: ratio_cur changed in TRACK
   output logic       track_start,        // pulse: TRACK entered
   output logic       drift_load,         // pulse: load the drift accumulator ...
   output logic       drift_load_saved,   // ... from DRIFT0 (1) or with zero (0)
+  output logic       sweep_done,         // pulse: a cold start searched every ratio
   output logic       hop_pending
 );
   localparam logic [2:0] S_OFF = 3'd0, S_BIAS = 3'd1, S_BAND = 3'd2, S_INJECT = 3'd3,
-                         S_TRACK = 3'd4;
+                         S_TRACK = 3'd4, S_TRIM = 3'd5, S_SKEW = 3'd6, S_HALT = 3'd7;
   localparam int TW = 4;
 
   logic [TW-1:0] timer;
-  logic [3:0]    target_idx;
-  logic          target_fresh, ratio_moves;
+  logic [3:0]    cur_idx, target_idx;
+  logic          sweep;                  // a cold start: every ratio from 8 up
+  logic          armed;                  // the search of this state has started
+  logic          ratio_moves;
 
-  assign target_idx   = 4'(ratio_reg - 5'd8);
-  assign target_fresh = fresh[target_idx];
-  // A new ratio is taken once the drift conversion for its entry is current; in TRACK that
-  // is a hop. During BAND the ratio in use stays until the search ends.
-  assign ratio_moves  = (ratio_reg != ratio_cur) && target_fresh && (state != S_BAND)
-                        && !(state == S_TRACK && loss);
-  assign hop_pending  = (state == S_TRACK) && (ratio_reg != ratio_cur);
-  // BAND starts at the edge where the state enters it, so the band search's codes leave the
-  // output register one clock later, as every other state's do
-  assign band_all     = en && (state == S_BIAS) && (timer == '0) && !warm;
-  assign band_start   = band_all || (en && (state == S_TRACK) && loss);
+  assign cur_idx     = 4'(ratio_cur - 5'd8);
+  assign target_idx  = 4'(ratio_reg - 5'd8);
+  // a new ratio is taken once its entry's conversion is current; in TRACK that is a hop
+  assign ratio_moves = (ratio_reg != ratio_cur) && fresh[target_idx] &&
+                       ((state == S_OFF) || (state == S_BIAS && !sweep) ||
+                        (state == S_TRACK && !loss));
+  assign hop_pending = (state == S_TRACK) && (ratio_reg != ratio_cur);
+  assign trim_we     = (state == S_TRIM) && armed && search_done;
+  assign skew_we     = (state == S_SKEW) && armed && search_done;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state            <= S_OFF;
       ratio_cur        <= 5'd16;
       timer            <= '0;
+      sweep            <= 1'b0;
+      armed            <= 1'b0;
+      band_start       <= 1'b0;
+      band_keep        <= 1'b0;
+      search_start     <= 1'b0;
       hop              <= 1'b0;
       track_start      <= 1'b0;
       drift_load       <= 1'b0;
       drift_load_saved <= 1'b0;
+      sweep_done       <= 1'b0;
     end else begin
-      hop         <= 1'b0;
-      track_start <= 1'b0;
-      drift_load  <= 1'b0;
+      band_start   <= 1'b0;
+      search_start <= 1'b0;
+      hop          <= 1'b0;
+      track_start  <= 1'b0;
+      drift_load   <= 1'b0;
+      sweep_done   <= 1'b0;
       if (ratio_moves) ratio_cur <= ratio_reg;
 
-      if (!en) state <= S_OFF;
-      else case (state)
+      if (!en) begin
+        state <= S_OFF;
+        sweep <= 1'b0;
+      end else case (state)
+        // START-UP
         S_OFF: begin
           state            <= S_BIAS;
           timer            <= TW'(BIAS_CYCLES - 1);
           drift_load       <= 1'b1;
           drift_load_saved <= warm;
+          sweep            <= !warm;
+          if (!warm) ratio_cur <= 5'd8;
         end
         S_BIAS:
           if (timer != '0) timer <= timer - 1'b1;
-          else if (!warm) state <= S_BAND;
-          else if (ratio_reg == ratio_cur && fresh[4'(ratio_cur - 5'd8)]) begin
-            state <= S_INJECT;
-            timer <= TW'(INJECT_CYCLES - 1);
+          else if (sweep) begin
+            state      <= S_BAND;
+            band_start <= 1'b1;
+            band_keep  <= 1'b0;
+          end else if (ratio_reg == ratio_cur && fresh[cur_idx]) begin
+            armed <= 1'b0;
+            if (!trim_found[cur_idx])          state <= S_TRIM;
+            else if (dual_mode && !skew_found) state <= S_SKEW;
+            else begin
+              state <= S_INJECT;
+              timer <= TW'(INJECT_CYCLES - 1);
+            end
           end
+        // SEARCHES
         S_BAND:
-          if (band_done) begin
-            // the search wrote new base codes: the drift starts again from zero
-            state            <= S_BIAS;
-            timer            <= TW'(BIAS_CYCLES - 1);
-            drift_load       <= 1'b1;
-            drift_load_saved <= 1'b0;
+          if (band_done && !band_start) begin
+            armed <= 1'b0;
+            if (band_fail) begin
+              state <= S_HALT;
+              sweep <= 1'b0;
+            end else if (band_keep) begin
+              state <= S_BIAS;                   // the search loaded the drift
+              timer <= '0;
+            end else begin
+              state            <= S_TRIM;        // a new entry: its trim too
+              drift_load       <= 1'b1;
+              drift_load_saved <= 1'b0;
+            end
           end
+        S_TRIM, S_SKEW:
+          if (!armed) begin
+            if (fresh[cur_idx]) begin
+              armed        <= 1'b1;
+              search_start <= 1'b1;
+            end
+          end else if (search_done) begin
+            armed <= 1'b0;
+            if (state == S_SKEW) begin
+              state <= S_INJECT;
+              timer <= TW'(INJECT_CYCLES - 1);
+            end else if (sweep && ratio_cur != 5'd16) begin
+              ratio_cur  <= ratio_cur + 1'b1;
+              state      <= S_BAND;
+              band_start <= 1'b1;
+              band_keep  <= 1'b0;
+            end else begin
+              if (sweep) sweep_done <= 1'b1;
+              sweep <= 1'b0;
+              state <= S_BIAS;
+              timer <= '0;
+            end
+          end
+        // INJECTION
         S_INJECT:
           if (timer != '0) timer <= timer - 1'b1;
           else begin
@@ -87,9 +150,18 @@ module kokinj_seq #(
             track_start <= 1'b1;
           end
         S_TRACK:
-          if (loss) state <= S_BAND;
-          else if (ratio_moves) hop <= 1'b1;
-        default: state <= S_OFF;
+          if (loss) begin
+            state      <= S_BAND;
+            band_start <= 1'b1;
+            band_keep  <= warm;
+          end else if (ratio_moves) begin
+            if (trim_found[target_idx]) hop <= 1'b1;
+            else begin
+              state <= S_TRIM;
+              armed <= 1'b0;
+            end
+          end
+        default: ;                               // HALT until EN is cleared
       endcase
     end
 endmodule

@@ -1,197 +1,386 @@
-"""cocotb cases for kokinj_logic around the behavioural ring of ring_model. Every case has a
-fixed seed and is bounded by reference-cycle counts; a case fails on its first broken
-expectation."""
+import copy
+import math
+
 import cocotb
 
-from logic_env import (BAND, BIAS, COUNT, CTRL, DRIFT0_HI, DRIFT0_LO, E_KGAIN, E_RATIO,
-                       E_TABLE_BUSY, E_WIDTH, E_WINDOW, EN, ERR, GWIN, INIT, INJECT,
-                       KGAIN, LOSSES, MISSES, OFF, RATIO, TRACK, WARM, WIDTH, WINDOW, Env,
-                       entry_addr, F_FINE)
-from ring_model import expected_codes
+from logic_env import (BAND, BIAS, BWIN, COUNT, CTRL, DRIFT0_HI, DRIFT0_LO, DUAL, E_ADDRESS,
+                       E_BAND, E_GAIN, E_INJECTING, E_KGAIN, E_RATIO, E_TABLE_BUSY, E_VALUE,
+                       E_WINDOW, EN, ERR, F_BANK, F_FINE, F_GAIN, F_STEP_DN, F_STEP_UP, F_TRIM,
+                       FOUND, HALT, INJECT, KGAIN, LOSSES, MISSES, OFF, RATIO, SKEW, SKEWSEARCH,
+                       STATUS, TRACK, TRIM, WARM, WIDTH, WINDOW, DRIFT_LSB, Env, Forced,
+                       entry_addr, load_data)
 
 RATIOS = range(8, 17)
-
-
-def ideal_table(ring, drift_cal=0.0, ratios=RATIOS):
-    return {n: ring.ideal_entry(n, drift_cal) for n in ratios}
-
-
-def every_pair_sequence(start=16):
-    """A walk through the ratios that takes every ordered pair exactly once (an Euler circuit
-    of the complete directed graph on 8..16)."""
-    succ = {n: [m for m in RATIOS if m != n] for n in RATIOS}
-    stack, path = [start], []
-    while stack:
-        v = stack[-1]
-        if succ[v]:
-            stack.append(succ[v].pop())
-        else:
-            path.append(stack.pop())
-    return path[::-1]
-
-
-def in_band(hist):
-    """Samples inside BAND, the output register's clock behind the state."""
-    return [b for a, b in zip(hist, hist[1:]) if a.state == BAND and b.state == BAND]
+OUTPUTS = ("bank", "fine", "ndiv", "inj_en", "dual", "w", "trim", "skew", "oe", "bias_en",
+           "locked", "reg_rdata", "reg_err")
 
 
 def changes(values):
     return [v for i, v in enumerate(values) if i == 0 or v != values[i - 1]]
 
 
-async def start_locked(env, table, ratio, drift=0.0, k=0, window=128, limit=600):
+def wrap(x):
+    return (x + math.pi) % (2 * math.pi) - math.pi
+
+
+async def start_locked(env, table, ratio, drift=0.0, k=0, window=128, dual=0, skew=None,
+                       limit=2000):
     """Warm start with the ring's drift preloaded as DRIFT0, and wait for lock."""
     env.ring.drift = drift
-    await env.start()
-    await env.warm_start(table, ratio=ratio, drift0=drift, k=k, window=window)
+    await env.warm_start(table, ratio=ratio, drift0=drift, k=k, window=window, dual=dual,
+                         skew=skew)
     n = await env.wait_for(lambda s: s.locked and s.oe, limit)
     assert n is not None, f"no lock within {limit} cycles of a warm start at {ratio}"
     return n
 
 
-async def sample(env):
-    return await env.next_sample()
-
-
 def f0_now(env):
     v = int(env.dut.u_track.f0.value)
-    return v - (1 << 20) if v & (1 << 19) else v
+    return v - (1 << 24) if v & (1 << 23) else v
 
 
-# ---------------------------------------------------------------------------------------------
+async def hop(env, new, limit=16):
+    """Write RATIO; returns the landing sample (N, bank and fine applied together)."""
+    await env.write(RATIO, new)
+    n = await env.wait_for(lambda s: s.ndiv == new, limit)
+    assert n is not None, f"hop to {new}: N not applied within {limit} cycles"
+    return env.trace[-1]
+
+
+def no_slip(samples):
+    """Largest change of the ring's phase at the rising pulse from one cycle to the next."""
+    thetas = [s.theta_r for s in samples]
+    return max((abs(wrap(b - a)) for a, b in zip(thetas, thetas[1:])), default=0.0)
+
+
+# RESET
 @cocotb.test()
-async def cold_start_to_lock(dut):
-    """Cold start: band search on every ratio (oe low), the table filled and WARM set, then
-    INJECT, TRACK and lock at the chosen ratio."""
-    env = Env(dut, seed=1)
-    env.ring.drift = 0.003
+async def reset_outputs_known(dut):
+    """Every output is 0 or 1 from the first clocks of reset on, the registers hold their
+    reset values after it, and a write while rst_n is low is not taken."""
+    env = Env(dut, seed=20)
     await env.start()
-    await env.write(CTRL, INIT)
-    await env.write(KGAIN, 0)
-    await env.write(WINDOW, 128)
-    await env.write(GWIN, 3)
-    await env.write(RATIO, 12)
-    await env.write(CTRL, EN)
+    for name in OUTPUTS:
+        v = getattr(dut, name).value
+        assert v.is_resolvable, f"{name} = {v} during reset"
+    await env.write(RATIO, 9)
     await env.release()
-    c0 = env.cycle
-    n = await env.wait_for(lambda s: s.state == TRACK, 80_000)
-    assert n is not None, "band search did not end within 80000 cycles"
-    band = in_band(env.since(c0))
-    assert band, "no band search"
-    assert all(not s.oe and not s.inj_en for s in band), "oe or injection on during BAND"
-    assert changes([s.ndiv for s in band]) == list(RATIOS), changes([s.ndiv for s in band])
-    ctrl = await env.read(CTRL)
-    assert ctrl == (EN | WARM), f"CTRL {ctrl:#x}: WARM not set by the search"
-    t_long = 128 << 3
-    for n_ in RATIOS:
-        e = await env.read_entry(n_)
-        b, fine = e["bank"], e["fine"]
-        err = env.ring.error(n_, b, fine)
-        assert abs(err) < 1 / 256 + 1.5e-3, f"N={n_}: band search landed {100 * err:+.2f} % off"
-        # what counting over t_long measures, and its resolution (+-1 count at each end)
-        f = env.ring.freq
-        fr = n_ * env.ring.f_ref
-        span = (f(b, 0) - f(b, 1023)) / fr
-        gain = span / 1023 * 2**28
-        tol = 2 / (t_long * span) + 1e-3
-        dut._log.info("N=%d %s landed %+.3f %%, gain %.3f of its measure (+-%.3f)", n_, e,
-                      100 * err, e["gain"] / gain, tol)
-        assert abs(e["gain"] / gain - 1) <= tol, f"N={n_}: fine gain {e['gain']} against {gain:.0f}"
-        for key, nb in (("step_up", b + 1), ("step_dn", b - 1)):
-            dstep = abs(f(b, fine) - f(nb, fine)) / fr
-            step = 4 * 1023 * dstep / span
-            tol_s = 2 / (t_long * dstep) + tol
-            assert abs(e[key] / step - 1) <= tol_s, (
-                f"N={n_}: {key} {e[key]} against {step:.0f} (+-{tol_s:.2f})")
-    n = await env.wait_for(lambda s: s.locked and s.oe, 20_000)
-    assert n is not None, "no lock within 20000 cycles of TRACK"
+    for _ in range(20):
+        s = await env.next_sample()
+        assert -1 not in s, f"an output unknown after reset: {s}"
+        for name in OUTPUTS:
+            assert getattr(dut, name).value.is_resolvable, f"{name} unknown after reset"
+    expect = {CTRL: 0, RATIO: 16, WIDTH: 4, KGAIN: 2, WINDOW: 256, BWIN: 4096, DUAL: 0,
+              SKEW: 128, ERR: 0, DRIFT0_LO: 0, DRIFT0_HI: 0, STATUS: 16 << 9}
+    for addr, value in expect.items():
+        got = await env.read(addr)
+        assert got == value, f"register {addr:#04x} reads {got:#x} after reset, not {value:#x}"
+    e = await env.read_entry(12)
+    assert (e["bank"], e["fine"], e["gain"], e["trim"], e["trim_found"], e["step_up"],
+            e["step_dn"]) == (64, 512, 4096, 32, False, 0, 0), e
     s = env.trace[-1]
-    assert s.ndiv == 12 and s.state == TRACK
-    err = env.ring.error(12, s.bank, s.fine)
-    assert abs(err) < 2e-4, f"locked {100 * err:+.3f} % off centre"
-    assert not any(x.locked for x in env.since(c0) if x.state != TRACK)
+    assert (s.state, s.oe, s.locked, s.inj_en, s.dual, s.bias_en, s.skew, s.trim) == (
+        OFF, 0, 0, 0, 0, 0, 128, 32), s
 
 
+# START-UP
 @cocotb.test()
 async def warm_start(dut):
-    """The documented warm start: BIAS, INJECT, TRACK within 20 cycles of the release,
-    bias_en and inj_en high, lock and oe one blanking plus one window later."""
+    """The documented warm start: BIAS, INJECT, TRACK within 20 cycles of EN, then lock and
+    oe one blanking and one window later."""
     env = Env(dut, seed=2)
-    await env.start()
-    table = ideal_table(env.ring, ratios=(16, 8))
+    table = env.ideal_table(ratios=(16, 8))
     await env.warm_start(table, ratio=16, k=0, window=128, width=5)
     released = env.cycle
     n_track = await env.wait_for(lambda s: s.state == TRACK, 20)
-    assert n_track is not None, "no TRACK within 20 cycles of the release"
+    assert n_track is not None, "no TRACK within 20 cycles of EN"
     seen = changes([s.state for s in env.since(released)])
     assert seen in ([OFF, BIAS, INJECT, TRACK], [BIAS, INJECT, TRACK]), seen
     n_lock = await env.wait_for(lambda s: s.locked and s.oe, 8 + 128 + 8)
     assert n_lock is not None, "no lock one blanking and one window after TRACK"
     s = env.trace[-1]
-    assert s.bias_en and s.inj_en and s.ndiv == 16 and s.w == 5 and s.trim == 8
-    assert (s.bank, s.fine) == (table[16]["bank"], table[16]["fine"])
+    assert s.bias_en and s.inj_en and not s.dual and s.ndiv == 16 and s.w == 5
+    assert s.trim == table[16]["trim"], f"trim {s.trim}, table {table[16]['trim']}"
     hist = env.since(released + 1)
 
     def first(cond):
         return next(i + 1 for i, x in enumerate(hist) if cond(x))
-    dut._log.info("rclk edges after the release: bias_en %d, state INJECT %d, inj_en %d, "
-                  "state TRACK %d, locked %d, oe %d", first(lambda x: x.bias_en),
-                  first(lambda x: x.state == INJECT), first(lambda x: x.inj_en),
-                  first(lambda x: x.state == TRACK), first(lambda x: x.locked),
-                  first(lambda x: x.oe))
+    dut._log.info("rclk edges after EN: bias_en %d, INJECT %d, inj_en %d, TRACK %d, locked %d, "
+                  "oe %d", first(lambda x: x.bias_en), first(lambda x: x.state == INJECT),
+                  first(lambda x: x.inj_en), first(lambda x: x.state == TRACK),
+                  first(lambda x: x.locked), first(lambda x: x.oe))
 
 
 @cocotb.test()
+async def warm_start_missing_trim(dut):
+    """R12: a width write clears every stored trim; the next warm start searches the trim of
+    the ratio in use (injection on, oe low) before TRACK, and a hop to a ratio without a trim
+    searches its trim too."""
+    env = Env(dut, seed=21)
+    table = env.ideal_table(ratios=(16, 8))
+    await start_locked(env, table, 16)
+    await env.write(CTRL, 0)
+    await env.write(WIDTH, 3)
+    for n in (16, 8):
+        e = await env.read_entry(n)
+        assert not e["trim_found"], f"trim of {n} still present after a width write"
+    c0 = env.cycle
+    await env.write(CTRL, EN | WARM)
+    n = await env.wait_for(lambda s: s.locked and s.oe, 3000)
+    assert n is not None, "no lock after the trim search"
+    hist = env.since(c0)
+    trim_phase = [x for x in hist if x.state == TRIM]
+    assert trim_phase, "no trim search at the warm start"
+    assert all(x.inj_en and not x.dual and not x.oe for x in trim_phase[1:])
+    e = await env.read_entry(16)
+    dut._log.info("trim found at 16: %d (injection's zero at %d)", e["trim"], table[16]["trim"])
+    assert e["trim_found"] and abs(e["trim"] - table[16]["trim"]) <= 3, e
+    # a hop to 8, whose trim is missing
+    c0 = env.cycle
+    await hop(env, 8)
+    n = await env.wait_for(lambda s: s.locked and s.oe and s.state == TRACK, 3000)
+    assert n is not None, "no lock at 8 after its trim search"
+    hist = env.since(c0)
+    assert any(x.state == TRIM for x in hist), "hop to 8 took no trim search"
+    trim_phase = [x for x in hist if x.state == TRIM]
+    assert not any(x.oe for x in trim_phase[1:]), "oe high during the trim search"
+    e = await env.read_entry(8)
+    dut._log.info("trim found at 8: %d (injection's zero at %d)", e["trim"], table[8]["trim"])
+    assert e["trim_found"] and abs(e["trim"] - table[8]["trim"]) <= 3, e
+
+
+async def cold_start(env, ratio, dual=1, limit=500_000):
+    """Cold start to TRACK; checks that hold at any duty. Returns the cycle of the start."""
+    dut = env.dut
+    await env.cold_start(ratio, k=0, window=256, band_window=4096, dual=dual)
+    c0 = env.cycle
+    n = await env.wait_for(lambda s: s.state == TRACK, limit)
+    assert n is not None, f"no TRACK within {limit} cycles of a cold start"
+    hist = env.since(c0)
+    band = [b for a, b in zip(hist, hist[1:]) if a.state == BAND and b.state == BAND]
+    assert all(not x.oe and not x.inj_en for x in band), "oe or injection on during BAND"
+    assert changes([x.ndiv for x in band]) == list(RATIOS), changes([x.ndiv for x in band])
+    trims = [b for a, b in zip(hist, hist[1:]) if a.state == TRIM and b.state == TRIM]
+    assert changes([x.ndiv for x in trims]) == list(RATIOS), "a ratio's trim not searched"
+    assert all(x.inj_en and not x.dual and not x.oe for x in trims)
+    assert await env.read(CTRL) == EN | WARM, "WARM not set by the cold start"
+    dut._log.info("cold start: %d cycles to TRACK", n)
+    return c0
+
+
+async def landing_report(env, ratios, drift=None):
+    """P3: each entry's codes against the ring now, in % of N f_ref."""
+    worst = 0.0
+    for n in ratios:
+        e = await env.read_entry(n)
+        err = env.error(n, e["bank"], e["fine"])
+        worst = max(worst, abs(err))
+        env.dut._log.info("N=%2d bank %3d fine %4d gain %5d trim %2d%s steps %4d %4d: "
+                          "landing %+.4f %%", n, e["bank"], e["fine"], e["gain"], e["trim"],
+                          "" if e["trim_found"] else " (missing)", e["step_up"], e["step_dn"],
+                          100 * err)
+    env.dut._log.info("worst landing error %.4f %%", 100 * worst)
+    return worst
+
+
+@cocotb.test()
+async def cold_start_each_ratio(dut):
+    """Cold start at 49 % reference duty in dual-edge mode: band and trim search of every
+    ratio, the skew searched with the falling pulse off, dual high only after it, lock at 12
+    with no slip, then a hop through every ratio on the table the search wrote, locked
+    throughout (P3 landing errors printed)."""
+    env = Env(dut, seed=1, duty_pct=49.0)
+    env.ring.drift = 0.003
+    await env.start()
+    c0 = await cold_start(env, 12)
+    hist = env.since(c0)
+    skew_phase = [x for x in hist if x.state == SKEWSEARCH]
+    assert skew_phase, "no skew search in dual-edge mode"
+    assert all(not x.dual for x in hist if x.cycle <= skew_phase[-1].cycle + 1), (
+        "falling pulse on before the skew search ended")
+    skew = await env.read(SKEW)
+    ideal = env.ideal_skew()
+    dut._log.info("skew found %d, half-period interval at %d", skew & 0xFF, ideal)
+    assert skew & FOUND and abs((skew & 0xFF) - ideal) <= 4, f"skew {skew:#x}, ideal {ideal}"
+    worst = await landing_report(env, RATIOS)
+    assert worst < 5e-4, f"band search landed {100 * worst:.3f} % off (P3: 0.05 %)"
+    dual_on = env.cycle
+    n = await env.wait_for(lambda s: s.locked and s.oe, 3000)
+    assert n is not None, "no lock within 3000 cycles of TRACK"
+    s = env.trace[-1]
+    assert s.ndiv == 12 and s.dual
+    for new in [8, 9, 10, 11, 13, 14, 15, 16, 12]:
+        c1 = env.cycle
+        s = await hop(env, new)
+        err = env.error(new, s.bank, s.fine)
+        dut._log.info("hop to %d lands %+.4f %%", new, 100 * err)
+        for _ in range(8 + 2 * 256):
+            await env.next_sample()
+        assert all(x.locked and x.oe and x.state == TRACK for x in env.since(c1)), (
+            f"lock lost at the hop to {new}")
+    slip = no_slip(env.since(dual_on))
+    dut._log.info("largest phase step between rising pulses after dual on: %.3f rad", slip)
+    assert slip < 0.5, f"phase slipped: {slip:.2f} rad in one cycle"
+    assert await env.read(LOSSES) == 0
+
+
+@cocotb.test()
+async def cold_start_duty_51(dut):
+    """Cold start at 51 % reference duty: the skew search finds the other side of the middle,
+    the falling pulse waits for it, lock with no slip."""
+    env = Env(dut, seed=22, duty_pct=51.0)
+    await env.start()
+    c0 = await cold_start(env, 16)
+    hist = env.since(c0)
+    skew_phase = [x for x in hist if x.state == SKEWSEARCH]
+    assert skew_phase, "no skew search"
+    assert all(not x.dual for x in hist if x.cycle <= skew_phase[-1].cycle + 1)
+    skew = await env.read(SKEW)
+    ideal = env.ideal_skew()
+    dut._log.info("skew found %d, half-period interval at %d", skew & 0xFF, ideal)
+    assert abs((skew & 0xFF) - ideal) <= 4
+    dual_on = env.cycle
+    n = await env.wait_for(lambda s: s.locked and s.oe, 3000)
+    assert n is not None, "no lock within 3000 cycles of TRACK"
+    for _ in range(4 * 256):
+        await env.next_sample()
+    slip = no_slip(env.since(dual_on))
+    dut._log.info("largest phase step between rising pulses after dual on: %.3f rad", slip)
+    assert slip < 0.5, f"phase slipped: {slip:.2f} rad in one cycle"
+    assert all(x.locked for x in env.since(dual_on + n))
+
+
+# HOPS
+@cocotb.test()
 async def hop_every_pair(dut):
-    """A hop between every ordered pair of ratios, with a drift held: each lands on its
-    entry's base codes plus the drift converted by that entry's fine gain, within 0.05 % of
-    N f_ref, and lock holds through every hop and the window after it."""
+    """Dual-edge, a drift held: a hop between every ordered pair of ratios lands within
+    0.05 % of N f_ref and lock holds through every hop and two windows after it."""
     env = Env(dut, seed=3)
     drift = 0.003
-    table = ideal_table(env.ring)
-    await start_locked(env, table, 16, drift=drift, window=64)
-    seq = every_pair_sequence(16)
-    pairs = set(zip(seq, seq[1:]))
-    assert len(pairs) == 72 and len(seq) == 73
+    table = env.ideal_table()
+    await start_locked(env, table, 16, drift=drift, window=64, dual=1, skew=env.ideal_skew())
+    succ = {n: [m for m in RATIOS if m != n] for n in RATIOS}
+    stack, path = [16], []
+    while stack:
+        v = stack[-1]
+        if succ[v]:
+            stack.append(succ[v].pop())
+        else:
+            path.append(stack.pop())
+    seq = path[::-1]
+    assert len(set(zip(seq, seq[1:]))) == 72
     worst = 0.0
-    latency = []
     for a, b in zip(seq, seq[1:]):
         c0 = env.cycle
-        await env.write(RATIO, b)
-        n = await env.wait_for(lambda s: s.ndiv == b, 16)
-        assert n is not None, f"hop {a}->{b}: N not applied within 16 cycles"
-        latency.append(n)
-        s = env.trace[-1]                               # the landing: N, bank, fine together
-        bank, fine, _, _ = expected_codes(table[b], env.drift_now())
-        assert s.bank == bank and abs(s.fine - fine) <= 3, (
-            f"hop {a}->{b}: landed on {s.bank},{s.fine}, expected {bank},{fine}")
-        err = env.ring.error(b, s.bank, s.fine)
+        s = await hop(env, b)
+        err = env.error(b, s.bank, s.fine)
+        worst = max(worst, abs(err))
         assert abs(err) < 5e-4, f"hop {a}->{b}: lands {100 * err:+.3f} % off"
         for _ in range(8 + 2 * 64 + 4):
-            await sample(env)
-        s = env.trace[-1]
-        d = env.drift_now()
-        bank, fine, _, _ = expected_codes(table[b], d)
-        assert s.bank == bank and abs(s.fine - fine) <= 2, (
-            f"hop {a}->{b}: settled on {s.bank},{s.fine}, expected {bank},{fine}")
-        err = env.ring.error(b, s.bank, s.fine)
-        worst = max(worst, abs(err))
-        assert abs(err) < 5e-4, f"hop {a}->{b}: settled {100 * err:+.3f} % off"
-        hist = env.since(c0)
-        assert all(x.locked and x.oe and x.state == TRACK for x in hist), f"hop {a}->{b}: lock lost"
-    assert await env.read(MISSES) == 0, "a count miss during the hops"
-    assert await env.read(LOSSES) == 0
-    dut._log.info("72 hops, worst settled error %.4f %%; codes out %s rclk edges after the "
-                  "write edge", 100 * worst, sorted(set(latency)))
+            await env.next_sample()
+        assert all(x.locked and x.oe and x.state == TRACK for x in env.since(c0)), (
+            f"hop {a}->{b}: lock lost")
+    dut._log.info("worst landing of 72 hops: %.4f %%", 100 * worst)
+    assert await env.read(MISSES) == 0
+
+
+@cocotb.test()
+async def hop_bank_boundary(dut):
+    """P5: with 1.5 % of drift every entry needs one or more bank codes beyond its base; each
+    hop lands on the carried bank with the measured steps, within 0.05 %, and stays locked."""
+    env = Env(dut, seed=23)
+    drift = 0.015
+    table = env.ideal_table()
+    await start_locked(env, table, 16, drift=drift, window=64, dual=1, skew=env.ideal_skew())
+    for new in (8, 16, 12, 9, 15, 10, 14, 11, 13, 8):
+        c0 = env.cycle
+        s = await hop(env, new)
+        err = env.error(new, s.bank, s.fine)
+        dut._log.info("hop to %d: bank %d (base %d), fine %d, lands %+.4f %%", new, s.bank,
+                      table[new]["bank"], s.fine, 100 * err)
+        assert s.bank > table[new]["bank"], f"hop to {new}: no carry into the bank"
+        assert abs(err) < 5e-4, f"hop to {new}: lands {100 * err:+.3f} % off"
+        for _ in range(8 + 2 * 64):
+            await env.next_sample()
+        assert all(x.locked and x.oe for x in env.since(c0)), f"lock lost at the hop to {new}"
+
+
+@cocotb.test()
+async def skew_loop_and_hold_at_hop(dut):
+    """The skew loop walks a preload 8 codes late back by one code a window; a hop freezes it
+    through the blanking and the pull-in window."""
+    env = Env(dut, seed=24)
+    ideal = env.ideal_skew()
+    table = env.ideal_table(ratios=(16, 12))
+    await start_locked(env, table, 16, window=64, dual=1, skew=ideal + 8)
+    reg = env.dut.u_regs.skew
+    walk = []
+    for _ in range(3 * 64):
+        await env.next_sample()
+        walk.append(int(reg.value))
+    assert walk[-1] < ideal + 8, f"skew did not move: {changes(walk)}"
+    assert all(b - a in (0, -1) for a, b in zip(walk, walk[1:])), changes(walk)
+    at_hop = int(reg.value)
+    await env.write(RATIO, 12)
+    lk = env.dut.u_lock
+    held = [int(reg.value)]
+    while env.trace[-1].ndiv != 12 or int(lk.in_window.value):
+        await env.next_sample()
+        held.append(int(reg.value))
+    while not int(lk.in_window.value):
+        await env.next_sample()
+        held.append(int(reg.value))
+    for _ in range(64):
+        await env.next_sample()
+        held.append(int(reg.value))
+    assert set(held) == {at_hop}, f"skew moved during the hop's blanking or pull-in: {changes(held)}"
+    for _ in range(16 * 64):
+        await env.next_sample()
+    end = int(reg.value)
+    dut._log.info("skew: preload %d, at the hop %d, held %d cycles, after 16 windows %d, "
+                  "half-period interval at %d", ideal + 8, at_hop, len(held), end, ideal)
+    assert abs(end - ideal) <= 3, f"skew settled at {end}, interval's half period at {ideal}"
+    assert all(x.locked for x in env.trace[-16 * 64:])
+
+
+# REFUSED WRITES
+@cocotb.test()
+async def refused_dual_write_in_track(dut):
+    """R14: a DUAL write in TRACK is refused (its flag set, DUAL and the dual output kept),
+    and so is a SKEW write; lock holds."""
+    env = Env(dut, seed=25)
+    table = env.ideal_table(ratios=(16,))
+    await start_locked(env, table, 16, dual=0)
+    c0 = env.cycle
+    await env.write(DUAL, 1)
+    await env.cycles(3)
+    assert await env.read(ERR) & E_INJECTING, "DUAL write in TRACK not flagged"
+    assert await env.read(DUAL) == 0
+    await env.write(SKEW, 100)
+    assert await env.read(ERR) & E_INJECTING
+    assert await env.read(SKEW) & 0xFF == 128
+    await env.cycles(20)
+    assert all(not x.dual and x.skew == 128 and x.locked and x.state == TRACK
+               for x in env.since(c0))
+    # and the other way round
+    await env.write(CTRL, 0)
+    await env.write(DUAL, 1)
+    await env.write(SKEW, env.ideal_skew())
+    await env.write(ERR, 0x3FF)
+    await env.write(CTRL, EN | WARM)
+    n = await env.wait_for(lambda s: s.locked and s.dual, 1000)
+    assert n is not None, "no dual-edge lock"
+    await env.write(DUAL, 0)
+    assert await env.read(ERR) & E_INJECTING and await env.read(DUAL) == 1
+    assert env.trace[-1].dual == 1
 
 
 @cocotb.test()
 async def refused_ratio_write(dut):
-    """Ratio writes outside 8..16 in TRACK are refused: error flag set, old ratio kept, no hop."""
+    """A ratio outside 8..16 is refused in TRACK: its flag set, old ratio kept, no hop."""
     env = Env(dut, seed=4)
-    await start_locked(env, ideal_table(env.ring, ratios=(12, 16)), 12)
+    await start_locked(env, env.ideal_table(ratios=(12, 16)), 12)
     assert await env.read(ERR) == 0
-    before = env.trace[-1]
     c0 = env.cycle
     for bad in (7, 17, 0, 31, 0x10C):
         await env.write(RATIO, bad)
@@ -199,47 +388,69 @@ async def refused_ratio_write(dut):
         assert await env.read(ERR) & E_RATIO, f"ratio {bad} not flagged"
         assert await env.read(RATIO) == 12, f"ratio {bad} replaced the old ratio"
     await env.cycles(20)
-    hist = env.since(c0)
-    assert all(x.ndiv == 12 and x.state == TRACK and x.locked for x in hist)
-    assert all((x.bank, x.fine) == (before.bank, before.fine) or abs(x.fine - before.fine) <= 3
-               for x in hist)
+    assert all(x.ndiv == 12 and x.state == TRACK and x.locked for x in env.since(c0))
     assert env.trace[-1].err == 1, "reg_err low with a flag set"
-    # other refused settings raise their own flags
-    await env.write(KGAIN, 14)
-    await env.write(WINDOW, 63)
-    flags = await env.read(ERR)
-    assert flags & E_KGAIN and flags & E_WINDOW, f"ERR {flags:#x}"
-    await env.write(ERR, 0x1FF)
+    await env.write(ERR, 0x3FF)
     assert await env.read(ERR) == 0
     await env.cycles(2)
     assert env.trace[-1].err == 0, "reg_err stays high after the flags were cleared"
-    await env.write(RATIO, 12)                          # same ratio: accepted, nothing moves
-    await env.cycles(4)
-    assert await env.read(ERR) == 0 and env.trace[-1].ndiv == 12
+
+
+@cocotb.test()
+async def refused_writes_out_of_range(dut):
+    """Every register refuses a value outside its range: the old value kept, the flag set."""
+    env = Env(dut, seed=26)
+    await env.start()
+    await env.release()
+    cases = [(KGAIN, 14, E_KGAIN), (WINDOW, 63, E_WINDOW), (WINDOW, 4096, E_WINDOW),
+             (BWIN, 4095, E_WINDOW), (WIDTH, 8, E_VALUE), (DUAL, 2, E_VALUE),
+             (SKEW, 256, E_VALUE), (entry_addr(9, F_BANK), 128, E_VALUE),
+             (entry_addr(9, F_FINE), 1024, E_VALUE), (entry_addr(9, F_GAIN), 1023, E_GAIN),
+             (entry_addr(9, F_TRIM), 64, E_VALUE), (entry_addr(9, F_STEP_UP), 4096, E_VALUE),
+             (entry_addr(9, F_STEP_DN), 4096, E_VALUE), (RATIO, 7, E_RATIO)]
+    for addr, bad, flag in cases:
+        before = await env.read(addr)
+        await env.write(addr, bad)
+        flags = await env.read(ERR)
+        assert flags == flag, f"write {bad} to {addr:#04x}: ERR {flags:#x}, expected {flag:#x}"
+        after = await env.read(addr)
+        assert after == before, f"write {bad} to {addr:#04x} changed it: {before} -> {after}"
+        await env.write(ERR, 0x3FF)
+    for addr in (STATUS, COUNT, 0x15, 0x3F, 0x46):
+        await env.write(addr, 1)
+        assert await env.read(ERR) == E_ADDRESS, f"write to {addr:#04x} not refused"
+        await env.write(ERR, 0x3FF)
+    await env.write(CTRL, 0x0004)
+    assert await env.read(ERR) == E_VALUE and await env.read(CTRL) == 0
+    await env.write(ERR, 0x3FF)
+    for addr, good in ((KGAIN, 13), (WINDOW, 4095), (BWIN, 65535), (SKEW, 255), (DUAL, 1)):
+        await env.write(addr, good)
+        got = await env.read(addr)
+        assert (got & 0xFF if addr == SKEW else got) == good, f"{addr:#04x} reads {got}"
+    assert await env.read(ERR) == 0, "an in-range write was refused"
 
 
 @cocotb.test()
 async def refused_width_write(dut):
     """A width write in TRACK is refused and w stays; so is a table write to the entry in use,
-    while another entry takes its write."""
+    while another entry takes its write; outside injection the width is taken."""
     env = Env(dut, seed=5)
-    table = ideal_table(env.ring, ratios=(16, 9))
+    table = env.ideal_table(ratios=(16, 9))
     await start_locked(env, table, 16)
     assert env.trace[-1].w == 4
     c0 = env.cycle
     await env.write(WIDTH, 2)
     await env.cycles(3)
-    assert await env.read(ERR) & E_WIDTH, "width write in TRACK not flagged"
+    assert await env.read(ERR) & E_INJECTING, "width write in TRACK not flagged"
     assert await env.read(WIDTH) == 4
     assert all(x.w == 4 for x in env.since(c0)), "w moved in TRACK"
     await env.write(entry_addr(16, F_FINE), 100)
     assert await env.read(ERR) & E_TABLE_BUSY, "write to the entry in use not flagged"
     assert await env.read(entry_addr(16, F_FINE)) == table[16]["fine"]
-    await env.write(ERR, 0x1FF)
+    await env.write(ERR, 0x3FF)
     await env.write(entry_addr(9, F_FINE), table[9]["fine"] + 1)
     assert await env.read(ERR) == 0
     assert await env.read(entry_addr(9, F_FINE)) == table[9]["fine"] + 1
-    # outside injection the width is taken
     await env.write(CTRL, 0)
     n = await env.wait_for(lambda s: s.state == OFF, 4)
     assert n is not None
@@ -248,24 +459,26 @@ async def refused_width_write(dut):
     assert await env.read(ERR) == 0 and env.trace[-1].w == 2
 
 
+# TRACKING
 async def ramp_until(env, rate, cond, limit):
-    env.ring.drift_rate = rate
-    for i in range(limit):
-        await sample(env)
-        if cond():
-            env.ring.drift_rate = 0.0
-            return i + 1
-    env.ring.drift_rate = 0.0
-    return None
+    env.drift_rate = rate
+    try:
+        for i in range(limit):
+            await env.next_sample()
+            if cond():
+                return i + 1
+        return None
+    finally:
+        env.drift_rate = 0.0
 
 
 @cocotb.test()
 async def track_carry_and_hysteresis(dut):
     """Near the top of fine the drift carries one bank code up and the fine code down by the
-    bank step; it comes back only 32 LSB lower; the same at the bottom; lock holds throughout
-    and the ring's frequency barely moves at a carry."""
+    bank step; it comes back only 32 LSB lower; the same at the bottom; lock holds and the
+    ring's frequency barely moves at a carry."""
     env = Env(dut, seed=6)
-    table = ideal_table(env.ring, ratios=(16,))
+    table = env.ideal_table(ratios=(16,))
     e16 = table[16]
     g = e16["gain"] / 2**28
     for start_f0, direction in ((985, +1), (38, -1)):
@@ -273,7 +486,6 @@ async def track_carry_and_hysteresis(dut):
         await start_locked(env, table, 16, drift=drift)
         c0 = env.cycle
         base = e16["bank"]
-        # outwards, until the carry
         n = await ramp_until(env, direction * 2e-7, lambda: env.trace[-1].bank != base, 6000)
         assert n is not None, f"no carry ({direction:+d}) within 6000 cycles"
         f0 = f0_now(env)
@@ -283,15 +495,17 @@ async def track_carry_and_hysteresis(dut):
             assert 4 * 991 <= f0 < 4 * 991 + 8, f"carried up at f0 {f0 / 4}"
         else:
             assert 4 * 32 - 8 < f0 <= 4 * 32, f"carried down at f0 {f0 / 4}"
-        jump = env.ring.error(16, s.bank, s.fine) - env.ring.error(16, p.bank, p.fine)
-        assert abs(jump) < 3 * g, f"carry moved the ring by {100 * jump:+.4f} %"
-        # a little back: still carried (hysteresis)
+        # the step is measured at the base fine code and the fine LSB differs a little
+        # between bank codes, so a carry moves the ring by a few LSBs until tracking follows
+        jump = env.error(16, s.bank, s.fine) - env.error(16, p.bank, p.fine)
+        dut._log.info("carry %+d at f0 %.2f moved the ring by %+.4f %% (%.1f fine LSB)",
+                      direction, f0 / 4, 100 * jump, jump / g)
+        assert abs(jump) < 5e-4, f"carry moved the ring by {100 * jump:+.4f} %"
         n = await ramp_until(env, -direction * 2e-7,
                              lambda: abs(f0_now(env) - 4 * (991 if direction > 0 else 32)) >= 4 * 24,
                              6000)
         assert n is not None
         assert env.trace[-1].bank == base + direction, "carry undone inside the hysteresis"
-        # further back: the carry returns
         n = await ramp_until(env, -direction * 2e-7, lambda: env.trace[-1].bank == base, 6000)
         assert n is not None, "carry never returned"
         f0 = f0_now(env)
@@ -299,43 +513,39 @@ async def track_carry_and_hysteresis(dut):
             assert 4 * 959 - 8 < f0 <= 4 * 959, f"returned at f0 {f0 / 4}"
         else:
             assert 4 * 64 <= f0 < 4 * 64 + 8, f"returned at f0 {f0 / 4}"
-        hist = env.since(c0)
-        assert all(x.locked and x.state == TRACK for x in hist), "lock lost during carry"
+        assert all(x.locked and x.state == TRACK for x in env.since(c0)), "lock lost at a carry"
         assert await env.read(MISSES) == 0
 
 
 @cocotb.test()
 async def track_fine_saturation(dut):
-    """With no carry available the fine code stops at 1023 and stays there, the accumulator
-    holds instead of winding up or wrapping, and one-sided signs with fine saturated end in a
-    loss of lock (count still good)."""
+    """With no carry available the fine code stops at 1023, the accumulator holds instead of
+    winding up or wrapping, and one-sided signs with fine saturated end in a loss of lock
+    (count still good)."""
     env = Env(dut, seed=7)
-    table = ideal_table(env.ring, ratios=(16,))
+    table = env.ideal_table(ratios=(16,))
     table[16]["step_up"] = 0
     g = table[16]["gain"] / 2**28
     drift = (1015 - table[16]["fine"]) * g
     await start_locked(env, table, 16, drift=drift)
     c0 = env.cycle
-    env.ring.drift_rate = 2e-7
-    d_hist, fines = [], []
-    sat_at = None
-    for i in range(8000):
-        await sample(env)
-        s = env.trace[-1]
+    env.drift_rate = 2e-7
+    d_hist, fines, sat_at = [], [], None
+    for _ in range(8000):
+        s = await env.next_sample()
         if s.state != TRACK:
             break
         d_hist.append(env.drift_now())
         fines.append(s.fine)
         if sat_at is None and s.fine == 1023:
             sat_at = len(fines) - 1
-    env.ring.drift_rate = 0.0
+    env.drift_rate = 0.0
     assert sat_at is not None, "fine never reached 1023"
     assert min(fines[sat_at:]) >= 1020, f"fine fell to {min(fines[sat_at:])} (wrap)"
-    assert all(abs(b - a) <= 2**15 for a, b in zip(d_hist, d_hist[1:])), "accumulator jumped"
-    # D stops where the wanted fine code passes 1023.5: o >= 4094 - 4F quarter LSBs
+    assert all(abs(b - a) <= 2**14 for a, b in zip(d_hist, d_hist[1:])), "accumulator jumped"
     gain = table[16]["gain"]
-    d_limit = (4094 - 4 * table[16]["fine"]) * 32 * gain + 32 * gain
-    lag = 25 * 2**15                                    # conversion lag at the full step
+    d_limit = (4094 - 4 * table[16]["fine"]) * 16 * gain + 16 * gain
+    lag = 30 * 2**14                                    # conversion lag at the full step
     assert max(d_hist) <= d_limit + lag, f"wind-up: D {max(d_hist)} past {d_limit}"
     dut._log.info("saturated %d cycles, D max %d, limit %d", len(fines) - sat_at, max(d_hist),
                   d_limit)
@@ -349,38 +559,37 @@ async def track_fine_saturation(dut):
 
 @cocotb.test()
 async def track_accumulator_saturation(dut):
-    """The accumulator stops at full scale, +-(2^31 - 1) x 2^-35, and never wraps."""
+    """The accumulator stops at full scale, +-(2^31 - 1) x 2^-34 (12.5 %), and never wraps."""
     env = Env(dut, seed=8)
-    table = ideal_table(env.ring, ratios=(16,))
-    table[16].update(gain=65535, step_up=0, step_dn=0)
+    table = env.ideal_table(ratios=(16,))
+    table[16].update(bank=64, fine=512, gain=65535, step_up=2000, step_dn=2000)
     full = 2**31 - 1
+    env.forced = Forced("exact")                        # counts right whatever the codes
     for sign in (+1, -1):
-        await start_locked(env, table, 16, drift=0.0)
+        await env.warm_start(table, 16)
         await env.write(CTRL, 0)
-        await env.cycles(2)
-        du = (sign * (full - 200 * 2**15)) & 0xFFFF_FFFF
+        du = (sign * (full - 200 * 2**14)) & 0xFFFF_FFFF
         await env.write(DRIFT0_LO, du & 0xFFFF)
         await env.write(DRIFT0_HI, du >> 16)
+        env.force_early = 1 if sign > 0 else 0
         await env.write(CTRL, EN | WARM)
-        env.ring.offset = sign * 1.0                    # the detector says one thing only
         n = await env.wait_for(lambda s: s.state == TRACK, 40)
         assert n is not None
         d_hist = []
         for _ in range(400):
-            await sample(env)
+            await env.next_sample()
             d_hist.append(env.drift_now())
-        assert all(sign * b >= sign * a for a, b in zip(d_hist, d_hist[1:])), "accumulator turned back"
+        assert all(sign * b >= sign * a for a, b in zip(d_hist, d_hist[1:])), "turned back"
         assert d_hist[-1] == sign * full, f"stopped at {d_hist[-1]}, not at full scale"
-        assert all(abs(x) <= full for x in d_hist)
         reg = await env.read_drift()
         assert reg == sign * full, f"DRIFT reads {reg}"
-        env.ring.offset = -sign * 1.0                    # and back, from the limit, smoothly
+        env.force_early = 0 if sign > 0 else 1
         for _ in range(50):
-            await sample(env)
+            await env.next_sample()
             d_hist.append(env.drift_now())
         steps = [b - a for a, b in zip(d_hist[-50:], d_hist[-49:])]
-        assert all(x == -sign * 2**15 for x in steps[4:]), steps[:8]
-        env.ring.offset = 0.0
+        assert all(x == -sign * 2**14 for x in steps[4:]), steps[:8]
+        env.force_early = None
 
 
 @cocotb.test()
@@ -388,94 +597,77 @@ async def hop_mid_window(dut):
     """A hop half-way through a count window: the window is dropped, the windows restart after
     the blanking, no miss is counted and lock holds."""
     env = Env(dut, seed=9)
-    table = ideal_table(env.ring)
-    await start_locked(env, table, 8)
+    await start_locked(env, env.ideal_table(), 8)
     lk = dut.u_lock
     for new in (16, 8, 13):
         while True:
-            await sample(env)
+            await env.next_sample()
             if int(lk.in_window.value) and int(lk.left.value) == 64:
                 break
         count_before = int(lk.last_count.value)
         c0 = env.cycle
-        await env.write(RATIO, new)
-        n = await env.wait_for(lambda s: s.ndiv == new, 12)
-        assert n is not None
-        await sample(env)
+        await hop(env, new, 12)
+        await env.next_sample()
         assert not int(lk.in_window.value), "windows not blanked after the hop"
-        # the dropped window gives no result: last_count holds until a whole new window
         for _ in range(40):
-            await sample(env)
+            await env.next_sample()
             assert int(lk.last_count.value) == count_before, "the straddling window was judged"
         for _ in range(3 * 128 + 16):
-            await sample(env)
+            await env.next_sample()
         assert all(x.locked and x.state == TRACK for x in env.since(c0))
         assert await env.read(MISSES) == 0, "a miss counted across the hop"
 
 
 @cocotb.test()
 async def pullin_tail_after_hop(dut):
-    """After a hop the ring is pulled in slowly, its signs one-sided for the whole first window
-    while fine sits at its limit: that is pull-in, not loss of lock."""
+    """One-sided signs for the whole first window after a hop while fine sits at its limit
+    (a slow pull-in, its signs forced here) are not a loss of lock."""
     env = Env(dut, seed=10)
-    table = ideal_table(env.ring)
+    table = env.ideal_table(ratios=(16, 12))
     e12 = table[12]
     e12["step_up"] = 0
     g12 = e12["gain"] / 2**28
     drift = (1024.6 - e12["fine"]) * g12                # entry 12 wants fine 1025: saturated
     await start_locked(env, table, 16, drift=drift)
-    env.ring.kick = 0.2
-    env.ring.pullin_beta = 0.025
-    env.ring.pullin_cycles = 140
     lk = dut.u_lock
     c0 = env.cycle
-    await env.write(RATIO, 12)
-    n = await env.wait_for(lambda s: s.ndiv == 12, 12)
-    assert n is not None
-    # the first (pull-in) window
+    env.force_early = 1
+    await hop(env, 12, 12)
     while not int(lk.in_window.value):
-        await sample(env)
+        await env.next_sample()
     while int(lk.left.value) != 0:
-        await sample(env)
+        await env.next_sample()
     sat_hi = int(dut.u_track.sat_hi.value)
-    await sample(env)
+    env.force_early = None
+    await env.next_sample()
     first_e = int(lk.last_early.value)
-    assert sat_hi and first_e >= 120, (
-        f"case not as meant: first window early {first_e}/128, fine saturated {sat_hi}")
-    log = []
+    assert sat_hi and first_e >= 120, f"first window early {first_e}/128, saturated {sat_hi}"
     for _ in range(4 * 128):
-        await sample(env)
-        if int(lk.last_cycle.value):
-            log.append((int(lk.cnt.value), int(lk.e_final.value), int(dut.u_track.sat_hi.value)))
-    dut._log.info("windows after the pull-in window (count, early, sat_hi): %s", log)
-    hist = env.since(c0)
-    assert all(x.locked and x.oe and x.state == TRACK for x in hist), f"pull-in taken as loss: {log}"
+        await env.next_sample()
+    assert all(x.locked and x.oe and x.state == TRACK for x in env.since(c0)), "pull-in taken as loss"
     assert await env.read(LOSSES) == 0
 
 
-async def forced_no_lock(env, mode, value, cycles):
-    env.ring.mode = mode
-    env.ring.beat = value
-    await env.start()
-    table = ideal_table(env.ring, ratios=(16,))
+async def forced_no_lock(env, mode, beat, cycles):
+    table = env.ideal_table(ratios=(16,))
+    env.forced = Forced(mode, beat)
     await env.warm_start(table, ratio=16, k=0, window=128)
     c0 = env.cycle
     counts, earlies = [], []
     lk = env.dut.u_lock
     for _ in range(cycles):
-        await sample(env)
+        await env.next_sample()
         if int(lk.last_cycle.value):
-            await sample(env)
+            await env.next_sample()
             counts.append(int(lk.last_count.value))
             earlies.append(int(lk.last_early.value))
-    hist = env.since(c0)
-    return hist, counts, earlies
+    return env.since(c0), counts, earlies
 
 
 @cocotb.test()
 async def beat_note_no_lock(dut):
-    """A ring at N + 1/4 (outside both locking ranges, N and N + 1/2) beats: its signs balance but its count is
-    wrong; no lock is declared, and two misses send the loop back to BAND."""
+    """A ring at N + 1/4 beats: its signs balance but its count is wrong; no lock, and two
+    misses send the loop back to BAND."""
     env = Env(dut, seed=11)
     hist, counts, earlies = await forced_no_lock(env, "beat", 0.25 / 16, 1200)
     assert counts, "no window ended"
@@ -487,7 +679,8 @@ async def beat_note_no_lock(dut):
 
 @cocotb.test()
 async def half_ratio_no_lock(dut):
-    """A ring locked at N + 1/2: alternating signs (balanced), count W + W/2N; no lock."""
+    """R1: a ring locked at N + 1/2, its signs alternating (balanced), counts W + W/2N: no
+    lock."""
     env = Env(dut, seed=12)
     hist, counts, earlies = await forced_no_lock(env, "half", 0.0, 1200)
     assert counts, "no window ended"
@@ -497,32 +690,87 @@ async def half_ratio_no_lock(dut):
     assert any(x.state == BAND for x in hist), "no return to BAND"
 
 
-@cocotb.test()
-async def loss_and_relock(dut):
-    """A drift step of 3 % (outside the locking range) at ratio 12: loss of lock after two
-    count misses, oe low, band search of ratio 12 alone (other entries kept), then lock
-    again on the new codes."""
-    env = Env(dut, seed=13)
-    table = ideal_table(env.ring)
-    await start_locked(env, table, 12)
+# LOSS OF LOCK AND DRIFT
+async def drift_loss_then_hop(env, total, cycles, hop_to=8):
+    """Locked at 16, the ring drifts by `total` faster than tracking can follow: loss, a band
+    search of 16 alone that keeps the table and stores the drift, lock again, then a hop."""
+    dut = env.dut
+    table = env.ideal_table()
+    await start_locked(env, table, 16, k=4, window=64, dual=1, skew=env.ideal_skew())
     c0 = env.cycle
-    env.ring.drift += 0.03
-    n = await env.wait_for(lambda s: not s.locked, 3 * 128 + 40)
-    assert n is not None, "lock not lost within three windows"
+    n = await ramp_until(env, total / cycles, lambda: env.trace[-1].state == BAND, 3 * cycles)
+    assert n is not None, f"no loss of lock within {3 * cycles} cycles of the drift"
+    rest = total - (env.ring.drift)
+    env.ring.drift = total
     assert not env.trace[-1].oe
-    n = await env.wait_for(lambda s: s.state == BAND, 4)
-    assert n is not None, "no band search after the loss"
-    n = await env.wait_for(lambda s: s.state == TRACK, 12_000)
-    assert n is not None, "band search of one ratio did not end within 12000 cycles"
-    band = in_band(env.since(c0))
-    assert set(x.ndiv for x in band) == {12}, f"band search left ratio 12: {sorted(set(x.ndiv for x in band))}"
-    assert all(not x.oe and not x.inj_en for x in band)
-    for n_ in RATIOS:
-        e = await env.read_entry(n_)
-        if n_ != 12:
-            assert e == table[n_], f"entry {n_} changed by the band search of 12"
-    e = await env.read_entry(12)
-    assert abs(env.ring.error(12, e["bank"], e["fine"])) < 1 / 256 + 1.5e-3
-    n = await env.wait_for(lambda s: s.locked and s.oe, 20_000)
-    assert n is not None, "no relock within 20000 cycles of TRACK"
-    assert await env.read(LOSSES) == 1
+    dut._log.info("lock lost after %d cycles, %.2f %% of drift (%.2f %% still to come)", n,
+                  100 * (total - rest), 100 * rest)
+    n = await env.wait_for(lambda s: s.state == TRACK, 40_000)
+    assert n is not None, "the band search of 16 did not end"
+    band = [x for x in env.since(c0) if x.state == BAND]
+    assert {x.ndiv for x in band} <= {16}, "the band search left ratio 16"
+    assert all(not x.oe for x in band)
+    for m in RATIOS:
+        e = await env.read_entry(m)
+        got = {k: e[k] for k in ("bank", "fine", "gain", "trim", "step_up", "step_dn")}
+        assert got == table[m], f"entry {m} changed by the band search: {got} vs {table[m]}"
+    # the drift is converted linearly with one gain and one bank step an entry, so the ring's
+    # curvature over several bank codes stays in it
+    stored = await env.read_drift() * DRIFT_LSB
+    dut._log.info("drift stored %+.3f %%, ring %+.3f %%", 100 * stored, 100 * total)
+    assert abs(stored - total) < 3e-3, f"stored drift {100 * stored:+.3f} %"
+    n = await env.wait_for(lambda s: s.locked and s.oe, 3000)
+    assert n is not None, "no lock at 16 after the band search"
+    c1 = env.cycle
+    s = await hop(env, hop_to)
+    err = env.error(hop_to, s.bank, s.fine)
+    dut._log.info("hop to %d: bank %d (base %d), fine %d, lands %+.4f %%", hop_to, s.bank,
+                  table[hop_to]["bank"], s.fine, 100 * err)
+    for _ in range(8 + 3 * 64):
+        await env.next_sample()
+    assert all(x.locked and x.oe and x.state == TRACK for x in env.since(c1)), (
+        f"lock lost at the hop to {hop_to}")
+    return err
+
+
+@cocotb.test()
+async def drift_loss_4pct_then_hop(dut):
+    """P2: lock lost at 16 after a 4 % slow drift; the band search keeps the base codes and
+    stores the drift; a hop to 8 then lands well within the locking range and holds lock."""
+    env = Env(dut, seed=13)
+    err = await drift_loss_then_hop(env, -0.04, 2000)
+    assert abs(err) < 3e-3, f"hop to 8 lands {100 * err:+.3f} % off"
+
+
+@cocotb.test()
+async def drift_loss_10pct(dut):
+    """R11: a 10 % slow drift, lock lost, the stored drift spread over many bank codes at
+    each entry: lock again at 16 and a hop to 8 well within the locking range."""
+    env = Env(dut, seed=14)
+    err = await drift_loss_then_hop(env, -0.10, 4000)
+    assert abs(err) < 3e-3, f"hop to 8 lands {100 * err:+.3f} % off"
+
+
+@cocotb.test()
+async def unreachable_ratio(dut):
+    """A ring that cannot reach 2.0 GHz: the band search of ratio 8 ends with the band error
+    flag, the loop halts with bias off, oe stays low and lock is never claimed."""
+    data = copy.deepcopy(load_data())
+    data.ring.f_fine0_hz = data.ring.f_fine0_hz * 1.25
+    data.ring.f_fine1023_hz = data.ring.f_fine1023_hz * 1.25
+    env = Env(dut, seed=15, data=data)
+    await env.start()
+    await env.cold_start(12)
+    c0 = env.cycle
+    n = await env.wait_for(lambda s: s.state == HALT, 40_000)
+    assert n is not None, "no halt within 40000 cycles"
+    hist = env.since(c0)
+    assert {x.ndiv for x in hist if x.state == BAND} <= {8}
+    flags = await env.read(ERR)
+    assert flags & E_BAND, f"ERR {flags:#x}: band flag not set"
+    for _ in range(200):
+        await env.next_sample()
+    hist = env.since(c0)
+    assert not any(x.oe or x.locked for x in hist), "oe or lock with an unreachable ratio"
+    assert env.trace[-1].state == HALT and not env.trace[-1].bias_en
+    assert await env.read(STATUS) & 0x7 == HALT

@@ -1,38 +1,88 @@
-"""cocotb surroundings for kokinj_logic: the reference clock, the ring stand-in driving
-div_clk and early once per reference cycle, the register port, and a per-cycle trace of the
-outputs. Register addresses and formats follow the register map of kokinj."""
+import math
+import sys
 from collections import deque, namedtuple
+from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import Event, FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from ring_model import Ring, drift_units
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+from model import block_data  # noqa: E402
+from model.loop import RingStep  # noqa: E402
 
+BLOCK_DATA = ROOT / "tests" / "cases" / "model_block_data_example.json"
 T_REF_PS = 4000
+DIV_HIGH_PS = 600
 
-# registers
-CTRL, RATIO, WIDTH, KGAIN, WINDOW, GWIN, DRIFT0_LO, DRIFT0_HI = range(0x00, 0x08)
+# REGISTERS
+CTRL, RATIO, WIDTH, KGAIN, WINDOW, BWIN, DRIFT0_LO, DRIFT0_HI = range(0x00, 0x08)
 STATUS, ERR, DRIFT_LO, DRIFT_HI, COUNT, EARLY, OUT_BANK, OUT_FINE = range(0x08, 0x10)
-MISSES, LOSSES = 0x10, 0x11
+MISSES, LOSSES, DUAL, SKEW, EARLY_F = range(0x10, 0x15)
 F_BANK, F_FINE, F_GAIN, F_TRIM, F_STEP_UP, F_STEP_DN = range(6)
 EN, WARM, INIT = 0x0001, 0x0002, 0x8000
-OFF, BIAS, BAND, INJECT, TRACK = range(5)
-E_RATIO, E_WIDTH, E_WINDOW, E_KGAIN, E_GAIN, E_TABLE_BUSY, E_ADDRESS, E_VALUE, E_BAND = (
-    1 << i for i in range(9))
+FOUND = 0x8000
+OFF, BIAS, BAND, INJECT, TRACK, TRIM, SKEWSEARCH, HALT = range(8)
+(E_RATIO, E_INJECTING, E_WINDOW, E_KGAIN, E_GAIN, E_TABLE_BUSY, E_ADDRESS, E_VALUE, E_BAND,
+ E_DRIFT) = (1 << i for i in range(10))
+DRIFT_LSB = 2.0 ** -34
 
-Sample = namedtuple("Sample", "cycle state locked oe bank fine ndiv inj_en bias_en err w trim")
+Sample = namedtuple("Sample", "cycle state locked oe bank fine ndiv inj_en dual bias_en err w "
+                              "trim skew theta_r")
 
 
 def entry_addr(n, field):
     return 8 * n + field
 
 
+def drift_units(fraction):
+    return int(round(fraction / DRIFT_LSB))
+
+
+def load_data():
+    return block_data.load(BLOCK_DATA)
+
+
+class Forced:
+    """Faults the logic must not call lock: a ring at (N + 1/2) f_ref with alternating signs
+    ('half'), or beating at N (1 + beat) f_ref ('beat'); or a ring at exactly N f_ref whatever
+    its codes ('exact'), for cases that drive the detector's signs themselves."""
+
+    def __init__(self, mode, beat=0.0):
+        self.mode, self.beat = mode, beat
+        self.phase, self.last_edge, self.div_count, self.n_active = 0.0, 0, 0, 16
+        self.toggle = 0
+
+    def step(self, ndiv):
+        f = {"half": ndiv + 0.5, "beat": ndiv * (1.0 + self.beat), "exact": ndiv}[self.mode]
+        if self.mode == "half":
+            self.toggle ^= 1
+            early = self.toggle
+        else:
+            early = int(math.sin(2 * math.pi * self.phase) > 0)
+        edges, end = [], self.phase + f
+        m = self.last_edge + 1
+        while m <= end:
+            self.div_count += 1
+            if self.div_count >= self.n_active:
+                self.div_count, self.n_active = 0, ndiv
+                edges.append((m - self.phase) / f / 250e6)
+            m += 1
+        self.last_edge, self.phase = math.floor(end), end
+        return early, early, edges
+
+
 class Env:
-    def __init__(self, dut, seed):
+    def __init__(self, dut, seed, duty_pct=50.0, data=None):
         self.dut = dut
-        self.ring = Ring(seed)
+        self.data = data or load_data()
+        self.ring = RingStep(self.data, seed=seed, duty_pct=duty_pct)
+        self.forced = None
+        self.force_early = None      # 0 or 1: the detector says one thing only
+        self.drift_rate = 0.0        # added to the ring's drift every reference cycle
         self.trace = []
         self.cycle = 0
         self._edges = deque()
@@ -40,9 +90,19 @@ class Env:
         self._tick = Event()
         self._started = False
 
-    # ---- start-up ------------------------------------------------------------------------
+    # RING
+    def freq(self, bank, fine):
+        """The ring's free-running frequency at codes, drift included."""
+        return float(self.ring.ring.frequency(bank, fine)[0])
+
+    def error(self, n, bank, fine):
+        return self.freq(bank, fine) / (n * self.data.f_ref_hz) - 1.0
+
+    def theta(self):
+        return float(self.ring.ring.theta()[0])
+
+    # START-UP
     async def start(self):
-        """Clock and stand-in running, rst_n low. A second call only lowers rst_n."""
         d = self.dut
         if self._started:
             await FallingEdge(d.rclk)
@@ -60,17 +120,18 @@ class Env:
         cocotb.start_soon(Clock(d.rclk, T_REF_PS, units="ps").start(start_high=False))
         cocotb.start_soon(self._ring_task())
         cocotb.start_soon(self._div_task())
-        await self.cycles(2)
+        await self.cycles(3)
 
     async def release(self):
         await FallingEdge(self.dut.rclk)
         self.dut.rst_n.value = 1
+        await self.cycles(3)
 
     async def cycles(self, n):
         for _ in range(n):
             await RisingEdge(self.dut.rclk)
 
-    # ---- the register port ---------------------------------------------------------------------
+    # REGISTER PORT
     async def write(self, addr, value):
         d = self.dut
         await FallingEdge(d.rclk)
@@ -98,34 +159,95 @@ class Env:
         await self.write(entry_addr(n, F_BANK), e["bank"])
         await self.write(entry_addr(n, F_FINE), e["fine"])
         await self.write(entry_addr(n, F_GAIN), e["gain"])
-        await self.write(entry_addr(n, F_TRIM), e["trim"])
+        if e.get("trim") is not None:
+            await self.write(entry_addr(n, F_TRIM), e["trim"])
         await self.write(entry_addr(n, F_STEP_UP), e["step_up"])
         await self.write(entry_addr(n, F_STEP_DN), e["step_dn"])
 
     async def read_entry(self, n):
         names = ("bank", "fine", "gain", "trim", "step_up", "step_dn")
-        return {k: await self.read(entry_addr(n, i)) for i, k in enumerate(names)}
+        e = {k: await self.read(entry_addr(n, i)) for i, k in enumerate(names)}
+        e["trim_found"] = bool(e["trim"] & FOUND)
+        e["trim"] &= 0x3F
+        return e
 
-    async def warm_start(self, table, ratio, drift0=0.0, k=0, window=128, width=4, gwin=3):
-        """The documented warm start: rst_n low, INIT, the table, the settings, the ratio,
-        then EN and WARM, and release."""
-        await FallingEdge(self.dut.rclk)
-        self.dut.rst_n.value = 0
-        await self.write(CTRL, INIT)
+    async def warm_start(self, table, ratio, drift0=0.0, k=0, window=128, width=4, dual=0,
+                         skew=None):
+        """The documented warm start: reset, release, the table and the settings, then EN and
+        WARM."""
+        await self.start()
+        await self.release()
+        await self.write(WIDTH, width)                  # a width write clears the trims
         for n, e in table.items():
             await self.write_entry(n, e)
-        await self.write(WIDTH, width)
         await self.write(KGAIN, k)
         await self.write(WINDOW, window)
-        await self.write(GWIN, gwin)
         du = drift_units(drift0) & 0xFFFF_FFFF
         await self.write(DRIFT0_LO, du & 0xFFFF)
         await self.write(DRIFT0_HI, du >> 16)
+        await self.write(DUAL, dual)
+        if skew is not None:
+            await self.write(SKEW, skew)
         await self.write(RATIO, ratio)
         await self.write(CTRL, EN | WARM)
-        await self.release()
 
-    # ---- observations ------------------------------------------------------------------------
+    async def cold_start(self, ratio, k=0, window=128, band_window=4096, dual=1):
+        await self.start()
+        await self.release()
+        await self.write(KGAIN, k)
+        await self.write(WINDOW, window)
+        await self.write(BWIN, band_window)
+        await self.write(DUAL, dual)
+        await self.write(RATIO, ratio)
+        await self.write(CTRL, EN)
+
+    # TABLES FROM THE BLOCK DATA
+    def ideal_entry(self, n, drift_cal=0.0):
+        """Bank with the fine code nearest mid-scale, fine, gain and steps as the band search
+        would measure them on a noiseless ring drifted by drift_cal; trim at the injection's
+        stable zero."""
+        ring = self.ring.ring
+        save = ring.drift.copy()
+        ring.drift[:] = drift_cal
+        target = n * self.data.f_ref_hz
+
+        def f(b, x):
+            return float(ring.frequency(b, x)[0])
+        best = None
+        for b in range(128):
+            if f(b, 0) >= target >= f(b, 1023):
+                lo, hi = 0, 1023
+                while hi - lo > 1:
+                    mid = (lo + hi) // 2
+                    lo, hi = (mid, hi) if f(b, mid) > target else (lo, mid)
+                fine = lo if abs(f(b, lo) - target) < abs(f(b, hi) - target) else hi
+                if best is None or abs(fine - 512) < abs(best[1] - 512):
+                    best = (b, fine)
+        b, fine = best
+        g = (f(b, 0) - f(b, 1023)) / (target * 1023)
+        step_up = 4 * (f(b, fine) - f(b + 1, fine)) / target / g if b < 127 else 0
+        step_dn = 4 * (f(b - 1, fine) - f(b, fine)) / target / g if b > 0 else 0
+        ring.drift[:] = save
+        return dict(bank=b, fine=fine, gain=int(round(g * 2**28)), trim=self.ideal_trim(n),
+                    step_up=int(round(step_up)), step_dn=int(round(step_dn)))
+
+    def ideal_trim(self, n):
+        grid = [x / 1000 for x in range(-1500, 1501)]
+        beta = self.data.injection.beta(grid, n)
+        zero = next(grid[i] for i in range(len(grid) - 1) if beta[i] < 0 <= beta[i + 1])
+        null_ps = zero / (2 * math.pi * n * self.data.f_ref_hz) * 1e12
+        nulls = [self.data.detector.null(t, n) * 1e12 for t in range(64)]
+        return min(range(64), key=lambda t: abs(nulls[t] - null_ps))
+
+    def ideal_skew(self):
+        """Skew code whose pulse interval is half a reference period at this duty."""
+        half = 0.5 / self.data.f_ref_hz
+        return min(range(256), key=lambda c: abs(float(self.ring.ring.interval(c)) - half))
+
+    def ideal_table(self, ratios=range(8, 17), drift_cal=0.0):
+        return {n: self.ideal_entry(n, drift_cal) for n in ratios}
+
+    # OBSERVATIONS
     def state(self):
         return int(self.dut.u_seq.state.value)
 
@@ -134,13 +256,10 @@ class Env:
         return v - (1 << 32) if v & 0x8000_0000 else v
 
     async def next_sample(self):
-        """The sample of the next rclk edge, once the stand-in has taken it (read-only phase
-        of that edge)."""
         await self._tick.wait()
         return self.trace[-1]
 
     async def wait_for(self, cond, limit):
-        """Wait up to limit rclk edges for cond(sample); returns the edges taken or None."""
         for i in range(limit):
             if cond(await self.next_sample()):
                 return i + 1
@@ -149,7 +268,7 @@ class Env:
     def since(self, cycle):
         return [s for s in self.trace if s.cycle >= cycle]
 
-    # ---- the ring stand-in -------------------------------------------------------------------
+    # THE RING AROUND THE LOGIC
     async def _ring_task(self):
         d = self.dut
         while True:
@@ -157,18 +276,27 @@ class Env:
             await ReadOnly()
             t0 = get_sim_time("ps")
             self.cycle += 1
-            s = Sample(self.cycle, int(d.u_seq.state.value), int(d.locked.value),
-                       int(d.oe.value), int(d.bank.value), int(d.fine.value),
-                       int(d.ndiv.value), int(d.inj_en.value), int(d.bias_en.value),
-                       int(d.reg_err.value) if d.reg_err.value.is_resolvable else -1,
-                       int(d.w.value), int(d.trim.value))
+            out = [d.u_seq.state, d.locked, d.oe, d.bank, d.fine, d.ndiv, d.inj_en, d.dual,
+                   d.bias_en, d.reg_err, d.w, d.trim, d.skew]
+            vals = [int(x.value) if x.value.is_resolvable else -1 for x in out]
+            s = Sample(self.cycle, *vals, self.theta())
             self.trace.append(s)
             tick, self._tick = self._tick, Event()
             tick.set()
-            early, edges = self.ring.step(s.bank, s.fine, s.ndiv, s.inj_en, s.bias_en)
+            early_r = early_f = 0
+            edges = []
+            if self.forced is not None:
+                early_r, early_f, edges = self.forced.step(max(s.ndiv, 1))
+            elif s.bias_en == 1:
+                if self.drift_rate:
+                    self.ring.drift = self.ring.drift + self.drift_rate
+                early_r, early_f, edges = self.ring.step(s.bank, s.fine, s.ndiv, s.inj_en,
+                                                         s.dual, s.trim, s.skew)
+            if self.force_early is not None:
+                early_r = early_f = self.force_early
             await Timer(1, units="ps")
-            d.early_r.value = early
-            d.early_f.value = early
+            d.early_r.value = int(early_r)
+            d.early_f.value = int(early_f)
             for e in edges:
                 self._edges.append(t0 + max(1, int(round(e * 1e12))))
             if edges:
@@ -176,7 +304,6 @@ class Env:
 
     async def _div_task(self):
         d = self.dut
-        high = self.ring.p["div_high_ps"]
         while True:
             if not self._edges:
                 self._edge_event.clear()
@@ -187,5 +314,5 @@ class Env:
             if t > now:
                 await Timer(t - now, units="ps")
             d.div_clk.value = 1
-            await Timer(high, units="ps")
+            await Timer(DIV_HIGH_PS, units="ps")
             d.div_clk.value = 0

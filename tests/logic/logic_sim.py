@@ -1,5 +1,3 @@
-"""Build kokinj_logic with Icarus into build/logic and run the cocotb cases of logic_cases.py,
-one simulator process a case, with fixed seeds."""
 import contextlib
 import io
 import os
@@ -14,10 +12,17 @@ SEED = 20240611
 
 # every case of the bench, in the order it runs
 CASES = [
-    "cold_start_to_lock",
+    "reset_outputs_known",
     "warm_start",
+    "warm_start_missing_trim",
+    "cold_start_each_ratio",
+    "cold_start_duty_51",
     "hop_every_pair",
+    "hop_bank_boundary",
+    "skew_loop_and_hold_at_hop",
+    "refused_dual_write_in_track",
     "refused_ratio_write",
+    "refused_writes_out_of_range",
     "refused_width_write",
     "track_carry_and_hysteresis",
     "track_fine_saturation",
@@ -26,7 +31,9 @@ CASES = [
     "pullin_tail_after_hop",
     "beat_note_no_lock",
     "half_ratio_no_lock",
-    "loss_and_relock",
+    "drift_loss_4pct_then_hop",
+    "drift_loss_10pct",
+    "unreachable_ratio",
 ]
 
 
@@ -39,8 +46,9 @@ def _runner():
     return get_runner("icarus")
 
 
-def build():
-    """Compile the RTL; raises on a failed compile."""
+def build(always=True):
+    """Compile the RTL (or, with always False, take the compiled one); raises on a failed
+    compile."""
     runner = _runner()
     sources = sorted((ROOT / "rtl").glob("*.sv"))
     if not sources:
@@ -48,7 +56,7 @@ def build():
     BUILD.mkdir(parents=True, exist_ok=True)
     with contextlib.redirect_stdout(io.StringIO()):
         runner.build(sources=sources, hdl_toplevel="kokinj_logic", build_dir=BUILD,
-                     build_args=["-Wall"], always=True, log_file=BUILD / "build.log")
+                     build_args=["-Wall"], always=always, log_file=BUILD / "build.log")
     if not (BUILD / "sim.vvp").is_file():
         raise RuntimeError("Icarus wrote no build/logic/sim.vvp")
     return runner
@@ -57,6 +65,8 @@ def build():
 def run_case(runner, name):
     """Run one case; returns (passed, detail). A case whose simulation ends without a result
     counts as failed."""
+    if runner is None:
+        runner = build(always=False)
     results = BUILD / f"results_{name}.xml"
     log = BUILD / f"{name}.log"
     for p in (results,):

@@ -1,5 +1,3 @@
-"""pytest entry of the logic's bench: builds kokinj_logic once (build/logic) and runs each
-cocotb case of logic_cases.py in its own simulator process."""
 import shutil
 
 import pytest

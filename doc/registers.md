@@ -1,241 +1,255 @@
 # kokinj logic: ports, registers and sequencer
 
 The logic of kokinj is the SystemVerilog in `rtl/` (top `kokinj_logic`). It runs at the
-reference rate on `rclk`, the reference that the pulse generator delays to just after each
-injection pulse, and counts the divider's output `div_clk` in a domain of its own. This page
-is the contract with the level above (the power manager's register port and the transistor
-loop through d_cosim) and with the loop model, which must reproduce the tracking arithmetic
-below exactly.
+reference rate on `rclk`, the reference that the pulse generator delays to just after the
+rising-edge pulse, and counts the divider's output `div_clk` in a domain of its own. This page
+is our contract with the power manager's register port, with the transistor loop through
+d_cosim, and with the loop model's twin of the logic.
 
 ## Ports
 
 In declaration order, which is d_cosim's order (inputs, then outputs, buses most significant
-bit first). `timescale 1ps/1ps`; no `initial` blocks, no event at time 0 is needed.
+bit first). `timescale 1ps/1ps`; no `initial` blocks.
 
 | port | dir | width | meaning |
 |---|---|---|---|
-| `rclk` | in | 1 | reference clock, 250 MHz, rising edge just after the injection pulse |
-| `rst_n` | in | 1 | active low, asynchronous assert, released inside through two `rclk` flops; holds the loop (sequencer, tracking, lock, band search, counters, output register), not the register file |
+| `rclk` | in | 1 | reference clock, 250 MHz, rising edge just after the rising-edge pulse |
+| `rst_n` | in | 1 | active low, asynchronous assert, released inside through two `rclk` flops; resets the loop and the register file |
 | `div_clk` | in | 1 | divider output; its rising edges are counted |
-| `early` | in | 1 | detector: 1 = ring early (too fast); sampled through two `rclk` flops |
+| `early_r` | in | 1 | detector, rising-edge decision: 1 = ring early (too fast); two `rclk` flops |
+| `early_f` | in | 1 | detector, falling-edge decision; two `rclk` flops |
 | `reg_we` | in | 1 | write strobe, taken at an `rclk` rising edge |
 | `reg_addr` | in | 8 | register address (read and write) |
 | `reg_wdata` | in | 16 | write data |
 | `bank` | out | 7 | capacitor bank code; more code, more load, lower frequency |
 | `fine` | out | 10 | fine load code, binary; more code, lower frequency |
 | `ndiv` | out | 5 | N to the divider (8..16), taken by the divider at its next division boundary |
-| `inj_en` | out | 1 | injection pulses on (INJECT and TRACK) |
-| `w` | out | 3 | pulse width code (the WIDTH register) |
-| `trim` | out | 4 | smp trim of the ratio in use |
+| `inj_en` | out | 1 | injection pulses on (TRIM, SKEW, INJECT, TRACK) |
+| `dual` | out | 1 | falling-edge pulse on: DUAL set, in INJECT and TRACK only |
+| `w` | out | 3 | pulse width code (WIDTH) |
+| `trim` | out | 6 | smp trim: the trim search's trial code in TRIM, else the entry's TRIM |
+| `skew` | out | 8 | falling-edge delay: the skew search's trial code in SKEW, else SKEW; 128 the middle |
 | `oe` | out | 1 | output enable: locked and in TRACK |
-| `bias_en` | out | 1 | ring bias on (every state but OFF) |
+| `bias_en` | out | 1 | ring bias on (every state but OFF and HALT) |
 | `locked` | out | 1 | lock flag |
 | `reg_rdata` | out | 16 | read data |
-| `reg_err` | out | 1 | OR of the sticky error flags (register ERR) |
+| `reg_err` | out | 1 | OR of the sticky error flags (ERR) |
 
 Every output for the analog side (`bank` to `locked`) leaves one output register clocked by
-`rclk`: bank, fine, N and trim change together at one `rclk` edge, so every code change
-starts the same time after an injection (R6). Values while `rst_n` is low: bank 64, fine 512,
-ndiv 16, trim 8, w 0, and every enable low.
+`rclk`, so codes, N, trim and skew change together at one edge (R6). While `rst_n` is low
+every output is defined: bank 64, fine 512, ndiv 16, w 4, trim 32, skew 128, every enable
+low, `reg_rdata` 0, `reg_err` 0 (case `reset_outputs_known`).
 
 The register port is synchronous: a write is taken at the `rclk` rising edge where `reg_we`
-is high. `reg_rdata` after an edge is the word at the address present before that edge (one
-clock of latency); it reads 0 while `rst_n` is low. `reg_err` follows the error flags one
-clock later.
+is high and the synchronised reset is released. `reg_rdata` after an edge is the word at the
+address present before that edge. `reg_err` follows the flags one clock later.
 
-## Reset and INIT
+## Reset
 
-`rst_n` resets the loop only. The register file keeps its contents through `rst_n`, so the
-power manager can write it while `rst_n` holds the loop in OFF. It has no reset of its own:
-the first write after power-up is CTRL with INIT (bit 15), which loads every register and
-every table entry with the INIT values below and clears the error flags. Until then the
-registers, and `reg_err`, are undefined.
+`rst_n` resets everything, the register file included, to the values in the tables below; a
+write while `rst_n` is low is lost. The power manager releases `rst_n` and then writes the
+registers with EN clear, which keeps the loop in OFF. CTRL bit 15 (INIT) loads the same reset
+values without a reset.
 
 ## Register map
 
 Global registers (R/W unless marked):
 
-| addr | name | bits | INIT | meaning |
+| addr | name | bits | reset | meaning |
 |---|---|---|---|---|
-| 0x00 | CTRL | [0] EN, [1] WARM, [15] INIT | 0 | EN: run (0 sends the sequencer to OFF at once). WARM: the table is valid (warm start); set by a completed cold band search. INIT (write only, reads 0): load the INIT values, then take EN and WARM from the same write. Bits 14:2 must be 0. |
-| 0x01 | RATIO | [4:0] | 16 | N, 8..16; any other value is refused (ERR bit 0) and the old ratio kept. In TRACK a new value is a hop. |
-| 0x02 | WIDTH | [2:0] | 4 | pulse width code to `w`; refused (ERR bit 1) in INJECT and TRACK |
-| 0x03 | KGAIN | [3:0] | 2 | tracking gain k, 0..13: a step of 2^-(20+k) of frequency a cycle; 14, 15 refused (ERR bit 3) |
-| 0x04 | WINDOW | [11:0] | 256 | count window W in reference cycles, 64..4095; others refused (ERR bit 2). W >= 64 >= 4N at every ratio. |
-| 0x05 | GWIN | [2:0] | 3 | long window T = W * 2^GWIN for the fine gain and the bank steps at band search |
-| 0x06 | DRIFT0_LO | [15:0] | 0 | drift loaded into the tracking accumulator at a warm start, bits 15:0 |
-| 0x07 | DRIFT0_HI | [15:0] | 0 | ... bits 31:16 (signed, format of D below) |
-| 0x08 | STATUS (RO) | | | [2:0] state, [3] `locked`, [4] `oe`, [5] hop pending, [6] fine saturated, [8:7] bank carry (01 = +1, 11 = -1), [13:9] ratio in use, [14] WARM, [15] EN |
-| 0x09 | ERR (W1C) | [8:0] | 0 | sticky flags, cleared by writing 1s: 0 ratio, 1 width in INJECT/TRACK, 2 window, 3 k, 4 gain below 1024, 5 table entry busy, 6 unknown or read-only address, 7 value does not fit its field (or CTRL bits 14:2), 8 band search: fine-gain counts not in order |
-| 0x0A | DRIFT_LO (RO) | | | tracking accumulator D, bits 15:0; reading it holds bits 31:16 for DRIFT_HI |
-| 0x0B | DRIFT_HI (RO) | | | D bits 31:16 as held by the last DRIFT_LO read (read LO, then HI) |
-| 0x0C | COUNT (RO) | | | last lock window's div_clk count, bits 15:0 |
-| 0x0D | EARLY (RO) | | | last lock window's number of early samples |
-| 0x0E | OUT_BANK (RO) | | | [6:0] `bank` output, [12:8] `ndiv` output |
-| 0x0F | OUT_FINE (RO) | | | [9:0] `fine` output |
-| 0x10 | MISSES (RO) | | | count windows outside +-1 of W, pull-in windows excluded (saturating) |
-| 0x11 | LOSSES (RO) | | | losses of lock (saturating) |
+| 0x00 | CTRL | [0] EN, [1] WARM, [15] INIT | 0 | EN: run (0 sends the sequencer to OFF at once). WARM: the table is valid (warm start); set by a cold start's last search. INIT (reads 0): load the reset values, then EN and WARM from the same write. Bits 14:2 must be 0 |
+| 0x01 | RATIO | [4:0] | 16 | N, 8..16. In TRACK a new value is a hop |
+| 0x02 | WIDTH | [2:0] | 4 | pulse width code to `w`. A write clears every entry's trim (R12) |
+| 0x03 | KGAIN | [3:0] | 2 | tracking gain k, 0..13: 2^-(20+k) of frequency a decision |
+| 0x04 | WINDOW | [11:0] | 256 | W, reference cycles, 64..4095: lock windows, the band search's binary searches, each trial of the trim and skew searches. W >= 64 >= 4N |
+| 0x05 | BWIN | [15:0] | 4096 | T, the band window, 4096..65535: fine code, fine gain and bank steps (P3, P5) |
+| 0x06 | DRIFT0_LO | [15:0] | 0 | drift loaded into the accumulator at a warm start, bits 15:0 |
+| 0x07 | DRIFT0_HI | [15:0] | 0 | ... bits 31:16 (the format of D below) |
+| 0x08 | STATUS (RO) | | 0x2000 | [2:0] state, [3] `locked`, [4] `oe`, [5] hop pending, [6] fine saturated, [7] a bank carry in use, [8] `dual`, [13:9] ratio in use, [14] WARM, [15] EN |
+| 0x09 | ERR (W1C) | [9:0] | 0 | sticky flags, cleared by writing 1s; below |
+| 0x0A | DRIFT_LO (RO) | | 0 | accumulator D, bits 15:0; reading it holds bits 31:16 for DRIFT_HI |
+| 0x0B | DRIFT_HI (RO) | | 0 | D bits 31:16 as held by the last DRIFT_LO read |
+| 0x0C | COUNT (RO) | | 0 | last lock window's div_clk count, bits 15:0 |
+| 0x0D | EARLY (RO) | | 0 | last lock window's early decisions (both edges in dual-edge mode) |
+| 0x0E | OUT_BANK (RO) | | | [6:0] `bank`, [12:8] `ndiv` |
+| 0x0F | OUT_FINE (RO) | | | [9:0] `fine` |
+| 0x10 | MISSES (RO) | | 0 | count windows outside +-1 of W, pull-in windows excluded (saturating) |
+| 0x11 | LOSSES (RO) | | 0 | losses of lock (saturating) |
+| 0x12 | DUAL | [0] | 0 | dual-edge mode (R10) |
+| 0x13 | SKEW | [7:0], [15] found | 128 | skew code; the skew loop steps it in TRACK. A write, or a skew search, sets FOUND (read only) |
+| 0x14 | EARLY_F (RO) | | 0 | last lock window's early_f decisions |
 
 The per-ratio table: address = 8 N + field, N = 8..16 (N = 8 at 0x40..0x45, N = 16 at
 0x80..0x85):
 
-| field | name | bits | INIT | format |
+| field | name | bits | reset | format |
 |---|---|---|---|---|
 | 0 | BANK | [6:0] | 64 | base bank code |
 | 1 | FINE | [9:0] | 512 | base fine code |
-| 2 | GAIN | [15:0] | 4096 | fine gain g = GAIN * 2^-28 of frequency per fine LSB (UQ0.28), 1024..65535 (3.8e-6 to 2.4e-4); below 1024 refused (ERR bit 4) |
-| 3 | TRIM | [3:0] | 8 | smp trim for this ratio |
-| 4 | STEP_UP | [11:0] | 0 | fine LSBs (UQ10.2: value / 4) that one bank code up removes; 0 = no carry up |
+| 2 | GAIN | [15:0] | 4096 | fine gain g = GAIN 2^-28 of frequency a fine LSB (UQ0.28), 1024..65535 |
+| 3 | TRIM | [5:0], [15] found | 32 | smp trim; a write or a trim search sets FOUND (read only), a WIDTH write clears it |
+| 4 | STEP_UP | [11:0] | 0 | fine LSBs (UQ10.2, value / 4) that one bank code up removes; 0 = no carry up |
 | 5 | STEP_DN | [11:0] | 0 | fine LSBs (UQ10.2) that one bank code down adds; 0 = no carry down |
 
-A table write is refused (ERR bit 5) during BAND, and to the entry in use during INJECT and
-TRACK; writes to other entries are taken at any time. A WINDOW write reaches the lock
-detector at its next window; a band search keeps the W and GWIN it began with. A band search writes BANK, FINE, GAIN,
-STEP_UP and STEP_DN of the entry it searched (never TRIM).
+## Refusals and error flags
+
+A refused write keeps the old value and sets its flag. The flags are sticky until written 1.
+
+| ERR bit | set by |
+|---|---|
+| 0 | RATIO outside 8..16 |
+| 1 | WIDTH, DUAL or SKEW written while injecting (TRIM, SKEW, INJECT, TRACK; R14) |
+| 2 | WINDOW outside 64..4095, BWIN below 4096 |
+| 3 | KGAIN above 13 |
+| 4 | GAIN below 1024 |
+| 5 | a table write during BAND, or to the entry in use while injecting |
+| 6 | a write to an unknown or read-only address |
+| 7 | a value that does not fit its field: WIDTH > 7, DUAL > 1, SKEW > 255, BANK > 127, FINE > 1023, TRIM > 63, a step > 4095, CTRL bits 14:2 |
+| 8 | band search: the ring cannot reach the ratio (the loop halts), or the fine-gain counts were not in order |
+| 9 | band search after a loss of lock: the drift found is beyond +-12.5 % and was clipped |
 
 ## Warm start (the transistor loop bench)
 
-Drive `rst_n` low, then, one write per `rclk` cycle, at the addresses shown (values for N = 16
-and N = 8 come from the block benches' table):
+Pulse `rst_n` low, release it, then one write per `rclk` cycle. WIDTH goes first: a width
+write clears the trims written before it.
 
 | # | addr | data | |
 |---|---|---|---|
-| 1 | 0x00 | 0x8000 | INIT |
-| 2..5 | 0x80, 0x81, 0x82, 0x83 | BANK16, FINE16, GAIN16, TRIM16 | entry N = 16 |
-| 6, 7 | 0x84, 0x85 | STEP_UP16, STEP_DN16 | optional: without them the drift never carries into bank |
+| 1 | 0x02 | w | WIDTH |
+| 2..7 | 0x80 .. 0x85 | BANK16, FINE16, GAIN16, TRIM16, STEP_UP16, STEP_DN16 | entry N = 16; without TRIM the warm start searches it |
 | 8..13 | 0x40 .. 0x45 | the same for N = 8 | for a hop to 8 |
-| 14 | 0x02 | w | WIDTH |
-| 15 | 0x03 | k | KGAIN |
-| 16 | 0x04 | W | WINDOW, >= 64 |
-| 17, 18 | 0x06, 0x07 | drift, low and high half | optional: a saved drift; else 0 |
-| 19 | 0x01 | 16 | RATIO |
-| 20 | 0x00 | 0x0003 | EN and WARM |
+| 14 | 0x03 | k | KGAIN |
+| 15 | 0x04 | W | WINDOW |
+| 16, 17 | 0x06, 0x07 | drift, low and high half | optional: a saved drift |
+| 18, 19 | 0x12, 0x13 | 1, skew | dual-edge mode and its skew; without a SKEW write the warm start searches it |
+| 20 | 0x01 | 16 | RATIO |
+| 21 | 0x00 | 0x0003 | EN and WARM |
 
-Then release `rst_n`. Counted in `rclk` rising edges after the release (cocotb case
-`warm_start`, W = 128): `bias_en` high at edge 4, state INJECT at 15, `inj_en` high at 16,
-TRACK at 19; `locked` and `oe` high at 157, that is TRACK + 8 blanking + W + 2. BIAS lasts at
-least 8 cycles and until the drift conversion of the ratio in use is current (12 cycles in
-that case); INJECT lasts 4 cycles. Lock needs balanced detector signs, so
-a ring whose detector offset has not yet been tracked out locks only once the accumulator has
-moved by that offset (at k = 0, 9.5e-7 of frequency a cycle), or at once with that offset in
-DRIFT0.
+Counted in `rclk` edges after the EN write (case `warm_start`, single-edge, W = 128): BIAS,
+then INJECT after 8 cycles once the entry's conversion is current, TRACK 4 cycles later, and
+`locked` and `oe` one blanking (8) and one window later.
 
-A cold start is one write during or after reset: CTRL = 0x8001 (INIT and EN), after any
-changes to RATIO, KGAIN, WINDOW and GWIN.
+A cold start: RATIO, KGAIN, WINDOW, BWIN and DUAL as wanted, then CTRL = 0x0001.
 
 ## Sequencer
 
-States (STATUS[2:0]): OFF 0, BIAS 1, BAND 2, INJECT 3, TRACK 4.
+States (STATUS[2:0]): OFF 0, BIAS 1, BAND 2, INJECT 3, TRACK 4, TRIM 5, SKEW 6, HALT 7.
 
 | state | outputs | leaves |
 |---|---|---|
-| OFF | all enables low; codes of the entry in use | EN: to BIAS, loading D with DRIFT0 (WARM) or 0 |
-| BIAS | `bias_en` | after 8 cycles: WARM clear, to BAND (every ratio); WARM set, to INJECT once the ratio in use equals RATIO and its conversion is current |
-| BAND | `bias_en`; search codes, `ndiv` of the entry searched; `inj_en`, `oe` low | search done: to BIAS, D loaded with 0; a cold search sets WARM |
-| INJECT | `bias_en`, `inj_en`; codes of the entry plus D | after 4 cycles: to TRACK |
-| TRACK | as INJECT; tracking, lock windows; `oe` = `locked` | loss of lock: to BAND for the ratio in use (`oe`, `locked` low at that edge) |
+| OFF | enables low; codes of the entry in use | EN: to BIAS, D loaded with DRIFT0 (WARM) or 0; WARM clear starts a cold start at ratio 8 |
+| BIAS | `bias_en` | after 8 cycles: a cold start to BAND; else, once the ratio in use equals RATIO and its conversion is current, to TRIM (its trim missing), SKEW (dual-edge, SKEW not found) or INJECT |
+| BAND | `bias_en`; search codes; `inj_en`, `oe` low | done: a new entry to TRIM; with a valid table (kept base codes) to BIAS with the drift found; a ratio out of reach to HALT |
+| TRIM | `inj_en`, `dual` low, tracking held, trial trims | done: a cold start's next ratio to BAND; after the last, WARM set, to BIAS; else to BIAS |
+| SKEW | `inj_en`, `dual` low (the falling smp still fires), trial skews | done: to INJECT |
+| INJECT | `inj_en`, `dual` (DUAL); codes of the entry plus D | after 4 cycles: to TRACK |
+| TRACK | as INJECT; tracking, lock windows, skew loop; `oe` = `locked` | loss of lock: to BAND for the ratio in use (`oe` low); a RATIO write: a hop, or to TRIM when the new entry has no trim |
+| HALT | every enable low | EN clear |
 
-EN low sends any state to OFF. A RATIO write outside TRACK and BAND changes the ratio in use
-once its conversion is current; during BAND it waits for the end of the search.
+A cold start searches every ratio from 8 to 16 (band, then trim), then the skew at the ratio
+in use in dual-edge mode, and only then turns the falling pulse on (R10, R14).
 
-Hop: a valid RATIO write in TRACK. At the write edge k the RATIO register changes; at edge k+1
-the ratio in use follows if the new entry's conversion is current (otherwise the converter
-takes that entry next and the hop waits, at most 12 edges in all); at edge k+2 `ndiv`,
-`bank`, `fine` and `trim` leave the output register together. The lock windows are dropped
-and restart after 8 blanking cycles (tracking holds while blanked); the state stays TRACK and
-`locked`, `oe` stay high. The divider takes the new N at its next division boundary.
+Hop: a valid RATIO write in TRACK. The ratio in use follows once the new entry's conversion
+is current (at most about 12 edges); one edge later `ndiv`, `bank`, `fine` and `trim` leave
+the output register together. The lock windows are dropped and restart after 8 blanking
+cycles; tracking and the skew loop hold through the blanking and the first (pull-in) window;
+`locked` and `oe` stay high.
 
 ## Band search
 
-With injection off and the divider at N, by counting div_clk edges over windows of W (or
-T = W 2^GWIN) reference cycles, each counted from the sixth edge after the search sets its
-codes (one for the output register, the ring's settling, three for the count's latency):
+With injection off and the divider at N, counting div_clk edges over windows of W or T
+reference cycles, each counted from the sixth edge after its codes are set:
 
 1. bank, binary search from bit 6, fine at 512: a trial bit stays when the window counts more
-   than W (ring too fast);
-2. the found bank b* or b*+1, whichever counts nearer to W;
-3. fine, binary search from bit 9 at that bank, same rule;
-4. fine gain over T: GAIN = (c(b,0) - c(b,1023)) 2^28 / (T 1023), limited to 1024..65535 (a
-   non-positive difference sets ERR bit 8 and gives 1024);
-5. bank steps over T at the found fine F: STEP_UP = 4 1023 (c(b,F) - c(b+1,F)) /
-   (c(b,0) - c(b,1023)), STEP_DN likewise with c(b-1,F) - c(b,F); 0 at bank 127 or 0;
-6. FINE = F + (1023 2^GWIN) / (2 (c(b,0) - c(b,1023))), rounded, at most 1023: the binary
-   search stops on the last code still counting fast, on average 1/(2W) fast, and this adds
-   that half count back.
+   than W (ring too fast); then b* or b* + 1, whichever counts nearer to W;
+2. fine, binary search from bit 9 at that bank (window W), giving F;
+3. over T: c(b, F), c(b, 0), c(b, 1023) and, for a new entry, c(b + 1, F) and c(b - 1, F);
+4. GAIN = (c(b,0) - c(b,1023)) 2^28 / (T 1023), limited to 1024..65535;
+   STEP_UP = 4 1023 (c(b,F) - c(b+1,F)) / (c(b,0) - c(b,1023)), STEP_DN likewise;
+5. the fine code centred on the long count: F' = 4 F + 4 1023 (c(b,F) - T) /
+   (c(b,0) - c(b,1023)) in quarter LSBs;
+6. F' outside the fine range (a coarse bank search that missed by more than the overlap):
+   the bank walks by the steps until F' fits, and step 3 repeats at the new bank, at most
+   twice; still outside, or the bank at its end: the ring cannot reach the ratio, ERR bit 8,
+   HALT.
 
-Duration per ratio, in reference cycles: about 19 (W + 8) + 5 (T + 8) + 130; a cold start
-(nine ratios) at W = 256, GWIN = 3 is about 139,000 cycles (0.56 ms). Resolution: a count is
-exact to one edge at each end, so the landing is within about 1/(2W) of N f_ref (0.2 % at
-W = 256) plus the gain error; the fine gain is exact to about 2 / (T times the fine range
-as a fraction), for example 4.4 % for a 2.2 % fine range at T = 2048 and 1.1 % at T = 8192.
+A new entry (cold start, or a loss of lock without WARM) gets BANK, FINE, GAIN and the steps;
+its trim is searched next. After a loss of lock with WARM set the entry is kept (P2, R11):
+the difference between the found and the base codes, in quarter LSBs at the base bank,
+
+    dq = F' - 4 F_base + (b - B) * (b > B ? STEP_UP : STEP_DN)
+
+becomes the drift D = dq * GAIN * 16 (clipped to +-(2^31 - 1), ERR bit 9), and the loop goes
+back through BIAS and INJECT to TRACK with it.
+
+Duration per ratio, in reference cycles, about 19 (W + 6) + 5 (T + 6), plus 5 (T + 6) for each
+repeat of step 3; a cold start at W = 256, T = 4096 takes about 0.3 M cycles (1.2 ms, case
+`cold_start_each_ratio`). The landing is exact to about one count in T (0.025 % at 4096) plus
+the fine gain's error times the centring step.
+
+## Trim and skew searches
+
+Injection on (rising pulse only), tracking held. Binary search over the code, one trial of W
+decisions each after 6 settling cycles, keeping a trial bit while the decisions stay on the
+low side (trim: more early_r than not, since a larger trim means fewer early decisions; skew:
+fewer early_f than not, since a larger skew means more); then the found code and the next are
+measured again and the one nearer balance is taken. The trim (8 trials) is stored in the
+entry in use with FOUND; the skew (10 trials) goes to SKEW with FOUND.
 
 ## Tracking
 
-D is one signed 32-bit accumulator, LSB 2^-35 of frequency, limits +-(2^31 - 1) (+-6.25 %):
-how much faster the ring runs than at calibration. It is held once for every ratio; base codes
-are never written by tracking (R4). Each `rclk` cycle in TRACK outside blanking, with
-`e` = `early` two `rclk` cycles late:
+D is one signed 32-bit accumulator, LSB 2^-34 (+-12.5 %): the fractional change of the
+ring's drive (frequency times load) since calibration, held once for every ratio; base codes
+are never written by tracking (R4). Each `rclk` cycle in TRACK outside blanking, with `v` the
+number of early decisions less the late ones (early_r alone, or early_r and early_f in
+dual-edge mode):
 
-    D <- clamp(D + (e ? +1 : -1) * 2^(15 - k), -(2^31 - 1), 2^31 - 1)
+    D <- clamp(D + v * 2^(14 - k), -(2^31 - 1), 2^31 - 1)
 
-except that D holds when `e` and the fine code is saturated high, or not `e` and it is
-saturated low (no wind-up). For entry n (BANK B, FINE F, GAIN G, STEP_UP su, STEP_DN sd):
+except that D holds when v > 0 and fine is saturated high, or v < 0 and saturated low. For
+entry n (BANK B, FINE F, GAIN G, STEP_UP su, STEP_DN sd):
 
-    o   = sign(D) * floor(|D| / (32 G))        quarter LSBs, limited to +-(2^17 - 1)
+    o   = sign(D) * floor(|D| / (16 G))        quarter LSBs, limited to +-(2^17 - 1)
     f0  = 4 F + o
-    carry c: from 0, +1 when f0 >= 4*991 (su != 0, B < 127), -1 when f0 <= 4*32
-             (sd != 0, B > 0); from +1 back to 0 when f0 <= 4*959; from -1 back to 0 when
-             f0 >= 4*64; after a hop or a reload of D, c is chosen afresh by the first rule
-    fc  = f0 - su (c = +1), f0 + sd (c = -1), f0 (c = 0)
-    fine = clamp(floor((fc + 2) / 4), 0, 1023)     saturated when the floor is outside 0..1023
+    rem(c) = f0 - c su (c > 0), f0 + |c| sd (c < 0)
+    fresh carry (a hop, a reload of D): c = ceil((f0 - 3963) / su) when f0 >= 4*991,
+             -ceil((129 - f0) / sd) when f0 <= 4*32, else 0, within the bank's ends
+    then one code a clock: back towards 0 when rem(c -+ 1) is <= 4*959 (c > 0) or >= 4*64
+             (c < 0); on when rem(c) >= 4*991 (up) or <= 4*32 (down)
+    fine = clamp(floor((rem(c) + 2) / 4), 0, 1023)     saturated outside 0..1023
     bank = B + c
 
-o comes from a divider that serves one entry every 10 cycles, the entry in use every other
-time and the rest in turn; an entry's o is current once converted with its present gain
-after the last reload of D. The entry in use lags D by at most 20 cycles; any other entry by
-at most 180 (at k = 0, at most 180 x 9.5e-7 of frequency).
+o and the fresh carry come from a divider that serves one entry at a time, the entry in use
+every other time; an entry is current once converted after the last reload of D or write to
+the entry.
 
-Bandwidth. The accumulator moves 2^-(20+k) of frequency a cycle. Linearised by the detector
-noise (sigma_e, rms phase error at the detector in output cycles) with an injection slope
-beta', the loop's bandwidth is
+Bandwidth: the accumulator moves 2^-(20+k) of frequency a decision; linearised by the
+detector noise sigma_e (output cycles) with injection slope beta',
 
-    f_bw = 2^-(20+k) * sqrt(2/pi) * N / (beta' sigma_e) * f_ref / (2 pi)
+    f_bw = 2^-(20+k) * sqrt(2/pi) * N / (beta' sigma_e) * f_ref / (2 pi)   (doubled in dual-edge mode)
 
-At k = 0, N = 16, beta' = 0.5 and sigma_e = 1 ps (0.004 cycles at 4 GHz) that is 0.24 MHz,
-and it stays below 1 MHz for sigma_e above 0.24 ps; each step of k halves it. For a frequency
-step A larger than the noise the loop slews, taking A / 2^-(20+k) cycles. The loop model's
-track_bandwidth row judges it at each corner.
+## Lock detection and the skew loop
 
-## Lock detection
+The div_clk domain counts rising edges in a 20-bit Gray-coded counter; the reference domain
+samples it through two flops (latency 3 cycles, the same at both ends of a window). In TRACK,
+after 8 blanking cycles, back-to-back windows of W cycles:
 
-The div_clk domain counts rising edges in a 20-bit counter and publishes it in Gray code from
-a flop; the reference domain samples it through two flops and converts it to binary (count
-latency 3 cycles, the same at both ends of every window).
-
-In TRACK, after 8 blanking cycles, back-to-back windows of W cycles. A window runs from an
-`rclk` edge e0 to edge e0 + W; its count is the difference of the sampled count at those two
-edges, the div_clk rising edges in W reference periods, exact to +-1 where an edge meets a
-sample; its early count E counts the synchronised early samples at edges e0+1 .. e0+W.
-
-- count good: |count - W| <= 1. A ring at N +- 1/2 counts W +- W/(2N), at least 2 away since
-  W >= 64 >= 4N.
-- balanced: W/4 <= E <= 3W/4. One-sided: E >= 15W/16 (early) or E <= W/16 (late).
-- lock: a window with a good count and balanced signs.
-- loss of lock: a second bad count in a row, or one-sided signs with the fine code saturated
-  the same way at the window's end (early with fine saturated high, late with low).
-- after a hop the first window is a pull-in window: it may declare lock, but never counts a
-  miss or a loss (R5). Leaving TRACK clears lock.
-
-A loss of lock also applies before the first lock: two bad counts in a row send an acquiring
-loop back to BAND.
+- count good: |count - W| <= 1 (a ring at N +- 1/2 counts W +- W/2N, at least 2 away);
+- balanced: W/4 <= E <= 3W/4 of the decisions (W, or 2W in dual-edge mode);
+- lock: a window with a good count and balanced signs;
+- loss of lock: a second bad count in a row, or one-sided signs (15/16) with fine saturated
+  the same way; the first window after a hop is a pull-in window that never counts a miss or
+  a loss (R5);
+- skew loop (dual-edge): at the end of each window outside pull-in, more early_r than early_f
+  by more than one steps SKEW up, more early_f than early_r by more than one steps it down.
 
 ## Known limits
 
-- A band search after a loss of lock rewrites the entry in use and reloads D with 0: the other
-  entries keep base codes from the old conditions and lose the drift that D held, so a hop to
-  them lands off by that drift until it is tracked or they are searched again.
-- A pull-in longer than one window, with the fine code saturated in the direction of its
-  signs, is taken as a loss of lock.
-- The bank steps come from counts and are exact only to about 2 / (T times the step as a
-  fraction) (40 % for a 0.5 % step at T = 1024); a carry then moves the ring by that error
-  until tracking removes it. The transistor benches can write measured steps instead.
+- The drift is converted linearly with one gain and one step an entry. On the model's ring a
+  4 % drift stored at 16 lands a hop to 8 about 0.05 % off, 10 % about 0.1 % (cases
+  `drift_loss_4pct_then_hop`, `drift_loss_10pct`): within the locking range, outside the
+  0.05 % hop budget; tracking removes the rest.
+- A carry moves the ring by the difference between the step measured at the base fine code
+  and the step where it carries (a few fine LSBs on the model's ring) until tracking follows.
+- A pull-in longer than one window, with fine saturated in the direction of its signs, is
+  taken as a loss of lock.

@@ -9,3 +9,6 @@ the last code that still counts W + 1: on average 1/(2W) fast, up to 1/W.
 Fix: after the fine gain is measured, the search adds that half count back in fine LSBs,
 (1023 2^GWIN) / (2 (c(b,0) - c(b,1023))), rounded. The landing became -0.27 % to +0.17 % in
 the same case.
+
+Later the fine code is centred on a count over the band window (P3), which replaces this
+correction.
