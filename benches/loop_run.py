@@ -160,9 +160,9 @@ def run_deck(session, writes, cycles_after_release, name="loop", params=None, mi
     link_logic(session.folder)
     text = DECK.read_text() + "".join(f".param {k}={v}\n" for k, v in (params or {}).items())
     supplies = ("ref", "ring", "det", "div", "out")
-    # XSPICE's A devices cut trtol from 7 to 1 unless xtrtol is set; keep 7, the calibration decks' value
+    # ngspice cuts trtol from 7 to 1 where XSPICE A devices are present; kept, since at 7 this deck
+    # stops at ff at the first reference edges (notes/failures/loop-bench-charge-tolerance.md)
     text += (".control\n"
-             "set xtrtol=7\n"
              f"tran {TSTEP:.1e} {tstop:.6e} {t_release - T_REF:.6e} {TSTEP:.1e} uic\n"
              "rusage tranpoints\n"
              f"meas tran lock_flag find v(locked) at={tstop:.6e}\n"
