@@ -31,5 +31,11 @@ as the specification asks: 49 % duty, 50 ps edges, through 50 ohm. The largest s
 steps a cycle at 4 GHz); the truncation error now sets the step on the edges. The price is the
 step count: about 590 points a simulated ns at tt and 900 at ff, against 333 at the old fixed 3 ps,
 so a reference cycle costs about 47 s of one core at tt (20 ms a point) where it cost 24 s.
+
+**With the logic in the deck.** ngspice cuts trtol from 7 to 1 when XSPICE devices are present;
+the loop deck had set it back to 7 (`set xtrtol=7`). At ff that deck, held in reset, stopped at
+the first reference edges ("Timestep too small ... cause unrecorded") even with `chgtol=1e-17`
+or 1e-18; with ngspice's trtol of 1 it ran (4138 points over 8 ns). The loop deck keeps trtol 1;
+the static decks stay at 7, and at tt the deck in reset ran at 7 too (3480 points over 12 ns).
 Figures from the short decks in `build/dev/loop/` (cut-down and whole decks, 10 ns, codes 20/512,
 injection on).
