@@ -411,7 +411,7 @@ def _pulse_response(xs, c, width, n, t0):
 
 
 def measure_injection_curve(session, ratio, width_ps, phases, *, codes=None, table=None, name=None,
-                            passes=3, tol=0.15, spacing=None, every_pass=False):
+                            passes=3, tol=0.15, spacing=None, every_pass=False, prior=None):
     """beta(theta) of the injection device on the ring at `ratio` (the ring near ratio x 250 MHz).
 
     One pulse of the given width (ps, 50 % points, full swing on inj's gate, 5 ps edges) every `spacing` output
@@ -429,7 +429,8 @@ def measure_injection_curve(session, ratio, width_ps, phases, *, codes=None, tab
     steady train it could lock to), each placing pulse k with the cumulative correction that a pi-periodic
     Fourier fit to every pulse measured so far predicts for pulses 0..k-1, until every pulse lands within tol.
     Codes: `codes` if given, else codes_for(table, ...), else find_codes. every_pass: return the pulses of
-    every pass, not only the last (each is a measurement of beta at its own theta)."""
+    every pass, not only the last (each is a measurement of beta at its own theta). prior: (theta, beta) of a
+    curve measured before (another corner or ratio), which places the first pass's pulses."""
     name = name or f"inj_r{ratio}"
     n = int(ratio)
     gap = int(spacing or n)
@@ -458,13 +459,17 @@ def measure_injection_curve(session, ratio, width_ps, phases, *, codes=None, tab
     first = int(np.ceil((lead - tref) / t0)) + 4
     tstop = tref + (first + gap * (len(want) + 1)) * t0
     seen_t, seen_b = [], []
-    model = None
+    model, limits = None, None
+    if prior is not None:
+        model = _beta_model(*prior, harmonics=min(5, (len(prior[0]) - 1) // 2))
+        limits = (float(np.min(prior[1])), float(np.max(prior[1])))
     for attempt in range(passes):
         centres, retard = [], 0.0
         for k, idx in enumerate(order):
             centres.append(tref + (first + k * gap) * t0 + want[idx] / (2 * np.pi) * t0 + retard)
             if model is not None:
-                guess_beta = float(np.clip(model(want[idx]), min(seen_b), max(seen_b)))
+                low, high = (min(seen_b), max(seen_b)) if seen_b else limits
+                guess_beta = float(np.clip(model(want[idx]), low, high))
                 retard += guess_beta / (2 * np.pi) * t0
         run = f"{name}_p{attempt}"
         stop = max(tstop, centres[-1] + gap * t0)
@@ -565,10 +570,11 @@ def dual_edge_phases(count):
 
 
 def measure_injection(session, ratios=(8, 12, 16), width_ps=50.0, count=12, table=None, spacing=10, passes=2,
-                      workers=2, codes=None):
+                      workers=2, codes=None, prior=None):
     """beta(theta) at each ratio (12 phases that fold onto 12 distinct points of the pi-periodic curve, half on
     each crossing, 50 ps pulses unless told otherwise, a pulse every `spacing` output cycles, two passes whose
-    pulses are all kept), with the codes
+    pulses are all kept; with `prior`, {ratio: (theta, beta)} of an earlier run, placing the first pass, one
+    pass is often enough), with the codes
     from `codes` ({ratio: (bank, fine)}) or `table` when given, `workers` ratios side by side, each in a folder
     of its own. Returns {ratio: {'codes', 'theta', 'beta', **injection_figures}}."""
     phases = dual_edge_phases(count)
@@ -582,7 +588,8 @@ def measure_injection(session, ratios=(8, 12, 16), width_ps=50.0, count=12, tabl
         else:
             code = find_codes(worker, r * F_REF, name=f"inj_r{r}_codes")[0]
         theta, beta = measure_injection_curve(worker, r, width_ps, phases, codes=code, name=f"inj_r{r}",
-                                              spacing=spacing, passes=passes, tol=0.2, every_pass=True)
+                                              spacing=spacing, passes=passes, tol=0.2, every_pass=True,
+                                              prior=(prior or {}).get(r))
         return r, {"codes": tuple(int(c) for c in code), "theta": theta.tolist(), "beta": beta.tolist(),
                    **injection_figures(theta, beta, r)}
 
@@ -631,6 +638,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--codes", help="r8 bank,fine;r12 bank,fine;r16 bank,fine (skips the code scan)")
     parser.add_argument("--width-ps", type=float, default=50.0)
+    parser.add_argument("--prior", help="a JSON file this command wrote at another corner: places the first pass")
     args = parser.parse_args(argv)
     corner = Corner.from_limits(args.corner)
     session = Session(ROOT / "build" / "dev" / "ringnoise" / f"inj-{corner.name}", corner)
@@ -642,7 +650,12 @@ def main(argv=None):
         else:
             import ring_noise
             codes = dict(zip(ratios, ring_noise.codes_near(session, [r * F_REF for r in ratios], name="inj_codes")))
-        curves = measure_injection(session, ratios, width_ps=args.width_ps, codes=codes)
+        prior = None
+        if args.prior:
+            import json
+            prior = {int(r): (np.array(c["theta"]), np.array(c["beta"]))
+                     for r, c in json.loads(Path(args.prior).read_text()).items()}
+        curves = measure_injection(session, ratios, width_ps=args.width_ps, codes=codes, prior=prior)
     except (SimulationFailed, ValueError) as error:
         print(f"Error: injection bench stopped: {error}", file=sys.stderr)
         return 1
@@ -653,6 +666,11 @@ def main(argv=None):
         print(f"r{r}_theta = {[round(x, 4) for x in c['theta']]}")
         print(f"r{r}_beta = {[round(x, 4) for x in c['beta']]}")
     print(f"run_minutes = {(time.time() - started) / 60:.2f}")
+    import json
+    out = session.folder / "injection_curves.json"
+    out.write_text(json.dumps({r: {"codes": c["codes"], "theta": c["theta"], "beta": c["beta"]}
+                               for r, c in curves.items()}, indent=1))
+    print(f"# curves: {out}")
     return 0
 
 
