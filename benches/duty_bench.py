@@ -48,10 +48,14 @@ def level_crossings(t, v, level):
 
 
 def duty_cycle(t, v, level, t_from, t_to):
-    """Share of time above level over the whole cycles between the first and the last rising
-    crossing inside [t_from, t_to], in %. Returns (duty, cycles)."""
+    """Share of time above level over the whole cycles from the first rising crossing after t_from
+    to the first after t_to (so that a span of reference cycles counts each output cycle in it
+    once), in %. Returns (duty, cycles)."""
     rising, falling = level_crossings(t, v, level)
-    r = rising[(rising >= t_from) & (rising <= t_to)]
+    after = rising[rising >= t_to]
+    if len(after) == 0:
+        raise SimulationFailed(f"no rising edge after {t_to:.4g} s to close the judged cycles")
+    r = rising[(rising >= t_from) & (rising <= after[0])]
     if len(r) < 3:
         raise SimulationFailed(f"{len(r)} rising edges between {t_from:.4g} and {t_to:.4g} s: too few to judge a duty")
     high = 0.0
@@ -182,7 +186,9 @@ def pulsegen_nodes(cells, dual):
 
 
 def bbpd_nodes(cells):
-    table = {"clk": "smp", "sel": "rise", "inp": "p3", "inn": "n3", "qp": "p1", "qn": "n1", "vdd": "vdd", "vss": "0"}
+    """The detector as the ring's load, its clock held low (precharged, as for all but tens of ps a
+    reference cycle): clocked by smp, the transient stops at the latch's regeneration."""
+    table = {"clk": "0", "sel": "rise", "inp": "p3", "inn": "n3", "qp": "p1", "qn": "n1", "vdd": "vdd", "vss": "0"}
     nodes = []
     for port in ports(cells, "bbpd"):
         if port in table:
@@ -401,8 +407,10 @@ def note(text):
     print(f"# {text}", flush=True)
 
 
-def duty_bench(session, seeds=SEEDS, warm_cycles=4, settle_cycles=1, judge_cycles=1, workers=2, dual=False):
+def duty_bench(session, seeds=SEEDS, warm_cycles=4, settle_cycles=1, judge_cycles=1, workers=2, dual=None):
     started = time.time()
+    if dual is None:
+        dual = has_dual(Path(session.netlist).read_text())
     target = RATIO * F_REF
     codes, table = find_codes(session, target, workers=workers)
     say("bank", codes[0])
@@ -461,7 +469,8 @@ def main(argv=None):
     parser.add_argument("--warm", type=int, default=4, help="reference cycles of the nominal cold start")
     parser.add_argument("--settle", type=int, default=1, help="reference cycles from the warm state to the judged ones")
     parser.add_argument("--judge", type=int, default=1, help="reference cycles judged")
-    parser.add_argument("--dual", type=int, default=0, help="1: dual-edge injection (the pulsegen needs a dual port)")
+    parser.add_argument("--dual", type=int, choices=(0, 1), help="injection mode (default: dual-edge where the "
+                        "pulsegen has a dual port)")
     args = parser.parse_args(argv)
     session = open_session(args.corner, "duty")
     note(f"duty bench at corner {session.corner.name}, work folder {session.folder}")

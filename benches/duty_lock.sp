@@ -2,15 +2,14 @@
 * The cells' instances (their mismatch copies per seed), the code and control levels and the
 * transient are appended by benches/duty_bench.py.
 .param wire_scale=1
-.param fref=250meg duty_ref=0.5 tedge=50p rsrc=50 tref0=1n
+.param fref=250meg duty_ref=0.5 tedge=100p rsrc=50 tref0=1n
 
 Vdd vdd 0 {vdd}
 
 * REFERENCE
-* a 50 ohm source with real edges, 1 pF of pad and routing before the buffer
+* a 50 ohm source with the slowest edges the reference may have
 Vsrc src 0 pulse(0 {vdd} {tref0} {tedge} {tedge} {duty_ref/fref - tedge} {1/fref})
 Rsrc src ref_in {rsrc}
-Cpad ref_in 0 {1p*cap_scale}
 
 * PRODUCT LOADS
 Cload clk_out 0 {20f*cap_scale}

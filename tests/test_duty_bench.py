@@ -27,9 +27,9 @@ def square(duty, period=250e-12, cycles=20, step=1e-12, edge=10e-12, vdd=0.7, de
 @pytest.mark.parametrize("duty", [0.30, 0.47, 0.50, 0.53, 0.70])
 def test_duty_of_a_known_square_wave(duty):
     t, v = square(duty)
-    found, cycles = duty_bench.duty_cycle(t, v, 0.35, 1e-9, 4.5e-9)
+    found, cycles = duty_bench.duty_cycle(t, v, 0.35, 1e-9, 4e-9)
     assert found == pytest.approx(100 * duty, abs=0.05)
-    assert cycles >= 12
+    assert cycles == 12
 
 
 def test_duty_is_not_its_complement():
@@ -38,6 +38,19 @@ def test_duty_is_not_its_complement():
     inverted, _ = duty_bench.duty_cycle(t, 0.7 - v, 0.35, 1e-9, 4.5e-9)
     assert found == pytest.approx(40, abs=0.05)
     assert inverted == pytest.approx(60, abs=0.05)
+
+
+def test_every_output_cycle_of_the_span_counts_once():
+    t, v = square(0.5)
+    period = 250e-12
+    wide = np.mod(t - 37e-12 + 62.5e-12, period) - 62.5e-12
+    # one cycle in every four is high for 60 % of its period
+    cycle = np.floor((t - 37e-12 + 62.5e-12) / period)
+    high = np.where(np.mod(cycle, 4) == 0, 0.6, 0.5) * period
+    v = np.where((wide >= 0) & (wide < high), 0.7, 0.0)
+    found, cycles = duty_bench.duty_cycle(t, v, 0.35, 0.9e-9, 0.9e-9 + 8 * period)
+    assert cycles == 8
+    assert found == pytest.approx(52.5, abs=0.3)
 
 
 def test_a_flat_or_missing_wave_fails():
@@ -200,7 +213,7 @@ def test_the_dual_edge_pulsegen_and_detector_ports_are_wired_by_name():
     assert sum(levels[f"skew{b}"] << b for b in range(8)) == 128
     assert sum(levels[f"trim{b}"] << b for b in range(6)) == 32
     assert duty_bench.has_dual(NEW_PORTS) and not duty_bench.has_dual(CELLS)
-    assert duty_bench.bbpd_nodes(NEW_PORTS) == ["smp", "rise", "p3", "n3", "p1", "n1", "early_r", "early_f", "vdd", "0"]
+    assert duty_bench.bbpd_nodes(NEW_PORTS) == ["0", "rise", "p3", "n3", "p1", "n1", "early_r", "early_f", "vdd", "0"]
 
 
 def test_an_unknown_port_is_refused():
