@@ -639,11 +639,14 @@ def main(argv=None):
     parser.add_argument("--codes", help="r8 bank,fine;r12 bank,fine;r16 bank,fine (skips the code scan)")
     parser.add_argument("--width-ps", type=float, default=50.0)
     parser.add_argument("--prior", help="a JSON file this command wrote at another corner: places the first pass")
+    parser.add_argument("--ratios", default="8,12,16")
+    parser.add_argument("--folder", help="work folder (default build/dev/ringnoise/inj-CORNER)")
     args = parser.parse_args(argv)
     corner = Corner.from_limits(args.corner)
-    session = Session(ROOT / "build" / "dev" / "ringnoise" / f"inj-{corner.name}", corner)
+    session = Session(Path(args.folder) if args.folder else ROOT / "build" / "dev" / "ringnoise" / f"inj-{corner.name}",
+                      corner)
     started = time.time()
-    ratios = (8, 12, 16)
+    ratios = tuple(int(r) for r in args.ratios.split(","))
     try:
         if args.codes:
             codes = {r: tuple(int(c) for c in part.split(",")) for r, part in zip(ratios, args.codes.split(";"))}
