@@ -224,24 +224,26 @@ SKEW_MID = 128
 SKEW_PROBE = 32           # the second neutral probe's skew code lies this far above the middle
 
 
-def neutral_codes(e_a, e_b, t_a, t_b, skew_b):
+def neutral_codes(e_a, e_b, t_a, t_b, skew_b, trim_max=63):
     """Trim and skew codes that put each edge's smp on the detector's null, from two neutral probes
     (ring at exactly N f_ref, falling pulse off): e_a, e_b are (rising, falling) sampling errors in ps
     (positive: smp after the null) at (trim t_a, skew SKEW_MID) and (t_b, skew_b). The trim moves both
     edges' smp alike; the skew moves the falling edge's alone (a larger code later). Returns the trim
-    step, skew step (ps a code), the trim and skew codes and their residual errors."""
+    step, skew step (ps a code), the trim and skew codes (within their ranges) and their residual
+    errors, and trim_wanted, the code before it was held to the range."""
     if t_a == t_b or skew_b == SKEW_MID or e_a[0] == e_b[0]:
         raise SimulationFailed("the two probes do not tell the trim's and the skew's steps apart")
     trim_step = (e_b[0] - e_a[0]) / (t_b - t_a)
     skew_step = ((e_b[1] - e_a[1]) - trim_step * (t_b - t_a)) / (skew_b - SKEW_MID)
     if skew_step <= 0:
         raise SimulationFailed(f"a larger skew code does not delay the falling smp ({skew_step:.3g} ps a code)")
-    trim = t_a - e_a[0] / trim_step
-    e_f = e_a[1] + (round(trim) - t_a) * trim_step
-    skew = SKEW_MID - e_f / skew_step
-    return {"trim_step_ps": trim_step, "skew_step_ps": skew_step, "trim": round(trim), "skew": round(skew),
-            "residual_r_ps": e_a[0] + (round(trim) - t_a) * trim_step,
-            "residual_f_ps": e_f + (round(skew) - SKEW_MID) * skew_step}
+    wanted = t_a - e_a[0] / trim_step
+    trim = int(min(max(round(wanted), 0), trim_max))
+    e_f = e_a[1] + (trim - t_a) * trim_step
+    skew = int(min(max(round(SKEW_MID - e_f / skew_step), 0), 255))
+    return {"trim_step_ps": trim_step, "skew_step_ps": skew_step, "trim_wanted": wanted, "trim": trim,
+            "skew": skew, "residual_r_ps": e_a[0] + (trim - t_a) * trim_step,
+            "residual_f_ps": e_f + (skew - SKEW_MID) * skew_step}
 
 
 def run_corner(session, confirm=False, bank=None, probe_trim=32, steps=None):
@@ -286,26 +288,28 @@ def run_corner(session, confirm=False, bank=None, probe_trim=32, steps=None):
         e_a, e_b = errors_ps(probe[0]), errors_ps(probe[1])
         out |= {f"null_error_r_t{t_a}_ps": e_a[0], f"null_error_r_t{t_b}_ps": e_b[0]}
         if both:
-            found = neutral_codes(e_a, e_b, t_a, t_b, skew_b)
+            found = neutral_codes(e_a, e_b, t_a, t_b, skew_b, 2 ** trim_bits - 1)
             out |= {f"null_error_f_t{t_a}_ps": e_a[1], f"null_error_f_t{t_b}_s{skew_b}_ps": e_b[1]}
         else:
             step = (e_b[0] - e_a[0]) / (t_b - t_a)
-            found = {"trim_step_ps": step, "trim": round(t_a - e_a[0] / step), "skew": SKEW_MID}
+            wanted = t_a - e_a[0] / step
+            found = {"trim_step_ps": step, "trim_wanted": wanted,
+                     "trim": int(min(max(round(wanted), 0), 2 ** trim_bits - 1)), "skew": SKEW_MID}
             found["residual_r_ps"] = e_a[0] + (found["trim"] - t_a) * step
     else:
         t_a = probe_trim
         e_a = errors_ps(injected([(f"neutral_t{t_a}", exact, t_a, SKEW_MID, 0)])[0])
         trim_step, skew_step = steps
-        trim = round(t_a - e_a[0] / trim_step)
-        found = {"trim_step_ps": trim_step, "trim": trim, "residual_r_ps": e_a[0] + (trim - t_a) * trim_step,
-                 "steps_given": 1}
+        wanted = t_a - e_a[0] / trim_step
+        trim = int(min(max(round(wanted), 0), 2 ** trim_bits - 1))
+        found = {"trim_step_ps": trim_step, "trim_wanted": wanted, "trim": trim,
+                 "residual_r_ps": e_a[0] + (trim - t_a) * trim_step, "steps_given": 1}
         if both:
             e_f = e_a[1] + (trim - t_a) * trim_step
-            found |= {"skew_step_ps": skew_step, "skew": round(SKEW_MID - e_f / skew_step)}
+            found |= {"skew_step_ps": skew_step, "skew": int(min(max(round(SKEW_MID - e_f / skew_step), 0), 255))}
             found["residual_f_ps"] = e_f + (found["skew"] - SKEW_MID) * skew_step
         out |= {f"null_error_r_t{t_a}_ps": e_a[0]} | ({f"null_error_f_t{t_a}_ps": e_a[1]} if both else {})
-    trim = int(min(max(found["trim"], 0), 2 ** trim_bits - 1))
-    skew = int(min(max(found["skew"], 0), 255))
+    trim, skew = found["trim"], found["skew"]
     out |= {k: v for k, v in found.items() if k not in ("trim", "skew")} | {"trim_neutral": trim, "skew_neutral": skew}
     if confirm:
         other = min(max(trim + (1 if found["residual_r_ps"] > 0 else -1), 0), 2 ** trim_bits - 1)

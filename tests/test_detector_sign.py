@@ -172,3 +172,14 @@ def test_find_codes_walks_from_a_far_start_bank(monkeypatch):
     codes, search = ds.find_codes(None, "", [2e9], bank=120)
     assert model(*codes[2e9]) == pytest.approx(2e9, rel=2e-4)
     assert len(calls) <= 3
+
+
+def test_neutral_codes_hold_the_trim_to_its_range():
+    # the null lies 40 ps after smp at trim 16, 1 ps a code earlier per code: trim -24 wanted
+    def errors(trim, skew):
+        return (-40.0 - 1.0 * (trim - 16), -40.0 - 1.0 * (trim - 16) + 0.8 * (skew - 128))
+
+    found = ds.neutral_codes(errors(16, 128), errors(48, 160), 16, 48, 160, 63)
+    assert found["trim_wanted"] == pytest.approx(-24.0)
+    assert found["trim"] == 0
+    assert found["residual_r_ps"] == pytest.approx(-24.0)
