@@ -24,18 +24,19 @@ Crl rclk 0 {0.6f*cap_scale}
 Crcw rclk 0 {1f*cap_scale*wire_scale}
 .ends
 
-Vdd vdd 0 {vdd}
+* the supplies ramp up from 0 V and the run starts from there (uic): at ff (-40 C) no DC solution was found
+Vdd vdd 0 pwl(0 0 50p {vdd})
 Vsrc ref_src 0 pulse(0 {vdd} 0.1n {tr_in} {tr_in} {2n-tr_in} 4n)
 Rsrc ref_src ref_in {r_src}
-Vhi hi 0 {vdd}
-Vpa vpa 0 {vdd}
-Vpb vpb 0 {vdd}
-Vpc vpc 0 {vdd}
+Vhi hi 0 pwl(0 0 50p {vdd})
+Vpa vpa 0 pwl(0 0 50p {vdd})
+Vpb vpb 0 pwl(0 0 50p {vdd})
+Vpc vpc 0 pwl(0 0 50p {vdd})
 Xa ref_in hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi pa sa ea ca ra vdd vpa chain
 Xb ref_in hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi 0 pb sb eb cb rb vdd vpb chain
 Xc ref_in hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi 0 hi pc sc ec cc rc vdd vpc chain
 
-.tran 1p 8.3n 0 3p
+.tran 1p 8.3n 0 3p uic
 .meas tran ia avg i(vpa) from=4.1n to=8.1n
 .meas tran ib avg i(vpb) from=4.1n to=8.1n
 .meas tran ic avg i(vpc) from=4.1n to=8.1n

@@ -14,7 +14,7 @@ BENCHES = Path(__file__).resolve().parent
 
 PERIOD = 4e-9
 FIRST_EDGE = 0.1e-9                # the source's first rising edge starts here
-CODE_CHANGE = 1.5e-9               # codes move this long after a rising edge starts, with every ramp at rest
+CODE_CHANGE = 1.0e-9               # codes move this long after a rising edge starts: after rclk, as the register does
 CODE_EDGE = 20e-12
 WINDOW = 1.5e-9                    # an edge's smp and pulse must fall inside this window after it
 W_CODES = range(8)
@@ -173,7 +173,7 @@ def _deck(session, chains, cycles, tag, netlist_extra=""):
     stop = cycle_edges(cycles - 1)[1] + 1.0e-9
     data = session.folder / f"{tag}.txt"
     vectors = " ".join(f"v({node}_{name})" for name, _, _ in chains for node in NODES)
-    lines += ["* analysis", f".tran 1p {stop:.4e} 0 3p", ".control", "run", f"wrdata {data} {vectors}",
+    lines += ["* analysis", f".tran 1p {stop:.4e} 0 3p uic", ".control", "run", f"wrdata {data} {vectors}",
               ".endc", ".end"]
     return circuit + "\n".join(lines) + "\n", data
 
@@ -213,6 +213,8 @@ def _run_chains(session, chains, cycles, tag, params=None, netlist_extra=""):
             if len(rclk) != 1:
                 raise SimulationFailed(f"{tag}: {len(rclk)} rclk edges after the rising edge of cycle {k}")
             r["rclk"] = rclk[0]
+            if k < len(seq) - 1 and rclk[0] > rising + CODE_CHANGE:
+                raise SimulationFailed(f"{tag}: rclk of cycle {k} comes after the bench changes the codes")
             rows.append({"codes": codes, "falling": f, "rising": r})
         result[name] = rows
     return result

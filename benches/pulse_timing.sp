@@ -24,8 +24,10 @@ Crcw rclk 0 {1f*cap_scale*wire_scale}
 .ends
 
 * SUPPLY AND REFERENCE
-Vdd vdd 0 {vdd}
-Vp vddp 0 {vdd}
+* 50 ohm source, linear edges of 125 ps (100 ps 10-90 %), the slowest the specification allows
+* the supplies ramp up from 0 V and the run starts from there (uic): at ff (-40 C) no DC solution was found
+Vdd vdd 0 pwl(0 0 50p {vdd})
+Vp vddp 0 pwl(0 0 50p {vdd})
 Vsrc ref_src 0 pulse(0 {vdd} 0.1n {tr_in} {tr_in} {4n*duty-tr_in} 4n)
 Rsrc ref_src ref_in {r_src}
 
@@ -58,7 +60,7 @@ Ven en 0 {en*vdd}
 X0 ref_in w2 w1 w0 t5 t4 t3 t2 t1 t0 s7 s6 s5 s4 s3 s2 s1 s0 dual en p0 s0o r0 c0 f0 vdd vddp chain
 
 * analysis
-.tran 1p 8.2n 0 2p
+.tran 1p 8.3n 0 3p uic
 .meas tran tref_r when v(f0)='vdd/2' rise=1
 .meas tran tref_f when v(f0)='vdd/2' fall=1
 .meas tran tsmp_r when v(s0o)='vdd/2' rise=1
