@@ -22,6 +22,7 @@ T_FREE = (2.5e-9, 5e-9)   # free runs (injection off): frequency measured over t
 T_ON = 0.05e-9            # injected runs: en rises before the first reference edge
 LOCK_CYCLES = 6           # reference cycles of an injected run (about 7 minutes at tt)
 JUDGE_CYCLES = 3          # the last ones, judged
+LEAD = 30e-12             # smp to pulse, where a run has no pulse to measure it
 FINE_FULL = 1023
 FINE_PER_BANK = 460       # fine LSBs in one bank code's load, by design (2.3 aF against 1.05 fF a node)
 TRIM_PROBE = {6: (16, 48), 4: (4, 12)}  # two trim codes that place the null, by trim width
@@ -106,8 +107,8 @@ def frequency(t, vd, t_from, t_to):
 
 
 def decisions(wave, vdd, t_from):
-    """One row per smp rising edge at or after t_from: (time, edge 'r' or 'f', crossing polarity of
-    p3 - n3 nearest to it (+1 rising), smp minus that crossing (s), the first pulse edge after smp
+    """One row per smp rising edge at or after t_from: (time, edge 'r' or 'f', polarity of the crossing
+    of p3 - n3 nearest the pulse's start (+1 rising), smp minus that crossing (s), the first pulse edge after smp
     minus smp (s, nan if none within 0.5 ns), decision (1 early, read on the edge's own output just
     before the next smp of the same edge; None for the last of each edge), the next rclk edge minus
     smp (s, when the logic samples))."""
@@ -118,12 +119,16 @@ def decisions(wave, vdd, t_from):
     cross, sense = crossings(t, wave["p3"] - wave["n3"])
     if len(smp) < 2 or len(cross) < 2:
         raise SimulationFailed("detector_sign: no smp edges or no tap crossings")
+    leads = [p[0] - ts for ts in smp if len(p := pulse[(pulse > ts) & (pulse < ts + 0.5e-9)])]
+    lead = float(np.median(leads)) if leads else LEAD
     rows = []
     for k, ts in enumerate(smp):
         if ts < t_from:
             continue
         kind = "r" if np.interp(ts, t, wave["sel"]) > vdd / 2 else "f"
-        j = int(np.argmin(np.abs(cross - ts)))
+        # the crossing nearest the pulse's start (the run's smp-to-pulse delay after smp, whether or
+        # not this edge's pulse is on): it stays the same crossing as the trim moves smp
+        j = int(np.argmin(np.abs(cross - (ts + lead))))
         after = pulse[(pulse > ts) & (pulse < ts + 0.5e-9)]
         logic = rclk[(rclk > ts) & (rclk < ts + T_REF)]
         rows.append([ts, kind, int(sense[j]), ts - cross[j], after[0] - ts if len(after) else math.nan, None,
@@ -229,8 +234,9 @@ def neutral_codes(e_a, e_b, t_a, t_b, skew_b, trim_max=63):
     (ring at exactly N f_ref, falling pulse off): e_a, e_b are (rising, falling) sampling errors in ps
     (positive: smp after the null) at (trim t_a, skew SKEW_MID) and (t_b, skew_b). The trim moves both
     edges' smp alike; the skew moves the falling edge's alone (a larger code later). Returns the trim
-    step, skew step (ps a code), the trim and skew codes (within their ranges) and their residual
-    errors, and trim_wanted, the code before it was held to the range."""
+    trim step, skew step (ps a code), the trim and skew codes (within their ranges) and their residual
+    errors, and trim_wanted, the code before it was held to the range. The skew aligns the falling
+    edge with the rising one (both copies' smp-to-pulse delays match), not with the null."""
     if t_a == t_b or skew_b == SKEW_MID or e_a[0] == e_b[0]:
         raise SimulationFailed("the two probes do not tell the trim's and the skew's steps apart")
     trim_step = (e_b[0] - e_a[0]) / (t_b - t_a)
@@ -240,7 +246,7 @@ def neutral_codes(e_a, e_b, t_a, t_b, skew_b, trim_max=63):
     wanted = t_a - e_a[0] / trim_step
     trim = int(min(max(round(wanted), 0), trim_max))
     e_f = e_a[1] + (trim - t_a) * trim_step
-    skew = int(min(max(round(SKEW_MID - e_f / skew_step), 0), 255))
+    skew = int(min(max(round(SKEW_MID - (e_a[1] - e_a[0]) / skew_step), 0), 255))
     return {"trim_step_ps": trim_step, "skew_step_ps": skew_step, "trim_wanted": wanted, "trim": trim,
             "skew": skew, "residual_r_ps": e_a[0] + (trim - t_a) * trim_step,
             "residual_f_ps": e_f + (skew - SKEW_MID) * skew_step}
@@ -306,7 +312,8 @@ def run_corner(session, confirm=False, bank=None, probe_trim=32, steps=None):
                  "residual_r_ps": e_a[0] + (trim - t_a) * trim_step, "steps_given": 1}
         if both:
             e_f = e_a[1] + (trim - t_a) * trim_step
-            found |= {"skew_step_ps": skew_step, "skew": int(min(max(round(SKEW_MID - e_f / skew_step), 0), 255))}
+            found |= {"skew_step_ps": skew_step,
+                      "skew": int(min(max(round(SKEW_MID - (e_a[1] - e_a[0]) / skew_step), 0), 255))}
             found["residual_f_ps"] = e_f + (found["skew"] - SKEW_MID) * skew_step
         out |= {f"null_error_r_t{t_a}_ps": e_a[0]} | ({f"null_error_f_t{t_a}_ps": e_a[1]} if both else {})
     trim, skew = found["trim"], found["skew"]

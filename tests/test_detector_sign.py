@@ -183,3 +183,20 @@ def test_neutral_codes_hold_the_trim_to_its_range():
     assert found["trim_wanted"] == pytest.approx(-24.0)
     assert found["trim"] == 0
     assert found["residual_r_ps"] == pytest.approx(-24.0)
+
+
+def test_the_skew_aligns_the_falling_edge_with_the_rising_one():
+    # rising 30 ps before its null at the trim's end, falling 10 ps later than the rising edge
+    def errors(trim, skew):
+        return (-30.0 - 1.0 * (trim - 0), -20.0 - 1.0 * (trim - 0) + 0.5 * (skew - 128))
+
+    found = ds.neutral_codes(errors(0, 128), errors(32, 160), 0, 32, 160, 63)
+    assert found["trim"] == 0
+    assert found["skew"] == 108
+    assert found["residual_f_ps"] == pytest.approx(found["residual_r_ps"]) == pytest.approx(-30.0)
+
+
+def test_the_crossing_near_the_pulse_is_kept_as_smp_moves():
+    # smp 60 ps before the pulse: the crossing 16 ps after the pulse is the one, not the nearer one
+    rows = ds.decisions(locked_wave(lead_r=-76e-12, lead_f=-76e-12), VDD, 0.0)
+    assert ds.edge_summary(rows, "r")["smp_to_cross_ps"] == pytest.approx(-76.0, abs=0.2)
