@@ -7,7 +7,8 @@ the short. To sample at the detector's null (5.2 ps aperture) smp must come 40 p
 after the pulse starts: trim -30 at 0.86 ps a code. The trim's range ends at 0, where smp still samples
 26 ps before the null; every rising decision there reads late.
 
-**Cause.** The plan puts the main latch on p3/n3, one stage before the injected stage, expecting its
+**Cause.** The architecture (kokinj architecture, "Blocks and ports") puts the main latch on p3/n3, one
+stage before the injected stage, expecting its
 crossing to come before the pulse. At 4 GHz a stage is 31 ps, and the neutral point puts stage 0's
 crossing near the middle of a 53 ps pulse, so p3 crosses after the pulse's start. The pulse generator's
 interface keeps smp before the pulse at every trim code.
