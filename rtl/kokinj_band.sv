@@ -124,6 +124,8 @@ module kokinj_band #(
   logic               shift_up, shift_dn, reach;
   logic signed [21:0] dq;                 // found minus base, quarter LSBs at the base bank
   logic signed [8:0]  bank_moves;
+  logic signed [21:0] bank_walk;          // bank codes moved, in quarter LSBs
+  logic signed [38:0] drift_prod;
   logic signed [47:0] drift_wide;
   logic [11:0]        walk_up, walk_dn;   // steps for a walk: measured now, or the entry's
   assign walk_up    = keep_q ? base_step_up : wb_step_up;
@@ -134,10 +136,11 @@ module kokinj_band #(
   assign bank_end   = shift_up ? bank_acc + 1'b1 : shift_dn ? bank_acc - 1'b1 : bank_acc;
   assign reach      = fq <= FQ_MAX && fq >= FQ_MIN;
   assign bank_moves = $signed({2'b0, bank_acc}) - $signed({2'b0, base_bank});
-  assign dq         = fq - $signed(22'({base_fine, 2'b00}))
-                      + 22'(bank_moves) * $signed({10'b0, (bank_moves > 0) ? base_step_up
-                                                                         : base_step_dn});
-  assign drift_wide = 48'(dq) * $signed({32'b0, base_gain}) * 48'sd16;
+  assign bank_walk  = bank_moves * $signed({1'b0, (bank_moves > 0) ? base_step_up
+                                                                  : base_step_dn});
+  assign dq         = fq - $signed(22'({base_fine, 2'b00})) + bank_walk;
+  assign drift_prod = dq * $signed({1'b0, base_gain});
+  assign drift_wide = 48'(drift_prod) <<< 4;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

@@ -192,8 +192,9 @@ module kokinj_track (
   assign s_dn     = tab_step_dn[cur_idx];
   assign f0       = $signed({12'b0, tab_fine[cur_idx], 2'b00}) + 24'($signed(o_tab[cur_idx]));
   assign c_use    = (c_valid && idx_q == cur_idx) ? c_q : $signed(c_tab[cur_idx]);
-  assign rem      = (c_use > 0) ? f0 - 24'(c_use) * $signed({12'b0, s_up})
-                                : f0 - 24'(c_use) * $signed({12'b0, s_dn});
+  logic signed [20:0] c_load;             // the carry's bank codes in quarter LSBs
+  assign c_load   = c_use * $signed({1'b0, (c_use > 0) ? s_up : s_dn});
+  assign rem      = f0 - 24'(c_load);
   assign rem_back = (c_use > 0) ? rem + $signed({12'b0, s_up}) : rem - $signed({12'b0, s_dn});
   assign back     = (c_use > 0 && rem_back <= UP_OFF) || (c_use < 0 && rem_back >= DN_OFF);
   logic signed [8:0] b_now;

@@ -1,18 +1,22 @@
 import shutil
+from concurrent.futures import ProcessPoolExecutor
 
 import pytest
 
+import logic_bench
 import logic_sim
 
 
 @pytest.fixture(scope="module")
-def runner():
+def results():
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is not installed: the logic bench cannot run"
-    return logic_sim.build()
+    logic_sim.build()
+    with ProcessPoolExecutor(logic_bench.WORKERS) as pool:
+        return dict(zip(logic_sim.CASES, pool.map(logic_bench.timed, logic_sim.CASES)))
 
 
 @pytest.mark.parametrize("case", logic_sim.CASES)
-def test_logic_case(runner, case):
-    ok, detail = logic_sim.run_case(runner, case)
+def test_logic_case(results, case):
+    ok, detail, _ = results[case]
     assert ok, f"{case}: {detail}"
