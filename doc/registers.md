@@ -125,9 +125,10 @@ write clears the trims written before it.
 | 20 | 0x01 | 16 | RATIO |
 | 21 | 0x00 | 0x0003 | EN and WARM |
 
-Counted in `rclk` edges after the EN write (case `warm_start`, single-edge, W = 128): BIAS,
-then INJECT after 8 cycles once the entry's conversion is current, TRACK 4 cycles later, and
-`locked` and `oe` one blanking (8) and one window later.
+Counted in `rclk` edges after the EN write (case `warm_start`, single-edge, W = 128):
+`bias_en` at 2, INJECT at 10, `inj_en` at 11, TRACK at 14, `locked` and `oe` at 152, that is
+TRACK + 8 blanking + W + 2. BIAS waits at least 8 cycles and until the entry's conversion is
+current.
 
 A cold start: RATIO, KGAIN, WINDOW, BWIN and DUAL as wanted, then CTRL = 0x0001.
 
@@ -183,9 +184,11 @@ becomes the drift D = dq * GAIN * 16 (clipped to +-(2^31 - 1), ERR bit 9), and t
 back through BIAS and INJECT to TRACK with it.
 
 Duration per ratio, in reference cycles, about 19 (W + 6) + 5 (T + 6), plus 5 (T + 6) for each
-repeat of step 3; a cold start at W = 256, T = 4096 takes about 0.3 M cycles (1.2 ms, case
-`cold_start_each_ratio`). The landing is exact to about one count in T (0.025 % at 4096) plus
-the fine gain's error times the centring step.
+repeat of step 3, plus the trim search; a cold start at W = 256, T = 4096 took 272,342 cycles
+to TRACK at 49 % duty and 252,024 at 51 % (1.0 to 1.1 ms; cases `cold_start_each_ratio`,
+`cold_start_duty_51`). The landing is exact to about one count in T (0.025 % at 4096) plus
+the fine gain's error times the centring step: on the model's ring every ratio landed within
+0.023 % and the hops between them within 0.038 %.
 
 ## Trim and skew searches
 
@@ -246,10 +249,14 @@ after 8 blanking cycles, back-to-back windows of W cycles:
 ## Known limits
 
 - The drift is converted linearly with one gain and one step an entry. On the model's ring a
-  4 % drift stored at 16 lands a hop to 8 about 0.05 % off, 10 % about 0.1 % (cases
-  `drift_loss_4pct_then_hop`, `drift_loss_10pct`): within the locking range, outside the
-  0.05 % hop budget; tracking removes the rest.
+  4 % drift found at 16 was stored as -4.07 % and a hop to 8 landed +0.051 % off; 10 % was
+  stored as -10.12 % and the hop landed +0.075 % off (cases `drift_loss_4pct_then_hop`,
+  `drift_loss_10pct`): within the locking range, outside the 0.05 % hop budget; tracking
+  removes the rest.
 - A carry moves the ring by the difference between the step measured at the base fine code
-  and the step where it carries (a few fine LSBs on the model's ring) until tracking follows.
+  and the step where it carries (9.3 fine LSBs, 0.016 %, up and 5.7 LSBs down at ratio 16 on
+  the model's ring, case `track_carry_and_hysteresis`) until tracking follows.
+- The trim and skew searches are binary searches with a final pick of the better of two
+  neighbouring codes, not a walk of one step a window.
 - A pull-in longer than one window, with fine saturated in the direction of its signs, is
   taken as a loss of lock.
