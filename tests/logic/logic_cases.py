@@ -149,6 +149,32 @@ async def warm_start_missing_trim(dut):
     assert e["trim_found"] and abs(e["trim"] - table[8]["trim"]) <= 3, e
 
 
+@cocotb.test()
+async def warm_start_dual_searches_skew(dut):
+    """R14: a dual-edge warm start at 49 % duty with no SKEW written searches the skew with the
+    falling pulse off, then turns it on and locks with no slip."""
+    env = Env(dut, seed=27, duty_pct=49.0)
+    table = env.ideal_table(ratios=(16,))
+    await env.warm_start(table, ratio=16, window=128, dual=1)
+    c0 = env.cycle
+    n = await env.wait_for(lambda s: s.locked and s.oe, 4000)
+    assert n is not None, "no lock within 4000 cycles"
+    hist = env.since(c0)
+    searched = [x for x in hist if x.state == SKEWSEARCH]
+    assert searched, "no skew search"
+    assert all(not x.dual for x in hist if x.cycle <= searched[-1].cycle + 1)
+    skew = await env.read(SKEW)
+    ideal = env.ideal_skew()
+    dut._log.info("skew found %d, half-period interval at %d", skew & 0xFF, ideal)
+    assert skew & FOUND and abs((skew & 0xFF) - ideal) <= 4
+    dual_on = next(x.cycle for x in hist if x.dual)
+    for _ in range(2 * 128):
+        await env.next_sample()
+    slip = no_slip(env.since(dual_on))
+    dut._log.info("largest phase step between rising pulses after dual on: %.3f rad", slip)
+    assert slip < 0.5
+
+
 async def cold_start(env, ratio, dual=1, limit=500_000):
     """Cold start to TRACK; checks that hold at any duty. Returns the cycle of the start."""
     dut = env.dut

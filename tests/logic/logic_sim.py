@@ -15,6 +15,7 @@ CASES = [
     "reset_outputs_known",
     "warm_start",
     "warm_start_missing_trim",
+    "warm_start_dual_searches_skew",
     "cold_start_each_ratio",
     "cold_start_duty_51",
     "hop_every_pair",
