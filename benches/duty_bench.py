@@ -362,7 +362,7 @@ def locked_run(session, codes, seed=None, *, settle_cycles, judge_cycles, fref=F
     reference edge, a state for the next run."""
     tref0 = 0.5e-9 if state else 1e-9
     t_from = tref0 + settle_cycles / fref
-    tstop = t_from + judge_cycles / fref + 0.2e-9
+    tstop = t_from + judge_cycles / fref + 0.4e-9       # an output cycle and more past the last edge
     control = (f"tran {TSTEP:.1e} {tstop:.6e} {t_from - 0.5e-9:.6e} {TSTEP:.1e} uic\n"
                "rusage tranpoints\n"
                "let vd = v(p0)-v(n0)\n"

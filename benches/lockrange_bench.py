@@ -15,8 +15,11 @@ import ring_tuning  # noqa: E402
 from duty_bench import F_REF, RATIO, SimulationFailed, has_dual, note, say  # noqa: E402
 
 CURVE_PHASES = 12         # injection curve points over one output cycle
-SETTLE_CYCLES = 3         # reference cycles after a frequency step before lock is judged
-JUDGE_CYCLES = 8          # reference cycles over which the phase must stay bounded
+CURVE_SPACING = 8         # output cycles between the curve's pulses, the least it allows
+CURVE_PASSES = 1          # each pulse is read at the phase it met, so one pass gives a curve
+SETTLE_CYCLES = 2         # reference cycles after a frequency step before lock is judged
+JUDGE_CYCLES = 4          # reference cycles over which the phase must stay bounded
+COLD_CYCLES = (3, 1)      # settle and judge of the cold start at 250 MHz
 BUDGET_MINUTES = 30
 
 
@@ -74,8 +77,9 @@ def lockrange_bench(session, dual=None, budget_minutes=BUDGET_MINUTES, workers=2
 
     def cold():
         begun = time.time()
-        run = duty_bench.locked_run(session.worker("cold"), codes, settle_cycles=4, judge_cycles=2, dual=dual,
-                                    keep=nodes, bound=duty_bench.PHASE_BOUND, name="cold")
+        run = duty_bench.locked_run(session.worker("cold"), codes, settle_cycles=COLD_CYCLES[0],
+                                    judge_cycles=COLD_CYCLES[1], dual=dual, keep=nodes,
+                                    bound=duty_bench.PHASE_BOUND, name="cold")
         return run, time.time() - begun
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -89,12 +93,14 @@ def lockrange_bench(session, dual=None, budget_minutes=BUDGET_MINUTES, workers=2
     say("free_ghz", f_free / 1e9)
     say("free_error_pct", 100 * (f_free / target - 1))
     say("pulse_width_ps", width * 1e12)
-    seconds_per_ns = warm_seconds / ((4 + 2) / F_REF * 1e9 + 1.2)
+    seconds_per_ns = warm_seconds / (sum(COLD_CYCLES) / F_REF * 1e9 + 1.4)
+    say("seconds_per_simulated_ns", seconds_per_ns)
 
     # injection curve on the same codes and pulse width
     phases = np.linspace(0.0, 2 * np.pi, CURVE_PHASES, endpoint=False)
     theta, beta = ring_tuning.measure_injection_curve(session.worker("curve"), RATIO, width * 1e12, phases,
-                                                      codes=codes, name="curve")
+                                                      codes=codes, name="curve", passes=CURVE_PASSES,
+                                                      spacing=CURVE_SPACING)
     pulses = 2 if dual else 1
     pred_below, pred_above = predicted_range(theta, beta, pulses)
     say("predicted_below_pct", pred_below)
@@ -102,7 +108,7 @@ def lockrange_bench(session, dual=None, budget_minutes=BUDGET_MINUTES, workers=2
     say("predicted_pct", min(pred_below, pred_above))
 
     # both edges side by side, each test from the state of the side's last lock
-    run_ns = (SETTLE_CYCLES + JUDGE_CYCLES) / F_REF * 1e9 + 0.7
+    run_ns = (SETTLE_CYCLES + JUDGE_CYCLES) / F_REF * 1e9 + 0.9
     left = budget_minutes * 60 - (time.time() - started)
     steps = max(int(left / (1.1 * run_ns * seconds_per_ns)), 1)
     say("run_seconds_estimate", run_ns * seconds_per_ns)
