@@ -255,6 +255,14 @@ def smp_offsets(t, vd, smp, rise, vdd):
     return t_smp, near - t_smp, rising
 
 
+def crossing_shift(before, after, ratio):
+    """How far an offset to the nearest crossing moved (s). The tap crosses every half ring period,
+    so an offset carried past a quarter period reads from the crossing on the other side: the
+    shift is taken within +-T/4."""
+    half = 0.5 / (ratio * F_REF)
+    return (after - before + half / 2) % half - half / 2
+
+
 ALIGN_CYCLES = (7, 5)      # reference cycles at the middle codes, then at the stepped codes
 ALIGN_JUDGED = 3           # the last cycles of each part that are judged
 TRIM_STEP = 16             # trim codes stepped in the second part
@@ -303,8 +311,9 @@ def measure_alignment(session, bank, fine, ratio, name="top_align"):
                 raise SimulationFailed(f"{name}: {len(picked)} {'rising' if edge == 'r' else 'falling'}-edge smp "
                                        f"offsets in judged part {part + 1}")
             found[(part, edge)] = float(np.mean(picked))
-    trim_step = (found[(1, "r")] - found[(0, "r")]) / TRIM_STEP
-    skew_step = ((found[(1, "r")] - found[(0, "r")]) - (found[(1, "f")] - found[(0, "f")])) / SKEW_STEP
+    moved = {edge: crossing_shift(found[(0, edge)], found[(1, edge)], ratio) for edge in ("r", "f")}
+    trim_step = moved["r"] / TRIM_STEP
+    skew_step = (moved["r"] - moved["f"]) / SKEW_STEP
     first_part = (t_smp >= judged[0][0]) & (t_smp < judged[0][1])
     decisions = {"r": [], "f": []}
     for ts, up in zip(t_smp[first_part], rising[first_part]):
@@ -332,6 +341,11 @@ def preload_codes(found):
     skew_error = found["dt_f_ps"] + (trim - TRIM_MID) * found["trim_step_ps"]
     skew = int(min(max(round(SKEW_MID + skew_error / found["skew_step_ps"]), 0), 255))
     residual_f = skew_error - (skew - SKEW_MID) * found["skew_step_ps"]
+    if abs(residual_r) > found["trim_step_ps"] or abs(residual_f) > found["skew_step_ps"]:
+        raise SimulationFailed(f"the detector's tap crosses {found['dt_r_ps']:.1f} ps after the rising-edge smp "
+                               f"and {found['dt_f_ps']:.1f} ps after the falling-edge one; trim {trim} and skew "
+                               f"{skew} leave {residual_r:.1f} and {residual_f:.1f} ps (steps "
+                               f"{found['trim_step_ps']:.2f} and {found['skew_step_ps']:.2f} ps): out of range")
     return trim, skew, residual_r, residual_f
 
 

@@ -124,8 +124,22 @@ def test_preload_codes_cancel_each_edge_offset_with_the_interface_senses():
     found = {"dt_r_ps": -12.0, "dt_f_ps": -30.0, "trim_step_ps": 2.0, "skew_step_ps": 1.0}
     trim, skew, _, _ = loop_run.preload_codes(found)
     assert (trim, skew) == (loop_run.TRIM_MID + 6, loop_run.SKEW_MID - 18)
-    found = {"dt_r_ps": 0.0, "dt_f_ps": 500.0, "trim_step_ps": 2.0, "skew_step_ps": 1.0}
-    assert loop_run.preload_codes(found)[1] == 255
+
+
+def test_a_crossing_shift_past_a_quarter_period_reads_through_the_wrap():
+    # at 4 GHz the tap crosses every 125 ps: +59.5 ps to -53.0 ps is 12.5 ps later, not 112.5 earlier
+    assert loop_run.crossing_shift(59.5e-12, -53.0e-12, 16) == pytest.approx(12.5e-12, abs=1e-15)
+    assert loop_run.crossing_shift(-53.0e-12, 59.5e-12, 16) == pytest.approx(-12.5e-12, abs=1e-15)
+    assert loop_run.crossing_shift(-23.0e-12, -35.0e-12, 16) == pytest.approx(-12.0e-12, abs=1e-15)
+    assert loop_run.crossing_shift(10e-12, 30e-12, 8) == pytest.approx(20e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("dt_r, dt_f", [(60.0, 100.0), (-60.0, -60.0), (0.0, 200.0), (0.0, -200.0)])
+def test_an_offset_past_the_trim_or_skew_range_fails_the_preload(dt_r, dt_f):
+    # 0.78 ps a trim code reaches +-25 ps about the middle, 0.77 ps a skew code about +-98 ps
+    found = {"dt_r_ps": dt_r, "dt_f_ps": dt_f, "trim_step_ps": 0.78, "skew_step_ps": 0.77}
+    with pytest.raises(simulate.SimulationFailed):
+        loop_run.preload_codes(found)
 
 
 @pytest.mark.parametrize("bad", [{"trim_step_ps": -2.0}, {"skew_step_ps": -1.0}, {"trim_step_ps": math.nan}])
