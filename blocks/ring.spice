@@ -7,6 +7,8 @@
 * Loads. Every ring node carries its 1.0 fF wire load, one bankunit per bank bit and one fineunit per fine bit:
 * the bank and fine loads are split equally over all eight nodes, so every stage and both polarities see the
 * same capacitance and the outputs stay symmetric.
+* The gates that tap the ring (detector, divider, output buffer) are evened over the eight nodes by
+* dummy gates in the level above (blocks/kokinj.spice).
 *
 * bank6..bank0 (binary, 127 unit steps): a unit of about 1.05 fF per node (explicit 0.885 fF, the cell's
 * 0.15 fF wire load and its device caps). Measured near 4 GHz the step is 2.5 % at ss, 1.9 % at tt, 1.4 % at
