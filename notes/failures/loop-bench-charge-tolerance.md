@@ -24,6 +24,7 @@ ground made no difference; earlier trials had raised `chgtol` (to 1e-12), the wr
 | whole deck, tt, 50 ohm at 49 % | stops | - | stops | runs (5900 points) |
 | whole deck, ff, ideal source | stops at 3 and 2 ps | - | stops | runs (8979 points) |
 | whole deck, ff, 50 ohm at 49 % | - | - | - | runs (8972 points) |
+| whole deck, ss, 50 ohm at 49 % | - | - | - | runs (4113 points) |
 
 **Fix.** The loop bench's decks (`benches/loop_top.sp`, `benches/top_static.sp`) set
 `chgtol=1e-17`, a tenth of the smallest node's swing (0.15 fF x 0.7 V), and drive the reference
