@@ -7,6 +7,7 @@ stepped 1.13 ps per code at tt but 1.78 ps at ss (benches/pulse_timing.py, trim 
 **Cause.** The step is one unit of capacitance over the ramp current; at ss (0.665 V, 125 C, caps +10 %)
 the pMOS gives 1.58 times less current per unit of charge than at tt.
 
-**Fix.** The lead ramp's pMOS (N37, N77) is 4 fins with the same 0.25 fF unit. A larger unit count
-would shrink the range at ff, where the same ratio works the other way, so the step at ss and the range
-at ff are traded against each other: see the figures per corner in the report of the trim run.
+**Fix.** The lead ramp's pMOS (N37, N77) is 8 fins with a 0.46 fF unit and 2 switch fins per unit:
+about 0.77 ps a code at tt and 1.22 ps at ss (worst single step 1.46 ps). A smaller step at ss would
+shrink the range at ff, where the same ratio works the other way; the 8 fins also halve the ramp
+current's mismatch between the two copies.
