@@ -640,6 +640,7 @@ def main(argv=None):
     parser.add_argument("--width-ps", type=float, default=50.0)
     parser.add_argument("--prior", help="a JSON file this command wrote at another corner: places the first pass")
     parser.add_argument("--ratios", default="8,12,16")
+    parser.add_argument("--passes", type=int, default=2)
     parser.add_argument("--folder", help="work folder (default build/dev/ringnoise/inj-CORNER)")
     args = parser.parse_args(argv)
     corner = Corner.from_limits(args.corner)
@@ -658,7 +659,8 @@ def main(argv=None):
             import json
             prior = {int(r): (np.array(c["theta"]), np.array(c["beta"]))
                      for r, c in json.loads(Path(args.prior).read_text()).items()}
-        curves = measure_injection(session, ratios, width_ps=args.width_ps, codes=codes, prior=prior)
+        curves = measure_injection(session, ratios, width_ps=args.width_ps, codes=codes, prior=prior,
+                                   passes=args.passes)
     except (SimulationFailed, ValueError) as error:
         print(f"Error: injection bench stopped: {error}", file=sys.stderr)
         return 1
