@@ -60,27 +60,27 @@ Ven en 0 {en*vdd}
 X0 ref_in w2 w1 w0 t5 t4 t3 t2 t1 t0 s7 s6 s5 s4 s3 s2 s1 s0 dual en p0 s0o r0 c0 f0 vdd vddp chain
 
 * analysis
+* the falling edge at 2.1 ns and the rising edge at 4.1 ns: the first rising edge comes before the windows have settled
 .tran 1p 8.3n 0 3p uic
-.meas tran tref_r when v(f0)='vdd/2' rise=1
 .meas tran tref_f when v(f0)='vdd/2' fall=1
-.meas tran tsmp_r when v(s0o)='vdd/2' rise=1
-.meas tran tsmp_f when v(s0o)='vdd/2' rise=2
-.meas tran tpr_r when v(p0)='vdd/2' rise=1
-.meas tran tpf_r when v(p0)='vdd/2' fall=1
-.meas tran tpr_f when v(p0)='vdd/2' rise=2
-.meas tran tpf_f when v(p0)='vdd/2' fall=2
-.meas tran trclk when v(c0)='vdd/2' rise=1
-.meas tran tsmpe_r when v(s0o)='vdd/2' fall=1
+.meas tran tref_r when v(f0)='vdd/2' rise=1 td=4n
+.meas tran tsmp_f when v(s0o)='vdd/2' rise=1 td=2n
+.meas tran tsmp_r when v(s0o)='vdd/2' rise=1 td=4n
+.meas tran tpr_f when v(p0)='vdd/2' rise=1 td=2n
+.meas tran tpf_f when v(p0)='vdd/2' fall=1 td=2n
+.meas tran tpr_r when v(p0)='vdd/2' rise=1 td=4n
+.meas tran tpf_r when v(p0)='vdd/2' fall=1 td=4n
+.meas tran trclk when v(c0)='vdd/2' rise=1 td=4n
+.meas tran tsmpe_r when v(s0o)='vdd/2' fall=1 td=4n
 .meas tran width_r param='(tpf_r-tpr_r)*1e12'
 .meas tran width_f param='(tpf_f-tpr_f)*1e12'
 .meas tran lead_r param='(tpr_r-tsmp_r)*1e12'
 .meas tran lead_f param='(tpr_f-tsmp_f)*1e12'
 .meas tran centre_r param='((tpr_r+tpf_r)/2-tsmp_r)*1e12'
 .meas tran centre_f param='((tpr_f+tpf_f)/2-tsmp_f)*1e12'
-.meas tran interval param='(tpr_f-tpr_r)*1e12'
+.meas tran interval param='(4n-(tpr_r+tpf_r)/2+(tpr_f+tpf_f)/2)*1e12'
 .meas tran smp_r_after_ref param='(tsmp_r-tref_r)*1e12'
 .meas tran smp_f_after_ref param='(tsmp_f-tref_f)*1e12'
 .meas tran rclk_after_pulse param='(trclk-tpf_r)*1e12'
 .meas tran smp_high param='(tsmpe_r-tsmp_r)*1e12'
-.meas tran pulse_peak max v(p0)
 .end
