@@ -2,7 +2,9 @@ kokinj design review
 ====================
 
 The plan was reviewed before any circuit existed, then read again against the specification
-(P1 to P5) and after the first transistor benches (R10 to R15). Each line below is a case that
+(P1 to P5), after the first transistor benches (R10 to R15), and once the dual-edge pulse
+generator, the two-output detector and the skew loop were built (D1 to D6, each shown by a
+short run of one block at one corner). Each line below is a case that
 held against the plan. The status says only what has been run in this project: "built" means
 the part exists and the named test or run shows it, "open" means that test or run does not
 exist yet, and the open part is listed in signoff/pending.
@@ -161,3 +163,48 @@ exist yet, and the open part is listed in signoff/pending.
      - Loop bench prints sim_ref_cycles, sim_points and its run time (built at tt); skew
        interval bench (open).
      - partly built
+   * - D1
+     - Each edge has its own smp-to-pulse chain, so the two copies' delays differ by mismatch
+       (pulse-centre sigma 1.79 ps at ss, 1.09 ps at tt over 8 seeds); the skew loop aligns
+       the smp edges, not the pulses, and 3 sigma (5.4 ps) against 2 ps gives a spur near
+       -25 dBc.
+     - high
+     - One shared window, trim ramp, width ramp and pulse stage for both edges; only the
+       triggers before the merge differ, and the skew loop takes those out.
+     - Pulse timing bench, copy-to-copy sigma over fixed seeds at each corner.
+     - open
+   * - D2
+     - The null moves 5.8 ps from 25 to 125 C at a fixed trim (tt process, trim 32), against
+       2.6 ps for the whole timing error, and nothing searches the trim again in TRACK.
+     - high
+     - A drift change beyond a set amount starts a trim search with oe low (R12).
+     - cocotb case for the drift-triggered trim search; null at -40, 25 and 125 C.
+     - open
+   * - D3
+     - The skew range at ff is -55 / +51 ps around the middle code, against +-60 ps; at 51 %
+       duty ff needs -45 ps, leaving 10 ps for the interval's mismatch.
+     - medium
+     - More range per code at ff with a ramp whose slope varies less over corners.
+     - Pulse timing bench, skew range at ff.
+     - open
+   * - D4
+     - The skew step at ss is 1.93 ps at 127 to 128 (leakage into floating off capacitors at
+       125 C), and the bench read each code in the first cycle after its change.
+     - medium
+     - Off capacitors held low; each code held two cycles and judged on the second, with
+       dither cases at the carries.
+     - Pulse timing bench, skew step at ss.
+     - open
+   * - D5
+     - The pulse timing bench's deck has no operating point at ff (-40 C).
+     - low
+     - Short decks started from a supply ramp.
+     - Pulse timing bench at ff.
+     - open
+   * - D6
+     - The whole deck grew to 756 FinFETs (pulse generator 116, detector 73), so each loop time
+       step costs about a quarter more than the runs were sized for.
+     - low
+     - Sizing from the measured step cost; D1's shared chain removes about 35 devices.
+     - Loop bench prints sim_points and its run time per corner.
+     - open
