@@ -363,7 +363,9 @@ def locked_run(session, codes, seed=None, *, settle_cycles, judge_cycles, fref=F
     tref0 = 0.5e-9 if state else 1e-9
     t_from = tref0 + settle_cycles / fref
     tstop = t_from + judge_cycles / fref + 0.4e-9       # an output cycle and more past the last edge
-    control = (f"tran {TSTEP:.1e} {tstop:.6e} {t_from - 0.5e-9:.6e} {TSTEP:.1e} uic\n"
+    # From a state, the operating point is solved with the nodes held at it (no uic), so that the
+    # devices' internal nodes, which .ic cannot set, start consistent with their terminals.
+    control = (f"tran {TSTEP:.1e} {tstop:.6e} {t_from - 0.5e-9:.6e} {TSTEP:.1e}{'' if state else ' uic'}\n"
                "rusage tranpoints\n"
                "let vd = v(p0)-v(n0)\n"
                f"wrdata {name}_wave.txt vd v(clk_out) v(pulse)\n")
@@ -374,7 +376,15 @@ def locked_run(session, codes, seed=None, *, settle_cycles, judge_cycles, fref=F
     text = deck_text(session, seed, dual=dual, levels=code_levels(*codes), sources=start, control=control)
     if state:
         text = text.replace(".ic v(p0)=0 v(n0)={vdd}\n", "")
-    figures = session.run(text, params=(params or {}) | {"fref": f"{fref:.9g}", "tref0": f"{tref0:.3g}"}, name=name)
+    values = (params or {}) | {"fref": f"{fref:.9g}", "tref0": f"{tref0:.3g}"}
+    try:
+        figures = session.run(text, params=values, name=name)
+    except SimulationFailed:
+        if not state:
+            raise
+        # no operating point with the nodes held: start from the state as it is
+        figures = session.run(text.replace(f"{TSTEP:.1e}\nrusage", f"{TSTEP:.1e} uic\nrusage", 1), params=values,
+                              name=name)
     t, (vd, clk, pulse) = read_wave(session.folder / f"{name}_wave.txt", 3)
     ref_edges = tref0 + np.arange(settle_cycles, settle_cycles + judge_cycles + 1) / fref
     xs = ring_tuning.crossings(t, vd)

@@ -10,6 +10,13 @@ come within 0.02 rad a cycle.
 1164 of the deck's 1554 voltages) that `.ic` cannot set ("IC on non-existent node ... ignored"), so
 they start at 0 V and kick their devices at the first step.
 
-**Fix.** One settling reference cycle after the restart, then one judged cycle: the phase moves by
-at most 0.1 rad over the judged cycle (the bench's lock bound is 0.2 rad, a ring 0.2 % off lock).
-A seed then costs 8.7 simulated ns against 17 ns for a cold start.
+**First fix.** One settling reference cycle after the restart, then one judged cycle (a seed then
+costs 8.7 simulated ns against 17 ns for a cold start). Not enough: in the tt run
+(`python3 benches/duty_bench.py --corner tt`) the nominal deck moved by 0.14 rad over its judged
+cycle and 5 seeds of 32 (2, 4, 27, 28, 32) by more than the bench's bound of 0.2 rad, up to
+3.13 rad (a slip by pi to the next lock point of the dual-edge injection), so the bench stopped.
+
+**Second fix.** A restart no longer uses `uic`: the operating point is solved with every node held
+at the state, so the internal nodes start consistent with their terminals (the run falls back to
+`uic` where that operating point fails). The lockrange bench uses it; the duty bench has not been
+run again with it.
