@@ -145,7 +145,14 @@ def codes_near(session, targets_hz, name="isf_codes"):
     periods = np.array([1.0 / r[0] for r in res])
     if not np.all(np.diff(periods) > 0):
         raise SimulationFailed(f"{name}: period not rising with the bank code: {periods}")
-    return [(int(np.clip(round(float(np.interp(1.0 / f, periods, banks))), 0, 127)), 512) for f in targets_hz]
+    def bank_for(f):
+        period = 1.0 / f
+        if period > periods[-1]:
+            # beyond the scan (fast corner, 2 GHz): straight on from its last two codes
+            slope = (periods[-1] - periods[-2]) / (banks[-1] - banks[-2])
+            return banks[-1] + (period - periods[-1]) / slope
+        return float(np.interp(period, periods, banks))
+    return [(int(np.clip(round(bank_for(f)), 0, 127)), 512) for f in targets_hz]
 
 
 def measure_isf(session, codes, q_fractions=(0.005, 0.01), kicks=32, spacing=8, lead=8e-9, c_node_guess=55e-15,
