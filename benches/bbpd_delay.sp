@@ -1,15 +1,7 @@
 * bbpd at both reference edges: steering by sel, decision delay, power and kickback
-* Taps as in the offset bench (ideal trapezoids, 0 to vsw, tedge ramps, ftap), sampled at their rising
-* crossing (pol=0) or falling crossing (pol=1). clk fires at each edge of a reference of period tref: the
-* rising-edge event of cycle k at t_k = tev0 + k*tref, the falling-edge event at t_k + tref/2, each dd
-* after (early) or dd before (late) the detector's null dnull. Signs over four cycles: rising events
-* early, late, early, late; falling events early, early, late, late, so every pair occurs and each
-* output toggles on its own pattern. clk stays high for tclkw, longer than sel's hold.
-* sel is high in the rising event's half and changes tsel after the earlier of each event's two instants:
-* tsel 500p changes it 0.5 ns after the event, while clk is still high (sel's least hold); tsel 1.99n
-* settles it 10 ps before the next event (its least set-up).
-* wrdata bbpd_delay.txt: time, clk, sel, early_r, early_f; the bench reads decisions and glitches.
 .param wire_scale=1
+* taps: ideal trapezoids as in bbpd_offset.sp, sampled at a rising (pol 0) or falling (pol 1) crossing
+* tsel: sel changes this long after each event (500p: while clk is still high; 1.99n: 10 ps before the next)
 .param ftap=4g fref=250meg vsw=0.62 tedge=25p pol=0 dnull=-5.5p dd=10p tclkr=10p tclkw=1.5n tsel=500p
 .param ncyc=6
 .param ttap={1/ftap} tref={1/fref} td=100p
@@ -20,6 +12,7 @@ Vinp inp 0 pulse(0 {vsw} {td} {tedge} {tedge} {ttap/2 - tedge} {ttap})
 Vinn inn 0 pulse({vsw} 0 {td} {tedge} {tedge} {ttap/2 - tedge} {ttap})
 Vqp qp 0 pulse(0 {vsw} {td + ttap/4} {tedge} {tedge} {ttap/2 - tedge} {ttap})
 Vqn qn 0 pulse({vsw} 0 {td + ttap/4} {tedge} {tedge} {ttap/2 - tedge} {ttap})
+* CLK: each event dd after (early) or before (late) the null, at both reference edges
 * rising-edge events: early in even cycles, late in odd ones (period 2 tref each)
 Vcr0 clk c1 pulse(0 {vdd} {tev0 + dnull + dd - tclkr/2} {tclkr} {tclkr} {tclkw} {2*tref})
 Vcr1 c1 c2 pulse(0 {vdd} {tev0 + tref + dnull - dd - tclkr/2} {tclkr} {tclkr} {tclkw} {2*tref})

@@ -1,11 +1,7 @@
 * bbpd offset: a vernier sweep of the sampling instant through one tap crossing
-* The tap pair (inp, inn) and its quadrature (qp, qn, 90 degrees later) are ideal trapezoids shaped like
-* the ring's taps: 0 to vsw with tedge ramps at ftap. clk rises once every nper/ftap + eps, so each event
-* samples eps later relative to the same crossing (rising crossing of inp for pol=0, falling for pol=1),
-* from dstart on. early turns from 0 to 1 once the sampling instant passes the detector's null;
-* dnull_ps is that null, clk's 50 % point minus the tap crossing (minus the detector's aperture delay).
-* xdut names the detector's subcircuit, so a bench can swap in a copy with mismatch.
 .param wire_scale=1
+* clk steps eps later each event against the same crossing (pol 0 rising, 1 falling); dnull_ps is clk's
+* 50 % point minus the crossing where early turns to 1. Xdut stays on one line: mismatch copies replace it
 .param ftap=4g vsw=0.62 tedge=25p pol=0 dstart=-8p eps=0.1p nev=80 nper=2 tclkr=10p tclkw=100p
 .param ttap={1/ftap} per={nper/ftap + eps} td=100p
 .param tcross={td + tedge/2 + 4/ftap + pol/(2*ftap)}

@@ -1,15 +1,10 @@
 * detector_sign: the detector against the injected ring, on transistors
-* refbuf, pulsegen, inj, bias and ring as in the whole deck; bbpd on p3/n3 (main latch) and n1/p1
-* (quadrature, the lagging tap); on every ring node one detector input device, one divider clock
-* inverter and one output buffer input inverter, real or dummy, as the whole deck loads them.
-* The ring runs free until ton, then the pulse is enabled (en rises). ref: 250 MHz, rail to rail,
-* 125 ps edges. benches/detector_sign.py writes the pulse generator's instance line
-* (its ports decide it) and the transient; the codes come in as .params.
 .param wire_scale=1
 .param bank=0 fine=512 w=3 trim=32 skew=128 dual=1 ton=6n tr_in=125p
 .include "$ROOT/blocks/ring.spice"
+* detector_sign.py writes PULSEGEN_INSTANCE (the pulse generator's ports decide it) and the transient
 
-* SUPPLY AND REFERENCE
+* SUPPLY AND REFERENCE: 250 MHz, 125 ps edges; en rises at ton
 Vdd vdd 0 {vdd}
 * an ideal source: through 50 ohm the buffer's input edge stopped the transient (time step too small)
 Vsrc ref_in 0 pulse(0 {vdd} 0.1n {tr_in} {tr_in} {2n - tr_in} 4n)
@@ -65,6 +60,7 @@ Xinj p0 n0 pulse 0 inj
 Xbias vdd vdd vring 0 bias
 Xring p0 p1 p2 p3 n0 n1 n2 n3 bank6 bank5 bank4 bank3 bank2 bank1 bank0
 + fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vring 0 ring
+* main latch on p3/n3, quadrature on (n1, p1): n1 is the tap that lags p3 by a quarter cycle
 Xbbpd smp sel p3 n3 n1 p1 early_r early_f vdd 0 bbpd
 
 * DUMMY GATES: detector input devices on the nodes the detector leaves free
