@@ -5,12 +5,12 @@ K {}
 V {}
 S {}
 E {}
-T {pulsegen: two copies of one edge circuit. Copy r starts at ref's rising edge through a fixed ramp (ctr), copy f at ref's falling edge
-through the skew ramp (skw), whose capacitance equals ctr's at skew code 128; both copies see a rising input, so their paths match.
-In each copy the input x opens a window s_b (NAND of x and its slow complement y): smp rises with the window's start, then the lead
-ramp (trim caps) starts the pulse and the w ramp ends it. The window closes after the widest pulse at every corner; copy r's close is rclk.
-All ramps rest at 0 V when rclk changes the codes (skew and lead ramps of copy f in ref's high half, copy r's after its window), so a code
-change never moves a charged ramp. pulse = NAND of both copies' pulse_b, smp = NAND of both windows: the timed edges pass parallel pMOS.} -600 -520 0 0 0.25 0.25 {}
+T {pulsegen: each reference edge makes a short trigger, and both triggers share one smp-to-pulse chain. The rising edge passes a fixed
+ramp (ctr), the falling edge the skew ramp (skw), whose capacitance equals ctr's at skew code 128; each opens its own window s_b (NAND of
+its input x and x's slow complement y). The windows merge (smp_n = NAND of both, the edges are 2 ns apart) into one smp buffer and one
+lead ramp (trim caps), w ramp and pulse stage, so smp-to-pulse is the same circuit at both edges and the skew loop, which aligns the smp
+edges, corrects everything before the merge. The pulse stage is gated by g = en and (rise or dual): the falling edge's pulse needs dual.
+Window r's close is rclk. All ramps rest at 0 V when rclk changes the codes (skw in ref's high half, lead between windows).} -600 -520 0 0 0.25 0.25 {}
 C {ipin.sym} -600 -300 0 0 {name=p1 lab=ref}
 C {ipin.sym} -600 -280 0 0 {name=p2 lab=w2}
 C {ipin.sym} -600 -260 0 0 {name=p3 lab=w1}
@@ -196,7 +196,7 @@ C {lab_pin.sym} 980 450 0 1 {name=lN26d lab=xf}
 C {lab_pin.sym} 940 480 0 0 {name=lN26g lab=skw_b}
 C {lab_pin.sym} 980 510 0 1 {name=lN26s lab=vss}
 C {lab_pin.sym} 980 480 0 1 {name=lN26b lab=vss}
-T {COPY R: WINDOW, LEAD RAMP WITH TRIM, W RAMP, PULSE NAND} -320 555 0 0 0.3 0.3 {}
+T {WINDOW R; SHARED LEAD RAMP WITH TRIM, W RAMP, PULSE NAND} -320 555 0 0 0.3 0.3 {}
 C {asap7_pfet.sym} -300 630 0 0 {name=N31 model=pmos_lvt l=20n nfin=1}
 T {minimum: refills y while x is low (2 ns)} -240 590 0 0 0.15 0.15 {}
 C {lab_pin.sym} -280 600 0 1 {name=lN31d lab=yr}
@@ -222,7 +222,7 @@ C {lab_pin.sym} 940 630 0 0 {name=lN34g lab=yr}
 C {lab_pin.sym} 980 660 0 1 {name=lN34s lab=vdd}
 C {lab_pin.sym} 980 630 0 1 {name=lN34b lab=vdd}
 C {asap7_nfet.sym} 1380 630 0 0 {name=N35 model=nmos_lvt l=20n nfin=8}
-T {8 fins, x on top: opens the window, which starts smp and the lead ramp together} 1440 590 0 0 0.15 0.15 {}
+T {8 fins, x on top: opens the window, which starts smp and, through sm_b, the shared lead ramp} 1440 590 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1400 600 0 1 {name=lN35d lab=sr_b}
 C {lab_pin.sym} 1360 630 0 0 {name=lN35g lab=xr}
 C {lab_pin.sym} 1400 660 0 1 {name=lN35s lab=srm}
@@ -234,15 +234,15 @@ C {lab_pin.sym} -320 780 0 0 {name=lN36g lab=yr}
 C {lab_pin.sym} -280 810 0 1 {name=lN36s lab=vss}
 C {lab_pin.sym} -280 780 0 1 {name=lN36b lab=vss}
 C {asap7_pfet.sym} 120 780 0 0 {name=N37 model=pmos_lvt l=20n nfin=8}
-T {8 fins: its current into lead sets the trim step, one unit (0.46 fF) per step; 8 fins for the two copies' match} 180 740 0 0 0.15 0.15 {}
+T {8 fins: its current into lead sets the trim step, one unit (0.46 fF) per step; one ramp serves both edges} 180 740 0 0 0.15 0.15 {}
 C {lab_pin.sym} 140 750 0 1 {name=lN37d lab=leadr}
-C {lab_pin.sym} 100 780 0 0 {name=lN37g lab=sr_b}
+C {lab_pin.sym} 100 780 0 0 {name=lN37g lab=sm_b}
 C {lab_pin.sym} 140 810 0 1 {name=lN37s lab=vdd}
 C {lab_pin.sym} 140 780 0 1 {name=lN37b lab=vdd}
 C {asap7_nfet.sym} 540 780 0 0 {name=N38 model=nmos_lvt l=20n nfin=4}
-T {4 fins: empties lead (up to 30 fF) within 0.4 ns, so a trim cap switched at rclk leaves no residue for the other copy's next window} 600 740 0 0 0.15 0.15 {}
+T {4 fins: empties lead (up to 30 fF) within 0.4 ns, so a trim cap switched at rclk leaves no residue for the falling edge's window} 600 740 0 0 0.15 0.15 {}
 C {lab_pin.sym} 560 750 0 1 {name=lN38d lab=leadr}
-C {lab_pin.sym} 520 780 0 0 {name=lN38g lab=sr_b}
+C {lab_pin.sym} 520 780 0 0 {name=lN38g lab=sm_b}
 C {lab_pin.sym} 560 810 0 1 {name=lN38s lab=vss}
 C {lab_pin.sym} 560 780 0 1 {name=lN38b lab=vss}
 C {asap7_nfet.sym} 960 780 0 0 {name=N39 model=nmos_slvt l=20n nfin=2}
@@ -282,7 +282,7 @@ C {lab_pin.sym} 940 930 0 0 {name=lN44g lab=trim5}
 C {lab_pin.sym} 980 960 0 1 {name=lN44s lab=tcr5}
 C {lab_pin.sym} 980 930 0 1 {name=lN44b lab=vss}
 C {asap7_pfet.sym} 1380 930 0 0 {name=N45 model=pmos_lvt l=20n nfin=6}
-T {6 fins: squares lead; its threshold mismatch over the ramp's slope is the copies' largest timing error, so it is wider than its load needs} 1440 890 0 0 0.15 0.15 {}
+T {6 fins: squares lead; wider than its load needs, for a small threshold spread over the ramp's slope} 1440 890 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1400 900 0 1 {name=lN45d lab=leadr_b}
 C {lab_pin.sym} 1360 930 0 0 {name=lN45g lab=leadr}
 C {lab_pin.sym} 1400 960 0 1 {name=lN45s lab=vdd}
@@ -360,9 +360,9 @@ C {lab_pin.sym} 100 1380 0 0 {name=lN57g lab=wr_b}
 C {lab_pin.sym} 140 1410 0 1 {name=lN57s lab=vdd}
 C {lab_pin.sym} 140 1380 0 1 {name=lN57b lab=vdd}
 C {asap7_pfet.sym} 540 1380 0 0 {name=N58 model=pmos_lvt l=20n nfin=1}
-T {minimum: holds pulse_b high while the gate is off (static)} 600 1340 0 0 0.15 0.15 {}
+T {minimum: holds pr_b high while g is low} 600 1340 0 0 0.15 0.15 {}
 C {lab_pin.sym} 560 1350 0 1 {name=lN58d lab=pr_b}
-C {lab_pin.sym} 520 1380 0 0 {name=lN58g lab=en}
+C {lab_pin.sym} 520 1380 0 0 {name=lN58g lab=g}
 C {lab_pin.sym} 560 1410 0 1 {name=lN58s lab=vdd}
 C {lab_pin.sym} 560 1380 0 1 {name=lN58b lab=vdd}
 C {asap7_nfet.sym} 960 1380 0 0 {name=N59 model=nmos_lvt l=20n nfin=12}
@@ -378,9 +378,9 @@ C {lab_pin.sym} 1360 1380 0 0 {name=lN60g lab=wr_b}
 C {lab_pin.sym} 1400 1410 0 1 {name=lN60s lab=prm2}
 C {lab_pin.sym} 1400 1380 0 1 {name=lN60b lab=vss}
 C {asap7_nfet.sym} -300 1530 0 0 {name=N61 model=nmos_lvt l=20n nfin=12}
-T {12 fins: the gate (en) at the bottom, static} -240 1490 0 0 0.15 0.15 {}
+T {12 fins: the gate g at the bottom; it changes only at ref edges, well before the lead ramp fires} -240 1490 0 0 0.15 0.15 {}
 C {lab_pin.sym} -280 1500 0 1 {name=lN61d lab=prm2}
-C {lab_pin.sym} -320 1530 0 0 {name=lN61g lab=en}
+C {lab_pin.sym} -320 1530 0 0 {name=lN61g lab=g}
 C {lab_pin.sym} -280 1560 0 1 {name=lN61s lab=vss}
 C {lab_pin.sym} -280 1530 0 1 {name=lN61b lab=vss}
 C {asap7_pfet.sym} 120 1530 0 0 {name=N62 model=pmos_lvt l=20n nfin=2}
@@ -395,7 +395,7 @@ C {lab_pin.sym} 560 1500 0 1 {name=lN63d lab=rclk_b}
 C {lab_pin.sym} 520 1530 0 0 {name=lN63g lab=sr_b}
 C {lab_pin.sym} 560 1560 0 1 {name=lN63s lab=vss}
 C {lab_pin.sym} 560 1530 0 1 {name=lN63b lab=vss}
-T {COPY F: AS COPY R, GATED BY GF (EN AND DUAL)} -320 1605 0 0 0.3 0.3 {}
+T {WINDOW F: AS WINDOW R, FROM THE SKEWED COMPLEMENT} -320 1605 0 0 0.3 0.3 {}
 C {asap7_pfet.sym} -300 1680 0 0 {name=N71 model=pmos_lvt l=20n nfin=1}
 T {as N31} -240 1640 0 0 0.15 0.15 {}
 C {lab_pin.sym} -280 1650 0 1 {name=lN71d lab=yf}
@@ -432,156 +432,6 @@ C {lab_pin.sym} -280 1800 0 1 {name=lN76d lab=sfm}
 C {lab_pin.sym} -320 1830 0 0 {name=lN76g lab=yf}
 C {lab_pin.sym} -280 1860 0 1 {name=lN76s lab=vss}
 C {lab_pin.sym} -280 1830 0 1 {name=lN76b lab=vss}
-C {asap7_pfet.sym} 120 1830 0 0 {name=N77 model=pmos_lvt l=20n nfin=8}
-T {as N37} 180 1790 0 0 0.15 0.15 {}
-C {lab_pin.sym} 140 1800 0 1 {name=lN77d lab=leadf}
-C {lab_pin.sym} 100 1830 0 0 {name=lN77g lab=sf_b}
-C {lab_pin.sym} 140 1860 0 1 {name=lN77s lab=vdd}
-C {lab_pin.sym} 140 1830 0 1 {name=lN77b lab=vdd}
-C {asap7_nfet.sym} 540 1830 0 0 {name=N78 model=nmos_lvt l=20n nfin=4}
-T {as N38} 600 1790 0 0 0.15 0.15 {}
-C {lab_pin.sym} 560 1800 0 1 {name=lN78d lab=leadf}
-C {lab_pin.sym} 520 1830 0 0 {name=lN78g lab=sf_b}
-C {lab_pin.sym} 560 1860 0 1 {name=lN78s lab=vss}
-C {lab_pin.sym} 560 1830 0 1 {name=lN78b lab=vss}
-C {asap7_nfet.sym} 960 1830 0 0 {name=N79 model=nmos_slvt l=20n nfin=2}
-T {as N39} 1020 1790 0 0 0.15 0.15 {}
-C {lab_pin.sym} 980 1800 0 1 {name=lN79d lab=leadf}
-C {lab_pin.sym} 940 1830 0 0 {name=lN79g lab=trim0}
-C {lab_pin.sym} 980 1860 0 1 {name=lN79s lab=tcf0}
-C {lab_pin.sym} 980 1830 0 1 {name=lN79b lab=vss}
-C {asap7_nfet.sym} 1380 1830 0 0 {name=N80 model=nmos_slvt l=20n nfin=4}
-T {as N40} 1440 1790 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1400 1800 0 1 {name=lN80d lab=leadf}
-C {lab_pin.sym} 1360 1830 0 0 {name=lN80g lab=trim1}
-C {lab_pin.sym} 1400 1860 0 1 {name=lN80s lab=tcf1}
-C {lab_pin.sym} 1400 1830 0 1 {name=lN80b lab=vss}
-C {asap7_nfet.sym} -300 1980 0 0 {name=N81 model=nmos_slvt l=20n nfin=8}
-T {as N41} -240 1940 0 0 0.15 0.15 {}
-C {lab_pin.sym} -280 1950 0 1 {name=lN81d lab=leadf}
-C {lab_pin.sym} -320 1980 0 0 {name=lN81g lab=trim2}
-C {lab_pin.sym} -280 2010 0 1 {name=lN81s lab=tcf2}
-C {lab_pin.sym} -280 1980 0 1 {name=lN81b lab=vss}
-C {asap7_nfet.sym} 120 1980 0 0 {name=N82 model=nmos_slvt l=20n nfin=16}
-T {as N42} 180 1940 0 0 0.15 0.15 {}
-C {lab_pin.sym} 140 1950 0 1 {name=lN82d lab=leadf}
-C {lab_pin.sym} 100 1980 0 0 {name=lN82g lab=trim3}
-C {lab_pin.sym} 140 2010 0 1 {name=lN82s lab=tcf3}
-C {lab_pin.sym} 140 1980 0 1 {name=lN82b lab=vss}
-C {asap7_nfet.sym} 540 1980 0 0 {name=N83 model=nmos_slvt l=20n nfin=32}
-T {as N43} 600 1940 0 0 0.15 0.15 {}
-C {lab_pin.sym} 560 1950 0 1 {name=lN83d lab=leadf}
-C {lab_pin.sym} 520 1980 0 0 {name=lN83g lab=trim4}
-C {lab_pin.sym} 560 2010 0 1 {name=lN83s lab=tcf4}
-C {lab_pin.sym} 560 1980 0 1 {name=lN83b lab=vss}
-C {asap7_nfet.sym} 960 1980 0 0 {name=N84 model=nmos_slvt l=20n nfin=64}
-T {as N44} 1020 1940 0 0 0.15 0.15 {}
-C {lab_pin.sym} 980 1950 0 1 {name=lN84d lab=leadf}
-C {lab_pin.sym} 940 1980 0 0 {name=lN84g lab=trim5}
-C {lab_pin.sym} 980 2010 0 1 {name=lN84s lab=tcf5}
-C {lab_pin.sym} 980 1980 0 1 {name=lN84b lab=vss}
-C {asap7_pfet.sym} 1380 1980 0 0 {name=N85 model=pmos_lvt l=20n nfin=6}
-T {as N45} 1440 1940 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1400 1950 0 1 {name=lN85d lab=leadf_b}
-C {lab_pin.sym} 1360 1980 0 0 {name=lN85g lab=leadf}
-C {lab_pin.sym} 1400 2010 0 1 {name=lN85s lab=vdd}
-C {lab_pin.sym} 1400 1980 0 1 {name=lN85b lab=vdd}
-C {asap7_nfet.sym} -300 2130 0 0 {name=N86 model=nmos_lvt l=20n nfin=6}
-T {as N46} -240 2090 0 0 0.15 0.15 {}
-C {lab_pin.sym} -280 2100 0 1 {name=lN86d lab=leadf_b}
-C {lab_pin.sym} -320 2130 0 0 {name=lN86g lab=leadf}
-C {lab_pin.sym} -280 2160 0 1 {name=lN86s lab=vss}
-C {lab_pin.sym} -280 2130 0 1 {name=lN86b lab=vss}
-C {asap7_pfet.sym} 120 2130 0 0 {name=N87 model=pmos_lvt l=20n nfin=4}
-T {as N47} 180 2090 0 0 0.15 0.15 {}
-C {lab_pin.sym} 140 2100 0 1 {name=lN87d lab=leadf_sq}
-C {lab_pin.sym} 100 2130 0 0 {name=lN87g lab=leadf_b}
-C {lab_pin.sym} 140 2160 0 1 {name=lN87s lab=vdd}
-C {lab_pin.sym} 140 2130 0 1 {name=lN87b lab=vdd}
-C {asap7_nfet.sym} 540 2130 0 0 {name=N88 model=nmos_lvt l=20n nfin=4}
-T {as N48} 600 2090 0 0 0.15 0.15 {}
-C {lab_pin.sym} 560 2100 0 1 {name=lN88d lab=leadf_sq}
-C {lab_pin.sym} 520 2130 0 0 {name=lN88g lab=leadf_b}
-C {lab_pin.sym} 560 2160 0 1 {name=lN88s lab=vss}
-C {lab_pin.sym} 560 2130 0 1 {name=lN88b lab=vss}
-C {asap7_pfet.sym} 960 2130 0 0 {name=N89 model=pmos_lvt l=20n nfin=3}
-T {as N49} 1020 2090 0 0 0.15 0.15 {}
-C {lab_pin.sym} 980 2100 0 1 {name=lN89d lab=wf}
-C {lab_pin.sym} 940 2130 0 0 {name=lN89g lab=leadf_b}
-C {lab_pin.sym} 980 2160 0 1 {name=lN89s lab=vdd}
-C {lab_pin.sym} 980 2130 0 1 {name=lN89b lab=vdd}
-C {asap7_nfet.sym} 1380 2130 0 0 {name=N90 model=nmos_lvt l=20n nfin=1}
-T {as N50} 1440 2090 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1400 2100 0 1 {name=lN90d lab=wf}
-C {lab_pin.sym} 1360 2130 0 0 {name=lN90g lab=leadf_b}
-C {lab_pin.sym} 1400 2160 0 1 {name=lN90s lab=vss}
-C {lab_pin.sym} 1400 2130 0 1 {name=lN90b lab=vss}
-C {asap7_nfet.sym} -300 2280 0 0 {name=N91 model=nmos_slvt l=20n nfin=4}
-T {as N51} -240 2240 0 0 0.15 0.15 {}
-C {lab_pin.sym} -280 2250 0 1 {name=lN91d lab=wf}
-C {lab_pin.sym} -320 2280 0 0 {name=lN91g lab=w0}
-C {lab_pin.sym} -280 2310 0 1 {name=lN91s lab=wcf0}
-C {lab_pin.sym} -280 2280 0 1 {name=lN91b lab=vss}
-C {asap7_nfet.sym} 120 2280 0 0 {name=N92 model=nmos_slvt l=20n nfin=8}
-T {as N52} 180 2240 0 0 0.15 0.15 {}
-C {lab_pin.sym} 140 2250 0 1 {name=lN92d lab=wf}
-C {lab_pin.sym} 100 2280 0 0 {name=lN92g lab=w1}
-C {lab_pin.sym} 140 2310 0 1 {name=lN92s lab=wcf1}
-C {lab_pin.sym} 140 2280 0 1 {name=lN92b lab=vss}
-C {asap7_nfet.sym} 540 2280 0 0 {name=N93 model=nmos_slvt l=20n nfin=16}
-T {as N53} 600 2240 0 0 0.15 0.15 {}
-C {lab_pin.sym} 560 2250 0 1 {name=lN93d lab=wf}
-C {lab_pin.sym} 520 2280 0 0 {name=lN93g lab=w2}
-C {lab_pin.sym} 560 2310 0 1 {name=lN93s lab=wcf2}
-C {lab_pin.sym} 560 2280 0 1 {name=lN93b lab=vss}
-C {asap7_pfet.sym} 960 2280 0 0 {name=N94 model=pmos_lvt l=20n nfin=4}
-T {as N54} 1020 2240 0 0 0.15 0.15 {}
-C {lab_pin.sym} 980 2250 0 1 {name=lN94d lab=wf_b}
-C {lab_pin.sym} 940 2280 0 0 {name=lN94g lab=wf}
-C {lab_pin.sym} 980 2310 0 1 {name=lN94s lab=vdd}
-C {lab_pin.sym} 980 2280 0 1 {name=lN94b lab=vdd}
-C {asap7_nfet.sym} 1380 2280 0 0 {name=N95 model=nmos_lvt l=20n nfin=4}
-T {as N55} 1440 2240 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1400 2250 0 1 {name=lN95d lab=wf_b}
-C {lab_pin.sym} 1360 2280 0 0 {name=lN95g lab=wf}
-C {lab_pin.sym} 1400 2310 0 1 {name=lN95s lab=vss}
-C {lab_pin.sym} 1400 2280 0 1 {name=lN95b lab=vss}
-C {asap7_pfet.sym} -300 2430 0 0 {name=N96 model=pmos_lvt l=20n nfin=6}
-T {as N56} -240 2390 0 0 0.15 0.15 {}
-C {lab_pin.sym} -280 2400 0 1 {name=lN96d lab=pf_b}
-C {lab_pin.sym} -320 2430 0 0 {name=lN96g lab=leadf_sq}
-C {lab_pin.sym} -280 2460 0 1 {name=lN96s lab=vdd}
-C {lab_pin.sym} -280 2430 0 1 {name=lN96b lab=vdd}
-C {asap7_pfet.sym} 120 2430 0 0 {name=N97 model=pmos_lvt l=20n nfin=6}
-T {as N57} 180 2390 0 0 0.15 0.15 {}
-C {lab_pin.sym} 140 2400 0 1 {name=lN97d lab=pf_b}
-C {lab_pin.sym} 100 2430 0 0 {name=lN97g lab=wf_b}
-C {lab_pin.sym} 140 2460 0 1 {name=lN97s lab=vdd}
-C {lab_pin.sym} 140 2430 0 1 {name=lN97b lab=vdd}
-C {asap7_pfet.sym} 540 2430 0 0 {name=N98 model=pmos_lvt l=20n nfin=1}
-T {as N58} 600 2390 0 0 0.15 0.15 {}
-C {lab_pin.sym} 560 2400 0 1 {name=lN98d lab=pf_b}
-C {lab_pin.sym} 520 2430 0 0 {name=lN98g lab=gf}
-C {lab_pin.sym} 560 2460 0 1 {name=lN98s lab=vdd}
-C {lab_pin.sym} 560 2430 0 1 {name=lN98b lab=vdd}
-C {asap7_nfet.sym} 960 2430 0 0 {name=N99 model=nmos_lvt l=20n nfin=12}
-T {as N59} 1020 2390 0 0 0.15 0.15 {}
-C {lab_pin.sym} 980 2400 0 1 {name=lN99d lab=pf_b}
-C {lab_pin.sym} 940 2430 0 0 {name=lN99g lab=leadf_sq}
-C {lab_pin.sym} 980 2460 0 1 {name=lN99s lab=pfm1}
-C {lab_pin.sym} 980 2430 0 1 {name=lN99b lab=vss}
-C {asap7_nfet.sym} 1380 2430 0 0 {name=N100 model=nmos_lvt l=20n nfin=12}
-T {as N60} 1440 2390 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1400 2400 0 1 {name=lN100d lab=pfm1}
-C {lab_pin.sym} 1360 2430 0 0 {name=lN100g lab=wf_b}
-C {lab_pin.sym} 1400 2460 0 1 {name=lN100s lab=pfm2}
-C {lab_pin.sym} 1400 2430 0 1 {name=lN100b lab=vss}
-C {asap7_nfet.sym} -300 2580 0 0 {name=N101 model=nmos_lvt l=20n nfin=12}
-T {as N61, gated by gf} -240 2540 0 0 0.15 0.15 {}
-C {lab_pin.sym} -280 2550 0 1 {name=lN101d lab=pfm2}
-C {lab_pin.sym} -320 2580 0 0 {name=lN101g lab=gf}
-C {lab_pin.sym} -280 2610 0 1 {name=lN101s lab=vss}
-C {lab_pin.sym} -280 2580 0 1 {name=lN101b lab=vss}
 C {asap7_nfet.sym} 1800 2730 0 0 {name=N132 model=nmos_lvt l=20n nfin=2}
 T {2 fins, as N112} 1860 2690 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1820 2700 0 1 {name=lN132d lab=smp_n}
@@ -606,9 +456,9 @@ C {lab_pin.sym} 1400 2550 0 1 {name=lN103d lab=rclkf_b}
 C {lab_pin.sym} 1360 2580 0 0 {name=lN103g lab=sf_b}
 C {lab_pin.sym} 1400 2610 0 1 {name=lN103s lab=vss}
 C {lab_pin.sym} 1400 2580 0 1 {name=lN103b lab=vss}
-T {OUTPUTS: SMP, PULSE, RCLK; GATE OF COPY F} -320 2655 0 0 0.3 0.3 {}
+T {MERGED WINDOW, OUTPUTS SMP, PULSE, RCLK; PULSE GATE} -320 2655 0 0 0.3 0.3 {}
 C {asap7_pfet.sym} -300 2730 0 0 {name=N110 model=pmos_lvt l=20n nfin=4}
-T {4 fins: smp_n rises as a window opens; one per copy, in parallel, so both edges match} -240 2690 0 0 0.15 0.15 {}
+T {4 fins: smp_n rises as either window opens; one per edge, in parallel; smp_n is the merged window} -240 2690 0 0 0.15 0.15 {}
 C {lab_pin.sym} -280 2700 0 1 {name=lN110d lab=smp_n}
 C {lab_pin.sym} -320 2730 0 0 {name=lN110g lab=sr_b}
 C {lab_pin.sym} -280 2760 0 1 {name=lN110s lab=vdd}
@@ -637,36 +487,72 @@ C {lab_pin.sym} 1400 2700 0 1 {name=lN114d lab=pulse}
 C {lab_pin.sym} 1360 2730 0 0 {name=lN114g lab=pr_b}
 C {lab_pin.sym} 1400 2760 0 1 {name=lN114s lab=vdd}
 C {lab_pin.sym} 1400 2730 0 1 {name=lN114b lab=vdd}
-C {asap7_pfet.sym} -300 2880 0 0 {name=N115 model=pmos_lvt l=20n nfin=16}
-T {16 fins, as N114, for copy f} -240 2840 0 0 0.15 0.15 {}
-C {lab_pin.sym} -280 2850 0 1 {name=lN115d lab=pulse}
-C {lab_pin.sym} -320 2880 0 0 {name=lN115g lab=pf_b}
-C {lab_pin.sym} -280 2910 0 1 {name=lN115s lab=vdd}
-C {lab_pin.sym} -280 2880 0 1 {name=lN115b lab=vdd}
-C {asap7_nfet.sym} 120 2880 0 0 {name=N116 model=nmos_lvt l=20n nfin=12}
-T {12 fins: two stacks with the inputs in opposite order, so the pulse's end is the same from either copy} 180 2840 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 120 2880 0 0 {name=N116 model=nmos_lvt l=20n nfin=8}
+T {8 fins: ends the pulse into the injection gate (about 8 fF) as fast as N114 starts it} 180 2840 0 0 0.15 0.15 {}
 C {lab_pin.sym} 140 2850 0 1 {name=lN116d lab=pulse}
 C {lab_pin.sym} 100 2880 0 0 {name=lN116g lab=pr_b}
-C {lab_pin.sym} 140 2910 0 1 {name=lN116s lab=plm1}
+C {lab_pin.sym} 140 2910 0 1 {name=lN116s lab=vss}
 C {lab_pin.sym} 140 2880 0 1 {name=lN116b lab=vss}
-C {asap7_nfet.sym} 540 2880 0 0 {name=N117 model=nmos_lvt l=20n nfin=12}
-T {12 fins, as N116} 600 2840 0 0 0.15 0.15 {}
-C {lab_pin.sym} 560 2850 0 1 {name=lN117d lab=plm1}
-C {lab_pin.sym} 520 2880 0 0 {name=lN117g lab=pf_b}
+C {asap7_pfet.sym} 960 2880 0 0 {name=N140 model=pmos_lvt l=20n nfin=4}
+T {4 fins: the merged window sm_b drives the lead ramp's 12 fins} 1020 2840 0 0 0.15 0.15 {}
+C {lab_pin.sym} 980 2850 0 1 {name=lN140d lab=sm_b}
+C {lab_pin.sym} 940 2880 0 0 {name=lN140g lab=smp_n}
+C {lab_pin.sym} 980 2910 0 1 {name=lN140s lab=vdd}
+C {lab_pin.sym} 980 2880 0 1 {name=lN140b lab=vdd}
+C {asap7_nfet.sym} 1380 2880 0 0 {name=N141 model=nmos_lvt l=20n nfin=4}
+T {4 fins, as N140: starts the lead ramp at either edge} 1440 2840 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1400 2850 0 1 {name=lN141d lab=sm_b}
+C {lab_pin.sym} 1360 2880 0 0 {name=lN141g lab=smp_n}
+C {lab_pin.sym} 1400 2910 0 1 {name=lN141s lab=vss}
+C {lab_pin.sym} 1400 2880 0 1 {name=lN141b lab=vss}
+C {asap7_pfet.sym} 540 3030 0 0 {name=N122 model=pmos_lvt l=20n nfin=2}
+T {2 fins: g = en and (rise or dual); g follows rise within a few gates, long before the lead ramp fires} 600 2990 0 0 0.15 0.15 {}
+C {lab_pin.sym} 560 3000 0 1 {name=lN122d lab=g_b}
+C {lab_pin.sym} 520 3030 0 0 {name=lN122g lab=en}
+C {lab_pin.sym} 560 3060 0 1 {name=lN122s lab=vdd}
+C {lab_pin.sym} 560 3030 0 1 {name=lN122b lab=vdd}
+C {asap7_pfet.sym} 960 3030 0 0 {name=N123 model=pmos_lvt l=20n nfin=2}
+T {2 fins, rise above dual} 1020 2990 0 0 0.15 0.15 {}
+C {lab_pin.sym} 980 3000 0 1 {name=lN123d lab=gpm}
+C {lab_pin.sym} 940 3030 0 0 {name=lN123g lab=rise}
+C {lab_pin.sym} 980 3060 0 1 {name=lN123s lab=vdd}
+C {lab_pin.sym} 980 3030 0 1 {name=lN123b lab=vdd}
+C {asap7_pfet.sym} -300 2880 0 0 {name=N115 model=pmos_lvt l=20n nfin=2}
+T {2 fins, as N123} -240 2840 0 0 0.15 0.15 {}
+C {lab_pin.sym} -280 2850 0 1 {name=lN115d lab=g_b}
+C {lab_pin.sym} -320 2880 0 0 {name=lN115g lab=dual}
+C {lab_pin.sym} -280 2910 0 1 {name=lN115s lab=gpm}
+C {lab_pin.sym} -280 2880 0 1 {name=lN115b lab=vdd}
+C {asap7_nfet.sym} 1380 3030 0 0 {name=N124 model=nmos_lvt l=20n nfin=2}
+T {2 fins, en on top} 1440 2990 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1400 3000 0 1 {name=lN124d lab=g_b}
+C {lab_pin.sym} 1360 3030 0 0 {name=lN124g lab=en}
+C {lab_pin.sym} 1400 3060 0 1 {name=lN124s lab=gm}
+C {lab_pin.sym} 1400 3030 0 1 {name=lN124b lab=vss}
+C {asap7_nfet.sym} -300 3180 0 0 {name=N125 model=nmos_lvt l=20n nfin=2}
+T {2 fins} -240 3140 0 0 0.15 0.15 {}
+C {lab_pin.sym} -280 3150 0 1 {name=lN125d lab=gm}
+C {lab_pin.sym} -320 3180 0 0 {name=lN125g lab=rise}
+C {lab_pin.sym} -280 3210 0 1 {name=lN125s lab=vss}
+C {lab_pin.sym} -280 3180 0 1 {name=lN125b lab=vss}
+C {asap7_nfet.sym} 540 2880 0 0 {name=N117 model=nmos_lvt l=20n nfin=2}
+T {2 fins} 600 2840 0 0 0.15 0.15 {}
+C {lab_pin.sym} 560 2850 0 1 {name=lN117d lab=gm}
+C {lab_pin.sym} 520 2880 0 0 {name=lN117g lab=dual}
 C {lab_pin.sym} 560 2910 0 1 {name=lN117s lab=vss}
 C {lab_pin.sym} 560 2880 0 1 {name=lN117b lab=vss}
-C {asap7_nfet.sym} 960 2880 0 0 {name=N118 model=nmos_lvt l=20n nfin=12}
-T {12 fins, as N116} 1020 2840 0 0 0.15 0.15 {}
-C {lab_pin.sym} 980 2850 0 1 {name=lN118d lab=pulse}
-C {lab_pin.sym} 940 2880 0 0 {name=lN118g lab=pf_b}
-C {lab_pin.sym} 980 2910 0 1 {name=lN118s lab=plm2}
-C {lab_pin.sym} 980 2880 0 1 {name=lN118b lab=vss}
-C {asap7_nfet.sym} 1380 2880 0 0 {name=N119 model=nmos_lvt l=20n nfin=12}
-T {12 fins, as N116} 1440 2840 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1400 2850 0 1 {name=lN119d lab=plm2}
-C {lab_pin.sym} 1360 2880 0 0 {name=lN119g lab=pr_b}
-C {lab_pin.sym} 1400 2910 0 1 {name=lN119s lab=vss}
-C {lab_pin.sym} 1400 2880 0 1 {name=lN119b lab=vss}
+C {asap7_pfet.sym} 120 3180 0 0 {name=N126 model=pmos_lvt l=20n nfin=2}
+T {2 fins: g drives the pulse stack's 12-fin gate} 180 3140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 140 3150 0 1 {name=lN126d lab=g}
+C {lab_pin.sym} 100 3180 0 0 {name=lN126g lab=g_b}
+C {lab_pin.sym} 140 3210 0 1 {name=lN126s lab=vdd}
+C {lab_pin.sym} 140 3180 0 1 {name=lN126b lab=vdd}
+C {asap7_nfet.sym} 540 3180 0 0 {name=N127 model=nmos_lvt l=20n nfin=2}
+T {2 fins, as N126} 600 3140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 560 3150 0 1 {name=lN127d lab=g}
+C {lab_pin.sym} 520 3180 0 0 {name=lN127g lab=g_b}
+C {lab_pin.sym} 560 3210 0 1 {name=lN127s lab=vss}
+C {lab_pin.sym} 560 3180 0 1 {name=lN127b lab=vss}
 C {asap7_pfet.sym} -300 3030 0 0 {name=N120 model=pmos_lvt l=20n nfin=4}
 T {4 fins: the logic's register clock, 2 fF plus 1 fF wire} -240 2990 0 0 0.15 0.15 {}
 C {lab_pin.sym} -280 3000 0 1 {name=lN120d lab=rclk}
@@ -679,42 +565,6 @@ C {lab_pin.sym} 140 3000 0 1 {name=lN121d lab=rclk}
 C {lab_pin.sym} 100 3030 0 0 {name=lN121g lab=rclk_b}
 C {lab_pin.sym} 140 3060 0 1 {name=lN121s lab=vss}
 C {lab_pin.sym} 140 3030 0 1 {name=lN121b lab=vss}
-C {asap7_pfet.sym} 540 3030 0 0 {name=N122 model=pmos_lvt l=20n nfin=1}
-T {minimum: gf = en and dual, static} 600 2990 0 0 0.15 0.15 {}
-C {lab_pin.sym} 560 3000 0 1 {name=lN122d lab=gf_b}
-C {lab_pin.sym} 520 3030 0 0 {name=lN122g lab=en}
-C {lab_pin.sym} 560 3060 0 1 {name=lN122s lab=vdd}
-C {lab_pin.sym} 560 3030 0 1 {name=lN122b lab=vdd}
-C {asap7_pfet.sym} 960 3030 0 0 {name=N123 model=pmos_lvt l=20n nfin=1}
-T {minimum, static} 1020 2990 0 0 0.15 0.15 {}
-C {lab_pin.sym} 980 3000 0 1 {name=lN123d lab=gf_b}
-C {lab_pin.sym} 940 3030 0 0 {name=lN123g lab=dual}
-C {lab_pin.sym} 980 3060 0 1 {name=lN123s lab=vdd}
-C {lab_pin.sym} 980 3030 0 1 {name=lN123b lab=vdd}
-C {asap7_nfet.sym} 1380 3030 0 0 {name=N124 model=nmos_lvt l=20n nfin=1}
-T {minimum, static} 1440 2990 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1400 3000 0 1 {name=lN124d lab=gf_b}
-C {lab_pin.sym} 1360 3030 0 0 {name=lN124g lab=en}
-C {lab_pin.sym} 1400 3060 0 1 {name=lN124s lab=gfm}
-C {lab_pin.sym} 1400 3030 0 1 {name=lN124b lab=vss}
-C {asap7_nfet.sym} -300 3180 0 0 {name=N125 model=nmos_lvt l=20n nfin=1}
-T {minimum, static} -240 3140 0 0 0.15 0.15 {}
-C {lab_pin.sym} -280 3150 0 1 {name=lN125d lab=gfm}
-C {lab_pin.sym} -320 3180 0 0 {name=lN125g lab=dual}
-C {lab_pin.sym} -280 3210 0 1 {name=lN125s lab=vss}
-C {lab_pin.sym} -280 3180 0 1 {name=lN125b lab=vss}
-C {asap7_pfet.sym} 120 3180 0 0 {name=N126 model=pmos_lvt l=20n nfin=1}
-T {minimum, static} 180 3140 0 0 0.15 0.15 {}
-C {lab_pin.sym} 140 3150 0 1 {name=lN126d lab=gf}
-C {lab_pin.sym} 100 3180 0 0 {name=lN126g lab=gf_b}
-C {lab_pin.sym} 140 3210 0 1 {name=lN126s lab=vdd}
-C {lab_pin.sym} 140 3180 0 1 {name=lN126b lab=vdd}
-C {asap7_nfet.sym} 540 3180 0 0 {name=N127 model=nmos_lvt l=20n nfin=1}
-T {minimum, static} 600 3140 0 0 0.15 0.15 {}
-C {lab_pin.sym} 560 3150 0 1 {name=lN127d lab=gf}
-C {lab_pin.sym} 520 3180 0 0 {name=lN127g lab=gf_b}
-C {lab_pin.sym} 560 3210 0 1 {name=lN127s lab=vss}
-C {lab_pin.sym} 560 3180 0 1 {name=lN127b lab=vss}
 C {asap7_pfet.sym} 960 3180 0 0 {name=N128 model=pmos_lvt l=20n nfin=4}
 T {4 fins: two inverters after the smp NAND give smp the pulse path's gate count, so the null drifts less with temperature and smp leads the pulse by less} 1020 3140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 980 3150 0 1 {name=lN128d lab=smp_b}
@@ -808,30 +658,6 @@ C {capa.sym} 120 3780 0 0 {name=C17 m=1 value="\{(14.57f+0.15f*wire_scale)*cap_s
 T {32 trim units} 150 3740 0 0 0.15 0.15 {}
 C {lab_pin.sym} 120 3750 0 1 {name=lC17a lab=tcr5}
 C {lab_pin.sym} 120 3810 0 1 {name=lC17b lab=vss}
-C {capa.sym} 540 3780 0 0 {name=C18 m=1 value="\{(0.31f+0.15f*wire_scale)*cap_scale\}" footprint=1206 device="ideal capacitor"}
-T {as C12, copy f} 570 3740 0 0 0.15 0.15 {}
-C {lab_pin.sym} 540 3750 0 1 {name=lC18a lab=tcf0}
-C {lab_pin.sym} 540 3810 0 1 {name=lC18b lab=vss}
-C {capa.sym} 960 3780 0 0 {name=C19 m=1 value="\{(0.77f+0.15f*wire_scale)*cap_scale\}" footprint=1206 device="ideal capacitor"}
-T {as C13} 990 3740 0 0 0.15 0.15 {}
-C {lab_pin.sym} 960 3750 0 1 {name=lC19a lab=tcf1}
-C {lab_pin.sym} 960 3810 0 1 {name=lC19b lab=vss}
-C {capa.sym} 1380 3780 0 0 {name=C20 m=1 value="\{(1.69f+0.15f*wire_scale)*cap_scale\}" footprint=1206 device="ideal capacitor"}
-T {as C14} 1410 3740 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1380 3750 0 1 {name=lC20a lab=tcf2}
-C {lab_pin.sym} 1380 3810 0 1 {name=lC20b lab=vss}
-C {capa.sym} -300 3930 0 0 {name=C21 m=1 value="\{(3.53f+0.15f*wire_scale)*cap_scale\}" footprint=1206 device="ideal capacitor"}
-T {as C15} -270 3890 0 0 0.15 0.15 {}
-C {lab_pin.sym} -300 3900 0 1 {name=lC21a lab=tcf3}
-C {lab_pin.sym} -300 3960 0 1 {name=lC21b lab=vss}
-C {capa.sym} 120 3930 0 0 {name=C22 m=1 value="\{(7.21f+0.15f*wire_scale)*cap_scale\}" footprint=1206 device="ideal capacitor"}
-T {as C16} 150 3890 0 0 0.15 0.15 {}
-C {lab_pin.sym} 120 3900 0 1 {name=lC22a lab=tcf4}
-C {lab_pin.sym} 120 3960 0 1 {name=lC22b lab=vss}
-C {capa.sym} 540 3930 0 0 {name=C23 m=1 value="\{(14.57f+0.15f*wire_scale)*cap_scale\}" footprint=1206 device="ideal capacitor"}
-T {as C17} 570 3890 0 0 0.15 0.15 {}
-C {lab_pin.sym} 540 3900 0 1 {name=lC23a lab=tcf5}
-C {lab_pin.sym} 540 3960 0 1 {name=lC23b lab=vss}
 C {capa.sym} 960 3930 0 0 {name=C24 m=1 value="\{(2.39f+0.15f*wire_scale)*cap_scale\}" footprint=1206 device="ideal capacitor"}
 T {w step: 2.54 fF with wire, 10 ps at tt} 990 3890 0 0 0.15 0.15 {}
 C {lab_pin.sym} 960 3900 0 1 {name=lC24a lab=wcr0}
@@ -848,22 +674,6 @@ C {capa.sym} 120 4080 0 0 {name=C27 m=1 value="\{(4.0f+0.15f*wire_scale)*cap_sca
 T {4.0 fF fixed: with the switches' drains, sets the narrowest pulse to about 20 ps at tt} 150 4040 0 0 0.15 0.15 {}
 C {lab_pin.sym} 120 4050 0 1 {name=lC27a lab=wr}
 C {lab_pin.sym} 120 4110 0 1 {name=lC27b lab=vss}
-C {capa.sym} 540 4080 0 0 {name=C28 m=1 value="\{(2.39f+0.15f*wire_scale)*cap_scale\}" footprint=1206 device="ideal capacitor"}
-T {as C24, copy f} 570 4040 0 0 0.15 0.15 {}
-C {lab_pin.sym} 540 4050 0 1 {name=lC28a lab=wcf0}
-C {lab_pin.sym} 540 4110 0 1 {name=lC28b lab=vss}
-C {capa.sym} 960 4080 0 0 {name=C29 m=1 value="\{(4.92f+0.15f*wire_scale)*cap_scale\}" footprint=1206 device="ideal capacitor"}
-T {as C25} 990 4040 0 0 0.15 0.15 {}
-C {lab_pin.sym} 960 4050 0 1 {name=lC29a lab=wcf1}
-C {lab_pin.sym} 960 4110 0 1 {name=lC29b lab=vss}
-C {capa.sym} 1380 4080 0 0 {name=C30 m=1 value="\{(9.99f+0.15f*wire_scale)*cap_scale\}" footprint=1206 device="ideal capacitor"}
-T {as C26} 1410 4040 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1380 4050 0 1 {name=lC30a lab=wcf2}
-C {lab_pin.sym} 1380 4110 0 1 {name=lC30b lab=vss}
-C {capa.sym} -300 4230 0 0 {name=C31 m=1 value="\{(4.0f+0.15f*wire_scale)*cap_scale\}" footprint=1206 device="ideal capacitor"}
-T {as C27} -270 4190 0 0 0.15 0.15 {}
-C {lab_pin.sym} -300 4200 0 1 {name=lC31a lab=wf}
-C {lab_pin.sym} -300 4260 0 1 {name=lC31b lab=vss}
 T {LOCAL WIRE, 0.15 FF ON EACH OTHER NET} -320 4305 0 0 0.3 0.3 {}
 C {capa.sym} -300 4380 0 0 {name=Cw_ref_b m=1 value="\{0.15f*cap_scale*wire_scale\}" footprint=1206 device="ideal capacitor"}
 C {lab_pin.sym} -300 4350 0 1 {name=lCw1a lab=ref_b}
@@ -925,44 +735,23 @@ C {lab_pin.sym} -300 4560 0 1 {name=lCw19b lab=vss}
 C {capa.sym} -200 4530 0 0 {name=Cw_sfm m=1 value="\{0.15f*cap_scale*wire_scale\}" footprint=1206 device="ideal capacitor"}
 C {lab_pin.sym} -200 4500 0 1 {name=lCw20a lab=sfm}
 C {lab_pin.sym} -200 4560 0 1 {name=lCw20b lab=vss}
-C {capa.sym} -100 4530 0 0 {name=Cw_leadf m=1 value="\{0.15f*cap_scale*wire_scale\}" footprint=1206 device="ideal capacitor"}
-C {lab_pin.sym} -100 4500 0 1 {name=lCw21a lab=leadf}
+C {capa.sym} -100 4530 0 0 {name=Cw_sm_b m=1 value="\{0.15f*cap_scale*wire_scale\}" footprint=1206 device="ideal capacitor"}
+C {lab_pin.sym} -100 4500 0 1 {name=lCw21a lab=sm_b}
 C {lab_pin.sym} -100 4560 0 1 {name=lCw21b lab=vss}
-C {capa.sym} 0 4530 0 0 {name=Cw_leadf_b m=1 value="\{0.15f*cap_scale*wire_scale\}" footprint=1206 device="ideal capacitor"}
-C {lab_pin.sym} 0 4500 0 1 {name=lCw22a lab=leadf_b}
+C {capa.sym} 0 4530 0 0 {name=Cw_gpm m=1 value="\{0.15f*cap_scale*wire_scale\}" footprint=1206 device="ideal capacitor"}
+C {lab_pin.sym} 0 4500 0 1 {name=lCw22a lab=gpm}
 C {lab_pin.sym} 0 4560 0 1 {name=lCw22b lab=vss}
-C {capa.sym} 100 4530 0 0 {name=Cw_leadf_sq m=1 value="\{0.15f*cap_scale*wire_scale\}" footprint=1206 device="ideal capacitor"}
-C {lab_pin.sym} 100 4500 0 1 {name=lCw23a lab=leadf_sq}
-C {lab_pin.sym} 100 4560 0 1 {name=lCw23b lab=vss}
-C {capa.sym} 200 4530 0 0 {name=Cw_wf_b m=1 value="\{0.15f*cap_scale*wire_scale\}" footprint=1206 device="ideal capacitor"}
-C {lab_pin.sym} 200 4500 0 1 {name=lCw24a lab=wf_b}
-C {lab_pin.sym} 200 4560 0 1 {name=lCw24b lab=vss}
-C {capa.sym} 300 4530 0 0 {name=Cw_pf_b m=1 value="\{0.15f*cap_scale*wire_scale\}" footprint=1206 device="ideal capacitor"}
-C {lab_pin.sym} 300 4500 0 1 {name=lCw25a lab=pf_b}
-C {lab_pin.sym} 300 4560 0 1 {name=lCw25b lab=vss}
-C {capa.sym} 400 4530 0 0 {name=Cw_pfm1 m=1 value="\{0.15f*cap_scale*wire_scale\}" footprint=1206 device="ideal capacitor"}
-C {lab_pin.sym} 400 4500 0 1 {name=lCw26a lab=pfm1}
-C {lab_pin.sym} 400 4560 0 1 {name=lCw26b lab=vss}
-C {capa.sym} 500 4530 0 0 {name=Cw_pfm2 m=1 value="\{0.15f*cap_scale*wire_scale\}" footprint=1206 device="ideal capacitor"}
-C {lab_pin.sym} 500 4500 0 1 {name=lCw27a lab=pfm2}
-C {lab_pin.sym} 500 4560 0 1 {name=lCw27b lab=vss}
 C {capa.sym} 600 4530 0 0 {name=Cw_smpm m=1 value="\{0.15f*cap_scale*wire_scale\}" footprint=1206 device="ideal capacitor"}
 C {lab_pin.sym} 600 4500 0 1 {name=lCw28a lab=smpm}
 C {lab_pin.sym} 600 4560 0 1 {name=lCw28b lab=vss}
-C {capa.sym} 700 4530 0 0 {name=Cw_plm1 m=1 value="\{0.15f*cap_scale*wire_scale\}" footprint=1206 device="ideal capacitor"}
-C {lab_pin.sym} 700 4500 0 1 {name=lCw29a lab=plm1}
-C {lab_pin.sym} 700 4560 0 1 {name=lCw29b lab=vss}
-C {capa.sym} 800 4530 0 0 {name=Cw_plm2 m=1 value="\{0.15f*cap_scale*wire_scale\}" footprint=1206 device="ideal capacitor"}
-C {lab_pin.sym} 800 4500 0 1 {name=lCw30a lab=plm2}
-C {lab_pin.sym} 800 4560 0 1 {name=lCw30b lab=vss}
-C {capa.sym} 900 4530 0 0 {name=Cw_gf_b m=1 value="\{0.15f*cap_scale*wire_scale\}" footprint=1206 device="ideal capacitor"}
-C {lab_pin.sym} 900 4500 0 1 {name=lCw31a lab=gf_b}
+C {capa.sym} 900 4530 0 0 {name=Cw_g_b m=1 value="\{0.15f*cap_scale*wire_scale\}" footprint=1206 device="ideal capacitor"}
+C {lab_pin.sym} 900 4500 0 1 {name=lCw31a lab=g_b}
 C {lab_pin.sym} 900 4560 0 1 {name=lCw31b lab=vss}
-C {capa.sym} 1000 4530 0 0 {name=Cw_gfm m=1 value="\{0.15f*cap_scale*wire_scale\}" footprint=1206 device="ideal capacitor"}
-C {lab_pin.sym} 1000 4500 0 1 {name=lCw32a lab=gfm}
+C {capa.sym} 1000 4530 0 0 {name=Cw_gm m=1 value="\{0.15f*cap_scale*wire_scale\}" footprint=1206 device="ideal capacitor"}
+C {lab_pin.sym} 1000 4500 0 1 {name=lCw32a lab=gm}
 C {lab_pin.sym} 1000 4560 0 1 {name=lCw32b lab=vss}
-C {capa.sym} 1100 4530 0 0 {name=Cw_gf m=1 value="\{0.15f*cap_scale*wire_scale\}" footprint=1206 device="ideal capacitor"}
-C {lab_pin.sym} 1100 4500 0 1 {name=lCw33a lab=gf}
+C {capa.sym} 1100 4530 0 0 {name=Cw_g m=1 value="\{0.15f*cap_scale*wire_scale\}" footprint=1206 device="ideal capacitor"}
+C {lab_pin.sym} 1100 4500 0 1 {name=lCw33a lab=g}
 C {lab_pin.sym} 1100 4560 0 1 {name=lCw33b lab=vss}
 C {capa.sym} 1200 4530 0 0 {name=Cw_smp_n m=1 value="\{0.15f*cap_scale*wire_scale\}" footprint=1206 device="ideal capacitor"}
 C {lab_pin.sym} 1200 4500 0 1 {name=lCw34a lab=smp_n}
