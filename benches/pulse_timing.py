@@ -26,8 +26,10 @@ TRIM_SWEEP = (0, 1, 2, 3, 4, 7, 8, 15, 16, 23, 24, 31, 32, 39, 40, 47, 48, 55, 5
 # every carry into skew bit 4 or above, the two lowest bits in full, and both ends
 SKEW_SWEEP = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 95, 96, 127, 128, 129, 159, 160, 191, 192,
               223, 224, 254, 255)
+# k / k+1 dither at the middle and at both ends: each code held two cycles, four judged cycles a pair
+SKEW_DITHER = ((0, 1), (127, 128), (254, 255))
 MISMATCH_SKEWS = (0, SKEW_MID, 255)
-MISMATCH_SEEDS = range(8)
+MISMATCH_SEEDS = range(16)
 SIGMA_VT_1FIN = 0.015              # V, threshold mismatch of a one-fin device
 PINS = ("w2", "w1", "w0", "t5", "t4", "t3", "t2", "t1", "t0", "s7", "s6", "s5", "s4", "s3", "s2", "s1", "s0",
         "dual", "en")
@@ -258,25 +260,43 @@ def _width_run(session, params):
     return _run_chains(session, [("a", None, seq)], len(seq), "pulse_width", params)["a"]
 
 
+def held(seq):
+    """Each cycle's codes twice: the first cycle after a change settles, the second is judged."""
+    return [codes for codes in seq for _ in range(2)]
+
+
+def judged(rows):
+    """The second cycle of each held code."""
+    if len(rows) % 2 or any(a["codes"] != b["codes"] for a, b in zip(rows[0::2], rows[1::2])):
+        raise SimulationFailed("held code run garbled: codes not in pairs")
+    return rows[1::2]
+
+
+def dither_codes():
+    """k, k+1, k, k+1 for each pair of SKEW_DITHER, each held two cycles."""
+    return [code for low, high in SKEW_DITHER for code in (low, high, low, high)]
+
+
 def _trim_run(session, width, params):
-    seq = [_codes(w=width, trim=code) for code in TRIM_SWEEP]
-    return _run_chains(session, [("a", None, seq)], len(seq), f"pulse_trim_w{width}", params)["a"]
+    seq = held([_codes(w=width, trim=code) for code in TRIM_SWEEP])
+    return judged(_run_chains(session, [("a", None, seq)], len(seq), f"pulse_trim_w{width}", params)["a"])
 
 
 def _skew_run(session, params):
-    seq = [_codes(skew=code) for code in SKEW_SWEEP]
-    return _run_chains(session, [("a", None, seq)], len(seq), "pulse_skew", params)["a"]
+    """The sweep's rows, then the dither rows."""
+    seq = held([_codes(skew=code) for code in SKEW_SWEEP + tuple(dither_codes())])
+    return judged(_run_chains(session, [("a", None, seq)], len(seq), "pulse_skew", params)["a"])
 
 
 def _mismatch_run(session, seeds, params):
     # one deck a seed: with eight chains in one deck the DC solution did not converge
-    seq = [_codes(skew=code) for code in MISMATCH_SKEWS]
+    seq = held([_codes(skew=code) for code in MISMATCH_SKEWS])
     out = {}
     for seed in seeds:
         extra = _mismatch_netlist(session, seed)
         rows = _run_chains(session, [(f"m{seed}", f"m{seed}", seq)], len(seq), f"pulse_mismatch_s{seed}", params,
                            netlist_extra=extra)
-        out[seed] = rows[f"m{seed}"]
+        out[seed] = judged(rows[f"m{seed}"])
     return out
 
 
@@ -330,8 +350,14 @@ def summarise(width_rows, trim_rows, skew_rows, mismatch=None, width=DEFAULT_W):
     out["match_centre_mean_ps"] = sum(diffs) / len(diffs)
 
     codes = [row["codes"]["skew"] for row in skew_rows]
-    if codes != list(SKEW_SWEEP):
+    dither = dither_codes()
+    if codes != list(SKEW_SWEEP) + dither:
         raise SimulationFailed("skew run garbled")
+    dither_rows, skew_rows, codes = skew_rows[len(SKEW_SWEEP):], skew_rows[:len(SKEW_SWEEP)], list(SKEW_SWEEP)
+    for p, (low, high) in enumerate(SKEW_DITHER):
+        values = [pulse_interval(row)["pulse"] * ps for row in dither_rows[4 * p:4 * p + 4]]
+        out[f"skew_dither_step_{low}_ps"] = (values[1] + values[3] - values[0] - values[2]) / 2
+        out[f"skew_dither_repeat_{low}_ps"] = max(values[2] - values[0], values[3] - values[1], key=abs)
     intervals = [pulse_interval(row) for row in skew_rows]
     pulse = [i["pulse"] * ps for i in intervals]
     steps = code_steps(codes, pulse)

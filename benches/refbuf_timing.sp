@@ -1,6 +1,6 @@
 * refbuf_timing: kokinj reference buffer, delay, output edges, duty and power
 * ref_in: 250 MHz, rail to rail, linear edges of tr_in (default 125 ps, 100 ps 10-90 %, the slowest the
-* specification allows). The buffer drives pulsegen (w=7, trim=0, en high, with its loads) plus 1 fF wire.
+* specification allows). The buffer drives pulsegen (w=7, trim=0, skew=128, dual and en high, with its loads) plus 1 fF wire.
 * Read on the second period (the first rising edge comes from the DC state).
 * Figures: delay_rise, delay_fall (ps, 50 % to 50 %), out_rise, out_fall (ps, 10-90 % at ref),
 * out_duty_pct (ref's high time over the period), power_uw (refbuf's own supply, one period),
@@ -12,14 +12,16 @@ Vb vb 0 {vdd}
 Vin ref_in 0 pulse(0 {vdd} 0.1n {tr_in} {tr_in} {2n-tr_in} 4n)
 Xbuf ref_in ref vb 0 refbuf
 Cref ref 0 {1f*cap_scale*wire_scale}
-Xgen ref vdd vdd vdd 0 0 0 0 vdd pulse smp rclk vdd 0 pulsegen
+Xgen ref vdd vdd vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd vdd pulse smp rise rclk vdd 0 pulsegen
+Csel rise 0 {0.45f*cap_scale}
+Crw rise 0 {1f*cap_scale*wire_scale}
 Ninj 0 pulse inj_s 0 nmos_slvt l=20n nfin=20
 Vinj inj_s 0 0
 Cpw pulse 0 {1f*cap_scale*wire_scale}
 Csa smp 0 {2f*cap_scale}
 Csw smp 0 {1f*cap_scale*wire_scale}
 Crl rclk 0 {2f*cap_scale}
-Crw rclk 0 {1f*cap_scale*wire_scale}
+Crcw rclk 0 {1f*cap_scale*wire_scale}
 
 .tran 0.5p 8.4n 0 1p
 .meas tran tir when v(ref_in)='vdd/2' rise=2

@@ -207,8 +207,9 @@ def synthetic_runs(skew_ps_per_code=0.5, trim_ps_per_code=1.0, lead_offset_f=0.0
     trim_rows = [cycle_row(k, codes(trim=c), lead_r=(20 + trim_ps_per_code * c) * PS,
                            lead_f=(20 + lead_offset_f + trim_ps_per_code * c) * PS)
                  for k, c in enumerate(pt.TRIM_SWEEP)]
+    skew_codes = list(pt.SKEW_SWEEP) + pt.dither_codes()
     skew_rows = [cycle_row(k, codes(skew=c), falling_delay=(100 + skew_ps_per_code * (c - 128)) * PS + 100 * PS)
-                 for k, c in enumerate(pt.SKEW_SWEEP)]
+                 for k, c in enumerate(skew_codes)]
     return width_rows, trim_rows, skew_rows
 
 
@@ -235,6 +236,35 @@ def test_summary_signs_the_edges_difference_and_skew_direction():
     out = pt.summarise(*synthetic_runs(skew_ps_per_code=-0.5))
     assert out["skew_monotonic"] == 0
     assert out["skew_below_ps"] < 0
+
+
+def test_dither_steps_read_both_directions_and_the_repeat():
+    width_rows, trim_rows, skew_rows = synthetic_runs(skew_ps_per_code=0.5)
+    out = pt.summarise(width_rows, trim_rows, skew_rows)
+    for low, _ in pt.SKEW_DITHER:
+        assert out[f"skew_dither_step_{low}_ps"] == pytest.approx(0.5)
+        assert out[f"skew_dither_repeat_{low}_ps"] == pytest.approx(0.0, abs=1e-9)
+    first = len(pt.SKEW_SWEEP) + 4  # the 127/128 pair: 127, 128, 127, 128
+    # the repeated 127 comes 2 ps later, or the repeated 128 1.5 ps earlier: the repeat keeps its sign
+    for shift, later in ((2, 2.0), (3, -1.5)):
+        rows = [dict(row, falling=dict(row["falling"])) for row in skew_rows]
+        for edge in ("pulse_rise", "pulse_fall"):
+            rows[first + shift]["falling"][edge] += later * PS
+        out = pt.summarise(width_rows, trim_rows, rows)
+        assert out["skew_dither_repeat_127_ps"] == pytest.approx(later)
+        assert out["skew_dither_step_127_ps"] == pytest.approx(0.5 + (later if shift == 3 else -later) / 2)
+        assert out["skew_dither_step_0_ps"] == pytest.approx(0.5)
+
+
+def test_held_codes_judge_the_second_cycle_and_refuse_unpaired_rows():
+    seq = pt.held([pt._codes(skew=1), pt._codes(skew=2)])
+    assert [c["skew"] for c in seq] == [1, 1, 2, 2]
+    rows = [{"codes": c, "n": k} for k, c in enumerate(seq)]
+    assert [row["n"] for row in pt.judged(rows)] == [1, 3]
+    with pytest.raises(SimulationFailed):
+        pt.judged(rows[1:])
+    with pytest.raises(SimulationFailed):
+        pt.judged(rows[:3])
 
 
 def test_summary_refuses_a_run_with_the_wrong_codes():
