@@ -9,3 +9,7 @@ lead ramp's pMOS more slowly than it starts smp's, so the difference reaches the
 
 **Fix.** Copy f carries an identical inverter with its output unused (N102, N103, with rclk_b's load),
 and the smp NAND's pull-down is two stacks in opposite order (N112, N113, N132, N133).
+
+**Later.** The edges now share one smp-to-pulse chain (pulse-copy-sigma), so this offset between two
+drawn copies no longer arises; the window f dummy inverter (N102, N103) and the two-stack smp NAND stay,
+so both triggers still load their windows alike.
