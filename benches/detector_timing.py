@@ -210,6 +210,8 @@ def steering(t, clk, sel, early_r, early_f, vdd, r_signs=R_SIGNS, f_signs=F_SIGN
         following = [e for e, k in zip(edges[i + 1:], kinds[i + 1:]) if k == kind]
         stop = following[0] if following else t[-1]
         start = edge + settle
+        if not following and start >= stop:
+            continue  # a decision at the run's very end: nothing left to judge
         if start >= stop:
             raise SimulationFailed("bbpd steering: decisions closer than the settling time")
         level = expected * vdd

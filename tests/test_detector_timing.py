@@ -107,3 +107,11 @@ def test_mismatch_copy_gives_every_device_its_own_shift():
     assert dt.mismatch_copy(netlist, "bbpd", 3, "s3") == text
     with pytest.raises(SimulationFailed):
         dt.mismatch_copy(netlist, "nokit", 3, "s3")
+
+
+def test_a_decision_at_the_very_end_is_not_judged():
+    t, clk, sel, er, ef = steering_wave()
+    keep = t <= 1e-9 + 5 * TREF + 0.5 * TREF + 0.1e-9
+    res = dt.steering(t[keep], clk[keep], sel[keep], er[keep], ef[keep], VDD)
+    assert res["events"] == 11
+    assert res["wrong"] == 0
