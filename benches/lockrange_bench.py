@@ -15,7 +15,7 @@ import ring_tuning  # noqa: E402
 from duty_bench import F_REF, RATIO, SimulationFailed, has_dual, note, say  # noqa: E402
 
 CURVE_PHASES = 12         # injection curve points over one output cycle
-CURVE_SPACING = 8         # output cycles between the curve's pulses, the least it allows
+CURVE_SPACING = RATIO     # output cycles between the curve's pulses: 8 gave a curve that never advances (ss)
 CURVE_PASSES = 1          # each pulse is read at the phase it met, so one pass gives a curve
 SETTLE_CYCLES = 2         # reference cycles after a frequency step before lock is judged
 JUDGE_CYCLES = 4          # reference cycles over which the phase must stay bounded
