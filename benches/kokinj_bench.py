@@ -41,12 +41,12 @@ def blocks(session):
 
 
 def loop(session, cycles=loop_run.RUN_CYCLES, dual=1):
-    result, rows = loop_run.run_loop(session, ratio=16, cycles_after_release=cycles, dual=dual)
+    result, rows = loop_run.run_loop(session, ratio=16, cycles_after_enable=cycles, dual=dual)
     with open(session.folder / LOOP_TABLE, "w", newline="") as stream:
         out = csv.writer(stream)
-        out.writerow(["ref_cycle", "freq_error_ppm", "phase_rad", "locked", "oe", "fine", "skew"])
-        for k, f, p, lk, oe, fine, skew in rows:
-            out.writerow([k, f"{f:.3f}", f"{p:.5f}", lk, oe, f"{fine:.1f}", f"{skew:.1f}"])
+        out.writerow(["ref_cycle", "freq_error_ppm", "phase_rad", "locked", "oe", "fine", "skew", "early_r", "early_f"])
+        for k, f, p, lk, oe, fine, skew, er, ef in rows:
+            out.writerow([k, f"{f:.3f}", f"{p:.5f}", lk, oe, f"{fine:.1f}", f"{skew:.1f}", er, ef])
     for key, value in result.items():
         say(key, value)
     note(f"per-cycle table: {session.folder / LOOP_TABLE}")
@@ -58,7 +58,7 @@ def main(argv=None):
     parser.add_argument("mode", choices=("blocks", "loop"))
     parser.add_argument("--corner", help="run from the command line at this corner (not under signoff)")
     parser.add_argument("--cycles", type=int, default=loop_run.RUN_CYCLES,
-                        help="loop: reference cycles after reset (a shorter run while designing)")
+                        help="loop: reference cycles after the EN write (a shorter run while designing)")
     parser.add_argument("--single-edge", action="store_true", help="loop: inject at rising edges only")
     args = parser.parse_args(argv)
     if args.corner:

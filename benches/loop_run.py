@@ -20,9 +20,11 @@ STATIC_DECK = ROOT / "benches" / "top_static.sp"
 TSTEP = 5e-12
 
 # Register-port timing: a write is presented half a reference cycle before the rclk edge
-# that takes it (rclk is the reference delayed by the pulse generator, about 0.1 ns).
+# that takes it (rclk is the reference delayed by the pulse generator, about 0.1 ns). A write
+# while rst_n is low is lost, and the logic releases its reset through two rclk flops: rst_n
+# rises half a cycle after the first reference edge and the first write is taken at edge 4.
 REF_DELAY = 1e-9          # the first reference rising edge
-WRITE_START_CYCLES = 2    # reset is held low from t = 0; writes start after this many cycles
+WRITE_START_CYCLES = 3    # rclk edges before the first write's (two synchroniser edges, one spare)
 
 WIDTH_CODE = 3            # pulse width code (about 50 ps at tt, 77 ps at ss, 34 ps at ff)
 TRIM_MID = 32             # trim at which the detector's alignment is measured
@@ -30,31 +32,35 @@ SKEW_MID = 128            # the skew code's middle
 KGAIN = 0                 # tracking gain k: the fastest setting, 2^-20 of frequency a cycle
 WINDOW = 64               # lock window W = 4 N at N = 16
 FREQ_WINDOW = 32          # reference cycles over which the output frequency is judged
-RUN_CYCLES = 100          # after reset: lock flag at about 93 (TRACK at 19, 8 blanking, W = 64)
+RUN_CYCLES = 34           # after the EN write: TRACK at 14; the lock flag (TRACK + 8 + W) does not fit
+ENABLE_TO_TRACK = 14      # rclk edges from the EN write to TRACK (doc/registers.md, Warm start)
 
 
 # ---- stimulus and waveforms -------------------------------------------------------------------
 
-def regport_stimulus(writes, release_cycle):
+def regport_stimulus(writes):
     """d_source lines: rst_n, reg_we, reg_addr[7:0], reg_wdata[15:0] (26 bits, MSB first).
 
-    writes: [(addr, data)], one a reference cycle while reset is low; rst_n rises at
-    release_cycle (a reference cycle count), after the last write."""
+    rst_n low from t = 0, released half a cycle after the first reference edge; then writes
+    [(addr, data)], one a reference cycle, the first taken at rclk edge WRITE_START_CYCLES + 1."""
     def vector(rst_n, we, addr, data):
         bits = [rst_n, we] + [(addr >> b) & 1 for b in range(7, -1, -1)] + [(data >> b) & 1 for b in range(15, -1, -1)]
         return " ".join(f"{bit}s" for bit in bits)
 
-    if release_cycle <= WRITE_START_CYCLES + len(writes):
-        raise ValueError("reset must be released after the last write")
     lines = ["* time rst_n reg_we reg_addr[7:0] reg_wdata[15:0]"]
     lines.append(f"0 {vector(0, 0, 0, 0)}")
+    lines.append(f"{REF_DELAY + T_REF / 2:.6e} {vector(1, 0, 0, 0)}")
     for n, (addr, data) in enumerate(writes):
         start = REF_DELAY + (WRITE_START_CYCLES + n) * T_REF + T_REF / 2
-        lines.append(f"{start:.6e} {vector(0, 1, addr, data)}")
+        lines.append(f"{start:.6e} {vector(1, 1, addr, data)}")
     end = REF_DELAY + (WRITE_START_CYCLES + len(writes)) * T_REF + T_REF / 2
-    lines.append(f"{end:.6e} {vector(0, 0, 0, 0)}")
-    lines.append(f"{REF_DELAY + release_cycle * T_REF + T_REF / 2:.6e} {vector(1, 0, 0, 0)}")
+    lines.append(f"{end:.6e} {vector(1, 0, 0, 0)}")
     return "\n".join(lines) + "\n"
+
+
+def enable_cycle(writes):
+    """The reference edge (counted from the first, 0) whose rclk takes the last write."""
+    return WRITE_START_CYCLES + len(writes)
 
 
 def edges(times, volts, level):
@@ -134,36 +140,50 @@ def warm_start_writes(entries, ratio, width, kgain, window, dual=0, skew=SKEW_MI
     """The register writes of a warm start (doc/registers.md, section Warm start).
 
     entries: {N: {"bank", "fine", "gain" (fraction per fine LSB), "trim", "step_up", "step_dn"
-    (fine LSBs, may be 0)}} measured by this bench."""
-    writes = [(0x00, 0x8000)]
+    (fine LSBs, may be 0)}} measured by this bench. After reset: WIDTH first (a width write clears
+    every entry's trim), the entries (a TRIM write sets its found bit, which reads back as bit 15;
+    a written bit 15 would be refused as out of field), DUAL and SKEW (a SKEW write sets its found
+    bit), the settings, then EN and WARM. A bank step of 0 and DUAL 0 are the reset values and
+    are not written, each write costing a reference cycle of the deck."""
+    writes = [(0x02, width)]
     for n, entry in sorted(entries.items()):
         gain = int(round(entry["gain"] * 2 ** 28))
         if not 1024 <= gain <= 65535:
             raise ValueError(f"fine gain {entry['gain']:.3g} of N = {n} does not fit the GAIN register")
+        if not 0 <= entry["trim"] <= 63:
+            raise ValueError(f"trim {entry['trim']} of N = {n} does not fit the TRIM field")
         base = 8 * n
-        writes += [(base + 0, entry["bank"]), (base + 1, entry["fine"]), (base + 2, gain), (base + 3, entry["trim"]),
-                   (base + 4, int(round(4 * entry.get("step_up", 0))) & 0xFFF),
-                   (base + 5, int(round(4 * entry.get("step_dn", 0))) & 0xFFF)]
-    writes += [(0x02, width), (0x03, kgain), (0x04, window), (0x12, dual), (0x13, skew), (0x01, ratio),
-               (0x00, 0x0003)]
+        writes += [(base + 0, entry["bank"]), (base + 1, entry["fine"]), (base + 2, gain), (base + 3, entry["trim"])]
+        for field, key in ((4, "step_up"), (5, "step_dn")):
+            step = int(round(4 * entry.get(key, 0)))
+            if not 0 <= step <= 4095:
+                raise ValueError(f"{key} {entry[key]} of N = {n} does not fit its field")
+            if step:
+                writes.append((base + field, step))
+    if dual:
+        if not 0 <= skew <= 255:
+            raise ValueError(f"skew {skew} does not fit the SKEW field")
+        writes += [(0x12, 1), (0x13, skew)]
+    writes += [(0x03, kgain), (0x04, window), (0x01, ratio), (0x00, 0x0003)]
     return writes
 
 
-def run_deck(session, writes, cycles_after_release, name="loop", params=None, minutes=80):
-    """benches/loop_top.sp: reset held through the writes, released, then cycles_after_release
-    reference cycles. Returns the deck's figures, the kept waveform and the times of interest."""
-    release = WRITE_START_CYCLES + len(writes) + 1
-    t_release = REF_DELAY + release * T_REF + T_REF / 2
-    tstop = t_release + cycles_after_release * T_REF
+def run_deck(session, writes, cycles_after_enable, name="loop", params=None, minutes=80):
+    """benches/loop_top.sp: reset, its release, the writes, then cycles_after_enable reference
+    cycles after the edge that takes the EN write. Returns the deck's figures, the kept waveform
+    and the times of interest."""
+    enable = enable_cycle(writes)
+    t_enable = REF_DELAY + enable * T_REF
+    tstop = t_enable + cycles_after_enable * T_REF
     twin = tstop - (FREQ_WINDOW + 1) * T_REF
-    (session.folder / "regport.txt").write_text(regport_stimulus(writes, release))
+    (session.folder / "regport.txt").write_text(regport_stimulus(writes))
     link_logic(session.folder)
     text = DECK.read_text() + "".join(f".param {k}={v}\n" for k, v in (params or {}).items())
     supplies = ("ref", "ring", "det", "div", "out")
     # ngspice cuts trtol from 7 to 1 where XSPICE A devices are present; kept, since at 7 this deck
     # stops at ff at the first reference edges (notes/failures/loop-bench-charge-tolerance.md)
     text += (".control\n"
-             f"tran {TSTEP:.1e} {tstop:.6e} {t_release - T_REF:.6e} {TSTEP:.1e} uic\n"
+             f"tran {TSTEP:.1e} {tstop:.6e} {max(t_enable - T_REF, 0):.6e} {TSTEP:.1e} uic\n"
              "rusage tranpoints\n"
              f"meas tran lock_flag find v(locked) at={tstop:.6e}\n"
              + "".join(f"meas tran i_{s} avg i(v{s}_sup) from={twin:.6e} to={tstop:.6e}\n" for s in supplies)
@@ -174,7 +194,7 @@ def run_deck(session, writes, cycles_after_release, name="loop", params=None, mi
              ".endc\n")
     figures = session.run(text, name=name, timeout_minutes=minutes)
     times, columns = ring_tuning._read_wave(session.folder / f"{name}_wave.txt", 9)
-    at = {"release_cycle": release, "t_release": t_release, "tstop": tstop, "twin": twin,
+    at = {"enable_cycle": enable, "t_enable": t_enable, "tstop": tstop, "twin": twin,
           "points": time_points(session, name)}
     return figures, times, columns, at
 
@@ -272,7 +292,7 @@ SKEW_STEP = 32             # skew codes stepped in the second part
 def measure_alignment(session, bank, fine, ratio, name="top_align"):
     """The ring injection-locked by the rising-edge pulses at fixed codes (no tracking), first at
     the middle trim and skew, then at trim + TRIM_STEP and skew + SKEW_STEP: the detector's main
-    tap (p3 - n3) crossing against each smp, rising-edge and falling-edge apart.
+    tap (p1 - n1) crossing against each smp, rising-edge and falling-edge apart.
 
     A larger trim delays the pulse against smp, and the locked ring with it: the rising-edge
     offset grows by the trim step. A larger skew delays the falling-edge smp: its offset shrinks
@@ -294,7 +314,7 @@ def measure_alignment(session, bank, fine, ratio, name="top_align"):
     text += (".control\n"
              f"tran {TSTEP:.1e} {tstop:.6e} {judged[0][0] - T_REF / 2:.6e} {TSTEP:.1e} uic\n"
              "rusage tranpoints\n"
-             "let vd = v(xtop.p3)-v(xtop.n3)\n"
+             "let vd = v(xtop.p1)-v(xtop.n1)\n"
              "let vq = v(xtop.p0)-v(xtop.n0)\n"
              f"wrdata {name}_wave.txt vd v(xtop.smp) v(xtop.rise) v(early_r) v(early_f) vq\n"
              ".endc\n")
@@ -410,7 +430,7 @@ def refine_codes(session, bank, ratio, period, step_lsb=128):
     return entry, points
 
 
-def run_loop(session, ratio=16, cycles_after_release=RUN_CYCLES, dual=1):
+def run_loop(session, ratio=16, cycles_after_enable=RUN_CYCLES, dual=1):
     """Warm start at ratio N from this run's own measurements (codes, trim and skew), then the
     loop for a number of reference cycles, with dual-edge injection when dual is 1. Returns the
     figures of the run and its per-cycle table."""
@@ -420,7 +440,7 @@ def run_loop(session, ratio=16, cycles_after_release=RUN_CYCLES, dual=1):
     trim, skew, residual_r, residual_f = preload_codes(align)
     entry["trim"] = trim
     writes = warm_start_writes({ratio: entry}, ratio, WIDTH_CODE, KGAIN, WINDOW, dual=dual, skew=skew)
-    figures, times, columns, at = run_deck(session, writes, cycles_after_release, name=f"loop_r{ratio}")
+    figures, times, columns, at = run_deck(session, writes, cycles_after_enable, name=f"loop_r{ratio}")
     vdd = session.corner.vdd
     clk, locked, oe, tap, early_r, early_f, fine, div_clk, skew_code = columns
     t_from = at["tstop"] - (FREQ_WINDOW + 1) * T_REF
@@ -435,7 +455,7 @@ def run_loop(session, ratio=16, cycles_after_release=RUN_CYCLES, dual=1):
     missing = [s for s in ("lock_flag",) + supplies if not math.isfinite(figures.get(s, math.nan))]
     if missing:
         raise SimulationFailed(f"loop_r{ratio}: no value for {', '.join(missing)}")
-    ref_edges = REF_DELAY + np.arange(at["release_cycle"], at["release_cycle"] + cycles_after_release + 1) * T_REF
+    ref_edges = REF_DELAY + np.arange(at["enable_cycle"], at["enable_cycle"] + cycles_after_enable + 1) * T_REF
     table = cycle_table(times, tap, ratio, ref_edges)
     flags = [(float(np.interp(e + T_REF / 2, times, locked)) > vdd / 2,
               float(np.interp(e + T_REF / 2, times, oe)) > vdd / 2,
@@ -447,8 +467,19 @@ def run_loop(session, ratio=16, cycles_after_release=RUN_CYCLES, dual=1):
     last = ref_edges[-FREQ_WINDOW - 1:-1] + 0.9 * T_REF
     share_r = float(np.mean(np.interp(last, times, early_r) > vdd / 2))
     share_f = float(np.mean(np.interp(last, times, early_f) > vdd / 2))
+    decided = ref_edges[:-1] + 0.9 * T_REF
+    per_cycle_r = (np.interp(decided, times, early_r) > vdd / 2).astype(int)
+    per_cycle_f = (np.interp(decided, times, early_f) > vdd / 2).astype(int)
+    # a run too short for the judged cycles to lie in TRACK also gets its error over TRACK alone
+    track_cycles = cycles_after_enable - ENABLE_TO_TRACK - 1
+    ppm_track = math.nan
+    if track_cycles >= 2:
+        ppm_track, _ = frequency_error_ppm(times, tap, 0.0, ratio, at["t_enable"] + ENABLE_TO_TRACK * T_REF, track_cycles)
     result = {
         f"freq_error_r{ratio}_ppm": abs(ppm),
+        f"judged_from_cycle_r{ratio}": cycles_after_enable - FREQ_WINDOW,
+        f"freq_error_track_r{ratio}_ppm": abs(ppm_track),
+        f"track_cycles_r{ratio}": track_cycles,
         f"lock_r{ratio}": 1 if figures["lock_flag"] > vdd / 2 else 0,
         f"lock_cycle_r{ratio}": lock_at,
         f"edges_counted_r{ratio}": len(counted),
@@ -461,9 +492,12 @@ def run_loop(session, ratio=16, cycles_after_release=RUN_CYCLES, dual=1):
         f"trim_r{ratio}": trim, f"skew_r{ratio}": skew,
         f"trim_residual_r{ratio}_ps": residual_r, f"skew_residual_r{ratio}_ps": residual_f,
         f"trim_step_r{ratio}_ps": align["trim_step_ps"], f"skew_step_r{ratio}_ps": align["skew_step_ps"],
+        f"align_dt_r_r{ratio}_ps": align["dt_r_ps"], f"align_dt_f_r{ratio}_ps": align["dt_f_ps"],
+        f"align_early_r_r{ratio}": float(np.mean(align["early_r"])) if align["early_r"] else math.nan,
+        f"align_early_f_r{ratio}": float(np.mean(align["early_f"])) if align["early_f"] else math.nan,
         f"fine_end_r{ratio}": flags[-1][2],
         f"skew_end_r{ratio}": flags[-1][3],
-        "sim_ref_cycles": at["release_cycle"] + cycles_after_release,
+        "sim_ref_cycles": at["enable_cycle"] + cycles_after_enable,
         "sim_points": at["points"],
         "calibration_points": points,
         "ring_fmax_ghz": ends["fmax_hz"] / 1e9,
@@ -472,5 +506,6 @@ def run_loop(session, ratio=16, cycles_after_release=RUN_CYCLES, dual=1):
     if ratio == 16:
         result["power_mw"] = -sum(figures[s] for s in supplies) * vdd * 1e3
         result |= {f"power_{s[2:]}_mw": -figures[s] * vdd * 1e3 for s in supplies}
-    rows = [(k, f, p, int(lk), int(o), fc, sk) for (k, f, p), (lk, o, fc, sk) in zip(table, flags)]
+    rows = [(k, f, p, int(lk), int(o), fc, sk, int(er), int(ef))
+            for (k, f, p), (lk, o, fc, sk), er, ef in zip(table, flags, per_cycle_r, per_cycle_f)]
     return result, rows

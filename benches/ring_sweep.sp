@@ -16,20 +16,74 @@ Xring p0 p1 p2 p3 n0 n1 n2 n3 bank6 bank5 bank4 bank3 bank2 bank1 bank0
 * the injection device, gate low: its drain capacitance is part of stage 0's load in the product
 Xinj p0 n0 g 0 inj
 Vg g 0 0
-* the ring's other loads in the product (blocks/kokinj.spice): the detector's two latches on p1/n1 and
-* p3/n3 (clock low: precharged, as for all but a few tens of ps of each reference cycle), the divider
-* counting at N = 16 from p2, and the output buffer on p2/n2 driving its 20 fF load
-Xbbpd clk_d p1 n1 p3 n3 early_d vdd_taps 0 bbpd
+* the ring's other loads in the product (blocks/kokinj.spice): the detector's main latch on p1/n1 and
+* its quadrature latch on p3/n3 (clock low: precharged, as for all but a few tens of ps of each reference
+* cycle), the divider counting at N = 16 from p2, the output buffer on p2/n2 driving its 20 fF load, and
+* the dummy gates that give every ring node the same gate load
+Xbbpd clk_d sel_d p1 n1 p3 n3 early_r_d early_f_d vdd_taps 0 bbpd
 Vclk_d clk_d 0 0
+Vsel_d sel_d 0 0
 Xdiv p2 n16_4 0 0 0 0 div_out vdd_taps 0 div
 Vn16 n16_4 0 {vdd}
 Xoutbuf p2 n2 vdd_taps clk_out vdd_taps 0 outbuf
+* detector input device (12 fins nmos_slvt); drain on a stub
+Ndb_p0_n dbp0 p0 0 0 nmos_slvt l=20n nfin=12
+Ndb_n0_n dbn0 n0 0 0 nmos_slvt l=20n nfin=12
+Ndb_p2_n dbp2 p2 0 0 nmos_slvt l=20n nfin=12
+Ndb_n2_n dbn2 n2 0 0 nmos_slvt l=20n nfin=12
+* divider clock inverter (3 + 3 fins lvt); output to a stub
+Ndd_p0_p ddp0 p0 vdd_taps vdd_taps pmos_lvt l=20n nfin=3
+Ndd_p0_n ddp0 p0 0 0 nmos_lvt l=20n nfin=3
+Ndd_p1_p ddp1 p1 vdd_taps vdd_taps pmos_lvt l=20n nfin=3
+Ndd_p1_n ddp1 p1 0 0 nmos_lvt l=20n nfin=3
+Ndd_p3_p ddp3 p3 vdd_taps vdd_taps pmos_lvt l=20n nfin=3
+Ndd_p3_n ddp3 p3 0 0 nmos_lvt l=20n nfin=3
+Ndd_n0_p ddn0 n0 vdd_taps vdd_taps pmos_lvt l=20n nfin=3
+Ndd_n0_n ddn0 n0 0 0 nmos_lvt l=20n nfin=3
+Ndd_n1_p ddn1 n1 vdd_taps vdd_taps pmos_lvt l=20n nfin=3
+Ndd_n1_n ddn1 n1 0 0 nmos_lvt l=20n nfin=3
+Ndd_n2_p ddn2 n2 vdd_taps vdd_taps pmos_lvt l=20n nfin=3
+Ndd_n2_n ddn2 n2 0 0 nmos_lvt l=20n nfin=3
+Ndd_n3_p ddn3 n3 vdd_taps vdd_taps pmos_lvt l=20n nfin=3
+Ndd_n3_n ddn3 n3 0 0 nmos_lvt l=20n nfin=3
+* output buffer input inverter (2 + 2 fins lvt); output to a stub
+Ndo_p0_p dop0 p0 vdd_taps vdd_taps pmos_lvt l=20n nfin=2
+Ndo_p0_n dop0 p0 0 0 nmos_lvt l=20n nfin=2
+Ndo_p1_p dop1 p1 vdd_taps vdd_taps pmos_lvt l=20n nfin=2
+Ndo_p1_n dop1 p1 0 0 nmos_lvt l=20n nfin=2
+Ndo_p3_p dop3 p3 vdd_taps vdd_taps pmos_lvt l=20n nfin=2
+Ndo_p3_n dop3 p3 0 0 nmos_lvt l=20n nfin=2
+Ndo_n0_p don0 n0 vdd_taps vdd_taps pmos_lvt l=20n nfin=2
+Ndo_n0_n don0 n0 0 0 nmos_lvt l=20n nfin=2
+Ndo_n1_p don1 n1 vdd_taps vdd_taps pmos_lvt l=20n nfin=2
+Ndo_n1_n don1 n1 0 0 nmos_lvt l=20n nfin=2
+Ndo_n3_p don3 n3 vdd_taps vdd_taps pmos_lvt l=20n nfin=2
+Ndo_n3_n don3 n3 0 0 nmos_lvt l=20n nfin=2
 * their own supply, so that the ring's power (i(Vdd)) is the ring's and its bias's alone
 Vtaps vdd_taps 0 {vdd}
 Cload clk_out 0 {20f*cap_scale}
 Cw_out clk_out 0 {1f*cap_scale*wire_scale}
 Cw_div div_out 0 {1f*cap_scale*wire_scale}
-Cw_early early_d 0 {1f*cap_scale*wire_scale}
+Cw_early_r early_r_d 0 {1f*cap_scale*wire_scale}
+Cw_early_f early_f_d 0 {1f*cap_scale*wire_scale}
+* the stubs' local wire
+Cw_dbp0 dbp0 0 {0.15f*cap_scale*wire_scale}
+Cw_dbn0 dbn0 0 {0.15f*cap_scale*wire_scale}
+Cw_dbp2 dbp2 0 {0.15f*cap_scale*wire_scale}
+Cw_dbn2 dbn2 0 {0.15f*cap_scale*wire_scale}
+Cw_ddp0 ddp0 0 {0.15f*cap_scale*wire_scale}
+Cw_ddp1 ddp1 0 {0.15f*cap_scale*wire_scale}
+Cw_ddp3 ddp3 0 {0.15f*cap_scale*wire_scale}
+Cw_ddn0 ddn0 0 {0.15f*cap_scale*wire_scale}
+Cw_ddn1 ddn1 0 {0.15f*cap_scale*wire_scale}
+Cw_ddn2 ddn2 0 {0.15f*cap_scale*wire_scale}
+Cw_ddn3 ddn3 0 {0.15f*cap_scale*wire_scale}
+Cw_dop0 dop0 0 {0.15f*cap_scale*wire_scale}
+Cw_dop1 dop1 0 {0.15f*cap_scale*wire_scale}
+Cw_dop3 dop3 0 {0.15f*cap_scale*wire_scale}
+Cw_don0 don0 0 {0.15f*cap_scale*wire_scale}
+Cw_don1 don1 0 {0.15f*cap_scale*wire_scale}
+Cw_don3 don3 0 {0.15f*cap_scale*wire_scale}
 
 * start: one side of stage 0 low, vring near its working value (the header settles it before the first code)
 .ic v(p0)=0 v(n0)={0.9*vdd} v(vring)={0.88*vdd}

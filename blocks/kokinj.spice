@@ -5,10 +5,11 @@
 + ndiv4 ndiv3 ndiv2 ndiv1 ndiv0 inj_en dual w2 w1 w0 trim5 trim4 trim3 trim2 trim1 trim0
 + skew7 skew6 skew5 skew4 skew3 skew2 skew1 skew0 oe bias_en
 + vdd_ref vdd_ring vdd_det vdd_div vdd_out vss
-* TAPS: p0/n0 injection, p3/n3 the detector's main latch (one stage before the injected stage, so
-* its crossing at the neutral point comes before the pulse), p1/n1 its quadrature latch, p2/n2 the
+* TAPS: p0/n0 injection, p1/n1 the detector's main latch, p3/n3 its quadrature latch, p2/n2 the
 * output buffer and the divider (p2). Each block has its own supply port, so a bench measures its
-* power apart.
+* power apart. At 4 GHz p1 crosses 3T/8 before the pulse centre, where the pulse generator's smp
+* lands at mid trim; p3, one stage before the injected stage, crossed 60 ps after smp, beyond the
+* trim's reach (notes/failures/top-detector-tap.md).
 xrefbuf  ref_in refb vdd_ref vss refbuf
 xpulse   refb w2 w1 w0 trim5 trim4 trim3 trim2 trim1 trim0
 +        skew7 skew6 skew5 skew4 skew3 skew2 skew1 skew0 dual inj_en pulse smp rise rclk vdd_ref vss pulsegen
@@ -16,9 +17,9 @@ xinj     p0 n0 pulse vss inj
 xbias    bias_en vdd_ring vring vss bias
 xring    p0 p1 p2 p3 n0 n1 n2 n3 bank6 bank5 bank4 bank3 bank2 bank1 bank0
 +        fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vring vss ring
-* quadrature pair as (n1, p1): p1 leads p3 by a quarter cycle, so n1 is the lagging tap the
-* detector's polarity needs; rise steers each decision to early_r or early_f
-xbbpd    smp rise p3 n3 n1 p1 early_r early_f vdd_det vss bbpd
+* quadrature pair p3/n3: two stages (a quarter cycle) after p1, the lagging tap the detector's
+* polarity needs; rise steers each decision to early_r or early_f
+xbbpd    smp rise p1 n1 p3 n3 early_r early_f vdd_det vss bbpd
 xdiv     p2 ndiv4 ndiv3 ndiv2 ndiv1 ndiv0 div_clk vdd_div vss div
 xoutbuf  p2 n2 oe clk_out vdd_out vss outbuf
 

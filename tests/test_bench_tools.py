@@ -73,45 +73,62 @@ def test_the_development_netlist_turns_device_lines_into_osdi_instances(tmp_path
 
 # ---- the loop bench's stimulus and measures ---------------------------------------------------
 
-def test_the_register_port_stimulus_writes_one_word_a_cycle_then_releases_reset():
-    writes = [(0x00, 0x8000), (0x80, 19), (0x01, 16)]
-    lines = loop_run.regport_stimulus(writes, release_cycle=6).strip().split("\n")[1:]
+def test_the_register_port_stimulus_releases_reset_then_writes_one_word_a_cycle():
+    writes = [(0x02, 3), (0x80, 19), (0x00, 0x0003)]
+    lines = loop_run.regport_stimulus(writes).strip().split("\n")[1:]
     states = [line.split() for line in lines]
     assert all(len(state) == 1 + 26 for state in states)
-    # the writes: reg_we high, address and data most significant bit first
-    addr_bits = "".join(bit[0] for bit in states[2][3:11])
-    data_bits = "".join(bit[0] for bit in states[2][11:27])
-    assert states[2][2] == "1s" and int(addr_bits, 2) == 0x80 and int(data_bits, 2) == 19
-    # reset stays low through every write and rises last
-    assert [state[1] for state in states[:-1]] == ["0s"] * (len(states) - 1)
-    assert states[-1][1] == "1s"
     times = [float(state[0]) for state in states]
     assert times == sorted(times)
+    # reset low at t = 0 and released before every write (a write in reset is lost)
+    assert states[0][1] == "0s" and all(state[1] == "1s" for state in states[1:])
+    strobes = [(t, state) for t, state in zip(times, states) if state[2] == "1s"]
+    assert len(strobes) == 3 and strobes[0][0] > times[1]
+    # one write a reference cycle, address and data most significant bit first
+    assert [b - a for (a, _), (b, _) in zip(strobes, strobes[1:])] == pytest.approx([loop_run.T_REF] * 2)
+    addr_bits = "".join(bit[0] for bit in strobes[1][1][3:11])
+    data_bits = "".join(bit[0] for bit in strobes[1][1][11:27])
+    assert int(addr_bits, 2) == 0x80 and int(data_bits, 2) == 19
+    # the first write leaves two synchroniser edges after the release; the EN edge is the last write's
+    first_edge = (strobes[0][0] + loop_run.T_REF / 2 - loop_run.REF_DELAY) / loop_run.T_REF
+    release_edge = (times[1] + loop_run.T_REF / 2 - loop_run.REF_DELAY) / loop_run.T_REF
+    assert first_edge - release_edge >= 2
+    last_edge = (strobes[-1][0] + loop_run.T_REF / 2 - loop_run.REF_DELAY) / loop_run.T_REF
+    assert last_edge == pytest.approx(loop_run.enable_cycle(writes))
+    assert states[-1][2] == "0s"
 
 
-def test_reset_may_not_be_released_before_the_last_write():
-    with pytest.raises(ValueError):
-        loop_run.regport_stimulus([(0, 0x8000)] * 4, release_cycle=3)
-
-
-def test_the_warm_start_follows_the_register_map():
+def test_the_warm_start_writes_width_first_then_the_entry_and_enables_last():
     entry = {"bank": 19, "fine": 417, "gain": 4.0e-5, "trim": 3}
     writes = loop_run.warm_start_writes({16: entry}, 16, 3, 0, 64)
-    assert writes[0] == (0x00, 0x8000)
-    table = dict(writes[1:7])
-    assert table[0x80] == 19 and table[0x81] == 417 and table[0x83] == 3
-    assert table[0x82] == round(4.0e-5 * 2 ** 28)
+    assert writes[0] == (0x02, 3)
+    assert writes[1:5] == [(0x80, 19), (0x81, 417), (0x82, round(4.0e-5 * 2 ** 28)), (0x83, 3)]
     assert writes[-2:] == [(0x01, 16), (0x00, 0x0003)]
+    assert dict(writes)[0x03] == 0 and dict(writes)[0x04] == 64
+    # single-edge: DUAL stays at its reset value 0; no INIT write, no found bit written
+    assert 0x12 not in dict(writes) and 0x13 not in dict(writes)
+    assert all(data < 0x8000 for _, data in writes)
 
 
-def test_the_warm_start_writes_dual_edge_mode_and_skew_before_enabling():
+def test_the_warm_start_writes_bank_steps_only_when_present():
+    entry = {"bank": 19, "fine": 417, "gain": 4.0e-5, "trim": 3, "step_up": 451.25, "step_dn": 0}
+    writes = dict(loop_run.warm_start_writes({16: entry}, 16, 3, 0, 64))
+    assert writes[0x84] == 1805 and 0x85 not in writes
+
+
+def test_the_warm_start_writes_dual_edge_mode_and_skew_after_the_entry_and_before_enabling():
     entry = {"bank": 19, "fine": 417, "gain": 4.0e-5, "trim": 40}
     writes = loop_run.warm_start_writes({16: entry}, 16, 3, 0, 64, dual=1, skew=141)
     order = [addr for addr, _ in writes]
     assert dict(writes)[0x12] == 1 and dict(writes)[0x13] == 141 and dict(writes)[0x83] == 40
-    assert order.index(0x12) < order.index(0x00, 1) and order.index(0x13) < order.index(0x00, 1)
-    single = loop_run.warm_start_writes({16: entry}, 16, 3, 0, 64)
-    assert dict(single)[0x12] == 0 and dict(single)[0x13] == loop_run.SKEW_MID
+    assert order.index(0x02) < order.index(0x83) < order.index(0x12) < order.index(0x13) < order.index(0x00)
+
+
+@pytest.mark.parametrize("bad", [{"trim": 64}, {"trim": -1}, {"skew": 256}])
+def test_a_trim_or_skew_outside_its_field_is_refused(bad):
+    entry = {"bank": 19, "fine": 417, "gain": 4.0e-5, "trim": bad.get("trim", 40)}
+    with pytest.raises(ValueError):
+        loop_run.warm_start_writes({16: entry}, 16, 3, 0, 64, dual=1, skew=bad.get("skew", 128))
 
 
 def test_preload_codes_cancel_each_edge_offset_with_the_interface_senses():

@@ -114,11 +114,15 @@ def test_the_transistor_deck_stays_within_its_device_budget(netlists):
 RING_NODES = ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3")
 
 
-def gate_loads(netlists):
-    """Per ring node of the whole deck: the (model, fins) of every device gate on it, through the
-    cells that blocks/kokinj.spice instantiates on the ring and its own dummy devices."""
+def top_deck():
+    return re.search(r"(?ims)^\.subckt\s+kokinj\b.*?^\.ends", (ROOT / "blocks" / "kokinj.spice").read_text())[0]
+
+
+def gate_loads(netlists, deck=None):
+    """Per ring node of a deck (the whole deck unless given): the (model, fins) of every device gate
+    on it, through the cells that it instantiates on the ring and its own dummy devices."""
     cells = {name: block for blocks in netlists.values() for name, block in blocks.items()}
-    top = re.search(r"(?ims)^\.subckt\s+kokinj\b.*?^\.ends", (ROOT / "blocks" / "kokinj.spice").read_text())[0]
+    top = top_deck() if deck is None else deck
     loads = {node: [] for node in RING_NODES}
     for line in subckt_lines(top):
         words = [word for word in line.split() if "=" not in word]
@@ -139,7 +143,7 @@ def gate_loads(netlists):
 
 def test_every_ring_node_carries_the_same_gate_load(netlists):
     loads = gate_loads(netlists)
-    assert loads["p3"] and loads["p2"], "the detector and the divider sit on p3 and p2"
+    assert loads["p1"] and loads["p3"] and loads["p2"], "the detector sits on p1 and p3, the divider on p2"
     for node in RING_NODES:
         assert loads[node] == loads["p0"], f"{node}: {loads[node]} against p0: {loads['p0']}"
 
@@ -152,3 +156,16 @@ def test_the_gate_load_check_sees_a_missing_dummy(netlists, monkeypatch):
                         if self.name == "kokinj.spice" else real(self, *a, **k))
     loads = gate_loads(netlists)
     assert loads["n3"] != loads["p0"]
+
+
+def test_the_detector_main_latch_taps_p1_and_its_quadrature_p3():
+    line = next(line for line in subckt_lines(top_deck()) if line.split()[-1].lower() == "bbpd")
+    # clk sel inp inn qp qn early_r early_f vdd vss
+    assert line.split()[1:7] == ["smp", "rise", "p1", "n1", "p3", "n3"]
+
+
+def test_the_ring_tuning_deck_loads_the_ring_as_the_whole_deck(netlists):
+    sweep = gate_loads(netlists, (ROOT / "benches" / "ring_sweep.sp").read_text())
+    top = gate_loads(netlists)
+    for node in RING_NODES:
+        assert sweep[node] == top[node], f"{node}: {sweep[node]} in the tuning deck against {top[node]}"
