@@ -1,5 +1,7 @@
 import copy
+import json
 import math
+import os
 
 import cocotb
 
@@ -800,3 +802,29 @@ async def unreachable_ratio(dut):
     assert not any(x.oe or x.locked for x in hist), "oe or lock with an unreachable ratio"
     assert env.trace[-1].state == HALT and not env.trace[-1].bias_en
     assert await env.read(STATUS) & 0x7 == HALT
+
+
+# TABLE FOR THE MODEL
+@cocotb.test()
+async def band_search_table(dut):
+    """Cold start at 49 % reference duty in dual-edge mode on the block data of the bench's corner;
+    writes the table that the band, trim and skew searches stored to $KOKINJ_TABLE_OUT, in the
+    model's code-table form. Not a case of the logic bench: the blocks bench runs it."""
+    out = os.environ.get("KOKINJ_TABLE_OUT")
+    assert out, "no $KOKINJ_TABLE_OUT"
+    env = Env(dut, seed=1, duty_pct=49.0)
+    await env.start()
+    await cold_start(env, 16)
+    entries = {}
+    for n in RATIOS:
+        e = await env.read_entry(n)
+        assert e["trim_found"], f"no trim found at ratio {n}"
+        entries[str(n)] = {k: e[k] for k in ("bank", "fine", "gain", "step_up", "step_dn", "trim")}
+    skew = await env.read(SKEW)
+    assert skew & FOUND, "no skew found"
+    worst = await landing_report(env, RATIOS)
+    table = {"source": "RTL band, trim and skew search (cocotb, model ring)", "entries": entries,
+             "skew": skew & 0xFF, "kgain": 0, "landing_worst_pct": 100 * worst}
+    with open(out, "w") as stream:
+        json.dump(table, stream, indent=1)
+

@@ -1,4 +1,5 @@
 import math
+import os
 import sys
 from collections import deque, namedtuple
 from pathlib import Path
@@ -14,7 +15,8 @@ if str(ROOT) not in sys.path:
 from model import block_data  # noqa: E402
 from model.loop import RingStep  # noqa: E402
 
-BLOCK_DATA = ROOT / "tests" / "cases" / "model_block_data_example.json"
+# the corner's block data when a bench gives it, else the made-up example
+BLOCK_DATA = Path(os.environ.get("KOKINJ_BLOCK_DATA") or ROOT / "tests" / "cases" / "model_block_data_example.json")
 T_REF_PS = 4000
 DIV_HIGH_PS = 600
 

@@ -47,29 +47,29 @@ def _runner():
     return get_runner("icarus")
 
 
-def build(always=True):
+def build(always=True, build_dir=BUILD):
     """Compile the RTL (or, with always False, take the compiled one); raises on a failed
     compile."""
     runner = _runner()
     sources = sorted((ROOT / "rtl").glob("*.sv"))
     if not sources:
         raise RuntimeError("no RTL in rtl/")
-    BUILD.mkdir(parents=True, exist_ok=True)
+    build_dir.mkdir(parents=True, exist_ok=True)
     with contextlib.redirect_stdout(io.StringIO()):
-        runner.build(sources=sources, hdl_toplevel="kokinj_logic", build_dir=BUILD,
-                     build_args=["-Wall"], always=always, log_file=BUILD / "build.log")
-    if not (BUILD / "sim.vvp").is_file():
-        raise RuntimeError("Icarus wrote no build/logic/sim.vvp")
+        runner.build(sources=sources, hdl_toplevel="kokinj_logic", build_dir=build_dir,
+                     build_args=["-Wall"], always=always, log_file=build_dir / "build.log")
+    if not (build_dir / "sim.vvp").is_file():
+        raise RuntimeError(f"Icarus wrote no {build_dir / 'sim.vvp'}")
     return runner
 
 
-def run_case(runner, name):
+def run_case(runner, name, build_dir=BUILD):
     """Run one case; returns (passed, detail). A case whose simulation ends without a result
     counts as failed."""
     if runner is None:
-        runner = build(always=False)
-    results = BUILD / f"results_{name}.xml"
-    log = BUILD / f"{name}.log"
+        runner = build(always=False, build_dir=build_dir)
+    results = build_dir / f"results_{name}.xml"
+    log = build_dir / f"{name}.log"
     for p in (results,):
         if p.exists():
             p.unlink()
@@ -77,7 +77,7 @@ def run_case(runner, name):
     try:
         with contextlib.redirect_stdout(io.StringIO()):
             runner.test(test_module="logic_cases", hdl_toplevel="kokinj_logic",
-                        testcase=name, seed=SEED, build_dir=BUILD, test_dir=BUILD,
+                        testcase=name, seed=SEED, build_dir=build_dir, test_dir=build_dir,
                         results_xml=str(results), log_file=log)
     except BaseException as exc:          # a crashed simulator is a failed case
         return False, f"simulator: {exc!r}"
