@@ -208,3 +208,13 @@ exist yet, and the open part is listed in signoff/pending.
      - Sizing from the measured step cost; D1's shared chain removes about 35 devices.
      - Loop bench prints sim_points and its run time per corner.
      - open
+   * - D7
+     - At the injection's neutral point the tap one stage before the injected one (p3) crosses
+       inside the pulse (17 ps after its start at tt, 54 ps at ss), later than any trim code can
+       put smp; the transistor sign test read late for a ring 0.3 % fast.
+     - high
+     - Main latch on p1/n1, whose earlier crossing comes about 46 ps before the pulse at ratio
+       16; at ratio 8 that crossing is 140 ps early, so a tap chosen per ratio (p3 below about
+       ratio 11) is still needed.
+     - Loop bench alignment deck at tt (p1); transistor sign test per ratio and corner (open).
+     - partly built
