@@ -11,3 +11,7 @@ the centring ramp's off dummy switch) have almost no DC path, which is the likel
 **Fix.** The benches ramp their supplies up from 0 V in 50 ps and start the transient from there
 (`uic`); the first measured edge comes 2 ns later, when every ramp and window has settled. The decks
 now run at every corner.
+
+**Later.** With the shared smp-to-pulse chain (one lead ramp, one set of trim and w caps) every deck
+of benches/pulse_timing.py (width, trim, skew with its dither cases, enable) runs at ff from the same
+supply ramp; run `python benches/pulse_timing.py --corner ff --seeds 0 --jobs 2`.
