@@ -20,3 +20,12 @@ trim (0) leaves 35.5 ps: the detector cannot be centred and the loop bench stops
 smp, 40 ps earlier against the ring at 49 % duty, is reached by the skew (code 65, 0.0 ps left).
 Figures: `build/dev/loop/bench-tt-30-d1/top_align_r16` (12 reference cycles, 31390 points, 16.5
 minutes of one core on a loaded machine).
+
+**Closed.** The main latch moved to p1/n1 (notes/failures/top-detector-tap.md). With the pulse
+generator of one shared smp-to-pulse chain, the alignment deck at tt (bank 19, fine 373) reads
+p1 crossing 0.5 ps before the rising-edge smp and 42.4 ps after the falling-edge one at the
+middle codes, 0.70 ps a trim code and 0.62 ps a skew code; the preload is trim 33 and skew 199
+(residuals 0.2 and under 0.6 ps). Every decision at the middle codes has the sense of its
+offset: the rising-edge crossing before smp gives early_r = 1, the falling-edge one after smp
+gives early_f = 0. Figures: `python3 benches/kokinj_bench.py loop --corner tt --cycles 34`,
+`build/dev/bench-loop-tt-34/top_align_r16` (12 reference cycles, 11 minutes of one core).
