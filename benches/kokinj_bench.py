@@ -9,6 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import loop_run  # noqa: E402
+import pulse_timing  # noqa: E402
 import ring_tuning  # noqa: E402
 from simulate import ROOT, Corner, Session, SimulationFailed  # noqa: E402
 
@@ -40,6 +41,23 @@ def blocks(session):
     return 0
 
 
+PULSE_SEEDS = 16
+PULSE_FIGURES = ("trim_step_max_r_ps", "trim_step_max_f_ps", "trim_range_r_ps", "trim_monotonic_r", "trim_monotonic_f",
+                 "match_centre_ps", "skew_below_ps", "skew_above_ps", "skew_step_max_ps", "skew_dither_step_127_ps",
+                 "skew_monotonic", "interval_mid_ps", "mismatch_interval_sigma_ps", "mismatch_match_sigma_ps",
+                 "rise_setup_min_ps", "rise_hold_min_ps", "rclk_after_pulse_min_ps", "pulse_peak_off_mv", "power_uw")
+
+
+def pulse(session):
+    figures = pulse_timing.measure_pulse_timing(session, seeds=range(PULSE_SEEDS), jobs=2)
+    for name in PULSE_FIGURES:
+        say(name, figures[name])
+    say("width_w3_r_ps", figures["width_r_ps"][pulse_timing.DEFAULT_W])
+    say("mismatch_match_3sigma_ps", 3 * figures["mismatch_match_sigma_ps"])
+    say("mismatch_seeds", figures["mismatch_seeds"])
+    return 0
+
+
 def loop(session, cycles=loop_run.RUN_CYCLES, dual=1):
     result, rows = loop_run.run_loop(session, ratio=16, cycles_after_enable=cycles, dual=dual)
     with open(session.folder / LOOP_TABLE, "w", newline="") as stream:
@@ -54,8 +72,8 @@ def loop(session, cycles=loop_run.RUN_CYCLES, dual=1):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="kokinj's command benches: blocks or loop, at one corner")
-    parser.add_argument("mode", choices=("blocks", "loop"))
+    parser = argparse.ArgumentParser(description="kokinj's command benches: blocks, loop or pulse, at one corner")
+    parser.add_argument("mode", choices=("blocks", "loop", "pulse"))
     parser.add_argument("--corner", help="run from the command line at this corner (not under signoff)")
     parser.add_argument("--cycles", type=int, default=loop_run.RUN_CYCLES,
                         help="loop: reference cycles after the EN write (a shorter run while designing)")
@@ -73,7 +91,12 @@ def main(argv=None):
     note(f"kokinj {args.mode} bench at corner {session.corner.name}, work folder {session.folder}")
     started = time.time()
     try:
-        status = blocks(session) if args.mode == "blocks" else loop(session, args.cycles, 0 if args.single_edge else 1)
+        if args.mode == "blocks":
+            status = blocks(session)
+        elif args.mode == "pulse":
+            status = pulse(session)
+        else:
+            status = loop(session, args.cycles, 0 if args.single_edge else 1)
     except (SimulationFailed, FileNotFoundError, ValueError) as error:
         print(f"Error: {args.mode} bench stopped: {error}", file=sys.stderr)
         return 1

@@ -80,6 +80,7 @@ def searched_table(folder, data_path):
     (cocotb case band_search_table). A simulator that stops raises; a search that fails returns None with
     the reason."""
     import logic_sim
+    folder = Path(folder).resolve()
     out = folder / "table_rtl.json"
     build = folder / "logic"
     os.environ["KOKINJ_BLOCK_DATA"] = str(data_path)
