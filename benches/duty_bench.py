@@ -265,13 +265,9 @@ def free_run(session, codes, periods, *, settle, cycles, name, params=None):
                 params=params, name=name)
     t, (vd,) = read_wave(session.folder / f"{name}_wave.txt", 1)
     xs = ring_tuning.crossings(t, vd)
-    out = []
-    for start, code, p, hold in zip(starts, codes, periods, holds):
-        m = xs[(xs > start + settle * p) & (xs < start + hold)]
-        if len(m) < cycles + 1:
-            raise SimulationFailed(f"{name}: code {code} gave {len(m)} crossings, {cycles + 1} needed")
-        out.append(cycles / (m[cycles] - m[0]))
-    return out
+    stops = [start + hold for start, hold in zip(starts, holds)]
+    windows = ring_tuning.code_windows(xs, starts, codes, periods, stops, settle, cycles, name)
+    return [cycles / (b - a) for a, b in windows]
 
 
 def find_codes(session, f_hz, params=None, workers=2):

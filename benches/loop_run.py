@@ -241,13 +241,9 @@ def measure_loaded_frequency(session, codes, periods, ratio, *, cycles, settle_c
     session.run(text, name=name)
     time, (vd,) = ring_tuning._read_wave(session.folder / f"{name}_wave.txt", 1)
     xs = ring_tuning.crossings(time, vd)
-    out = []
-    for start, code, p, hold in zip(starts, codes, periods, holds):
-        m = xs[(xs > start + settle_cycles * p) & (xs < start + hold)]
-        if len(m) < cycles + 1:
-            raise SimulationFailed(f"{name}: code {code} gave {len(m)} crossings; the ring stopped or is too slow")
-        out.append(cycles / (m[cycles] - m[0]))
-    return out, time_points(session, name)
+    stops = [start + hold for start, hold in zip(starts, holds)]
+    windows = ring_tuning.code_windows(xs, starts, codes, periods, stops, settle_cycles, cycles, name)
+    return [cycles / (b - a) for a, b in windows], time_points(session, name)
 
 
 def stepped_sources(before, after, t_step):

@@ -33,6 +33,19 @@ def crossings(t, v):
     return out
 
 
+def code_windows(xs, starts, codes, periods, stops, settle, cycles, name):
+    """Per code stepped in one transient: the first and the cycles-th crossing from settle periods
+    after its start, before its stop. Raises where the ring gave too few."""
+    out = []
+    for start, code, p, stop in zip(starts, codes, periods, stops):
+        m = xs[(xs > start + settle * p) & (xs < stop)]
+        if len(m) < cycles + 1:
+            raise SimulationFailed(f"{name}: code {code} gave {len(m)} crossings, {cycles + 1} needed "
+                                   f"(ring stopped or far slower than expected)")
+        out.append((m[0], m[cycles]))
+    return out
+
+
 def _read_wave(path, columns):
     """wrdata output: (time, value) pairs per vector; returns time and the value columns."""
     data = np.loadtxt(path)
@@ -94,13 +107,9 @@ def run_codes(session, codes, periods, *, settle=2.0, cycles=5, spare=1.5, steps
     time, (vd, isup, vring) = _read_wave(session.folder / f"{name}_wave.txt", 3)
     xs = crossings(time, vd)
     vdd = session.corner.vdd
+    stops = [start + (settle + cycles + spare) * p for start, p in zip(starts, periods)]
     out = []
-    for start, p, code in zip(starts, periods, codes):
-        m = xs[(xs > start + settle * p) & (xs < start + (settle + cycles + spare) * p)]
-        if len(m) < cycles + 1:
-            raise SimulationFailed(f"{name}: code {code} gave {len(m)} crossings, {cycles + 1} needed "
-                                   f"(ring stopped or far slower than expected)")
-        a, b = m[0], m[cycles]
+    for a, b in code_windows(xs, starts, codes, periods, stops, settle, cycles, name):
         k = (time >= a) & (time <= b)
         power = vdd * np.trapezoid(isup[k], time[k]) / (time[k][-1] - time[k][0])
         out.append((cycles / (b - a), power, float(np.mean(vring[k]))))

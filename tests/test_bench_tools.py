@@ -279,3 +279,14 @@ def test_a_worker_session_runs_in_its_own_folder(tmp_path):
     assert one.folder.is_dir() and two.folder.is_dir()
     assert one.header == session.header and one.netlist == session.netlist and one.corner is session.corner
     assert session.folder == tmp_path
+
+
+def test_code_windows_times_each_code_from_its_settled_crossings():
+    import ring_tuning
+    period = 250e-12
+    xs = np.concatenate([np.arange(0, 40) * period, 20e-9 + np.arange(0, 40) * 2 * period])
+    windows = ring_tuning.code_windows(xs, [0.0, 20e-9], ["a", "b"], [period, 2 * period],
+                                       [15e-9, 40e-9], settle=2, cycles=10, name="t")
+    assert [10 / (b - a) for a, b in windows] == pytest.approx([4e9, 2e9])
+    with pytest.raises(ring_tuning.SimulationFailed):
+        ring_tuning.code_windows(xs, [0.0], ["a"], [period], [3e-9], settle=2, cycles=10, name="t")
