@@ -6,21 +6,23 @@ ratios N = 8 to 16, and is meant to hop between ratios within a few reference cy
 relock. It is a pre-layout design on the ASAP7 predictive FinFET models, at 0.7 V +-5 % and
 -40 to 125 C.
 
-A narrow pulse cut from each reference edge drives an nMOS that shorts the outputs of stage 0
-of a four-stage pseudo-differential ring, so injection sets the output's phase every reference
-cycle. A slow digital loop (below 1 MHz) keeps the ring's free-running frequency centred in its
-locking range with a switched-capacitor bank and a fine load.
+A narrow pulse cut from each reference edge, rising and falling, drives an nMOS that shorts the
+outputs of stage 0 of a four-stage pseudo-differential ring, so injection sets the output's phase
+twice every reference cycle. A slow digital loop (below 1 MHz) keeps the ring's free-running
+frequency centred in its locking range with a switched-capacitor bank and a fine load, and a
+second slow loop keeps the falling-edge pulse half a reference period after the rising one by a
+skew delay. The detector samples the ring just before each pulse.
 
 ```
- ref_in ─► refbuf ─► pulsegen ──pulse──► inj (nMOS across stage-0 outputs)
-                        │  ▲ w[2:0], trim[3:0], en     │
-                        smp                             ▼
+ ref_in ─► refbuf ─► pulsegen ──pulse (both edges)──► inj (nMOS across stage-0 outputs)
+                        │  ▲ w[2:0], trim[5:0], skew[7:0], dual, en
+                        smp, rise (before each pulse)        ▼
                         ▼                 ┌────────── ring: 4 × dcell, bank[6:0], fine[9:0]
                   bbpd (two latches) ◄────┤            supply from bias (light starving)
-                        │ early            ├──► outbuf (oe) ──► clk_out (20 fF load)
+                        │ early_r early_f  ├──► outbuf (oe) ──► clk_out (20 fF load)
                         ▼                  └──► div ÷N (TSPC) ──► div_clk ≈ 250 MHz
-     logic: regs, seq, band, track, lock @ rclk; window counter @ div_clk ◄──┘
-               └──► bank, fine, N (output register on rclk), en, w, trim, oe
+     logic: regs, seq, band, track, skew, lock @ rclk; window counter @ div_clk ◄──┘
+               └──► bank, fine, N, trim, skew (output register on rclk), en, dual, w, oe
 ```
 
 ## Results
@@ -99,9 +101,10 @@ stops above 3 ps (notes/failures/loop-bench-step-size.md).
 |---|---|
 | cells/ | leaf cells, xschem schematics (transistors) |
 | blocks/ | the ring block and the whole deck, hand-written SPICE |
-| benches/ | ngspice decks and the bench command (blocks, loop) |
-| rtl/ | the logic, SystemVerilog (registers, sequencer, band search, tracking, lock) |
-| tests/ | the project's tests (logic bench, netlist and bench-tool checks) |
+| benches/ | ngspice decks and the bench command (blocks, loop, pulse), block measurements for the model |
+| rtl/ | the logic, SystemVerilog (registers, sequencer, band, trim and skew searches, tracking, skew loop, lock) |
+| model/ | the loop model, Python: one step per reference cycle, the logic's twin, hop, bandwidth, jitter |
+| tests/ | the project's tests (logic bench, model, netlist and bench-tool checks) |
 | signoff/ | sign-off configuration, locked limits, open items |
-| doc/ | design review table, registers, conventions, lock transient plot |
+| doc/ | design review table, registers, model notes, conventions, lock transient plot |
 | notes/failures/ | design failures: symptom, cause, fix |
