@@ -94,74 +94,81 @@ exist yet, and the open part is listed in signoff/pending.
    * - P1
      - smp from the pulse's trailing edge samples after the short has removed the error.
      - high
-     - smp first, the pulse a matched delay later.
-     - Transistor sign test with the ring 0.3 % fast and slow (open).
-     - open
+     - smp first, the pulse a matched delay later, one shared chain for both edges.
+     - Pulse timing bench, smp before each pulse at every code (built); loop bench alignment
+       deck, the decision's sign at tt (built); transistor sign test with the ring 0.3 % fast
+       and slow (built, fails with the main latch on p3; not run on p1, see D7).
+     - partly built
    * - P2
      - A re-search after loss of lock stores a hot base code and the drift is applied twice.
      - high
      - With a valid table, keep the base codes and store the difference as drift.
-     - cocotb drift case (open).
-     - open
+     - cocotb case drift_loss_4pct_then_hop (built, passes; the hop lands 0.051 % off against
+       the 0.05 % budget).
+     - built in the logic
    * - P3
      - One count window of 64 cycles cannot find the fine code or its gain.
      - high
      - Band window of at least 4096 cycles; hop row judged on the searched table.
-     - Model hop row on the RTL's searched table (open).
-     - open
+     - cocotb cold_start_each_ratio, landing within 0.023 % (built); model hop row on the
+       table the RTL's search writes, cocotb case band_search_table (built, not yet run by the
+       blocks bench).
+     - partly built
    * - P4
      - Nothing sets the smp trim in the start-up sequence.
      - high
      - Trim search after the fine search, injection on and tracking held.
-     - Loop bench at ss with the searched trim (open).
-     - open
+     - cocotb cold starts and warm_start_missing_trim (built); loop bench with the searched
+       trim (open: it preloads its alignment deck's trim).
+     - partly built
    * - P5
      - Carries into the bank use a step that is never measured.
      - medium
      - Band search measures both neighbouring bank steps in fine LSBs.
-     - Hop row with hops across a bank boundary (open).
-     - open
+     - cocotb hop_bank_boundary (built); model hop row across bank boundaries (built, not yet
+       run by the blocks bench).
+     - partly built
    * - R10
      - A short advances the ring by at most about 0.5 rad at ss, ratio 16: single-edge range
        above is 0.51 % against 0.8 %.
      - high
      - A pulse at each reference edge with a skew loop on the falling one.
-     - Injection curve at ss (built, single-edge); lockrange bench in dual-edge mode (open).
-     - open
+     - Dual-edge pulse generator, detector, logic and whole deck (built); lockrange bench
+       (built, gives no figure at ss yet).
+     - partly built
    * - R11
      - A re-search after a large drift cannot apply it through fine and one carry.
      - high
      - Drift as the fractional change of drive, split into any number of bank codes; word
        covers +-12 %.
-     - Model and cocotb cases for a 10 % drift (open).
-     - open
+     - cocotb drift_loss_10pct (built, passes; the hop lands 0.075 % off).
+     - built in the logic
    * - R12
      - A width write or temperature moves the detector's null off its stored trim.
      - medium
      - A width write clears the trims; null measured at three temperatures.
-     - cocotb case refused_width_write (built for the refusal); width write then warm start
-       and the null over temperature (open).
-     - open
+     - cocotb refused_width_write and warm_start_missing_trim (built); the null over
+       temperature and a trim search on drift (open, see D2).
+     - partly built
    * - R13
      - The two edges' pulses leave through gates switching in opposite directions.
      - medium
-     - The skewed complement drives a copy of the rising-edge circuit.
-     - Pulse-to-pulse interval against smp-to-smp over seeds (open).
-     - open
+     - The skewed complement drives a copy of the rising-edge trigger; one shared chain after.
+     - Pulse bench, rising-minus-falling centre over 16 seeds, row pulse_pair_match (built).
+     - built
    * - R14
      - The falling pulse turns on before its skew is known.
      - high
      - Skew searched with the falling pulse off; dual writes refused in INJECT and TRACK.
-     - cocotb cases at 49 % and 51 % duty and a refused dual write (open).
-     - open
+     - cocotb cold starts at 49 % and 51 % duty, refused_dual_write_in_track (built).
+     - built in the logic
    * - R15
      - The whole loop bench cannot fit 30 minutes a corner as one run; the model misses the
        pulses' own offset.
      - high
      - Independent transistor decks side by side, each sized from the measured step cost;
        pulse-to-pulse interval against the skew code measured.
-     - Loop bench prints sim_ref_cycles, sim_points and its run time (built at tt); skew
-       interval bench (open).
+     - Pulse bench, interval against the skew code (built); loop decks side by side (open).
      - partly built
    * - D1
      - Each edge has its own smp-to-pulse chain, so the two copies' delays differ by mismatch
