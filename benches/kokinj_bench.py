@@ -9,6 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import loop_run  # noqa: E402
+import model_inputs  # noqa: E402
 import pulse_timing  # noqa: E402
 import ring_tuning  # noqa: E402
 from simulate import ROOT, Corner, Session, SimulationFailed  # noqa: E402
@@ -26,7 +27,7 @@ def note(text):
 
 # ---- BENCHES ------------------------------------------------------------------------------------
 
-def blocks(session):
+def blocks(session, with_model=False):
     table = ring_tuning.measure_tuning(session)
     summary = table["summary"]
     for name in ("ring_fmin_ghz", "ring_fmax_ghz", "band_overlap_pct"):
@@ -38,6 +39,8 @@ def blocks(session):
     say("bank_near4g", summary["bank_near4g"])
     say("plan_covered", int(summary["plan_covered"]))
     say("bank_monotonic", int(summary["monotonic_bank"]))
+    if with_model:
+        model_inputs.model_figures(session, table, say, note)
     return 0
 
 
@@ -78,6 +81,8 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=loop_run.RUN_CYCLES,
                         help="loop: reference cycles after the EN write (a shorter run while designing)")
     parser.add_argument("--single-edge", action="store_true", help="loop: inject at rising edges only")
+    parser.add_argument("--model", action="store_true",
+                        help="blocks: also the model's block benches, the RTL's search and the model's figures")
     args = parser.parse_args(argv)
     if args.corner:
         corner = Corner.from_limits(args.corner)
@@ -92,7 +97,7 @@ def main(argv=None):
     started = time.time()
     try:
         if args.mode == "blocks":
-            status = blocks(session)
+            status = blocks(session, args.model)
         elif args.mode == "pulse":
             status = pulse(session)
         else:
