@@ -462,7 +462,7 @@ def measure_injection_curve(session, ratio, width_ps, phases, *, codes=None, tab
     xs = crossings(t, vd)
     xs = xs[xs > 0.8 * lead]
     if len(xs) < 8:
-        raise SimulationFailed(f"{name}_free: {len(xs)} crossings after the lead (ring stopped?)")
+        raise SimulationFailed(f"{name}_free: {len(xs)} crossings after its start-up time (ring stopped?)")
     t0 = float(np.polyfit(np.arange(len(xs)), xs, 1)[0])
     tref = float(xs[0])
     first = int(np.ceil((lead - tref) / t0)) + 4

@@ -378,7 +378,7 @@ C {lab_pin.sym} 1360 1380 0 0 {name=lN60g lab=wr_b}
 C {lab_pin.sym} 1400 1410 0 1 {name=lN60s lab=prm2}
 C {lab_pin.sym} 1400 1380 0 1 {name=lN60b lab=vss}
 C {asap7_nfet.sym} -300 1530 0 0 {name=N61 model=nmos_lvt l=20n nfin=12}
-T {12 fins: the gate g at the bottom; it changes only at ref edges, well before the lead ramp fires} -240 1490 0 0 0.15 0.15 {}
+T {12 fins: the gate g at the bottom; it changes only at ref edges, well before its lead ramp fires} -240 1490 0 0 0.15 0.15 {}
 C {lab_pin.sym} -280 1500 0 1 {name=lN61d lab=prm2}
 C {lab_pin.sym} -320 1530 0 0 {name=lN61g lab=g}
 C {lab_pin.sym} -280 1560 0 1 {name=lN61s lab=vss}
@@ -494,19 +494,19 @@ C {lab_pin.sym} 100 2880 0 0 {name=lN116g lab=pr_b}
 C {lab_pin.sym} 140 2910 0 1 {name=lN116s lab=vss}
 C {lab_pin.sym} 140 2880 0 1 {name=lN116b lab=vss}
 C {asap7_pfet.sym} 960 2880 0 0 {name=N140 model=pmos_lvt l=20n nfin=4}
-T {4 fins: the merged window sm_b drives the lead ramp's 12 fins} 1020 2840 0 0 0.15 0.15 {}
+T {4 fins: the merged window sm_b drives its lead ramp's 12 fins} 1020 2840 0 0 0.15 0.15 {}
 C {lab_pin.sym} 980 2850 0 1 {name=lN140d lab=sm_b}
 C {lab_pin.sym} 940 2880 0 0 {name=lN140g lab=smp_n}
 C {lab_pin.sym} 980 2910 0 1 {name=lN140s lab=vdd}
 C {lab_pin.sym} 980 2880 0 1 {name=lN140b lab=vdd}
 C {asap7_nfet.sym} 1380 2880 0 0 {name=N141 model=nmos_lvt l=20n nfin=4}
-T {4 fins, as N140: starts the lead ramp at either edge} 1440 2840 0 0 0.15 0.15 {}
+T {4 fins, as N140: starts its lead ramp at either edge} 1440 2840 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1400 2850 0 1 {name=lN141d lab=sm_b}
 C {lab_pin.sym} 1360 2880 0 0 {name=lN141g lab=smp_n}
 C {lab_pin.sym} 1400 2910 0 1 {name=lN141s lab=vss}
 C {lab_pin.sym} 1400 2880 0 1 {name=lN141b lab=vss}
 C {asap7_pfet.sym} 540 3030 0 0 {name=N122 model=pmos_lvt l=20n nfin=2}
-T {2 fins: g = en and (rise or dual); g follows rise within a few gates, long before the lead ramp fires} 600 2990 0 0 0.15 0.15 {}
+T {2 fins: g = en and (rise or dual); g follows rise within a few gates, long before its lead ramp fires} 600 2990 0 0 0.15 0.15 {}
 C {lab_pin.sym} 560 3000 0 1 {name=lN122d lab=g_b}
 C {lab_pin.sym} 520 3030 0 0 {name=lN122g lab=en}
 C {lab_pin.sym} 560 3060 0 1 {name=lN122s lab=vdd}
