@@ -6,7 +6,7 @@ rising and falling pulses' centres against their own smp differed by 1.79 ps sig
 allows pulse to pulse (about -25 dBc against -32).
 
 **Cause.** The skew loop aligns the two edges' smp, not their pulses. Whatever lies between smp and the
-pulse was drawn twice, and its two copies' threshold mismatch (mostly the lead ramp's pMOS and its
+pulse was drawn twice, and its two copies' threshold mismatch (mostly the smp-to-pulse ramp's pMOS and its
 squaring inverter over the ramp's slope) reached the interval untouched.
 
 **Fix.** One smp-to-pulse chain serves both edges. Each edge keeps only its trigger (its ramp, ctr or
