@@ -1,7 +1,9 @@
 import argparse
 import math
+import os
 import re
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -9,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from detector_timing import bbpd_nulls  # noqa: E402
-from simulate import Corner, Session, SimulationFailed  # noqa: E402
+from simulate import ROOT, Corner, Session, SimulationFailed  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 DECK = BENCHES / "detector_sign.sp"
@@ -22,11 +24,11 @@ T_FREE = (2.5e-9, 5e-9)   # free runs (injection off): frequency measured over t
 T_ON = 0.05e-9            # injected runs: en rises before the first reference edge
 LOCK_CYCLES = 6           # reference cycles of an injected run (about 7 minutes at tt)
 JUDGE_CYCLES = 3          # the last ones, judged
-LEAD = 30e-12             # smp to pulse, where a run has no pulse to measure it
+TAP_LEAD = 3 / 8          # the main tap p1 crosses this much of a ring period before the pulse centre
 FINE_FULL = 1023
 FINE_PER_BANK = 460       # fine LSBs in one bank code's load, by design (2.3 aF against 1.05 fF a node)
 TRIM_PROBE = {6: (16, 48), 4: (4, 12)}  # two trim codes that place the null, by trim width
-WAVE = ["p0", "n0", "p3", "n3", "smp", "sel", "pulse", "rclk", "early_r", "early_f"]
+WAVE = ["p0", "n0", "p1", "n1", "smp", "sel", "pulse", "rclk", "early_r", "early_f"]
 
 DUAL_PORTS = ("ref w2 w1 w0 trim5 trim4 trim3 trim2 trim1 trim0 skew7 skew6 skew5 skew4 skew3 skew2 skew1 skew0 "
               "dual en pulse smp rise rclk vdd vss").split()
@@ -97,6 +99,11 @@ def rising(t, v, level):
     return times[sense > 0]
 
 
+def falling(t, v, level):
+    times, sense = crossings(t, v, level)
+    return times[sense < 0]
+
+
 def frequency(t, vd, t_from, t_to):
     """Mean frequency of vd from its rising zero crossings in [t_from, t_to]."""
     edges = rising(t, vd, 0.0)
@@ -106,30 +113,38 @@ def frequency(t, vd, t_from, t_to):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def decisions(wave, vdd, t_from):
-    """One row per smp rising edge at or after t_from: (time, edge 'r' or 'f', polarity of the crossing
-    of p3 - n3 nearest the pulse's start (+1 rising), smp minus that crossing (s), the first pulse edge after smp
-    minus smp (s, nan if none within 0.5 ns), decision (1 early, read on the edge's own output just
-    before the next smp of the same edge; None for the last of each edge), the next rclk edge minus
-    smp (s, when the logic samples))."""
+def decisions(wave, vdd, t_from, ratio=RATIO):
+    """One row per smp rising edge at or after t_from: (time, edge 'r' or 'f', polarity of the sampled
+    crossing of p1 - n1 (+1 rising), smp minus that crossing (s), the first pulse edge after smp minus
+    smp (s, nan if none within 0.5 ns), decision (1 early, read on the edge's own output just before
+    the next smp of the same edge; None for the last of each edge), the next rclk edge minus smp (s,
+    when the logic samples)). The sampled crossing is the one nearest TAP_LEAD of a ring period before
+    the pulse centre (the run's median smp-to-centre delay after smp, whether or not this edge's pulse
+    is on): the ring locks to the pulse, so the trim does not move that crossing against it."""
     t = wave["t"]
     smp = rising(t, wave["smp"], vdd / 2)
-    pulse = rising(t, wave["pulse"], vdd / 2)
+    pulse_up = rising(t, wave["pulse"], vdd / 2)
+    pulse_down = falling(t, wave["pulse"], vdd / 2)
     rclk = rising(t, wave["rclk"], vdd / 2)
-    cross, sense = crossings(t, wave["p3"] - wave["n3"])
+    cross, sense = crossings(t, wave["p1"] - wave["n1"])
     if len(smp) < 2 or len(cross) < 2:
         raise SimulationFailed("detector_sign: no smp edges or no tap crossings")
-    leads = [p[0] - ts for ts in smp if len(p := pulse[(pulse > ts) & (pulse < ts + 0.5e-9)])]
-    lead = float(np.median(leads)) if leads else LEAD
+    centres = []
+    for ts in smp:
+        up = pulse_up[(pulse_up > ts) & (pulse_up < ts + 0.5e-9)]
+        down = pulse_down[pulse_down > up[0]] if len(up) else []
+        if len(down):
+            centres.append(0.5 * (up[0] + down[0]) - ts)
+    if not centres:
+        raise SimulationFailed("detector_sign: no whole pulse after any smp edge")
+    to_tap = float(np.median(centres)) - TAP_LEAD / (ratio * F_REF)
     rows = []
     for k, ts in enumerate(smp):
         if ts < t_from:
             continue
         kind = "r" if np.interp(ts, t, wave["sel"]) > vdd / 2 else "f"
-        # the crossing nearest the pulse's start (the run's smp-to-pulse delay after smp, whether or
-        # not this edge's pulse is on): it stays the same crossing as the trim moves smp
-        j = int(np.argmin(np.abs(cross - (ts + lead))))
-        after = pulse[(pulse > ts) & (pulse < ts + 0.5e-9)]
+        j = int(np.argmin(np.abs(cross - (ts + to_tap))))
+        after = pulse_up[(pulse_up > ts) & (pulse_up < ts + 0.5e-9)]
         logic = rclk[(rclk > ts) & (rclk < ts + T_REF)]
         rows.append([ts, kind, int(sense[j]), ts - cross[j], after[0] - ts if len(after) else math.nan, None,
                      logic[0] - ts if len(logic) else math.nan])
@@ -141,6 +156,12 @@ def decisions(wave, vdd, t_from):
     return rows
 
 
+def finite_mean(values):
+    """Mean of the finite values; nan when there is none (an edge without its pulse)."""
+    kept = [v for v in values if math.isfinite(v)]
+    return float(np.mean(kept)) if kept else math.nan
+
+
 def edge_summary(rows, kind):
     """early fraction, decisions, mean smp-to-crossing (ps) and mean smp-to-pulse (ps) of one edge."""
     mine = [r for r in rows if r[1] == kind]
@@ -149,8 +170,8 @@ def edge_summary(rows, kind):
         raise SimulationFailed(f"detector_sign: no judged decision on edge {kind}")
     return {"early_frac": sum(judged) / len(judged), "decisions": len(judged),
             "smp_to_cross_ps": float(np.mean([r[3] for r in mine])) * 1e12,
-            "smp_to_pulse_ps": float(np.nanmean([r[4] for r in mine])) * 1e12,
-            "smp_to_rclk_ps": float(np.nanmean([r[6] for r in mine])) * 1e12,
+            "smp_to_pulse_ps": finite_mean([r[4] for r in mine]) * 1e12,
+            "smp_to_rclk_ps": finite_mean([r[6] for r in mine]) * 1e12,
             "cross_sense": int(round(np.mean([r[2] for r in mine])))}
 
 
@@ -218,7 +239,7 @@ def injected_run(session, instance, name, bank, fine, trim, skew, dual, both_edg
     vdd = session.corner.vdd
     judged_from = tstop - JUDGE_CYCLES * T_REF - 0.5 * T_REF
     f_lock = frequency(wave["t"], wave["p0"] - wave["n0"], tstop - JUDGE_CYCLES * T_REF, tstop)
-    rows = decisions(wave, vdd, judged_from)
+    rows = decisions(wave, vdd, judged_from, ratio)
     out = {"f_locked_offset_ppm": (f_lock / (ratio * F_REF) - 1) * 1e6}
     for kind in ("r", "f") if both_edges else ("r",):
         out |= {f"{k}_{kind}": v for k, v in edge_summary(rows, kind).items()}
@@ -250,6 +271,14 @@ def neutral_codes(e_a, e_b, t_a, t_b, skew_b, trim_max=63):
     return {"trim_step_ps": trim_step, "skew_step_ps": skew_step, "trim_wanted": wanted, "trim": trim,
             "skew": skew, "residual_r_ps": e_a[0] + (trim - t_a) * trim_step,
             "residual_f_ps": e_f + (skew - SKEW_MID) * skew_step}
+
+
+def sign_ok(fast, slow, both_edges):
+    """1 when every judged decision reads early for the fast ring and late for the slow one, on the
+    rising edge and, with a falling-edge smp, on the falling edge too."""
+    edges = ("r", "f") if both_edges else ("r",)
+    right = [fast[f"early_frac_{k}"] == 1.0 and slow[f"early_frac_{k}"] == 0.0 for k in edges]
+    return 1 if all(right) else 0
 
 
 def run_corner(session, confirm=False, bank=None, probe_trim=32, steps=None):
@@ -327,10 +356,8 @@ def run_corner(session, confirm=False, bank=None, probe_trim=32, steps=None):
     signs = injected([("fast", fast, trim, skew, dual), ("slow", slow, trim, skew, dual)])
     for label, res in zip(("fast", "slow"), signs):
         out |= {f"{label}_{k}": v for k, v in res.items()}
-    right = [signs[0]["early_frac_r"] == 1.0, signs[1]["early_frac_r"] == 0.0]
-    if both:
-        right += [signs[0]["early_frac_f"] == 1.0, signs[1]["early_frac_f"] == 0.0]
-    out["signs_right"] = 1 if all(right) else 0
+    out["p1_sign_ok"] = sign_ok(*signs, both)
+    out["trim_in_range"] = 1 if 0 <= out["trim_wanted"] <= 2 ** trim_bits - 1 else 0
     return out
 
 
@@ -358,11 +385,26 @@ def neutral_nulls(session, ratio, trims, bank=None):
     return out
 
 
+JUDGED = ("p1_sign_ok", "fast_early_frac_r", "slow_early_frac_r")
+JUDGED_DUAL = ("fast_early_frac_f", "slow_early_frac_f")
+
+
+def checked(figures):
+    """The figures to print; a judged figure missing or not finite, or any printed one not finite,
+    means the bench could not measure."""
+    needed = JUDGED + (JUDGED_DUAL if figures.get("pulsegen_dual") else ())
+    missing = [name for name in needed if name not in figures]
+    bad = [name for name, value in figures.items() if isinstance(value, float) and not math.isfinite(value)]
+    if missing or bad:
+        raise SimulationFailed(f"sign bench: figures missing {missing} or not finite {bad}")
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="P1 sign test: detector decisions with the ring injected, "
                                                  "free-running 0.3 % fast and slow, at one corner.")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--folder", type=Path)
+    parser.add_argument("--corner", help="run from the command line at this corner (not under signoff)")
+    parser.add_argument("--folder", type=Path, help="with --corner: the work folder")
     parser.add_argument("--confirm", action="store_true", help="two more runs at the neutral trim and its neighbour")
     parser.add_argument("--bank", type=int, help="start the bank search here instead of at the range's ends")
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs side by side")
@@ -372,21 +414,35 @@ def main(argv=None):
     parser.add_argument("--neutral", type=int, nargs="+", metavar="TRIM",
                         help="only the null at the neutral point for these trim codes (R12)")
     parser.add_argument("--ratio", type=int, default=RATIO, help="with --neutral: the ratio N")
-    parser.add_argument("--temp", type=float, help="with --neutral: the corner at this temperature (C)")
+    parser.add_argument("--temp", type=float, help="with --corner and --neutral: the corner at this temperature (C)")
     args = parser.parse_args(argv)
     globals()["WORKERS"] = args.workers
-    corner = Corner.from_limits(args.corner)
-    if args.temp is not None:
-        corner.temp = args.temp
-    session = Session(args.folder, corner)
-    if args.neutral:
-        figures = neutral_nulls(session, args.ratio, args.neutral, bank=args.bank)
+    if args.corner:
+        corner = Corner.from_limits(args.corner)
+        if args.temp is not None:
+            corner.temp = args.temp
+        session = Session(args.folder or ROOT / "build" / "dev" / f"bench-sign-{corner.name}", corner)
+    elif "SIGNOFF_HEADER" in os.environ:
+        session = Session()
     else:
-        figures = run_corner(session, confirm=args.confirm, bank=args.bank, probe_trim=args.probe_trim,
-                             steps=args.steps)
+        print("Error: no $SIGNOFF_HEADER: run under signoff, or give --corner", file=sys.stderr)
+        return 2
+    print(f"# sign bench at corner {session.corner.name}, work folder {session.folder}", flush=True)
+    started = time.time()
+    try:
+        if args.neutral:
+            figures = neutral_nulls(session, args.ratio, args.neutral, bank=args.bank)
+        else:
+            figures = checked(run_corner(session, confirm=args.confirm, bank=args.bank,
+                                         probe_trim=args.probe_trim, steps=args.steps))
+    except (SimulationFailed, FileNotFoundError, ValueError) as error:
+        print(f"Error: sign bench stopped: {error}", file=sys.stderr)
+        return 1
     for key, value in figures.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    print(f"bench_minutes = {(time.time() - started) / 60:.6g}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

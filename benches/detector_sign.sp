@@ -60,8 +60,8 @@ Xinj p0 n0 pulse 0 inj
 Xbias vdd vdd vring 0 bias
 Xring p0 p1 p2 p3 n0 n1 n2 n3 bank6 bank5 bank4 bank3 bank2 bank1 bank0
 + fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vring 0 ring
-* main latch on p3/n3, quadrature on (n1, p1): n1 is the tap that lags p3 by a quarter cycle
-Xbbpd smp sel p3 n3 n1 p1 early_r early_f vdd 0 bbpd
+* as the whole deck: main latch on p1/n1, quadrature on p3/n3 (two stages, a quarter cycle, later)
+Xbbpd smp sel p1 n1 p3 n3 early_r early_f vdd 0 bbpd
 
 * DUMMY GATES: detector input devices on the nodes the detector leaves free
 Ndb_p0 dbp0 p0 0 0 nmos_slvt l=20n nfin=12

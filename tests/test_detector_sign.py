@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -24,11 +25,12 @@ def test_frequency_of_a_known_tone():
 
 
 def locked_wave(lead_r=3e-12, lead_f=-4e-12, early_r=1, early_f=0, ncyc=4, swap=False):
-    """A locked ring's main tap (p3 - n3 at 4 GHz) with smp at each reference edge, lead_r / lead_f
-    after a tap crossing, the pulse 40 ps after smp, and the two held outputs."""
+    """A locked ring's main tap (p1 - n1 at 4 GHz) with smp at each reference edge, lead_r / lead_f
+    after a tap crossing, a 50 ps pulse 40 ps after smp (its centre 65 ps after smp), and the two
+    held outputs."""
     t = np.arange(0, ncyc * TREF + 0.5e-9, 0.2e-12)
     phase = 2 * np.pi * F_TAP * t
-    wave = {"t": t, "p3": 0.3 + 0.3 * np.sin(phase), "n3": 0.3 - 0.3 * np.sin(phase),
+    wave = {"t": t, "p1": 0.3 + 0.3 * np.sin(phase), "n1": 0.3 - 0.3 * np.sin(phase),
             "p0": 0.3 + 0.3 * np.sin(phase - 0.7), "n0": 0.3 - 0.3 * np.sin(phase - 0.7)}
     smp, pulse, sel, rclk = np.zeros_like(t), np.zeros_like(t), np.zeros_like(t), np.zeros_like(t)
     er, ef = np.zeros_like(t), np.zeros_like(t)
@@ -196,7 +198,74 @@ def test_the_skew_aligns_the_falling_edge_with_the_rising_one():
     assert found["residual_f_ps"] == pytest.approx(found["residual_r_ps"]) == pytest.approx(-30.0)
 
 
-def test_the_crossing_near_the_pulse_is_kept_as_smp_moves():
-    # smp 60 ps before the pulse: the crossing 16 ps after the pulse is the one, not the nearer one
-    rows = ds.decisions(locked_wave(lead_r=-76e-12, lead_f=-76e-12), VDD, 0.0)
-    assert ds.edge_summary(rows, "r")["smp_to_cross_ps"] == pytest.approx(-76.0, abs=0.2)
+def test_the_crossing_three_eighths_before_the_pulse_centre_is_sampled():
+    # the crossing 55 ps after smp is nearer smp and the pulse's start; the one 70 ps before smp lies
+    # nearer 3T/8 (93.75 ps) before the pulse centre (65 ps after smp)
+    rows = ds.decisions(locked_wave(lead_r=-55e-12, lead_f=-55e-12), VDD, 0.0)
+    assert ds.edge_summary(rows, "r")["smp_to_cross_ps"] == pytest.approx(70.0, abs=0.2)
+    assert ds.edge_summary(rows, "f")["smp_to_cross_ps"] == pytest.approx(70.0, abs=0.2)
+
+
+def test_the_sampled_crossing_follows_the_ratio():
+    # at ratio 8, 3T/8 is 187.5 ps: the crossing 128 ps before smp, not the one 3 ps before
+    rows = ds.decisions(locked_wave(), VDD, 0.0, ratio=8)
+    assert ds.edge_summary(rows, "r")["smp_to_cross_ps"] == pytest.approx(128.0, abs=0.2)
+    rows = ds.decisions(locked_wave(), VDD, 0.0, ratio=16)
+    assert ds.edge_summary(rows, "r")["smp_to_cross_ps"] == pytest.approx(3.0, abs=0.2)
+
+
+def test_a_run_without_pulses_fails():
+    wave = locked_wave()
+    wave["pulse"] = np.zeros_like(wave["t"])
+    with pytest.raises(SimulationFailed):
+        ds.decisions(wave, VDD, 0.0)
+
+
+def sign_figures(**change):
+    figures = {"pulsegen_dual": 1, "p1_sign_ok": 1, "fast_early_frac_r": 1.0, "slow_early_frac_r": 0.0,
+               "fast_early_frac_f": 1.0, "slow_early_frac_f": 0.0, "trim_wanted": 31.6}
+    return figures | change
+
+
+def test_checked_figures_pass_whole_and_fail_garbled():
+    assert ds.checked(sign_figures()) == sign_figures()
+    with pytest.raises(SimulationFailed):
+        ds.checked(sign_figures(slow_early_frac_f=math.nan))
+    with pytest.raises(SimulationFailed):
+        ds.checked(sign_figures(trim_wanted=math.inf))
+    missing = sign_figures()
+    del missing["fast_early_frac_f"]
+    with pytest.raises(SimulationFailed):
+        ds.checked(missing)
+    single = sign_figures(pulsegen_dual=0)
+    del single["fast_early_frac_f"], single["slow_early_frac_f"]
+    assert ds.checked(single) == single
+
+
+def test_main_without_a_corner_or_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert ds.main([]) == 2
+
+
+def test_main_fails_when_a_run_fails_and_prints_figures_when_it_runs(monkeypatch, tmp_path, capsys):
+    def stopped(session, **kw):
+        raise SimulationFailed("ngspice stopped")
+
+    monkeypatch.setattr(ds, "run_corner", stopped)
+    assert ds.main(["--corner", "tt", "--folder", str(tmp_path / "a")]) == 1
+    monkeypatch.setattr(ds, "run_corner", lambda session, **kw: sign_figures(slow_early_frac_r=1.0, p1_sign_ok=0))
+    assert ds.main(["--corner", "tt", "--folder", str(tmp_path / "b")]) == 0
+    out = capsys.readouterr().out
+    assert "p1_sign_ok = 0\n" in out and "slow_early_frac_r = 1\n" in out and "bench_minutes = " in out
+    monkeypatch.setattr(ds, "run_corner", lambda session, **kw: sign_figures(fast_early_frac_r=math.nan))
+    assert ds.main(["--corner", "tt", "--folder", str(tmp_path / "c")]) == 1
+
+
+def test_sign_ok_needs_early_fast_and_late_slow_on_each_edge():
+    fast = {"early_frac_r": 1.0, "early_frac_f": 1.0}
+    slow = {"early_frac_r": 0.0, "early_frac_f": 0.0}
+    assert ds.sign_ok(fast, slow, True) == 1
+    assert ds.sign_ok(slow, fast, True) == 0
+    assert ds.sign_ok(fast, slow | {"early_frac_f": 0.5}, True) == 0
+    assert ds.sign_ok(fast | {"early_frac_f": 0.0}, slow, False) == 1
+    assert ds.sign_ok(fast | {"early_frac_f": 0.0}, slow, True) == 0
