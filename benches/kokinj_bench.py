@@ -81,13 +81,16 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=loop_run.RUN_CYCLES,
                         help="loop: reference cycles after the EN write (a shorter run while designing)")
     parser.add_argument("--single-edge", action="store_true", help="loop: inject at rising edges only")
+    parser.add_argument("--folder", type=Path,
+                        help="with --corner: the work folder (build/dev/bench-MODE-CORNER-CYCLES by default)")
     parser.add_argument("--model", action="store_true",
                         help="blocks: also the model's block benches, the RTL's search and the model's figures")
     args = parser.parse_args(argv)
     if args.corner:
         corner = Corner.from_limits(args.corner)
         tag = "-single" if args.single_edge else ""
-        session = Session(ROOT / "build" / "dev" / f"bench-{args.mode}-{corner.name}-{args.cycles}{tag}", corner)
+        folder = args.folder or ROOT / "build" / "dev" / f"bench-{args.mode}-{corner.name}-{args.cycles}{tag}"
+        session = Session(folder, corner)
     elif "SIGNOFF_HEADER" in os.environ:
         session = Session()
     else:

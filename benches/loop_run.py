@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+import pulse_timing
 import ring_tuning
 from simulate import ROOT, SimulationFailed
 
@@ -26,7 +27,8 @@ TSTEP = 5e-12
 REF_DELAY = 1e-9          # the first reference rising edge
 WRITE_START_CYCLES = 3    # rclk edges before the first write's (two synchroniser edges, one spare)
 
-WIDTH_CODE = 3            # pulse width code (about 50 ps at tt, 77 ps at ss, 34 ps at ff)
+WIDTH_CODE = 3            # pulse width code at tt (59.5 ps); other corners take theirs from width_code()
+TT_WIDTH_PS = 59.5        # both edges' pulse width at code 3, tt (pulse bench, width_w3_r_ps)
 TRIM_MID = 32             # trim at which the detector's alignment is measured
 SKEW_MID = 128            # the skew code's middle
 KGAIN = 0                 # tracking gain k: the fastest setting, 2^-20 of frequency a cycle
@@ -199,6 +201,39 @@ def run_deck(session, writes, cycles_after_enable, name="loop", params=None, min
     return figures, times, columns, at
 
 
+# ---- the pulse width per corner ----------------------------------------------------------------
+# The injection's strength and the ring's lock phase follow the pulse width, which spreads from
+# 92 ps at ss to 40 ps at ff at code 3: at ss the wide pulse puts its centre late and the detector's
+# tap beyond the trim's reach. The bench keeps the width near its tt value by choosing the code at
+# the corner from a short pulse deck. The logic itself does not choose the width yet: the bench
+# writes the code as WIDTH in the warm start.
+
+def measure_widths(session, name="pulse_width_codes"):
+    """Each width code's pulse width (ps), the mean of both edges, from the pulse bench's chain
+    (reference buffer, pulse generator, injection gate) at this corner, one reference cycle a code
+    at the middle trim and skew."""
+    seq = [pulse_timing._codes(w=w) for w in pulse_timing.W_CODES]
+    rows = pulse_timing._run_chains(session.worker(name), [("a", None, seq)], len(seq), name)["a"]
+    if [row["codes"]["w"] for row in rows] != list(pulse_timing.W_CODES):
+        raise SimulationFailed(f"{name}: width codes garbled")
+    return [(row["rising"]["width"] + row["falling"]["width"]) / 2 * 1e12 for row in rows]
+
+
+def width_code(widths, target_ps=TT_WIDTH_PS):
+    """The width code whose pulse is nearest target_ps. widths: ps for codes 0, 1, 2, ...; they must
+    rise with the code, and the target must lie within half a step of their range."""
+    widths = [float(w) for w in widths]
+    if len(widths) != len(pulse_timing.W_CODES) or not all(math.isfinite(w) and w > 0 for w in widths):
+        raise SimulationFailed(f"pulse widths garbled: {widths}")
+    steps = np.diff(widths)
+    if not np.all(steps > 0):
+        raise SimulationFailed(f"pulse width does not grow with its code: {widths}")
+    code = int(np.argmin([abs(w - target_ps) for w in widths]))
+    if abs(widths[code] - target_ps) > max(steps):
+        raise SimulationFailed(f"no width code comes near {target_ps:.1f} ps: {widths[0]:.1f} to {widths[-1]:.1f} ps")
+    return code
+
+
 # ---- the whole deck with its controls held (no logic) ------------------------------------------
 
 def level_sources(values):
@@ -220,7 +255,7 @@ def code_levels(bank, fine):
     return {f"bank{b}": (bank >> b) & 1 for b in range(7)} | {f"fine{b}": (fine >> b) & 1 for b in range(10)}
 
 
-def measure_loaded_frequency(session, codes, periods, ratio, *, cycles, settle_cycles, name):
+def measure_loaded_frequency(session, codes, periods, ratio, *, cycles, settle_cycles, name, width=WIDTH_CODE):
     """Free-running frequency of the ring in the whole deck's loading (injection off) at each
     (bank, fine) of codes, stepped in one transient. periods: an upper estimate of each code's
     period. Returns the frequencies and the run's time points."""
@@ -230,7 +265,7 @@ def measure_loaded_frequency(session, codes, periods, ratio, *, cycles, settle_c
     tstop = lead + sum(holds)
     text = STATIC_DECK.read_text()
     text += ring_tuning._code_sources(starts, codes)
-    text += level_sources(control_levels(ratio, WIDTH_CODE, TRIM_MID, inj_en=0))
+    text += level_sources(control_levels(ratio, width, TRIM_MID, inj_en=0))
     text += ".ic v(xtop.p0)=0 v(xtop.n0)={vdd}\n"
     text += (".control\n"
              f"tran {TSTEP:.1e} {tstop:.6e} 0 {TSTEP:.1e} uic\n"
@@ -285,7 +320,7 @@ TRIM_STEP = 16             # trim codes stepped in the second part
 SKEW_STEP = 32             # skew codes stepped in the second part
 
 
-def measure_alignment(session, bank, fine, ratio, name="top_align"):
+def measure_alignment(session, bank, fine, ratio, name="top_align", width=WIDTH_CODE):
     """The ring injection-locked by the rising-edge pulses at fixed codes (no tracking), first at
     the middle trim and skew, then at trim + TRIM_STEP and skew + SKEW_STEP: the detector's main
     tap (p1 - n1) crossing against each smp, rising-edge and falling-edge apart.
@@ -302,8 +337,8 @@ def measure_alignment(session, bank, fine, ratio, name="top_align"):
     judged = [(REF_DELAY + (first - ALIGN_JUDGED) * T_REF, REF_DELAY + first * T_REF),
               (tstop - ALIGN_JUDGED * T_REF, tstop)]
     codes = code_levels(bank, fine)
-    middle = control_levels(ratio, WIDTH_CODE, TRIM_MID, inj_en=1)
-    stepped = control_levels(ratio, WIDTH_CODE, TRIM_MID + TRIM_STEP, inj_en=1, skew=SKEW_MID + SKEW_STEP)
+    middle = control_levels(ratio, width, TRIM_MID, inj_en=1)
+    stepped = control_levels(ratio, width, TRIM_MID + TRIM_STEP, inj_en=1, skew=SKEW_MID + SKEW_STEP)
     text = STATIC_DECK.read_text()
     text += level_sources(codes) + stepped_sources(middle, stepped, t_step)
     text += ".ic v(xtop.p0)=0 v(xtop.n0)={vdd}\n"
@@ -376,7 +411,7 @@ def period_guess(bank, fine):
 FINE_PER_BANK = 460       # fine LSBs in one bank code's load, by design (2.3 aF against 1.05 fF a node)
 
 
-def find_codes(session, ratio):
+def find_codes(session, ratio, width=WIDTH_CODE):
     """The ring's codes for N f_ref in the whole deck's own loading (injection off).
 
     One run through the range's ends and its middle, (0, 0), (64, 512), (127, 1023): the period is
@@ -387,7 +422,7 @@ def find_codes(session, ratio):
     target = ratio * F_REF
     ends = [(0, 0), (64, 512), (127, 1023)]
     f_ends, points = measure_loaded_frequency(session, ends, [period_guess(*c) for c in ends], ratio,
-                                              cycles=4, settle_cycles=2, name=f"top_range_r{ratio}")
+                                              cycles=4, settle_cycles=2, name=f"top_range_r{ratio}", width=width)
     if not f_ends[2] < target < f_ends[0]:
         raise SimulationFailed(f"N = {ratio}: {target / 1e9:.3f} GHz is outside the ring's range "
                                f"({f_ends[2] / 1e9:.3f} to {f_ends[0] / 1e9:.3f} GHz)")
@@ -400,7 +435,7 @@ def find_codes(session, ratio):
     tried = set()
     while True:
         tried.add(bank)
-        entry, spent = refine_codes(session, bank, ratio, 1.2 * max(period_at(bank), 1 / target))
+        entry, spent = refine_codes(session, bank, ratio, 1.2 * max(period_at(bank), 1 / target), width=width)
         points += spent
         if 0 <= entry["exact"] <= 1023:
             return entry, {"fmax_hz": f_ends[0], "fmin_hz": f_ends[2]}, points
@@ -410,13 +445,14 @@ def find_codes(session, ratio):
             raise SimulationFailed(f"N = {ratio}: no bank code holds {target / 1e9:.3f} GHz within its fine range")
 
 
-def refine_codes(session, bank, ratio, period, step_lsb=128):
+def refine_codes(session, bank, ratio, period, step_lsb=128, width=WIDTH_CODE):
     """Two fine codes about mid fine at one bank, and the fine code for N f_ref interpolated
     (more code, more load: slower)."""
     target = ratio * F_REF
     lo, hi = 512 - step_lsb, 512 + step_lsb
     (f_lo, f_hi), points = measure_loaded_frequency(session, [(bank, lo), (bank, hi)], [period] * 2, ratio,
-                                                    cycles=16, settle_cycles=4, name=f"top_fine_r{ratio}_b{bank}")
+                                                    cycles=16, settle_cycles=4, name=f"top_fine_r{ratio}_b{bank}",
+                                                    width=width)
     per_lsb = (f_lo - f_hi) / (hi - lo)
     if per_lsb <= 0:
         raise SimulationFailed(f"fine code does not slow the ring at bank {bank}: {f_lo:.6g} -> {f_hi:.6g} Hz")
@@ -427,15 +463,18 @@ def refine_codes(session, bank, ratio, period, step_lsb=128):
 
 
 def run_loop(session, ratio=16, cycles_after_enable=RUN_CYCLES, dual=1):
-    """Warm start at ratio N from this run's own measurements (codes, trim and skew), then the
-    loop for a number of reference cycles, with dual-edge injection when dual is 1. Returns the
-    figures of the run and its per-cycle table."""
-    entry, ends, points = find_codes(session, ratio)
-    align = measure_alignment(session, entry["bank"], entry["fine"], ratio, name=f"top_align_r{ratio}")
+    """Warm start at ratio N from this run's own measurements (width, codes, trim and skew), then
+    the loop for a number of reference cycles, with dual-edge injection when dual is 1. The width
+    code is the bench's choice at the corner (width_code), not the logic's. Returns the figures of
+    the run and its per-cycle table."""
+    widths = measure_widths(session)
+    width = width_code(widths)
+    entry, ends, points = find_codes(session, ratio, width)
+    align = measure_alignment(session, entry["bank"], entry["fine"], ratio, name=f"top_align_r{ratio}", width=width)
     points += align["points"]
     trim, skew, residual_r, residual_f = preload_codes(align)
     entry["trim"] = trim
-    writes = warm_start_writes({ratio: entry}, ratio, WIDTH_CODE, KGAIN, WINDOW, dual=dual, skew=skew)
+    writes = warm_start_writes({ratio: entry}, ratio, width, KGAIN, WINDOW, dual=dual, skew=skew)
     figures, times, columns, at = run_deck(session, writes, cycles_after_enable, name=f"loop_r{ratio}")
     vdd = session.corner.vdd
     clk, locked, oe, tap, early_r, early_f, fine, div_clk, skew_code = columns
@@ -484,6 +523,7 @@ def run_loop(session, ratio=16, cycles_after_enable=RUN_CYCLES, dual=1):
         f"early_r_share_r{ratio}": share_r,
         f"early_f_share_r{ratio}": share_f,
         f"dual_r{ratio}": dual,
+        f"width_code_r{ratio}": width, f"pulse_width_r{ratio}_ps": widths[width],
         f"bank_r{ratio}": entry["bank"], f"fine_r{ratio}": entry["fine"],
         f"trim_r{ratio}": trim, f"skew_r{ratio}": skew,
         f"trim_residual_r{ratio}_ps": residual_r, f"skew_residual_r{ratio}_ps": residual_f,
