@@ -578,14 +578,85 @@ def dual_edge_phases(count):
     return [(k * np.pi / count + (np.pi if k % 2 else 0.0)) for k in range(count)]
 
 
+NEUTRAL_SPAN = 0.4         # the neutral pass: pulses within +-0.4 rad of the neutral point
+NEUTRAL_COUNT = 10
+NEUTRAL_WINDOW = 0.45      # the local fit: samples within +-0.45 rad of the neutral point
+
+
+def neutral_phases(centre, count=NEUTRAL_COUNT, span=NEUTRAL_SPAN):
+    """count phases evenly over centre +- span, alternately on the rising and on the falling crossing's half."""
+    offsets = np.linspace(-span, span, count)
+    return [float(np.mod(centre + x, np.pi) + (np.pi if k % 2 else 0.0)) for k, x in enumerate(offsets)]
+
+
+def neutral_guess(theta, beta):
+    """The neutral point from the samples alone: the rising zero of beta between neighbouring folded samples
+    (the Fourier fit rings at the curve's steep falling branch, so it does not place this). Where beta rises
+    through zero more than once, the crossing with the steepest chord."""
+    th = np.mod(np.asarray(theta, dtype=float), np.pi)
+    be = np.asarray(beta, dtype=float)
+    if th.shape != be.shape or len(th) < 4 or not (np.all(np.isfinite(th)) and np.all(np.isfinite(be))):
+        raise ValueError(f"neutral point: {len(th)} theta against {len(be)} beta, finite, at least 4 needed")
+    o = np.argsort(th)
+    tf, bf = th[o], be[o]
+    tn, bn = np.append(tf, tf[0] + np.pi), np.append(bf, bf[0])
+    best, steepest = None, None
+    for i in range(len(tf)):
+        if bn[i] <= 0.0 < bn[i + 1] and tn[i + 1] > tn[i]:
+            chord = (bn[i + 1] - bn[i]) / (tn[i + 1] - tn[i])
+            if steepest is None or chord > steepest:
+                best = tn[i] - bn[i] / chord
+                steepest = chord
+    if best is None:
+        raise ValueError("neutral point: beta never rises through zero")
+    return float(np.mod(best, np.pi))
+
+
+def neutral_local(theta, beta, centre, window=NEUTRAL_WINDOW):
+    """The neutral point and beta' there from a quadratic through the samples within `window` of centre
+    (folded onto the pi-periodic curve), with the slope's standard error from the fit's residual. Raises
+    where fewer than six samples lie in the window, fewer than two on either side of centre, or the fit
+    has no rising zero in the window."""
+    th = np.asarray(theta, dtype=float)
+    be = np.asarray(beta, dtype=float)
+    if th.shape != be.shape or not (np.all(np.isfinite(th)) and np.all(np.isfinite(be))):
+        raise ValueError(f"local neutral fit: {len(th)} theta against {len(be)} beta, all finite needed")
+    x = np.mod(th - centre + np.pi / 2, np.pi) - np.pi / 2
+    k = np.abs(x) <= window
+    xs, bs = x[k], be[k]
+    if len(xs) < 6 or np.sum(xs < 0) < 2 or np.sum(xs > 0) < 2:
+        raise ValueError(f"local neutral fit: {len(xs)} samples within {window} rad of {centre:.3f} "
+                         f"({int(np.sum(xs < 0))} below, {int(np.sum(xs > 0))} above); six, two each side needed")
+    a = np.vstack([np.ones_like(xs), xs, xs ** 2]).T
+    coef, _, _, _ = np.linalg.lstsq(a, bs, rcond=None)
+    c0, c1, c2 = coef
+    roots = np.roots([c2, c1, c0]) if abs(c2) > 1e-12 else np.array([-c0 / c1])
+    roots = roots[np.abs(np.imag(roots)) < 1e-12].real
+    roots = roots[(np.abs(roots) <= window) & (c1 + 2 * c2 * roots > 0)]
+    if not len(roots):
+        raise ValueError(f"local neutral fit: no rising zero within {window} rad of {centre:.3f}")
+    x0 = float(roots[np.argmin(np.abs(roots))])
+    slope = float(c1 + 2 * c2 * x0)
+    dof = len(xs) - 3
+    rss = float(np.sum((bs - a @ coef) ** 2))
+    cov = rss / dof * np.linalg.inv(a.T @ a) if dof > 0 else np.full((3, 3), np.inf)
+    g = np.array([0.0, 1.0, 2 * x0])
+    return {"theta": float(np.mod(centre + x0, np.pi)), "slope": slope,
+            "slope_se": float(np.sqrt(max(g @ cov @ g, 0.0))), "points": int(len(xs)),
+            "residual": float(np.sqrt(rss / len(xs)))}
+
+
 def measure_injection(session, ratios=(8, 12, 16), width_ps=50.0, count=12, table=None, spacing=10, passes=2,
-                      workers=2, codes=None, prior=None):
+                      workers=2, codes=None, prior=None, neutral=True):
     """beta(theta) at each ratio (12 phases that fold onto 12 distinct points of the pi-periodic curve, half on
     each crossing, 50 ps pulses unless told otherwise, a pulse every `spacing` output cycles, two passes whose
     pulses are all kept; with `prior`, {ratio: (theta, beta)} of an earlier run, placing the first pass, one
     pass is often enough), with the codes
     from `codes` ({ratio: (bank, fine)}) or `table` when given, `workers` ratios side by side, each in a folder
-    of its own. Returns {ratio: {'codes', 'theta', 'beta', **injection_figures}}."""
+    of its own. With `neutral`, one more run puts NEUTRAL_COUNT pulses around the neutral point that the
+    samples show, and neutral_theta and slope_at_neutral come from neutral_local over every sample (the
+    Fourier fit's stay as fit_neutral_theta and fit_slope_at_neutral).
+    Returns {ratio: {'codes', 'theta', 'beta', **injection_figures}}."""
     phases = dual_edge_phases(count)
 
     def one(r):
@@ -599,8 +670,23 @@ def measure_injection(session, ratios=(8, 12, 16), width_ps=50.0, count=12, tabl
         theta, beta = measure_injection_curve(worker, r, width_ps, phases, codes=code, name=f"inj_r{r}",
                                               spacing=spacing, passes=passes, tol=0.2, every_pass=True,
                                               prior=(prior or {}).get(r))
+        local = {}
+        if neutral:
+            centre = neutral_guess(theta, beta)
+            near_t, near_b = measure_injection_curve(worker, r, width_ps, neutral_phases(centre), codes=code,
+                                                     name=f"inj_r{r}_n", spacing=spacing, passes=1, tol=0.2,
+                                                     every_pass=True, prior=(theta, beta))
+            theta, beta = np.concatenate([theta, near_t]), np.concatenate([beta, near_b])
+            fit = neutral_local(theta, beta, centre)
+            local = {"neutral_guess": centre, "neutral_theta": fit["theta"], "slope_at_neutral": fit["slope"],
+                     "slope_neutral_se": fit["slope_se"], "neutral_points": fit["points"],
+                     "neutral_residual": fit["residual"],
+                     "slope_in_budget": bool(SLOPE_BUDGET[0] <= fit["slope"] <= SLOPE_BUDGET[1])}
+        figures = injection_figures(theta, beta, r)
+        figures["fit_neutral_theta"] = figures["neutral_theta"]
+        figures["fit_slope_at_neutral"] = figures["slope_at_neutral"]
         return r, {"codes": tuple(int(c) for c in code), "theta": theta.tolist(), "beta": beta.tolist(),
-                   **injection_figures(theta, beta, r)}
+                   **figures, **local}
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return dict(pool.map(one, ratios))
@@ -650,6 +736,8 @@ def main(argv=None):
     parser.add_argument("--prior", help="a JSON file this command wrote at another corner: places the first pass")
     parser.add_argument("--ratios", default="8,12,16")
     parser.add_argument("--passes", type=int, default=2)
+    parser.add_argument("--count", type=int, default=12, help="phases of the first passes (default 12)")
+    parser.add_argument("--no-neutral", action="store_true", help="leave out the pass around the neutral point")
     parser.add_argument("--folder", help="work folder (default build/dev/ringnoise/inj-CORNER)")
     args = parser.parse_args(argv)
     corner = Corner.from_limits(args.corner)
@@ -669,14 +757,15 @@ def main(argv=None):
             prior = {int(r): (np.array(c["theta"]), np.array(c["beta"]))
                      for r, c in json.loads(Path(args.prior).read_text()).items()}
         curves = measure_injection(session, ratios, width_ps=args.width_ps, codes=codes, prior=prior,
-                                   passes=args.passes)
+                                   passes=args.passes, count=args.count, neutral=not args.no_neutral)
     except (SimulationFailed, ValueError) as error:
         print(f"Error: injection bench stopped: {error}", file=sys.stderr)
         return 1
     for r, c in curves.items():
         for key in ("codes", "fit_beta_max", "fit_beta_min", "dual_below_pct", "dual_above_pct", "neutral_theta",
-                    "slope_at_neutral", "slope_in_budget", "fit_residual", "beta_max", "beta_min"):
-            print(f"r{r}_{key} = {c[key]}")
+                    "slope_at_neutral", "slope_neutral_se", "neutral_points", "fit_slope_at_neutral",
+                    "slope_in_budget", "fit_residual", "beta_max", "beta_min"):
+            print(f"r{r}_{key} = {c.get(key)}")
         print(f"r{r}_theta = {[round(x, 4) for x in c['theta']]}")
         print(f"r{r}_beta = {[round(x, 4) for x in c['beta']]}")
     print(f"run_minutes = {(time.time() - started) / 60:.2f}")
