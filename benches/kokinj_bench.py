@@ -27,8 +27,12 @@ def note(text):
 
 # ---- BENCHES ------------------------------------------------------------------------------------
 
-def blocks(session, with_model=False):
-    table = ring_tuning.measure_tuning(session)
+def blocks(session, with_model=True):
+    if with_model:
+        measured = model_inputs.measure_block_data(session, log=note)
+        table = measured[1]
+    else:
+        table = ring_tuning.measure_tuning(session)
     summary = table["summary"]
     for name in ("ring_fmin_ghz", "ring_fmax_ghz", "band_overlap_pct"):
         say(name, summary[name])
@@ -40,7 +44,7 @@ def blocks(session, with_model=False):
     say("plan_covered", int(summary["plan_covered"]))
     say("bank_monotonic", int(summary["monotonic_bank"]))
     if with_model:
-        model_inputs.model_figures(session, table, say, note)
+        model_inputs.model_figures(session, measured, say, note)
     return 0
 
 
@@ -83,8 +87,9 @@ def main(argv=None):
     parser.add_argument("--single-edge", action="store_true", help="loop: inject at rising edges only")
     parser.add_argument("--folder", type=Path,
                         help="with --corner: the work folder (build/dev/bench-MODE-CORNER-CYCLES by default)")
-    parser.add_argument("--model", action="store_true",
-                        help="blocks: also the model's block benches, the RTL's search and the model's figures")
+    parser.add_argument("--no-model", dest="model", action="store_false",
+                        help="blocks: the ring's tuning only, without the model's block benches, the RTL's search "
+                             "and the model's figures (while designing)")
     args = parser.parse_args(argv)
     if args.corner:
         corner = Corner.from_limits(args.corner)
