@@ -111,43 +111,45 @@ class Ring:
 class Injection:
     width_ps: float
     curves: dict                    # ratio -> (theta_rad, beta_rad)
-    harmonics: int = 5
 
     def __post_init__(self):
-        self.coefficients = {}
-        for ratio, (theta, beta) in self.curves.items():
-            self.coefficients[ratio] = fourier_fit(theta, beta, self.harmonics)
+        self.samples = {ratio: periodic_samples(theta, beta) for ratio, (theta, beta) in self.curves.items()}
+
+    def _at(self, theta, ratio):
+        return periodic_linear(*self.samples[ratio], theta)
 
     def beta(self, theta, ratio):
-        """beta(theta) at a ratio, linear in ratio between the fitted curves, held beyond them."""
-        ratios = sorted(self.coefficients)
+        """beta(theta) at a ratio, linear in ratio between the measured curves, held beyond them."""
+        ratios = sorted(self.samples)
         r = float(np.clip(ratio, ratios[0], ratios[-1]))
         upper = next(x for x in ratios if x >= r)
         lower = max(x for x in ratios if x <= r)
         weight = 0.0 if upper == lower else (r - lower) / (upper - lower)
-        coef = (1 - weight) * self.coefficients[lower] + weight * self.coefficients[upper]
-        return fourier_eval(coef, theta)
+        return (1 - weight) * self._at(theta, lower) + weight * self._at(theta, upper)
 
     def slope(self, theta, ratio, delta=1e-4):
         return (self.beta(theta + delta, ratio) - self.beta(theta - delta, ratio)) / (2 * delta)
 
-
-def fourier_fit(theta, beta, harmonics):
-    """Least-squares pi-periodic series: a0 + sum a_m cos(2 m theta) + b_m sin(2 m theta)."""
-    th = np.asarray(theta, dtype=float)
-    harmonics = min(harmonics, (len(th) - 1) // 2)
-    columns = [np.ones_like(th)]
-    for m in range(1, harmonics + 1):
-        columns += [np.cos(2 * m * th), np.sin(2 * m * th)]
-    return np.linalg.lstsq(np.array(columns).T, np.asarray(beta, dtype=float), rcond=None)[0]
+    def largest_gap(self, ratio):
+        """Widest stretch of theta without a sample, rad: beta is a straight line across it."""
+        theta = self.samples[ratio][0]
+        return float(np.max(np.diff(np.append(theta, theta[0] + math.pi))))
 
 
-def fourier_eval(coef, theta):
-    x = np.asarray(theta, dtype=float)
-    out = coef[0] * np.ones_like(x)
-    for m in range(1, (len(coef) - 1) // 2 + 1):
-        out = out + coef[2 * m - 1] * np.cos(2 * m * x) + coef[2 * m] * np.sin(2 * m * x)
-    return out
+def periodic_samples(theta, beta):
+    """Samples folded into [-pi/2, pi/2) and sorted, repeated phases averaged."""
+    folded = (np.asarray(theta, dtype=float) + 0.5 * math.pi) % math.pi - 0.5 * math.pi
+    keys = np.round(folded, 9)
+    unique, inverse = np.unique(keys, return_inverse=True)
+    sums = np.bincount(inverse, weights=np.asarray(beta, dtype=float))
+    return unique, sums / np.bincount(inverse)
+
+
+def periodic_linear(theta_samples, beta_samples, theta):
+    """Straight lines between the samples, pi-periodic. A Fourier series of five harmonics swung between
+    samples where the bench left a wide gap (at ratio 16 on the tt data, a dip to 0.02 rad between samples
+    at -0.26 and 0.61), so beta is no longer fitted."""
+    return np.interp(theta, theta_samples, beta_samples, period=math.pi)
 
 
 @dataclass

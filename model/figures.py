@@ -159,13 +159,13 @@ def check_table(table):
 def settle_cycles(theta, advance, ratio, f_ref, theta_settled):
     """Cycles from the ratio write until every later cycle is within 0.1 % in frequency and 5 ps in phase.
     theta[k]: phase at the rising pulse that starts cycle k; advance[k]: output cycles over cycle k. Returns one
-    count per batch element (the run's length where it never settles)."""
+    count per batch element, the run's length where the last judged cycle still misses."""
     cycles = advance.shape[0]
     freq_err = np.abs(advance / ratio - 1.0)
     phase_err = np.abs(wrap_half(theta[1:] - theta_settled)) / (TWO_PI * ratio * f_ref)
     fail = (freq_err[:cycles - 1] > FREQ_LIMIT) | (phase_err > PHASE_LIMIT_S)
     last = np.where(fail.any(axis=0), cycles - 2 - np.argmax(fail[::-1], axis=0), -1)
-    return last + 1
+    return np.where(fail[-1], cycles, last + 1)
 
 
 def settled_phase(theta):
@@ -200,8 +200,38 @@ def null_phase(data, entries, ratio):
     return float(wrap_half(TWO_PI * f_out * data.detector.null(entries[ratio]["trim"], ratio)))
 
 
+def rising_span(data, ratio, theta0, points=4001):
+    """The stretch of theta around theta0 over which beta rises: a lock point is stable only inside it."""
+    grid = theta0 + np.linspace(-math.pi / 2, math.pi / 2, points)
+    beta = data.injection.beta(grid, ratio)
+    middle = points // 2
+    falls = np.diff(beta) <= 0
+    below = np.nonzero(falls[:middle])[0]
+    above = np.nonzero(falls[middle:])[0]
+    low = grid[below[-1] + 1] if len(below) else grid[0]
+    high = grid[middle + above[0]] if len(above) else grid[-1]
+    return float(low), float(high)
+
+
+def null_check(data, entries, ratio, dual=True):
+    """Where the detector's null at the entry's trim sits against the injection's neutral point (the phase
+    that holds a ring at exactly N f_ref). Tracking moves the ring until theta reaches the null; the loop can
+    settle there only if the null lies where beta rises, and the ring then runs off N f_ref by the detune that
+    beta at the null holds."""
+    f_out = ratio * data.f_ref_hz
+    neutral = lock_theta(data, f_out, ratio)
+    null = neutral + float(wrap_half(null_phase(data, entries, ratio) - neutral))
+    low, high = rising_span(data, ratio, neutral)
+    edges = 2 if dual else 1
+    return {"ratio": ratio, "null_rad": null, "neutral_rad": neutral,
+            "null_offset_ps": (null - neutral) / (TWO_PI * f_out) * 1e12,
+            "reachable": bool(low < null < high),
+            "detune_pct": 100 * edges * float(data.injection.beta(null, ratio)) / (TWO_PI * ratio),
+            "trim": entries[ratio]["trim"]}
+
+
 def hop_settle(data, table, drifts=(0.0, 0.015, -0.015, 0.04, -0.04), batch=32, seed=1, dual=True, duty_pct=50.0,
-               calibration=None):
+               calibration=None, after=60):
     """Worst hop settling over every ordered pair of ratios 8..16 and each ring drift (the drift register
     preloaded with it, so drifted entries carry into neighbouring bank codes). With `calibration` (the block
     data the table was searched on) the ring is this data's, and the drift register holds the ring's change
@@ -215,15 +245,20 @@ def hop_settle(data, table, drifts=(0.0, 0.015, -0.015, 0.04, -0.04), batch=32, 
             register = (1 + drift) * data.ring.frequency(start["bank"], start["fine"]) / \
                 calibration.ring.frequency(start["bank"], start["fine"]) - 1.0
         cycles, *_ = hop(data, entries, skew, kgain, a, b, drift=drift, batch=batch, seed=seed + k, dual=dual,
-                         duty_pct=duty_pct, register=register)
+                         duty_pct=duty_pct, register=register, after=after)
         logic = Logic(entries, batch=1, ratio=b, kgain=kgain)
         logic.load_drift(register)
-        rows.append({"from": a, "to": b, "drift": drift, "cycles": int(cycles.max()),
+        rows.append({"from": a, "to": b, "drift": drift, "cycles": int(cycles.max()), "judged": after,
                      "bank_carry": int(logic.bank[0]) - entries[b]["bank"]})
         worst = max(worst, int(cycles.max()))
     worst_row = max(rows, key=lambda r: r["cycles"])
+    nulls = [null_check(data, entries, n, dual) for n in HOP_RATIOS]
     return {"hop_settle_cycles": worst, "hop_worst": worst_row, "hops": rows,
-            "hop_pairs_with_carry": sum(1 for r in rows if r["bank_carry"])}
+            "hop_pairs_with_carry": sum(1 for r in rows if r["bank_carry"]),
+            "hop_unsettled": sum(1 for r in rows if r["cycles"] >= r["judged"]),
+            "hop_null_offset_worst_ps": max((n["null_offset_ps"] for n in nulls), key=abs),
+            "hop_null_unreachable": [n["ratio"] for n in nulls if not n["reachable"]],
+            "hop_nulls": nulls}
 
 
 # ----------------------------------------------------------------------------------------------------------------

@@ -1,8 +1,9 @@
+import bisect
 import math
 
 import numpy as np
 
-from .block_data import BANK_CODES, FINE_BITS, FINE_FULL, RATIOS, fourier_eval
+from .block_data import BANK_CODES, FINE_BITS, FINE_FULL, periodic_linear
 
 TWO_PI = 2.0 * math.pi
 
@@ -43,9 +44,8 @@ class Ring:
         self.fine_bits = (np.arange(FINE_FULL + 1)[:, None] >> np.arange(FINE_BITS)) & 1
 
         # injection and detector, one row per fitted ratio
-        self.ratios = np.array(sorted(data.injection.coefficients), dtype=float)
-        self.beta_coef = np.array([data.injection.coefficients[int(r)] for r in self.ratios])
-        self.harmonics = 2.0 * np.arange(1, (self.beta_coef.shape[1] - 1) // 2 + 1)
+        self.ratios = np.array(sorted(data.injection.samples), dtype=float)
+        self.beta_samples = [data.injection.samples[int(r)] for r in self.ratios]
         det_ratios = sorted(data.detector.null_ps)
         self.null_ratios = np.array(det_ratios, dtype=float)
         self.null_s = np.array([data.detector.null_ps[r] for r in det_ratios]) * 1e-12
@@ -79,9 +79,9 @@ class Ring:
 
     def beta(self, theta, ratio):
         lower, upper, w = self._ratio_weights(np.asarray(ratio, dtype=float), self.ratios)
-        coef = (1.0 - w)[:, None] * self.beta_coef[lower] + w[:, None] * self.beta_coef[upper]
-        angle = np.multiply.outer(theta, self.harmonics)
-        return coef[:, 0] + np.sum(coef[:, 1::2] * np.cos(angle) + coef[:, 2::2] * np.sin(angle), axis=1)
+        curves = np.array([periodic_linear(x, y, theta) for x, y in self.beta_samples])
+        columns = np.arange(curves.shape[1])
+        return (1.0 - w) * curves[lower, columns] + w * curves[upper, columns]
 
     def inject(self, enable):
         if not np.any(enable):
@@ -150,7 +150,7 @@ class RingStep:
         self.div_count = 0
         self.last_edge = math.floor(self.ring.phase[0])
         ring = self.ring
-        self._beta_rows = [list(map(float, c)) for c in ring.beta_coef]
+        self._beta_rows = [(list(map(float, x)), list(map(float, y))) for x, y in ring.beta_samples]
         self._beta_grid = list(map(float, ring.ratios))
         self._null_rows = [list(map(float, r)) for r in ring.null_s]
         self._null_grid = list(map(float, ring.null_ratios))
@@ -189,14 +189,18 @@ class RingStep:
         w = (r - grid[upper - 1]) / (grid[upper] - grid[upper - 1])
         return rows[upper - 1], rows[upper], w
 
+    @staticmethod
+    def _linear(samples, theta):
+        xs, ys = samples
+        x = (theta - xs[0]) % math.pi + xs[0]
+        i = bisect.bisect_right(xs, x)
+        x0, y0 = xs[i - 1], ys[i - 1]
+        x1, y1 = (xs[i], ys[i]) if i < len(xs) else (xs[0] + math.pi, ys[0])
+        return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+
     def _beta(self, theta, ratio):
         low, high, w = self._blend(self._beta_grid, self._beta_rows, ratio)
-        out = (1.0 - w) * low[0] + w * high[0]
-        for m in range(1, (len(low) - 1) // 2 + 1):
-            a = (1.0 - w) * low[2 * m - 1] + w * high[2 * m - 1]
-            b = (1.0 - w) * low[2 * m] + w * high[2 * m]
-            out += a * math.cos(2 * m * theta) + b * math.sin(2 * m * theta)
-        return out
+        return (1.0 - w) * self._linear(low, theta) + w * self._linear(high, theta)
 
     def _decide(self, phase, f, trim):
         ring = self.ring
@@ -262,139 +266,232 @@ class RingStep:
 # LOGIC TWIN
 
 class Logic:
-    """The logic's loops after band search, for a batch: drift accumulator, per-entry conversion with bank
-    carries, skew loop and lock window. Register units as the RTL's: gain UQ0.28 fractional frequency per
-    fine LSB, bank steps UQ10.2 fine LSBs."""
+    """The logic in TRACK for a batch, clocked as the RTL: one call of step() is one rclk edge, and the codes it
+    returns are those the output register takes at that edge, from the state before it. Detector signs pass a
+    two-flop synchroniser; the drift accumulator moves on the synchronised signs; each entry's drift
+    conversion is a sequential division that the converter runs on the entry in use and, in turn, on the other
+    entries; the bank carry walks one code an edge with hysteresis; a hop blanks tracking and the windows for
+    eight edges and holds the skew through the first window after it. Register units as the RTL's: gain UQ0.28
+    fractional frequency per fine LSB, bank steps UQ10.2 fine LSBs."""
 
     DRIFT_LSB = 2.0 ** -34          # +-12.5 % in 32 bits
     DRIFT_MAX = 2 ** 31 - 1
+    OFFSET_MAX = 2 ** 17 - 1
     UP_ON, UP_OFF, DN_ON, DN_OFF = 4 * 991, 4 * 959, 4 * 32, 4 * 64
+    BLANK_CYCLES = 8
+    CONVERT_EDGES = 6               # start to o_tab: start flop, load, four 8-bit steps, done
+    CARRY_EDGES = 12                # with the carry's own division
 
     def __init__(self, table, batch=1, ratio=16, kgain=2, dual=True, window=256, skew=128):
         self.entries = {int(n): dict(e) for n, e in table.items()}
+        self.ratios = sorted(self.entries)
+        self.index = {n: i for i, n in enumerate(self.ratios)}
+        column = lambda key: np.array([self.entries[n][key] for n in self.ratios], dtype=np.int64)
+        self.tab_bank, self.tab_fine, self.tab_gain = column("bank"), column("fine"), column("gain")
+        self.tab_up, self.tab_dn = column("step_up"), column("step_dn")
+        self.tab_trim = column("trim") if all("trim" in e for e in self.entries.values()) else None
         self.batch = batch
         self.kgain = kgain
         self.dual = dual
         self.window = window
+        self.tracking = True
+        self.elements = np.arange(batch)
+
+        # registers
+        self.ratio = ratio                               # ratio in use (ratio_cur)
+        self.ratio_reg = ratio
+        self.hop_pulse = False
         self.drift = np.zeros(batch, dtype=np.int64)
-        self.carry = np.zeros(batch, dtype=int)
-        self.carry_valid = False
+        self.sync = np.zeros((2, 2, batch), dtype=bool)  # [meta, s][rising, falling]
         self.skew = np.full(batch, int(skew))
-        self.ratio = ratio
-        self.pending = None
-        self.pending_wait = 0
-        self.blank = 0
-        self.window_cycle = 0
-        self.sign_sum = np.zeros(batch, dtype=int)     # early_r - early_f over the window
-        self.early_sum = np.zeros(batch, dtype=int)
+        self.skew_move = np.zeros(batch, dtype=int)
+        self.in_window = True
+        self.blank_left = 0
+        self.grace = False
+        self.left = window - 1
+        self.early_r_count = np.zeros(batch, dtype=int)
+        self.early_f_count = np.zeros(batch, dtype=int)
         self.edge_sum = np.zeros(batch, dtype=int)
         self.locked = np.zeros(batch, dtype=bool)
-        self.tracking = True
-        self.bank, self.fine, self.sat_hi, self.sat_lo = self.convert()
+        self.out = None
+        self.load_drift(0.0)
 
     @property
     def step_size(self):
         """Drift change per decision, in drift LSBs: 2^-(20 + k) of frequency."""
-        return int(round(2.0 ** -(20 + self.kgain) / self.DRIFT_LSB))
+        return 1 << (14 - self.kgain)
+
+    @property
+    def trim(self):
+        """Trim that the output register holds since the last edge, which the detector uses."""
+        return self.held[3]
+
+    @property
+    def blank(self):
+        return not self.in_window
 
     def load_drift(self, fraction):
+        """Drift register loaded and every entry's conversion made current, as long after a load."""
         self.drift[:] = int(round(fraction / self.DRIFT_LSB))
+        self.offsets = np.zeros((len(self.ratios), self.batch), dtype=np.int64)
+        self.fresh_carry = np.zeros((len(self.ratios), self.batch), dtype=np.int64)
+        for i in range(len(self.ratios)):
+            self.offsets[i], self.fresh_carry[i], _ = self._convert(np.full(self.batch, i), self.drift)
+        self.carry = np.zeros(self.batch, dtype=np.int64)
         self.carry_valid = False
-        self.bank, self.fine, self.sat_hi, self.sat_lo = self.convert()
+        self.carry_ratio = self.ratio
+        self.conv_left = np.zeros(self.batch, dtype=int)
+        self.conv_index = np.zeros(self.batch, dtype=int)
+        self.conv_offset = np.zeros(self.batch, dtype=np.int64)
+        self.conv_carry = np.zeros(self.batch, dtype=np.int64)
+        self.turn_cur = np.ones(self.batch, dtype=bool)
+        self.round_robin = np.zeros(self.batch, dtype=int)
+        self._output()
+        self.held = self.out
 
     def write_ratio(self, ratio):
         if ratio not in self.entries:
             raise ValueError(f"ratio {ratio}: no table entry")
-        self.pending = ratio
-        self.pending_wait = 1
+        self.ratio_reg = ratio
 
-    # ---- drift conversion per entry ----------------------------------------------------------------------------
-    def convert(self, ratio=None):
-        entry = self.entries[self.ratio if ratio is None else ratio]
-        quarters = np.abs(self.drift) * self.DRIFT_LSB * 4 * 2.0 ** 28 // entry["gain"]
-        quarters = np.minimum(quarters, 2 ** 17 - 1).astype(np.int64)
-        offset = np.where(self.drift < 0, -quarters, quarters)
-        f0 = 4 * entry["fine"] + offset
-        step_up, step_dn = entry["step_up"], entry["step_dn"]
+    # ---- drift conversion ---------------------------------------------------------------------------------------
+    def _convert(self, index, drift):
+        """One entry's conversion for each element: fine offset D / (16 G) in quarter LSBs, truncated toward
+        zero, and the fewest bank codes that bring the fine code inside 32 .. 991."""
+        gain, fine, bank = self.tab_gain[index], self.tab_fine[index], self.tab_bank[index]
+        up, dn = self.tab_up[index], self.tab_dn[index]
+        magnitude = np.minimum(np.abs(drift) // (16 * gain), self.OFFSET_MAX)
+        offset = np.where(drift < 0, -magnitude, magnitude)
+        f0 = 4 * fine + offset
+        need_up = (f0 >= self.UP_ON) & (up != 0) & (bank != BANK_CODES - 1)
+        need_dn = ~need_up & (f0 <= self.DN_ON) & (dn != 0) & (bank != 0)
+        carry_up = np.minimum((f0 - self.UP_ON + up) // np.maximum(up, 1), BANK_CODES - 1 - bank)
+        carry_dn = np.minimum((self.DN_ON - f0 + dn) // np.maximum(dn, 1), bank)
+        carry = np.where(need_up, carry_up, np.where(need_dn, -carry_dn, 0))
+        return offset, carry, need_up | need_dn
 
-        def remainder(c):
-            return f0 - np.where(c > 0, c * step_up, 0) - np.where(c < 0, c * step_dn, 0)
+    def _converter(self):
+        """One edge of the converter: a conversion lands in its entry, or the next one starts on the drift
+        held before this edge, alternating the entry in use with the next entry in turn."""
+        running = self.conv_left > 0
+        self.conv_left[running] -= 1
+        landed = running & (self.conv_left == 0)
+        if np.any(landed):
+            k = self.elements[landed]
+            self.offsets[self.conv_index[k], k] = self.conv_offset[k]
+            self.fresh_carry[self.conv_index[k], k] = self.conv_carry[k]
+        start = ~running
+        if np.any(start):
+            k = self.elements[start]
+            current = self.turn_cur[k]
+            index = np.where(current, self.index[self.ratio], self.round_robin[k])
+            self.round_robin[k] = np.where(current, self.round_robin[k], (self.round_robin[k] + 1) % len(self.ratios))
+            self.turn_cur[k] = ~current
+            offset, carry, long = self._convert(index, self.drift[k])
+            self.conv_index[k], self.conv_offset[k], self.conv_carry[k] = index, offset, carry
+            self.conv_left[k] = np.where(long, self.CARRY_EDGES, self.CONVERT_EDGES)
 
-        def can_up(c):
-            return (entry["bank"] + c < BANK_CODES - 1) & (step_up != 0)
+    def _codes(self):
+        """The codes of the entry in use from the registers (combinational in the RTL), and the carry's next
+        value."""
+        i = self.index[self.ratio]
+        base, up, dn = self.tab_bank[i], self.tab_up[i], self.tab_dn[i]
+        carry = self.carry if (self.carry_valid and self.carry_ratio == self.ratio) else self.fresh_carry[i]
+        f0 = 4 * self.tab_fine[i] + self.offsets[i]
+        remainder = f0 - np.where(carry > 0, carry * up, carry * dn)
+        back_remainder = np.where(carry > 0, remainder + up, remainder - dn)
+        back = ((carry > 0) & (back_remainder <= self.UP_OFF)) | ((carry < 0) & (back_remainder >= self.DN_OFF))
+        bank = base + carry
+        can_up = (bank < BANK_CODES - 1) & (up != 0)
+        can_dn = (bank > 0) & (dn != 0)
+        walked = np.where(back, carry - np.sign(carry),
+                          np.where((remainder >= self.UP_ON) & can_up, carry + 1,
+                                   np.where((remainder <= self.DN_ON) & can_dn, carry - 1, carry)))
+        fine = (remainder + 2) >> 2
+        return bank, np.clip(fine, 0, FINE_FULL), fine > FINE_FULL, fine < 0, walked
 
-        def can_down(c):
-            return (entry["bank"] + c > 0) & (step_dn != 0)
+    def _output(self):
+        self.bank, self.fine, self.sat_hi, self.sat_lo, self._walked = self._codes()
+        trim = self.tab_trim[self.index[self.ratio]] if self.tab_trim is not None else 0
+        self.out = (self.bank, self.fine, self.ratio, int(trim), self.skew.copy())
 
-        # a carry is left only once the fine code it gives back sits well inside the range (hysteresis)
-        carry = self.carry.copy() if self.carry_valid else np.zeros(self.batch, dtype=int)
-        for _ in range(BANK_CODES):
-            back_up = (carry > 0) & (remainder(carry - 1) <= self.UP_OFF)
-            back_dn = (carry < 0) & (remainder(carry + 1) >= self.DN_OFF)
-            if not np.any(back_up | back_dn):
-                break
-            carry = carry - back_up + back_dn
-        for _ in range(BANK_CODES):
-            up = (remainder(carry) >= self.UP_ON) & can_up(carry)
-            down = (remainder(carry) <= self.DN_ON) & can_down(carry) & ~up
-            if not np.any(up | down):
-                break
-            carry = carry + up - down
-        self.carry = carry
-        self.carry_valid = True
-        fr = (remainder(carry) + 2) >> 2
-        return entry["bank"] + carry, np.clip(fr, 0, FINE_FULL), fr > FINE_FULL, fr < 0
-
-    @property
-    def trim(self):
-        return self.entries[self.ratio]["trim"]
-
-    # ---- one rclk ----------------------------------------------------------------------------------------------
+    # ---- one rclk edge ---------------------------------------------------------------------------------------------
     def step(self, early_r, early_f, ring_edges=None):
-        """Decisions read at this rclk (early_f from the previous cycle's falling edge). Returns the codes the
-        output register holds from this rclk: bank, fine, ndiv, trim, skew."""
-        # a ratio written in one cycle takes effect at the next cycle's rclk, after a division boundary
-        if self.pending is not None and self.pending_wait:
-            self.pending_wait -= 1
-        elif self.pending is not None:
-            self.ratio, self.pending = self.pending, None
-            self.carry_valid = False
-            self.blank = 2
-            self.window_cycle = 0
-            self.sign_sum[:] = 0
-            self.early_sum[:] = 0
-            self.edge_sum[:] = 0
-        elif self.blank:
-            self.blank -= 1
-        else:
-            signs = np.where(early_r, 1, -1) + (np.where(early_f, 1, -1) if self.dual else 0)
-            if self.tracking:
-                move = self.step_size * signs
-                move = np.where(((move > 0) & self.sat_hi) | ((move < 0) & self.sat_lo), 0, move)
-                self.drift = np.clip(self.drift + move, -self.DRIFT_MAX, self.DRIFT_MAX)
-            self._window(early_r, early_f, ring_edges)
-        self.bank, self.fine, self.sat_hi, self.sat_lo = self.convert()
-        return self.bank, self.fine, self.ratio, self.trim, self.skew
+        """Decisions present at this edge (early_f from the previous cycle's falling pulse). Returns the codes the
+        output register takes at this edge: bank, fine, ndiv, trim, skew."""
+        early_r = np.broadcast_to(np.asarray(early_r, dtype=bool), (self.batch,))
+        early_f = np.broadcast_to(np.asarray(early_f, dtype=bool), (self.batch,))
+        out = self.out
+        synced_r, synced_f = self.sync[1]
+        walked = self._walked
 
-    def _window(self, early_r, early_f, ring_edges):
-        self.sign_sum += np.asarray(early_r, dtype=int) - np.asarray(early_f, dtype=int)
-        self.early_sum += np.asarray(early_r, dtype=int) + (np.asarray(early_f, dtype=int) if self.dual else 0)
+        # drift accumulator, on the signs synchronised before this edge
+        if self.tracking and self.in_window:
+            votes = np.where(synced_r, 1, -1) + (np.where(synced_f, 1, -1) if self.dual else 0)
+            hold = (votes == 0) | ((votes > 0) & self.sat_hi) | ((votes < 0) & self.sat_lo)
+            moved = np.clip(self.drift + votes * self.step_size, -self.DRIFT_MAX, self.DRIFT_MAX)
+            drift_next = np.where(hold, self.drift, moved)
+        else:
+            drift_next = self.drift
+
+        # converter and carry
+        self._converter()
+        same = self.carry_ratio == self.ratio
+        self.carry = walked if same else self.carry
+        self.carry_valid = same
+        self.carry_ratio = self.ratio
+
+        # skew register, then the windows
+        self.skew = np.clip(self.skew + self.skew_move, 0, 255)
+        self.skew_move[:] = 0
+        self._windows(synced_r, synced_f, ring_edges)
+
+        # sequencer: a written ratio is taken at this edge and blanks from the next
+        self.hop_pulse = self.ratio_reg != self.ratio
+        self.ratio = self.ratio_reg
+        self.drift = drift_next
+        self.sync[1] = self.sync[0]
+        self.sync[0] = (early_r, early_f)
+        self._output()
+        self.held = out
+        return out
+
+    def _windows(self, synced_r, synced_f, ring_edges):
+        if self.hop_pulse:
+            self.in_window = False
+            self.blank_left = self.BLANK_CYCLES - 1
+            self.grace = True
+            return
+        if not self.in_window:
+            if self.blank_left:
+                self.blank_left -= 1
+            else:
+                self.in_window = True
+                self.left = self.window - 1
+                self.early_r_count[:] = 0
+                self.early_f_count[:] = 0
+                self.edge_sum[:] = 0
+            return
+        self.early_r_count += synced_r
+        self.early_f_count += synced_f
         if ring_edges is not None:
             self.edge_sum += np.asarray(ring_edges, dtype=int)
-        self.window_cycle += 1
-        if self.window_cycle < self.window:
+        if self.left:
+            self.left -= 1
             return
-        # skew: more early_f than early_r moves the falling pulse earlier; dead band of one count
-        if self.dual:
-            self.skew = np.clip(self.skew + np.where(self.sign_sum > 1, 1, np.where(self.sign_sum < -1, -1, 0)),
-                                0, 255)
+        # skew: dead band of one count, held through the first window after a hop
+        if self.dual and not self.grace:
+            self.skew_move = np.where(self.early_r_count > self.early_f_count + 1, 1,
+                                      np.where(self.early_f_count > self.early_r_count + 1, -1, 0))
         decisions = self.window * (2 if self.dual else 1)
-        balanced = np.abs(2 * self.early_sum - decisions) <= decisions // 2
+        early = self.early_r_count + (self.early_f_count if self.dual else 0)
+        balanced = (4 * early >= decisions) & (4 * early <= 3 * decisions)
         count_ok = np.abs(self.edge_sum - self.ratio * self.window) <= self.ratio
         self.locked = balanced & count_ok if ring_edges is not None else balanced
-        self.window_cycle = 0
-        self.sign_sum[:] = 0
-        self.early_sum[:] = 0
+        self.grace = False
+        self.left = self.window - 1
+        self.early_r_count[:] = 0
+        self.early_f_count[:] = 0
         self.edge_sum[:] = 0
 
 

@@ -114,9 +114,10 @@ def test_tracking_sign_both_orders():
             logic.step(np.array([early]), np.array([early]))
         assert np.sign(int(logic.fine[0]) - fine0) == direction
         assert int(logic.bank[0]) == 40
-        # two decisions a cycle, each 2^-20 of frequency, in fine LSBs of 4096 * 2^-28
-        moved = 1600 * 2 * 2.0 ** -20 / (4096 * 2.0 ** -28)
-        assert abs(int(logic.fine[0]) - fine0) == pytest.approx(moved, abs=1.5)
+        # two decisions a cycle, each 2^-20 of frequency, in fine LSBs of 4096 * 2^-28, less the edges that
+        # the synchroniser and the conversion keep out (at most 16)
+        per_edge = 2 * 2.0 ** -20 / (4096 * 2.0 ** -28)
+        assert 1600 * per_edge - 16 * per_edge - 1 <= abs(int(logic.fine[0]) - fine0) <= 1600 * per_edge
 
 
 # codes from the logic's conversion rule (fine offset D / g truncated to quarter LSBs, carry at 991 and 32,
@@ -136,11 +137,14 @@ def test_carry_hysteresis_and_many_carries():
     lsb = entry["gain"] * 2.0 ** -28
     logic.load_drift(95 * lsb)                    # 995: carry up
     assert int(logic.bank[0]) == 41
+    balanced = (np.array([True]), np.array([False]))
     logic.drift[:] = int(round(70 * lsb / Logic.DRIFT_LSB))     # 970: inside the hysteresis, keep
-    logic.step(np.array([True]), np.array([False]))
+    for _ in range(30):
+        logic.step(*balanced)
     assert int(logic.bank[0]) == 41
     logic.drift[:] = int(round(55 * lsb / Logic.DRIFT_LSB))     # 955: back
-    logic.step(np.array([True]), np.array([False]))
+    for _ in range(30):
+        logic.step(*balanced)
     assert int(logic.bank[0]) == 40
     logic.load_drift(0.08)                         # 8 %: several bank codes
     carries = int(logic.bank[0]) - 40
@@ -152,13 +156,74 @@ def test_carry_hysteresis_and_many_carries():
 
 
 def test_skew_loop_sign_and_dead_band():
-    cases = [((1, 0), 128), ((0, 1), 127), ((1, 1), 128)]
+    # the window's end is at edge 64 (its first two edges see the synchroniser's reset), the skew register
+    # moves at edge 65
+    cases = [((1, 0), 129), ((0, 1), 127), ((1, 1), 128), ((0, 0), 128)]
     for (r, f), want in cases:
         logic = Logic({16: ENTRY}, ratio=16, window=64)
-        logic.blank = 0
         for _ in range(64):
             logic.step(np.array([bool(r)]), np.array([bool(f)]))
-        assert int(logic.skew[0]) == (129 if (r, f) == (1, 0) else want)
+        assert int(logic.skew[0]) == 128
+        logic.step(np.array([bool(r)]), np.array([bool(f)]))
+        assert int(logic.skew[0]) == want
+
+
+def test_signs_reach_the_drift_two_edges_late():
+    logic = Logic({16: ENTRY}, ratio=16, kgain=0)
+    balanced, early = (np.array([True]), np.array([False])), (np.array([True]), np.array([True]))
+    for _ in range(4):
+        logic.step(*balanced)
+    start = int(logic.drift[0])
+    moves = []
+    for _ in range(4):
+        logic.step(*early)
+        moves.append(int(logic.drift[0]) - start)
+    assert moves == [0, 0, 2 * 2 ** 14, 4 * 2 ** 14]
+
+
+def test_codes_follow_the_drift_one_conversion_late():
+    # one entry: a conversion starts every 7 edges on the drift held before it, lands 6 edges later and
+    # reaches the output register at the next edge, so a drift written between edges shows 8 to 14 edges on
+    latencies = set()
+    for warm in range(7):
+        logic = Logic({16: ENTRY}, ratio=16)
+        balanced = (np.array([True]), np.array([False]))
+        for _ in range(warm):
+            logic.step(*balanced)
+        logic.drift[:] = int(round(0.002 / Logic.DRIFT_LSB))
+        fine = [int(logic.step(*balanced)[1][0]) for _ in range(16)]
+        latencies.add(next(k for k, v in enumerate(fine) if v != 500) + 1)
+        assert fine[-1] == 500 + round(0.002 / (4096 * 2.0 ** -28))
+    assert latencies == set(range(8, 15))
+
+
+def test_hop_blanks_tracking_for_eight_edges():
+    logic = Logic({16: ENTRY, 8: dict(ENTRY, bank=110)}, ratio=16, kgain=0)
+    early = (np.array([True]), np.array([True]))
+    for _ in range(10):
+        logic.step(*early)
+    logic.write_ratio(8)
+    drift = [int(logic.drift[0])]
+    for _ in range(12):
+        logic.step(*early)
+        drift.append(int(logic.drift[0]))
+    moved = [b - a > 0 for a, b in zip(drift, drift[1:])]
+    assert moved == [True, True] + [False] * 8 + [True, True]
+
+
+def test_skew_held_through_the_first_window_after_a_hop():
+    logic = Logic({16: ENTRY, 8: dict(ENTRY, bank=110)}, ratio=16, window=64)
+    rising_only = (np.array([True]), np.array([False]))
+    for _ in range(66):
+        logic.step(*rising_only)
+    assert int(logic.skew[0]) == 129
+    logic.write_ratio(8)
+    for _ in range(2 + 8 + 64 + 1):                  # hop, blank, the first window, the register
+        logic.step(*rising_only)
+    assert int(logic.skew[0]) == 129
+    for _ in range(64):
+        logic.step(*rising_only)
+    assert int(logic.skew[0]) == 130
 
 
 def test_hop_waits_for_the_next_rclk():
@@ -323,7 +388,9 @@ def test_lock_needs_the_exact_count(data, table, ratio_seen, locked):
     loop = Loop(data, entries, batch=1, ratio=16, kgain=kgain, dual=False, skew=skew, window=64, seed=4)
     loop.logic.tracking = False
     f = data.ring.frequency(entries[16]["bank"], entries[16]["fine"])
-    loop.ring.drift[:] = ratio_seen * data.f_ref_hz / f - 1.0
+    # the locked ring runs off 16 f_ref by what injection holds at the detector's null, so the signs balance
+    hold = float(data.injection.beta(figures.null_phase(data, entries, 16), 16)) / TWO_PI if locked else 0.0
+    loop.ring.drift[:] = (ratio_seen + hold) * data.f_ref_hz / f - 1.0
     loop.ring.set_codes(*loop.ring.codes)
     theta, advance = loop.run(3 * 64)
     assert abs(advance[-1, 0] - ratio_seen) < 1e-3          # injection holds it there, single-edge
