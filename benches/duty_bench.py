@@ -14,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import loop_run  # noqa: E402
 import ring_tuning  # noqa: E402
 from detector_timing import SIGMA_VT_1FIN, mismatch_copy  # noqa: E402
 from simulate import ROOT, Corner, Session, SimulationFailed  # noqa: E402
@@ -23,7 +24,7 @@ RING = ROOT / "blocks" / "ring.spice"
 F_REF = 250e6
 RATIO = 16
 TSTEP = 3e-12             # the whole deck's step: larger steps stop at the reference buffer's input
-WIDTH_CODE = 3            # pulse width code, as the loop bench (about 50 ps at tt)
+WIDTH_CODE = 3            # pulse width code at tt (59.5 ps); other corners take the code nearest that width
 SKEW_MID = 128
 SEEDS = range(1, 33)
 LOAD_PER_BANK = 460       # fine LSBs in one bank code's load, by design
@@ -158,9 +159,9 @@ def has_dual(cells):
     return "dual" in ports(cells, "pulsegen")
 
 
-def pulsegen_nodes(cells, dual):
+def pulsegen_nodes(cells, dual, width=WIDTH_CODE):
     """pulsegen's instance nodes by port name (single-edge cell: ref w trim en pulse smp rclk; dual-edge
-    cell: also skew, dual and rise) and the levels of its controls."""
+    cell: also skew, dual and rise) and the levels of its controls, at width code `width`."""
     names = ports(cells, "pulsegen")
     trims = sorted(int(p[4:]) for p in names if re.fullmatch(r"trim\d+", p))
     levels = {"en": 1}
@@ -168,7 +169,7 @@ def pulsegen_nodes(cells, dual):
     for port in names:
         bit = re.fullmatch(r"(w|trim|skew)(\d+)", port)
         if bit:
-            code = {"w": WIDTH_CODE, "trim": 1 << (len(trims) - 1), "skew": SKEW_MID}[bit.group(1)]
+            code = {"w": width, "trim": 1 << (len(trims) - 1), "skew": SKEW_MID}[bit.group(1)]
             levels[port] = (code >> int(bit.group(2))) & 1
             nodes.append(f"c_{port}")
         elif port in ("en", "dual"):
@@ -200,7 +201,7 @@ def bbpd_nodes(cells):
     return nodes
 
 
-def chain_deck(cells, seed=None, *, dual=False, inject=True, levels=None):
+def chain_deck(cells, seed=None, *, dual=False, inject=True, levels=None, width=WIDTH_CODE):
     """The bench's circuit: nominal cells (seed None) or the seed's mismatch copies of the reference
     path, injection device, bias, ring and output buffer. levels: {node: 0/1} held by sources."""
     suffix = f"s{seed}" if seed is not None else None
@@ -212,7 +213,7 @@ def chain_deck(cells, seed=None, *, dual=False, inject=True, levels=None):
         parts.append(mismatch_copy(cells, name, f"{seed}/{name}", suffix))
         return f"{name}_{suffix}"
 
-    pulse_nodes, controls = pulsegen_nodes(cells, dual)
+    pulse_nodes, controls = pulsegen_nodes(cells, dual, width)
     if not inject:
         controls["en"] = 0
     ring = "ring"
@@ -237,9 +238,9 @@ def chain_deck(cells, seed=None, *, dual=False, inject=True, levels=None):
     return "".join(parts), "\n".join(lines) + "\n"
 
 
-def deck_text(session, seed=None, *, dual=False, inject=True, levels=None, sources="", control=""):
+def deck_text(session, seed=None, *, dual=False, inject=True, levels=None, sources="", control="", width=WIDTH_CODE):
     cells = Path(session.netlist).read_text()
-    copies, lines = chain_deck(cells, seed, dual=dual, inject=inject, levels=levels)
+    copies, lines = chain_deck(cells, seed, dual=dual, inject=inject, levels=levels, width=width)
     title, body = DECK.read_text().split("\n", 1)
     return (title + "\n" + f'.include "{RING}"\n' + copies + body + lines + sources
             + ".control\n" + control + ".endc\n.end\n")
@@ -309,6 +310,55 @@ def measure_free(session, codes, *, cycles=24, name="free", params=None):
     return free_run(session, [codes], [1.05 / (RATIO * F_REF)], settle=6, cycles=cycles, name=name, params=params)[0]
 
 
+# ---- EACH SEED RE-CENTRED AS THE LOOP DOES ---------------------------------------------------
+# Mismatch moves the free-running frequency at fixed codes by more than the locking range (seed 2 at
+# tt: 2.0 % slower than the nominal chain), and at the nominal codes such a seed slips by pi every
+# reference cycle. The product's loop keeps each part's ring centred, so each seed gets its own codes.
+
+def seed_free_run(session, codes, seed, state, *, dual, width, cycles=10, name="free"):
+    """Free-running frequency of a seed's chain (injection off) at `codes`, restarted from the nominal
+    state (operating point solved with the nodes held), over `cycles` output cycles after the first."""
+    tstop = (cycles + 3.5) / (RATIO * F_REF)
+    control = (f"tran {TSTEP:.1e} {tstop:.6e} 0 {TSTEP:.1e}\n"
+               "let vd = v(p0)-v(n0)\n"
+               f"wrdata {name}_wave.txt vd\n")
+    text = deck_text(session, seed, dual=dual, inject=False, levels=code_levels(*codes),
+                     sources=restart_ic(state), control=control, width=width)
+    session.run(text.replace(".ic v(p0)=0 v(n0)={vdd}\n", ""), name=name)
+    t, (vd,) = read_wave(session.folder / f"{name}_wave.txt", 1)
+    xs = ring_tuning.crossings(t, vd)
+    xs = xs[xs > 1.0 / (RATIO * F_REF)]
+    if len(xs) < cycles + 1:
+        raise SimulationFailed(f"{name}: {len(xs)} ring cycles after the restart, {cycles + 1} needed (ring stopped?)")
+    return cycles / (xs[cycles] - xs[0])
+
+
+def recentred_codes(codes, table, f_nominal, f_seed, target):
+    """A seed's codes: the nominal chain's codes moved by the load that brings the seed's free run to
+    `target`. f_nominal and f_seed: both chains' free runs at `codes`; the period is about linear in the
+    load (LOAD_PER_BANK fine LSBs a bank code), its slope from the table's fine range at that bank code.
+    The fine word stays within 0..1023, the bank code moving by whole steps."""
+    bank, fine = int(codes[0]), int(codes[1])
+    values = [f_nominal, f_seed, target]
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) and v > 0 for v in values):
+        raise SimulationFailed(f"free-running frequencies missing or not a number: {values}")
+    f0, f1023 = table["f_fine0_hz"][bank], table["f_fine1023_hz"][bank]
+    if not (math.isfinite(f0) and math.isfinite(f1023) and f0 > f1023 > 0):
+        raise SimulationFailed(f"no fine range measured at bank code {bank}: {f0}, {f1023}")
+    slope = (1 / f1023 - 1 / f0) / ring_tuning.FINE_FULL          # s of period per fine LSB
+    # the seed runs at f_seed / f_nominal of the nominal chain at any code
+    load = bank * LOAD_PER_BANK + fine + ((f_seed / f_nominal) / target - 1 / f_nominal) / slope
+    new_bank = bank
+    while load - new_bank * LOAD_PER_BANK > ring_tuning.FINE_FULL and new_bank < ring_tuning.BANK_CODES - 1:
+        new_bank += 1
+    while load - new_bank * LOAD_PER_BANK < 0 and new_bank > 0:
+        new_bank -= 1
+    new_fine = int(round(load - new_bank * LOAD_PER_BANK))
+    if not 0 <= new_fine <= ring_tuning.FINE_FULL:
+        raise SimulationFailed(f"the seed's ring at {f_seed / 1e9:.4f} GHz is beyond the codes' reach")
+    return new_bank, new_fine
+
+
 # ---- LOCKED RUNS ------------------------------------------------------------------------------
 
 def read_state(path):
@@ -335,7 +385,16 @@ def read_state(path):
     return state
 
 
-def warm_state(session, codes, *, cycles, fref=F_REF, dual=False, name="warm", params=None):
+def restart_ic(state):
+    """.ic lines of a restart from `state`: every node but those a source drives (codes, controls) and
+    the nodes inside the ring's bank and fine units, whose switches follow the codes; the operating
+    point solves those."""
+    lines = [f".ic v({node})={value:.6g}\n" for node, value in state.items()
+             if not re.fullmatch(r"(?i)(bank|fine)\d+|c_\w+|xring\.x[bf][^.]*\..*", node)]
+    return "".join(lines)
+
+
+def warm_state(session, codes, *, cycles, fref=F_REF, dual=False, width=WIDTH_CODE, name="warm", params=None):
     """The nominal chain injection-locked from a cold start for `cycles` reference cycles, stopped
     half a nanosecond before a reference edge (reference low): its node voltages there."""
     tref0 = 1e-9
@@ -343,13 +402,13 @@ def warm_state(session, codes, *, cycles, fref=F_REF, dual=False, name="warm", p
     control = ("set filetype=ascii\n"
                f"tran {TSTEP:.1e} {t_stop:.6e} {t_stop - 2 * TSTEP:.6e} {TSTEP:.1e} uic\n"
                f"write {name}.raw\n")
-    text = deck_text(session, None, dual=dual, levels=code_levels(*codes), control=control)
+    text = deck_text(session, None, dual=dual, levels=code_levels(*codes), control=control, width=width)
     session.run(text, params=(params or {}) | {"fref": f"{fref:.9g}", "tref0": f"{tref0:.3g}"}, name=name)
     return read_state(session.folder / f"{name}.raw")
 
 
 def locked_run(session, codes, seed=None, *, settle_cycles, judge_cycles, fref=F_REF, dual=False, state=None,
-               keep=None, bound=DRIFT_BOUND, name, params=None):
+               keep=None, bound=DRIFT_BOUND, width=WIDTH_CODE, name, params=None):
     """The chain injection-locked at fixed codes for settle + judge reference cycles, from a cold start
     or from `state` (node voltages half a nanosecond before a reference edge). Returns the clk_out duty
     over the judged cycles (%), the ring's phase at each judged reference edge (radians of the output),
@@ -368,17 +427,21 @@ def locked_run(session, codes, seed=None, *, settle_cycles, judge_cycles, fref=F
     keep = list(keep or [])
     t_keep = t_from + judge_cycles / fref - 0.5e-9
     control += "".join(f"meas tran keep{k} find v({node}) at={t_keep:.6e}\n" for k, node in enumerate(keep))
-    start = "".join(f".ic v({node})={value:.6g}\n" for node, value in (state or {}).items())
-    text = deck_text(session, seed, dual=dual, levels=code_levels(*codes), sources=start, control=control)
+    start = restart_ic(state or {})
+    text = deck_text(session, seed, dual=dual, levels=code_levels(*codes), sources=start, control=control,
+                     width=width)
     if state:
         text = text.replace(".ic v(p0)=0 v(n0)={vdd}\n", "")
     values = (params or {}) | {"fref": f"{fref:.9g}", "tref0": f"{tref0:.3g}"}
+    held = bool(state)
     try:
         figures = session.run(text, params=values, name=name)
     except SimulationFailed:
         if not state:
             raise
-        # no operating point with the nodes held: start from the state as it is
+        # no operating point with the nodes held: start from the state as it is (the internal nodes
+        # then start at 0 V and kick the ring, which may slip by pi)
+        held = False
         figures = session.run(text.replace(f"{TSTEP:.1e}\nrusage", f"{TSTEP:.1e} uic\nrusage", 1), params=values,
                               name=name)
     t, (vd, clk, pulse) = read_wave(session.folder / f"{name}_wave.txt", 3)
@@ -400,7 +463,7 @@ def locked_run(session, codes, seed=None, *, settle_cycles, judge_cycles, fref=F
         saved[node] = value
     return {"duty_pct": duty, "cycles": cycles, "phases": phases, "locked": phase_bounded(phases, bound),
             "freq_hz": (len(r) - 1) / (r[-1] - r[0]), "points": int(points.group(1)) if points else -1,
-            "pulse_widths": widths, "state": saved}
+            "pulse_widths": widths, "state": saved, "held_start": held}
 
 
 # ---- THE BENCH --------------------------------------------------------------------------------
@@ -418,27 +481,41 @@ def duty_bench(session, seeds=SEEDS, warm_cycles=4, settle_cycles=1, judge_cycle
     if dual is None:
         dual = has_dual(Path(session.netlist).read_text())
     target = RATIO * F_REF
+    widths = loop_run.measure_widths(session)
+    width = loop_run.width_code(widths)
+    say("width_code", width)
+    say("width_code_ps", widths[width])
     codes, table = find_codes(session, target, workers=workers)
     say("bank", codes[0])
     say("fine", codes[1])
     say("codes_minutes", (time.time() - started) / 60)
     begun = time.time()
-    state = warm_state(session.worker("warm"), codes, cycles=warm_cycles, dual=dual)
+    state = warm_state(session.worker("warm"), codes, cycles=warm_cycles, dual=dual, width=width)
     say("warm_minutes", (time.time() - begun) / 60)
+    f_nominal = seed_free_run(session.worker("free"), codes, None, state, dual=dual, width=width)
+    say("nominal_free_error_pct", 100 * (f_nominal / target - 1))
 
     def run(seed):
         worker = session.worker(f"seed{seed}" if seed is not None else "nominal")
         begun = time.time()
-        out = locked_run(worker, codes, seed, settle_cycles=settle_cycles, judge_cycles=judge_cycles, dual=dual,
-                         state=state, name="duty")
-        out["seconds"] = time.time() - begun
+        f_seed = seed_free_run(worker, codes, seed, state, dual=dual, width=width) if seed is not None else f_nominal
+        own = recentred_codes(codes, table, f_nominal, f_seed, target)
+        out = locked_run(worker, own, seed, settle_cycles=settle_cycles, judge_cycles=judge_cycles, dual=dual,
+                         state=state, width=width, name="duty")
+        out |= {"seconds": time.time() - begun, "free_error_pct": 100 * (f_seed / f_nominal - 1), "codes": own}
+        note(f"seed {seed}: free run {out['free_error_pct']:+.3f} % of the nominal chain's, codes {own}, "
+             f"duty {out['duty_pct']:.3f} %, phase span {np.ptp(out['phases']):.3f} rad"
+             + ("" if out["held_start"] else ", restarted with uic"))
         return seed, out
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         done = dict(pool.map(run, [None] + list(seeds)))
     nominal = done.pop(None)
     say("duty_nominal_pct", nominal["duty_pct"])
-    say("nominal_freq_error_ppm", 1e6 * (nominal["freq_hz"] / target - 1))
+    spread = [done[s]["free_error_pct"] for s in seeds]
+    say("seed_free_low_pct", min(spread))
+    say("seed_free_high_pct", max(spread))
+    say("seeds_uic_restart", sum(not d["held_start"] for d in list(done.values()) + [nominal]))
     duties = [done[s]["duty_pct"] for s in seeds]
     low, high, mean, sigma = duty_limits(duties)
     unlocked = [s for s in seeds if not done[s]["locked"]] + ([] if nominal["locked"] else ["nominal"])
@@ -459,10 +536,12 @@ def duty_bench(session, seeds=SEEDS, warm_cycles=4, settle_cycles=1, judge_cycle
     return 0
 
 
-def open_session(corner_name, mode):
+def open_session(corner_name, mode, folder=None):
+    """Under signoff its work folder and corner; from the command line the corner given and `folder`
+    (build/dev/benches/MODE-CORNER unless told)."""
     if corner_name:
         corner = Corner.from_limits(corner_name)
-        return Session(ROOT / "build" / "dev" / "benches" / f"{mode}-{corner.name}", corner)
+        return Session(folder or ROOT / "build" / "dev" / "benches" / f"{mode}-{corner.name}", corner)
     if "SIGNOFF_HEADER" in os.environ:
         return Session()
     raise SystemExit("no $SIGNOFF_HEADER: run under signoff, or give --corner")
@@ -477,8 +556,10 @@ def main(argv=None):
     parser.add_argument("--judge", type=int, default=1, help="reference cycles judged")
     parser.add_argument("--dual", type=int, choices=(0, 1), help="injection mode (default: dual-edge where the "
                         "pulsegen has a dual port)")
+    parser.add_argument("--folder", type=Path, help="work folder with --corner (build/dev/benches/duty-CORNER unless "
+                        "told)")
     args = parser.parse_args(argv)
-    session = open_session(args.corner, "duty")
+    session = open_session(args.corner, "duty", args.folder)
     note(f"duty bench at corner {session.corner.name}, work folder {session.folder}")
     started = time.time()
     try:

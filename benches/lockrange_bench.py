@@ -11,11 +11,12 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import duty_bench  # noqa: E402
+import loop_run  # noqa: E402
 import ring_tuning  # noqa: E402
 from duty_bench import F_REF, RATIO, SimulationFailed, has_dual, note, say  # noqa: E402
 
 CURVE_PHASES = 12         # injection curve points over one output cycle
-CURVE_SPACING = RATIO     # output cycles between the curve's pulses: 8 gave a curve that never advances (ss)
+CURVE_SPACING = RATIO     # output cycles between the curve's pulses, one reference cycle
 CURVE_PASSES = 1          # each pulse is read at the phase it met, so one pass gives a curve
 SETTLE_CYCLES = 2         # reference cycles after a frequency step before lock is judged
 JUDGE_CYCLES = 4          # reference cycles over which the phase must stay bounded
@@ -48,14 +49,37 @@ def edge_search(test, predicted, steps):
     return locked, unlocked, made
 
 
+def fold_half_turn(beta):
+    """beta into (-pi/2, pi/2]. A shorting injector acts alike on the rising and the falling crossing,
+    so a ring shifted by pi is the same lock state: beta counts modulo pi. Read modulo 2 pi, a wide
+    pulse's near reset (beta = theta + constant over most of the cycle) shows every point as a retard."""
+    beta = np.asarray(beta, dtype=float)
+    if beta.ndim != 1 or len(beta) < 5 or not np.all(np.isfinite(beta)):
+        raise SimulationFailed(f"injection curve missing or garbled: {beta}")
+    return np.pi / 2 - np.mod(np.pi / 2 - beta, np.pi)
+
+
 def predicted_range(theta, beta, pulses):
-    """Locking range from the injection curve's extremes, % of output, with `pulses` corrections a
-    reference cycle: (below, above)."""
-    figures = ring_tuning.injection_figures(theta, beta, RATIO)
+    """Locking range from the injection curve's extremes (beta folded modulo pi), % of output, with
+    `pulses` corrections a reference cycle: (below, above)."""
+    figures = ring_tuning.injection_figures(theta, fold_half_turn(beta), RATIO)
     below, above = pulses * figures["reference_below_pct"], pulses * figures["reference_above_pct"]
     if not (below > 0 and above > 0):
         raise SimulationFailed(f"injection curve has no rising branch through zero: below {below}, above {above}")
     return below, above
+
+
+# ---- PULSE WIDTH AT THE CORNER ----------------------------------------------------------------
+
+def pulse_width_code(session):
+    """The width code whose pulse is nearest its tt width, from the pulse chain at this corner (as the
+    loop bench writes WIDTH): code 3 at tt widens from 40 ps at ff to 92 ps at ss, where the pulse
+    nearly resets the ring's phase."""
+    widths = loop_run.measure_widths(session)
+    code = loop_run.width_code(widths)
+    say("width_code", code)
+    say("width_code_ps", widths[code])
+    return code
 
 
 # ---- THE BENCH --------------------------------------------------------------------------------
@@ -66,10 +90,12 @@ def lockrange_bench(session, dual=None, budget_minutes=BUDGET_MINUTES, workers=2
     dual = has_dual(cells) if dual is None else bool(dual)
     say("dual", int(dual))
     target = RATIO * F_REF
+    width_code = pulse_width_code(session)
     codes, _ = duty_bench.find_codes(session, target, workers=workers)
     say("bank", codes[0])
     say("fine", codes[1])
-    nodes = list(duty_bench.warm_state(session.worker("nodes"), codes, cycles=0.2, dual=dual, name="nodes"))
+    nodes = list(duty_bench.warm_state(session.worker("nodes"), codes, cycles=0.2, dual=dual, width=width_code,
+                                       name="nodes"))
 
     # free run and a cold lock side by side
     def free():
@@ -78,7 +104,7 @@ def lockrange_bench(session, dual=None, budget_minutes=BUDGET_MINUTES, workers=2
     def cold():
         begun = time.time()
         run = duty_bench.locked_run(session.worker("cold"), codes, settle_cycles=COLD_CYCLES[0],
-                                    judge_cycles=COLD_CYCLES[1], dual=dual, keep=nodes,
+                                    judge_cycles=COLD_CYCLES[1], dual=dual, keep=nodes, width=width_code,
                                     bound=duty_bench.PHASE_BOUND, name="cold")
         return run, time.time() - begun
 
@@ -121,7 +147,7 @@ def lockrange_bench(session, dual=None, budget_minutes=BUDGET_MINUTES, workers=2
         def test(offset):
             fref = f_free / RATIO * (1 + sign * offset / 100)
             run = duty_bench.locked_run(worker, codes, settle_cycles=SETTLE_CYCLES, judge_cycles=JUDGE_CYCLES,
-                                        fref=fref, dual=dual, state=state["now"], keep=nodes,
+                                        fref=fref, dual=dual, state=state["now"], keep=nodes, width=width_code,
                                         bound=duty_bench.PHASE_BOUND, name=f"test{len(tests)}")
             tests.append((offset, run["locked"], float(np.ptp(run["phases"]))))
             note(f"{'below' if sign < 0 else 'above'} {offset:.4f} %: {'locked' if run['locked'] else 'not locked'}, "
@@ -150,8 +176,10 @@ def main(argv=None):
     parser.add_argument("--dual", type=int, choices=(0, 1), help="injection mode (default: dual-edge where the "
                         "pulsegen has a dual port)")
     parser.add_argument("--minutes", type=float, default=BUDGET_MINUTES, help="time the edge searches are sized to")
+    parser.add_argument("--folder", type=Path, help="work folder with --corner (build/dev/benches/lockrange-CORNER "
+                        "unless told)")
     args = parser.parse_args(argv)
-    session = duty_bench.open_session(args.corner, "lockrange")
+    session = duty_bench.open_session(args.corner, "lockrange", args.folder)
     note(f"lockrange bench at corner {session.corner.name}, work folder {session.folder}")
     try:
         return lockrange_bench(session, args.dual, args.minutes)

@@ -236,3 +236,55 @@ def test_a_state_is_read_from_the_last_point(tmp_path):
     raw.write_text(raw.read_text()[:-10])
     with pytest.raises(SimulationFailed):
         duty_bench.read_state(raw)
+
+
+# ---- EACH SEED'S OWN CODES ----
+
+def linear_ring(per_lsb=1e-14):
+    """A ring whose period is 250 ps at bank 19, fine 500, and grows by per_lsb each fine LSB of load."""
+    def period(load):
+        return 250e-12 + per_lsb * (load - (19 * 460 + 500))
+    table = {"f_fine0_hz": [math.nan] * 128, "f_fine1023_hz": [math.nan] * 128, "fine": []}
+    table["f_fine0_hz"][19] = 1 / period(19 * 460)
+    table["f_fine1023_hz"][19] = 1 / period(19 * 460 + 1023)
+    return period, table
+
+
+@pytest.mark.parametrize("ratio, codes", [(1.0, (19, 500)), (0.985, (19, 125)), (1.01, (19, 750)),
+                                          (0.97, (18, 210)), (1.03, (20, 790))])
+def test_a_seed_is_brought_back_to_the_target(ratio, codes):
+    period, table = linear_ring()
+    f_nominal = 1 / period(19 * 460 + 500)
+    assert duty_bench.recentred_codes((19, 500), table, f_nominal, ratio * f_nominal, 4e9) == codes
+
+
+def test_a_nominal_chain_off_target_is_centred_too():
+    period, table = linear_ring()
+    f_nominal = 1 / period(19 * 460 + 500)
+    # the chain runs 250 ps at these codes; 251 ps needs 100 LSBs more load
+    assert duty_bench.recentred_codes((19, 500), table, f_nominal, f_nominal, 1 / 251e-12) == (19, 600)
+
+
+def test_recentring_refuses_missing_figures():
+    period, table = linear_ring()
+    f_nominal = 1 / period(19 * 460 + 500)
+    with pytest.raises(SimulationFailed):
+        duty_bench.recentred_codes((19, 500), table, f_nominal, math.nan, 4e9)
+    with pytest.raises(SimulationFailed):
+        duty_bench.recentred_codes((19, 500), table, None, f_nominal, 4e9)
+    with pytest.raises(SimulationFailed):
+        duty_bench.recentred_codes((20, 500), table, f_nominal, f_nominal, 4e9)   # no fine range at bank 20
+
+
+def test_a_seed_beyond_every_code_fails():
+    period, table = linear_ring()
+    f_nominal = 1 / period(19 * 460 + 500)
+    with pytest.raises(SimulationFailed):
+        duty_bench.recentred_codes((19, 500), table, f_nominal, 0.2 * f_nominal, 4e9)
+
+
+def test_a_restart_holds_the_circuit_but_not_the_codes():
+    state = {"p0": 0.123, "n0": 0.6, "bank3": 0.7, "fine9": 0.0, "c_w0": 0.7, "xring.xb3p0.x": 0.2,
+             "xring.xf9n3.x": 0.1, "xpulse.a1": 0.35, "vring": 0.55}
+    lines = duty_bench.restart_ic(state).splitlines()
+    assert lines == [".ic v(p0)=0.123", ".ic v(n0)=0.6", ".ic v(xpulse.a1)=0.35", ".ic v(vring)=0.55"]

@@ -84,3 +84,35 @@ def test_a_curve_that_never_advances_fails():
     theta = np.linspace(-np.pi, np.pi, 24, endpoint=False)
     with pytest.raises(SimulationFailed):
         lockrange_bench.predicted_range(theta, 0.5 + 0.2 * np.sin(2 * theta), pulses=1)
+
+
+# ---- BETA MODULO PI ----
+
+def test_beta_folds_into_a_half_turn_about_zero():
+    folded = lockrange_bench.fold_half_turn([2.58, 0.996, -2.0, -0.3, 3.0, -3.0])
+    assert folded == pytest.approx([2.58 - np.pi, 0.996, np.pi - 2.0, -0.3, 3.0 - np.pi, np.pi - 3.0])
+    assert np.all(np.abs(folded) <= np.pi / 2)
+
+
+def test_a_missing_or_garbled_curve_does_not_fold():
+    with pytest.raises(SimulationFailed):
+        lockrange_bench.fold_half_turn([0.1, 0.2])
+    with pytest.raises(SimulationFailed):
+        lockrange_bench.fold_half_turn([0.1, 0.2, math.nan, 0.3, 0.4, 0.5])
+
+
+def test_a_ring_shifted_by_pi_predicts_the_same_range():
+    theta, beta = curve(1.2, 0.6)
+    shifted = np.where(np.arange(len(beta)) % 3 == 0, beta + np.pi, beta)
+    assert lockrange_bench.predicted_range(theta, shifted, pulses=2) == pytest.approx(
+        lockrange_bench.predicted_range(theta, beta, pulses=2))
+
+
+def test_a_phase_reset_read_modulo_two_pi_still_locks_both_ways():
+    # a wide pulse that sets the ring's phase whatever it was: beta = theta + 1 rad, read in (0, pi)
+    theta = np.linspace(-np.pi, np.pi, 24, endpoint=False)
+    beta = np.mod(theta + 1.0, np.pi)
+    assert np.all(beta >= 0)
+    below, above = lockrange_bench.predicted_range(theta, beta, pulses=2)
+    reach = 100 * 2 * (np.pi / 2) / (2 * np.pi * 16)
+    assert below == pytest.approx(reach, rel=0.15) and above == pytest.approx(reach, rel=0.15)
