@@ -1,0 +1,311 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop_run  # noqa: E402
+import loop_settling  # noqa: E402
+from simulate import SimulationFailed  # noqa: E402
+
+T_REF = loop_settling.T_REF
+VDD = 0.7
+
+
+def pulse_fit(**change):
+    found = {"width_s": 50e-12, "centre_s": 300e-12, "rclk_s": 450e-12, "interval_excess_s": 30e-12,
+             "skew_step_s": 0.7e-12}
+    return found | change
+
+
+def sine_curve(neutral, amplitude=0.5, count=12):
+    """beta = amplitude sin(2 (theta - neutral)): slope 2 amplitude at the neutral point."""
+    theta = np.array(loop_run.ring_tuning.dual_edge_phases(count))
+    return theta, amplitude * np.sin(2 * (theta - neutral))
+
+
+def python_ternary(text):
+    """Each bracketed 'c ? a : b' of a B-source expression as Python's '(a if c else b)'."""
+    out, i = "", 0
+    while i < len(text):
+        if text[i] != "(":
+            out += text[i]
+            i += 1
+            continue
+        depth, j, marks = 0, i, {}
+        while True:
+            depth += {"(": 1, ")": -1}.get(text[j], 0)
+            if depth == 1 and text[j] in "?:" and text[j] not in marks:
+                marks[text[j]] = j
+            if depth == 0:
+                break
+            j += 1
+        inner = text[i + 1:j]
+        if "?" in marks:
+            q, c = marks["?"] - i - 1, marks[":"] - i - 1
+            out += (f"({python_ternary(inner[q + 1:c])} if {python_ternary(inner[:q])} "
+                    f"else {python_ternary(inner[c + 1:])})")
+        else:
+            out += "(" + python_ternary(inner) + ")"
+        i = j + 1
+    return out
+
+
+def evaluate(expression, values):
+    """A deck's B-source expression in Python: v(name) from values, pi, the deck's functions."""
+    text = re.sub(r"v\((\w+)\)", lambda m: repr(float(values[m.group(1)])), expression)
+    return eval(python_ternary(text), {"pi": math.pi, "cos": math.cos, "sin": math.sin, "tanh": math.tanh,
+                                       "floor": math.floor})
+
+
+# ---- FREQUENCY ERROR -------------------------------------------------------------------------------
+
+def ramp(f_out, cycles=60, start=0.0):
+    times = np.linspace(0, cycles * T_REF, cycles * 40 + 1)
+    return times, start + f_out * times
+
+
+@pytest.mark.parametrize("ratio, ppm", [(16, 25.0), (16, -40.0), (8, 3.0)])
+def test_frequency_error_known_ramp(ratio, ppm):
+    times, ph = ramp(ratio * 250e6 * (1 + ppm * 1e-6))
+    assert loop_settling.frequency_error_ppm(times, ph, 50 * T_REF, 32, ratio) == pytest.approx(ppm, abs=1e-6)
+
+
+def test_frequency_error_judges_only_its_window():
+    # 1000 ppm fast for the first 10 cycles, exact after: a window of the last 32 sees none of it
+    times = np.linspace(0, 60 * T_REF, 2401)
+    f = 16 * 250e6
+    ph = f * times + 1e-3 * f * np.minimum(times, 10 * T_REF)
+    assert loop_settling.frequency_error_ppm(times, ph, 60 * T_REF, 32, 16) == pytest.approx(0.0, abs=1e-6)
+    assert loop_settling.frequency_error_ppm(times, ph, 42 * T_REF, 42, 16) == pytest.approx(1000 * 10 / 42, rel=1e-6)
+
+
+def test_frequency_error_catches_the_wrong_ratio():
+    times, ph = ramp(8 * 250e6)
+    assert loop_settling.frequency_error_ppm(times, ph, 50 * T_REF, 32, 16) == pytest.approx(-0.5e6, rel=1e-9)
+
+
+def test_frequency_error_outside_the_run_fails():
+    times, ph = ramp(16 * 250e6, cycles=20)
+    with pytest.raises(SimulationFailed):
+        loop_settling.frequency_error_ppm(times, ph, 30 * T_REF, 32, 16)
+    with pytest.raises(SimulationFailed):
+        loop_settling.frequency_error_ppm(times, ph, 20 * T_REF, 32, 16)
+
+
+# ---- LOCK FLAG -------------------------------------------------------------------------------------
+
+def flag(rise_cycle, cycles=100, fall_cycle=None):
+    times = np.linspace(0, cycles * T_REF, cycles * 20 + 1)
+    high = times >= rise_cycle * T_REF + 0.1e-9
+    if fall_cycle is not None:
+        high &= times < fall_cycle * T_REF + 0.1e-9
+    return times, np.where(high, VDD, 0.0)
+
+
+@pytest.mark.parametrize("cycle", [0, 37, 86])
+def test_lock_cycle_known(cycle):
+    times, locked = flag(cycle)
+    assert loop_settling.lock_cycle(times, locked, VDD, 0.0, 100) == cycle
+
+
+def test_lock_cycle_counts_from_the_start_given():
+    times, locked = flag(60)
+    assert loop_settling.lock_cycle(times, locked, VDD, 20 * T_REF, 80) == 40
+
+
+def test_lock_cycle_never():
+    times, locked = flag(200)
+    assert loop_settling.lock_cycle(times, locked, VDD, 0.0, 100) == -1
+
+
+def test_held_from_after_a_drop():
+    high = np.array([1, 1, 0, 0, 1, 1, 1], dtype=bool)
+    assert loop_settling.held_from(high) == 4
+    assert loop_settling.held_from(high[:4]) == -1
+    assert loop_settling.held_from(np.ones(5, bool)) == 0
+    assert loop_settling.held_from(np.array([], bool)) == -1
+
+
+# ---- PHASE AND SKEW ---------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("angle, folded", [(0.3, 0.3), (-0.3, -0.3), (math.pi + 0.3, 0.3), (math.pi - 0.3, -0.3),
+                                           (1.2, 1.2), (2.0, 2.0 - math.pi)])
+def test_wrap_half(angle, folded):
+    assert loop_settling.wrap_half(angle) == pytest.approx(folded)
+
+
+def test_skew_code_sign_and_size():
+    # the falling pulse 40 ps early at 49 % duty with no path excess: 40 ps later at 0.5 ps a code
+    assert loop_settling.skew_code(pulse_fit(interval_excess_s=0.0, skew_step_s=0.5e-12)) == 208
+    # 40 ps late of half a period: earlier, a smaller code
+    assert loop_settling.skew_code(pulse_fit(interval_excess_s=80e-12, skew_step_s=1e-12)) == 88
+    assert loop_settling.skew_code(pulse_fit(interval_excess_s=40e-12, skew_step_s=1e-12)) == 128
+
+
+def test_skew_code_out_of_range_fails():
+    with pytest.raises(SimulationFailed):
+        loop_settling.skew_code(pulse_fit(interval_excess_s=0.0, skew_step_s=0.1e-12))
+
+
+def test_pulse_fit_checks():
+    assert loop_settling.check_pulse(pulse_fit())["width_s"] == 50e-12
+    for bad in (pulse_fit(width_s=2e-12), pulse_fit(width_s=math.nan), pulse_fit(skew_step_s=-0.7e-12),
+                pulse_fit(skew_step_s=14e-12), pulse_fit(rclk_s=250e-12)):
+        with pytest.raises(SimulationFailed):
+            loop_settling.check_pulse(bad)
+
+
+def test_pulse_centres_follow_the_skew():
+    fit = {"pulse": pulse_fit()}
+    rising, falling = loop_settling.pulse_centres(fit, 128, 3)
+    assert np.diff(rising) == pytest.approx([T_REF, T_REF])
+    assert falling[0] - rising[0] == pytest.approx(1.96e-9 + 30e-12)
+    later = loop_settling.pulse_centres(fit, 138, 3)[1]
+    assert later[0] - falling[0] == pytest.approx(7e-12)
+
+
+# ---- INJECTION FIT ---------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("neutral", [0.4, 2.1])
+def test_injection_entry_known_curve(neutral):
+    theta, beta = sine_curve(neutral)
+    entry = loop_settling.injection_entry(theta, beta, 16)
+    assert entry["neutral"] == pytest.approx(neutral, abs=2e-3)
+    assert entry["slope"] == pytest.approx(1.0, rel=2e-3)
+    expr = loop_settling.beta_expression(entry["coef"], "h")
+    for x in (0.0, 0.7, 1.9, 2.8):
+        assert evaluate(expr, {"h": x / (2 * math.pi)}) == pytest.approx(0.5 * math.sin(2 * (x - neutral)), abs=1e-6)
+
+
+def test_injection_entry_refuses_a_reversed_curve():
+    theta, beta = sine_curve(0.4)
+    entry = loop_settling.injection_entry(theta, -beta, 16)
+    # the rising zero of -beta is a quarter period on: the reversed curve is not the same curve
+    assert abs(loop_settling.wrap_half(entry["neutral"] - 0.4)) > 1.0
+
+
+def test_injection_entry_refuses_a_flat_or_garbled_curve():
+    theta, beta = sine_curve(0.4)
+    with pytest.raises(SimulationFailed):
+        loop_settling.injection_entry(theta, 0 * beta + 0.3, 16)
+    with pytest.raises(ValueError):
+        loop_settling.injection_entry(theta[:4], beta[:4], 16)
+    with pytest.raises(ValueError):
+        loop_settling.injection_entry(theta, np.where(np.arange(len(beta)) == 3, math.nan, beta), 16)
+
+
+# ---- DECK EQUATIONS --------------------------------------------------------------------------------
+
+def two_ratio_fit():
+    return {"corner": "tt", "width_code": 3, "pulse": pulse_fit(),
+            "ring": {16: {"bank": 17, "fine": 500, "exact": 500.3, "gain": 4.3e-5},
+                     8: {"bank": 90, "fine": 300, "exact": 300.4, "gain": 2.0e-5}},
+            "injection": {16: {"coef": [0.0, -0.5, 0.0], "neutral": 0.8}, 8: {"coef": [0.1, 0.0, 0.5], "neutral": 0.3}}}
+
+
+def test_load_terms_give_each_ratio_at_its_codes():
+    fit = two_ratio_fit()
+    expr = loop_settling.load_terms(fit)
+    per_bank = loop_run.FINE_PER_BANK
+    assert evaluate(expr, {"load": 17 * per_bank + 500.3}) == pytest.approx(4.0)
+    assert evaluate(expr, {"load": 90 * per_bank + 300.4}) == pytest.approx(2.0)
+    # more load, slower, by the fitted gain per LSB
+    assert evaluate(expr, {"load": 17 * per_bank + 510.3}) == pytest.approx(4.0 / (1 + 10 * 4.3e-5))
+    assert evaluate(expr, {"load": 90 * per_bank + 290.4}) == pytest.approx(2.0 / (1 - 10 * 2.0e-5))
+
+
+def test_beta_and_neutral_taken_by_ratio():
+    inj = two_ratio_fit()["injection"]
+    expr = loop_settling.beta_by_ratio(inj, "h")
+    h = 0.3 / (2 * math.pi)
+    assert evaluate(expr, {"h": h, "ndivv": 16}) == pytest.approx(-0.5 * math.cos(0.6))
+    assert evaluate(expr, {"h": h, "ndivv": 8}) == pytest.approx(0.1 + 0.5 * math.sin(0.6))
+    assert evaluate(loop_settling.neutral_by_ratio(inj), {"ndivv": 8}) == 0.3
+    assert evaluate(loop_settling.neutral_by_ratio(inj), {"ndivv": 16}) == 0.8
+
+
+def test_window_area_is_its_width():
+    expr = loop_settling.window("v(x)", -25e-12, 25e-12)
+    xs = np.linspace(-100e-12, 100e-12, 4001)
+    area = np.trapezoid([evaluate(expr, {"x": x}) for x in xs], xs)
+    assert area == pytest.approx(50e-12, rel=1e-4)
+    assert evaluate(expr, {"x": 0.0}) == pytest.approx(1.0)
+    assert evaluate(expr, {"x": 40e-12}) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_deck_links_the_logic_as_the_transistor_deck():
+    deck = loop_settling.settling_deck(two_ratio_fit(), VDD, 0.1, 100e-9)
+    top = loop_settling.TOP_DECK.read_text()
+    section = loop_settling.logic_section()
+    assert section in top and section in deck
+    assert 'sim_args=["kokinj_logic.vvp"]' in section
+    for node in ("rclk", "div_clk", "early_r", "early_f"):
+        assert re.search(rf"(?m)^\S+ {node} 0 ", deck) or re.search(rf"(?m)^\S+ 0 {node} ", deck), node
+
+
+def test_logic_section_missing_fails(monkeypatch, tmp_path):
+    broken = tmp_path / "loop_top.sp"
+    broken.write_text("* a deck without its logic\n.end\n")
+    monkeypatch.setattr(loop_settling, "TOP_DECK", broken)
+    with pytest.raises(SimulationFailed):
+        loop_settling.logic_section()
+
+
+# ---- REGISTER PORT ---------------------------------------------------------------------------------
+
+def test_hop_lines_match_the_stimulus_vectors():
+    lines = loop_settling.hop_lines(150, 8).strip().split("\n")
+    own = loop_run.regport_stimulus([(0x01, 8)]).strip().split("\n")
+    assert lines[0].split(None, 1)[1] == own[3].split(None, 1)[1]
+    assert lines[1].split(None, 1)[1] == own[4].split(None, 1)[1]
+    t_write = float(lines[0].split()[0])
+    # presented half a cycle before the reference edge 150, whose rclk takes it
+    assert t_write == pytest.approx(loop_run.REF_DELAY + 149.5 * T_REF)
+    assert float(lines[1].split()[0]) - t_write == pytest.approx(T_REF)
+    assert "0s 0s 0s 0s 0s 0s 0s 1s" in lines[0]
+
+
+def test_stimulus_hop_after_the_warm_start():
+    writes = [(0x02, 3), (0x01, 16), (0x00, 3)]
+    text = loop_settling.stimulus(writes, hop_cycle=140)
+    times = [float(line.split()[0]) for line in text.strip().split("\n") if not line.startswith("*")]
+    assert times == sorted(times)
+    assert loop_settling.stimulus(writes) == loop_run.regport_stimulus(writes)
+
+
+# ---- FIRST INJECTION -------------------------------------------------------------------------------
+
+def waves_for_start(theta_first, t_on=30e-9, dual=1):
+    times = np.linspace(0, 50e-9, 5001)
+    hold = np.full_like(times, theta_first / (2 * math.pi))
+    return times, {"inj_en": np.where(times > t_on, VDD, 0.0), "dual": np.full_like(times, dual * VDD),
+                   "hold_r": hold, "hold_f": hold + 0.1, "skewv": np.full_like(times, 128.0)}
+
+
+def test_first_injection_error_known():
+    fit = {"pulse": pulse_fit(), "injection": {16: {"neutral": 0.8}}}
+    times, cols = waves_for_start(1.3, t_on=30e-9 + 0.5e-9, dual=0)
+    error, t_first = loop_settling.first_injection_error(fit, times, cols, VDD, 16)
+    assert error == pytest.approx(0.5)
+    assert t_first == pytest.approx(loop_run.REF_DELAY + 25e-12 + 300e-12 + 8 * T_REF)
+
+
+def test_first_injection_takes_the_falling_pulse_when_dual():
+    fit = {"pulse": pulse_fit(), "injection": {16: {"neutral": 0.8}}}
+    times, cols = waves_for_start(1.3, t_on=30e-9 + 0.5e-9, dual=1)
+    error, t_first = loop_settling.first_injection_error(fit, times, cols, VDD, 16)
+    assert t_first == pytest.approx(loop_run.REF_DELAY + 25e-12 + 300e-12 + 7 * T_REF + 1.96e-9 + 30e-12)
+    assert error == pytest.approx(loop_settling.wrap_half(1.3 + 0.2 * math.pi - 0.8))
+
+
+def test_first_injection_never_enabled_fails():
+    fit = {"pulse": pulse_fit(), "injection": {16: {"neutral": 0.8}}}
+    times, cols = waves_for_start(1.3, t_on=80e-9)
+    with pytest.raises(SimulationFailed):
+        loop_settling.first_injection_error(fit, times, cols, VDD, 16)
