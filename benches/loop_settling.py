@@ -23,8 +23,8 @@ TOP_DECK = ROOT / "benches" / "loop_top.sp"
 
 RATIO = 16
 HOP_RATIO = 8
-RUN_CYCLES = 130          # reference cycles after the EN write at ratio 16: lock needs TRACK + 8 + W, about 86
-HOP_CYCLES = 110          # after the hop write: 8 blanking + W = 64 and the hop's own pull-in, with room
+RUN_CYCLES = 160          # after the EN write at ratio 16: lock at TRACK + 8 + W, about 86, and one more window held
+HOP_CYCLES = 150          # after the hop write: 8 blanking, the pull-in window (grace), and one window judged at 8
 JUDGED_CYCLES = 32        # the frequency error's window, the last reference cycles of each part
 PHASE_ERROR = 1.0         # rad of the output, ahead of the neutral point at the first injection
 SKEW_STEP_CODES = 32      # skew codes between the pulse fit's two settings

@@ -309,3 +309,35 @@ def test_first_injection_never_enabled_fails():
     times, cols = waves_for_start(1.3, t_on=80e-9)
     with pytest.raises(SimulationFailed):
         loop_settling.first_injection_error(fit, times, cols, VDD, 16)
+
+
+# ---- THE RUN'S OWN CHECKS --------------------------------------------------------------------------
+
+class ShortSession:
+    """Stands in for a Session whose ngspice run stops at `stop` of the asked time."""
+
+    def __init__(self, folder, stop):
+        self.folder, self.stop = folder, stop
+        self.corner = type("C", (), {"vdd": VDD, "name": "tt"})()
+
+    def run(self, text, name, timeout_minutes):
+        tstop = float(re.search(r"(?m)^tran \S+ (\S+)", text).group(1))
+        times = np.linspace(0, self.stop * tstop, 50)
+        rows = np.column_stack([np.column_stack([times, np.zeros_like(times)]) for _ in loop_settling.WAVE])
+        np.savetxt(self.folder / f"{name}_wave.txt", rows)
+        return {}
+
+
+def test_run_deck_refuses_a_run_that_stopped_early(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop_run, "link_logic", lambda folder: None)
+    fit = two_ratio_fit()
+    times, cols = loop_settling.run_deck(ShortSession(tmp_path, 1.0), fit, [(0x02, 3)], 0.0, 100e-9)
+    assert set(cols) == set(loop_settling.WAVE) and times[-1] == pytest.approx(100e-9)
+    with pytest.raises(SimulationFailed):
+        loop_settling.run_deck(ShortSession(tmp_path, 0.8), fit, [(0x02, 3)], 0.0, 100e-9)
+
+
+def test_divider_start_edge_must_fall_in_reset(monkeypatch):
+    monkeypatch.setattr(loop_settling, "DIV_START", (0.5e-9, 1.0e-9, 4.0e-9))
+    with pytest.raises(ValueError):
+        loop_settling.settling_deck(two_ratio_fit(), VDD, 0.0, 100e-9)
