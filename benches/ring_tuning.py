@@ -404,6 +404,22 @@ def _beta_model(theta, beta, harmonics=3):
     return model
 
 
+def sample_curve(theta, beta):
+    """beta(theta) straight between the folded samples, pi-periodic: places pulses near the neutral point."""
+    th = np.mod(np.asarray(theta, dtype=float), np.pi)
+    be = np.asarray(beta, dtype=float)
+    if th.shape != be.shape or len(th) < 2 or not (np.all(np.isfinite(th)) and np.all(np.isfinite(be))):
+        raise ValueError(f"sample curve: {len(th)} theta against {len(be)} beta, finite, at least 2 needed")
+    o = np.argsort(th)
+    tf, bf = th[o], be[o]
+    tt = np.concatenate([tf - np.pi, tf, tf + np.pi])
+    bb = np.concatenate([bf, bf, bf])
+
+    def model(x):
+        return np.interp(np.mod(np.asarray(x, dtype=float), np.pi), tt, bb)
+    return model
+
+
 def _pulse_response(xs, c, width, n, t0):
     """theta and beta of one pulse centred at c from the crossings xs: lines through the crossings before it
     (from 4 cycles after the previous pulse) and after it (from 4 cycles on), each with its own period."""
@@ -420,7 +436,7 @@ def _pulse_response(xs, c, width, n, t0):
 
 
 def measure_injection_curve(session, ratio, width_ps, phases, *, codes=None, table=None, name=None,
-                            passes=3, tol=0.15, spacing=None, every_pass=False, prior=None):
+                            passes=3, tol=0.15, spacing=None, every_pass=False, prior=None, placement=None):
     """beta(theta) of the injection device on the ring at `ratio` (the ring near ratio x 250 MHz).
 
     One pulse of the given width (ps, 50 % points, full swing on inj's gate, 5 ps edges) every `spacing` output
@@ -439,7 +455,9 @@ def measure_injection_curve(session, ratio, width_ps, phases, *, codes=None, tab
     Fourier fit to every pulse measured so far predicts for pulses 0..k-1, until every pulse lands within tol.
     Codes: `codes` if given, else codes_for(table, ...), else find_codes. every_pass: return the pulses of
     every pass, not only the last (each is a measurement of beta at its own theta). prior: (theta, beta) of a
-    curve measured before (another corner or ratio), which places the first pass's pulses."""
+    curve measured before (another corner or ratio), which places the first pass's pulses. placement: with
+    prior, "fourier" (default) or "linear" (sample_curve, for pulses near the neutral point, where the Fourier
+    fit rings)."""
     name = name or f"inj_r{ratio}"
     n = int(ratio)
     gap = int(spacing or n)
@@ -469,7 +487,10 @@ def measure_injection_curve(session, ratio, width_ps, phases, *, codes=None, tab
     tstop = tref + (first + gap * (len(want) + 1)) * t0
     seen_t, seen_b = [], []
     model, limits = None, None
-    if prior is not None:
+    if prior is not None and placement == "linear":
+        model = sample_curve(*prior)
+        limits = (float(np.min(prior[1])), float(np.max(prior[1])))
+    elif prior is not None:
         model = _beta_model(*prior, harmonics=min(5, (len(prior[0]) - 1) // 2))
         limits = (float(np.min(prior[1])), float(np.max(prior[1])))
     for attempt in range(passes):
@@ -675,7 +696,7 @@ def measure_injection(session, ratios=(8, 12, 16), width_ps=50.0, count=12, tabl
             centre = neutral_guess(theta, beta)
             near_t, near_b = measure_injection_curve(worker, r, width_ps, neutral_phases(centre), codes=code,
                                                      name=f"inj_r{r}_n", spacing=spacing, passes=1, tol=0.2,
-                                                     every_pass=True, prior=(theta, beta))
+                                                     every_pass=True, prior=(theta, beta), placement="linear")
             theta, beta = np.concatenate([theta, near_t]), np.concatenate([beta, near_b])
             fit = neutral_local(theta, beta, centre)
             local = {"neutral_guess": centre, "neutral_theta": fit["theta"], "slope_at_neutral": fit["slope"],

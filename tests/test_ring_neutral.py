@@ -98,3 +98,18 @@ def test_refuses_garbled_input():
         ring_tuning.neutral_local(theta, beta, NEUTRAL)
     with pytest.raises(ValueError):
         ring_tuning.neutral_guess(theta, beta)
+
+
+def test_sample_curve_straight_between_samples_and_periodic():
+    theta = np.array([0.5, 1.5, 2.5])
+    beta = np.array([1.0, -1.0, 0.0])
+    curve = ring_tuning.sample_curve(theta + np.array([0.0, np.pi, 0.0]), beta)
+    assert curve(1.0) == pytest.approx(0.0)
+    assert curve(2.0) == pytest.approx(-0.5)
+    # across the fold: from 2.5 on to 0.5 + pi
+    across = 0.5 / (np.pi - 2.0)
+    assert curve(3.0) == pytest.approx(across)
+    assert curve(3.0 + np.pi) == pytest.approx(across)
+    assert curve(0.25) == pytest.approx((0.25 + np.pi - 2.5) / (np.pi - 2.0))
+    with pytest.raises(ValueError):
+        ring_tuning.sample_curve(theta, beta[:-1])
