@@ -134,3 +134,30 @@ def test_command_runs_and_refuses_a_broken_table(tmp_path):
                 "jitter_ref_rms_ps", "speed_ring_step_cycles_per_s"):
         assert math.isfinite(figures[key] if not isinstance(figures[key], list) else figures[key][0])
     assert "hop_settle_cycles" not in figures
+
+
+# ---- injection curve between samples ---------------------------------------------------------------
+
+def test_beta_is_straight_between_samples_and_wraps_at_pi():
+    theta = [-1.0, 0.0, 1.0, 1.0 + math.pi]         # the last folds onto 1.0
+    beta = [-0.4, 0.2, 0.8, 0.8]
+    x, y = block_data.periodic_samples(theta, beta)
+    assert list(np.round(x, 6)) == [-1.0, 0.0, 1.0]
+    assert list(y) == [-0.4, 0.2, 0.8]
+    assert block_data.periodic_linear(x, y, -0.5) == pytest.approx(-0.1)
+    assert block_data.periodic_linear(x, y, 0.5) == pytest.approx(0.5)
+    # across the wrap: from 0.8 at 1.0 to -0.4 at -1.0 + pi
+    gap = math.pi - 2.0
+    assert block_data.periodic_linear(x, y, 1.0 + gap / 4) == pytest.approx(0.8 - 1.2 / 4)
+    assert block_data.periodic_linear(x, y, 1.0 + gap / 4 - math.pi) == pytest.approx(0.8 - 1.2 / 4)
+
+
+def test_repeated_phases_are_averaged_and_the_gap_reported(doc):
+    x, y = block_data.periodic_samples([0.3, 0.3 + math.pi, -0.2, 0.9], [0.1, 0.3, -0.1, 0.5])
+    assert list(np.round(x, 6)) == [-0.2, 0.3, 0.9]
+    assert y[1] == pytest.approx(0.2)
+    curve = doc["injection"]["curves"][0]
+    curve["theta_rad"] = [-1.2, -0.6, 0.0, 0.6, 1.2, 0.3, -0.3, 0.9]
+    curve["beta_rad"] = [-0.3, -0.2, 0.1, 0.5, 0.2, 0.3, -0.05, 0.4]
+    data = parse(doc)
+    assert data.injection.largest_gap(curve["ratio"]) == pytest.approx(math.pi - 2.4)

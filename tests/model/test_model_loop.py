@@ -413,3 +413,56 @@ def test_ring_step_runs_as_the_batch_ring(data, table):
         f = bool(ring.rest(e["bank"], e["fine"], True, dual, e["trim"], 120 + k % 5)[0])
         assert (a[0], a[1]) == (r, f)
         assert step.ring.phase[0] == pytest.approx(ring.phase[0], abs=1e-9)
+
+
+# ---- hop judgement against the detector's null --------------------------------------------------------
+
+def test_settle_count_of_a_hop_that_never_settles():
+    cycles, ratio, f_ref = 10, 16, 250e6
+    theta = np.zeros((cycles, 2))
+    advance = np.full((cycles, 2), 16.0)
+    theta[:, 0] = 0.5                              # off at every pulse
+    theta[-1, 1] = 0.5                             # off only at the last
+    out = figures.settle_cycles(theta, advance, ratio, f_ref, 0.0)
+    assert list(out) == [10, 10]
+    theta[-1, 1] = 0.0
+    theta[:8, 1] = 0.5                             # last miss at pulse 7, judged as cycle 6
+    assert list(figures.settle_cycles(theta, advance, ratio, f_ref, 0.0)) == [10, 7]
+
+
+def test_null_offset_follows_the_trim(data, table):
+    entries, _, _ = figures.check_table(table)
+    entries = {n: dict(e) for n, e in entries.items()}
+    searched = figures.null_check(data, entries, 12)
+    assert abs(searched["null_offset_ps"]) < 1.0 and searched["reachable"]
+    step_ps = (data.detector.null(entries[12]["trim"] + 1, 12) - data.detector.null(entries[12]["trim"], 12)) * 1e12
+    for codes in (-8, 8):
+        moved = dict(entries)
+        moved[12] = dict(entries[12], trim=entries[12]["trim"] + codes)
+        check = figures.null_check(data, moved, 12)
+        assert check["null_offset_ps"] - searched["null_offset_ps"] == pytest.approx(codes * step_ps, rel=0.05)
+        # a later null asks for a faster ring (beta > 0 there), an earlier one for a slower ring
+        assert np.sign(check["detune_pct"]) == np.sign(codes)
+
+
+def test_null_where_beta_falls_is_unreachable(data, table, monkeypatch):
+    entries, _, _ = figures.check_table(table)
+    f_out = 12 * data.f_ref_hz
+    neutral = figures.lock_theta(data, f_out, 12)
+    low, high = figures.rising_span(data, 12, neutral)
+    assert low < neutral < high
+    for theta, reachable in ((0.5 * (neutral + high), True), (high + 0.1, False), (low - 0.1, False)):
+        monkeypatch.setattr(figures, "null_phase", lambda data, entries, ratio, theta=theta: float(wrap_half(theta)))
+        assert figures.null_check(data, entries, 12)["reachable"] == reachable
+
+
+def test_hop_to_a_null_off_the_neutral_point_does_not_settle(data, table):
+    entries, skew, kgain = figures.check_table(table)
+    step_ps = (data.detector.null(31, 12) - data.detector.null(30, 12)) * 1e12
+    codes = int(math.ceil(20.0 / step_ps))
+    moved = {n: dict(e) for n, e in entries.items()}
+    moved[12]["trim"] = entries[12]["trim"] + codes    # about 20 ps late
+    good, *_ = figures.hop(data, entries, skew, kgain, 16, 12, batch=4)
+    bad, *_ = figures.hop(data, moved, skew, kgain, 16, 12, batch=4)
+    assert good.max() <= 12
+    assert list(bad) == [60] * 4

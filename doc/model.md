@@ -10,15 +10,28 @@ the rising crossing of p0 - n0 to the pulse centre, as the injection bench defin
 - the detector decides first: early when (theta - theta_null) modulo pi lies in [0, pi/2),
   with theta_null = 2 pi f_out t_null(trim) from the detector section and a Gaussian timing
   error of sigma_ps (the quadrature latch makes the decision pi-periodic, as in the circuit);
-- the injection then retards the ring by beta(theta), a pi-periodic Fourier series (five
-  harmonics) fitted to the bench's samples, interpolated linearly in f_free / f_ref between the
-  curves at ratios 8, 12 and 16;
+- the injection then retards the ring by beta(theta), pi-periodic and a straight line between
+  the bench's samples, interpolated linearly in f_free / f_ref between the curves at ratios 8, 12
+  and 16;
 - the ring runs freely at f_free(bank, fine, drift) until the next pulse. Codes from the logic's
   output register take effect rclk_delay_ps after the rising pulse.
 
-The logic's twin (`model/loop.py`) follows the architecture's Logic section: a saturating drift
-accumulator moved by early_r + early_f, drift converted per table entry into fine LSBs and bank
-carries with hysteresis, the skew loop on the lock window's sign difference, and the lock count.
+The logic's twin (`model/loop.py`) is clocked as the RTL in TRACK. Each call is one rclk edge and
+returns the codes that the output register takes at that edge, from the state before it:
+
+- the detector's signs pass the RTL's two-flop synchroniser, so a decision moves the saturating
+  drift accumulator two edges after it is read;
+- the drift is converted per entry by a sequential division (7 edges, 13 with a bank carry),
+  alternating the entry in use with the next entry in turn, so the codes in use follow the drift
+  8 to 14 edges late with one entry, and 8 to 21 edges late with a full table when no conversion
+  needs a carry;
+- the bank carry walks one code an edge with the RTL's hysteresis, and an entry just taken starts
+  from the carry of its own last conversion;
+- a ratio write is taken at the next edge and its codes reach the output register one edge later;
+  tracking and the windows are then blanked for 8 edges, and the skew is held through the first
+  window after the blank;
+- the skew loop steps on the window's sign difference (dead band of one count), one edge after the
+  window's end, and the lock flag needs sign balance and the count.
 
 ## Block data
 
@@ -102,7 +115,8 @@ change at the start entry (the R4 case).
 
 | figure | how |
 |---|---|
-| `hop_settle_cycles` | worst over every ordered pair of ratios 8 to 16, at ring drifts 0, +-1.5 % and +-4 % with the drift register holding the drift (these carry into neighbouring bank codes); 32 seeds per pair, half of them with a random ring phase at the write. Cycles from the write until every later cycle holds 0.1 % in frequency and 5 ps in phase against the detector's null at the new ratio. The write takes effect at the next rclk. |
+| `hop_settle_cycles` | worst over every ordered pair of ratios 8 to 16, at ring drifts 0, +-1.5 % and +-4 % with the drift register holding the drift (these carry into neighbouring bank codes); 32 seeds per pair, half of them with a random ring phase at the write. Cycles from the write until every later cycle holds 0.1 % in frequency and 5 ps in phase against the detector's null at the new ratio, where tracking leaves the loop. A hop that still misses at the run's last cycle counts as the run's length (60) and is counted in `hop_unsettled`. |
+| `hop_nulls`, `hop_null_offset_worst_ps`, `hop_null_unreachable` | per ratio, the detector's null at the stored trim less the injection's neutral point (the phase that holds a ring at exactly N f_ref), in ps, and the detune that would hold the ring at the null. A null outside the stretch where beta rises cannot be a lock point, and its ratio is listed as unreachable. An offset of more than a few ps means that hops to that ratio settle only as fast as tracking moves the ring |
 | `track_bw_mhz` | mean step response of the drift register to a ring drift step of half the detector's noise (256 rings), fitted as a first-order loop; -3 dB of that loop at the table's `kgain` |
 | `lock_range_predicted_pct` | beta's sampled extremes at ratio 16: beta_max / (2 pi N) with the ring fast, -beta_min / (2 pi N) with it slow, doubled in dual-edge mode; the smaller side |
 | `phase_step_error_ps` | phase error at each rising pulse after the reference steps `--step-ps` later, mean over 16 seeds |
@@ -126,14 +140,34 @@ The example block data are made up, so these figures only show that the chain ru
 
 | figure | value |
 |---|---|
-| hop_settle_cycles | 5 (10 to 14 at -1.5 % drift); 288 of 360 hops carry into another bank code |
-| hop_settle_cycles, single-edge | 7 (10 to 14, 8 seeds a pair) |
-| track_bw_mhz | 0.052 (kgain 2, detector sigma 0.6 ps) |
+| hop_settle_cycles | 6 (13 to 14); 288 of 360 hops carry into another bank code |
+| hop_settle_cycles, single-edge | 10 (12 to 16 at +1.5 % drift, 8 seeds a pair) |
+| track_bw_mhz | 0.033 (kgain 2, detector sigma 0.6 ps) |
 | lock_range_predicted_pct | 0.83 (ring fast 2.8 %, ring slow 0.83 %) |
-| phase step, 20 ps at ratio 16 | 20.0, 2.0, 0.08 ps at the first three pulses |
-| jitter_rms_ps | 0.63 (beta' 0.85); 1.16 single-edge |
+| phase step, 20 ps at ratio 16 | 20.0, 0.93, 0.05 ps at the first three pulses |
+| jitter_rms_ps | 0.65 (beta' 0.81); 1.16 single-edge |
 | jitter_ref_rms_ps | 0.30 |
-| speed | about 20,000 cycles/s for the ring step, 150,000 to 200,000 for the batch loop |
+| speed | about 35,000 cycles/s for the ring step, 140,000 for the batch loop |
+
+## Figures on the tt development block data
+
+We ran the model on the block data of a development run at tt (49 % reference duty) and the table
+that the RTL's band, trim and skew search wrote on that data, with this model's injection curve
+(`python -m model BLOCK_DATA --table TABLE --duty 49`).
+
+| figure | value |
+|---|---|
+| hop_settle_cycles | 60, unmet: all 200 hops to ratios 8 to 12 never settle |
+| hops to 13 to 16 | within 4 cycles, at every drift |
+| trim stored at 8 to 12 | 63, the end of the range |
+| null less neutral point | -78.4 ps at 8, -54.4 at 9, -35.8 at 10, -21.2 at 11, -9.4 at 12, under 1 ps at 13 to 16 |
+| track_bw_mhz | 0.27 (kgain 0) |
+| jitter_rms_ps, jitter_ref_rms_ps | 0.36 (beta' 0.88), 0.31 |
+
+The hop row is not met on this data. The detector's null cannot be trimmed onto the injection's
+neutral point below ratio 13, so injection holds the ring about 9 to 78 ps away from the phase where
+tracking would leave it. With the null moved 100 ps later at ratio 8 and 30 ps later at ratio 12
+(a what-if case, trims picked again), every hop settles within 6 cycles.
 
 ## Limits of the model
 
@@ -146,5 +180,14 @@ The example block data are made up, so these figures only show that the chain ru
   0.052 MHz on the count-search table of the example.
 - The falling-edge detector and pulse use the same null and beta curve as the rising ones; the
   mismatch between the two copies is not an input yet.
+- Where the bench's samples leave a gap, beta is the chord across it, and so is its slope at a lock
+  point inside it (`Injection.largest_gap`: about 1 rad at ratios 12 and 16 on the tt data).
+- The twin differs from the RTL in these ways. Its `load_drift` makes every entry's conversion
+  current at once, where the RTL converts the target, the entry in use and then the others in turn.
+  It has no BAND, TRIM, SKEW or INJECT states and no loss of lock, so after a loss it keeps tracking.
+  It does not blank the 8 edges after TRACK is entered. It counts the window's ring cycles where the
+  RTL counts div_clk edges through a Gray-code synchroniser. Its lock flag is set or cleared at each
+  window's end, while the RTL's holds until a loss. It ignores conversions aborted by table writes,
+  since the model writes no table entry. No bench yet compares the twin with the RTL edge by edge.
 - The skew loop's dither and the spur are not in the jitter.
 - The linearised transfer uses one beta' for both edges.
