@@ -177,7 +177,7 @@ def edge_summary(rows, kind):
 
 # ---- codes -------------------------------------------------------------------------------------
 
-WORKERS = 2               # ngspice runs side by side
+WORKERS = 1               # ngspice runs side by side (signoff gives a bench one core)
 
 
 def free_runs(session, instance, codes, name):

@@ -10,3 +10,6 @@ earlier, which put it closer to the crossing before (53 ps away) than to the one
 **Fix.** The sampled crossing is the one nearest the pulse's start (smp plus the run's smp-to-pulse
 delay, the same for both edges), which the trim does not move against the ring. Re-read, the probes give
 -0.86 ps a trim code and +0.77 ps a skew code at tt.
+
+**Later.** With the main tap on p1/n1 the anchor is 3/8 of a ring period before the pulse centre,
+where p1 crosses (notes/failures/detector-sign-main-tap.md); the same reasoning holds.
