@@ -26,7 +26,8 @@ returns the codes that the output register takes at that edge, from the state be
   8 to 14 edges late with one entry, and 8 to 21 edges late with a full table when no conversion
   needs a carry;
 - the bank carry walks one code an edge with the RTL's hysteresis, and an entry just taken starts
-  from the carry of its own last conversion;
+  from its own last conversion in turn (up to about 130 edges old with a full table) until the
+  converter next reaches it;
 - a ratio write is taken at the next edge and its codes reach the output register one edge later;
   tracking and the windows are then blanked for 8 edges, and the skew is held through the first
   window after the blank;
