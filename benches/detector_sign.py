@@ -356,6 +356,8 @@ def run_corner(session, confirm=False, bank=None, probe_trim=32, steps=None):
     signs = injected([("fast", fast, trim, skew, dual), ("slow", slow, trim, skew, dual)])
     for label, res in zip(("fast", "slow"), signs):
         out |= {f"{label}_{k}": v for k, v in res.items()}
+        # the margin: where smp sat against the null in the sign run (positive: after it)
+        out |= {f"{label}_null_error_{k}_ps": e for k, e in zip(("r", "f"), errors_ps(res))}
     out["p1_sign_ok"] = sign_ok(*signs, both)
     out["trim_in_range"] = 1 if 0 <= out["trim_wanted"] <= 2 ** trim_bits - 1 else 0
     return out

@@ -269,3 +269,61 @@ def test_sign_ok_needs_early_fast_and_late_slow_on_each_edge():
     assert ds.sign_ok(fast, slow | {"early_frac_f": 0.5}, True) == 0
     assert ds.sign_ok(fast | {"early_frac_f": 0.0}, slow, False) == 1
     assert ds.sign_ok(fast | {"early_frac_f": 0.0}, slow, True) == 0
+
+
+class FakeCorner:
+    vdd = VDD
+    temp = 25.0
+
+
+class FakeSession:
+    def __init__(self, netlist):
+        self.netlist, self.corner = netlist, FakeCorner()
+
+    def worker(self, name):
+        return self
+
+
+def model_corner(monkeypatch, tmp_path, null_at_trim16_ps, fast_shift_ps=5.0, slow_shift_ps=-7.0):
+    """run_corner on a model: smp against the null moves -0.8 ps a trim code on both edges and +0.6 ps
+    a skew code on the falling one; the fast ring's locked phase moves it by fast_shift_ps, the slow
+    one's by slow_shift_ps; a decision reads early when smp comes after the null."""
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pulsegen " + " ".join(ds.DUAL_PORTS) + "\n.ends\n")
+    fine = {"fast": 700, "exact": 800, "slow": 900}
+    monkeypatch.setattr(ds, "find_codes", lambda session, instance, targets, bank=None: (
+        dict(zip(targets, [(18, fine["fast"]), (18, fine["exact"]), (18, fine["slow"])])),
+        {"bank": 18, "f_fine0_hz": 4.02e9, "f_fine1023_hz": 3.98e9}))
+    monkeypatch.setattr(ds, "bbpd_nulls", lambda session: (-5e-12, -6e-12))
+
+    def run(session, instance, name, bank, fine_code, trim, skew, dual, both, ratio=ds.RATIO):
+        shift = {fine["fast"]: fast_shift_ps, fine["exact"]: 0.0, fine["slow"]: slow_shift_ps}[fine_code]
+        e_r = null_at_trim16_ps - 0.8 * (trim - 16) + shift
+        e_f = e_r + 4.0 + 0.6 * (skew - 128)
+        out = {"f_locked_offset_ppm": 0.0}
+        # both edges sample a falling crossing here: the falling crossing's null (-6 ps) holds for both
+        for k, e in (("r", e_r), ("f", e_f)):
+            out |= {f"early_frac_{k}": 1.0 if e > 0 else 0.0, f"decisions_{k}": 2, f"smp_to_cross_ps_{k}": e - 6.0,
+                    f"smp_to_pulse_ps_{k}": 40.0, f"smp_to_rclk_ps_{k}": 320.0, f"cross_sense_{k}": -1}
+        return out
+
+    monkeypatch.setattr(ds, "injected_run", run)
+    return ds.run_corner(FakeSession(netlist))
+
+
+def test_run_corner_centres_the_trim_and_reads_the_signs(monkeypatch, tmp_path):
+    out = model_corner(monkeypatch, tmp_path, 18.0)
+    assert out["trim_neutral"] == 38 and out["trim_wanted"] == pytest.approx(38.5)
+    assert out["trim_step_ps"] == pytest.approx(-0.8)
+    assert out["skew_step_ps"] == pytest.approx(0.6)
+    assert out["fast_null_error_r_ps"] == pytest.approx(out["residual_r_ps"] + 5.0)
+    assert out["slow_null_error_f_ps"] == pytest.approx(out["residual_f_ps"] - 7.0, abs=1e-9)
+    assert (out["p1_sign_ok"], out["trim_in_range"]) == (1, 1)
+
+
+def test_run_corner_fails_the_sign_when_the_null_lies_past_the_trim(monkeypatch, tmp_path):
+    # the null 30 ps before smp's latest code: trim 0 leaves smp 17 ps early, the fast ring reads late
+    out = model_corner(monkeypatch, tmp_path, -17.0 - 0.8 * 16)
+    assert out["trim_neutral"] == 0 and out["trim_wanted"] < 0
+    assert out["fast_early_frac_r"] == 0.0
+    assert (out["p1_sign_ok"], out["trim_in_range"]) == (0, 0)
