@@ -255,10 +255,12 @@ def code_levels(bank, fine):
     return {f"bank{b}": (bank >> b) & 1 for b in range(7)} | {f"fine{b}": (fine >> b) & 1 for b in range(10)}
 
 
-def measure_loaded_frequency(session, codes, periods, ratio, *, cycles, settle_cycles, name, width=WIDTH_CODE):
+def measure_loaded_frequency(session, codes, periods, ratio, *, cycles, settle_cycles, name, width=WIDTH_CODE,
+                             options=""):
     """Free-running frequency of the ring in the whole deck's loading (injection off) at each
     (bank, fine) of codes, stepped in one transient. periods: an upper estimate of each code's
-    period. Returns the frequencies and the run's time points."""
+    period; options: .options lines added to the deck. Returns the frequencies and the run's
+    time points."""
     holds = [(settle_cycles + cycles + 2) * p for p in periods]
     lead = 4e-9
     starts = list(lead + np.cumsum([0.0] + holds[:-1]))
@@ -266,7 +268,7 @@ def measure_loaded_frequency(session, codes, periods, ratio, *, cycles, settle_c
     text = STATIC_DECK.read_text()
     text += ring_tuning._code_sources(starts, codes)
     text += level_sources(control_levels(ratio, width, TRIM_MID, inj_en=0))
-    text += ".ic v(xtop.p0)=0 v(xtop.n0)={vdd}\n"
+    text += ".ic v(xtop.p0)=0 v(xtop.n0)={vdd}\n" + options
     text += (".control\n"
              f"tran {TSTEP:.1e} {tstop:.6e} 0 {TSTEP:.1e} uic\n"
              "rusage tranpoints\n"
@@ -409,6 +411,11 @@ def period_guess(bank, fine):
 
 
 FINE_PER_BANK = 460       # fine LSBs in one bank code's load, by design (2.3 aF against 1.05 fF a node)
+# At ff, at ngspice's trtol of 7, the range deck stopped on the reference edge at 17 ns ("timestep
+# too small" on ref_in) with the ring at its slowest code: the step control let one step cross the
+# reference buffer's edge. trtol 1, the loop deck's own (ngspice sets it where XSPICE devices are
+# present), runs it through at 2.3 times the time points (notes/failures/loop-bench-ff-range-deck.md).
+RANGE_OPTIONS = ".options trtol=1\n"
 
 
 def find_codes(session, ratio, width=WIDTH_CODE):
@@ -422,7 +429,8 @@ def find_codes(session, ratio, width=WIDTH_CODE):
     target = ratio * F_REF
     ends = [(0, 0), (64, 512), (127, 1023)]
     f_ends, points = measure_loaded_frequency(session, ends, [period_guess(*c) for c in ends], ratio,
-                                              cycles=4, settle_cycles=2, name=f"top_range_r{ratio}", width=width)
+                                              cycles=4, settle_cycles=2, name=f"top_range_r{ratio}", width=width,
+                                              options=RANGE_OPTIONS)
     if not f_ends[2] < target < f_ends[0]:
         raise SimulationFailed(f"N = {ratio}: {target / 1e9:.3f} GHz is outside the ring's range "
                                f"({f_ends[2] / 1e9:.3f} to {f_ends[0] / 1e9:.3f} GHz)")

@@ -1,0 +1,51 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop_run  # noqa: E402
+from simulate import Corner, SimulationFailed  # noqa: E402
+
+
+class DeckCatcher:
+    """Stands in for a session: keeps each deck's text, then fails the run as ngspice would."""
+
+    def __init__(self, tmp_path):
+        self.folder = tmp_path
+        self.corner = Corner.from_limits("ff")
+        self.decks = {}
+
+    def run(self, text, name=None, **kw):
+        self.decks[name] = text
+        raise SimulationFailed(f"{name}.sp: Timestep too small")
+
+
+def test_range_deck_runs_at_trtol_one(tmp_path):
+    session = DeckCatcher(tmp_path)
+    with pytest.raises(SimulationFailed):
+        loop_run.find_codes(session, 16, width=6)
+    deck = session.decks["top_range_r16"]
+    assert ".options trtol=1" in deck
+    assert deck.index(".options trtol=1") < deck.index(".control")
+    # the width code reaches the deck's w pins: 6 = 110
+    assert "vc_w2 w2 0 {1*vdd}" in deck and "vc_w1 w1 0 {1*vdd}" in deck and "vc_w0 w0 0 {0*vdd}" in deck
+
+
+def test_other_static_decks_keep_their_options(tmp_path):
+    session = DeckCatcher(tmp_path)
+    with pytest.raises(SimulationFailed):
+        loop_run.refine_codes(session, 20, 16, 0.3e-9, width=1)
+    deck = session.decks["top_fine_r16_b20"]
+    assert "trtol" not in deck
+    assert "vc_w2 w2 0 {0*vdd}" in deck and "vc_w1 w1 0 {0*vdd}" in deck and "vc_w0 w0 0 {1*vdd}" in deck
+
+
+def test_alignment_deck_takes_the_width_code(tmp_path):
+    session = DeckCatcher(tmp_path)
+    with pytest.raises(SimulationFailed):
+        loop_run.measure_alignment(session, 20, 500, 16, name="top_align_r16", width=4)
+    deck = session.decks["top_align_r16"]
+    assert "vc_w2 w2 0 {1*vdd}" in deck and "vc_w1 w1 0 {0*vdd}" in deck and "vc_w0 w0 0 {0*vdd}" in deck
