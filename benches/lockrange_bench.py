@@ -72,9 +72,9 @@ def predicted_range(theta, beta, pulses):
 # ---- PULSE WIDTH AT THE CORNER ----------------------------------------------------------------
 
 def pulse_width_code(session):
-    """The width code whose pulse is nearest its tt width, from the pulse chain at this corner (as the
-    loop bench writes WIDTH): code 3 at tt widens from 40 ps at ff to 92 ps at ss, where the pulse
-    nearly resets the ring's phase."""
+    """The width code whose pulse is nearest its tt width, from the pulse chain at this corner, as the
+    loop bench writes WIDTH: code 3 gives 40 ps at ff, 59.5 ps at tt and 92 ps at ss, where a pulse that
+    wide nearly resets the ring's phase."""
     widths = loop_run.measure_widths(session)
     code = loop_run.width_code(widths)
     say("width_code", code)

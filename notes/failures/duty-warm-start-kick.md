@@ -20,3 +20,14 @@ cycle and 5 seeds of 32 (2, 4, 27, 28, 32) by more than the bench's bound of 0.2
 at the state, so the internal nodes start consistent with their terminals (the run falls back to
 `uic` where that operating point fails). The lockrange bench uses it; the duty bench has not been
 run again with it.
+
+**The second fix, run.** From the nominal state at tt (codes 19/693, one settling cycle, two judged,
+`duty_bench.locked_run` in build/dev/dutyrange/diag-tt) the restart with the nodes held moved the
+nominal chain's phase by 0.000 and 0.001 rad over its two judged cycles, and seed 28, which slipped
+after the `uic` restart, by 0.002 rad. Seed 4 still moved 0.094 rad and seed 2 slipped by pi in each
+judged cycle: not the restart, but their rings' free runs far from the nominal chain's
+(duty-seed-off-centre.md).
+
+**What a restart holds.** A seed's codes may differ from the state's, so the restart holds every
+node but the code and control nodes (a source drives them) and the nodes inside the ring's bank and
+fine units (their switches follow the codes); the operating point solves those.
