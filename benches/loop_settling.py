@@ -80,23 +80,46 @@ def fit_injection(session, ratio, codes, width_s):
     theta, beta = ring_tuning.measure_injection_curve(
         worker, ratio, width_s * 1e12, ring_tuning.dual_edge_phases(INJ_PHASES), codes=codes,
         name=f"settling_inj_r{ratio}", spacing=INJ_SPACING, passes=2, tol=0.2, every_pass=True)
+    (worker.folder / "curve.json").write_text(json.dumps({"theta": list(map(float, theta)), "beta": list(map(float, beta))}))
     return injection_entry(theta, beta, ratio)
 
 
-def injection_entry(theta, beta, ratio):
-    figures = ring_tuning.injection_figures(theta, beta, ratio)
-    if not math.isfinite(figures["neutral_theta"]) or not 0 < figures["slope_at_neutral"] < 2:
-        raise SimulationFailed(f"injection curve at N = {ratio}: no stable neutral point "
-                               f"(slope {figures['slope_at_neutral']:.3g})")
+def fold_half_turn(beta):
+    """beta into (-pi/2, pi/2]: a shorting injector acts alike on both crossings, so beta counts modulo
+    pi; read modulo 2 pi, a wide pulse's near reset shows as a retard at every phase."""
+    return np.pi / 2 - np.mod(np.pi / 2 - np.asarray(beta, dtype=float), np.pi)
+
+
+def periodic_curve(theta, beta):
+    """The samples folded onto one half turn, sorted by theta in [0, pi) and padded a sample either side
+    across the period, so that linear interpolation holds over the whole half turn."""
     th = np.mod(np.asarray(theta, dtype=float), np.pi)
-    harmonics = min(ring_tuning.CURVE_HARMONICS, (len(th) - 1) // 2)
-    cols = [np.ones_like(th)]
-    for m in range(1, harmonics + 1):
-        cols += [np.cos(2 * m * th), np.sin(2 * m * th)]
-    coef = np.linalg.lstsq(np.array(cols).T, np.asarray(beta, dtype=float), rcond=None)[0]
-    return {"coef": [float(c) for c in coef], "neutral": figures["neutral_theta"],
-            "slope": figures["slope_at_neutral"], "beta_max": figures["fit_beta_max"],
-            "beta_min": figures["fit_beta_min"]}
+    be = fold_half_turn(beta)
+    if th.shape != be.shape or len(th) < 5 or not (np.all(np.isfinite(th)) and np.all(np.isfinite(be))):
+        raise SimulationFailed(f"injection curve: {len(th)} theta against {len(be)} beta, finite, at least 5 needed")
+    order = np.argsort(th)
+    th, be = th[order], be[order]
+    return np.r_[th[-1] - np.pi, th, th[0] + np.pi], np.r_[be[-1], be, be[0]]
+
+
+def injection_entry(theta, beta, ratio):
+    """The deck's injection: beta folded modulo pi and interpolated linearly between the samples over the
+    half turn, and its neutral point, the rising zero where the pulses pull the ring in (slope between 0
+    and 2; of several, the one with the slope nearest 1)."""
+    th, be = periodic_curve(theta, beta)
+    zeros = []
+    for i in range(len(th) - 1):
+        if be[i] <= 0.0 < be[i + 1]:
+            slope = (be[i + 1] - be[i]) / (th[i + 1] - th[i])
+            zeros.append((float(np.mod(th[i] - be[i] / slope, np.pi)), float(slope)))
+    stable = [z for z in zeros if 0 < z[1] < 2]
+    if not stable:
+        raise SimulationFailed(f"injection curve at N = {ratio}: no rising zero with a slope between 0 and 2 "
+                               f"(rising zeros at {[(round(a, 3), round(b, 3)) for a, b in zeros]})")
+    neutral, slope = min(stable, key=lambda z: abs(z[1] - 1))
+    return {"neutral": neutral, "slope": slope, "beta_max": float(np.max(be)), "beta_min": float(np.min(be)),
+            "theta_pwl": [float(t) for t in th], "beta_pwl": [float(b) for b in be],
+            "theta": [float(t) for t in theta], "beta": [float(b) for b in beta]}
 
 
 def fit_ring(session, ratio):
@@ -123,6 +146,8 @@ def fit_corner(session, ratios, say=None):
             say(f"fit_fine_r{ratio}", ring["exact"])
             say(f"fit_gain_r{ratio}_ppm", ring["gain"] * 1e6)
             say(f"fit_neutral_r{ratio}_rad", fit["injection"][ratio]["neutral"])
+            say(f"fit_beta_max_r{ratio}_rad", fit["injection"][ratio]["beta_max"])
+            say(f"fit_beta_min_r{ratio}_rad", fit["injection"][ratio]["beta_min"])
             say(f"fit_slope_r{ratio}", fit["injection"][ratio]["slope"])
     return fit
 
@@ -149,13 +174,10 @@ def bits(prefix, count):
     return " + ".join(f"{2 ** b}*v({prefix}{b})" for b in range(count - 1, -1, -1))
 
 
-def beta_expression(coef, hold):
-    """beta(theta) of the fit, theta = 2 pi v(hold): a0 + sum a_m cos(2 m theta) + b_m sin(2 m theta)."""
-    terms = [f"({coef[0]:.9g})"]
-    for m in range(1, (len(coef) - 1) // 2 + 1):
-        arg = f"{4 * m}*pi*v({hold})"
-        terms.append(f"({coef[2 * m - 1]:.9g})*cos({arg}) + ({coef[2 * m]:.9g})*sin({arg})")
-    return " + ".join(terms)
+def beta_expression(entry, hold):
+    """beta at theta = 2 pi v(hold), folded onto [0, pi): the fit's samples interpolated linearly."""
+    points = ", ".join(f"{t:.6f}, {b:.6f}" for t, b in zip(entry["theta_pwl"], entry["beta_pwl"]))
+    return f"pwl(pi*(2*v({hold})-floor(2*v({hold}))), {points})"
 
 
 def window(x, a, b):
@@ -269,9 +291,9 @@ def settling_deck(fit, vdd, phase0, tstop, hop=None):
 def beta_by_ratio(inj, hold):
     """beta at the ratio in use: each fitted ratio's curve, the nearest taken by ndiv."""
     ratios = sorted(inj)
-    expr = beta_expression(inj[ratios[-1]]["coef"], hold)
+    expr = beta_expression(inj[ratios[-1]], hold)
     for low, high in reversed(list(zip(ratios[:-1], ratios[1:]))):
-        expr = f"(v(ndivv) < {0.5 * (low + high)} ? {beta_expression(inj[low]['coef'], hold)} : {expr})"
+        expr = f"(v(ndivv) < {0.5 * (low + high)} ? {beta_expression(inj[low], hold)} : {expr})"
     return expr
 
 

@@ -60,7 +60,14 @@ def evaluate(expression, values):
     """A deck's B-source expression in Python: v(name) from values, pi, the deck's functions."""
     text = re.sub(r"v\((\w+)\)", lambda m: repr(float(values[m.group(1)])), expression)
     return eval(python_ternary(text), {"pi": math.pi, "cos": math.cos, "sin": math.sin, "tanh": math.tanh,
-                                       "floor": math.floor})
+                                       "floor": math.floor, "pwl": pwl})
+
+
+def pwl(x, *points):
+    """ngspice's pwl() of a B source: linear between the points, extended linearly past the ends."""
+    xs, ys = np.array(points[0::2]), np.array(points[1::2])
+    i = int(np.clip(np.searchsorted(xs, x) - 1, 0, len(xs) - 2))
+    return float(ys[i] + (ys[i + 1] - ys[i]) * (x - xs[i]) / (xs[i + 1] - xs[i]))
 
 
 # ---- FREQUENCY ERROR -------------------------------------------------------------------------------
@@ -174,29 +181,53 @@ def test_pulse_centres_follow_the_skew():
 
 @pytest.mark.parametrize("neutral", [0.4, 2.1])
 def test_injection_entry_known_curve(neutral):
-    theta, beta = sine_curve(neutral)
+    theta, beta = sine_curve(neutral, count=24)
     entry = loop_settling.injection_entry(theta, beta, 16)
-    assert entry["neutral"] == pytest.approx(neutral, abs=2e-3)
-    assert entry["slope"] == pytest.approx(1.0, rel=2e-3)
-    expr = loop_settling.beta_expression(entry["coef"], "h")
-    for x in (0.0, 0.7, 1.9, 2.8):
-        assert evaluate(expr, {"h": x / (2 * math.pi)}) == pytest.approx(0.5 * math.sin(2 * (x - neutral)), abs=1e-6)
+    assert entry["neutral"] == pytest.approx(neutral, abs=5e-3)
+    assert entry["slope"] == pytest.approx(1.0, rel=0.02)
+    expr = loop_settling.beta_expression(entry, "h")
+    for x in (0.0, 0.7, 1.9, 2.8, 2.8 + math.pi, 5000 * math.pi + 0.7):
+        assert evaluate(expr, {"h": x / (2 * math.pi)}) == pytest.approx(0.5 * math.sin(2 * (x - neutral)), abs=0.01)
 
 
-def test_injection_entry_refuses_a_reversed_curve():
-    theta, beta = sine_curve(0.4)
+def test_injection_entry_reversed_curve_moves_its_neutral_point():
+    theta, beta = sine_curve(0.4, count=24)
     entry = loop_settling.injection_entry(theta, -beta, 16)
-    # the rising zero of -beta is a quarter period on: the reversed curve is not the same curve
-    assert abs(loop_settling.wrap_half(entry["neutral"] - 0.4)) > 1.0
+    assert loop_settling.wrap_half(entry["neutral"] - 0.4 - math.pi / 2) == pytest.approx(0.0, abs=5e-3)
+
+
+def test_injection_entry_near_reset_read_modulo_two_pi():
+    # a wide pulse: beta = theta + 1.0 rad, read in (-pi, pi]; the lock point is where theta + 1 is 0 mod pi
+    theta = np.array(loop_run.ring_tuning.dual_edge_phases(24))
+    beta = np.angle(np.exp(1j * (np.mod(theta, np.pi) + 1.0)))
+    entry = loop_settling.injection_entry(theta, beta, 16)
+    assert entry["neutral"] == pytest.approx(math.pi - 1.0, abs=1e-6)
+    assert entry["slope"] == pytest.approx(1.0)
+
+
+def test_injection_entry_picks_the_pulling_zero():
+    # two rising zeros: 0.5 (slope 3, pushes away) and 2.0 (slope 0.8)
+    theta = np.linspace(0, math.pi, 25, endpoint=False)
+    beta = np.interp(theta, [0, 0.4, 0.6, 1.5, 2.0, 2.5, math.pi], [-0.2, -0.3, 0.3, -0.4, 0.0, 0.4, -0.2])
+    entry = loop_settling.injection_entry(theta, beta, 16)
+    assert entry["neutral"] == pytest.approx(2.0, abs=0.02)
+    assert 0 < entry["slope"] < 2
+
+
+def test_fold_half_turn():
+    assert loop_settling.fold_half_turn([0.3, 2.6, -2.6, math.pi / 2, -math.pi / 2]) == pytest.approx(
+        [0.3, 2.6 - math.pi, math.pi - 2.6, math.pi / 2, math.pi / 2])
 
 
 def test_injection_entry_refuses_a_flat_or_garbled_curve():
     theta, beta = sine_curve(0.4)
     with pytest.raises(SimulationFailed):
         loop_settling.injection_entry(theta, 0 * beta + 0.3, 16)
-    with pytest.raises(ValueError):
+    with pytest.raises(SimulationFailed):
+        loop_settling.injection_entry(theta, 4 * beta, 16)
+    with pytest.raises(SimulationFailed):
         loop_settling.injection_entry(theta[:4], beta[:4], 16)
-    with pytest.raises(ValueError):
+    with pytest.raises(SimulationFailed):
         loop_settling.injection_entry(theta, np.where(np.arange(len(beta)) == 3, math.nan, beta), 16)
 
 
@@ -206,7 +237,9 @@ def two_ratio_fit():
     return {"corner": "tt", "width_code": 3, "pulse": pulse_fit(),
             "ring": {16: {"bank": 17, "fine": 500, "exact": 500.3, "gain": 4.3e-5},
                      8: {"bank": 90, "fine": 300, "exact": 300.4, "gain": 2.0e-5}},
-            "injection": {16: {"coef": [0.0, -0.5, 0.0], "neutral": 0.8}, 8: {"coef": [0.1, 0.0, 0.5], "neutral": 0.3}}}
+            "injection": {16: {"theta_pwl": [-0.1, 0.0, 3.0, math.pi], "beta_pwl": [0.5, 0.6, -0.3, 0.5],
+                               "neutral": 0.8},
+                          8: {"theta_pwl": [-0.1, 1.0, math.pi], "beta_pwl": [0.1, 0.2, 0.3], "neutral": 0.3}}}
 
 
 def test_load_terms_give_each_ratio_at_its_codes():
@@ -223,9 +256,9 @@ def test_load_terms_give_each_ratio_at_its_codes():
 def test_beta_and_neutral_taken_by_ratio():
     inj = two_ratio_fit()["injection"]
     expr = loop_settling.beta_by_ratio(inj, "h")
-    h = 0.3 / (2 * math.pi)
-    assert evaluate(expr, {"h": h, "ndivv": 16}) == pytest.approx(-0.5 * math.cos(0.6))
-    assert evaluate(expr, {"h": h, "ndivv": 8}) == pytest.approx(0.1 + 0.5 * math.sin(0.6))
+    h = (0.5 + 40 * math.pi) / (2 * math.pi)
+    assert evaluate(expr, {"h": h, "ndivv": 16}) == pytest.approx(0.6 - 0.9 * 0.5 / 3.0)
+    assert evaluate(expr, {"h": h, "ndivv": 8}) == pytest.approx(0.1 + 0.1 * 0.6 / 1.1)
     assert evaluate(loop_settling.neutral_by_ratio(inj), {"ndivv": 8}) == 0.3
     assert evaluate(loop_settling.neutral_by_ratio(inj), {"ndivv": 16}) == 0.8
 
