@@ -18,6 +18,7 @@ DECK = BENCHES / "detector_sign.sp"
 F_REF = 250e6
 T_REF = 1 / F_REF
 RATIO = 16
+WIDTH = 3                 # pulse width code of the injected runs, as the loop bench's
 OFFSET = 0.003            # the ring's free-running offset in the sign runs, fast and slow
 TSTEP = 3e-12             # largest time step, as the whole deck's (the reference edge needs it)
 T_FREE = (2.5e-9, 5e-9)   # free runs (injection off): frequency measured over this span
@@ -235,7 +236,7 @@ def injected_run(session, instance, name, bank, fine, trim, skew, dual, both_edg
     falling-edge smp (its decisions go to early_f), whether or not dual enables the falling pulse."""
     tstop = T_ON + LOCK_CYCLES * T_REF
     wave = run_deck(session, name, {"bank": bank, "fine": fine, "trim": trim, "skew": skew, "dual": dual,
-                                    "ton": f"{T_ON:.4e}"}, tstop, instance)
+                                    "w": WIDTH, "ton": f"{T_ON:.4e}"}, tstop, instance)
     vdd = session.corner.vdd
     judged_from = tstop - JUDGE_CYCLES * T_REF - 0.5 * T_REF
     f_lock = frequency(wave["t"], wave["p0"] - wave["n0"], tstop - JUDGE_CYCLES * T_REF, tstop)
@@ -312,9 +313,9 @@ def run_corner(session, confirm=False, bank=None, probe_trim=32, steps=None):
         """The free-running offset at a fine code, interpolated in period between fine 0 and 1023."""
         return (1 / (1 / f_lo + fine / FINE_FULL * (1 / f_hi - 1 / f_lo)) / f0 - 1) * 100
 
-    out = {"pulsegen_dual": int(both), "bank": search["bank"], "fine_fast": fast[1], "fine_exact": exact[1],
-           "fine_slow": slow[1], "free_fast_pct": free_pct(fast[1]), "free_exact_pct": free_pct(exact[1]),
-           "free_slow_pct": free_pct(slow[1])}
+    out = {"pulsegen_dual": int(both), "width_code": WIDTH, "bank": search["bank"], "fine_fast": fast[1],
+           "fine_exact": exact[1], "fine_slow": slow[1], "free_fast_pct": free_pct(fast[1]),
+           "free_exact_pct": free_pct(exact[1]), "free_slow_pct": free_pct(slow[1])}
     # neutral probes: rising pulse only (the falling smp still fires), ring at exactly N f_ref
     if steps is None:
         t_a, t_b = TRIM_PROBE[trim_bits]
@@ -415,10 +416,12 @@ def main(argv=None):
     parser.add_argument("--probe-trim", type=int, default=32, help="the trim code of that probe")
     parser.add_argument("--neutral", type=int, nargs="+", metavar="TRIM",
                         help="only the null at the neutral point for these trim codes (R12)")
+    parser.add_argument("--width", type=int, default=WIDTH, help="the pulse width code w of the injected runs")
     parser.add_argument("--ratio", type=int, default=RATIO, help="with --neutral: the ratio N")
     parser.add_argument("--temp", type=float, help="with --corner and --neutral: the corner at this temperature (C)")
     args = parser.parse_args(argv)
     globals()["WORKERS"] = args.workers
+    globals()["WIDTH"] = args.width
     if args.corner:
         corner = Corner.from_limits(args.corner)
         if args.temp is not None:

@@ -327,3 +327,19 @@ def test_run_corner_fails_the_sign_when_the_null_lies_past_the_trim(monkeypatch,
     assert out["trim_neutral"] == 0 and out["trim_wanted"] < 0
     assert out["fast_early_frac_r"] == 0.0
     assert (out["p1_sign_ok"], out["trim_in_range"]) == (0, 0)
+
+
+def test_injected_runs_carry_the_width_code(monkeypatch):
+    seen = []
+
+    def deck(session, name, params, tstop, instance):
+        seen.append(params)
+        return locked_wave(ncyc=7)
+
+    monkeypatch.setattr(ds, "run_deck", deck)
+    out = ds.injected_run(FakeSession(None), "", "fast", 18, 700, 40, 128, 1, True)
+    monkeypatch.setattr(ds, "WIDTH", 1)
+    ds.injected_run(FakeSession(None), "", "fast", 18, 700, 40, 128, 1, True)
+    assert [p["w"] for p in seen] == [3, 1]
+    assert seen[0]["trim"] == 40 and seen[0]["fine"] == 700
+    assert (out["early_frac_r"], out["early_frac_f"]) == (1.0, 0.0)
