@@ -19,6 +19,11 @@ STATIC_DECK = ROOT / "benches" / "top_static.sp"
 # lets the truncation error set the step below it on every edge; every deck of this bench uses
 # the same step and options so that the codes it finds hold in the loop run.
 TSTEP = 5e-12
+# The decks without the logic run at the loop deck's trtol of 1 (ngspice's own where XSPICE devices
+# are present): at ff, at the default of 7, the range and fine decks stopped 35 ps into a reference
+# edge, "timestep too small" on ref_in (notes/failures/loop-bench-ff-range-deck.md). It costs about
+# 2.3 times the time points.
+STATIC_OPTIONS = ".options trtol=1\n"
 
 # Register-port timing: a write is presented half a reference cycle before the rclk edge
 # that takes it (rclk is the reference delayed by the pulse generator, about 0.1 ns). A write
@@ -255,12 +260,10 @@ def code_levels(bank, fine):
     return {f"bank{b}": (bank >> b) & 1 for b in range(7)} | {f"fine{b}": (fine >> b) & 1 for b in range(10)}
 
 
-def measure_loaded_frequency(session, codes, periods, ratio, *, cycles, settle_cycles, name, width=WIDTH_CODE,
-                             options=""):
+def measure_loaded_frequency(session, codes, periods, ratio, *, cycles, settle_cycles, name, width=WIDTH_CODE):
     """Free-running frequency of the ring in the whole deck's loading (injection off) at each
     (bank, fine) of codes, stepped in one transient. periods: an upper estimate of each code's
-    period; options: .options lines added to the deck. Returns the frequencies and the run's
-    time points."""
+    period. Returns the frequencies and the run's time points."""
     holds = [(settle_cycles + cycles + 2) * p for p in periods]
     lead = 4e-9
     starts = list(lead + np.cumsum([0.0] + holds[:-1]))
@@ -268,7 +271,7 @@ def measure_loaded_frequency(session, codes, periods, ratio, *, cycles, settle_c
     text = STATIC_DECK.read_text()
     text += ring_tuning._code_sources(starts, codes)
     text += level_sources(control_levels(ratio, width, TRIM_MID, inj_en=0))
-    text += ".ic v(xtop.p0)=0 v(xtop.n0)={vdd}\n" + options
+    text += ".ic v(xtop.p0)=0 v(xtop.n0)={vdd}\n" + STATIC_OPTIONS
     text += (".control\n"
              f"tran {TSTEP:.1e} {tstop:.6e} 0 {TSTEP:.1e} uic\n"
              "rusage tranpoints\n"
@@ -343,7 +346,7 @@ def measure_alignment(session, bank, fine, ratio, name="top_align", width=WIDTH_
     stepped = control_levels(ratio, width, TRIM_MID + TRIM_STEP, inj_en=1, skew=SKEW_MID + SKEW_STEP)
     text = STATIC_DECK.read_text()
     text += level_sources(codes) + stepped_sources(middle, stepped, t_step)
-    text += ".ic v(xtop.p0)=0 v(xtop.n0)={vdd}\n"
+    text += ".ic v(xtop.p0)=0 v(xtop.n0)={vdd}\n" + STATIC_OPTIONS
     text += (".control\n"
              f"tran {TSTEP:.1e} {tstop:.6e} {judged[0][0] - T_REF / 2:.6e} {TSTEP:.1e} uic\n"
              "rusage tranpoints\n"
@@ -411,11 +414,6 @@ def period_guess(bank, fine):
 
 
 FINE_PER_BANK = 460       # fine LSBs in one bank code's load, by design (2.3 aF against 1.05 fF a node)
-# At ff, at ngspice's trtol of 7, the range deck stopped on the reference edge at 17 ns ("timestep
-# too small" on ref_in) with the ring at its slowest code: the step control let one step cross the
-# reference buffer's edge. trtol 1, the loop deck's own (ngspice sets it where XSPICE devices are
-# present), runs it through at 2.3 times the time points (notes/failures/loop-bench-ff-range-deck.md).
-RANGE_OPTIONS = ".options trtol=1\n"
 
 
 def find_codes(session, ratio, width=WIDTH_CODE):
@@ -429,8 +427,7 @@ def find_codes(session, ratio, width=WIDTH_CODE):
     target = ratio * F_REF
     ends = [(0, 0), (64, 512), (127, 1023)]
     f_ends, points = measure_loaded_frequency(session, ends, [period_guess(*c) for c in ends], ratio,
-                                              cycles=4, settle_cycles=2, name=f"top_range_r{ratio}", width=width,
-                                              options=RANGE_OPTIONS)
+                                              cycles=4, settle_cycles=2, name=f"top_range_r{ratio}", width=width)
     if not f_ends[2] < target < f_ends[0]:
         raise SimulationFailed(f"N = {ratio}: {target / 1e9:.3f} GHz is outside the ring's range "
                                f"({f_ends[2] / 1e9:.3f} to {f_ends[0] / 1e9:.3f} GHz)")

@@ -34,12 +34,12 @@ def test_range_deck_runs_at_trtol_one(tmp_path):
     assert "vc_w2 w2 0 {1*vdd}" in deck and "vc_w1 w1 0 {1*vdd}" in deck and "vc_w0 w0 0 {0*vdd}" in deck
 
 
-def test_other_static_decks_keep_their_options(tmp_path):
+def test_fine_deck_runs_at_trtol_one(tmp_path):
     session = DeckCatcher(tmp_path)
     with pytest.raises(SimulationFailed):
         loop_run.refine_codes(session, 20, 16, 0.3e-9, width=1)
     deck = session.decks["top_fine_r16_b20"]
-    assert "trtol" not in deck
+    assert deck.index(".options trtol=1") < deck.index(".control")
     assert "vc_w2 w2 0 {0*vdd}" in deck and "vc_w1 w1 0 {0*vdd}" in deck and "vc_w0 w0 0 {1*vdd}" in deck
 
 
@@ -48,4 +48,5 @@ def test_alignment_deck_takes_the_width_code(tmp_path):
     with pytest.raises(SimulationFailed):
         loop_run.measure_alignment(session, 20, 500, 16, name="top_align_r16", width=4)
     deck = session.decks["top_align_r16"]
+    assert deck.index(".options trtol=1") < deck.index(".control")
     assert "vc_w2 w2 0 {1*vdd}" in deck and "vc_w1 w1 0 {0*vdd}" in deck and "vc_w0 w0 0 {0*vdd}" in deck
