@@ -10,23 +10,24 @@ The same deck ran at tt and ss.
 (17.0 ns, ref_in at its switching point), the first edge after the codes stepped to 127/1023, with
 the ring at its slowest (1.83 GHz at ff, not its fastest). The deck runs at ngspice's trtol of 7
 (the static decks have no XSPICE device, so ngspice keeps its default); the loop deck, which has,
-runs at 1. At -40 C the reference buffer's edges are the sharpest of the deck, and at 7 the
-truncation-error test accepted steps on that edge from which Newton then found no solution, down to
-6e-24 s: the mechanism of the earlier charge-tolerance stops, where an accepted step across the
-buffer's edge left the trapezoidal history wrong. Why this edge and not the four before it was not
-traced; as before, the place moves with any change of the deck.
+runs at 1. At -40 C the reference buffer's edges are the sharpest of the deck. The stop has the
+signature of the earlier charge-tolerance stops: a few steps into the buffer's edge Newton fails at
+every step down to 6e-24 s, as after an accepted step across that edge left the trapezoidal history
+wrong; trtol 1 makes the truncation-error test seven times stricter, and the same deck then runs.
+We did not trace the step sequence itself, nor why this edge and not the four before it.
 
-| range deck at ff, 25.5 ns, largest step 5 ps | trtol 7 | trtol 1 |
+| deck at ff, largest step 5 ps | trtol 7 | trtol 1 |
 |---|---|---|
-| end | stops at 17.04 ns, 13854 points | runs, 48817 points |
+| range, 25.5 ns | stops at 17.04 ns, 13854 points | runs, 48817 points |
 | ring at 0/0, 64/512, 127/1023, GHz | - | 8.885, 3.069, 1.826 |
+| fine at bank 40, 17.2 ns | stops at 9.03 ns (third edge), 6701 points | see below |
 
-**Fix.** The range deck runs at trtol 1 (`RANGE_OPTIONS` in the bench), the loop deck's own. Its
-ends agree with the blocks bench at ff (8.858 and 1.826 GHz). The price is 2.3 times the range
-deck's time points, about 5 minutes more at tt. The fine and alignment decks keep 7: the
-codes that the bench writes come from them, and at tt they are then the decks of the run that
-locked.
+**Fix.** Every deck of the bench without the logic (range, fine, alignment) runs at trtol 1
+(`STATIC_OPTIONS` in the bench), the loop deck's own, so that all of the bench's decks share one
+step control again. The range deck's ends then agree with the blocks bench at ff (8.858 and
+1.826 GHz). The price is about 2.3 times the time points in the calibration decks.
 
 Figures: the range deck alone at ff through the bench's `measure_loaded_frequency`
 (`build/dev/loopcorners/ff-range`), then the same deck with `.options trtol=1`
-(`build/dev/loopcorners/ff-range-trtol1`).
+(`build/dev/loopcorners/ff-range-trtol1`); the fine deck at trtol 7 in
+`build/dev/loopcorners/calib-ff`.
