@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop_run  # noqa: E402
 from detector_timing import bbpd_nulls  # noqa: E402
 from simulate import ROOT, Corner, Session, SimulationFailed  # noqa: E402
 
@@ -18,7 +19,7 @@ DECK = BENCHES / "detector_sign.sp"
 F_REF = 250e6
 T_REF = 1 / F_REF
 RATIO = 16
-WIDTH = 3                 # pulse width code of the injected runs, as the loop bench's
+WIDTH = 3                 # pulse width code where none is chosen at the corner (tt's, 59.5 ps)
 OFFSET = 0.003            # the ring's free-running offset in the sign runs, fast and slow
 TSTEP = 3e-12             # largest time step, as the whole deck's (the reference edge needs it)
 T_FREE = (2.5e-9, 5e-9)   # free runs (injection off): frequency measured over this span
@@ -231,12 +232,12 @@ def find_codes(session, instance, targets, bank=None):
 
 # ---- the injected runs -------------------------------------------------------------------------
 
-def injected_run(session, instance, name, bank, fine, trim, skew, dual, both_edges, ratio=RATIO):
+def injected_run(session, instance, name, bank, fine, trim, skew, dual, both_edges, ratio=RATIO, width=WIDTH):
     """One injected run; figures of the judged cycles per edge. both_edges: the pulse generator has a
     falling-edge smp (its decisions go to early_f), whether or not dual enables the falling pulse."""
     tstop = T_ON + LOCK_CYCLES * T_REF
     wave = run_deck(session, name, {"bank": bank, "fine": fine, "trim": trim, "skew": skew, "dual": dual,
-                                    "w": WIDTH, "ton": f"{T_ON:.4e}"}, tstop, instance)
+                                    "w": width, "ton": f"{T_ON:.4e}"}, tstop, instance)
     vdd = session.corner.vdd
     judged_from = tstop - JUDGE_CYCLES * T_REF - 0.5 * T_REF
     f_lock = frequency(wave["t"], wave["p0"] - wave["n0"], tstop - JUDGE_CYCLES * T_REF, tstop)
@@ -282,14 +283,26 @@ def sign_ok(fast, slow, both_edges):
     return 1 if all(right) else 0
 
 
-def run_corner(session, confirm=False, bank=None, probe_trim=32, steps=None):
+def corner_width(session, width=None):
+    """The pulse width code: the one given, or the loop bench's choice at the corner (the code whose
+    pulse comes nearest tt's width, from a short pulse deck). Returns (code, {figures})."""
+    if width is not None:
+        return width, {"width_code": width}
+    widths = loop_run.measure_widths(session)
+    code = loop_run.width_code(widths)
+    return code, {"width_code": code, "width_ps": widths[code]}
+
+
+def run_corner(session, confirm=False, bank=None, probe_trim=32, steps=None, width=None):
     """The P1 sign test at the session's corner. steps: (trim, skew) ps a code measured at another
-    corner, for one neutral probe instead of two (the codes are then an estimate)."""
+    corner, for one neutral probe instead of two (the codes are then an estimate). width: the pulse
+    width code; by default the loop bench's choice at the corner."""
     netlist = Path(session.netlist).read_text()
     instance, both = pulsegen_lines(subckt_ports(netlist, "pulsegen"))
     trim_bits = 6 if both else 4
     f0 = RATIO * F_REF
     targets = [f0 * (1 + OFFSET), f0, f0 * (1 - OFFSET)]
+    width, width_figures = corner_width(session, width)
     codes, search = find_codes(session, instance, targets, bank)
     fast, exact, slow = (codes[f] for f in targets)
     rise, fall = bbpd_nulls(session.worker("nulls"))
@@ -298,7 +311,7 @@ def run_corner(session, confirm=False, bank=None, probe_trim=32, steps=None):
     def injected(jobs):
         def one(job):
             name, code, trim, skew, dual = job
-            return injected_run(session.worker(name), instance, name, *code, trim, skew, dual, both)
+            return injected_run(session.worker(name), instance, name, *code, trim, skew, dual, both, width=width)
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             return list(pool.map(one, jobs))
 
@@ -313,7 +326,7 @@ def run_corner(session, confirm=False, bank=None, probe_trim=32, steps=None):
         """The free-running offset at a fine code, interpolated in period between fine 0 and 1023."""
         return (1 / (1 / f_lo + fine / FINE_FULL * (1 / f_hi - 1 / f_lo)) / f0 - 1) * 100
 
-    out = {"pulsegen_dual": int(both), "width_code": WIDTH, "bank": search["bank"], "fine_fast": fast[1],
+    out = {"pulsegen_dual": int(both)} | width_figures | {"bank": search["bank"], "fine_fast": fast[1],
            "fine_exact": exact[1], "fine_slow": slow[1], "free_fast_pct": free_pct(fast[1]),
            "free_exact_pct": free_pct(exact[1]), "free_slow_pct": free_pct(slow[1])}
     # neutral probes: rising pulse only (the falling smp still fires), ring at exactly N f_ref
@@ -416,12 +429,12 @@ def main(argv=None):
     parser.add_argument("--probe-trim", type=int, default=32, help="the trim code of that probe")
     parser.add_argument("--neutral", type=int, nargs="+", metavar="TRIM",
                         help="only the null at the neutral point for these trim codes (R12)")
-    parser.add_argument("--width", type=int, default=WIDTH, help="the pulse width code w of the injected runs")
+    parser.add_argument("--width", type=int, help="the pulse width code of the injected runs (default: the loop "
+                                                  "bench's choice at the corner)")
     parser.add_argument("--ratio", type=int, default=RATIO, help="with --neutral: the ratio N")
     parser.add_argument("--temp", type=float, help="with --corner and --neutral: the corner at this temperature (C)")
     args = parser.parse_args(argv)
     globals()["WORKERS"] = args.workers
-    globals()["WIDTH"] = args.width
     if args.corner:
         corner = Corner.from_limits(args.corner)
         if args.temp is not None:
@@ -439,7 +452,7 @@ def main(argv=None):
             figures = neutral_nulls(session, args.ratio, args.neutral, bank=args.bank)
         else:
             figures = checked(run_corner(session, confirm=args.confirm, bank=args.bank,
-                                         probe_trim=args.probe_trim, steps=args.steps))
+                                         probe_trim=args.probe_trim, steps=args.steps, width=args.width))
     except (SimulationFailed, FileNotFoundError, ValueError) as error:
         print(f"Error: sign bench stopped: {error}", file=sys.stderr)
         return 1

@@ -296,7 +296,8 @@ def model_corner(monkeypatch, tmp_path, null_at_trim16_ps, fast_shift_ps=5.0, sl
         {"bank": 18, "f_fine0_hz": 4.02e9, "f_fine1023_hz": 3.98e9}))
     monkeypatch.setattr(ds, "bbpd_nulls", lambda session: (-5e-12, -6e-12))
 
-    def run(session, instance, name, bank, fine_code, trim, skew, dual, both, ratio=ds.RATIO):
+    def run(session, instance, name, bank, fine_code, trim, skew, dual, both, ratio=ds.RATIO, width=ds.WIDTH):
+        assert width == 2
         shift = {fine["fast"]: fast_shift_ps, fine["exact"]: 0.0, fine["slow"]: slow_shift_ps}[fine_code]
         e_r = null_at_trim16_ps - 0.8 * (trim - 16) + shift
         e_f = e_r + 4.0 + 0.6 * (skew - 128)
@@ -308,6 +309,9 @@ def model_corner(monkeypatch, tmp_path, null_at_trim16_ps, fast_shift_ps=5.0, sl
         return out
 
     monkeypatch.setattr(ds, "injected_run", run)
+    # pulse widths of codes 0..7 at a slow corner: code 2 comes nearest tt's 59.5 ps
+    monkeypatch.setattr(ds.loop_run, "measure_widths", lambda session: [30.0, 45.0, 62.0, 92.0, 110.0, 125.0,
+                                                                         140.0, 155.0])
     return ds.run_corner(FakeSession(netlist))
 
 
@@ -319,6 +323,7 @@ def test_run_corner_centres_the_trim_and_reads_the_signs(monkeypatch, tmp_path):
     assert out["fast_null_error_r_ps"] == pytest.approx(out["residual_r_ps"] + 5.0)
     assert out["slow_null_error_f_ps"] == pytest.approx(out["residual_f_ps"] - 7.0, abs=1e-9)
     assert (out["p1_sign_ok"], out["trim_in_range"]) == (1, 1)
+    assert (out["width_code"], out["width_ps"]) == (2, 62.0)
 
 
 def test_run_corner_fails_the_sign_when_the_null_lies_past_the_trim(monkeypatch, tmp_path):
@@ -338,8 +343,14 @@ def test_injected_runs_carry_the_width_code(monkeypatch):
 
     monkeypatch.setattr(ds, "run_deck", deck)
     out = ds.injected_run(FakeSession(None), "", "fast", 18, 700, 40, 128, 1, True)
-    monkeypatch.setattr(ds, "WIDTH", 1)
-    ds.injected_run(FakeSession(None), "", "fast", 18, 700, 40, 128, 1, True)
+    ds.injected_run(FakeSession(None), "", "fast", 18, 700, 40, 128, 1, True, width=1)
     assert [p["w"] for p in seen] == [3, 1]
     assert seen[0]["trim"] == 40 and seen[0]["fine"] == 700
     assert (out["early_frac_r"], out["early_frac_f"]) == (1.0, 0.0)
+
+
+def test_a_given_width_code_is_kept_and_none_is_measured(monkeypatch):
+    monkeypatch.setattr(ds.loop_run, "measure_widths", lambda session: [20.0, 30.0, 40.0, 50.0, 61.0, 70.0, 80.0,
+                                                                         90.0])
+    assert ds.corner_width(None, 3) == (3, {"width_code": 3})
+    assert ds.corner_width(None) == (4, {"width_code": 4, "width_ps": 61.0})
