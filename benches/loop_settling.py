@@ -122,22 +122,24 @@ def injection_entry(theta, beta, ratio):
             "theta": [float(t) for t in theta], "beta": [float(b) for b in beta]}
 
 
-def fit_ring(session, ratio):
+def fit_ring(session, ratio, width):
     """Codes for N f_ref in the whole deck's loading and the fine gain there (loop_run's calibration)."""
-    entry, ends, _ = loop_run.find_codes(session, ratio)
+    entry, ends, _ = loop_run.find_codes(session, ratio, width=width)
     return {"bank": entry["bank"], "fine": entry["fine"], "exact": float(entry["exact"]), "gain": float(entry["gain"]),
             "fmax_hz": ends["fmax_hz"], "fmin_hz": ends["fmin_hz"]}
 
 
 def fit_corner(session, ratios, say=None):
-    """Every figure the behavioural deck takes, measured on transistors at the session's corner; written
+    """Every figure the behavioural deck takes, measured on transistors at the session's corner, at the width
+    code that the loop bench takes there (nearest the tt width); written
     to settling_fit.json in the work folder as each part is in (a record of the run, never read back by it)."""
-    fit = {"corner": session.corner.name, "width_code": loop_run.WIDTH_CODE, "ring": {}, "injection": {}}
+    width = loop_run.width_code(loop_run.measure_widths(session, name="settling_widths"))
+    fit = {"corner": session.corner.name, "width_code": width, "ring": {}, "injection": {}}
     record = session.folder / "settling_fit.json"
-    fit["pulse"] = fit_pulse(session.worker("settling_pulse"), loop_run.WIDTH_CODE)
+    fit["pulse"] = fit_pulse(session.worker("settling_pulse"), width)
     record.write_text(json.dumps(fit, indent=1))
     for ratio in ratios:
-        ring = fit_ring(session.worker(f"settling_ring_r{ratio}"), ratio)
+        ring = fit_ring(session.worker(f"settling_ring_r{ratio}"), ratio, width)
         fit["ring"][ratio] = ring
         record.write_text(json.dumps(fit, indent=1))
         fit["injection"][ratio] = fit_injection(session, ratio, (ring["bank"], ring["fine"]), fit["pulse"]["width_s"])
