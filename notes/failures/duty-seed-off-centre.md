@@ -26,3 +26,16 @@ The nominal chain gets the same. Seed 2 at (19, 204) then moved 0.016 and 0.000 
 judged cycles, duty 50.79 % (build/dev/dutyrange/diag-tt/seed2c).
 
 **Cost.** A free run adds about 0.7 minute of one core a seed at tt.
+
+**Result at tt** (`python3 benches/duty_bench.py --corner tt --folder build/dev/dutyrange/duty-tt`,
+37.0 minutes, 1.95 minutes of one core a seed): the 32 seeds' free runs at the nominal codes spread
+from -1.74 % to +1.80 % of the nominal chain's; re-centred (bank 19 or 20), every seed locked, the
+worst phase span over the judged cycle 0.023 rad, no restart fell back to `uic`.
+
+| figure            | tt      |
+|-------------------|---------|
+| duty_low_pct      | 48.91   |
+| duty_high_pct     | 51.45   |
+| duty min / max    | 49.43 / 51.23 % |
+| mean, sigma       | 50.18 %, 0.424 % |
+| nominal chain     | 50.02 % |
