@@ -26,6 +26,10 @@ and -62.2 ps after the falling-edge one, 1.21 ps a trim code and 1.01 ps a skew 
 is trim 17 and skew 48, leaving -0.24 and 0.32 ps. The width alone is enough: the trim sits mid
 reach. At tt code 3 is chosen, as before, so tt's decks are unchanged.
 
+These ss figures come from calibration decks at ngspice's trtol of 7, before the decks without the
+logic moved to the loop deck's trtol of 1 (notes/failures/loop-bench-ff-range-deck.md); at tt that
+move shifts the fine code found from 373 to 397 (0.1 % of frequency) and keeps bank 19.
+
 Figures: widths from `loop_run.measure_widths` at each corner (`build/dev/loopcorners/widths-*`);
 the ss alignment from `python3 benches/kokinj_bench.py loop --corner ss --folder
 build/dev/loopcorners/loop-ss` (top_align_r16, 26772 points).
