@@ -24,7 +24,7 @@ the null inside the trim's range at tt: at ratio 16, width code 3, bank 18, the 
 smp 18.8 ps after the null at trim 16 and 5.8 ps before it at trim 48 (-0.77 ps a trim code), so the
 bench sets trim 40 (wanted 40.4, 0.3 ps left) and skew 129. With injection on, the ring free-running
 0.30 % fast reads early on every judged decision (early_r 2 of 2, early_f 3 of 3) and 0.30 % slow
-reads late on every one (0 of 2, 0 of 3); smp sits 5.6 ps after the null in the fast run and 7.5 ps
-before it in the slow one. Figures: `python3 benches/detector_sign.py --corner tt --folder
-build/dev/detsign/sign_tt --workers 1 --bank 18` (20.4 minutes of one core). ss and ff: see the
-sign bench's own note.
+reads late on every one (0 of 2, 0 of 3); smp sits 5.8 ps after the null in the fast run and 7.3 ps
+before it in the slow one (rising edge). Figures: `python3 benches/detector_sign.py --corner tt --folder
+build/dev/detsign/sign_tt --workers 1 --bank 18` (20.4 minutes of one core). ss and ff: notes/failures/
+detector-sign-main-tap.md.
