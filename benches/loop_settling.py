@@ -427,6 +427,8 @@ def run_settling(session, fit, hop=False, phase_error=PHASE_ERROR):
     """The settling run: warm start from the fit, EN, RUN_CYCLES at ratio 16 from a preset phase error, then
     (hop) a write of ratio 8 and HOP_CYCLES more. A short run first finds the ring's starting phase that
     gives the preset error at the first injected pulse."""
+    if not -math.pi / 2 < phase_error <= math.pi / 2:
+        raise ValueError(f"phase error {phase_error} rad: the injection repeats every pi, give it within +-pi/2")
     vdd = session.corner.vdd
     ratios = (RATIO, HOP_RATIO) if hop else (RATIO,)
     writes, skew = warm_start(fit, ratios)
@@ -512,6 +514,8 @@ def main(argv=None):
     parser.add_argument("--folder", type=Path, help="with --corner: the work folder")
     parser.add_argument("--hop", action="store_true", help="after lock at 16, hop to 8 (fits both ratios)")
     parser.add_argument("--fit", type=Path, help="while designing: the fit a previous run of this bench wrote")
+    parser.add_argument("--phase-error", type=float, default=PHASE_ERROR,
+                        help="rad of the output ahead of the neutral point at the first injection (negative: behind)")
     args = parser.parse_args(argv)
     if args.corner:
         corner = Corner.from_limits(args.corner)
@@ -532,7 +536,7 @@ def main(argv=None):
         else:
             fit = fit_corner(session, (RATIO, HOP_RATIO) if args.hop else (RATIO,), say)
         say("fit_minutes", (time.time() - started) / 60)
-        result = run_settling(session, fit, hop=args.hop)
+        result = run_settling(session, fit, hop=args.hop, phase_error=args.phase_error)
     except (SimulationFailed, FileNotFoundError, ValueError, KeyError) as error:
         print(f"Error: settling run stopped: {error}", file=sys.stderr)
         return 1
