@@ -33,7 +33,7 @@ read. From the run's file times:
   block data file and a failed RTL search (these only printed a note before).
 
 **Result.** `python3 benches/kokinj_bench.py blocks --corner tt --folder build/dev/modelbench/blocks-tt`
-took 75.8 minutes (exit 0) beside other workers' runs, the machine's load at about 10 on 8 cores, so
+took 75.8 minutes (exit 0) beside other benches' runs, the machine's load at about 10 on 8 cores, so
 a deck went 1.0 to 2.3 times as slow as in the 99-minute run (ring_ends 7.1 against 3.1 minutes,
 an ISF deck 14.5 against 9.3). 143 minutes of one core in all, the neutral passes of the injection
 curve included. The parts, from the bench's own lines and the run's file times:
