@@ -17,17 +17,20 @@ from the same fit, so they missed it again.
   crossing, placed on the samples joined by straight lines instead of the Fourier fit.
 - The slope is that of a quadratic through every sample within +-0.45 rad of the neutral point, at
   its zero, with its standard error from the fit's residual (inj_slope_neutral_se_rN).
-- Three runs at tt, ratio 16, on codes (19, 385) and 59.5 ps pulses:
+- Five runs at tt, ratio 16, on codes (19, 385) and 59.5 ps pulses:
 
   | run | samples in the window | local slope | Fourier fit's slope |
   |---|---|---|---|
   | `python3 benches/ring_tuning.py --corner tt --ratios 16 --codes 19,385 --width-ps 59.49 --count 12` (build/dev/modelbench/inj16-a) | 7 | 0.867 +- 0.007 | 1.33 |
   | the same with `--count 14` (build/dev/modelbench/inj16-b) | 15 | 0.853 +- 0.002 | 0.96 |
   | `python3 benches/kokinj_bench.py blocks --corner tt --folder build/dev/modelbench/blocks-tt` | 12 | 0.855 +- 0.003 | 0.94 |
+  | the first command with `--count 10` (build/dev/modelbench/inj16-c) | 13 | 0.856 +- 0.002 | 1.09 |
+  | the first command with `--count 14` (build/dev/modelbench/inj16-d) | 15 | 0.854 +- 0.002 | 0.96 |
 
-  The spread is 0.853 to 0.867, within the budget. The first two runs still placed the neutral pass
-  from the Fourier fit, and in the first only 4 of its 10 pulses landed in the window; the straight-line
-  placement came after them and ran in the third.
+  The spread is 0.853 to 0.867 (0.854 to 0.856 in the last three), within the budget, where the
+  Fourier fit over the same samples spread from 0.94 to 1.33. The first two runs still placed the
+  neutral pass from the Fourier fit, and in the first only 4 of its 10 pulses landed in the window;
+  the last three placed it on the straight-line curve.
 - Ratios 8 and 12 in the third run: 0.934 +- 0.002 (17 samples) and 0.883 +- 0.003 (10 samples).
 - The model reads the whole curve with its own five-harmonic fit. With the neutral pass's samples in
   it, its slope at the third run's operating point (2.459 rad, 0.02 rad from the neutral point) came
