@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -199,7 +200,10 @@ def run_deck(session, writes, cycles_after_enable, name="loop", params=None, min
              "let skew = (" + " + ".join(f"{2 ** b}*v(skew{b})" for b in range(8)) + f")/{session.corner.vdd}\n"
              f"wrdata {name}_wave.txt v(clk_out) v(locked) v(oe) tap v(early_r) v(early_f) fine v(div_clk) skew\n"
              ".endc\n")
-    figures = session.run(text, name=name, timeout_minutes=minutes)
+    try:
+        figures = session.run(text, name=name, timeout_minutes=minutes)
+    except subprocess.TimeoutExpired:
+        raise SimulationFailed(f"{name}: ngspice still running after {minutes} minutes, stopped") from None
     times, columns = ring_tuning._read_wave(session.folder / f"{name}_wave.txt", 9)
     at = {"enable_cycle": enable, "t_enable": t_enable, "tstop": tstop, "twin": twin,
           "points": time_points(session, name)}

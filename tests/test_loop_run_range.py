@@ -50,3 +50,17 @@ def test_alignment_deck_takes_the_width_code(tmp_path):
     deck = session.decks["top_align_r16"]
     assert deck.index(".options trtol=1") < deck.index(".control")
     assert "vc_w2 w2 0 {1*vdd}" in deck and "vc_w1 w1 0 {0*vdd}" in deck and "vc_w0 w0 0 {0*vdd}" in deck
+
+
+class SlowSession(DeckCatcher):
+    def run(self, text, name=None, timeout_minutes=60, **kw):
+        self.decks[name] = text
+        raise loop_run.subprocess.TimeoutExpired(["ngspice", "-b", f"{name}.sp"], timeout_minutes * 60)
+
+
+def test_loop_deck_past_its_time_limit_fails_as_a_simulation(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop_run, "link_logic", lambda folder: None)
+    session = SlowSession(tmp_path)
+    writes = loop_run.warm_start_writes({16: {"bank": 19, "fine": 397, "gain": 4.25e-5, "trim": 33}}, 16, 3, 0, 64)
+    with pytest.raises(SimulationFailed, match="after 7 minutes"):
+        loop_run.run_deck(session, writes, 4, name="loop_r16", minutes=7)
