@@ -27,15 +27,21 @@ judged cycles, duty 50.79 % (build/dev/dutyrange/diag-tt/seed2c).
 
 **Cost.** A free run adds about 0.7 minute of one core a seed at tt.
 
-**Result at tt** (`python3 benches/duty_bench.py --corner tt --folder build/dev/dutyrange/duty-tt`,
-37.0 minutes, 1.95 minutes of one core a seed): the 32 seeds' free runs at the nominal codes spread
-from -1.74 % to +1.80 % of the nominal chain's; re-centred (bank 19 or 20), every seed locked, the
-worst phase span over the judged cycle 0.023 rad, no restart fell back to `uic`.
+**Results** (`python3 benches/duty_bench.py --corner tt --folder build/dev/dutyrange/duty-tt`, and
+the same with `--corner ss --folder build/dev/dutyrange/duty-ss`). Every seed locked once re-centred,
+and no restart fell back to `uic`.
 
-| figure            | tt      |
-|-------------------|---------|
-| duty_low_pct      | 48.91   |
-| duty_high_pct     | 51.45   |
-| duty min / max    | 49.43 / 51.23 % |
-| mean, sigma       | 50.18 %, 0.424 % |
-| nominal chain     | 50.02 % |
+| figure                          | tt                | ss                 |
+|---------------------------------|-------------------|--------------------|
+| width code (pulse)              | 3 (59.7 ps)       | 1 (61.0 ps)        |
+| nominal codes, re-centred       | 19/693, 19/735    | 2/566, 2/591       |
+| seeds' free runs at those codes | -1.74 to +1.80 %  | -0.83 to +0.89 %   |
+| worst phase span, judged cycle  | 0.023 rad         | 0.004 rad          |
+| duty_low_pct                    | 48.91             | 48.54              |
+| duty_high_pct                   | 51.45             | 51.49              |
+| duty min / max over the seeds   | 49.43 / 51.23 %   | 49.15 / 51.26 %    |
+| mean, sigma                     | 50.18 %, 0.424 %  | 50.02 %, 0.493 %   |
+| nominal chain                   | 50.02 %           | 49.84 %            |
+| bench minutes (two cores)       | 37.0              | 31.7               |
+
+ff was not run.
