@@ -311,9 +311,10 @@ def measure_free(session, codes, *, cycles=24, name="free", params=None):
 
 
 # ---- EACH SEED RE-CENTRED AS THE LOOP DOES ---------------------------------------------------
-# Mismatch moves the free-running frequency at fixed codes by more than the locking range (seed 2 at
-# tt: 2.0 % slower than the nominal chain), and at the nominal codes such a seed slips by pi every
-# reference cycle. The product's loop keeps each part's ring centred, so each seed gets its own codes.
+# Mismatch moves the free-running frequency at fixed codes by more than the locking range (-1.7 to
+# +1.8 % of the nominal chain over the 32 seeds at tt), and at the nominal codes such a seed slips by
+# pi every reference cycle. The product's loop keeps each part's ring centred, so each seed gets its
+# own codes.
 
 def seed_free_run(session, codes, seed, state, *, dual, width, cycles=10, name="free"):
     """Free-running frequency of a seed's chain (injection off) at `codes`, restarted from the nominal
