@@ -90,6 +90,8 @@ def main(argv=None):
     parser.add_argument("--no-model", dest="model", action="store_false",
                         help="blocks: the ring's tuning only, without the model's block benches, the RTL's search "
                              "and the model's figures (while designing)")
+    parser.add_argument("--model-corners", default="tt,ss,ff",
+                        help="blocks: the corners at which the model runs, comma-separated (the tuning runs at all)")
     args = parser.parse_args(argv)
     if args.corner:
         corner = Corner.from_limits(args.corner)
@@ -105,7 +107,10 @@ def main(argv=None):
     started = time.time()
     try:
         if args.mode == "blocks":
-            status = blocks(session, args.model)
+            with_model = args.model and session.corner.name in args.model_corners.split(",")
+            if args.model and not with_model:
+                note(f"the model's block benches are not run at {session.corner.name} (--model-corners {args.model_corners})")
+            status = blocks(session, with_model)
         elif args.mode == "pulse":
             status = pulse(session)
         else:

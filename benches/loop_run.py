@@ -176,7 +176,7 @@ def warm_start_writes(entries, ratio, width, kgain, window, dual=0, skew=SKEW_MI
     return writes
 
 
-def run_deck(session, writes, cycles_after_enable, name="loop", params=None, minutes=80):
+def run_deck(session, writes, cycles_after_enable, name="loop", params=None, minutes=None):
     """benches/loop_top.sp: reset, its release, the writes, then cycles_after_enable reference
     cycles after the edge that takes the EN write. Returns the deck's figures, the kept waveform
     and the times of interest."""

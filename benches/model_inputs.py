@@ -125,7 +125,7 @@ class SlottedSession(Session):
         other.rank = self.rank if rank is None else rank
         return other
 
-    def run(self, deck, params=None, name=None, may_fail=(), timeout_minutes=60):
+    def run(self, deck, params=None, name=None, may_fail=(), timeout_minutes=None):
         self.slots.acquire(self.rank)
         try:
             return Session.run(self, deck, params, name=name, may_fail=may_fail, timeout_minutes=timeout_minutes)

@@ -123,7 +123,7 @@ class Session:
         other.runs = 0
         return other
 
-    def run(self, deck, params=None, name=None, may_fail=(), timeout_minutes=60):
+    def run(self, deck, params=None, name=None, may_fail=(), timeout_minutes=None):
         """Run one deck (a path or its text) with .param overrides; returns {figure: value}.
 
         A failed .meas gives nan, unless it is listed in may_fail, and nothing else of the run is
@@ -143,7 +143,8 @@ class Session:
         log = path.with_suffix(".log")
         with open(log, "w") as stream:
             done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=self.folder, env=self.env,
-                                  stdout=stream, stderr=subprocess.STDOUT, timeout=timeout_minutes * 60)
+                                  stdout=stream, stderr=subprocess.STDOUT,
+                                  timeout=None if timeout_minutes is None else timeout_minutes * 60)
         out = log.read_text(errors="replace")
         if done.returncode != 0 or ERROR.search(out):
             first = ERROR.search(out)
