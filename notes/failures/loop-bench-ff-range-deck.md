@@ -20,14 +20,19 @@ We did not trace the step sequence itself, nor why this edge and not the four be
 |---|---|---|
 | range, 25.5 ns | stops at 17.04 ns, 13854 points | runs, 48817 points |
 | ring at 0/0, 64/512, 127/1023, GHz | - | 8.885, 3.069, 1.826 |
-| fine at bank 40, 17.2 ns | stops at 9.03 ns (third edge), 6701 points | see below |
+| fine at bank 40, 17.2 ns | stops at 9.03 ns (third edge), 6701 points | runs, 34776 points |
 
 **Fix.** Every deck of the bench without the logic (range, fine, alignment) runs at trtol 1
 (`STATIC_OPTIONS` in the bench), the loop deck's own, so that all of the bench's decks share one
 step control again. The range deck's ends then agree with the blocks bench at ff (8.858 and
-1.826 GHz). The price is about 2.3 times the time points in the calibration decks.
+1.826 GHz). The price is 2.3 to 2.6 times the time points: at tt the calibration decks took 173434
+points (range 31637, fine 28777 and 28984, alignment 84036) against 67067 at trtol 7, 68 minutes
+against 27 on the same loaded machine. At tt the codes move a little: bank 19 as before, fine 397
+against 373 (0.1 % of frequency), trim 32 and skew 197 against 33 and 199. The ff alignment and
+the ff loop deck have not been run yet.
 
 Figures: the range deck alone at ff through the bench's `measure_loaded_frequency`
 (`build/dev/loopcorners/ff-range`), then the same deck with `.options trtol=1`
 (`build/dev/loopcorners/ff-range-trtol1`); the fine deck at trtol 7 in
-`build/dev/loopcorners/calib-ff`.
+`build/dev/loopcorners/calib-ff`, at trtol 1 in `build/dev/loopcorners/calib-ff1`; tt's decks at trtol 1 in
+`build/dev/loopcorners/calib-tt`.
