@@ -12,8 +12,9 @@ it has cores, the same deck takes longer than that. The time-out came out of `Se
 `TimeoutExpired`, which the bench did not catch.
 
 **Fix, in part.** A loop deck past its limit now stops the bench as a failed simulation with its
-name and limit, exit code 1, like every other failed deck. The limit itself is unchanged: the ss
-loop deck has not been run to its end, so whether ss locks is still open.
+name and limit, exit code 1, like every other failed deck. Since then the decks run with no limit
+in seconds (the sign-off's minutes bound the bench, 150 for the loop bench). The ss loop deck has
+not been run to its end, so whether ss locks is still open.
 
 Figures: `python3 benches/kokinj_bench.py loop --corner ss --folder build/dev/loopcorners/loop-ss`
 (its `loop-ss.out` holds the traceback).
