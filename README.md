@@ -54,7 +54,7 @@ lock flag cannot fit the run (it needs about 86 cycles after EN). Everything not
 `signoff/pending`, with its reason.
 
 A development run of the blocks bench with the model at tt (`python3 benches/kokinj_bench.py
-blocks --corner tt --model`: ring noise from charge kicks and .noise, the injection curve, the
+blocks --corner tt`: ring noise from charge kicks and .noise, the injection curve, the
 detector, the pulse generator, the RTL's own search in cocotb, then the model) gave 0.31 ps rms
 jitter (model estimate from simulated sensitivities; 0.34 ps from the reference, apart), a
 tracking bandwidth of 0.77 MHz and a predicted dual-edge locking range of 0.83 % above and
