@@ -3,8 +3,9 @@ kokinj design review
 
 The plan was reviewed before any circuit existed, then read again against the specification
 (P1 to P5), after the first transistor benches (R10 to R15), and once the dual-edge pulse
-generator, the two-output detector and the skew loop were built (D1 to D6, each shown by a
-short run of one block at one corner). Each line below is a case that
+generator, the two-output detector and the skew loop were built (D1 to D7, each shown by a
+short run of one block at one corner), and after the benches ran at ss and ff (D8 to D11).
+Each line below is a case that
 held against the plan. The status says only what has been run in this project: "built" means
 the part exists and the named test or run shows it, "open" means that test or run does not
 exist yet, and the open part is listed in signoff/pending.
@@ -89,16 +90,18 @@ exist yet, and the open part is listed in signoff/pending.
      - Jitter, spur and hop pull the injection slope in opposite directions.
      - medium
      - One window, beta' between 0.5 and 1.2.
-     - Blocks bench beta' per corner and ratio (open).
-     - open
+     - Blocks bench beta' at the neutral point per ratio at tt (0.93, 0.88, 0.86 at ratios 8,
+       12, 16; row inj_slope_neutral); ss and ff not run in the configuration.
+     - partly built
    * - P1
      - smp from the pulse's trailing edge samples after the short has removed the error.
      - high
      - smp first, the pulse a matched delay later, one shared chain for both edges.
      - Pulse timing bench, smp before each pulse at every code (built); loop bench alignment
-       deck, the decision's sign at tt (built); transistor sign test with the ring 0.3 % fast
-       and slow (built, fails with the main latch on p3; not run on p1, see D7).
-     - partly built
+       deck (built); sign bench, injection on, ring 0.3 % fast and slow, both edges, ratio 16:
+       right sign at tt, ss and ff on p1 (rows detector_sign, detector_trim_reach); other
+       ratios not run (D7).
+     - built at ratio 16
    * - P2
      - A re-search after loss of lock stores a hot base code and the drift is applied twice.
      - high
@@ -178,8 +181,9 @@ exist yet, and the open part is listed in signoff/pending.
      - high
      - One shared window, trim ramp, width ramp and pulse stage for both edges; only the
        triggers before the merge differ, and the skew loop takes those out.
-     - Pulse timing bench, copy-to-copy sigma over fixed seeds at each corner.
-     - open
+     - Pulse timing bench, rising-minus-falling centre over 16 seeds, row pulse_pair_match:
+       3 sigma 0.32, 0.13 and 0.56 ps at tt, ss and ff.
+     - built
    * - D2
      - The null moves 5.8 ps from 25 to 125 C at a fixed trim (tt process, trim 32), against
        2.6 ps for the whole timing error, and nothing searches the trim again in TRACK.
@@ -200,14 +204,14 @@ exist yet, and the open part is listed in signoff/pending.
      - medium
      - Off capacitors held low; each code held two cycles and judged on the second, with
        dither cases at the carries.
-     - Pulse timing bench, skew step at ss.
-     - open
+     - Pulse timing bench, skew step at ss: 1.22 ps against 1 ps (row skew_step, listed).
+     - partly built
    * - D5
      - The pulse timing bench's deck has no operating point at ff (-40 C).
      - low
      - Short decks started from a supply ramp.
-     - Pulse timing bench at ff.
-     - open
+     - Pulse timing bench at ff (runs).
+     - built
    * - D6
      - The whole deck grew to 756 FinFETs (pulse generator 116, detector 73), so each loop time
        step costs about a quarter more than the runs were sized for.
@@ -223,5 +227,46 @@ exist yet, and the open part is listed in signoff/pending.
      - Main latch on p1/n1, whose earlier crossing comes about 46 ps before the pulse at ratio
        16; at ratio 8 that crossing is 140 ps early, so a tap chosen per ratio (p3 below about
        ratio 11) is still needed.
-     - Loop bench alignment deck at tt (p1); transistor sign test per ratio and corner (open).
+     - Loop bench alignment deck (p1); sign bench at ratio 16, three corners (built); the
+       model on tt block data: with the trim at code 63 the null lies 78 ps (ratio 8) to 9 ps
+       (ratio 12) before the neutral point, so no hop into 8 to 12 settles. Taps are T/8
+       apart (62.5 ps at ratio 8), so a tap per ratio also needs a trim span of at least
+       62.5 ps at every corner (31.5 ps at ff now). Not built.
+     - open
+   * - D8
+     - At one width code the pulse is 40 ps at ff and 92 ps at ss; at ss the wide pulse
+       nearly resets the ring's phase, its centre comes late, and the loop bench's alignment
+       lands past trim 0.
+     - high
+     - Width code per corner nearest the tt width (codes 3, 1, 6 at tt, ss, ff); the logic
+       should choose it (for example from the band search's bank code).
+     - Loop bench alignment at ss (trim 17, skew 48), sign bench at ss with codes 1 and 3
+       (margin 3.3 against -0.9 ps); the benches choose the code, the logic does not.
      - partly built
+   * - D9
+     - The injector acts alike on both crossings of stage 0, so its phase shift counts only
+       modulo pi; read modulo 2 pi, a near-reset curve at ss looked like a retard at every
+       phase, and a Fourier fit rang between samples 1 rad apart.
+     - medium
+     - Curves folded modulo pi, straight lines between samples, a pass of pulses around the
+       neutral point and a local fit for its slope.
+     - Lockrange bench at ss (below 3.05 %, above 0.99 % in a development run); blocks bench
+       slope at ratio 16 within 0.853 to 0.867 over five runs (row inj_slope_neutral).
+     - built at tt
+   * - D10
+     - The divider-domain count is reset only through a div_clk edge while rst_n is low;
+       with rst_n low from the start and the ring still, it stays unknown in simulation and
+       the lock flag cannot rise.
+     - medium
+     - A reset edge at start in every deck that links the logic, or a reset that does not
+       need the divider's clock.
+     - The settling run gives the divider one start-up edge in reset; the transistor loop
+       deck is not checked.
+     - open
+   * - D11
+     - At ff the decks without the logic stop on a reference edge ("timestep too small") at
+       ngspice's default trtol of 7.
+     - low
+     - Every deck at the loop deck's trtol of 1 (2.6 times the time points).
+     - Loop bench calibration at ff (bank 42, fine 394).
+     - built
