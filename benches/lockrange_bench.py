@@ -21,7 +21,7 @@ CURVE_PASSES = 1          # each pulse is read at the phase it met, so one pass 
 SETTLE_CYCLES = 2         # reference cycles after a frequency step before lock is judged
 JUDGE_CYCLES = 4          # reference cycles over which the phase must stay bounded
 COLD_CYCLES = (3, 1)      # settle and judge of the cold start at 250 MHz
-BUDGET_MINUTES = 30
+TESTS_PER_EDGE = 3        # the predicted edge, 1.5 times it, then the bracket's middle
 
 
 # ---- EDGE SEARCH ------------------------------------------------------------------------------
@@ -84,7 +84,7 @@ def pulse_width_code(session):
 
 # ---- THE BENCH --------------------------------------------------------------------------------
 
-def lockrange_bench(session, dual=None, budget_minutes=BUDGET_MINUTES, workers=2):
+def lockrange_bench(session, dual=None, tests_per_edge=TESTS_PER_EDGE, workers=2):
     started = time.time()
     cells = Path(session.netlist).read_text()
     dual = has_dual(cells) if dual is None else bool(dual)
@@ -135,10 +135,8 @@ def lockrange_bench(session, dual=None, budget_minutes=BUDGET_MINUTES, workers=2
 
     # both edges side by side, each test from the state of the side's last lock
     run_ns = (SETTLE_CYCLES + JUDGE_CYCLES) / F_REF * 1e9 + 0.9
-    left = budget_minutes * 60 - (time.time() - started)
-    steps = max(int(left / (1.1 * run_ns * seconds_per_ns)), 1)
     say("run_seconds_estimate", run_ns * seconds_per_ns)
-    say("tests_per_edge", steps)
+    say("tests_per_edge", tests_per_edge)
 
     def side(sign, predicted):
         worker = session.worker("below" if sign < 0 else "above")
@@ -156,7 +154,7 @@ def lockrange_bench(session, dual=None, budget_minutes=BUDGET_MINUTES, workers=2
                 state["now"] = run["state"]
             return run["locked"]
         tests = []
-        return edge_search(test, predicted, steps)
+        return edge_search(test, predicted, tests_per_edge)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         below = pool.submit(side, -1, pred_below)
@@ -175,14 +173,14 @@ def main(argv=None):
     parser.add_argument("--corner", help="run from the command line at this corner (not under signoff)")
     parser.add_argument("--dual", type=int, choices=(0, 1), help="injection mode (default: dual-edge where the "
                         "pulsegen has a dual port)")
-    parser.add_argument("--minutes", type=float, default=BUDGET_MINUTES, help="time the edge searches are sized to")
+    parser.add_argument("--tests", type=int, default=TESTS_PER_EDGE, help="lock tests on each side (a count)")
     parser.add_argument("--folder", type=Path, help="work folder with --corner (build/dev/benches/lockrange-CORNER "
                         "unless told)")
     args = parser.parse_args(argv)
     session = duty_bench.open_session(args.corner, "lockrange", args.folder)
     note(f"lockrange bench at corner {session.corner.name}, work folder {session.folder}")
     try:
-        return lockrange_bench(session, args.dual, args.minutes)
+        return lockrange_bench(session, args.dual, args.tests)
     except (SimulationFailed, FileNotFoundError, ValueError) as error:
         print(f"Error: lockrange bench stopped: {error}", file=sys.stderr)
         return 1
