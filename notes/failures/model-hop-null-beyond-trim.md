@@ -7,7 +7,7 @@ slipped cycles.
 
 Cause: the trim search stops at code 63 at ratios 8 to 12. The main latch on p1/n1 crosses one stage
 (T_out / 8) after p0, so its null is that stage plus a fixed smp-to-pulse lead. The neutral point of the
-injection stays about 21 to 28 ps before p0's crossing at every ratio, so the lead it needs is
+injection stays about 21 to 28 ps before p0's crossing at every ratio, so the smp-to-pulse lead it needs is
 3 T_out / 8 less that time, 71 ps at ratio 16 and 166 ps at ratio 8, against the 40 to 88 ps the
 trim reaches. After a hop, injection holds the ring at the neutral point within 3 cycles, while the
 settled phase (the null) lies elsewhere:
