@@ -27,39 +27,44 @@ skew delay. The detector samples the ring just before each pulse.
 
 ## Results
 
-The loop now injects at both reference edges, samples the ring before each pulse, and takes its
+The loop injects at both reference edges, samples the ring before each pulse, and takes its
 table from the logic's own band, trim and skew searches. The figures below come from the
-sign-off run of commit b9dba22 (`.ci/run` on a clean clone, empty HOME, 8 cores), from the
-schematic: transistors with estimated wire loads, none from an extracted layout.
+sign-off run of commit cf00f50 (`.ci/run` on a clean clone, empty HOME, 8 cores), from the
+schematic: transistors with estimated wire loads, none from an extracted layout. Jitter,
+tracking bandwidth, hop settling and the injection slope are model figures from the block
+benches of that run (model estimate from simulated sensitivities), at tt only.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
 | tuning_low: lowest ring frequency, GHz | <= 2.0 | 1.234 | 0.817 | 1.826 | blocks |
 | tuning_high: highest ring frequency, GHz | >= 4.0 | 6.217 | 4.298 | 8.858 | blocks |
 | band_overlap: least overlap of adjacent bank codes, % | >= 0.5 | 1.14 | 1.84 | 0.67 | blocks |
+| jitter, 10 kHz to 125 MHz at 4 GHz, reference apart, ps rms | <= 3.0 | 0.370 | | | blocks (model) |
+| jitter_reference (stretch), ps rms | | 0.305 | | | blocks (model) |
+| track_bandwidth, MHz | <= 1.0 | 0.559 | not run (open) | not run (open) | blocks (model) |
+| hop_settle: worst hop, reference cycles | <= 12 | 60 = none into 8 to 12 settles (open) | not run | not run | blocks (model) |
+| inj_slope_neutral at ratio 16 | 0.5 to 1.2 | 0.855 | not run (open) | not run (open) | blocks |
+| lock_range_below / above at ratio 16, % | >= 0.8 | | 3.05 / 0.93 | | lockrange |
+| detector_sign: both edges right for a ring 0.3 % fast and slow | 1 | 1 | 1 | 1 | sign |
+| detector_trim_reach: neutral trim within 0 to 63 | 1 | 1 (40) | 1 (23) | 0: 65.1 (open) | sign |
 | pulse_pair_match: 3 sigma of the two edges' pulse-centre difference, ps | <= 2 | 0.32 | 0.13 | 0.56 | pulse |
 | skew_range_below / above, ps | >= 60 | 85.4 / 79.9 | 136.8 / 127.4 | 54.8 / 51.2 (open) | pulse |
 | skew_step: largest step, ps | <= 1 | 0.81 | 1.22 (open) | 0.61 | pulse |
 | trim_step: largest step, ps | <= 1.5 | 0.85 | 1.30 | 0.71 | pulse |
-| logic_bench: failed cases of 23 | 0 | 0 | | | logic |
-| first_lock_typical and locked_4g0: frequency error at ratio 16, ppm | <= 100 | not in when written | alignment stops | first deck stops | loop |
+| logic_bench: failed cases of 23 | 0 | 1: warm_start (open) | | | logic |
+| first_lock_typical and locked_4g0: frequency error at ratio 16, last 16 of 34 cycles after EN, ppm | <= 100 | not in when written | 0.018 | not in when written | loop |
+| lock_flag_4g0: the logic's lock flag at the end of the run | 1 | 0 (open: needs about 86 cycles) | 0 (open) | 0 (open) | loop |
 | power at 4 GHz, every analog block, mW | <= 12 | not in when written | | | loop |
 
-The loop bench is dual-edge at ratio 16: its calibration decks find the bank and fine codes,
-the trim and the skew in the whole deck's own loading, then the logic warm-starts through its
-register port and runs 34 reference cycles after EN, judged over the last 16. At ss the
-detector's main tap crosses 52 ps after smp, out of the trim's reach, and at ff the first
-calibration deck stops on a reference edge (notes/failures/loop-bench-ff-range-deck.md). The
-lock flag cannot fit the run (it needs about 86 cycles after EN). Everything not met is in
-`signoff/pending`, with its reason.
-
-A development run of the blocks bench with the model at tt (`python3 benches/kokinj_bench.py
-blocks --corner tt`: ring noise from charge kicks and .noise, the injection curve, the
-detector, the pulse generator, the RTL's own search in cocotb, then the model) gave 0.31 ps rms
-jitter (model estimate from simulated sensitivities; 0.34 ps from the reference, apart), a
-tracking bandwidth of 0.77 MHz and a predicted dual-edge locking range of 0.83 % above and
-3.5 % below. No hop settled within the cycles judged, so the hop row is open. These are not
-sign-off figures: the blocks bench does not run the model in the configuration yet.
+The benches choose the pulse width code at each corner, nearest the tt width (codes 3, 1 and 6
+at tt, ss and ff: 59.7, 61.0 and 58.3 ps); the logic does not choose it yet. The loop bench is
+dual-edge at ratio 16: its calibration decks find the bank and fine codes, the trim and the
+skew in the whole deck's own loading, then the logic warm-starts through its register port and
+runs 34 reference cycles after EN, judged over the last 16. The lock flag cannot fit the run
+(it needs about 86 cycles after EN); the behavioural settling run (benches/loop_settling.py)
+raised it 88 cycles after EN at tt in a development run, but is not in the configuration yet.
+Ratios 8 to 12 wait for a detector tap per ratio and a wider trim (design review D7).
+Everything not met is in `signoff/pending`, with its reason.
 
 ## Set-up and use
 
@@ -80,13 +85,12 @@ corner. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNO
 that everything that failed is on the list of open items, `signoff/pending`. CI (`.ci/run`)
 installs what it uses, runs `make test`, runs the whole sign-off and prints `signoff/pending`.
 
-CI on this machine (8 cores), commit b9dba22: `make test` (with the venv) took 5 minutes, then
-the sign-off's benches ran side by side: logic 7 minutes, pulse 11 to 13 minutes a corner,
-blocks 36, 33 and 43 minutes at tt, ss and ff (two decks at a time each), and the loop bench's
-calibration decks 35 minutes at tt (range 8, fine 13, alignment 14) before its loop deck of 48
-reference cycles. The loop bench stopped at ss at its alignment and at ff in its first deck.
-A whole-deck reference cycle costs about 75 s of one core, so the dual-edge loop bench needs
-about 90 minutes at tt (signoff/pending, loop_run_time).
+CI on this machine (8 cores), commit cf00f50: `make test` (with the venv) took 5 minutes, then
+the sign-off's benches ran side by side, the loop at normal priority and the others at a lower
+one: pulse 9 to 12 minutes a corner, sign 28 to 37, lockrange 24 at ss, blocks 75 minutes at tt
+(with the model's block benches) and 45 and 58 at ss and ff, and the loop bench 97 minutes at
+ss; the tt loop bench, whose calibration decks run at trtol 1, took over two hours, so the whole
+run is well past the 90 minutes that CI should take (signoff/pending, loop_run_time).
 
 ## Where things are
 
