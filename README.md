@@ -52,9 +52,9 @@ benches of that run (model estimate from simulated sensitivities), at tt only.
 | skew_step: largest step, ps | <= 1 | 0.81 | 1.22 (open) | 0.61 | pulse |
 | trim_step: largest step, ps | <= 1.5 | 0.85 | 1.30 | 0.71 | pulse |
 | logic_bench: failed cases of 23 | 0 | 1: warm_start (open) | | | logic |
-| first_lock_typical and locked_4g0: frequency error at ratio 16, last 16 of 34 cycles after EN, ppm | <= 100 | not in when written | 0.018 | not in when written | loop |
+| first_lock_typical and locked_4g0: frequency error at ratio 16, last 16 of 34 cycles after EN, ppm | <= 100 | 0.247 | 0.018 | not in when written | loop |
 | lock_flag_4g0: the logic's lock flag at the end of the run | 1 | 0 (open: needs about 86 cycles) | 0 (open) | 0 (open) | loop |
-| power at 4 GHz, every analog block, mW | <= 12 | not in when written | | | loop |
+| power at 4 GHz, every analog block, mW | <= 12 | 1.22 | | | loop |
 
 The benches choose the pulse width code at each corner, nearest the tt width (codes 3, 1 and 6
 at tt, ss and ff: 59.7, 61.0 and 58.3 ps); the logic does not choose it yet. The loop bench is
@@ -89,7 +89,7 @@ CI on this machine (8 cores), commit cf00f50: `make test` (with the venv) took 5
 the sign-off's benches ran side by side, the loop at normal priority and the others at a lower
 one: pulse 9 to 12 minutes a corner, sign 28 to 37, lockrange 24 at ss, blocks 75 minutes at tt
 (with the model's block benches) and 45 and 58 at ss and ff, and the loop bench 97 minutes at
-ss; the tt loop bench, whose calibration decks run at trtol 1, took over two hours, so the whole
+ss and 138 minutes at tt (its calibration decks run at trtol 1), so the whole
 run is well past the 90 minutes that CI should take (signoff/pending, loop_run_time).
 
 ## Where things are
