@@ -11,7 +11,7 @@ VENV       := $(BUILD)/venv
 # the project's Python packages, first on PATH for the benches that signoff starts
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv netlists rtl test loop signoff plots clean
+.PHONY: all venv netlists rtl test loop loop-transistor signoff plots clean
 
 all: netlists rtl
 
@@ -44,6 +44,11 @@ test: venv netlists rtl
 
 loop: venv netlists rtl
 	signoff sim signoff/kokinj.toml loop --corner tt
+
+# the transistor loop with the logic from reset, warm-started at ratio 16 (over two hours a corner)
+CORNER ?= tt
+loop-transistor: venv netlists rtl
+	$(PYTHON) benches/kokinj_bench.py loop --corner $(CORNER)
 
 signoff: venv netlists rtl
 	signoff run signoff/kokinj.toml

@@ -32,6 +32,7 @@ STATIC_OPTIONS = ".options trtol=1\n"
 # rises half a cycle after the first reference edge and the first write is taken at edge 4.
 REF_DELAY = 1e-9          # the first reference rising edge
 WRITE_START_CYCLES = 3    # rclk edges before the first write's (two synchroniser edges, one spare)
+RESET_EDGE = 0.5e-9      # rst_n's power-on fall (design review D10); at 10 ps d_cosim missed it
 
 WIDTH_CODE = 3            # pulse width code at tt (59.5 ps); other corners take theirs from width_code()
 TT_WIDTH_PS = 59.5        # both edges' pulse width at code 3, tt (pulse bench, width_w3_r_ps)
@@ -49,14 +50,17 @@ ENABLE_TO_TRACK = 14      # rclk edges from the EN write to TRACK (doc/registers
 def regport_stimulus(writes):
     """d_source lines: rst_n, reg_we, reg_addr[7:0], reg_wdata[15:0] (26 bits, MSB first).
 
-    rst_n low from t = 0, released half a cycle after the first reference edge; then writes
-    [(addr, data)], one a reference cycle, the first taken at rclk edge WRITE_START_CYCLES + 1."""
+    rst_n falls at RESET_EDGE, as a power-on reset does (every domain's flops, the divider count's too,
+    reset on that edge even with their clocks still), released half a cycle after the first reference
+    edge; then writes [(addr, data)], one a reference cycle, the first taken at rclk edge
+    WRITE_START_CYCLES + 1."""
     def vector(rst_n, we, addr, data):
         bits = [rst_n, we] + [(addr >> b) & 1 for b in range(7, -1, -1)] + [(data >> b) & 1 for b in range(15, -1, -1)]
         return " ".join(f"{bit}s" for bit in bits)
 
     lines = ["* time rst_n reg_we reg_addr[7:0] reg_wdata[15:0]"]
-    lines.append(f"0 {vector(0, 0, 0, 0)}")
+    lines.append(f"0 {vector(1, 0, 0, 0)}")
+    lines.append(f"{RESET_EDGE:.6e} {vector(0, 0, 0, 0)}")
     lines.append(f"{REF_DELAY + T_REF / 2:.6e} {vector(1, 0, 0, 0)}")
     for n, (addr, data) in enumerate(writes):
         start = REF_DELAY + (WRITE_START_CYCLES + n) * T_REF + T_REF / 2

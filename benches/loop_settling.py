@@ -23,7 +23,8 @@ TOP_DECK = ROOT / "benches" / "loop_top.sp"
 
 RATIO = 16
 HOP_RATIO = 8
-RUN_CYCLES = 160          # after the EN write at ratio 16: lock at TRACK + 8 + W, about 86, and one more window held
+RUN_CYCLES = 600          # after the EN write at ratio 16: lock at TRACK + 8 + W (about 86) at the earliest; a detector
+                          # offset of 1 ps asks about 400 ppm of the fine code, about 400 cycles of tracking
 HOP_CYCLES = 150          # after the hop write: 8 blanking, the pull-in window (grace), and one window judged at 8
 JUDGED_CYCLES = 32        # the frequency error's window, the last reference cycles of each part
 PHASE_ERROR = 1.0         # rad of the output, ahead of the neutral point at the first injection
@@ -38,7 +39,6 @@ SAMPLE_LEAD = (30e-12, 10e-12)   # the phase is held over this window before eac
 DECIDE_LEAD = (8e-12, -10e-12)   # the decision is taken over this window about the pulse's front
 EDGE = 2e-12                      # tanh edge of every window
 HOLD_TAU = 1e-12                  # the sample-and-hold's and the latches' time constant
-DIV_START = (0.5e-9, 1.0e-9, 2.0e-9)   # start-up edge up, down, divider output passed from (rst_n rises at 3 ns)
 
 
 # ---- FIT AT THE CORNER ---------------------------------------------------------------------------
@@ -206,8 +206,6 @@ def load_terms(fit):
 def settling_deck(fit, vdd, phase0, tstop, hop=None):
     """The behavioural loop: reference, pulse timing, phase-integrating ring, injection, detector and divider
     as equations fitted at the corner; the logic through d_cosim as the transistor deck links it."""
-    if not DIV_START[2] < loop_run.REF_DELAY + T_REF / 2:
-        raise ValueError("the divider's start-up edge must come while the logic is held in reset")
     p = fit["pulse"]
     inj = fit["injection"]
     t_rise0 = loop_run.REF_DELAY + 25e-12               # the source's first rising 50 % crossing
@@ -264,7 +262,7 @@ def settling_deck(fit, vdd, phase0, tstop, hop=None):
     lines.append(f"bpull pull 0 v = -(v(pwr)*v(betar) + v(pwf)*v(betaf)*v(dual)/{vdd})*v(inj_en)/{vdd}"
                  f"/(2*pi*{w:.6e})")
     lines.append("")
-    lines.append("* DETECTOR: early where the held phase is within a quarter cycle after the neutral point (mod pi),")
+    lines.append("* DETECTOR: early where the held phase is within a quarter cycle after its null (mod pi),")
     lines.append("* taken at each edge's own decision window and held on its own latch until the next")
     for edge in ("r", "f"):
         lines.append(f"bl{edge} lvl_{edge} 0 v = {vdd}*0.5*(1+tanh(1e4*sin(4*pi*v(hold_{edge}) - 2*v(neutral))))")
@@ -276,13 +274,9 @@ def settling_deck(fit, vdd, phase0, tstop, hop=None):
     lines.append("cdiv phdiv 0 1n")
     lines.append(".ic v(phdiv)={phase0/16}")
     lines.append("bdivph 0 phdiv i = 1e-9*(1e9*v(ffree) + v(pull))/v(ndivv)")
-    lines.append("* one start-up edge while the logic is in reset, as a divider's power-up transient gives: the")
-    lines.append("* logic's div_clk domain is reset only by a div_clk edge while rst_n is low, since d_cosim's rst_n")
-    lines.append("* starts low with no falling edge; without it the count stays unknown and lock never rises")
-    lines.append(f"vdivstart divstart 0 pwl(0 0 {DIV_START[0]:.2e} 0 {DIV_START[0] + 20e-12:.4e} 1 "
-                 f"{DIV_START[1]:.2e} 1 {DIV_START[1] + 20e-12:.4e} 0)")
-    lines.append(f"vdivon divon 0 pwl(0 0 {DIV_START[2]:.2e} 0 {DIV_START[2] + 20e-12:.4e} 1)")
-    lines.append(f"bdivclk div_clk 0 v = {vdd}*(v(divstart) + v(divon)*0.5*(1+tanh(50*sin(2*pi*v(phdiv)))))")
+    lines.append("* the logic's div_clk domain resets on rst_n's power-on fall (design review D10)")
+    lines.append("* held low while the ring is off (bias_en low), as the divider's own output is")
+    lines.append(f"bdivclk div_clk 0 v = v(bias_en)*0.5*(1+tanh(50*sin(2*pi*v(phdiv))))")
     lines.append("")
     lines.append(logic_section())
     lines.append(f".param phase0={phase0:.9g}")
@@ -299,11 +293,17 @@ def beta_by_ratio(inj, hold):
     return expr
 
 
+def detector_null(entry):
+    """The ring phase (rad) at which the detector's decision flips: the transistors' null where the fit
+    gives one (detector_null), else the injection's neutral point."""
+    return entry.get("detector_null", entry["neutral"])
+
+
 def neutral_by_ratio(inj):
     ratios = sorted(inj)
-    expr = f"{inj[ratios[-1]]['neutral']:.9g}"
+    expr = f"{detector_null(inj[ratios[-1]]):.9g}"
     for low, high in reversed(list(zip(ratios[:-1], ratios[1:]))):
-        expr = f"(v(ndivv) < {0.5 * (low + high)} ? {inj[low]['neutral']:.9g} : {expr})"
+        expr = f"(v(ndivv) < {0.5 * (low + high)} ? {detector_null(inj[low]):.9g} : {expr})"
     return expr
 
 
@@ -335,9 +335,9 @@ def hop_lines(cycle, ratio):
     """Two register-port lines: the ratio write presented half a cycle before rclk edge `cycle`, and the
     idle port a cycle later, in regport_stimulus's own vectors."""
     one = loop_run.regport_stimulus([(0x01, ratio)]).strip().split("\n")
-    if len(one) != 5:
-        raise SimulationFailed(f"regport_stimulus gave {len(one)} lines for one write, 5 expected")
-    write, idle = one[3].split(None, 1)[1], one[4].split(None, 1)[1]
+    if len(one) != 6:
+        raise SimulationFailed(f"regport_stimulus gave {len(one)} lines for one write, 6 expected")
+    write, idle = one[4].split(None, 1)[1], one[5].split(None, 1)[1]
     start = loop_run.REF_DELAY + (cycle - 1) * T_REF + T_REF / 2
     return f"{start:.6e} {write}\n{start + T_REF:.6e} {idle}\n"
 
@@ -490,15 +490,19 @@ def decision_shares(times, cols, vdd, t_end, tag):
 
 
 def write_table(path, times, cols, vdd, t_start, t_stop):
+    """Per reference cycle from t_start: output cycles, the ring's phase at the cycle's start (rad of the
+    output, about its value at the last edge, +-pi), the lock flag, codes and decisions."""
     edges = np.arange(t_start, t_stop - T_REF, T_REF)
+    turns = np.interp(edges, times, cols["ph"])
+    phase = 2 * np.pi * ((turns - turns[-1] + 0.5) % 1.0 - 0.5)
     with open(path, "w") as out:
-        out.write("ref_cycle,cycles_out,locked,bank,fine,skew,ndiv,early_r,early_f\n")
+        out.write("ref_cycle,cycles_out,phase_rad,locked,bank,fine,skew,ndiv,early_r,early_f\n")
         for k, e in enumerate(edges):
             d = float(np.interp(e + T_REF, times, cols["ph"]) - np.interp(e, times, cols["ph"]))
             row = [np.interp(e + 0.9 * T_REF, times, cols[n]) for n in ("locked", "bankv", "finev", "skewv", "ndivv",
                                                                         "early_r", "early_f")]
-            out.write(f"{k},{d:.6f},{int(row[0] > vdd / 2)},{row[1]:.2f},{row[2]:.2f},{row[3]:.2f},{row[4]:.2f},"
-                      f"{int(row[5] > vdd / 2)},{int(row[6] > vdd / 2)}\n")
+            out.write(f"{k},{d:.6f},{phase[k]:.5f},{int(row[0] > vdd / 2)},{row[1]:.2f},{row[2]:.2f},{row[3]:.2f},"
+                      f"{row[4]:.2f},{int(row[5] > vdd / 2)},{int(row[6] > vdd / 2)}\n")
 
 
 # ---- COMMAND -------------------------------------------------------------------------------------

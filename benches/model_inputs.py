@@ -59,8 +59,8 @@ def detector_section(pulse, bbpd, ratios=RATIOS):
     return {"null": null, "sigma_ps": float(bbpd["offset_sigma_ps"])}
 
 
-# AT MOST THREE NGSPICE RUNS AT A TIME
-SLOTS = 3
+# AT MOST FIVE NGSPICE RUNS AT A TIME
+SLOTS = 5
 RANK_TUNING = 0            # tuning, then the injection curve on its codes: the longest chain
 RANK_NOISE = 1
 RANK_PULSE = 1
@@ -134,7 +134,7 @@ class SlottedSession(Session):
 
 
 # DETECTOR: WHAT THE MODEL TAKES OF IT
-BBPD_SEEDS = range(1, 33)
+BBPD_SEEDS = range(1, 17)    # a short fixed-seed run: sigma to about +-18 %
 BBPD_PARTS = 4             # the seeds' copies in four decks side by side; each copy has its own output
 
 
@@ -181,7 +181,7 @@ def measure_block_data(session, slots=SLOTS, log=None):
     """The ring's tuning and every block measurement the model needs at the session's corner, at most
     `slots` ngspice runs at a time, each part in a folder of its own: the tuning (in the session's folder,
     as without the model), pulse timing, ring noise and the detector side by side with it, and the
-    injection curve as soon as the tuning's codes and the pulse's width are there. A part that fails stops
+    injection curve as soon as the pulse's width is there, on codes of its own. A part that fails stops
     the others from starting runs and raises. Returns (block data, tuning table, {part: result}, curves,
     {part: minutes from the start})."""
     shared = Slots(slots)
@@ -211,10 +211,12 @@ def measure_block_data(session, slots=SLOTS, log=None):
         bbpd = pool.submit(timed("detector", lambda: measure_detector(root.worker("model_bbpd", RANK_DETECTOR))))
 
         def injection():
-            table = tuning.result()
+            # codes from two short ring runs a ratio, not the tuning's table: the curve is taken pulse by
+            # pulse, where the ring's load matters and its exact frequency does not, and the chain no
+            # longer waits for the whole tuning
             width = pulse.result()["width_r_ps"][pulse_timing.DEFAULT_W]
             return ring_tuning.measure_injection(root.worker("model_injection", RANK_TUNING), width_ps=width,
-                                                 table=table, workers=3)
+                                                 workers=3)
         curves = pool.submit(timed("injection", injection))
         parts = {"tuning": tuning, "pulse": pulse, "noise": noise, "bbpd": bbpd, "injection": curves}
         got = {}

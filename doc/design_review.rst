@@ -4,7 +4,8 @@ kokinj design review
 The plan was reviewed before any circuit existed, then read again against the specification
 (P1 to P5), after the first transistor benches (R10 to R15), and once the dual-edge pulse
 generator, the two-output detector and the skew loop were built (D1 to D7, each shown by a
-short run of one block at one corner), and after the benches ran at ss and ff (D8 to D11).
+short run of one block at one corner), after the benches ran at ss and ff (D8 to D11), and
+when the loop bench became the two runs (D12, D13).
 Each line below is a case that
 held against the plan. The status says only what has been run in this project: "built" means
 the part exists and the named test or run shows it, "open" means that test or run does not
@@ -97,10 +98,10 @@ exist yet, and the open part is listed in signoff/pending.
      - smp from the pulse's trailing edge samples after the short has removed the error.
      - high
      - smp first, the pulse a matched delay later, one shared chain for both edges.
-     - Pulse timing bench, smp before each pulse at every code (built); loop bench alignment
-       deck (built); sign bench, injection on, ring 0.3 % fast and slow, both edges, ratio 16:
-       right sign at tt, ss and ff on p1 (rows detector_sign, detector_trim_reach); other
-       ratios not run (D7).
+     - Pulse timing bench, smp before each pulse at every code (built); the loop bench's ten
+       transistor cycles (whole deck), injection on, ring 0.3 % fast and slow, both edges,
+       ratio 16 (rows detector_sign, detector_trim_reach, cycles_count); other ratios not run
+       (D7).
      - built at ratio 16
    * - P2
      - A re-search after loss of lock stores a hot base code and the drift is applied twice.
@@ -258,11 +259,12 @@ exist yet, and the open part is listed in signoff/pending.
        with rst_n low from the start and the ring still, it stays unknown in simulation and
        the lock flag cannot rise.
      - medium
-     - A reset edge at start in every deck that links the logic, or a reset that does not
-       need the divider's clock.
-     - The settling run gives the divider one start-up edge in reset; the transistor loop
-       deck is not checked.
-     - open
+     - In silicon the asynchronous reset acts as a level; the simulation needs its edge. The
+       decks that link the logic give rst_n a power-on fall at 0.5 ns (at 10 ps d_cosim
+       missed it), and the settling run's divider stays low while the ring is off.
+     - Settling run at tt: the count is known and the lock flag rises (cycle 154 after EN),
+       with no start-up edge of the divider; tests/test_bench_tools.py checks the stimulus.
+     - fixed
    * - D11
      - At ff the decks without the logic stop on a reference edge ("timestep too small") at
        ngspice's default trtol of 7.
@@ -270,3 +272,22 @@ exist yet, and the open part is listed in signoff/pending.
      - Every deck at the loop deck's trtol of 1 (2.6 times the time points).
      - Loop bench calibration at ff (bank 42, fine 394).
      - built
+   * - D12
+     - The loop bench (whole deck with the logic from reset) took 97 minutes at ss and over
+       two hours at tt, and the landing CI stopped at its two hours.
+     - high
+     - The specification's two runs: the settling run fitted to the block benches at the
+       corner, and ten whole-deck transistor cycles started in lock without the logic, from an
+       ideal reference source at ngspice's default trtol (64 s of one core a cycle at tt,
+       from 139 s). The run with the logic stays as `make loop-transistor`.
+     - Loop bench at tt: 28 minutes beside the blocks bench.
+     - built
+   * - D13
+     - A lock flag that is held after a hop says nothing of the tracking loop: at ratio 8 the
+       settling run stays locked while both latches read early at every edge and the fine
+       code walks (the null 82 ps from the neutral point at the trim's end, D7).
+     - high
+     - Rows settled_r16 and settled_r8: each latch must read early and late within the last
+       32 cycles. The mend is D7's.
+     - Settling run at tt: ratio 16 dithers (shares 0.125 and 0.84), ratio 8 does not (1, 1).
+     - open

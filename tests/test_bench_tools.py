@@ -80,10 +80,12 @@ def test_the_register_port_stimulus_releases_reset_then_writes_one_word_a_cycle(
     assert all(len(state) == 1 + 26 for state in states)
     times = [float(state[0]) for state in states]
     assert times == sorted(times)
-    # reset low at t = 0 and released before every write (a write in reset is lost)
-    assert states[0][1] == "0s" and all(state[1] == "1s" for state in states[1:])
+    # reset falls at the start, an edge that resets every domain with its clock still (design review
+    # D10), and is released before every write (a write in reset is lost)
+    assert states[0][1] == "1s" and states[1][1] == "0s" and times[1] < loop_run.REF_DELAY
+    assert all(state[1] == "1s" for state in states[2:])
     strobes = [(t, state) for t, state in zip(times, states) if state[2] == "1s"]
-    assert len(strobes) == 3 and strobes[0][0] > times[1]
+    assert len(strobes) == 3 and strobes[0][0] > times[2]
     # one write a reference cycle, address and data most significant bit first
     assert [b - a for (a, _), (b, _) in zip(strobes, strobes[1:])] == pytest.approx([loop_run.T_REF] * 2)
     addr_bits = "".join(bit[0] for bit in strobes[1][1][3:11])
@@ -91,7 +93,7 @@ def test_the_register_port_stimulus_releases_reset_then_writes_one_word_a_cycle(
     assert int(addr_bits, 2) == 0x80 and int(data_bits, 2) == 19
     # the first write leaves two synchroniser edges after the release; the EN edge is the last write's
     first_edge = (strobes[0][0] + loop_run.T_REF / 2 - loop_run.REF_DELAY) / loop_run.T_REF
-    release_edge = (times[1] + loop_run.T_REF / 2 - loop_run.REF_DELAY) / loop_run.T_REF
+    release_edge = (times[2] + loop_run.T_REF / 2 - loop_run.REF_DELAY) / loop_run.T_REF
     assert first_edge - release_edge >= 2
     last_edge = (strobes[-1][0] + loop_run.T_REF / 2 - loop_run.REF_DELAY) / loop_run.T_REF
     assert last_edge == pytest.approx(loop_run.enable_cycle(writes))

@@ -295,8 +295,8 @@ def test_logic_section_missing_fails(monkeypatch, tmp_path):
 def test_hop_lines_match_the_stimulus_vectors():
     lines = loop_settling.hop_lines(150, 8).strip().split("\n")
     own = loop_run.regport_stimulus([(0x01, 8)]).strip().split("\n")
-    assert lines[0].split(None, 1)[1] == own[3].split(None, 1)[1]
-    assert lines[1].split(None, 1)[1] == own[4].split(None, 1)[1]
+    assert lines[0].split(None, 1)[1] == own[4].split(None, 1)[1]
+    assert lines[1].split(None, 1)[1] == own[5].split(None, 1)[1]
     t_write = float(lines[0].split()[0])
     # presented half a cycle before the reference edge 150, whose rclk takes it
     assert t_write == pytest.approx(loop_run.REF_DELAY + 149.5 * T_REF)
@@ -370,7 +370,3 @@ def test_run_deck_refuses_a_run_that_stopped_early(tmp_path, monkeypatch):
         loop_settling.run_deck(ShortSession(tmp_path, 0.8), fit, [(0x02, 3)], 0.0, 100e-9)
 
 
-def test_divider_start_edge_must_fall_in_reset(monkeypatch):
-    monkeypatch.setattr(loop_settling, "DIV_START", (0.5e-9, 1.0e-9, 4.0e-9))
-    with pytest.raises(ValueError):
-        loop_settling.settling_deck(two_ratio_fit(), VDD, 0.0, 100e-9)

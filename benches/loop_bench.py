@@ -1,0 +1,403 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import json
+import math
+import os
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import detector_sign  # noqa: E402
+import loop_run  # noqa: E402
+import loop_settling  # noqa: E402
+import ring_tuning  # noqa: E402
+from simulate import ROOT, Corner, Session, SimulationFailed  # noqa: E402
+
+# The loop bench is the specification's two runs in place of one transistor loop run to lock (over
+# 30 minutes a corner here): the settling run, behavioural ring, injection, detector and divider
+# fitted to their benches at the corner with the RTL through d_cosim, and ten reference cycles of
+# the whole transistor deck started in lock, which show the count and the correction's sign.
+
+F_REF = loop_run.F_REF
+T_REF = loop_run.T_REF
+RATIO = 16
+HOP_RATIO = 8
+CYCLES_DECK = ROOT / "benches" / "loop_cycles.sp"
+START_CYCLES = 2          # pull-in from the first reference edge, injection on
+FAST_CYCLES = 5           # judged with the ring 0.3 % fast, then a cycle to settle on the slow code
+SLOW_CYCLES = 5           # judged slow: with the fast ones, the specification's ten cycles on transistors
+STEP_CYCLES = 3           # after the reference's phase step
+TSTEP = 3e-12             # largest time step, as the detector's sign deck
+REF_EDGE0 = 1e-9 + 62.5e-12   # the source's first rising 50 % point (1 ns, 125 ps edge)
+FREE_CYCLES = (2, 8)      # whole-deck free run: ring cycles settled, then counted, per code
+OFFSET = detector_sign.OFFSET
+SUPPLIES = ("ref", "ring", "det", "div", "out")
+WORKERS = 3               # ngspice runs side by side
+R8_TRIM = 63              # the trim's end, where the null search stops at ratio 8 (design review D7)
+STEP_PS = 20.0            # reference phase step, later, for the model's agreement (row model_match)
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+def note(text):
+    print(f"# {text}", flush=True)
+
+
+# ---- THE WHOLE DECK ON TRANSISTORS ---------------------------------------------------------------
+
+def whole_deck_free(session, bank, fines, width, name="whole_free"):
+    """Free-running frequency of the whole deck (injection off) at each fine code of one bank, stepped in
+    one transient: the sign deck's codes moved onto the whole deck's own loading."""
+    codes = [(bank, fine) for fine in fines]
+    period = 1 / (RATIO * F_REF)
+    hold = (sum(FREE_CYCLES) + 2) * period
+    lead = 3e-9
+    starts = [lead + k * hold for k in range(len(codes))]
+    tstop = lead + len(codes) * hold
+    levels = loop_run.control_levels(RATIO, width, loop_run.TRIM_MID, inj_en=0)
+    text = CYCLES_DECK.read_text() + ring_tuning._code_sources(starts, codes) + loop_run.level_sources(levels)
+    text += (".control\n"
+             f"tran {TSTEP:.1e} {tstop:.6e} 0 {TSTEP:.1e} uic\n"
+             "rusage tranpoints\n"
+             "let vd = v(xtop.p0)-v(xtop.n0)\n"
+             f"wrdata {name}_wave.txt vd\n"
+             ".endc\n")
+    session.run(text, name=name)
+    t, (vd,) = ring_tuning._read_wave(session.folder / f"{name}_wave.txt", 1)
+    xs = ring_tuning.crossings(t, vd)
+    stops = [s + hold for s in starts]
+    windows = ring_tuning.code_windows(xs, starts, codes, [1.05 * period] * len(codes), stops,
+                                       FREE_CYCLES[0], FREE_CYCLES[1], name)
+    return [FREE_CYCLES[1] / (b - a) for a, b in windows]
+
+
+def whole_deck_codes(fines, freqs, targets):
+    """Fine codes for the target frequencies, interpolated in period between two measured fine codes of
+    one bank; the offsets (fraction) that the rounded codes give."""
+    (m1, m2), (p1, p2) = fines, (1 / freqs[0], 1 / freqs[1])
+    if m1 == m2 or p1 == p2:
+        raise SimulationFailed(f"whole-deck free runs do not tell the fine code's slope: {fines}, {freqs}")
+    out = []
+    for f in targets:
+        exact = m1 + (1 / f - p1) * (m2 - m1) / (p2 - p1)
+        code = int(min(max(round(exact), 0), 1023))
+        period = p1 + (code - m1) * (p2 - p1) / (m2 - m1)
+        out.append((code, 1 / period / (RATIO * F_REF) - 1))
+    return out
+
+
+def count_cycles(edges, bounds):
+    """Edges in each window [bounds[k], bounds[k + 1])."""
+    return [int(np.count_nonzero((edges >= a) & (edges < b))) for a, b in zip(bounds[:-1], bounds[1:])]
+
+
+def spur_dbc(edges, t_from, t_to):
+    """Reference sidebands of the output from its rising edges over whole reference cycles: each edge's
+    time less a straight line through them is the output's phase (rad); its Fourier components at f_ref
+    and 2 f_ref, over the window's whole cycles, give each sideband as 20 log10(|phi_k| / 2) (dBc,
+    narrow-band phase modulation)."""
+    e = edges[(edges >= t_from) & (edges < t_to)]
+    if len(e) < 16:
+        raise SimulationFailed(f"{len(e)} output edges in the spur's window")
+    k = np.arange(len(e))
+    slope, offset = np.polyfit(k, e, 1)
+    phase = 2 * np.pi * (e - (offset + slope * k)) / slope
+    out = []
+    for harmonic in (1, 2):
+        comp = 2 / len(e) * np.sum(phase * np.exp(-2j * np.pi * harmonic * F_REF * e))
+        out.append(20 * math.log10(max(abs(comp) / 2, 1e-12)))
+    return out
+
+
+def stepped_reference(cycles, step_cycle, step_s, tr=125e-12):
+    """The reference source as a PWL: the deck's pulse, with every edge from reference cycle step_cycle on
+    (counted from the first, 0) step_s later."""
+    points = ["0 0"]
+    for k in range(cycles):
+        t0 = 1e-9 + k * T_REF + (step_s if k >= step_cycle else 0.0)
+        points.append(f"{t0:.6e} 0 {t0 + tr:.6e} {{vdd}} {t0 + T_REF / 2:.6e} {{vdd}} {t0 + T_REF / 2 + tr:.6e} 0")
+    return f"vrefin ref_in 0 pwl({' '.join(points)})"
+
+
+def ring_phase_after_rising(t_ring, ref_edges, ratio):
+    """The ring's phase (s, circular mean over its crossings) between each reference cycle's rising pulse
+    and its falling one, against that cycle's reference edge."""
+    t_out = 1 / (ratio * F_REF)
+    out = []
+    for e in ref_edges:
+        x = t_ring[(t_ring > e + 0.4e-9) & (t_ring < e + 1.6e-9)]
+        if len(x) < 3:
+            raise SimulationFailed("the ring stopped within the judged cycles")
+        out.append(float(np.angle(np.mean(np.exp(2j * np.pi * (x - e) / t_out)))) * t_out / (2 * np.pi))
+    return np.array(out)
+
+
+def whole_deck_cycles(session, name, bank, fine_fast, fine_slow, trim, skew, width, step_s, dual=1, ratio=RATIO):
+    """The whole transistor deck with its controls held at the loop's codes, injection on from the first
+    reference edge, in one transient: START_CYCLES of pull-in and FAST_CYCLES judged with the ring free-running
+    fast, the fine code moved to slow and a cycle to settle, SLOW_CYCLES judged slow, then the reference
+    steps step_s later and STEP_CYCLES follow. Every cycle from the first judged one: ring and output edges,
+    divider edges; each judged part: the detector's decisions, supply power by block, the output's
+    reference sidebands; after the step: the ring's phase after each rising pulse against the stepped
+    reference (positive: the ring ahead of where it sat before the step)."""
+    t_fast = REF_EDGE0 + START_CYCLES * T_REF
+    t_switch = t_fast + FAST_CYCLES * T_REF - T_REF / 4
+    t_slow = t_fast + (FAST_CYCLES + 1) * T_REF
+    t_step = t_slow + SLOW_CYCLES * T_REF
+    t_end = t_step + STEP_CYCLES * T_REF
+    tstop = t_end + 0.6e-9 + step_s
+    step_cycle = START_CYCLES + FAST_CYCLES + 1 + SLOW_CYCLES
+    codes_fast, codes_slow = loop_run.code_levels(bank, fine_fast), loop_run.code_levels(bank, fine_slow)
+    levels = loop_run.control_levels(ratio, width, trim, inj_en=1, dual=dual, skew=skew)
+    probes = ["xtop.p0", "xtop.n0", "xtop.p1", "xtop.n1", "xtop.smp", "xtop.rise", "xtop.pulse", "rclk",
+              "early_r", "early_f", "div_clk", "clk_out"]
+    text, replaced = re.subn(r"(?m)^vrefin .*$", stepped_reference(step_cycle + STEP_CYCLES + 1, step_cycle, step_s),
+                             CYCLES_DECK.read_text())
+    if replaced != 1:
+        raise SimulationFailed(f"{CYCLES_DECK.name}: no single vrefin line to step")
+    text += loop_run.level_sources(levels) + loop_run.stepped_sources(codes_fast, codes_slow, t_switch)
+    parts = {"fast": (t_fast, t_fast + FAST_CYCLES * T_REF), "slow": (t_slow, t_step)}
+    text += (".control\n"
+             f"tran {TSTEP:.1e} {tstop:.6e} {t_fast - T_REF:.6e} {TSTEP:.1e} uic\n"
+             "rusage tranpoints\n"
+             + "".join(f"meas tran i_{s}_{part} avg i(v{s}_sup) from={a:.6e} to={b:.6e}\n"
+                       for part, (a, b) in parts.items() for s in SUPPLIES)
+             + f"wrdata {name}_wave.txt " + " ".join(f"v({p})" for p in probes) + "\n"
+             ".endc\n")
+    figures = session.run(text, name=name)
+    t, cols = ring_tuning._read_wave(session.folder / f"{name}_wave.txt", len(probes))
+    wave = dict(zip(["p0", "n0", "p1", "n1", "smp", "sel", "pulse", "rclk", "early_r", "early_f", "div_clk",
+                     "clk_out"], cols))
+    wave["t"] = t
+    vdd = session.corner.vdd
+    missing = [k for k in (f"i_{s}_{part}" for part in parts for s in SUPPLIES)
+               if not math.isfinite(figures.get(k, math.nan))]
+    if missing:
+        raise SimulationFailed(f"{name}: no supply current for {', '.join(missing)}")
+    t_out = 1 / (ratio * F_REF)
+    ring = ring_tuning.crossings(t, wave["p0"] - wave["n0"])
+    out_edges = detector_sign.rising(t, wave["clk_out"], vdd / 2)
+    div_edges = detector_sign.rising(t, wave["div_clk"], vdd / 2)
+    cycles = FAST_CYCLES + 1 + SLOW_CYCLES + STEP_CYCLES
+    ref_edges = t_fast + np.arange(cycles + 1) * T_REF
+    ref_edges[FAST_CYCLES + 1 + SLOW_CYCLES:] += step_s
+    # windows half a ring period before the ring's first edge after each reference edge: no edge sits on a bound
+    first = np.array([ring[ring >= e][0] if np.any(ring >= e) else math.nan for e in ref_edges])
+    if not np.all(np.isfinite(first)):
+        raise SimulationFailed(f"{name}: the ring stopped within the judged cycles")
+    bounds = first - t_out / 2
+    ring_counts = count_cycles(ring, bounds)
+    out_counts = count_cycles(out_edges, bounds)
+    div_in = div_edges[(div_edges >= ref_edges[0]) & (div_edges < ref_edges[-1])]
+    ring_per_div = count_cycles(ring, div_in) if len(div_in) >= 2 else []
+    rows = detector_sign.decisions(wave, vdd, t_fast - 0.3 * T_REF, ratio)
+    found = {"count_ok": int(all(c == ratio for c in ring_counts) and all(c == ratio for c in out_counts)
+                             and len(div_in) == cycles and len(ring_per_div) == cycles - 1
+                             and all(c == ratio for c in ring_per_div)),
+             "counted_cycles": cycles}
+    record = {"ring_counts": ring_counts, "out_counts": out_counts, "ring_per_div": ring_per_div}
+    for part, (a, b) in parts.items():
+        mine = [r for r in rows if a - 0.3 * T_REF <= r[0] < b - 0.3 * T_REF]
+        found |= {f"{part}_{k}_{kind}": v for kind in ("r", "f") for k, v in detector_sign.edge_summary(mine, kind).items()}
+        lag = np.array([ring[ring >= e][0] for e in np.arange(a, b - T_REF / 2, T_REF)]) - np.arange(a, b - T_REF / 2, T_REF)
+        found[f"{part}_phase_spread_ps"] = float(np.ptp((lag - lag[0] + t_out / 2) % t_out - t_out / 2)) * 1e12
+        found[f"{part}_freq_error_ppm"] = loop_run.frequency_error_ppm(t, wave["p0"] - wave["n0"], 0.0, ratio, a,
+                                                                       round((b - a) / T_REF))[0]
+        found[f"{part}_power_mw"] = -sum(figures[f"i_{s}_{part}"] for s in SUPPLIES) * vdd * 1e3
+        found |= {f"{part}_power_{s}_mw": -figures[f"i_{s}_{part}"] * vdd * 1e3 for s in SUPPLIES}
+        found[f"{part}_spur_ref_dbc"], found[f"{part}_spur_2ref_dbc"] = spur_dbc(out_edges, a, b)
+    phase = ring_phase_after_rising(ring, ref_edges[FAST_CYCLES + 1:-1], ratio)
+    ahead = -((phase - np.mean(phase[:SLOW_CYCLES]) + t_out / 2) % t_out - t_out / 2)
+    found["step_response_ps"] = [float(x) * 1e12 for x in ahead[SLOW_CYCLES:]]
+    found["step_before_spread_ps"] = float(np.ptp(ahead[:SLOW_CYCLES])) * 1e12
+    record["step_response_ps"] = found["step_response_ps"]
+    (session.folder / f"{name}_cycles.json").write_text(json.dumps(record, indent=1))
+    return found
+
+
+# ---- THE SETTLING RUN'S FIT ----------------------------------------------------------------------
+
+def ring_entry(search, ratio):
+    """The behavioural ring's fit at one ratio from the sign deck's free runs at fine 0 and 1023 of the
+    bank that holds N f_ref: period linear in the fine code between them."""
+    f0 = ratio * F_REF
+    p_lo, p_hi = 1 / search["f_fine0_hz"], 1 / search["f_fine1023_hz"]
+    exact = (1 / f0 - p_lo) / (p_hi - p_lo) * 1023
+    gain = f0 * (p_hi - p_lo) / 1023
+    return {"bank": search["bank"], "fine": int(min(max(round(exact), 0), 1023)), "exact": float(exact),
+            "gain": float(gain), "fmax_hz": search["f_fine0_hz"], "fmin_hz": search["f_fine1023_hz"]}
+
+
+def null_shifted(entry, error_ps, ratio):
+    """The injection entry with the detector's null where the transistors put it: an error e (smp after
+    the null, ps) at the neutral point flips the decision at a ring phase 2 pi N f_ref e behind it."""
+    shifted = dict(entry)
+    shifted["detector_null"] = float(entry["neutral"] - 2 * math.pi * ratio * F_REF * error_ps * 1e-12)
+    return shifted
+
+
+def model_step_response(entry, ratio, step_s, cycles, offset=0.0, dual=True):
+    """The model's injection step, theta -= beta(theta) at each pulse with the curve fitted at the corner,
+    the ring free-running `offset` (fraction) off N f_ref between pulses and the tracking too slow to act
+    in a few cycles: from the locked phase, the ring's phase after each rising pulse following a reference
+    step of step_s later, s ahead of the locked phase."""
+    th, be = np.asarray(entry["theta_pwl"]), np.asarray(entry["beta_pwl"])
+    f_out = ratio * F_REF
+    drift = 2 * np.pi * ratio * offset / (2 if dual else 1)
+
+    def beta(theta):
+        return float(np.interp(np.mod(theta, np.pi), th, be))
+
+    def pulse(theta):
+        return theta + drift - beta(theta + drift)
+
+    theta = entry["neutral"]
+    for _ in range(400):
+        theta = pulse(theta)
+    locked = theta
+    theta += 2 * np.pi * f_out * step_s
+    out = []
+    for _ in range(cycles):
+        theta = pulse(theta)
+        out.append((theta - locked) / (2 * np.pi * f_out))
+        if dual:
+            theta = pulse(theta)
+    return out
+
+
+# ---- THE BENCH -----------------------------------------------------------------------------------
+
+def run_bench(session, hop=True):
+    netlist = Path(session.netlist).read_text()
+    instance, both = detector_sign.pulsegen_lines(detector_sign.subckt_ports(netlist, "pulsegen"))
+    if not both:
+        raise SimulationFailed("the loop bench needs the dual-edge pulse generator")
+    out = {}
+    width, width_figures = detector_sign.corner_width(session)
+    out |= width_figures
+    f16, f8 = RATIO * F_REF, HOP_RATIO * F_REF
+    targets = [f16 * (1 + OFFSET), f16, f16 * (1 - OFFSET)]
+    detector_sign.WORKERS = 1
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        codes16 = pool.submit(detector_sign.find_codes, session.worker("codes_r16"), instance, targets)
+        codes8 = pool.submit(detector_sign.find_codes, session.worker("codes_r8"), instance, [f8]) if hop else None
+        nulls = pool.submit(detector_sign.bbpd_nulls, session.worker("nulls"))
+        pulse = pool.submit(loop_settling.fit_pulse, session.worker("settling_pulse"), width)
+        (c16, search16), (rise, fall) = codes16.result(), nulls.result()
+        null = {1: rise, -1: fall}
+        fast, exact, slow = (c16[f] for f in targets)
+        out |= {"bank_r16": search16["bank"], "fine_exact_r16": exact[1]}
+
+        def probe(name, code, trim, skew, ratio=RATIO):
+            res = detector_sign.injected_run(session.worker(name), instance, name, *code, trim, skew, 0, True,
+                                             ratio=ratio, width=width)
+            return tuple(res[f"smp_to_cross_ps_{k}"] - null[res[f"cross_sense_{k}"]] * 1e12 for k in ("r", "f"))
+
+        t_a, t_b = detector_sign.TRIM_PROBE[6]
+        skew_b = detector_sign.SKEW_MID + detector_sign.SKEW_PROBE
+        probe_a = pool.submit(probe, f"neutral_t{t_a}", exact, t_a, detector_sign.SKEW_MID)
+        probe_b = pool.submit(probe, f"neutral_t{t_b}_s{skew_b}", exact, t_b, skew_b)
+        free = pool.submit(whole_deck_free, session.worker("whole_free"), search16["bank"], [fast[1], slow[1]], width)
+        pulse_fit = pulse.result()
+        inj16 = pool.submit(loop_settling.fit_injection, session, RATIO, exact, pulse_fit["width_s"])
+        if hop:
+            c8, search8 = codes8.result()
+            probe8 = pool.submit(probe, f"neutral_r8_t{R8_TRIM}", c8[f8], R8_TRIM, detector_sign.SKEW_MID, HOP_RATIO)
+            inj8 = pool.submit(loop_settling.fit_injection, session, HOP_RATIO, c8[f8], pulse_fit["width_s"])
+        e_a, e_b = probe_a.result(), probe_b.result()
+        found = detector_sign.neutral_codes(e_a, e_b, t_a, t_b, skew_b, 63)
+        trim, skew = found["trim"], found["skew"]
+        out |= {"trim_r16": trim, "skew_r16": skew, "trim_wanted_r16": found["trim_wanted"],
+                "trim_residual_r16_ps": found["residual_r_ps"], "skew_residual_r16_ps": found["residual_f_ps"],
+                "trim_step_ps": found["trim_step_ps"], "skew_step_ps": found["skew_step_ps"],
+                "trim_in_range": int(0 <= found["trim_wanted"] <= 63)}
+        freqs = free.result()
+        whole = whole_deck_codes([fast[1], slow[1]], freqs, targets)
+        (fine_fast, off_fast), (fine_exact, off_exact), (fine_slow, off_slow) = whole
+        out |= {"whole_fine_fast": fine_fast, "whole_fine_exact": fine_exact, "whole_fine_slow": fine_slow,
+                "whole_free_fast_pct": 100 * off_fast, "whole_free_exact_pct": 100 * off_exact,
+                "whole_free_slow_pct": 100 * off_slow}
+        run = pool.submit(whole_deck_cycles, session.worker("cycles"), "cycles", search16["bank"], fine_fast,
+                          fine_slow, trim, skew, width, STEP_PS * 1e-12)
+        fit = {"corner": session.corner.name, "width_code": width, "pulse": pulse_fit,
+               "ring": {RATIO: ring_entry(search16, RATIO)},
+               "injection": {RATIO: null_shifted(inj16.result(), found["residual_r_ps"], RATIO)}}
+        if hop:
+            e8 = probe8.result()
+            fit["ring"][HOP_RATIO] = ring_entry(search8, HOP_RATIO)
+            fit["injection"][HOP_RATIO] = null_shifted(inj8.result(), e8[0], HOP_RATIO)
+            out |= {"null_error_r8_ps": e8[0], "null_error_f_r8_ps": e8[1]}
+        (session.folder / "settling_fit.json").write_text(json.dumps(fit, indent=1))
+        settling = loop_settling.run_settling(session.worker("settling"), fit, hop=hop)
+        cycles = run.result()
+    out |= {f"settling_{k}" if not k.startswith(("lock_r", "freq_error_r")) else k: v for k, v in settling.items()}
+    # a settled bang-bang loop dithers: each latch reads early and late within the judged cycles
+    for tag in ("r16", "r8") if hop else ("r16",):
+        shares = [settling[f"early_{k}_share_{tag}"] for k in ("r", "f")]
+        out[f"settling_balance_{tag}"] = min(min(x, 1 - x) for x in shares)
+    measured = cycles.pop("step_response_ps")
+    model = [e * 1e12 for e in model_step_response(fit["injection"][RATIO], RATIO, STEP_PS * 1e-12, len(measured),
+                                                   offset=off_slow)]
+    out["phase_step_error_pct"] = 100 * max(abs(m - x) for m, x in zip(model, measured)) / STEP_PS
+    out |= {f"step_measured_c{k}_ps": x for k, x in enumerate(measured)}
+    out |= {f"step_model_c{k}_ps": m for k, m in enumerate(model)}
+    out |= {f"cycles_{k}": v for k, v in cycles.items()}
+    fast_res = {k[5:]: v for k, v in cycles.items() if k.startswith("fast_")}
+    slow_res = {k[5:]: v for k, v in cycles.items() if k.startswith("slow_")}
+    out["p1_sign_ok"] = detector_sign.sign_ok(fast_res, slow_res, True)
+    out["cycles_count_ok"] = cycles["count_ok"]
+    out["power_mw"] = 0.5 * (fast_res["power_mw"] + slow_res["power_mw"])
+    for s in SUPPLIES:
+        out[f"power_{s}_mw"] = 0.5 * (fast_res[f"power_{s}_mw"] + slow_res[f"power_{s}_mw"])
+    out["spur_dbc"] = max(fast_res["spur_ref_dbc"], slow_res["spur_ref_dbc"])
+    out["spur_2ref_dbc"] = max(fast_res["spur_2ref_dbc"], slow_res["spur_2ref_dbc"])
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="kokinj's loop bench at one corner: the settling run and ten "
+                                                 "transistor reference cycles started in lock")
+    parser.add_argument("--corner", help="run from the command line at this corner (not under signoff)")
+    parser.add_argument("--folder", type=Path, help="with --corner: the work folder")
+    parser.add_argument("--no-hop", dest="hop", action="store_false", help="ratio 16 only (while designing)")
+    args = parser.parse_args(argv)
+    if args.corner:
+        corner = Corner.from_limits(args.corner)
+        session = Session(args.folder or ROOT / "build" / "dev" / f"bench-loop2-{corner.name}", corner)
+    elif "SIGNOFF_HEADER" in os.environ:
+        session = Session()
+    else:
+        print("Error: no $SIGNOFF_HEADER: run under signoff, or give --corner", file=sys.stderr)
+        return 2
+    note(f"loop bench at corner {session.corner.name}, work folder {session.folder}")
+    started = time.time()
+    try:
+        figures = run_bench(session, hop=args.hop)
+    except (SimulationFailed, FileNotFoundError, ValueError, KeyError) as error:
+        print(f"Error: loop bench stopped: {error}", file=sys.stderr)
+        return 1
+    bad = [k for k, v in figures.items() if isinstance(v, float) and not math.isfinite(v)]
+    if bad:
+        print(f"Error: loop bench: figures not finite: {', '.join(bad)}", file=sys.stderr)
+        return 1
+    note("freq_error_r16_ppm, lock_r16, freq_error_r8_ppm, lock_r8: the settling run (folder settling)")
+    note("power, spur, p1_sign_ok, cycles_count_ok: the transistor cycles, five fast and five slow (folder cycles)")
+    note("phase_step_error_pct: the transistor cycles' reference step (folder cycles) against the model's "
+         "injection step on the curve fitted at the corner")
+    for key, value in figures.items():
+        say(key, value)
+    say("bench_minutes", (time.time() - started) / 60)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,37 @@
+* loop_cycles: the whole transistor deck, controls held, injection on from the first reference edge
+.param wire_scale=1
+.param tr_in=125p
+.include $ROOT/blocks/ring.spice
+.include $ROOT/blocks/kokinj.spice
+
+* SUPPLIES, one a block, for the power by block
+vref_sup vdd_ref  0 {vdd}
+vring_sup vdd_ring 0 {vdd}
+vdet_sup vdd_det  0 {vdd}
+vdiv_sup vdd_div  0 {vdd}
+vout_sup vdd_out  0 {vdd}
+
+* REFERENCE: 250 MHz from an ideal source with 125 ps edges, as the detector's sign deck (through
+* 50 ohm the reference buffer's input edge stopped the transient, time step too small)
+vrefin ref_in 0 pulse(0 {vdd} 1n {tr_in} {tr_in} {2n-tr_in} 4n)
+
+xtop ref_in clk_out div_clk early_r early_f rclk
++ bank6 bank5 bank4 bank3 bank2 bank1 bank0
++ fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ ndiv4 ndiv3 ndiv2 ndiv1 ndiv0 inj_en dual w2 w1 w0 trim5 trim4 trim3 trim2 trim1 trim0
++ skew7 skew6 skew5 skew4 skew3 skew2 skew1 skew0 oe bias_en
++ vdd_ref vdd_ring vdd_det vdd_div vdd_out 0 kokinj
+* output load: the tile's clock input and its wire
+cload clk_out 0 {20f*cap_scale}
+* logic inputs: a flop's clock and data gates on each net the logic takes
+cl_rclk rclk 0 {0.6f*cap_scale}
+cl_div div_clk 0 {0.6f*cap_scale}
+cl_er early_r 0 {0.6f*cap_scale}
+cl_ef early_f 0 {0.6f*cap_scale}
+
+* START: one side of stage 0 low, the ring's supply near its working value
+.ic v(xtop.p0)=0 v(xtop.n0)={0.9*vdd} v(xtop.vring)={0.88*vdd}
+.options abstol=1e-9 vntol=1e-5 method=trap
+* The default charge tolerance (1e-14 C) is above every node's charge here, which turns the
+* truncation-error step control off (notes/failures/loop-bench-charge-tolerance.md)
+.options chgtol=1e-17

@@ -21,3 +21,8 @@ rst_n's release.
 from 0 with no falling edge. Unless the TSPC divider's own power-up gives an edge while rst_n is
 low, its count is unknown too and its lock flag cannot rise. The logic could take its div_clk
 reset from rst_n as a level on the first rclk edges instead.
+
+**Later fix (every deck that links the logic).** The register-port stimulus gives rst_n a
+power-on fall at 0.5 ns, before the first reference edge, so every domain resets on that edge
+with its clock still; the settling run's divider stays low while bias_en is low and gives no
+start-up edge. A fall at 10 ps was missed: no output of the logic ever left its reset value.
