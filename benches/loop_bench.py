@@ -144,13 +144,13 @@ def ring_phase_after_rising(t_ring, ref_edges, ratio):
 def whole_deck_cycles(session, name, bank, fine_fast, fine_slow, trim, skew, width, step_s, dual=1, ratio=RATIO):
     """The whole transistor deck with its controls held at the loop's codes, injection on from the first
     reference edge, in one transient: START_CYCLES of pull-in and FAST_CYCLES judged with the ring free-running
-    fast, the fine code moved to slow and a cycle to settle, SLOW_CYCLES judged slow, then the reference
+    fast, the fine code moved to slow within a cycle left to settle, SLOW_CYCLES judged slow, then the reference
     steps step_s later and STEP_CYCLES follow. Every cycle from the first judged one: ring and output edges,
     divider edges; each judged part: the detector's decisions, supply power by block, the output's
     reference sidebands; after the step: the ring's phase after each rising pulse against the stepped
     reference (positive: the ring ahead of where it sat before the step)."""
     t_fast = REF_EDGE0 + START_CYCLES * T_REF
-    t_switch = t_fast + FAST_CYCLES * T_REF - T_REF / 4
+    t_switch = t_fast + FAST_CYCLES * T_REF + T_REF / 4      # after the settling cycle's rising pulse
     t_slow = t_fast + (FAST_CYCLES + 1) * T_REF
     t_step = t_slow + SLOW_CYCLES * T_REF
     t_end = t_step + STEP_CYCLES * T_REF
@@ -340,10 +340,12 @@ def run_bench(session, hop=True):
         settling = loop_settling.run_settling(session.worker("settling"), fit, hop=hop)
         cycles = run.result()
     out |= {f"settling_{k}" if not k.startswith(("lock_r", "freq_error_r")) else k: v for k, v in settling.items()}
-    # a settled bang-bang loop dithers: each latch reads early and late within the judged cycles
+    # a settled bang-bang tracking loop dithers: its input, both latches' decisions together, reads early and
+    # late within the judged cycles (the skew loop's own dither of a code may hold each latch on one side for
+    # a window, with the other latch on the other side)
     for tag in ("r16", "r8") if hop else ("r16",):
-        shares = [settling[f"early_{k}_share_{tag}"] for k in ("r", "f")]
-        out[f"settling_balance_{tag}"] = min(min(x, 1 - x) for x in shares)
+        share = 0.5 * (settling[f"early_r_share_{tag}"] + settling[f"early_f_share_{tag}"])
+        out[f"settling_balance_{tag}"] = min(share, 1 - share)
     measured = cycles.pop("step_response_ps")
     model = [e * 1e12 for e in model_step_response(fit["injection"][RATIO], RATIO, STEP_PS * 1e-12, len(measured),
                                                    offset=off_slow)]

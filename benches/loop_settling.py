@@ -440,7 +440,7 @@ def run_settling(session, fit, hop=False, phase_error=PHASE_ERROR):
     phase0 = (phase_error - error0) / (2 * math.pi)
     end16 = t_enable + RUN_CYCLES * T_REF
     hop_cycle = enable + RUN_CYCLES + 1 if hop else None
-    tstop = end16 + (HOP_CYCLES + 1) * T_REF if hop else end16 + T_REF / 2
+    tstop = (end16 + (HOP_CYCLES + 1) * T_REF if hop else end16) + T_REF / 2   # the last window whole
     started = time.time()
     times, cols = run_deck(session, fit, writes, phase0, tstop, hop_cycle=hop_cycle)
     wall = time.time() - started

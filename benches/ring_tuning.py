@@ -198,9 +198,7 @@ def measure_tuning(session, fine_banks=None, params=None, workers=2):
     def sweep(job, estimate=lambda code: 1.15 * period(*code)):
         k, codes = job
         worker = session.worker(f"sweep{k}")
-        # two whole cycles a code: the crossings' interpolation error is about 2e-4 of a period, a tenth
-        # of the least band overlap's margin
-        return run_codes(worker, codes, [estimate(c) for c in codes], settle=1.2, cycles=2, spare=0.6,
+        return run_codes(worker, codes, [estimate(c) for c in codes], settle=1.5, cycles=3, spare=0.8,
                          name=f"ring_sweep{k}", params=params)
 
     def store(codes, res):

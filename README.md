@@ -57,27 +57,38 @@ benches of that run (model estimate from simulated sensitivities), at tt only.
 | power at 4 GHz, every analog block, mW | <= 12 | 1.22 | | | loop |
 
 The benches choose the pulse width code at each corner, nearest the tt width (codes 3, 1 and 6
-at tt, ss and ff: 59.7, 61.0 and 58.3 ps); the logic does not choose it yet. The loop bench is
-dual-edge at ratio 16: its calibration decks find the bank and fine codes, the trim and the
-skew in the whole deck's own loading, then the logic warm-starts through its register port and
-runs 34 reference cycles after EN, judged over the last 16. The lock flag cannot fit the run
-(it needs about 86 cycles after EN); the behavioural settling run (benches/loop_settling.py)
-raised it 88 cycles after EN at tt in a development run, but is not in the configuration yet.
-Ratios 8 to 12 wait for a detector tap per ratio and a wider trim (design review D7).
-Everything not met is in `signoff/pending`, with its reason.
+at tt, ss and ff); the logic does not choose it yet. A transistor loop run to lock takes over two
+hours a corner here, so the loop bench is the specification's two runs in its place
+(benches/loop_bench.py), and each figure names its run:
+
+- the settling run: ring, injection, detector and divider as equations fitted to their own
+  benches at the corner (the detector's sign deck, the injection deck, the pulse chain), the
+  detector's null where the transistors put it, the logic's RTL through d_cosim; warm start at
+  ratio 16 from a 1 rad phase error, 600 reference cycles after EN, then a hop to 8 and 150 more
+  (frequency errors over the last 32 cycles of each, lock flags, the rows settled_r16 and
+  settled_r8);
+- sixteen reference cycles of the whole transistor deck without the logic, started in lock: the
+  ring 0.3 % fast for five judged cycles, then 0.3 % slow for five (the specification's ten:
+  count, the detector's sign at both edges, power, the reference spur), then a 20 ps reference
+  step against the model's injection step (model_match).
+
+The transistor loop with the logic from reset is `make loop-transistor CORNER=tt` (the sign-off
+run of cf00f50 locked it at tt, 0.247 ppm over 16 cycles, and at ss, 0.018 ppm). Ratios 8 to 12
+wait for a detector tap per ratio and a wider trim (design review D7): at ratio 8 the settling
+run holds lock but does not settle. Everything not met is in `signoff/pending`, with its reason.
 
 ## Set-up and use
 
 On a fresh machine, from the project's root:
 
-    make loop     # the main job: the transistor loop at the typical corner
+    make loop     # the main job: the loop bench (settling run and transistor cycles) at tt
     make test     # the project's own tests
 
 Both build what they need: a Python venv with the packages in `requirements.txt`
 (build/venv), the leaf cells' netlists from their xschem schematics, and the logic compiled
 for ngspice's d_cosim. `make loop` runs the loop bench at the typical corner through `signoff
-sim` and prints its figures (lock flag, frequency error, power, codes, run size). `make plots`
-then redraws the lock transient from that run.
+sim` and prints its figures (lock flags, frequency errors, power, spur, codes, the step's
+response). `make plots` then redraws the lock transient from its settling run.
 
 The sign-off is `signoff` (installed on the machine, in /opt/signoff), a tool that the project
 needs. `signoff run signoff/kokinj.toml` judges every locked row of the specification at every
