@@ -39,7 +39,7 @@ REF_EDGE0 = 1e-9 + 62.5e-12   # the source's first rising 50 % point (1 ns, 125 
 FREE_CYCLES = (2, 8)      # whole-deck free run: ring cycles settled, then counted, per code
 OFFSET = detector_sign.OFFSET
 SUPPLIES = ("ref", "ring", "det", "div", "out")
-WORKERS = 3               # ngspice runs side by side
+WORKERS = 4               # ngspice runs side by side
 R8_TRIM = 63              # the trim's end, where the null search stops at ratio 8 (design review D7)
 STEP_PS = 20.0            # reference phase step, later, for the model's agreement (row model_match)
 
@@ -340,12 +340,6 @@ def run_bench(session, hop=True):
         settling = loop_settling.run_settling(session.worker("settling"), fit, hop=hop)
         cycles = run.result()
     out |= {f"settling_{k}" if not k.startswith(("lock_r", "freq_error_r")) else k: v for k, v in settling.items()}
-    # a settled bang-bang tracking loop dithers: its input, both latches' decisions together, reads early and
-    # late within the judged cycles (the skew loop's own dither of a code may hold each latch on one side for
-    # a window, with the other latch on the other side)
-    for tag in ("r16", "r8") if hop else ("r16",):
-        share = 0.5 * (settling[f"early_r_share_{tag}"] + settling[f"early_f_share_{tag}"])
-        out[f"settling_balance_{tag}"] = min(share, 1 - share)
     measured = cycles.pop("step_response_ps")
     model = [e * 1e12 for e in model_step_response(fit["injection"][RATIO], RATIO, STEP_PS * 1e-12, len(measured),
                                                    offset=off_slow)]

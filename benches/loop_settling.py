@@ -454,7 +454,7 @@ def run_settling(session, fit, hop=False, phase_error=PHASE_ERROR):
               "skew_end_r16": float(np.interp(at_end, times, cols["skewv"])),
               "fine_end_r16": float(np.interp(at_end, times, cols["finev"])),
               "bank_end_r16": float(np.interp(at_end, times, cols["bankv"]))}
-    result |= decision_shares(times, cols, vdd, end16, "r16")
+    result |= decision_shares(times, cols, vdd, end16, "r16") | fine_span(times, cols, end16, "r16")
     if hop:
         t_hop = loop_run.REF_DELAY + hop_cycle * T_REF
         end8 = t_hop + HOP_CYCLES * T_REF
@@ -467,7 +467,7 @@ def run_settling(session, fit, hop=False, phase_error=PHASE_ERROR):
                    "unlocked_cycles_after_hop": int(np.count_nonzero(~locked_after)),
                    "lock_cycle_r8": held_from(locked_after),
                    "fine_end_r8": float(np.interp(end8 - 0.6 * T_REF, times, cols["finev"]))}
-        result |= decision_shares(times, cols, vdd, end8, "r8")
+        result |= decision_shares(times, cols, vdd, end8, "r8") | fine_span(times, cols, end8, "r8")
     result |= {"sim_ref_cycles": round(tstop / T_REF), "deck_seconds": wall}
     write_table(session.folder / "settling_cycles.csv", times, cols, vdd, t_enable, tstop)
     return result
@@ -480,6 +480,17 @@ def held_from(high):
         return -1
     low = np.nonzero(~high)[0]
     return int(low[-1] + 1) if len(low) else 0
+
+
+SPAN_CYCLES = 96          # the last reference cycles of each part over which the fine code's span is read
+
+
+def fine_span(times, cols, t_end, tag):
+    """The fine code's span (largest less smallest, codes) over the last SPAN_CYCLES cycles of a part, read
+    late in each cycle: a settled bang-bang tracking loop dithers over a code or two, a walking one spans more."""
+    reads = t_end - (np.arange(SPAN_CYCLES) + 0.1) * T_REF
+    fine = np.round(np.interp(reads, times, cols["finev"]))
+    return {f"fine_span_{tag}": float(np.max(fine) - np.min(fine))}
 
 
 def decision_shares(times, cols, vdd, t_end, tag):

@@ -287,9 +287,9 @@ exist yet, and the open part is listed in signoff/pending.
        settling run stays locked while both latches read early at every edge and the fine
        code walks (the null 82 ps from the neutral point at the trim's end, D7).
      - high
-     - Rows settled_r16 and settled_r8: the tracking loop's input, both latches together, must
-       read early and late within the last 32 cycles (the skew loop's dither of one code can
-       hold each latch on one side for a window). The mend is D7's.
-     - Settling run at tt: ratio 16 dithers (shares 0.125 and 0.84), ratio 8 does not (1, 1);
-       at ff ratio 16 alternates 1/0 and 0/1 with the skew code.
+     - Rows settled_r16 and settled_r8: the fine code's span over the last 96 cycles at most
+       two codes (with no noise in the settling run the bang-bang dither is a limit cycle of a
+       code, each side held for up to 50 cycles, so the latches' shares over 32 cycles can
+       sit on one side). The mend is D7's.
+     - Settling runs: span 0 to 1 at ratio 16 at tt, ss and ff; 6 to 14 codes at ratio 8.
      - open

@@ -370,3 +370,14 @@ def test_run_deck_refuses_a_run_that_stopped_early(tmp_path, monkeypatch):
         loop_settling.run_deck(ShortSession(tmp_path, 0.8), fit, [(0x02, 3)], 0.0, 100e-9)
 
 
+
+
+# ---- SETTLED --------------------------------------------------------------------------------------
+
+def test_fine_span_reads_the_last_cycles_only():
+    times = np.arange(0, 400) * T_REF
+    fine = np.where(np.arange(400) < 250, np.arange(400) * 0.1, 690 + (np.arange(400) // 50) % 2)
+    span = loop_settling.fine_span(times, {"finev": fine}, times[-1], "r16")
+    assert span == {"fine_span_r16": 1.0}
+    walking = loop_settling.fine_span(times, {"finev": np.arange(400) / 8.0}, times[-1], "r8")
+    assert walking["fine_span_r8"] >= 11

@@ -27,34 +27,45 @@ skew delay. The detector samples the ring just before each pulse.
 
 ## Results
 
-The loop injects at both reference edges, samples the ring before each pulse, and takes its
-table from the logic's own band, trim and skew searches. The figures below come from the
-sign-off run of commit cf00f50 (`.ci/run` on a clean clone, empty HOME, 8 cores), from the
-schematic: transistors with estimated wire loads, none from an extracted layout. Jitter,
-tracking bandwidth, hop settling and the injection slope are model figures from the block
-benches of that run (model estimate from simulated sensitivities), at tt only.
+The loop injects at both reference edges and samples the ring before each pulse. The figures
+below come from the sign-off run of commit 3618249 (`.ci/run` on a clean clone, empty HOME,
+8 cores), from the schematic: transistors with estimated wire loads, none from an extracted
+layout. In that run the loop bench stopped at its 75-minute time-out at tt and ff; its figures
+there come from development runs of the same bench (`python3 benches/loop_bench.py --corner tt`,
+and at ff with its settling run's last window read again), named in the table. Jitter, tracking
+bandwidth, hop settling and the injection slope are model figures from the blocks bench at tt
+(model estimate from simulated sensitivities).
 
-| row | limit | tt | ss | ff | bench |
+| row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
 | tuning_low: lowest ring frequency, GHz | <= 2.0 | 1.234 | 0.817 | 1.826 | blocks |
 | tuning_high: highest ring frequency, GHz | >= 4.0 | 6.217 | 4.298 | 8.858 | blocks |
 | band_overlap: least overlap of adjacent bank codes, % | >= 0.5 | 1.14 | 1.84 | 0.67 | blocks |
-| jitter, 10 kHz to 125 MHz at 4 GHz, reference apart, ps rms | <= 3.0 | 0.370 | | | blocks (model) |
-| jitter_reference (stretch), ps rms | | 0.305 | | | blocks (model) |
-| track_bandwidth, MHz | <= 1.0 | 0.559 | not run (open) | not run (open) | blocks (model) |
-| hop_settle: worst hop, reference cycles | <= 12 | 60 = none into 8 to 12 settles (open) | not run | not run | blocks (model) |
-| inj_slope_neutral at ratio 16 | 0.5 to 1.2 | 0.855 | not run (open) | not run (open) | blocks |
+| locked_4g0, first_lock_typical: error at ratio 16, last 32 cycles, ppm | <= 100 | 4.38 (dev) | 0.006 | 0.002 (dev) | loop: settling run |
+| lock_flag_4g0: lock flag at the end of ratio 16 (cycle it rose) | 1 | 1 (154, dev) | 1 (218) | 1 (282, dev) | loop: settling run |
+| locked_2g0: error at ratio 8 after the hop, last 32 cycles, ppm | <= 100 | 0.94 (dev) | 0.97 | not read (dev) | loop: settling run |
+| lock_flag_2g0 | 1 | 1 (dev) | 1 | 1 (dev) | loop: settling run |
+| settled_r16 / settled_r8: fine code's span, last 96 cycles | <= 2 | 0 / 8 (dev; open) | 1 / 6 (open) | 0 / 14 (dev; open) | loop: settling run |
+| detector_sign: both latches right, ring 0.3 % fast and slow | 1 | 1 (dev) | 1 | 1 (dev) | loop: transistor cycles |
+| cycles_count: N edges a cycle, divider once every N | 1 | 1 (dev) | 1 | 1 (dev) | loop: transistor cycles |
+| power at 4 GHz, every analog block, mW | <= 12 | 1.27 (dev) | | | loop: transistor cycles |
+| spur at f_ref (ring 0.3 % off centre, worst of both), dBc | <= -32 | -43.6 (dev) | -41.2 | -46.9 (dev) | loop: transistor cycles |
+| model_match: 20 ps reference step, largest gap, % of step | <= 20 | 2.6 (dev) | 1.7 | 1.2 (dev) | loop: transistor cycles and model |
 | lock_range_below / above at ratio 16, % | >= 0.8 | | 3.05 / 0.93 | | lockrange |
-| detector_sign: both edges right for a ring 0.3 % fast and slow | 1 | 1 | 1 | 1 | sign |
-| detector_trim_reach: neutral trim within 0 to 63 | 1 | 1 (40) | 1 (23) | 0: 65.1 (open) | sign |
+| jitter, 10 kHz to 125 MHz at 4 GHz, reference apart, ps rms | <= 3.0 | 0.372 | | | blocks (model) |
+| jitter_reference (stretch), ps rms | | 0.304 | | | blocks (model) |
+| track_bandwidth, MHz | <= 1.0 | 0.475 | not run (open) | not run (open) | blocks (model) |
+| hop_settle: worst hop, reference cycles | <= 12 | 60 = none into 8 to 12 settles (open) | not run | not run | blocks (model) |
+| inj_slope_neutral at ratio 16 | 0.5 to 1.2 | 0.853 | not run (open) | not run (open) | blocks |
+| detector_trim_reach: neutral trim within 0 to 63 | 1 | 1 (40, dev) | 1 (23) | 0 (open) | loop |
 | pulse_pair_match: 3 sigma of the two edges' pulse-centre difference, ps | <= 2 | 0.32 | 0.13 | 0.56 | pulse |
 | skew_range_below / above, ps | >= 60 | 85.4 / 79.9 | 136.8 / 127.4 | 54.8 / 51.2 (open) | pulse |
 | skew_step: largest step, ps | <= 1 | 0.81 | 1.22 (open) | 0.61 | pulse |
 | trim_step: largest step, ps | <= 1.5 | 0.85 | 1.30 | 0.71 | pulse |
-| logic_bench: failed cases of 23 | 0 | 1: warm_start (open) | | | logic |
-| first_lock_typical and locked_4g0: frequency error at ratio 16, last 16 of 34 cycles after EN, ppm | <= 100 | 0.247 | 0.018 | not in when written | loop |
-| lock_flag_4g0: the logic's lock flag at the end of the run | 1 | 0 (open: needs about 86 cycles) | 0 (open) | 0 (open) | loop |
-| power at 4 GHz, every analog block, mW | <= 12 | 1.22 | | | loop |
+| logic_bench: failed cases of 23 | 0 | time-out at nice 10 (open); 1 (warm_start) alone | | | logic |
+
+The spur at twice the reference (the dual-edge pulses' own rate) is -31.2 dBc at tt and ss with
+the ring 0.3 % off centre, where each pulse corrects 0.15 rad; the row names the reference spur.
 
 The benches choose the pulse width code at each corner, nearest the tt width (codes 3, 1 and 6
 at tt, ss and ff); the logic does not choose it yet. A transistor loop run to lock takes over two
@@ -96,12 +107,12 @@ corner. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNO
 that everything that failed is on the list of open items, `signoff/pending`. CI (`.ci/run`)
 installs what it uses, runs `make test`, runs the whole sign-off and prints `signoff/pending`.
 
-CI on this machine (8 cores), commit cf00f50: `make test` (with the venv) took 5 minutes, then
-the sign-off's benches ran side by side, the loop at normal priority and the others at a lower
-one: pulse 9 to 12 minutes a corner, sign 28 to 37, lockrange 24 at ss, blocks 75 minutes at tt
-(with the model's block benches) and 45 and 58 at ss and ff, and the loop bench 97 minutes at
-ss and 138 minutes at tt (its calibration decks run at trtol 1), so the whole
-run is well past the 90 minutes that CI should take (signoff/pending, loop_run_time).
+CI on this machine (8 cores), commit 3618249: `make test` took 6 minutes and the whole run 81,
+with the loop bench stopped at its 75-minute time-out at tt and ff and the logic bench at its 40
+(both ran at a lower priority beside the blocks bench). Every bench now runs at normal priority;
+the sign-off's total work, about 620 minutes of one core, puts CI at about 90 to 100 minutes,
+past the 90 it should take; this configuration has not had a whole run (signoff/pending,
+ci_time).
 
 ## Where things are
 
@@ -109,7 +120,7 @@ run is well past the 90 minutes that CI should take (signoff/pending, loop_run_t
 |---|---|
 | cells/ | leaf cells, xschem schematics (transistors) |
 | blocks/ | the ring block and the whole deck, hand-written SPICE |
-| benches/ | ngspice decks and the bench command (blocks, loop, pulse), block measurements for the model |
+| benches/ | ngspice decks and the bench commands (blocks, pulse; the loop bench's two runs; lockrange), block measurements for the model |
 | rtl/ | the logic, SystemVerilog (registers, sequencer, band, trim and skew searches, tracking, skew loop, lock) |
 | model/ | the loop model, Python: one step per reference cycle, the logic's twin, hop, bandwidth, jitter |
 | tests/ | the project's tests (logic bench, model, netlist and bench-tool checks) |

@@ -108,9 +108,10 @@ A refused write keeps the old value and sets its flag. The flags are sticky unti
 | 8 | band search: the ring cannot reach the ratio (the loop halts), or the fine-gain counts were not in order |
 | 9 | band search after a loss of lock: the drift found is beyond +-12.5 % and was clipped |
 
-## Warm start (the transistor loop bench)
+## Warm start (the settling run and `make loop-transistor`)
 
-Pulse `rst_n` low, release it, then one write per `rclk` cycle. WIDTH goes first: a width
+Pulse `rst_n` low (a falling edge: in simulation the divider's domain resets only on it while
+its clock is still), release it, then one write per `rclk` cycle. WIDTH goes first: a width
 write clears the trims written before it.
 
 | # | addr | data | |
