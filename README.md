@@ -31,8 +31,9 @@ The loop injects at both reference edges and samples the ring before each pulse.
 below come from the sign-off run of commit 3618249 (`.ci/run` on a clean clone, empty HOME,
 8 cores), from the schematic: transistors with estimated wire loads, none from an extracted
 layout. In that run the loop bench stopped at its 75-minute time-out at tt and ff; its figures
-there come from development runs of the same bench (`python3 benches/loop_bench.py --corner tt`,
-and at ff with its settling run's last window read again), named in the table. Jitter, tracking
+there, marked dev, come from runs of the bench alone (`python3 benches/loop_bench.py --corner C`):
+at ff at commit ac47d38, at tt at commit 9f0498e with the transistor cycles of 3618249 and 224
+settling cycles at ratio 16. Jitter, tracking
 bandwidth, hop settling and the injection slope are model figures from the blocks bench at tt
 (model estimate from simulated sensitivities).
 
@@ -43,13 +44,13 @@ bandwidth, hop settling and the injection slope are model figures from the block
 | band_overlap: least overlap of adjacent bank codes, % | >= 0.5 | 1.14 | 1.84 | 0.67 | blocks |
 | locked_4g0, first_lock_typical: error at ratio 16, last 32 cycles, ppm | <= 100 | 4.38 (dev) | 0.006 | 0.002 (dev) | loop: settling run |
 | lock_flag_4g0: lock flag at the end of ratio 16 (cycle it rose) | 1 | 1 (154, dev) | 1 (218) | 1 (282, dev) | loop: settling run |
-| locked_2g0: error at ratio 8 after the hop, last 32 cycles, ppm | <= 100 | 0.94 (dev) | 0.97 | not read (dev) | loop: settling run |
+| locked_2g0: error at ratio 8 after the hop, last 32 cycles, ppm | <= 100 | 0.94 (dev) | 0.97 | 1.30 (dev) | loop: settling run |
 | lock_flag_2g0 | 1 | 1 (dev) | 1 | 1 (dev) | loop: settling run |
 | settled_r16 / settled_r8: fine code's span, last 96 cycles | <= 2 | 0 / 8 (dev; open) | 1 / 6 (open) | 0 / 14 (dev; open) | loop: settling run |
 | detector_sign: both latches right, ring 0.3 % fast and slow | 1 | 1 (dev) | 1 | 1 (dev) | loop: transistor cycles |
 | cycles_count: N edges a cycle, divider once every N | 1 | 1 (dev) | 1 | 1 (dev) | loop: transistor cycles |
 | power at 4 GHz, every analog block, mW | <= 12 | 1.27 (dev) | | | loop: transistor cycles |
-| spur at f_ref (ring 0.3 % off centre, worst of both), dBc | <= -32 | -43.6 (dev) | -41.2 | -46.9 (dev) | loop: transistor cycles |
+| spur at f_ref (ring 0.3 % off centre, worst of both), dBc | <= -32 | -43.6 (dev) | -41.2 | -55.1 (dev) | loop: transistor cycles |
 | model_match: 20 ps reference step, largest gap, % of step | <= 20 | 2.6 (dev) | 1.7 | 1.2 (dev) | loop: transistor cycles and model |
 | lock_range_below / above at ratio 16, % | >= 0.8 | | 3.05 / 0.93 | | lockrange |
 | jitter, 10 kHz to 125 MHz at 4 GHz, reference apart, ps rms | <= 3.0 | 0.372 | | | blocks (model) |
@@ -57,15 +58,15 @@ bandwidth, hop settling and the injection slope are model figures from the block
 | track_bandwidth, MHz | <= 1.0 | 0.475 | not run (open) | not run (open) | blocks (model) |
 | hop_settle: worst hop, reference cycles | <= 12 | 60 = none into 8 to 12 settles (open) | not run | not run | blocks (model) |
 | inj_slope_neutral at ratio 16 | 0.5 to 1.2 | 0.853 | not run (open) | not run (open) | blocks |
-| detector_trim_reach: neutral trim within 0 to 63 | 1 | 1 (40, dev) | 1 (23) | 0 (open) | loop |
+| detector_trim_reach: neutral trim within 0 to 63 | 1 | 1 (40, dev) | 1 (23) | 0: 65.1 (dev; open) | loop |
 | pulse_pair_match: 3 sigma of the two edges' pulse-centre difference, ps | <= 2 | 0.32 | 0.13 | 0.56 | pulse |
 | skew_range_below / above, ps | >= 60 | 85.4 / 79.9 | 136.8 / 127.4 | 54.8 / 51.2 (open) | pulse |
 | skew_step: largest step, ps | <= 1 | 0.81 | 1.22 (open) | 0.61 | pulse |
 | trim_step: largest step, ps | <= 1.5 | 0.85 | 1.30 | 0.71 | pulse |
 | logic_bench: failed cases of 23 | 0 | time-out at nice 10 (open); 1 (warm_start) alone | | | logic |
 
-The spur at twice the reference (the dual-edge pulses' own rate) is -31.2 dBc at tt and ss with
-the ring 0.3 % off centre, where each pulse corrects 0.15 rad; the row names the reference spur.
+The spur at twice the reference (the dual-edge pulses' own rate) is -31.2 dBc at tt and ss and
+-29.8 dBc at ff with the ring 0.3 % off centre, where each pulse corrects 0.15 rad; the row names the reference spur.
 
 The benches choose the pulse width code at each corner, nearest the tt width (codes 3, 1 and 6
 at tt, ss and ff); the logic does not choose it yet. A transistor loop run to lock takes over two
