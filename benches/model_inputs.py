@@ -61,7 +61,7 @@ def detector_section(pulse, bbpd, ratios=RATIOS):
 
 # AT MOST FIVE NGSPICE RUNS AT A TIME
 SLOTS = 5
-RANK_TUNING = 0            # tuning, then the injection curve on its codes: the longest chain
+RANK_TUNING = 0            # tuning and the injection curves: the longest chains
 RANK_NOISE = 1
 RANK_PULSE = 1
 RANK_DETECTOR = 2          # short runs that fill the gaps

@@ -63,7 +63,7 @@ bandwidth, hop settling and the injection slope are model figures from the block
 | skew_range_below / above, ps | >= 60 | 85.4 / 79.9 | 136.8 / 127.4 | 54.8 / 51.2 (open) | pulse |
 | skew_step: largest step, ps | <= 1 | 0.81 | 1.22 (open) | 0.61 | pulse |
 | trim_step: largest step, ps | <= 1.5 | 0.85 | 1.30 | 0.71 | pulse |
-| logic_bench: failed cases of 23 | 0 | time-out at nice 10 (open); 1 (warm_start) alone | | | logic |
+| logic_bench: failed cases of 23 | 0 | time-out at nice 10 (open); 1, warm_start (open), in `signoff sim signoff/kokinj.toml logic --corner tt` at ac47d38 | | | logic |
 
 The spur at twice the reference (the dual-edge pulses' own rate) is -31.2 dBc at tt and ss and
 -29.8 dBc at ff with the ring 0.3 % off centre, where each pulse corrects 0.15 rad; the row names the reference spur.
