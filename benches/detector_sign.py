@@ -26,13 +26,53 @@ T_FREE = (2.5e-9, 5e-9)   # free runs (injection off): frequency measured over t
 T_ON = 0.05e-9            # injected runs: en rises before the first reference edge
 LOCK_CYCLES = 6           # reference cycles of an injected run (about 5 minutes of one core at tt)
 JUDGE_CYCLES = 3          # the last ones, judged
-TAP_LEAD = 3 / 8          # the main tap p1 crosses this much of a ring period before the pulse centre
 FINE_FULL = 1023
 FINE_PER_BANK = 460       # fine LSBs in one bank code's load, by design (2.3 aF against 1.05 fF a node)
-TRIM_PROBE = {6: (16, 48), 4: (4, 12)}  # two trim codes that place the null, by trim width
-WAVE = ["p0", "n0", "p1", "n1", "smp", "sel", "pulse", "rclk", "early_r", "early_f"]
+TRIM_FULL = 255
+TRIM_PROBE = {8: (64, 192), 4: (4, 12)}  # two trim codes that place the null, by trim width
+TAPS = (0, 1, 2, 3)
+WAVE = ["p0", "n0", "p1", "n1", "p2", "n2", "p3", "n3", "smp", "sel", "pulse", "rclk",
+        "early_odd_r", "early_odd_f", "early_even_r", "early_even_f"]
 
-DUAL_PORTS = ("ref w2 w1 w0 trim5 trim4 trim3 trim2 trim1 trim0 skew7 skew6 skew5 skew4 skew3 skew2 skew1 skew0 "
+
+def tap_node(tap):
+    """The ring pair whose crossing tap `tap` samples: p3, p2, p1, p0 for taps 0 to 3."""
+    return 3 - tap
+
+
+def tap_lead(tap):
+    """The sampled crossing lies (tap + 1) / 8 of a ring period before the pulse centre at the
+    neutral point, less the crossing's own lag behind the centre."""
+    return (tap + 1) / 8
+
+
+def reset_tap(ratio):
+    """The logic's tap after reset: ratios 8 to 12 sample p2, 13 to 16 p1."""
+    return 1 if ratio <= 12 else 2
+
+
+def tap_decision(wave, kind, tap):
+    """The decision the logic takes for this tap, as a level: the even detector for odd taps, the odd
+    one for even taps, inverted for taps 0 and 1 (the quadrature pair's crossing)."""
+    level = wave[f"early_{'even' if tap & 1 else 'odd'}_{kind}"]
+    return level if tap >> 1 else wave["vdd"] - level
+
+
+def choose_tap(wanted, ratio, trim_full=TRIM_FULL):
+    """The logic's rule: the reset tap, stepped down while its trim lies above the range (more lead
+    than the trim gives), up while below. wanted: {tap: trim code that nulls it}."""
+    tap = reset_tap(ratio)
+    for _ in range(3):
+        if wanted[tap] > trim_full and tap > 0:
+            tap -= 1
+        elif wanted[tap] < 0 and tap < 3:
+            tap += 1
+        else:
+            break
+    return tap
+
+
+DUAL_PORTS = ("ref w2 w1 w0 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 skew7 skew6 skew5 skew4 skew3 skew2 skew1 skew0 "
               "dual en pulse smp rise rclk vdd vss").split()
 SINGLE_PORTS = "ref w2 w1 w0 trim3 trim2 trim1 trim0 en pulse smp rclk vdd vss".split()
 
@@ -52,7 +92,7 @@ def pulsegen_lines(ports):
     """The pulse generator's instance for its port list, and whether it fires at both edges. With the
     single-edge generator sel is tied high: every decision goes to early_r."""
     if ports == DUAL_PORTS:
-        return ("Xpulse refb w2 w1 w0 trim5 trim4 trim3 trim2 trim1 trim0 skew7 skew6 skew5 skew4 skew3 skew2 "
+        return ("Xpulse refb w2 w1 w0 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 skew7 skew6 skew5 skew4 skew3 skew2 "
                 "skew1 skew0 dual en pulse smp sel rclk vdd 0 pulsegen"), True
     if ports == SINGLE_PORTS:
         return "Xpulse refb w2 w1 w0 trim3 trim2 trim1 trim0 en pulse smp rclk vdd 0 pulsegen\nVsel sel 0 {vdd}", False
@@ -115,20 +155,22 @@ def frequency(t, vd, t_from, t_to):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def decisions(wave, vdd, t_from, ratio=RATIO):
+def decisions(wave, vdd, t_from, ratio=RATIO, tap=2):
     """One row per smp rising edge at or after t_from: (time, edge 'r' or 'f', polarity of the sampled
-    crossing of p1 - n1 (+1 rising), smp minus that crossing (s), the first pulse edge after smp minus
-    smp (s, nan if none within 0.5 ns), decision (1 early, read on the edge's own output just before
-    the next smp of the same edge; None for the last of each edge), the next rclk edge minus smp (s,
-    when the logic samples)). The sampled crossing is the one nearest TAP_LEAD of a ring period before
-    the pulse centre (the run's median smp-to-centre delay after smp, whether or not this edge's pulse
-    is on): the ring locks to the pulse, so the trim does not move that crossing against it."""
+    crossing of the tap's pair (+1 rising), smp minus that crossing (s), the first pulse edge after smp
+    minus smp (s, nan if none within 0.5 ns), decision (1 early, the tap's decision read on the edge's
+    own outputs just before the next smp of the same edge; None for the last of each edge), the next
+    rclk edge minus smp (s, when the logic samples)). The sampled crossing is the one nearest
+    tap_lead(tap) of a ring period before the pulse centre (the run's median smp-to-centre delay after
+    smp, whether or not this edge's pulse is on): the ring locks to the pulse, so the trim does not
+    move that crossing against it."""
     t = wave["t"]
     smp = rising(t, wave["smp"], vdd / 2)
     pulse_up = rising(t, wave["pulse"], vdd / 2)
     pulse_down = falling(t, wave["pulse"], vdd / 2)
     rclk = rising(t, wave["rclk"], vdd / 2)
-    cross, sense = crossings(t, wave["p1"] - wave["n1"])
+    node = tap_node(tap)
+    cross, sense = crossings(t, wave[f"p{node}"] - wave[f"n{node}"])
     if len(smp) < 2 or len(cross) < 2:
         raise SimulationFailed("detector_sign: no smp edges or no tap crossings")
     centres = []
@@ -139,7 +181,7 @@ def decisions(wave, vdd, t_from, ratio=RATIO):
             centres.append(0.5 * (up[0] + down[0]) - ts)
     if not centres:
         raise SimulationFailed("detector_sign: no whole pulse after any smp edge")
-    to_tap = float(np.median(centres)) - TAP_LEAD / (ratio * F_REF)
+    to_tap = float(np.median(centres)) - tap_lead(tap) / (ratio * F_REF)
     rows = []
     for k, ts in enumerate(smp):
         if ts < t_from:
@@ -150,11 +192,11 @@ def decisions(wave, vdd, t_from, ratio=RATIO):
         logic = rclk[(rclk > ts) & (rclk < ts + T_REF)]
         rows.append([ts, kind, int(sense[j]), ts - cross[j], after[0] - ts if len(after) else math.nan, None,
                      logic[0] - ts if len(logic) else math.nan])
+    levels = {kind: tap_decision(dict(wave, vdd=vdd), kind, tap) for kind in ("r", "f")}
     for i, row in enumerate(rows):
         later = [r for r in rows[i + 1:] if r[1] == row[1]]
         if later:
-            out = wave["early_r" if row[1] == "r" else "early_f"]
-            row[5] = 1 if np.interp(later[0][0] - 20e-12, t, out) > vdd / 2 else 0
+            row[5] = 1 if np.interp(later[0][0] - 20e-12, t, levels[row[1]]) > vdd / 2 else 0
     return rows
 
 
@@ -232,19 +274,28 @@ def find_codes(session, instance, targets, bank=None):
 
 # ---- the injected runs -------------------------------------------------------------------------
 
-def injected_run(session, instance, name, bank, fine, trim, skew, dual, both_edges, ratio=RATIO, width=WIDTH):
-    """One injected run; figures of the judged cycles per edge. both_edges: the pulse generator has a
-    falling-edge smp (its decisions go to early_f), whether or not dual enables the falling pulse."""
+def injected_run(session, instance, name, bank, fine, trim, skew, dual, both_edges, ratio=RATIO, width=WIDTH,
+                 tap=2, other_taps=()):
+    """One injected run; figures of the judged cycles per edge, for the tap in use, and each other tap's
+    sampling instant against its own crossing (keys ending _tap{t}). both_edges: the pulse generator has
+    a falling-edge smp (its decisions go to early_f), whether or not dual enables the falling pulse."""
     tstop = T_ON + LOCK_CYCLES * T_REF
     wave = run_deck(session, name, {"bank": bank, "fine": fine, "trim": trim, "skew": skew, "dual": dual,
                                     "w": width, "ton": f"{T_ON:.4e}"}, tstop, instance)
     vdd = session.corner.vdd
     judged_from = tstop - JUDGE_CYCLES * T_REF - 0.5 * T_REF
     f_lock = frequency(wave["t"], wave["p0"] - wave["n0"], tstop - JUDGE_CYCLES * T_REF, tstop)
-    rows = decisions(wave, vdd, judged_from, ratio)
-    out = {"f_locked_offset_ppm": (f_lock / (ratio * F_REF) - 1) * 1e6}
-    for kind in ("r", "f") if both_edges else ("r",):
+    out = {"f_locked_offset_ppm": (f_lock / (ratio * F_REF) - 1) * 1e6, "tap": tap}
+    kinds = ("r", "f") if both_edges else ("r",)
+    rows = decisions(wave, vdd, judged_from, ratio, tap)
+    for kind in kinds:
         out |= {f"{k}_{kind}": v for k, v in edge_summary(rows, kind).items()}
+    for other in other_taps:
+        rows = decisions(wave, vdd, judged_from, ratio, other)
+        for kind in kinds:
+            summary = edge_summary(rows, kind)
+            out[f"smp_to_cross_ps_{kind}_tap{other}"] = summary["smp_to_cross_ps"]
+            out[f"cross_sense_{kind}_tap{other}"] = summary["cross_sense"]
     return out
 
 
@@ -252,7 +303,7 @@ SKEW_MID = 128
 SKEW_PROBE = 32           # the second neutral probe's skew code lies this far above the middle
 
 
-def neutral_codes(e_a, e_b, t_a, t_b, skew_b, trim_max=63):
+def neutral_codes(e_a, e_b, t_a, t_b, skew_b, trim_max=TRIM_FULL):
     """Trim and skew codes that put each edge's smp on the detector's null, from two neutral probes
     (ring at exactly N f_ref, falling pulse off): e_a, e_b are (rising, falling) sampling errors in ps
     (positive: smp after the null) at (trim t_a, skew SKEW_MID) and (t_b, skew_b). The trim moves both
@@ -283,6 +334,23 @@ def sign_ok(fast, slow, both_edges):
     return 1 if all(right) else 0
 
 
+def tap_errors_ps(res, null, kinds=("r", "f")):
+    """Each tap's sampling instant against the detector's null (ps, positive: smp after it) on each
+    edge, from an injected run with other_taps=TAPS. null: {+1: s, -1: s} by the crossing's sense; the
+    quadrature latch is a copy of the main one, so an inverted tap takes the same nulls."""
+    return {tap: tuple(res[f"smp_to_cross_ps_{k}_tap{tap}"] - null[res[f"cross_sense_{k}_tap{tap}"]] * 1e12
+                       for k in kinds) for tap in TAPS}
+
+
+def tap_and_codes(e_a, e_b, t_a, t_b, skew_b, ratio, trim_full=TRIM_FULL):
+    """The tap the logic's search settles on and its trim and skew codes, from two neutral probes
+    (tap_errors_ps of each): the trim's step is common to every tap, so each tap's trim follows from
+    the probes; the logic's rule picks the tap (choose_tap)."""
+    found = {tap: neutral_codes(e_a[tap], e_b[tap], t_a, t_b, skew_b, trim_full) for tap in TAPS}
+    tap = choose_tap({k: v["trim_wanted"] for k, v in found.items()}, ratio, trim_full)
+    return tap, found[tap] | {f"trim_wanted_tap{k}": v["trim_wanted"] for k, v in found.items()}
+
+
 def corner_width(session, width=None):
     """The pulse width code: the one given, or the loop bench's choice at the corner (the code whose
     pulse comes nearest tt's width, from a short pulse deck). Returns (code, {figures})."""
@@ -293,14 +361,16 @@ def corner_width(session, width=None):
     return code, {"width_code": code, "width_ps": widths[code]}
 
 
-def run_corner(session, confirm=False, bank=None, probe_trim=32, steps=None, width=None):
+def run_corner(session, confirm=False, bank=None, probe_trim=128, steps=None, width=None, ratio=RATIO):
     """The P1 sign test at the session's corner. steps: (trim, skew) ps a code measured at another
     corner, for one neutral probe instead of two (the codes are then an estimate). width: the pulse
-    width code; by default the loop bench's choice at the corner."""
+    width code; by default the loop bench's choice at the corner. The tap is the one the logic's search
+    settles on at this ratio (choose_tap), from the neutral probes."""
     netlist = Path(session.netlist).read_text()
     instance, both = pulsegen_lines(subckt_ports(netlist, "pulsegen"))
-    trim_bits = 6 if both else 4
-    f0 = RATIO * F_REF
+    if not both:
+        raise SimulationFailed("the sign test needs the dual-edge pulse generator (two detectors, eight trim bits)")
+    f0 = ratio * F_REF
     targets = [f0 * (1 + OFFSET), f0, f0 * (1 - OFFSET)]
     width, width_figures = corner_width(session, width)
     codes, search = find_codes(session, instance, targets, bank)
@@ -308,17 +378,13 @@ def run_corner(session, confirm=False, bank=None, probe_trim=32, steps=None, wid
     rise, fall = bbpd_nulls(session.worker("nulls"))
     null = {1: rise, -1: fall}
 
-    def injected(jobs):
+    def injected(jobs, tap=2, other_taps=()):
         def one(job):
             name, code, trim, skew, dual = job
-            return injected_run(session.worker(name), instance, name, *code, trim, skew, dual, both, width=width)
+            return injected_run(session.worker(name), instance, name, *code, trim, skew, dual, True, ratio=ratio,
+                                width=width, tap=tap, other_taps=other_taps)
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             return list(pool.map(one, jobs))
-
-    def errors_ps(res):
-        """Each edge's sampling instant against the detector's null (positive: samples after it)."""
-        return tuple(res[f"smp_to_cross_ps_{k}"] - null[res[f"cross_sense_{k}"]] * 1e12
-                     for k in (("r", "f") if both else ("r",)))
 
     f_lo, f_hi = search["f_fine0_hz"], search["f_fine1023_hz"]
 
@@ -326,75 +392,73 @@ def run_corner(session, confirm=False, bank=None, probe_trim=32, steps=None, wid
         """The free-running offset at a fine code, interpolated in period between fine 0 and 1023."""
         return (1 / (1 / f_lo + fine / FINE_FULL * (1 / f_hi - 1 / f_lo)) / f0 - 1) * 100
 
-    out = {"pulsegen_dual": int(both)} | width_figures | {"bank": search["bank"], "fine_fast": fast[1],
+    out = {"pulsegen_dual": 1, "ratio": ratio} | width_figures | {"bank": search["bank"], "fine_fast": fast[1],
            "fine_exact": exact[1], "fine_slow": slow[1], "free_fast_pct": free_pct(fast[1]),
            "free_exact_pct": free_pct(exact[1]), "free_slow_pct": free_pct(slow[1])}
     # neutral probes: rising pulse only (the falling smp still fires), ring at exactly N f_ref
     if steps is None:
-        t_a, t_b = TRIM_PROBE[trim_bits]
+        t_a, t_b = TRIM_PROBE[8]
         skew_b = SKEW_MID + SKEW_PROBE
-        probe = injected([(f"neutral_t{t_a}", exact, t_a, SKEW_MID, 0), (f"neutral_t{t_b}_s{skew_b}", exact, t_b, skew_b, 0)])
-        e_a, e_b = errors_ps(probe[0]), errors_ps(probe[1])
-        out |= {f"null_error_r_t{t_a}_ps": e_a[0], f"null_error_r_t{t_b}_ps": e_b[0]}
-        if both:
-            found = neutral_codes(e_a, e_b, t_a, t_b, skew_b, 2 ** trim_bits - 1)
-            out |= {f"null_error_f_t{t_a}_ps": e_a[1], f"null_error_f_t{t_b}_s{skew_b}_ps": e_b[1]}
-        else:
-            step = (e_b[0] - e_a[0]) / (t_b - t_a)
-            wanted = t_a - e_a[0] / step
-            found = {"trim_step_ps": step, "trim_wanted": wanted,
-                     "trim": int(min(max(round(wanted), 0), 2 ** trim_bits - 1)), "skew": SKEW_MID}
-            found["residual_r_ps"] = e_a[0] + (found["trim"] - t_a) * step
+        probe = injected([(f"neutral_t{t_a}", exact, t_a, SKEW_MID, 0), (f"neutral_t{t_b}_s{skew_b}", exact, t_b, skew_b, 0)],
+                         other_taps=TAPS)
+        e_a, e_b = tap_errors_ps(probe[0], null), tap_errors_ps(probe[1], null)
+        tap, found = tap_and_codes(e_a, e_b, t_a, t_b, skew_b, ratio)
+        out |= {f"null_error_r_t{t_a}_ps": e_a[tap][0], f"null_error_r_t{t_b}_ps": e_b[tap][0],
+                f"null_error_f_t{t_a}_ps": e_a[tap][1], f"null_error_f_t{t_b}_s{skew_b}_ps": e_b[tap][1]}
     else:
         t_a = probe_trim
-        e_a = errors_ps(injected([(f"neutral_t{t_a}", exact, t_a, SKEW_MID, 0)])[0])
+        e_all = tap_errors_ps(injected([(f"neutral_t{t_a}", exact, t_a, SKEW_MID, 0)], other_taps=TAPS)[0], null)
         trim_step, skew_step = steps
+        tap = choose_tap({k: t_a - e[0] / trim_step for k, e in e_all.items()}, ratio)
+        e_a = e_all[tap]
         wanted = t_a - e_a[0] / trim_step
-        trim = int(min(max(round(wanted), 0), 2 ** trim_bits - 1))
+        trim = int(min(max(round(wanted), 0), TRIM_FULL))
+        e_f = e_a[1] + (trim - t_a) * trim_step
         found = {"trim_step_ps": trim_step, "trim_wanted": wanted, "trim": trim,
-                 "residual_r_ps": e_a[0] + (trim - t_a) * trim_step, "steps_given": 1}
-        if both:
-            e_f = e_a[1] + (trim - t_a) * trim_step
-            found |= {"skew_step_ps": skew_step,
-                      "skew": int(min(max(round(SKEW_MID - (e_a[1] - e_a[0]) / skew_step), 0), 255))}
-            found["residual_f_ps"] = e_f + (found["skew"] - SKEW_MID) * skew_step
-        out |= {f"null_error_r_t{t_a}_ps": e_a[0]} | ({f"null_error_f_t{t_a}_ps": e_a[1]} if both else {})
+                 "residual_r_ps": e_a[0] + (trim - t_a) * trim_step, "steps_given": 1, "skew_step_ps": skew_step,
+                 "skew": int(min(max(round(SKEW_MID - (e_a[1] - e_a[0]) / skew_step), 0), 255))}
+        found["residual_f_ps"] = e_f + (found["skew"] - SKEW_MID) * skew_step
+        out |= {f"null_error_r_t{t_a}_ps": e_a[0], f"null_error_f_t{t_a}_ps": e_a[1]}
     trim, skew = found["trim"], found["skew"]
-    out |= {k: v for k, v in found.items() if k not in ("trim", "skew")} | {"trim_neutral": trim, "skew_neutral": skew}
+    out |= {k: v for k, v in found.items() if k not in ("trim", "skew")} | {"trim_neutral": trim, "skew_neutral": skew,
+                                                                          "tap": tap}
     if confirm:
-        other = min(max(trim + (1 if found["residual_r_ps"] > 0 else -1), 0), 2 ** trim_bits - 1)
-        check = injected([(f"neutral_t{trim}", exact, trim, skew, 0), (f"neutral_t{other}", exact, other, skew, 0)])
+        other = min(max(trim + (1 if found["residual_r_ps"] > 0 else -1), 0), TRIM_FULL)
+        check = injected([(f"neutral_t{trim}", exact, trim, skew, 0), (f"neutral_t{other}", exact, other, skew, 0)], tap)
         out |= {"confirm_early_r": check[0]["early_frac_r"], "confirm_other_trim": other,
                 "confirm_other_early_r": check[1]["early_frac_r"]}
-    dual = int(both)
-    signs = injected([("fast", fast, trim, skew, dual), ("slow", slow, trim, skew, dual)])
+    signs = injected([("fast", fast, trim, skew, 1), ("slow", slow, trim, skew, 1)], tap)
     for label, res in zip(("fast", "slow"), signs):
         out |= {f"{label}_{k}": v for k, v in res.items()}
         # the margin: where smp sat against the null in the sign run (positive: after it)
-        out |= {f"{label}_null_error_{k}_ps": e for k, e in zip(("r", "f"), errors_ps(res))}
-    out["p1_sign_ok"] = sign_ok(*signs, both)
-    out["trim_in_range"] = 1 if 0 <= out["trim_wanted"] <= 2 ** trim_bits - 1 else 0
+        out |= {f"{label}_null_error_{k}_ps": res[f"smp_to_cross_ps_{k}"] - null[res[f"cross_sense_{k}"]] * 1e12
+                for k in ("r", "f")}
+    out["p1_sign_ok"] = sign_ok(*signs, True)
+    out["trim_in_range"] = 1 if 0 <= out["trim_wanted"] <= TRIM_FULL else 0
     return out
 
 
-def neutral_nulls(session, ratio, trims, bank=None):
+def neutral_nulls(session, ratio, trims, bank=None, tap=None):
     """The detector's sampling error against its null (ps, positive: smp after it) on each edge at the
     neutral point (ring at exactly ratio f_ref, rising pulse only, skew at its middle), for each trim
-    code: R12's null per trim code and temperature. The nulls are those of ideal 4 GHz taps."""
+    code: R12's null per trim code and temperature, at the tap given or the logic's reset tap for the ratio.
+    The nulls are those of ideal 4 GHz taps."""
     netlist = Path(session.netlist).read_text()
     instance, both = pulsegen_lines(subckt_ports(netlist, "pulsegen"))
     f0 = ratio * F_REF
+    tap = reset_tap(ratio) if tap is None else tap
     codes, search = find_codes(session, instance, [f0], bank)
     rise, fall = bbpd_nulls(session.worker("nulls"))
     null = {1: rise, -1: fall}
 
     def one(trim):
         name = f"neutral_r{ratio}_t{trim}"
-        res = injected_run(session.worker(name), instance, name, *codes[f0], trim, SKEW_MID, 0, both, ratio)
+        res = injected_run(session.worker(name), instance, name, *codes[f0], trim, SKEW_MID, 0, both, ratio,
+                           tap=tap)
         return {f"null_error_{k}_t{trim}_ps": res[f"smp_to_cross_ps_{k}"] - null[res[f"cross_sense_{k}"]] * 1e12
                 for k in (("r", "f") if both else ("r",))} | {f"early_r_t{trim}": res["early_frac_r"]}
 
-    out = {"ratio": ratio, "bank": codes[f0][0], "fine": codes[f0][1], "temp_c": session.corner.temp}
+    out = {"ratio": ratio, "tap": tap, "bank": codes[f0][0], "fine": codes[f0][1], "temp_c": session.corner.temp}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         for res in pool.map(one, trims):
             out |= res
@@ -426,12 +490,12 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs side by side")
     parser.add_argument("--steps", type=float, nargs=2, metavar=("TRIM_PS", "SKEW_PS"),
                         help="ps a trim and a skew code, from another corner: one neutral probe instead of two")
-    parser.add_argument("--probe-trim", type=int, default=32, help="the trim code of that probe")
+    parser.add_argument("--probe-trim", type=int, default=128, help="the trim code of that probe")
     parser.add_argument("--neutral", type=int, nargs="+", metavar="TRIM",
                         help="only the null at the neutral point for these trim codes (R12)")
     parser.add_argument("--width", type=int, help="the pulse width code of the injected runs (default: the loop "
                                                   "bench's choice at the corner)")
-    parser.add_argument("--ratio", type=int, default=RATIO, help="with --neutral: the ratio N")
+    parser.add_argument("--ratio", type=int, default=RATIO, help="the ratio N")
     parser.add_argument("--temp", type=float, help="with --corner and --neutral: the corner at this temperature (C)")
     args = parser.parse_args(argv)
     globals()["WORKERS"] = args.workers
@@ -452,7 +516,8 @@ def main(argv=None):
             figures = neutral_nulls(session, args.ratio, args.neutral, bank=args.bank)
         else:
             figures = checked(run_corner(session, confirm=args.confirm, bank=args.bank,
-                                         probe_trim=args.probe_trim, steps=args.steps, width=args.width))
+                                         probe_trim=args.probe_trim, steps=args.steps, width=args.width,
+                                         ratio=args.ratio))
     except (SimulationFailed, FileNotFoundError, ValueError) as error:
         print(f"Error: sign bench stopped: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,6 @@
 * detector_sign: the detector against the injected ring, on transistors
 .param wire_scale=1
-.param bank=0 fine=512 w=3 trim=32 skew=128 dual=1 ton=6n tr_in=125p
+.param bank=0 fine=512 w=3 trim=128 skew=128 dual=1 ton=6n tr_in=125p
 .include "$ROOT/blocks/ring.spice"
 * detector_sign.py writes PULSEGEN_INSTANCE (the pulse generator's ports decide it) and the transient
 
@@ -13,7 +13,8 @@ Ven en 0 pwl(0 0 {ton} 0 {ton + 20p} {vdd})
 
 * CODES, full logic swing
 .param b_w2='floor(w/4)' b_w1='floor(w/2)-2*floor(w/4)' b_w0='w-2*floor(w/2)'
-.param b_t5='floor(trim/32)' b_t4='floor(trim/16)-2*floor(trim/32)' b_t3='floor(trim/8)-2*floor(trim/16)'
+.param b_t7='floor(trim/128)' b_t6='floor(trim/64)-2*floor(trim/128)'
+.param b_t5='floor(trim/32)-2*floor(trim/64)' b_t4='floor(trim/16)-2*floor(trim/32)' b_t3='floor(trim/8)-2*floor(trim/16)'
 .param b_t2='floor(trim/4)-2*floor(trim/8)' b_t1='floor(trim/2)-2*floor(trim/4)' b_t0='trim-2*floor(trim/2)'
 .param b_s7='floor(skew/128)' b_s6='floor(skew/64)-2*floor(skew/128)' b_s5='floor(skew/32)-2*floor(skew/64)'
 .param b_s4='floor(skew/16)-2*floor(skew/32)' b_s3='floor(skew/8)-2*floor(skew/16)' b_s2='floor(skew/4)-2*floor(skew/8)'
@@ -21,6 +22,8 @@ Ven en 0 pwl(0 0 {ton} 0 {ton + 20p} {vdd})
 Vw2 w2 0 {b_w2*vdd}
 Vw1 w1 0 {b_w1*vdd}
 Vw0 w0 0 {b_w0*vdd}
+Vt7 trim7 0 {b_t7*vdd}
+Vt6 trim6 0 {b_t6*vdd}
 Vt5 trim5 0 {b_t5*vdd}
 Vt4 trim4 0 {b_t4*vdd}
 Vt3 trim3 0 {b_t3*vdd}
@@ -60,14 +63,12 @@ Xinj p0 n0 pulse 0 inj
 Xbias vdd vdd vring 0 bias
 Xring p0 p1 p2 p3 n0 n1 n2 n3 bank6 bank5 bank4 bank3 bank2 bank1 bank0
 + fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vring 0 ring
-* as the whole deck: main latch on p1/n1, quadrature on p3/n3 (two stages, a quarter cycle, later)
-Xbbpd smp sel p1 n1 p3 n3 early_r early_f vdd 0 bbpd
+* as the whole deck: the odd detector on p1/n1 with its quadrature p3/n3 (two stages, a quarter
+* cycle, later), the even one on p0/n0 with p2/n2
+Xbbpd_odd smp sel p1 n1 p3 n3 early_odd_r early_odd_f vdd 0 bbpd
+Xbbpd_even smp sel p0 n0 p2 n2 early_even_r early_even_f vdd 0 bbpd
 
-* DUMMY GATES: detector input devices on the nodes the detector leaves free
-Ndb_p0 dbp0 p0 0 0 nmos_slvt l=20n nfin=12
-Ndb_n0 dbn0 n0 0 0 nmos_slvt l=20n nfin=12
-Ndb_p2 dbp2 p2 0 0 nmos_slvt l=20n nfin=12
-Ndb_n2 dbn2 n2 0 0 nmos_slvt l=20n nfin=12
+* DUMMY GATES
 * divider clock inverter (3 + 3 fins lvt, as div's input) and output buffer input inverter (2 + 2
 * fins lvt, as outbuf's) on all eight nodes: the divider and the buffer themselves stand aside
 Ndd_p0_p ddp0 p0 vdd vdd pmos_lvt l=20n nfin=3
@@ -102,10 +103,6 @@ Ndo_n2_p don2 n2 vdd vdd pmos_lvt l=20n nfin=2
 Ndo_n2_n don2 n2 0 0 nmos_lvt l=20n nfin=2
 Ndo_n3_p don3 n3 vdd vdd pmos_lvt l=20n nfin=2
 Ndo_n3_n don3 n3 0 0 nmos_lvt l=20n nfin=2
-Cdb_p0 dbp0 0 {0.15f*cap_scale*wire_scale}
-Cdb_n0 dbn0 0 {0.15f*cap_scale*wire_scale}
-Cdb_p2 dbp2 0 {0.15f*cap_scale*wire_scale}
-Cdb_n2 dbn2 0 {0.15f*cap_scale*wire_scale}
 Cdd_p0 ddp0 0 {0.15f*cap_scale*wire_scale}
 Cdd_p1 ddp1 0 {0.15f*cap_scale*wire_scale}
 Cdd_p2 ddp2 0 {0.15f*cap_scale*wire_scale}
@@ -130,8 +127,10 @@ Cw_smp smp 0 {1f*cap_scale*wire_scale}
 Cw_sel sel 0 {1f*cap_scale*wire_scale}
 Cw_rclk rclk 0 {1f*cap_scale*wire_scale}
 Cl_rclk rclk 0 {0.6f*cap_scale}
-Cw_er early_r 0 {1f*cap_scale*wire_scale}
-Cw_ef early_f 0 {1f*cap_scale*wire_scale}
+Cw_eor early_odd_r 0 {1f*cap_scale*wire_scale}
+Cw_eof early_odd_f 0 {1f*cap_scale*wire_scale}
+Cw_eer early_even_r 0 {1f*cap_scale*wire_scale}
+Cw_eef early_even_f 0 {1f*cap_scale*wire_scale}
 
 * start: one side of stage 0 low, vring near its working value
 .ic v(p0)=0 v(n0)={0.9*vdd} v(vring)={0.88*vdd}

@@ -40,7 +40,7 @@ FREE_CYCLES = (2, 8)      # whole-deck free run: ring cycles settled, then count
 OFFSET = detector_sign.OFFSET
 SUPPLIES = ("ref", "ring", "det", "div", "out")
 WORKERS = 4               # ngspice runs side by side
-R8_TRIM = 63              # the trim's end, where the null search stops at ratio 8 (design review D7)
+R8_PROBE_TRIM = 128       # the ratio-8 neutral probe's trim: the middle; the r16 probes give the step
 STEP_PS = 20.0            # reference phase step, later, for the model's agreement (row model_match)
 
 
@@ -141,7 +141,8 @@ def ring_phase_after_rising(t_ring, ref_edges, ratio):
     return np.array(out)
 
 
-def whole_deck_cycles(session, name, bank, fine_fast, fine_slow, trim, skew, width, step_s, dual=1, ratio=RATIO):
+def whole_deck_cycles(session, name, bank, fine_fast, fine_slow, trim, skew, width, step_s, dual=1, ratio=RATIO,
+                      tap=2):
     """The whole transistor deck with its controls held at the loop's codes, injection on from the first
     reference edge, in one transient: START_CYCLES of pull-in and FAST_CYCLES judged with the ring free-running
     fast, the fine code moved to slow within a cycle left to settle, SLOW_CYCLES judged slow, then the reference
@@ -158,8 +159,12 @@ def whole_deck_cycles(session, name, bank, fine_fast, fine_slow, trim, skew, wid
     step_cycle = START_CYCLES + FAST_CYCLES + 1 + SLOW_CYCLES
     codes_fast, codes_slow = loop_run.code_levels(bank, fine_fast), loop_run.code_levels(bank, fine_slow)
     levels = loop_run.control_levels(ratio, width, trim, inj_en=1, dual=dual, skew=skew)
-    probes = ["xtop.p0", "xtop.n0", "xtop.p1", "xtop.n1", "xtop.smp", "xtop.rise", "xtop.pulse", "rclk",
-              "early_r", "early_f", "div_clk", "clk_out"]
+    node = detector_sign.tap_node(tap)
+    ring_nodes = ["p0", "n0"] + ([f"p{node}", f"n{node}"] if node else [])
+    names = ring_nodes + ["smp", "sel", "pulse", "rclk", "early_odd_r", "early_odd_f", "early_even_r",
+                          "early_even_f", "div_clk", "clk_out"]
+    probes = [f"xtop.{n}" for n in ring_nodes] + ["xtop.smp", "xtop.rise", "xtop.pulse", "rclk", "early_odd_r",
+                                                  "early_odd_f", "early_even_r", "early_even_f", "div_clk", "clk_out"]
     text, replaced = re.subn(r"(?m)^vrefin .*$", stepped_reference(step_cycle + STEP_CYCLES + 1, step_cycle, step_s),
                              CYCLES_DECK.read_text())
     if replaced != 1:
@@ -175,8 +180,7 @@ def whole_deck_cycles(session, name, bank, fine_fast, fine_slow, trim, skew, wid
              ".endc\n")
     figures = session.run(text, name=name)
     t, cols = ring_tuning._read_wave(session.folder / f"{name}_wave.txt", len(probes))
-    wave = dict(zip(["p0", "n0", "p1", "n1", "smp", "sel", "pulse", "rclk", "early_r", "early_f", "div_clk",
-                     "clk_out"], cols))
+    wave = dict(zip(names, cols))
     wave["t"] = t
     vdd = session.corner.vdd
     missing = [k for k in (f"i_{s}_{part}" for part in parts for s in SUPPLIES)
@@ -199,7 +203,7 @@ def whole_deck_cycles(session, name, bank, fine_fast, fine_slow, trim, skew, wid
     out_counts = count_cycles(out_edges, bounds)
     div_in = div_edges[(div_edges >= ref_edges[0]) & (div_edges < ref_edges[-1])]
     ring_per_div = count_cycles(ring, div_in) if len(div_in) >= 2 else []
-    rows = detector_sign.decisions(wave, vdd, t_fast - 0.3 * T_REF, ratio)
+    rows = detector_sign.decisions(wave, vdd, t_fast - 0.3 * T_REF, ratio, tap)
     found = {"count_ok": int(all(c == ratio for c in ring_counts) and all(c == ratio for c in out_counts)
                              and len(div_in) == cycles and len(ring_per_div) == cycles - 1
                              and all(c == ratio for c in ring_per_div)),
@@ -299,10 +303,10 @@ def run_bench(session, hop=True):
 
         def probe(name, code, trim, skew, ratio=RATIO):
             res = detector_sign.injected_run(session.worker(name), instance, name, *code, trim, skew, 0, True,
-                                             ratio=ratio, width=width)
-            return tuple(res[f"smp_to_cross_ps_{k}"] - null[res[f"cross_sense_{k}"]] * 1e12 for k in ("r", "f"))
+                                             ratio=ratio, width=width, other_taps=detector_sign.TAPS)
+            return detector_sign.tap_errors_ps(res, null)
 
-        t_a, t_b = detector_sign.TRIM_PROBE[6]
+        t_a, t_b = detector_sign.TRIM_PROBE[8]
         skew_b = detector_sign.SKEW_MID + detector_sign.SKEW_PROBE
         probe_a = pool.submit(probe, f"neutral_t{t_a}", exact, t_a, detector_sign.SKEW_MID)
         probe_b = pool.submit(probe, f"neutral_t{t_b}_s{skew_b}", exact, t_b, skew_b)
@@ -311,15 +315,18 @@ def run_bench(session, hop=True):
         inj16 = pool.submit(loop_settling.fit_injection, session, RATIO, exact, pulse_fit["width_s"])
         if hop:
             c8, search8 = codes8.result()
-            probe8 = pool.submit(probe, f"neutral_r8_t{R8_TRIM}", c8[f8], R8_TRIM, detector_sign.SKEW_MID, HOP_RATIO)
+            probe8 = pool.submit(probe, f"neutral_r8_t{R8_PROBE_TRIM}", c8[f8], R8_PROBE_TRIM, detector_sign.SKEW_MID,
+                                 HOP_RATIO)
             inj8 = pool.submit(loop_settling.fit_injection, session, HOP_RATIO, c8[f8], pulse_fit["width_s"])
         e_a, e_b = probe_a.result(), probe_b.result()
-        found = detector_sign.neutral_codes(e_a, e_b, t_a, t_b, skew_b, 63)
+        tap, found = detector_sign.tap_and_codes(e_a, e_b, t_a, t_b, skew_b, RATIO)
         trim, skew = found["trim"], found["skew"]
-        out |= {"trim_r16": trim, "skew_r16": skew, "trim_wanted_r16": found["trim_wanted"],
+        full = detector_sign.TRIM_FULL
+        out |= {"tap_r16": tap, "trim_r16": trim, "skew_r16": skew, "trim_wanted_r16": found["trim_wanted"],
                 "trim_residual_r16_ps": found["residual_r_ps"], "skew_residual_r16_ps": found["residual_f_ps"],
-                "trim_step_ps": found["trim_step_ps"], "skew_step_ps": found["skew_step_ps"],
-                "trim_in_range": int(0 <= found["trim_wanted"] <= 63)}
+                "trim_step_ps": found["trim_step_ps"], "skew_step_ps": found["skew_step_ps"]}
+        out |= {f"trim_wanted_r16_tap{k}": found[f"trim_wanted_tap{k}"] for k in detector_sign.TAPS}
+        in_range = [0 <= found["trim_wanted"] <= full]
         freqs = free.result()
         whole = whole_deck_codes([fast[1], slow[1]], freqs, targets)
         (fine_fast, off_fast), (fine_exact, off_exact), (fine_slow, off_slow) = whole
@@ -327,15 +334,27 @@ def run_bench(session, hop=True):
                 "whole_free_fast_pct": 100 * off_fast, "whole_free_exact_pct": 100 * off_exact,
                 "whole_free_slow_pct": 100 * off_slow}
         run = pool.submit(whole_deck_cycles, session.worker("cycles"), "cycles", search16["bank"], fine_fast,
-                          fine_slow, trim, skew, width, STEP_PS * 1e-12)
+                          fine_slow, trim, skew, width, STEP_PS * 1e-12, tap=tap)
         fit = {"corner": session.corner.name, "width_code": width, "pulse": pulse_fit,
                "ring": {RATIO: ring_entry(search16, RATIO)},
-               "injection": {RATIO: null_shifted(inj16.result(), found["residual_r_ps"], RATIO)}}
+               "injection": {RATIO: null_shifted(inj16.result(), found["residual_r_ps"], RATIO)},
+               "detector": {RATIO: {"tap": tap, "trim": trim}}}
         if hop:
+            # the ratio-8 probe at the middle trim, moved by the ratio-16 probes' step to each tap's code
             e8 = probe8.result()
+            step = found["trim_step_ps"]
+            wanted8 = {k: R8_PROBE_TRIM - e[0] / step for k, e in e8.items()}
+            tap8 = detector_sign.choose_tap(wanted8, HOP_RATIO)
+            trim8 = int(min(max(round(wanted8[tap8]), 0), full))
+            residual8 = e8[tap8][0] + (trim8 - R8_PROBE_TRIM) * step
+            in_range.append(0 <= wanted8[tap8] <= full)
             fit["ring"][HOP_RATIO] = ring_entry(search8, HOP_RATIO)
-            fit["injection"][HOP_RATIO] = null_shifted(inj8.result(), e8[0], HOP_RATIO)
-            out |= {"null_error_r8_ps": e8[0], "null_error_f_r8_ps": e8[1]}
+            fit["injection"][HOP_RATIO] = null_shifted(inj8.result(), residual8, HOP_RATIO)
+            fit["detector"][HOP_RATIO] = {"tap": tap8, "trim": trim8}
+            out |= {"tap_r8": tap8, "trim_r8": trim8, "trim_wanted_r8": wanted8[tap8], "null_error_r8_ps": residual8,
+                    f"null_error_r8_t{R8_PROBE_TRIM}_ps": e8[tap8][0], f"null_error_f_r8_t{R8_PROBE_TRIM}_ps": e8[tap8][1]}
+            out |= {f"trim_wanted_r8_tap{k}": v for k, v in wanted8.items()}
+        out["trim_in_range"] = int(all(in_range))
         (session.folder / "settling_fit.json").write_text(json.dumps(fit, indent=1))
         settling = loop_settling.run_settling(session.worker("settling"), fit, hop=hop)
         cycles = run.result()

@@ -36,7 +36,7 @@ RESET_EDGE = 0.5e-9      # rst_n's power-on fall (design review D10); at 10 ps d
 
 WIDTH_CODE = 3            # pulse width code at tt (59.5 ps); other corners take theirs from width_code()
 TT_WIDTH_PS = 59.5        # both edges' pulse width at code 3, tt (pulse bench, width_w3_r_ps)
-TRIM_MID = 32             # trim at which the detector's alignment is measured
+TRIM_MID = 128            # trim at which the detector's alignment is measured
 SKEW_MID = 128            # the skew code's middle
 KGAIN = 0                 # tracking gain k: the fastest setting, 2^-20 of frequency a cycle
 WINDOW = 64               # lock window W = 4 N at N = 16
@@ -151,8 +151,9 @@ def time_points(session, name):
 def warm_start_writes(entries, ratio, width, kgain, window, dual=0, skew=SKEW_MID):
     """The register writes of a warm start (doc/registers.md, section Warm start).
 
-    entries: {N: {"bank", "fine", "gain" (fraction per fine LSB), "trim", "step_up", "step_dn"
-    (fine LSBs, may be 0)}} measured by this bench. After reset: WIDTH first (a width write clears
+    entries: {N: {"bank", "fine", "gain" (fraction per fine LSB), "trim", "tap" (2 where not given),
+    "step_up", "step_dn" (fine LSBs, may be 0)}} measured by this bench; the TRIM field takes the tap
+    in bits 9..8 and the trim in bits 7..0. After reset: WIDTH first (a width write clears
     every entry's trim), the entries (a TRIM write sets its found bit, which reads back as bit 15;
     a written bit 15 would be refused as out of field), DUAL and SKEW (a SKEW write sets its found
     bit), the settings, then EN and WARM. A bank step of 0 and DUAL 0 are the reset values and
@@ -162,10 +163,12 @@ def warm_start_writes(entries, ratio, width, kgain, window, dual=0, skew=SKEW_MI
         gain = int(round(entry["gain"] * 2 ** 28))
         if not 1024 <= gain <= 65535:
             raise ValueError(f"fine gain {entry['gain']:.3g} of N = {n} does not fit the GAIN register")
-        if not 0 <= entry["trim"] <= 63:
-            raise ValueError(f"trim {entry['trim']} of N = {n} does not fit the TRIM field")
+        tap = entry.get("tap", 2)
+        if not (0 <= entry["trim"] <= 255 and 0 <= tap <= 3):
+            raise ValueError(f"trim {entry['trim']} and tap {tap} of N = {n} do not fit the TRIM field")
         base = 8 * n
-        writes += [(base + 0, entry["bank"]), (base + 1, entry["fine"]), (base + 2, gain), (base + 3, entry["trim"])]
+        writes += [(base + 0, entry["bank"]), (base + 1, entry["fine"]), (base + 2, gain),
+                   (base + 3, (tap << 8) | entry["trim"])]
         for field, key in ((4, "step_up"), (5, "step_dn")):
             step = int(round(4 * entry.get(key, 0)))
             if not 0 <= step <= 4095:
@@ -202,7 +205,7 @@ def run_deck(session, writes, cycles_after_enable, name="loop", params=None, min
              + "let tap = v(xtop.p2)-v(xtop.n2)\n"
              "let fine = (" + " + ".join(f"{2 ** b}*v(fine{b})" for b in range(10)) + f")/{session.corner.vdd}\n"
              "let skew = (" + " + ".join(f"{2 ** b}*v(skew{b})" for b in range(8)) + f")/{session.corner.vdd}\n"
-             f"wrdata {name}_wave.txt v(clk_out) v(locked) v(oe) tap v(early_r) v(early_f) fine v(div_clk) skew\n"
+             f"wrdata {name}_wave.txt v(clk_out) v(locked) v(oe) tap v(early_odd_r) v(early_odd_f) fine v(div_clk) skew\n"
              ".endc\n")
     try:
         figures = session.run(text, name=name, timeout_minutes=minutes)
@@ -258,7 +261,7 @@ def control_levels(ratio, width, trim, inj_en, oe=1, bias_en=1, dual=0, skew=SKE
     """The logic's static outputs other than bank and fine, as levels."""
     levels = {f"ndiv{b}": (ratio >> b) & 1 for b in range(5)}
     levels |= {f"w{b}": (width >> b) & 1 for b in range(3)}
-    levels |= {f"trim{b}": (trim >> b) & 1 for b in range(6)}
+    levels |= {f"trim{b}": (trim >> b) & 1 for b in range(8)}
     levels |= {f"skew{b}": (skew >> b) & 1 for b in range(8)}
     levels |= {"inj_en": inj_en, "dual": dual, "oe": oe, "bias_en": bias_en}
     return levels
@@ -360,7 +363,7 @@ def measure_alignment(session, bank, fine, ratio, name="top_align", width=WIDTH_
              "rusage tranpoints\n"
              "let vd = v(xtop.p1)-v(xtop.n1)\n"
              "let vq = v(xtop.p0)-v(xtop.n0)\n"
-             f"wrdata {name}_wave.txt vd v(xtop.smp) v(xtop.rise) v(early_r) v(early_f) vq\n"
+             f"wrdata {name}_wave.txt vd v(xtop.smp) v(xtop.rise) v(early_odd_r) v(early_odd_f) vq\n"
              ".endc\n")
     session.run(text, name=name)
     t, (vd, smp, rise, early_r, early_f, vq) = ring_tuning._read_wave(session.folder / f"{name}_wave.txt", 6)
@@ -400,7 +403,7 @@ def preload_codes(found):
     if not found["skew_step_ps"] > 0:
         raise SimulationFailed(f"a larger skew moved the falling-edge smp {found['skew_step_ps']:.3g} ps; "
                                f"the pulse generator's interface asks for later")
-    trim = int(min(max(round(TRIM_MID - found["dt_r_ps"] / found["trim_step_ps"]), 0), 63))
+    trim = int(min(max(round(TRIM_MID - found["dt_r_ps"] / found["trim_step_ps"]), 0), 255))
     residual_r = found["dt_r_ps"] + (trim - TRIM_MID) * found["trim_step_ps"]
     skew_error = found["dt_f_ps"] + (trim - TRIM_MID) * found["trim_step_ps"]
     skew = int(min(max(round(SKEW_MID + skew_error / found["skew_step_ps"]), 0), 255))

@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import detector_sign  # noqa: E402
 import loop_run  # noqa: E402
 import pulse_timing  # noqa: E402
 import ring_tuning  # noqa: E402
@@ -262,13 +263,19 @@ def settling_deck(fit, vdd, phase0, tstop, hop=None):
     lines.append(f"bpull pull 0 v = -(v(pwr)*v(betar) + v(pwf)*v(betaf)*v(dual)/{vdd})*v(inj_en)/{vdd}"
                  f"/(2*pi*{w:.6e})")
     lines.append("")
-    lines.append("* DETECTOR: early where the held phase is within a quarter cycle after its null (mod pi),")
-    lines.append("* taken at each edge's own decision window and held on its own latch until the next")
+    lines.append("* DETECTORS: each XORs two quadrature latches, so it reads early where the held phase lies within a")
+    lines.append("* quarter cycle after one of its crossings (mod pi): the odd one (p1) about tap 2's null, the even")
+    lines.append("* one (p0) an eighth of a cycle earlier; each taken at its edge's decision window and held on its")
+    lines.append("* own latch until the next. The null is that of the tap the logic uses at the ratio.")
     for edge in ("r", "f"):
-        lines.append(f"bl{edge} lvl_{edge} 0 v = {vdd}*0.5*(1+tanh(1e4*sin(4*pi*v(hold_{edge}) - 2*v(neutral))))")
-        lines.append(f"ce{edge} early_{edge} 0 1n")
-        lines.append(f"be{edge} 0 early_{edge} i = {g:.4g}*v(dw{edge})*(v(lvl_{edge})-v(early_{edge}))")
-    lines.append(f"bneutral neutral 0 v = {neutral_by_ratio(inj)}")
+        lines.append(f"blo{edge} lvl_odd_{edge} 0 v = {vdd}*0.5*(1+tanh(1e4*sin(4*pi*v(hold_{edge}) - 2*v(null2))))")
+        lines.append(f"ble{edge} lvl_even_{edge} 0 v = {vdd}*0.5*(1+tanh(1e4*cos(4*pi*v(hold_{edge}) - 2*v(null2))))")
+        for kind in ("odd", "even"):
+            lines.append(f"ce{kind}{edge} early_{kind}_{edge} 0 1n")
+            lines.append(f"be{kind}{edge} 0 early_{kind}_{edge} i = {g:.4g}*v(dw{edge})*(v(lvl_{kind}_{edge})"
+                         f"-v(early_{kind}_{edge}))")
+        lines.append(f"bsel{edge} early_{edge} 0 v = {selected_by_ratio(fit, edge, vdd)}")
+    lines.append(f"bnull2 null2 0 v = {null2_by_ratio(fit)}")
     lines.append("")
     lines.append("* DIVIDER: the ring's phase over N, a rising edge at every N-th rising crossing")
     lines.append("cdiv phdiv 0 1n")
@@ -294,29 +301,52 @@ def beta_by_ratio(inj, hold):
 
 
 def detector_null(entry):
-    """The ring phase (rad) at which the detector's decision flips: the transistors' null where the fit
-    gives one (detector_null), else the injection's neutral point."""
+    """The ring phase (rad) at which the decision of the tap in use flips: the transistors' null where the
+    fit gives one (detector_null), else the injection's neutral point."""
     return entry.get("detector_null", entry["neutral"])
 
 
-def neutral_by_ratio(inj):
-    ratios = sorted(inj)
-    expr = f"{detector_null(inj[ratios[-1]]):.9g}"
+def tap_of(fit, ratio):
+    """The detector tap the logic uses at this ratio: the fit's, else the logic's reset tap."""
+    return int(fit.get("detector", {}).get(ratio, {}).get("tap", detector_sign.reset_tap(ratio)))
+
+
+def by_ratio(fit, value):
+    """A deck expression that takes value(ratio) at the fitted ratio nearest ndiv."""
+    ratios = sorted(fit["injection"])
+    expr = value(ratios[-1])
     for low, high in reversed(list(zip(ratios[:-1], ratios[1:]))):
-        expr = f"(v(ndivv) < {0.5 * (low + high)} ? {detector_null(inj[low]):.9g} : {expr})"
+        expr = f"(v(ndivv) < {0.5 * (low + high)} ? {value(low)} : {expr})"
     return expr
+
+
+def null2_by_ratio(fit):
+    """Tap 2's null (rad) at the ratio in use: tap t's null lies (2 - t) eighths of a cycle after it."""
+    return by_ratio(fit, lambda r: f"{detector_null(fit['injection'][r]) - (2 - tap_of(fit, r)) * math.pi / 4:.9g}")
+
+
+def selected_by_ratio(fit, edge, vdd):
+    """For the record: the decision the logic takes at the ratio in use (the even detector for odd taps,
+    inverted for taps 0 and 1)."""
+    def one(ratio):
+        tap = tap_of(fit, ratio)
+        level = f"v(early_{'even' if tap & 1 else 'odd'}_{edge})"
+        return level if tap >> 1 else f"({vdd}-{level})"
+    return by_ratio(fit, one)
 
 
 # ---- THE RUN -------------------------------------------------------------------------------------
 
 def warm_start(fit, ratios):
-    """The warm start's writes from the fit: each ratio's codes and fine gain, trim at its middle (the
-    behavioural detector sits on the neutral point, where the trim search puts it), and the skew that puts
-    the falling pulse half a reference period after the rising one."""
+    """The warm start's writes from the fit: each ratio's codes and fine gain, its tap and trim as the loop
+    bench's neutral probes found them (the behavioural detector sits where the trim search puts it), and the
+    skew that puts the falling pulse half a reference period after the rising one."""
     entries = {}
     for ratio in ratios:
         ring = fit["ring"][ratio]
-        entries[ratio] = {"bank": ring["bank"], "fine": ring["fine"], "gain": ring["gain"], "trim": loop_run.TRIM_MID,
+        found = fit.get("detector", {}).get(ratio, {})
+        entries[ratio] = {"bank": ring["bank"], "fine": ring["fine"], "gain": ring["gain"],
+                          "trim": int(found.get("trim", loop_run.TRIM_MID)), "tap": tap_of(fit, ratio),
                           "step_up": 0, "step_dn": 0}
     skew = skew_code(fit["pulse"])
     return loop_run.warm_start_writes(entries, RATIO, fit["width_code"], loop_run.KGAIN, loop_run.WINDOW,

@@ -27,8 +27,8 @@ from model import block_data, run  # noqa: E402
 
 F_REF = 250e6
 RATIOS = (8, 12, 16)
-TRIMS = range(64)
-MAIN_TAP_STAGES = 1       # the detector's main latch sits on p1/n1, one stage after the injected stage
+TRIMS = range(block_data.TRIM_CODES)
+MAIN_TAP_STAGES = 1       # stored null: tap 2, the odd detector's main latch on p1/n1, one stage after p0
 REFERENCE_DUTY_PCT = 49.0  # the loop bench's reference duty
 
 
@@ -41,15 +41,19 @@ def pulse_section(pulse, duty_pct=50.0, width_code=pulse_timing.DEFAULT_W):
 
 
 def detector_section(pulse, bbpd, ratios=RATIOS):
-    """The null per trim code, in the ring's frame: the pulse centre after the rising crossing of p0 - n0 at
-    which the main tap crosses exactly at the detector's sampling instant. The tap crosses MAIN_TAP_STAGES
-    stage delays (T_out / 8 each) after p0, the detector samples `aperture` after smp's edge, and the pulse
-    centre comes `centre` after smp, so null = centre - aperture + stages T_out / 8. The centre is measured
-    at the trim codes of the pulse bench's sweep and interpolated between them."""
+    """Tap 2's null per trim code, in the ring's frame: the pulse centre after the rising crossing of p0 - n0
+    at which p1 crosses exactly at the detector's sampling instant. p1 crosses MAIN_TAP_STAGES stage delays
+    (T_out / 8 each) after p0, the detector samples `aperture` after smp's edge, and the pulse centre comes
+    `centre` after smp, so null = centre - aperture + stages T_out / 8; the model adds the other taps' stages.
+    The centre is measured at the trim codes of the pulse bench's sweep and interpolated between them; the
+    sweep must reach both ends of the trim."""
     codes = np.asarray(pulse_timing.TRIM_SWEEP, dtype=float)
     centre = np.asarray(pulse["centre_r_ps"], dtype=float)
     if len(centre) != len(codes) or np.any(np.diff(centre) <= 0):
         raise SimulationFailed(f"pulse centre against trim is not rising: {centre.tolist()}")
+    if codes[0] != TRIMS[0] or codes[-1] != TRIMS[-1]:
+        raise SimulationFailed(f"the pulse bench's trim sweep covers codes {codes[0]:.0f} to {codes[-1]:.0f}, "
+                               f"the trim {TRIMS[0]} to {TRIMS[-1]}")
     per_code = np.interp(np.asarray(list(TRIMS), dtype=float), codes, centre)
     null = []
     for ratio in ratios:

@@ -1,13 +1,13 @@
 * pulse_enable: kokinj pulsegen's supply power with both pulses, the rising pulse alone, and injection off
-* Three chains ref_in -> refbuf -> pulsegen at w=7, trim=63, skew=255 (the most switched capacitance), loads as
+* Three chains ref_in -> refbuf -> pulsegen at w=7, trim=255, skew=255 (the most switched capacitance), loads as
 * in pulse_timing, each pulsegen on its own supply. Power is averaged over the second reference period.
 .param wire_scale=1
 .param tr_in=125p r_src=50
 
-.subckt chain ref_in w2 w1 w0 t5 t4 t3 t2 t1 t0 s7 s6 s5 s4 s3 s2 s1 s0 dual en pulse smp rise rclk ref vdd vddp
+.subckt chain ref_in w2 w1 w0 t7 t6 t5 t4 t3 t2 t1 t0 s7 s6 s5 s4 s3 s2 s1 s0 dual en pulse smp rise rclk ref vdd vddp
 Xbuf ref_in ref vdd 0 refbuf
 Cref ref 0 {1f*cap_scale*wire_scale}
-Xgen ref w2 w1 w0 t5 t4 t3 t2 t1 t0 s7 s6 s5 s4 s3 s2 s1 s0 dual en pulse smp rise rclk vddp 0 pulsegen
+Xgen ref w2 w1 w0 t7 t6 t5 t4 t3 t2 t1 t0 s7 s6 s5 s4 s3 s2 s1 s0 dual en pulse smp rise rclk vddp 0 pulsegen
 * injection device, its channel at ground (largest gate capacitance)
 Xinj inj_a inj_b pulse 0 inj
 Vinja inj_a 0 0
@@ -32,9 +32,9 @@ Vhi hi 0 pwl(0 0 50p {vdd})
 Vpa vpa 0 pwl(0 0 50p {vdd})
 Vpb vpb 0 pwl(0 0 50p {vdd})
 Vpc vpc 0 pwl(0 0 50p {vdd})
-Xa ref_in hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi pa sa ea ca ra vdd vpa chain
-Xb ref_in hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi 0 pb sb eb cb rb vdd vpb chain
-Xc ref_in hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi 0 hi pc sc ec cc rc vdd vpc chain
+Xa ref_in hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi pa sa ea ca ra vdd vpa chain
+Xb ref_in hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi 0 pb sb eb cb rb vdd vpb chain
+Xc ref_in hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi 0 hi pc sc ec cc rc vdd vpc chain
 
 .tran 1p 8.3n 0 3p uic
 .meas tran ia avg i(vpa) from=4.1n to=8.1n

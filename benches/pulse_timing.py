@@ -18,11 +18,12 @@ CODE_CHANGE = 1.0e-9               # codes move this long after a rising edge st
 CODE_EDGE = 20e-12
 WINDOW = 1.5e-9                    # an edge's smp and pulse must fall inside this window after it
 W_CODES = range(8)
-TRIM_FULL = 63
+TRIM_FULL = 255
 SKEW_MID = 128
-DEFAULT_W, DEFAULT_TRIM = 3, 32
-# every carry into trim bit 3 or above, and the two lowest bits in full
-TRIM_SWEEP = (0, 1, 2, 3, 4, 7, 8, 15, 16, 23, 24, 31, 32, 39, 40, 47, 48, 55, 56, 62, 63)
+DEFAULT_W, DEFAULT_TRIM = 3, 128
+# every carry into trim bit 5 or above, the first carries into bits 2 to 4, the two lowest bits in full,
+# and both ends
+TRIM_SWEEP = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 95, 96, 127, 128, 159, 160, 191, 192, 223, 224, 254, 255)
 # every carry into skew bit 4 or above, the two lowest bits in full, and both ends
 SKEW_SWEEP = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 95, 96, 127, 128, 129, 159, 160, 191, 192,
               223, 224, 254, 255)
@@ -31,8 +32,8 @@ SKEW_DITHER = ((0, 1), (127, 128), (254, 255))
 MISMATCH_SKEWS = (0, SKEW_MID, 255)
 MISMATCH_SEEDS = range(16)
 SIGMA_VT_1FIN = 0.015              # V, threshold mismatch of a one-fin device
-PINS = ("w2", "w1", "w0", "t5", "t4", "t3", "t2", "t1", "t0", "s7", "s6", "s5", "s4", "s3", "s2", "s1", "s0",
-        "dual", "en")
+PINS = ("w2", "w1", "w0", "t7", "t6", "t5", "t4", "t3", "t2", "t1", "t0",
+        "s7", "s6", "s5", "s4", "s3", "s2", "s1", "s0", "dual", "en")
 NODES = ("ref", "smp", "pulse", "rclk", "rise")
 
 
@@ -138,7 +139,7 @@ def _bits(code, count):
 
 def _pin_levels(codes):
     """Pin levels (0/1, in PINS order) for one cycle's codes {w, trim, skew, dual, en}."""
-    return _bits(codes["w"], 3) + _bits(codes["trim"], 6) + _bits(codes["skew"], 8) + [codes["dual"], codes["en"]]
+    return _bits(codes["w"], 3) + _bits(codes["trim"], 8) + _bits(codes["skew"], 8) + [codes["dual"], codes["en"]]
 
 
 def _pwl(levels, vdd):
@@ -323,7 +324,7 @@ def summarise(width_rows, trim_rows, skew_rows, mismatch=None, width=DEFAULT_W):
         key = edge[0]
         out[f"width_{key}_ps"] = [width_rows[w][edge]["width"] * ps for w in W_CODES]
         out[f"centre_{key}_trim0_ps"] = [width_rows[w][edge]["centre"] * ps for w in W_CODES]
-        out[f"centre_{key}_trim63_ps"] = [width_rows[8 + w][edge]["centre"] * ps for w in W_CODES]
+        out[f"centre_{key}_trim_full_ps"] = [width_rows[8 + w][edge]["centre"] * ps for w in W_CODES]
         out[f"lead_{key}_trim0_ps"] = [width_rows[w][edge]["lead"] * ps for w in W_CODES]
     out["width_match_ps"] = max((abs(a - b) for a, b in zip(out["width_r_ps"], out["width_f_ps"])), key=abs)
     gated = width_rows[16:19]
@@ -421,7 +422,7 @@ def measure_pulse_timing(session, params=None, seeds=MISMATCH_SEEDS, jobs=1):
 
 def measure_trim_step(session, width, params=None):
     """The smp trim's mean step (ps per code) at one width code: the rising edge's smp-to-pulse delay,
-    (trim 63 - trim 0) / 63."""
+    (full trim - trim 0) / full trim."""
     rows = _trim_run(session.worker(f"pulse_trim_w{width}"), width, params)
     steps = code_steps([row["codes"]["trim"] for row in rows], [row["rising"]["lead"] * 1e12 for row in rows])
     return steps["step_mean"]
@@ -519,11 +520,13 @@ def measure_refbuf_jitter(session, tr_in=125e-12, kick_q=0.01e-15, step=1e-12, f
 
 
 def _table(timing):
-    lines = [f"corner {timing['corner']}", "w  width r/f (ps)   smp to pulse centre r/f, trim 0 and 63 (ps)"]
+    lines = [f"corner {timing['corner']}",
+             f"w  width r/f (ps)   smp to pulse centre r/f, trim 0 and {TRIM_FULL} (ps)   lead r/f, trim 0 (ps)"]
     for w in W_CODES:
         lines.append(f"{w}  {timing['width_r_ps'][w]:5.1f} {timing['width_f_ps'][w]:5.1f}   "
                      f"{timing['centre_r_trim0_ps'][w]:6.1f} {timing['centre_f_trim0_ps'][w]:6.1f}  "
-                     f"{timing['centre_r_trim63_ps'][w]:6.1f} {timing['centre_f_trim63_ps'][w]:6.1f}")
+                     f"{timing['centre_r_trim_full_ps'][w]:6.1f} {timing['centre_f_trim_full_ps'][w]:6.1f}   "
+                     f"{timing['lead_r_trim0_ps'][w]:5.2f} {timing['lead_f_trim0_ps'][w]:5.2f}")
     lines.append("skew code: interval (ps)  " + "  ".join(
         f"{c}:{v:.1f}" for c, v in zip(SKEW_SWEEP, timing["skew_interval_ps"])))
     for key, value in timing.items():

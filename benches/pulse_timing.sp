@@ -1,12 +1,12 @@
 * pulse_timing: kokinj reference path, both edges' pulse and smp timing against the w, trim and skew codes
 .param wire_scale=1
 .param tr_in=125p r_src=50 duty=0.5
-.param w=3 trim=32 skew=128 dual=1 en=1
+.param w=3 trim=128 skew=128 dual=1 en=1
 
-.subckt chain ref_in w2 w1 w0 t5 t4 t3 t2 t1 t0 s7 s6 s5 s4 s3 s2 s1 s0 dual en pulse smp rise rclk ref vdd vddp
+.subckt chain ref_in w2 w1 w0 t7 t6 t5 t4 t3 t2 t1 t0 s7 s6 s5 s4 s3 s2 s1 s0 dual en pulse smp rise rclk ref vdd vddp
 Xbuf ref_in ref vdd 0 refbuf
 Cref ref 0 {1f*cap_scale*wire_scale}
-Xgen ref w2 w1 w0 t5 t4 t3 t2 t1 t0 s7 s6 s5 s4 s3 s2 s1 s0 dual en pulse smp rise rclk vddp 0 pulsegen
+Xgen ref w2 w1 w0 t7 t6 t5 t4 t3 t2 t1 t0 s7 s6 s5 s4 s3 s2 s1 s0 dual en pulse smp rise rclk vddp 0 pulsegen
 * injection device, its channel at ground (largest gate capacitance)
 Xinj inj_a inj_b pulse 0 inj
 Vinja inj_a 0 0
@@ -33,7 +33,8 @@ Rsrc ref_src ref_in {r_src}
 
 * CODES
 .param b_w2='floor(w/4)' b_w1='floor(w/2)-2*floor(w/4)' b_w0='w-2*floor(w/2)'
-.param b_t5='floor(trim/32)' b_t4='floor(trim/16)-2*floor(trim/32)' b_t3='floor(trim/8)-2*floor(trim/16)'
+.param b_t7='floor(trim/128)' b_t6='floor(trim/64)-2*floor(trim/128)'
+.param b_t5='floor(trim/32)-2*floor(trim/64)' b_t4='floor(trim/16)-2*floor(trim/32)' b_t3='floor(trim/8)-2*floor(trim/16)'
 .param b_t2='floor(trim/4)-2*floor(trim/8)' b_t1='floor(trim/2)-2*floor(trim/4)' b_t0='trim-2*floor(trim/2)'
 .param b_s7='floor(skew/128)' b_s6='floor(skew/64)-2*floor(skew/128)' b_s5='floor(skew/32)-2*floor(skew/64)'
 .param b_s4='floor(skew/16)-2*floor(skew/32)' b_s3='floor(skew/8)-2*floor(skew/16)' b_s2='floor(skew/4)-2*floor(skew/8)'
@@ -41,6 +42,8 @@ Rsrc ref_src ref_in {r_src}
 Vw2 w2 0 {b_w2*vdd}
 Vw1 w1 0 {b_w1*vdd}
 Vw0 w0 0 {b_w0*vdd}
+Vt7 t7 0 {b_t7*vdd}
+Vt6 t6 0 {b_t6*vdd}
 Vt5 t5 0 {b_t5*vdd}
 Vt4 t4 0 {b_t4*vdd}
 Vt3 t3 0 {b_t3*vdd}
@@ -57,7 +60,7 @@ Vs1 s1 0 {b_s1*vdd}
 Vs0 s0 0 {b_s0*vdd}
 Vdual dual 0 {dual*vdd}
 Ven en 0 {en*vdd}
-X0 ref_in w2 w1 w0 t5 t4 t3 t2 t1 t0 s7 s6 s5 s4 s3 s2 s1 s0 dual en p0 s0o r0 c0 f0 vdd vddp chain
+X0 ref_in w2 w1 w0 t7 t6 t5 t4 t3 t2 t1 t0 s7 s6 s5 s4 s3 s2 s1 s0 dual en p0 s0o r0 c0 f0 vdd vddp chain
 
 * analysis
 * the falling edge at 2.1 ns and the rising edge at 4.1 ns: the first rising edge comes before the windows have settled

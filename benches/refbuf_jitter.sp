@@ -11,7 +11,7 @@ Vdd vdd 0 {vdd}
 Vin ref_in 0 pwl(0 0 20p 0 {20p+tr_in} {vdd})
 Xbuf ref_in ref vdd 0 refbuf
 Cref ref 0 {1f*cap_scale*wire_scale}
-Xgen ref vdd vdd vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd vdd pulse smp rise rclk vdd 0 pulsegen
+Xgen ref vdd vdd vdd 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd vdd pulse smp rise rclk vdd 0 pulsegen
 Csel rise 0 {0.45f*cap_scale}
 Crw rise 0 {1f*cap_scale*wire_scale}
 Ninj 0 pulse inj_s 0 nmos_slvt l=20n nfin=20

@@ -16,17 +16,19 @@ Xring p0 p1 p2 p3 n0 n1 n2 n3 bank6 bank5 bank4 bank3 bank2 bank1 bank0
 * the injection device, gate low: its drain capacitance is part of stage 0's load in the product
 Xinj p0 n0 g 0 inj
 Vg g 0 0
-* the ring's other loads in the product (blocks/kokinj.spice): the detector's main latch on p1/n1 and
-* its quadrature latch on p3/n3 (clock low: precharged, as for all but a few tens of ps of each reference
-* cycle), the divider counting at N = 16 from p2, the output buffer on p2/n2 driving its 20 fF load, and
-* the dummy gates that give every ring node the same gate load
-Xbbpd clk_d sel_d p1 n1 p3 n3 early_r_d early_f_d vdd_taps 0 bbpd
+* the ring's other loads in the product (blocks/kokinj.spice): the odd detector on p1/n1 and p3/n3
+* (clock low: precharged, as for all but a few tens of ps of each reference cycle), the divider counting
+* at N = 16 from p2, the output buffer on p2/n2 driving its 20 fF load, and the dummy gates that give
+* every ring node the same gate load; the even detector on p0/n0 and p2/n2 stands here as its four
+* input devices (its clock held low, the rest of the latch loads no ring node): fewer devices to solve
+* in the longest run of the blocks bench
+Xbbpd_odd clk_d sel_d p1 n1 p3 n3 early_r_d early_f_d vdd_taps 0 bbpd
 Vclk_d clk_d 0 0
 Vsel_d sel_d 0 0
 Xdiv p2 n16_4 0 0 0 0 div_out vdd_taps 0 div
 Vn16 n16_4 0 {vdd}
 Xoutbuf p2 n2 vdd_taps clk_out vdd_taps 0 outbuf
-* detector input device (12 fins nmos_slvt); drain on a stub
+* the even detector's input devices (12 fins nmos_slvt); drain on a stub
 Ndb_p0_n dbp0 p0 0 0 nmos_slvt l=20n nfin=12
 Ndb_n0_n dbn0 n0 0 0 nmos_slvt l=20n nfin=12
 Ndb_p2_n dbp2 p2 0 0 nmos_slvt l=20n nfin=12

@@ -13,10 +13,10 @@ vout_sup vdd_out  0 {vdd}
 vrefin ref_src 0 pulse(0 {vdd} {tref0} {tedge} {tedge} {1.96n-tedge} 4n)
 rrefin ref_src ref_in 50
 
-xtop ref_in clk_out div_clk early_r early_f rclk
+xtop ref_in clk_out div_clk early_odd_r early_odd_f early_even_r early_even_f rclk
 + bank6 bank5 bank4 bank3 bank2 bank1 bank0
 + fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ ndiv4 ndiv3 ndiv2 ndiv1 ndiv0 inj_en dual w2 w1 w0 trim5 trim4 trim3 trim2 trim1 trim0
++ ndiv4 ndiv3 ndiv2 ndiv1 ndiv0 inj_en dual w2 w1 w0 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + skew7 skew6 skew5 skew4 skew3 skew2 skew1 skew0 oe bias_en
 + vdd_ref vdd_ring vdd_det vdd_div vdd_out 0 kokinj
 cload clk_out 0 {20f*cap_scale}

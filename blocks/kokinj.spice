@@ -1,35 +1,33 @@
 * kokinj: the whole analog deck; the logic sits outside it, in the bench, through d_cosim
-.subckt kokinj ref_in clk_out div_clk early_r early_f rclk
+.subckt kokinj ref_in clk_out div_clk early_odd_r early_odd_f early_even_r early_even_f rclk
 + bank6 bank5 bank4 bank3 bank2 bank1 bank0
 + fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ ndiv4 ndiv3 ndiv2 ndiv1 ndiv0 inj_en dual w2 w1 w0 trim5 trim4 trim3 trim2 trim1 trim0
++ ndiv4 ndiv3 ndiv2 ndiv1 ndiv0 inj_en dual w2 w1 w0 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + skew7 skew6 skew5 skew4 skew3 skew2 skew1 skew0 oe bias_en
 + vdd_ref vdd_ring vdd_det vdd_div vdd_out vss
-* TAPS: p0/n0 injection, p1/n1 the detector's main latch, p3/n3 its quadrature latch, p2/n2 the
-* output buffer and the divider (p2). Each block has its own supply port, so a bench measures its
-* power apart. At 4 GHz p1 crosses 3T/8 before the pulse centre, where the pulse generator's smp
-* lands at mid trim; p3, one stage before the injected stage, crossed 60 ps after smp, beyond the
-* trim's reach (notes/failures/top-detector-tap.md).
+* TAPS: p0/n0 injection; p2/n2 the output buffer and the divider (p2); two detectors, the odd one
+* on p1/n1 with its quadrature p3/n3, the even one on p0/n0 with its quadrature p2/n2, so every ring
+* node carries one detector input. Each detector's XOR of two quadrature latches has a stable null at
+* its main pair's crossing and, inverted, at its quadrature pair's: the logic's tap code per ratio
+* picks one of the four crossings, T/8 apart, whose null the smp trim can reach at that ratio
+* (notes/failures/detector-tap-per-ratio.md). Each block has its own supply port, so a bench
+* measures its power apart.
 xrefbuf  ref_in refb vdd_ref vss refbuf
-xpulse   refb w2 w1 w0 trim5 trim4 trim3 trim2 trim1 trim0
+xpulse   refb w2 w1 w0 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 +        skew7 skew6 skew5 skew4 skew3 skew2 skew1 skew0 dual inj_en pulse smp rise rclk vdd_ref vss pulsegen
 xinj     p0 n0 pulse vss inj
 xbias    bias_en vdd_ring vring vss bias
 xring    p0 p1 p2 p3 n0 n1 n2 n3 bank6 bank5 bank4 bank3 bank2 bank1 bank0
 +        fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vring vss ring
-* quadrature pair p3/n3: two stages (a quarter cycle) after p1, the lagging tap the detector's
-* polarity needs; rise steers each decision to early_r or early_f
-xbbpd    smp rise p1 n1 p3 n3 early_r early_f vdd_det vss bbpd
+* quadrature pairs two stages (a quarter cycle) after the main ones; rise steers each decision
+xbbpd_odd  smp rise p1 n1 p3 n3 early_odd_r early_odd_f vdd_det vss bbpd
+xbbpd_even smp rise p0 n0 p2 n2 early_even_r early_even_f vdd_det vss bbpd
 xdiv     p2 ndiv4 ndiv3 ndiv2 ndiv1 ndiv0 div_clk vdd_div vss div
 xoutbuf  p2 n2 oe clk_out vdd_out vss outbuf
 
-* DUMMY GATES: every ring node carries one detector input device, one divider clock inverter and
-* one output buffer input inverter, real or dummy, so the eight nodes see the same gate load
-* detector input device (12 fins nmos_slvt, as bbpd's pair); drain on a stub, as an idle pair's
-Ndb_p0_n dbp0 p0 vss vss nmos_slvt l=20n nfin=12
-Ndb_n0_n dbn0 n0 vss vss nmos_slvt l=20n nfin=12
-Ndb_p2_n dbp2 p2 vss vss nmos_slvt l=20n nfin=12
-Ndb_n2_n dbn2 n2 vss vss nmos_slvt l=20n nfin=12
+* DUMMY GATES: every ring node carries one divider clock inverter and one output buffer input
+* inverter, real or dummy, so the eight nodes see the same gate load (the detectors already sit on all
+* eight)
 * divider clock inverter (3 + 3 fins lvt, as div's input); output to a stub
 Ndd_p0_p ddp0 p0 vdd_div vdd_div pmos_lvt l=20n nfin=3
 Ndd_p0_n ddp0 p0 vss vss nmos_lvt l=20n nfin=3
@@ -59,10 +57,6 @@ Ndo_n1_n don1 n1 vss vss nmos_lvt l=20n nfin=2
 Ndo_n3_p don3 n3 vdd_out vdd_out pmos_lvt l=20n nfin=2
 Ndo_n3_n don3 n3 vss vss nmos_lvt l=20n nfin=2
 * the stubs' local wire
-cw_dbp0  dbp0  vss {0.15f*cap_scale*wire_scale}
-cw_dbn0  dbn0  vss {0.15f*cap_scale*wire_scale}
-cw_dbp2  dbp2  vss {0.15f*cap_scale*wire_scale}
-cw_dbn2  dbn2  vss {0.15f*cap_scale*wire_scale}
 cw_ddp0  ddp0  vss {0.15f*cap_scale*wire_scale}
 cw_ddp1  ddp1  vss {0.15f*cap_scale*wire_scale}
 cw_ddp3  ddp3  vss {0.15f*cap_scale*wire_scale}
@@ -84,8 +78,10 @@ cw_pulse pulse   vss {1f*cap_scale*wire_scale}
 cw_smp   smp     vss {1f*cap_scale*wire_scale}
 cw_rise  rise    vss {1f*cap_scale*wire_scale}
 cw_rclk  rclk    vss {1f*cap_scale*wire_scale}
-cw_er    early_r vss {1f*cap_scale*wire_scale}
-cw_ef    early_f vss {1f*cap_scale*wire_scale}
+cw_eor   early_odd_r  vss {1f*cap_scale*wire_scale}
+cw_eof   early_odd_f  vss {1f*cap_scale*wire_scale}
+cw_eer   early_even_r vss {1f*cap_scale*wire_scale}
+cw_eef   early_even_f vss {1f*cap_scale*wire_scale}
 cw_div   div_clk vss {1f*cap_scale*wire_scale}
 cw_out   clk_out vss {1f*cap_scale*wire_scale}
 cw_vring vring   vss {1f*cap_scale*wire_scale}
@@ -117,6 +113,8 @@ cw_dual    dual    vss {1f*cap_scale*wire_scale}
 cw_w2      w2      vss {1f*cap_scale*wire_scale}
 cw_w1      w1      vss {1f*cap_scale*wire_scale}
 cw_w0      w0      vss {1f*cap_scale*wire_scale}
+cw_trim7   trim7   vss {1f*cap_scale*wire_scale}
+cw_trim6   trim6   vss {1f*cap_scale*wire_scale}
 cw_trim5   trim5   vss {1f*cap_scale*wire_scale}
 cw_trim4   trim4   vss {1f*cap_scale*wire_scale}
 cw_trim3   trim3   vss {1f*cap_scale*wire_scale}

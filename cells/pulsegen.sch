@@ -10,33 +10,36 @@ ramp (ctr), the falling edge the skew ramp (skw), whose capacitance equals ctr's
 its input x and x's slow complement y). The windows merge (smp_n = NAND of both, the edges are 2 ns apart) into one smp buffer and one
 lead ramp (trim caps), w ramp and pulse stage, so smp-to-pulse is the same circuit at both edges and the skew loop, which aligns the smp
 edges, corrects everything before the merge. The pulse stage is gated by g = en and (rise or dual): the falling edge's pulse needs dual.
-Window r's close is rclk. All ramps rest at 0 V when rclk changes the codes (skw in ref's high half, lead between windows).} -600 -520 0 0 0.25 0.25 {}
+Window r's close is rclk, and the codes change just after it: skw rests at 0 V then (ref's high half); lead is still emptying, so a trim
+cap switched off keeps some charge, which shortens the next leads by under 0.2 ps at ss. lead rests at 0 V before each window opens.} -600 -520 0 0 0.25 0.25 {}
 C {ipin.sym} -600 -300 0 0 {name=p1 lab=ref}
 C {ipin.sym} -600 -280 0 0 {name=p2 lab=w2}
 C {ipin.sym} -600 -260 0 0 {name=p3 lab=w1}
 C {ipin.sym} -600 -240 0 0 {name=p4 lab=w0}
-C {ipin.sym} -600 -220 0 0 {name=p5 lab=trim5}
-C {ipin.sym} -600 -200 0 0 {name=p6 lab=trim4}
-C {ipin.sym} -600 -180 0 0 {name=p7 lab=trim3}
-C {ipin.sym} -600 -160 0 0 {name=p8 lab=trim2}
-C {ipin.sym} -600 -140 0 0 {name=p9 lab=trim1}
-C {ipin.sym} -600 -120 0 0 {name=p10 lab=trim0}
-C {ipin.sym} -600 -100 0 0 {name=p11 lab=skew7}
-C {ipin.sym} -600 -80 0 0 {name=p12 lab=skew6}
-C {ipin.sym} -600 -60 0 0 {name=p13 lab=skew5}
-C {ipin.sym} -600 -40 0 0 {name=p14 lab=skew4}
-C {ipin.sym} -600 -20 0 0 {name=p15 lab=skew3}
-C {ipin.sym} -600 0 0 0 {name=p16 lab=skew2}
-C {ipin.sym} -600 20 0 0 {name=p17 lab=skew1}
-C {ipin.sym} -600 40 0 0 {name=p18 lab=skew0}
-C {ipin.sym} -600 60 0 0 {name=p19 lab=dual}
-C {ipin.sym} -600 80 0 0 {name=p20 lab=en}
-C {opin.sym} -600 100 0 0 {name=p21 lab=pulse}
-C {opin.sym} -600 120 0 0 {name=p22 lab=smp}
-C {opin.sym} -600 140 0 0 {name=p23 lab=rise}
-C {opin.sym} -600 160 0 0 {name=p24 lab=rclk}
-C {iopin.sym} -600 180 0 0 {name=p25 lab=vdd}
-C {iopin.sym} -600 200 0 0 {name=p26 lab=vss}
+C {ipin.sym} -600 -220 0 0 {name=p5 lab=trim7}
+C {ipin.sym} -600 -200 0 0 {name=p6 lab=trim6}
+C {ipin.sym} -600 -180 0 0 {name=p7 lab=trim5}
+C {ipin.sym} -600 -160 0 0 {name=p8 lab=trim4}
+C {ipin.sym} -600 -140 0 0 {name=p9 lab=trim3}
+C {ipin.sym} -600 -120 0 0 {name=p10 lab=trim2}
+C {ipin.sym} -600 -100 0 0 {name=p11 lab=trim1}
+C {ipin.sym} -600 -80 0 0 {name=p12 lab=trim0}
+C {ipin.sym} -600 -60 0 0 {name=p13 lab=skew7}
+C {ipin.sym} -600 -40 0 0 {name=p14 lab=skew6}
+C {ipin.sym} -600 -20 0 0 {name=p15 lab=skew5}
+C {ipin.sym} -600 0 0 0 {name=p16 lab=skew4}
+C {ipin.sym} -600 20 0 0 {name=p17 lab=skew3}
+C {ipin.sym} -600 40 0 0 {name=p18 lab=skew2}
+C {ipin.sym} -600 60 0 0 {name=p19 lab=skew1}
+C {ipin.sym} -600 80 0 0 {name=p20 lab=skew0}
+C {ipin.sym} -600 100 0 0 {name=p21 lab=dual}
+C {ipin.sym} -600 120 0 0 {name=p22 lab=en}
+C {opin.sym} -600 140 0 0 {name=p23 lab=pulse}
+C {opin.sym} -600 160 0 0 {name=p24 lab=smp}
+C {opin.sym} -600 180 0 0 {name=p25 lab=rise}
+C {opin.sym} -600 200 0 0 {name=p26 lab=rclk}
+C {iopin.sym} -600 220 0 0 {name=p27 lab=vdd}
+C {iopin.sym} -600 240 0 0 {name=p28 lab=vss}
 T {REFERENCE AND RISE} -320 -345 0 0 0.3 0.3 {}
 C {asap7_pfet.sym} -300 -270 0 0 {name=N1 model=pmos_lvt l=20n nfin=6}
 T {6 fins: drives the ctr ramp's 18 fins and rise's 8} -240 -310 0 0 0.15 0.15 {}
@@ -234,53 +237,65 @@ C {lab_pin.sym} -320 780 0 0 {name=lN36g lab=yr}
 C {lab_pin.sym} -280 810 0 1 {name=lN36s lab=vss}
 C {lab_pin.sym} -280 780 0 1 {name=lN36b lab=vss}
 C {asap7_pfet.sym} 120 780 0 0 {name=N37 model=pmos_lvt l=20n nfin=8}
-T {8 fins: its current into lead sets the trim step, one unit (0.46 fF) per step; one ramp serves both edges} 180 740 0 0 0.15 0.15 {}
+T {8 fins: its current into lead sets the trim step, one unit (0.34 fF) per step; one ramp serves both edges} 180 740 0 0 0.15 0.15 {}
 C {lab_pin.sym} 140 750 0 1 {name=lN37d lab=leadr}
 C {lab_pin.sym} 100 780 0 0 {name=lN37g lab=sm_b}
 C {lab_pin.sym} 140 810 0 1 {name=lN37s lab=vdd}
 C {lab_pin.sym} 140 780 0 1 {name=lN37b lab=vdd}
-C {asap7_nfet.sym} 540 780 0 0 {name=N38 model=nmos_lvt l=20n nfin=4}
-T {4 fins: empties lead (up to 30 fF) within 0.4 ns, so a trim cap switched at rclk leaves no residue for the falling edge's window} 600 740 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 540 780 0 0 {name=N38 model=nmos_lvt l=20n nfin=10}
+T {10 fins: empties lead (over 100 fF at code 255) to under a mV in 0.65 ns at ss, well before the falling edge's window, so a trim cap switched at rclk leaves no residue there; more fins slow sm_b and lengthen the lead at code 0} 600 740 0 0 0.15 0.15 {}
 C {lab_pin.sym} 560 750 0 1 {name=lN38d lab=leadr}
 C {lab_pin.sym} 520 780 0 0 {name=lN38g lab=sm_b}
 C {lab_pin.sym} 560 810 0 1 {name=lN38s lab=vss}
 C {lab_pin.sym} 560 780 0 1 {name=lN38b lab=vss}
-C {asap7_nfet.sym} 960 780 0 0 {name=N39 model=nmos_slvt l=20n nfin=2}
-T {2 fins per unit in every bit: equal switch RC} 1020 740 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 960 780 0 0 {name=N39 model=nmos_slvt l=20n nfin=1}
+T {1 fin per unit in every bit: equal switch RC; one fin, not two, so the off switches' drains (255 fins) lengthen the lead at code 0 less} 1020 740 0 0 0.15 0.15 {}
 C {lab_pin.sym} 980 750 0 1 {name=lN39d lab=leadr}
 C {lab_pin.sym} 940 780 0 0 {name=lN39g lab=trim0}
 C {lab_pin.sym} 980 810 0 1 {name=lN39s lab=tcr0}
 C {lab_pin.sym} 980 780 0 1 {name=lN39b lab=vss}
-C {asap7_nfet.sym} 1380 780 0 0 {name=N40 model=nmos_slvt l=20n nfin=4}
-T {4 fins for 2 units} 1440 740 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1380 780 0 0 {name=N40 model=nmos_slvt l=20n nfin=2}
+T {2 fins for 2 units} 1440 740 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1400 750 0 1 {name=lN40d lab=leadr}
 C {lab_pin.sym} 1360 780 0 0 {name=lN40g lab=trim1}
 C {lab_pin.sym} 1400 810 0 1 {name=lN40s lab=tcr1}
 C {lab_pin.sym} 1400 780 0 1 {name=lN40b lab=vss}
-C {asap7_nfet.sym} -300 930 0 0 {name=N41 model=nmos_slvt l=20n nfin=8}
-T {8 fins for 4 units} -240 890 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} -300 930 0 0 {name=N41 model=nmos_slvt l=20n nfin=4}
+T {4 fins for 4 units} -240 890 0 0 0.15 0.15 {}
 C {lab_pin.sym} -280 900 0 1 {name=lN41d lab=leadr}
 C {lab_pin.sym} -320 930 0 0 {name=lN41g lab=trim2}
 C {lab_pin.sym} -280 960 0 1 {name=lN41s lab=tcr2}
 C {lab_pin.sym} -280 930 0 1 {name=lN41b lab=vss}
-C {asap7_nfet.sym} 120 930 0 0 {name=N42 model=nmos_slvt l=20n nfin=16}
-T {16 fins for 8 units} 180 890 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 120 930 0 0 {name=N42 model=nmos_slvt l=20n nfin=8}
+T {8 fins for 8 units} 180 890 0 0 0.15 0.15 {}
 C {lab_pin.sym} 140 900 0 1 {name=lN42d lab=leadr}
 C {lab_pin.sym} 100 930 0 0 {name=lN42g lab=trim3}
 C {lab_pin.sym} 140 960 0 1 {name=lN42s lab=tcr3}
 C {lab_pin.sym} 140 930 0 1 {name=lN42b lab=vss}
-C {asap7_nfet.sym} 540 930 0 0 {name=N43 model=nmos_slvt l=20n nfin=32}
-T {32 fins for 16 units} 600 890 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 540 930 0 0 {name=N43 model=nmos_slvt l=20n nfin=16}
+T {16 fins for 16 units} 600 890 0 0 0.15 0.15 {}
 C {lab_pin.sym} 560 900 0 1 {name=lN43d lab=leadr}
 C {lab_pin.sym} 520 930 0 0 {name=lN43g lab=trim4}
 C {lab_pin.sym} 560 960 0 1 {name=lN43s lab=tcr4}
 C {lab_pin.sym} 560 930 0 1 {name=lN43b lab=vss}
-C {asap7_nfet.sym} 960 930 0 0 {name=N44 model=nmos_slvt l=20n nfin=64}
-T {64 fins for 32 units} 1020 890 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 960 930 0 0 {name=N44 model=nmos_slvt l=20n nfin=32}
+T {32 fins for 32 units} 1020 890 0 0 0.15 0.15 {}
 C {lab_pin.sym} 980 900 0 1 {name=lN44d lab=leadr}
 C {lab_pin.sym} 940 930 0 0 {name=lN44g lab=trim5}
 C {lab_pin.sym} 980 960 0 1 {name=lN44s lab=tcr5}
 C {lab_pin.sym} 980 930 0 1 {name=lN44b lab=vss}
+C {asap7_nfet.sym} 1800 780 0 0 {name=N64 model=nmos_slvt l=20n nfin=64}
+T {64 fins for 64 units} 1860 740 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1820 750 0 1 {name=lN64d lab=leadr}
+C {lab_pin.sym} 1780 780 0 0 {name=lN64g lab=trim6}
+C {lab_pin.sym} 1820 810 0 1 {name=lN64s lab=tcr6}
+C {lab_pin.sym} 1820 780 0 1 {name=lN64b lab=vss}
+C {asap7_nfet.sym} 2220 780 0 0 {name=N65 model=nmos_slvt l=20n nfin=128}
+T {128 fins for 128 units} 2280 740 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2240 750 0 1 {name=lN65d lab=leadr}
+C {lab_pin.sym} 2200 780 0 0 {name=lN65g lab=trim7}
+C {lab_pin.sym} 2240 810 0 1 {name=lN65s lab=tcr7}
+C {lab_pin.sym} 2240 780 0 1 {name=lN65b lab=vss}
 C {asap7_pfet.sym} 1380 930 0 0 {name=N45 model=pmos_lvt l=20n nfin=6}
 T {6 fins: squares lead; wider than its load needs, for a small threshold spread over the ramp's slope} 1440 890 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1400 900 0 1 {name=lN45d lab=leadr_b}
@@ -494,13 +509,13 @@ C {lab_pin.sym} 100 2880 0 0 {name=lN116g lab=pr_b}
 C {lab_pin.sym} 140 2910 0 1 {name=lN116s lab=vss}
 C {lab_pin.sym} 140 2880 0 1 {name=lN116b lab=vss}
 C {asap7_pfet.sym} 960 2880 0 0 {name=N140 model=pmos_lvt l=20n nfin=4}
-T {4 fins: the merged window sm_b drives its lead ramp's 12 fins} 1020 2840 0 0 0.15 0.15 {}
+T {4 fins: lifts sm_b as the merged window closes, turning on N38 (not timed)} 1020 2840 0 0 0.15 0.15 {}
 C {lab_pin.sym} 980 2850 0 1 {name=lN140d lab=sm_b}
 C {lab_pin.sym} 940 2880 0 0 {name=lN140g lab=smp_n}
 C {lab_pin.sym} 980 2910 0 1 {name=lN140s lab=vdd}
 C {lab_pin.sym} 980 2880 0 1 {name=lN140b lab=vdd}
-C {asap7_nfet.sym} 1380 2880 0 0 {name=N141 model=nmos_lvt l=20n nfin=4}
-T {4 fins, as N140: starts its lead ramp at either edge} 1440 2840 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1380 2880 0 0 {name=N141 model=nmos_lvt l=20n nfin=16}
+T {16 fins: drops sm_b (N37 and N38, 18 fins) fast as either window opens, so the ramp starts soon after smp (about 5 ps off the lead at code 0 against 4 fins, tt)} 1440 2840 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1400 2850 0 1 {name=lN141d lab=sm_b}
 C {lab_pin.sym} 1360 2880 0 0 {name=lN141g lab=smp_n}
 C {lab_pin.sym} 1400 2910 0 1 {name=lN141s lab=vss}
@@ -634,30 +649,38 @@ C {capa.sym} -300 3630 0 0 {name=C11 m=1 value="\{(30f+0.15f*wire_scale)*cap_sca
 T {as C10, copy f} -270 3590 0 0 0.15 0.15 {}
 C {lab_pin.sym} -300 3600 0 1 {name=lC11a lab=yf}
 C {lab_pin.sym} -300 3660 0 1 {name=lC11b lab=vss}
-C {capa.sym} 120 3630 0 0 {name=C12 m=1 value="\{(0.31f+0.15f*wire_scale)*cap_scale\}" footprint=1206 device="ideal capacitor"}
-T {trim unit 0.46 fF (wire included): about 0.8 ps at tt, under 1.5 ps at ss} 150 3590 0 0 0.15 0.15 {}
+C {capa.sym} 120 3630 0 0 {name=C12 m=1 value="\{(0.19f+0.15f*wire_scale)*cap_scale\}" footprint=1206 device="ideal capacitor"}
+T {trim unit 0.34 fF (wire included): about 0.5 ps at tt, 0.32 ps at ff (255 units, over 75 ps) and 0.8 ps at ss} 150 3590 0 0 0.15 0.15 {}
 C {lab_pin.sym} 120 3600 0 1 {name=lC12a lab=tcr0}
 C {lab_pin.sym} 120 3660 0 1 {name=lC12b lab=vss}
-C {capa.sym} 540 3630 0 0 {name=C13 m=1 value="\{(0.77f+0.15f*wire_scale)*cap_scale\}" footprint=1206 device="ideal capacitor"}
+C {capa.sym} 540 3630 0 0 {name=C13 m=1 value="\{(0.53f+0.15f*wire_scale)*cap_scale\}" footprint=1206 device="ideal capacitor"}
 T {2 trim units} 570 3590 0 0 0.15 0.15 {}
 C {lab_pin.sym} 540 3600 0 1 {name=lC13a lab=tcr1}
 C {lab_pin.sym} 540 3660 0 1 {name=lC13b lab=vss}
-C {capa.sym} 960 3630 0 0 {name=C14 m=1 value="\{(1.69f+0.15f*wire_scale)*cap_scale\}" footprint=1206 device="ideal capacitor"}
+C {capa.sym} 960 3630 0 0 {name=C14 m=1 value="\{(1.21f+0.15f*wire_scale)*cap_scale\}" footprint=1206 device="ideal capacitor"}
 T {4 trim units} 990 3590 0 0 0.15 0.15 {}
 C {lab_pin.sym} 960 3600 0 1 {name=lC14a lab=tcr2}
 C {lab_pin.sym} 960 3660 0 1 {name=lC14b lab=vss}
-C {capa.sym} 1380 3630 0 0 {name=C15 m=1 value="\{(3.53f+0.15f*wire_scale)*cap_scale\}" footprint=1206 device="ideal capacitor"}
+C {capa.sym} 1380 3630 0 0 {name=C15 m=1 value="\{(2.57f+0.15f*wire_scale)*cap_scale\}" footprint=1206 device="ideal capacitor"}
 T {8 trim units} 1410 3590 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1380 3600 0 1 {name=lC15a lab=tcr3}
 C {lab_pin.sym} 1380 3660 0 1 {name=lC15b lab=vss}
-C {capa.sym} -300 3780 0 0 {name=C16 m=1 value="\{(7.21f+0.15f*wire_scale)*cap_scale\}" footprint=1206 device="ideal capacitor"}
+C {capa.sym} -300 3780 0 0 {name=C16 m=1 value="\{(5.29f+0.15f*wire_scale)*cap_scale\}" footprint=1206 device="ideal capacitor"}
 T {16 trim units} -270 3740 0 0 0.15 0.15 {}
 C {lab_pin.sym} -300 3750 0 1 {name=lC16a lab=tcr4}
 C {lab_pin.sym} -300 3810 0 1 {name=lC16b lab=vss}
-C {capa.sym} 120 3780 0 0 {name=C17 m=1 value="\{(14.57f+0.15f*wire_scale)*cap_scale\}" footprint=1206 device="ideal capacitor"}
+C {capa.sym} 120 3780 0 0 {name=C17 m=1 value="\{(10.73f+0.15f*wire_scale)*cap_scale\}" footprint=1206 device="ideal capacitor"}
 T {32 trim units} 150 3740 0 0 0.15 0.15 {}
 C {lab_pin.sym} 120 3750 0 1 {name=lC17a lab=tcr5}
 C {lab_pin.sym} 120 3810 0 1 {name=lC17b lab=vss}
+C {capa.sym} 540 3780 0 0 {name=C18 m=1 value="\{(21.61f+0.15f*wire_scale)*cap_scale\}" footprint=1206 device="ideal capacitor"}
+T {64 trim units} 570 3740 0 0 0.15 0.15 {}
+C {lab_pin.sym} 540 3750 0 1 {name=lC18a lab=tcr6}
+C {lab_pin.sym} 540 3810 0 1 {name=lC18b lab=vss}
+C {capa.sym} 960 3780 0 0 {name=C19 m=1 value="\{(43.37f+0.15f*wire_scale)*cap_scale\}" footprint=1206 device="ideal capacitor"}
+T {128 trim units} 990 3740 0 0 0.15 0.15 {}
+C {lab_pin.sym} 960 3750 0 1 {name=lC19a lab=tcr7}
+C {lab_pin.sym} 960 3810 0 1 {name=lC19b lab=vss}
 C {capa.sym} 960 3930 0 0 {name=C24 m=1 value="\{(2.39f+0.15f*wire_scale)*cap_scale\}" footprint=1206 device="ideal capacitor"}
 T {w step: 2.54 fF with wire, 10 ps at tt} 990 3890 0 0 0.15 0.15 {}
 C {lab_pin.sym} 960 3900 0 1 {name=lC24a lab=wcr0}

@@ -9,12 +9,12 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 420 80 420 {}
-L 4 -80 -20 -80 420 {}
-L 4 80 -20 80 420 {}
+L 4 -80 460 80 460 {}
+L 4 -80 -20 -80 460 {}
+L 4 80 -20 80 460 {}
 T {@symname} -60 -45 0 0 0.3 0.3 {}
-T {@name} -60 425 0 0 0.2 0.2 {}
-T {injection pulse at both edges, detector clock and level, register clock} -60 440 0 0 0.1 0.1 {}
+T {@name} -60 465 0 0 0.2 0.2 {}
+T {injection pulse at both edges, detector clock and level, register clock} -60 480 0 0 0.1 0.1 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=ref dir=in}
 L 4 -100 0 -80 0 {}
 T {ref} -75 -6 0 0 0.15 0.15 {}
@@ -27,54 +27,60 @@ T {w1} -75 34 0 0 0.15 0.15 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=w0 dir=in}
 L 4 -100 60 -80 60 {}
 T {w0} -75 54 0 0 0.15 0.15 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=trim5 dir=in}
+B 5 -102.5 77.5 -97.5 82.5 {name=trim7 dir=in}
 L 4 -100 80 -80 80 {}
-T {trim5} -75 74 0 0 0.15 0.15 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=trim4 dir=in}
+T {trim7} -75 74 0 0 0.15 0.15 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=trim6 dir=in}
 L 4 -100 100 -80 100 {}
-T {trim4} -75 94 0 0 0.15 0.15 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=trim3 dir=in}
+T {trim6} -75 94 0 0 0.15 0.15 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=trim5 dir=in}
 L 4 -100 120 -80 120 {}
-T {trim3} -75 114 0 0 0.15 0.15 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=trim2 dir=in}
+T {trim5} -75 114 0 0 0.15 0.15 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=trim4 dir=in}
 L 4 -100 140 -80 140 {}
-T {trim2} -75 134 0 0 0.15 0.15 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=trim1 dir=in}
+T {trim4} -75 134 0 0 0.15 0.15 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=trim3 dir=in}
 L 4 -100 160 -80 160 {}
-T {trim1} -75 154 0 0 0.15 0.15 {}
-B 5 -102.5 177.5 -97.5 182.5 {name=trim0 dir=in}
+T {trim3} -75 154 0 0 0.15 0.15 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=trim2 dir=in}
 L 4 -100 180 -80 180 {}
-T {trim0} -75 174 0 0 0.15 0.15 {}
-B 5 -102.5 197.5 -97.5 202.5 {name=skew7 dir=in}
+T {trim2} -75 174 0 0 0.15 0.15 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=trim1 dir=in}
 L 4 -100 200 -80 200 {}
-T {skew7} -75 194 0 0 0.15 0.15 {}
-B 5 -102.5 217.5 -97.5 222.5 {name=skew6 dir=in}
+T {trim1} -75 194 0 0 0.15 0.15 {}
+B 5 -102.5 217.5 -97.5 222.5 {name=trim0 dir=in}
 L 4 -100 220 -80 220 {}
-T {skew6} -75 214 0 0 0.15 0.15 {}
-B 5 -102.5 237.5 -97.5 242.5 {name=skew5 dir=in}
+T {trim0} -75 214 0 0 0.15 0.15 {}
+B 5 -102.5 237.5 -97.5 242.5 {name=skew7 dir=in}
 L 4 -100 240 -80 240 {}
-T {skew5} -75 234 0 0 0.15 0.15 {}
-B 5 -102.5 257.5 -97.5 262.5 {name=skew4 dir=in}
+T {skew7} -75 234 0 0 0.15 0.15 {}
+B 5 -102.5 257.5 -97.5 262.5 {name=skew6 dir=in}
 L 4 -100 260 -80 260 {}
-T {skew4} -75 254 0 0 0.15 0.15 {}
-B 5 -102.5 277.5 -97.5 282.5 {name=skew3 dir=in}
+T {skew6} -75 254 0 0 0.15 0.15 {}
+B 5 -102.5 277.5 -97.5 282.5 {name=skew5 dir=in}
 L 4 -100 280 -80 280 {}
-T {skew3} -75 274 0 0 0.15 0.15 {}
-B 5 -102.5 297.5 -97.5 302.5 {name=skew2 dir=in}
+T {skew5} -75 274 0 0 0.15 0.15 {}
+B 5 -102.5 297.5 -97.5 302.5 {name=skew4 dir=in}
 L 4 -100 300 -80 300 {}
-T {skew2} -75 294 0 0 0.15 0.15 {}
-B 5 -102.5 317.5 -97.5 322.5 {name=skew1 dir=in}
+T {skew4} -75 294 0 0 0.15 0.15 {}
+B 5 -102.5 317.5 -97.5 322.5 {name=skew3 dir=in}
 L 4 -100 320 -80 320 {}
-T {skew1} -75 314 0 0 0.15 0.15 {}
-B 5 -102.5 337.5 -97.5 342.5 {name=skew0 dir=in}
+T {skew3} -75 314 0 0 0.15 0.15 {}
+B 5 -102.5 337.5 -97.5 342.5 {name=skew2 dir=in}
 L 4 -100 340 -80 340 {}
-T {skew0} -75 334 0 0 0.15 0.15 {}
-B 5 -102.5 357.5 -97.5 362.5 {name=dual dir=in}
+T {skew2} -75 334 0 0 0.15 0.15 {}
+B 5 -102.5 357.5 -97.5 362.5 {name=skew1 dir=in}
 L 4 -100 360 -80 360 {}
-T {dual} -75 354 0 0 0.15 0.15 {}
-B 5 -102.5 377.5 -97.5 382.5 {name=en dir=in}
+T {skew1} -75 354 0 0 0.15 0.15 {}
+B 5 -102.5 377.5 -97.5 382.5 {name=skew0 dir=in}
 L 4 -100 380 -80 380 {}
-T {en} -75 374 0 0 0.15 0.15 {}
+T {skew0} -75 374 0 0 0.15 0.15 {}
+B 5 -102.5 397.5 -97.5 402.5 {name=dual dir=in}
+L 4 -100 400 -80 400 {}
+T {dual} -75 394 0 0 0.15 0.15 {}
+B 5 -102.5 417.5 -97.5 422.5 {name=en dir=in}
+L 4 -100 420 -80 420 {}
+T {en} -75 414 0 0 0.15 0.15 {}
 B 5 97.5 -2.5 102.5 2.5 {name=pulse dir=out}
 L 4 80 0 100 0 {}
 T {pulse} 75 -6 0 1 0.15 0.15 {}

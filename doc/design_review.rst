@@ -5,7 +5,8 @@ The plan was reviewed before any circuit existed, then read again against the sp
 (P1 to P5), after the first transistor benches (R10 to R15), and once the dual-edge pulse
 generator, the two-output detector and the skew loop were built (D1 to D7, each shown by a
 short run of one block at one corner), after the benches ran at ss and ff (D8 to D11), and
-when the loop bench became the two runs (D12, D13).
+when the loop bench became the two runs (D12, D13), and when the detector took a tap per ratio
+(D14).
 Each line below is a case that
 held against the plan. The status says only what has been run in this project: "built" means
 the part exists and the named test or run shows it, "open" means that test or run does not
@@ -100,8 +101,9 @@ exist yet, and the open part is listed in signoff/pending.
      - smp first, the pulse a matched delay later, one shared chain for both edges.
      - Pulse timing bench, smp before each pulse at every code (built); the loop bench's ten
        transistor cycles (whole deck), injection on, ring 0.3 % fast and slow, both edges,
-       ratio 16 (rows detector_sign, detector_trim_reach, cycles_count); other ratios not run
-       (D7).
+       ratio 16 (rows detector_sign, detector_trim_reach, cycles_count); at ratio 8 the loop
+       bench's neutral probe places the null of tap 1 (D7) and the settling run settles on it;
+       the transistor sign runs at other ratios are not run.
      - built at ratio 16
    * - P2
      - A re-search after loss of lock stores a hot base code and the drift is applied twice.
@@ -223,17 +225,20 @@ exist yet, and the open part is listed in signoff/pending.
    * - D7
      - At the injection's neutral point the tap one stage before the injected one (p3) crosses
        inside the pulse (17 ps after its start at tt, 54 ps at ss), later than any trim code can
-       put smp; the transistor sign test read late for a ring 0.3 % fast.
+       put smp; with the main latch moved to p1 the null needs 3T/8 less about 23 ps of lead,
+       71 ps at ratio 16 but 164 ps at ratio 8, beyond the six-bit trim (about 40 to 96 ps at
+       tt, a 32 ps span at ff): no hop into 8 to 12 settled.
      - high
-     - Main latch on p1/n1, whose earlier crossing comes about 46 ps before the pulse at ratio
-       16; at ratio 8 that crossing is 140 ps early, so a tap chosen per ratio (p3 below about
-       ratio 11) is still needed.
-     - Loop bench alignment deck (p1); sign bench at ratio 16, three corners (built); the
-       model on tt block data: with the trim at code 63 the null lies 78 ps (ratio 8) to 9 ps
-       (ratio 12) before the neutral point, so no hop into 8 to 12 settles. Taps are T/8
-       apart (62.5 ps at ratio 8), so a tap per ratio also needs a trim span of at least
-       62.5 ps at every corner (31.5 ps at ff now). Not built.
-     - open
+     - A second bbpd on the even pairs (p0/n0, quadrature p2/n2) in place of the dummy
+       detector gates, and a two-bit tap per ratio in the logic that picks one of the four
+       crossings T/8 apart (each detector, inverted or not); an eight-bit trim whose span is
+       more than T/8 at ratio 8 at every corner (82.6 ps at ff); the trim search steps the
+       tap when it ends at a range's end.
+     - Pulse bench (span 129.7, 208.7, 82.6 ps at tt, ss, ff; largest step 0.92 ps at ss);
+       cocotb trim_search_tap_step, trim_search_stable_null, trim_search_no_null_halts;
+       model hop row on the tt block data, 6 cycles (blocks bench); loop bench at tt: tap 2 at
+       ratio 16, tap 1 at ratio 8, rows settled_r16 and settled_r8 at 0.
+     - built
    * - D8
      - At one width code the pulse is 40 ps at ff and 92 ps at ss; at ss the wide pulse
        nearly resets the ring's phase, its centre comes late, and the loop bench's alignment
@@ -291,5 +296,19 @@ exist yet, and the open part is listed in signoff/pending.
        two codes (with no noise in the settling run the bang-bang dither is a limit cycle of a
        code, each side held for up to 50 cycles, so the latches' shares over 32 cycles can
        sit on one side). The mend is D7's.
-     - Settling runs: span 0 to 1 at ratio 16 at tt, ss and ff; 6 to 14 codes at ratio 8.
+     - Settling runs: span 0 at ratio 16 and at ratio 8 at tt with D7's tap and trim.
+     - built
+   * - D14
+     - The tracking bandwidth the model prints depends on where the half reference period falls
+       inside a skew code: a skew code (0.64 ps at tt) is about 5.5 times the detector's sigma
+       (0.117 ps), so the falling decisions can sit one-sided; rising and falling votes then
+       cancel (the drift holds on a tie) and a small drift step stays inside that dead band. On
+       the tt table the RTL's search wrote (skew 192 at 49 % reference duty, the right code
+       there), the bandwidth row reads 0.059 MHz against the fit's own estimate of 1.17 MHz;
+       at 50 % duty and skew 128 the same loop gives 1.49 MHz.
+     - medium
+     - Not mended: a skew step below the detector's sigma, or a skew loop that dithers, would
+       close the dead band; the row meets its limit (at most 1 MHz) either way.
+     - Model step responses at 49 % and 50 % duty, skew 128 to 194 (runs of the model on the
+       blocks bench's tt data, outside the configuration).
      - open

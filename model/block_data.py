@@ -10,7 +10,7 @@ RATIOS = (8, 12, 16)
 BANK_CODES = 128
 FINE_BITS = 10
 FINE_FULL = 1023
-TRIM_CODES = 64
+TRIM_CODES = 256
 SKEW_CODES = 256
 
 
@@ -154,14 +154,23 @@ def periodic_linear(theta_samples, beta_samples, theta):
 
 @dataclass
 class Detector:
-    null_ps: dict                   # ratio -> null per trim code
+    null_ps: dict                   # ratio -> null per trim code, tap 2 (p1)
     sigma_ps: float
+    f_ref_hz: float
 
-    def null(self, trim, ratio):
-        """Pulse centre after the rising crossing of p0 - n0 at which the decision is balanced, seconds."""
+    def null(self, trim, ratio, tap=2):
+        """Pulse centre after the rising crossing of p0 - n0 at which tap `tap` is balanced, seconds. The
+        stored null is tap 2's (p1 crossing at smp); tap t samples the crossing (2 - t) stages later
+        (T_out / 8 each), so its null comes that much later for the same trim."""
         ratios = sorted(self.null_ps)
-        values = [self.null_ps[r][int(trim)] for r in ratios]
-        return float(np.interp(ratio, ratios, values)) * 1e-12
+        x = float(np.clip(ratio, ratios[0], ratios[-1]))
+        upper = next(r for r in ratios if r >= x)
+        lower = max(r for r in ratios if r <= x)
+        weight = 0.0 if upper == lower else (x - lower) / (upper - lower)
+        trim = np.asarray(trim, dtype=int)
+        null = ((1 - weight) * self.null_ps[lower][trim] + weight * self.null_ps[upper][trim]) * 1e-12
+        null = null + (2 - tap) / (8 * ratio * self.f_ref_hz)
+        return float(null) if null.ndim == 0 else null
 
 
 @dataclass
@@ -251,7 +260,7 @@ def _injection(doc):
     return Injection(width, curves)
 
 
-def _detector(doc):
+def _detector(doc, f_ref):
     nulls = {}
     for ratio, (i, entry) in _by_ratio(_at(doc, "detector.null"), "detector.null").items():
         path = f"detector.null[{i}].null_ps"
@@ -260,7 +269,7 @@ def _detector(doc):
             raise BlockDataError(f"{path}: must rise with the trim code")
         nulls[ratio] = values
     sigma = _number(_at(doc, "detector.sigma_ps"), "detector.sigma_ps", 0, 50)
-    return Detector(nulls, sigma)
+    return Detector(nulls, sigma, f_ref)
 
 
 def _pulse(doc):
@@ -320,7 +329,7 @@ def parse(doc):
     if not isinstance(corner, str) or not corner:
         raise BlockDataError("corner: not a name")
     f_ref = _number(_at(doc, "f_ref_hz"), "f_ref_hz", 1e8, 1e9)
-    return BlockData(corner, f_ref, _ring(doc), _injection(doc), _detector(doc), _pulse(doc), _noise(doc))
+    return BlockData(corner, f_ref, _ring(doc), _injection(doc), _detector(doc, f_ref), _pulse(doc), _noise(doc))
 
 
 def load(path):

@@ -4,8 +4,8 @@ import time
 
 import numpy as np
 
-from .block_data import BANK_CODES, FINE_FULL, RATIOS
-from .loop import TWO_PI, Logic, Loop, Ring, RingStep, wrap_half
+from .block_data import BANK_CODES, FINE_FULL, TRIM_CODES
+from .loop import TWO_PI, Logic, Loop, Ring, RingStep, reset_tap, wrap_half
 
 HOP_RATIOS = tuple(range(8, 17))
 FREQ_LIMIT = 1e-3             # 0.1 %
@@ -29,15 +29,38 @@ def lock_theta(data, f_free, ratio, edges=1):
     return float(theta[i] - beta[i] * (theta[i + 1] - theta[i]) / (beta[i + 1] - beta[i]))
 
 
-def _trim_and_skew(data, entries, duty_pct):
-    """Trim whose null is nearest the single-edge lock point of each entry (the trim search, with tracking
-    held and the falling pulse off), and the skew code that puts the falling pulse half a period after the
-    rising one."""
+def tap_and_trim(data, ratio, f, theta):
+    """Tap and trim whose stable null is nearest theta for a ring at f: the reset tap first, with the trim
+    nearest its null; where that null lies beyond the codes (more than half a step from the nearest), the
+    next tap, T/8 lower if more lead is needed than code 255 gives, higher if less than code 0 gives, modulo
+    four as the decision repeats every T/2. Returns (tap, trim, reached); with no tap in reach, the nearest
+    of all."""
+    codes = np.arange(TRIM_CODES)
+    tap, best = reset_tap(ratio), None
+    for _ in range(4):
+        nulls = TWO_PI * f * data.detector.null(codes, ratio, tap)
+        error = wrap_half(nulls - theta)
+        trim = int(np.argmin(np.abs(error)))
+        steps = np.diff(nulls)
+        half_step = 0.5 * max(steps[max(trim - 1, 0)], steps[min(trim, len(steps) - 1)])
+        if abs(error[trim]) <= half_step * (1 + 1e-9):
+            return tap, trim, True
+        if best is None or abs(error[trim]) < best[2]:
+            best = (tap, trim, abs(error[trim]))
+        # every null early: more lead (a later tap crossing, one tap lower); every null late: less lead
+        first, last = error[0], error[-1]
+        more_lead = last < 0 and (first < 0 or -last < first)
+        tap = (tap - 1) % 4 if more_lead else (tap + 1) % 4
+    return best[0], best[1], False
+
+
+def _tap_trim_and_skew(data, entries, duty_pct):
+    """Tap and trim whose null is nearest the single-edge lock point of each entry (the trim search, with
+    tracking held and the falling pulse off), and the skew code that puts the falling pulse half a period
+    after the rising one."""
     for n, entry in entries.items():
         f = data.ring.frequency(entry["bank"], entry["fine"])
-        theta = lock_theta(data, f, n)
-        nulls = np.array([TWO_PI * f * data.detector.null(t, n) for t in range(64)])
-        entry["trim"] = int(np.argmin(np.abs(wrap_half(nulls - theta))))
+        entry["tap"], entry["trim"], _ = tap_and_trim(data, n, f, lock_theta(data, f, n))
     half = 0.5 / data.f_ref_hz - (duty_pct - data.pulse.duty_pct) / 100.0 / data.f_ref_hz
     return int(round(np.interp(half * 1e12, data.pulse.interval_ps, data.pulse.skew)))
 
@@ -45,7 +68,7 @@ def _trim_and_skew(data, entries, duty_pct):
 def search_table(data, duty_pct=50.0):
     """Codes a perfect band and trim search would store: for each ratio the bank code whose fine range holds
     N f_ref nearest its middle, the fine code nearest N f_ref, the local fine gain, both bank steps and the
-    trim whose null is nearest the single-edge lock point. Register units as the RTL's."""
+    tap and trim whose null is nearest the single-edge lock point. Register units as the RTL's."""
     ring = data.ring
     entries = {}
     for n in HOP_RATIOS:
@@ -72,7 +95,7 @@ def search_table(data, duty_pct=50.0):
             else:
                 steps[name] = 0
         entries[n] = {"bank": bank, "fine": int(fine), "gain": int(round(gain * 2 ** 28)), **steps}
-    skew = _trim_and_skew(data, entries, duty_pct)
+    skew = _tap_trim_and_skew(data, entries, duty_pct)
     return {"entries": entries, "skew": skew, "kgain": 2, "source": "model search on the block data (exact)"}
 
 
@@ -81,7 +104,7 @@ def count_search_table(data, window=256, band_window=4096, duty_pct=50.0, seed=1
     (a count holds f W / (N f_ref) plus the divider's random phase, truncated): bank bits from the top at
     fine 512, the nearer of the found code and the next, fine bits at that code, then band windows at the
     found fine code, fine 0, fine 1023 and both neighbouring bank codes for the fine code in quarter LSBs,
-    the gain and the steps. Trim and skew as in search_table."""
+    the gain and the steps. Tap, trim and skew as in search_table."""
     ring = data.ring
     rng = np.random.default_rng(seed)
     entries = {}
@@ -122,7 +145,7 @@ def count_search_table(data, window=256, band_window=4096, duty_pct=50.0, seed=1
         gain = per_lsb / band_window
         entries[n] = {"bank": bank, "fine": int(min(FINE_FULL, round(quarters / 4))),
                       "gain": int(min(65535, round(gain * 2 ** 28))), **steps}
-    skew = _trim_and_skew(data, entries, duty_pct)
+    skew = _tap_trim_and_skew(data, entries, duty_pct)
     return {"entries": entries, "skew": skew, "kgain": 2,
             "source": f"model count search (windows {window} and {band_window})"}
 
@@ -136,14 +159,14 @@ def check_table(table):
         entry = entries.get(str(n), entries.get(n))
         if not isinstance(entry, dict):
             raise ValueError(f"table: entry {n} missing")
-        for key, high in (("bank", 127), ("fine", 1023), ("gain", 65535), ("trim", 63), ("step_up", 4095),
-                          ("step_dn", 4095)):
+        for key, high in (("bank", 127), ("fine", 1023), ("gain", 65535), ("trim", TRIM_CODES - 1), ("tap", 3),
+                          ("step_up", 4095), ("step_dn", 4095)):
             value = entry.get(key)
             if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= high:
                 raise ValueError(f"table: entry {n}.{key} missing or outside 0..{high} ({value!r})")
         if entry["gain"] < 1024:
             raise ValueError(f"table: entry {n}.gain below 1024")
-        out[n] = {k: entry[k] for k in ("bank", "fine", "gain", "trim", "step_up", "step_dn")}
+        out[n] = {k: entry[k] for k in ("bank", "fine", "gain", "trim", "tap", "step_up", "step_dn")}
     skew = table.get("skew", 128)
     kgain = table.get("kgain", 2)
     if not isinstance(skew, int) or not 0 <= skew <= 255:
@@ -194,10 +217,11 @@ def hop(data, entries, skew, kgain, start, stop, drift=0.0, batch=32, seed=1, be
 
 
 def null_phase(data, entries, ratio):
-    """The phase at which the loop settles at a ratio: tracking centres the ring until the detector balances,
-    so theta sits at the detector's null for the entry's trim, at N f_ref."""
+    """The phase at which the loop settles at a ratio: tracking centres the ring until the tap's decision
+    balances, so theta sits at the null of the entry's tap and trim, at N f_ref."""
     f_out = ratio * data.f_ref_hz
-    return float(wrap_half(TWO_PI * f_out * data.detector.null(entries[ratio]["trim"], ratio)))
+    entry = entries[ratio]
+    return float(wrap_half(TWO_PI * f_out * data.detector.null(entry["trim"], ratio, entry["tap"])))
 
 
 def rising_span(data, ratio, theta0, points=4001):
@@ -214,7 +238,7 @@ def rising_span(data, ratio, theta0, points=4001):
 
 
 def null_check(data, entries, ratio, dual=True):
-    """Where the detector's null at the entry's trim sits against the injection's neutral point (the phase
+    """Where the null of the entry's tap and trim sits against the injection's neutral point (the phase
     that holds a ring at exactly N f_ref). Tracking moves the ring until theta reaches the null; the loop can
     settle there only if the null lies where beta rises, and the ring then runs off N f_ref by the detune that
     beta at the null holds."""
@@ -227,7 +251,7 @@ def null_check(data, entries, ratio, dual=True):
             "null_offset_ps": (null - neutral) / (TWO_PI * f_out) * 1e12,
             "reachable": bool(low < null < high),
             "detune_pct": 100 * edges * float(data.injection.beta(null, ratio)) / (TWO_PI * ratio),
-            "trim": entries[ratio]["trim"]}
+            "tap": entries[ratio]["tap"], "trim": entries[ratio]["trim"]}
 
 
 def hop_settle(data, table, drifts=(0.0, 0.015, -0.015, 0.04, -0.04), batch=32, seed=1, dual=True, duty_pct=50.0,

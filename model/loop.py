@@ -13,6 +13,18 @@ def wrap_half(x):
     return (np.asarray(x) + 0.5 * math.pi) % math.pi - 0.5 * math.pi
 
 
+def reset_tap(ratio):
+    """The logic's tap after reset: p2 (tap 1) at ratios 8 to 12, p1 (tap 2) at 13 to 16."""
+    return 1 if ratio <= 12 else 2
+
+
+def tap_decision(tap, odd, even):
+    """The decision of a tap: (tap[0] ? even : odd) XOR NOT tap[1], i.e. tap 0 NOT odd (p3 crossing at smp),
+    1 NOT even (p2), 2 odd (p1), 3 even (p0)."""
+    tap = np.asarray(tap)
+    return np.where(tap & 1, even, odd) ^ (tap >> 1 == 0)
+
+
 # ----------------------------------------------------------------------------------------------------------------
 # RING AND INJECTION
 
@@ -97,11 +109,16 @@ class Ring:
         return (1.0 - w) * self.null_s[lower, trim] + w * self.null_s[upper, trim]
 
     def decide(self, trim):
-        """Early (ring ahead of the detector's null): pi-periodic, as the quadrature latch resolves polarity."""
+        """Both detectors' decisions (odd, even), each with its own timing error. With tau the ring's lead over
+        tap 2's null: odd early for tau mod T/2 in [0, T/4), even early for (tau + T/8) mod T/2 in [0, T/4);
+        pi-periodic, as each XOR of two quadrature latches cannot tell the polarity."""
         f = self.f_now
-        error = TWO_PI * f * self.sigma_s * self.rng.standard_normal(self.batch)
-        offset = self.theta() + error - TWO_PI * f * self.null(trim, f / self.f_ref)
-        return (offset % math.pi) < 0.5 * math.pi
+        lead = self.theta() - TWO_PI * f * self.null(trim, f / self.f_ref)
+        odd_error = TWO_PI * f * self.sigma_s * self.rng.standard_normal(self.batch)
+        even_error = TWO_PI * f * self.sigma_s * self.rng.standard_normal(self.batch)
+        odd = ((lead + odd_error) % math.pi) < 0.5 * math.pi
+        even = ((lead + even_error + 0.25 * math.pi) % math.pi) < 0.5 * math.pi
+        return odd, even
 
     # ---- free run ----------------------------------------------------------------------------------------------
     def run(self, seconds):
@@ -115,14 +132,14 @@ class Ring:
 
     # ---- one reference cycle -----------------------------------------------------------------------------------
     def rising(self, trim, inj_en):
-        """Detector, then injection, at the rising pulse. Returns early_r."""
+        """Detectors, then injection, at the rising pulse. Returns (odd_r, even_r)."""
         early = self.decide(trim)
         self.inject(np.broadcast_to(np.asarray(inj_en, dtype=bool), (self.batch,)))
         return early
 
     def rest(self, bank, fine, inj_en, dual, trim, skew):
-        """From the rising pulse to the next: the codes change at rclk, the falling decision (always) and
-        injection (when dual), then free run. Returns early_f."""
+        """From the rising pulse to the next: the codes change at rclk, the falling decisions (always) and
+        injection (when dual), then free run. Returns (odd_f, even_f)."""
         interval = self.interval(skew)
         self.run(self.rclk_s)
         self.set_codes(bank, fine)
@@ -137,11 +154,11 @@ class RingStep:
     """One ring, injection and divider for the logic's cocotb bench: call once per reference cycle with the
     codes that the logic's output register takes at this cycle's rclk.
 
-    step() returns (early_r, early_f, edges): early_r is this cycle's rising decision (made before rclk, so
-    the logic reads it at this rclk), early_f this cycle's falling decision (read at the next rclk), and
-    edges the div_clk rising edges in this cycle, seconds after the rising pulse. A new N takes effect at
-    the next division boundary. The step works on plain floats for speed and draws the same random numbers
-    as Ring does, so both give the same run for a seed."""
+    step() returns (odd_r, odd_f, even_r, even_f, edges): the two detectors' decisions at this cycle's
+    rising pulse (made before rclk, so the logic reads them at this rclk) and at its falling pulse (read at
+    the next rclk), and edges the div_clk rising edges in this cycle, seconds after the rising pulse. A new
+    N takes effect at the next division boundary. The step works on plain floats for speed and draws the
+    same random numbers as Ring does, so both give the same run for a seed."""
 
     def __init__(self, data, seed=1, duty_pct=50.0, phase=None, bank=64, fine=512, ndiv=16):
         self.ring = Ring(data, batch=1, seed=seed, duty_pct=duty_pct, phase=phase)
@@ -204,12 +221,15 @@ class RingStep:
 
     def _decide(self, phase, f, trim):
         ring = self.ring
-        noise = ring.rng.standard_normal()
+        odd_noise = ring.rng.standard_normal()
+        even_noise = ring.rng.standard_normal()
         low, high, w = self._blend(self._null_grid, self._null_rows, f / ring.f_ref)
         null = (1.0 - w) * low[trim] + w * high[trim]
         theta = TWO_PI * ((phase + 0.5) % 1.0 - 0.5)
-        offset = theta + TWO_PI * f * ring.sigma_s * noise - TWO_PI * f * null
-        return (offset % math.pi) < 0.5 * math.pi
+        lead = theta - TWO_PI * f * null
+        odd = ((lead + TWO_PI * f * ring.sigma_s * odd_noise) % math.pi) < 0.5 * math.pi
+        even = ((lead + TWO_PI * f * ring.sigma_s * even_noise + 0.25 * math.pi) % math.pi) < 0.5 * math.pi
+        return odd, even
 
     def _inject(self, phase, f):
         theta = TWO_PI * ((phase + 0.5) % 1.0 - 0.5)
@@ -233,7 +253,7 @@ class RingStep:
 
     def step(self, bank, fine, ndiv, inj_en, dual, trim, skew, bias_en=True):
         if not bias_en:
-            return False, False, []
+            return False, False, False, False, []
         ring = self.ring
         trim = int(trim)
         phase = float(ring.phase[0])
@@ -243,7 +263,7 @@ class RingStep:
             interval = self._interval[skew] = float(ring.interval(skew))
         edges = []
 
-        early_r = self._decide(phase, f, trim)
+        odd_r, even_r = self._decide(phase, f, trim)
         if inj_en:
             phase = self._inject(phase, f)
         phase = self._run(phase, f, 0.0, ring.rclk_s, ndiv, edges)
@@ -252,14 +272,14 @@ class RingStep:
             ring.codes = (np.array([bank]), np.array([fine]))
         f = self._frequency(bank, fine)
         phase = self._run(phase, f, ring.rclk_s, interval - ring.rclk_s, ndiv, edges)
-        early_f = self._decide(phase, f, trim)
+        odd_f, even_f = self._decide(phase, f, trim)
         if inj_en and dual:
             phase = self._inject(phase, f)
         phase = self._run(phase, f, interval, ring.t_ref - interval, ndiv, edges)
 
         ring.phase[0] = phase
         ring.f_now[0] = f
-        return bool(early_r), bool(early_f), edges
+        return bool(odd_r), bool(odd_f), bool(even_r), bool(even_f), edges
 
 
 # ----------------------------------------------------------------------------------------------------------------
@@ -267,12 +287,13 @@ class RingStep:
 
 class Logic:
     """The logic in TRACK for a batch, clocked as the RTL: one call of step() is one rclk edge, and the codes it
-    returns are those the output register takes at that edge, from the state before it. Detector signs pass a
-    two-flop synchroniser; the drift accumulator moves on the synchronised signs; each entry's drift
-    conversion is a sequential division that the converter runs on the entry in use and, in turn, on the other
-    entries; the bank carry walks one code an edge with hysteresis; a hop blanks tracking and the windows for
-    eight edges and holds the skew through the first window after it. Register units as the RTL's: gain UQ0.28
-    fractional frequency per fine LSB, bank steps UQ10.2 fine LSBs."""
+    returns are those the output register takes at that edge, from the state before it. Each entry carries a
+    tap, which leaves the output register with the trim and picks one detector's decision, inverted or not;
+    the decisions pass a two-flop synchroniser; the drift accumulator moves on the synchronised signs; each
+    entry's drift conversion is a sequential division that the converter runs on the entry in use and, in
+    turn, on the other entries; the bank carry walks one code an edge with hysteresis; a hop blanks tracking
+    and the windows for eight edges and holds the skew through the first window after it. Register units as
+    the RTL's: gain UQ0.28 fractional frequency per fine LSB, bank steps UQ10.2 fine LSBs."""
 
     DRIFT_LSB = 2.0 ** -34          # +-12.5 % in 32 bits
     DRIFT_MAX = 2 ** 31 - 1
@@ -290,6 +311,7 @@ class Logic:
         self.tab_bank, self.tab_fine, self.tab_gain = column("bank"), column("fine"), column("gain")
         self.tab_up, self.tab_dn = column("step_up"), column("step_dn")
         self.tab_trim = column("trim") if all("trim" in e for e in self.entries.values()) else None
+        self.tab_tap = np.array([self.entries[n].get("tap", reset_tap(n)) for n in self.ratios], dtype=np.int64)
         self.batch = batch
         self.kgain = kgain
         self.dual = dual
@@ -323,8 +345,13 @@ class Logic:
 
     @property
     def trim(self):
-        """Trim that the output register holds since the last edge, which the detector uses."""
+        """Trim that the output register holds since the last edge, which the detectors use."""
         return self.held[3]
+
+    @property
+    def tap(self):
+        """Tap that the output register holds beside the trim."""
+        return self.held[4]
 
     @property
     def blank(self):
@@ -412,15 +439,20 @@ class Logic:
 
     def _output(self):
         self.bank, self.fine, self.sat_hi, self.sat_lo, self._walked = self._codes()
-        trim = self.tab_trim[self.index[self.ratio]] if self.tab_trim is not None else 0
-        self.out = (self.bank, self.fine, self.ratio, int(trim), self.skew.copy())
+        i = self.index[self.ratio]
+        trim = self.tab_trim[i] if self.tab_trim is not None else 0
+        self.out = (self.bank, self.fine, self.ratio, int(trim), int(self.tab_tap[i]), self.skew.copy())
 
     # ---- one rclk edge ---------------------------------------------------------------------------------------------
-    def step(self, early_r, early_f, ring_edges=None):
-        """Decisions present at this edge (early_f from the previous cycle's falling pulse). Returns the codes the
-        output register takes at this edge: bank, fine, ndiv, trim, skew."""
-        early_r = np.broadcast_to(np.asarray(early_r, dtype=bool), (self.batch,))
-        early_f = np.broadcast_to(np.asarray(early_f, dtype=bool), (self.batch,))
+    def step(self, odd_r, odd_f, even_r, even_f, ring_edges=None):
+        """Both detectors' decisions present at this edge (the falling ones from the previous cycle's falling
+        pulse). Returns the codes the output register takes at this edge: bank, fine, ndiv, trim, tap, skew."""
+        # the tap held beside the trim the decisions were made with; the RTL synchronises all four signs and
+        # the tap through two flops each and selects after them, which gives the same decisions
+        early_r = np.broadcast_to(tap_decision(self.tap, np.asarray(odd_r, dtype=bool),
+                                               np.asarray(even_r, dtype=bool)), (self.batch,))
+        early_f = np.broadcast_to(tap_decision(self.tap, np.asarray(odd_f, dtype=bool),
+                                               np.asarray(even_f, dtype=bool)), (self.batch,))
         out = self.out
         synced_r, synced_f = self.sync[1]
         walked = self._walked
@@ -509,18 +541,19 @@ class Loop:
         self.ring.set_codes(self.logic.bank, self.logic.fine)
         self.dual = dual
         self.inj_en = True
-        self.early_f = np.zeros(batch, dtype=bool)
+        self.odd_f = np.zeros(batch, dtype=bool)
+        self.even_f = np.zeros(batch, dtype=bool)
         self.last_rising = self.ring.phase.copy()
 
     def cycle(self):
         ring, logic = self.ring, self.logic
         start = ring.phase.copy()
         theta = ring.theta()
-        early_r = ring.rising(logic.trim, self.inj_en)
+        odd_r, even_r = ring.rising(logic.trim, self.inj_en)
         edges = np.floor(start) - np.floor(self.last_rising)
-        bank, fine, _, trim, skew = logic.step(early_r, self.early_f, edges)
+        bank, fine, _, trim, _, skew = logic.step(odd_r, self.odd_f, even_r, self.even_f, edges)
         self.last_rising = start
-        self.early_f = ring.rest(bank, fine, self.inj_en, self.dual, trim, skew)
+        self.odd_f, self.even_f = ring.rest(bank, fine, self.inj_en, self.dual, trim, skew)
         return theta, ring.phase - start
 
     def run(self, cycles):

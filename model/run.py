@@ -11,7 +11,7 @@ from .block_data import BlockDataError, load
 
 
 def operating_slope(data, table, ratio):
-    """beta' where tracking holds the ring at `ratio`: the detector's null for the entry's trim."""
+    """beta' where tracking holds the ring at `ratio`: the null of the entry's tap and trim."""
     entries, _, _ = figures.check_table(table)
     theta = figures.null_phase(data, entries, ratio)
     return float(data.injection.slope(theta, ratio)), theta

@@ -4,8 +4,10 @@ module kokinj_logic (
   input  logic        rclk,
   input  logic        rst_n,        // active low; resets the loop and the register file
   input  logic        div_clk,      // the divider's output, about 250 MHz when locked
-  input  logic        early_r,      // rising-edge decision: 1 = ring early (too fast)
-  input  logic        early_f,      // falling-edge decision
+  input  logic        early_odd_r,  // detector on p1/p3, rising edge: 1 = early at p1
+  input  logic        early_odd_f,  // ... falling edge
+  input  logic        early_even_r, // detector on p0/p2, rising edge: 1 = early at p0
+  input  logic        early_even_f, // ... falling edge
   input  logic        reg_we,
   input  logic [7:0]  reg_addr,
   input  logic [15:0] reg_wdata,
@@ -15,7 +17,7 @@ module kokinj_logic (
   output logic        inj_en,       // injection pulses enabled
   output logic        dual,         // falling-edge pulse enabled
   output logic [2:0]  w,            // pulse width
-  output logic [5:0]  trim,         // smp trim of the ratio in use
+  output logic [7:0]  trim,         // smp trim of the ratio in use
   output logic [7:0]  skew,         // falling-edge delay, 128 the middle
   output logic        oe,           // output enable: locked in TRACK
   output logic        bias_en,      // ring bias on
@@ -37,10 +39,22 @@ module kokinj_logic (
                                            .count_bin(count));
 
   // DETECTOR SIGNS
-  logic [1:0] early_meta, early_s;          // {falling, rising}
+  logic [3:0] early_meta, early_s;          // {even_f, even_r, odd_f, odd_r}
   always_ff @(posedge rclk or negedge rst_n_r)
     if (!rst_n_r) {early_s, early_meta} <= '0;
-    else          {early_s, early_meta} <= {early_meta, early_f, early_r};
+    else          {early_s, early_meta} <= {early_meta, early_even_f, early_even_r,
+                                                        early_odd_f, early_odd_r};
+
+  // TAP: one of four stable nulls, T/8 apart
+  // tap 0 p3 (NOT odd), 1 p2 (NOT even), 2 p1 (odd), 3 p0 (even); the output register's tap
+  // reaches the decision two clocks later, as the trim beside it does
+  logic [1:0] tap, tap_meta, tap_dec;
+  logic [1:0] decision;                     // {falling, rising}, 1 = ring early
+  always_ff @(posedge rclk or negedge rst_n_r)
+    if (!rst_n_r) {tap_dec, tap_meta} <= {2'd2, 2'd2};
+    else          {tap_dec, tap_meta} <= {tap_meta, tap};
+  assign decision[0] = (tap_dec[0] ? early_s[2] : early_s[0]) ^ ~tap_dec[1];
+  assign decision[1] = (tap_dec[0] ? early_s[3] : early_s[1]) ^ ~tap_dec[1];
 
   // SETTINGS AND TABLE
   logic        en, warm, dual_reg, skew_found;
@@ -54,13 +68,15 @@ module kokinj_logic (
   logic [8:0][6:0]  tab_bank;
   logic [8:0][9:0]  tab_fine;
   logic [8:0][15:0] tab_gain;
-  logic [8:0][5:0]  tab_trim;
+  logic [8:0][7:0]  tab_trim;
+  logic [8:0][1:0]  tab_tap;
   logic [8:0][11:0] tab_step_up, tab_step_dn;
   logic [8:0]  trim_found, entry_changed, fresh;
 
   // LOOP
   logic [2:0]  state;
-  logic        band_start, band_keep, search_start, trim_we, skew_we, hop, track_start;
+  logic        band_start, band_keep, search_start, trim_we, trim_fail, skew_we, hop;
+  logic        track_start;
   logic        drift_load, drift_load_saved, sweep_done, hop_pending;
   logic        band_done, band_fail, band_we, band_drift_we, drift_clipped;
   logic [3:0]  band_idx, cur_idx, target_idx;
@@ -73,8 +89,9 @@ module kokinj_logic (
   logic        sat_hi, sat_lo;
   logic        locked_int, loss, blank, skew_up, skew_dn;
   logic [15:0] last_count, last_early, last_early_f, misses, losses;
-  logic        search_busy, search_done;
+  logic        search_busy, search_done, search_not_found;
   logic [7:0]  search_code, search_result;
+  logic [1:0]  search_tap;
 
   assign cur_idx    = 4'(ratio_cur - 5'd8);
   assign target_idx = 4'(ratio_reg - 5'd8);
@@ -82,9 +99,10 @@ module kokinj_logic (
   kokinj_seq u_seq (
     .clk(rclk), .rst_n(rst_n_r), .en(en), .warm(warm), .dual_mode(dual_reg),
     .ratio_reg(ratio_reg), .fresh(fresh), .trim_found(trim_found), .skew_found(skew_found),
-    .band_done(band_done), .band_fail(band_fail), .search_done(search_done), .loss(loss),
-    .state(state), .ratio_cur(ratio_cur), .band_start(band_start), .band_keep(band_keep),
-    .search_start(search_start), .trim_we(trim_we), .skew_we(skew_we), .hop(hop),
+    .band_done(band_done), .band_fail(band_fail), .search_done(search_done),
+    .search_not_found(search_not_found), .loss(loss), .state(state), .ratio_cur(ratio_cur),
+    .band_start(band_start), .band_keep(band_keep), .search_start(search_start),
+    .trim_we(trim_we), .trim_fail(trim_fail), .skew_we(skew_we), .hop(hop),
     .track_start(track_start), .drift_load(drift_load), .drift_load_saved(drift_load_saved),
     .sweep_done(sweep_done), .hop_pending(hop_pending));
 
@@ -100,12 +118,13 @@ module kokinj_logic (
 
   kokinj_null_search u_search (
     .clk(rclk), .rst_n(rst_n_r), .start(search_start), .skew_mode(state == S_SKEW),
-    .window(window), .early_r(early_s[0]), .early_f(early_s[1]), .code(search_code),
-    .busy(search_busy), .done(search_done), .result(search_result));
+    .window(window), .tap_start(tab_tap[cur_idx]), .early_r(decision[0]),
+    .early_f(decision[1]), .code(search_code), .tap(search_tap), .busy(search_busy),
+    .done(search_done), .not_found(search_not_found), .result(search_result));
 
   kokinj_track u_track (
-    .clk(rclk), .rst_n(rst_n_r), .run(state == S_TRACK && !blank), .early_r(early_s[0]),
-    .early_f(early_s[1]), .dual(dual_reg), .kgain(kgain),
+    .clk(rclk), .rst_n(rst_n_r), .run(state == S_TRACK && !blank), .early_r(decision[0]),
+    .early_f(decision[1]), .dual(dual_reg), .kgain(kgain),
     .drift_load(drift_load || band_drift_we),
     .drift_value(band_drift_we ? band_drift : drift_load_saved ? drift0 : 32'd0),
     .cur_idx(cur_idx), .target_idx(target_idx), .tab_bank(tab_bank), .tab_fine(tab_fine),
@@ -115,7 +134,7 @@ module kokinj_logic (
 
   kokinj_lock #(.CW(CW)) u_lock (
     .clk(rclk), .rst_n(rst_n_r), .run(state == S_TRACK), .restart(track_start), .hop(hop),
-    .count(count), .early_r(early_s[0]), .early_f(early_s[1]), .dual(dual_reg),
+    .count(count), .early_r(decision[0]), .early_f(decision[1]), .dual(dual_reg),
     .window(window), .sat_hi(sat_hi), .sat_lo(sat_lo), .locked(locked_int), .loss(loss),
     .blank(blank), .skew_up(skew_up), .skew_dn(skew_dn), .last_count(last_count),
     .last_early(last_early), .last_early_f(last_early_f), .misses(misses), .losses(losses));
@@ -132,13 +151,14 @@ module kokinj_logic (
     .misses(misses), .losses(losses), .band_we(band_we), .band_idx(band_idx),
     .band_bank(wb_bank), .band_fine(wb_fine), .band_gain(wb_gain),
     .band_step_up(wb_step_up), .band_step_dn(wb_step_dn), .band_fail(band_fail),
-    .drift_clipped(drift_clipped), .sweep_done(sweep_done), .trim_we(trim_we),
-    .trim_value(search_result[5:0]), .skew_we(skew_we), .skew_value(search_result),
+    .drift_clipped(drift_clipped), .trim_fail(trim_fail), .sweep_done(sweep_done),
+    .trim_we(trim_we), .trim_value(search_result), .tap_value(search_tap),
+    .skew_we(skew_we), .skew_value(search_result),
     .skew_up(skew_up), .skew_dn(skew_dn), .en(en), .warm(warm), .ratio(ratio_reg),
     .width(width_reg), .kgain(kgain), .window(window), .band_window(band_window),
     .drift0(drift0), .dual(dual_reg), .skew(skew_reg), .skew_found(skew_found),
     .tab_bank(tab_bank), .tab_fine(tab_fine), .tab_gain(tab_gain), .tab_trim(tab_trim),
-    .trim_found(trim_found), .tab_step_up(tab_step_up), .tab_step_dn(tab_step_dn),
+    .tab_tap(tab_tap), .trim_found(trim_found), .tab_step_up(tab_step_up), .tab_step_dn(tab_step_dn),
     .entry_changed(entry_changed));
 
   // OUTPUT REGISTER
@@ -154,7 +174,8 @@ module kokinj_logic (
       inj_en  <= 1'b0;
       dual    <= 1'b0;
       w       <= 3'd4;
-      trim    <= 6'd32;
+      trim    <= 8'd128;
+      tap     <= 2'd2;
       skew    <= 8'd128;
       oe      <= 1'b0;
       bias_en <= 1'b0;
@@ -164,7 +185,9 @@ module kokinj_logic (
       bank <= (state == S_BAND) ? band_bank : code_bank;
       fine <= (state == S_BAND) ? band_fine : code_fine;
       ndiv <= ratio_cur;
-      trim    <= (state == S_TRIM && search_busy) ? search_code[5:0] : tab_trim[cur_idx];
+      // the tap leaves with the trim: a hop or a new trial switches both at one edge
+      trim    <= (state == S_TRIM && search_busy) ? search_code : tab_trim[cur_idx];
+      tap     <= (state == S_TRIM && search_busy) ? search_tap : tab_tap[cur_idx];
       skew    <= (state == S_SKEW && search_busy) ? search_code : skew_reg;
       inj_en  <= injecting;
       dual    <= dual_reg && (state == S_INJECT || state == S_TRACK);

@@ -31,9 +31,11 @@ module kokinj_regs (
   input  logic [11:0]      band_step_dn,
   input  logic             band_fail,      // pulse: the ring cannot reach the ratio
   input  logic             drift_clipped,  // pulse: a re-search found more than the drift word holds
+  input  logic             trim_fail,      // pulse: the trim search found no tap's null in range
   input  logic             sweep_done,     // pulse: a cold start has filled the table: set WARM
   input  logic             trim_we,
-  input  logic [5:0]       trim_value,     // for the entry in use
+  input  logic [7:0]       trim_value,     // for the entry in use
+  input  logic [1:0]       tap_value,      // with trim_value
   input  logic             skew_we,
   input  logic [7:0]       skew_value,
   input  logic             skew_up,        // skew loop steps
@@ -53,7 +55,8 @@ module kokinj_regs (
   output logic [8:0][6:0]  tab_bank,
   output logic [8:0][9:0]  tab_fine,
   output logic [8:0][15:0] tab_gain,
-  output logic [8:0][5:0]  tab_trim,
+  output logic [8:0][7:0]  tab_trim,
+  output logic [8:0][1:0]  tab_tap,        // detector crossing: 0 p3, 1 p2, 2 p1, 3 p0
   output logic [8:0]       trim_found,     // the entry's trim is present
   output logic [8:0][11:0] tab_step_up,
   output logic [8:0][11:0] tab_step_dn,
@@ -77,8 +80,9 @@ module kokinj_regs (
 
   // ERROR FLAGS
   localparam int E_RATIO = 0, E_INJECTING = 1, E_WINDOW = 2, E_KGAIN = 3, E_GAIN = 4,
-                 E_TABLE_BUSY = 5, E_ADDRESS = 6, E_VALUE = 7, E_BAND = 8;   // 9: drift clipped
-  localparam int NE = 10;
+                 E_TABLE_BUSY = 5, E_ADDRESS = 6, E_VALUE = 7, E_BAND = 8;
+  // 9: drift clipped, 10: no trim at any tap
+  localparam int NE = 11;
 
   // RESET VALUES
   localparam logic [4:0]  RATIO_0 = 5'd16;
@@ -90,7 +94,9 @@ module kokinj_regs (
   localparam logic [6:0]  BANK_0 = 7'd64;
   localparam logic [9:0]  FINE_0 = 10'd512;
   localparam logic [15:0] GAIN_0 = 16'd4096;
-  localparam logic [5:0]  TRIM_0 = 6'd32;
+  localparam logic [7:0]  TRIM_0 = 8'd128;         // the middle
+  localparam logic [1:0]  TAP_0_LOW  = 2'd1;       // ratios 8 .. 12: p2, nearest mid-trim at tt
+  localparam logic [1:0]  TAP_0_HIGH = 2'd2;       // ratios 13 .. 16: p1
 
   logic [NE-1:0] err_flags, refuse, events;
   logic [15:0]   drift_hi_held;            // DRIFT_HI as it was when DRIFT_LO was read
@@ -112,7 +118,7 @@ module kokinj_regs (
   assign tidx       = 4'(addr_n - 5'd8);
   assign injecting  = (state == S_INJECT) || (state == S_TRACK) || (state == S_TRIM) ||
                       (state == S_SKEW);
-  assign events     = NE'({drift_clipped, band_fail}) << E_BAND;
+  assign events     = NE'({trim_fail, drift_clipped, band_fail}) << E_BAND;
 
   // REFUSALS
   always_comb begin
@@ -124,7 +130,7 @@ module kokinj_regs (
           F_BANK:  refuse[E_VALUE] = (wdata > 16'd127);
           F_FINE:  refuse[E_VALUE] = (wdata > 16'd1023);
           F_GAIN:  refuse[E_GAIN]  = (wdata < 16'd1024);
-          F_TRIM:  refuse[E_VALUE] = (wdata > 16'd63);
+          F_TRIM:  refuse[E_VALUE] = (wdata > 16'h03FF);            // tap and trim
           default: refuse[E_VALUE] = (wdata > 16'd4095);           // the two bank steps
         endcase
       end else case (addr)
@@ -172,6 +178,7 @@ module kokinj_regs (
       tab_fine[n]    <= FINE_0;
       tab_gain[n]    <= GAIN_0;
       tab_trim[n]    <= TRIM_0;
+      tab_tap[n]     <= (n <= 4) ? TAP_0_LOW : TAP_0_HIGH;
       tab_step_up[n] <= '0;
       tab_step_dn[n] <= '0;
     end
@@ -192,6 +199,7 @@ module kokinj_regs (
       end
       if (trim_we) begin
         tab_trim[cur_idx]   <= trim_value;
+        tab_tap[cur_idx]    <= tap_value;
         trim_found[cur_idx] <= 1'b1;
       end
       if (sweep_done) warm <= 1'b1;
@@ -210,7 +218,8 @@ module kokinj_regs (
             F_FINE:    tab_fine[tidx]    <= wdata[9:0];
             F_GAIN:    tab_gain[tidx]    <= wdata;
             F_TRIM:    begin
-                         tab_trim[tidx]   <= wdata[5:0];
+                         tab_trim[tidx]   <= wdata[7:0];
+                         tab_tap[tidx]    <= wdata[9:8];
                          trim_found[tidx] <= 1'b1;
                        end
             F_STEP_UP: tab_step_up[tidx] <= wdata[11:0];
@@ -257,7 +266,7 @@ module kokinj_regs (
         F_BANK:    rword = 16'(tab_bank[tidx]);
         F_FINE:    rword = 16'(tab_fine[tidx]);
         F_GAIN:    rword = tab_gain[tidx];
-        F_TRIM:    rword = {trim_found[tidx], 9'b0, tab_trim[tidx]};
+        F_TRIM:    rword = {trim_found[tidx], 5'b0, tab_tap[tidx], tab_trim[tidx]};
         F_STEP_UP: rword = 16'(tab_step_up[tidx]);
         default:   rword = 16'(tab_step_dn[tidx]);
       endcase

@@ -16,13 +16,15 @@ module kokinj_seq #(
   input  logic       band_done,
   input  logic       band_fail,
   input  logic       search_done,        // trim or skew search
+  input  logic       search_not_found,   // with search_done: no trim for any tap
   input  logic       loss,               // loss of lock (kokinj_lock)
   output logic [2:0] state,
   output logic [4:0] ratio_cur,          // the ratio in use
   output logic       band_start,         // pulse
   output logic       band_keep,          // with band_start: keep the base codes
   output logic       search_start,       // pulse
-  output logic       trim_we,            // pulse: the trim search's result for ratio_cur
+  output logic       trim_we,            // pulse: the trim search's trim and tap for ratio_cur
+  output logic       trim_fail,          // pulse: the trim search found no null; HALT
   output logic       skew_we,            // pulse: the skew search's result
   output logic       hop,                // pulse: ratio_cur changed in TRACK
   output logic       track_start,        // pulse: TRACK entered
@@ -48,7 +50,8 @@ module kokinj_seq #(
                        ((state == S_OFF) || (state == S_BIAS && !sweep) ||
                         (state == S_TRACK && !loss));
   assign hop_pending = (state == S_TRACK) && (ratio_reg != ratio_cur);
-  assign trim_we     = (state == S_TRIM) && armed && search_done;
+  assign trim_we     = (state == S_TRIM) && armed && search_done && !search_not_found;
+  assign trim_fail   = (state == S_TRIM) && armed && search_done && search_not_found;
   assign skew_we     = (state == S_SKEW) && armed && search_done;
 
   always_ff @(posedge clk or negedge rst_n)
@@ -130,6 +133,9 @@ module kokinj_seq #(
             if (state == S_SKEW) begin
               state <= S_INJECT;
               timer <= TW'(INJECT_CYCLES - 1);
+            end else if (search_not_found) begin
+              state <= S_HALT;                   // the entry stays without its trim
+              sweep <= 1'b0;
             end else if (sweep && ratio_cur != 5'd16) begin
               ratio_cur  <= ratio_cur + 1'b1;
               state      <= S_BAND;

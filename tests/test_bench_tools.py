@@ -104,7 +104,8 @@ def test_the_warm_start_writes_width_first_then_the_entry_and_enables_last():
     entry = {"bank": 19, "fine": 417, "gain": 4.0e-5, "trim": 3}
     writes = loop_run.warm_start_writes({16: entry}, 16, 3, 0, 64)
     assert writes[0] == (0x02, 3)
-    assert writes[1:5] == [(0x80, 19), (0x81, 417), (0x82, round(4.0e-5 * 2 ** 28)), (0x83, 3)]
+    # the TRIM field: tap (2 where none is given) in bits 9..8, trim in 7..0
+    assert writes[1:5] == [(0x80, 19), (0x81, 417), (0x82, round(4.0e-5 * 2 ** 28)), (0x83, 0x200 | 3)]
     assert writes[-2:] == [(0x01, 16), (0x00, 0x0003)]
     assert dict(writes)[0x03] == 0 and dict(writes)[0x04] == 64
     # single-edge: DUAL stays at its reset value 0; no INIT write, no found bit written
@@ -122,13 +123,13 @@ def test_the_warm_start_writes_dual_edge_mode_and_skew_after_the_entry_and_befor
     entry = {"bank": 19, "fine": 417, "gain": 4.0e-5, "trim": 40}
     writes = loop_run.warm_start_writes({16: entry}, 16, 3, 0, 64, dual=1, skew=141)
     order = [addr for addr, _ in writes]
-    assert dict(writes)[0x12] == 1 and dict(writes)[0x13] == 141 and dict(writes)[0x83] == 40
+    assert dict(writes)[0x12] == 1 and dict(writes)[0x13] == 141 and dict(writes)[0x83] == 0x200 | 40
     assert order.index(0x02) < order.index(0x83) < order.index(0x12) < order.index(0x13) < order.index(0x00)
 
 
-@pytest.mark.parametrize("bad", [{"trim": 64}, {"trim": -1}, {"skew": 256}])
+@pytest.mark.parametrize("bad", [{"trim": 256}, {"trim": -1}, {"skew": 256}, {"tap": 4}])
 def test_a_trim_or_skew_outside_its_field_is_refused(bad):
-    entry = {"bank": 19, "fine": 417, "gain": 4.0e-5, "trim": bad.get("trim", 40)}
+    entry = {"bank": 19, "fine": 417, "gain": 4.0e-5, "trim": bad.get("trim", 40), "tap": bad.get("tap", 1)}
     with pytest.raises(ValueError):
         loop_run.warm_start_writes({16: entry}, 16, 3, 0, 64, dual=1, skew=bad.get("skew", 128))
 
@@ -153,9 +154,9 @@ def test_a_crossing_shift_past_a_quarter_period_reads_through_the_wrap():
     assert loop_run.crossing_shift(10e-12, 30e-12, 8) == pytest.approx(20e-12, abs=1e-15)
 
 
-@pytest.mark.parametrize("dt_r, dt_f", [(60.0, 100.0), (-60.0, -60.0), (0.0, 200.0), (0.0, -200.0)])
+@pytest.mark.parametrize("dt_r, dt_f", [(120.0, 150.0), (-120.0, -120.0), (0.0, 200.0), (0.0, -200.0)])
 def test_an_offset_past_the_trim_or_skew_range_fails_the_preload(dt_r, dt_f):
-    # 0.78 ps a trim code reaches +-25 ps about the middle, 0.77 ps a skew code about +-98 ps
+    # 0.78 ps a trim code reaches about +-100 ps about the middle, 0.77 ps a skew code about +-98 ps
     found = {"dt_r_ps": dt_r, "dt_f_ps": dt_f, "trim_step_ps": 0.78, "skew_step_ps": 0.77}
     with pytest.raises(simulate.SimulationFailed):
         loop_run.preload_codes(found)

@@ -50,7 +50,10 @@ def locked_wave(lead_r=3e-12, lead_f=-4e-12, early_r=1, early_f=0, ncyc=4, swap=
     ef[t < 3e-9] = (1 - early_f) * VDD
     if swap:
         er, ef = ef, er
-    wave |= {"smp": smp, "pulse": pulse, "sel": sel, "rclk": rclk, "early_r": er, "early_f": ef}
+    # the odd detector (p1, tap 2) holds the decisions; the even one the opposite levels
+    wave |= {"smp": smp, "pulse": pulse, "sel": sel, "rclk": rclk, "early_odd_r": er, "early_odd_f": ef,
+             "early_even_r": VDD - er, "early_even_f": VDD - ef,
+             "p2": 0.3 + 0.3 * np.sin(phase - np.pi / 4), "n2": 0.3 - 0.3 * np.sin(phase - np.pi / 4)}
     return wave
 
 
@@ -64,6 +67,23 @@ def test_decisions_read_timing_and_signs_per_edge():
     assert r["smp_to_rclk_ps"] == pytest.approx(150.0, abs=1.0)
     assert (r["early_frac"], f["early_frac"]) == (1.0, 0.0)
     assert r["decisions"] == 3 and f["decisions"] == 3
+
+
+def test_tap_one_reads_the_even_detector_inverted_at_p2():
+    # p2 lags p1 by an eighth of a cycle: tap 1 samples it T/8 less before the pulse centre, and the
+    # logic takes NOT early_even, which here equals the odd detector's levels
+    rows = ds.decisions(locked_wave(), VDD, 0.0, tap=1)
+    r, f = ds.edge_summary(rows, "r"), ds.edge_summary(rows, "f")
+    assert (r["early_frac"], f["early_frac"]) == (1.0, 0.0)
+    assert r["smp_to_cross_ps"] == pytest.approx(3.0 - 31.25, abs=0.3)
+
+
+def test_the_logic_rule_picks_the_tap():
+    assert ds.choose_tap({0: 10, 1: 130, 2: 250, 3: 370}, 8) == 1
+    assert ds.choose_tap({0: 10, 1: 130, 2: 250, 3: 370}, 16) == 2
+    assert ds.choose_tap({0: 140, 1: 300, 2: 460, 3: 620}, 12) == 0
+    assert ds.choose_tap({0: -200, 1: -80, 2: 40, 3: 160}, 8) == 2
+    assert ds.choose_tap({0: -200, 1: -80, 2: -10, 3: 100}, 16) == 3
 
 
 def test_swapped_outputs_swap_the_signs():
@@ -296,16 +316,24 @@ def model_corner(monkeypatch, tmp_path, null_at_trim16_ps, fast_shift_ps=5.0, sl
         {"bank": 18, "f_fine0_hz": 4.02e9, "f_fine1023_hz": 3.98e9}))
     monkeypatch.setattr(ds, "bbpd_nulls", lambda session: (-5e-12, -6e-12))
 
-    def run(session, instance, name, bank, fine_code, trim, skew, dual, both, ratio=ds.RATIO, width=ds.WIDTH):
+    def run(session, instance, name, bank, fine_code, trim, skew, dual, both, ratio=ds.RATIO, width=ds.WIDTH, tap=2,
+            other_taps=()):
         assert width == 2
         shift = {fine["fast"]: fast_shift_ps, fine["exact"]: 0.0, fine["slow"]: slow_shift_ps}[fine_code]
-        e_r = null_at_trim16_ps - 0.8 * (trim - 16) + shift
-        e_f = e_r + 4.0 + 0.6 * (skew - 128)
-        out = {"f_locked_offset_ppm": 0.0}
+
+        def errors(t):
+            # tap t's crossing lies (t - 2) eighths of a 4 GHz cycle before p1's
+            e_r = null_at_trim16_ps - 0.8 * (trim - 16) + shift + (t - 2) * 31.25
+            return e_r, e_r + 4.0 + 0.6 * (skew - 128)
+
+        out = {"f_locked_offset_ppm": 0.0, "tap": tap}
         # both edges sample a falling crossing here: the falling crossing's null (-6 ps) holds for both
-        for k, e in (("r", e_r), ("f", e_f)):
+        for k, e in zip(("r", "f"), errors(tap)):
             out |= {f"early_frac_{k}": 1.0 if e > 0 else 0.0, f"decisions_{k}": 2, f"smp_to_cross_ps_{k}": e - 6.0,
                     f"smp_to_pulse_ps_{k}": 40.0, f"smp_to_rclk_ps_{k}": 320.0, f"cross_sense_{k}": -1}
+        for other in other_taps:
+            for k, e in zip(("r", "f"), errors(other)):
+                out |= {f"smp_to_cross_ps_{k}_tap{other}": e - 6.0, f"cross_sense_{k}_tap{other}": -1}
         return out
 
     monkeypatch.setattr(ds, "injected_run", run)
@@ -317,7 +345,7 @@ def model_corner(monkeypatch, tmp_path, null_at_trim16_ps, fast_shift_ps=5.0, sl
 
 def test_run_corner_centres_the_trim_and_reads_the_signs(monkeypatch, tmp_path):
     out = model_corner(monkeypatch, tmp_path, 18.0)
-    assert out["trim_neutral"] == 38 and out["trim_wanted"] == pytest.approx(38.5)
+    assert out["tap"] == 2 and out["trim_neutral"] == 38 and out["trim_wanted"] == pytest.approx(38.5)
     assert out["trim_step_ps"] == pytest.approx(-0.8)
     assert out["skew_step_ps"] == pytest.approx(0.6)
     assert out["fast_null_error_r_ps"] == pytest.approx(out["residual_r_ps"] + 5.0)
@@ -326,12 +354,13 @@ def test_run_corner_centres_the_trim_and_reads_the_signs(monkeypatch, tmp_path):
     assert (out["width_code"], out["width_ps"]) == (2, 62.0)
 
 
-def test_run_corner_fails_the_sign_when_the_null_lies_past_the_trim(monkeypatch, tmp_path):
-    # the null 30 ps before smp's latest code: trim 0 leaves smp 17 ps early, the fast ring reads late
+def test_run_corner_moves_to_the_next_tap_when_the_null_lies_below_the_trim(monkeypatch, tmp_path):
+    # the null 30 ps before smp's latest code at tap 2: trim 0 leaves smp 17 ps early; tap 3, a crossing
+    # an eighth of a cycle earlier, puts it at trim 18
     out = model_corner(monkeypatch, tmp_path, -17.0 - 0.8 * 16)
-    assert out["trim_neutral"] == 0 and out["trim_wanted"] < 0
-    assert out["fast_early_frac_r"] == 0.0
-    assert (out["p1_sign_ok"], out["trim_in_range"]) == (0, 0)
+    assert out["tap"] == 3 and out["trim_wanted_tap2"] < 0
+    assert out["trim_neutral"] == 18 and out["trim_wanted"] == pytest.approx(-21.25 + 31.25 / 0.8)
+    assert (out["p1_sign_ok"], out["trim_in_range"]) == (1, 1)
 
 
 def test_injected_runs_carry_the_width_code(monkeypatch):

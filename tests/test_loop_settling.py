@@ -259,8 +259,24 @@ def test_beta_and_neutral_taken_by_ratio():
     h = (0.5 + 40 * math.pi) / (2 * math.pi)
     assert evaluate(expr, {"h": h, "ndivv": 16}) == pytest.approx(0.6 - 0.9 * 0.5 / 3.0)
     assert evaluate(expr, {"h": h, "ndivv": 8}) == pytest.approx(0.1 + 0.1 * 0.6 / 1.1)
-    assert evaluate(loop_settling.neutral_by_ratio(inj), {"ndivv": 8}) == 0.3
-    assert evaluate(loop_settling.neutral_by_ratio(inj), {"ndivv": 16}) == 0.8
+    fit = two_ratio_fit()
+    # no detector taps in the fit: the logic's reset taps, 1 at ratio 8 (tap 2's null an eighth of a
+    # cycle, pi/4, before tap 1's) and 2 at ratio 16
+    assert evaluate(loop_settling.null2_by_ratio(fit), {"ndivv": 8}) == pytest.approx(0.3 - math.pi / 4)
+    assert evaluate(loop_settling.null2_by_ratio(fit), {"ndivv": 16}) == pytest.approx(0.8)
+    fit["detector"] = {8: {"tap": 0, "trim": 100}, 16: {"tap": 3, "trim": 20}}
+    assert evaluate(loop_settling.null2_by_ratio(fit), {"ndivv": 8}) == pytest.approx(0.3 - math.pi / 2)
+    assert evaluate(loop_settling.null2_by_ratio(fit), {"ndivv": 16}) == pytest.approx(0.8 + math.pi / 4)
+
+
+def test_the_selected_decision_follows_the_tap():
+    fit = two_ratio_fit() | {"detector": {8: {"tap": 1, "trim": 100}, 16: {"tap": 2, "trim": 20}}}
+    levels = {"early_odd_r": 0.7, "early_even_r": 0.0}
+    assert evaluate(loop_settling.selected_by_ratio(fit, "r", 0.7), levels | {"ndivv": 16}) == pytest.approx(0.7)
+    assert evaluate(loop_settling.selected_by_ratio(fit, "r", 0.7), levels | {"ndivv": 8}) == pytest.approx(0.7)
+    levels = {"early_odd_r": 0.0, "early_even_r": 0.7}
+    assert evaluate(loop_settling.selected_by_ratio(fit, "r", 0.7), levels | {"ndivv": 16}) == pytest.approx(0.0)
+    assert evaluate(loop_settling.selected_by_ratio(fit, "r", 0.7), levels | {"ndivv": 8}) == pytest.approx(0.0)
 
 
 def test_window_area_is_its_width():

@@ -12,24 +12,43 @@ from simulate import SimulationFailed  # noqa: E402
 CODES = list(pulse_timing.TRIM_SWEEP)
 
 
-def pulse(centre_at=lambda code: 40.0 + 0.8 * code):
+def pulse(centre_at=lambda code: 40.0 + 0.8 * code, codes=CODES):
     widths = [20.0 + 10 * w for w in range(8)]
-    return {"centre_r_ps": [centre_at(c) for c in CODES], "width_r_ps": widths,
+    return {"centre_r_ps": [centre_at(c) for c in codes], "width_r_ps": widths,
             "skew_interval_ps": [1900.0 + 0.8 * c for c in pulse_timing.SKEW_SWEEP],
             "rclk_after_pulse_min_ps": 150.0}
 
 
 def test_null_is_centre_less_aperture_plus_one_stage():
+    assert CODES[0] == 0 and CODES[-1] == 255
     section = model_inputs.detector_section(pulse(), {"aperture_ps": 12.0, "offset_sigma_ps": 0.3})
     by_ratio = {row["ratio"]: row["null_ps"] for row in section["null"]}
     assert set(by_ratio) == {8, 12, 16}
-    # ratio 16: T_out / 8 = 31.25 ps; trim 10 lies between swept codes and is interpolated
+    # tap 2 (p1): ratio 16's T_out / 8 = 31.25 ps; trim 10 and 200 lie between swept codes and are interpolated
     assert by_ratio[16][0] == pytest.approx(40.0 - 12.0 + 31.25)
     assert by_ratio[16][10] == pytest.approx(48.0 - 12.0 + 31.25)
+    assert by_ratio[16][200] == pytest.approx(200.0 - 12.0 + 31.25)
     # ratio 8: twice the stage delay
-    assert by_ratio[8][63] - by_ratio[16][63] == pytest.approx(31.25)
+    assert by_ratio[8][255] - by_ratio[16][255] == pytest.approx(31.25)
     assert section["sigma_ps"] == 0.3
-    assert all(len(v) == 64 for v in by_ratio.values())
+    assert all(len(v) == 256 for v in by_ratio.values())
+
+
+def test_null_between_swept_codes_follows_the_centre(monkeypatch):
+    codes = (0, 1, 127, 128, 254, 255)
+    monkeypatch.setattr(pulse_timing, "TRIM_SWEEP", codes)
+    bent = lambda code: 40.0 + 0.3 * code + (20.0 if code >= 128 else 0.0)
+    section = model_inputs.detector_section(pulse(bent, codes), {"aperture_ps": 0.0, "offset_sigma_ps": 0.1})
+    null = section["null"][0]["null_ps"]
+    assert null[64] == pytest.approx(40.0 + 0.3 * 64 + 62.5)
+    assert null[191] == pytest.approx(60.0 + 0.3 * 191 + 62.5)
+
+
+def test_null_refused_when_the_sweep_misses_the_trim_ends(monkeypatch):
+    codes = tuple(c for c in CODES if c <= 63)
+    monkeypatch.setattr(pulse_timing, "TRIM_SWEEP", codes)
+    with pytest.raises(SimulationFailed, match="trim sweep covers codes 0 to 63"):
+        model_inputs.detector_section(pulse(codes=codes), {"aperture_ps": 1.0, "offset_sigma_ps": 0.1})
 
 
 def test_aperture_sign():

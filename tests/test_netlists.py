@@ -18,7 +18,7 @@ PORTS = {
     "bias": "en vdd vring vss",
     "inj": "a b g vss",
     "refbuf": "ref_in ref_out vdd vss",
-    "pulsegen": "ref w2 w1 w0 trim5 trim4 trim3 trim2 trim1 trim0 skew7 skew6 skew5 skew4 skew3 skew2 skew1 skew0 "
+    "pulsegen": "ref w2 w1 w0 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 skew7 skew6 skew5 skew4 skew3 skew2 skew1 skew0 "
                 "dual en pulse smp rise rclk vdd vss",
     "bbpd": "clk sel inp inn qp qn early_r early_f vdd vss",
     "div": "clk n4 n3 n2 n1 n0 out vdd vss",
@@ -85,9 +85,9 @@ def test_capacitors_in_the_blocks_follow_the_corner():
                 assert "wire_scale" in line or "load" in line.lower(), line
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending, device_budget): the deck holds 620 FinFETs, "
-                   "the pulse generator's two edge copies, the divider (127), the ring's bank and fine units "
-                   "(192) and the 30 dummy gates that even the ring's loads")
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending, device_budget): the deck holds 666 FinFETs, "
+                   "the pulse generator's two edge copies and eight-bit trim, the divider (127), the ring's bank "
+                   "and fine units (192), the two detectors (146) and the 26 dummy gates that even the ring's loads")
 def test_the_transistor_deck_stays_within_its_device_budget(netlists):
     """The architecture's simulation budget: about 400 FinFET instances in the whole deck."""
     def count(cell, seen=()):
@@ -158,10 +158,12 @@ def test_the_gate_load_check_sees_a_missing_dummy(netlists, monkeypatch):
     assert loads["n3"] != loads["p0"]
 
 
-def test_the_detector_main_latch_taps_p1_and_its_quadrature_p3():
-    line = next(line for line in subckt_lines(top_deck()) if line.split()[-1].lower() == "bbpd")
+def test_the_two_detectors_take_the_odd_and_the_even_pairs_with_their_quadratures():
+    lines = [line for line in subckt_lines(top_deck()) if line.split()[-1].lower() == "bbpd"]
     # clk sel inp inn qp qn early_r early_f vdd vss
-    assert line.split()[1:7] == ["smp", "rise", "p1", "n1", "p3", "n3"]
+    taps = sorted(tuple(line.split()[1:9]) for line in lines)
+    assert taps == [("smp", "rise", "p0", "n0", "p2", "n2", "early_even_r", "early_even_f"),
+                    ("smp", "rise", "p1", "n1", "p3", "n3", "early_odd_r", "early_odd_f")]
 
 
 def test_the_ring_tuning_deck_loads_the_ring_as_the_whole_deck(netlists):

@@ -149,11 +149,21 @@ def test_code_steps_refuse_garbled_sweeps(codes, values):
 # CODES ON THE PINS
 
 def test_pin_levels_are_msb_first():
-    levels = pt._pin_levels({"w": 3, "trim": 33, "skew": 129, "dual": 0, "en": 1})
+    levels = pt._pin_levels({"w": 3, "trim": 161, "skew": 129, "dual": 0, "en": 1})
+    assert len(levels) == len(pt.PINS)
     assert levels[:3] == [0, 1, 1]
-    assert levels[3:9] == [1, 0, 0, 0, 0, 1]
-    assert levels[9:17] == [1, 0, 0, 0, 0, 0, 0, 1]
-    assert levels[17:] == [0, 1]
+    assert levels[3:11] == [1, 0, 1, 0, 0, 0, 0, 1]
+    assert levels[11:19] == [1, 0, 0, 0, 0, 0, 0, 1]
+    assert levels[19:] == [0, 1]
+
+
+def test_trim_sweep_holds_both_ends_every_high_carry_and_the_low_bits():
+    sweep = list(pt.TRIM_SWEEP)
+    assert sweep[0] == 0 and sweep[-1] == pt.TRIM_FULL == 255
+    assert sweep == sorted(set(sweep))
+    for code in range(32, pt.TRIM_FULL + 1, 32):
+        assert code - 1 in sweep and code in sweep
+    assert {0, 1, 2, 3, 4} <= set(sweep)
 
 
 def test_codes_change_in_the_high_half_before_their_falling_edge():
@@ -193,10 +203,12 @@ def test_interval_grows_when_the_falling_pulse_comes_later():
     assert late["smp"] - early["smp"] == pytest.approx(30 * PS)
 
 
-def synthetic_runs(skew_ps_per_code=0.5, trim_ps_per_code=1.0, lead_offset_f=0.0):
+def synthetic_runs(skew_ps_per_code=0.5, trim_ps_per_code=0.25, lead_offset_f=0.0):
     codes = pt._codes
+    lead_full = (20 + trim_ps_per_code * pt.TRIM_FULL) * PS
     width_rows = [cycle_row(k, codes(w=w, trim=0), width=(20 + 10 * w) * PS) for k, w in enumerate(pt.W_CODES)]
-    width_rows += [cycle_row(8 + k, codes(w=w, trim=63), lead_r=83 * PS, lead_f=83 * PS, width=(20 + 10 * w) * PS)
+    width_rows += [cycle_row(8 + k, codes(w=w, trim=pt.TRIM_FULL), lead_r=lead_full, lead_f=lead_full,
+                             width=(20 + 10 * w) * PS)
                    for k, w in enumerate(pt.W_CODES)]
     for k, (dual, en) in enumerate([(0, 1), (1, 0), (0, 0)]):
         row = cycle_row(16 + k, codes(w=7, dual=dual, en=en))
@@ -216,8 +228,10 @@ def synthetic_runs(skew_ps_per_code=0.5, trim_ps_per_code=1.0, lead_offset_f=0.0
 def test_summary_of_known_runs():
     out = pt.summarise(*synthetic_runs())
     assert out["width_r_ps"][3] == pytest.approx(50.0)
-    assert out["trim_step_max_r_ps"] == pytest.approx(1.0)
-    assert out["trim_range_f_ps"] == pytest.approx(63.0)
+    assert out["trim_step_max_r_ps"] == pytest.approx(0.25)
+    assert out["trim_step_mean_r_ps"] == pytest.approx(0.25)
+    assert out["trim_range_f_ps"] == pytest.approx(63.75)
+    assert out["centre_r_trim_full_ps"][3] - out["centre_r_trim0_ps"][3] == pytest.approx(63.75)
     assert out["trim_monotonic_r"] == 1
     assert out["skew_below_ps"] == pytest.approx(64.0)
     assert out["skew_above_ps"] == pytest.approx(63.5)
@@ -225,7 +239,7 @@ def test_summary_of_known_runs():
     assert out["skew_monotonic"] == 1
     assert out["interval_mid_ps"] == pytest.approx(2100.0)
     assert out["pulse_peak_off_mv"] == pytest.approx(30.0)
-    assert out["rclk_after_pulse_min_ps"] == pytest.approx(400 - (100 + 83 + 90))
+    assert out["rclk_after_pulse_min_ps"] == pytest.approx(400 - (100 + 83.75 + 90))
     assert out["match_centre_ps"] == pytest.approx(0.0, abs=1e-9)
 
 

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import os
 import shutil
 import sys
 import time
@@ -8,8 +9,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import logic_sim  # noqa: E402
 
-# three simulator processes side by side: the machine's cores are shared
-WORKERS = 3
+# three simulator processes side by side unless told fewer: the machine's cores are shared
+WORKERS = int(os.environ.get("KOKINJ_LOGIC_WORKERS") or 3)
 
 
 def timed(case):

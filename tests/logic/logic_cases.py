@@ -4,15 +4,19 @@ import math
 import os
 
 import cocotb
+import numpy as np
 
 from logic_env import (BAND, BIAS, BWIN, COUNT, CTRL, DRIFT0_HI, DRIFT0_LO, DUAL, E_ADDRESS,
-                       E_BAND, E_GAIN, E_INJECTING, E_KGAIN, E_RATIO, E_TABLE_BUSY, E_VALUE,
-                       E_WINDOW, EN, ERR, F_BANK, F_FINE, F_GAIN, F_STEP_DN, F_STEP_UP, F_TRIM,
-                       FOUND, HALT, INJECT, KGAIN, LOSSES, MISSES, OFF, RATIO, SKEW, SKEWSEARCH,
-                       STATUS, TRACK, TRIM, WARM, WIDTH, WINDOW, DRIFT_LSB, Env, Forced,
-                       entry_addr, load_data)
+                       E_BAND, E_GAIN, E_INJECTING, E_KGAIN, E_RATIO, E_TABLE_BUSY, E_TRIM,
+                       E_VALUE, E_WINDOW, EN, ERR, F_BANK, F_FINE, F_GAIN, F_STEP_DN, F_STEP_UP,
+                       F_TRIM, FOUND, HALT, INJECT, KGAIN, LOSSES, MISSES, OFF, RATIO, SKEW,
+                       SKEWSEARCH, STATUS, TAPS, TRACK, TRIM, TRIM_CODES, WARM, WIDTH, WINDOW,
+                       DRIFT_LSB, Env, Forced, SquareDetector, entry_addr, injection_zero_ps,
+                       load_data, reset_tap, trim_word)
 
 RATIOS = range(8, 17)
+ENTRY_FIELDS = ("bank", "fine", "gain", "trim", "tap", "step_up", "step_dn")
+TRIM_TOLERANCE_PS = 4.5          # a found null against the injection's zero: three codes of the former six-bit trim
 OUTPUTS = ("bank", "fine", "ndiv", "inj_en", "dual", "w", "trim", "skew", "oe", "bias_en",
            "locked", "reg_rdata", "reg_err")
 
@@ -77,12 +81,14 @@ async def reset_outputs_known(dut):
     for addr, value in expect.items():
         got = await env.read(addr)
         assert got == value, f"register {addr:#04x} reads {got:#x} after reset, not {value:#x}"
-    e = await env.read_entry(12)
-    assert (e["bank"], e["fine"], e["gain"], e["trim"], e["trim_found"], e["step_up"],
-            e["step_dn"]) == (64, 512, 4096, 32, False, 0, 0), e
+    for n in RATIOS:
+        e = await env.read_entry(n)
+        assert (e["bank"], e["fine"], e["gain"], e["trim"], e["tap"], e["trim_found"],
+                e["step_up"], e["step_dn"]) == (64, 512, 4096, 128, reset_tap(n), False, 0, 0), (
+            n, e)
     s = env.trace[-1]
-    assert (s.state, s.oe, s.locked, s.inj_en, s.dual, s.bias_en, s.skew, s.trim) == (
-        OFF, 0, 0, 0, 0, 0, 128, 32), s
+    assert (s.state, s.oe, s.locked, s.inj_en, s.dual, s.bias_en, s.skew, s.trim, s.tap) == (
+        OFF, 0, 0, 0, 0, 0, 128, 128, 2), s
 
 
 # START-UP
@@ -102,7 +108,8 @@ async def warm_start(dut):
     assert n_lock is not None, "no lock one blanking and one window after TRACK"
     s = env.trace[-1]
     assert s.bias_en and s.inj_en and not s.dual and s.ndiv == 16 and s.w == 5
-    assert s.trim == table[16]["trim"], f"trim {s.trim}, table {table[16]['trim']}"
+    assert (s.trim, s.tap) == (table[16]["trim"], table[16]["tap"]), (
+        f"trim {s.trim} tap {s.tap}, table {table[16]['trim']} tap {table[16]['tap']}")
     hist = env.since(released + 1)
 
     def first(cond):
@@ -135,8 +142,10 @@ async def warm_start_missing_trim(dut):
     assert trim_phase, "no trim search at the warm start"
     assert all(x.inj_en and not x.dual and not x.oe for x in trim_phase[1:])
     e = await env.read_entry(16)
-    dut._log.info("trim found at 16: %d (injection's zero at %d)", e["trim"], table[16]["trim"])
-    assert e["trim_found"] and abs(e["trim"] - table[16]["trim"]) <= 3, e
+    err = env.null_error_ps(16, e["trim"], e["tap"])
+    dut._log.info("trim found at 16: %d tap %d, %+.2f ps from the injection's zero (%d tap %d)",
+                  e["trim"], e["tap"], err, table[16]["trim"], table[16]["tap"])
+    assert e["trim_found"] and abs(err) <= TRIM_TOLERANCE_PS, e
     # a hop to 8, whose trim is missing
     c0 = env.cycle
     await hop(env, 8)
@@ -147,8 +156,10 @@ async def warm_start_missing_trim(dut):
     trim_phase = [x for x in hist if x.state == TRIM]
     assert not any(x.oe for x in trim_phase[1:]), "oe high during the trim search"
     e = await env.read_entry(8)
-    dut._log.info("trim found at 8: %d (injection's zero at %d)", e["trim"], table[8]["trim"])
-    assert e["trim_found"] and abs(e["trim"] - table[8]["trim"]) <= 3, e
+    err = env.null_error_ps(8, e["trim"], e["tap"])
+    dut._log.info("trim found at 8: %d tap %d, %+.2f ps from the injection's zero (%d tap %d)",
+                  e["trim"], e["tap"], err, table[8]["trim"], table[8]["tap"])
+    assert e["trim_found"] and abs(err) <= TRIM_TOLERANCE_PS, e
 
 
 @cocotb.test()
@@ -203,9 +214,11 @@ async def landing_report(env, ratios, drift=None):
         e = await env.read_entry(n)
         err = env.error(n, e["bank"], e["fine"])
         worst = max(worst, abs(err))
-        env.dut._log.info("N=%2d bank %3d fine %4d gain %5d trim %2d%s steps %4d %4d: "
-                          "landing %+.4f %%", n, e["bank"], e["fine"], e["gain"], e["trim"],
-                          "" if e["trim_found"] else " (missing)", e["step_up"], e["step_dn"],
+        env.dut._log.info("N=%2d bank %3d fine %4d gain %5d trim %3d tap %d%s (%+.2f ps from the "
+                          "injection's zero) steps %4d %4d: landing %+.4f %%", n, e["bank"],
+                          e["fine"], e["gain"], e["trim"], e["tap"],
+                          "" if e["trim_found"] else " (missing)",
+                          env.null_error_ps(n, e["trim"], e["tap"]), e["step_up"], e["step_dn"],
                           100 * err)
     env.dut._log.info("worst landing error %.4f %%", 100 * worst)
     return worst
@@ -434,7 +447,7 @@ async def refused_writes_out_of_range(dut):
              (BWIN, 4095, E_WINDOW), (WIDTH, 8, E_VALUE), (DUAL, 2, E_VALUE),
              (SKEW, 256, E_VALUE), (entry_addr(9, F_BANK), 128, E_VALUE),
              (entry_addr(9, F_FINE), 1024, E_VALUE), (entry_addr(9, F_GAIN), 1023, E_GAIN),
-             (entry_addr(9, F_TRIM), 64, E_VALUE), (entry_addr(9, F_STEP_UP), 4096, E_VALUE),
+             (entry_addr(9, F_TRIM), 0x400, E_VALUE), (entry_addr(9, F_STEP_UP), 4096, E_VALUE),
              (entry_addr(9, F_STEP_DN), 4096, E_VALUE), (RATIO, 7, E_RATIO)]
     for addr, bad, flag in cases:
         before = await env.read(addr)
@@ -740,7 +753,7 @@ async def drift_loss_then_hop(env, total, cycles, hop_to=8):
     assert all(not x.oe for x in band)
     for m in RATIOS:
         e = await env.read_entry(m)
-        got = {k: e[k] for k in ("bank", "fine", "gain", "trim", "step_up", "step_dn")}
+        got = {k: e[k] for k in ENTRY_FIELDS}
         assert got == table[m], f"entry {m} changed by the band search: {got} vs {table[m]}"
     # the drift is converted linearly with one gain and one bank step an entry, so the ring's
     # curvature over several bank codes stays in it
@@ -804,6 +817,156 @@ async def unreachable_ratio(dut):
     assert await env.read(STATUS) & 0x7 == HALT
 
 
+# TRIM SEARCH OVER FOUR TAPS
+def narrowed_nulls(data, ratio, beyond_top):
+    """Block data whose trim at `ratio` (its own row) spans T/4, placed so that the
+    injection's zero sits T/16 beyond the reset tap's range: above code 255 (more lead wanted)
+    or below code 0. The next tap, T/8 away, then holds it, and the reset tap's other stable
+    nulls, T/2 away, stay outside."""
+    data = copy.deepcopy(data)
+    period_ps = 1e12 / (ratio * data.f_ref_hz)
+    nulls = np.asarray(data.detector.null_ps[ratio], dtype=float)
+    nulls = (nulls - nulls[0]) * (period_ps / 4) / (nulls[-1] - nulls[0])
+    zero = injection_zero_ps(data, ratio)
+    lead = (2 - reset_tap(ratio)) * period_ps / 8          # tap t's null over tap 2's
+    if beyond_top:
+        shift = zero - period_ps / 16 - lead - nulls[-1]
+    else:
+        shift = zero + period_ps / 16 - lead - nulls[0]
+    data.detector.null_ps[ratio] = nulls + shift
+    return data
+
+
+@cocotb.test()
+async def trim_search_tap_step(dut):
+    """A trim spanning T/4 with the injection's zero T/16 outside its range for the reset tap:
+    at 8 past code 255 (the search steps down to tap 0), at 12 below code 0 (it steps up to
+    tap 2); each search ends on the next tap's stable null, and lock follows at both."""
+    data = narrowed_nulls(narrowed_nulls(load_data(), 8, True), 12, False)
+    env = Env(dut, seed=28, data=data)
+    table = env.ideal_table(ratios=(8, 12))
+    want = {8: (reset_tap(8) - 1) % TAPS, 12: (reset_tap(12) + 1) % TAPS}
+    ideal = {n: (table[n]["trim"], table[n]["tap"]) for n in (8, 12)}
+    for n in (8, 12):
+        assert ideal[n][1] == want[n], f"ratio {n}: ideal tap {ideal[n][1]}"
+        table[n]["trim"] = None
+    await env.warm_start(table, ratio=8, k=0, window=128)
+    for n in (8, 12):
+        c0 = env.cycle
+        if n == 12:
+            await hop(env, 12)
+        got = await env.wait_for(lambda s: s.locked and s.oe and s.state == TRACK, 8000)
+        assert got is not None, f"no lock at {n} after its trim search"
+        # the output register follows the state one edge later
+        searched = [x for x in env.since(c0) if x.state == TRIM][1:]
+        taps = changes([x.tap for x in searched])
+        e = await env.read_entry(n)
+        err = env.null_error_ps(n, e["trim"], e["tap"])
+        dut._log.info("ratio %d: taps tried %s, trim %d tap %d found, %+.2f ps from the "
+                      "injection's zero; ideal %d tap %d", n, taps, e["trim"], e["tap"], err,
+                      *ideal[n])
+        assert taps == [reset_tap(n), want[n]], f"ratio {n}: taps tried {taps}"
+        assert e["trim_found"] and e["tap"] == want[n], e
+        assert abs(err) <= TRIM_TOLERANCE_PS, f"ratio {n}: {err:+.2f} ps off the zero"
+        c1 = env.cycle
+        for _ in range(8 + 3 * 128):
+            await env.next_sample()
+        assert all(x.locked and x.state == TRACK for x in env.since(c1)), f"lock lost at {n}"
+    assert await env.read(LOSSES) == 0 and await env.read(ERR) == 0
+
+
+async def square_search(env, ratio, y_ps, step_ps, start_tap, limit=6000):
+    """One trim search at `ratio` against square-wave detectors, the start tap's decision at
+    code 255 being y_ps past a stable null (mod T/2); returns (entry, taps tried, the
+    detector)."""
+    period = 1e12 / (ratio * env.data.f_ref_hz)
+    tau0 = y_ps + (2 - start_tap) * period / 8 + (TRIM_CODES - 1) * step_ps
+    env.square = SquareDetector(period, tau0, step_ps, 0.6, seed=int(1000 * y_ps) + start_tap)
+    await env.write(CTRL, 0)
+    n = await env.wait_for(lambda s: s.state == OFF, 4)
+    assert n is not None
+    await env.write(entry_addr(ratio, F_TRIM), trim_word(128, start_tap))
+    await env.write(WIDTH, 4)                            # clears FOUND, keeps the tap
+    c0 = env.cycle
+    await env.write(CTRL, EN | WARM)
+    n = await env.wait_for(lambda s: s.state in (INJECT, TRACK, HALT), limit)
+    assert n is not None, f"the trim search did not end within {limit} cycles"
+    searched = [x for x in env.since(c0) if x.state == TRIM]
+    e = await env.read_entry(ratio)
+    return e, changes([x.tap for x in searched]), env.square
+
+
+async def square_start(env, ratio):
+    """The loop warm-started at `ratio` on a ring that counts right whatever its codes."""
+    env.forced = Forced("exact")
+    table = {ratio: dict(bank=64, fine=512, gain=4096, trim=128, tap=reset_tap(ratio),
+                         step_up=0, step_dn=0)}
+    env.square = SquareDetector(1e12 / (ratio * env.data.f_ref_hz), 0.0, 0.5, 0.6, seed=1)
+    await env.warm_start(table, ratio=ratio, k=0, window=64)
+
+
+@cocotb.test()
+async def trim_search_stable_null(dut):
+    """Each detector's decision is a square wave in the ring's phase, stable and unstable
+    nulls T/4 apart. Over a range wider than T/2 (ratio 16, 0.5 ps a code) every search, from
+    any tap and any placement, ends on a stable null (early below the code, late above) of its
+    own tap; over a range between T/8 and T/4 (ratio 8, 0.3 ps a code) it ends on one within
+    two tap steps, stepping down when the null lies past code 255 and up when it lies below 0."""
+    env = Env(dut, seed=29)
+    await square_start(env, 16)
+    for k in range(12):
+        y = (k + 0.37) * 250.0 / 2 / 12
+        e, taps, sq = await square_search(env, 16, y, 0.5, k % TAPS)
+        err = sq.null_error(e["trim"], e["tap"])
+        dut._log.info("ratio 16, y %.1f ps, tap %d: trim %d tap %d, %+.2f ps from a stable null",
+                      y, k % TAPS, e["trim"], e["tap"], err)
+        assert e["trim_found"] and taps == [k % TAPS], (y, taps, e)
+        assert abs(err) <= 2 * 0.5, f"y {y:.1f} ps: ended {err:+.2f} ps from a stable null"
+    await square_start(env, 8)
+    period, step = 500.0, 0.3
+    span = (TRIM_CODES - 1) * step
+    for k in range(16):
+        y = (k + 0.37) * period / 2 / 16
+        e, taps, sq = await square_search(env, 8, y, step, 1)
+        err = sq.null_error(e["trim"], e["tap"])
+        steps = [((b - a) + 2) % TAPS - 2 for a, b in zip(taps, taps[1:])]
+        dut._log.info("ratio 8, y %.1f ps: taps %s, trim %d tap %d, %+.2f ps from a stable null",
+                      y, taps, e["trim"], e["tap"], err)
+        assert e["trim_found"] and abs(err) <= 2 * step, (y, taps, e, err)
+        assert len(steps) <= 2 and len(set(steps)) <= 1, f"y {y:.1f} ps: taps {taps}"
+        # y: the start tap's code 255 past its null; a null in range needs no step
+        if y + span >= period / 2:
+            assert not steps, f"y {y:.1f} ps: stepped with a null in range"
+        elif y < period / 4 - span / 2:
+            assert steps and steps[0] == -1, f"y {y:.1f} ps: taps {taps}, wanted a step down"
+        else:
+            assert steps and steps[0] == 1, f"y {y:.1f} ps: taps {taps}, wanted a step up"
+
+
+@cocotb.test()
+async def trim_search_no_null_halts(dut):
+    """A trim range narrower than T/8 that holds no tap's null: the search takes its three tap
+    steps (back and forth between the two taps whose nulls lie either side of the range),
+    ends with the entry's trim missing and the trim flag set, and the loop halts with bias
+    off and oe low."""
+    env = Env(dut, seed=30)
+    await square_start(env, 8)
+    period, step = 500.0, 0.2
+    span = (TRIM_CODES - 1) * step
+    e, taps, _ = await square_search(env, 8, (period / 8 - span) / 2, step, 1)
+    dut._log.info("span %.1f ps: taps tried %s", span, taps)
+    assert len(taps) == TAPS, f"taps tried {taps}: not three steps"
+    assert not e["trim_found"], e
+    assert env.trace[-1].state == HALT
+    flags = await env.read(ERR)
+    assert flags == E_TRIM, f"ERR {flags:#x}"
+    for _ in range(50):
+        await env.next_sample()
+    hist = env.since(env.cycle - 40)
+    assert all(x.state == HALT and not x.bias_en and not x.oe and not x.inj_en for x in hist)
+    assert await env.read(STATUS) & 0x7 == HALT
+
+
 # TABLE FOR THE MODEL
 @cocotb.test()
 async def band_search_table(dut):
@@ -819,7 +982,8 @@ async def band_search_table(dut):
     for n in RATIOS:
         e = await env.read_entry(n)
         assert e["trim_found"], f"no trim found at ratio {n}"
-        entries[str(n)] = {k: e[k] for k in ("bank", "fine", "gain", "step_up", "step_dn", "trim")}
+        entries[str(n)] = {k: e[k] for k in ("bank", "fine", "gain", "step_up", "step_dn", "trim",
+                                             "tap")}
     skew = await env.read(SKEW)
     assert skew & FOUND, "no skew found"
     worst = await landing_report(env, RATIOS)

@@ -1,5 +1,6 @@
 import math
 import os
+import random
 import sys
 from collections import deque, namedtuple
 from pathlib import Path
@@ -29,15 +30,21 @@ EN, WARM, INIT = 0x0001, 0x0002, 0x8000
 FOUND = 0x8000
 OFF, BIAS, BAND, INJECT, TRACK, TRIM, SKEWSEARCH, HALT = range(8)
 (E_RATIO, E_INJECTING, E_WINDOW, E_KGAIN, E_GAIN, E_TABLE_BUSY, E_ADDRESS, E_VALUE, E_BAND,
- E_DRIFT) = (1 << i for i in range(10))
+ E_DRIFT, E_TRIM) = (1 << i for i in range(11))
 DRIFT_LSB = 2.0 ** -34
 
 Sample = namedtuple("Sample", "cycle state locked oe bank fine ndiv inj_en dual bias_en err w "
-                              "trim skew theta_r")
+                              "trim skew tap theta_r")
+TRIM_CODES = 256
+TAPS = 4
 
 
 def entry_addr(n, field):
     return 8 * n + field
+
+
+def trim_word(trim, tap):
+    return (tap << 8) | trim
 
 
 def drift_units(fraction):
@@ -46,6 +53,25 @@ def drift_units(fraction):
 
 def load_data():
     return block_data.load(BLOCK_DATA)
+
+
+def injection_zero_ps(data, n):
+    """The injection's stable zero at ratio n as a detector null, ps after p0's crossing."""
+    grid = [x / 1000 for x in range(-1500, 1501)]
+    beta = data.injection.beta(grid, n)
+    zero = next(grid[i] for i in range(len(grid) - 1) if beta[i] < 0 <= beta[i + 1])
+    return zero / (2 * math.pi * n * data.f_ref_hz) * 1e12
+
+
+def reset_tap(n):
+    """The tap an entry holds after reset: p2 for ratios 8 to 12, p1 above."""
+    return 1 if n <= 12 else 2
+
+
+def detector_input(decision, tap):
+    """A detector output that gives the logic `decision` through `tap`, on both detectors:
+    taps 0 and 1 read theirs inverted."""
+    return int(decision) ^ (1 - (tap >> 1))
 
 
 class Forced:
@@ -77,17 +103,45 @@ class Forced:
         return early, early, edges
 
 
+class SquareDetector:
+    """Both detectors as square waves in the ring's timing lead over tap 2's null,
+    tau = tau0 - trim step + noise (T/2 period, early over the first T/4; the even detector
+    T/8 ahead), for cases that place the nulls against the trim range themselves."""
+
+    def __init__(self, period_ps, tau0_ps, step_ps, sigma_ps, seed):
+        self.period, self.tau0, self.step, self.sigma = period_ps, tau0_ps, step_ps, sigma_ps
+        self.rng = random.Random(seed)
+
+    def tau(self, trim):
+        return self.tau0 - trim * self.step
+
+    def null_error(self, trim, tap):
+        """Lead at this trim over the tap's nearest stable null, ps, within +-T/4."""
+        half = self.period / 2
+        x = self.tau(trim) - (2 - tap) * self.period / 8
+        return (x + half / 2) % half - half / 2
+
+    def step_decisions(self, trim):
+        half, quarter = self.period / 2, self.period / 4
+        tau = self.tau(trim) + self.sigma * self.rng.gauss(0.0, 1.0)
+        odd = int(tau % half < quarter)
+        even = int((tau + self.period / 8) % half < quarter)
+        return odd, odd, even, even
+
+
 class Env:
     def __init__(self, dut, seed, duty_pct=50.0, data=None):
         self.dut = dut
         self.data = data or load_data()
         self.ring = RingStep(self.data, seed=seed, duty_pct=duty_pct)
         self.forced = None
-        self.force_early = None      # 0 or 1: the detector says one thing only
+        self.force_early = None      # 0 or 1: the decision through the tap in use, one thing only
+        self.square = None           # a SquareDetector in place of the ring's detectors
         self.drift_rate = 0.0        # added to the ring's drift every reference cycle
         self.trace = []
         self.cycle = 0
         self._edges = deque()
+        self._zero_ps = {}
         self._edge_event = Event()
         self._tick = Event()
         self._started = False
@@ -116,8 +170,8 @@ class Env:
         d.reg_we.value = 0
         d.reg_addr.value = 0
         d.reg_wdata.value = 0
-        d.early_r.value = 0
-        d.early_f.value = 0
+        for name in ("early_odd_r", "early_odd_f", "early_even_r", "early_even_f"):
+            getattr(d, name).value = 0
         d.div_clk.value = 0
         cocotb.start_soon(Clock(d.rclk, T_REF_PS, units="ps").start(start_high=False))
         cocotb.start_soon(self._ring_task())
@@ -162,7 +216,7 @@ class Env:
         await self.write(entry_addr(n, F_FINE), e["fine"])
         await self.write(entry_addr(n, F_GAIN), e["gain"])
         if e.get("trim") is not None:
-            await self.write(entry_addr(n, F_TRIM), e["trim"])
+            await self.write(entry_addr(n, F_TRIM), trim_word(e["trim"], e["tap"]))
         await self.write(entry_addr(n, F_STEP_UP), e["step_up"])
         await self.write(entry_addr(n, F_STEP_DN), e["step_dn"])
 
@@ -170,7 +224,8 @@ class Env:
         names = ("bank", "fine", "gain", "trim", "step_up", "step_dn")
         e = {k: await self.read(entry_addr(n, i)) for i, k in enumerate(names)}
         e["trim_found"] = bool(e["trim"] & FOUND)
-        e["trim"] &= 0x3F
+        e["tap"] = (e["trim"] >> 8) & 0x3
+        e["trim"] &= 0xFF
         return e
 
     async def warm_start(self, table, ratio, drift0=0.0, k=0, window=128, width=4, dual=0,
@@ -230,16 +285,38 @@ class Env:
         step_up = 4 * (f(b, fine) - f(b + 1, fine)) / target / g if b < 127 else 0
         step_dn = 4 * (f(b - 1, fine) - f(b, fine)) / target / g if b > 0 else 0
         ring.drift[:] = save
-        return dict(bank=b, fine=fine, gain=int(round(g * 2**28)), trim=self.ideal_trim(n),
+        trim, tap = self.ideal_trim(n)
+        return dict(bank=b, fine=fine, gain=int(round(g * 2**28)), trim=trim, tap=tap,
                     step_up=int(round(step_up)), step_dn=int(round(step_dn)))
 
+    def injection_zero_ps(self, n):
+        if n not in self._zero_ps:
+            self._zero_ps[n] = injection_zero_ps(self.data, n)
+        return self._zero_ps[n]
+
+    def null_error_ps(self, n, trim, tap):
+        """The tap's null at this trim less the injection's zero, ps, within +-T/4: the
+        decision repeats every T/2."""
+        half = 0.5e12 / (n * self.data.f_ref_hz)
+        x = self.data.detector.null(trim, n, tap) * 1e12 - self.injection_zero_ps(n)
+        return (x + half / 2) % half - half / 2
+
+    def trim_step_ps(self, n, trim):
+        """The trim's step at ratio n from this code to the next, ps."""
+        det = self.data.detector
+        c = min(trim, TRIM_CODES - 2)
+        return abs(det.null(c + 1, n) - det.null(c, n)) * 1e12
+
     def ideal_trim(self, n):
-        grid = [x / 1000 for x in range(-1500, 1501)]
-        beta = self.data.injection.beta(grid, n)
-        zero = next(grid[i] for i in range(len(grid) - 1) if beta[i] < 0 <= beta[i + 1])
-        null_ps = zero / (2 * math.pi * n * self.data.f_ref_hz) * 1e12
-        nulls = [self.data.detector.null(t, n) * 1e12 for t in range(64)]
-        return min(range(64), key=lambda t: abs(nulls[t] - null_ps))
+        """(trim, tap) whose null sits nearest the injection's zero: the entry's reset tap
+        when its range holds the zero, else the nearest tap that does."""
+        r = reset_tap(n)
+        for tap in sorted(range(TAPS), key=lambda t: (min((t - r) % TAPS, (r - t) % TAPS), t)):
+            errors = [abs(self.null_error_ps(n, c, tap)) for c in range(TRIM_CODES)]
+            trim = min(range(TRIM_CODES), key=errors.__getitem__)
+            if errors[trim] <= 0.5 * self.trim_step_ps(n, trim):
+                return trim, tap
+        raise ValueError(f"no tap's null inside the trim range at ratio {n}")
 
     def ideal_skew(self):
         """Skew code whose pulse interval is half a reference period at this duty."""
@@ -279,26 +356,32 @@ class Env:
             t0 = get_sim_time("ps")
             self.cycle += 1
             out = [d.u_seq.state, d.locked, d.oe, d.bank, d.fine, d.ndiv, d.inj_en, d.dual,
-                   d.bias_en, d.reg_err, d.w, d.trim, d.skew]
+                   d.bias_en, d.reg_err, d.w, d.trim, d.skew, d.tap]
             vals = [int(x.value) if x.value.is_resolvable else -1 for x in out]
             s = Sample(self.cycle, *vals, self.theta())
             self.trace.append(s)
             tick, self._tick = self._tick, Event()
             tick.set()
-            early_r = early_f = 0
+            early = (0, 0, 0, 0)                 # odd_r, odd_f, even_r, even_f
             edges = []
             if self.forced is not None:
                 early_r, early_f, edges = self.forced.step(max(s.ndiv, 1))
+                r, f = detector_input(early_r, s.tap), detector_input(early_f, s.tap)
+                early = (r, f, r, f)
             elif s.bias_en == 1:
                 if self.drift_rate:
                     self.ring.drift = self.ring.drift + self.drift_rate
-                early_r, early_f, edges = self.ring.step(s.bank, s.fine, s.ndiv, s.inj_en,
-                                                         s.dual, s.trim, s.skew)
+                *early, edges = self.ring.step(s.bank, s.fine, s.ndiv, s.inj_en, s.dual,
+                                               s.trim, s.skew)
+            if self.square is not None and s.bias_en == 1:
+                early = self.square.step_decisions(s.trim)
             if self.force_early is not None:
-                early_r = early_f = self.force_early
+                x = detector_input(self.force_early, s.tap)
+                early = (x, x, x, x)
             await Timer(1, units="ps")
-            d.early_r.value = int(early_r)
-            d.early_f.value = int(early_f)
+            for name, value in zip(("early_odd_r", "early_odd_f", "early_even_r",
+                                    "early_even_f"), early):
+                getattr(d, name).value = int(value)
             for e in edges:
                 self._edges.append(t0 + max(1, int(round(e * 1e12))))
             if edges:

@@ -7,7 +7,8 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
-BUILD = ROOT / "build" / "logic"
+# a run folder of its own when the caller gives one
+BUILD = Path(os.environ.get("KOKINJ_LOGIC_BUILD") or ROOT / "build" / "logic")
 SEED = 20240611
 
 # every case of the bench, in the order it runs
@@ -35,6 +36,9 @@ CASES = [
     "drift_loss_4pct_then_hop",
     "drift_loss_10pct",
     "unreachable_ratio",
+    "trim_search_tap_step",
+    "trim_search_stable_null",
+    "trim_search_no_null_halts",
 ]
 
 

@@ -17,8 +17,7 @@ def results():
 
 
 # listed misses (signoff/pending, logic_bench): each stays in, and passes the run when it fails
-MISSES = {"warm_start": "the trim leaves 0.63 ps against a 0.6 ps detector sigma on the example ring, so the "
-                        "first window after TRACK is one-sided and lock comes a window later than documented"}
+MISSES = {}
 
 
 @pytest.mark.parametrize("case", [pytest.param(c, marks=pytest.mark.xfail(strict=True, reason=MISSES[c]))

@@ -57,6 +57,8 @@ def test_missing_ratio_is_named(doc):
     (lambda d: d["injection"]["curves"][0]["beta_rad"].__setitem__(3, "nan"), r"injection\.curves\[0\]\.beta_rad\[3\]"),
     (lambda d: d["injection"]["curves"][1]["beta_rad"].pop(), r"injection\.curves\[1\]\.beta_rad: 23 values"),
     (lambda d: d["detector"]["null"][2]["null_ps"].reverse(), r"detector\.null\[2\]\.null_ps: must rise"),
+    (lambda d: d["detector"]["null"][1].__setitem__("null_ps", d["detector"]["null"][1]["null_ps"][:64]),
+     r"detector\.null\[1\]\.null_ps: 64 values, 256 expected"),
     (lambda d: d["ring"].__setitem__("f_fine1023_hz", d["ring"]["f_fine0_hz"]), r"ring\.f_fine1023_hz"),
     (lambda d: d["ring"]["f_fine0_hz"].reverse(), r"ring\.f_fine"),
     (lambda d: d["pulse"]["interval_ps"].reverse(), r"pulse\.interval_ps: must rise"),
@@ -85,6 +87,23 @@ def test_command_line_fails_with_the_name(tmp_path, doc):
     run = subprocess.run([sys.executable, "-m", "model", str(tmp_path / "half.json")], cwd=ROOT,
                          capture_output=True, text=True)
     assert run.returncode == 2 and "not JSON" in run.stderr
+
+
+# ---- the detector ----------------------------------------------------------------------------------
+
+def test_null_of_each_tap_is_a_stage_apart(doc):
+    detector = parse(doc).detector
+    stored = {row["ratio"]: row["null_ps"] for row in doc["detector"]["null"]}
+    assert detector.null(200, 12) == pytest.approx(stored[12][200] * 1e-12)
+    assert detector.null(200, 12, tap=2) == detector.null(200, 12)
+    for ratio in (8, 10, 16):
+        stage = 1 / (8 * ratio * 250e6)
+        for tap in range(4):
+            assert detector.null(17, ratio, tap) - detector.null(17, ratio) == pytest.approx((2 - tap) * stage)
+    # between the stored ratios linear in the ratio; every code at once
+    assert detector.null(255, 10) == pytest.approx(0.5 * (stored[8][255] + stored[12][255]) * 1e-12)
+    codes = np.arange(256)
+    assert detector.null(codes, 16, 1) == pytest.approx([detector.null(c, 16, 1) for c in codes])
 
 
 # ---- the ring ---------------------------------------------------------------------------------

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import figures  # noqa: E402
 from model.block_data import load, parse  # noqa: E402
-from model.loop import TWO_PI, Logic, Loop, Ring, RingStep, wrap_half  # noqa: E402
+from model.loop import TWO_PI, Logic, Loop, Ring, RingStep, reset_tap, tap_decision, wrap_half  # noqa: E402
 
 EXAMPLE = ROOT / "tests" / "cases" / "model_block_data_example.json"
 THETA0 = 1.1
@@ -89,7 +89,36 @@ def test_detector_sign_and_polarity(data):
     null = TWO_PI * ring.f_now[0] * ring.null(24, ring.f_now / data.f_ref_hz)[0]
     offsets = np.array([0.05, -0.05, math.pi + 0.05, math.pi - 0.05, 0.5 * math.pi + 0.05, -0.5 * math.pi - 0.05])
     ring.phase[:] = (null + offsets) / TWO_PI
-    assert list(ring.decide(24)) == [True, False, True, False, False, True]
+    odd, even = ring.decide(24)
+    assert list(odd) == [True, False, True, False, False, True]
+    # the even detector (p0) crosses T/8 earlier: early from a quarter of pi before the odd one's null
+    ring.phase[:] = (null - 0.25 * math.pi + offsets) / TWO_PI
+    odd, even = ring.decide(24)
+    assert list(even) == [True, False, True, False, False, True]
+
+
+def test_each_tap_balances_at_its_own_null(data):
+    """Tap t's decision turns early where theta passes null(trim, ratio, t), T/8 apart, and only there: its
+    other flip, a quarter period on, turns late (the unstable null)."""
+    ring = Ring(data, batch=8)
+    ring.sigma_s = 0.0
+    ratio = 16
+    entry = figures.search_table(data)["entries"][ratio]
+    ring.set_codes(entry["bank"], entry["fine"])
+    ring.drift[:] = ratio * data.f_ref_hz / ring.f_now[0] - 1.0      # exactly N f_ref: the taps' stages T/8
+    ring.set_codes(entry["bank"], entry["fine"])
+    f = ring.f_now[0]
+    step = 0.02
+    nulls = []
+    for tap in range(4):
+        null = TWO_PI * f * data.detector.null(24, ratio, tap)
+        nulls.append(null)
+        points = np.array([-step, step, 0.25 * math.pi - step, 0.25 * math.pi + step,
+                           0.5 * math.pi - step, 0.5 * math.pi + step, math.pi - step, math.pi + step])
+        ring.phase[:] = (null + points) / TWO_PI
+        decision = tap_decision(tap, *ring.decide(24))
+        assert list(decision) == [False, True, True, True, True, False, False, True]
+    assert np.diff(nulls) == pytest.approx([-0.25 * math.pi] * 3)
 
 
 def test_larger_trim_reads_less_early(data):
@@ -97,13 +126,32 @@ def test_larger_trim_reads_less_early(data):
     ring.sigma_s = 0.0
     ring.set_codes(28, 600)
     ring.phase[:] = TWO_PI * ring.f_now[0] * data.detector.null(30, 16) / TWO_PI
-    early = [bool(ring.decide(t)[0]) for t in (28, 32)]
+    early = [bool(ring.decide(t)[0][0]) for t in (28, 32)]
     assert early == [True, False]
+
+
+def test_detector_noise_is_drawn_for_each_detector(data):
+    ring = Ring(data, batch=4000, seed=5)
+    ring.set_codes(28, 600)
+    ring.phase[:] = ring.f_now * ring.null(30, ring.f_now / data.f_ref_hz)
+    odd, even = ring.decide(30)
+    # at the odd null each detector is a coin; the even one sits T/8 past its null, far beyond its noise
+    assert 0.45 < odd.mean() < 0.55
+    assert even.all()
+    ring.phase[:] -= 0.125
+    odd, even = ring.decide(30)
+    assert odd.mean() == 0 and 0.45 < even.mean() < 0.55
+
+
+def tap2(r, f):
+    """Signs for a tap-2 entry: the odd detector's, and the even detector's opposite, which tap 2 ignores."""
+    odd_r, odd_f = np.array([bool(r)]), np.array([bool(f)])
+    return odd_r, odd_f, ~odd_r, ~odd_f
 
 
 # ---- logic twin ----------------------------------------------------------------------------------------
 
-ENTRY = {"bank": 40, "fine": 500, "gain": 4096, "trim": 20, "step_up": 2600, "step_dn": 2620}
+ENTRY = {"bank": 40, "fine": 500, "gain": 4096, "trim": 20, "tap": 2, "step_up": 2600, "step_dn": 2620}
 
 
 def test_tracking_sign_both_orders():
@@ -111,7 +159,7 @@ def test_tracking_sign_both_orders():
         logic = Logic({16: ENTRY}, ratio=16, kgain=0)
         fine0 = int(logic.fine[0])
         for _ in range(1600):
-            logic.step(np.array([early]), np.array([early]))
+            logic.step(*tap2(early, early))
         assert np.sign(int(logic.fine[0]) - fine0) == direction
         assert int(logic.bank[0]) == 40
         # two decisions a cycle, each 2^-20 of frequency, in fine LSBs of 4096 * 2^-28, less the edges that
@@ -137,7 +185,7 @@ def test_carry_hysteresis_and_many_carries():
     lsb = entry["gain"] * 2.0 ** -28
     logic.load_drift(95 * lsb)                    # 995: carry up
     assert int(logic.bank[0]) == 41
-    balanced = (np.array([True]), np.array([False]))
+    balanced = tap2(True, False)
     logic.drift[:] = int(round(70 * lsb / Logic.DRIFT_LSB))     # 970: inside the hysteresis, keep
     for _ in range(30):
         logic.step(*balanced)
@@ -162,15 +210,15 @@ def test_skew_loop_sign_and_dead_band():
     for (r, f), want in cases:
         logic = Logic({16: ENTRY}, ratio=16, window=64)
         for _ in range(64):
-            logic.step(np.array([bool(r)]), np.array([bool(f)]))
+            logic.step(*tap2(r, f))
         assert int(logic.skew[0]) == 128
-        logic.step(np.array([bool(r)]), np.array([bool(f)]))
+        logic.step(*tap2(r, f))
         assert int(logic.skew[0]) == want
 
 
 def test_signs_reach_the_drift_two_edges_late():
     logic = Logic({16: ENTRY}, ratio=16, kgain=0)
-    balanced, early = (np.array([True]), np.array([False])), (np.array([True]), np.array([True]))
+    balanced, early = tap2(True, False), tap2(True, True)
     for _ in range(4):
         logic.step(*balanced)
     start = int(logic.drift[0])
@@ -187,7 +235,7 @@ def test_codes_follow_the_drift_one_conversion_late():
     latencies = set()
     for warm in range(7):
         logic = Logic({16: ENTRY}, ratio=16)
-        balanced = (np.array([True]), np.array([False]))
+        balanced = tap2(True, False)
         for _ in range(warm):
             logic.step(*balanced)
         logic.drift[:] = int(round(0.002 / Logic.DRIFT_LSB))
@@ -199,7 +247,7 @@ def test_codes_follow_the_drift_one_conversion_late():
 
 def test_hop_blanks_tracking_for_eight_edges():
     logic = Logic({16: ENTRY, 8: dict(ENTRY, bank=110)}, ratio=16, kgain=0)
-    early = (np.array([True]), np.array([True]))
+    early = tap2(True, True)
     for _ in range(10):
         logic.step(*early)
     logic.write_ratio(8)
@@ -213,7 +261,7 @@ def test_hop_blanks_tracking_for_eight_edges():
 
 def test_skew_held_through_the_first_window_after_a_hop():
     logic = Logic({16: ENTRY, 8: dict(ENTRY, bank=110)}, ratio=16, window=64)
-    rising_only = (np.array([True]), np.array([False]))
+    rising_only = tap2(True, False)
     for _ in range(66):
         logic.step(*rising_only)
     assert int(logic.skew[0]) == 129
@@ -229,8 +277,8 @@ def test_skew_held_through_the_first_window_after_a_hop():
 def test_hop_waits_for_the_next_rclk():
     logic = Logic({16: ENTRY, 8: dict(ENTRY, bank=110)}, ratio=16)
     logic.write_ratio(8)
-    assert logic.step(np.array([True]), np.array([True]))[2] == 16
-    assert logic.step(np.array([True]), np.array([True]))[2] == 8
+    assert logic.step(*tap2(True, True))[2] == 16
+    assert logic.step(*tap2(True, True))[2] == 8
     assert int(logic.bank[0]) == 110
     with pytest.raises(ValueError):
         logic.write_ratio(7)
@@ -252,11 +300,11 @@ def test_ring_step_for_the_logic_bench(data, table):
     step = RingStep(data, seed=2, phase=0.3, bank=entry["bank"], fine=entry["fine"], ndiv=16)
     edges = []
     for _ in range(40):
-        early_r, early_f, e = step.step(entry["bank"], entry["fine"], 16, True, True, entry["trim"], table["skew"])
-        assert isinstance(early_r, bool) and isinstance(early_f, bool)
+        *signs, e = step.step(entry["bank"], entry["fine"], 16, True, True, entry["trim"], table["skew"])
+        assert len(signs) == 4 and all(isinstance(sign, bool) for sign in signs)
         edges.append(e)
     assert [len(e) for e in edges[10:]] == [1] * 30
-    counts = [len(step.step(entry["bank"], entry["fine"], 8, True, True, entry["trim"], table["skew"])[2])
+    counts = [len(step.step(entry["bank"], entry["fine"], 8, True, True, entry["trim"], table["skew"])[-1])
               for _ in range(20)]
     assert counts[-10:] == [2] * 10
     assert all(0 <= t < 4e-9 for e in edges for t in e)
@@ -358,7 +406,7 @@ def test_hop_on_a_drifted_ring_counts_the_static_offset(data, table):
 def test_ring_step_stops_without_bias():
     step = RingStep.from_file(EXAMPLE, seed=1, phase=0.2)
     before = float(step.ring.phase[0])
-    assert step.step(28, 600, 16, True, True, 24, 128, bias_en=False) == (False, False, [])
+    assert step.step(28, 600, 16, True, True, 24, 128, bias_en=False) == (False, False, False, False, [])
     assert float(step.ring.phase[0]) == before
 
 
@@ -409,9 +457,9 @@ def test_ring_step_runs_as_the_batch_ring(data, table):
         e = entries[n]
         dual = k % 7 != 3
         a = step.step(e["bank"], e["fine"], n, True, dual, e["trim"], 120 + k % 5)
-        r = bool(ring.rising(e["trim"], True)[0])
-        f = bool(ring.rest(e["bank"], e["fine"], True, dual, e["trim"], 120 + k % 5)[0])
-        assert (a[0], a[1]) == (r, f)
+        odd_r, even_r = ring.rising(e["trim"], True)
+        odd_f, even_f = ring.rest(e["bank"], e["fine"], True, dual, e["trim"], 120 + k % 5)
+        assert a[:4] == (bool(odd_r[0]), bool(odd_f[0]), bool(even_r[0]), bool(even_f[0]))
         assert step.ring.phase[0] == pytest.approx(ring.phase[0], abs=1e-9)
 
 
@@ -466,3 +514,78 @@ def test_hop_to_a_null_off_the_neutral_point_does_not_settle(data, table):
     bad, *_ = figures.hop(data, moved, skew, kgain, 16, 12, batch=4)
     assert good.max() <= 12
     assert list(bad) == [60] * 4
+
+
+# ---- tap and trim chosen together ------------------------------------------------------------------------
+
+def test_reset_taps_reach_the_lock_point_on_the_example(data, table):
+    entries, _, _ = figures.check_table(table)
+    for n, entry in entries.items():
+        assert entry["tap"] == reset_tap(n) == (1 if n <= 12 else 2)
+        check = figures.null_check(data, entries, n)
+        step_ps = (data.detector.null(entry["trim"] + 1, n) - data.detector.null(entry["trim"], n)) * 1e12
+        assert abs(check["null_offset_ps"]) <= 0.5 * step_ps + 0.2 and check["tap"] == entry["tap"]
+
+
+def straight_nulls(first_ps, step_ps):
+    """The example with one straight null line at every ratio, ps."""
+    doc = json.loads(EXAMPLE.read_text())
+    for row in doc["detector"]["null"]:
+        row["null_ps"] = [first_ps + step_ps * k for k in range(256)]
+    return parse(doc)
+
+
+@pytest.mark.parametrize("first_ps, tap, trim", [
+    (0.0, 1, round((93.5 - 62.5) / 0.3)),        # tap 1 reaches: its null is tap 2's plus T/8 (62.5 ps at 2 GHz)
+    (-80.0, 0, round((93.5 - 125.0 + 80.0) / 0.3)),  # tap 1 needs more lead than code 255 gives: tap 0
+    (50.0, 2, round((93.5 - 50.0) / 0.3)),        # tap 1 needs less lead than code 0 gives: tap 2
+])
+def test_tap_steps_where_its_null_is_out_of_reach(first_ps, tap, trim):
+    data = straight_nulls(first_ps, 0.3)
+    f = 8 * data.f_ref_hz
+    theta = TWO_PI * f * 93.5e-12
+    assert figures.tap_and_trim(data, 8, f, theta) == (tap, trim, True)
+
+
+def test_tap_wraps_from_zero_to_three():
+    # at ratio 8 (T/8 = 62.5 ps) over a 10 ps trim: tap 1's nulls at 62.5 to 72.5 ps and tap 0's at 125 to
+    # 135 ps come before 190 ps (more lead); tap 0 less one is tap 3, at 187.5 to 197.5 ps (T/2 on)
+    data = straight_nulls(0.0, 10.0 / 255)
+    f = 8 * data.f_ref_hz
+    tap, trim, reached = figures.tap_and_trim(data, 8, f, TWO_PI * f * 190e-12)
+    assert (tap, reached) == (3, True) and trim == pytest.approx(2.5 * 25.5, abs=1)
+
+
+def test_no_tap_in_reach_keeps_the_nearest():
+    data = straight_nulls(0.0, 0.01)                  # 2.6 ps of trim: no tap reaches most phases
+    f = 8 * data.f_ref_hz
+    tap, trim, reached = figures.tap_and_trim(data, 8, f, TWO_PI * f * 93.5e-12)
+    assert not reached
+    nearest = min(((t, c) for t in range(4) for c in (0, 255)),
+                  key=lambda tc: abs(wrap_half(TWO_PI * f * (data.detector.null(tc[1], 8, tc[0]) - 93.5e-12))))
+    assert (tap, trim) == nearest
+
+
+def test_table_refuses_a_missing_tap_and_trim_beyond_255(table):
+    for edit, match in ((lambda e: e.pop("tap"), "entry 10.tap"), (lambda e: e.update(tap=4), "entry 10.tap"),
+                        (lambda e: e.update(trim=256), "entry 10.trim")):
+        broken = {"entries": {n: dict(e) for n, e in table["entries"].items()}}
+        edit(broken["entries"][10])
+        with pytest.raises(ValueError, match=match):
+            figures.check_table(broken)
+
+
+def test_the_logic_switches_the_tap_with_the_trim():
+    """After a hop the decision follows the new entry's tap from the edge after the register takes it."""
+    logic = Logic({16: ENTRY, 8: dict(ENTRY, bank=110, tap=1)}, ratio=16, kgain=0)
+    odd_early = (np.array([True]), np.array([True]), np.array([True]), np.array([True]))
+    logic.step(*odd_early)
+    assert logic.tap == 2
+    logic.write_ratio(8)
+    logic.step(*odd_early)                            # the ratio is taken
+    out = logic.step(*odd_early)                      # its codes reach the output register
+    assert out[4] == 1 and logic.tap == 1
+    # tap 1 reads NOT even: both detectors early is a late sign
+    logic.step(*odd_early)
+    logic.step(*odd_early)
+    assert list(logic.sync[1][0]) == [False]

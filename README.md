@@ -15,15 +15,21 @@ skew delay. The detector samples the ring just before each pulse.
 
 ```
  ref_in ─► refbuf ─► pulsegen ──pulse (both edges)──► inj (nMOS across stage-0 outputs)
-                        │  ▲ w[2:0], trim[5:0], skew[7:0], dual, en
+                        │  ▲ w[2:0], trim[7:0], skew[7:0], dual, en
                         smp, rise (before each pulse)        ▼
                         ▼                 ┌────────── ring: 4 × dcell, bank[6:0], fine[9:0]
-                  bbpd (two latches) ◄────┤            supply from bias (light starving)
-                        │ early_r early_f  ├──► outbuf (oe) ──► clk_out (20 fF load)
-                        ▼                  └──► div ÷N (TSPC) ──► div_clk ≈ 250 MHz
+           bbpd odd (p1, p3) ◄────────────┤            supply from bias (light starving)
+           bbpd even (p0, p2) ◄───────────┤
+                        │ early_odd_r/f    ├──► outbuf (oe) ──► clk_out (20 fF load)
+                        │ early_even_r/f   └──► div ÷N (TSPC) ──► div_clk ≈ 250 MHz
+                        ▼                                                   │
      logic: regs, seq, band, track, skew, lock @ rclk; window counter @ div_clk ◄──┘
                └──► bank, fine, N, trim, skew (output register on rclk), en, dual, w, oe
 ```
+
+Two detectors sample the ring's eight nodes, one input each: the logic keeps a tap per ratio
+that picks one of four crossings, T/8 apart, so that the eight-bit smp trim reaches the null at
+every ratio from 8 to 16 (design review D7).
 
 ## Results
 

@@ -7,19 +7,41 @@ ratio N enters only through the divider and the ring's codes, and a hop needs no
 grid. At each pulse the model reads the ring's phase theta (radians of the output, measured from
 the rising crossing of p0 - n0 to the pulse centre, as the injection bench defines it):
 
-- the detector decides first: early when (theta - theta_null) modulo pi lies in [0, pi/2),
-  with theta_null = 2 pi f_out t_null(trim) from the detector section and a Gaussian timing
-  error of sigma_ps (the quadrature latch makes the decision pi-periodic, as in the circuit);
+- the two detectors decide first. With tau the ring's timing lead at the pulse over tap 2's null
+  t_null(trim) from the detector section (tau > 0: ring early), the odd detector (p1/p3) is early
+  when tau modulo T/2 lies in [0, T/4) and the even detector (p0/p2) when tau + T/8 does. Each
+  decision has its own Gaussian timing error of sigma_ps. Each detector XORs two quadrature
+  latches, so its decision is pi-periodic and flips at the crossings of both its pairs, with
+  opposite slopes, as in the circuit;
 - the injection then retards the ring by beta(theta), pi-periodic and a straight line between
   the bench's samples, interpolated linearly in f_free / f_ref between the curves at ratios 8, 12
   and 16;
 - the ring runs freely at f_free(bank, fine, drift) until the next pulse. Codes from the logic's
   output register take effect rclk_delay_ps after the rising pulse.
 
+The logic keeps a 2-bit tap per ratio beside the trim. It picks one of four stable nulls, T/8
+apart, by the detector it reads and whether it inverts it:
+
+| tap | node crossing at smp | decision used | null (model frame) | lead needed |
+|---|---|---|---|---|
+| 0 | p3 | NOT early_odd | t_null + 2 T/8 | 1 T/8 - 23 ps |
+| 1 | p2 | NOT early_even | t_null + 1 T/8 | 2 T/8 - 23 ps |
+| 2 | p1 | early_odd | t_null | 3 T/8 - 23 ps |
+| 3 | p0 | early_even | t_null - 1 T/8 | 4 T/8 - 23 ps |
+
+i.e. decision = (tap[0] ? early_even : early_odd) XOR NOT tap[1]. The lead is smp's lead on the
+pulse centre that puts the tap's node crossing at the sampling instant when p0 crosses 23 ps after
+the pulse centre (about the injection's neutral point). After reset the taps are 1 at ratios 8 to
+12 and 2 at 13 to 16.
+
 The logic's twin (`model/loop.py`) is clocked as the RTL in TRACK. Each call is one rclk edge and
 returns the codes that the output register takes at that edge, from the state before it:
 
-- the detector's signs pass the RTL's two-flop synchroniser, so a decision moves the saturating
+- the tap leaves the output register with the trim, so both switch at one edge; the decisions
+  taken at a pulse are read through the tap held beside the trim they were made with (the RTL
+  synchronises all four signs and delays the tap by the same two flops, which gives the same
+  decisions);
+- the chosen signs pass the RTL's two-flop synchroniser, so a decision moves the saturating
   drift accumulator two edges after it is read;
 - the drift is converted per entry by a sequential division (7 edges, 13 with a bank carry),
   alternating the entry in use with the next entry in turn, so the codes in use follow the drift
@@ -50,7 +72,7 @@ An example with made-up figures is `tests/cases/model_block_data_example.json`.
 | `ring.fine_weights[]` | | optional: `bank` and `weight` (10 fractional frequency drops, one per fine bit from fine 0) |
 | `injection.width_ps` | ps | pulse width of the curves |
 | `injection.curves[]` | | `ratio` (8, 12 and 16 all required), `theta_rad`, `beta_rad` (at least 8 samples, beta crossing zero) |
-| `detector.null[]` | | `ratio` (8, 12, 16), `null_ps`: 64 values, one per trim code, rising with the code |
+| `detector.null[]` | | `ratio` (8, 12, 16), `null_ps`: 256 values, one per trim code, rising with the code: tap 2's null (p1) |
 | `detector.sigma_ps` | ps | random timing error of one decision |
 | `pulse.skew`, `pulse.interval_ps` | ps | rising-to-falling pulse interval against the skew code, rising |
 | `pulse.duty_pct` | % | reference duty in the pulse bench |
@@ -62,9 +84,12 @@ An example with made-up figures is `tests/cases/model_block_data_example.json`.
 | `noise.bias` | | `sensitivity_hz_per_v` (df/dvring), `white_v2_per_hz`, `flicker_v2` of vring |
 | `noise.reference_path[]` | | `name`, `white_s2_per_hz`, `flicker_s2`: timing noise of the pulse instant |
 
-`t_null(trim)` is the time from the rising crossing of p0 - n0 to the pulse centre at which the
-detector's decision is balanced. A larger trim puts smp earlier, so `null_ps` rises with the
-code. Unmeasured bank codes are interpolated linearly in period. The fine bits are loads
+`t_null(trim)` is the time from the rising crossing of p0 - n0 to the pulse centre at which tap
+2's decision is balanced (p1 crossing at the sampling instant). A larger trim puts smp earlier, so
+`null_ps` rises with the code. Tap t samples the crossing 2 - t stages later, so
+`Detector.null(trim, ratio, tap)` is `null_ps` plus (2 - tap) T_out / 8, with T_out = 1 / (N f_ref).
+
+Unmeasured bank codes are interpolated linearly in period. The fine bits are loads
 (`drop / (1 - drop)`), scaled at each bank code to that code's own fine range.
 
 `model.block_data.ring_section(table)` turns the ring tuning bench's table into the ring
@@ -72,9 +97,9 @@ section, and `injection_section(curves, width_ps)` does the same for its injecti
 
 How the benches can fill the other sections:
 
-- `detector.null`: the injection bench's pulse placement with pulsegen and bbpd attached and the
-  injection device's gate held low, so the ring runs freely past the pulse instants; the null is the
-  pulse-centre phase where early changes from 0 to 1, per trim code, at ratios 8, 12 and 16.
+- `detector.null`: `benches/model_inputs.py` builds it from the pulse bench's smp-to-pulse-centre
+  delay at its trim sweep's codes (interpolated between them; the sweep must reach codes 0 and
+  255) and the bbpd bench's aperture: null = centre - aperture + T_out / 8 at ratios 8, 12 and 16.
 - `pulse.interval_ps`: the pulsegen bench's rising-to-falling pulse interval at each skew code, with
   the reference duty it used in `duty_pct`.
 - `noise.isf.gamma`: from charge kicks dq at phases x in one transient, gamma(x) = dtheta(x) q_max / dq,
@@ -87,19 +112,32 @@ How the benches can fill the other sections:
 Hops run on a table in the register units of the RTL, as its band search writes them:
 
 ```json
-{"entries": {"8": {"bank": 81, "fine": 498, "gain": 4101, "step_up": 2440, "step_dn": 2452, "trim": 30}, ...},
+{"entries": {"8": {"bank": 81, "fine": 498, "gain": 4101, "step_up": 2440, "step_dn": 2452, "trim": 230,
+                   "tap": 1}, ...},
  "skew": 128, "kgain": 2}
 ```
 
-`gain` is UQ0.28 fractional frequency per fine LSB and the steps are UQ10.2 fine LSBs. Without a
-table the model runs the band search itself by counting divider edges, with injection off: bank
-bits from the top at fine 512 over the lock window (256 cycles), the nearer of the found code and
-the next, fine bits over the same window, then band windows of 4096 cycles at the found fine code,
-fine 0, fine 1023 and both neighbouring bank codes for the fine code in quarter LSBs, the gain and
-the steps. Each count carries the divider's random phase. The trim is the code whose null is
-nearest the single-edge lock point at those codes, and the skew puts the falling pulse half a
-period after the rising one. On the example data this lands within 0.02 % of N f_ref. The output
-names the table it used; `--exact-table` stores exact codes instead.
+`gain` is UQ0.28 fractional frequency per fine LSB and the steps are UQ10.2 fine LSBs; `trim` is
+0 to 255 and `tap` 0 to 3, and the model refuses a table without them.
+
+Without a table the model runs the band search itself by counting divider edges, with injection
+off: bank bits from the top at fine 512 over the lock window (256 cycles), the nearer of the found
+code and the next, fine bits over the same window, then band windows of 4096 cycles at the found
+fine code, fine 0, fine 1023 and both neighbouring bank codes for the fine code in quarter LSBs,
+the gain and the steps. Each count carries the divider's random phase. The skew puts the falling
+pulse half a period after the rising one. On the example data this lands within 0.02 % of N f_ref.
+The output names the table it used; `--exact-table` stores exact codes instead.
+
+Tap and trim are chosen together (`figures.tap_and_trim`), against the single-edge lock point at
+the entry's codes:
+
+- the reset tap first, and the trim whose null for that tap is nearest the lock point (where
+  two codes half a period apart both reach it, the nearer one);
+- if that null is more than half a trim step away, the tap's null lies beyond the codes: the
+  next tap, lower (T/8 less lead) if code 255 still leaves the null early, higher if code 0
+  already leaves it late, and where the codes span the wrap the nearer side. Taps count modulo
+  4, since the decision repeats every T/2, and at most three steps are taken;
+- with no tap in reach, the nearest tap and trim of those tried.
 
 ## Command
 
@@ -116,12 +154,12 @@ change at the start entry (the R4 case).
 
 | figure | how |
 |---|---|
-| `hop_settle_cycles` | worst over every ordered pair of ratios 8 to 16, at ring drifts 0, +-1.5 % and +-4 % with the drift register holding the drift (these carry into neighbouring bank codes); 32 seeds per pair, half of them with a random ring phase at the write. Cycles from the write until every later cycle holds 0.1 % in frequency and 5 ps in phase against the detector's null at the new ratio, where tracking leaves the loop. A hop that still misses at the run's last cycle counts as the run's length (60) and is counted in `hop_unsettled`. |
-| `hop_nulls`, `hop_null_offset_worst_ps`, `hop_null_unreachable` | per ratio, the detector's null at the stored trim less the injection's neutral point (the phase that holds a ring at exactly N f_ref), in ps, and the detune that would hold the ring at the null. A null outside the stretch where beta rises cannot be a lock point, and its ratio is listed as unreachable. An offset of more than a few ps means that hops to that ratio settle only as fast as tracking moves the ring |
+| `hop_settle_cycles` | worst over every ordered pair of ratios 8 to 16, at ring drifts 0, +-1.5 % and +-4 % with the drift register holding the drift (these carry into neighbouring bank codes); 32 seeds per pair, half of them with a random ring phase at the write. Cycles from the write until every later cycle holds 0.1 % in frequency and 5 ps in phase against the null of the new entry's tap and trim, where tracking leaves the loop. A hop that still misses at the run's last cycle counts as the run's length (60) and is counted in `hop_unsettled`. |
+| `hop_nulls`, `hop_null_offset_worst_ps`, `hop_null_unreachable` | per ratio, the null of the stored tap and trim less the injection's neutral point (the phase that holds a ring at exactly N f_ref), in ps, and the detune that would hold the ring at the null. A null outside the stretch where beta rises cannot be a lock point, and its ratio is listed as unreachable. An offset of more than a few ps means that hops to that ratio settle only as fast as tracking moves the ring |
 | `track_bw_mhz` | mean step response of the drift register to a ring drift step of half the detector's noise (256 rings), fitted as a first-order loop; -3 dB of that loop at the table's `kgain` |
 | `lock_range_predicted_pct` | beta's sampled extremes at ratio 16: beta_max / (2 pi N) with the ring fast, -beta_min / (2 pi N) with it slow, doubled in dual-edge mode; the smaller side |
 | `phase_step_error_ps` | phase error at each rising pulse after the reference steps `--step-ps` later, mean over 16 seeds |
-| `jitter_rms_ps`, `jitter_ref_rms_ps` | phase PSD of each noise input, shaped by the linearised injection with beta' at the detector's null, integrated from 10 kHz to 125 MHz |
+| `jitter_rms_ps`, `jitter_ref_rms_ps` | phase PSD of each noise input, shaped by the linearised injection with beta' at the null of the noise ratio's tap and trim, integrated from 10 kHz to 125 MHz |
 | `speed_*_cycles_per_s` | reference cycles per CPU second: the cocotb bench's ring step, and the closed loop for a batch of 256 rings |
 
 The jitter treats the ring and the bias as free-running phase noise: each ring source through its
@@ -138,23 +176,35 @@ noiseless run.
 
 The example block data are made up, so these figures only show that the chain runs
 (`python -m model tests/cases/model_block_data_example.json`, on the model's count-search table).
+The example's detector nulls are not measured at any code: they are straight lines over all 256
+trim codes, one per ratio, from the 64-code example's code-0 null with its mean step scaled by
+0.3 / 0.46 (about 0.98 ps a code), the ratio of the widened trim's unit capacitor to the 6-bit
+trim's. Codes 64 to 255 continue those lines.
 
 | figure | value |
 |---|---|
-| hop_settle_cycles | 6 (13 to 14); 288 of 360 hops carry into another bank code |
-| hop_settle_cycles, single-edge | 10 (12 to 16 at +1.5 % drift, 8 seeds a pair) |
-| track_bw_mhz | 0.033 (kgain 2, detector sigma 0.6 ps) |
+| tap, trim stored | tap 1 at ratios 8 to 12 (trims 236, 211, 191, 176, 166), tap 2 at 13 to 16 (37, 183, 173, 166) |
+| null less neutral point | within 0.93 ps at every ratio (a trim step is 0.98 ps); every null where beta rises |
+| hop_settle_cycles | 5 (10 to 14 at -1.5 % drift); 0 of 360 hops unsettled; 288 carry into another bank code |
+| hops into each ratio, worst | 8: 4, 9: 3, 10: 3, 11: 4, 12: 4, 13: 4, 14: 5, 15: 4, 16: 4 cycles |
+| hop_settle_cycles, exact table | 5 (10 to 13 at +1.5 % drift), nulls within 0.45 ps |
+| hop_settle_cycles, single-edge | 7 (9 to 13 at +1.5 % drift, 8 seeds a pair) |
+| track_bw_mhz | 0.032 (kgain 2, detector sigma 0.6 ps) |
 | lock_range_predicted_pct | 0.83 (ring fast 2.8 %, ring slow 0.83 %) |
 | phase step, 20 ps at ratio 16 | 20.0, 0.93, 0.05 ps at the first three pulses |
 | jitter_rms_ps | 0.65 (beta' 0.81); 1.16 single-edge |
 | jitter_ref_rms_ps | 0.30 |
-| speed | about 35,000 cycles/s for the ring step, 140,000 for the batch loop |
+| speed | about 47,000 cycles/s for the ring step, 250,000 for the batch loop |
 
-## Figures on the tt development block data
+At ratios 14 to 16 the example's trim spans more than half a period (T/2 is 125 ps at ratio 16
+against 249 ps of trim), so two codes reach the lock point and the search keeps the nearer one.
 
-We ran the model on the block data of a development run at tt (49 % reference duty) and the table
-that the RTL's band, trim and skew search wrote on that data, with this model's injection curve
-(`python -m model BLOCK_DATA --table TABLE --duty 49`).
+## Figures on the tt development block data (6-bit trim, one detector)
+
+Before the second detector and the taps, we ran the model on the block data of a development run
+at tt (49 % reference duty) and the table that the RTL's band, trim and skew search wrote on that
+data, with this model's injection curve (`python -m model BLOCK_DATA --table TABLE --duty 49`).
+That block data holds 64 trim codes, which this model refuses; it has not been run again.
 
 | figure | value |
 |---|---|
@@ -165,10 +215,11 @@ that the RTL's band, trim and skew search wrote on that data, with this model's 
 | track_bw_mhz | 0.27 (kgain 0) |
 | jitter_rms_ps, jitter_ref_rms_ps | 0.36 (beta' 0.88), 0.31 |
 
-The hop row is not met on this data. The detector's null cannot be trimmed onto the injection's
-neutral point below ratio 13, so injection holds the ring about 9 to 78 ps away from the phase where
-tracking would leave it. With the null moved 100 ps later at ratio 8 and 30 ps later at ratio 12
-(a what-if case, trims picked again), every hop settles within 6 cycles.
+The detector's only null (p1) could not be trimmed onto the injection's neutral point below ratio
+13, so injection held the ring about 9 to 78 ps away from the phase where tracking would leave it.
+This is why the even detector and the taps came in: tap 1 (p2) needs T/8 less lead than p1, and
+the 8-bit trim spans more than T/8 at ratio 8. With the null moved 100 ps later at ratio 8 and
+30 ps later at ratio 12 (a what-if case, trims picked again), every hop settled within 6 cycles.
 
 ## Limits of the model
 
@@ -181,6 +232,10 @@ tracking would leave it. With the null moved 100 ps later at ratio 8 and 30 ps l
   0.052 MHz on the count-search table of the example.
 - The falling-edge detector and pulse use the same null and beta curve as the rising ones; the
   mismatch between the two copies is not an input yet.
+- The even detector's null is the odd one's less exactly T/8 of the ring's period, and both share
+  one sigma_ps (each decision its own draw, no static offset): the aperture and offset of the
+  second bbpd copy are not inputs yet. The stages are taken as T/8 each, so the taps' nulls carry
+  no ring skew between the nodes.
 - Where the bench's samples leave a gap, beta is the chord across it, and so is its slope at a lock
   point inside it (`Injection.largest_gap`: about 1 rad at ratios 12 and 16 on the tt data).
 - The twin differs from the RTL in these ways. Its `load_drift` makes every entry's conversion

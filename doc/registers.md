@@ -16,8 +16,10 @@ bit first). `timescale 1ps/1ps`; no `initial` blocks.
 | `rclk` | in | 1 | reference clock, 250 MHz, rising edge just after the rising-edge pulse |
 | `rst_n` | in | 1 | active low, asynchronous assert, released inside through two `rclk` flops; resets the loop and the register file |
 | `div_clk` | in | 1 | divider output; its rising edges are counted |
-| `early_r` | in | 1 | detector, rising-edge decision: 1 = ring early (too fast); two `rclk` flops |
-| `early_f` | in | 1 | detector, falling-edge decision; two `rclk` flops |
+| `early_odd_r` | in | 1 | detector on p1/n1 (quadrature p3/n3), rising-edge decision: 1 = ring early at p1's crossing; two `rclk` flops |
+| `early_odd_f` | in | 1 | the same detector's falling-edge decision; two `rclk` flops |
+| `early_even_r` | in | 1 | detector on p0/n0 (quadrature p2/n2), rising-edge decision: 1 = ring early at p0's crossing; two `rclk` flops |
+| `early_even_f` | in | 1 | the same detector's falling-edge decision; two `rclk` flops |
 | `reg_we` | in | 1 | write strobe, taken at an `rclk` rising edge |
 | `reg_addr` | in | 8 | register address (read and write) |
 | `reg_wdata` | in | 16 | write data |
@@ -27,7 +29,7 @@ bit first). `timescale 1ps/1ps`; no `initial` blocks.
 | `inj_en` | out | 1 | injection pulses on (TRIM, SKEW, INJECT, TRACK) |
 | `dual` | out | 1 | falling-edge pulse on: DUAL set, in INJECT and TRACK only |
 | `w` | out | 3 | pulse width code (WIDTH) |
-| `trim` | out | 6 | smp trim: the trim search's trial code in TRIM, else the entry's TRIM |
+| `trim` | out | 8 | smp trim: the trim search's trial code in TRIM, else the entry's trim; 128 the middle |
 | `skew` | out | 8 | falling-edge delay: the skew search's trial code in SKEW, else SKEW; 128 the middle |
 | `oe` | out | 1 | output enable: locked and in TRACK |
 | `bias_en` | out | 1 | ring bias on (every state but OFF and HALT) |
@@ -37,8 +39,34 @@ bit first). `timescale 1ps/1ps`; no `initial` blocks.
 
 Every output for the analog side (`bank` to `locked`) leaves one output register clocked by
 `rclk`, so codes, N, trim and skew change together at one edge (R6). While `rst_n` is low
-every output is defined: bank 64, fine 512, ndiv 16, w 4, trim 32, skew 128, every enable
+every output is defined: bank 64, fine 512, ndiv 16, w 4, trim 128, skew 128, every enable
 low, `reg_rdata` 0, `reg_err` 0 (case `reset_outputs_known`).
+
+## Detector taps
+
+The two detectors fire on the same smp. Each XORs two latches a quarter period apart, so its
+decision is a square wave in the ring's timing lead tau at smp (period T/2, T the output
+period): with tau measured from tap 2's null, the odd detector reads early for tau mod T/2 in
+[0, T/4), the even one for (tau + T/8) mod T/2 in [0, T/4). Each has a stable null at its main
+pair's crossing and, inverted, at its quadrature pair's. A two-bit tap in each table entry
+picks one of the four, T/8 apart, for both edges:
+
+    decision = (tap[0] ? early_even : early_odd) XOR NOT tap[1]
+
+| tap | crossing at smp | decision | smp-to-pulse lead needed | stable null at tau |
+|---|---|---|---|---|
+| 0 | p3 | NOT early_odd | T/8 - 23 ps | 2T/8 |
+| 1 | p2 | NOT early_even | 2T/8 - 23 ps | T/8 |
+| 2 | p1 | early_odd | 3T/8 - 23 ps | 0 |
+| 3 | p0 | early_even | 4T/8 - 23 ps | -T/8 |
+
+The decision repeats every T/2, so tap 3 and a tap "-1" are one and the same: the tap counts
+modulo 4. Every reader of the detector (the trim and skew searches, tracking, the lock windows,
+the skew loop, EARLY and EARLY_F) takes this decision of the entry in use. The tap leaves the
+output register beside `trim`, from the same entry (or from the trim search), so a hop or a
+new trial switches both at one edge; the selection then uses that tap two edges later, when
+the synchronised decisions made with the new trim arrive, and the hop's blanking and the
+searches' settling cycles cover the decisions still on their way. The tap is not a port.
 
 The register port is synchronous: a write is taken at the `rclk` rising edge where `reg_we`
 is high and the synchronised reset is released. `reg_rdata` after an edge is the word at the
@@ -66,7 +94,7 @@ Global registers (R/W unless marked):
 | 0x06 | DRIFT0_LO | [15:0] | 0 | drift loaded into the accumulator at a warm start, bits 15:0 |
 | 0x07 | DRIFT0_HI | [15:0] | 0 | ... bits 31:16 (the format of D below) |
 | 0x08 | STATUS (RO) | | 0x2000 | [2:0] state, [3] `locked`, [4] `oe`, [5] hop pending, [6] fine saturated, [7] a bank carry in use, [8] `dual`, [13:9] ratio in use, [14] WARM, [15] EN |
-| 0x09 | ERR (W1C) | [9:0] | 0 | sticky flags, cleared by writing 1s; below |
+| 0x09 | ERR (W1C) | [10:0] | 0 | sticky flags, cleared by writing 1s; below |
 | 0x0A | DRIFT_LO (RO) | | 0 | accumulator D, bits 15:0; reading it holds bits 31:16 for DRIFT_HI |
 | 0x0B | DRIFT_HI (RO) | | 0 | D bits 31:16 as held by the last DRIFT_LO read |
 | 0x0C | COUNT (RO) | | 0 | last lock window's div_clk count, bits 15:0 |
@@ -87,7 +115,7 @@ The per-ratio table: address = 8 N + field, N = 8..16 (N = 8 at 0x40..0x45, N = 
 | 0 | BANK | [6:0] | 64 | base bank code |
 | 1 | FINE | [9:0] | 512 | base fine code |
 | 2 | GAIN | [15:0] | 4096 | fine gain g = GAIN 2^-28 of frequency a fine LSB (UQ0.28), 1024..65535 |
-| 3 | TRIM | [5:0], [15] found | 32 | smp trim; a write or a trim search sets FOUND (read only), a WIDTH write clears it |
+| 3 | TRIM | [7:0] trim, [9:8] tap, [15] found | trim 128; tap 1 (N = 8..12), 2 (N = 13..16) | smp trim and detector tap, written together in one word; a write or a trim search sets FOUND (read only), a WIDTH write clears it and keeps trim and tap |
 | 4 | STEP_UP | [11:0] | 0 | fine LSBs (UQ10.2, value / 4) that one bank code up removes; 0 = no carry up |
 | 5 | STEP_DN | [11:0] | 0 | fine LSBs (UQ10.2) that one bank code down adds; 0 = no carry down |
 
@@ -104,9 +132,10 @@ A refused write keeps the old value and sets its flag. The flags are sticky unti
 | 4 | GAIN below 1024 |
 | 5 | a table write during BAND, or to the entry in use while injecting |
 | 6 | a write to an unknown or read-only address |
-| 7 | a value that does not fit its field: WIDTH > 7, DUAL > 1, SKEW > 255, BANK > 127, FINE > 1023, TRIM > 63, a step > 4095, CTRL bits 14:2 |
+| 7 | a value that does not fit its field: WIDTH > 7, DUAL > 1, SKEW > 255, BANK > 127, FINE > 1023, TRIM > 0x3FF (any of bits 15:10, FOUND included), a step > 4095, CTRL bits 14:2 |
 | 8 | band search: the ring cannot reach the ratio (the loop halts), or the fine-gain counts were not in order |
 | 9 | band search after a loss of lock: the drift found is beyond +-12.5 % and was clipped |
+| 10 | trim search: no tap's null inside the trim range after three tap steps (the entry keeps FOUND clear, the loop halts) |
 
 ## Warm start (the settling run and `make loop-transistor`)
 
@@ -117,7 +146,7 @@ write clears the trims written before it.
 | # | addr | data | |
 |---|---|---|---|
 | 1 | 0x02 | w | WIDTH |
-| 2..7 | 0x80 .. 0x85 | BANK16, FINE16, GAIN16, TRIM16, STEP_UP16, STEP_DN16 | entry N = 16; without TRIM the warm start searches it |
+| 2..7 | 0x80 .. 0x85 | BANK16, FINE16, GAIN16, TRIM16, STEP_UP16, STEP_DN16 | entry N = 16, TRIM16 = tap 256 + trim; without TRIM the warm start searches it from the entry's tap |
 | 8..13 | 0x40 .. 0x45 | the same for N = 8 | for a hop to 8 |
 | 14 | 0x03 | k | KGAIN |
 | 15 | 0x04 | W | WINDOW |
@@ -142,7 +171,7 @@ States (STATUS[2:0]): OFF 0, BIAS 1, BAND 2, INJECT 3, TRACK 4, TRIM 5, SKEW 6, 
 | OFF | enables low; codes of the entry in use | EN: to BIAS, D loaded with DRIFT0 (WARM) or 0; WARM clear starts a cold start at ratio 8 |
 | BIAS | `bias_en` | after 8 cycles: a cold start to BAND; else, once the ratio in use equals RATIO and its conversion is current, to TRIM (its trim missing), SKEW (dual-edge, SKEW not found) or INJECT |
 | BAND | `bias_en`; search codes; `inj_en`, `oe` low | done: a new entry to TRIM; with a valid table (kept base codes) to BIAS with the drift found; a ratio out of reach to HALT |
-| TRIM | `inj_en`, `dual` low, tracking held, trial trims | done: a cold start's next ratio to BAND; after the last, WARM set, to BIAS; else to BIAS |
+| TRIM | `inj_en`, `dual` low, tracking held, trial trims and taps | done: a cold start's next ratio to BAND; after the last, WARM set, to BIAS; else to BIAS; no null at any tap: ERR bit 10, HALT |
 | SKEW | `inj_en`, `dual` low (the falling smp still fires), trial skews | done: to INJECT |
 | INJECT | `inj_en`, `dual` (DUAL); codes of the entry plus D | after 4 cycles: to TRACK |
 | TRACK | as INJECT; tracking, lock windows, skew loop; `oe` = `locked` | loss of lock: to BAND for the ratio in use (`oe` low); a RATIO write: a hop, or to TRIM when the new entry has no trim |
@@ -185,20 +214,45 @@ becomes the drift D = dq * GAIN * 16 (clipped to +-(2^31 - 1), ERR bit 9), and t
 back through BIAS and INJECT to TRACK with it.
 
 Duration per ratio, in reference cycles, about 19 (W + 6) + 5 (T + 6), plus 5 (T + 6) for each
-repeat of step 3, plus the trim search; a cold start at W = 256, T = 4096 took 272,342 cycles
-to TRACK at 49 % duty and 252,024 at 51 % (1.0 to 1.1 ms; cases `cold_start_each_ratio`,
+repeat of step 3, plus the trim search; a cold start at W = 256, T = 4096 took 277,056 cycles
+to TRACK at 49 % duty and 256,736 at 51 % (1.0 to 1.1 ms; cases `cold_start_each_ratio`,
 `cold_start_duty_51`). The landing is exact to about one count in T (0.025 % at 4096) plus
 the fine gain's error times the centring step: on the model's ring every ratio landed within
-0.023 % and the hops between them within 0.038 %.
+0.023 % and the hops between them within 0.036 %.
 
 ## Trim and skew searches
 
-Injection on (rising pulse only), tracking held. Binary search over the code, one trial of W
-decisions each after 6 settling cycles, keeping a trial bit while the decisions stay on the
-low side (trim: more early_r than not, since a larger trim means fewer early decisions; skew:
-fewer early_f than not, since a larger skew means more); then the found code and the next are
-measured again and the one nearer balance is taken. The trim (8 trials) is stored in the
-entry in use with FOUND; the skew (10 trials) goes to SKEW with FOUND.
+Injection on (rising pulse only), tracking held. Binary search over the 8-bit code from 128,
+one trial of W decisions each after 6 settling cycles, keeping a trial bit while the
+decisions stay on the low side (trim: more early_r than not, since a larger trim means fewer
+early decisions; skew: fewer early_f than not, since a larger skew means more); then the
+found code and the next are measured again and the one nearer balance is taken (10 trials).
+The skew goes to SKEW with FOUND; the trim and the tap it was found with go to the entry in
+use with FOUND.
+
+The trim search starts from the entry's tap (its reset tap, or the last one found or
+written). Each detector's decision is a square wave in the trim, stable and unstable nulls
+T/4 apart, so over a wide range the low side is not one interval:
+
+- the search only settles on a stable null (early majority below the code, late above). The
+  bits end on a code c that was measured on the low side (the last kept trial), and c + 1
+  was always one of the refused trials, measured on the high side: with c ending in k ones,
+  c + 1 is the trial of bit k on the same upper bits. So they end on a pair low at c, high at
+  c + 1, which an unstable null (late below, early above) never gives; the two ends of the
+  range (c = 255, or no bit kept and code 0 untried) are the only other endings.
+- ended at 255 still on the low side (more lead wanted than the trim gives): the tap steps
+  down by one (T/8 less lead), and the search runs again from 128;
+- ended at 0 on the high side (less lead wanted): the tap steps up by one;
+- at most three tap steps (every other tap once); a fourth: ERR bit 10, the entry's FOUND
+  stays clear, the loop halts. A range of at least T/8 holds one tap's null, and each step
+  brings the nearest by T/8, so two steps suffice there (case `trim_search_stable_null`); on
+  a narrower range the steps may go back and forth between the two taps either side of it
+  (case `trim_search_no_null_halts`).
+- where T/4 is shorter than 128 codes (a range wider than T/2, every tap's null inside, as at
+  ratio 16 on a 0.5 ps trim) the bits cannot reach either end, which needs one side over
+  128 codes from 128 on: the search keeps its tap.
+
+A search takes 10 (W + 6) reference cycles a tap tried.
 
 ## Tracking
 
@@ -250,10 +304,10 @@ after 8 blanking cycles, back-to-back windows of W cycles:
 ## Known limits
 
 - The drift is converted linearly with one gain and one step an entry. On the model's ring a
-  4 % drift found at 16 was stored as -4.07 % and a hop to 8 landed +0.051 % off; 10 % was
-  stored as -10.12 % and the hop landed +0.075 % off (cases `drift_loss_4pct_then_hop`,
-  `drift_loss_10pct`): within the locking range, outside the 0.05 % hop budget; tracking
-  removes the rest.
+  4 % drift found at 16 was stored as -4.05 % and a hop to 8 landed +0.028 % off; 10 % was
+  stored as -10.14 % and the hop landed +0.077 % off (cases `drift_loss_4pct_then_hop`,
+  `drift_loss_10pct`): within the locking range, but the second outside the 0.05 % hop
+  budget; tracking removes the rest.
 - A carry moves the ring by the difference between the step measured at the base fine code
   and the step where it carries (9.3 fine LSBs, 0.016 %, up and 5.7 LSBs down at ratio 16 on
   the model's ring, case `track_carry_and_hysteresis`) until tracking follows.

@@ -29,3 +29,7 @@ With the null shifted by 100 ps at ratio 8 and 30 ps at ratio 12 (a what-if case
 hop settles within 6 cycles. The circuit is still open. The pulse generator's trim must reach an
 smp-to-pulse lead of about 166 ps at ratio 8, or the detector must sample a tap whose lead changes less
 with the ratio.
+
+Closed in the circuit by a tap per ratio and an eight-bit trim (notes/failures/detector-tap-per-ratio.md):
+on the example block data, with each ratio's tap and trim from the model's search, every one of the 360
+hops settles within 5 cycles and every null sits within a trim step of the neutral point.
