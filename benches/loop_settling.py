@@ -263,19 +263,17 @@ def settling_deck(fit, vdd, phase0, tstop, hop=None):
     lines.append(f"bpull pull 0 v = -(v(pwr)*v(betar) + v(pwf)*v(betaf)*v(dual)/{vdd})*v(inj_en)/{vdd}"
                  f"/(2*pi*{w:.6e})")
     lines.append("")
-    lines.append("* DETECTORS: each XORs two quadrature latches, so it reads early where the held phase lies within a")
-    lines.append("* quarter cycle after one of its crossings (mod pi): the odd one (p1) about tap 2's null, the even")
-    lines.append("* one (p0) an eighth of a cycle earlier; each taken at its edge's decision window and held on its")
-    lines.append("* own latch until the next. The null is that of the tap the logic uses at the ratio.")
+    lines.append("* DETECTOR: the decision of the tap the logic uses at the ratio, early where the held phase lies")
+    lines.append("* within a quarter cycle after its null (mod pi), taken at each edge's own decision window and held")
+    lines.append("* on its own latch until the next; it reaches the logic through the detector output that tap reads,")
+    lines.append("* inverted for taps 0 and 1 (the other detector's outputs carry the same level: the logic ignores them)")
     for edge in ("r", "f"):
-        lines.append(f"blo{edge} lvl_odd_{edge} 0 v = {vdd}*0.5*(1+tanh(1e4*sin(4*pi*v(hold_{edge}) - 2*v(null2))))")
-        lines.append(f"ble{edge} lvl_even_{edge} 0 v = {vdd}*0.5*(1+tanh(1e4*cos(4*pi*v(hold_{edge}) - 2*v(null2))))")
+        lines.append(f"bl{edge} lvl_{edge} 0 v = {vdd}*0.5*(1+tanh(1e4*sin(4*pi*v(hold_{edge}) - 2*v(neutral))))")
+        lines.append(f"ce{edge} early_{edge} 0 1n")
+        lines.append(f"be{edge} 0 early_{edge} i = {g:.4g}*v(dw{edge})*(v(lvl_{edge})-v(early_{edge}))")
         for kind in ("odd", "even"):
-            lines.append(f"ce{kind}{edge} early_{kind}_{edge} 0 1n")
-            lines.append(f"be{kind}{edge} 0 early_{kind}_{edge} i = {g:.4g}*v(dw{edge})*(v(lvl_{kind}_{edge})"
-                         f"-v(early_{kind}_{edge}))")
-        lines.append(f"bsel{edge} early_{edge} 0 v = {selected_by_ratio(fit, edge, vdd)}")
-    lines.append(f"bnull2 null2 0 v = {null2_by_ratio(fit)}")
+            lines.append(f"b{kind}{edge} early_{kind}_{edge} 0 v = {output_by_ratio(fit, kind, edge, vdd)}")
+    lines.append(f"bneutral neutral 0 v = {null_by_ratio(fit)}")
     lines.append("")
     lines.append("* DIVIDER: the ring's phase over N, a rising edge at every N-th rising crossing")
     lines.append("cdiv phdiv 0 1n")
@@ -320,18 +318,18 @@ def by_ratio(fit, value):
     return expr
 
 
-def null2_by_ratio(fit):
-    """Tap 2's null (rad) at the ratio in use: tap t's null lies (2 - t) eighths of a cycle after it."""
-    return by_ratio(fit, lambda r: f"{detector_null(fit['injection'][r]) - (2 - tap_of(fit, r)) * math.pi / 4:.9g}")
+def null_by_ratio(fit):
+    """The null (rad) of the tap in use at the ratio in use."""
+    return by_ratio(fit, lambda r: f"{detector_null(fit['injection'][r]):.9g}")
 
 
-def selected_by_ratio(fit, edge, vdd):
-    """For the record: the decision the logic takes at the ratio in use (the even detector for odd taps,
-    inverted for taps 0 and 1)."""
+def output_by_ratio(fit, kind, edge, vdd):
+    """A detector output ('odd' or 'even') as the logic reads it at the ratio in use: the decision of the tap
+    in use, inverted where that tap reads this detector inverted (tap 0 the odd one, tap 1 the even one)."""
     def one(ratio):
         tap = tap_of(fit, ratio)
-        level = f"v(early_{'even' if tap & 1 else 'odd'}_{edge})"
-        return level if tap >> 1 else f"({vdd}-{level})"
+        inverted = (tap == 0 and kind == "odd") or (tap == 1 and kind == "even")
+        return f"({vdd}-v(early_{edge}))" if inverted else f"v(early_{edge})"
     return by_ratio(fit, one)
 
 

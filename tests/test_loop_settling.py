@@ -260,23 +260,25 @@ def test_beta_and_neutral_taken_by_ratio():
     assert evaluate(expr, {"h": h, "ndivv": 16}) == pytest.approx(0.6 - 0.9 * 0.5 / 3.0)
     assert evaluate(expr, {"h": h, "ndivv": 8}) == pytest.approx(0.1 + 0.1 * 0.6 / 1.1)
     fit = two_ratio_fit()
-    # no detector taps in the fit: the logic's reset taps, 1 at ratio 8 (tap 2's null an eighth of a
-    # cycle, pi/4, before tap 1's) and 2 at ratio 16
-    assert evaluate(loop_settling.null2_by_ratio(fit), {"ndivv": 8}) == pytest.approx(0.3 - math.pi / 4)
-    assert evaluate(loop_settling.null2_by_ratio(fit), {"ndivv": 16}) == pytest.approx(0.8)
-    fit["detector"] = {8: {"tap": 0, "trim": 100}, 16: {"tap": 3, "trim": 20}}
-    assert evaluate(loop_settling.null2_by_ratio(fit), {"ndivv": 8}) == pytest.approx(0.3 - math.pi / 2)
-    assert evaluate(loop_settling.null2_by_ratio(fit), {"ndivv": 16}) == pytest.approx(0.8 + math.pi / 4)
+    assert evaluate(loop_settling.null_by_ratio(fit), {"ndivv": 8}) == pytest.approx(0.3)
+    assert evaluate(loop_settling.null_by_ratio(fit), {"ndivv": 16}) == pytest.approx(0.8)
 
 
-def test_the_selected_decision_follows_the_tap():
-    fit = two_ratio_fit() | {"detector": {8: {"tap": 1, "trim": 100}, 16: {"tap": 2, "trim": 20}}}
-    levels = {"early_odd_r": 0.7, "early_even_r": 0.0}
-    assert evaluate(loop_settling.selected_by_ratio(fit, "r", 0.7), levels | {"ndivv": 16}) == pytest.approx(0.7)
-    assert evaluate(loop_settling.selected_by_ratio(fit, "r", 0.7), levels | {"ndivv": 8}) == pytest.approx(0.7)
-    levels = {"early_odd_r": 0.0, "early_even_r": 0.7}
-    assert evaluate(loop_settling.selected_by_ratio(fit, "r", 0.7), levels | {"ndivv": 16}) == pytest.approx(0.0)
-    assert evaluate(loop_settling.selected_by_ratio(fit, "r", 0.7), levels | {"ndivv": 8}) == pytest.approx(0.0)
+def test_each_detector_output_carries_the_decision_as_its_tap_reads_it():
+    # tap 1 at ratio 8 reads NOT early_even, tap 2 at ratio 16 reads early_odd; with no taps in the fit
+    # the logic's reset taps hold (1 at ratio 8, 2 at 16)
+    for fit in (two_ratio_fit() | {"detector": {8: {"tap": 1, "trim": 100}, 16: {"tap": 2, "trim": 20}}},
+                two_ratio_fit()):
+        for ratio in (8, 16):
+            levels = {"early_r": 0.7, "ndivv": ratio}
+            odd = evaluate(loop_settling.output_by_ratio(fit, "odd", "r", 0.7), levels)
+            even = evaluate(loop_settling.output_by_ratio(fit, "even", "r", 0.7), levels)
+            read = (0.7 - even) if ratio == 8 else odd
+            assert read == pytest.approx(0.7)
+    fit = two_ratio_fit() | {"detector": {8: {"tap": 0, "trim": 100}, 16: {"tap": 3, "trim": 20}}}
+    levels = {"early_r": 0.0}
+    assert evaluate(loop_settling.output_by_ratio(fit, "odd", "r", 0.7), levels | {"ndivv": 8}) == pytest.approx(0.7)
+    assert evaluate(loop_settling.output_by_ratio(fit, "even", "r", 0.7), levels | {"ndivv": 16}) == pytest.approx(0.0)
 
 
 def test_window_area_is_its_width():
