@@ -243,13 +243,13 @@ C {lab_pin.sym} 100 780 0 0 {name=lN37g lab=sm_b}
 C {lab_pin.sym} 140 810 0 1 {name=lN37s lab=vdd}
 C {lab_pin.sym} 140 780 0 1 {name=lN37b lab=vdd}
 C {asap7_nfet.sym} 540 780 0 0 {name=N38 model=nmos_lvt l=20n nfin=10}
-T {10 fins: empties lead (over 100 fF at code 255) to under a mV in 0.65 ns at ss, well before the falling edge's window, so a trim cap switched at rclk leaves no residue there; more fins slow sm_b and lengthen the lead at code 0} 600 740 0 0 0.15 0.15 {}
+T {10 fins: empties lead (over 100 fF at code 255) to under a mV in 0.65 ns at ss, well before the falling edge's window, so a trim cap switched at rclk leaves no residue there; more fins slow sm_b and lengthen smp's lead at code 0} 600 740 0 0 0.15 0.15 {}
 C {lab_pin.sym} 560 750 0 1 {name=lN38d lab=leadr}
 C {lab_pin.sym} 520 780 0 0 {name=lN38g lab=sm_b}
 C {lab_pin.sym} 560 810 0 1 {name=lN38s lab=vss}
 C {lab_pin.sym} 560 780 0 1 {name=lN38b lab=vss}
 C {asap7_nfet.sym} 960 780 0 0 {name=N39 model=nmos_slvt l=20n nfin=1}
-T {1 fin per unit in every bit: equal switch RC; one fin, not two, so the off switches' drains (255 fins) lengthen the lead at code 0 less} 1020 740 0 0 0.15 0.15 {}
+T {1 fin per unit in every bit: equal switch RC; one fin, not two, so the off switches' drains (255 fins) lengthen smp's lead at code 0 less} 1020 740 0 0 0.15 0.15 {}
 C {lab_pin.sym} 980 750 0 1 {name=lN39d lab=leadr}
 C {lab_pin.sym} 940 780 0 0 {name=lN39g lab=trim0}
 C {lab_pin.sym} 980 810 0 1 {name=lN39s lab=tcr0}
@@ -515,7 +515,7 @@ C {lab_pin.sym} 940 2880 0 0 {name=lN140g lab=smp_n}
 C {lab_pin.sym} 980 2910 0 1 {name=lN140s lab=vdd}
 C {lab_pin.sym} 980 2880 0 1 {name=lN140b lab=vdd}
 C {asap7_nfet.sym} 1380 2880 0 0 {name=N141 model=nmos_lvt l=20n nfin=16}
-T {16 fins: drops sm_b (N37 and N38, 18 fins) fast as either window opens, so the ramp starts soon after smp (about 5 ps off the lead at code 0 against 4 fins, tt)} 1440 2840 0 0 0.15 0.15 {}
+T {16 fins: drops sm_b (N37 and N38, 18 fins) fast as either window opens, so the ramp starts soon after smp (about 5 ps off smp's lead at code 0 against 4 fins, tt)} 1440 2840 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1400 2850 0 1 {name=lN141d lab=sm_b}
 C {lab_pin.sym} 1360 2880 0 0 {name=lN141g lab=smp_n}
 C {lab_pin.sym} 1400 2910 0 1 {name=lN141s lab=vss}

@@ -6,7 +6,7 @@ The plan was reviewed before any circuit existed, then read again against the sp
 generator, the two-output detector and the skew loop were built (D1 to D7, each shown by a
 short run of one block at one corner), after the benches ran at ss and ff (D8 to D11), and
 when the loop bench became the two runs (D12, D13), and when the detector took a tap per ratio
-(D14).
+(D14, D15).
 Each line below is a case that
 held against the plan. The status says only what has been run in this project: "built" means
 the part exists and the named test or run shows it, "open" means that test or run does not
@@ -311,4 +311,15 @@ exist yet, and the open part is listed in signoff/pending.
        close the dead band; the row meets its limit (at most 1 MHz) either way.
      - Model step responses at 49 % and 50 % duty, skew 128 to 194 (runs of the model on the
        blocks bench's tt data, outside the configuration).
+     - open
+   * - D15
+     - The even detector's main pair is p0/n0, the injected stage: its latches kick the ring
+       there at smp, tens of ps before each pulse. With it the whole deck corrects a reference
+       step faster than the model on the fitted injection curve (model_match 23.4 % at ss,
+       8.3 % at tt); the lock range above at ss fell to 0.71 % in the same run, from a deck
+       without the second detector, so the eight-bit trim's pulse generator is under that one.
+     - high
+     - Not mended: fit the injection with both detectors clocked, or keep the latches off the
+       injected stage; compare the pulse at the old and new middle trim.
+     - Loop bench and lockrange bench at ss (sign-off run of the change).
      - open

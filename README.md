@@ -34,45 +34,43 @@ every ratio from 8 to 16 (design review D7).
 ## Results
 
 The loop injects at both reference edges and samples the ring before each pulse. The figures
-below come from the sign-off run of commit 3618249 (`.ci/run` on a clean clone, empty HOME,
+below come from the sign-off run of commit ee420cf (`.ci/run` on a clean clone, empty HOME,
 8 cores), from the schematic: transistors with estimated wire loads, none from an extracted
-layout. In that run the loop bench stopped at its 75-minute time-out at tt and ff; its figures
-there, marked dev, come from runs of the bench alone (`python3 benches/loop_bench.py --corner C`):
-at ff at commit ac47d38, at tt at commit 9f0498e with the transistor cycles of 3618249 and 224
-settling cycles at ratio 16. Jitter, tracking
-bandwidth, hop settling and the injection slope are model figures from the blocks bench at tt
-(model estimate from simulated sensitivities).
+layout. Jitter, tracking bandwidth, hop settling and the injection slope are model figures from
+the blocks bench at tt (model estimate from simulated sensitivities).
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
 | tuning_low: lowest ring frequency, GHz | <= 2.0 | 1.234 | 0.817 | 1.826 | blocks |
 | tuning_high: highest ring frequency, GHz | >= 4.0 | 6.217 | 4.298 | 8.858 | blocks |
 | band_overlap: least overlap of adjacent bank codes, % | >= 0.5 | 1.14 | 1.84 | 0.67 | blocks |
-| locked_4g0, first_lock_typical: error at ratio 16, last 32 cycles, ppm | <= 100 | 4.38 (dev) | 0.006 | 0.002 (dev) | loop: settling run |
-| lock_flag_4g0: lock flag at the end of ratio 16 (cycle it rose) | 1 | 1 (154, dev) | 1 (218) | 1 (282, dev) | loop: settling run |
-| locked_2g0: error at ratio 8 after the hop, last 32 cycles, ppm | <= 100 | 0.94 (dev) | 0.97 | 1.30 (dev) | loop: settling run |
-| lock_flag_2g0 | 1 | 1 (dev) | 1 | 1 (dev) | loop: settling run |
-| settled_r16 / settled_r8: fine code's span, last 96 cycles | <= 2 | 0 / 8 (dev; open) | 1 / 6 (open) | 0 / 14 (dev; open) | loop: settling run |
-| detector_sign: both latches right, ring 0.3 % fast and slow | 1 | 1 (dev) | 1 | 1 (dev) | loop: transistor cycles |
-| cycles_count: N edges a cycle, divider once every N | 1 | 1 (dev) | 1 | 1 (dev) | loop: transistor cycles |
-| power at 4 GHz, every analog block, mW | <= 12 | 1.27 (dev) | | | loop: transistor cycles |
-| spur at f_ref (ring 0.3 % off centre, worst of both), dBc | <= -32 | -43.6 (dev) | -41.2 | -55.1 (dev) | loop: transistor cycles |
-| model_match: 20 ps reference step, largest gap, % of step | <= 20 | 2.6 (dev) | 1.7 | 1.2 (dev) | loop: transistor cycles and model |
-| lock_range_below / above at ratio 16, % | >= 0.8 | | 3.05 / 0.93 | | lockrange |
-| jitter, 10 kHz to 125 MHz at 4 GHz, reference apart, ps rms | <= 3.0 | 0.372 | | | blocks (model) |
-| jitter_reference (stretch), ps rms | | 0.304 | | | blocks (model) |
-| track_bandwidth, MHz | <= 1.0 | 0.475 | not run (open) | not run (open) | blocks (model) |
-| hop_settle: worst hop, reference cycles | <= 12 | 60 = none into 8 to 12 settles (open) | not run | not run | blocks (model) |
+| locked_4g0, first_lock_typical: error at ratio 16, last 32 cycles, ppm | <= 100 | 0.003 | 1.21 | 0.003 | loop: settling run |
+| lock_flag_4g0: lock flag at the end of ratio 16 (cycle it rose) | 1 | 1 (154) | 1 (90) | 1 (90) | loop: settling run |
+| locked_2g0: error at ratio 8 after the hop, last 32 cycles, ppm | <= 100 | 4.81 | 7.57 | 3.05 | loop: settling run |
+| lock_flag_2g0 | 1 | 1 | 1 | 1 | loop: settling run |
+| settled_r16 / settled_r8: fine code's span, last 96 cycles | <= 2 | 0 / 0 | 1 / 1 | 0 / 0 | loop: settling run |
+| detector tap and trim at ratio 16 / 8 (the logic's rule on the neutral probes) | | 2, 65 / 1, 136 | 2, 39 / 1, 144 | 2, 106 / 1, 163 | loop |
+| detector_trim_reach: both trims within 0 to 255 | 1 | 1 | 1 | 1 | loop |
+| detector_sign: both edges right, ring 0.3 % fast and slow | 1 | 1 | 1 | 1 | loop: transistor cycles |
+| cycles_count: N edges a cycle, divider once every N | 1 | 1 | 1 | 1 | loop: transistor cycles |
+| power at 4 GHz, every analog block, mW | <= 12 | 1.27 | 0.90 | 1.84 | loop: transistor cycles |
+| spur at f_ref (ring 0.3 % off centre, worst of both), dBc | <= -32 | -47.8 | -41.0 | -57.7 | loop: transistor cycles |
+| model_match: 20 ps reference step, largest gap, % of step | <= 20 | 8.3 | 23.4 (open) | 0.4 | loop: transistor cycles and model |
+| lock_range_below / above at ratio 16, % | >= 0.8 | | 2.95 / 0.71 (open) | | lockrange |
+| jitter, 10 kHz to 125 MHz at 4 GHz, reference apart, ps rms | <= 3.0 | 0.365 | | | blocks (model) |
+| jitter_reference (stretch), ps rms | | 0.310 | | | blocks (model) |
+| track_bandwidth, MHz | <= 1.0 | 0.059 (D14) | not run (open) | not run (open) | blocks (model) |
+| hop_settle: worst hop, reference cycles | <= 12 | 6 | not run (open) | not run (open) | blocks (model) |
 | inj_slope_neutral at ratio 16 | 0.5 to 1.2 | 0.853 | not run (open) | not run (open) | blocks |
-| detector_trim_reach: neutral trim within 0 to 63 | 1 | 1 (40, dev) | 1 (23) | 0: 65.1 (dev; open) | loop |
-| pulse_pair_match: 3 sigma of the two edges' pulse-centre difference, ps | <= 2 | 0.32 | 0.13 | 0.56 | pulse |
-| skew_range_below / above, ps | >= 60 | 85.4 / 79.9 | 136.8 / 127.4 | 54.8 / 51.2 (open) | pulse |
-| skew_step: largest step, ps | <= 1 | 0.81 | 1.22 (open) | 0.61 | pulse |
-| trim_step: largest step, ps | <= 1.5 | 0.85 | 1.30 | 0.71 | pulse |
-| logic_bench: failed cases of 23 | 0 | time-out at nice 10 (open); 1, warm_start (open), in `signoff sim signoff/kokinj.toml logic --corner tt` at ac47d38 | | | logic |
+| pulse_pair_match: 3 sigma of the two edges' pulse-centre difference, ps | <= 2 | 0.54 | 0.22 | 0.87 | pulse |
+| skew_range_below / above, ps | >= 60 | 85.6 / 79.7 | 136.8 / 127.4 | 54.4 / 51.2 (open) | pulse |
+| skew_step: largest step, ps | <= 1 | 0.96 | 1.26 (open) | 0.55 | pulse |
+| trim_step: largest step, ps (span) | <= 1.5 | 0.58 (129.7) | 0.92 (208.7) | 0.39 (82.6) | pulse |
+| logic_bench: failed cases of 26 | 0 | 0 | | | logic |
 
-The spur at twice the reference (the dual-edge pulses' own rate) is -31.2 dBc at tt and ss and
--29.8 dBc at ff with the ring 0.3 % off centre, where each pulse corrects 0.15 rad; the row names the reference spur.
+The spur at twice the reference (the dual-edge pulses' own rate) is -30.7, -29.6 and -30.6 dBc at
+tt, ss and ff with the ring 0.3 % off centre, where each pulse corrects 0.15 rad; the row names the
+reference spur.
 
 The benches choose the pulse width code at each corner, nearest the tt width (codes 3, 1 and 6
 at tt, ss and ff); the logic does not choose it yet. A transistor loop run to lock takes over two
@@ -91,9 +89,12 @@ hours a corner here, so the loop bench is the specification's two runs in its pl
   step against the model's injection step (model_match).
 
 The transistor loop with the logic from reset is `make loop-transistor CORNER=tt` (the sign-off
-run of cf00f50 locked it at tt, 0.247 ppm over 16 cycles, and at ss, 0.018 ppm). Ratios 8 to 12
-wait for a detector tap per ratio and a wider trim (design review D7): at ratio 8 the settling
-run holds lock but does not settle. Everything not met is in `signoff/pending`, with its reason.
+run of cf00f50 locked it at tt, 0.247 ppm over 16 cycles, and at ss, 0.018 ppm, before the second
+detector). With a tap per ratio and the eight-bit trim (design review D7) ratio 8 settles at every
+corner. The second detector's latches sit on the injected stage: since then the whole deck's
+step response outruns the model at ss (model_match), and the lock range above the free-running
+frequency at ss fell to 0.71 % (design review D15). Everything not met is in `signoff/pending`,
+with its reason.
 
 ## Set-up and use
 
@@ -114,12 +115,12 @@ corner. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNO
 that everything that failed is on the list of open items, `signoff/pending`. CI (`.ci/run`)
 installs what it uses, runs `make test`, runs the whole sign-off and prints `signoff/pending`.
 
-CI on this machine (8 cores), commit 3618249: `make test` took 6 minutes and the whole run 81,
-with the loop bench stopped at its 75-minute time-out at tt and ff and the logic bench at its 40
-(both ran at a lower priority beside the blocks bench). Every bench now runs at normal priority;
-the sign-off's total work, about 620 minutes of one core, puts CI at about 90 to 100 minutes,
-past the 90 it should take; this configuration has not had a whole run (signoff/pending,
-ci_time).
+CI on this machine (8 cores), commit ee420cf on a clean clone with an empty HOME: 68 minutes in
+all, `make test` about 4 minutes of it. The benches run side by side; their times in that run
+(minutes, each beside the others): blocks 63.8, 49.7 and 57.0 at tt, ss and ff (tt with the
+model), loop 51.5, 47.1 and 57.6, pulse 17.2, 16.2 and 11.2, lockrange 40.1 at ss; the logic
+bench about 4 minutes alone. The sign-off ended SIGNOFF FAIL on two rows that were not yet on the
+list, lock_range_above and model_match at ss (design review D15); both are listed now.
 
 ## Where things are
 

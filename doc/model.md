@@ -29,7 +29,7 @@ apart, by the detector it reads and whether it inverts it:
 | 2 | p1 | early_odd | t_null | 3 T/8 - 23 ps |
 | 3 | p0 | early_even | t_null - 1 T/8 | 4 T/8 - 23 ps |
 
-i.e. decision = (tap[0] ? early_even : early_odd) XOR NOT tap[1]. The lead is smp's lead on the
+i.e. decision = (tap[0] ? early_even : early_odd) XOR NOT tap[1]. Here lead means smp's lead on the
 pulse centre that puts the tap's node crossing at the sampling instant when p0 crosses 23 ps after
 the pulse centre (about the injection's neutral point). After reset the taps are 1 at ratios 8 to
 12 and 2 at 13 to 16.

@@ -1,6 +1,6 @@
-# pulse-trim-lead-at-code-0: the 8-bit trim lengthened the lead at code 0 by 4.6 ps
+# pulse-trim-lead-at-code-0: the 8-bit trim lengthened smp's lead at code 0 by 4.6 ps
 
-**Symptom.** The first 8-bit smp trim (0.30 fF unit, 1 switch fin per unit, lead's discharge N38 at
+**Symptom.** The first 8-bit smp trim (0.30 fF unit, 1 switch fin per unit, the discharge of node lead, N38, at
 12 fins for the larger ramp) put the rising edge's smp-to-pulse lead at code 0 at 19.6 ps at tt,
 25.1 ps at ss and 15.8 ps at ff, against 15.0, 18.9 and 12.4 ps with the 6-bit trim (trim runs at
 w = 3). Its span at ff, 75.3 ps, also had no margin over the 75 ps wanted.
