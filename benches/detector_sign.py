@@ -13,6 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop_run  # noqa: E402
 from detector_timing import bbpd_nulls  # noqa: E402
 from simulate import ROOT, Corner, Session, SimulationFailed  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from model.loop import reset_tap  # noqa: E402  the logic's tap after reset
 
 BENCHES = Path(__file__).resolve().parent
 DECK = BENCHES / "detector_sign.sp"
@@ -44,11 +46,6 @@ def tap_lead(tap):
     """The sampled crossing lies (tap + 1) / 8 of a ring period before the pulse centre at the
     neutral point, less the crossing's own lag behind the centre."""
     return (tap + 1) / 8
-
-
-def reset_tap(ratio):
-    """The logic's tap after reset: ratios 8 to 12 sample p2, 13 to 16 p1."""
-    return 1 if ratio <= 12 else 2
 
 
 def tap_decision(wave, kind, tap):
