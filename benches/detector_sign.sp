@@ -71,38 +71,38 @@ Xbbpd_even smp sel p0 n0 p2 n2 early_even_r early_even_f vdd 0 bbpd
 * DUMMY GATES
 * divider clock inverter (3 + 3 fins lvt, as div's input) and output buffer input inverter (2 + 2
 * fins lvt, as outbuf's) on all eight nodes: the divider and the buffer themselves stand aside
-Ndd_p0_p ddp0 p0 vdd vdd pmos_lvt l=20n nfin=3
-Ndd_p0_n ddp0 p0 0 0 nmos_lvt l=20n nfin=3
-Ndd_p1_p ddp1 p1 vdd vdd pmos_lvt l=20n nfin=3
-Ndd_p1_n ddp1 p1 0 0 nmos_lvt l=20n nfin=3
-Ndd_p2_p ddp2 p2 vdd vdd pmos_lvt l=20n nfin=3
-Ndd_p2_n ddp2 p2 0 0 nmos_lvt l=20n nfin=3
-Ndd_p3_p ddp3 p3 vdd vdd pmos_lvt l=20n nfin=3
-Ndd_p3_n ddp3 p3 0 0 nmos_lvt l=20n nfin=3
-Ndd_n0_p ddn0 n0 vdd vdd pmos_lvt l=20n nfin=3
-Ndd_n0_n ddn0 n0 0 0 nmos_lvt l=20n nfin=3
-Ndd_n1_p ddn1 n1 vdd vdd pmos_lvt l=20n nfin=3
-Ndd_n1_n ddn1 n1 0 0 nmos_lvt l=20n nfin=3
-Ndd_n2_p ddn2 n2 vdd vdd pmos_lvt l=20n nfin=3
-Ndd_n2_n ddn2 n2 0 0 nmos_lvt l=20n nfin=3
-Ndd_n3_p ddn3 n3 vdd vdd pmos_lvt l=20n nfin=3
-Ndd_n3_n ddn3 n3 0 0 nmos_lvt l=20n nfin=3
-Ndo_p0_p dop0 p0 vdd vdd pmos_lvt l=20n nfin=2
-Ndo_p0_n dop0 p0 0 0 nmos_lvt l=20n nfin=2
-Ndo_p1_p dop1 p1 vdd vdd pmos_lvt l=20n nfin=2
-Ndo_p1_n dop1 p1 0 0 nmos_lvt l=20n nfin=2
-Ndo_p2_p dop2 p2 vdd vdd pmos_lvt l=20n nfin=2
-Ndo_p2_n dop2 p2 0 0 nmos_lvt l=20n nfin=2
-Ndo_p3_p dop3 p3 vdd vdd pmos_lvt l=20n nfin=2
-Ndo_p3_n dop3 p3 0 0 nmos_lvt l=20n nfin=2
-Ndo_n0_p don0 n0 vdd vdd pmos_lvt l=20n nfin=2
-Ndo_n0_n don0 n0 0 0 nmos_lvt l=20n nfin=2
-Ndo_n1_p don1 n1 vdd vdd pmos_lvt l=20n nfin=2
-Ndo_n1_n don1 n1 0 0 nmos_lvt l=20n nfin=2
-Ndo_n2_p don2 n2 vdd vdd pmos_lvt l=20n nfin=2
-Ndo_n2_n don2 n2 0 0 nmos_lvt l=20n nfin=2
-Ndo_n3_p don3 n3 vdd vdd pmos_lvt l=20n nfin=2
-Ndo_n3_n don3 n3 0 0 nmos_lvt l=20n nfin=2
+Ndd_p0_p ddp0 p0 vdd vdd pmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_p0_n ddp0 p0 0 0 nmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_p1_p ddp1 p1 vdd vdd pmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_p1_n ddp1 p1 0 0 nmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_p2_p ddp2 p2 vdd vdd pmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_p2_n ddp2 p2 0 0 nmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_p3_p ddp3 p3 vdd vdd pmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_p3_n ddp3 p3 0 0 nmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_n0_p ddn0 n0 vdd vdd pmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_n0_n ddn0 n0 0 0 nmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_n1_p ddn1 n1 vdd vdd pmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_n1_n ddn1 n1 0 0 nmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_n2_p ddn2 n2 vdd vdd pmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_n2_n ddn2 n2 0 0 nmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_n3_p ddn3 n3 vdd vdd pmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_n3_n ddn3 n3 0 0 nmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndo_p0_p dop0 p0 vdd vdd pmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_p0_n dop0 p0 0 0 nmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_p1_p dop1 p1 vdd vdd pmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_p1_n dop1 p1 0 0 nmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_p2_p dop2 p2 vdd vdd pmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_p2_n dop2 p2 0 0 nmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_p3_p dop3 p3 vdd vdd pmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_p3_n dop3 p3 0 0 nmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_n0_p don0 n0 vdd vdd pmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_n0_n don0 n0 0 0 nmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_n1_p don1 n1 vdd vdd pmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_n1_n don1 n1 0 0 nmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_n2_p don2 n2 vdd vdd pmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_n2_n don2 n2 0 0 nmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_n3_p don3 n3 vdd vdd pmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_n3_n don3 n3 0 0 nmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
 Cdd_p0 ddp0 0 {0.15f*cap_scale*wire_scale}
 Cdd_p1 ddp1 0 {0.15f*cap_scale*wire_scale}
 Cdd_p2 ddp2 0 {0.15f*cap_scale*wire_scale}

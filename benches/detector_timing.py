@@ -44,7 +44,7 @@ def mismatch_copy(netlist, cell, seed, suffix):
             if not words or words[0].startswith(("*", ".")):
                 continue
             if re.match(r"(?i)^[nm]", words[0]) and len(words) > 5 and re.match(r"(?i)^[np]mos_", words[5]):
-                nfin = re.search(r"(?i)\bnfin\s*=\s*([0-9.]+)", line)
+                nfin = re.search(r"(?i)\bnfin\s*=\s*\{?\s*([0-9.]+)", line)
                 if not nfin:
                     raise SimulationFailed(f"{name}: device without nfin: {line}")
                 sigma = SIGMA_VT_1FIN / math.sqrt(float(nfin.group(1)))

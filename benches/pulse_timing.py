@@ -236,7 +236,7 @@ def _mismatch_netlist(session, seed):
     devices = 0
     for i, line in enumerate(lines):
         if re.match(r"(?i)^n\S*\s.*\s[np]mos_\w+", line):
-            nfin = re.search(r"(?i)\bnfin\s*=\s*([0-9.]+)", line)
+            nfin = re.search(r"(?i)\bnfin\s*=\s*\{?\s*([0-9.]+)", line)
             if not nfin:
                 raise SimulationFailed(f"pulsegen device without nfin: {line}")
             lines[i] = line + f" delvtrand={rng.normal(0.0, SIGMA_VT_1FIN / math.sqrt(float(nfin.group(1)))):.6f}"

@@ -14,7 +14,7 @@ Cref ref 0 {1f*cap_scale*wire_scale}
 Xgen ref vdd vdd vdd 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd vdd pulse smp rise rclk vdd 0 pulsegen
 Csel rise 0 {0.45f*cap_scale}
 Crw rise 0 {1f*cap_scale*wire_scale}
-Ninj 0 pulse inj_s 0 nmos_slvt l=20n nfin=20
+Ninj 0 pulse inj_s 0 nmos_slvt l=20n nfin=20 asej={20*27e-9*34e-9} adej={20*27e-9*34e-9} psej={20*27e-9+68e-9} pdej={20*27e-9+68e-9}
 Vinj inj_s 0 0
 Cpw pulse 0 {1f*cap_scale*wire_scale}
 Csa smp 0 {2f*cap_scale}

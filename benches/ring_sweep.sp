@@ -29,38 +29,38 @@ Xdiv p2 n16_4 0 0 0 0 div_out vdd_taps 0 div
 Vn16 n16_4 0 {vdd}
 Xoutbuf p2 n2 vdd_taps clk_out vdd_taps 0 outbuf
 * the even detector's input devices (12 fins nmos_slvt); drain on a stub
-Ndb_p0_n dbp0 p0 0 0 nmos_slvt l=20n nfin=12
-Ndb_n0_n dbn0 n0 0 0 nmos_slvt l=20n nfin=12
-Ndb_p2_n dbp2 p2 0 0 nmos_slvt l=20n nfin=12
-Ndb_n2_n dbn2 n2 0 0 nmos_slvt l=20n nfin=12
+Ndb_p0_n dbp0 p0 0 0 nmos_slvt l=20n nfin=12 asej={12*27e-9*34e-9} adej={12*27e-9*34e-9} psej={12*27e-9+68e-9} pdej={12*27e-9+68e-9}
+Ndb_n0_n dbn0 n0 0 0 nmos_slvt l=20n nfin=12 asej={12*27e-9*34e-9} adej={12*27e-9*34e-9} psej={12*27e-9+68e-9} pdej={12*27e-9+68e-9}
+Ndb_p2_n dbp2 p2 0 0 nmos_slvt l=20n nfin=12 asej={12*27e-9*34e-9} adej={12*27e-9*34e-9} psej={12*27e-9+68e-9} pdej={12*27e-9+68e-9}
+Ndb_n2_n dbn2 n2 0 0 nmos_slvt l=20n nfin=12 asej={12*27e-9*34e-9} adej={12*27e-9*34e-9} psej={12*27e-9+68e-9} pdej={12*27e-9+68e-9}
 * divider clock inverter (3 + 3 fins lvt); output to a stub
-Ndd_p0_p ddp0 p0 vdd_taps vdd_taps pmos_lvt l=20n nfin=3
-Ndd_p0_n ddp0 p0 0 0 nmos_lvt l=20n nfin=3
-Ndd_p1_p ddp1 p1 vdd_taps vdd_taps pmos_lvt l=20n nfin=3
-Ndd_p1_n ddp1 p1 0 0 nmos_lvt l=20n nfin=3
-Ndd_p3_p ddp3 p3 vdd_taps vdd_taps pmos_lvt l=20n nfin=3
-Ndd_p3_n ddp3 p3 0 0 nmos_lvt l=20n nfin=3
-Ndd_n0_p ddn0 n0 vdd_taps vdd_taps pmos_lvt l=20n nfin=3
-Ndd_n0_n ddn0 n0 0 0 nmos_lvt l=20n nfin=3
-Ndd_n1_p ddn1 n1 vdd_taps vdd_taps pmos_lvt l=20n nfin=3
-Ndd_n1_n ddn1 n1 0 0 nmos_lvt l=20n nfin=3
-Ndd_n2_p ddn2 n2 vdd_taps vdd_taps pmos_lvt l=20n nfin=3
-Ndd_n2_n ddn2 n2 0 0 nmos_lvt l=20n nfin=3
-Ndd_n3_p ddn3 n3 vdd_taps vdd_taps pmos_lvt l=20n nfin=3
-Ndd_n3_n ddn3 n3 0 0 nmos_lvt l=20n nfin=3
+Ndd_p0_p ddp0 p0 vdd_taps vdd_taps pmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_p0_n ddp0 p0 0 0 nmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_p1_p ddp1 p1 vdd_taps vdd_taps pmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_p1_n ddp1 p1 0 0 nmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_p3_p ddp3 p3 vdd_taps vdd_taps pmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_p3_n ddp3 p3 0 0 nmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_n0_p ddn0 n0 vdd_taps vdd_taps pmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_n0_n ddn0 n0 0 0 nmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_n1_p ddn1 n1 vdd_taps vdd_taps pmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_n1_n ddn1 n1 0 0 nmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_n2_p ddn2 n2 vdd_taps vdd_taps pmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_n2_n ddn2 n2 0 0 nmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_n3_p ddn3 n3 vdd_taps vdd_taps pmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_n3_n ddn3 n3 0 0 nmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
 * output buffer input inverter (2 + 2 fins lvt); output to a stub
-Ndo_p0_p dop0 p0 vdd_taps vdd_taps pmos_lvt l=20n nfin=2
-Ndo_p0_n dop0 p0 0 0 nmos_lvt l=20n nfin=2
-Ndo_p1_p dop1 p1 vdd_taps vdd_taps pmos_lvt l=20n nfin=2
-Ndo_p1_n dop1 p1 0 0 nmos_lvt l=20n nfin=2
-Ndo_p3_p dop3 p3 vdd_taps vdd_taps pmos_lvt l=20n nfin=2
-Ndo_p3_n dop3 p3 0 0 nmos_lvt l=20n nfin=2
-Ndo_n0_p don0 n0 vdd_taps vdd_taps pmos_lvt l=20n nfin=2
-Ndo_n0_n don0 n0 0 0 nmos_lvt l=20n nfin=2
-Ndo_n1_p don1 n1 vdd_taps vdd_taps pmos_lvt l=20n nfin=2
-Ndo_n1_n don1 n1 0 0 nmos_lvt l=20n nfin=2
-Ndo_n3_p don3 n3 vdd_taps vdd_taps pmos_lvt l=20n nfin=2
-Ndo_n3_n don3 n3 0 0 nmos_lvt l=20n nfin=2
+Ndo_p0_p dop0 p0 vdd_taps vdd_taps pmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_p0_n dop0 p0 0 0 nmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_p1_p dop1 p1 vdd_taps vdd_taps pmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_p1_n dop1 p1 0 0 nmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_p3_p dop3 p3 vdd_taps vdd_taps pmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_p3_n dop3 p3 0 0 nmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_n0_p don0 n0 vdd_taps vdd_taps pmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_n0_n don0 n0 0 0 nmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_n1_p don1 n1 vdd_taps vdd_taps pmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_n1_n don1 n1 0 0 nmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_n3_p don3 n3 vdd_taps vdd_taps pmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_n3_n don3 n3 0 0 nmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
 * their own supply, so that the ring's power (i(Vdd)) is the ring's and its bias's alone
 Vtaps vdd_taps 0 {vdd}
 Cload clk_out 0 {20f*cap_scale}

@@ -29,33 +29,33 @@ xoutbuf  p2 n2 oe clk_out vdd_out vss outbuf
 * inverter, real or dummy, so the eight nodes see the same gate load (the detectors already sit on all
 * eight)
 * divider clock inverter (3 + 3 fins lvt, as div's input); output to a stub
-Ndd_p0_p ddp0 p0 vdd_div vdd_div pmos_lvt l=20n nfin=3
-Ndd_p0_n ddp0 p0 vss vss nmos_lvt l=20n nfin=3
-Ndd_p1_p ddp1 p1 vdd_div vdd_div pmos_lvt l=20n nfin=3
-Ndd_p1_n ddp1 p1 vss vss nmos_lvt l=20n nfin=3
-Ndd_p3_p ddp3 p3 vdd_div vdd_div pmos_lvt l=20n nfin=3
-Ndd_p3_n ddp3 p3 vss vss nmos_lvt l=20n nfin=3
-Ndd_n0_p ddn0 n0 vdd_div vdd_div pmos_lvt l=20n nfin=3
-Ndd_n0_n ddn0 n0 vss vss nmos_lvt l=20n nfin=3
-Ndd_n1_p ddn1 n1 vdd_div vdd_div pmos_lvt l=20n nfin=3
-Ndd_n1_n ddn1 n1 vss vss nmos_lvt l=20n nfin=3
-Ndd_n2_p ddn2 n2 vdd_div vdd_div pmos_lvt l=20n nfin=3
-Ndd_n2_n ddn2 n2 vss vss nmos_lvt l=20n nfin=3
-Ndd_n3_p ddn3 n3 vdd_div vdd_div pmos_lvt l=20n nfin=3
-Ndd_n3_n ddn3 n3 vss vss nmos_lvt l=20n nfin=3
+Ndd_p0_p ddp0 p0 vdd_div vdd_div pmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_p0_n ddp0 p0 vss vss nmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_p1_p ddp1 p1 vdd_div vdd_div pmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_p1_n ddp1 p1 vss vss nmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_p3_p ddp3 p3 vdd_div vdd_div pmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_p3_n ddp3 p3 vss vss nmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_n0_p ddn0 n0 vdd_div vdd_div pmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_n0_n ddn0 n0 vss vss nmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_n1_p ddn1 n1 vdd_div vdd_div pmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_n1_n ddn1 n1 vss vss nmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_n2_p ddn2 n2 vdd_div vdd_div pmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_n2_n ddn2 n2 vss vss nmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_n3_p ddn3 n3 vdd_div vdd_div pmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndd_n3_n ddn3 n3 vss vss nmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
 * output buffer input inverter (2 + 2 fins lvt, as outbuf's); output to a stub
-Ndo_p0_p dop0 p0 vdd_out vdd_out pmos_lvt l=20n nfin=2
-Ndo_p0_n dop0 p0 vss vss nmos_lvt l=20n nfin=2
-Ndo_p1_p dop1 p1 vdd_out vdd_out pmos_lvt l=20n nfin=2
-Ndo_p1_n dop1 p1 vss vss nmos_lvt l=20n nfin=2
-Ndo_p3_p dop3 p3 vdd_out vdd_out pmos_lvt l=20n nfin=2
-Ndo_p3_n dop3 p3 vss vss nmos_lvt l=20n nfin=2
-Ndo_n0_p don0 n0 vdd_out vdd_out pmos_lvt l=20n nfin=2
-Ndo_n0_n don0 n0 vss vss nmos_lvt l=20n nfin=2
-Ndo_n1_p don1 n1 vdd_out vdd_out pmos_lvt l=20n nfin=2
-Ndo_n1_n don1 n1 vss vss nmos_lvt l=20n nfin=2
-Ndo_n3_p don3 n3 vdd_out vdd_out pmos_lvt l=20n nfin=2
-Ndo_n3_n don3 n3 vss vss nmos_lvt l=20n nfin=2
+Ndo_p0_p dop0 p0 vdd_out vdd_out pmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_p0_n dop0 p0 vss vss nmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_p1_p dop1 p1 vdd_out vdd_out pmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_p1_n dop1 p1 vss vss nmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_p3_p dop3 p3 vdd_out vdd_out pmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_p3_n dop3 p3 vss vss nmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_n0_p don0 n0 vdd_out vdd_out pmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_n0_n don0 n0 vss vss nmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_n1_p don1 n1 vdd_out vdd_out pmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_n1_n don1 n1 vss vss nmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_n3_p don3 n3 vdd_out vdd_out pmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
+Ndo_n3_n don3 n3 vss vss nmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34e-9} psej={2*27e-9+68e-9} pdej={2*27e-9+68e-9}
 * the stubs' local wire
 cw_ddp0  ddp0  vss {0.15f*cap_scale*wire_scale}
 cw_ddp1  ddp1  vss {0.15f*cap_scale*wire_scale}

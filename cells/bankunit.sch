@@ -20,7 +20,7 @@ C {iopin.sym} -600 -120 0 0 {name=p3 lab=vss}
 C {iopin.sym} -600 -100 0 0 {name=p4 lab=vdd}
 C {code_shown.sym} -600 -40 0 0 {name=PARAMS only_toplevel=false value=".param c=1f nfin=1"}
 T {switch} -340 -195 0 0 0.3 0.3 {}
-C {asap7_nfet.sym} -300 -120 0 0 {name=N1 model=nmos_slvt l=20n nfin=\{nfin\}}
+C {asap7_nfet.sym} -300 -120 0 0 {name=N1 model=nmos_slvt l=20n nfin=nfin}
 T {nfin fins (3 for the least bit): on-resistance times c about 5 ps, so the bit acts at the ring's edges; the drain is the off load} -240 -160 0 0 0.15 0.15 {}
 C {lab_pin.sym} -280 -150 0 1 {name=l1 lab=node}
 C {lab_pin.sym} -320 -120 0 0 {name=l2 lab=en}

@@ -25,7 +25,7 @@ T {cf: ideal, times cap_scale; 0.024 fF for the least bit} -240 -140 0 0 0.15 0.
 C {lab_pin.sym} -300 -150 0 0 {name=l1 lab=node}
 C {lab_pin.sym} -300 -90 0 0 {name=l2 lab=x}
 T {switch} 60 -195 0 0 0.3 0.3 {}
-C {asap7_nfet.sym} 100 -120 0 0 {name=N1 model=nmos_rvt l=20n nfin=\{nfin\}}
+C {asap7_nfet.sym} 100 -120 0 0 {name=N1 model=nmos_rvt l=20n nfin=nfin}
 T {nfin fins (1 for the least bit), rvt: R*(cf+cp) about 1.5 ps; 20 nm, so turning off puts little charge on x} 160 -160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 120 -150 0 1 {name=l3 lab=x}
 C {lab_pin.sym} 80 -120 0 0 {name=l4 lab=en}

@@ -61,6 +61,34 @@ def test_devices_are_finfets_sized_by_fins(netlists, cell):
                 assert not re.search(r"\s(w|m)=", line), line
 
 
+JUNCTIONS = ("asej", "adej", "psej", "pdej")
+
+
+def finfet_lines(text):
+    joined = text.replace("\n+", " ")
+    return [line for line in joined.split("\n") if re.match(r"(?i)\s*[nm]\w*\s.*\b[np]mos_\w+", line)]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_finfet_in_a_cell_carries_its_junctions(netlists, cell):
+    for block in netlists[cell].values():
+        for line in finfet_lines(block):
+            for key in JUNCTIONS:
+                assert re.search(rf"(?i)\b{key}=\S", line), f"{cell}: no {key}: {line}"
+
+
+@pytest.mark.parametrize("deck", sorted(str(path.relative_to(ROOT)) for path in
+                                        list((ROOT / "blocks").glob("*.spice")) + list((ROOT / "benches").glob("*.sp"))))
+def test_every_finfet_above_the_cells_carries_its_junctions(deck):
+    for line in finfet_lines((ROOT / deck).read_text()):
+        for key in JUNCTIONS:
+            assert re.search(rf"(?i)\b{key}=\S", line), f"{deck}: no {key}: {line}"
+
+
+def test_a_finfet_without_junctions_is_found():
+    assert finfet_lines("N1 d g s b nmos_lvt l=20n nfin=3\nC1 a b 1f\n") == ["N1 d g s b nmos_lvt l=20n nfin=3"]
+
+
 @pytest.mark.parametrize("cell", CELLS)
 def test_every_ideal_capacitor_follows_the_corner(netlists, cell):
     for block in netlists[cell].values():
@@ -127,7 +155,7 @@ def gate_loads(netlists, deck=None):
     for line in subckt_lines(top):
         words = [word for word in line.split() if "=" not in word]
         if line[0] in "Nn" and words[2] in loads:
-            loads[words[2]].append((words[5].lower(), re.search(r"nfin=(\d+)", line)[1]))
+            loads[words[2]].append((words[5].lower(), re.search(r"nfin=\{?\s*(\d+)", line)[1]))
         elif line[0] in "Xx" and words[-1].lower() in ("bbpd", "div", "outbuf"):
             block = cells[words[-1].lower()]
             ports = [w for w in block.replace("\n+", " ").split("\n")[0].split()[2:] if "=" not in w]
@@ -137,7 +165,7 @@ def gate_loads(netlists, deck=None):
                 for inner in subckt_lines(block):
                     parts = inner.split()
                     if re.search(r"\s[np]mos_\w+", inner) and parts[2] == port:
-                        loads[net].append((parts[5].lower(), re.search(r"nfin=(\d+)", inner)[1]))
+                        loads[net].append((parts[5].lower(), re.search(r"nfin=\{?\s*(\d+)", inner)[1]))
     return {node: sorted(found) for node, found in loads.items()}
 
 
