@@ -20,6 +20,10 @@ How kokinj's sources are written, so that every block fits the level above it an
 - Devices use `cells/devices/asap7_nfet.sym` / `asap7_pfet.sym`: attributes `model` (nmos_lvt,
   nmos_slvt, nmos_rvt, pmos_...), `l` (20n minimum; 40n or more where flicker matters) and
   `nfin`. No `w` and no `m`: the fin count is the size. Pins d g s b.
+- The symbols write every device's junctions from `nfin` (ASEJ, ADEJ, PSEJ, PDEJ): a diffusion
+  nfin x 27 nm (fin pitch) wide and 34 nm (contacted gate pitch 54 nm less the 20 nm gate) long
+  at source and drain, never shared with a neighbour; area width x length, perimeter width + 2 x
+  length. Hand-written devices above the cells carry the same four terms.
 - Connections are made with `lab_pin.sym` labels on each device pin (or wires); the cell's ports
   are `ipin.sym` / `opin.sym` / `iopin.sym`, in the order given by the cell's `.sym`.
 - Every device has a short text beside it with the reason for its size (xschem `T {...}` object).
