@@ -168,10 +168,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("deck", type=Path)
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float, help="the corner's devices, supply and capacitors at this temperature (C)")
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE")
     parser.add_argument("--folder", type=Path)
     args = parser.parse_args(argv)
-    session = Session(args.folder, Corner.from_limits(args.corner))
+    corner = Corner.from_limits(args.corner)
+    if args.temp is not None:
+        corner.temp = args.temp
+    session = Session(args.folder, corner)
     params = dict(item.split("=", 1) for item in args.param)
     figures = session.run(args.deck.resolve(), params)
     for key, value in figures.items():

@@ -31,11 +31,11 @@
 .subckt ring p0 p1 p2 p3 n0 n1 n2 n3 bank6 bank5 bank4 bank3 bank2 bank1 bank0
 + fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vring vss
 .param bank_c0=0.885f      $ explicit capacitor of the least bank bit on one node
-.param bank_nfin0=3        $ its switch: 3 fins, R*C about 5 ps
-.param bank_xpar=0.162f    $ fixed parasitic of a bankunit on x: 0.15 fF wire load, 12 aF pull-down drain
+.param bank_nfin0=1        $ its switch and pull-down: 1 fin each
+.param bank_xpar={0.15f*wire_scale}  $ fixed parasitic of a bankunit on x: its wire load
 .param fine_cf0=0.02352f   $ series capacitor of the least fine bit
 .param fine_cp0=0.05f      $ its divider capacitor; with the 0.15 fF wire load and the switch drain, 0.21 fF
-.param fine_xpar=0.15f     $ fixed wire load of a fineunit on x
+.param fine_xpar={0.15f*wire_scale}  $ fixed parasitic of a fineunit on x: its wire load
 
 * the four stages
 Xs0 n3 p3 p0 n0 vring vss dcell

@@ -27,7 +27,7 @@ C {lab_pin.sym} -320 -120 0 0 {name=l2 lab=en}
 C {lab_pin.sym} -280 -90 0 1 {name=l3 lab=x}
 C {lab_pin.sym} -280 -120 0 1 {name=l4 lab=vss}
 T {pull-down} 60 -195 0 0 0.3 0.3 {}
-C {asap7_pfet.sym} 100 -120 0 0 {name=N2 model=pmos_slvt l=20n nfin=1}
+C {asap7_pfet.sym} 100 -120 0 0 {name=N2 model=pmos_slvt l=20n nfin=nfin}
 T {1 fin: on while en is low; takes x to about |Vtp| within a reference cycle; off (gate at vdd) when the bit is on} 160 -160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 120 -150 0 1 {name=l5 lab=vss}
 C {lab_pin.sym} 80 -120 0 0 {name=l6 lab=en}

@@ -25,18 +25,12 @@ C {lab_pin.sym} -280 -170 0 1 {name=l1 lab=g}
 C {lab_pin.sym} -320 -140 0 0 {name=l2 lab=g}
 C {lab_pin.sym} -280 -110 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} -280 -140 0 1 {name=l4 lab=vdd}
-C {asap7_nfet.sym} -300 -40 0 0 {name=N2 model=nmos_slvt l=40n nfin=16}
+C {asap7_nfet.sym} -300 -40 0 0 {name=N2 model=nmos_rvt l=40n nfin=16}
 T {16 fins: 8 times the pMOS diode, so the pMOS takes the larger share of vdd and sets the header's gate drive} -240 -80 0 0 0.15 0.15 {}
 C {lab_pin.sym} -280 -70 0 1 {name=l5 lab=g}
 C {lab_pin.sym} -320 -40 0 0 {name=l6 lab=g}
-C {lab_pin.sym} -280 -10 0 1 {name=l7 lab=m}
+C {lab_pin.sym} -280 -10 0 1 {name=l7 lab=r}
 C {lab_pin.sym} -280 -40 0 1 {name=l8 lab=vss}
-C {asap7_nfet.sym} -300 60 0 0 {name=N3 model=nmos_slvt l=40n nfin=16}
-T {16 fins, as N2: the third threshold in the stack} -240 20 0 0 0.15 0.15 {}
-C {lab_pin.sym} -280 30 0 1 {name=l9 lab=m}
-C {lab_pin.sym} -320 60 0 0 {name=l10 lab=m}
-C {lab_pin.sym} -280 90 0 1 {name=l11 lab=r}
-C {lab_pin.sym} -280 60 0 1 {name=l12 lab=vss}
 C {asap7_nfet.sym} -300 160 0 0 {name=N4 model=nmos_slvt l=20n nfin=16}
 T {16 fins: enable switch, a few mV across it when on} -240 120 0 0 0.15 0.15 {}
 C {lab_pin.sym} -280 130 0 1 {name=l13 lab=r}
@@ -85,9 +79,6 @@ C {lab_pin.sym} 100 250 0 0 {name=l30 lab=vss}
 C {capa.sym} 300 220 0 0 {name=C2 m=1 value=\{0.15f*cap_scale*wire_scale\}}
 C {lab_pin.sym} 300 190 0 0 {name=l31 lab=g}
 C {lab_pin.sym} 300 250 0 0 {name=l32 lab=vss}
-C {capa.sym} 400 220 0 0 {name=C3 m=1 value=\{0.15f*cap_scale*wire_scale\}}
-C {lab_pin.sym} 400 190 0 0 {name=l33 lab=m}
-C {lab_pin.sym} 400 250 0 0 {name=l34 lab=vss}
 C {capa.sym} 500 220 0 0 {name=C4 m=1 value=\{0.15f*cap_scale*wire_scale\}}
 C {lab_pin.sym} 500 190 0 0 {name=l35 lab=r}
 C {lab_pin.sym} 500 250 0 0 {name=l36 lab=vss}
