@@ -199,3 +199,46 @@ def test_the_ring_tuning_deck_loads_the_ring_as_the_whole_deck(netlists):
     top = gate_loads(netlists)
     for node in RING_NODES:
         assert sweep[node] == top[node], f"{node}: {sweep[node]} in the tuning deck against {top[node]}"
+
+
+# ---- WIRE COMPENSATION OF THE BANK AND THE FINE LOAD ----
+
+def ring_unit_loads(text, wire_scale):
+    """Per bank and fine unit of the ring block: (kind, weight, capacitance in fF) with every parameter of
+    the block evaluated at the given wire_scale; kind is 'bank' (its c) or 'fine' (its cp)."""
+    block = re.search(r"(?ims)^\.subckt\s+ring\b.*?^\.ends", text)[0]
+    values = {"wire_scale": wire_scale}
+
+    def value(expression):
+        expression = re.sub(r"(\d)f\b", r"\1e-15", expression.strip("{}"))
+        return eval(expression, {}, dict(values))
+
+    for name, expression in re.findall(r"(?im)^\.param\s+(\w+)=(\S+)", block):
+        values[name] = value(expression)
+    units = []
+    for line in subckt_lines(block):
+        match = re.match(r"(?i)x([bf])(\d)\S*\s.*\b(c|cp)=(\{[^}]*\}|\S+)", line)
+        if match:
+            units.append(("bank" if match[1].lower() == "b" else "fine", 2 ** int(match[2]), 1e15 * value(match[4])))
+    return units
+
+
+@pytest.mark.parametrize("wire_scale", [1.0, 2.0])
+def test_bank_and_fine_compensate_their_wire_load_at_every_wire_scale(wire_scale):
+    units = ring_unit_loads((ROOT / "blocks" / "ring.spice").read_text(), wire_scale)
+    wire = 0.15 * wire_scale
+    least = {kind: c for kind, weight, c in units if weight == 1}
+    assert len([u for u in units if u[0] == "bank"]) == 7 * 8 and len([u for u in units if u[0] == "fine"]) == 10 * 8
+    for kind, weight, c in units:
+        # each unit carries its own wire load inside the cell: the explicit part makes up the rest
+        assert c + wire == pytest.approx(weight * (least[kind] + wire), rel=1e-9), (kind, weight)
+
+
+def test_the_compensation_check_sees_a_fixed_wire_term():
+    text = (ROOT / "blocks" / "ring.spice").read_text()
+    fixed = re.sub(r"(?m)^(\.param bank_xpar=)\S+", r"\g<1>0.15f", text)
+    assert fixed != text
+    units = ring_unit_loads(fixed, 2.0)
+    least = next(c for kind, weight, c in units if kind == "bank" and weight == 1)
+    top = next(c for kind, weight, c in units if kind == "bank" and weight == 64)
+    assert top + 0.3 != pytest.approx(64 * (least + 0.3), rel=1e-9)
