@@ -203,11 +203,12 @@ def test_the_ring_tuning_deck_loads_the_ring_as_the_whole_deck(netlists):
 
 # ---- WIRE COMPENSATION OF THE BANK AND THE FINE LOAD ----
 
-def ring_unit_loads(text, wire_scale):
-    """Per bank and fine unit of the ring block: (kind, weight, capacitance in fF) with every parameter of
-    the block evaluated at the given wire_scale; kind is 'bank' (its c) or 'fine' (its cp)."""
+def ring_unit_loads(text, wire_scale, cap_scale=1.0):
+    """The ring block's bank and fine units with every parameter evaluated at the given scales: the
+    least bit's explicit capacitor and fixed parasitic per kind ('bank': c, bank_xpar; 'fine': cp,
+    fine_xpar), and per unit (kind, weight, explicit capacitance), all in fF."""
     block = re.search(r"(?ims)^\.subckt\s+ring\b.*?^\.ends", text)[0]
-    values = {"wire_scale": wire_scale}
+    values = {"wire_scale": wire_scale, "cap_scale": cap_scale}
 
     def value(expression):
         expression = re.sub(r"(\d)f\b", r"\1e-15", expression.strip("{}"))
@@ -220,25 +221,34 @@ def ring_unit_loads(text, wire_scale):
         match = re.match(r"(?i)x([bf])(\d)\S*\s.*\b(c|cp)=(\{[^}]*\}|\S+)", line)
         if match:
             units.append(("bank" if match[1].lower() == "b" else "fine", 2 ** int(match[2]), 1e15 * value(match[4])))
-    return units
+    fixed = {"bank": 1e15 * values["bank_xpar"], "fine": 1e15 * values["fine_xpar"]}
+    return units, fixed
 
 
-@pytest.mark.parametrize("wire_scale", [1.0, 2.0])
-def test_bank_and_fine_compensate_their_wire_load_at_every_wire_scale(wire_scale):
-    units = ring_unit_loads((ROOT / "blocks" / "ring.spice").read_text(), wire_scale)
-    wire = 0.15 * wire_scale
+@pytest.mark.parametrize("wire_scale, cap_scale", [(1.0, 1.0), (2.0, 1.0), (1.0, 1.1), (2.0, 0.9)])
+def test_bank_and_fine_units_are_exact_binary_copies_at_every_scale(wire_scale, cap_scale):
+    units, fixed = ring_unit_loads((ROOT / "blocks" / "ring.spice").read_text(), wire_scale, cap_scale)
     least = {kind: c for kind, weight, c in units if weight == 1}
     assert len([u for u in units if u[0] == "bank"]) == 7 * 8 and len([u for u in units if u[0] == "fine"]) == 10 * 8
     for kind, weight, c in units:
-        # each unit carries its own wire load inside the cell: the explicit part makes up the rest
-        assert c + wire == pytest.approx(weight * (least[kind] + wire), rel=1e-9), (kind, weight)
+        # each unit carries its own fixed parasitic inside the cell: the explicit part makes up the rest
+        assert c + fixed[kind] == pytest.approx(weight * (least[kind] + fixed[kind]), rel=1e-9), (kind, weight)
+
+
+def test_the_compensation_carries_wire_scale():
+    text = (ROOT / "blocks" / "ring.spice").read_text()
+    for cap_scale in (0.9, 1.0, 1.1):
+        _, one = ring_unit_loads(text, 1.0, cap_scale)
+        _, two = ring_unit_loads(text, 2.0, cap_scale)
+        for kind in ("bank", "fine"):
+            # times cap_scale in the cell: the wire part grows by the cell's own 0.15 fF
+            assert (two[kind] - one[kind]) * cap_scale == pytest.approx(0.15 * cap_scale, rel=1e-9), kind
 
 
 def test_the_compensation_check_sees_a_fixed_wire_term():
     text = (ROOT / "blocks" / "ring.spice").read_text()
-    fixed = re.sub(r"(?m)^(\.param bank_xpar=)\S+", r"\g<1>0.15f", text)
+    fixed = re.sub(r"(?m)^(\.param bank_xpar=)\S+", r"\g<1>0.213f", text)
     assert fixed != text
-    units = ring_unit_loads(fixed, 2.0)
-    least = next(c for kind, weight, c in units if kind == "bank" and weight == 1)
-    top = next(c for kind, weight, c in units if kind == "bank" and weight == 64)
-    assert top + 0.3 != pytest.approx(64 * (least + 0.3), rel=1e-9)
+    _, one = ring_unit_loads(fixed, 1.0)
+    _, two = ring_unit_loads(fixed, 2.0)
+    assert two["bank"] - one["bank"] != pytest.approx(0.15, rel=1e-9)
