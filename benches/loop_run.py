@@ -39,7 +39,7 @@ TT_WIDTH_PS = 59.5        # both edges' pulse width at code 3, tt (pulse bench, 
 TRIM_MID = 128            # trim at which the detector's alignment is measured
 SKEW_MID = 128            # the skew code's middle
 KGAIN = 0                 # tracking gain k: the fastest setting, 2^-20 of frequency a cycle
-WINDOW = 64               # lock window W = 4 N at N = 16
+WINDOW = 96               # lock window W = 6 N at N = 16, the least the logic takes
 FREQ_WINDOW = 16          # reference cycles over which the output frequency is judged: the last, all after pull-in
 RUN_CYCLES = 34           # after the EN write: TRACK at 14; the lock flag (TRACK + 8 + W) does not fit
 ENABLE_TO_TRACK = 14      # rclk edges from the EN write to TRACK (doc/registers.md, Warm start)

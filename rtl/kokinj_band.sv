@@ -7,6 +7,7 @@ module kokinj_band #(
   input  logic          clk,
   input  logic          rst_n,
   input  logic          start,          // pulse
+  input  logic          run,            // low: cancel; nothing of the search leaves
   input  logic          keep,           // with start: keep the base codes, find the drift
   input  logic [3:0]    start_idx,      // with start: ratio - 8
   input  logic [11:0]   window,         // W, the binary searches
@@ -45,6 +46,14 @@ module kokinj_band #(
 
   logic [3:0]    step;
   logic          keep_q;
+  logic          done_q, fail_q, wb_we_q, drift_we_q, clipped_q;
+
+  // RESULTS OF THIS SEARCH ONLY
+  assign done          = done_q && run;
+  assign fail          = fail_q && run;
+  assign wb_we         = wb_we_q && run;
+  assign drift_we      = drift_we_q && run;
+  assign drift_clipped = clipped_q && run;
   logic [3:0]    bit_i;
   logic [1:0]    rounds;                 // long-window rounds after a bank walk
   logic [4:0]    moves;                  // bank codes walked this round
@@ -68,7 +77,8 @@ module kokinj_band #(
       m_timer  <= '0;
       m_start  <= '0;
       m_result <= '0;
-    end else case (m_state)
+    end else if (!run) m_state <= M_IDLE;
+    else case (m_state)
       M_SETTLE:
         if (m_timer != '0) m_timer <= m_timer - 1'b1;
         else begin
@@ -146,7 +156,7 @@ module kokinj_band #(
     if (!rst_n) begin
       step          <= B_IDLE;
       keep_q        <= 1'b0;
-      w_q           <= 12'd64;
+      w_q           <= 12'd96;
       t_q           <= 16'd4096;
       idx           <= '0;
       bit_i         <= '0;
@@ -163,23 +173,23 @@ module kokinj_band #(
       div_start     <= 1'b0;
       div_num       <= '0;
       div_den       <= '0;
-      done          <= 1'b0;
-      fail          <= 1'b0;
-      wb_we         <= 1'b0;
+      done_q        <= 1'b0;
+      fail_q        <= 1'b0;
+      wb_we_q       <= 1'b0;
       wb_bank       <= '0;
       wb_fine       <= '0;
       wb_gain       <= '0;
       wb_step_up    <= '0;
       wb_step_dn    <= '0;
-      drift_we      <= 1'b0;
+      drift_we_q    <= 1'b0;
       drift_value   <= '0;
-      drift_clipped <= 1'b0;
+      clipped_q     <= 1'b0;
     end else begin
-      done          <= 1'b0;
-      fail          <= 1'b0;
-      wb_we         <= 1'b0;
-      drift_we      <= 1'b0;
-      drift_clipped <= 1'b0;
+      done_q        <= 1'b0;
+      fail_q        <= 1'b0;
+      wb_we_q       <= 1'b0;
+      drift_we_q    <= 1'b0;
+      clipped_q     <= 1'b0;
       div_start     <= 1'b0;
       m_go          <= 1'b0;
 
@@ -197,7 +207,8 @@ module kokinj_band #(
         fine     <= 10'd512;
         m_long   <= 1'b0;
         m_go     <= 1'b1;
-      end else if (window_done || step >= B_DIVG) begin
+      end else if (!run) step <= B_IDLE;
+      else if (window_done || step >= B_DIVG) begin
         case (step)
           // bank, binary: a trial bit stays when the ring counts fast (more bank is slower)
           B_BANK: begin
@@ -296,8 +307,8 @@ module kokinj_band #(
             if (!div_start && !div_busy && !div_done) begin
               if (c_0 <= c_1) begin
                 step <= B_IDLE;
-                done <= 1'b1;
-                fail <= 1'b1;
+                done_q <= 1'b1;
+                fail_q <= 1'b1;
               end else begin
                 div_start <= 1'b1;
                 div_num   <= 48'(gain_diff) << 28;
@@ -354,25 +365,25 @@ module kokinj_band #(
               m_go     <= 1'b1;
             end else if (!reach) begin
               step <= B_IDLE;
-              done <= 1'b1;
-              fail <= 1'b1;
+              done_q <= 1'b1;
+              fail_q <= 1'b1;
             end else if (keep_q) step <= B_DRIFT;
             else begin
               wb_bank <= bank_acc;
               wb_fine <= (fq > 22'sd4092) ? 10'd1023 : (fq < 0) ? 10'd0
                          : 10'((fq + 22'sd2) >>> 2);
-              wb_we   <= 1'b1;
+              wb_we_q <= 1'b1;
               step    <= B_IDLE;
-              done    <= 1'b1;
+              done_q  <= 1'b1;
             end
           B_DRIFT: begin
             if (drift_wide > D_MAX)       drift_value <= 32'(D_MAX);
             else if (drift_wide < -D_MAX) drift_value <= 32'(-D_MAX);
             else                          drift_value <= drift_wide[31:0];
-            drift_clipped <= (drift_wide > D_MAX) || (drift_wide < -D_MAX);
-            drift_we      <= 1'b1;
-            step          <= B_IDLE;
-            done          <= 1'b1;
+            clipped_q   <= (drift_wide > D_MAX) || (drift_wide < -D_MAX);
+            drift_we_q  <= 1'b1;
+            step        <= B_IDLE;
+            done_q      <= 1'b1;
           end
           default: step <= B_IDLE;
         endcase

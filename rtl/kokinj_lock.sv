@@ -46,7 +46,7 @@ module kokinj_lock #(
   assign ef_final   = 13'(ef_cnt) + 13'(early_f);
   assign e_final    = dual ? er_final + ef_final : er_final;
   assign samples    = dual ? {w_win, 1'b0} : 13'(w_win);
-  // a ring at N +- 1/2 counts W +- W/2N, at least 2 away since W >= 64 >= 4N
+  // a ring at N +- 1/2 counts W +- W/2N, at least 3 away since W >= 96 = 6N
   assign count_good = (cnt + 1'b1 >= w_cnt) && (cnt <= w_cnt + 1'b1);
   assign balanced   = (17'(e_final) * 17'd4 >= 17'(samples)) &&
                       (17'(e_final) * 17'd4 <= 17'(samples) * 17'd3);
@@ -66,7 +66,7 @@ module kokinj_lock #(
       left         <= '0;
       er_cnt       <= '0;
       ef_cnt       <= '0;
-      w_win        <= 12'd64;
+      w_win        <= 12'd96;
       start        <= '0;
       locked       <= 1'b0;
       skew_up      <= 1'b0;

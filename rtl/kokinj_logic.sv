@@ -107,7 +107,8 @@ module kokinj_logic (
     .sweep_done(sweep_done), .hop_pending(hop_pending));
 
   kokinj_band #(.CW(CW)) u_band (
-    .clk(rclk), .rst_n(rst_n_r), .start(band_start), .keep(band_keep), .start_idx(cur_idx),
+    .clk(rclk), .rst_n(rst_n_r), .start(band_start), .run(en && state == S_BAND),
+    .keep(band_keep), .start_idx(cur_idx),
     .window(window), .band_window(band_window), .count(count),
     .base_bank(tab_bank[cur_idx]), .base_fine(tab_fine[cur_idx]),
     .base_gain(tab_gain[cur_idx]), .base_step_up(tab_step_up[cur_idx]),
@@ -117,7 +118,8 @@ module kokinj_logic (
     .drift_we(band_drift_we), .drift_value(band_drift), .drift_clipped(drift_clipped));
 
   kokinj_null_search u_search (
-    .clk(rclk), .rst_n(rst_n_r), .start(search_start), .skew_mode(state == S_SKEW),
+    .clk(rclk), .rst_n(rst_n_r), .start(search_start),
+    .run(en && (state == S_TRIM || state == S_SKEW)), .skew_mode(state == S_SKEW),
     .window(window), .tap_start(tab_tap[cur_idx]), .early_r(decision[0]),
     .early_f(decision[1]), .code(search_code), .tap(search_tap), .busy(search_busy),
     .done(search_done), .not_found(search_not_found), .result(search_result));

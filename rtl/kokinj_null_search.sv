@@ -7,6 +7,7 @@ module kokinj_null_search #(
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,             // pulse
+  input  logic        run,               // low: cancel; nothing of the search leaves
   input  logic        skew_mode,         // 0: trim on early_r, 1: skew on early_f
   input  logic [11:0] window,            // W, decisions a trial
   input  logic [1:0]  tap_start,         // the entry's tap (trim search)
@@ -28,6 +29,7 @@ module kokinj_null_search #(
   localparam logic [1:0] P_BITS = 2'd0, P_LOW = 2'd1, P_HIGH = 2'd2;
   localparam logic [7:0] MIDDLE = 8'd128, TOP = 8'd255;
 
+  logic        done_q, missed_q;
   logic [1:0]  phase;
   logic        mode;
   logic [2:0]  bit_i;
@@ -66,11 +68,15 @@ module kokinj_null_search #(
   endtask
 
   task automatic finish(input logic [7:0] value, input logic missed);
-    busy      <= 1'b0;
-    done      <= 1'b1;
-    not_found <= missed;
-    result    <= value;
+    busy     <= 1'b0;
+    done_q   <= 1'b1;
+    missed_q <= missed;
+    result   <= value;
   endtask
+
+  // RESULTS OF THIS SEARCH ONLY
+  assign done      = done_q && run;
+  assign not_found = missed_q && run;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -79,7 +85,7 @@ module kokinj_null_search #(
       bit_i     <= '0;
       steps     <= '0;
       acc       <= '0;
-      w_q       <= 12'd64;
+      w_q       <= 12'd96;
       left      <= '0;
       e_cnt     <= '0;
       e_low     <= '0;
@@ -88,12 +94,12 @@ module kokinj_null_search #(
       code      <= '0;
       tap       <= 2'd2;
       busy      <= 1'b0;
-      done      <= 1'b0;
-      not_found <= 1'b0;
+      done_q    <= 1'b0;
+      missed_q  <= 1'b0;
       result    <= '0;
     end else begin
-      done      <= 1'b0;
-      not_found <= 1'b0;
+      done_q   <= 1'b0;
+      missed_q <= 1'b0;
       if (start) begin
         mode  <= skew_mode;
         w_q   <= window;
@@ -101,6 +107,9 @@ module kokinj_null_search #(
         steps <= '0;
         busy  <= 1'b1;
         restart_bits();
+      end else if (!run) begin
+        busy     <= 1'b0;
+        counting <= 1'b0;
       end else if (busy && !counting) begin
         if (settle != '0) settle <= settle - 1'b1;
         else begin

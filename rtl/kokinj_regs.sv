@@ -63,8 +63,8 @@ module kokinj_regs (
   output logic [8:0]       entry_changed   // this clock's write changes that entry
 );
   // STATES (kokinj_seq)
-  localparam logic [2:0] S_BAND = 3'd2, S_INJECT = 3'd3, S_TRACK = 3'd4, S_TRIM = 3'd5,
-                         S_SKEW = 3'd6;
+  localparam logic [2:0] S_OFF = 3'd0, S_BAND = 3'd2, S_INJECT = 3'd3, S_TRACK = 3'd4,
+                         S_TRIM = 3'd5, S_SKEW = 3'd6, S_HALT = 3'd7;
 
   // ADDRESSES
   localparam logic [7:0] A_CTRL = 8'h00, A_RATIO = 8'h01, A_WIDTH = 8'h02, A_KGAIN = 8'h03,
@@ -80,15 +80,16 @@ module kokinj_regs (
 
   // ERROR FLAGS
   localparam int E_RATIO = 0, E_INJECTING = 1, E_WINDOW = 2, E_KGAIN = 3, E_GAIN = 4,
-                 E_TABLE_BUSY = 5, E_ADDRESS = 6, E_VALUE = 7, E_BAND = 8;
+                 E_TABLE_BUSY = 5, E_ADDRESS = 6, E_VALUE = 7, E_BAND = 8, E_INIT = 11;
   // 9: drift clipped, 10: no trim at any tap
-  localparam int NE = 11;
+  localparam int NE = 12;
 
   // RESET VALUES
   localparam logic [4:0]  RATIO_0 = 5'd16;
   localparam logic [2:0]  WIDTH_0 = 3'd4;
   localparam logic [3:0]  KGAIN_0 = 4'd2;
   localparam logic [11:0] WINDOW_0 = 12'd256;
+  localparam logic [15:0] WINDOW_MIN = 16'd96;      // 6 N at N = 16: N + 1/2 counts 3 away
   localparam logic [15:0] BWIN_0 = 16'd4096;
   localparam logic [7:0]  SKEW_0 = 8'd128;
   localparam logic [6:0]  BANK_0 = 7'd64;
@@ -134,7 +135,8 @@ module kokinj_regs (
           default: refuse[E_VALUE] = (wdata > 16'd4095);           // the two bank steps
         endcase
       end else case (addr)
-        A_CTRL:   refuse[E_VALUE]  = (ctrl_reserved != '0);
+        A_CTRL:   if (ctrl_reserved != '0) refuse[E_VALUE] = 1'b1;
+                  else refuse[E_INIT] = init_cmd && state != S_OFF && state != S_HALT;
         A_RATIO:  refuse[E_RATIO]  = (wdata < 16'd8) || (wdata > 16'd16);
         A_WIDTH, A_DUAL, A_SKEW:
                   if (injecting) refuse[E_INJECTING] = 1'b1;
@@ -142,7 +144,7 @@ module kokinj_regs (
                                        : (addr == A_DUAL)  ? (wdata > 16'd1)
                                        :                     (wdata > 16'd255);
         A_KGAIN:  refuse[E_KGAIN]  = (wdata > 16'd13);
-        A_WINDOW: refuse[E_WINDOW] = (wdata < 16'd64) || (wdata > 16'd4095);
+        A_WINDOW: refuse[E_WINDOW] = (wdata < WINDOW_MIN) || (wdata > 16'd4095);
         A_BWIN:   refuse[E_WINDOW] = (wdata < 16'd4096);
         A_DRIFT0_LO, A_DRIFT0_HI, A_ERR: ;
         default:  refuse[E_ADDRESS] = 1'b1;                         // unknown or read-only

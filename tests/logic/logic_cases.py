@@ -8,9 +8,9 @@ import numpy as np
 
 from logic_env import (BAND, BIAS, BWIN, COUNT, CTRL, DRIFT0_HI, DRIFT0_LO, DUAL, E_ADDRESS,
                        E_BAND, E_GAIN, E_INJECTING, E_KGAIN, E_RATIO, E_TABLE_BUSY, E_TRIM,
-                       E_VALUE, E_WINDOW, EN, ERR, F_BANK, F_FINE, F_GAIN, F_STEP_DN, F_STEP_UP,
+                       E_VALUE, E_WINDOW, E_INIT, EN, ERR, F_BANK, F_FINE, F_GAIN, F_STEP_DN, F_STEP_UP,
                        F_TRIM, FOUND, HALT, INJECT, KGAIN, LOSSES, MISSES, OFF, RATIO, SKEW,
-                       SKEWSEARCH, STATUS, TAPS, TRACK, TRIM, TRIM_CODES, WARM, WIDTH, WINDOW,
+                       SKEWSEARCH, STATUS, TAPS, TRACK, TRIM, TRIM_CODES, WARM, WIDTH, WINDOW, INIT,
                        DRIFT_LSB, Env, Forced, SquareDetector, entry_addr, injection_zero_ps,
                        load_data, reset_tap, trim_word)
 
@@ -299,7 +299,7 @@ async def hop_every_pair(dut):
     env = Env(dut, seed=3)
     drift = 0.003
     table = env.ideal_table()
-    await start_locked(env, table, 16, drift=drift, window=64, dual=1, skew=env.ideal_skew())
+    await start_locked(env, table, 16, drift=drift, window=96, dual=1, skew=env.ideal_skew())
     succ = {n: [m for m in RATIOS if m != n] for n in RATIOS}
     stack, path = [16], []
     while stack:
@@ -317,7 +317,7 @@ async def hop_every_pair(dut):
         err = env.error(b, s.bank, s.fine)
         worst = max(worst, abs(err))
         assert abs(err) < 5e-4, f"hop {a}->{b}: lands {100 * err:+.3f} % off"
-        for _ in range(8 + 2 * 64 + 4):
+        for _ in range(8 + 2 * 96 + 4):
             await env.next_sample()
         assert all(x.locked and x.oe and x.state == TRACK for x in env.since(c0)), (
             f"hop {a}->{b}: lock lost")
@@ -332,7 +332,7 @@ async def hop_bank_boundary(dut):
     env = Env(dut, seed=23)
     drift = 0.015
     table = env.ideal_table()
-    await start_locked(env, table, 16, drift=drift, window=64, dual=1, skew=env.ideal_skew())
+    await start_locked(env, table, 16, drift=drift, window=96, dual=1, skew=env.ideal_skew())
     for new in (8, 16, 12, 9, 15, 10, 14, 11, 13, 8):
         c0 = env.cycle
         s = await hop(env, new)
@@ -341,7 +341,7 @@ async def hop_bank_boundary(dut):
                       table[new]["bank"], s.fine, 100 * err)
         assert s.bank > table[new]["bank"], f"hop to {new}: no carry into the bank"
         assert abs(err) < 5e-4, f"hop to {new}: lands {100 * err:+.3f} % off"
-        for _ in range(8 + 2 * 64):
+        for _ in range(8 + 2 * 96):
             await env.next_sample()
         assert all(x.locked and x.oe for x in env.since(c0)), f"lock lost at the hop to {new}"
 
@@ -353,10 +353,10 @@ async def skew_loop_and_hold_at_hop(dut):
     env = Env(dut, seed=24)
     ideal = env.ideal_skew()
     table = env.ideal_table(ratios=(16, 12))
-    await start_locked(env, table, 16, window=64, dual=1, skew=ideal + 8)
+    await start_locked(env, table, 16, window=96, dual=1, skew=ideal + 8)
     reg = env.dut.u_regs.skew
     walk = []
-    for _ in range(3 * 64):
+    for _ in range(3 * 96):
         await env.next_sample()
         walk.append(int(reg.value))
     assert walk[-1] < ideal + 8, f"skew did not move: {changes(walk)}"
@@ -371,17 +371,49 @@ async def skew_loop_and_hold_at_hop(dut):
     while not int(lk.in_window.value):
         await env.next_sample()
         held.append(int(reg.value))
-    for _ in range(64):
+    for _ in range(96):
         await env.next_sample()
         held.append(int(reg.value))
     assert set(held) == {at_hop}, f"skew moved during the hop's blanking or pull-in: {changes(held)}"
-    for _ in range(16 * 64):
+    for _ in range(16 * 96):
         await env.next_sample()
     end = int(reg.value)
     dut._log.info("skew: preload %d, at the hop %d, held %d cycles, after 16 windows %d, "
                   "half-period interval at %d", ideal + 8, at_hop, len(held), end, ideal)
     assert abs(end - ideal) <= 3, f"skew settled at {end}, interval's half period at {ideal}"
-    assert all(x.locked for x in env.trace[-16 * 64:])
+    assert all(x.locked for x in env.trace[-16 * 96:])
+
+
+@cocotb.test()
+async def en_cleared_during_band_search(dut):
+    """R25: a loss of lock starts a warm band search; EN is cleared and EN with WARM written
+    again; the loop relocks, and no sticky error appears while the search that EN cancelled
+    would still have been running, nor after it would have ended."""
+    env = Env(dut, seed=31)
+    table = env.ideal_table(ratios=(16,))
+    await start_locked(env, table, 16, window=128)
+    env.ring.drift = -0.04
+    n = await env.wait_for(lambda s: s.state == BAND, 2000)
+    assert n is not None, "no loss of lock after a 4 % step of the ring"
+    for _ in range(300):
+        await env.next_sample()
+    assert env.trace[-1].state == BAND, "the band search ended early"
+    await env.write(CTRL, 0)
+    n = await env.wait_for(lambda s: s.state == OFF, 4)
+    assert n is not None
+    env.ring.drift = 0.0
+    await env.write(CTRL, EN | WARM)
+    c0 = env.cycle
+    n = await env.wait_for(lambda s: s.locked and s.oe, 2000)
+    assert n is not None, "no lock after EN and WARM"
+    # a band search at W = 128 and T = 4096 takes about 23,000 cycles
+    for _ in range(30_000):
+        await env.next_sample()
+    hist = env.since(c0 + n)
+    assert all(x.locked and x.oe and x.state == TRACK for x in hist), "lock lost after relock"
+    assert all(x.err == 0 for x in hist), "a sticky error after relock"
+    assert await env.read(ERR) == 0
+    assert await env.read(LOSSES) == 1
 
 
 # REFUSED WRITES
@@ -443,7 +475,7 @@ async def refused_writes_out_of_range(dut):
     env = Env(dut, seed=26)
     await env.start()
     await env.release()
-    cases = [(KGAIN, 14, E_KGAIN), (WINDOW, 63, E_WINDOW), (WINDOW, 4096, E_WINDOW),
+    cases = [(KGAIN, 14, E_KGAIN), (WINDOW, 63, E_WINDOW), (WINDOW, 95, E_WINDOW), (WINDOW, 4096, E_WINDOW),
              (BWIN, 4095, E_WINDOW), (WIDTH, 8, E_VALUE), (DUAL, 2, E_VALUE),
              (SKEW, 256, E_VALUE), (entry_addr(9, F_BANK), 128, E_VALUE),
              (entry_addr(9, F_FINE), 1024, E_VALUE), (entry_addr(9, F_GAIN), 1023, E_GAIN),
@@ -500,6 +532,43 @@ async def refused_width_write(dut):
     assert await env.read(ERR) == 0 and env.trace[-1].w == 2
 
 
+@cocotb.test()
+async def init_refused_in_track(dut):
+    """R26: INIT with EN and WARM while locked in dual-edge mode is refused with its flag: the
+    table, the ratio, DUAL, SKEW, lock and oe stay as they were. In OFF the same write loads
+    the reset values."""
+    env = Env(dut, seed=33)
+    table = env.ideal_table(ratios=(16, 12))
+    await start_locked(env, table, 16, window=96, dual=1, skew=env.ideal_skew())
+    for _ in range(2 * 96):
+        await env.next_sample()
+    before = {n: await env.read_entry(n) for n in (16, 12)}
+    skew = await env.read(SKEW)
+    s0 = env.trace[-1]
+    c0 = env.cycle
+    await env.write(CTRL, INIT | EN | WARM)
+    assert await env.read(ERR) == E_INIT, "INIT in TRACK not refused"
+    for _ in range(400):
+        await env.next_sample()
+    hist = env.since(c0)
+    assert all(x.locked and x.oe and x.dual and x.state == TRACK for x in hist), "INIT acted in TRACK"
+    assert all(x.bank == s0.bank and abs(x.fine - s0.fine) <= 8 for x in hist), "codes moved"
+    assert all(abs(x.skew - s0.skew) <= 2 for x in hist), "skew moved"
+    for n in (16, 12):
+        assert await env.read_entry(n) == before[n], f"entry {n} changed"
+    assert await env.read(DUAL) == 1 and await env.read(RATIO) == 16
+    assert abs((await env.read(SKEW) & 0xFF) - (skew & 0xFF)) <= 2 and await env.read(SKEW) & FOUND
+    assert await env.read(CTRL) == EN | WARM
+    await env.write(CTRL, 0)
+    n = await env.wait_for(lambda s: s.state == OFF, 4)
+    assert n is not None
+    await env.write(CTRL, INIT)
+    assert await env.read(ERR) == 0, "INIT in OFF refused"
+    assert await env.read(DUAL) == 0 and await env.read(SKEW) == 128
+    e = await env.read_entry(16)
+    assert (e["bank"], e["trim_found"]) == (64, False), e
+
+
 # TRACKING
 async def ramp_until(env, rate, cond, limit):
     env.drift_rate = rate
@@ -553,7 +622,7 @@ async def track_carry_and_hysteresis(dut):
         if direction > 0:
             assert 4 * 959 - 8 < f0 <= 4 * 959, f"returned at f0 {f0 / 4}"
         else:
-            assert 4 * 64 <= f0 < 4 * 64 + 8, f"returned at f0 {f0 / 4}"
+            assert 4 * 96 <= f0 < 4 * 96 + 8, f"returned at f0 {f0 / 4}"
         assert all(x.locked and x.state == TRACK for x in env.since(c0)), "lock lost at a carry"
         assert await env.read(MISSES) == 0
 
@@ -689,10 +758,10 @@ async def pullin_tail_after_hop(dut):
     assert await env.read(LOSSES) == 0
 
 
-async def forced_no_lock(env, mode, beat, cycles):
+async def forced_no_lock(env, mode, beat, cycles, window=128):
     table = env.ideal_table(ratios=(16,))
     env.forced = Forced(mode, beat)
-    await env.warm_start(table, ratio=16, k=0, window=128)
+    await env.warm_start(table, ratio=16, k=0, window=window)
     c0 = env.cycle
     counts, earlies = [], []
     lk = env.dut.u_lock
@@ -731,13 +800,34 @@ async def half_ratio_no_lock(dut):
     assert any(x.state == BAND for x in hist), "no return to BAND"
 
 
+@cocotb.test()
+async def half_ratio_no_lock_min_window(dut):
+    """R27, R31: W below 96 (6 N at N = 16) is refused and the old W kept; at W = 96 a ring
+    locked at 16.5 f_ref counts 99, three from W, and never reports lock."""
+    env = Env(dut, seed=32)
+    await env.start()
+    await env.release()
+    for bad in (95, 64):
+        await env.write(WINDOW, bad)
+        assert await env.read(ERR) == E_WINDOW, f"W = {bad} not refused"
+        assert await env.read(WINDOW) == 256, f"W = {bad} replaced the old W"
+        await env.write(ERR, 0xFFFF)
+    hist, counts, earlies = await forced_no_lock(env, "half", 0.0, 1200, window=96)
+    assert await env.read(WINDOW) == 96, "W = 96 refused"
+    assert counts, "no window ended"
+    assert all(c in (98, 99, 100) for c in counts), f"counts {counts}"
+    assert all(44 <= e <= 52 for e in earlies), f"signs not alternating: {earlies}"
+    assert not any(x.locked or x.oe for x in hist), "lock declared at N + 1/2"
+    assert any(x.state == BAND for x in hist), "no return to BAND"
+
+
 # LOSS OF LOCK AND DRIFT
 async def drift_loss_then_hop(env, total, cycles, hop_to=8):
     """Locked at 16, the ring drifts by `total` faster than tracking can follow: loss, a band
     search of 16 alone that keeps the table and stores the drift, lock again, then a hop."""
     dut = env.dut
     table = env.ideal_table()
-    await start_locked(env, table, 16, k=4, window=64, dual=1, skew=env.ideal_skew())
+    await start_locked(env, table, 16, k=4, window=96, dual=1, skew=env.ideal_skew())
     c0 = env.cycle
     n = await ramp_until(env, total / cycles, lambda: env.trace[-1].state == BAND, 3 * cycles)
     assert n is not None, f"no loss of lock within {3 * cycles} cycles of the drift"
@@ -767,7 +857,7 @@ async def drift_loss_then_hop(env, total, cycles, hop_to=8):
     err = env.error(hop_to, s.bank, s.fine)
     dut._log.info("hop to %d: bank %d (base %d), fine %d, lands %+.4f %%", hop_to, s.bank,
                   table[hop_to]["bank"], s.fine, 100 * err)
-    for _ in range(8 + 3 * 64):
+    for _ in range(8 + 3 * 96):
         await env.next_sample()
     assert all(x.locked and x.oe and x.state == TRACK for x in env.since(c1)), (
         f"lock lost at the hop to {hop_to}")
@@ -902,7 +992,7 @@ async def square_start(env, ratio):
     table = {ratio: dict(bank=64, fine=512, gain=4096, trim=128, tap=reset_tap(ratio),
                          step_up=0, step_dn=0)}
     env.square = SquareDetector(1e12 / (ratio * env.data.f_ref_hz), 0.0, 0.5, 0.6, seed=1)
-    await env.warm_start(table, ratio=ratio, k=0, window=64)
+    await env.warm_start(table, ratio=ratio, k=0, window=96)
 
 
 @cocotb.test()

@@ -30,7 +30,7 @@ EN, WARM, INIT = 0x0001, 0x0002, 0x8000
 FOUND = 0x8000
 OFF, BIAS, BAND, INJECT, TRACK, TRIM, SKEWSEARCH, HALT = range(8)
 (E_RATIO, E_INJECTING, E_WINDOW, E_KGAIN, E_GAIN, E_TABLE_BUSY, E_ADDRESS, E_VALUE, E_BAND,
- E_DRIFT, E_TRIM) = (1 << i for i in range(11))
+ E_DRIFT, E_TRIM, E_INIT) = (1 << i for i in range(12))
 DRIFT_LSB = 2.0 ** -34
 
 Sample = namedtuple("Sample", "cycle state locked oe bank fine ndiv inj_en dual bias_en err w "

@@ -26,6 +26,7 @@ CASES = [
     "refused_ratio_write",
     "refused_writes_out_of_range",
     "refused_width_write",
+    "init_refused_in_track",
     "track_carry_and_hysteresis",
     "track_fine_saturation",
     "track_accumulator_saturation",
@@ -33,12 +34,14 @@ CASES = [
     "pullin_tail_after_hop",
     "beat_note_no_lock",
     "half_ratio_no_lock",
+    "half_ratio_no_lock_min_window",
     "drift_loss_4pct_then_hop",
     "drift_loss_10pct",
     "unreachable_ratio",
     "trim_search_tap_step",
     "trim_search_stable_null",
     "trim_search_no_null_halts",
+    "en_cleared_during_band_search",
 ]
 
 

@@ -77,7 +77,7 @@ address present before that edge. `reg_err` follows the flags one clock later.
 `rst_n` resets everything, the register file included, to the values in the tables below; a
 write while `rst_n` is low is lost. The power manager releases `rst_n` and then writes the
 registers with EN clear, which keeps the loop in OFF. CTRL bit 15 (INIT) loads the same reset
-values without a reset.
+values without a reset, in OFF or HALT only (R26).
 
 ## Register map
 
@@ -85,16 +85,16 @@ Global registers (R/W unless marked):
 
 | addr | name | bits | reset | meaning |
 |---|---|---|---|---|
-| 0x00 | CTRL | [0] EN, [1] WARM, [15] INIT | 0 | EN: run (0 sends the sequencer to OFF at once). WARM: the table is valid (warm start); set by a cold start's last search. INIT (reads 0): load the reset values, then EN and WARM from the same write. Bits 14:2 must be 0 |
+| 0x00 | CTRL | [0] EN, [1] WARM, [15] INIT | 0 | EN: run (0 sends the sequencer to OFF at once). WARM: the table is valid (warm start); set by a cold start's last search. INIT (reads 0): load the reset values, then EN and WARM from the same write; refused outside OFF and HALT. Bits 14:2 must be 0 |
 | 0x01 | RATIO | [4:0] | 16 | N, 8..16. In TRACK a new value is a hop |
 | 0x02 | WIDTH | [2:0] | 4 | pulse width code to `w`. A write clears every entry's trim (R12) |
 | 0x03 | KGAIN | [3:0] | 2 | tracking gain k, 0..13: 2^-(20+k) of frequency a decision |
-| 0x04 | WINDOW | [11:0] | 256 | W, reference cycles, 64..4095: lock windows, the band search's binary searches, each trial of the trim and skew searches. W >= 64 >= 4N |
+| 0x04 | WINDOW | [11:0] | 256 | W, reference cycles, 96..4095: lock windows, the band search's binary searches, each trial of the trim and skew searches. W >= 96 = 6N at N = 16, checked at every write (R27, R31) |
 | 0x05 | BWIN | [15:0] | 4096 | T, the band window, 4096..65535: fine code, fine gain and bank steps (P3, P5) |
 | 0x06 | DRIFT0_LO | [15:0] | 0 | drift loaded into the accumulator at a warm start, bits 15:0 |
 | 0x07 | DRIFT0_HI | [15:0] | 0 | ... bits 31:16 (the format of D below) |
 | 0x08 | STATUS (RO) | | 0x2000 | [2:0] state, [3] `locked`, [4] `oe`, [5] hop pending, [6] fine saturated, [7] a bank carry in use, [8] `dual`, [13:9] ratio in use, [14] WARM, [15] EN |
-| 0x09 | ERR (W1C) | [10:0] | 0 | sticky flags, cleared by writing 1s; below |
+| 0x09 | ERR (W1C) | [11:0] | 0 | sticky flags, cleared by writing 1s; below |
 | 0x0A | DRIFT_LO (RO) | | 0 | accumulator D, bits 15:0; reading it holds bits 31:16 for DRIFT_HI |
 | 0x0B | DRIFT_HI (RO) | | 0 | D bits 31:16 as held by the last DRIFT_LO read |
 | 0x0C | COUNT (RO) | | 0 | last lock window's div_clk count, bits 15:0 |
@@ -127,7 +127,7 @@ A refused write keeps the old value and sets its flag. The flags are sticky unti
 |---|---|
 | 0 | RATIO outside 8..16 |
 | 1 | WIDTH, DUAL or SKEW written while injecting (TRIM, SKEW, INJECT, TRACK; R14) |
-| 2 | WINDOW outside 64..4095, BWIN below 4096 |
+| 2 | WINDOW outside 96..4095, BWIN below 4096 |
 | 3 | KGAIN above 13 |
 | 4 | GAIN below 1024 |
 | 5 | a table write during BAND, or to the entry in use while injecting |
@@ -136,6 +136,7 @@ A refused write keeps the old value and sets its flag. The flags are sticky unti
 | 8 | band search: the ring cannot reach the ratio (the loop halts), or the fine-gain counts were not in order |
 | 9 | band search after a loss of lock: the drift found is beyond +-12.5 % and was clipped |
 | 10 | trim search: no tap's null inside the trim range after three tap steps (the entry keeps FOUND clear, the loop halts) |
+| 11 | CTRL with INIT outside OFF and HALT (R26) |
 
 ## Warm start (the settling run and `make loop-transistor`)
 
@@ -179,6 +180,12 @@ States (STATUS[2:0]): OFF 0, BIAS 1, BAND 2, INJECT 3, TRACK 4, TRIM 5, SKEW 6, 
 
 A cold start searches every ratio from 8 to 16 (band, then trim), then the skew at the ratio
 in use in dual-edge mode, and only then turns the falling pulse on (R10, R14).
+
+A search belongs to the state that started it. When the state leaves BAND, TRIM or SKEW, or EN
+falls, the band, trim or skew search stops at once, and nothing it would have produced is taken:
+no table or skew write, no drift load, no band or trim error flag (R25). A loss of lock whose band
+search is cut short by EN therefore leaves the table and the flags as they were, and a warm start
+after it relocks on them (case `en_cleared_during_band_search`).
 
 Hop: a valid RATIO write in TRACK. The ratio in use follows once the new entry's conversion
 is current (at most about 12 edges); one edge later `ndiv`, `bank`, `fine` and `trim` leave
@@ -292,7 +299,7 @@ The div_clk domain counts rising edges in a 20-bit Gray-coded counter; the refer
 samples it through two flops (latency 3 cycles, the same at both ends of a window). In TRACK,
 after 8 blanking cycles, back-to-back windows of W cycles:
 
-- count good: |count - W| <= 1 (a ring at N +- 1/2 counts W +- W/2N, at least 2 away);
+- count good: |count - W| <= 1 (a ring at N +- 1/2 counts W +- W/2N, at least 3 away at W >= 96, so an edge in the synchroniser's aperture at each end of the window still leaves it outside);
 - balanced: W/4 <= E <= 3W/4 of the decisions (W, or 2W in dual-edge mode);
 - lock: a window with a good count and balanced signs;
 - loss of lock: a second bad count in a row, or one-sided signs (15/16) with fine saturated
