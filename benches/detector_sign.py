@@ -348,14 +348,13 @@ def tap_and_codes(e_a, e_b, t_a, t_b, skew_b, ratio, trim_full=TRIM_FULL):
     return tap, found[tap] | {f"trim_wanted_tap{k}": v["trim_wanted"] for k, v in found.items()}
 
 
-def corner_width(session, width=None):
-    """The pulse width code: the one given, or the loop bench's choice at the corner (the code whose
-    pulse comes nearest tt's width, from a short pulse deck). Returns (code, {figures})."""
+def corner_width(session, width=None, ratio=RATIO):
+    """The pulse width code: the one given, or the logic's choice for this ratio at the corner (its
+    rule on the ring's speed at the fixed code, from a short whole-deck run, with the pulse chain's
+    widths). Returns (code, {figures})."""
     if width is not None:
         return width, {"width_code": width}
-    widths = loop_run.measure_widths(session)
-    code = loop_run.width_code(widths)
-    return code, {"width_code": code, "width_ps": widths[code]}
+    return loop_run.corner_width(session, ratio)
 
 
 def run_corner(session, confirm=False, bank=None, probe_trim=128, steps=None, width=None, ratio=RATIO):
@@ -369,7 +368,7 @@ def run_corner(session, confirm=False, bank=None, probe_trim=128, steps=None, wi
         raise SimulationFailed("the sign test needs the dual-edge pulse generator (two detectors, eight trim bits)")
     f0 = ratio * F_REF
     targets = [f0 * (1 + OFFSET), f0, f0 * (1 - OFFSET)]
-    width, width_figures = corner_width(session, width)
+    width, width_figures = corner_width(session, width, ratio)
     codes, search = find_codes(session, instance, targets, bank)
     fast, exact, slow = (codes[f] for f in targets)
     rise, fall = bbpd_nulls(session.worker("nulls"))

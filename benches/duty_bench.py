@@ -24,7 +24,7 @@ RING = ROOT / "blocks" / "ring.spice"
 F_REF = 250e6
 RATIO = 16
 TSTEP = 3e-12             # the whole deck's step: larger steps stop at the reference buffer's input
-WIDTH_CODE = 3            # pulse width code at tt (59.5 ps); other corners take the code nearest that width
+WIDTH_CODE = 3            # a width code for decks that do not name one; the bench takes the logic's
 SKEW_MID = 128
 SEEDS = range(1, 33)
 LOAD_PER_BANK = 460       # fine LSBs in one bank code's load, by design
@@ -482,10 +482,9 @@ def duty_bench(session, seeds=SEEDS, warm_cycles=4, settle_cycles=1, judge_cycle
     if dual is None:
         dual = has_dual(Path(session.netlist).read_text())
     target = RATIO * F_REF
-    widths = loop_run.measure_widths(session)
-    width = loop_run.width_code(widths)
-    say("width_code", width)
-    say("width_code_ps", widths[width])
+    width, figures = loop_run.corner_width(session, RATIO)
+    for name, value in figures.items():
+        say(name, value)
     codes, table = find_codes(session, target, workers=workers)
     say("bank", codes[0])
     say("fine", codes[1])

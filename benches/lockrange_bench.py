@@ -72,13 +72,11 @@ def predicted_range(theta, beta, pulses):
 # ---- PULSE WIDTH AT THE CORNER ----------------------------------------------------------------
 
 def pulse_width_code(session):
-    """The width code whose pulse is nearest its tt width, from the pulse chain at this corner, as the
-    loop bench writes WIDTH: code 3 gives 40 ps at ff, 59.5 ps at tt and 92 ps at ss, where a pulse that
-    wide nearly resets the ring's phase."""
-    widths = loop_run.measure_widths(session)
-    code = loop_run.width_code(widths)
-    say("width_code", code)
-    say("width_code_ps", widths[code])
+    """The width code that the logic gives ratio 16 at this corner (its rule on the ring's speed at the
+    fixed code), with the code's pulse and the count that chose it printed."""
+    code, figures = loop_run.corner_width(session, RATIO)
+    for name, value in figures.items():
+        say(name, value)
     return code
 
 

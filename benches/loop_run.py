@@ -2,6 +2,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +10,10 @@ import numpy as np
 import pulse_timing
 import ring_tuning
 from simulate import ROOT, SimulationFailed
+
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+from model import width as width_rule  # noqa: E402  the logic's width rule and its reset limits
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -34,8 +39,7 @@ REF_DELAY = 1e-9          # the first reference rising edge
 WRITE_START_CYCLES = 3    # rclk edges before the first write's (two synchroniser edges, one spare)
 RESET_EDGE = 0.5e-9      # rst_n's power-on fall (design review D10); at 10 ps d_cosim missed it
 
-WIDTH_CODE = 3            # pulse width code at tt (59.5 ps); other corners take theirs from width_code()
-TT_WIDTH_PS = 59.5        # both edges' pulse width at code 3, tt (pulse bench, width_w3_r_ps)
+WIDTH_CODE = 3            # a width code for decks whose injection is off
 TRIM_MID = 128            # trim at which the detector's alignment is measured
 SKEW_MID = 128            # the skew code's middle
 KGAIN = 0                 # tracking gain k: the fastest setting, 2^-20 of frequency a cycle
@@ -152,14 +156,20 @@ def warm_start_writes(entries, ratio, width, kgain, window, dual=0, skew=SKEW_MI
     """The register writes of a warm start (doc/registers.md, section Warm start).
 
     entries: {N: {"bank", "fine", "gain" (fraction per fine LSB), "trim", "tap" (2 where not given),
-    "step_up", "step_dn" (fine LSBs, may be 0)}} measured by this bench; the TRIM field takes the tap
-    in bits 9..8 and the trim in bits 7..0. After reset: WIDTH first (a width write clears
-    every entry's trim), the entries (a TRIM write sets its found bit, which reads back as bit 15;
-    a written bit 15 would be refused as out of field), DUAL and SKEW (a SKEW write sets its found
-    bit), the settings, then EN and WARM. A bank step of 0 and DUAL 0 are the reset values and
-    are not written, each write costing a reference cycle of the deck."""
-    writes = [(0x02, width)]
+    "step_up", "step_dn" (fine LSBs, may be 0), "width" (the width argument where not given)}} measured
+    by this bench; the TRIM field takes the tap in bits 9..8 and the trim in bits 7..0. After reset,
+    each entry with its width first (a new width clears that entry's trim), then its codes and its trim
+    (a TRIM write sets its found bit, which reads back as bit 15; a written bit 15 would be refused as
+    out of field), DUAL and SKEW (a SKEW write sets its found bit), the settings, then EN and WARM. A
+    bank step of 0, a width of 0 and DUAL 0 are the reset values and are not written, each write
+    costing a reference cycle of the deck."""
+    writes = []
     for n, entry in sorted(entries.items()):
+        code = entry.get("width", width)
+        if not 0 <= code <= 7:
+            raise ValueError(f"width code {code} of N = {n} does not fit the entry's WIDTH field")
+        if code:
+            writes.append((8 * n + 6, code))
         gain = int(round(entry["gain"] * 2 ** 28))
         if not 1024 <= gain <= 65535:
             raise ValueError(f"fine gain {entry['gain']:.3g} of N = {n} does not fit the GAIN register")
@@ -217,12 +227,11 @@ def run_deck(session, writes, cycles_after_enable, name="loop", params=None, min
     return figures, times, columns, at
 
 
-# ---- the pulse width per corner ----------------------------------------------------------------
-# The injection's strength and the ring's lock phase follow the pulse width, which spreads from
-# 92 ps at ss to 40 ps at ff at code 3: at ss the wide pulse puts its centre late and the detector's
-# tap beyond the trim's reach. The bench keeps the width near its tt value by choosing the code at
-# the corner from a short pulse deck. The logic itself does not choose the width yet: the bench
-# writes the code as WIDTH in the warm start.
+# ---- the pulse width the logic chooses ---------------------------------------------------------
+# The logic's band search counts the ring at bank 0, fine 0 with injection off and gives each ratio the
+# widest width code whose pulse stays within a share of its output period over temperature
+# (model/width.py). The benches do the same on their own count at that code in the whole deck's
+# loading, and write the code into the entry in the warm start.
 
 def measure_widths(session, name="pulse_width_codes"):
     """Each width code's pulse width (ps), the mean of both edges, from the pulse bench's chain
@@ -235,19 +244,34 @@ def measure_widths(session, name="pulse_width_codes"):
     return [(row["rising"]["width"] + row["falling"]["width"]) / 2 * 1e12 for row in rows]
 
 
-def width_code(widths, target_ps=TT_WIDTH_PS):
-    """The width code whose pulse is nearest target_ps. widths: ps for codes 0, 1, 2, ...; they must
-    rise with the code, and the target must lie within half a step of their range."""
-    widths = [float(w) for w in widths]
-    if len(widths) != len(pulse_timing.W_CODES) or not all(math.isfinite(w) and w > 0 for w in widths):
-        raise SimulationFailed(f"pulse widths garbled: {widths}")
-    steps = np.diff(widths)
-    if not np.all(steps > 0):
-        raise SimulationFailed(f"pulse width does not grow with its code: {widths}")
-    code = int(np.argmin([abs(w - target_ps) for w in widths]))
-    if abs(widths[code] - target_ps) > max(steps):
-        raise SimulationFailed(f"no width code comes near {target_ps:.1f} ps: {widths[0]:.1f} to {widths[-1]:.1f} ps")
-    return code
+def fixed_code_speed(session, name="width_speed"):
+    """The ring's free-running frequency (Hz) at the logic's fixed code for its speed count (bank 0,
+    fine 0, injection off) in the whole deck's loading, and the run's time points."""
+    (f,), points = measure_loaded_frequency(session, [(0, 0)], [period_guess(0, 0)], 16, cycles=8,
+                                            settle_cycles=4, name=name, width=WIDTH_CODE)
+    return f, points
+
+
+def logic_width(f_fixed_hz, widths, ratio, limits=width_rule.RESET_LIMITS):
+    """The width code that the logic gives ratio N on a ring at f_fixed_hz at its fixed code, and the
+    figures to print: the code, its pulse at this corner (ps, and as a share of the output period), the
+    speed count that chose it, and 1 when even code 0 is past the limit (the logic's error flag)."""
+    try:
+        count = width_rule.speed_count(f_fixed_hz)
+        code, over = width_rule.choose(count, ratio, limits)
+        widths = width_rule.checked_widths(widths)
+    except ValueError as exc:
+        raise SimulationFailed(f"width rule: {exc}") from exc
+    return code, {"width_code": code, "width_ps": widths[code], "width_share": width_rule.share(widths[code], ratio),
+                  "width_speed_count": count, "width_fixed_ghz": f_fixed_hz / 1e9, "width_over": int(over)}
+
+
+def corner_width(session, ratio=16, name="width_speed"):
+    """The logic's width code for ratio N at this corner, from a short pulse deck and a short whole-deck
+    run at the fixed code. Returns (code, figures)."""
+    widths = measure_widths(session)
+    f, _ = fixed_code_speed(session.worker(name), name)
+    return logic_width(f, widths, ratio)
 
 
 # ---- the whole deck with its controls held (no logic) ------------------------------------------
@@ -481,11 +505,12 @@ def refine_codes(session, bank, ratio, period, step_lsb=128, width=WIDTH_CODE):
 def run_loop(session, ratio=16, cycles_after_enable=RUN_CYCLES, dual=1):
     """Warm start at ratio N from this run's own measurements (width, codes, trim and skew), then
     the loop for a number of reference cycles, with dual-edge injection when dual is 1. The width
-    code is the bench's choice at the corner (width_code), not the logic's. Returns the figures of
-    the run and its per-cycle table."""
+    code is the logic's choice from the ring's speed at its fixed code (logic_width). Returns the
+    figures of the run and its per-cycle table."""
     widths = measure_widths(session)
-    width = width_code(widths)
-    entry, ends, points = find_codes(session, ratio, width)
+    entry, ends, points = find_codes(session, ratio, WIDTH_CODE)
+    # the range run's fastest code is the logic's fixed code
+    width, width_figures = logic_width(ends["fmax_hz"], widths, ratio)
     align = measure_alignment(session, entry["bank"], entry["fine"], ratio, name=f"top_align_r{ratio}", width=width)
     points += align["points"]
     trim, skew, residual_r, residual_f = preload_codes(align)
@@ -540,6 +565,8 @@ def run_loop(session, ratio=16, cycles_after_enable=RUN_CYCLES, dual=1):
         f"early_f_share_r{ratio}": share_f,
         f"dual_r{ratio}": dual,
         f"width_code_r{ratio}": width, f"pulse_width_r{ratio}_ps": widths[width],
+        f"width_speed_count_r{ratio}": width_figures["width_speed_count"],
+        f"width_over_r{ratio}": width_figures["width_over"],
         f"bank_r{ratio}": entry["bank"], f"fine_r{ratio}": entry["fine"],
         f"trim_r{ratio}": trim, f"skew_r{ratio}": skew,
         f"trim_residual_r{ratio}_ps": residual_r, f"skew_residual_r{ratio}_ps": residual_f,

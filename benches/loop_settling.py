@@ -132,10 +132,13 @@ def fit_ring(session, ratio, width):
 
 def fit_corner(session, ratios, say=None):
     """Every figure the behavioural deck takes, measured on transistors at the session's corner, at the width
-    code that the loop bench takes there (nearest the tt width); written
+    code that the logic gives ratio 16 there (every ratio of the run injects at it); written
     to settling_fit.json in the work folder as each part is in (a record of the run, never read back by it)."""
-    width = loop_run.width_code(loop_run.measure_widths(session, name="settling_widths"))
-    fit = {"corner": session.corner.name, "width_code": width, "ring": {}, "injection": {}}
+    width, width_figures = loop_run.corner_width(session, RATIO, name="settling_width_speed")
+    fit = {"corner": session.corner.name, "width_code": width, "width": width_figures, "ring": {}, "injection": {}}
+    if say:
+        for name, value in width_figures.items():
+            say(name, value)
     record = session.folder / "settling_fit.json"
     fit["pulse"] = fit_pulse(session.worker("settling_pulse"), width)
     record.write_text(json.dumps(fit, indent=1))

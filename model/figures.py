@@ -167,6 +167,11 @@ def check_table(table):
         if entry["gain"] < 1024:
             raise ValueError(f"table: entry {n}.gain below 1024")
         out[n] = {k: entry[k] for k in ("bank", "fine", "gain", "trim", "tap", "step_up", "step_dn")}
+        if "width" in entry:
+            w = entry["width"]
+            if isinstance(w, bool) or not isinstance(w, int) or not 0 <= w <= 7:
+                raise ValueError(f"table: entry {n}.width outside 0..7 ({w!r})")
+            out[n]["width"] = w
     skew = table.get("skew", 128)
     kgain = table.get("kgain", 2)
     if not isinstance(skew, int) or not 0 <= skew <= 255:

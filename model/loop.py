@@ -3,6 +3,7 @@ import math
 
 import numpy as np
 
+from . import width as width_rule
 from .block_data import BANK_CODES, FINE_BITS, FINE_FULL, periodic_linear
 
 TWO_PI = 2.0 * math.pi
@@ -292,8 +293,11 @@ class Logic:
     the decisions pass a two-flop synchroniser; the drift accumulator moves on the synchronised signs; each
     entry's drift conversion is a sequential division that the converter runs on the entry in use and, in
     turn, on the other entries; the bank carry walks one code an edge with hysteresis; a hop blanks tracking
-    and the windows for eight edges and holds the skew through the first window after it. Register units as
-    the RTL's: gain UQ0.28 fractional frequency per fine LSB, bank steps UQ10.2 fine LSBs."""
+    and the windows for eight edges and holds the skew through the first window after it. Each entry carries
+    its pulse width code, chosen by the band search's rule from the ring's speed count (choose_widths) unless
+    the table gives it, and a host override stands in for every entry's; the width leaves the output register
+    with N, the codes, the trim and the tap. Register units as the RTL's: gain UQ0.28 fractional frequency per
+    fine LSB, bank steps UQ10.2 fine LSBs."""
 
     DRIFT_LSB = 2.0 ** -34          # +-12.5 % in 32 bits
     DRIFT_MAX = 2 ** 31 - 1
@@ -303,7 +307,8 @@ class Logic:
     CONVERT_EDGES = 6               # start to o_tab: start flop, load, four 8-bit steps, done
     CARRY_EDGES = 12                # with the carry's own division
 
-    def __init__(self, table, batch=1, ratio=16, kgain=2, dual=True, window=256, skew=128):
+    def __init__(self, table, batch=1, ratio=16, kgain=2, dual=True, window=256, skew=128, speed=None,
+                 limits=width_rule.RESET_LIMITS, width_override=None):
         self.entries = {int(n): dict(e) for n, e in table.items()}
         self.ratios = sorted(self.entries)
         self.index = {n: i for i, n in enumerate(self.ratios)}
@@ -312,6 +317,10 @@ class Logic:
         self.tab_up, self.tab_dn = column("step_up"), column("step_dn")
         self.tab_trim = column("trim") if all("trim" in e for e in self.entries.values()) else None
         self.tab_tap = np.array([self.entries[n].get("tap", reset_tap(n)) for n in self.ratios], dtype=np.int64)
+        self.tab_width = np.array([self.entries[n].get("width", 0) for n in self.ratios], dtype=np.int64)
+        self.width_override = width_override
+        if speed is not None:
+            self.choose_widths(speed, limits)
         self.batch = batch
         self.kgain = kgain
         self.dual = dual
@@ -337,6 +346,22 @@ class Logic:
         self.locked = np.zeros(batch, dtype=bool)
         self.out = None
         self.load_drift(0.0)
+
+    def choose_widths(self, speed, limits=width_rule.RESET_LIMITS):
+        """A cold start's width choice: every entry's code by the rule from one speed count. Returns the
+        ratios at which even code 0 is past the limit (the logic's error flag)."""
+        over = []
+        for i, n in enumerate(self.ratios):
+            code, past = width_rule.choose(speed, n, limits)
+            self.tab_width[i] = code
+            if past:
+                over.append(n)
+        return over
+
+    @property
+    def width(self):
+        """Pulse width code that the output register holds beside the trim."""
+        return self.held[6]
 
     @property
     def step_size(self):
@@ -441,12 +466,14 @@ class Logic:
         self.bank, self.fine, self.sat_hi, self.sat_lo, self._walked = self._codes()
         i = self.index[self.ratio]
         trim = self.tab_trim[i] if self.tab_trim is not None else 0
-        self.out = (self.bank, self.fine, self.ratio, int(trim), int(self.tab_tap[i]), self.skew.copy())
+        w = self.width_override if self.width_override is not None else int(self.tab_width[i])
+        self.out = (self.bank, self.fine, self.ratio, int(trim), int(self.tab_tap[i]), self.skew.copy(), w)
 
     # ---- one rclk edge ---------------------------------------------------------------------------------------------
     def step(self, odd_r, odd_f, even_r, even_f, ring_edges=None):
         """Both detectors' decisions present at this edge (the falling ones from the previous cycle's falling
-        pulse). Returns the codes the output register takes at this edge: bank, fine, ndiv, trim, tap, skew."""
+        pulse). Returns the codes the output register takes at this edge: bank, fine, ndiv, trim, tap, skew,
+        width."""
         # the tap held beside the trim the decisions were made with; the RTL synchronises all four signs and
         # the tap through two flops each and selects after them, which gives the same decisions
         early_r = np.broadcast_to(tap_decision(self.tap, np.asarray(odd_r, dtype=bool),
@@ -551,7 +578,7 @@ class Loop:
         theta = ring.theta()
         odd_r, even_r = ring.rising(logic.trim, self.inj_en)
         edges = np.floor(start) - np.floor(self.last_rising)
-        bank, fine, _, trim, _, skew = logic.step(odd_r, self.odd_f, even_r, self.even_f, edges)
+        bank, fine, _, trim, _, skew, _ = logic.step(odd_r, self.odd_f, even_r, self.even_f, edges)
         self.last_rising = start
         self.odd_f, self.even_f = ring.rest(bank, fine, self.inj_en, self.dual, trim, skew)
         return theta, ring.phase - start

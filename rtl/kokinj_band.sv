@@ -1,14 +1,17 @@
 `timescale 1ps/1ps
 // Band search of one ratio by counting div_clk edges, injection off.
 module kokinj_band #(
-  parameter int CW     = 20,
-  parameter int SETTLE = 6              // output register, ring settling, 3-clock count latency
+  parameter int CW           = 20,
+  parameter int SETTLE       = 6,       // output register, ring settling, 3-clock count latency
+  parameter int SPEED_CYCLES = 4096     // the speed count's window, reference cycles
 ) (
   input  logic          clk,
   input  logic          rst_n,
   input  logic          start,          // pulse
   input  logic          run,            // low: cancel; nothing of the search leaves
   input  logic          keep,           // with start: keep the base codes, find the drift
+  input  logic          speed,          // with start: count the ring's speed and choose widths first
+  input  logic          speed_all,      // with speed: every entry's width, else the one searched
   input  logic [3:0]    start_idx,      // with start: ratio - 8
   input  logic [11:0]   window,         // W, the binary searches
   input  logic [15:0]   band_window,    // T, fine code, gain and bank steps
@@ -19,6 +22,8 @@ module kokinj_band #(
   input  logic [15:0]   base_gain,
   input  logic [11:0]   base_step_up,
   input  logic [11:0]   base_step_dn,
+  // WIDTH RULE
+  input  logic [7:0][15:0] width_limit, // code k fits ratio N when 16 count >= N limit[k]
   // RESULTS
   output logic          done,           // pulse: the search has ended
   output logic          fail,           // pulse with done: the ring cannot reach the ratio
@@ -33,7 +38,13 @@ module kokinj_band #(
   output logic [11:0]   wb_step_dn,
   output logic          drift_we,       // pulse: load the drift (keep)
   output logic [31:0]   drift_value,
-  output logic          drift_clipped
+  output logic          drift_clipped,
+  output logic          speed_on,       // the speed count: fixed codes, the divider at 16
+  output logic [15:0]   speed_count,    // div_clk edges over SPEED_CYCLES at the fixed code
+  output logic          width_we,       // pulse: width_code for entry width_idx
+  output logic [3:0]    width_idx,
+  output logic [2:0]    width_code,
+  output logic          width_over      // with width_we: even code 0 is past the limit
 );
   localparam logic [3:0] B_IDLE = 4'd0, B_BANK = 4'd1, B_PICK0 = 4'd2, B_PICK1 = 4'd3,
                          B_FINE = 4'd4, B_LF = 4'd5, B_L0 = 4'd6, B_L1 = 4'd7, B_LU = 4'd8,
@@ -46,14 +57,7 @@ module kokinj_band #(
 
   logic [3:0]    step;
   logic          keep_q;
-  logic          done_q, fail_q, wb_we_q, drift_we_q, clipped_q;
-
-  // RESULTS OF THIS SEARCH ONLY
-  assign done          = done_q && run;
-  assign fail          = fail_q && run;
-  assign wb_we         = wb_we_q && run;
-  assign drift_we      = drift_we_q && run;
-  assign drift_clipped = clipped_q && run;
+  logic          done_q, fail_q, wb_we_q, drift_we_q, clipped_q, width_we_q, width_over_q;
   logic [3:0]    bit_i;
   logic [1:0]    rounds;                 // long-window rounds after a bank walk
   logic [4:0]    moves;                  // bank codes walked this round
@@ -71,6 +75,25 @@ module kokinj_band #(
   logic          window_done;
   assign window_done = (m_state == M_DONE);
 
+  // RESULTS OF THIS SEARCH ONLY
+  assign done          = done_q && run;
+  assign fail          = fail_q && run;
+  assign wb_we         = wb_we_q && run;
+  assign drift_we      = drift_we_q && run;
+  assign drift_clipped = clipped_q && run;
+  assign width_we      = width_we_q && run;
+  assign width_over    = width_over_q && run;
+
+  // WIDTH CHOICE: the widest code whose pulse fits each ratio, one code a clock
+  logic          choosing, all_q;
+  logic [3:0]    choose_idx, last_idx;
+  logic [2:0]    code_i;
+  logic [20:0]   need;
+  logic          fits;
+  assign need     = (21'(choose_idx) + 21'd8) * 21'(width_limit[code_i]);
+  assign fits     = {4'b0, speed_count, 4'b0} >= 24'(need);
+  assign last_idx = all_q ? 4'd8 : idx;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       m_state  <= M_IDLE;
@@ -83,7 +106,7 @@ module kokinj_band #(
         if (m_timer != '0) m_timer <= m_timer - 1'b1;
         else begin
           m_start <= count;
-          m_timer <= (m_long ? CW'(t_q) : CW'(w_q)) - 1'b1;
+          m_timer <= (speed_on ? CW'(SPEED_CYCLES) : m_long ? CW'(t_q) : CW'(w_q)) - 1'b1;
           m_state <= M_COUNT;
         end
       M_COUNT:
@@ -184,12 +207,24 @@ module kokinj_band #(
       drift_we_q    <= 1'b0;
       drift_value   <= '0;
       clipped_q     <= 1'b0;
+      speed_on      <= 1'b0;
+      speed_count   <= '0;
+      choosing      <= 1'b0;
+      all_q         <= 1'b0;
+      code_i        <= '0;
+      choose_idx    <= '0;
+      width_idx     <= '0;
+      width_code    <= '0;
+      width_we_q    <= 1'b0;
+      width_over_q  <= 1'b0;
     end else begin
       done_q        <= 1'b0;
       fail_q        <= 1'b0;
       wb_we_q       <= 1'b0;
       drift_we_q    <= 1'b0;
       clipped_q     <= 1'b0;
+      width_we_q    <= 1'b0;
+      width_over_q  <= 1'b0;
       div_start     <= 1'b0;
       m_go          <= 1'b0;
 
@@ -198,17 +233,51 @@ module kokinj_band #(
         w_q      <= window;
         t_q      <= band_window;
         idx      <= start_idx;
+        all_q    <= speed_all;
         rounds   <= '0;
         moves    <= '0;
-        step     <= B_BANK;
-        bit_i    <= 4'd6;
         bank_acc <= '0;
-        bank     <= 7'd64;
-        fine     <= 10'd512;
         m_long   <= 1'b0;
         m_go     <= 1'b1;
-      end else if (!run) step <= B_IDLE;
-      else if (window_done || step >= B_DIVG) begin
+        if (speed) begin
+          // bank 0, fine 0: the ring's load is mostly its own devices there, as the pulse's is
+          speed_on <= 1'b1;
+          step     <= B_IDLE;
+          bank     <= 7'd0;
+          fine     <= 10'd0;
+        end else begin
+          step  <= B_BANK;
+          bit_i <= 4'd6;
+          bank  <= 7'd64;
+          fine  <= 10'd512;
+        end
+      end else if (!run) begin
+        step     <= B_IDLE;
+        speed_on <= 1'b0;
+        choosing <= 1'b0;
+      end else if (speed_on && window_done) begin
+        speed_count <= (m_result > CW'(16'hFFFF)) ? 16'hFFFF : m_result[15:0];
+        speed_on    <= 1'b0;
+        choosing    <= 1'b1;
+        choose_idx  <= all_q ? 4'd0 : idx;
+        code_i      <= 3'd7;
+      end else if (choosing) begin
+        if (fits || code_i == '0) begin
+          width_we_q   <= 1'b1;
+          width_idx    <= choose_idx;
+          width_code   <= code_i;
+          width_over_q <= !fits;
+          code_i       <= 3'd7;
+          if (choose_idx == last_idx) begin
+            choosing <= 1'b0;
+            step     <= B_BANK;
+            bit_i    <= 4'd6;
+            bank     <= 7'd64;
+            fine     <= 10'd512;
+            m_go     <= 1'b1;
+          end else choose_idx <= choose_idx + 1'b1;
+        end else code_i <= code_i - 1'b1;
+      end else if (window_done || step >= B_DIVG) begin
         case (step)
           // bank, binary: a trial bit stays when the ring counts fast (more bank is slower)
           B_BANK: begin

@@ -16,7 +16,7 @@ module kokinj_logic (
   output logic [4:0]  ndiv,         // N to the divider, taken at its next division boundary
   output logic        inj_en,       // injection pulses enabled
   output logic        dual,         // falling-edge pulse enabled
-  output logic [2:0]  w,            // pulse width
+  output logic [2:0]  w,            // pulse width of the entry in use, or the host's override
   output logic [7:0]  trim,         // smp trim of the ratio in use
   output logic [7:0]  skew,         // falling-edge delay, 128 the middle
   output logic        oe,           // output enable: locked in TRACK
@@ -60,6 +60,8 @@ module kokinj_logic (
   logic        en, warm, dual_reg, skew_found;
   logic [4:0]  ratio_reg, ratio_cur;
   logic [2:0]  width_reg;
+  logic        width_override;
+  logic [7:0][15:0] width_limit;
   logic [3:0]  kgain;
   logic [11:0] window;
   logic [15:0] band_window;
@@ -70,12 +72,14 @@ module kokinj_logic (
   logic [8:0][15:0] tab_gain;
   logic [8:0][7:0]  tab_trim;
   logic [8:0][1:0]  tab_tap;
+  logic [8:0][2:0]  tab_width;
   logic [8:0][11:0] tab_step_up, tab_step_dn;
   logic [8:0]  trim_found, entry_changed, fresh;
 
   // LOOP
   logic [2:0]  state;
-  logic        band_start, band_keep, search_start, trim_we, trim_fail, skew_we, hop;
+  logic        band_start, band_keep, band_speed, band_speed_all;
+  logic        search_start, trim_we, trim_fail, skew_we, hop;
   logic        track_start;
   logic        drift_load, drift_load_saved, sweep_done, hop_pending;
   logic        band_done, band_fail, band_we, band_drift_we, drift_clipped;
@@ -85,6 +89,10 @@ module kokinj_logic (
   logic [15:0] wb_gain;
   logic [11:0] wb_step_up, wb_step_dn;
   logic [31:0] band_drift;
+  logic        speed_on, width_we, width_over;
+  logic [15:0] speed_count;
+  logic [3:0]  width_idx;
+  logic [2:0]  width_code;
   logic signed [7:0] carry;
   logic        sat_hi, sat_lo;
   logic        locked_int, loss, blank, skew_up, skew_dn;
@@ -101,21 +109,25 @@ module kokinj_logic (
     .ratio_reg(ratio_reg), .fresh(fresh), .trim_found(trim_found), .skew_found(skew_found),
     .band_done(band_done), .band_fail(band_fail), .search_done(search_done),
     .search_not_found(search_not_found), .loss(loss), .state(state), .ratio_cur(ratio_cur),
-    .band_start(band_start), .band_keep(band_keep), .search_start(search_start),
+    .band_start(band_start), .band_keep(band_keep), .band_speed(band_speed),
+    .band_speed_all(band_speed_all), .search_start(search_start),
     .trim_we(trim_we), .trim_fail(trim_fail), .skew_we(skew_we), .hop(hop),
     .track_start(track_start), .drift_load(drift_load), .drift_load_saved(drift_load_saved),
     .sweep_done(sweep_done), .hop_pending(hop_pending));
 
   kokinj_band #(.CW(CW)) u_band (
     .clk(rclk), .rst_n(rst_n_r), .start(band_start), .run(en && state == S_BAND),
-    .keep(band_keep), .start_idx(cur_idx),
+    .keep(band_keep), .speed(band_speed), .speed_all(band_speed_all), .start_idx(cur_idx),
     .window(window), .band_window(band_window), .count(count),
     .base_bank(tab_bank[cur_idx]), .base_fine(tab_fine[cur_idx]),
     .base_gain(tab_gain[cur_idx]), .base_step_up(tab_step_up[cur_idx]),
-    .base_step_dn(tab_step_dn[cur_idx]), .done(band_done), .fail(band_fail),
+    .base_step_dn(tab_step_dn[cur_idx]), .width_limit(width_limit), .done(band_done),
+    .fail(band_fail),
     .idx(band_idx), .bank(band_bank), .fine(band_fine), .wb_we(band_we), .wb_bank(wb_bank),
     .wb_fine(wb_fine), .wb_gain(wb_gain), .wb_step_up(wb_step_up), .wb_step_dn(wb_step_dn),
-    .drift_we(band_drift_we), .drift_value(band_drift), .drift_clipped(drift_clipped));
+    .drift_we(band_drift_we), .drift_value(band_drift), .drift_clipped(drift_clipped),
+    .speed_on(speed_on), .speed_count(speed_count), .width_we(width_we), .width_idx(width_idx),
+    .width_code(width_code), .width_over(width_over));
 
   kokinj_null_search u_search (
     .clk(rclk), .rst_n(rst_n_r), .start(search_start),
@@ -153,14 +165,18 @@ module kokinj_logic (
     .misses(misses), .losses(losses), .band_we(band_we), .band_idx(band_idx),
     .band_bank(wb_bank), .band_fine(wb_fine), .band_gain(wb_gain),
     .band_step_up(wb_step_up), .band_step_dn(wb_step_dn), .band_fail(band_fail),
+    .width_we(width_we), .width_idx(width_idx), .width_value(width_code),
+    .width_over(width_over), .speed_count(speed_count),
     .drift_clipped(drift_clipped), .trim_fail(trim_fail), .sweep_done(sweep_done),
     .trim_we(trim_we), .trim_value(search_result), .tap_value(search_tap),
     .skew_we(skew_we), .skew_value(search_result),
     .skew_up(skew_up), .skew_dn(skew_dn), .en(en), .warm(warm), .ratio(ratio_reg),
-    .width(width_reg), .kgain(kgain), .window(window), .band_window(band_window),
+    .width(width_reg), .width_override(width_override), .width_limit(width_limit),
+    .kgain(kgain), .window(window), .band_window(band_window),
     .drift0(drift0), .dual(dual_reg), .skew(skew_reg), .skew_found(skew_found),
     .tab_bank(tab_bank), .tab_fine(tab_fine), .tab_gain(tab_gain), .tab_trim(tab_trim),
-    .tab_tap(tab_tap), .trim_found(trim_found), .tab_step_up(tab_step_up), .tab_step_dn(tab_step_dn),
+    .tab_tap(tab_tap), .tab_width(tab_width), .trim_found(trim_found),
+    .tab_step_up(tab_step_up), .tab_step_dn(tab_step_dn),
     .entry_changed(entry_changed));
 
   // OUTPUT REGISTER
@@ -175,7 +191,7 @@ module kokinj_logic (
       ndiv    <= 5'd16;
       inj_en  <= 1'b0;
       dual    <= 1'b0;
-      w       <= 3'd4;
+      w       <= 3'd0;
       trim    <= 8'd128;
       tap     <= 2'd2;
       skew    <= 8'd128;
@@ -186,14 +202,15 @@ module kokinj_logic (
       // the band search works on the ratio in use, as every other state does
       bank <= (state == S_BAND) ? band_bank : code_bank;
       fine <= (state == S_BAND) ? band_fine : code_fine;
-      ndiv <= ratio_cur;
+      // the speed count divides by 16 whatever the ratio under search
+      ndiv <= (state == S_BAND && speed_on) ? 5'd16 : ratio_cur;
       // the tap leaves with the trim: a hop or a new trial switches both at one edge
       trim    <= (state == S_TRIM && search_busy) ? search_code : tab_trim[cur_idx];
       tap     <= (state == S_TRIM && search_busy) ? search_tap : tab_tap[cur_idx];
       skew    <= (state == S_SKEW && search_busy) ? search_code : skew_reg;
       inj_en  <= injecting;
       dual    <= dual_reg && (state == S_INJECT || state == S_TRACK);
-      w       <= width_reg;
+      w       <= width_override ? width_reg : tab_width[cur_idx];
       oe      <= locked_int && (state == S_TRACK) && !loss;
       bias_en <= (state != S_OFF) && (state != S_HALT);
       locked  <= locked_int && !loss;

@@ -30,6 +30,11 @@ module kokinj_regs (
   input  logic [11:0]      band_step_up,
   input  logic [11:0]      band_step_dn,
   input  logic             band_fail,      // pulse: the ring cannot reach the ratio
+  input  logic             width_we,       // pulse: the band search's width for entry width_idx
+  input  logic [3:0]       width_idx,
+  input  logic [2:0]       width_value,
+  input  logic             width_over,     // with width_we: even code 0 is past the limit
+  input  logic [15:0]      speed_count,
   input  logic             drift_clipped,  // pulse: a re-search found more than the drift word holds
   input  logic             trim_fail,      // pulse: the trim search found no tap's null in range
   input  logic             sweep_done,     // pulse: a cold start has filled the table: set WARM
@@ -44,7 +49,9 @@ module kokinj_regs (
   output logic             en,
   output logic             warm,
   output logic [4:0]       ratio,
-  output logic [2:0]       width,
+  output logic [2:0]       width,          // the host's width code ...
+  output logic             width_override, // ... in place of every entry's own
+  output logic [7:0][15:0] width_limit,
   output logic [3:0]       kgain,
   output logic [11:0]      window,
   output logic [15:0]      band_window,
@@ -57,6 +64,7 @@ module kokinj_regs (
   output logic [8:0][15:0] tab_gain,
   output logic [8:0][7:0]  tab_trim,
   output logic [8:0][1:0]  tab_tap,        // detector crossing: 0 p3, 1 p2, 2 p1, 3 p0
+  output logic [8:0][2:0]  tab_width,      // pulse width code, chosen by the band search
   output logic [8:0]       trim_found,     // the entry's trim is present
   output logic [8:0][11:0] tab_step_up,
   output logic [8:0][11:0] tab_step_dn,
@@ -73,20 +81,26 @@ module kokinj_regs (
                          A_DRIFT_LO = 8'h0A, A_DRIFT_HI = 8'h0B, A_COUNT = 8'h0C,
                          A_EARLY = 8'h0D, A_OUT_BANK = 8'h0E, A_OUT_FINE = 8'h0F,
                          A_MISSES = 8'h10, A_LOSSES = 8'h11, A_DUAL = 8'h12, A_SKEW = 8'h13,
-                         A_EARLY_F = 8'h14;
+                         A_EARLY_F = 8'h14, A_SPEED = 8'h15;
   // table: address = 8 * N + field, N = 8 .. 16
   localparam logic [2:0] F_BANK = 3'd0, F_FINE = 3'd1, F_GAIN = 3'd2, F_TRIM = 3'd3,
-                         F_STEP_UP = 3'd4, F_STEP_DN = 3'd5;
+                         F_STEP_UP = 3'd4, F_STEP_DN = 3'd5, F_WIDTH = 3'd6;
 
   // ERROR FLAGS
   localparam int E_RATIO = 0, E_INJECTING = 1, E_WINDOW = 2, E_KGAIN = 3, E_GAIN = 4,
                  E_TABLE_BUSY = 5, E_ADDRESS = 6, E_VALUE = 7, E_BAND = 8, E_INIT = 11;
-  // 9: drift clipped, 10: no trim at any tap
-  localparam int NE = 12;
+  // 9: drift clipped, 10: no trim at any tap, 12: no width code within the limit
+  localparam int NE = 13;
 
   // RESET VALUES
   localparam logic [4:0]  RATIO_0 = 5'd16;
-  localparam logic [2:0]  WIDTH_0 = 3'd4;
+  localparam logic [3:0]  WIDTH_0 = 4'd0;          // code 0, no override
+  localparam logic [2:0]  ENTRY_WIDTH_0 = 3'd0;     // the narrowest
+  // the width rule's limits per code, from model/width.py (width_limits) on the pulse chain's
+  // widths and the ring's speed counts at tt, ss and ff, -40 and 125 C
+  // (code 7 first; 16 x the speed count a unit of ratio at which the code's pulse just fits)
+  localparam logic [127:0] WLIMIT_0 = {16'd11364, 16'd10318, 16'd9277, 16'd8218, 16'd7168, 16'd6079,
+                                       16'd4978, 16'd3825};
   localparam logic [3:0]  KGAIN_0 = 4'd2;
   localparam logic [11:0] WINDOW_0 = 12'd256;
   localparam logic [15:0] WINDOW_MIN = 16'd96;      // 6 N at N = 16: N + 1/2 counts 3 away
@@ -102,7 +116,7 @@ module kokinj_regs (
   logic [NE-1:0] err_flags, refuse, events;
   logic [15:0]   drift_hi_held;            // DRIFT_HI as it was when DRIFT_LO was read
 
-  logic          is_table, injecting, accept, init_cmd;
+  logic          is_table, is_limit, injecting, accept, init_cmd;
   logic [3:0]    tidx;
   logic [4:0]    addr_n;
   logic [2:0]    addr_field;
@@ -115,11 +129,13 @@ module kokinj_regs (
   assign drift0_lo     = drift0[15:0];
   assign drift0_hi     = drift0[31:16];
   assign drift_lo      = drift[15:0];
-  assign is_table   = (addr_n >= 5'd8) && (addr_n <= 5'd16) && (addr_field <= F_STEP_DN);
+  assign is_table   = (addr_n >= 5'd8) && (addr_n <= 5'd16) && (addr_field <= F_WIDTH);
   assign tidx       = 4'(addr_n - 5'd8);
+  assign is_limit   = (addr_n == 5'd3);                     // 0x18 .. 0x1F
   assign injecting  = (state == S_INJECT) || (state == S_TRACK) || (state == S_TRIM) ||
                       (state == S_SKEW);
-  assign events     = NE'({trim_fail, drift_clipped, band_fail}) << E_BAND;
+  assign events     = (NE'({trim_fail, drift_clipped, band_fail}) << E_BAND) |
+                      (NE'(width_we && width_over) << 12);
 
   // REFUSALS
   always_comb begin
@@ -132,6 +148,7 @@ module kokinj_regs (
           F_FINE:  refuse[E_VALUE] = (wdata > 16'd1023);
           F_GAIN:  refuse[E_GAIN]  = (wdata < 16'd1024);
           F_TRIM:  refuse[E_VALUE] = (wdata > 16'h03FF);            // tap and trim
+          F_WIDTH: refuse[E_VALUE] = (wdata > 16'd7);
           default: refuse[E_VALUE] = (wdata > 16'd4095);           // the two bank steps
         endcase
       end else case (addr)
@@ -140,14 +157,14 @@ module kokinj_regs (
         A_RATIO:  refuse[E_RATIO]  = (wdata < 16'd8) || (wdata > 16'd16);
         A_WIDTH, A_DUAL, A_SKEW:
                   if (injecting) refuse[E_INJECTING] = 1'b1;
-                  else refuse[E_VALUE] = (addr == A_WIDTH) ? (wdata > 16'd7)
+                  else refuse[E_VALUE] = (addr == A_WIDTH) ? (wdata > 16'd15)
                                        : (addr == A_DUAL)  ? (wdata > 16'd1)
                                        :                     (wdata > 16'd255);
         A_KGAIN:  refuse[E_KGAIN]  = (wdata > 16'd13);
         A_WINDOW: refuse[E_WINDOW] = (wdata < WINDOW_MIN) || (wdata > 16'd4095);
         A_BWIN:   refuse[E_WINDOW] = (wdata < 16'd4096);
         A_DRIFT0_LO, A_DRIFT0_HI, A_ERR: ;
-        default:  refuse[E_ADDRESS] = 1'b1;                         // unknown or read-only
+        default:  refuse[E_ADDRESS] = !is_limit;                    // unknown or read-only
       endcase
     end
   end
@@ -166,7 +183,9 @@ module kokinj_regs (
     en          <= 1'b0;
     warm        <= 1'b0;
     ratio       <= RATIO_0;
-    width       <= WIDTH_0;
+    width          <= WIDTH_0[2:0];
+    width_override <= WIDTH_0[3];
+    width_limit    <= WLIMIT_0;
     kgain       <= KGAIN_0;
     window      <= WINDOW_0;
     band_window <= BWIN_0;
@@ -181,6 +200,7 @@ module kokinj_regs (
       tab_gain[n]    <= GAIN_0;
       tab_trim[n]    <= TRIM_0;
       tab_tap[n]     <= (n <= 4) ? TAP_0_LOW : TAP_0_HIGH;
+      tab_width[n]   <= ENTRY_WIDTH_0;
       tab_step_up[n] <= '0;
       tab_step_dn[n] <= '0;
     end
@@ -198,6 +218,10 @@ module kokinj_regs (
         tab_gain[band_idx]    <= band_gain;
         tab_step_up[band_idx] <= band_step_up;
         tab_step_dn[band_idx] <= band_step_dn;
+      end
+      if (width_we) begin
+        tab_width[width_idx] <= width_value;
+        if (width_value != tab_width[width_idx]) trim_found[width_idx] <= 1'b0;
       end
       if (trim_we) begin
         tab_trim[cur_idx]   <= trim_value;
@@ -225,7 +249,12 @@ module kokinj_regs (
                          trim_found[tidx] <= 1'b1;
                        end
             F_STEP_UP: tab_step_up[tidx] <= wdata[11:0];
-            default:   tab_step_dn[tidx] <= wdata[11:0];
+            F_STEP_DN: tab_step_dn[tidx] <= wdata[11:0];
+            default:   begin
+                         // the null moves with the width: this entry's trim is searched again
+                         tab_width[tidx] <= wdata[2:0];
+                         if (wdata[2:0] != tab_width[tidx]) trim_found[tidx] <= 1'b0;
+                       end
           endcase
         end else case (addr)
           A_CTRL:
@@ -240,8 +269,9 @@ module kokinj_regs (
             end
           A_RATIO:     ratio       <= wdata[4:0];
           A_WIDTH:     begin
-                         width      <= wdata[2:0];
-                         trim_found <= '0;          // the detector's null moved with the width
+                         width          <= wdata[2:0];
+                         width_override <= wdata[3];
+                         trim_found     <= '0;      // the detector's null moved with the width
                        end
           A_KGAIN:     kgain       <= wdata[3:0];
           A_WINDOW:    window      <= wdata[11:0];
@@ -254,7 +284,7 @@ module kokinj_regs (
                          skew       <= wdata[7:0];
                          skew_found <= 1'b1;
                        end
-          default: ;
+          default:     if (is_limit) width_limit[addr_field] <= wdata;
         endcase
       end
     end
@@ -270,12 +300,13 @@ module kokinj_regs (
         F_GAIN:    rword = tab_gain[tidx];
         F_TRIM:    rword = {trim_found[tidx], 5'b0, tab_tap[tidx], tab_trim[tidx]};
         F_STEP_UP: rword = 16'(tab_step_up[tidx]);
-        default:   rword = 16'(tab_step_dn[tidx]);
+        F_STEP_DN: rword = 16'(tab_step_dn[tidx]);
+        default:   rword = 16'(tab_width[tidx]);
       endcase
     end else case (addr)
       A_CTRL:      rword = {14'b0, warm, en};
       A_RATIO:     rword = 16'(ratio);
-      A_WIDTH:     rword = 16'(width);
+      A_WIDTH:     rword = {12'b0, width_override, width};
       A_KGAIN:     rword = 16'(kgain);
       A_WINDOW:    rword = 16'(window);
       A_BWIN:      rword = band_window;
@@ -294,7 +325,8 @@ module kokinj_regs (
       A_DUAL:      rword = 16'(dual);
       A_SKEW:      rword = {skew_found, 7'b0, skew};
       A_EARLY_F:   rword = last_early_f;
-      default:     rword = '0;
+      A_SPEED:     rword = speed_count;
+      default:     rword = is_limit ? width_limit[addr_field] : '0;
     endcase
   end
 

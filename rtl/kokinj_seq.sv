@@ -22,6 +22,8 @@ module kokinj_seq #(
   output logic [4:0] ratio_cur,          // the ratio in use
   output logic       band_start,         // pulse
   output logic       band_keep,          // with band_start: keep the base codes
+  output logic       band_speed,         // with band_start: count the speed, choose widths
+  output logic       band_speed_all,     // with band_speed: every entry's width (a cold start)
   output logic       search_start,       // pulse
   output logic       trim_we,            // pulse: the trim search's trim and tap for ratio_cur
   output logic       trim_fail,          // pulse: the trim search found no null; HALT
@@ -63,6 +65,8 @@ module kokinj_seq #(
       armed            <= 1'b0;
       band_start       <= 1'b0;
       band_keep        <= 1'b0;
+      band_speed       <= 1'b0;
+      band_speed_all   <= 1'b0;
       search_start     <= 1'b0;
       hop              <= 1'b0;
       track_start      <= 1'b0;
@@ -94,9 +98,11 @@ module kokinj_seq #(
         S_BIAS:
           if (timer != '0) timer <= timer - 1'b1;
           else if (sweep) begin
-            state      <= S_BAND;
-            band_start <= 1'b1;
-            band_keep  <= 1'b0;
+            state          <= S_BAND;
+            band_start     <= 1'b1;
+            band_keep      <= 1'b0;
+            band_speed     <= 1'b1;
+            band_speed_all <= 1'b1;
           end else if (ratio_reg == ratio_cur && fresh[cur_idx]) begin
             armed <= 1'b0;
             if (!trim_found[cur_idx])          state <= S_TRIM;
@@ -141,6 +147,7 @@ module kokinj_seq #(
               state      <= S_BAND;
               band_start <= 1'b1;
               band_keep  <= 1'b0;
+              band_speed <= 1'b0;
             end else begin
               if (sweep) sweep_done <= 1'b1;
               sweep <= 1'b0;
@@ -157,9 +164,12 @@ module kokinj_seq #(
           end
         S_TRACK:
           if (loss) begin
-            state      <= S_BAND;
-            band_start <= 1'b1;
-            band_keep  <= warm;
+            // a kept entry keeps its width; a new one gets its own from a new speed count
+            state          <= S_BAND;
+            band_start     <= 1'b1;
+            band_keep      <= warm;
+            band_speed     <= !warm;
+            band_speed_all <= 1'b0;
           end else if (ratio_moves) begin
             if (trim_found[target_idx]) hop <= 1'b1;
             else begin

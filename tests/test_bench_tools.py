@@ -100,17 +100,27 @@ def test_the_register_port_stimulus_releases_reset_then_writes_one_word_a_cycle(
     assert states[-1][2] == "0s"
 
 
-def test_the_warm_start_writes_width_first_then_the_entry_and_enables_last():
+def test_the_warm_start_writes_each_entrys_width_first_then_its_codes_and_enables_last():
     entry = {"bank": 19, "fine": 417, "gain": 4.0e-5, "trim": 3}
-    writes = loop_run.warm_start_writes({16: entry}, 16, 3, 0, 64)
-    assert writes[0] == (0x02, 3)
+    writes = loop_run.warm_start_writes({16: entry, 8: dict(entry, width=5, bank=90)}, 16, 3, 0, 96)
+    # no host width override: entry 8's own width, entry 16 the bench's; each before its trim
+    assert 0x02 not in dict(writes)
+    assert writes[0] == (0x46, 5) and writes[1] == (0x40, 90)
+    at = writes.index((0x86, 3))
     # the TRIM field: tap (2 where none is given) in bits 9..8, trim in 7..0
-    assert writes[1:5] == [(0x80, 19), (0x81, 417), (0x82, round(4.0e-5 * 2 ** 28)), (0x83, 0x200 | 3)]
+    assert writes[at + 1:at + 5] == [(0x80, 19), (0x81, 417), (0x82, round(4.0e-5 * 2 ** 28)), (0x83, 0x200 | 3)]
     assert writes[-2:] == [(0x01, 16), (0x00, 0x0003)]
-    assert dict(writes)[0x03] == 0 and dict(writes)[0x04] == 64
+    assert dict(writes)[0x03] == 0 and dict(writes)[0x04] == 96
     # single-edge: DUAL stays at its reset value 0; no INIT write, no found bit written
     assert 0x12 not in dict(writes) and 0x13 not in dict(writes)
     assert all(data < 0x8000 for _, data in writes)
+
+
+def test_the_warm_start_leaves_a_width_of_0_at_its_reset_value():
+    entry = {"bank": 19, "fine": 417, "gain": 4.0e-5, "trim": 3, "width": 0}
+    assert 0x86 not in dict(loop_run.warm_start_writes({16: entry}, 16, 3, 0, 96))
+    with pytest.raises(ValueError):
+        loop_run.warm_start_writes({16: dict(entry, width=8)}, 16, 3, 0, 96)
 
 
 def test_the_warm_start_writes_bank_steps_only_when_present():
@@ -124,7 +134,7 @@ def test_the_warm_start_writes_dual_edge_mode_and_skew_after_the_entry_and_befor
     writes = loop_run.warm_start_writes({16: entry}, 16, 3, 0, 64, dual=1, skew=141)
     order = [addr for addr, _ in writes]
     assert dict(writes)[0x12] == 1 and dict(writes)[0x13] == 141 and dict(writes)[0x83] == 0x200 | 40
-    assert order.index(0x02) < order.index(0x83) < order.index(0x12) < order.index(0x13) < order.index(0x00)
+    assert order.index(0x86) < order.index(0x83) < order.index(0x12) < order.index(0x13) < order.index(0x00)
 
 
 @pytest.mark.parametrize("bad", [{"trim": 256}, {"trim": -1}, {"skew": 256}, {"tap": 4}])

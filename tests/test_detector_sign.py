@@ -337,9 +337,8 @@ def model_corner(monkeypatch, tmp_path, null_at_trim16_ps, fast_shift_ps=5.0, sl
         return out
 
     monkeypatch.setattr(ds, "injected_run", run)
-    # pulse widths of codes 0..7 at a slow corner: code 2 comes nearest tt's 59.5 ps
-    monkeypatch.setattr(ds.loop_run, "measure_widths", lambda session: [30.0, 45.0, 62.0, 92.0, 110.0, 125.0,
-                                                                         140.0, 155.0])
+    # the logic's choice at this corner, with its pulse
+    monkeypatch.setattr(ds.loop_run, "corner_width", lambda session, ratio: (2, {"width_code": 2, "width_ps": 62.0}))
     return ds.run_corner(FakeSession(netlist))
 
 
@@ -379,7 +378,10 @@ def test_injected_runs_carry_the_width_code(monkeypatch):
 
 
 def test_a_given_width_code_is_kept_and_none_is_measured(monkeypatch):
-    monkeypatch.setattr(ds.loop_run, "measure_widths", lambda session: [20.0, 30.0, 40.0, 50.0, 61.0, 70.0, 80.0,
-                                                                         90.0])
+    def measured(session, ratio):
+        raise AssertionError("a width was measured although one was given")
+    monkeypatch.setattr(ds.loop_run, "corner_width", measured)
     assert ds.corner_width(None, 3) == (3, {"width_code": 3})
-    assert ds.corner_width(None) == (4, {"width_code": 4, "width_ps": 61.0})
+    monkeypatch.setattr(ds.loop_run, "corner_width", lambda session, ratio: (ratio - 12, {"width_code": ratio - 12}))
+    assert ds.corner_width(None) == (4, {"width_code": 4})
+    assert ds.corner_width(None, ratio=13) == (1, {"width_code": 1})

@@ -34,6 +34,17 @@ def test_range_deck_runs_at_trtol_one(tmp_path):
     assert "vc_w2 w2 0 {1*vdd}" in deck and "vc_w1 w1 0 {1*vdd}" in deck and "vc_w0 w0 0 {0*vdd}" in deck
 
 
+def test_speed_deck_holds_the_logics_fixed_code_with_injection_off(tmp_path):
+    session = DeckCatcher(tmp_path)
+    with pytest.raises(SimulationFailed):
+        loop_run.fixed_code_speed(session)
+    deck = session.decks["width_speed"]
+    assert deck.index(".options trtol=1") < deck.index(".control")
+    assert "Vbank6 bank6 0 pwl(0 {0*vdd})" in deck and "Vfine9 fine9 0 pwl(0 {0*vdd})" in deck
+    assert "Vbank0 bank0 0 pwl(0 {0*vdd})" in deck and "Vfine0 fine0 0 pwl(0 {0*vdd})" in deck
+    assert "vc_inj_en inj_en 0 {0*vdd}" in deck
+
+
 def test_fine_deck_runs_at_trtol_one(tmp_path):
     session = DeckCatcher(tmp_path)
     with pytest.raises(SimulationFailed):

@@ -10,53 +10,59 @@ sys.path.insert(0, str(ROOT / "benches"))
 import loop_run  # noqa: E402
 import pulse_timing  # noqa: E402
 from simulate import SimulationFailed  # noqa: E402
+from model import width as width_rule  # noqa: E402
 
-# pulse widths (ps) of codes 0..7 at each corner, as the pulse chain gives them
-WIDTHS = {"tt": [30.1, 39.9, 49.8, 59.7, 69.5, 79.2, 89.0, 98.7],
-          "ss": [45.6, 61.0, 76.8, 92.7, 108.4, 124.4, 140.2, 155.9],
-          "ff": [20.5, 27.2, 33.6, 39.8, 46.0, 52.2, 58.3, 64.4]}
-
-
-# ---- the width code -------------------------------------------------------------------------------
-
-@pytest.mark.parametrize("corner, code", [("tt", 3), ("ss", 1), ("ff", 6)])
-def test_width_code_nearest_the_tt_width(corner, code):
-    assert loop_run.width_code(WIDTHS[corner]) == code
+# pulse widths (ps) of codes 0..7 and the ring at the fixed code, a made-up die
+WIDTHS = [30.0, 40.0, 50.0, 60.0, 70.0, 80.0, 90.0, 100.0]
+RUNS = [{"process": "x", "temp": 25.0, "widths_ps": WIDTHS, "f_fixed_hz": 5e9},
+        {"process": "x", "temp": 125.0, "widths_ps": [1.1 * w for w in WIDTHS], "f_fixed_hz": 4.5e9}]
+LIMITS = width_rule.width_limits(RUNS, fraction=0.2)
 
 
-def test_width_code_catches_a_factor_of_two():
-    assert loop_run.width_code([2 * w for w in WIDTHS["tt"]]) == 0
-    with pytest.raises(SimulationFailed):
-        loop_run.width_code([w / 2 for w in WIDTHS["tt"]])
+# ---- the logic's width --------------------------------------------------------------------------
+
+def test_logic_width_of_a_known_die():
+    # 33 ps hot at code 0 on a 5 GHz ring: within 0.2 of 250 ps up to code 1 (44 ps hot), of 500 ps up to 6
+    code, out = loop_run.logic_width(5e9, WIDTHS, 16, LIMITS)
+    assert (code, out["width_ps"], out["width_speed_count"], out["width_over"]) == (1, 40.0, 5120, 0)
+    assert out["width_share"] == pytest.approx(0.16)
+    assert loop_run.logic_width(5e9, WIDTHS, 8, LIMITS)[0] == 6
 
 
-def test_width_code_picks_the_nearer_neighbour_either_way():
-    widths = [10, 20, 30, 40, 50, 60, 70, 80]
-    assert loop_run.width_code(widths, target_ps=34) == 2
-    assert loop_run.width_code(widths, target_ps=36) == 3
-    assert loop_run.width_code(widths, target_ps=44) == 3
-    assert loop_run.width_code(widths, target_ps=46) == 4
+def test_logic_width_catches_a_factor_of_two_both_ways():
+    assert loop_run.logic_width(10e9, WIDTHS, 16, LIMITS)[0] == 6
+    code, out = loop_run.logic_width(2.5e9, WIDTHS, 16, LIMITS)
+    assert (code, out["width_over"]) == (0, 1)
+
+
+def test_logic_width_takes_the_ratio_not_the_widths_order():
+    assert loop_run.logic_width(5e9, WIDTHS, 12, LIMITS)[0] == 3
+    assert loop_run.logic_width(5e9, [w + 1 for w in WIDTHS], 12, LIMITS)[1]["width_ps"] == 61.0
 
 
 @pytest.mark.parametrize("widths", [
-    WIDTHS["tt"][:7],                                   # a code missing
-    WIDTHS["tt"] + [108.0],                             # one too many
-    WIDTHS["tt"][:3] + [math.nan] + WIDTHS["tt"][4:],   # a failed measurement
-    list(reversed(WIDTHS["tt"])),                       # codes swapped end for end
-    WIDTHS["tt"][:2] + [WIDTHS["tt"][3], WIDTHS["tt"][2]] + WIDTHS["tt"][4:],
-    [0.0] + WIDTHS["tt"][1:],
+    WIDTHS[:7],                                         # a code missing
+    WIDTHS + [108.0],                                   # one too many
+    WIDTHS[:3] + [math.nan] + WIDTHS[4:],               # a failed measurement
+    list(reversed(WIDTHS)),                             # codes swapped end for end
+    WIDTHS[:2] + [WIDTHS[3], WIDTHS[2]] + WIDTHS[4:],
+    [0.0] + WIDTHS[1:],
     [],
 ])
-def test_width_code_refuses_garbled_widths(widths):
+def test_logic_width_refuses_garbled_widths(widths):
     with pytest.raises(SimulationFailed):
-        loop_run.width_code(widths)
+        loop_run.logic_width(5e9, widths, 16, LIMITS)
 
 
-def test_width_code_refuses_a_target_out_of_reach():
+@pytest.mark.parametrize("f", [0.0, -5e9, math.nan, math.inf])
+def test_logic_width_refuses_a_garbled_speed(f):
     with pytest.raises(SimulationFailed):
-        loop_run.width_code(WIDTHS["tt"], target_ps=150.0)
-    with pytest.raises(SimulationFailed):
-        loop_run.width_code(WIDTHS["ss"], target_ps=20.0)
+        loop_run.logic_width(f, WIDTHS, 16, LIMITS)
+
+
+def test_logic_width_on_the_reset_limits_follows_the_die():
+    slow, fast = (loop_run.logic_width(f, WIDTHS, 16)[0] for f in (3e9, 9e9))
+    assert slow < fast
 
 
 # ---- the width deck's reading -------------------------------------------------------------------
@@ -94,7 +100,7 @@ def test_measure_widths_averages_both_edges(monkeypatch, tmp_path):
 def test_measure_widths_refuses_garbled_codes(monkeypatch, tmp_path):
     codes = [0, 1, 2, 4, 3, 5, 6, 7]
     monkeypatch.setattr(pulse_timing, "_run_chains",
-                        lambda *args, **kw: {"a": fake_rows(WIDTHS["tt"], WIDTHS["tt"], codes)})
+                        lambda *args, **kw: {"a": fake_rows(WIDTHS, WIDTHS, codes)})
     with pytest.raises(SimulationFailed):
         loop_run.measure_widths(FakeSession(tmp_path))
 

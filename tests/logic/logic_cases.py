@@ -6,16 +6,18 @@ import os
 import cocotb
 import numpy as np
 
-from logic_env import (BAND, BIAS, BWIN, COUNT, CTRL, DRIFT0_HI, DRIFT0_LO, DUAL, E_ADDRESS,
-                       E_BAND, E_GAIN, E_INJECTING, E_KGAIN, E_RATIO, E_TABLE_BUSY, E_TRIM,
-                       E_VALUE, E_WINDOW, E_INIT, EN, ERR, F_BANK, F_FINE, F_GAIN, F_STEP_DN, F_STEP_UP,
-                       F_TRIM, FOUND, HALT, INJECT, KGAIN, LOSSES, MISSES, OFF, RATIO, SKEW,
-                       SKEWSEARCH, STATUS, TAPS, TRACK, TRIM, TRIM_CODES, WARM, WIDTH, WINDOW, INIT,
-                       DRIFT_LSB, Env, Forced, SquareDetector, entry_addr, injection_zero_ps,
-                       load_data, reset_tap, trim_word)
+from logic_env import (BAND, BIAS, BWIN, COUNT, CTRL, DRIFT0_HI, DRIFT0_LO, DRIFT_LSB, DUAL,
+                       E_ADDRESS, E_BAND, E_GAIN, E_INIT, E_INJECTING, E_KGAIN, E_RATIO,
+                       E_TABLE_BUSY, E_TRIM, E_VALUE, E_WIDTH, E_WINDOW, EN, ERR, F_BANK, F_FINE,
+                       F_GAIN, F_STEP_DN, F_STEP_UP, F_TRIM, F_WIDTH, FOUND, HALT, INIT, INJECT,
+                       KGAIN, LOSSES, MISSES, OFF, OVERRIDE, RATIO, SKEW, SKEWSEARCH, SPEED, STATUS,
+                       TAPS, TRACK, TRIM, TRIM_CODES, WARM, WIDTH, WINDOW, WLIMIT, Env, Forced,
+                       ROOT, RingStep, SquareDetector, entry_addr, injection_zero_ps, load_data,
+                       reset_tap, trim_word)
+from model import width as width_rule  # noqa: E402
 
 RATIOS = range(8, 17)
-ENTRY_FIELDS = ("bank", "fine", "gain", "trim", "tap", "step_up", "step_dn")
+ENTRY_FIELDS = ("bank", "fine", "gain", "trim", "tap", "step_up", "step_dn", "width")
 TRIM_TOLERANCE_PS = 4.5          # a found null against the injection's zero: three codes of the former six-bit trim
 OUTPUTS = ("bank", "fine", "ndiv", "inj_en", "dual", "w", "trim", "skew", "oe", "bias_en",
            "locked", "reg_rdata", "reg_err")
@@ -76,19 +78,20 @@ async def reset_outputs_known(dut):
         assert -1 not in s, f"an output unknown after reset: {s}"
         for name in OUTPUTS:
             assert getattr(dut, name).value.is_resolvable, f"{name} unknown after reset"
-    expect = {CTRL: 0, RATIO: 16, WIDTH: 4, KGAIN: 2, WINDOW: 256, BWIN: 4096, DUAL: 0,
-              SKEW: 128, ERR: 0, DRIFT0_LO: 0, DRIFT0_HI: 0, STATUS: 16 << 9}
+    expect = {CTRL: 0, RATIO: 16, WIDTH: 0, KGAIN: 2, WINDOW: 256, BWIN: 4096, DUAL: 0,
+              SKEW: 128, ERR: 0, DRIFT0_LO: 0, DRIFT0_HI: 0, STATUS: 16 << 9, SPEED: 0}
+    expect |= {WLIMIT + k: v for k, v in enumerate(width_rule.RESET_LIMITS)}
     for addr, value in expect.items():
         got = await env.read(addr)
         assert got == value, f"register {addr:#04x} reads {got:#x} after reset, not {value:#x}"
     for n in RATIOS:
         e = await env.read_entry(n)
         assert (e["bank"], e["fine"], e["gain"], e["trim"], e["tap"], e["trim_found"],
-                e["step_up"], e["step_dn"]) == (64, 512, 4096, 128, reset_tap(n), False, 0, 0), (
-            n, e)
+                e["step_up"], e["step_dn"], e["width"]) == (64, 512, 4096, 128, reset_tap(n), False,
+                                                            0, 0, 0), (n, e)
     s = env.trace[-1]
-    assert (s.state, s.oe, s.locked, s.inj_en, s.dual, s.bias_en, s.skew, s.trim, s.tap) == (
-        OFF, 0, 0, 0, 0, 0, 128, 128, 2), s
+    assert (s.state, s.oe, s.locked, s.inj_en, s.dual, s.bias_en, s.skew, s.trim, s.tap, s.w) == (
+        OFF, 0, 0, 0, 0, 0, 128, 128, 2, 0), s
 
 
 # START-UP
@@ -98,7 +101,8 @@ async def warm_start(dut):
     oe one blanking and one window later."""
     env = Env(dut, seed=2)
     table = env.ideal_table(ratios=(16, 8))
-    await env.warm_start(table, ratio=16, k=0, window=128, width=5)
+    table[16]["width"] = 5
+    await env.warm_start(table, ratio=16, k=0, window=128)
     released = env.cycle
     n_track = await env.wait_for(lambda s: s.state == TRACK, 20)
     assert n_track is not None, "no TRACK within 20 cycles of EN"
@@ -198,13 +202,98 @@ async def cold_start(env, ratio, dual=1, limit=500_000):
     hist = env.since(c0)
     band = [b for a, b in zip(hist, hist[1:]) if a.state == BAND and b.state == BAND]
     assert all(not x.oe and not x.inj_en for x in band), "oe or injection on during BAND"
+    # the speed count first, at ratio 8's search with the divider at 16
+    head = next(i for i, x in enumerate(band) if x.ndiv == 16)
+    band = band[head + next(i for i, x in enumerate(band[head:]) if x.ndiv != 16):]
     assert changes([x.ndiv for x in band]) == list(RATIOS), changes([x.ndiv for x in band])
     trims = [b for a, b in zip(hist, hist[1:]) if a.state == TRIM and b.state == TRIM]
     assert changes([x.ndiv for x in trims]) == list(RATIOS), "a ratio's trim not searched"
     assert all(x.inj_en and not x.dual and not x.oe for x in trims)
+    # every entry's width by the rule on the speed count, and each trim searched at its width
+    count = await env.read(SPEED)
+    assert abs(count - env.speed_count()) <= 1, f"speed count {count}, ring {env.speed_count()}"
+    widths = {m: (await env.read_entry(m))["width"] for m in RATIOS}
+    assert widths == {m: width_rule.choose(count, m)[0] for m in RATIOS}, widths
+    assert all(x.w == widths[x.ndiv] for x in trims), "a trim searched at another width"
+    dut._log.info("speed count %d: width codes %s", count, [widths[m] for m in RATIOS])
     assert await env.read(CTRL) == EN | WARM, "WARM not set by the cold start"
     dut._log.info("cold start: %d cycles to TRACK", n)
     return c0
+
+
+# the ring's speed at the fixed code in the whole deck at each corner, and the pulse chain's widths
+# there (tests/cases/width_rule_measured.json)
+def measured_runs():
+    return json.loads((ROOT / "tests" / "cases" / "width_rule_measured.json").read_text())["runs"]
+
+
+async def speed_choice(env):
+    """Cold start up to the width choice: the speed count at bank 0, fine 0 with the divider at 16
+    and injection off, then every entry's width. Returns the count, the widths and the flags."""
+    await env.cold_start(8, k=0, window=256, band_window=4096, dual=1)
+    c0 = env.cycle
+    n = await env.wait_for(lambda s: s.state == BAND and s.ndiv == 16, 40)
+    assert n is not None, "no speed count at the head of the cold start"
+    limit = 6 + width_rule.SPEED_CYCLES + 8
+    n = await env.wait_for(lambda s: s.ndiv == 8, limit)
+    assert n is not None, f"the speed count did not end within {limit} cycles"
+    for _ in range(8 * 9 + 8):                          # one code a clock
+        await env.next_sample()
+    speed = [x for x in env.since(c0) if x.state == BAND and x.ndiv == 16]
+    assert len(speed) >= width_rule.SPEED_CYCLES, f"speed window {len(speed)} cycles"
+    assert all(x.bank == 0 and x.fine == 0 and not x.inj_en and not x.oe for x in speed[1:])
+    count = await env.read(SPEED)
+    widths = {m: (await env.read_entry(m))["width"] for m in RATIOS}
+    flags = await env.read(ERR)
+    await env.write(CTRL, 0)
+    return count, widths, flags
+
+
+@cocotb.test()
+async def width_choice_three_speeds(dut):
+    """R24: the band search measures the die's speed from the ring's own count at bank 0, fine 0
+    (divider at 16, injection off) and gives each ratio the widest width code whose pulse, over the
+    swing over temperature, stays within the share of the output period; on the model's ring scaled
+    to the whole deck's speed at ss, tt and ff (125, 25 and -40 C) the codes follow the die, and each
+    chosen pulse, at the widest that die's pulse chain measured over -40 to 125 C, is within the
+    share."""
+    chosen = {}
+    runs = measured_runs()
+    env = Env(dut, seed=34)
+    for corner, temp in (("ss", 125.0), ("tt", 25.0), ("ff", -40.0)):
+        run = next(r for r in runs if r["process"] == corner and r["temp"] == temp)
+        data = copy.deepcopy(load_data())
+        scale = run["f_fixed_hz"] / data.ring.f_fine0_hz[0]
+        data.ring.f_fine0_hz = data.ring.f_fine0_hz * scale
+        data.ring.f_fine1023_hz = data.ring.f_fine1023_hz * scale
+        await env.start()
+        env.data, env.ring = data, RingStep(data, seed=34)
+        count, widths, flags = await speed_choice(env)
+        expect = width_rule.speed_count(env.freq(0, 0))
+        assert abs(count - expect) <= 1, f"{corner}: speed count {count}, ring {expect}"
+        # the widest this die's pulse gets anywhere in -40 to 125 C
+        widest = [max(r["widths_ps"][k] for r in runs if r["process"] == corner)
+                  for k in range(8)]
+        overs = []
+        for m in RATIOS:
+            code, over = width_rule.choose(count, m, width_rule.RESET_LIMITS)
+            assert widths[m] == code, f"{corner}: ratio {m} width {widths[m]}, rule {code}"
+            share = width_rule.share(widest[code], m)
+            # past the limit the rule cannot vouch for code 0, whose pulse may still fit this die
+            if over:
+                overs.append(m)
+                assert code == 0
+            else:
+                assert share <= width_rule.FRACTION * 1.001, f"{corner}: ratio {m} code {code}"
+        assert bool(flags & E_WIDTH) == bool(overs), f"{corner}: ERR {flags:#x}, over at {overs}"
+        assert [widths[m] for m in RATIOS] == sorted((widths[m] for m in RATIOS), reverse=True)
+        dut._log.info("%s: speed count %d (ring %.3f GHz at bank 0, fine 0): width codes %s, over at "
+                      "%s; widest pulse at 16 %.1f ps, %.3f of the period", corner, count,
+                      env.freq(0, 0) / 1e9, [widths[m] for m in RATIOS], overs, widest[widths[16]],
+                      width_rule.share(widest[widths[16]], 16))
+        chosen[corner] = [widths[m] for m in RATIOS]
+    assert all(a <= b <= c for a, b, c in zip(chosen["ss"], chosen["tt"], chosen["ff"]))
+    assert chosen["ss"] != chosen["tt"] != chosen["ff"], chosen
 
 
 async def landing_report(env, ratios, drift=None):
@@ -250,15 +339,23 @@ async def cold_start_each_ratio(dut):
     assert n is not None, "no lock within 3000 cycles of TRACK"
     s = env.trace[-1]
     assert s.ndiv == 12 and s.dual
+    entries = {m: await env.read_entry(m) for m in RATIOS}
+    old = 12
     for new in [8, 9, 10, 11, 13, 14, 15, 16, 12]:
         c1 = env.cycle
         s = await hop(env, new)
+        # N, the width, the trim and the tap leave the output register at one edge
+        p, e, f = env.trace[-2], entries[new], entries[old]
+        assert (s.w, s.trim, s.tap) == (e["width"], e["trim"], e["tap"]), f"hop to {new}: {s}"
+        assert (p.ndiv, p.w, p.trim, p.tap) == (old, f["width"], f["trim"], f["tap"]), (
+            f"hop to {new}: the edge before {p}")
+        old = new
         err = env.error(new, s.bank, s.fine)
-        dut._log.info("hop to %d lands %+.4f %%", new, 100 * err)
+        dut._log.info("hop to %d lands %+.4f %%, width code %d", new, 100 * err, s.w)
         for _ in range(8 + 2 * 256):
             await env.next_sample()
         assert all(x.locked and x.oe and x.state == TRACK for x in env.since(c1)), (
-            f"lock lost at the hop to {new}")
+            f"lock lost or a trim search at the hop to {new}")
     slip = no_slip(env.since(dual_on))
     dut._log.info("largest phase step between rising pulses after dual on: %.3f rad", slip)
     assert slip < 0.5, f"phase slipped: {slip:.2f} rad in one cycle"
@@ -476,7 +573,8 @@ async def refused_writes_out_of_range(dut):
     await env.start()
     await env.release()
     cases = [(KGAIN, 14, E_KGAIN), (WINDOW, 63, E_WINDOW), (WINDOW, 95, E_WINDOW), (WINDOW, 4096, E_WINDOW),
-             (BWIN, 4095, E_WINDOW), (WIDTH, 8, E_VALUE), (DUAL, 2, E_VALUE),
+             (BWIN, 4095, E_WINDOW), (WIDTH, 16, E_VALUE), (DUAL, 2, E_VALUE),
+             (entry_addr(9, F_WIDTH), 8, E_VALUE),
              (SKEW, 256, E_VALUE), (entry_addr(9, F_BANK), 128, E_VALUE),
              (entry_addr(9, F_FINE), 1024, E_VALUE), (entry_addr(9, F_GAIN), 1023, E_GAIN),
              (entry_addr(9, F_TRIM), 0x400, E_VALUE), (entry_addr(9, F_STEP_UP), 4096, E_VALUE),
@@ -489,14 +587,16 @@ async def refused_writes_out_of_range(dut):
         after = await env.read(addr)
         assert after == before, f"write {bad} to {addr:#04x} changed it: {before} -> {after}"
         await env.write(ERR, 0x3FF)
-    for addr in (STATUS, COUNT, 0x15, 0x3F, 0x46):
+    for addr in (STATUS, COUNT, SPEED, 0x16, 0x17, 0x20, 0x3F, 0x47):
         await env.write(addr, 1)
         assert await env.read(ERR) == E_ADDRESS, f"write to {addr:#04x} not refused"
         await env.write(ERR, 0x3FF)
     await env.write(CTRL, 0x0004)
     assert await env.read(ERR) == E_VALUE and await env.read(CTRL) == 0
     await env.write(ERR, 0x3FF)
-    for addr, good in ((KGAIN, 13), (WINDOW, 4095), (BWIN, 65535), (SKEW, 255), (DUAL, 1)):
+    for addr, good in ((KGAIN, 13), (WINDOW, 4095), (BWIN, 65535), (SKEW, 255), (DUAL, 1),
+                       (WIDTH, OVERRIDE | 7), (entry_addr(9, F_WIDTH), 7), (WLIMIT, 1234),
+                       (WLIMIT + 7, 65535)):
         await env.write(addr, good)
         got = await env.read(addr)
         assert (got & 0xFF if addr == SKEW else got) == good, f"{addr:#04x} reads {got}"
@@ -505,31 +605,49 @@ async def refused_writes_out_of_range(dut):
 
 @cocotb.test()
 async def refused_width_write(dut):
-    """A width write in TRACK is refused and w stays; so is a table write to the entry in use,
-    while another entry takes its write; outside injection the width is taken."""
+    """R31: w is the width of the entry in use. A host width override in TRACK is refused and w
+    stays, and so is a width or any table write to the entry in use; another entry takes its
+    width, which clears that entry's trim alone (a rewrite of the same width keeps it). Outside
+    injection the override is taken, clears every trim, and w follows it."""
     env = Env(dut, seed=5)
     table = env.ideal_table(ratios=(16, 9))
+    table[16]["width"], table[9]["width"] = 3, 5
     await start_locked(env, table, 16)
-    assert env.trace[-1].w == 4
+    assert env.trace[-1].w == 3
     c0 = env.cycle
-    await env.write(WIDTH, 2)
+    await env.write(WIDTH, OVERRIDE | 2)
     await env.cycles(3)
     assert await env.read(ERR) & E_INJECTING, "width write in TRACK not flagged"
-    assert await env.read(WIDTH) == 4
-    assert all(x.w == 4 for x in env.since(c0)), "w moved in TRACK"
+    assert await env.read(WIDTH) == 0
+    await env.write(entry_addr(16, F_WIDTH), 1)
+    assert await env.read(ERR) & E_TABLE_BUSY, "width write to the entry in use not flagged"
+    assert await env.read(entry_addr(16, F_WIDTH)) == 3
+    assert all(x.w == 3 for x in env.since(c0)), "w moved in TRACK"
     await env.write(entry_addr(16, F_FINE), 100)
-    assert await env.read(ERR) & E_TABLE_BUSY, "write to the entry in use not flagged"
     assert await env.read(entry_addr(16, F_FINE)) == table[16]["fine"]
-    await env.write(ERR, 0x3FF)
+    await env.write(ERR, 0xFFFF)
     await env.write(entry_addr(9, F_FINE), table[9]["fine"] + 1)
     assert await env.read(ERR) == 0
     assert await env.read(entry_addr(9, F_FINE)) == table[9]["fine"] + 1
+    await env.write(entry_addr(9, F_WIDTH), 5)
+    assert (await env.read_entry(9))["trim_found"], "a rewrite of the same width cleared the trim"
+    await env.write(entry_addr(9, F_WIDTH), 6)
+    assert await env.read(ERR) == 0
+    e9, e16 = await env.read_entry(9), await env.read_entry(16)
+    assert e9["width"] == 6 and not e9["trim_found"], e9
+    assert e16["width"] == 3 and e16["trim_found"], "a width for entry 9 cleared entry 16's trim"
+    assert all(x.locked and x.state == TRACK for x in env.since(c0))
     await env.write(CTRL, 0)
     n = await env.wait_for(lambda s: s.state == OFF, 4)
     assert n is not None
-    await env.write(WIDTH, 2)
+    await env.write(WIDTH, OVERRIDE | 2)
     await env.cycles(3)
     assert await env.read(ERR) == 0 and env.trace[-1].w == 2
+    assert not (await env.read_entry(16))["trim_found"], "the override kept a trim"
+    assert (await env.read_entry(16))["width"] == 3, "the override wrote the entry's width"
+    await env.write(WIDTH, 2)
+    await env.cycles(3)
+    assert env.trace[-1].w == 3, "w did not return to the entry's width"
 
 
 @cocotb.test()
@@ -1073,12 +1191,13 @@ async def band_search_table(dut):
         e = await env.read_entry(n)
         assert e["trim_found"], f"no trim found at ratio {n}"
         entries[str(n)] = {k: e[k] for k in ("bank", "fine", "gain", "step_up", "step_dn", "trim",
-                                             "tap")}
+                                             "tap", "width")}
     skew = await env.read(SKEW)
     assert skew & FOUND, "no skew found"
     worst = await landing_report(env, RATIOS)
     table = {"source": "RTL band, trim and skew search (cocotb, model ring)", "entries": entries,
-             "skew": skew & 0xFF, "kgain": 0, "landing_worst_pct": 100 * worst}
+             "skew": skew & 0xFF, "kgain": 0, "landing_worst_pct": 100 * worst,
+             "speed_count": await env.read(SPEED)}
     with open(out, "w") as stream:
         json.dump(table, stream, indent=1)
 

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 from model import block_data  # noqa: E402
+from model import width as width_rule  # noqa: E402
 from model.loop import RingStep  # noqa: E402
 
 # the corner's block data when a bench gives it, else the made-up example
@@ -24,13 +25,15 @@ DIV_HIGH_PS = 600
 # REGISTERS
 CTRL, RATIO, WIDTH, KGAIN, WINDOW, BWIN, DRIFT0_LO, DRIFT0_HI = range(0x00, 0x08)
 STATUS, ERR, DRIFT_LO, DRIFT_HI, COUNT, EARLY, OUT_BANK, OUT_FINE = range(0x08, 0x10)
-MISSES, LOSSES, DUAL, SKEW, EARLY_F = range(0x10, 0x15)
-F_BANK, F_FINE, F_GAIN, F_TRIM, F_STEP_UP, F_STEP_DN = range(6)
+MISSES, LOSSES, DUAL, SKEW, EARLY_F, SPEED = range(0x10, 0x16)
+WLIMIT = 0x18
+F_BANK, F_FINE, F_GAIN, F_TRIM, F_STEP_UP, F_STEP_DN, F_WIDTH = range(7)
+OVERRIDE = 0x8
 EN, WARM, INIT = 0x0001, 0x0002, 0x8000
 FOUND = 0x8000
 OFF, BIAS, BAND, INJECT, TRACK, TRIM, SKEWSEARCH, HALT = range(8)
 (E_RATIO, E_INJECTING, E_WINDOW, E_KGAIN, E_GAIN, E_TABLE_BUSY, E_ADDRESS, E_VALUE, E_BAND,
- E_DRIFT, E_TRIM, E_INIT) = (1 << i for i in range(12))
+ E_DRIFT, E_TRIM, E_INIT, E_WIDTH) = (1 << i for i in range(13))
 DRIFT_LSB = 2.0 ** -34
 
 Sample = namedtuple("Sample", "cycle state locked oe bank fine ndiv inj_en dual bias_en err w "
@@ -212,6 +215,8 @@ class Env:
         return v - (1 << 32) if v & 0x8000_0000 else v
 
     async def write_entry(self, n, e):
+        if e.get("width") is not None:
+            await self.write(entry_addr(n, F_WIDTH), e["width"])     # before the trim it clears
         await self.write(entry_addr(n, F_BANK), e["bank"])
         await self.write(entry_addr(n, F_FINE), e["fine"])
         await self.write(entry_addr(n, F_GAIN), e["gain"])
@@ -221,20 +226,21 @@ class Env:
         await self.write(entry_addr(n, F_STEP_DN), e["step_dn"])
 
     async def read_entry(self, n):
-        names = ("bank", "fine", "gain", "trim", "step_up", "step_dn")
+        names = ("bank", "fine", "gain", "trim", "step_up", "step_dn", "width")
         e = {k: await self.read(entry_addr(n, i)) for i, k in enumerate(names)}
         e["trim_found"] = bool(e["trim"] & FOUND)
         e["tap"] = (e["trim"] >> 8) & 0x3
         e["trim"] &= 0xFF
         return e
 
-    async def warm_start(self, table, ratio, drift0=0.0, k=0, window=128, width=4, dual=0,
+    async def warm_start(self, table, ratio, drift0=0.0, k=0, window=128, override=None, dual=0,
                          skew=None):
-        """The documented warm start: reset, release, the table and the settings, then EN and
-        WARM."""
+        """The documented warm start: reset, release, the table (each entry's width first) and the
+        settings, then EN and WARM. override: a host width code in place of every entry's."""
         await self.start()
         await self.release()
-        await self.write(WIDTH, width)                  # a width write clears the trims
+        if override is not None:
+            await self.write(WIDTH, OVERRIDE | override)  # a width write clears the trims
         for n, e in table.items():
             await self.write_entry(n, e)
         await self.write(KGAIN, k)
@@ -287,7 +293,15 @@ class Env:
         ring.drift[:] = save
         trim, tap = self.ideal_trim(n)
         return dict(bank=b, fine=fine, gain=int(round(g * 2**28)), trim=trim, tap=tap,
-                    step_up=int(round(step_up)), step_dn=int(round(step_dn)))
+                    step_up=int(round(step_up)), step_dn=int(round(step_dn)),
+                    width=self.rule_width(n))
+
+    def speed_count(self):
+        """The count that the band search's speed window reads on this ring, drift included."""
+        return width_rule.speed_count(self.freq(0, 0))
+
+    def rule_width(self, n, limits=width_rule.RESET_LIMITS):
+        return width_rule.choose(self.speed_count(), n, limits)[0]
 
     def injection_zero_ps(self, n):
         if n not in self._zero_ps:

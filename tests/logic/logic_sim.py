@@ -17,6 +17,7 @@ CASES = [
     "warm_start",
     "warm_start_missing_trim",
     "warm_start_dual_searches_skew",
+    "width_choice_three_speeds",
     "cold_start_each_ratio",
     "cold_start_duty_51",
     "hop_every_pair",

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import figures  # noqa: E402
 from model.block_data import load, parse  # noqa: E402
+from model import width as width_rule  # noqa: E402
 from model.loop import TWO_PI, Logic, Loop, Ring, RingStep, reset_tap, tap_decision, wrap_half  # noqa: E402
 
 EXAMPLE = ROOT / "tests" / "cases" / "model_block_data_example.json"
@@ -282,6 +283,31 @@ def test_hop_waits_for_the_next_rclk():
     assert int(logic.bank[0]) == 110
     with pytest.raises(ValueError):
         logic.write_ratio(7)
+
+
+def test_hop_applies_the_width_with_n_and_the_codes():
+    logic = Logic({16: dict(ENTRY, width=1), 8: dict(ENTRY, bank=110, trim=30, width=6)}, ratio=16)
+    assert logic.step(*tap2(True, True))[6] == 1
+    logic.write_ratio(8)
+    out = logic.step(*tap2(True, True))
+    assert (out[2], out[6]) == (16, 1)
+    out = logic.step(*tap2(True, True))
+    assert (out[2], int(out[0][0]), out[3], out[6]) == (8, 110, 30, 6)
+    assert logic.width == 6
+
+
+def test_widths_by_the_rule_from_the_speed_count():
+    widths = [30.0, 40.0, 50.0, 60.0, 70.0, 80.0, 90.0, 100.0]
+    limits = width_rule.width_limits([{"process": "x", "temp": 25.0, "widths_ps": widths, "f_fixed_hz": 5e9},
+                                      {"process": "x", "temp": 125.0, "widths_ps": [1.1 * w for w in widths],
+                                       "f_fixed_hz": 4.5e9}], fraction=0.2)
+    table = {n: dict(ENTRY) for n in (8, 12, 16)}
+    logic = Logic(table, ratio=16, speed=5120, limits=limits)
+    assert [int(w) for w in logic.tab_width] == [6, 3, 1]
+    # half as fast: code 1 at 8, code 0 at 12, and at 16 not even code 0 fits
+    assert logic.choose_widths(2560, limits) == [16]
+    assert [int(w) for w in logic.tab_width] == [1, 0, 0]
+    assert Logic(table, ratio=16, speed=5120, limits=limits, width_override=5).step(*tap2(True, True))[6] == 5
 
 
 # ---- closed loop ----------------------------------------------------------------------------------------

@@ -28,7 +28,7 @@ bit first). `timescale 1ps/1ps`; no `initial` blocks.
 | `ndiv` | out | 5 | N to the divider (8..16), taken by the divider at its next division boundary |
 | `inj_en` | out | 1 | injection pulses on (TRIM, SKEW, INJECT, TRACK) |
 | `dual` | out | 1 | falling-edge pulse on: DUAL set, in INJECT and TRACK only |
-| `w` | out | 3 | pulse width code (WIDTH) |
+| `w` | out | 3 | pulse width code of the entry in use, or WIDTH's override |
 | `trim` | out | 8 | smp trim: the trim search's trial code in TRIM, else the entry's trim; 128 the middle |
 | `skew` | out | 8 | falling-edge delay: the skew search's trial code in SKEW, else SKEW; 128 the middle |
 | `oe` | out | 1 | output enable: locked and in TRACK |
@@ -39,7 +39,7 @@ bit first). `timescale 1ps/1ps`; no `initial` blocks.
 
 Every output for the analog side (`bank` to `locked`) leaves one output register clocked by
 `rclk`, so codes, N, trim and skew change together at one edge (R6). While `rst_n` is low
-every output is defined: bank 64, fine 512, ndiv 16, w 4, trim 128, skew 128, every enable
+every output is defined: bank 64, fine 512, ndiv 16, w 0, trim 128, skew 128, every enable
 low, `reg_rdata` 0, `reg_err` 0 (case `reset_outputs_known`).
 
 ## Detector taps
@@ -87,14 +87,14 @@ Global registers (R/W unless marked):
 |---|---|---|---|---|
 | 0x00 | CTRL | [0] EN, [1] WARM, [15] INIT | 0 | EN: run (0 sends the sequencer to OFF at once). WARM: the table is valid (warm start); set by a cold start's last search. INIT (reads 0): load the reset values, then EN and WARM from the same write; refused outside OFF and HALT. Bits 14:2 must be 0 |
 | 0x01 | RATIO | [4:0] | 16 | N, 8..16. In TRACK a new value is a hop |
-| 0x02 | WIDTH | [2:0] | 4 | pulse width code to `w`. A write clears every entry's trim (R12) |
+| 0x02 | WIDTH | [2:0] code, [3] OVERRIDE | 0 | host override: with OVERRIDE set, `w` is this code at every ratio in place of each entry's WIDTH. A write clears every entry's trim (R12) and is refused while injecting |
 | 0x03 | KGAIN | [3:0] | 2 | tracking gain k, 0..13: 2^-(20+k) of frequency a decision |
 | 0x04 | WINDOW | [11:0] | 256 | W, reference cycles, 96..4095: lock windows, the band search's binary searches, each trial of the trim and skew searches. W >= 96 = 6N at N = 16, checked at every write (R27, R31) |
 | 0x05 | BWIN | [15:0] | 4096 | T, the band window, 4096..65535: fine code, fine gain and bank steps (P3, P5) |
 | 0x06 | DRIFT0_LO | [15:0] | 0 | drift loaded into the accumulator at a warm start, bits 15:0 |
 | 0x07 | DRIFT0_HI | [15:0] | 0 | ... bits 31:16 (the format of D below) |
 | 0x08 | STATUS (RO) | | 0x2000 | [2:0] state, [3] `locked`, [4] `oe`, [5] hop pending, [6] fine saturated, [7] a bank carry in use, [8] `dual`, [13:9] ratio in use, [14] WARM, [15] EN |
-| 0x09 | ERR (W1C) | [11:0] | 0 | sticky flags, cleared by writing 1s; below |
+| 0x09 | ERR (W1C) | [12:0] | 0 | sticky flags, cleared by writing 1s; below |
 | 0x0A | DRIFT_LO (RO) | | 0 | accumulator D, bits 15:0; reading it holds bits 31:16 for DRIFT_HI |
 | 0x0B | DRIFT_HI (RO) | | 0 | D bits 31:16 as held by the last DRIFT_LO read |
 | 0x0C | COUNT (RO) | | 0 | last lock window's div_clk count, bits 15:0 |
@@ -106,9 +106,11 @@ Global registers (R/W unless marked):
 | 0x12 | DUAL | [0] | 0 | dual-edge mode (R10) |
 | 0x13 | SKEW | [7:0], [15] found | 128 | skew code; the skew loop steps it in TRACK. A write, or a skew search, sets FOUND (read only) |
 | 0x14 | EARLY_F (RO) | | 0 | last lock window's early_f decisions |
+| 0x15 | SPEED (RO) | | 0 | the band search's speed count: div_clk edges over 4096 reference cycles at bank 0, fine 0, the divider at 16, injection off (saturating) |
+| 0x18..0x1F | WLIMIT0..7 | [15:0] | below | width rule: code k fits ratio N when 16 SPEED >= N WLIMITk |
 
-The per-ratio table: address = 8 N + field, N = 8..16 (N = 8 at 0x40..0x45, N = 16 at
-0x80..0x85):
+The per-ratio table: address = 8 N + field, N = 8..16 (N = 8 at 0x40..0x46, N = 16 at
+0x80..0x86):
 
 | field | name | bits | reset | format |
 |---|---|---|---|---|
@@ -118,6 +120,7 @@ The per-ratio table: address = 8 N + field, N = 8..16 (N = 8 at 0x40..0x45, N = 
 | 3 | TRIM | [7:0] trim, [9:8] tap, [15] found | trim 128; tap 1 (N = 8..12), 2 (N = 13..16) | smp trim and detector tap, written together in one word; a write or a trim search sets FOUND (read only), a WIDTH write clears it and keeps trim and tap |
 | 4 | STEP_UP | [11:0] | 0 | fine LSBs (UQ10.2, value / 4) that one bank code up removes; 0 = no carry up |
 | 5 | STEP_DN | [11:0] | 0 | fine LSBs (UQ10.2) that one bank code down adds; 0 = no carry down |
+| 6 | WIDTH | [2:0] | 0 | pulse width code, chosen by the band search (below); a write or a choice that changes it clears this entry's FOUND alone |
 
 ## Refusals and error flags
 
@@ -132,29 +135,33 @@ A refused write keeps the old value and sets its flag. The flags are sticky unti
 | 4 | GAIN below 1024 |
 | 5 | a table write during BAND, or to the entry in use while injecting |
 | 6 | a write to an unknown or read-only address |
-| 7 | a value that does not fit its field: WIDTH > 7, DUAL > 1, SKEW > 255, BANK > 127, FINE > 1023, TRIM > 0x3FF (any of bits 15:10, FOUND included), a step > 4095, CTRL bits 14:2 |
+| 7 | a value that does not fit its field: WIDTH > 15, an entry's WIDTH > 7, DUAL > 1, SKEW > 255, BANK > 127, FINE > 1023, TRIM > 0x3FF (any of bits 15:10, FOUND included), a step > 4095, CTRL bits 14:2 |
 | 8 | band search: the ring cannot reach the ratio (the loop halts), or the fine-gain counts were not in order |
 | 9 | band search after a loss of lock: the drift found is beyond +-12.5 % and was clipped |
 | 10 | trim search: no tap's null inside the trim range after three tap steps (the entry keeps FOUND clear, the loop halts) |
 | 11 | CTRL with INIT outside OFF and HALT (R26) |
+| 12 | band search: even width code 0 is past the limit at a ratio; that entry takes code 0 and the loop goes on |
 
 ## Warm start (the settling run and `make loop-transistor`)
 
 Pulse `rst_n` low (a falling edge: in simulation the divider's domain resets only on it while
-its clock is still), release it, then one write per `rclk` cycle. WIDTH goes first: a width
-write clears the trims written before it.
+its clock is still), release it, then one write per `rclk` cycle. Each entry's WIDTH goes before
+its TRIM: a new width clears that entry's trim.
 
 | # | addr | data | |
 |---|---|---|---|
-| 1 | 0x02 | w | WIDTH |
-| 2..7 | 0x80 .. 0x85 | BANK16, FINE16, GAIN16, TRIM16, STEP_UP16, STEP_DN16 | entry N = 16, TRIM16 = tap 256 + trim; without TRIM the warm start searches it from the entry's tap |
-| 8..13 | 0x40 .. 0x45 | the same for N = 8 | for a hop to 8 |
-| 14 | 0x03 | k | KGAIN |
-| 15 | 0x04 | W | WINDOW |
-| 16, 17 | 0x06, 0x07 | drift, low and high half | optional: a saved drift |
-| 18, 19 | 0x12, 0x13 | 1, skew | dual-edge mode and its skew; without a SKEW write the warm start searches it |
-| 20 | 0x01 | 16 | RATIO |
-| 21 | 0x00 | 0x0003 | EN and WARM |
+| 1..7 | 0x86, 0x80 .. 0x85 | WIDTH16, BANK16, FINE16, GAIN16, TRIM16, STEP_UP16, STEP_DN16 | entry N = 16, TRIM16 = tap 256 + trim; without TRIM the warm start searches it from the entry's tap |
+| 8..14 | 0x46, 0x40 .. 0x45 | the same for N = 8 | for a hop to 8 |
+| 15 | 0x03 | k | KGAIN |
+| 16 | 0x04 | W | WINDOW |
+| 17, 18 | 0x06, 0x07 | drift, low and high half | optional: a saved drift |
+| 19, 20 | 0x12, 0x13 | 1, skew | dual-edge mode and its skew; without a SKEW write the warm start searches it |
+| 21 | 0x01 | 16 | RATIO |
+| 22 | 0x00 | 0x0003 | EN and WARM |
+
+The widths written are those the band search chose (the table read back after a cold start, or
+the rule below applied to the same speed count). A WIDTH write with OVERRIDE set, before the
+entries, makes every ratio inject at one code instead.
 
 Counted in `rclk` edges after the EN write (case `warm_start`, single-edge, W = 128):
 `bias_en` at 2, INJECT at 10, `inj_en` at 11, TRACK at 14, `locked` and `oe` at 152, that is
@@ -171,7 +178,7 @@ States (STATUS[2:0]): OFF 0, BIAS 1, BAND 2, INJECT 3, TRACK 4, TRIM 5, SKEW 6, 
 |---|---|---|
 | OFF | enables low; codes of the entry in use | EN: to BIAS, D loaded with DRIFT0 (WARM) or 0; WARM clear starts a cold start at ratio 8 |
 | BIAS | `bias_en` | after 8 cycles: a cold start to BAND; else, once the ratio in use equals RATIO and its conversion is current, to TRIM (its trim missing), SKEW (dual-edge, SKEW not found) or INJECT |
-| BAND | `bias_en`; search codes; `inj_en`, `oe` low | done: a new entry to TRIM; with a valid table (kept base codes) to BIAS with the drift found; a ratio out of reach to HALT |
+| BAND | `bias_en`; search codes (bank 0, fine 0 and `ndiv` 16 during a speed count); `inj_en`, `oe` low | done: a new entry to TRIM; with a valid table (kept base codes) to BIAS with the drift found; a ratio out of reach to HALT |
 | TRIM | `inj_en`, `dual` low, tracking held, trial trims and taps | done: a cold start's next ratio to BAND; after the last, WARM set, to BIAS; else to BIAS; no null at any tap: ERR bit 10, HALT |
 | SKEW | `inj_en`, `dual` low (the falling smp still fires), trial skews | done: to INJECT |
 | INJECT | `inj_en`, `dual` (DUAL); codes of the entry plus D | after 4 cycles: to TRACK |
@@ -188,8 +195,9 @@ search is cut short by EN therefore leaves the table and the flags as they were,
 after it relocks on them (case `en_cleared_during_band_search`).
 
 Hop: a valid RATIO write in TRACK. The ratio in use follows once the new entry's conversion
-is current (at most about 12 edges); one edge later `ndiv`, `bank`, `fine` and `trim` leave
-the output register together. The lock windows are dropped and restart after 8 blanking
+is current (at most about 12 edges); one edge later `ndiv`, `bank`, `fine`, `w`, `trim` and
+the tap leave the output register together (R31). Every entry keeps its own width and trim, so a
+hop after a cold start needs no trim search. The lock windows are dropped and restart after 8 blanking
 cycles; tracking and the skew loop hold through the blanking and the first (pull-in) window;
 `locked` and `oe` stay high.
 
