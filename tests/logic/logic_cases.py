@@ -740,7 +740,7 @@ async def track_carry_and_hysteresis(dut):
         if direction > 0:
             assert 4 * 959 - 8 < f0 <= 4 * 959, f"returned at f0 {f0 / 4}"
         else:
-            assert 4 * 96 <= f0 < 4 * 96 + 8, f"returned at f0 {f0 / 4}"
+            assert 4 * 64 <= f0 < 4 * 64 + 8, f"returned at f0 {f0 / 4}"
         assert all(x.locked and x.state == TRACK for x in env.since(c0)), "lock lost at a carry"
         assert await env.read(MISSES) == 0
 
@@ -1014,7 +1014,10 @@ async def unreachable_ratio(dut):
     n = await env.wait_for(lambda s: s.state == HALT, 40_000)
     assert n is not None, "no halt within 40000 cycles"
     hist = env.since(c0)
-    assert {x.ndiv for x in hist if x.state == BAND} <= {8}
+    band = [x for x in hist if x.state == BAND]
+    speed = next(i for i, x in enumerate(band) if x.ndiv == 16)
+    head = speed + next(i for i, x in enumerate(band[speed:]) if x.ndiv != 16)
+    assert {x.ndiv for x in band[head:]} == {8}, "the band search left ratio 8"
     flags = await env.read(ERR)
     assert flags & E_BAND, f"ERR {flags:#x}: band flag not set"
     for _ in range(200):

@@ -107,7 +107,7 @@ Global registers (R/W unless marked):
 | 0x13 | SKEW | [7:0], [15] found | 128 | skew code; the skew loop steps it in TRACK. A write, or a skew search, sets FOUND (read only) |
 | 0x14 | EARLY_F (RO) | | 0 | last lock window's early_f decisions |
 | 0x15 | SPEED (RO) | | 0 | the band search's speed count: div_clk edges over 4096 reference cycles at bank 0, fine 0, the divider at 16, injection off (saturating) |
-| 0x18..0x1F | WLIMIT0..7 | [15:0] | below | width rule: code k fits ratio N when 16 SPEED >= N WLIMITk |
+| 0x18..0x1F | WLIMIT0..7 | [15:0] | below | width rule: code k fits ratio N when 16 SPEED >= N WLIMITk; a write counts from the next choice |
 
 The per-ratio table: address = 8 N + field, N = 8..16 (N = 8 at 0x40..0x46, N = 16 at
 0x80..0x86):
@@ -204,7 +204,8 @@ cycles; tracking and the skew loop hold through the blanking and the first (pull
 ## Band search
 
 With injection off and the divider at N, counting div_clk edges over windows of W or T
-reference cycles, each counted from the sixth edge after its codes are set:
+reference cycles, each counted from the sixth edge after its codes are set, after the speed count
+and the width choice where there is one (Pulse width, below):
 
 1. bank, binary search from bit 6, fine at 512: a trial bit stays when the window counts more
    than W (ring too fast); then b* or b* + 1, whichever counts nearer to W;
@@ -234,6 +235,85 @@ to TRACK at 49 % duty and 256,736 at 51 % (1.0 to 1.1 ms; cases `cold_start_each
 `cold_start_duty_51`). The landing is exact to about one count in T (0.025 % at 4096) plus
 the fine gain's error times the centring step: on the model's ring every ratio landed within
 0.023 % and the hops between them within 0.036 %.
+
+## Pulse width
+
+The pulse width is a field of each table entry, chosen by the band search (R24, R31). The
+injection curve folds at the half turn once the pulse passes about 0.24 of the output period:
+at ratio 16 a 59.7 ps pulse at tt and a 61 ps pulse at ss put the curve's retard extreme at the
+fold, and a 92 ps pulse at ss nearly resets the ring's phase. A narrower pulse costs retard,
+which the range below has to spare, and little advance. So each ratio gets the widest code whose
+pulse stays within 0.22 of its output period everywhere in -40 to 125 C, a tenth below the fold.
+
+The pulse chain and the ring are both gate delays, so a code's pulse times the ring's speed at a
+fixed code changes little from die to die. The band search measures the speed first:
+
+- at the head of a cold start (and of a new entry's search after a loss of lock without WARM) it
+  counts div_clk over 4096 reference cycles at bank 0, fine 0, with the divider at 16 and
+  injection off (SPEED). Bank 0 and fine 0 are used because the ring's load there is mostly its
+  own devices, as the pulse chain's is;
+- it then gives every entry (or the new entry alone) the widest code k with
+  16 SPEED >= N WLIMITk, one code a clock. When not even code 0 fits, the entry takes code 0 and
+  ERR bit 12 is set; the loop goes on;
+- a kept entry (a loss of lock with WARM) keeps its width.
+
+The limits hold the swing over temperature, since a part is calibrated at one temperature and
+used at all the others. For each process the code's widest pulse over -40 to 125 C is taken
+against its ring's fastest speed over the same range, and the largest over the processes sets
+WLIMITk = ceil(4096 Q_k / 0.22) (`model/width.py`, `width_limits`). Against one die at one
+temperature this is a margin of 10.4 % at every code, set by ff (ring 7.47 GHz at -40 C and
+6.77 GHz at 125 C, pulse widest at 125 C). At ss the ring is fastest and the pulse widest at
+125 C both, and in the cold its count falls while the pulse narrows, so the rule is conservative
+there.
+
+Measured runs: pulse chain widths (both edges, middle trim and skew) and the whole deck at bank 0,
+fine 0 with injection off, each process at its corner's supply and capacitor spread
+(`tests/cases/width_rule_measured.json`; development runs of `loop_run.measure_widths` and the
+fixed-code deck on commit 6de472b's cells):
+
+| process | temp, C | ring at bank 0, fine 0, GHz | SPEED | code 0, ps | code 3, ps | code 7, ps |
+|---|---|---|---|---|---|---|
+| tt | -40 | 5.224 | 5349 | 31.7 | 59.6 | 96.1 |
+| tt | 25 | 5.243 | 5368 | 34.5 | 65.1 | 105.3 |
+| tt | 125 | 5.000 | 5119 | 37.8 | 71.7 | 115.8 |
+| ss | -40 | 3.187 | 3263 | 44.1 | 84.3 | 138.1 |
+| ss | 125 | 3.634 | 3720 | 52.9 | 102.1 | 167.0 |
+| ff | -40 | 7.472 | 7651 | 23.3 | 43.3 | 68.6 |
+| ff | 125 | 6.768 | 6930 | 27.5 | 51.5 | 81.7 |
+
+Reset values (Q_k in periods of the ring at the fixed code):
+
+| code | WLIMIT reset | Q_k |
+|---|---|---|
+| 0 | 3825 | 0.2054 |
+| 1 | 4978 | 0.2674 |
+| 2 | 6079 | 0.3265 |
+| 3 | 7168 | 0.3850 |
+| 4 | 8218 | 0.4414 |
+| 5 | 9277 | 0.4983 |
+| 6 | 10318 | 0.5542 |
+| 7 | 11364 | 0.6103 |
+
+A ring or pulse generator redesign changes these reset values only: the seven runs again, then
+`width_limits`. A test checks that the RTL's reset values are the function's on the recorded runs.
+
+The rule on each run's own count gives these codes (a star: past the limit, code 0 and ERR bit
+12), and the pulse at ratio 16 at that corner and temperature:
+
+| process | temp, C | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 | pulse at 16, ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 6 | 5 | 4 | 3 | 2 | 2 | 2 | 1 | 1 | 41.0 |
+| tt | 25 | 6 | 5 | 4 | 3 | 2 | 2 | 2 | 1 | 1 | 44.7 |
+| tt | 125 | 5 | 4 | 3 | 3 | 2 | 2 | 1 | 1 | 1 | 49.2 |
+| ss | -40 | 2 | 1 | 1 | 0 | 0 | 0 | 0* | 0* | 0* | 44.1 |
+| ss | 125 | 3 | 2 | 1 | 1 | 0 | 0 | 0 | 0 | 0* | 52.9 |
+| ff | -40 | 7 | 7 | 7 | 6 | 5 | 5 | 4 | 3 | 3 | 43.3 |
+| ff | 125 | 7 | 7 | 6 | 5 | 4 | 4 | 3 | 3 | 2 | 43.7 |
+
+At ss ratio 16 not even code 0 fits the limit that ff's swing sets (52.9 ps at 125 C is 0.212 of
+the period on that die itself), and at ss and -40 C ratios 14 to 16 do not either: the pulse
+chain's narrowest code is too wide at ss for the rule's margin. Case `width_choice_three_speeds`
+runs the rule in the RTL on the model's ring scaled to each corner's speed.
 
 ## Trim and skew searches
 
