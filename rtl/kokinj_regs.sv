@@ -88,8 +88,9 @@ module kokinj_regs (
 
   // ERROR FLAGS
   localparam int E_RATIO = 0, E_INJECTING = 1, E_WINDOW = 2, E_KGAIN = 3, E_GAIN = 4,
-                 E_TABLE_BUSY = 5, E_ADDRESS = 6, E_VALUE = 7, E_BAND = 8, E_INIT = 11;
-  // 9: drift clipped, 10: no trim at any tap, 12: no width code within the limit
+                 E_TABLE_BUSY = 5, E_ADDRESS = 6, E_VALUE = 7, E_BAND = 8, E_INIT = 11,
+                 E_WIDTH = 12;
+  // 9: drift clipped, 10: no trim at any tap
   localparam int NE = 13;
 
   // RESET VALUES
@@ -135,7 +136,7 @@ module kokinj_regs (
   assign injecting  = (state == S_INJECT) || (state == S_TRACK) || (state == S_TRIM) ||
                       (state == S_SKEW);
   assign events     = (NE'({trim_fail, drift_clipped, band_fail}) << E_BAND) |
-                      (NE'(width_we && width_over) << 12);
+                      (NE'(width_we && width_over) << E_WIDTH);
 
   // REFUSALS
   always_comb begin
@@ -164,7 +165,8 @@ module kokinj_regs (
         A_WINDOW: refuse[E_WINDOW] = (wdata < WINDOW_MIN) || (wdata > 16'd4095);
         A_BWIN:   refuse[E_WINDOW] = (wdata < 16'd4096);
         A_DRIFT0_LO, A_DRIFT0_HI, A_ERR: ;
-        default:  refuse[E_ADDRESS] = !is_limit;                    // unknown or read-only
+        default:  if (!is_limit) refuse[E_ADDRESS] = 1'b1;          // unknown or read-only
+                  else refuse[E_TABLE_BUSY] = (state == S_BAND);     // the width choice reads them
       endcase
     end
   end

@@ -234,6 +234,10 @@ async def speed_choice(env):
     c0 = env.cycle
     n = await env.wait_for(lambda s: s.state == BAND and s.ndiv == 16, 40)
     assert n is not None, "no speed count at the head of the cold start"
+    await env.write(WLIMIT + 3, 1)
+    assert await env.read(ERR) == E_TABLE_BUSY, "a WLIMIT write during BAND not refused"
+    assert await env.read(WLIMIT + 3) == width_rule.RESET_LIMITS[3]
+    await env.write(ERR, 0xFFFF)
     limit = 6 + width_rule.SPEED_CYCLES + 8
     n = await env.wait_for(lambda s: s.ndiv == 8, limit)
     assert n is not None, f"the speed count did not end within {limit} cycles"

@@ -107,7 +107,7 @@ Global registers (R/W unless marked):
 | 0x13 | SKEW | [7:0], [15] found | 128 | skew code; the skew loop steps it in TRACK. A write, or a skew search, sets FOUND (read only) |
 | 0x14 | EARLY_F (RO) | | 0 | last lock window's early_f decisions |
 | 0x15 | SPEED (RO) | | 0 | the band search's speed count: div_clk edges over 4096 reference cycles at bank 0, fine 0, the divider at 16, injection off (saturating) |
-| 0x18..0x1F | WLIMIT0..7 | [15:0] | below | width rule: code k fits ratio N when 16 SPEED >= N WLIMITk; a write counts from the next choice |
+| 0x18..0x1F | WLIMIT0..7 | [15:0] | below | width rule: code k fits ratio N when 16 SPEED >= N WLIMITk; refused during BAND |
 
 The per-ratio table: address = 8 N + field, N = 8..16 (N = 8 at 0x40..0x46, N = 16 at
 0x80..0x86):
@@ -117,7 +117,7 @@ The per-ratio table: address = 8 N + field, N = 8..16 (N = 8 at 0x40..0x46, N = 
 | 0 | BANK | [6:0] | 64 | base bank code |
 | 1 | FINE | [9:0] | 512 | base fine code |
 | 2 | GAIN | [15:0] | 4096 | fine gain g = GAIN 2^-28 of frequency a fine LSB (UQ0.28), 1024..65535 |
-| 3 | TRIM | [7:0] trim, [9:8] tap, [15] found | trim 128; tap 1 (N = 8..12), 2 (N = 13..16) | smp trim and detector tap, written together in one word; a write or a trim search sets FOUND (read only), a WIDTH write clears it and keeps trim and tap |
+| 3 | TRIM | [7:0] trim, [9:8] tap, [15] found | trim 128; tap 1 (N = 8..12), 2 (N = 13..16) | smp trim and detector tap, written together in one word; a write or a trim search sets FOUND (read only); a WIDTH write, or a new width for this entry, clears it and keeps trim and tap |
 | 4 | STEP_UP | [11:0] | 0 | fine LSBs (UQ10.2, value / 4) that one bank code up removes; 0 = no carry up |
 | 5 | STEP_DN | [11:0] | 0 | fine LSBs (UQ10.2) that one bank code down adds; 0 = no carry down |
 | 6 | WIDTH | [2:0] | 0 | pulse width code, chosen by the band search (below); a write or a choice that changes it clears this entry's FOUND alone |
@@ -133,7 +133,7 @@ A refused write keeps the old value and sets its flag. The flags are sticky unti
 | 2 | WINDOW outside 96..4095, BWIN below 4096 |
 | 3 | KGAIN above 13 |
 | 4 | GAIN below 1024 |
-| 5 | a table write during BAND, or to the entry in use while injecting |
+| 5 | a table or WLIMIT write during BAND, or a table write to the entry in use while injecting |
 | 6 | a write to an unknown or read-only address |
 | 7 | a value that does not fit its field: WIDTH > 15, an entry's WIDTH > 7, DUAL > 1, SKEW > 255, BANK > 127, FINE > 1023, TRIM > 0x3FF (any of bits 15:10, FOUND included), a step > 4095, CTRL bits 14:2 |
 | 8 | band search: the ring cannot reach the ratio (the loop halts), or the fine-gain counts were not in order |
@@ -230,8 +230,9 @@ becomes the drift D = dq * GAIN * 16 (clipped to +-(2^31 - 1), ERR bit 9), and t
 back through BIAS and INJECT to TRACK with it.
 
 Duration per ratio, in reference cycles, about 19 (W + 6) + 5 (T + 6), plus 5 (T + 6) for each
-repeat of step 3, plus the trim search; a cold start at W = 256, T = 4096 took 277,056 cycles
-to TRACK at 49 % duty and 256,736 at 51 % (1.0 to 1.1 ms; cases `cold_start_each_ratio`,
+repeat of step 3, plus the trim search; the speed count and the width choice add 4102 cycles and
+up to 72 clocks at the head of a cold start. A cold start at W = 256, T = 4096 took 260,621 cycles
+to TRACK at 49 % duty and 260,878 at 51 % (1.04 ms; cases `cold_start_each_ratio`,
 `cold_start_duty_51`). The landing is exact to about one count in T (0.025 % at 4096) plus
 the fine gain's error times the centring step: on the model's ring every ratio landed within
 0.023 % and the hops between them within 0.036 %.
