@@ -1,13 +1,17 @@
 `timescale 1ps/1ps
 // Band search of one ratio by counting div_clk edges, injection off.
 module kokinj_band #(
-  parameter int CW     = 20,
-  parameter int SETTLE = 6              // output register, ring settling, 3-clock count latency
+  parameter int CW           = 20,
+  parameter int SETTLE       = 6,       // output register, ring settling, 3-clock count latency
+  parameter int SPEED_CYCLES = 4096     // the speed count's window, reference cycles
 ) (
   input  logic          clk,
   input  logic          rst_n,
   input  logic          start,          // pulse
+  input  logic          run,            // low: cancel; nothing of the search leaves
   input  logic          keep,           // with start: keep the base codes, find the drift
+  input  logic          speed,          // with start: count the ring's speed and choose widths first
+  input  logic          speed_all,      // with speed: every entry's width, else the one searched
   input  logic [3:0]    start_idx,      // with start: ratio - 8
   input  logic [11:0]   window,         // W, the binary searches
   input  logic [15:0]   band_window,    // T, fine code, gain and bank steps
@@ -18,6 +22,8 @@ module kokinj_band #(
   input  logic [15:0]   base_gain,
   input  logic [11:0]   base_step_up,
   input  logic [11:0]   base_step_dn,
+  // WIDTH RULE
+  input  logic [7:0][15:0] width_limit, // code k fits ratio N when 16 count >= N limit[k]
   // RESULTS
   output logic          done,           // pulse: the search has ended
   output logic          fail,           // pulse with done: the ring cannot reach the ratio
@@ -32,7 +38,13 @@ module kokinj_band #(
   output logic [11:0]   wb_step_dn,
   output logic          drift_we,       // pulse: load the drift (keep)
   output logic [31:0]   drift_value,
-  output logic          drift_clipped
+  output logic          drift_clipped,
+  output logic          speed_on,       // the speed count: fixed codes, the divider at 16
+  output logic [15:0]   speed_count,    // div_clk edges over SPEED_CYCLES at the fixed code
+  output logic          width_we,       // pulse: width_code for entry width_idx
+  output logic [3:0]    width_idx,
+  output logic [2:0]    width_code,
+  output logic          width_over      // with width_we: even code 0 is past the limit
 );
   localparam logic [3:0] B_IDLE = 4'd0, B_BANK = 4'd1, B_PICK0 = 4'd2, B_PICK1 = 4'd3,
                          B_FINE = 4'd4, B_LF = 4'd5, B_L0 = 4'd6, B_L1 = 4'd7, B_LU = 4'd8,
@@ -45,6 +57,7 @@ module kokinj_band #(
 
   logic [3:0]    step;
   logic          keep_q;
+  logic          done_q, fail_q, wb_we_q, drift_we_q, clipped_q, width_we_q, width_over_q;
   logic [3:0]    bit_i;
   logic [1:0]    rounds;                 // long-window rounds after a bank walk
   logic [4:0]    moves;                  // bank codes walked this round
@@ -62,18 +75,38 @@ module kokinj_band #(
   logic          window_done;
   assign window_done = (m_state == M_DONE);
 
+  // RESULTS OF THIS SEARCH ONLY
+  assign done          = done_q && run;
+  assign fail          = fail_q && run;
+  assign wb_we         = wb_we_q && run;
+  assign drift_we      = drift_we_q && run;
+  assign drift_clipped = clipped_q && run;
+  assign width_we      = width_we_q && run;
+  assign width_over    = width_over_q && run;
+
+  // WIDTH CHOICE: the widest code whose pulse fits each ratio, one code a clock
+  logic          choosing, all_q;
+  logic [3:0]    choose_idx, last_idx;
+  logic [2:0]    code_i;
+  logic [20:0]   need;
+  logic          fits;
+  assign need     = (21'(choose_idx) + 21'd8) * 21'(width_limit[code_i]);
+  assign fits     = {4'b0, speed_count, 4'b0} >= 24'(need);
+  assign last_idx = all_q ? 4'd8 : idx;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       m_state  <= M_IDLE;
       m_timer  <= '0;
       m_start  <= '0;
       m_result <= '0;
-    end else case (m_state)
+    end else if (!run) m_state <= M_IDLE;
+    else case (m_state)
       M_SETTLE:
         if (m_timer != '0) m_timer <= m_timer - 1'b1;
         else begin
           m_start <= count;
-          m_timer <= (m_long ? CW'(t_q) : CW'(w_q)) - 1'b1;
+          m_timer <= (speed_on ? CW'(SPEED_CYCLES) : m_long ? CW'(t_q) : CW'(w_q)) - 1'b1;
           m_state <= M_COUNT;
         end
       M_COUNT:
@@ -146,7 +179,7 @@ module kokinj_band #(
     if (!rst_n) begin
       step          <= B_IDLE;
       keep_q        <= 1'b0;
-      w_q           <= 12'd64;
+      w_q           <= 12'd96;
       t_q           <= 16'd4096;
       idx           <= '0;
       bit_i         <= '0;
@@ -163,23 +196,35 @@ module kokinj_band #(
       div_start     <= 1'b0;
       div_num       <= '0;
       div_den       <= '0;
-      done          <= 1'b0;
-      fail          <= 1'b0;
-      wb_we         <= 1'b0;
+      done_q        <= 1'b0;
+      fail_q        <= 1'b0;
+      wb_we_q       <= 1'b0;
       wb_bank       <= '0;
       wb_fine       <= '0;
       wb_gain       <= '0;
       wb_step_up    <= '0;
       wb_step_dn    <= '0;
-      drift_we      <= 1'b0;
+      drift_we_q    <= 1'b0;
       drift_value   <= '0;
-      drift_clipped <= 1'b0;
+      clipped_q     <= 1'b0;
+      speed_on      <= 1'b0;
+      speed_count   <= '0;
+      choosing      <= 1'b0;
+      all_q         <= 1'b0;
+      code_i        <= '0;
+      choose_idx    <= '0;
+      width_idx     <= '0;
+      width_code    <= '0;
+      width_we_q    <= 1'b0;
+      width_over_q  <= 1'b0;
     end else begin
-      done          <= 1'b0;
-      fail          <= 1'b0;
-      wb_we         <= 1'b0;
-      drift_we      <= 1'b0;
-      drift_clipped <= 1'b0;
+      done_q        <= 1'b0;
+      fail_q        <= 1'b0;
+      wb_we_q       <= 1'b0;
+      drift_we_q    <= 1'b0;
+      clipped_q     <= 1'b0;
+      width_we_q    <= 1'b0;
+      width_over_q  <= 1'b0;
       div_start     <= 1'b0;
       m_go          <= 1'b0;
 
@@ -188,15 +233,50 @@ module kokinj_band #(
         w_q      <= window;
         t_q      <= band_window;
         idx      <= start_idx;
+        all_q    <= speed_all;
         rounds   <= '0;
         moves    <= '0;
-        step     <= B_BANK;
-        bit_i    <= 4'd6;
         bank_acc <= '0;
-        bank     <= 7'd64;
-        fine     <= 10'd512;
         m_long   <= 1'b0;
         m_go     <= 1'b1;
+        if (speed) begin
+          // bank 0, fine 0: the ring's load is mostly its own devices there, as the pulse's is
+          speed_on <= 1'b1;
+          step     <= B_IDLE;
+          bank     <= 7'd0;
+          fine     <= 10'd0;
+        end else begin
+          step  <= B_BANK;
+          bit_i <= 4'd6;
+          bank  <= 7'd64;
+          fine  <= 10'd512;
+        end
+      end else if (!run) begin
+        step     <= B_IDLE;
+        speed_on <= 1'b0;
+        choosing <= 1'b0;
+      end else if (speed_on && window_done) begin
+        speed_count <= (m_result > CW'(16'hFFFF)) ? 16'hFFFF : m_result[15:0];
+        speed_on    <= 1'b0;
+        choosing    <= 1'b1;
+        choose_idx  <= all_q ? 4'd0 : idx;
+        code_i      <= 3'd7;
+      end else if (choosing) begin
+        if (fits || code_i == '0) begin
+          width_we_q   <= 1'b1;
+          width_idx    <= choose_idx;
+          width_code   <= code_i;
+          width_over_q <= !fits;
+          code_i       <= 3'd7;
+          if (choose_idx == last_idx) begin
+            choosing <= 1'b0;
+            step     <= B_BANK;
+            bit_i    <= 4'd6;
+            bank     <= 7'd64;
+            fine     <= 10'd512;
+            m_go     <= 1'b1;
+          end else choose_idx <= choose_idx + 1'b1;
+        end else code_i <= code_i - 1'b1;
       end else if (window_done || step >= B_DIVG) begin
         case (step)
           // bank, binary: a trial bit stays when the ring counts fast (more bank is slower)
@@ -296,8 +376,8 @@ module kokinj_band #(
             if (!div_start && !div_busy && !div_done) begin
               if (c_0 <= c_1) begin
                 step <= B_IDLE;
-                done <= 1'b1;
-                fail <= 1'b1;
+                done_q <= 1'b1;
+                fail_q <= 1'b1;
               end else begin
                 div_start <= 1'b1;
                 div_num   <= 48'(gain_diff) << 28;
@@ -354,25 +434,25 @@ module kokinj_band #(
               m_go     <= 1'b1;
             end else if (!reach) begin
               step <= B_IDLE;
-              done <= 1'b1;
-              fail <= 1'b1;
+              done_q <= 1'b1;
+              fail_q <= 1'b1;
             end else if (keep_q) step <= B_DRIFT;
             else begin
               wb_bank <= bank_acc;
               wb_fine <= (fq > 22'sd4092) ? 10'd1023 : (fq < 0) ? 10'd0
                          : 10'((fq + 22'sd2) >>> 2);
-              wb_we   <= 1'b1;
+              wb_we_q <= 1'b1;
               step    <= B_IDLE;
-              done    <= 1'b1;
+              done_q  <= 1'b1;
             end
           B_DRIFT: begin
             if (drift_wide > D_MAX)       drift_value <= 32'(D_MAX);
             else if (drift_wide < -D_MAX) drift_value <= 32'(-D_MAX);
             else                          drift_value <= drift_wide[31:0];
-            drift_clipped <= (drift_wide > D_MAX) || (drift_wide < -D_MAX);
-            drift_we      <= 1'b1;
-            step          <= B_IDLE;
-            done          <= 1'b1;
+            clipped_q   <= (drift_wide > D_MAX) || (drift_wide < -D_MAX);
+            drift_we_q  <= 1'b1;
+            step        <= B_IDLE;
+            done_q      <= 1'b1;
           end
           default: step <= B_IDLE;
         endcase

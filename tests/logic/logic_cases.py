@@ -6,16 +6,18 @@ import os
 import cocotb
 import numpy as np
 
-from logic_env import (BAND, BIAS, BWIN, COUNT, CTRL, DRIFT0_HI, DRIFT0_LO, DUAL, E_ADDRESS,
-                       E_BAND, E_GAIN, E_INJECTING, E_KGAIN, E_RATIO, E_TABLE_BUSY, E_TRIM,
-                       E_VALUE, E_WINDOW, EN, ERR, F_BANK, F_FINE, F_GAIN, F_STEP_DN, F_STEP_UP,
-                       F_TRIM, FOUND, HALT, INJECT, KGAIN, LOSSES, MISSES, OFF, RATIO, SKEW,
-                       SKEWSEARCH, STATUS, TAPS, TRACK, TRIM, TRIM_CODES, WARM, WIDTH, WINDOW,
-                       DRIFT_LSB, Env, Forced, SquareDetector, entry_addr, injection_zero_ps,
-                       load_data, reset_tap, trim_word)
+from logic_env import (BAND, BIAS, BWIN, COUNT, CTRL, DRIFT0_HI, DRIFT0_LO, DRIFT_LSB, DUAL,
+                       E_ADDRESS, E_BAND, E_GAIN, E_INIT, E_INJECTING, E_KGAIN, E_RATIO,
+                       E_TABLE_BUSY, E_TRIM, E_VALUE, E_WIDTH, E_WINDOW, EN, ERR, F_BANK, F_FINE,
+                       F_GAIN, F_STEP_DN, F_STEP_UP, F_TRIM, F_WIDTH, FOUND, HALT, INIT, INJECT,
+                       KGAIN, LOSSES, MISSES, OFF, OVERRIDE, RATIO, SKEW, SKEWSEARCH, SPEED, STATUS,
+                       TAPS, TRACK, TRIM, TRIM_CODES, WARM, WIDTH, WINDOW, WLIMIT, Env, Forced,
+                       ROOT, RingStep, SquareDetector, entry_addr, injection_zero_ps, load_data,
+                       reset_tap, trim_word)
+from model import width as width_rule  # noqa: E402
 
 RATIOS = range(8, 17)
-ENTRY_FIELDS = ("bank", "fine", "gain", "trim", "tap", "step_up", "step_dn")
+ENTRY_FIELDS = ("bank", "fine", "gain", "trim", "tap", "step_up", "step_dn", "width")
 TRIM_TOLERANCE_PS = 4.5          # a found null against the injection's zero: three codes of the former six-bit trim
 OUTPUTS = ("bank", "fine", "ndiv", "inj_en", "dual", "w", "trim", "skew", "oe", "bias_en",
            "locked", "reg_rdata", "reg_err")
@@ -76,19 +78,20 @@ async def reset_outputs_known(dut):
         assert -1 not in s, f"an output unknown after reset: {s}"
         for name in OUTPUTS:
             assert getattr(dut, name).value.is_resolvable, f"{name} unknown after reset"
-    expect = {CTRL: 0, RATIO: 16, WIDTH: 4, KGAIN: 2, WINDOW: 256, BWIN: 4096, DUAL: 0,
-              SKEW: 128, ERR: 0, DRIFT0_LO: 0, DRIFT0_HI: 0, STATUS: 16 << 9}
+    expect = {CTRL: 0, RATIO: 16, WIDTH: 0, KGAIN: 2, WINDOW: 256, BWIN: 4096, DUAL: 0,
+              SKEW: 128, ERR: 0, DRIFT0_LO: 0, DRIFT0_HI: 0, STATUS: 16 << 9, SPEED: 0}
+    expect |= {WLIMIT + k: v for k, v in enumerate(width_rule.RESET_LIMITS)}
     for addr, value in expect.items():
         got = await env.read(addr)
         assert got == value, f"register {addr:#04x} reads {got:#x} after reset, not {value:#x}"
     for n in RATIOS:
         e = await env.read_entry(n)
         assert (e["bank"], e["fine"], e["gain"], e["trim"], e["tap"], e["trim_found"],
-                e["step_up"], e["step_dn"]) == (64, 512, 4096, 128, reset_tap(n), False, 0, 0), (
-            n, e)
+                e["step_up"], e["step_dn"], e["width"]) == (64, 512, 4096, 128, reset_tap(n), False,
+                                                            0, 0, 0), (n, e)
     s = env.trace[-1]
-    assert (s.state, s.oe, s.locked, s.inj_en, s.dual, s.bias_en, s.skew, s.trim, s.tap) == (
-        OFF, 0, 0, 0, 0, 0, 128, 128, 2), s
+    assert (s.state, s.oe, s.locked, s.inj_en, s.dual, s.bias_en, s.skew, s.trim, s.tap, s.w) == (
+        OFF, 0, 0, 0, 0, 0, 128, 128, 2, 0), s
 
 
 # START-UP
@@ -98,7 +101,8 @@ async def warm_start(dut):
     oe one blanking and one window later."""
     env = Env(dut, seed=2)
     table = env.ideal_table(ratios=(16, 8))
-    await env.warm_start(table, ratio=16, k=0, window=128, width=5)
+    table[16]["width"] = 5
+    await env.warm_start(table, ratio=16, k=0, window=128)
     released = env.cycle
     n_track = await env.wait_for(lambda s: s.state == TRACK, 20)
     assert n_track is not None, "no TRACK within 20 cycles of EN"
@@ -198,13 +202,102 @@ async def cold_start(env, ratio, dual=1, limit=500_000):
     hist = env.since(c0)
     band = [b for a, b in zip(hist, hist[1:]) if a.state == BAND and b.state == BAND]
     assert all(not x.oe and not x.inj_en for x in band), "oe or injection on during BAND"
+    # the speed count first, at ratio 8's search with the divider at 16
+    head = next(i for i, x in enumerate(band) if x.ndiv == 16)
+    band = band[head + next(i for i, x in enumerate(band[head:]) if x.ndiv != 16):]
     assert changes([x.ndiv for x in band]) == list(RATIOS), changes([x.ndiv for x in band])
     trims = [b for a, b in zip(hist, hist[1:]) if a.state == TRIM and b.state == TRIM]
     assert changes([x.ndiv for x in trims]) == list(RATIOS), "a ratio's trim not searched"
     assert all(x.inj_en and not x.dual and not x.oe for x in trims)
+    # every entry's width by the rule on the speed count, and each trim searched at its width
+    count = await env.read(SPEED)
+    assert abs(count - env.speed_count()) <= 1, f"speed count {count}, ring {env.speed_count()}"
+    widths = {m: (await env.read_entry(m))["width"] for m in RATIOS}
+    assert widths == {m: width_rule.choose(count, m)[0] for m in RATIOS}, widths
+    assert all(x.w == widths[x.ndiv] for x in trims), "a trim searched at another width"
+    dut._log.info("speed count %d: width codes %s", count, [widths[m] for m in RATIOS])
     assert await env.read(CTRL) == EN | WARM, "WARM not set by the cold start"
     dut._log.info("cold start: %d cycles to TRACK", n)
     return c0
+
+
+# the ring's speed at the fixed code in the whole deck at each corner, and the pulse chain's widths
+# there (tests/cases/width_rule_measured.json)
+def measured_runs():
+    return json.loads((ROOT / "tests" / "cases" / "width_rule_measured.json").read_text())["runs"]
+
+
+async def speed_choice(env):
+    """Cold start up to the width choice: the speed count at bank 0, fine 0 with the divider at 16
+    and injection off, then every entry's width. Returns the count, the widths and the flags."""
+    await env.cold_start(8, k=0, window=256, band_window=4096, dual=1)
+    c0 = env.cycle
+    n = await env.wait_for(lambda s: s.state == BAND and s.ndiv == 16, 40)
+    assert n is not None, "no speed count at the head of the cold start"
+    await env.write(WLIMIT + 3, 1)
+    assert await env.read(ERR) == E_TABLE_BUSY, "a WLIMIT write during BAND not refused"
+    assert await env.read(WLIMIT + 3) == width_rule.RESET_LIMITS[3]
+    await env.write(ERR, 0xFFFF)
+    limit = 6 + width_rule.SPEED_CYCLES + 8
+    n = await env.wait_for(lambda s: s.ndiv == 8, limit)
+    assert n is not None, f"the speed count did not end within {limit} cycles"
+    for _ in range(8 * 9 + 8):                          # one code a clock
+        await env.next_sample()
+    speed = [x for x in env.since(c0) if x.state == BAND and x.ndiv == 16]
+    assert len(speed) >= width_rule.SPEED_CYCLES, f"speed window {len(speed)} cycles"
+    assert all(x.bank == 0 and x.fine == 0 and not x.inj_en and not x.oe for x in speed[1:])
+    count = await env.read(SPEED)
+    widths = {m: (await env.read_entry(m))["width"] for m in RATIOS}
+    flags = await env.read(ERR)
+    await env.write(CTRL, 0)
+    return count, widths, flags
+
+
+@cocotb.test()
+async def width_choice_three_speeds(dut):
+    """R24: the band search measures the die's speed from the ring's own count at bank 0, fine 0
+    (divider at 16, injection off) and gives each ratio the widest width code whose pulse, over the
+    swing over temperature, stays within the share of the output period; on the model's ring scaled
+    to the whole deck's speed at ss, tt and ff (125, 25 and -40 C) the codes follow the die, and each
+    chosen pulse, at the widest that die's pulse chain measured over -40 to 125 C, is within the
+    share."""
+    chosen = {}
+    runs = measured_runs()
+    env = Env(dut, seed=34)
+    for corner, temp in (("ss", 125.0), ("tt", 25.0), ("ff", -40.0)):
+        run = next(r for r in runs if r["process"] == corner and r["temp"] == temp)
+        data = copy.deepcopy(load_data())
+        scale = run["f_fixed_hz"] / data.ring.f_fine0_hz[0]
+        data.ring.f_fine0_hz = data.ring.f_fine0_hz * scale
+        data.ring.f_fine1023_hz = data.ring.f_fine1023_hz * scale
+        await env.start()
+        env.data, env.ring = data, RingStep(data, seed=34)
+        count, widths, flags = await speed_choice(env)
+        expect = width_rule.speed_count(env.freq(0, 0))
+        assert abs(count - expect) <= 1, f"{corner}: speed count {count}, ring {expect}"
+        # the widest this die's pulse gets anywhere in -40 to 125 C
+        widest = [max(r["widths_ps"][k] for r in runs if r["process"] == corner)
+                  for k in range(8)]
+        overs = []
+        for m in RATIOS:
+            code, over = width_rule.choose(count, m, width_rule.RESET_LIMITS)
+            assert widths[m] == code, f"{corner}: ratio {m} width {widths[m]}, rule {code}"
+            share = width_rule.share(widest[code], m)
+            # past the limit the rule cannot vouch for code 0, whose pulse may still fit this die
+            if over:
+                overs.append(m)
+                assert code == 0
+            else:
+                assert share <= width_rule.FRACTION * 1.001, f"{corner}: ratio {m} code {code}"
+        assert bool(flags & E_WIDTH) == bool(overs), f"{corner}: ERR {flags:#x}, over at {overs}"
+        assert [widths[m] for m in RATIOS] == sorted((widths[m] for m in RATIOS), reverse=True)
+        dut._log.info("%s: speed count %d (ring %.3f GHz at bank 0, fine 0): width codes %s, over at "
+                      "%s; widest pulse at 16 %.1f ps, %.3f of the period", corner, count,
+                      env.freq(0, 0) / 1e9, [widths[m] for m in RATIOS], overs, widest[widths[16]],
+                      width_rule.share(widest[widths[16]], 16))
+        chosen[corner] = [widths[m] for m in RATIOS]
+    assert all(a <= b <= c for a, b, c in zip(chosen["ss"], chosen["tt"], chosen["ff"]))
+    assert chosen["ss"] != chosen["tt"] != chosen["ff"], chosen
 
 
 async def landing_report(env, ratios, drift=None):
@@ -250,15 +343,23 @@ async def cold_start_each_ratio(dut):
     assert n is not None, "no lock within 3000 cycles of TRACK"
     s = env.trace[-1]
     assert s.ndiv == 12 and s.dual
+    entries = {m: await env.read_entry(m) for m in RATIOS}
+    old = 12
     for new in [8, 9, 10, 11, 13, 14, 15, 16, 12]:
         c1 = env.cycle
         s = await hop(env, new)
+        # N, the width, the trim and the tap leave the output register at one edge
+        p, e, f = env.trace[-2], entries[new], entries[old]
+        assert (s.w, s.trim, s.tap) == (e["width"], e["trim"], e["tap"]), f"hop to {new}: {s}"
+        assert (p.ndiv, p.w, p.trim, p.tap) == (old, f["width"], f["trim"], f["tap"]), (
+            f"hop to {new}: the edge before {p}")
+        old = new
         err = env.error(new, s.bank, s.fine)
-        dut._log.info("hop to %d lands %+.4f %%", new, 100 * err)
+        dut._log.info("hop to %d lands %+.4f %%, width code %d", new, 100 * err, s.w)
         for _ in range(8 + 2 * 256):
             await env.next_sample()
         assert all(x.locked and x.oe and x.state == TRACK for x in env.since(c1)), (
-            f"lock lost at the hop to {new}")
+            f"lock lost or a trim search at the hop to {new}")
     slip = no_slip(env.since(dual_on))
     dut._log.info("largest phase step between rising pulses after dual on: %.3f rad", slip)
     assert slip < 0.5, f"phase slipped: {slip:.2f} rad in one cycle"
@@ -299,7 +400,7 @@ async def hop_every_pair(dut):
     env = Env(dut, seed=3)
     drift = 0.003
     table = env.ideal_table()
-    await start_locked(env, table, 16, drift=drift, window=64, dual=1, skew=env.ideal_skew())
+    await start_locked(env, table, 16, drift=drift, window=96, dual=1, skew=env.ideal_skew())
     succ = {n: [m for m in RATIOS if m != n] for n in RATIOS}
     stack, path = [16], []
     while stack:
@@ -317,7 +418,7 @@ async def hop_every_pair(dut):
         err = env.error(b, s.bank, s.fine)
         worst = max(worst, abs(err))
         assert abs(err) < 5e-4, f"hop {a}->{b}: lands {100 * err:+.3f} % off"
-        for _ in range(8 + 2 * 64 + 4):
+        for _ in range(8 + 2 * 96 + 4):
             await env.next_sample()
         assert all(x.locked and x.oe and x.state == TRACK for x in env.since(c0)), (
             f"hop {a}->{b}: lock lost")
@@ -332,7 +433,7 @@ async def hop_bank_boundary(dut):
     env = Env(dut, seed=23)
     drift = 0.015
     table = env.ideal_table()
-    await start_locked(env, table, 16, drift=drift, window=64, dual=1, skew=env.ideal_skew())
+    await start_locked(env, table, 16, drift=drift, window=96, dual=1, skew=env.ideal_skew())
     for new in (8, 16, 12, 9, 15, 10, 14, 11, 13, 8):
         c0 = env.cycle
         s = await hop(env, new)
@@ -341,7 +442,7 @@ async def hop_bank_boundary(dut):
                       table[new]["bank"], s.fine, 100 * err)
         assert s.bank > table[new]["bank"], f"hop to {new}: no carry into the bank"
         assert abs(err) < 5e-4, f"hop to {new}: lands {100 * err:+.3f} % off"
-        for _ in range(8 + 2 * 64):
+        for _ in range(8 + 2 * 96):
             await env.next_sample()
         assert all(x.locked and x.oe for x in env.since(c0)), f"lock lost at the hop to {new}"
 
@@ -353,10 +454,10 @@ async def skew_loop_and_hold_at_hop(dut):
     env = Env(dut, seed=24)
     ideal = env.ideal_skew()
     table = env.ideal_table(ratios=(16, 12))
-    await start_locked(env, table, 16, window=64, dual=1, skew=ideal + 8)
+    await start_locked(env, table, 16, window=96, dual=1, skew=ideal + 8)
     reg = env.dut.u_regs.skew
     walk = []
-    for _ in range(3 * 64):
+    for _ in range(3 * 96):
         await env.next_sample()
         walk.append(int(reg.value))
     assert walk[-1] < ideal + 8, f"skew did not move: {changes(walk)}"
@@ -371,17 +472,49 @@ async def skew_loop_and_hold_at_hop(dut):
     while not int(lk.in_window.value):
         await env.next_sample()
         held.append(int(reg.value))
-    for _ in range(64):
+    for _ in range(96):
         await env.next_sample()
         held.append(int(reg.value))
     assert set(held) == {at_hop}, f"skew moved during the hop's blanking or pull-in: {changes(held)}"
-    for _ in range(16 * 64):
+    for _ in range(16 * 96):
         await env.next_sample()
     end = int(reg.value)
     dut._log.info("skew: preload %d, at the hop %d, held %d cycles, after 16 windows %d, "
                   "half-period interval at %d", ideal + 8, at_hop, len(held), end, ideal)
     assert abs(end - ideal) <= 3, f"skew settled at {end}, interval's half period at {ideal}"
-    assert all(x.locked for x in env.trace[-16 * 64:])
+    assert all(x.locked for x in env.trace[-16 * 96:])
+
+
+@cocotb.test()
+async def en_cleared_during_band_search(dut):
+    """R25: a loss of lock starts a warm band search; EN is cleared and EN with WARM written
+    again; the loop relocks, and no sticky error appears while the search that EN cancelled
+    would still have been running, nor after it would have ended."""
+    env = Env(dut, seed=31)
+    table = env.ideal_table(ratios=(16,))
+    await start_locked(env, table, 16, window=128)
+    env.ring.drift = -0.04
+    n = await env.wait_for(lambda s: s.state == BAND, 2000)
+    assert n is not None, "no loss of lock after a 4 % step of the ring"
+    for _ in range(300):
+        await env.next_sample()
+    assert env.trace[-1].state == BAND, "the band search ended early"
+    await env.write(CTRL, 0)
+    n = await env.wait_for(lambda s: s.state == OFF, 4)
+    assert n is not None
+    env.ring.drift = 0.0
+    await env.write(CTRL, EN | WARM)
+    c0 = env.cycle
+    n = await env.wait_for(lambda s: s.locked and s.oe, 2000)
+    assert n is not None, "no lock after EN and WARM"
+    # a band search at W = 128 and T = 4096 takes about 23,000 cycles
+    for _ in range(30_000):
+        await env.next_sample()
+    hist = env.since(c0 + n)
+    assert all(x.locked and x.oe and x.state == TRACK for x in hist), "lock lost after relock"
+    assert all(x.err == 0 for x in hist), "a sticky error after relock"
+    assert await env.read(ERR) == 0
+    assert await env.read(LOSSES) == 1
 
 
 # REFUSED WRITES
@@ -443,8 +576,9 @@ async def refused_writes_out_of_range(dut):
     env = Env(dut, seed=26)
     await env.start()
     await env.release()
-    cases = [(KGAIN, 14, E_KGAIN), (WINDOW, 63, E_WINDOW), (WINDOW, 4096, E_WINDOW),
-             (BWIN, 4095, E_WINDOW), (WIDTH, 8, E_VALUE), (DUAL, 2, E_VALUE),
+    cases = [(KGAIN, 14, E_KGAIN), (WINDOW, 63, E_WINDOW), (WINDOW, 95, E_WINDOW), (WINDOW, 4096, E_WINDOW),
+             (BWIN, 4095, E_WINDOW), (WIDTH, 16, E_VALUE), (DUAL, 2, E_VALUE),
+             (entry_addr(9, F_WIDTH), 8, E_VALUE),
              (SKEW, 256, E_VALUE), (entry_addr(9, F_BANK), 128, E_VALUE),
              (entry_addr(9, F_FINE), 1024, E_VALUE), (entry_addr(9, F_GAIN), 1023, E_GAIN),
              (entry_addr(9, F_TRIM), 0x400, E_VALUE), (entry_addr(9, F_STEP_UP), 4096, E_VALUE),
@@ -457,14 +591,16 @@ async def refused_writes_out_of_range(dut):
         after = await env.read(addr)
         assert after == before, f"write {bad} to {addr:#04x} changed it: {before} -> {after}"
         await env.write(ERR, 0x3FF)
-    for addr in (STATUS, COUNT, 0x15, 0x3F, 0x46):
+    for addr in (STATUS, COUNT, SPEED, 0x16, 0x17, 0x20, 0x3F, 0x47):
         await env.write(addr, 1)
         assert await env.read(ERR) == E_ADDRESS, f"write to {addr:#04x} not refused"
         await env.write(ERR, 0x3FF)
     await env.write(CTRL, 0x0004)
     assert await env.read(ERR) == E_VALUE and await env.read(CTRL) == 0
     await env.write(ERR, 0x3FF)
-    for addr, good in ((KGAIN, 13), (WINDOW, 4095), (BWIN, 65535), (SKEW, 255), (DUAL, 1)):
+    for addr, good in ((KGAIN, 13), (WINDOW, 4095), (BWIN, 65535), (SKEW, 255), (DUAL, 1),
+                       (WIDTH, OVERRIDE | 7), (entry_addr(9, F_WIDTH), 7), (WLIMIT, 1234),
+                       (WLIMIT + 7, 65535)):
         await env.write(addr, good)
         got = await env.read(addr)
         assert (got & 0xFF if addr == SKEW else got) == good, f"{addr:#04x} reads {got}"
@@ -473,31 +609,86 @@ async def refused_writes_out_of_range(dut):
 
 @cocotb.test()
 async def refused_width_write(dut):
-    """A width write in TRACK is refused and w stays; so is a table write to the entry in use,
-    while another entry takes its write; outside injection the width is taken."""
+    """R31: w is the width of the entry in use. A host width override in TRACK is refused and w
+    stays, and so is a width or any table write to the entry in use; another entry takes its
+    width, which clears that entry's trim alone (a rewrite of the same width keeps it). Outside
+    injection the override is taken, clears every trim, and w follows it."""
     env = Env(dut, seed=5)
     table = env.ideal_table(ratios=(16, 9))
+    table[16]["width"], table[9]["width"] = 3, 5
     await start_locked(env, table, 16)
-    assert env.trace[-1].w == 4
+    assert env.trace[-1].w == 3
     c0 = env.cycle
-    await env.write(WIDTH, 2)
+    await env.write(WIDTH, OVERRIDE | 2)
     await env.cycles(3)
     assert await env.read(ERR) & E_INJECTING, "width write in TRACK not flagged"
-    assert await env.read(WIDTH) == 4
-    assert all(x.w == 4 for x in env.since(c0)), "w moved in TRACK"
+    assert await env.read(WIDTH) == 0
+    await env.write(entry_addr(16, F_WIDTH), 1)
+    assert await env.read(ERR) & E_TABLE_BUSY, "width write to the entry in use not flagged"
+    assert await env.read(entry_addr(16, F_WIDTH)) == 3
+    assert all(x.w == 3 for x in env.since(c0)), "w moved in TRACK"
     await env.write(entry_addr(16, F_FINE), 100)
-    assert await env.read(ERR) & E_TABLE_BUSY, "write to the entry in use not flagged"
     assert await env.read(entry_addr(16, F_FINE)) == table[16]["fine"]
-    await env.write(ERR, 0x3FF)
+    await env.write(ERR, 0xFFFF)
     await env.write(entry_addr(9, F_FINE), table[9]["fine"] + 1)
     assert await env.read(ERR) == 0
     assert await env.read(entry_addr(9, F_FINE)) == table[9]["fine"] + 1
+    await env.write(entry_addr(9, F_WIDTH), 5)
+    assert (await env.read_entry(9))["trim_found"], "a rewrite of the same width cleared the trim"
+    await env.write(entry_addr(9, F_WIDTH), 6)
+    assert await env.read(ERR) == 0
+    e9, e16 = await env.read_entry(9), await env.read_entry(16)
+    assert e9["width"] == 6 and not e9["trim_found"], e9
+    assert e16["width"] == 3 and e16["trim_found"], "a width for entry 9 cleared entry 16's trim"
+    assert all(x.locked and x.state == TRACK for x in env.since(c0))
     await env.write(CTRL, 0)
     n = await env.wait_for(lambda s: s.state == OFF, 4)
     assert n is not None
-    await env.write(WIDTH, 2)
+    await env.write(WIDTH, OVERRIDE | 2)
     await env.cycles(3)
     assert await env.read(ERR) == 0 and env.trace[-1].w == 2
+    assert not (await env.read_entry(16))["trim_found"], "the override kept a trim"
+    assert (await env.read_entry(16))["width"] == 3, "the override wrote the entry's width"
+    await env.write(WIDTH, 2)
+    await env.cycles(3)
+    assert env.trace[-1].w == 3, "w did not return to the entry's width"
+
+
+@cocotb.test()
+async def init_refused_in_track(dut):
+    """R26: INIT with EN and WARM while locked in dual-edge mode is refused with its flag: the
+    table, the ratio, DUAL, SKEW, lock and oe stay as they were. In OFF the same write loads
+    the reset values."""
+    env = Env(dut, seed=33)
+    table = env.ideal_table(ratios=(16, 12))
+    await start_locked(env, table, 16, window=96, dual=1, skew=env.ideal_skew())
+    for _ in range(2 * 96):
+        await env.next_sample()
+    before = {n: await env.read_entry(n) for n in (16, 12)}
+    skew = await env.read(SKEW)
+    s0 = env.trace[-1]
+    c0 = env.cycle
+    await env.write(CTRL, INIT | EN | WARM)
+    assert await env.read(ERR) == E_INIT, "INIT in TRACK not refused"
+    for _ in range(400):
+        await env.next_sample()
+    hist = env.since(c0)
+    assert all(x.locked and x.oe and x.dual and x.state == TRACK for x in hist), "INIT acted in TRACK"
+    assert all(x.bank == s0.bank and abs(x.fine - s0.fine) <= 8 for x in hist), "codes moved"
+    assert all(abs(x.skew - s0.skew) <= 2 for x in hist), "skew moved"
+    for n in (16, 12):
+        assert await env.read_entry(n) == before[n], f"entry {n} changed"
+    assert await env.read(DUAL) == 1 and await env.read(RATIO) == 16
+    assert abs((await env.read(SKEW) & 0xFF) - (skew & 0xFF)) <= 2 and await env.read(SKEW) & FOUND
+    assert await env.read(CTRL) == EN | WARM
+    await env.write(CTRL, 0)
+    n = await env.wait_for(lambda s: s.state == OFF, 4)
+    assert n is not None
+    await env.write(CTRL, INIT)
+    assert await env.read(ERR) == 0, "INIT in OFF refused"
+    assert await env.read(DUAL) == 0 and await env.read(SKEW) == 128
+    e = await env.read_entry(16)
+    assert (e["bank"], e["trim_found"]) == (64, False), e
 
 
 # TRACKING
@@ -689,10 +880,10 @@ async def pullin_tail_after_hop(dut):
     assert await env.read(LOSSES) == 0
 
 
-async def forced_no_lock(env, mode, beat, cycles):
+async def forced_no_lock(env, mode, beat, cycles, window=128):
     table = env.ideal_table(ratios=(16,))
     env.forced = Forced(mode, beat)
-    await env.warm_start(table, ratio=16, k=0, window=128)
+    await env.warm_start(table, ratio=16, k=0, window=window)
     c0 = env.cycle
     counts, earlies = [], []
     lk = env.dut.u_lock
@@ -731,13 +922,34 @@ async def half_ratio_no_lock(dut):
     assert any(x.state == BAND for x in hist), "no return to BAND"
 
 
+@cocotb.test()
+async def half_ratio_no_lock_min_window(dut):
+    """R27, R31: W below 96 (6 N at N = 16) is refused and the old W kept; at W = 96 a ring
+    locked at 16.5 f_ref counts 99, three from W, and never reports lock."""
+    env = Env(dut, seed=32)
+    await env.start()
+    await env.release()
+    for bad in (95, 64):
+        await env.write(WINDOW, bad)
+        assert await env.read(ERR) == E_WINDOW, f"W = {bad} not refused"
+        assert await env.read(WINDOW) == 256, f"W = {bad} replaced the old W"
+        await env.write(ERR, 0xFFFF)
+    hist, counts, earlies = await forced_no_lock(env, "half", 0.0, 1200, window=96)
+    assert await env.read(WINDOW) == 96, "W = 96 refused"
+    assert counts, "no window ended"
+    assert all(c in (98, 99, 100) for c in counts), f"counts {counts}"
+    assert all(44 <= e <= 52 for e in earlies), f"signs not alternating: {earlies}"
+    assert not any(x.locked or x.oe for x in hist), "lock declared at N + 1/2"
+    assert any(x.state == BAND for x in hist), "no return to BAND"
+
+
 # LOSS OF LOCK AND DRIFT
 async def drift_loss_then_hop(env, total, cycles, hop_to=8):
     """Locked at 16, the ring drifts by `total` faster than tracking can follow: loss, a band
     search of 16 alone that keeps the table and stores the drift, lock again, then a hop."""
     dut = env.dut
     table = env.ideal_table()
-    await start_locked(env, table, 16, k=4, window=64, dual=1, skew=env.ideal_skew())
+    await start_locked(env, table, 16, k=4, window=96, dual=1, skew=env.ideal_skew())
     c0 = env.cycle
     n = await ramp_until(env, total / cycles, lambda: env.trace[-1].state == BAND, 3 * cycles)
     assert n is not None, f"no loss of lock within {3 * cycles} cycles of the drift"
@@ -767,7 +979,7 @@ async def drift_loss_then_hop(env, total, cycles, hop_to=8):
     err = env.error(hop_to, s.bank, s.fine)
     dut._log.info("hop to %d: bank %d (base %d), fine %d, lands %+.4f %%", hop_to, s.bank,
                   table[hop_to]["bank"], s.fine, 100 * err)
-    for _ in range(8 + 3 * 64):
+    for _ in range(8 + 3 * 96):
         await env.next_sample()
     assert all(x.locked and x.oe and x.state == TRACK for x in env.since(c1)), (
         f"lock lost at the hop to {hop_to}")
@@ -806,7 +1018,10 @@ async def unreachable_ratio(dut):
     n = await env.wait_for(lambda s: s.state == HALT, 40_000)
     assert n is not None, "no halt within 40000 cycles"
     hist = env.since(c0)
-    assert {x.ndiv for x in hist if x.state == BAND} <= {8}
+    band = [x for x in hist if x.state == BAND]
+    speed = next(i for i, x in enumerate(band) if x.ndiv == 16)
+    head = speed + next(i for i, x in enumerate(band[speed:]) if x.ndiv != 16)
+    assert {x.ndiv for x in band[head:]} == {8}, "the band search left ratio 8"
     flags = await env.read(ERR)
     assert flags & E_BAND, f"ERR {flags:#x}: band flag not set"
     for _ in range(200):
@@ -902,7 +1117,7 @@ async def square_start(env, ratio):
     table = {ratio: dict(bank=64, fine=512, gain=4096, trim=128, tap=reset_tap(ratio),
                          step_up=0, step_dn=0)}
     env.square = SquareDetector(1e12 / (ratio * env.data.f_ref_hz), 0.0, 0.5, 0.6, seed=1)
-    await env.warm_start(table, ratio=ratio, k=0, window=64)
+    await env.warm_start(table, ratio=ratio, k=0, window=96)
 
 
 @cocotb.test()
@@ -983,12 +1198,13 @@ async def band_search_table(dut):
         e = await env.read_entry(n)
         assert e["trim_found"], f"no trim found at ratio {n}"
         entries[str(n)] = {k: e[k] for k in ("bank", "fine", "gain", "step_up", "step_dn", "trim",
-                                             "tap")}
+                                             "tap", "width")}
     skew = await env.read(SKEW)
     assert skew & FOUND, "no skew found"
     worst = await landing_report(env, RATIOS)
     table = {"source": "RTL band, trim and skew search (cocotb, model ring)", "entries": entries,
-             "skew": skew & 0xFF, "kgain": 0, "landing_worst_pct": 100 * worst}
+             "skew": skew & 0xFF, "kgain": 0, "landing_worst_pct": 100 * worst,
+             "speed_count": await env.read(SPEED)}
     with open(out, "w") as stream:
         json.dump(table, stream, indent=1)
 

@@ -28,7 +28,7 @@ bit first). `timescale 1ps/1ps`; no `initial` blocks.
 | `ndiv` | out | 5 | N to the divider (8..16), taken by the divider at its next division boundary |
 | `inj_en` | out | 1 | injection pulses on (TRIM, SKEW, INJECT, TRACK) |
 | `dual` | out | 1 | falling-edge pulse on: DUAL set, in INJECT and TRACK only |
-| `w` | out | 3 | pulse width code (WIDTH) |
+| `w` | out | 3 | pulse width code of the entry in use, or WIDTH's override |
 | `trim` | out | 8 | smp trim: the trim search's trial code in TRIM, else the entry's trim; 128 the middle |
 | `skew` | out | 8 | falling-edge delay: the skew search's trial code in SKEW, else SKEW; 128 the middle |
 | `oe` | out | 1 | output enable: locked and in TRACK |
@@ -39,7 +39,7 @@ bit first). `timescale 1ps/1ps`; no `initial` blocks.
 
 Every output for the analog side (`bank` to `locked`) leaves one output register clocked by
 `rclk`, so codes, N, trim and skew change together at one edge (R6). While `rst_n` is low
-every output is defined: bank 64, fine 512, ndiv 16, w 4, trim 128, skew 128, every enable
+every output is defined: bank 64, fine 512, ndiv 16, w 0, trim 128, skew 128, every enable
 low, `reg_rdata` 0, `reg_err` 0 (case `reset_outputs_known`).
 
 ## Detector taps
@@ -77,7 +77,7 @@ address present before that edge. `reg_err` follows the flags one clock later.
 `rst_n` resets everything, the register file included, to the values in the tables below; a
 write while `rst_n` is low is lost. The power manager releases `rst_n` and then writes the
 registers with EN clear, which keeps the loop in OFF. CTRL bit 15 (INIT) loads the same reset
-values without a reset.
+values without a reset, in OFF or HALT only (R26).
 
 ## Register map
 
@@ -85,16 +85,16 @@ Global registers (R/W unless marked):
 
 | addr | name | bits | reset | meaning |
 |---|---|---|---|---|
-| 0x00 | CTRL | [0] EN, [1] WARM, [15] INIT | 0 | EN: run (0 sends the sequencer to OFF at once). WARM: the table is valid (warm start); set by a cold start's last search. INIT (reads 0): load the reset values, then EN and WARM from the same write. Bits 14:2 must be 0 |
+| 0x00 | CTRL | [0] EN, [1] WARM, [15] INIT | 0 | EN: run (0 sends the sequencer to OFF at once). WARM: the table is valid (warm start); set by a cold start's last search. INIT (reads 0): load the reset values, then EN and WARM from the same write; refused outside OFF and HALT. Bits 14:2 must be 0 |
 | 0x01 | RATIO | [4:0] | 16 | N, 8..16. In TRACK a new value is a hop |
-| 0x02 | WIDTH | [2:0] | 4 | pulse width code to `w`. A write clears every entry's trim (R12) |
+| 0x02 | WIDTH | [2:0] code, [3] OVERRIDE | 0 | host override: with OVERRIDE set, `w` is this code at every ratio in place of each entry's WIDTH. A write clears every entry's trim (R12) and is refused while injecting |
 | 0x03 | KGAIN | [3:0] | 2 | tracking gain k, 0..13: 2^-(20+k) of frequency a decision |
-| 0x04 | WINDOW | [11:0] | 256 | W, reference cycles, 64..4095: lock windows, the band search's binary searches, each trial of the trim and skew searches. W >= 64 >= 4N |
+| 0x04 | WINDOW | [11:0] | 256 | W, reference cycles, 96..4095: lock windows, the band search's binary searches, each trial of the trim and skew searches. W >= 96 = 6N at N = 16, checked at every write (R27, R31) |
 | 0x05 | BWIN | [15:0] | 4096 | T, the band window, 4096..65535: fine code, fine gain and bank steps (P3, P5) |
 | 0x06 | DRIFT0_LO | [15:0] | 0 | drift loaded into the accumulator at a warm start, bits 15:0 |
 | 0x07 | DRIFT0_HI | [15:0] | 0 | ... bits 31:16 (the format of D below) |
 | 0x08 | STATUS (RO) | | 0x2000 | [2:0] state, [3] `locked`, [4] `oe`, [5] hop pending, [6] fine saturated, [7] a bank carry in use, [8] `dual`, [13:9] ratio in use, [14] WARM, [15] EN |
-| 0x09 | ERR (W1C) | [10:0] | 0 | sticky flags, cleared by writing 1s; below |
+| 0x09 | ERR (W1C) | [12:0] | 0 | sticky flags, cleared by writing 1s; below |
 | 0x0A | DRIFT_LO (RO) | | 0 | accumulator D, bits 15:0; reading it holds bits 31:16 for DRIFT_HI |
 | 0x0B | DRIFT_HI (RO) | | 0 | D bits 31:16 as held by the last DRIFT_LO read |
 | 0x0C | COUNT (RO) | | 0 | last lock window's div_clk count, bits 15:0 |
@@ -106,18 +106,21 @@ Global registers (R/W unless marked):
 | 0x12 | DUAL | [0] | 0 | dual-edge mode (R10) |
 | 0x13 | SKEW | [7:0], [15] found | 128 | skew code; the skew loop steps it in TRACK. A write, or a skew search, sets FOUND (read only) |
 | 0x14 | EARLY_F (RO) | | 0 | last lock window's early_f decisions |
+| 0x15 | SPEED (RO) | | 0 | the band search's speed count: div_clk edges over 4096 reference cycles at bank 0, fine 0, the divider at 16, injection off (saturating) |
+| 0x18..0x1F | WLIMIT0..7 | [15:0] | below | width rule: code k fits ratio N when 16 SPEED >= N WLIMITk; refused during BAND |
 
-The per-ratio table: address = 8 N + field, N = 8..16 (N = 8 at 0x40..0x45, N = 16 at
-0x80..0x85):
+The per-ratio table: address = 8 N + field, N = 8..16 (N = 8 at 0x40..0x46, N = 16 at
+0x80..0x86):
 
 | field | name | bits | reset | format |
 |---|---|---|---|---|
 | 0 | BANK | [6:0] | 64 | base bank code |
 | 1 | FINE | [9:0] | 512 | base fine code |
 | 2 | GAIN | [15:0] | 4096 | fine gain g = GAIN 2^-28 of frequency a fine LSB (UQ0.28), 1024..65535 |
-| 3 | TRIM | [7:0] trim, [9:8] tap, [15] found | trim 128; tap 1 (N = 8..12), 2 (N = 13..16) | smp trim and detector tap, written together in one word; a write or a trim search sets FOUND (read only), a WIDTH write clears it and keeps trim and tap |
+| 3 | TRIM | [7:0] trim, [9:8] tap, [15] found | trim 128; tap 1 (N = 8..12), 2 (N = 13..16) | smp trim and detector tap, written together in one word; a write or a trim search sets FOUND (read only); a WIDTH write, or a new width for this entry, clears it and keeps trim and tap |
 | 4 | STEP_UP | [11:0] | 0 | fine LSBs (UQ10.2, value / 4) that one bank code up removes; 0 = no carry up |
 | 5 | STEP_DN | [11:0] | 0 | fine LSBs (UQ10.2) that one bank code down adds; 0 = no carry down |
+| 6 | WIDTH | [2:0] | 0 | pulse width code, chosen by the band search (below); a write or a choice that changes it clears this entry's FOUND alone |
 
 ## Refusals and error flags
 
@@ -127,33 +130,38 @@ A refused write keeps the old value and sets its flag. The flags are sticky unti
 |---|---|
 | 0 | RATIO outside 8..16 |
 | 1 | WIDTH, DUAL or SKEW written while injecting (TRIM, SKEW, INJECT, TRACK; R14) |
-| 2 | WINDOW outside 64..4095, BWIN below 4096 |
+| 2 | WINDOW outside 96..4095, BWIN below 4096 |
 | 3 | KGAIN above 13 |
 | 4 | GAIN below 1024 |
-| 5 | a table write during BAND, or to the entry in use while injecting |
+| 5 | a table or WLIMIT write during BAND, or a table write to the entry in use while injecting |
 | 6 | a write to an unknown or read-only address |
-| 7 | a value that does not fit its field: WIDTH > 7, DUAL > 1, SKEW > 255, BANK > 127, FINE > 1023, TRIM > 0x3FF (any of bits 15:10, FOUND included), a step > 4095, CTRL bits 14:2 |
+| 7 | a value that does not fit its field: WIDTH > 15, an entry's WIDTH > 7, DUAL > 1, SKEW > 255, BANK > 127, FINE > 1023, TRIM > 0x3FF (any of bits 15:10, FOUND included), a step > 4095, CTRL bits 14:2 |
 | 8 | band search: the ring cannot reach the ratio (the loop halts), or the fine-gain counts were not in order |
 | 9 | band search after a loss of lock: the drift found is beyond +-12.5 % and was clipped |
 | 10 | trim search: no tap's null inside the trim range after three tap steps (the entry keeps FOUND clear, the loop halts) |
+| 11 | CTRL with INIT outside OFF and HALT (R26) |
+| 12 | band search: even width code 0 is past the limit at a ratio; that entry takes code 0 and the loop goes on |
 
 ## Warm start (the settling run and `make loop-transistor`)
 
 Pulse `rst_n` low (a falling edge: in simulation the divider's domain resets only on it while
-its clock is still), release it, then one write per `rclk` cycle. WIDTH goes first: a width
-write clears the trims written before it.
+its clock is still), release it, then one write per `rclk` cycle. Each entry's WIDTH goes before
+its TRIM: a new width clears that entry's trim.
 
 | # | addr | data | |
 |---|---|---|---|
-| 1 | 0x02 | w | WIDTH |
-| 2..7 | 0x80 .. 0x85 | BANK16, FINE16, GAIN16, TRIM16, STEP_UP16, STEP_DN16 | entry N = 16, TRIM16 = tap 256 + trim; without TRIM the warm start searches it from the entry's tap |
-| 8..13 | 0x40 .. 0x45 | the same for N = 8 | for a hop to 8 |
-| 14 | 0x03 | k | KGAIN |
-| 15 | 0x04 | W | WINDOW |
-| 16, 17 | 0x06, 0x07 | drift, low and high half | optional: a saved drift |
-| 18, 19 | 0x12, 0x13 | 1, skew | dual-edge mode and its skew; without a SKEW write the warm start searches it |
-| 20 | 0x01 | 16 | RATIO |
-| 21 | 0x00 | 0x0003 | EN and WARM |
+| 1..7 | 0x86, 0x80 .. 0x85 | WIDTH16, BANK16, FINE16, GAIN16, TRIM16, STEP_UP16, STEP_DN16 | entry N = 16, TRIM16 = tap 256 + trim; without TRIM the warm start searches it from the entry's tap |
+| 8..14 | 0x46, 0x40 .. 0x45 | the same for N = 8 | for a hop to 8 |
+| 15 | 0x03 | k | KGAIN |
+| 16 | 0x04 | W | WINDOW |
+| 17, 18 | 0x06, 0x07 | drift, low and high half | optional: a saved drift |
+| 19, 20 | 0x12, 0x13 | 1, skew | dual-edge mode and its skew; without a SKEW write the warm start searches it |
+| 21 | 0x01 | 16 | RATIO |
+| 22 | 0x00 | 0x0003 | EN and WARM |
+
+The widths written are those the band search chose (the table read back after a cold start, or
+the rule below applied to the same speed count). A WIDTH write with OVERRIDE set, before the
+entries, makes every ratio inject at one code instead.
 
 Counted in `rclk` edges after the EN write (case `warm_start`, single-edge, W = 128):
 `bias_en` at 2, INJECT at 10, `inj_en` at 11, TRACK at 14, `locked` and `oe` at 152, that is
@@ -170,7 +178,7 @@ States (STATUS[2:0]): OFF 0, BIAS 1, BAND 2, INJECT 3, TRACK 4, TRIM 5, SKEW 6, 
 |---|---|---|
 | OFF | enables low; codes of the entry in use | EN: to BIAS, D loaded with DRIFT0 (WARM) or 0; WARM clear starts a cold start at ratio 8 |
 | BIAS | `bias_en` | after 8 cycles: a cold start to BAND; else, once the ratio in use equals RATIO and its conversion is current, to TRIM (its trim missing), SKEW (dual-edge, SKEW not found) or INJECT |
-| BAND | `bias_en`; search codes; `inj_en`, `oe` low | done: a new entry to TRIM; with a valid table (kept base codes) to BIAS with the drift found; a ratio out of reach to HALT |
+| BAND | `bias_en`; search codes (bank 0, fine 0 and `ndiv` 16 during a speed count); `inj_en`, `oe` low | done: a new entry to TRIM; with a valid table (kept base codes) to BIAS with the drift found; a ratio out of reach to HALT |
 | TRIM | `inj_en`, `dual` low, tracking held, trial trims and taps | done: a cold start's next ratio to BAND; after the last, WARM set, to BIAS; else to BIAS; no null at any tap: ERR bit 10, HALT |
 | SKEW | `inj_en`, `dual` low (the falling smp still fires), trial skews | done: to INJECT |
 | INJECT | `inj_en`, `dual` (DUAL); codes of the entry plus D | after 4 cycles: to TRACK |
@@ -180,16 +188,24 @@ States (STATUS[2:0]): OFF 0, BIAS 1, BAND 2, INJECT 3, TRACK 4, TRIM 5, SKEW 6, 
 A cold start searches every ratio from 8 to 16 (band, then trim), then the skew at the ratio
 in use in dual-edge mode, and only then turns the falling pulse on (R10, R14).
 
+A search belongs to the state that started it. When the state leaves BAND, TRIM or SKEW, or EN
+falls, the band, trim or skew search stops at once, and nothing it would have produced is taken:
+no table or skew write, no drift load, no band or trim error flag (R25). A loss of lock whose band
+search is cut short by EN therefore leaves the table and the flags as they were, and a warm start
+after it relocks on them (case `en_cleared_during_band_search`).
+
 Hop: a valid RATIO write in TRACK. The ratio in use follows once the new entry's conversion
-is current (at most about 12 edges); one edge later `ndiv`, `bank`, `fine` and `trim` leave
-the output register together. The lock windows are dropped and restart after 8 blanking
+is current (at most about 12 edges); one edge later `ndiv`, `bank`, `fine`, `w`, `trim` and
+the tap leave the output register together (R31). Every entry keeps its own width and trim, so a
+hop after a cold start needs no trim search. The lock windows are dropped and restart after 8 blanking
 cycles; tracking and the skew loop hold through the blanking and the first (pull-in) window;
 `locked` and `oe` stay high.
 
 ## Band search
 
 With injection off and the divider at N, counting div_clk edges over windows of W or T
-reference cycles, each counted from the sixth edge after its codes are set:
+reference cycles, each counted from the sixth edge after its codes are set, after the speed count
+and the width choice where there is one (Pulse width, below):
 
 1. bank, binary search from bit 6, fine at 512: a trial bit stays when the window counts more
    than W (ring too fast); then b* or b* + 1, whichever counts nearer to W;
@@ -214,11 +230,91 @@ becomes the drift D = dq * GAIN * 16 (clipped to +-(2^31 - 1), ERR bit 9), and t
 back through BIAS and INJECT to TRACK with it.
 
 Duration per ratio, in reference cycles, about 19 (W + 6) + 5 (T + 6), plus 5 (T + 6) for each
-repeat of step 3, plus the trim search; a cold start at W = 256, T = 4096 took 277,056 cycles
-to TRACK at 49 % duty and 256,736 at 51 % (1.0 to 1.1 ms; cases `cold_start_each_ratio`,
+repeat of step 3, plus the trim search; the speed count and the width choice add 4102 cycles and
+up to 72 clocks at the head of a cold start. A cold start at W = 256, T = 4096 took 260,621 cycles
+to TRACK at 49 % duty and 260,878 at 51 % (1.04 ms; cases `cold_start_each_ratio`,
 `cold_start_duty_51`). The landing is exact to about one count in T (0.025 % at 4096) plus
 the fine gain's error times the centring step: on the model's ring every ratio landed within
 0.023 % and the hops between them within 0.036 %.
+
+## Pulse width
+
+The pulse width is a field of each table entry, chosen by the band search (R24, R31). The
+injection curve folds at the half turn once the pulse passes about 0.24 of the output period:
+at ratio 16 a 59.7 ps pulse at tt and a 61 ps pulse at ss put the curve's retard extreme at the
+fold, and a 92 ps pulse at ss nearly resets the ring's phase. A narrower pulse costs retard,
+which the range below has to spare, and little advance. So each ratio gets the widest code whose
+pulse stays within 0.22 of its output period everywhere in -40 to 125 C, a tenth below the fold.
+
+The pulse chain and the ring are both gate delays, so a code's pulse times the ring's speed at a
+fixed code changes little from die to die. The band search measures the speed first:
+
+- at the head of a cold start (and of a new entry's search after a loss of lock without WARM) it
+  counts div_clk over 4096 reference cycles at bank 0, fine 0, with the divider at 16 and
+  injection off (SPEED). Bank 0 and fine 0 are used because the ring's load there is mostly its
+  own devices, as the pulse chain's is;
+- it then gives every entry (or the new entry alone) the widest code k with
+  16 SPEED >= N WLIMITk, one code a clock. When not even code 0 fits, the entry takes code 0 and
+  ERR bit 12 is set; the loop goes on;
+- a kept entry (a loss of lock with WARM) keeps its width.
+
+The limits hold the swing over temperature, since a part is calibrated at one temperature and
+used at all the others. For each process the code's widest pulse over -40 to 125 C is taken
+against its ring's fastest speed over the same range, and the largest over the processes sets
+WLIMITk = ceil(4096 Q_k / 0.22) (`model/width.py`, `width_limits`). Against one die at one
+temperature this is a margin of 10.4 % at every code, set by ff (ring 7.47 GHz at -40 C and
+6.77 GHz at 125 C, pulse widest at 125 C). At ss the ring is fastest and the pulse widest at
+125 C both, and in the cold its count falls while the pulse narrows, so the rule is conservative
+there.
+
+Measured runs: pulse chain widths (both edges, middle trim and skew) and the whole deck at bank 0,
+fine 0 with injection off, each process at its corner's supply and capacitor spread
+(`tests/cases/width_rule_measured.json`; development runs of `loop_run.measure_widths` and the
+fixed-code deck on commit 6de472b's cells):
+
+| process | temp, C | ring at bank 0, fine 0, GHz | SPEED | code 0, ps | code 3, ps | code 7, ps |
+|---|---|---|---|---|---|---|
+| tt | -40 | 5.224 | 5349 | 31.7 | 59.6 | 96.1 |
+| tt | 25 | 5.243 | 5368 | 34.5 | 65.1 | 105.3 |
+| tt | 125 | 5.000 | 5119 | 37.8 | 71.7 | 115.8 |
+| ss | -40 | 3.187 | 3263 | 44.1 | 84.3 | 138.1 |
+| ss | 125 | 3.634 | 3720 | 52.9 | 102.1 | 167.0 |
+| ff | -40 | 7.472 | 7651 | 23.3 | 43.3 | 68.6 |
+| ff | 125 | 6.768 | 6930 | 27.5 | 51.5 | 81.7 |
+
+Reset values (Q_k in periods of the ring at the fixed code):
+
+| code | WLIMIT reset | Q_k |
+|---|---|---|
+| 0 | 3825 | 0.2054 |
+| 1 | 4978 | 0.2674 |
+| 2 | 6079 | 0.3265 |
+| 3 | 7168 | 0.3850 |
+| 4 | 8218 | 0.4414 |
+| 5 | 9277 | 0.4983 |
+| 6 | 10318 | 0.5542 |
+| 7 | 11364 | 0.6103 |
+
+A ring or pulse generator redesign changes these reset values only: the seven runs again, then
+`width_limits`. A test checks that the RTL's reset values are the function's on the recorded runs.
+
+The rule on each run's own count gives these codes (a star: past the limit, code 0 and ERR bit
+12), and the pulse at ratio 16 at that corner and temperature:
+
+| process | temp, C | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 | pulse at 16, ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 6 | 5 | 4 | 3 | 2 | 2 | 2 | 1 | 1 | 41.0 |
+| tt | 25 | 6 | 5 | 4 | 3 | 2 | 2 | 2 | 1 | 1 | 44.7 |
+| tt | 125 | 5 | 4 | 3 | 3 | 2 | 2 | 1 | 1 | 1 | 49.2 |
+| ss | -40 | 2 | 1 | 1 | 0 | 0 | 0 | 0* | 0* | 0* | 44.1 |
+| ss | 125 | 3 | 2 | 1 | 1 | 0 | 0 | 0 | 0 | 0* | 52.9 |
+| ff | -40 | 7 | 7 | 7 | 6 | 5 | 5 | 4 | 3 | 3 | 43.3 |
+| ff | 125 | 7 | 7 | 6 | 5 | 4 | 4 | 3 | 3 | 2 | 43.7 |
+
+At ss ratio 16 not even code 0 fits the limit that ff's swing sets (52.9 ps at 125 C is 0.212 of
+the period on that die itself), and at ss and -40 C ratios 14 to 16 do not either: the pulse
+chain's narrowest code is too wide at ss for the rule's margin. Case `width_choice_three_speeds`
+runs the rule in the RTL on the model's ring scaled to each corner's speed.
 
 ## Trim and skew searches
 
@@ -292,7 +388,7 @@ The div_clk domain counts rising edges in a 20-bit Gray-coded counter; the refer
 samples it through two flops (latency 3 cycles, the same at both ends of a window). In TRACK,
 after 8 blanking cycles, back-to-back windows of W cycles:
 
-- count good: |count - W| <= 1 (a ring at N +- 1/2 counts W +- W/2N, at least 2 away);
+- count good: |count - W| <= 1 (a ring at N +- 1/2 counts W +- W/2N, at least 3 away at W >= 96, so an edge in the synchroniser's aperture at each end of the window still leaves it outside);
 - balanced: W/4 <= E <= 3W/4 of the decisions (W, or 2W in dual-edge mode);
 - lock: a window with a good count and balanced signs;
 - loss of lock: a second bad count in a row, or one-sided signs (15/16) with fine saturated
