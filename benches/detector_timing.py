@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from simulate import ERROR, Corner, Session, SimulationFailed  # noqa: E402
+from simulate import ERROR, Session, SimulationFailed, add_crossing_arguments, corner_from_arguments  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 SIGMA_VT_1FIN = 0.015  # V, threshold mismatch of a one-fin device (specification)
@@ -541,12 +541,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Detector, output buffer and divider figures at one corner.")
     parser.add_argument("what", nargs="*", default=["bbpd", "outbuf", "div"],
                         help="bbpd, bbpd_steer (bbpd without the mismatch seeds), outbuf, div")
-    parser.add_argument("--corner", default="tt")
+    add_crossing_arguments(parser)
     parser.add_argument("--folder", type=Path)
     parser.add_argument("--seeds", type=int, default=32)
     parser.add_argument("--wire-scale", type=float, default=1.0)
     args = parser.parse_args(argv)
-    session = Session(args.folder, Corner.from_limits(args.corner))
+    session = Session(args.folder, corner_from_arguments(args))
     seeds = range(1, args.seeds + 1)
     results = {}
     if "bbpd" in args.what:

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from simulate import Corner, Session, SimulationFailed  # noqa: E402
+from simulate import Session, SimulationFailed, add_crossing_arguments, corner_from_arguments  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 
@@ -537,21 +537,14 @@ def _table(timing):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="pulsegen timing (and refbuf jitter) at one corner")
-    parser.add_argument("--corner", default="tt")
+    add_crossing_arguments(parser)
     parser.add_argument("--folder", type=Path)
-    parser.add_argument("--temp", type=float, help="temperature instead of the corner's")
-    parser.add_argument("--vdd", type=float, help="supply instead of the corner's")
     parser.add_argument("--seeds", type=int, default=len(MISMATCH_SEEDS), help="mismatch seeds (0 for none)")
     parser.add_argument("--jobs", type=int, default=1, help="runs side by side")
     parser.add_argument("--jitter", action="store_true", help="also run measure_refbuf_jitter")
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE")
     args = parser.parse_args(argv)
-    corner = Corner.from_limits(args.corner)
-    if args.temp is not None:
-        corner.temp, corner.name = args.temp, f"{corner.name}_{args.temp:g}C"
-    if args.vdd is not None:
-        corner.vdd, corner.name = args.vdd, f"{corner.name}_{args.vdd:g}V"
-    session = Session(args.folder, corner)
+    session = Session(args.folder, corner_from_arguments(args))
     params = dict(item.split("=", 1) for item in args.param)
     print(_table(measure_pulse_timing(session, params, seeds=range(args.seeds), jobs=args.jobs)))
     if args.jitter:

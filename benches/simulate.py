@@ -7,7 +7,9 @@ from the command line at a corner of the locked limits file:
     python3 benches/simulate.py --corner tt benches/ring_free.sp [--param bank=12 ...]
 
 which builds the header itself (models, temperature, vdd, cap_scale) and takes the netlists
-that `make netlists` wrote into build/cells/.
+that `make netlists` wrote into build/cells/. --temp, --vdd and --cap-scale move one of those
+away from the corner's own value, within the corners' envelope, for a run at a crossing of the
+ranges (slow devices in the cold, say); signoff never passes them.
 
 A deck is a plain ngspice deck without models or cells: it .includes nothing of the kit. Its
 figures are the lines 'name = number' that its .meas and print lines write.
@@ -57,11 +59,60 @@ class Corner:
         params = {"cap_scale": float(env["SIGNOFF_CAP_SCALE"])} if "SIGNOFF_CAP_SCALE" in env else {}
         return cls(env["SIGNOFF_CORNER"], env["SIGNOFF_PROCESS"], env["SIGNOFF_VDD"], env["SIGNOFF_TEMP"], params)
 
+    def crossed(self, temp=None, vdd=None, cap_scale=None):
+        """This corner's devices at another temperature, supply or capacitor spread, for a design run at
+        a crossing of the specification's ranges (never a sign-off corner). Each value must lie within
+        the envelope of the locked corners; the name records what moved."""
+        span = _ranges()
+        moved, name = dict(temp=temp, vdd=vdd, cap_scale=cap_scale), self.name
+        for key, value in moved.items():
+            if value is None:
+                continue
+            low, high = span[key]
+            if not math.isfinite(value) or not low - 1e-9 <= value <= high + 1e-9:
+                raise ValueError(f"{key} = {value} lies outside the corners' range {low} to {high}")
+        params = dict(self.params)
+        if temp is not None:
+            name += f"_{temp:g}C"
+        if vdd is not None:
+            name += f"_{vdd:g}V"
+        if cap_scale is not None:
+            params["cap_scale"] = float(cap_scale)
+            name += f"_cap{cap_scale:g}"
+        return Corner(name, self.process, self.vdd if vdd is None else vdd,
+                      self.temp if temp is None else temp, params)
+
     def header(self):
         lines = [f".include {PDK}/asap7/models/ngspice/7nm_{self.process.upper()}.pm",
                  f".temp {self.temp}", f".param vdd={self.vdd}"]
         lines += [f".param {name}={value}" for name, value in self.params.items()]
         return "\n".join(lines) + "\n"
+
+
+def _ranges():
+    """Temperature, supply and capacitor spread: the envelope of the locked limits file's corners."""
+    corners = tomllib.loads(LIMITS.read_text())["corner"]
+    values = {"temp": [float(c["temp"]) for c in corners], "vdd": [float(c["vdd"]) for c in corners],
+              "cap_scale": [float(c.get("params", {}).get("cap_scale", 1.0)) for c in corners]}
+    return {key: (min(v), max(v)) for key, v in values.items()}
+
+
+def add_crossing_arguments(parser):
+    """--corner and the design-run overrides of its temperature, supply and capacitor spread."""
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float, help="temperature instead of the corner's (C)")
+    parser.add_argument("--vdd", type=float, help="supply instead of the corner's (V)")
+    parser.add_argument("--cap-scale", type=float, help="ideal capacitors' spread instead of the corner's")
+
+
+def corner_from_arguments(args):
+    corner = Corner.from_limits(args.corner)
+    if args.temp is None and args.vdd is None and args.cap_scale is None:
+        return corner
+    try:
+        return corner.crossed(args.temp, args.vdd, args.cap_scale)
+    except ValueError as error:
+        raise SystemExit(str(error))
 
 
 def spiceinit(folder):
@@ -167,11 +218,11 @@ class Session:
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("deck", type=Path)
-    parser.add_argument("--corner", default="tt")
+    add_crossing_arguments(parser)
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE")
     parser.add_argument("--folder", type=Path)
     args = parser.parse_args(argv)
-    session = Session(args.folder, Corner.from_limits(args.corner))
+    session = Session(args.folder, corner_from_arguments(args))
     params = dict(item.split("=", 1) for item in args.param)
     figures = session.run(args.deck.resolve(), params)
     for key, value in figures.items():
