@@ -2,6 +2,7 @@
 import argparse
 import json
 import math
+import statistics
 import sys
 import time
 from pathlib import Path
@@ -81,8 +82,23 @@ def pulse(session):
 
 
 def bbpd(session, swing, seeds):
-    figures = detector_timing.measure_bbpd(TapSwing(session, swing), seeds=seeds)
-    return {f"bbpd_{n}": v for n, v in figures.items()}
+    """The detector's nulls at a rising and a falling 4 GHz crossing, its decision delays and
+    steering at both edges, and the spread of its null over mismatch seeds (measure_bbpd without
+    the 2 GHz nulls)."""
+    tapped = detector_timing._WireScaled(TapSwing(session, swing), 1)
+    rise, _ = detector_timing._bbpd_null(tapped, 0)
+    fall, _ = detector_timing._bbpd_null(tapped, 1)
+    out = {"null_rise_ps": rise * 1e12, "null_fall_ps": fall * 1e12, "aperture_ps": -0.5 * (rise + fall) * 1e12,
+           "polarity_skew_ps": 0.5 * (rise - fall) * 1e12}
+    out |= detector_timing._bbpd_steering(tapped, rise, fall)
+    seeds = list(seeds)
+    if seeds:
+        nulls = detector_timing._bbpd_mismatch(tapped, seeds, rise)
+        out["offset_mean_ps"] = (statistics.fmean(nulls) - rise) * 1e12
+        out["offset_sigma_ps"] = statistics.stdev(nulls) * 1e12
+        out["seeds"] = len(seeds)
+        out["timing_error_ps"] = abs(out["polarity_skew_ps"]) + abs(out["offset_mean_ps"]) + 3 * out["offset_sigma_ps"]
+    return {f"bbpd_{n}": v for n, v in out.items()}
 
 
 def div(session, swing, fclk):
@@ -112,7 +128,7 @@ def outbuf(session, swing):
     return out
 
 
-def measure(session, blocks=BLOCKS, seeds=range(1, 33), log=print):
+def measure(session, blocks=BLOCKS, seeds=range(1, 9), log=print, save=None):
     """Every block's shortest bench at the session's corner. The tap-fed benches (detector, divider,
     output buffer) take the ring's own swing, vring at its fastest code, in place of the decks'
     nominal 0.62 V."""
@@ -135,6 +151,8 @@ def measure(session, blocks=BLOCKS, seeds=range(1, 33), log=print):
         out[f"{block}_minutes"] = (time.time() - started) / 60
         started = time.time()
         log(f"# {block} done at {session.corner.name}")
+        if save:
+            save(out)
     return out
 
 
@@ -143,15 +161,18 @@ def main(argv=None):
     add_crossing_arguments(parser)
     parser.add_argument("--folder", type=Path)
     parser.add_argument("--blocks", default=",".join(BLOCKS))
-    parser.add_argument("--seeds", type=int, default=32, help="detector mismatch seeds")
+    parser.add_argument("--seeds", type=int, default=8, help="detector mismatch seeds")
     args = parser.parse_args(argv)
     session = Session(args.folder, corner_from_arguments(args))
     blocks = [b for b in args.blocks.split(",") if b]
     unknown = set(blocks) - set(BLOCKS)
     if unknown:
         parser.error(f"unknown blocks: {', '.join(sorted(unknown))}")
-    out = measure(session, blocks, range(1, args.seeds + 1))
-    (session.folder / "crossing.json").write_text(json.dumps(out, indent=1))
+    def save(out):
+        (session.folder / "crossing.json").write_text(json.dumps(out, indent=1))
+
+    out = measure(session, blocks, range(1, args.seeds + 1), print, save)
+    save(out)
     for key, value in out.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
     return 1 if any(key.endswith("_failed") for key in out) else 0
