@@ -295,8 +295,10 @@ Reset values (Q_k in periods of the ring at the fixed code):
 | 6 | 10318 | 0.5542 |
 | 7 | 11364 | 0.6103 |
 
-A ring or pulse generator redesign changes these reset values only: the seven runs again, then
-`width_limits`. A test checks that the RTL's reset values are the function's on the recorded runs.
+A ring or pulse generator redesign changes these reset values only: `benches/width_limits.py
+--write` records the seven runs again (about 15 minutes on two cores) and prints the limits that
+`width_limits` gives for them. A test checks that the RTL's reset values are the function's on the
+recorded runs.
 
 The rule on each run's own count gives these codes (a star: past the limit, code 0 and ERR bit
 12), and the pulse at ratio 16 at that corner and temperature:
