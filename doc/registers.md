@@ -242,9 +242,10 @@ the fine gain's error times the centring step: on the model's ring every ratio l
 The pulse width is a field of each table entry, chosen by the band search (R24, R31). The
 injection curve folds at the half turn once the pulse passes about 0.24 of the output period:
 at ratio 16 a 59.7 ps pulse at tt and a 61 ps pulse at ss put the curve's retard extreme at the
-fold, and a 92 ps pulse at ss nearly resets the ring's phase. A narrower pulse costs retard,
-which the range below has to spare, and little advance. So each ratio gets the widest code whose
-pulse stays within 0.22 of its output period everywhere in -40 to 125 C, a tenth below the fold.
+fold, and a 92 ps pulse at ss nearly resets the ring's phase. A narrower pulse costs mostly
+retard, which the range below has to spare (the first-cut curves at ss gave the same advance,
+-0.51 rad, from 20 to 60 ps). So each ratio gets the widest code whose pulse stays within 0.22 of
+its output period everywhere in -40 to 125 C, a tenth below the fold.
 
 The pulse chain and the ring are both gate delays, so a code's pulse times the ring's speed at a
 fixed code changes little from die to die. The band search measures the speed first:
