@@ -242,9 +242,10 @@ the fine gain's error times the centring step: on the model's ring every ratio l
 The pulse width is a field of each table entry, chosen by the band search (R24, R31). The
 injection curve folds at the half turn once the pulse passes about 0.24 of the output period:
 at ratio 16 a 59.7 ps pulse at tt and a 61 ps pulse at ss put the curve's retard extreme at the
-fold, and a 92 ps pulse at ss nearly resets the ring's phase. A narrower pulse costs retard,
-which the range below has to spare, and little advance. So each ratio gets the widest code whose
-pulse stays within 0.22 of its output period everywhere in -40 to 125 C, a tenth below the fold.
+fold, and a 92 ps pulse at ss nearly resets the ring's phase. A narrower pulse costs mostly
+retard, which the range below has to spare (the first-cut curves at ss gave the same advance,
+-0.51 rad, from 20 to 60 ps). So each ratio gets the widest code whose pulse stays within 0.22 of
+its output period everywhere in -40 to 125 C, a tenth below the fold.
 
 The pulse chain and the ring are both gate delays, so a code's pulse times the ring's speed at a
 fixed code changes little from die to die. The band search measures the speed first:
@@ -295,8 +296,10 @@ Reset values (Q_k in periods of the ring at the fixed code):
 | 6 | 10318 | 0.5542 |
 | 7 | 11364 | 0.6103 |
 
-A ring or pulse generator redesign changes these reset values only: the seven runs again, then
-`width_limits`. A test checks that the RTL's reset values are the function's on the recorded runs.
+A ring or pulse generator redesign changes these reset values only: `benches/width_limits.py
+--write` records the seven runs again (about 15 minutes on two cores) and prints the limits that
+`width_limits` gives for them. A test checks that the RTL's reset values are the function's on the
+recorded runs.
 
 The rule on each run's own count gives these codes (a star: past the limit, code 0 and ERR bit
 12), and the pulse at ratio 16 at that corner and temperature:
