@@ -30,10 +30,10 @@
 * Devices: 4 x 8 in the stages, 7 x 8 x 2 in the bank, 10 x 8 in the fine load: 224 FinFETs.
 .subckt ring p0 p1 p2 p3 n0 n1 n2 n3 bank6 bank5 bank4 bank3 bank2 bank1 bank0
 + fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vring vss
-.param bank_c0=0.822f      $ explicit capacitor of the least bank bit on one node
+.param bank_c0=1.15f       $ explicit capacitor of the least bank bit on one node
 .param bank_nfin0=1        $ its switch and pull-down: 1 fin each
 .param fine_cf0=0.02352f   $ series capacitor of the least fine bit
-.param fine_cp0=0.016f     $ its divider capacitor; 0.225 fF on x with the cell's parasitics at tt
+.param fine_cp0=0.002f     $ its divider capacitor; 0.21 fF on x with the cell's parasitics at tt
 * A unit's fixed parasitic on x: its 0.15 fF wire load and the part of its devices' junctions that does not
 * scale with nfin (the 68 nm of perimeter each device's diffusion carries: 34 aF for the fine switch at 0 V,
 * 63 aF for the bank's switch and pull-down together over x's swing, AC at every corner). The junction part is
