@@ -11,7 +11,8 @@ shows the node only the switch's own drain (about 24 aF a fin at 0.3 V with its 
 When the unit turns off, the pMOS pull-down takes x from wherever the node left it down to about a threshold
 within a reference cycle, so the switch (gate at 0) stays off and the off load does not wander (Analysis and
 Design of Injection-Locked Building Blocks..., chapter 3.3); the node side needs none, the ring drives it.
-Measured at tt, bank 63 -> 64 and back (ring_tuning.measure_settling, 4 ns windows): the first window runs
+Measured at tt, bank 63 -> 64 and back (ring_tuning.measure_settling at 2595816, least capacitor 0.885 fF, 4 ns
+windows): the first window runs
 2.3e-4 and 4.6e-4 slow (vring dips), the next ones within 9e-6. en is driven at full logic swing (0 / vdd). vdd is only the
 pull-down's well (the ring ties it to vring). Parameters: c, the explicit capacitor (the ring adds the
 compensation for this cell's fixed 0.15 fF wire load, times wire_scale, so that bits scale exactly), and
@@ -24,7 +25,7 @@ C {iopin.sym} -600 -100 0 0 {name=p4 lab=vdd}
 C {code_shown.sym} -600 -40 0 0 {name=PARAMS only_toplevel=false value=".param c=1f nfin=1"}
 T {switch} -340 -195 0 0 0.3 0.3 {}
 C {asap7_nfet.sym} -300 -120 0 0 {name=N1 model=nmos_slvt l=20n nfin=nfin}
-T {nfin fins (1 for the least bit). The drain is the off load, 127 fins a node for the whole bank: with 3 fins a unit (381) the top of the range at ss and 125 C, where it binds, was 3.74 GHz against 4.34 (ring_free, bank 0, fine 0). On, R*c is about 5 to 7 ps at ff and 125 C, where the bottom of the range binds (4.7 to 6.4 kOhm, c about 1.05 fF), a tenth of the stage delay at 2 GHz} -240 -160 0 0 0.15 0.15 {}
+T {nfin fins (1 for the least bit). The drain is the off load, 127 fins a node for the whole bank: with 3 fins a unit (381) the top of the range at ss and 125 C, where it binds, was 3.74 GHz against 4.34 (ring_free, bank 0, fine 0). On, R*c is about 5 to 7 ps at ff and -40 C, where the bottom of the range binds (3.8 to 5.1 kOhm, c about 1.3 fF there with the cell's parasitics), a tenth of the stage delay at 2 GHz} -240 -160 0 0 0.15 0.15 {}
 C {lab_pin.sym} -280 -150 0 1 {name=l1 lab=node}
 C {lab_pin.sym} -320 -120 0 0 {name=l2 lab=en}
 C {lab_pin.sym} -280 -90 0 1 {name=l3 lab=x}

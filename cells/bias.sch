@@ -8,10 +8,10 @@ E {}
 T {bias: the ring's supply vring through a pMOS header current source, lightly starved (54 mV across it at ss
 and 125 C). The header mirrors a reference branch of two stacked diodes across vdd, a pMOS (slvt) and an nMOS (rvt).
 Two thresholds leave headroom in 0.665 V with slow devices at -40 C, so the reference keeps its current in the cold and
-vring holds: 0.596 V at ss and -40 C against 0.611 V at 125 C (ring_free, bank 0, fine 0). A stack of three starved
+vring holds: 0.596 V at ss and -40 C against 0.611 V at 125 C (ring_free at 2595816, bank 0, fine 0). A stack of three starved
 there (vring 0.50 V, notes/failures/ring-bias-overcompensated.md). With vring held, the ring at about 0.6 V is
 faster cold (4.86 GHz at ss and -40 C against 4.34 GHz at 125 C, the same runs), so the top of the range binds at ss
-and 125 C and the bottom at ff and 125 C. Header and reference diode are 40 nm long for flicker. en low opens the
+and 125 C and the bottom at ff and -40 C (notes/failures/ring-bottom-ff-cold.md). Header and reference diode are 40 nm long for flicker. en low opens the
 reference, pulls the header gate to vdd and, through an inverter, discharges vring to vss, so the ring stops (a pMOS
 there left vring at a threshold, where the ring still ran). The 5 pF ideal capacitor holds vring within a reference
 cycle (times cap_scale). Local nets g, r and enb carry 0.15 fF wire loads. 8 devices.} -640 -400 0 0 0.25 0.25 {}

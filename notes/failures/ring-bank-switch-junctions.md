@@ -12,7 +12,7 @@ of the node.
 **Fix.** One fin a least unit (127 fins a node for the whole bank), with the explicit capacitor kept.
 On the committed bias (2595816), ring_free at ss and 125 C gives 4.335 GHz with one fin against
 3.740 GHz with three (the same deck with bank_nfin0 = 3). The switch's on-resistance triples: R*c is
-about 5 to 7 ps at ff and 125 C, where the bottom of the range binds (4.7 to 6.4 kOhm for one fin,
-gate at vdd, x at 0 and 0.3 V, op), against a stage delay of 62 ps at 2 GHz, so the bank still
-reaches the bottom (1.873 GHz with every unit on, whole deck, range bench's deck at ff and 125 C). At
-ss the bank's steps near 4 GHz come out smaller, where the band overlap has room.
+about 5 to 7 ps at ff and -40 C, where the bottom of the range binds (3.8 to 5.1 kOhm for one fin, gate at
+vdd, x at 0 and 0.3 V, op), against a stage delay of 62 ps at 2 GHz. The bank then needed a larger
+least capacitor to reach the bottom in the cold (notes/failures/ring-bottom-ff-cold.md). At ss the
+bank's steps near 4 GHz come out smaller, where the band overlap has room.
