@@ -19,13 +19,13 @@ C {iopin.sym} -600 -80 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -600 -60 0 0 {name=p6 lab=vss}
 T {drive inverter inp -> outn} -340 -195 0 0 0.3 0.3 {}
 C {asap7_pfet.sym} -300 -120 0 0 {name=N1 model=pmos_slvt l=20n nfin=28}
-T {28 fins, equal to the nMOS (chapter 4.3): with the bank and fine off-loads it sets fmax at ss above 4.25 GHz} -240 -160 0 0 0.15 0.15 {}
+T {28 fins, equal to the nMOS (chapter 4.3): with the bank's and fine load's off loads it sets the top of the range at ss and 125 C, where it binds, to 4.28 GHz in the whole deck (range deck at b193c4d)} -240 -160 0 0 0.15 0.15 {}
 C {lab_pin.sym} -280 -150 0 1 {name=l1 lab=outn}
 C {lab_pin.sym} -320 -120 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} -280 -90 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} -280 -120 0 1 {name=l4 lab=vdd}
 C {asap7_nfet.sym} -300 -20 0 0 {name=N2 model=nmos_slvt l=20n nfin=28}
-T {28 fins: carries the stage current that the bias sets (about 1.6 mA for the ring at tt)} -240 -60 0 0 0.15 0.15 {}
+T {28 fins: carries the stage current that the bias sets (1.75 and 1.70 mA for the ring and its header at tt, -40 and 125 C, every unit off: range bench at f6ea3fe); as N1 for the top of the range at ss and 125 C} -240 -60 0 0 0.15 0.15 {}
 C {lab_pin.sym} -280 -50 0 1 {name=l5 lab=outn}
 C {lab_pin.sym} -320 -20 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} -280 10 0 1 {name=l7 lab=vss}
