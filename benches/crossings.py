@@ -81,6 +81,31 @@ def pulse(session):
     return out
 
 
+def steering(session, rise, fall):
+    """The steering decks of measure_bbpd with sel changing 0.5 ns after each event, at both crossing
+    polarities 10 ps from the null and at a rising crossing 1 ps from it (the 1.99 ns cases, sel's
+    setup before the next event, are left out to keep the run short)."""
+    out, judged = {}, []
+    cases = (("p0_500p", rise, dict(pol=0, tsel="500p", dd="10p")), ("p1_500p", fall, dict(pol=1, tsel="500p", dd="10p")),
+             ("1p", rise, dict(pol=0, dd="1p")))
+    for name, null, params in cases:
+        figures, judgement = detector_timing._bbpd_delay(session, null, f"bbpd_delay_{name}", **params)
+        judged.append(judgement)
+        delays = _need(figures, ["dly_rise_ps", "dly_fall_ps", "dlyf_rise_ps", "dlyf_fall_ps"], f"bbpd_delay_{name}")
+        if name == "p0_500p":
+            out["dly_rise_ps"], out["dly_fall_ps"], out["dlyf_rise_ps"], out["dlyf_fall_ps"] = delays
+            out["power_uw"], out["qkick_fc"] = _need(figures, ["power_uw", "qkick_fc"], "bbpd_delay_p0_500p")
+        elif name == "p1_500p":
+            out["dly_p1_max_ps"] = max(delays)
+        else:
+            out["dly_1p_ps"] = max(delays)
+    out["steer_events"] = sum(j["events"] for j in judged)
+    out["steer_wrong"] = sum(j["wrong"] for j in judged)
+    out["steer_glitch_mv"] = max(j["glitch_mv"] for j in judged)
+    out["steer_order_ok"] = min(j["order_ok"] for j in judged)
+    return out
+
+
 def bbpd(session, swing, seeds):
     """The detector's nulls at a rising and a falling 4 GHz crossing, its decision delays and
     steering at both edges, and the spread of its null over mismatch seeds (measure_bbpd without
@@ -90,7 +115,7 @@ def bbpd(session, swing, seeds):
     fall, _ = detector_timing._bbpd_null(tapped, 1)
     out = {"null_rise_ps": rise * 1e12, "null_fall_ps": fall * 1e12, "aperture_ps": -0.5 * (rise + fall) * 1e12,
            "polarity_skew_ps": 0.5 * (rise - fall) * 1e12}
-    out |= detector_timing._bbpd_steering(tapped, rise, fall)
+    out |= steering(tapped, rise, fall)
     seeds = list(seeds)
     if seeds:
         nulls = detector_timing._bbpd_mismatch(tapped, seeds, rise)
@@ -116,19 +141,20 @@ def div(session, swing, fclk):
     return out
 
 
-def outbuf(session, swing):
+def outbuf(session, swing, oe=True):
     tapped = TapSwing(session, swing)
     figures = tapped.run(BENCHES / "outbuf_duty.sp", name="outbuf_duty")
     duty, period, power, vmax, vmin = _need(figures, ["duty_pct", "period_ps", "power_uw", "vmax", "vmin"],
                                             "outbuf_duty.sp")
     out = {"outbuf_duty_pct": duty, "outbuf_period_ps": period, "outbuf_power_uw": power,
            "outbuf_vmax": vmax, "outbuf_vmin": vmin}
-    oe = detector_timing.measure_outbuf_oe(tapped)
-    out |= {f"outbuf_oe_{n}": v for n, v in oe.items()}
+    if oe:
+        enable = detector_timing.measure_outbuf_oe(tapped)
+        out |= {f"outbuf_oe_{n}": v for n, v in enable.items()}
     return out
 
 
-def measure(session, blocks=BLOCKS, seeds=range(1, 9), log=print, save=None):
+def measure(session, blocks=BLOCKS, seeds=(), log=print, save=None, oe=True):
     """Every block's shortest bench at the session's corner. The tap-fed benches (detector, divider,
     output buffer) take the ring's own swing, vring at its fastest code, in place of the decks'
     nominal 0.62 V."""
@@ -140,7 +166,7 @@ def measure(session, blocks=BLOCKS, seeds=range(1, 9), log=print, save=None):
     swing, fclk = ring["ring_vring_v"], ring["ring_fmax_ghz"] * 1e9
     runs = {"refbuf": lambda s: refbuf(s), "pulse": lambda s: pulse(s),
             "bbpd": lambda s: bbpd(s, swing, seeds), "div": lambda s: div(s, swing, fclk),
-            "outbuf": lambda s: outbuf(s, swing)}
+            "outbuf": lambda s: outbuf(s, swing, oe)}
     for block in blocks:
         if block == "ring":
             continue
@@ -161,7 +187,8 @@ def main(argv=None):
     add_crossing_arguments(parser)
     parser.add_argument("--folder", type=Path)
     parser.add_argument("--blocks", default=",".join(BLOCKS))
-    parser.add_argument("--seeds", type=int, default=8, help="detector mismatch seeds")
+    parser.add_argument("--seeds", type=int, default=0, help="detector mismatch seeds")
+    parser.add_argument("--no-oe", dest="oe", action="store_false", help="output buffer: duty only, no enable sweep")
     args = parser.parse_args(argv)
     session = Session(args.folder, corner_from_arguments(args))
     blocks = [b for b in args.blocks.split(",") if b]
@@ -171,7 +198,7 @@ def main(argv=None):
     def save(out):
         (session.folder / "crossing.json").write_text(json.dumps(out, indent=1))
 
-    out = measure(session, blocks, range(1, args.seeds + 1), print, save)
+    out = measure(session, blocks, range(1, args.seeds + 1), print, save, args.oe)
     save(out)
     for key, value in out.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
