@@ -106,15 +106,20 @@ def steering(session, rise, fall):
     return out
 
 
-def bbpd(session, swing, seeds):
+def bbpd(session, swing, seeds, null=None):
     """The detector's nulls at a rising and a falling 4 GHz crossing, its decision delays and
     steering at both edges, and the spread of its null over mismatch seeds (measure_bbpd without
-    the 2 GHz nulls)."""
+    the 2 GHz nulls). A null given in s replaces both vernier sweeps, for a point where their
+    100 ps clk pulse is shorter than a decision near the null."""
     tapped = detector_timing._WireScaled(TapSwing(session, swing), 1)
-    rise, _ = detector_timing._bbpd_null(tapped, 0)
-    fall, _ = detector_timing._bbpd_null(tapped, 1)
-    out = {"null_rise_ps": rise * 1e12, "null_fall_ps": fall * 1e12, "aperture_ps": -0.5 * (rise + fall) * 1e12,
-           "polarity_skew_ps": 0.5 * (rise - fall) * 1e12}
+    if null is None:
+        rise, _ = detector_timing._bbpd_null(tapped, 0)
+        fall, _ = detector_timing._bbpd_null(tapped, 1)
+        out = {"null_rise_ps": rise * 1e12, "null_fall_ps": fall * 1e12,
+               "aperture_ps": -0.5 * (rise + fall) * 1e12, "polarity_skew_ps": 0.5 * (rise - fall) * 1e12}
+    else:
+        rise = fall = null
+        out = {"null_given_ps": null * 1e12}
     out |= steering(tapped, rise, fall)
     seeds = list(seeds)
     if seeds:
@@ -122,7 +127,9 @@ def bbpd(session, swing, seeds):
         out["offset_mean_ps"] = (statistics.fmean(nulls) - rise) * 1e12
         out["offset_sigma_ps"] = statistics.stdev(nulls) * 1e12
         out["seeds"] = len(seeds)
-        out["timing_error_ps"] = abs(out["polarity_skew_ps"]) + abs(out["offset_mean_ps"]) + 3 * out["offset_sigma_ps"]
+        if "polarity_skew_ps" in out:
+            out["timing_error_ps"] = (abs(out["polarity_skew_ps"]) + abs(out["offset_mean_ps"])
+                                      + 3 * out["offset_sigma_ps"])
     return {f"bbpd_{n}": v for n, v in out.items()}
 
 
@@ -154,7 +161,7 @@ def outbuf(session, swing, oe=True):
     return out
 
 
-def measure(session, blocks=BLOCKS, seeds=(), log=print, save=None, oe=True):
+def measure(session, blocks=BLOCKS, seeds=(), log=print, save=None, oe=True, null=None):
     """Every block's shortest bench at the session's corner. The tap-fed benches (detector, divider,
     output buffer) take the ring's own swing, vring at its fastest code, in place of the decks'
     nominal 0.62 V."""
@@ -165,7 +172,7 @@ def measure(session, blocks=BLOCKS, seeds=(), log=print, save=None, oe=True):
     out |= ring
     swing, fclk = ring["ring_vring_v"], ring["ring_fmax_ghz"] * 1e9
     runs = {"refbuf": lambda s: refbuf(s), "pulse": lambda s: pulse(s),
-            "bbpd": lambda s: bbpd(s, swing, seeds), "div": lambda s: div(s, swing, fclk),
+            "bbpd": lambda s: bbpd(s, swing, seeds, null), "div": lambda s: div(s, swing, fclk),
             "outbuf": lambda s: outbuf(s, swing, oe)}
     for block in blocks:
         if block == "ring":
@@ -188,6 +195,8 @@ def main(argv=None):
     parser.add_argument("--folder", type=Path)
     parser.add_argument("--blocks", default=",".join(BLOCKS))
     parser.add_argument("--seeds", type=int, default=0, help="detector mismatch seeds")
+    parser.add_argument("--null-ps", type=float, help="detector: this null (ps, clk 50 %% minus the crossing) in "
+                                                      "place of the vernier sweeps")
     parser.add_argument("--no-oe", dest="oe", action="store_false", help="output buffer: duty only, no enable sweep")
     args = parser.parse_args(argv)
     session = Session(args.folder, corner_from_arguments(args))
@@ -198,7 +207,8 @@ def main(argv=None):
     def save(out):
         (session.folder / "crossing.json").write_text(json.dumps(out, indent=1))
 
-    out = measure(session, blocks, range(1, args.seeds + 1), print, save, args.oe)
+    null = None if args.null_ps is None else args.null_ps * 1e-12
+    out = measure(session, blocks, range(1, args.seeds + 1), print, save, args.oe, null)
     save(out)
     for key, value in out.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
