@@ -105,7 +105,9 @@ def _bbpd_null(session, pol, ftap="4g", tedge="25p", tag=""):
     if coarse["e_first"] > 0.1 or coarse["e_last"] < 0.5:
         raise SimulationFailed(f"bbpd null outside -16..+2 ps (pol {pol}): {coarse}")
     (d0,) = _need(coarse, "dnull_ps")
-    fine = session.run(deck, base | {"dstart": f"{d0 - 0.6:.4f}p", "eps": "0.02p", "nev": 60},
+    # The fine sweep starts 1.2 ps before the coarse null: at ss and 125 C, from 0.6 ps before, its
+    # first decision read 0.41 V, unresolved (notes/failures/bbpd-null-fine-sweep-ss.md).
+    fine = session.run(deck, base | {"dstart": f"{d0 - 1.2:.4f}p", "eps": "0.04p", "nev": 60},
                        name=f"bbpd_null{tag}_p{pol}_fine")
     _need(fine, "e_first", "e_last")
     if fine["e_first"] > 0.1 or fine["e_last"] < 0.5:
