@@ -257,12 +257,22 @@ def placement(session, pool, width):
     probe_b = pool.submit(probe, f"neutral_t{t_b}_s{skew_b}", t_b, skew_b)
     table = code_table(session, search16["bank"], pool, width)
     width_s = pulse.result()["width_s"]
-    curve = pool.submit(loop_settling.fit_injection, session, RATIO, exact, width_s)
+    curve = pool.submit(injection_curve, session.worker("curve"), exact, width_s)
     tap, codes_found = detector_sign.tap_and_codes(probe_a.result(), probe_b.result(), t_a, t_b, skew_b, RATIO)
-    entry = curve.result()
+    theta, beta = curve.result()
+    entry = loop_settling.injection_entry(theta, beta, RATIO)
     return {"bank": search16["bank"], "table": table, "tap": tap, "trim": codes_found["trim"],
             "skew": codes_found["skew"], "trim_wanted": codes_found["trim_wanted"], "width_s": width_s,
             "theta": entry["theta"], "beta": entry["beta"], "slope": entry["slope"]}
+
+
+def injection_curve(session, codes, width_s):
+    """beta(theta) at these codes and pulse width, both crossings, every pass kept, as the loop bench fits
+    it but with one reference cycle between pulses: at ss, ten output cycles apart, its first pass
+    stopped at 36 ns (time step too small; notes/failures/lockrange-curve-spacing-ss.md)."""
+    return ring_tuning.measure_injection_curve(session, RATIO, width_s * 1e12,
+                                               ring_tuning.dual_edge_phases(loop_settling.INJ_PHASES), codes=codes,
+                                               name="curve", spacing=RATIO, passes=2, tol=0.2, every_pass=True)
 
 
 # ---- ONE LOCK TEST ----------------------------------------------------------------------------
