@@ -78,22 +78,42 @@ def bracket(results):
     return locked, unlocked
 
 
-def next_round(locked, unlocked, count, resolution=RESOLUTION_PCT):
-    """Offsets (%) that narrow a bracket: evenly inside it; past the largest lock by a resolution a test
-    when nothing slipped; below the first slip by a resolution a test when nothing locked."""
+def slip_estimate(offset, walk, ratio=RATIO):
+    """The edge (%) that an unlocked test's mean phase walk (rad a reference cycle) implies, as for a
+    sinusoidal injection (Adler): the walk is the root of the difference of the squares of the offset's
+    and the edge's phase rates. nan where the walk is not below the offset's own rate."""
+    rate = 2 * math.pi * ratio * offset / 100
+    if not (math.isfinite(walk) and math.isfinite(rate) and 0 <= walk < rate):
+        return math.nan
+    return 100 * math.sqrt(rate ** 2 - walk ** 2) / (2 * math.pi * ratio)
+
+
+def next_round(locked, unlocked, count, resolution=RESOLUTION_PCT, estimate=math.nan):
+    """Offsets (%) that narrow a bracket to the resolution: evenly inside it where count tests do it,
+    else count tests 0.9 resolution apart about the estimate (the middle without one), inside the
+    bracket; past the largest lock a test a step when nothing slipped; below the first slip when
+    nothing locked."""
+    step = 0.9 * resolution
     if math.isinf(unlocked):
-        return [locked + resolution * k for k in range(1, count + 1)]
+        return [locked + step * k for k in range(1, count + 1)]
     if locked <= 0:
-        return distinct(unlocked - resolution * k for k in range(1, count + 1))
-    return distinct(np.linspace(locked, unlocked, count + 2)[1:-1])
+        return distinct(unlocked - step * k for k in range(1, count + 1))
+    if unlocked - locked <= (count + 1) * step:
+        return distinct(np.linspace(locked, unlocked, count + 2)[1:-1])
+    centre = estimate if locked < estimate < unlocked else 0.5 * (locked + unlocked)
+    low = min(max(centre - step * (count - 1) / 2, locked + step), unlocked - step * count)
+    return distinct(low + step * k for k in range(count))
 
 
 def search(run_round, sides, count=PER_ROUND, rounds=ROUNDS, resolution=RESOLUTION_PCT):
     """Both edges, side by side, in at most `rounds` rounds. sides: {side: (limit, predicted)};
-    run_round({side: [offsets]}) -> {side: [(measured offset, locked)]}, every test of a round at once.
-    The second and later rounds run only for a side whose bracket is still wider than resolution.
-    Returns {side: {"locked", "unlocked", "width", "ok", "tests": [(offset, locked, round)]}}."""
+    run_round({side: [offsets]}) -> {side: [(measured offset, locked, walk)]}, every test of a round at
+    once, walk the mean phase walk over the judged cycles (rad a cycle, nan if not known). A later round
+    runs only for a side whose bracket is still wider than resolution, with the round's tests shared
+    among those sides, aimed at the edge that the nearest slip's walk implies.
+    Returns {side: {"locked", "unlocked", "width", "ok", "estimate", "tests": [(offset, locked, round)]}}."""
     found = {side: [] for side in sides}
+    estimates = {side: math.nan for side in sides}
     plan = {side: first_round(limit, predicted, count) for side, (limit, predicted) in sides.items()}
     for k in range(rounds):
         plan = {side: offsets for side, offsets in plan.items() if offsets}
@@ -104,19 +124,27 @@ def search(run_round, sides, count=PER_ROUND, rounds=ROUNDS, resolution=RESOLUTI
             results = got.get(side, [])
             if len(results) != len(offsets):
                 raise SimulationFailed(f"{side}: {len(results)} lock tests came back of {len(offsets)}")
-            found[side] += [(float(x), bool(ok), k + 1) for x, ok in results]
-        plan = {}
+            found[side] += [(float(r[0]), bool(r[1]), k + 1, float(r[2]) if len(r) > 2 else math.nan)
+                            for r in results]
+        wide = {}
         for side in sides:
-            locked, unlocked = bracket([(x, ok) for x, ok, _ in found[side]])
+            locked, unlocked = bracket([(x, ok) for x, ok, _, _ in found[side]])
+            slips = [(x, walk) for x, ok, _, walk in found[side] if not ok and x == unlocked]
+            estimates[side] = slip_estimate(*slips[0]) if slips else math.nan
             if unlocked - locked > resolution + 1e-9:
-                tried = [x for x, _, _ in found[side]]
-                plan[side] = [x for x in next_round(locked, unlocked, count, resolution)
-                              if min(abs(x - t) for t in tried) > 0.005]
+                wide[side] = (locked, unlocked)
+        plan = {}
+        for n, (side, (locked, unlocked)) in enumerate(sorted(wide.items(), key=lambda item: item[1][0] - item[1][1])):
+            share = count * len(sides) // len(wide) + (1 if n < count * len(sides) % len(wide) else 0)
+            tried = [x for x, _, _, _ in found[side]]
+            plan[side] = [x for x in next_round(locked, unlocked, share, resolution, estimates[side])
+                          if min(abs(x - t) for t in tried) > 0.005]
     out = {}
     for side in sides:
-        locked, unlocked = bracket([(x, ok) for x, ok, _ in found[side]])
+        locked, unlocked = bracket([(x, ok) for x, ok, _, _ in found[side]])
         out[side] = {"locked": locked, "unlocked": unlocked, "width": unlocked - locked,
-                     "ok": unlocked - locked <= resolution + 1e-9, "tests": found[side]}
+                     "ok": unlocked - locked <= resolution + 1e-9, "estimate": estimates[side],
+                     "tests": [(x, ok, r) for x, ok, r, _ in found[side]]}
     return out
 
 
@@ -404,7 +432,8 @@ def lockrange_bench(session, workers=WORKERS, per_round=PER_ROUND):
             return res
         done = list(pool.map(one, jobs))
         runs.extend(done)
-        return {side: [(r["measured"], r["locked"]) for r in done if r["side"] == side] for side in plan}
+        return {side: [(r["measured"], r["locked"], r["span"] / judged) for r in done if r["side"] == side]
+                for side in plan}
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         found = search(run_round, {"below": (LIMIT_PCT, pred_below), "above": (LIMIT_PCT, pred_above)}, per_round)

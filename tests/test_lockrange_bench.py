@@ -73,9 +73,48 @@ def test_a_lock_past_a_slip_is_not_counted():
 
 
 def test_the_second_round_narrows_each_kind_of_bracket():
-    assert lockrange_bench.next_round(0.8, 1.2, 3) == pytest.approx([0.9, 1.0, 1.1])
-    assert lockrange_bench.next_round(1.0, math.inf, 2) == pytest.approx([1.1, 1.2])
-    assert lockrange_bench.next_round(0.0, 0.8, 3) == pytest.approx([0.5, 0.6, 0.7])
+    assert lockrange_bench.next_round(0.8, 1.1, 3) == pytest.approx([0.875, 0.95, 1.025])
+    assert lockrange_bench.next_round(0.8, 2.8, 3, estimate=2.3) == pytest.approx([2.21, 2.30, 2.39])
+    assert lockrange_bench.next_round(0.8, 2.8, 3, estimate=3.5) == pytest.approx([1.71, 1.80, 1.89])
+    assert lockrange_bench.next_round(0.8, 2.8, 3, estimate=0.82) == pytest.approx([0.89, 0.98, 1.07])
+    assert lockrange_bench.next_round(1.0, math.inf, 2) == pytest.approx([1.09, 1.18])
+    assert lockrange_bench.next_round(0.0, 0.8, 3) == pytest.approx([0.53, 0.62, 0.71])
+
+
+def adler_round(edges, calls, judged=8):
+    """A lock test with its edge at a known offset on each side, which slips at the mean walk of a
+    sinusoidal injection past it."""
+    def run_round(plan):
+        calls.append({side: list(offsets) for side, offsets in plan.items()})
+        out = {}
+        for side, offsets in plan.items():
+            rate = 2 * np.pi * 16 / 100
+            out[side] = [(x, x <= edges[side], math.sqrt(max((rate * x) ** 2 - (rate * edges[side]) ** 2, 0.0)))
+                         for x in offsets]
+        return out
+    return run_round
+
+
+def test_the_slip_rate_gives_back_a_sinusoidal_edge():
+    rate = 2 * np.pi * 16 / 100
+    walk = math.sqrt((rate * 2.8) ** 2 - (rate * 2.3) ** 2)
+    assert lockrange_bench.slip_estimate(2.8, walk) == pytest.approx(2.3)
+    assert lockrange_bench.slip_estimate(2.8, 1.5 * walk) < 2.0
+    assert math.isnan(lockrange_bench.slip_estimate(2.8, rate * 2.9))
+    assert math.isnan(lockrange_bench.slip_estimate(2.8, math.nan))
+
+
+def test_a_prediction_far_off_is_mended_by_the_slip_rate():
+    # the injection curve says 3.02 % below, the deck slips past 2.3 % (as the whole deck at ss did)
+    calls = []
+    found = lockrange_bench.search(adler_round({"below": 2.3, "above": 1.02}, calls),
+                                   {"below": (0.8, 3.02), "above": (0.8, 1.06)}, count=3)
+    for side, edge in (("below", 2.3), ("above", 1.02)):
+        res = found[side]
+        print(side, res["locked"], res["unlocked"], res["width"], res["estimate"], calls)
+        assert res["locked"] <= edge < res["unlocked"] and res["ok"]
+    assert len(calls) == 2 and len(calls[1].get("below", [])) >= 3
+    assert sum(len(v) for v in calls[1].values()) <= 6
 
 
 def test_a_round_that_loses_a_test_stops_the_search():
