@@ -26,6 +26,7 @@ RATIO = 16
 TSTEP = 3e-12             # the whole deck's step, as the loop bench's transistor cycles
 REF_EDGE0 = 1e-9 + 50e-12  # the source's first rising 50 % point (tref0, 100 ps edge)
 LIMIT_PCT = 0.8           # the specification's locking range, each side
+LIMIT_AIM_PCT = 0.02      # the limit's test is aimed this far past it: the code table's interpolation missed by 0.015 % at ss
 RESOLUTION_PCT = 0.1      # widest bracket a figure may stand on
 PER_ROUND = 3             # tests a side in each round
 ROUNDS = 2
@@ -436,7 +437,8 @@ def lockrange_bench(session, workers=WORKERS, per_round=PER_ROUND):
                 for side in plan}
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        found = search(run_round, {"below": (LIMIT_PCT, pred_below), "above": (LIMIT_PCT, pred_above)}, per_round)
+        found = search(run_round, {"below": (LIMIT_PCT + LIMIT_AIM_PCT, pred_below),
+                               "above": (LIMIT_PCT + LIMIT_AIM_PCT, pred_above)}, per_round)
 
     failed = []
     for side in ("below", "above"):

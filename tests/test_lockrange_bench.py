@@ -278,3 +278,16 @@ def test_a_phase_reset_read_modulo_two_pi_still_locks_both_ways():
     below, above = lockrange_bench.predicted_range(theta, beta, pulses=2)
     reach = 100 * 2 * (np.pi / 2) / (2 * np.pi * 16)
     assert below == pytest.approx(reach, rel=0.15) and above == pytest.approx(reach, rel=0.15)
+
+
+def test_a_garbled_curve_stops_the_bench(monkeypatch, capsys, tmp_path):
+    theta = np.linspace(-np.pi, np.pi, 24, endpoint=False)
+    beta = np.where(np.arange(24) == 5, math.nan, 0.5 * np.sin(2 * theta))
+    place = {"bank": 2, "table": {2: (4.1e9, 3.86e9)}, "tap": 2, "trim": 36, "skew": 132, "trim_wanted": 35.7,
+             "width_s": 53e-12, "theta": list(theta), "beta": list(beta), "slope": 0.9}
+    session = SimpleNamespace(corner=SimpleNamespace(name="ss"), folder=tmp_path)
+    monkeypatch.setattr(lockrange_bench, "open_session", lambda corner, folder=None: session)
+    monkeypatch.setattr(lockrange_bench, "pulse_width_code", lambda session: (0, {"width_code": 0}))
+    monkeypatch.setattr(lockrange_bench, "placement", lambda session, pool, width: place)
+    assert lockrange_bench.main(["--corner", "ss"]) != 0
+    assert "lockrange bench stopped: injection curve missing or garbled" in capsys.readouterr().err
