@@ -14,7 +14,7 @@ FRACTION = 0.22
 
 # The logic's reset values (rtl/kokinj_regs.sv, WLIMIT_0), code 0 first: width_limits() on
 # tests/cases/width_rule_measured.json
-RESET_LIMITS = (3825, 4978, 6079, 7168, 8218, 9277, 10318, 11364)
+RESET_LIMITS = (4745, 6181, 7632, 9115, 10535, 12013, 13462, 14915)
 
 
 def speed_count(f_fixed_hz):

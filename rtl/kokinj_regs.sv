@@ -100,8 +100,8 @@ module kokinj_regs (
   // the width rule's limits per code, from model/width.py (width_limits) on the pulse chain's
   // widths and the ring's speed counts at tt, ss and ff, -40 and 125 C
   // (code 7 first; 16 x the speed count a unit of ratio at which the code's pulse just fits)
-  localparam logic [127:0] WLIMIT_0 = {16'd11364, 16'd10318, 16'd9277, 16'd8218, 16'd7168, 16'd6079,
-                                       16'd4978, 16'd3825};
+  localparam logic [127:0] WLIMIT_0 = {16'd14915, 16'd13462, 16'd12013, 16'd10535, 16'd9115, 16'd7632,
+                                       16'd6181, 16'd4745};
   localparam logic [3:0]  KGAIN_0 = 4'd2;
   localparam logic [11:0] WINDOW_0 = 12'd256;
   localparam logic [15:0] WINDOW_MIN = 16'd96;      // 6 N at N = 16: N + 1/2 counts 3 away

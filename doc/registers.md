@@ -263,38 +263,38 @@ The limits hold the swing over temperature, since a part is calibrated at one te
 used at all the others. For each process the code's widest pulse over -40 to 125 C is taken
 against its ring's fastest speed over the same range, and the largest over the processes sets
 WLIMITk = ceil(4096 Q_k / 0.22) (`model/width.py`, `width_limits`). Against one die at one
-temperature this is a margin of 10.4 % at every code, set by ff (ring 7.47 GHz at -40 C and
-6.77 GHz at 125 C, pulse widest at 125 C). At ss the ring is fastest and the pulse widest at
+temperature this is a margin of 14.8 % at every code, set by ff (ring 9.21 GHz at -40 C and
+8.02 GHz at 125 C, pulse widest at 125 C). At ss the ring is fastest and the pulse widest at
 125 C both, and in the cold its count falls while the pulse narrows, so the rule is conservative
 there.
 
 Measured runs: pulse chain widths (both edges, middle trim and skew) and the whole deck at bank 0,
 fine 0 with injection off, each process at its corner's supply and capacitor spread
 (`tests/cases/width_rule_measured.json`; development runs of `loop_run.measure_widths` and the
-fixed-code deck on commit 6de472b's cells):
+fixed-code deck on the cells of the bias that holds in the cold and the one-fin bank switches):
 
 | process | temp, C | ring at bank 0, fine 0, GHz | SPEED | code 0, ps | code 3, ps | code 7, ps |
 |---|---|---|---|---|---|---|
-| tt | -40 | 5.224 | 5349 | 31.7 | 59.6 | 96.1 |
-| tt | 25 | 5.243 | 5368 | 34.5 | 65.1 | 105.3 |
-| tt | 125 | 5.000 | 5119 | 37.8 | 71.7 | 115.8 |
-| ss | -40 | 3.187 | 3263 | 44.1 | 84.3 | 138.1 |
-| ss | 125 | 3.634 | 3720 | 52.9 | 102.1 | 167.0 |
-| ff | -40 | 7.472 | 7651 | 23.3 | 43.3 | 68.6 |
-| ff | 125 | 6.768 | 6930 | 27.5 | 51.5 | 81.7 |
+| tt | -40 | 6.738 | 6899 | 31.7 | 59.6 | 96.1 |
+| tt | 25 | 6.314 | 6465 | 34.5 | 65.1 | 105.3 |
+| tt | 125 | 5.898 | 6039 | 37.8 | 71.7 | 115.8 |
+| ss | -40 | 4.797 | 4912 | 44.1 | 84.3 | 138.1 |
+| ss | 125 | 4.271 | 4373 | 52.9 | 102.1 | 167.0 |
+| ff | -40 | 9.205 | 9425 | 23.3 | 43.3 | 68.6 |
+| ff | 125 | 8.015 | 8207 | 27.5 | 51.5 | 81.7 |
 
 Reset values (Q_k in periods of the ring at the fixed code):
 
 | code | WLIMIT reset | Q_k |
 |---|---|---|
-| 0 | 3825 | 0.2054 |
-| 1 | 4978 | 0.2674 |
-| 2 | 6079 | 0.3265 |
-| 3 | 7168 | 0.3850 |
-| 4 | 8218 | 0.4414 |
-| 5 | 9277 | 0.4983 |
-| 6 | 10318 | 0.5542 |
-| 7 | 11364 | 0.6103 |
+| 0 | 4745 | 0.2549 |
+| 1 | 6181 | 0.3320 |
+| 2 | 7632 | 0.4099 |
+| 3 | 9115 | 0.4896 |
+| 4 | 10535 | 0.5658 |
+| 5 | 12013 | 0.6452 |
+| 6 | 13462 | 0.7231 |
+| 7 | 14915 | 0.8011 |
 
 A ring or pulse generator redesign changes these reset values only: `benches/width_limits.py
 --write` records the seven runs again (about 15 minutes on two cores) and prints the limits that
@@ -306,17 +306,17 @@ The rule on each run's own count gives these codes (a star: past the limit, code
 
 | process | temp, C | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 | pulse at 16, ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 6 | 5 | 4 | 3 | 2 | 2 | 2 | 1 | 1 | 41.0 |
-| tt | 25 | 6 | 5 | 4 | 3 | 2 | 2 | 2 | 1 | 1 | 44.7 |
-| tt | 125 | 5 | 4 | 3 | 3 | 2 | 2 | 1 | 1 | 1 | 49.2 |
-| ss | -40 | 2 | 1 | 1 | 0 | 0 | 0 | 0* | 0* | 0* | 44.1 |
-| ss | 125 | 3 | 2 | 1 | 1 | 0 | 0 | 0 | 0 | 0* | 52.9 |
-| ff | -40 | 7 | 7 | 7 | 6 | 5 | 5 | 4 | 3 | 3 | 43.3 |
-| ff | 125 | 7 | 7 | 6 | 5 | 4 | 4 | 3 | 3 | 2 | 43.7 |
+| tt | -40 | 6 | 5 | 4 | 3 | 3 | 2 | 2 | 1 | 1 | 41.0 |
+| tt | 25 | 5 | 4 | 3 | 3 | 2 | 2 | 1 | 1 | 1 | 44.7 |
+| tt | 125 | 5 | 4 | 3 | 2 | 2 | 1 | 1 | 1 | 0 | 37.8 |
+| ss | -40 | 3 | 2 | 2 | 1 | 1 | 0 | 0 | 0 | 0 | 44.1 |
+| ss | 125 | 2 | 2 | 1 | 1 | 0 | 0 | 0 | 0* | 0* | 52.9 |
+| ff | -40 | 7 | 7 | 7 | 6 | 5 | 4 | 4 | 3 | 3 | 43.3 |
+| ff | 125 | 7 | 6 | 5 | 4 | 4 | 3 | 3 | 2 | 2 | 43.7 |
 
-At ss ratio 16 not even code 0 fits the limit that ff's swing sets (52.9 ps at 125 C is 0.212 of
-the period on that die itself), and at ss and -40 C ratios 14 to 16 do not either: the pulse
-chain's narrowest code is too wide at ss for the rule's margin. Case `width_choice_three_speeds`
+At ss and 125 C ratios 15 and 16 do not fit even code 0 within the limit that ff's swing sets
+(52.9 ps at 125 C is 0.212 of the period at ratio 16 on that die itself): the pulse chain's
+narrowest code is too wide at ss for the rule's margin. Case `width_choice_three_speeds`
 runs the rule in the RTL on the model's ring scaled to each corner's speed.
 
 ## Trim and skew searches

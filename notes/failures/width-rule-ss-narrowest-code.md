@@ -28,3 +28,7 @@ set of registers. Open.
 Figures: development runs of `loop_run.measure_widths` and the whole deck at bank 0, fine 0
 (injection off, 16 cycles after 4) at tt, ss and ff and at -40 and 125 C on each, commit 6de472b's
 cells (build/dev/widthrule), recorded in tests/cases/width_rule_measured.json.
+
+With the bias that holds in the cold and the one-fin bank switches the limits were taken again
+(benches/width_limits.py on the new cells: 4745 to 14915, a swing of 14.8 % set by ff). At ss and
+125 C ratios 15 and 16 still take code 0 past the limit; at ss and -40 C every ratio now fits.
