@@ -5,8 +5,9 @@ The plan was reviewed before any circuit existed, then read again against the sp
 (P1 to P5), after the first transistor benches (R10 to R15), and once the dual-edge pulse
 generator, the two-output detector and the skew loop were built (D1 to D7, each shown by a
 short run of one block at one corner), after the benches ran at ss and ff (D8 to D11), and
-when the loop bench became the two runs (D12, D13), and when the detector took a tap per ratio
-(D14, D15).
+when the loop bench became the two runs (D12, D13), when the detector took a tap per ratio
+(D14, D15), and once more on the built corners (R16 to R30) with the review of that change
+(R31 to R35).
 Each line below is a case that
 held against the plan. The status says only what has been run in this project: "built" means
 the part exists and the named test or run shows it, "open" means that test or run does not
@@ -323,3 +324,134 @@ exist yet, and the open part is listed in signoff/pending.
        injected stage; compare the pulse at the old and new middle trim.
      - Loop bench and lockrange bench at ss (sign-off run of the change).
      - open
+   * - R16
+     - The locking-range figures were points of a three-test grid (0.71 % printed for any edge
+       from 0.71 to 1.43 %).
+     - high
+     - The limit and a bracket round the predicted edge in a first round, a refinement in a
+       second; each side's bracket at most 0.1 % wide, both ends printed.
+     - lockrange bench at ss (rows lock_range_below, lock_range_above with their brackets);
+       unit test of the search on a known edge.
+     - partly built
+   * - R17
+     - The spur row judged the f_ref spur in the sign test's 0.3 % detune; the 2 f_ref spur
+       (-29.6 dBc at ss) was judged by nothing.
+     - high
+     - Worst of k f_ref, k = 1 to 4, at the operating point the settling run reaches, with the
+       detector's timing error inserted into its null.
+     - Loop bench spur rows at ss.
+     - open
+   * - R18
+     - model_match compared the deck with a recurrence inside the bench, not with model/.
+     - high
+     - model/'s own phase-step response on block data of the same corner against the whole
+       deck; injection curve with the pulse generator and both detectors clocked.
+     - Row model_match at every corner on model/'s output.
+     - open
+   * - R19
+     - The tracking bandwidth passes by a dead band, on the detector's part-to-part spread.
+     - medium
+     - Worst over the position of T/2 within a skew code; per-decision noise from .noise.
+     - track_bandwidth at every corner, fit and estimate printed.
+     - open
+   * - R20
+     - The jitter's reference-path sources are an empty list.
+     - medium
+     - Charge kicks and .noise on the buffer and both edges' ramps; an empty list fails.
+     - Jitter row with its sources printed; phase noise by source plot.
+     - open
+   * - R21
+     - No device carried junction areas: several fF missing on a ring node of about 35 fF.
+     - high
+     - Junctions from nfin in the device symbols and on every hand-written device.
+     - tests/test_netlists.py (every FinFET in cells, blocks and benches carries ASEJ, ADEJ,
+       PSEJ, PDEJ); every bench in the sign-off run.
+     - built
+   * - R22
+     - At 0.665 V the ring is slowest cold: the top of the range fails at ss and -40 C.
+     - high
+     - Reference branch of two thresholds (pMOS and rvt nMOS diodes), so vring holds in the cold; one-fin bank switches for the junctions' off load; no bias strength code.
+     - Bench range, rows tuning_high_cold (ss, -40 C) and tuning_low_hot (ff, 125 C).
+     - built
+   * - R23
+     - The lockrange, duty and injection-curve decks load the ring unlike the whole deck.
+     - medium
+     - Those decks built on the whole deck.
+     - lockrange bench on the whole deck (built); duty and injection curve (open).
+     - partly built
+   * - R24
+     - The benches pick the pulse width per corner; the product cannot.
+     - high
+     - BAND chooses each entry's width from the ring's own count at a fixed code.
+     - cocotb width_choice_three_speeds, cold start then hops across every ratio with no trim search; benches print the code the rule picks (loop, lockrange, sign, duty). At ss and 125 C ratios 15 and 16 take code 0 past the limit (ERR bit 12).
+     - built, open at ss
+   * - R25
+     - Clearing EN leaves a running search alive; its late error sets a sticky flag while
+       locked.
+     - medium
+     - Searches take a cancel when the state leaves them or EN falls.
+     - cocotb en_cleared_during_band_search (failed before the change, passes).
+     - built
+   * - R26
+     - INIT is accepted while injecting: codes reset under a live clock with oe high.
+     - high
+     - INIT refused outside OFF and HALT, with the error bit.
+     - cocotb init_refused_in_track.
+     - built
+   * - R27
+     - N + 1/2 is rejected with no margin at W = 64, N = 16.
+     - medium
+     - W at least 6N (96), refused below.
+     - cocotb half_ratio_no_lock_min_window (W = 96 at N = 16 counts 98 to 100; W = 95 and 64 refused).
+     - built
+   * - R28
+     - Combinational dividers: about 10 ns at the slow library against 4 ns.
+     - high
+     - Reciprocals one step a clock when an entry is written; the slang reader.
+     - flow_setup at the slow corner.
+     - open
+   * - R29
+     - The bank's wire compensation ignored wire_scale, so doubled wire loads break its
+       binary weights.
+     - medium
+     - Compensation scaled with wire_scale.
+     - tests/test_netlists.py: the bank and fine bits stay binary at wire_scale 1 and 2 and over the capacitor spread; band_overlap with doubled wire loads (not run yet).
+     - built
+   * - R30
+     - The transistor loop with the logic had not run since the second detector.
+     - medium
+     - Rerun at tt and record it.
+     - make loop-transistor CORNER=tt on the junction-area deck before the bias change (48 reference cycles, 122 minutes): locked at ratio 16, 0.0003 ppm over cycles 18 to 48; every decision early over them; the lock flag does not fit the run.
+     - run, open
+   * - R31
+     - A width chosen per ratio is lost at a hop, or every hop costs a trim search; W = 64
+       legal at N = 8 meets R27 after a hop to 16.
+     - high
+     - Width a field of each entry, applied with N, codes, trim and tap at one rclk edge;
+       W >= 96 at every write.
+     - cocotb cold_start_each_ratio (hops across every ratio, no trim search after the sweep), half_ratio_no_lock_min_window.
+     - built
+   * - R32
+     - The detector null's drift over temperature cannot be removed by a trim search.
+     - high
+     - Keep the drift within budget, or re-centre with oe high, or by count with oe low.
+     - The null at -40, 25 and 125 C; spur row with both signs.
+     - open
+   * - R33
+     - A stored reciprocal of the fine gain leaves the carry's division.
+     - medium
+     - Reciprocals of the gain and both bank steps; a conversion is multiplies.
+     - Hop row cases from a drift load, twin at the RTL's latency.
+     - open
+   * - R34
+     - A bias strength code changed mid-sweep splits the table.
+     - high
+     - No strength code: the bias holds in the cold (R22's fix), so nothing changes mid-sweep.
+     - Row tuning_high_cold on the range bench.
+     - not needed
+   * - R35
+     - Searches on the whole deck do not fit CI as ordered.
+     - high
+     - Tests side by side in at most two rounds; a CI budget table per bench.
+     - README budget table against the sign-off's bench times.
+     - partly built
