@@ -35,7 +35,7 @@ so its frequency and vring here move with that work. Then:
   one decision 1 ps from the null), no mismatch seeds;
 - div: `benches/div_ratio.sp` at the ring's fastest frequency and swing, N = 8 and 16, four
   consecutive periods each;
-- outbuf: `benches/outbuf_duty.sp` at 4 GHz, and at the two first points the enable sweep of
+- outbuf: `benches/outbuf_duty.sp` at 4 GHz, and at the first two points run the enable sweep of
   `benches/outbuf_oe.sp` (oe switched at 42 phases of the tap period).
 
 The runs were made at commits 8f027ed to 902476e, whose cells and decks are those of 6de472b
@@ -125,10 +125,11 @@ longer than the deck's 100 ps clk pulse, and the fine sweep, which started with 
 saw a late decision (notes/failures/bbpd-cold-near-null-decision.md). At product timing (clk
 high 1 ns) the same detector decides, with its null at -11.525 ps, but a decision within a few
 hundredths of a picosecond of the null ends at the close of the write window (190 ps), not
-inside it. The steering decks at that point, on the null found at product timing (`--blocks bbpd --null-ps
--11.525`), did not finish in time. At the fast, hot points every decision of the steering
+inside it. The steering decks at that point, run on the null found at product timing (`--blocks bbpd
+--null-ps -11.525`, commit 902476e), judged 36 decisions with none held wrong, and the slowest
+reached its output 142 ps after smp, 1 ps from the null. At the fast, hot points every decision of the steering
 decks lands on its own output and holds (0 wrong), and the rising decision reaches early_r 90
-to 102 ps after smp.
+to 102 ps after smp (129 ps with slow devices in the cold).
 
 The logic samples all four detector outputs on rclk through two flops. rclk follows the rising
 pulse, so a rising-edge decision that lands after rclk is read one reference cycle later; the
@@ -139,18 +140,18 @@ read stays clean because the decision is held until the next decision of the sam
 | null, rising crossing (clk 50 % minus crossing), ps |  | - | fails | - | - | -5.59 | - | -6.45 |
 | null, falling crossing, ps |  | - | fails | - | - | -5.59 | - | -6.43 |
 | polarity skew, ps |  | - | fails | - | - | 0.000 | - | -0.010 |
-| null given (product timing), ps |  | - | fails | - | - | - | - | - |
-| clk to early_r rising, 10 ps from the null, ps |  | - | fails | - | - | 89.7 | - | 101.8 |
-| clk to early_r falling, ps |  | - | fails | - | - | 45.3 | - | 50.7 |
-| clk to early_f rising, ps |  | - | fails | - | - | 89.7 | - | 101.8 |
-| clk to early_f falling, ps |  | - | fails | - | - | 42.2 | - | 47.0 |
-| slowest of the four, falling crossing, ps |  | - | fails | - | - | - | - | 101.8 |
-| slowest of the four, 1 ps from the null, ps |  | - | fails | - | - | 90.2 | - | 102.5 |
-| decisions judged |  | - | fails | - | - | 60 | - | 36 |
-| decisions held wrong | 0 | - | fails | - | - | 0 | - | 0 |
-| largest excursion of a held output, mV |  | - | fails | - | - | 4.9 | - | 4.0 |
-| null sigma, 8 seeds, ps |  | - | fails | - | - | 0.141 | - | - |
-| power, uW | 100 (budget) | - | fails | - | - | 6.2 | - | 5.0 |
+| null given (product timing), ps |  | - | -11.525 | - | - | - | - | - |
+| clk to early_r rising, 10 ps from the null, ps |  | - | 128.7 | - | - | 89.7 | - | 101.8 |
+| clk to early_r falling, ps |  | - | 67.6 | - | - | 45.3 | - | 50.7 |
+| clk to early_f rising, ps |  | - | 128.7 | - | - | 89.7 | - | 101.8 |
+| clk to early_f falling, ps |  | - | 62.1 | - | - | 42.2 | - | 47.0 |
+| slowest of the four, falling crossing, ps |  | - | 128.7 | - | - | - | - | 101.8 |
+| slowest of the four, 1 ps from the null, ps |  | - | 142.1 | - | - | 90.2 | - | 102.5 |
+| decisions judged |  | - | 36 | - | - | 60 | - | 36 |
+| decisions held wrong | 0 | - | 0 | - | - | 0 | - | 0 |
+| largest excursion of a held output, mV |  | - | 5.1 | - | - | 4.9 | - | 4.0 |
+| null sigma, 8 seeds, ps |  | - | - | - | - | 0.141 | - | - |
+| power, uW | 100 (budget) | - | 4.5 | - | - | 6.2 | - | 5.0 |
 
 ### Divider
 
