@@ -32,7 +32,8 @@ and the sizing note of Cd ("longer than a decision near the null") no longer hol
 point.
 
 **Fix.** None in the cell yet. The crossing bench takes the null found at product timing
-(`--null-ps -11.525`) for its steering decks at this point, and the vernier failure stays in
+(`--null-ps -11.525`) for its steering decks at this point (commit 902476e: 36 decisions, none held
+wrong, the slowest 142 ps after clk at 1 ps from the null), and the vernier failure stays in
 doc/crossings.md as a listed miss. A larger Cd (9 fF in place of 7 fF would give about 245 ps at
 this point, against sel's 0.5 ns hold) is the likely mend; it moves every corner's window and
 needs the steering and null benches rerun at every corner and crossing before it goes in.
