@@ -10,22 +10,27 @@
 * The gates that tap the ring (detector, divider, output buffer) are evened over the eight nodes by
 * dummy gates in the level above (blocks/kokinj.spice).
 *
-* bank6..bank0 (binary, 127 unit steps): a unit of about 1.05 fF per node (explicit 0.885 fF, the cell's
-* 0.15 fF wire load and its device caps). Measured near 4 GHz the step is 2.5 % at ss, 1.9 % at tt, 1.4 % at
-* ff; near 2 GHz at ff 0.7 %. With every unit on the ring reaches 1.84 GHz at ff; with every unit off it runs
-* 4.39 GHz at ss. The ring's spread between ss and ff at one code is 2.08 (bank 0) to 2.24 (all on), so the
-* seven bits hold with about 2 % to spare at the low end. Bit b is an exact 2^b copy of bit 0: c and the switch
-* fins times 2^b, plus (2^b - 1) times the cell's fixed parasitic on x (0.15 fF wire load and the 1-fin
-* pull-down drain), so the weights stay binary at every corner.
+* bank6..bank0 (binary, 127 unit steps): a least unit of about 1.4 fF per node at tt (explicit 1.15 fF, the
+* cell's 0.15 fF wire load, 63 aF of fixed junction perimeter and its one-fin switch and pull-down). An off unit
+* shows the node only its switch's drain, so the whole bank's off load is 127 fins a node
+* (notes/failures/ring-bank-switch-junctions.md). In the whole deck (range deck at b193c4d) every unit off runs
+* 4.28 GHz at ss and 125 C, where the top binds (4.78 GHz at ss and -40 C, range bench at f6ea3fe), and every
+* unit on 1.90 GHz at ff and -40 C, where the bottom binds (notes/failures/ring-bottom-ff-cold.md). Near 4 GHz
+* the step is at most 1.39 % at ff (blocks bench's tuning at b193c4d) and 1.68 % at ss (at f6ea3fe, least
+* capacitor 0.822 fF); near 2 GHz at ff 0.75 % (bank 118, b193c4d). Bit b is an exact 2^b copy of bit 0: c and the fins times
+* 2^b, plus (2^b - 1) times the cell's fixed parasitic on x (bank_xpar), so the weights stay binary at every
+* corner and wire scale.
 *
 * fine9..fine0 (binary-coded): bit b is cf, cp and switch fins times 2^b of the least bit, plus (2^b - 1)
-* times 0.15 fF on cp for the cell's own wire load on x. The least bit steps a node by cf^2/(cf+cp_total),
-* about 2.3 aF: 6.5e-5 of frequency at 4 GHz at ss, 4.3e-5 at tt, 2.8e-5 at ff. The 1023 steps span 6.3 % at
-* 4 GHz at ss and 1.37 % at 2 GHz at ff, where the bank step is 0.69 %: the fine ranges of neighbouring bank
-* codes overlap by 0.57 % at least over the frequency plan (ff), 1.1 % at tt, 1.9 % at ss. The fine is sized
-* for that overlap; with 10 bits its least step at ss then exceeds 5e-5 (a capacitive step weighs less as the
-* ring's load grows, by 4.4 between ss at 4 GHz and ff at 2 GHz). Carries 2^b - 1 -> 2^b measure within
-* 0.25 LSB of one LSB at every corner.
+* times the cell's fixed parasitic on x (fine_xpar). The least bit steps a node by cf^2/(cf+cp_total), about
+* 2.4 aF at tt: 6.2e-5 of frequency near 4 GHz at ss (blocks bench's tuning at f6ea3fe), 2.9e-5 at ff
+* (b193c4d), 1.4e-5 near 2 GHz at ff. The 1023 steps span 6.0 % near 4 GHz at ss, 2.8 % at ff and 1.38 % near
+* 2 GHz at ff; the fine ranges of neighbouring bank codes overlap by 0.61 % at least over the frequency plan at
+* ff (b193c4d) and 2.1 % at ss (f6ea3fe). The fine
+* is sized for that overlap at ff; with 10 bits its least step at ss then exceeds 5e-5 (a capacitive step
+* weighs less as the ring's load grows, by about 4 between ss at 4 GHz and ff at 2 GHz;
+* notes/failures/ring-fine-lsb-against-overlap.md). Carries 2^b - 1 -> 2^b measure within 0.12 LSB of one LSB at
+* ss and 0.03 at ff.
 *
 * Devices: 4 x 8 in the stages, 7 x 8 x 2 in the bank, 10 x 8 in the fine load: 224 FinFETs.
 .subckt ring p0 p1 p2 p3 n0 n1 n2 n3 bank6 bank5 bank4 bank3 bank2 bank1 bank0
