@@ -16,20 +16,20 @@
 * (notes/failures/ring-bank-switch-junctions.md). In the whole deck (range deck at b193c4d) every unit off runs
 * 4.28 GHz at ss and 125 C, where the top binds (4.78 GHz at ss and -40 C, range bench at f6ea3fe), and every
 * unit on 1.90 GHz at ff and -40 C, where the bottom binds (notes/failures/ring-bottom-ff-cold.md). Near 4 GHz
-* the step is at most 1.39 % at ff (blocks bench's tuning at b193c4d) and 1.68 % at ss (at f6ea3fe, least
-* capacitor 0.822 fF); near 2 GHz at ff 0.75 % (bank 118, b193c4d). Bit b is an exact 2^b copy of bit 0: c and the fins times
+* the step is at most 1.39 % at ff and 1.94 % at ss (blocks bench's tuning at b193c4d); near 2 GHz at ff
+* 0.75 % (bank 118). Bit b is an exact 2^b copy of bit 0: c and the fins times
 * 2^b, plus (2^b - 1) times the cell's fixed parasitic on x (bank_xpar), so the weights stay binary at every
 * corner and wire scale.
 *
 * fine9..fine0 (binary-coded): bit b is cf, cp and switch fins times 2^b of the least bit, plus (2^b - 1)
 * times the cell's fixed parasitic on x (fine_xpar). The least bit steps a node by cf^2/(cf+cp_total), about
-* 2.4 aF at tt: 6.2e-5 of frequency near 4 GHz at ss (blocks bench's tuning at f6ea3fe), 2.9e-5 at ff
-* (b193c4d), 1.4e-5 near 2 GHz at ff. The 1023 steps span 6.0 % near 4 GHz at ss, 2.8 % at ff and 1.38 % near
-* 2 GHz at ff; the fine ranges of neighbouring bank codes overlap by 0.61 % at least over the frequency plan at
-* ff (b193c4d) and 2.1 % at ss (f6ea3fe). The fine
+* 2.4 aF at tt: 6.6e-5 of frequency near 4 GHz at ss, 2.9e-5 at ff, 1.4e-5 near 2 GHz at ff (blocks bench's
+* tuning at b193c4d). The 1023 steps span 6.4 % near 4 GHz at ss, 2.8 % at ff and 1.38 % near 2 GHz at ff;
+* the fine ranges of neighbouring bank codes overlap by 0.61 % at least over the frequency plan at ff and
+* 2.1 % at ss. The fine
 * is sized for that overlap at ff; with 10 bits its least step at ss then exceeds 5e-5 (a capacitive step
 * weighs less as the ring's load grows, by about 4 between ss at 4 GHz and ff at 2 GHz;
-* notes/failures/ring-fine-lsb-against-overlap.md). Carries 2^b - 1 -> 2^b measure within 0.12 LSB of one LSB at
+* notes/failures/ring-fine-lsb-against-overlap.md). Carries 2^b - 1 -> 2^b measure within 0.11 LSB of one LSB at
 * ss and 0.03 at ff.
 *
 * Devices: 4 x 8 in the stages, 7 x 8 x 2 in the bank, 10 x 8 in the fine load: 224 FinFETs.
