@@ -66,14 +66,17 @@ the blocks bench at tt (model estimate from simulated sensitivities).
 | skew_range_below / above, ps | >= 60 | 85.6 / 79.7 | 136.8 / 127.4 | 54.4 / 51.2 (open) | pulse |
 | skew_step: largest step, ps | <= 1 | 0.96 | 1.26 (open) | 0.55 | pulse |
 | trim_step: largest step, ps (span) | <= 1.5 | 0.58 (129.7) | 0.92 (208.7) | 0.39 (82.6) | pulse |
-| logic_bench: failed cases of 26 | 0 | 0 | | | logic |
+| logic_bench: failed cases of 30 | 0 | 0 | | | logic |
 
 The spur at twice the reference (the dual-edge pulses' own rate) is -30.7, -29.6 and -30.6 dBc at
 tt, ss and ff with the ring 0.3 % off centre, where each pulse corrects 0.15 rad; the row names the
 reference spur.
 
-The benches choose the pulse width code at each corner, nearest the tt width (codes 3, 1 and 6
-at tt, ss and ff); the logic does not choose it yet. A transistor loop run to lock takes over two
+The logic chooses the pulse width per table entry during band search, from the ring's own count
+at bank 0, fine 0: the widest code whose pulse stays within 0.22 of that ratio's output period
+over -40 to 125 C (doc/registers.md, Pulse width). The benches apply the same rule to their own
+count at the corner and print the code; at ratio 16 it picks codes 1, 0 and 3 at tt, ss and ff (at
+ss and 125 C code 0 is past the rule's limit, listed). A transistor loop run to lock takes over two
 hours a corner here, so the loop bench is the specification's two runs in its place
 (benches/loop_bench.py), and each figure names its run:
 
@@ -88,13 +91,14 @@ hours a corner here, so the loop bench is the specification's two runs in its pl
   count, the detector's sign at both edges, power, the reference spur), then a 20 ps reference
   step against the model's injection step (model_match).
 
-The transistor loop with the logic from reset is `make loop-transistor CORNER=tt` (the sign-off
-run of cf00f50 locked it at tt, 0.247 ppm over 16 cycles, and at ss, 0.018 ppm, before the second
-detector). With a tap per ratio and the eight-bit trim (design review D7) ratio 8 settles at every
-corner. The second detector's latches sit on the injected stage: since then the whole deck's
-step response outruns the model at ss (model_match), and the lock range above the free-running
-frequency at ss fell to 0.71 % (design review D15). Everything not met is in `signoff/pending`,
-with its reason.
+The transistor loop with the logic from reset is `make loop-transistor CORNER=tt`. Its last run
+(commit 6de472b, junction areas in, before the bias that holds in the cold; 48 reference cycles,
+122 minutes of one core) locked at ratio 16 within 0.0003 ppm over cycles 18 to 48, with every
+detector decision over those cycles early; its lock flag cannot rise within the run (TRACK plus
+8 plus W cycles), so the settling run carries the lock flags. With a tap per ratio and the
+eight-bit trim (design review D7) ratio 8 settles at every corner. The second detector's latches
+sit on the injected stage: since then the whole deck's step response outruns the model at ss
+(model_match, design review D15). Everything not met is in `signoff/pending`, with its reason.
 
 ## Set-up and use
 
@@ -128,10 +132,10 @@ list, lock_range_above and model_match at ss (design review D15); both are liste
 |---|---|
 | cells/ | leaf cells, xschem schematics (transistors) |
 | blocks/ | the ring block and the whole deck, hand-written SPICE |
-| benches/ | ngspice decks and the bench commands (blocks, pulse; the loop bench's two runs; lockrange), block measurements for the model |
+| benches/ | ngspice decks and the bench commands (blocks, range, pulse; the loop bench's two runs; lockrange; the crossing runs), block measurements for the model |
 | rtl/ | the logic, SystemVerilog (registers, sequencer, band, trim and skew searches, tracking, skew loop, lock) |
 | model/ | the loop model, Python: one step per reference cycle, the logic's twin, hop, bandwidth, jitter |
 | tests/ | the project's tests (logic bench, model, netlist and bench-tool checks) |
 | signoff/ | sign-off configuration, locked limits, open items |
-| doc/ | design review table, registers, model notes, conventions, lock transient plot |
+| doc/ | design review table, registers, model notes, conventions, block runs at the crossings of the ranges, lock transient plot |
 | notes/failures/ | design failures: symptom, cause, fix |
