@@ -1,6 +1,5 @@
 import math
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -14,7 +13,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import loop_run  # noqa: E402
 import simulate  # noqa: E402
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 # ---- the deck runner --------------------------------------------------------------------------
@@ -45,7 +43,6 @@ def test_an_unknown_corner_is_refused():
         simulate.Corner.from_limits("nokit")
 
 
-@needs_ngspice
 def test_figures_are_read_and_a_failed_measure_is_nan(tmp_path):
     deck = ("* rc\n.param wire_scale=1\nv1 a 0 pulse(0 {vdd} 1n 10p 10p 5n 10n)\nr1 a b 1k\nc1 b 0 {1p*cap_scale}\n"
             ".tran 10p 20n\n.meas tran vmax max v(b)\n.meas tran never when v(b)=5\n")
@@ -54,7 +51,6 @@ def test_figures_are_read_and_a_failed_measure_is_nan(tmp_path):
     assert math.isnan(figures["never"])
 
 
-@needs_ngspice
 def test_an_ngspice_error_fails_the_run(tmp_path):
     deck = "* broken\nv1 a 0 1\nr1 a 0 {nosuchparam}\n.tran 1n 2n\n"
     with pytest.raises(simulate.SimulationFailed):

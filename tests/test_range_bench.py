@@ -95,21 +95,8 @@ def test_the_bench_without_its_corner_stops():
 
 # ---- THROUGH NGSPICE, ON IDEAL STAND-INS FOR THE DECK ----
 
-needs_ngspice = pytest.mark.skipif(__import__("shutil").which("ngspice") is None, reason="ngspice is not installed")
+from test_bench_tools import session_for  # noqa: E402
 
-
-def session_for(tmp_path):
-    import simulate
-    session = simulate.Session.__new__(simulate.Session)
-    session.corner = simulate.Corner.from_limits("tt")
-    session.folder = tmp_path
-    session.header = tmp_path / "header.spice"
-    session.header.write_text("* tt, no models needed\n.param vdd=0.7\n.param cap_scale=1\n")
-    session.netlist = tmp_path / "cells.spice"
-    session.netlist.write_text("* no cells\n")
-    session.env = simulate.os.environ | simulate.spiceinit(tmp_path) | {"ROOT": str(ROOT)}
-    session.runs = 0
-    return session
 
 
 def stand_in(tmp_path, p0):
@@ -122,7 +109,6 @@ def stand_in(tmp_path, p0):
     return deck
 
 
-@needs_ngspice
 def test_a_known_ring_frequency_comes_through_the_simulator(tmp_path, monkeypatch):
     monkeypatch.setattr(range_bench, "DECK", stand_in(tmp_path, "vp p0 0 sin(0 0.3 4.2e9)"))
     end = range_bench.measure_end(session_for(tmp_path), "known", (0, 0), 3.0e9, 12.0e9)
@@ -131,14 +117,12 @@ def test_a_known_ring_frequency_comes_through_the_simulator(tmp_path, monkeypatc
     assert end["vring_v"] == pytest.approx(0.35, rel=1e-3)
 
 
-@needs_ngspice
 def test_a_still_ring_in_the_simulator_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(range_bench, "DECK", stand_in(tmp_path, "rp0 p0 vdd 1k\nrp1 p0 0 1k"))
     with pytest.raises(SimulationFailed, match="rising crossings"):
         range_bench.measure_end(session_for(tmp_path), "still", (0, 0), 3.0e9, 12.0e9)
 
 
-@needs_ngspice
 def test_an_ngspice_error_fails_the_end(tmp_path, monkeypatch):
     monkeypatch.setattr(range_bench, "DECK", stand_in(tmp_path, "rp0 p0 0 {nosuchparam}"))
     with pytest.raises(SimulationFailed):
