@@ -100,6 +100,19 @@ def count_cycles(edges, bounds):
     return [int(np.count_nonzero((edges >= a) & (edges < b))) for a, b in zip(bounds[:-1], bounds[1:])]
 
 
+def count_bounds(ring, ref_edges, t_out, settled, name="cycles"):
+    """Count windows that hold the ring's locked phase in their middle: each reference edge plus the
+    ring's mean lag behind it over the first `settled` cycles (circular, in one output period), less half
+    an output period. A bound from each cycle's own first edge fails when a reference step moves the
+    edge past that crossing (tt: the ring crosses 18 ps after the edge, the step is 20 ps)."""
+    ring, ref_edges = np.asarray(ring, dtype=float), np.asarray(ref_edges, dtype=float)
+    if len(ring) < 2 or ring[-1] < ref_edges[-1]:
+        raise SimulationFailed(f"{name}: the ring stopped within the judged cycles")
+    lags = [ring[ring >= e][0] - e for e in ref_edges[:settled]]
+    lag = float(np.angle(np.mean(np.exp(2j * np.pi * np.array(lags) / t_out)))) * t_out / (2 * np.pi)
+    return ref_edges + lag - t_out / 2
+
+
 def spur_dbc(edges, t_from, t_to):
     """Reference sidebands of the output from its rising edges over whole reference cycles: each edge's
     time less a straight line through them is the output's phase (rad); its Fourier components at f_ref
@@ -194,11 +207,7 @@ def whole_deck_cycles(session, name, bank, fine_fast, fine_slow, trim, skew, wid
     cycles = FAST_CYCLES + 1 + SLOW_CYCLES + STEP_CYCLES
     ref_edges = t_fast + np.arange(cycles + 1) * T_REF
     ref_edges[FAST_CYCLES + 1 + SLOW_CYCLES:] += step_s
-    # windows half a ring period before the ring's first edge after each reference edge: no edge sits on a bound
-    first = np.array([ring[ring >= e][0] if np.any(ring >= e) else math.nan for e in ref_edges])
-    if not np.all(np.isfinite(first)):
-        raise SimulationFailed(f"{name}: the ring stopped within the judged cycles")
-    bounds = first - t_out / 2
+    bounds = count_bounds(ring, ref_edges, t_out, FAST_CYCLES, name)
     ring_counts = count_cycles(ring, bounds)
     out_counts = count_cycles(out_edges, bounds)
     div_in = div_edges[(div_edges >= ref_edges[0]) & (div_edges < ref_edges[-1])]

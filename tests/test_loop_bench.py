@@ -63,6 +63,26 @@ def test_count_cycles():
     assert loop_bench.count_cycles(edges, [0.0, 1.0, 2.0, 3.0]) == [2, 3, 1]
 
 
+
+def test_a_reference_step_past_the_rings_crossing_keeps_sixteen_a_window():
+    # ring 18 ps behind each edge, the reference stepped 20 ps later from cycle 3 on, the ring following
+    # one cycle later: the crossing before the stepped edge stays in its own cycle's window
+    t_ref, t_out = 4e-9, 250e-12
+    edges = np.arange(6) * t_ref
+    edges[3:] += 20e-12
+    ring = []
+    for k in range(6):
+        shift = 20e-12 if k >= 4 else 0.0
+        ring += list(k * t_ref + 18e-12 + shift + np.arange(16) * t_out)
+    ring = np.array(ring + [6 * t_ref + 38e-12])
+    bounds = loop_bench.count_bounds(ring, edges, t_out, 3)
+    assert loop_bench.count_cycles(ring, bounds) == [16] * 5
+
+
+def test_a_ring_that_stops_before_the_last_edge_fails():
+    with pytest.raises(SimulationFailed):
+        loop_bench.count_bounds(np.arange(10) * 250e-12, np.array([0.0, 4e-9]), 250e-12, 1)
+
 # ---- STEP ----------------------------------------------------------------------------------------
 
 def linear_curve(slope):
