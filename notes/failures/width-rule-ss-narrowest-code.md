@@ -32,3 +32,7 @@ cells (build/dev/widthrule), recorded in tests/cases/width_rule_measured.json.
 With the bias that holds in the cold and the one-fin bank switches the limits were taken again
 (benches/width_limits.py on the new cells: 4745 to 14915, a swing of 14.8 % set by ff). At ss and
 125 C ratios 15 and 16 still take code 0 past the limit; at ss and -40 C every ratio now fits.
+
+At ss and 25 C the whole deck's speed count is 4373 against code 0's limit of 4745 at ratio 16, so
+ratio 16 is over there too: the loop and lockrange benches print width_over = 1 and inject at code 0
+(52.9 ps, 0.212 of the period; `signoff sim signoff/kokinj.toml lockrange --corner ss` on 46d0331).
