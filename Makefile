@@ -11,7 +11,7 @@ VENV       := $(BUILD)/venv
 # the project's Python packages, first on PATH for the benches that signoff starts
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv netlists rtl test loop loop-transistor signoff plots clean
+.PHONY: all venv netlists rtl logic-map test loop loop-transistor signoff plots clean
 
 all: netlists rtl
 
@@ -37,6 +37,11 @@ rtl: $(BUILD)/rtl/kokinj_logic.vvp
 $(BUILD)/rtl/kokinj_logic.vvp: $(RTL)
 	@mkdir -p $(BUILD)/rtl
 	$(IVERILOG) -g2012 -Wall -o $@ -s kokinj_logic $(RTL)
+
+# the logic mapped to ASAP7's slow library and timed without placement (a development run, about
+# two minutes; gates nothing)
+logic-map:
+	rtl/map/logic_map.sh
 
 # RUNS
 test: venv netlists rtl
