@@ -130,7 +130,7 @@ module kokinj_band #(
   logic [47:0]   div_num, div_quo;
   logic [27:0]   div_den;
   logic          div_busy;
-  kokinj_divider #(.NW(48), .DW(28), .STEPS(4)) u_divider (
+  kokinj_divider #(.NW(48), .DW(28)) u_divider (
     .clk(clk), .rst_n(rst_n), .start(div_start), .num(div_num), .den(div_den),
     .busy(div_busy), .done(div_done), .quo(div_quo));
 

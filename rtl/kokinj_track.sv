@@ -56,27 +56,91 @@ module kokinj_track (
     end
   assign drift = d;
 
-  // CONVERSION, ONE ENTRY AT A TIME
-  // o_n = D / g_n in quarter LSBs: D 2^-34 / (G 2^-28) LSBs = D / (16 G) quarter LSBs.
-  // c_n, the fresh carry: the fewest bank codes that bring 4F + o inside 32 .. 991.
-  localparam logic [1:0] CV_IDLE = 2'd0, CV_O = 2'd1, CV_C = 2'd2;
-  logic [1:0]          cv_state;
-  logic                div_start, div_done;
+  // RECIPROCALS, ONE ENTRY AT A TIME
+  // rg = floor(2^27 / G), ru = floor(2^18 / su), rd = floor(2^18 / sd), one restoring step a
+  // clock each, side by side, after an entry is written: first the target, then the entry in use,
+  // then the lowest entry waiting. A write to the entry under way, or a target or entry in use
+  // waiting behind it, stops it; a fill starts in a clock without a table write.
+  logic [8:0]        recip_ok;            // the entry's reciprocals are current
+  logic [8:0][17:0]  rg_tab;
+  logic [8:0][18:0]  ru_tab, rd_tab;
+  logic [3:0]        fill_idx, fill_pick, fill_low;
+  logic              fill_busy, fill_start, fill_abort, fill_done, fill_urgent;
   /* verilator lint_off UNUSEDSIGNAL */
-  logic                div_busy;         // a conversion waits for div_done instead
+  logic [18:0]       rg_quo;              // G >= 1024: below 2^18
   /* verilator lint_on UNUSEDSIGNAL */
-  logic [31:0]         div_num, div_quo;
-  logic [20:0]         div_den;
+  logic [18:0]       ru_quo, rd_quo;
+
+  kokinj_recip #(.K(27), .DW(16), .QW(19)) u_recip_gain (
+    .clk(clk), .rst_n(rst_n), .start(fill_start), .den(tab_gain[fill_pick]),
+    .done(fill_done), .quo(rg_quo));
+  /* verilator lint_off PINCONNECTEMPTY */
+  kokinj_recip #(.K(18), .DW(12), .QW(19)) u_recip_up (
+    .clk(clk), .rst_n(rst_n), .start(fill_start), .den(tab_step_up[fill_pick]),
+    .done(), .quo(ru_quo));
+  kokinj_recip #(.K(18), .DW(12), .QW(19)) u_recip_dn (
+    .clk(clk), .rst_n(rst_n), .start(fill_start), .den(tab_step_dn[fill_pick]),
+    .done(), .quo(rd_quo));
+  /* verilator lint_on PINCONNECTEMPTY */
+
+  always_comb begin
+    fill_low = '0;
+    for (int n = 8; n >= 0; n--)
+      if (!recip_ok[n]) fill_low = 4'(n);
+  end
+  assign fill_urgent = !recip_ok[target_idx] || !recip_ok[cur_idx];
+  assign fill_pick   = !recip_ok[target_idx] ? target_idx :
+                       !recip_ok[cur_idx]    ? cur_idx    : fill_low;
+  assign fill_abort  = fill_busy && (entry_changed[fill_idx] ||
+                                     (fill_urgent && fill_idx != fill_pick));
+  assign fill_start  = !fill_busy && recip_ok != '1 && entry_changed == '0;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      recip_ok  <= '0;
+      rg_tab    <= '0;
+      ru_tab    <= '0;
+      rd_tab    <= '0;
+      fill_idx  <= '0;
+      fill_busy <= 1'b0;
+    end else begin
+      recip_ok <= recip_ok & ~entry_changed;
+      if (fill_abort) fill_busy <= 1'b0;
+      else if (fill_start) begin
+        fill_idx  <= fill_pick;
+        fill_busy <= 1'b1;
+      end else if (fill_busy && fill_done) begin
+        fill_busy          <= 1'b0;
+        rg_tab[fill_idx]   <= rg_quo[17:0];
+        ru_tab[fill_idx]   <= ru_quo;
+        rd_tab[fill_idx]   <= rd_quo;
+        recip_ok[fill_idx] <= 1'b1;
+      end
+    end
+
+  // CONVERSION, ONE ENTRY AT A TIME
+  // o_n = D / g_n in quarter LSBs: D 2^-34 / (G 2^-28) LSBs = floor(m / G), m = floor(|D| / 16).
+  // m <= 2^27, so floor(m rg / 2^27) is the quotient or one below, and the remainder m - q G
+  // decides. c_n, the fresh carry: the fewest bank codes that bring 4F + o inside 32 .. 991,
+  // floor(n / s) for n = f0 - 4*991 + su (or 4*32 - f0 + sd) below 2^18, by ru or rd alike.
+  localparam logic [2:0] CV_IDLE = 3'd0, CV_OE = 3'd1, CV_OQ = 3'd2, CV_F0 = 3'd3,
+                         CV_CE = 3'd4, CV_CQ = 3'd5;
+  logic [2:0]          cv_state;
   logic [3:0]          conv_idx, rr_idx, pick;
   logic                conv_neg, conv_stale, turn_cur, c_down;
   logic [8:0][OW-1:0]  o_tab;
   logic [8:0][7:0]     c_tab;
   logic [OW-1:0]       o_hold;
-  logic [31:0]         d_mag;
-
-  kokinj_divider #(.NW(32), .DW(21), .STEPS(8)) u_divider (
-    .clk(clk), .rst_n(rst_n), .start(div_start), .num(div_num), .den(div_den),
-    .busy(div_busy), .done(div_done), .quo(div_quo));
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [31:0]         d_mag;               // its four LSBs fall below a quarter LSB
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [27:0]         m_q;                 // floor(|D| / 16)
+  logic [17:0]         rg_q;
+  logic [17:0]         qe_q, q_q;           // offset's estimate, then the offset
+  logic [17:0]         n_q;                 // carry's numerator
+  logic [18:0]         rs_q;                // its step's reciprocal
+  logic [11:0]         s_q;                 // and its step
+  logic [7:0]          ce_q;                // carry's estimate, saturated
 
   assign d_mag = d[31] ? 32'(-d) : 32'(d);
 
@@ -87,20 +151,43 @@ module kokinj_track (
     else                      pick = rr_idx;
   end
 
+  // offset: estimate, remainder, correction
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [44:0] o_prod;                                  // quotient bits 44:27
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [17:0] qg, o_rem, q_new;
+  logic [15:0] cv_gain;
+  assign cv_gain = tab_gain[conv_idx];
+  assign o_prod  = m_q * rg_q;
+  assign qg      = qe_q * cv_gain;                      // modulo 2^18
+  assign o_rem   = m_q[17:0] - qg;                      // 0 .. 2G - 1
+  assign q_new   = qe_q + 18'(o_rem >= {2'b0, cv_gain});
+
+  // fine code and the carry's need
   logic [OW-1:0]      o_mag, o_new;
   logic signed [23:0] f0_new;
   logic [6:0]         cv_bank;
   logic [11:0]        cv_up, cv_dn;
-  logic [7:0]         c_room, c_mag;
-  assign o_mag   = (div_quo > 32'((1 << (OW - 1)) - 1)) ? OW'((1 << (OW - 1)) - 1)
-                                                      : div_quo[OW-1:0];
+  assign o_mag   = (q_q > 18'((1 << (OW - 1)) - 1)) ? OW'((1 << (OW - 1)) - 1) : q_q;
   assign o_new   = conv_neg ? -o_mag : o_mag;
   assign cv_bank = tab_bank[conv_idx];
   assign cv_up   = tab_step_up[conv_idx];
   assign cv_dn   = tab_step_dn[conv_idx];
   assign f0_new  = $signed({12'b0, tab_fine[conv_idx], 2'b00}) + 24'($signed(o_new));
-  assign c_room  = c_down ? {1'b0, cv_bank} : 8'd127 - {1'b0, cv_bank};
-  assign c_mag   = (div_quo > 32'(c_room)) ? c_room : div_quo[7:0];
+
+  // carry: estimate, remainder, correction, the bank's room
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [36:0] c_prod;                                  // quotient bits 36:18
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [13:0] cs, c_rem;
+  logic [8:0]  c_new;
+  logic [7:0]  c_room, c_mag;
+  assign c_prod = n_q * rs_q;
+  assign cs     = ce_q * s_q;                           // modulo 2^14
+  assign c_rem  = n_q[13:0] - cs;                       // 0 .. 2s - 1 below saturation
+  assign c_new  = {1'b0, ce_q} + 9'(c_rem >= {2'b0, s_q});
+  assign c_room = c_down ? {1'b0, cv_bank} : 8'd127 - {1'b0, cv_bank};
+  assign c_mag  = (c_new > {1'b0, c_room}) ? c_room : c_new[7:0];
 
   logic abort;
   assign abort = conv_stale || (!fresh[target_idx] && conv_idx != target_idx);
@@ -118,61 +205,76 @@ module kokinj_track (
       c_down     <= 1'b0;
       rr_idx     <= '0;
       turn_cur   <= 1'b0;
-      div_start  <= 1'b0;
-      div_num    <= '0;
-      div_den    <= '0;
+      m_q        <= '0;
+      rg_q       <= '0;
+      qe_q       <= '0;
+      q_q        <= '0;
+      n_q        <= '0;
+      rs_q       <= '0;
+      s_q        <= '0;
+      ce_q       <= '0;
     end else begin
-      div_start <= 1'b0;
       if (drift_load) fresh <= '0;
       else            fresh <= fresh & ~entry_changed;
       if (entry_changed[conv_idx] || drift_load) conv_stale <= 1'b1;
 
-      case (cv_state)
-        CV_IDLE: begin
-          cv_state   <= CV_O;
-          conv_idx   <= pick;
-          conv_neg   <= d[31];
-          conv_stale <= entry_changed[pick] || drift_load;
-          turn_cur   <= !turn_cur;
-          if (!turn_cur && fresh[target_idx] && fresh[cur_idx])
-            rr_idx <= (rr_idx == 4'd8) ? 4'd0 : rr_idx + 1'b1;
-          div_start  <= 1'b1;
-          div_num    <= d_mag;
-          div_den    <= {1'b0, tab_gain[pick], 4'b0};
+      if (cv_state != CV_IDLE && abort) cv_state <= CV_IDLE;
+      else case (cv_state)
+        CV_IDLE:
+          if (recip_ok[pick]) begin
+            cv_state   <= CV_OE;
+            conv_idx   <= pick;
+            conv_neg   <= d[31];
+            conv_stale <= entry_changed[pick] || drift_load;
+            turn_cur   <= !turn_cur;
+            if (!turn_cur && fresh[target_idx] && fresh[cur_idx])
+              rr_idx <= (rr_idx == 4'd8) ? 4'd0 : rr_idx + 1'b1;
+            m_q  <= d_mag[31:4];
+            rg_q <= rg_tab[pick];
+          end else if (fresh[target_idx] && fresh[cur_idx]) begin
+            // an entry in turn whose reciprocals are still being filled: the next one
+            turn_cur <= !turn_cur;
+            if (!turn_cur) rr_idx <= (rr_idx == 4'd8) ? 4'd0 : rr_idx + 1'b1;
+          end
+        CV_OE: begin
+          qe_q     <= o_prod[44:27];
+          cv_state <= CV_OQ;
         end
-        CV_O:
-          if (abort && !div_start) cv_state <= CV_IDLE;
-          else if (div_done && !div_start) begin   // a done before the restart is old
-            o_hold <= o_new;
-            if (f0_new >= UP_ON && cv_up != '0 && cv_bank != 7'd127) begin
-              cv_state  <= CV_C;
-              c_down    <= 1'b0;
-              div_start <= 1'b1;
-              div_num   <= 32'(24'(f0_new - UP_ON) + 24'(cv_up));
-              div_den   <= 21'(cv_up);
-            end else if (f0_new <= DN_ON && cv_dn != '0 && cv_bank != 7'd0) begin
-              cv_state  <= CV_C;
-              c_down    <= 1'b1;
-              div_start <= 1'b1;
-              div_num   <= 32'(24'(DN_ON - f0_new) + 24'(cv_dn));
-              div_den   <= 21'(cv_dn);
-            end else begin
-              cv_state        <= CV_IDLE;
-              o_tab[conv_idx] <= o_new;
-              c_tab[conv_idx] <= '0;
-              if (!conv_stale && !drift_load && !entry_changed[conv_idx])
-                fresh[conv_idx] <= 1'b1;
-            end
-          end
-        default:
-          if (abort && !div_start) cv_state <= CV_IDLE;
-          else if (div_done && !div_start) begin   // a done before the restart is old
+        CV_OQ: begin
+          q_q      <= q_new;
+          cv_state <= CV_F0;
+        end
+        CV_F0: begin
+          o_hold <= o_new;
+          if (f0_new >= UP_ON && cv_up != '0 && cv_bank != 7'd127) begin
+            cv_state <= CV_CE;
+            c_down   <= 1'b0;
+            n_q      <= 18'(f0_new - UP_ON + 24'(cv_up));
+            rs_q     <= ru_tab[conv_idx];
+            s_q      <= cv_up;
+          end else if (f0_new <= DN_ON && cv_dn != '0 && cv_bank != 7'd0) begin
+            cv_state <= CV_CE;
+            c_down   <= 1'b1;
+            n_q      <= 18'(DN_ON - f0_new + 24'(cv_dn));
+            rs_q     <= rd_tab[conv_idx];
+            s_q      <= cv_dn;
+          end else begin
             cv_state        <= CV_IDLE;
-            o_tab[conv_idx] <= o_hold;
-            c_tab[conv_idx] <= c_down ? -c_mag : c_mag;
-            if (!conv_stale && !drift_load && !entry_changed[conv_idx])
-              fresh[conv_idx] <= 1'b1;
+            o_tab[conv_idx] <= o_new;
+            c_tab[conv_idx] <= '0;
+            if (!drift_load && !entry_changed[conv_idx]) fresh[conv_idx] <= 1'b1;
           end
+        end
+        CV_CE: begin
+          ce_q     <= (c_prod[36:18] > 19'd255) ? 8'd255 : c_prod[25:18];
+          cv_state <= CV_CQ;
+        end
+        default: begin
+          cv_state        <= CV_IDLE;
+          o_tab[conv_idx] <= o_hold;
+          c_tab[conv_idx] <= c_down ? -c_mag : c_mag;
+          if (!drift_load && !entry_changed[conv_idx]) fresh[conv_idx] <= 1'b1;
+        end
       endcase
     end
 

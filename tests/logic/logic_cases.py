@@ -447,6 +447,64 @@ async def hop_bank_boundary(dut):
         assert all(x.locked and x.oe for x in env.since(c0)), f"lock lost at the hop to {new}"
 
 
+def fresh_codes(e, m, neg):
+    """Bank and fine that a fresh conversion gives entry e for |D| / 16 = m and D's sign: the rule
+    of Tracking in floor divisions, as a restoring divider gives them."""
+    q = min(m // e["gain"], 2**17 - 1)
+    f0 = 4 * e["fine"] + (-q if neg else q)
+    c = 0
+    if f0 >= 4 * 991 and e["step_up"] and e["bank"] != 127:
+        c = min((f0 - 4 * 991 + e["step_up"]) // e["step_up"], 127 - e["bank"])
+    elif f0 <= 4 * 32 and e["step_dn"] and e["bank"] != 0:
+        c = -min((4 * 32 - f0 + e["step_dn"]) // e["step_dn"], e["bank"])
+    rem = f0 - c * e["step_up"] if c > 0 else f0 - c * e["step_dn"]
+    return e["bank"] + c, min(max((rem + 2) >> 2, 0), 1023)
+
+
+@cocotb.test()
+async def hop_waits_for_reciprocals(dut):
+    """R28, R33: a GAIN write to entry 12 in TRACK, then a hop to 12 at once: the entry's
+    reciprocals fill one step a clock, its conversion starts only once they are current, and the
+    hop lands on the codes of the floor divisions, with a bank carry, within 0.05 % and locked."""
+    env = Env(dut, seed=24)
+    drift = 0.015
+    table = env.ideal_table(ratios=(16, 12))
+    await start_locked(env, table, 16, drift=drift, window=96, dual=1, skew=env.ideal_skew())
+    e12 = dict(table[12], gain=table[12]["gain"] + 1)
+    tr = dut.u_track
+    await env.write(entry_addr(12, F_GAIN), e12["gain"])
+    c0 = env.cycle
+    await env.write(RATIO, 12)
+    recip_at, starts, landing = None, [], None
+    for _ in range(60):
+        s = await env.next_sample()
+        if recip_at is None and (int(tr.recip_ok.value) >> 4) & 1:
+            recip_at = s.cycle
+        if int(tr.cv_state.value) == 1 and int(tr.conv_idx.value) == 4:
+            starts.append((s.cycle, int(tr.m_q.value), int(tr.conv_neg.value)))
+        if s.ndiv == 12:
+            landing = s
+            break
+    assert landing is not None, "no hop within 60 cycles of the write"
+    assert recip_at is not None, "the hop came before the entry's reciprocals were current"
+    dut._log.info("reciprocals of 12 current %d cycles after the GAIN write, the hop %d cycles "
+                  "after it", recip_at - c0, landing.cycle - c0)
+    assert recip_at - c0 >= 19, f"reciprocals current after {recip_at - c0} cycles"
+    assert starts and all(c >= recip_at for c, _, _ in starts), (
+        f"a conversion of 12 started before its reciprocals: {starts}, current at {recip_at}")
+    assert landing.cycle - recip_at <= 12, f"hop {landing.cycle - recip_at} cycles after the fill"
+    _, m, neg = starts[-1]
+    want = fresh_codes(e12, m, neg)
+    assert want[0] > e12["bank"], "no carry in the conversion"
+    assert (landing.bank, landing.fine) == want, (
+        f"lands on {(landing.bank, landing.fine)}, the rule gives {want}")
+    err = env.error(12, landing.bank, landing.fine)
+    assert abs(err) < 5e-4, f"hop to 12 lands {100 * err:+.3f} % off"
+    for _ in range(8 + 2 * 96):
+        await env.next_sample()
+    assert all(x.locked and x.oe and x.state == TRACK for x in env.since(c0)), "lock lost"
+
+
 @cocotb.test()
 async def skew_loop_and_hold_at_hop(dut):
     """The skew loop walks a preload 8 codes late back by one code a window; a hop freezes it
@@ -1002,6 +1060,49 @@ async def drift_loss_10pct(dut):
     env = Env(dut, seed=14)
     err = await drift_loss_then_hop(env, -0.10, 4000)
     assert abs(err) < 3e-3, f"hop to 8 lands {100 * err:+.3f} % off"
+
+
+@cocotb.test()
+async def band_search_divisions(dut):
+    """R28: the band search's divisions, one restoring step a clock (48 clocks each), write for
+    ratios 8 and 9 the gain, steps and fine code that floor divisions of its own counts give, as
+    the divider of four steps a clock gave them."""
+    env = Env(dut, seed=25)
+    await env.cold_start(16, k=0, window=256, band_window=4096, dual=0)
+    b = dut.u_band
+    runs, run = [], 0
+    for n in (8, 9):
+        for _ in range(200_000):
+            await env.next_sample()
+            if int(b.u_divider.busy.value):
+                run += 1
+            elif run:
+                runs.append(run)
+                run = 0
+            if int(b.wb_we_q.value):
+                break
+        else:
+            raise AssertionError(f"no table write for ratio {n}")
+        c0, c1, cf, cu, cd = (int(getattr(b, x).value) for x in ("c_0", "c_1", "c_f", "c_u", "c_d"))
+        t = int(b.t_q.value)
+        fine_acc = int(b.fine_acc.value)
+        diff = c0 - c1
+        gain = min(max((diff << 28) // (t * 1023), 1024), 65535)
+        up = min(((cf - cu) * 4092 if cf > cu else 0) // diff, 4095)
+        dn = min(((cd - cf) * 4092 if cd > cf else 0) // diff, 4095)
+        q = abs(cf - t) * 4092 // diff
+        fq = 4 * fine_acc + (q if cf > t else -q)
+        fine = min(max((fq + 2) >> 2, 0), 1023)
+        got = tuple(int(getattr(b, x).value) for x in ("wb_gain", "wb_step_up", "wb_step_dn",
+                                                         "wb_fine"))
+        dut._log.info("ratio %d: counts %d %d %d %d %d over %d; gain %d, steps %d %d, fine %d",
+                      n, c0, c1, cf, cu, cd, t, *got)
+        assert int(b.idx.value) == n - 8
+        assert got == (gain, up, dn, fine), f"ratio {n}: wrote {got}, floor divisions give " \
+                                             f"{(gain, up, dn, fine)}"
+        await env.next_sample()
+    assert runs and all(r == 48 for r in runs), f"divisions of {sorted(set(runs))} clocks"
+    assert len(runs) >= 8, f"{len(runs)} divisions for two ratios"
 
 
 @cocotb.test()

@@ -110,7 +110,8 @@ Global registers (R/W unless marked):
 | 0x18..0x1F | WLIMIT0..7 | [15:0] | below | width rule: code k fits ratio N when 16 SPEED >= N WLIMITk; refused during BAND |
 
 The per-ratio table: address = 8 N + field, N = 8..16 (N = 8 at 0x40..0x46, N = 16 at
-0x80..0x86):
+0x80..0x86). A write to any field of an entry fills its reciprocals again (Tracking), so a hop
+to it or a warm start on it waits about 21 cycles after the write, then for its conversion:
 
 | field | name | bits | reset | format |
 |---|---|---|---|---|
@@ -164,9 +165,10 @@ the rule below applied to the same speed count). A WIDTH write with OVERRIDE set
 entries, makes every ratio inject at one code instead.
 
 Counted in `rclk` edges after the EN write (case `warm_start`, single-edge, W = 128):
-`bias_en` at 2, INJECT at 10, `inj_en` at 11, TRACK at 14, `locked` and `oe` at 152, that is
+`bias_en` at 2, INJECT at 9, `inj_en` at 10, TRACK at 13, `locked` and `oe` at 151, that is
 TRACK + 8 blanking + W + 2. BIAS waits at least 8 cycles and until the entry's conversion is
-current.
+current, which waits for the entry's reciprocals (Tracking): about 21 cycles after the entry's
+last write, so the entry in use is best written first.
 
 A cold start: RATIO, KGAIN, WINDOW, BWIN and DUAL as wanted, then CTRL = 0x0001.
 
@@ -195,7 +197,9 @@ search is cut short by EN therefore leaves the table and the flags as they were,
 after it relocks on them (case `en_cleared_during_band_search`).
 
 Hop: a valid RATIO write in TRACK. The ratio in use follows once the new entry's conversion
-is current (at most about 12 edges); one edge later `ndiv`, `bank`, `fine`, `w`, `trim` and
+is current (at most 8 edges with a bank carry; about 21 more when the entry was written just
+before and its reciprocals are still being filled, case `hop_waits_for_reciprocals`); one edge
+later `ndiv`, `bank`, `fine`, `w`, `trim` and
 the tap leave the output register together (R31). Every entry keeps its own width and trim, so a
 hop after a cold start needs no trim search. The lock windows are dropped and restart after 8 blanking
 cycles; tracking and the skew loop hold through the blanking and the first (pull-in) window;
@@ -229,13 +233,15 @@ the difference between the found and the base codes, in quarter LSBs at the base
 becomes the drift D = dq * GAIN * 16 (clipped to +-(2^31 - 1), ERR bit 9), and the loop goes
 back through BIAS and INJECT to TRACK with it.
 
-Duration per ratio, in reference cycles, about 19 (W + 6) + 5 (T + 6), plus 5 (T + 6) for each
-repeat of step 3, plus the trim search; the speed count and the width choice add 4102 cycles and
-up to 72 clocks at the head of a cold start. A cold start at W = 256, T = 4096 took 260,621 cycles
-to TRACK at 49 % duty and 260,878 at 51 % (1.04 ms; cases `cold_start_each_ratio`,
+The divisions of steps 4 and 5 are restoring, one quotient bit a clock (48 clocks each, case
+`band_search_divisions`), so each pass of step 3 adds about 200 clocks for its four divisions.
+Duration per ratio, in reference cycles, about 19 (W + 6) + 5 (T + 6) + 200, plus 5 (T + 6) + 200
+for each repeat of step 3, plus the trim search; the speed count and the width choice add 4102
+cycles and up to 72 clocks at the head of a cold start. A cold start at W = 256, T = 4096 took
+262,287 cycles to TRACK at 49 % duty and 262,286 at 51 % (1.05 ms; cases `cold_start_each_ratio`,
 `cold_start_duty_51`). The landing is exact to about one count in T (0.025 % at 4096) plus
 the fine gain's error times the centring step: on the model's ring every ratio landed within
-0.023 % and the hops between them within 0.036 %.
+0.013 % and the hops between them within 0.021 %.
 
 ## Pulse width
 
@@ -376,9 +382,30 @@ entry n (BANK B, FINE F, GAIN G, STEP_UP su, STEP_DN sd):
     fine = clamp(floor((rem(c) + 2) / 4), 0, 1023)     saturated outside 0..1023
     bank = B + c
 
-o and the fresh carry come from a divider that serves one entry at a time, the entry in use
-every other time; an entry is current once converted after the last reload of D or write to
-the entry.
+No divider works inside a clock. Each entry holds three reciprocals beside its fields, filled
+by restoring division one quotient bit a clock, the three side by side, whenever the entry is
+written (any field, a band search's write or INIT):
+
+    rg = floor(2^27 / G)      ru = floor(2^18 / su)      rd = floor(2^18 / sd)
+
+A fill takes 19 steps and is current about 21 cycles after the write; it serves one entry at a
+time, the target of a hop first, then the entry in use, then the lowest entry waiting, and it
+starts again when its entry is written on the way. A conversion then takes multiplies only, one
+pipeline stage a clock, and gives the floor divisions above exactly:
+
+| clock | stage |
+|---|---|
+| 1 | start: m = floor(\|D\| / 16) and the entry's rg taken |
+| 2 | estimate q' = floor(m rg / 2^27), the quotient or one below it (m <= 2^27) |
+| 3 | correction: q = q' + 1 where m - q' G >= G |
+| 4 | o, f0 and the carry's need; without a carry, o lands (c = 0) |
+| 5 | carry estimate c' = floor(n ru / 2^18), n = f0 - 3964 + su (or 128 - f0 + sd) below 2^18 |
+| 6 | correction c = c' + 1 where n - c' su >= su, within the bank's ends; o and c land |
+
+The converter serves one entry at a time, the entry in use every other time. It takes an entry
+only when the entry's reciprocals are current, so a hop or a warm start to an entry just
+written waits for the fill first. An entry is current once converted after the last reload of D
+or write to the entry.
 
 Bandwidth: the accumulator moves 2^-(20+k) of frequency a decision; linearised by the
 detector noise sigma_e (output cycles) with injection slope beta',
@@ -400,11 +427,39 @@ after 8 blanking cycles, back-to-back windows of W cycles:
 - skew loop (dual-edge): at the end of each window outside pull-in, more early_r than early_f
   by more than one steps SKEW up, more early_f than early_r by more than one steps it down.
 
+## Timing at the slow library
+
+`make logic-map` (`rtl/map/`) maps the logic with yosys (the slang reader, Booth multipliers,
+ABC against the 4000 ps period with its buffering and sizing) to ASAP7's RVT slow library
+(SS, 0.63 V, 100 C) and times it with OpenSTA, with no placement, wires or clock tree. It is a
+development run of about two minutes and gates nothing; the flow rows of the sign-off stay open.
+Constraints (`rtl/map/kokinj_logic.sdc`): `rclk` 4000 ps and `div_clk` 2000 ps, asynchronous;
+the Gray count into the synchroniser at most 2000 ps; the detector inputs and `rst_n` false.
+
+| figure | divider, 8 steps a clock | reciprocals and multiplies |
+|---|---|---|
+| worst `rclk` path, ps | 4147 (the drift divider's remainder) | 3018 (ratio in use to the band's drift word) |
+| worst into the tracking, ps | 4147 | 2881 (ratio in use to the carry) |
+| worst into the band search, ps | 3690 (its divider, 4 steps a clock) | 3018 |
+| worst `div_clk` path, ps | 756 | 726 |
+| cells | 28,671 | 38,009 |
+| flip-flops | 2,394 | 3,078 |
+
+The stages of a conversion come to 2.0 to 2.3 ns each. The reciprocal tables (56 bits an entry)
+and the fill account for most of the added flip-flops.
+
+Not covered by this run:
+
+- the synchronised reset drives every flip-flop's clear through one unbuffered net, so its
+  recovery check reads 14 ns; the buffer tree belongs to placement;
+- the register port has no input or output delays, so its paths from and to the pins are not
+  timed, and no hold check is meaningful without a clock tree.
+
 ## Known limits
 
 - The drift is converted linearly with one gain and one step an entry. On the model's ring a
-  4 % drift found at 16 was stored as -4.05 % and a hop to 8 landed +0.028 % off; 10 % was
-  stored as -10.14 % and the hop landed +0.077 % off (cases `drift_loss_4pct_then_hop`,
+  4 % drift found at 16 was stored as -4.07 % and a hop to 8 landed +0.043 % off; 10 % was
+  stored as -10.12 % and the hop landed +0.074 % off (cases `drift_loss_4pct_then_hop`,
   `drift_loss_10pct`): within the locking range, but the second outside the 0.05 % hop
   budget; tracking removes the rest.
 - A carry moves the ring by the difference between the step measured at the base fine code
