@@ -291,9 +291,10 @@ class Logic:
     returns are those the output register takes at that edge, from the state before it. Each entry carries a
     tap, which leaves the output register with the trim and picks one detector's decision, inverted or not;
     the decisions pass a two-flop synchroniser; the drift accumulator moves on the synchronised signs; each
-    entry's drift conversion is a sequential division that the converter runs on the entry in use and, in
-    turn, on the other entries; the bank carry walks one code an edge with hysteresis; a hop blanks tracking
-    and the windows for eight edges and holds the skew through the first window after it. Each entry carries
+    entry's drift conversion is a short pipeline of multiplies by the entry's reciprocals that the converter runs
+    on the entry in use and, in turn, on the other entries; the bank carry walks one code an edge with
+    hysteresis; a hop blanks tracking and the windows for eight edges and holds the skew through the first
+    window after it. Each entry carries
     its pulse width code, chosen by the band search's rule from the ring's speed count (choose_widths) unless
     the table gives it, and a host override stands in for every entry's; the width leaves the output register
     with N, the codes, the trim and the tap. Register units as the RTL's: gain UQ0.28 fractional frequency per
@@ -304,8 +305,8 @@ class Logic:
     OFFSET_MAX = 2 ** 17 - 1
     UP_ON, UP_OFF, DN_ON, DN_OFF = 4 * 991, 4 * 959, 4 * 32, 4 * 64
     BLANK_CYCLES = 8
-    CONVERT_EDGES = 6               # start to o_tab: start flop, load, four 8-bit steps, done
-    CARRY_EDGES = 12                # with the carry's own division
+    CONVERT_EDGES = 3               # start to o_tab: estimate, correction, fine code
+    CARRY_EDGES = 5                 # with the carry's estimate and correction
 
     def __init__(self, table, batch=1, ratio=16, kgain=2, dual=True, window=256, skew=128, speed=None,
                  limits=width_rule.RESET_LIMITS, width_override=None):
@@ -409,7 +410,8 @@ class Logic:
     # ---- drift conversion ---------------------------------------------------------------------------------------
     def _convert(self, index, drift):
         """One entry's conversion for each element: fine offset D / (16 G) in quarter LSBs, truncated toward
-        zero, and the fewest bank codes that bring the fine code inside 32 .. 991."""
+        zero, and the fewest bank codes that bring the fine code inside 32 .. 991. The RTL's multiplies by the
+        entry's reciprocals, each with one correction, give these quotients exactly."""
         gain, fine, bank = self.tab_gain[index], self.tab_fine[index], self.tab_bank[index]
         up, dn = self.tab_up[index], self.tab_dn[index]
         magnitude = np.minimum(np.abs(drift) // (16 * gain), self.OFFSET_MAX)

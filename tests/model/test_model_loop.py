@@ -231,10 +231,10 @@ def test_signs_reach_the_drift_two_edges_late():
 
 
 def test_codes_follow_the_drift_one_conversion_late():
-    # one entry: a conversion starts every 7 edges on the drift held before it, lands 6 edges later and
-    # reaches the output register at the next edge, so a drift written between edges shows 8 to 14 edges on
+    # one entry: a conversion starts every 4 edges on the drift held before it, lands 3 edges later and
+    # reaches the output register at the next edge, so a drift written between edges shows 5 to 8 edges on
     latencies = set()
-    for warm in range(7):
+    for warm in range(4):
         logic = Logic({16: ENTRY}, ratio=16)
         balanced = tap2(True, False)
         for _ in range(warm):
@@ -243,7 +243,7 @@ def test_codes_follow_the_drift_one_conversion_late():
         fine = [int(logic.step(*balanced)[1][0]) for _ in range(16)]
         latencies.add(next(k for k, v in enumerate(fine) if v != 500) + 1)
         assert fine[-1] == 500 + round(0.002 / (4096 * 2.0 ** -28))
-    assert latencies == set(range(8, 15))
+    assert latencies == set(range(5, 9))
 
 
 def test_hop_blanks_tracking_for_eight_edges():

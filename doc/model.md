@@ -43,16 +43,16 @@ returns the codes that the output register takes at that edge, from the state be
   decisions);
 - the chosen signs pass the RTL's two-flop synchroniser, so a decision moves the saturating
   drift accumulator two edges after it is read;
-- the drift is converted per entry by a sequential division (7 edges, 13 with a bank carry),
-  alternating the entry in use with the next entry in turn, so the codes in use follow the drift
-  8 to 14 edges late with one entry, and 8 to 21 edges late with a full table when no conversion
-  needs a carry;
+- the drift is converted per entry by multiplies with the entry's reciprocals (4 edges, 6 with a
+  bank carry), alternating the entry in use with the next entry in turn, so the codes in use follow
+  the drift 5 to 8 edges late with one entry, and 5 to 12 edges late with a full table when no
+  conversion needs a carry;
 - every entry carries its pulse width code, which leaves the output register with N, the codes, the
   trim and the tap; `choose_widths(speed)` gives every entry the code that the RTL's band search
   chooses from the same speed count (`model/width.py`, the logic's reset limits), and a host
   override stands in for every entry's as WIDTH with OVERRIDE does;
 - the bank carry walks one code an edge with the RTL's hysteresis, and an entry just taken starts
-  from its own last conversion in turn (up to about 130 edges old with a full table) until the
+  from its own last conversion in turn (up to about 72 edges old with a full table) until the
   converter next reaches it;
 - a ratio write is taken at the next edge and its codes reach the output register one edge later;
   tracking and the windows are then blanked for 8 edges, and the skew is held through the first
@@ -248,7 +248,8 @@ the 8-bit trim spans more than T/8 at ratio 8. With the null moved 100 ps later 
   It does not blank the 8 edges after TRACK is entered. It counts the window's ring cycles where the
   RTL counts div_clk edges through a Gray-code synchroniser. Its lock flag is set or cleared at each
   window's end, while the RTL's holds until a loss. It ignores conversions aborted by table writes,
-  since the model writes no table entry. No bench yet compares the twin with the RTL edge by edge.
+  and the fill of an entry's reciprocals (about 21 edges after a write), since the model writes no
+  table entry. No bench yet compares the twin with the RTL edge by edge.
 - The ring's injection is the curve fitted at one pulse width (`injection.width_ps`); the width code
   that the twin puts out for each entry does not change it.
 - The skew loop's dither and the spur are not in the jitter.
