@@ -438,14 +438,14 @@ the Gray count into the synchroniser at most 2000 ps; the detector inputs and `r
 
 | figure | divider, 8 steps a clock | reciprocals and multiplies |
 |---|---|---|
-| worst `rclk` path, ps | 4147 (the drift divider's remainder) | 3018 (ratio in use to the band's drift word) |
-| worst into the tracking, ps | 4147 | 2881 (ratio in use to the carry) |
-| worst into the band search, ps | 3690 (its divider, 4 steps a clock) | 3018 |
+| worst `rclk` path, ps | 4147 (the drift divider's remainder) | 2855 (ratio in use to the band's drift word) |
+| worst into the tracking, ps | 4147 | 2634 (ratio in use to the drift accumulator) |
+| worst into the band search, ps | 3690 (its divider, 4 steps a clock) | 2855 |
 | worst `div_clk` path, ps | 756 | 726 |
-| cells | 28,671 | 38,009 |
+| cells | 28,671 | 37,936 |
 | flip-flops | 2,394 | 3,078 |
 
-The stages of a conversion come to 2.0 to 2.3 ns each. The reciprocal tables (56 bits an entry)
+The stages of a conversion come to 1.9 to 2.2 ns each, a reciprocal's step to 2.4 ns. The reciprocal tables (56 bits an entry)
 and the fill account for most of the added flip-flops.
 
 Not covered by this run:
