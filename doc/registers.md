@@ -445,8 +445,8 @@ the Gray count into the synchroniser at most 2000 ps; the detector inputs and `r
 | cells | 28,671 | 37,936 |
 | flip-flops | 2,394 | 3,078 |
 
-The stages of a conversion come to 1.9 to 2.2 ns each, a reciprocal's step to 2.4 ns. The reciprocal tables (56 bits an entry)
-and the fill account for most of the added flip-flops.
+The stages of a conversion come to 1.9 to 2.2 ns each, a reciprocal's step to 2.4 ns. The
+reciprocal tables (56 bits an entry) and the fill account for most of the added flip-flops.
 
 Not covered by this run:
 
