@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Maps the logic to ASAP7's slow library with yosys and times it with OpenSTA, no placement.
 set -euo pipefail
 
 ROOT=$(cd "$(dirname "$0")/../.." && pwd)
