@@ -47,6 +47,8 @@ WINDOW = 96               # lock window W = 6 N at N = 16, the least the logic t
 FREQ_WINDOW = 16          # reference cycles over which the output frequency is judged: the last, all after pull-in
 RUN_CYCLES = 34           # after the EN write: TRACK at 14; the lock flag (TRACK + 8 + W) does not fit
 ENABLE_TO_TRACK = 14      # rclk edges from the EN write to TRACK (doc/registers.md, Warm start)
+FILL_CYCLES = 26          # rclk edges from an entry's last write until its reciprocals and conversion are current
+                          # (doc/registers.md, Tracking: about 21 and 4), which BIAS waits for at a warm start
 
 
 # ---- stimulus and waveforms -------------------------------------------------------------------

@@ -125,6 +125,23 @@ async def warm_start(dut):
 
 
 @cocotb.test()
+async def warm_start_without_bank_steps(dut):
+    """A warm start as the settling run's: each entry's bank steps at their reset value 0 (that bench
+    measures none), dual-edge with its skew written: TRACK within 20 cycles of EN, injecting at 16."""
+    env = Env(dut, seed=3)
+    table = env.ideal_table(ratios=(16, 8))
+    for e in table.values():
+        e["step_up"], e["step_dn"] = 0, 0
+    await env.warm_start(table, ratio=16, k=0, window=128, dual=1, skew=128)
+    released = env.cycle
+    n_track = await env.wait_for(lambda s: s.state == TRACK, 20)
+    states = changes([s.state for s in env.since(released)])
+    assert n_track is not None, f"no TRACK within 20 cycles of EN: states {states}"
+    s = env.trace[-1]
+    assert s.inj_en and s.ndiv == 16, f"inj_en {s.inj_en}, N {s.ndiv}"
+
+
+@cocotb.test()
 async def warm_start_missing_trim(dut):
     """R12: a width write clears every stored trim; the next warm start searches the trim of
     the ratio in use (injection on, oe low) before TRACK, and a hop to a ratio without a trim

@@ -15,6 +15,7 @@ SEED = 20240611
 CASES = [
     "reset_outputs_known",
     "warm_start",
+    "warm_start_without_bank_steps",
     "warm_start_missing_trim",
     "warm_start_dual_searches_skew",
     "width_choice_three_speeds",
