@@ -207,9 +207,9 @@ def whole_deck_cycles(session, name, bank, fine_fast, fine_slow, trim, skew, wid
     cycles = FAST_CYCLES + 1 + SLOW_CYCLES + STEP_CYCLES
     ref_edges = t_fast + np.arange(cycles + 1) * T_REF
     ref_edges[FAST_CYCLES + 1 + SLOW_CYCLES:] += step_s
-    bounds = count_bounds(ring, ref_edges, t_out, FAST_CYCLES, name)
-    ring_counts = count_cycles(ring, bounds)
-    out_counts = count_cycles(out_edges, bounds)
+    # each signal counted in windows about its own locked phase: the output lags the ring by its buffer
+    ring_counts = count_cycles(ring, count_bounds(ring, ref_edges, t_out, FAST_CYCLES, name))
+    out_counts = count_cycles(out_edges, count_bounds(out_edges, ref_edges, t_out, FAST_CYCLES, name))
     div_in = div_edges[(div_edges >= ref_edges[0]) & (div_edges < ref_edges[-1])]
     ring_per_div = count_cycles(ring, div_in) if len(div_in) >= 2 else []
     rows = detector_sign.decisions(wave, vdd, t_fast - 0.3 * T_REF, ratio, tap)

@@ -18,3 +18,10 @@ crossing sits further behind the edge and the step did not pass it.
 edge plus the ring's mean lag over the five fast cycles, less half an output period
 (`loop_bench.count_bounds`, with a test of an 18 ps lag and a 20 ps step). Read again from the
 same run's waveform, every cycle counts 16 ring and 16 output edges.
+
+**Second miss, at ss.** With the windows about the ring's phase, ss read 0 (`signoff sim ... loop
+--corner ss`, after the fix above): the ring counted 16 in every cycle, the output 15 and 17 in
+three. The output lags the ring by about 120 ps at ss, half an output period, so its edges sat on
+the ring's window bounds. Each signal is now counted in windows about its own locked phase (the
+output's own mean lag over the same five cycles); read again from that run's waveform, the ring
+and the output give 16 in every cycle.
