@@ -330,9 +330,10 @@ exist yet, and the open part is listed in signoff/pending.
      - high
      - The limit and a bracket round the predicted edge in a first round, a refinement in a
        second; each side's bracket at most 0.1 % wide, both ends printed.
-     - lockrange bench at ss (rows lock_range_below, lock_range_above with their brackets);
-       unit test of the search on a known edge.
-     - partly built
+     - lockrange bench at ss (rows lock_range_below, lock_range_above with their brackets):
+       2.544 % below (slips at 2.624 %), 1.115 % above (slips at 1.191 %), two rounds of six
+       tests; unit test of the search on a known edge.
+     - built
    * - R17
      - The spur row judged the f_ref spur in the sign test's 0.3 % detune; the 2 f_ref spur
        (-29.6 dBc at ss) was judged by nothing.
@@ -377,7 +378,8 @@ exist yet, and the open part is listed in signoff/pending.
      - The lockrange, duty and injection-curve decks load the ring unlike the whole deck.
      - medium
      - Those decks built on the whole deck.
-     - lockrange bench on the whole deck (built); duty and injection curve (open).
+     - lockrange bench on the whole deck (built); duty and injection curve (open, with the
+       next issue's model rows).
      - partly built
    * - R24
      - The benches pick the pulse width per corner; the product cannot.
@@ -408,8 +410,10 @@ exist yet, and the open part is listed in signoff/pending.
      - Combinational dividers: about 10 ns at the slow library against 4 ns.
      - high
      - Reciprocals one step a clock when an entry is written; the slang reader.
-     - flow_setup at the slow corner.
-     - open
+     - flow_setup at the slow corner (open: no flow yet); the development map (make
+       logic-map, yosys and OpenSTA, no placement) times the reciprocal design at 2855 ps
+       against 4000 at the slow library.
+     - partly built
    * - R29
      - The bank's wire compensation ignored wire_scale, so doubled wire loads break its
        binary weights.
@@ -441,8 +445,10 @@ exist yet, and the open part is listed in signoff/pending.
      - A stored reciprocal of the fine gain leaves the carry's division.
      - medium
      - Reciprocals of the gain and both bank steps; a conversion is multiplies.
-     - Hop row cases from a drift load, twin at the RTL's latency.
-     - open
+     - cocotb hop_every_pair (first hop after a drift load, worst landing 0.0164 %),
+       hop_waits_for_reciprocals, band_search_divisions, warm_start_without_bank_steps; the twin
+       converts at the RTL's latency (model tests).
+     - built in the logic
    * - R34
      - A bias strength code changed mid-sweep splits the table.
      - high
