@@ -118,23 +118,24 @@ exist yet, and the open part is listed in signoff/pending.
      - high
      - Band window of at least 4096 cycles; hop row judged on the searched table.
      - cocotb cold_start_each_ratio, landing within 0.023 % (built); model hop row on the
-       table the RTL's search writes, cocotb case band_search_table (built, not yet run by the
-       blocks bench).
-     - partly built
+       table the RTL's search writes (cocotb case band_search_table), run by the blocks bench
+       at tt; ss and ff open (hop_settle).
+     - built at tt
    * - P4
      - Nothing sets the smp trim in the start-up sequence.
      - high
      - Trim search after the fine search, injection on and tracking held.
-     - cocotb cold starts and warm_start_missing_trim (built); loop bench with the searched
-       trim (open: it preloads its alignment deck's trim).
+     - cocotb cold starts and warm_start_missing_trim (built); the loop bench places the trim
+       by the logic's tap rule on its own neutral probes; the RTL's search on transistors is
+       open (trim_search_transistors).
      - partly built
    * - P5
      - Carries into the bank use a step that is never measured.
      - medium
      - Band search measures both neighbouring bank steps in fine LSBs.
-     - cocotb hop_bank_boundary (built); model hop row across bank boundaries (built, not yet
-       run by the blocks bench).
-     - partly built
+     - cocotb hop_bank_boundary (built); model hop row across bank boundaries, run by the
+       blocks bench at tt; ss and ff open (hop_settle).
+     - built at tt
    * - R10
      - A short advances the ring by at most about 0.5 rad at ss, ratio 16: single-edge range
        above is 0.51 % against 0.8 %.
