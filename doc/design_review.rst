@@ -323,8 +323,12 @@ exist yet, and the open part is listed in signoff/pending.
      - high
      - Not mended: fit the injection with both detectors clocked, or keep the latches off the
        injected stage; compare the pulse at the old and new middle trim.
-     - Loop bench and lockrange bench at ss (sign-off run of the change).
-     - open
+     - Loop bench and lockrange bench at ss (sign-off run of the change). On the junction-area
+       cells with the bias that holds in the cold, model_match reads 2.1, 3.6 and 5.5 % at tt,
+       ss and ff (signoff sim of the loop bench on 042182b and after), and the whole-deck
+       lockrange bench 1.115 % above at ss; the kickback is not shown to be the cause, and the
+       recurrence is not yet model/ (next issue).
+     - met, cause open
    * - R16
      - The locking-range figures were points of a three-test grid (0.71 % printed for any edge
        from 0.71 to 1.43 %).
