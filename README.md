@@ -34,51 +34,68 @@ every ratio from 8 to 16 (design review D7).
 ## Results
 
 The loop injects at both reference edges and samples the ring before each pulse. The figures
-below come from the sign-off run of commit ee420cf (`.ci/run` on a clean clone, empty HOME,
-8 cores), from the schematic: transistors with estimated wire loads, none from an extracted
-layout. Jitter, tracking bandwidth, hop settling and the injection slope are model figures from
-the blocks bench at tt (model estimate from simulated sensitivities).
+below come from the sign-off run of commit e5e5ceb (`.ci/run` on a clean clone, empty HOME,
+8 cores, SIGNOFF OPEN), from the schematic: transistors with junction areas and estimated wire
+loads, none from an extracted layout. Jitter, tracking bandwidth, hop settling and the injection
+slope are model figures from the blocks bench at tt (model estimate from simulated
+sensitivities).
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| tuning_low: lowest ring frequency, GHz | <= 2.0 | 1.234 | 0.817 | 1.826 | blocks |
-| tuning_high: highest ring frequency, GHz | >= 4.0 | 6.217 | 4.298 | 8.858 | blocks |
-| band_overlap: least overlap of adjacent bank codes, % | >= 0.5 | 1.14 | 1.84 | 0.67 | blocks |
-| locked_4g0, first_lock_typical: error at ratio 16, last 32 cycles, ppm | <= 100 | 0.003 | 1.21 | 0.003 | loop: settling run |
-| lock_flag_4g0: lock flag at the end of ratio 16 (cycle it rose) | 1 | 1 (154) | 1 (90) | 1 (90) | loop: settling run |
-| locked_2g0: error at ratio 8 after the hop, last 32 cycles, ppm | <= 100 | 4.81 | 7.57 | 3.05 | loop: settling run |
+| tuning_low: lowest ring frequency, GHz | <= 2.0 | 1.211 | 0.759 | 1.901 | blocks |
+| tuning_high: highest ring frequency, GHz | >= 4.0 | 6.285 | 4.262 | 9.138 | blocks |
+| tuning_high_cold: highest, ss devices and supply at -40 C, GHz | >= 4.0 | | 4.805 | | range |
+| tuning_low_hot: lowest, ff devices and supply at 125 C, GHz | <= 2.0 | | | 1.546 | range |
+| band_overlap: least overlap of adjacent bank codes, % | >= 0.5 | 1.15 | 2.11 | 0.61 | blocks |
+| locked_4g0, first_lock_typical: error at ratio 16, last 32 cycles, ppm | <= 100 | 0.004 | 0.001 | 0.475 | loop: settling run |
+| lock_flag_4g0: lock flag at the end of ratio 16 (cycle it rose) | 1 | 1 (130) | 1 (130) | 1 (130) | loop: settling run |
+| locked_2g0: error at ratio 8 after the hop, last 32 cycles, ppm | <= 100 | 0.105 | 0.031 | 0.012 | loop: settling run |
 | lock_flag_2g0 | 1 | 1 | 1 | 1 | loop: settling run |
-| settled_r16 / settled_r8: fine code's span, last 96 cycles | <= 2 | 0 / 0 | 1 / 1 | 0 / 0 | loop: settling run |
-| detector tap and trim at ratio 16 / 8 (the logic's rule on the neutral probes) | | 2, 65 / 1, 136 | 2, 39 / 1, 144 | 2, 106 / 1, 163 | loop |
+| settled_r16 / settled_r8: fine code's span, last 96 cycles | <= 2 | 0 / 0 | 0 / 0 | 1 / 2 | loop: settling run |
+| pulse width code at ratio 16 (the logic's rule on the bench's count) | | 1 | 0 (over, listed) | 3 | loop |
+| detector tap and trim at ratio 16 / 8 (the logic's rule on the neutral probes) | | 2, 83 / 1, 155 | 2, 36 / 1, 78 | 2, 153 / 0, 71 | loop |
 | detector_trim_reach: both trims within 0 to 255 | 1 | 1 | 1 | 1 | loop |
 | detector_sign: both edges right, ring 0.3 % fast and slow | 1 | 1 | 1 | 1 | loop: transistor cycles |
 | cycles_count: N edges a cycle, divider once every N | 1 | 1 | 1 | 1 | loop: transistor cycles |
-| power at 4 GHz, every analog block, mW | <= 12 | 1.27 | 0.90 | 1.84 | loop: transistor cycles |
-| spur at f_ref (ring 0.3 % off centre, worst of both), dBc | <= -32 | -47.8 | -41.0 | -57.7 | loop: transistor cycles |
-| model_match: 20 ps reference step, largest gap, % of step | <= 20 | 8.3 | 23.4 (open) | 0.4 | loop: transistor cycles and model |
-| lock_range_below / above at ratio 16, % | >= 0.8 | | 2.95 / 0.71 (open) | | lockrange |
-| jitter, 10 kHz to 125 MHz at 4 GHz, reference apart, ps rms | <= 3.0 | 0.365 | | | blocks (model) |
-| jitter_reference (stretch), ps rms | | 0.310 | | | blocks (model) |
-| track_bandwidth, MHz | <= 1.0 | 0.059 (D14) | not run (open) | not run (open) | blocks (model) |
-| hop_settle: worst hop, reference cycles | <= 12 | 6 | not run (open) | not run (open) | blocks (model) |
-| inj_slope_neutral at ratio 16 | 0.5 to 1.2 | 0.853 | not run (open) | not run (open) | blocks |
-| pulse_pair_match: 3 sigma of the two edges' pulse-centre difference, ps | <= 2 | 0.54 | 0.22 | 0.87 | pulse |
-| skew_range_below / above, ps | >= 60 | 85.6 / 79.7 | 136.8 / 127.4 | 54.4 / 51.2 (open) | pulse |
-| skew_step: largest step, ps | <= 1 | 0.96 | 1.26 (open) | 0.55 | pulse |
-| trim_step: largest step, ps (span) | <= 1.5 | 0.58 (129.7) | 0.92 (208.7) | 0.39 (82.6) | pulse |
-| logic_bench: failed cases of 30 | 0 | 0 | | | logic |
+| power at 4 GHz, every analog block, mW | <= 12 | 1.44 | 0.94 | 2.21 | loop: transistor cycles |
+| spur at f_ref (ring 0.3 % off centre, worst of both), dBc | <= -32 | -52.9 | -42.2 | -54.6 | loop: transistor cycles (not yet the row's operating point, listed) |
+| model_match: 20 ps reference step, largest gap, % of step | <= 20 | 2.1 | 3.6 | 5.5 | loop: transistor cycles and the bench's recurrence (not yet model/, listed) |
+| lock_range_below / above at ratio 16, % (slips at) | >= 0.8 | | 2.544 (2.624) / 1.115 (1.191) | | lockrange |
+| lock_range_predicted (stretch), % | | | 1.064 | | lockrange |
+| jitter, 10 kHz to 125 MHz at 4 GHz, reference apart, ps rms | <= 3.0 | 0.285 | | | blocks (model) |
+| jitter_reference (stretch), ps rms | | 0.305 | | | blocks (model) |
+| track_bandwidth, MHz | <= 1.0 | 0.675 (D14) | not run (open) | not run (open) | blocks (model) |
+| hop_settle: worst hop, reference cycles | <= 12 | 5 | not run (open) | not run (open) | blocks (model) |
+| inj_slope_neutral at ratio 16 | 0.5 to 1.2 | 0.874 | not run (open) | not run (open) | blocks |
+| pulse_pair_match: 3 sigma of the two edges' pulse-centre difference, ps | <= 2 | 0.59 | 0.23 | 0.73 | pulse |
+| skew_range_below / above, ps | >= 60 | 88.1 / 83.3 | 140.9 / 132.8 | 56.3 / 53.7 (open) | pulse |
+| skew_step: largest step, ps | <= 1 | 0.85 | 1.14 (open) | 0.66 | pulse |
+| trim_step: largest step, ps | <= 1.5 | 0.57 | 0.92 | 0.39 | pulse |
+| rise_setup: rise settled before smp, ps | >= 10 | 44.1 | 62.3 | 32.3 | pulse |
+| logic_bench: failed cases of 33 | 0 | 0 | | | logic |
 
-The spur at twice the reference (the dual-edge pulses' own rate) is -30.7, -29.6 and -30.6 dBc at
-tt, ss and ff with the ring 0.3 % off centre, where each pulse corrects 0.15 rad; the row names the
-reference spur.
+The spur at twice the reference (the dual-edge pulses' own rate) is -29.9, -28.9 and -30.6 dBc at
+tt, ss and ff with the ring 0.3 % off centre; the row's about names the largest of k f_ref, k = 1
+to 4, at the loop's operating point with the detector's timing error inserted, which the loop
+bench does not run yet (listed as spur_operating_point). The lockrange bench tested twelve
+offsets in two rounds; each side's bracket is under 0.1 % (0.080 % below, 0.076 % above).
 
 The logic chooses the pulse width per table entry during band search, from the ring's own count
 at bank 0, fine 0: the widest code whose pulse stays within 0.22 of that ratio's output period
 over -40 to 125 C (doc/registers.md, Pulse width). The benches apply the same rule to their own
-count at the corner and print the code; at ratio 16 it picks codes 1, 0 and 3 at tt, ss and ff (at
-ss and 125 C code 0 is past the rule's limit, listed). A transistor loop run to lock takes over two
-hours a corner here, so the loop bench is the specification's two runs in its place
-(benches/loop_bench.py), and each figure names its run:
+count at the corner and print the code; at ratio 16 it picks codes 1, 0 and 3 at tt, ss and ff.
+At ss code 0 is past the rule's limit already at 25 C (count 4373 against 4745), listed as
+width_rule_ss.
+
+The logic has no divider inside a clock: each entry's reciprocals of its fine gain and bank
+steps fill one restoring step a clock after a write, and a drift conversion is multiplies
+(doc/registers.md, Tracking). `make logic-map` maps it with yosys to ASAP7's slow library and
+times it with OpenSTA, without placement: the worst `rclk` path is 2855 ps against 4000, with
+37,936 cells and 3,078 flip-flops (development run on commit 042182b; doc/registers.md, Timing at
+the slow library). It gates nothing; the flow rows stay open.
+
+A transistor loop run to lock takes over two hours a corner here, so the loop bench is the
+specification's two runs in its place (benches/loop_bench.py), and each figure names its run:
 
 - the settling run: ring, injection, detector and divider as equations fitted to their own
   benches at the corner (the detector's sign deck, the injection deck, the pulse chain), the
@@ -96,9 +113,8 @@ The transistor loop with the logic from reset is `make loop-transistor CORNER=tt
 122 minutes of one core) locked at ratio 16 within 0.0003 ppm over cycles 18 to 48, with every
 detector decision over those cycles early; its lock flag cannot rise within the run (TRACK plus
 8 plus W cycles), so the settling run carries the lock flags. With a tap per ratio and the
-eight-bit trim (design review D7) ratio 8 settles at every corner. The second detector's latches
-sit on the injected stage: since then the whole deck's step response outruns the model at ss
-(model_match, design review D15). Everything not met is in `signoff/pending`, with its reason.
+eight-bit trim (design review D7) ratio 8 settles at every corner. Everything not met is in
+`signoff/pending`, with its reason.
 
 ## Set-up and use
 
@@ -117,14 +133,34 @@ The sign-off is `signoff` (installed on the machine, in /opt/signoff), a tool th
 needs. `signoff run signoff/kokinj.toml` judges every locked row of the specification at every
 corner. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that everything that failed is on the list of open items, `signoff/pending`. CI (`.ci/run`)
-installs what it uses, runs `make test`, runs the whole sign-off and prints `signoff/pending`.
+installs what it uses, runs `make test` beside the whole sign-off and prints `signoff/pending`.
 
-CI on this machine (8 cores), commit ee420cf on a clean clone with an empty HOME: 68 minutes in
-all, `make test` about 4 minutes of it. The benches run side by side; their times in that run
-(minutes, each beside the others): blocks 63.8, 49.7 and 57.0 at tt, ss and ff (tt with the
-model), loop 51.5, 47.1 and 57.6, pulse 17.2, 16.2 and 11.2, lockrange 40.1 at ss; the logic
-bench about 4 minutes alone. The sign-off ended SIGNOFF FAIL on two rows that were not yet on the
-list, lock_range_above and model_match at ss (design review D15); both are listed now.
+`make test` takes one thread for about 5 minutes. CI on this machine (8 cores), commit e5e5ceb
+on a clean clone with an empty HOME: 49 minutes in all, SIGNOFF OPEN.
+
+### CI budget (design review R35)
+
+The sign-off starts the benches side by side and queues some corners behind others; up to about
+25 ngspice threads share the 8 cores at its start. Core-minutes are from `signoff sim` of one
+bench at one corner beside at most two others (bash's `times` over the run, or the sum of its
+runs' own times where marked ~); the wall minutes are each bench's own time in the sign-off run of
+e5e5ceb.
+
+| bench | corner | decks | simulated | s a cycle | threads | core-min | wall min, alone | wall min, sign-off |
+|---|---|---|---|---|---|---|---|---|
+| blocks (with the model) | tt | ring tuning (ends, 4 sweeps, fine weights), pulse chain, ring noise, detector (16 seeds), injection curves at 8, 12, 16; the RTL's search (cocotb) and the model | | | 5 | 82 | 21 | 47.8 |
+| blocks (tuning) | ss, ff | ring ends, 4 sweeps, fine weights | | | 2 | ~17, 26 | 10.4, 16.2 | 34.0, 42.0 |
+| range | ss -40 C, ff 125 C | the ring at its two end codes in the whole deck | 2 runs | | 2 | 5.4 | 1.6 | 3.1, 3.4 |
+| loop | tt, ss, ff | code searches, detector nulls, pulse fit, three neutral probes, the whole deck's free run, two injection fits; 16 whole-deck cycles; the settling run (771 cycles, d_cosim) | 16 reference cycles of the whole deck | 33 (tt) | 4 | 34, 28, 39 | 15.9, 13.1, 19.5 | 42.6, 34.2, 47.1 |
+| lockrange | ss | placement (codes, nulls, pulse fit, two probes, six free runs, the injection curve), then 12 lock tests | 12 x 14 reference cycles of the whole deck | 26 alone, 46 in the sign-off | 6 | ~95 (tests 77) | 21.4 | 46.0 |
+| pulse | tt, ss, ff | the pulse chain: trim and skew sweeps, 16 mismatch seeds | | | 2 | 7 (ss) | 4.6 (ss) | 12.2, 11.9, 9.2 |
+| logic | | 33 cocotb cases, three processes | | | 3 | | | 5.1 |
+
+In all about 390 core-minutes, about 49 minutes of full load on 8 cores; the sign-off ran 49
+minutes (its spec check 2950 s), nearly the whole CI. The next issue's model rows at ss and ff
+(the blocks bench's model benches, about 80 core-minutes a corner at tt) and the duty bench
+(about 37 minutes of two ngspice runs a corner) would bring it near 90 minutes of full load:
+those benches are to be made cheaper before they join.
 
 ## Where things are
 
@@ -133,7 +169,7 @@ list, lock_range_above and model_match at ss (design review D15); both are liste
 | cells/ | leaf cells, xschem schematics (transistors) |
 | blocks/ | the ring block and the whole deck, hand-written SPICE |
 | benches/ | ngspice decks and the bench commands (blocks, range, pulse; the loop bench's two runs; lockrange; the crossing runs), block measurements for the model |
-| rtl/ | the logic, SystemVerilog (registers, sequencer, band, trim and skew searches, tracking, skew loop, lock) |
+| rtl/ | the logic, SystemVerilog (registers, sequencer, band, trim and skew searches, tracking with its reciprocals, skew loop, lock); rtl/map/ the development map to the slow library |
 | model/ | the loop model, Python: one step per reference cycle, the logic's twin, hop, bandwidth, jitter |
 | tests/ | the project's tests (logic bench, model, netlist and bench-tool checks) |
 | signoff/ | sign-off configuration, locked limits, open items |
