@@ -100,15 +100,15 @@ def count_cycles(edges, bounds):
     return [int(np.count_nonzero((edges >= a) & (edges < b))) for a, b in zip(bounds[:-1], bounds[1:])]
 
 
-def count_bounds(ring, ref_edges, t_out, settled, name="cycles"):
-    """Count windows that hold the ring's locked phase in their middle: each reference edge plus the
-    ring's mean lag behind it over the first `settled` cycles (circular, in one output period), less half
-    an output period. A bound from each cycle's own first edge fails when a reference step moves the
+def count_bounds(edges, ref_edges, t_out, settled, name="cycles"):
+    """Count windows that hold a signal's locked phase in their middle: each reference edge plus the
+    signal's mean lag behind it over the first `settled` cycles (circular, in one output period), less
+    half an output period. A bound from each cycle's own first edge fails when a reference step moves the
     edge past that crossing (tt: the ring crosses 18 ps after the edge, the step is 20 ps)."""
-    ring, ref_edges = np.asarray(ring, dtype=float), np.asarray(ref_edges, dtype=float)
-    if len(ring) < 2 or ring[-1] < ref_edges[-1]:
-        raise SimulationFailed(f"{name}: the ring stopped within the judged cycles")
-    lags = [ring[ring >= e][0] - e for e in ref_edges[:settled]]
+    edges, ref_edges = np.asarray(edges, dtype=float), np.asarray(ref_edges, dtype=float)
+    if len(edges) < 2 or edges[-1] < ref_edges[-1]:
+        raise SimulationFailed(f"{name}: the edges stop within the judged cycles")
+    lags = [edges[edges >= e][0] - e for e in ref_edges[:settled]]
     lag = float(np.angle(np.mean(np.exp(2j * np.pi * np.array(lags) / t_out)))) * t_out / (2 * np.pi)
     return ref_edges + lag - t_out / 2
 

@@ -45,10 +45,11 @@ SKEW_MID = 128            # the skew code's middle
 KGAIN = 0                 # tracking gain k: the fastest setting, 2^-20 of frequency a cycle
 WINDOW = 96               # lock window W = 6 N at N = 16, the least the logic takes
 FREQ_WINDOW = 16          # reference cycles over which the output frequency is judged: the last, all after pull-in
-RUN_CYCLES = 34           # after the EN write: TRACK at 14; the lock flag (TRACK + 8 + W) does not fit
-ENABLE_TO_TRACK = 14      # rclk edges from the EN write to TRACK (doc/registers.md, Warm start)
-FILL_CYCLES = 26          # rclk edges from an entry's last write until its reciprocals and conversion are current
-                          # (doc/registers.md, Tracking: about 21 and 4), which BIAS waits for at a warm start
+RUN_CYCLES = 44           # after the EN write: TRACK at 24, then FREQ_WINDOW judged; the lock flag (TRACK + 8 + W) does not fit
+# rclk edges from the EN write to TRACK in the benches' warm start: their writes come on every clock, so the
+# entry's reciprocals fill only after the last one and BIAS waits for them (doc/registers.md, Warm start);
+# inj_en rose 21 edges after EN at tt, ss and ff in the settling pre-runs of e5e5ceb's sign-off, TRACK 3 later
+ENABLE_TO_TRACK = 24
 
 
 # ---- stimulus and waveforms -------------------------------------------------------------------

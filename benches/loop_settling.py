@@ -465,9 +465,7 @@ def run_settling(session, fit, hop=False, phase_error=PHASE_ERROR):
     writes, skew = warm_start(fit, ratios)
     enable = loop_run.enable_cycle(writes)
     t_enable = loop_run.REF_DELAY + enable * T_REF
-    # the pre-run lasts until the first pulse even where the last table write is just before EN and BIAS waits
-    # for that entry's reciprocals
-    pre_stop = t_enable + (loop_run.ENABLE_TO_TRACK + loop_run.FILL_CYCLES + 2) * T_REF
+    pre_stop = t_enable + (loop_run.ENABLE_TO_TRACK + 2) * T_REF
     times, cols = run_deck(session, fit, writes, 0.0, pre_stop, name="settling_pre")
     error0, _ = first_injection_error(fit, times, cols, vdd, RATIO)
     phase0 = (phase_error - error0) / (2 * math.pi)

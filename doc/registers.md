@@ -168,7 +168,10 @@ Counted in `rclk` edges after the EN write (case `warm_start`, single-edge, W = 
 `bias_en` at 2, INJECT at 9, `inj_en` at 10, TRACK at 13, `locked` and `oe` at 151, that is
 TRACK + 8 blanking + W + 2. BIAS waits at least 8 cycles and until the entry's conversion is
 current, which waits for the entry's reciprocals (Tracking): about 21 cycles after the entry's
-last write, so the entry in use is best written first.
+last write. A fill starts only in a clock without a table write: where the host leaves a clock
+between writes, the entry in use is best written first; with a write on every clock (the
+benches' warm start) the fill waits for the last table write, and inj_en rises 21 edges after EN
+(settling pre-runs of the sign-off run of e5e5ceb).
 
 A cold start: RATIO, KGAIN, WINDOW, BWIN and DUAL as wanted, then CTRL = 0x0001.
 
