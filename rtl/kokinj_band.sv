@@ -131,7 +131,7 @@ module kokinj_band #(
   logic [27:0]   div_den;
   logic          div_busy;
   kokinj_divider #(.NW(48), .DW(28)) u_divider (
-    .clk(clk), .rst_n(rst_n), .start(div_start), .num(div_num), .den(div_den),
+    .clk(clk), .rst_n(rst_n), .start(div_start), .num(div_num), .rem0('0), .den(div_den),
     .busy(div_busy), .done(div_done), .quo(div_quo));
 
   // COMPARISONS

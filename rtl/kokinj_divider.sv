@@ -8,6 +8,7 @@ module kokinj_divider #(
   input  logic          rst_n,
   input  logic          start,
   input  logic [NW-1:0] num,
+  input  logic [DW-1:0] rem0,           // remainder's start: 0, or the numerator's bits above NW
   input  logic [DW-1:0] den,
   output logic          busy,
   output logic          done,           // one clock, with quo valid
@@ -37,7 +38,7 @@ module kokinj_divider #(
     end else begin
       done <= 1'b0;
       if (start) begin
-        rem  <= '0;
+        rem  <= rem0;
         q    <= num;
         d    <= den;
         left <= TW'(NW);
