@@ -416,7 +416,7 @@ exist yet, and the open part is listed in signoff/pending.
      - high
      - Reciprocals one step a clock when an entry is written; the slang reader.
      - flow_setup at the slow corner (open: no flow yet); the development map (make
-       logic-map, yosys and OpenSTA, no placement) times the reciprocal design at 2855 ps
+       logic-map, yosys and OpenSTA, no placement) times the reciprocal design at 3095 ps
        against 4000 at the slow library.
      - partly built
    * - R29

@@ -90,8 +90,8 @@ width_rule_ss.
 The logic has no divider inside a clock: each entry's reciprocals of its fine gain and bank
 steps fill one restoring step a clock after a write, and a drift conversion is multiplies
 (doc/registers.md, Tracking). `make logic-map` maps it with yosys to ASAP7's slow library and
-times it with OpenSTA, without placement: the worst `rclk` path is 2855 ps against 4000, with
-37,936 cells and 3,078 flip-flops (development run on commit 042182b; doc/registers.md, Timing at
+times it with OpenSTA, without placement: the worst `rclk` path is 3095 ps against 4000, with
+38,024 cells and 3,078 flip-flops (development run on commit b92f1bd; doc/registers.md, Timing at
 the slow library). It gates nothing; the flow rows stay open.
 
 A transistor loop run to lock takes over two hours a corner here, so the loop bench is the

@@ -439,17 +439,20 @@ development run of about two minutes and gates nothing; the flow rows of the sig
 Constraints (`rtl/map/kokinj_logic.sdc`): `rclk` 4000 ps and `div_clk` 2000 ps, asynchronous;
 the Gray count into the synchroniser at most 2000 ps; the detector inputs and `rst_n` false.
 
-| figure | divider, 8 steps a clock | reciprocals and multiplies |
+| figure | divider, 8 steps a clock | reciprocals and multiplies (commit b92f1bd) |
 |---|---|---|
-| worst `rclk` path, ps | 4147 (the drift divider's remainder) | 2855 (ratio in use to the band's drift word) |
-| worst into the tracking, ps | 4147 | 2634 (ratio in use to the drift accumulator) |
-| worst into the band search, ps | 3690 (its divider, 4 steps a clock) | 2855 |
+| worst `rclk` path, ps | 4147 (the drift divider's remainder) | 3095 (ratio in use to the band's drift word) |
+| worst into the tracking, ps | 4147 | 2775 (ratio in use to the carry) |
+| worst into the band search, ps | 3690 (its divider, 4 steps a clock) | 3095 |
 | worst `div_clk` path, ps | 756 | 726 |
-| cells | 28,671 | 37,936 |
+| cells | 28,671 | 38,024 |
 | flip-flops | 2,394 | 3,078 |
 
-The stages of a conversion come to 1.9 to 2.2 ns each, a reciprocal's step to 2.4 ns. The
+In the map of 042182b the stages of a conversion came to 1.9 to 2.2 ns each, a reciprocal's
+step to 2.4 ns. The
 reciprocal tables (56 bits an entry) and the fill account for most of the added flip-flops.
+The same logic mapped before the reciprocal unit shared the divider's steps (commit 042182b) gave
+2855 ps and 37,936 cells: ABC's result moves with the netlist's structure by a few hundred ps.
 
 Not covered by this run:
 
