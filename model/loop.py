@@ -6,6 +6,10 @@ import numpy as np
 from . import width as width_rule
 from .block_data import BANK_CODES, FINE_BITS, FINE_FULL, periodic_linear
 
+RECENTRE_DRIFT_DEFAULT = 0.005     # the drift word's move since the last trim search that starts a re-centring
+TRACK_SHIFT_MIN = 0                # the least tracking shift k the logic takes (KGAIN)
+TRACK_SHIFT_MAX = 13
+
 TWO_PI = 2.0 * math.pi
 
 
@@ -47,6 +51,7 @@ class Ring:
         self.drift = np.zeros(batch)
         self.diffusion = 0.0            # white frequency noise of the free run: phase variance rad^2 per second
         self.sigma_s = data.detector.sigma_ps * 1e-12
+        self.null_per_drift_s = 0.0     # the detector's null moves with temperature: seconds per unit of drift
         self.rclk_s = data.pulse.rclk_delay_ps * 1e-12
 
         # code tables
@@ -107,7 +112,7 @@ class Ring:
     def null(self, trim, ratio):
         lower, upper, w = self._ratio_weights(np.asarray(ratio, dtype=float), self.null_ratios)
         trim = np.broadcast_to(np.asarray(trim, dtype=int), (self.batch,))
-        return (1.0 - w) * self.null_s[lower, trim] + w * self.null_s[upper, trim]
+        return (1.0 - w) * self.null_s[lower, trim] + w * self.null_s[upper, trim] + self.null_per_drift_s * self.drift
 
     def decide(self, trim):
         """Both detectors' decisions (odd, even), each with its own timing error. With tau the ring's lead over
@@ -225,7 +230,7 @@ class RingStep:
         odd_noise = ring.rng.standard_normal()
         even_noise = ring.rng.standard_normal()
         low, high, w = self._blend(self._null_grid, self._null_rows, f / ring.f_ref)
-        null = (1.0 - w) * low[trim] + w * high[trim]
+        null = (1.0 - w) * low[trim] + w * high[trim] + ring.null_per_drift_s * float(ring.drift[0])
         theta = TWO_PI * ((phase + 0.5) % 1.0 - 0.5)
         lead = theta - TWO_PI * f * null
         odd = ((lead + TWO_PI * f * ring.sigma_s * odd_noise) % math.pi) < 0.5 * math.pi
@@ -294,7 +299,10 @@ class Logic:
     entry's drift conversion is a short pipeline of multiplies by the entry's reciprocals that the converter runs
     on the entry in use and, in turn, on the other entries; the bank carry walks one code an edge with
     hysteresis; a hop blanks tracking and the windows for eight edges and holds the skew through the first
-    window after it. Each entry carries
+    window after it. Once the drift word has moved past the re-centring trigger since the entry's trim, an
+    element re-centres as the RTL does: oe low and injection off while the ring is counted over the band window
+    at the codes in use, the drift word corrected by the count, the entry's trim search with injection on and
+    tracking held, INJECT, then TRACK with the windows restarted. Each entry carries
     its pulse width code, chosen by the band search's rule from the ring's speed count (choose_widths) unless
     the table gives it, and a host override stands in for every entry's; the width leaves the output register
     with N, the codes, the trim and the tap. Register units as the RTL's: gain UQ0.28 fractional frequency per
@@ -307,6 +315,19 @@ class Logic:
     BLANK_CYCLES = 8
     CONVERT_EDGES = 3               # start to o_tab: estimate, correction, fine code
     CARRY_EDGES = 5                 # with the carry's estimate and correction
+
+    # RE-CENTRING (kokinj_seq, kokinj_band, kokinj_recentre)
+    RECENTRE_LSB = 2.0 ** -18       # the trigger register: the drift word's bits 31:16
+    RECENTRE_RESET = round(RECENTRE_DRIFT_DEFAULT / RECENTRE_LSB)     # 1311
+    BAND_WINDOW = 4096              # T, the BWIN register's reset value
+    COUNT_SETTLE = 6                # edges from the start to the count window's first
+    COUNT_TAIL = 53                 # window's end to the drift load: the division, 48 steps
+    BIAS_EDGES = 7                  # the conversion of the corrected drift
+    SEARCH_SETTLE = 6               # a trim trial's settling edges
+    SEARCH_TRIALS = 10              # bits, then the code found and the next
+    SEARCH_TAIL = 3
+    INJECT_CYCLES = 4
+    TRACK, COUNT, BIAS, SEARCH, INJECT = range(5)
 
     def __init__(self, table, batch=1, ratio=16, kgain=2, dual=True, window=256, skew=128, speed=None,
                  limits=width_rule.RESET_LIMITS, width_override=None):
@@ -345,6 +366,18 @@ class Logic:
         self.early_f_count = np.zeros(batch, dtype=int)
         self.edge_sum = np.zeros(batch, dtype=int)
         self.locked = np.zeros(batch, dtype=bool)
+
+        # re-centring
+        self.recentre = self.RECENTRE_RESET
+        self.band_window = self.BAND_WINDOW
+        self.retrim = None              # (ratio, element) -> (trim, tap): the trim search, when a run gives one
+        self.phase = np.full(batch, self.TRACK)
+        self.phase_left = np.zeros(batch, dtype=int)
+        self.track_blank = np.zeros(batch, dtype=int)
+        self.counted = np.ones(batch, dtype=bool)     # in TRACK since the window under way began
+        self.count_cycles = np.zeros(batch)           # ring cycles in the count window
+        self.recentres = np.zeros(batch, dtype=int)
+        self.held_phase = self.phase.copy()
         self.out = None
         self.load_drift(0.0)
 
@@ -384,8 +417,10 @@ class Logic:
         return not self.in_window
 
     def load_drift(self, fraction):
-        """Drift register loaded and every entry's conversion made current, as long after a load."""
+        """Drift register loaded and every entry's conversion made current, as long after a load. As a warm start
+        with DRIFT0 does, every entry's trim is taken as found at this drift."""
         self.drift[:] = int(round(fraction / self.DRIFT_LSB))
+        self.trim_drift = np.broadcast_to(self.drift >> 16, (len(self.ratios), self.batch)).copy()
         self.offsets = np.zeros((len(self.ratios), self.batch), dtype=np.int64)
         self.fresh_carry = np.zeros((len(self.ratios), self.batch), dtype=np.int64)
         for i in range(len(self.ratios)):
@@ -423,6 +458,82 @@ class Logic:
         carry_dn = np.minimum((self.DN_ON - f0 + dn) // np.maximum(dn, 1), bank)
         carry = np.where(need_up, carry_up, np.where(need_dn, -carry_dn, 0))
         return offset, carry, need_up | need_dn
+
+    def _reconvert(self, k):
+        """Every entry's conversion for element k made current after its drift word was corrected."""
+        for i in range(len(self.ratios)):
+            offset, carry, _ = self._convert(np.array([i]), self.drift[k:k + 1])
+            self.offsets[i, k], self.fresh_carry[i, k] = offset[0], carry[0]
+        self.carry[k] = self.fresh_carry[self.index[self.ratio], k]
+        self.conv_left[k] = 0
+
+    @property
+    def recentre_due(self):
+        """The drift word's high half has moved past the trigger since the trim of the entry in use."""
+        moved = np.abs((self.drift >> 16) - self.trim_drift[self.index[self.ratio]])
+        return (self.recentre != 0) & (moved > self.recentre)
+
+    @property
+    def oe(self):
+        return self.locked & (self.phase == self.TRACK)
+
+    @property
+    def inj_en(self):
+        """Injection as the output register holds it: off while the ring is counted."""
+        return self.held_phase != self.COUNT
+
+    @property
+    def dual_en(self):
+        """The falling pulse: off in the trim search, as in TRIM."""
+        return self.dual & (self.held_phase != self.COUNT) & (self.held_phase != self.SEARCH)
+
+    def _recentring(self, ring_edges):
+        """One edge of each element's re-centring: its phases in turn, the count, the drift word's correction and
+        the trim; and its start, at an edge where the trigger is passed in TRACK outside blanking."""
+        busy = self.phase != self.TRACK
+        if np.any(busy):
+            self.phase_left[busy] -= 1
+            counting = (self.phase == self.COUNT) & (self.phase_left < self.band_window + self.COUNT_TAIL) \
+                & (self.phase_left >= self.COUNT_TAIL)
+            if ring_edges is not None:
+                self.count_cycles += np.where(counting, np.asarray(ring_edges, dtype=float), 0.0)
+            for k in self.elements[busy & (self.phase_left == 0)]:
+                if self.phase[k] == self.COUNT:
+                    self._correct(k)
+                    self.phase[k], self.phase_left[k] = self.BIAS, self.BIAS_EDGES
+                elif self.phase[k] == self.BIAS:
+                    self.phase[k] = self.SEARCH
+                    self.phase_left[k] = self.SEARCH_TRIALS * (self.window + self.SEARCH_SETTLE) + self.SEARCH_TAIL
+                elif self.phase[k] == self.SEARCH:
+                    i = self.index[self.ratio]
+                    if self.retrim is not None:
+                        trim, tap = self.retrim(self.ratio, k)
+                        if self.tab_trim is not None:
+                            self.tab_trim[i] = trim
+                        self.tab_tap[i] = tap
+                    self.trim_drift[i, k] = self.drift[k] >> 16
+                    self.phase[k], self.phase_left[k] = self.INJECT, self.INJECT_CYCLES
+                else:
+                    self.phase[k] = self.TRACK
+                    self.track_blank[k] = self.BLANK_CYCLES
+                    self.counted[k] = False
+        start = (self.phase == self.TRACK) & (self.track_blank == 0) & self.recentre_due
+        if self.in_window and not self.hop_pulse and self.ratio_reg == self.ratio and np.any(start):
+            self.phase[start] = self.COUNT
+            self.phase_left[start] = self.COUNT_SETTLE + self.band_window + self.COUNT_TAIL
+            self.count_cycles[start] = 0.0
+            self.locked[start] = False
+            self.counted[start] = False
+            self.recentres[start] += 1
+
+    def _correct(self, k):
+        """The count's drift correction, D + (c - T) 2^34 / c, the quotient's magnitude floored as the divider's."""
+        count = int(self.count_cycles[k] // self.ratio)
+        off = min(abs(count - self.band_window), 2 ** 14 - 1)
+        step = (off << 34) // max(count, 1)
+        moved = int(self.drift[k]) + (step if count > self.band_window else -step)
+        self.drift[k] = max(-self.DRIFT_MAX, min(self.DRIFT_MAX, moved))
+        self._reconvert(k)
 
     def _converter(self):
         """One edge of the converter: a conversion lands in its entry, or the next one starts on the drift
@@ -490,6 +601,7 @@ class Logic:
         if self.tracking and self.in_window:
             votes = np.where(synced_r, 1, -1) + (np.where(synced_f, 1, -1) if self.dual else 0)
             hold = (votes == 0) | ((votes > 0) & self.sat_hi) | ((votes < 0) & self.sat_lo)
+            hold |= (self.phase != self.TRACK) | (self.track_blank > 0)
             moved = np.clip(self.drift + votes * self.step_size, -self.DRIFT_MAX, self.DRIFT_MAX)
             drift_next = np.where(hold, self.drift, moved)
         else:
@@ -502,10 +614,13 @@ class Logic:
         self.carry_valid = same
         self.carry_ratio = self.ratio
 
-        # skew register, then the windows
+        # skew register, the windows, then the re-centring
         self.skew = np.clip(self.skew + self.skew_move, 0, 255)
         self.skew_move[:] = 0
         self._windows(synced_r, synced_f, ring_edges)
+        self.track_blank = np.maximum(self.track_blank - 1, 0)
+        self.held_phase = self.phase.copy()
+        self._recentring(ring_edges)
 
         # sequencer: a written ratio is taken at this edge and blanks from the next
         self.hop_pulse = self.ratio_reg != self.ratio
@@ -544,11 +659,15 @@ class Logic:
         if self.dual and not self.grace:
             self.skew_move = np.where(self.early_r_count > self.early_f_count + 1, 1,
                                       np.where(self.early_f_count > self.early_r_count + 1, -1, 0))
+            self.skew_move[~self.counted] = 0
         decisions = self.window * (2 if self.dual else 1)
         early = self.early_r_count + (self.early_f_count if self.dual else 0)
         balanced = (4 * early >= decisions) & (4 * early <= 3 * decisions)
         count_ok = np.abs(self.edge_sum - self.ratio * self.window) <= self.ratio
-        self.locked = balanced & count_ok if ring_edges is not None else balanced
+        judged = balanced & count_ok if ring_edges is not None else balanced
+        # an element re-centring, or back from it within this window, is judged from its next window on
+        self.locked = np.where(self.counted, judged, False)
+        self.counted = (self.phase == self.TRACK) & (self.track_blank == 0)
         self.grace = False
         self.left = self.window - 1
         self.early_r_count[:] = 0
@@ -578,11 +697,11 @@ class Loop:
         ring, logic = self.ring, self.logic
         start = ring.phase.copy()
         theta = ring.theta()
-        odd_r, even_r = ring.rising(logic.trim, self.inj_en)
+        odd_r, even_r = ring.rising(logic.trim, self.inj_en & logic.inj_en)
         edges = np.floor(start) - np.floor(self.last_rising)
         bank, fine, _, trim, _, skew, _ = logic.step(odd_r, self.odd_f, even_r, self.even_f, edges)
         self.last_rising = start
-        self.odd_f, self.even_f = ring.rest(bank, fine, self.inj_en, self.dual, trim, skew)
+        self.odd_f, self.even_f = ring.rest(bank, fine, self.inj_en & logic.inj_en, logic.dual_en, trim, skew)
         return theta, ring.phase - start
 
     def run(self, cycles):

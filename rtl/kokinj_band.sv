@@ -1,5 +1,5 @@
 `timescale 1ps/1ps
-// Band search of one ratio by counting div_clk edges, injection off.
+// Band search of one ratio by counting div_clk edges, injection off; and the re-centring count.
 module kokinj_band #(
   parameter int CW           = 20,
   parameter int SETTLE       = 6,       // output register, ring settling, 3-clock count latency
@@ -12,6 +12,8 @@ module kokinj_band #(
   input  logic          keep,           // with start: keep the base codes, find the drift
   input  logic          speed,          // with start: count the ring's speed and choose widths first
   input  logic          speed_all,      // with speed: every entry's width, else the one searched
+  input  logic          recentre,       // with start: count at the codes in use, correct D
+  input  logic [31:0]   drift_now,      // D (recentre)
   input  logic [3:0]    start_idx,      // with start: ratio - 8
   input  logic [11:0]   window,         // W, the binary searches
   input  logic [15:0]   band_window,    // T, fine code, gain and bank steps
@@ -46,16 +48,17 @@ module kokinj_band #(
   output logic [2:0]    width_code,
   output logic          width_over      // with width_we: even code 0 is past the limit
 );
-  localparam logic [3:0] B_IDLE = 4'd0, B_BANK = 4'd1, B_PICK0 = 4'd2, B_PICK1 = 4'd3,
-                         B_FINE = 4'd4, B_LF = 4'd5, B_L0 = 4'd6, B_L1 = 4'd7, B_LU = 4'd8,
-                         B_LD = 4'd9, B_DIVG = 4'd10, B_DIVU = 4'd11, B_DIVD = 4'd12,
-                         B_DIVF = 4'd13, B_END = 4'd14, B_DRIFT = 4'd15;
+  localparam logic [4:0] B_IDLE = 5'd0, B_BANK = 5'd1, B_PICK0 = 5'd2, B_PICK1 = 5'd3,
+                         B_FINE = 5'd4, B_LF = 5'd5, B_L0 = 5'd6, B_L1 = 5'd7, B_LU = 5'd8,
+                         B_LD = 5'd9, B_DIVG = 5'd10, B_DIVU = 5'd11, B_DIVD = 5'd12,
+                         B_DIVF = 5'd13, B_END = 5'd14, B_DRIFT = 5'd15, B_RC = 5'd16,
+                         B_DIVR = 5'd17;
   localparam logic [1:0] M_IDLE = 2'd0, M_SETTLE = 2'd1, M_COUNT = 2'd2, M_DONE = 2'd3;
   localparam logic signed [21:0] FQ_MAX = 22'sd4094;   // 4 * 1023.5
   localparam logic signed [21:0] FQ_MIN = -22'sd2;
   localparam logic signed [47:0] D_MAX  = 48'sh7FFF_FFFF;
 
-  logic [3:0]    step;
+  logic [4:0]    step;
   logic          keep_q;
   logic          done_q, fail_q, wb_we_q, drift_we_q, clipped_q, width_we_q, width_over_q;
   logic [3:0]    bit_i;
@@ -175,6 +178,18 @@ module kokinj_band #(
   assign drift_prod = dq * $signed({1'b0, base_gain});
   assign drift_wide = 48'(drift_prod) <<< 4;
 
+  // RE-CENTRING: a ring counting c over T at the codes in use is (c - T) / c fast, and D takes
+  // that fraction more load: D' = D + (c - T) 2^34 / c
+  logic [CW-1:0]      rc_off;             // |c - T| of the window just counted
+  logic [13:0]        rc_num;             // limited: 2^14 / c is beyond the drift word at any T
+  logic               rc_fast;            // c_f > T, once c_f holds the count
+  logic signed [49:0] rc_sum;
+  assign rc_off  = (m_result > t_cnt) ? m_result - t_cnt : t_cnt - m_result;
+  assign rc_num  = (rc_off > CW'(14'h3FFF)) ? 14'h3FFF : rc_off[13:0];
+  assign rc_fast = c_f > t_cnt;
+  assign rc_sum  = 50'($signed(drift_now)) +
+                   (rc_fast ? $signed({2'b0, div_quo}) : -$signed({2'b0, div_quo}));
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       step          <= B_IDLE;
@@ -237,9 +252,13 @@ module kokinj_band #(
         rounds   <= '0;
         moves    <= '0;
         bank_acc <= '0;
-        m_long   <= 1'b0;
+        m_long   <= recentre;
         m_go     <= 1'b1;
-        if (speed) begin
+        if (recentre) begin
+          // one long window at the codes in use, which the output register keeps
+          speed_on <= 1'b0;
+          step     <= B_RC;
+        end else if (speed) begin
           // bank 0, fine 0: the ring's load is mostly its own devices there, as the pulse's is
           speed_on <= 1'b1;
           step     <= B_IDLE;
@@ -279,6 +298,24 @@ module kokinj_band #(
         end else code_i <= code_i - 1'b1;
       end else if (window_done || step >= B_DIVG) begin
         case (step)
+          B_RC:
+            if (window_done && !div_busy) begin
+              c_f       <= m_result;
+              step      <= B_DIVR;
+              div_start <= 1'b1;
+              div_num   <= 48'(rc_num) << 34;
+              div_den   <= 28'(m_result);
+            end
+          B_DIVR:
+            if (div_done) begin
+              if (rc_sum > 50'(D_MAX))       drift_value <= 32'(D_MAX);
+              else if (rc_sum < -50'(D_MAX)) drift_value <= 32'(-D_MAX);
+              else                           drift_value <= rc_sum[31:0];
+              clipped_q  <= (rc_sum > 50'(D_MAX)) || (rc_sum < -50'(D_MAX));
+              drift_we_q <= 1'b1;
+              step       <= B_IDLE;
+              done_q     <= 1'b1;
+            end
           // bank, binary: a trial bit stays when the ring counts fast (more bank is slower)
           B_BANK: begin
             bank_acc <= bank_kept;

@@ -63,6 +63,7 @@ module kokinj_logic (
   logic        width_override;
   logic [7:0][15:0] width_limit;
   logic [3:0]  kgain;
+  logic [15:0] recentre;
   logic [11:0] window;
   logic [15:0] band_window;
   logic [31:0] drift0, drift;
@@ -78,7 +79,8 @@ module kokinj_logic (
 
   // LOOP
   logic [2:0]  state;
-  logic        band_start, band_keep, band_speed, band_speed_all;
+  logic        band_start, band_keep, band_speed, band_speed_all, band_recentre;
+  logic        recentre_due, recentre_start, div_edge;
   logic        search_start, trim_we, trim_fail, skew_we, hop;
   logic        track_start;
   logic        drift_load, drift_load_saved, sweep_done, hop_pending;
@@ -108,16 +110,19 @@ module kokinj_logic (
     .clk(rclk), .rst_n(rst_n_r), .en(en), .warm(warm), .dual_mode(dual_reg),
     .ratio_reg(ratio_reg), .fresh(fresh), .trim_found(trim_found), .skew_found(skew_found),
     .band_done(band_done), .band_fail(band_fail), .search_done(search_done),
-    .search_not_found(search_not_found), .loss(loss), .state(state), .ratio_cur(ratio_cur),
+    .search_not_found(search_not_found), .loss(loss), .recentre_due(recentre_due),
+    .div_edge(div_edge), .blank(blank), .state(state), .ratio_cur(ratio_cur),
     .band_start(band_start), .band_keep(band_keep), .band_speed(band_speed),
-    .band_speed_all(band_speed_all), .search_start(search_start),
+    .band_speed_all(band_speed_all), .band_recentre(band_recentre),
+    .recentre_start(recentre_start), .search_start(search_start),
     .trim_we(trim_we), .trim_fail(trim_fail), .skew_we(skew_we), .hop(hop),
     .track_start(track_start), .drift_load(drift_load), .drift_load_saved(drift_load_saved),
     .sweep_done(sweep_done), .hop_pending(hop_pending));
 
   kokinj_band #(.CW(CW)) u_band (
     .clk(rclk), .rst_n(rst_n_r), .start(band_start), .run(en && state == S_BAND),
-    .keep(band_keep), .speed(band_speed), .speed_all(band_speed_all), .start_idx(cur_idx),
+    .keep(band_keep), .speed(band_speed), .speed_all(band_speed_all),
+    .recentre(band_recentre), .drift_now(drift), .start_idx(cur_idx),
     .window(window), .band_window(band_window), .count(count),
     .base_bank(tab_bank[cur_idx]), .base_fine(tab_fine[cur_idx]),
     .base_gain(tab_gain[cur_idx]), .base_step_up(tab_step_up[cur_idx]),
@@ -146,6 +151,12 @@ module kokinj_logic (
     .entry_changed(entry_changed), .drift(drift), .fresh(fresh), .code_bank(code_bank),
     .code_fine(code_fine), .carry(carry), .sat_hi(sat_hi), .sat_lo(sat_lo));
 
+  kokinj_recentre #(.CW(CW)) u_recentre (
+    .clk(rclk), .rst_n(rst_n_r), .drift(drift), .trigger(recentre), .cur_idx(cur_idx),
+    .trim_we(trim_we), .drift_load(drift_load),
+    .drift_load_hi(drift_load_saved ? drift0[31:16] : 16'd0), .count(count),
+    .due(recentre_due), .div_edge(div_edge));
+
   kokinj_lock #(.CW(CW)) u_lock (
     .clk(rclk), .rst_n(rst_n_r), .run(state == S_TRACK), .restart(track_start), .hop(hop),
     .count(count), .early_r(decision[0]), .early_f(decision[1]), .dual(dual_reg),
@@ -170,9 +181,10 @@ module kokinj_logic (
     .drift_clipped(drift_clipped), .trim_fail(trim_fail), .sweep_done(sweep_done),
     .trim_we(trim_we), .trim_value(search_result), .tap_value(search_tap),
     .skew_we(skew_we), .skew_value(search_result),
-    .skew_up(skew_up), .skew_dn(skew_dn), .en(en), .warm(warm), .ratio(ratio_reg),
+    .skew_up(skew_up), .skew_dn(skew_dn), .recentre_start(recentre_start), .en(en),
+    .warm(warm), .ratio(ratio_reg),
     .width(width_reg), .width_override(width_override), .width_limit(width_limit),
-    .kgain(kgain), .window(window), .band_window(band_window),
+    .kgain(kgain), .recentre(recentre), .window(window), .band_window(band_window),
     .drift0(drift0), .dual(dual_reg), .skew(skew_reg), .skew_found(skew_found),
     .tab_bank(tab_bank), .tab_fine(tab_fine), .tab_gain(tab_gain), .tab_trim(tab_trim),
     .tab_tap(tab_tap), .tab_width(tab_width), .trim_found(trim_found),
@@ -199,9 +211,10 @@ module kokinj_logic (
       bias_en <= 1'b0;
       locked  <= 1'b0;
     end else begin
-      // the band search works on the ratio in use, as every other state does
-      bank <= (state == S_BAND) ? band_bank : code_bank;
-      fine <= (state == S_BAND) ? band_fine : code_fine;
+      // the band search works on the ratio in use, as every other state does; a re-centring
+      // counts at the codes in use
+      bank <= (state == S_BAND && !band_recentre) ? band_bank : code_bank;
+      fine <= (state == S_BAND && !band_recentre) ? band_fine : code_fine;
       // the speed count divides by 16 whatever the ratio under search
       ndiv <= (state == S_BAND && speed_on) ? 5'd16 : ratio_cur;
       // the tap leaves with the trim: a hop or a new trial switches both at one edge

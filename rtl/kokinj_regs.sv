@@ -45,6 +45,7 @@ module kokinj_regs (
   input  logic [7:0]       skew_value,
   input  logic             skew_up,        // skew loop steps
   input  logic             skew_dn,
+  input  logic             recentre_start, // pulse: a re-centring began
   // SETTINGS
   output logic             en,
   output logic             warm,
@@ -53,6 +54,7 @@ module kokinj_regs (
   output logic             width_override, // ... in place of every entry's own
   output logic [7:0][15:0] width_limit,
   output logic [3:0]       kgain,
+  output logic [15:0]      recentre,       // re-centring trigger, LSB 2^-18 of frequency; 0: off
   output logic [11:0]      window,
   output logic [15:0]      band_window,
   output logic [31:0]      drift0,
@@ -81,7 +83,8 @@ module kokinj_regs (
                          A_DRIFT_LO = 8'h0A, A_DRIFT_HI = 8'h0B, A_COUNT = 8'h0C,
                          A_EARLY = 8'h0D, A_OUT_BANK = 8'h0E, A_OUT_FINE = 8'h0F,
                          A_MISSES = 8'h10, A_LOSSES = 8'h11, A_DUAL = 8'h12, A_SKEW = 8'h13,
-                         A_EARLY_F = 8'h14, A_SPEED = 8'h15;
+                         A_EARLY_F = 8'h14, A_SPEED = 8'h15, A_RECENTRE = 8'h16,
+                         A_RECENTRES = 8'h17;
   // table: address = 8 * N + field, N = 8 .. 16
   localparam logic [2:0] F_BANK = 3'd0, F_FINE = 3'd1, F_GAIN = 3'd2, F_TRIM = 3'd3,
                          F_STEP_UP = 3'd4, F_STEP_DN = 3'd5, F_WIDTH = 3'd6;
@@ -103,6 +106,10 @@ module kokinj_regs (
   localparam logic [127:0] WLIMIT_0 = {16'd14915, 16'd13462, 16'd12013, 16'd10535, 16'd9115, 16'd7632,
                                        16'd6181, 16'd4745};
   localparam logic [3:0]  KGAIN_0 = 4'd2;
+  localparam logic [15:0] TRACK_SHIFT_MIN = 16'd0;  // the least k taken
+  localparam logic [15:0] TRACK_SHIFT_MAX = 16'd13;
+  // 0.5 % of frequency (model/loop.py RECENTRE_DRIFT_DEFAULT) in 2^-18: 1310.72
+  localparam logic [15:0] RECENTRE_0 = 16'd1311;
   localparam logic [11:0] WINDOW_0 = 12'd256;
   localparam logic [15:0] WINDOW_MIN = 16'd96;      // 6 N at N = 16: N + 1/2 counts 3 away
   localparam logic [15:0] BWIN_0 = 16'd4096;
@@ -116,6 +123,7 @@ module kokinj_regs (
 
   logic [NE-1:0] err_flags, refuse, events;
   logic [15:0]   drift_hi_held;            // DRIFT_HI as it was when DRIFT_LO was read
+  logic [15:0]   recentres;                // re-centrings since reset, saturating
 
   logic          is_table, is_limit, injecting, accept, init_cmd;
   logic [3:0]    tidx;
@@ -161,10 +169,10 @@ module kokinj_regs (
                   else refuse[E_VALUE] = (addr == A_WIDTH) ? (wdata > 16'd15)
                                        : (addr == A_DUAL)  ? (wdata > 16'd1)
                                        :                     (wdata > 16'd255);
-        A_KGAIN:  refuse[E_KGAIN]  = (wdata > 16'd13);
+        A_KGAIN:  refuse[E_KGAIN]  = (wdata < TRACK_SHIFT_MIN) || (wdata > TRACK_SHIFT_MAX);
         A_WINDOW: refuse[E_WINDOW] = (wdata < WINDOW_MIN) || (wdata > 16'd4095);
         A_BWIN:   refuse[E_WINDOW] = (wdata < 16'd4096);
-        A_DRIFT0_LO, A_DRIFT0_HI, A_ERR: ;
+        A_DRIFT0_LO, A_DRIFT0_HI, A_ERR, A_RECENTRE: ;
         default:  if (!is_limit) refuse[E_ADDRESS] = 1'b1;          // unknown or read-only
                   else refuse[E_TABLE_BUSY] = (state == S_BAND);     // the width choice reads them
       endcase
@@ -189,6 +197,7 @@ module kokinj_regs (
     width_override <= WIDTH_0[3];
     width_limit    <= WLIMIT_0;
     kgain       <= KGAIN_0;
+    recentre    <= RECENTRE_0;
     window      <= WINDOW_0;
     band_window <= BWIN_0;
     drift0      <= '0;
@@ -276,6 +285,7 @@ module kokinj_regs (
                          trim_found     <= '0;      // the detector's null moved with the width
                        end
           A_KGAIN:     kgain       <= wdata[3:0];
+          A_RECENTRE:  recentre    <= wdata;
           A_WINDOW:    window      <= wdata[11:0];
           A_BWIN:      band_window <= wdata;
           A_DRIFT0_LO: drift0[15:0]  <= wdata;
@@ -328,6 +338,8 @@ module kokinj_regs (
       A_SKEW:      rword = {skew_found, 7'b0, skew};
       A_EARLY_F:   rword = last_early_f;
       A_SPEED:     rword = speed_count;
+      A_RECENTRE:  rword = recentre;
+      A_RECENTRES: rword = recentres;
       default:     rword = is_limit ? width_limit[addr_field] : '0;
     endcase
   end
@@ -337,8 +349,10 @@ module kokinj_regs (
       rdata         <= '0;
       err           <= 1'b0;
       drift_hi_held <= '0;
+      recentres     <= '0;
     end else begin
       rdata <= rword;
+      if (recentre_start && recentres != 16'hFFFF) recentres <= recentres + 1'b1;
       err   <= |err_flags;
       if (addr == A_DRIFT_LO) drift_hi_held <= drift[31:16];
     end

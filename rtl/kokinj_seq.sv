@@ -18,12 +18,17 @@ module kokinj_seq #(
   input  logic       search_done,        // trim or skew search
   input  logic       search_not_found,   // with search_done: no trim for any tap
   input  logic       loss,               // loss of lock (kokinj_lock)
+  input  logic       recentre_due,       // D has moved past the trigger since the trim
+  input  logic       div_edge,           // a division boundary since the last clock
+  input  logic       blank,              // the lock windows are blanked
   output logic [2:0] state,
   output logic [4:0] ratio_cur,          // the ratio in use
   output logic       band_start,         // pulse
   output logic       band_keep,          // with band_start: keep the base codes
   output logic       band_speed,         // with band_start: count the speed, choose widths
   output logic       band_speed_all,     // with band_speed: every entry's width (a cold start)
+  output logic       band_recentre,      // with band_start: count at the codes in use, correct D
+  output logic       recentre_start,     // pulse: a re-centring began
   output logic       search_start,       // pulse
   output logic       trim_we,            // pulse: the trim search's trim and tap for ratio_cur
   output logic       trim_fail,          // pulse: the trim search found no null; HALT
@@ -44,12 +49,14 @@ module kokinj_seq #(
   logic          sweep;                  // a cold start: every ratio from 8 up
   logic          armed;                  // the search of this state has started
   logic          ratio_moves;
+  logic          retrim;                 // a re-centring: its trim search still to come
 
   assign cur_idx     = 4'(ratio_cur - 5'd8);
   assign target_idx  = 4'(ratio_reg - 5'd8);
-  // a new ratio is taken once its entry's conversion is current; in TRACK that is a hop
+  // a new ratio is taken once its entry's conversion is current; in TRACK that is a hop; a
+  // re-centring keeps its ratio until its trim search has ended
   assign ratio_moves = (ratio_reg != ratio_cur) && fresh[target_idx] &&
-                       ((state == S_OFF) || (state == S_BIAS && !sweep) ||
+                       ((state == S_OFF) || (state == S_BIAS && !sweep && !retrim) ||
                         (state == S_TRACK && !loss));
   assign hop_pending = (state == S_TRACK) && (ratio_reg != ratio_cur);
   assign trim_we     = (state == S_TRIM) && armed && search_done && !search_not_found;
@@ -67,6 +74,9 @@ module kokinj_seq #(
       band_keep        <= 1'b0;
       band_speed       <= 1'b0;
       band_speed_all   <= 1'b0;
+      band_recentre    <= 1'b0;
+      recentre_start   <= 1'b0;
+      retrim           <= 1'b0;
       search_start     <= 1'b0;
       hop              <= 1'b0;
       track_start      <= 1'b0;
@@ -80,11 +90,13 @@ module kokinj_seq #(
       track_start  <= 1'b0;
       drift_load   <= 1'b0;
       sweep_done   <= 1'b0;
+      recentre_start <= 1'b0;
       if (ratio_moves) ratio_cur <= ratio_reg;
 
       if (!en) begin
-        state <= S_OFF;
-        sweep <= 1'b0;
+        state  <= S_OFF;
+        sweep  <= 1'b0;
+        retrim <= 1'b0;
       end else case (state)
         // START-UP
         S_OFF: begin
@@ -103,9 +115,11 @@ module kokinj_seq #(
             band_keep      <= 1'b0;
             band_speed     <= 1'b1;
             band_speed_all <= 1'b1;
-          end else if (ratio_reg == ratio_cur && fresh[cur_idx]) begin
+            band_recentre  <= 1'b0;
+          end else if ((ratio_reg == ratio_cur || retrim) && fresh[cur_idx]) begin
             armed <= 1'b0;
-            if (!trim_found[cur_idx])          state <= S_TRIM;
+            // a re-centring, or a drift moved past the trigger by a loss of lock's search
+            if (retrim || recentre_due || !trim_found[cur_idx]) state <= S_TRIM;
             else if (dual_mode && !skew_found) state <= S_SKEW;
             else begin
               state <= S_INJECT;
@@ -135,7 +149,8 @@ module kokinj_seq #(
               search_start <= 1'b1;
             end
           end else if (search_done) begin
-            armed <= 1'b0;
+            armed  <= 1'b0;
+            retrim <= 1'b0;
             if (state == S_SKEW) begin
               state <= S_INJECT;
               timer <= TW'(INJECT_CYCLES - 1);
@@ -148,6 +163,7 @@ module kokinj_seq #(
               band_start <= 1'b1;
               band_keep  <= 1'b0;
               band_speed <= 1'b0;
+              band_recentre <= 1'b0;
             end else begin
               if (sweep) sweep_done <= 1'b1;
               sweep <= 1'b0;
@@ -170,12 +186,25 @@ module kokinj_seq #(
             band_keep      <= warm;
             band_speed     <= !warm;
             band_speed_all <= 1'b0;
+            band_recentre  <= 1'b0;
           end else if (ratio_moves) begin
             if (trim_found[target_idx]) hop <= 1'b1;
             else begin
               state <= S_TRIM;
               armed <= 1'b0;
             end
+          end else if (recentre_due && div_edge && !blank && !hop && ratio_reg == ratio_cur) begin
+            // RE-CENTRING: oe low and injection off at a division boundary, the ring counted
+            // at the codes in use and D corrected (the entry's base codes kept), then the
+            // entry's trim searched with tracking held, and TRACK again
+            state          <= S_BAND;
+            band_start     <= 1'b1;
+            band_keep      <= 1'b1;
+            band_speed     <= 1'b0;
+            band_speed_all <= 1'b0;
+            band_recentre  <= 1'b1;
+            recentre_start <= 1'b1;
+            retrim         <= 1'b1;
           end
         default: ;                               // HALT until EN is cleared
       endcase

@@ -10,11 +10,13 @@ from logic_env import (BAND, BIAS, BWIN, COUNT, CTRL, DRIFT0_HI, DRIFT0_LO, DRIF
                        E_ADDRESS, E_BAND, E_GAIN, E_INIT, E_INJECTING, E_KGAIN, E_RATIO,
                        E_TABLE_BUSY, E_TRIM, E_VALUE, E_WIDTH, E_WINDOW, EN, ERR, F_BANK, F_FINE,
                        F_GAIN, F_STEP_DN, F_STEP_UP, F_TRIM, F_WIDTH, FOUND, HALT, INIT, INJECT,
-                       KGAIN, LOSSES, MISSES, OFF, OVERRIDE, RATIO, SKEW, SKEWSEARCH, SPEED, STATUS,
+                       KGAIN, LOSSES, MISSES, OFF, OVERRIDE, RATIO, RECENTRE, RECENTRE_LSB,
+                       RECENTRES, SKEW, SKEWSEARCH, SPEED, STATUS,
                        TAPS, TRACK, TRIM, TRIM_CODES, WARM, WIDTH, WINDOW, WLIMIT, Env, Forced,
                        ROOT, RingStep, SquareDetector, entry_addr, injection_zero_ps, load_data,
                        reset_tap, trim_word)
 from model import width as width_rule  # noqa: E402
+from model.loop import RECENTRE_DRIFT_DEFAULT, TRACK_SHIFT_MAX, TRACK_SHIFT_MIN  # noqa: E402
 
 RATIOS = range(8, 17)
 ENTRY_FIELDS = ("bank", "fine", "gain", "trim", "tap", "step_up", "step_dn", "width")
@@ -79,7 +81,8 @@ async def reset_outputs_known(dut):
         for name in OUTPUTS:
             assert getattr(dut, name).value.is_resolvable, f"{name} unknown after reset"
     expect = {CTRL: 0, RATIO: 16, WIDTH: 0, KGAIN: 2, WINDOW: 256, BWIN: 4096, DUAL: 0,
-              SKEW: 128, ERR: 0, DRIFT0_LO: 0, DRIFT0_HI: 0, STATUS: 16 << 9, SPEED: 0}
+              SKEW: 128, ERR: 0, DRIFT0_LO: 0, DRIFT0_HI: 0, STATUS: 16 << 9, SPEED: 0,
+              RECENTRE: round(RECENTRE_DRIFT_DEFAULT / RECENTRE_LSB), RECENTRES: 0}
     expect |= {WLIMIT + k: v for k, v in enumerate(width_rule.RESET_LIMITS)}
     for addr, value in expect.items():
         got = await env.read(addr)
@@ -666,7 +669,7 @@ async def refused_writes_out_of_range(dut):
         after = await env.read(addr)
         assert after == before, f"write {bad} to {addr:#04x} changed it: {before} -> {after}"
         await env.write(ERR, 0x3FF)
-    for addr in (STATUS, COUNT, SPEED, 0x16, 0x17, 0x20, 0x3F, 0x47):
+    for addr in (STATUS, COUNT, SPEED, RECENTRES, 0x20, 0x21, 0x3F, 0x47):
         await env.write(addr, 1)
         assert await env.read(ERR) == E_ADDRESS, f"write to {addr:#04x} not refused"
         await env.write(ERR, 0x3FF)
@@ -1038,10 +1041,13 @@ async def drift_loss_then_hop(env, total, cycles, hop_to=8):
     band = [x for x in env.since(c0) if x.state == BAND]
     assert {x.ndiv for x in band} <= {16}, "the band search left ratio 16"
     assert all(not x.oe for x in band)
+    # the drift moved past the re-centring trigger since 16's trim: its trim is searched again
     for m in RATIOS:
         e = await env.read_entry(m)
-        got = {k: e[k] for k in ENTRY_FIELDS}
-        assert got == table[m], f"entry {m} changed by the band search: {got} vs {table[m]}"
+        fields = [k for k in ENTRY_FIELDS if m != 16 or k not in ("trim", "tap")]
+        got, want = {k: e[k] for k in fields}, {k: table[m][k] for k in fields}
+        assert got == want, f"entry {m} changed by the band search: {got} vs {want}"
+        assert e["trim_found"], f"entry {m} without its trim"
     # the drift is converted linearly with one gain and one bank step an entry, so the ring's
     # curvature over several bank codes stays in it
     stored = await env.read_drift() * DRIFT_LSB
@@ -1054,10 +1060,22 @@ async def drift_loss_then_hop(env, total, cycles, hop_to=8):
     err = env.error(hop_to, s.bank, s.fine)
     dut._log.info("hop to %d: bank %d (base %d), fine %d, lands %+.4f %%", hop_to, s.bank,
                   table[hop_to]["bank"], s.fine, 100 * err)
-    for _ in range(8 + 3 * 96):
-        await env.next_sample()
-    assert all(x.locked and x.oe and x.state == TRACK for x in env.since(c1)), (
-        f"lock lost at the hop to {hop_to}")
+    # the hop holds lock; entry 8's trim predates the drift, so its re-centring follows the
+    # hop's blanking and relocks at 8
+    n = await env.wait_for(lambda s: s.state != TRACK, 8 + 3 * 96)
+    hist = env.since(c1)[:-1] if n is not None else env.since(c1)
+    assert all(x.locked and x.oe and x.state == TRACK for x in hist), (
+        f"lock lost at the hop to {hop_to}: "
+        f"{next(x for x in hist if not (x.locked and x.oe and x.state == TRACK))}")
+    if n is not None:
+        assert env.trace[-1].state == BAND and await env.read(LOSSES) == 1, "not a re-centring"
+        c2 = env.cycle
+        m = await env.wait_for(lambda s: s.state == TRACK and s.locked and s.oe, 20_000)
+        assert m is not None, f"no lock at {hop_to} after its re-centring"
+        assert all(x.ndiv == hop_to for x in env.since(c2))
+        assert await env.read(RECENTRES) == 1
+        dut._log.info("re-centring of %d after the hop: locked %d cycles after the hop", hop_to,
+                      env.cycle - c1)
     return err
 
 
@@ -1326,3 +1344,221 @@ async def band_search_table(dut):
     with open(out, "w") as stream:
         json.dump(table, stream, indent=1)
 
+
+
+# RE-CENTRING
+NULL_PS_PER_PCT = 0.8             # the detector's null against the ring's drift, rough tt figure
+T_BAND = 4096
+
+
+async def recentre_run(env, c0, limit=20_000):
+    """From the first BAND sample of a re-centring to lock: the phases' cycles and the checks
+    that hold in each. Returns a dict of cycles and the sample at the end of the count."""
+    hist = []
+    for _ in range(limit):
+        s = await env.next_sample()
+        hist.append(s)
+        if s.state == TRACK and s.locked and s.oe:
+            break
+    else:
+        raise AssertionError(f"no lock within {limit} cycles of the re-centring's start")
+    states = changes([x.state for x in hist])
+    assert states[:3] == [BAND, BIAS, TRIM] and states[-1] == TRACK, f"states {states}"
+    band = [x for x in hist if x.state == BAND]
+    trim = [x for x in hist if x.state == TRIM]
+    # the output register follows the state one edge later
+    assert all(not x.oe and not x.inj_en for x in band[1:]), "oe or injection on while counting"
+    assert all(x.inj_en and not x.oe and not x.dual for x in trim[1:]), "trim search without injection"
+    assert len({(x.bank, x.ndiv) for x in band[1:]}) == 1, "codes or N moved while counting"
+    oe_low = next(i for i, x in enumerate(env.trace) if x.cycle == c0)
+    before = env.trace[oe_low - 1]
+    assert before.oe and before.state == TRACK, "the re-centring began outside lock"
+    return dict(band=len(band), trim=len(trim), total=len(hist), counted=trim[1])
+
+
+@cocotb.test()
+async def recentre_temperature_drift(dut):
+    """R32: locked at 16 in dual-edge mode, the ring slows as it heats (0.5 ppm a cycle) and the
+    detector's null moves 0.8 ps per 1 % of it. Once the drift word has moved past the trigger's
+    reset value (0.5 %) since the trim, the logic re-centres at a division boundary: oe low,
+    injection off, the ring counted over T at the codes in use and the drift word corrected
+    (base codes kept), injection on with tracking held and the entry's trim searched, then TRACK
+    and lock again. The re-centring's length in reference cycles is printed."""
+    env = Env(dut, seed=40)
+    env.ring.ring.null_per_drift_s = -NULL_PS_PER_PCT * 1e-12 / 0.01
+    table = env.ideal_table(ratios=(16, 12))
+    await start_locked(env, table, 16, k=0, window=128, dual=1, skew=env.ideal_skew())
+    trigger = await env.read(RECENTRE)
+    assert trigger == round(RECENTRE_DRIFT_DEFAULT / RECENTRE_LSB), f"RECENTRE reads {trigger}"
+    c_ramp = env.cycle
+    n = await ramp_until(env, -5e-7, lambda: env.trace[-1].state != TRACK, 20_000)
+    assert n is not None, "no re-centring within 20,000 cycles of the ramp"
+    c0 = env.trace[-1].cycle
+    ring_drift = env.ring.drift
+    d_before = env.drift_now() * DRIFT_LSB
+    assert env.trace[-1].state == BAND, f"left TRACK for state {env.trace[-1].state}"
+    assert all(x.state == TRACK and x.locked for x in env.since(c_ramp)[:-1]), "lock lost in the ramp"
+    dut._log.info("re-centring began %d cycles into the ramp: ring %+.3f %%, drift word %+.3f %% "
+                  "(trigger %.4f %%)", n, 100 * ring_drift, 100 * d_before, 100 * trigger * RECENTRE_LSB)
+    assert abs(d_before) > trigger * RECENTRE_LSB
+    run = await recentre_run(env, c0)
+    s = run["counted"]
+    centred = env.error(16, s.bank, s.fine)
+    dut._log.info("re-centring: counting %d cycles, trim search %d, oe low to lock %d reference "
+                  "cycles (%.1f us); ring %+.4f %% from 16 f_ref after the count",
+                  run["band"], run["trim"], run["total"], run["total"] * 4e-3, 100 * centred)
+    assert abs(centred) <= 1.5 / T_BAND, f"count left the ring {100 * centred:+.4f} % off"
+    e = await env.read_entry(16)
+    assert all(e[k] == table[16][k] for k in ("bank", "fine", "gain", "step_up", "step_dn", "width")), e
+    assert e["trim_found"]
+    dut._log.info("trim at 16: %d tap %d before, %d tap %d after (%+.2f ps from the injection's zero "
+                  "with the null moved %+.2f ps)", table[16]["trim"], table[16]["tap"], e["trim"], e["tap"],
+                  env.null_error_ps(16, e["trim"], e["tap"]) + 1e12 * env.ring.ring.null_per_drift_s * ring_drift,
+                  1e12 * env.ring.ring.null_per_drift_s * ring_drift)
+    assert await env.read(RECENTRES) == 1 and await env.read(LOSSES) == 0
+    assert await env.read(ERR) == 0
+    c1 = env.cycle
+    for _ in range(4 * 128):
+        await env.next_sample()
+    assert all(x.locked and x.oe and x.state == TRACK for x in env.since(c1)), "lock lost after"
+    assert await env.read(RECENTRES) == 1, "a second re-centring with the drift still"
+
+
+@cocotb.test()
+async def recentre_disabled(dut):
+    """RECENTRE = 0: a 1.5 % ramp of the ring in TRACK never re-centres; lock and oe hold."""
+    env = Env(dut, seed=41)
+    table = env.ideal_table(ratios=(16,))
+    await start_locked(env, table, 16, k=0, window=128, dual=1, skew=env.ideal_skew())
+    await env.write(RECENTRE, 0)
+    assert await env.read(RECENTRE) == 0 and await env.read(ERR) == 0
+    c0 = env.cycle
+    n = await ramp_until(env, -7.5e-7, lambda: env.trace[-1].state != TRACK, 20_000)
+    assert n is None, f"left TRACK {n} cycles into the ramp"
+    for _ in range(2 * 128):
+        await env.next_sample()
+    moved = env.drift_now() * DRIFT_LSB
+    dut._log.info("ring %+.3f %%, drift word %+.3f %%, no re-centring", 100 * env.ring.drift, 100 * moved)
+    assert abs(moved) > 0.012
+    assert all(x.state == TRACK and x.locked and x.oe for x in env.since(c0)), "lock or oe lost"
+    assert await env.read(RECENTRES) == 0
+
+
+@cocotb.test()
+async def recentre_hop_waits(dut):
+    """A RATIO write while the re-centring counts waits: N stays 16 through the count and the
+    trim search, the trim found is stored for 16, and the loop takes ratio 12 before INJECT and
+    locks there."""
+    env = Env(dut, seed=42)
+    table = env.ideal_table(ratios=(16, 12))
+    await start_locked(env, table, 16, k=0, window=128, dual=1, skew=env.ideal_skew())
+    await env.write(RECENTRE, round(0.001 / RECENTRE_LSB))
+    n = await ramp_until(env, -5e-7, lambda: env.trace[-1].state != TRACK, 10_000)
+    assert n is not None and env.trace[-1].state == BAND, "no re-centring"
+    c0 = env.trace[-1].cycle
+    await env.write(RECENTRE, round(RECENTRE_DRIFT_DEFAULT / RECENTRE_LSB))
+    for _ in range(300):
+        await env.next_sample()
+    await env.write(RATIO, 12)
+    n = await env.wait_for(lambda s: s.state == TRACK and s.locked and s.oe, 20_000)
+    assert n is not None, "no lock after the re-centring"
+    hist = env.since(c0)
+    states = changes([x.state for x in hist])
+    assert states[:3] == [BAND, BIAS, TRIM], f"states {states}"
+    last_trim = max(i for i, x in enumerate(hist) if x.state == TRIM)
+    assert all(x.ndiv == 16 for x in hist[:last_trim + 2]), "N moved before the trim search ended"
+    assert hist[-1].ndiv == 12 and TRIM not in states[3:], f"states after the trim {states[3:]}"
+    e16 = await env.read_entry(16)
+    assert e16["trim_found"]
+    assert await env.read(STATUS) >> 9 & 0x1F == 12
+    assert await env.read(RECENTRES) == 1 and await env.read(ERR) == 0
+    dut._log.info("hop written 300 cycles into the count: N 12 %d cycles after the re-centring's "
+                  "start, locked at 12 %d cycles after it; trim at 16 %d tap %d",
+                  next(i for i, x in enumerate(hist) if x.ndiv == 12), len(hist), e16["trim"], e16["tap"])
+    c1 = env.cycle
+    for _ in range(3 * 128):
+        await env.next_sample()
+    assert all(x.locked and x.oe and x.ndiv == 12 for x in env.since(c1)), "lock lost at 12"
+
+
+@cocotb.test()
+async def recentre_null_drift(dut):
+    """R32: the detector's null moves 0.8 ps per 1 % of the ring's drift. With RECENTRE = 0, a 3 %
+    ramp leaves tracking parked off N f_ref where the moved null balances; writing the trigger's
+    reset value then re-centres, and the count puts the ring within its resolution (one count in
+    T) of N f_ref."""
+    env = Env(dut, seed=43)
+    env.ring.ring.null_per_drift_s = -NULL_PS_PER_PCT * 1e-12 / 0.01
+    table = env.ideal_table(ratios=(16,))
+    await start_locked(env, table, 16, k=0, window=128, dual=1, skew=env.ideal_skew())
+    await env.write(RECENTRE, 0)
+    n = await ramp_until(env, -1.2e-6, lambda: env.trace[-1].state != TRACK, 25_000)
+    assert n is None, "left TRACK in the ramp"
+    for _ in range(3000):
+        await env.next_sample()
+    tail = env.trace[-1024:]
+    assert all(x.locked and x.oe for x in tail)
+    parked = sum(env.error(16, x.bank, x.fine) for x in tail) / len(tail)
+    null_ps = 1e12 * env.ring.ring.null_per_drift_s * env.ring.drift
+    dut._log.info("ring %+.3f %%, null moved %+.2f ps: tracking alone parks the ring %+.4f %% from "
+                  "16 f_ref (%.1f counts in T)", 100 * env.ring.drift, null_ps, 100 * parked,
+                  parked * T_BAND)
+    assert abs(parked) > 2.0 / T_BAND, f"tracking parked only {100 * parked:+.4f} % off"
+    await env.write(RECENTRE, round(RECENTRE_DRIFT_DEFAULT / RECENTRE_LSB))
+    n = await env.wait_for(lambda s: s.state == BAND, 200)
+    assert n is not None, "no re-centring after the trigger's write"
+    c0 = env.trace[-1].cycle
+    run = await recentre_run(env, c0)
+    centred = env.error(16, run["counted"].bank, run["counted"].fine)
+    for _ in range(3000):
+        await env.next_sample()
+    tail = env.trace[-1024:]
+    assert all(x.locked and x.oe and x.state == TRACK for x in tail)
+    settled = sum(env.error(16, x.bank, x.fine) for x in tail) / len(tail)
+    e = await env.read_entry(16)
+    before = env.null_error_ps(16, table[16]["trim"], table[16]["tap"]) + null_ps
+    after = env.null_error_ps(16, e["trim"], e["tap"]) + null_ps
+    dut._log.info("re-centred in %d cycles: ring %+.4f %% from 16 f_ref after the count, %+.4f %% "
+                  "with tracking again (the count's residue and the trim's step); trim %d tap %d, "
+                  "%+.2f ps from the injection's zero, was %d tap %d, %+.2f ps", run["total"],
+                  100 * centred, 100 * settled, e["trim"], e["tap"], after, table[16]["trim"],
+                  table[16]["tap"], before)
+    assert abs(centred) <= 1.0 / T_BAND + 2 * table[16]["gain"] / 2**28, (
+        f"count left the ring {100 * centred:+.4f} % off")
+    assert abs(settled) < abs(parked), f"tracking went back to {100 * settled:+.4f} %"
+    assert abs(after) < abs(before), f"the trim's null {after:+.2f} ps off, was {before:+.2f}"
+
+
+async def shift_min_case(dut, expect_min):
+    env = Env(dut, seed=44)
+    await env.start()
+    await env.release()
+    least = int(dut.u_regs.TRACK_SHIFT_MIN.value)
+    assert least == expect_min, f"TRACK_SHIFT_MIN is {least} in the RTL, {expect_min} expected"
+    for k in range(least):
+        before = await env.read(KGAIN)
+        await env.write(KGAIN, k)
+        assert await env.read(ERR) == E_KGAIN, f"KGAIN {k} below {least} not refused"
+        assert await env.read(KGAIN) == before, f"KGAIN {k} replaced {before}"
+        await env.write(ERR, 0xFFFF)
+    for k in range(least, TRACK_SHIFT_MAX + 1):
+        await env.write(KGAIN, k)
+        assert await env.read(ERR) == 0 and await env.read(KGAIN) == k, f"KGAIN {k} refused"
+    await env.write(KGAIN, TRACK_SHIFT_MAX + 1)
+    assert await env.read(ERR) == E_KGAIN and await env.read(KGAIN) == TRACK_SHIFT_MAX
+    dut._log.info("KGAIN: %s refused, %d to %d taken", list(range(least)) or "none", least, TRACK_SHIFT_MAX)
+
+
+@cocotb.test()
+async def track_shift_min(dut):
+    """KGAIN refuses shifts below TRACK_SHIFT_MIN, which is the twin's (model/loop.py); every shift
+    from it to 13 is taken. At today's value, 0, no shift lies below it: the refusal itself is the
+    case track_shift_min_raised."""
+    await shift_min_case(dut, TRACK_SHIFT_MIN)
+
+
+@cocotb.test()
+async def track_shift_min_raised(dut):
+    """The logic built with TRACK_SHIFT_MIN = 3 (one line changed, in a build folder of its own):
+    KGAIN 0, 1 and 2 are refused with the gain flag and the old value kept; 3 to 13 are taken."""
+    await shift_min_case(dut, 3)

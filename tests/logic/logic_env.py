@@ -25,7 +25,7 @@ DIV_HIGH_PS = 600
 # REGISTERS
 CTRL, RATIO, WIDTH, KGAIN, WINDOW, BWIN, DRIFT0_LO, DRIFT0_HI = range(0x00, 0x08)
 STATUS, ERR, DRIFT_LO, DRIFT_HI, COUNT, EARLY, OUT_BANK, OUT_FINE = range(0x08, 0x10)
-MISSES, LOSSES, DUAL, SKEW, EARLY_F, SPEED = range(0x10, 0x16)
+MISSES, LOSSES, DUAL, SKEW, EARLY_F, SPEED, RECENTRE, RECENTRES = range(0x10, 0x18)
 WLIMIT = 0x18
 F_BANK, F_FINE, F_GAIN, F_TRIM, F_STEP_UP, F_STEP_DN, F_WIDTH = range(7)
 OVERRIDE = 0x8
@@ -35,6 +35,7 @@ OFF, BIAS, BAND, INJECT, TRACK, TRIM, SKEWSEARCH, HALT = range(8)
 (E_RATIO, E_INJECTING, E_WINDOW, E_KGAIN, E_GAIN, E_TABLE_BUSY, E_ADDRESS, E_VALUE, E_BAND,
  E_DRIFT, E_TRIM, E_INIT, E_WIDTH) = (1 << i for i in range(13))
 DRIFT_LSB = 2.0 ** -34
+RECENTRE_LSB = 2.0 ** -18        # the trigger register: D's bits 31:16
 
 Sample = namedtuple("Sample", "cycle state locked oe bank fine ndiv inj_en dual bias_en err w "
                               "trim skew tap theta_r")

@@ -46,7 +46,18 @@ CASES = [
     "trim_search_stable_null",
     "trim_search_no_null_halts",
     "en_cleared_during_band_search",
+    "recentre_temperature_drift",
+    "recentre_disabled",
+    "recentre_hop_waits",
+    "recentre_null_drift",
+    "track_shift_min",
+    "track_shift_min_raised",
 ]
+
+# cases that run on the logic built with one line changed: (file, line as committed, line in the case)
+VARIANTS = {
+    "track_shift_min_raised": ("kokinj_regs.sv", "TRACK_SHIFT_MIN = 16'd0;", "TRACK_SHIFT_MIN = 16'd3;"),
+}
 
 
 def _runner():
@@ -58,14 +69,26 @@ def _runner():
     return get_runner("icarus")
 
 
-def build(always=True, build_dir=BUILD):
+def build(always=True, build_dir=BUILD, variant=None):
     """Compile the RTL (or, with always False, take the compiled one); raises on a failed
-    compile."""
+    compile. variant: (file, line, new line), the RTL with that line changed, in build_dir."""
     runner = _runner()
     sources = sorted((ROOT / "rtl").glob("*.sv"))
     if not sources:
         raise RuntimeError("no RTL in rtl/")
     build_dir.mkdir(parents=True, exist_ok=True)
+    if variant is not None:
+        name, line, new = variant
+        copies = build_dir / "rtl"
+        copies.mkdir(exist_ok=True)
+        for src in sources:
+            text = src.read_text()
+            if src.name == name:
+                if text.count(line) != 1:
+                    raise RuntimeError(f"{name}: no single line {line!r} to change")
+                text = text.replace(line, new)
+            (copies / src.name).write_text(text)
+        sources = sorted(copies.glob("*.sv"))
     with contextlib.redirect_stdout(io.StringIO()):
         runner.build(sources=sources, hdl_toplevel="kokinj_logic", build_dir=build_dir,
                      build_args=["-Wall"], always=always, log_file=build_dir / "build.log")
@@ -77,7 +100,10 @@ def build(always=True, build_dir=BUILD):
 def run_case(runner, name, build_dir=BUILD):
     """Run one case; returns (passed, detail). A case whose simulation ends without a result
     counts as failed."""
-    if runner is None:
+    if name in VARIANTS:
+        build_dir = build_dir / name
+        runner = build(always=True, build_dir=build_dir, variant=VARIANTS[name])
+    elif runner is None:
         runner = build(always=False, build_dir=build_dir)
     results = build_dir / f"results_{name}.xml"
     log = build_dir / f"{name}.log"
