@@ -16,7 +16,7 @@ from logic_env import (BAND, BIAS, BWIN, COUNT, CTRL, DRIFT0_HI, DRIFT0_LO, DRIF
                        ROOT, RingStep, SquareDetector, entry_addr, injection_zero_ps, load_data,
                        reset_tap, trim_word)
 from model import width as width_rule  # noqa: E402
-from model.loop import RECENTRE_DRIFT_DEFAULT, TRACK_SHIFT_MAX, TRACK_SHIFT_MIN  # noqa: E402
+from model.loop import RECENTRE_DRIFT_DEFAULT, TRACK_SHIFT_MAX, TRACK_SHIFT_MIN, Logic  # noqa: E402
 
 RATIOS = range(8, 17)
 ENTRY_FIELDS = ("bank", "fine", "gain", "trim", "tap", "step_up", "step_dn", "width")
@@ -1373,7 +1373,8 @@ async def recentre_run(env, c0, limit=20_000):
     oe_low = next(i for i, x in enumerate(env.trace) if x.cycle == c0)
     before = env.trace[oe_low - 1]
     assert before.oe and before.state == TRACK, "the re-centring began outside lock"
-    return dict(band=len(band), trim=len(trim), total=len(hist), counted=trim[1])
+    bias = [x for x in hist if x.state == BIAS]
+    return dict(band=len(band), bias=len(bias), trim=len(trim), total=len(hist), counted=trim[1])
 
 
 @cocotb.test()
@@ -1408,6 +1409,10 @@ async def recentre_temperature_drift(dut):
                   "cycles (%.1f us); ring %+.4f %% from 16 f_ref after the count",
                   run["band"], run["trim"], run["total"], run["total"] * 4e-3, 100 * centred)
     assert abs(centred) <= 1.5 / T_BAND, f"count left the ring {100 * centred:+.4f} % off"
+    # the twin's phases (model/loop.py, Logic) at the RTL's lengths
+    twin = dict(band=Logic.COUNT_SETTLE + Logic.BAND_WINDOW + Logic.COUNT_TAIL, bias=Logic.BIAS_EDGES,
+                trim=Logic.SEARCH_TRIALS * (128 + Logic.SEARCH_SETTLE) + Logic.SEARCH_TAIL)
+    assert all(run[k] == v for k, v in twin.items()), f"RTL {run}, twin {twin}"
     e = await env.read_entry(16)
     assert all(e[k] == table[16][k] for k in ("bank", "fine", "gain", "step_up", "step_dn", "width")), e
     assert e["trim_found"]
