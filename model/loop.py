@@ -622,9 +622,12 @@ class Logic:
         self.held_phase = self.phase.copy()
         self._recentring(ring_edges)
 
-        # sequencer: a written ratio is taken at this edge and blanks from the next
-        self.hop_pulse = self.ratio_reg != self.ratio
-        self.ratio = self.ratio_reg
+        # sequencer: a written ratio is taken at this edge and blanks from the next; a re-centring keeps its
+        # ratio until its trim search has ended
+        waiting = np.any((self.phase == self.COUNT) | (self.phase == self.BIAS) | (self.phase == self.SEARCH))
+        self.hop_pulse = self.ratio_reg != self.ratio and not waiting
+        if not waiting:
+            self.ratio = self.ratio_reg
         self.drift = drift_next
         self.sync[1] = self.sync[0]
         self.sync[0] = (early_r, early_f)

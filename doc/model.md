@@ -58,7 +58,32 @@ returns the codes that the output register takes at that edge, from the state be
   tracking and the windows are then blanked for 8 edges, and the skew is held through the first
   window after the blank;
 - the skew loop steps on the window's sign difference (dead band of one count), one edge after the
-  window's end, and the lock flag needs sign balance and the count.
+  window's end, and the lock flag needs sign balance and the count;
+- re-centring (the logic's registers, Re-centring): each entry keeps the drift word's high half at
+  its trim (every entry's set by `load_drift`, as a warm start's DRIFT0 load sets them). Once it has
+  moved past the trigger (`recentre`, units of 2^-18, reset `round(RECENTRE_DRIFT_DEFAULT / 2^-18)` =
+  1311, 0 off) in TRACK outside blanking, an element goes through the RTL's phases at the RTL's
+  lengths: T + 59 edges with injection off, oe low and tracking held, the ring's cycles counted over
+  T of them and the drift word corrected by D + (c - T) 2^34 / c; 7 edges of conversion; the trim
+  search's 10 (W + 6) + 3 edges with injection on and the falling pulse off; 4 of INJECT; then TRACK,
+  tracking blanked 8 edges and the lock flag judged from the first whole window. The cocotb case
+  `recentre_temperature_drift` checks these lengths against the RTL's. `RECENTRE_DRIFT_DEFAULT` (0.005
+  of frequency) and the tracking shift's bounds `TRACK_SHIFT_MIN` (0) and `TRACK_SHIFT_MAX` (13) sit
+  at the top of `model/loop.py`, in step with the RTL (case `track_shift_min`).
+
+The ring model can move the detector's null with the drift (`null_per_drift_s`, seconds per unit of
+drift, 0 unless set), as the smp-to-pulse path's delay moves with temperature; the cocotb re-centring
+cases set 0.8 ps per 1 % (the rough tt figure).
+
+Re-centring, as the cocotb cases measured it on the example data (ratio 16, dual-edge, k = 0,
+W = 128, null moving 0.8 ps per 1 %): the trigger in drift units is the reset 0.5 % (RECENTRE 1311);
+a ring slowing 0.5 ppm a cycle re-centred 10,027 cycles into the ramp, with oe low 5648 reference
+cycles (22.6 us: 4155 counting, 7 converting, 1343 searching the trim, 4 injecting, the rest to
+lock), about T + 11 W + 144 cycles in general, 7056 (28.2 us) at the reset W = 256, T = 4096. After
+a 3 % ramp with re-centring off, tracking parked the ring +0.094 % off 16 f_ref (the null moved
++2.4 ps); the re-centring left it +0.021 % off after the count (one count in T is 0.024 %) and
++0.050 % with tracking on the new trim. With the ring's drift of about 12 % over -40 to 125 C at ss
+and ff, a trigger of 0.5 % means about 24 re-centrings over a full swing.
 
 ## Block data
 
@@ -243,8 +268,14 @@ the 8-bit trim spans more than T/8 at ratio 8. With the null moved 100 ps later 
 - Where the bench's samples leave a gap, beta is the chord across it, and so is its slope at a lock
   point inside it (`Injection.largest_gap`: about 1 rad at ratios 12 and 16 on the tt data).
 - The twin differs from the RTL in these ways. Its `load_drift` makes every entry's conversion
-  current at once, where the RTL converts the target, the entry in use and then the others in turn.
-  It has no BAND, TRIM, SKEW or INJECT states and no loss of lock, so after a loss it keeps tracking.
+  current at once, where the RTL converts the target, the entry in use and then the others in turn,
+  and so does a re-centring's drift correction. It has no band, trim or skew search and no loss of
+  lock, so after a loss it keeps tracking; its re-centring has the RTL's phases and lengths, but
+  its trim search keeps the entry's trim unless the run gives one (`Logic.retrim`, called with the
+  ratio and the element; the table is one for the batch), its count is the ring's cycles over T
+  divided by N (no divider phase, no synchroniser), its lock windows run on for the batch through
+  a re-centring instead of restarting, and a ratio written during one is taken, once its trim search
+  has ended, as a hop (the RTL takes it in BIAS, before INJECT).
   It does not blank the 8 edges after TRACK is entered. It counts the window's ring cycles where the
   RTL counts div_clk edges through a Gray-code synchroniser. Its lock flag is set or cleared at each
   window's end, while the RTL's holds until a loss. It ignores conversions aborted by table writes,

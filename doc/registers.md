@@ -88,7 +88,7 @@ Global registers (R/W unless marked):
 | 0x00 | CTRL | [0] EN, [1] WARM, [15] INIT | 0 | EN: run (0 sends the sequencer to OFF at once). WARM: the table is valid (warm start); set by a cold start's last search. INIT (reads 0): load the reset values, then EN and WARM from the same write; refused outside OFF and HALT. Bits 14:2 must be 0 |
 | 0x01 | RATIO | [4:0] | 16 | N, 8..16. In TRACK a new value is a hop |
 | 0x02 | WIDTH | [2:0] code, [3] OVERRIDE | 0 | host override: with OVERRIDE set, `w` is this code at every ratio in place of each entry's WIDTH. A write clears every entry's trim (R12) and is refused while injecting |
-| 0x03 | KGAIN | [3:0] | 2 | tracking gain k, 0..13: 2^-(20+k) of frequency a decision |
+| 0x03 | KGAIN | [3:0] | 2 | tracking shift k, TRACK_SHIFT_MIN..13: 2^-(20+k) of frequency a decision. TRACK_SHIFT_MIN is a localparam of `kokinj_regs`, 0 today (the lowest shift taken before it came in); it is to be set from the model's tracking bandwidth at every shift |
 | 0x04 | WINDOW | [11:0] | 256 | W, reference cycles, 96..4095: lock windows, the band search's binary searches, each trial of the trim and skew searches. W >= 96 = 6N at N = 16, checked at every write (R27, R31) |
 | 0x05 | BWIN | [15:0] | 4096 | T, the band window, 4096..65535: fine code, fine gain and bank steps (P3, P5) |
 | 0x06 | DRIFT0_LO | [15:0] | 0 | drift loaded into the accumulator at a warm start, bits 15:0 |
@@ -107,6 +107,8 @@ Global registers (R/W unless marked):
 | 0x13 | SKEW | [7:0], [15] found | 128 | skew code; the skew loop steps it in TRACK. A write, or a skew search, sets FOUND (read only) |
 | 0x14 | EARLY_F (RO) | | 0 | last lock window's early_f decisions |
 | 0x15 | SPEED (RO) | | 0 | the band search's speed count: div_clk edges over 4096 reference cycles at bank 0, fine 0, the divider at 16, injection off (saturating) |
+| 0x16 | RECENTRE | [15:0] | 1311 | re-centring trigger: the move of D since the trim of the entry in use, in units of 2^-18 of frequency (D's bits 31:16) that starts a re-centring (Re-centring). 1311 is 0.5001 %, `RECENTRE_DRIFT_DEFAULT` = 0.005 of `model/loop.py` rounded. **0 disables re-centring.** Any value is taken, in any state |
+| 0x17 | RECENTRES (RO) | | 0 | re-centrings begun since reset (saturating) |
 | 0x18..0x1F | WLIMIT0..7 | [15:0] | below | width rule: code k fits ratio N when 16 SPEED >= N WLIMITk; refused during BAND |
 
 The per-ratio table: address = 8 N + field, N = 8..16 (N = 8 at 0x40..0x46, N = 16 at
@@ -132,7 +134,7 @@ A refused write keeps the old value and sets its flag. The flags are sticky unti
 | 0 | RATIO outside 8..16 |
 | 1 | WIDTH, DUAL or SKEW written while injecting (TRIM, SKEW, INJECT, TRACK; R14) |
 | 2 | WINDOW outside 96..4095, BWIN below 4096 |
-| 3 | KGAIN above 13 |
+| 3 | KGAIN below TRACK_SHIFT_MIN (0 today) or above 13 |
 | 4 | GAIN below 1024 |
 | 5 | a table or WLIMIT write during BAND, or a table write to the entry in use while injecting |
 | 6 | a write to an unknown or read-only address |
@@ -182,12 +184,12 @@ States (STATUS[2:0]): OFF 0, BIAS 1, BAND 2, INJECT 3, TRACK 4, TRIM 5, SKEW 6, 
 | state | outputs | leaves |
 |---|---|---|
 | OFF | enables low; codes of the entry in use | EN: to BIAS, D loaded with DRIFT0 (WARM) or 0; WARM clear starts a cold start at ratio 8 |
-| BIAS | `bias_en` | after 8 cycles: a cold start to BAND; else, once the ratio in use equals RATIO and its conversion is current, to TRIM (its trim missing), SKEW (dual-edge, SKEW not found) or INJECT |
-| BAND | `bias_en`; search codes (bank 0, fine 0 and `ndiv` 16 during a speed count); `inj_en`, `oe` low | done: a new entry to TRIM; with a valid table (kept base codes) to BIAS with the drift found; a ratio out of reach to HALT |
+| BIAS | `bias_en` | after 8 cycles: a cold start to BAND; else, once the ratio in use equals RATIO (a re-centring: whatever RATIO holds) and its conversion is current, to TRIM (a re-centring, D moved past RECENTRE since the entry's trim, or its trim missing), SKEW (dual-edge, SKEW not found) or INJECT |
+| BAND | `bias_en`; search codes (bank 0, fine 0 and `ndiv` 16 during a speed count; a re-centring's count: the codes in use); `inj_en`, `oe` low | done: a new entry to TRIM; with a valid table (kept base codes), or a re-centring's count, to BIAS with the drift found; a ratio out of reach to HALT |
 | TRIM | `inj_en`, `dual` low, tracking held, trial trims and taps | done: a cold start's next ratio to BAND; after the last, WARM set, to BIAS; else to BIAS; no null at any tap: ERR bit 10, HALT |
 | SKEW | `inj_en`, `dual` low (the falling smp still fires), trial skews | done: to INJECT |
 | INJECT | `inj_en`, `dual` (DUAL); codes of the entry plus D | after 4 cycles: to TRACK |
-| TRACK | as INJECT; tracking, lock windows, skew loop; `oe` = `locked` | loss of lock: to BAND for the ratio in use (`oe` low); a RATIO write: a hop, or to TRIM when the new entry has no trim |
+| TRACK | as INJECT; tracking, lock windows, skew loop; `oe` = `locked` | loss of lock: to BAND for the ratio in use (`oe` low); a RATIO write: a hop, or to TRIM when the new entry has no trim; D moved past RECENTRE since the entry's trim: a re-centring, to BAND (below) |
 | HALT | every enable low | EN clear |
 
 A cold start searches every ratio from 8 to 16 (band, then trim), then the skew at the ratio
@@ -234,7 +236,8 @@ the difference between the found and the base codes, in quarter LSBs at the base
     dq = F' - 4 F_base + (b - B) * (b > B ? STEP_UP : STEP_DN)
 
 becomes the drift D = dq * GAIN * 16 (clipped to +-(2^31 - 1), ERR bit 9), and the loop goes
-back through BIAS and INJECT to TRACK with it.
+back through BIAS and INJECT to TRACK with it; where that drift has moved past RECENTRE since the
+entry's trim, BIAS sends it through the trim search first (Re-centring).
 
 The divisions of steps 4 and 5 are restoring, one quotient bit a clock (48 clocks each, case
 `band_search_divisions`), so each pass of step 3 adds about 200 clocks for its four divisions.
@@ -415,6 +418,72 @@ detector noise sigma_e (output cycles) with injection slope beta',
 
     f_bw = 2^-(20+k) * sqrt(2/pi) * N / (beta' sigma_e) * f_ref / (2 pi)   (doubled in dual-edge mode)
 
+## Re-centring
+
+The detector's null moves with temperature at a fixed trim (the smp-to-pulse path's gate delay:
+5.8 ps from 25 to 125 C at tt before the eight-bit trim, against the 2.6 ps timing-error budget;
+the design review, R32). Tracking parks the ring where the moved null balances, off N f_ref, and
+a trim search with tracking held finds the old null again. So the logic re-centres by count,
+with oe low, and only then searches the trim:
+
+- trigger: each entry keeps the high half of D (bits 31:16, 2^-18 of frequency) at its last
+  trim search; a warm start's load of DRIFT0 (and a cold start's load of 0) sets every entry's
+  to the loaded value, since the table's trims go with the drift saved beside them. In TRACK,
+  outside the lock windows' blanking, not in the clock of a hop and with no hop waiting, once
+  |D[31:16] - the entry's| > RECENTRE, the re-centring begins at the next division boundary
+  (an `rclk` edge whose synchronised div_clk count moved; in lock every cycle holds one);
+- count: the state goes to BAND, so `oe` and `inj_en` fall at the next edge and tracking and
+  the lock windows stop. The codes in use (the entry's base codes plus D's conversion, bank
+  carry included) and N stay; after the band search's 6 settling cycles the div_clk edges are
+  counted over T (BWIN). A ring counting c is (c - T) / c fast, so D takes that fraction more
+  load, D' = D + (c - T) 2^34 / c, by the band search's restoring divider (48 steps, one a
+  clock), clipped to +-(2^31 - 1) (ERR bit 9). The base codes are kept: the correction is
+  stored as drift, as a loss of lock stores its own;
+- trim: BIAS waits for D's conversion (7 cycles), then TRIM searches the entry's trim from its
+  tap with injection on (rising pulse only) and tracking held, and stores trim and tap with
+  FOUND, and the entry's reference takes D;
+- then BIAS, INJECT (4 cycles) and TRACK: the lock windows restart after their 8 blanking
+  cycles, and `oe` rises with `locked`, one window later.
+
+Duration, in reference cycles from the edge where the state leaves TRACK to `oe` high:
+(T + 59) counting, 7 in BIAS, 10 (W + 6) + 3 searching (one tap tried), 4 in INJECT, 8 + W + 2
+to lock, about T + 11 W + 144: 5648 cycles (22.6 us) at W = 128, T = 4096 in case
+`recentre_temperature_drift`, so 7056 (28.2 us) at the reset values W = 256, T = 4096, and 5296
+(21.2 us) at W = 96. `oe` is low for all of it. A trim search that steps the tap adds 10 (W + 6)
+a step.
+
+A RATIO write during a re-centring waits: the ratio in use stays through the count and the trim
+search, the trim found is stored for that entry, and BIAS then takes the new ratio, as at a warm
+start, and goes on to INJECT and TRACK at it (case `recentre_hop_waits`: a write 300 cycles into
+the count, N 12 5511 cycles after the start, lock at 12 at 5654). A re-centring does not begin
+while a hop waits for its conversion, nor in the hop's own clock or blanking. A hop to an entry
+whose trim predates a move of D past RECENTRE lands as any hop and is followed, after its 8
+blanking cycles, by that entry's re-centring (cases `drift_loss_4pct_then_hop`,
+`drift_loss_10pct`). EN low cancels a re-centring as any search: nothing of it is taken.
+
+RECENTRE = 0 disables it (case `recentre_disabled`: a 1.5 % ramp in TRACK, no re-centring, lock
+and oe held). RECENTRES counts the re-centrings begun.
+
+Measured in cocotb on the model's ring (example block data, ratio 16, dual-edge, k = 0,
+W = 128), the detector's null moved 0.8 ps per 1 % of the ring's drift (the rough tt figure):
+
+| case | figure |
+|---|---|
+| `recentre_temperature_drift` | ring slowed 0.5 ppm a cycle: re-centring 10,027 cycles into the ramp at a ring drift of -0.501 % (D -0.500 %, trigger 0.5001 %); count 4155 cycles, BIAS 7, trim search 1343, oe low 5648 cycles (22.6 us); ring +0.0205 % from 16 f_ref after the count (one count in T is 0.0244 %); trim 165 to 166 |
+| `recentre_null_drift` | RECENTRE 0 and a 3 % ramp: the null moved +2.40 ps, tracking parks the ring +0.094 % (3.9 counts in T) off 16 f_ref; RECENTRE written back to 1311: re-centred in 5650 cycles, ring +0.021 % after the count, +0.050 % once tracking holds it at the new trim's null (trim 165 to 164, null +2.18 ps to +1.20 ps from the injection's zero) |
+
+After a re-centring the ring's free-running offset is the count's residue (up to one count in
+T, 0.024 % at 4096), and tracking then holds the null that the trim search found at the phase
+where that residue puts the ring, within a trim step: in `recentre_null_drift` 0.050 %, 1.2 ps.
+The count's residue is one of the parts of the 2.6 ps budget (the architecture, Budgets); a
+larger BWIN halves it per doubling, at the cost of T more cycles with oe low.
+
+Rate: the ring's free-running frequency moves about 12 % over -40 to 125 C at ss and at ff, so
+at the reset trigger (0.5 %) a full swing from one end to the other takes about 24
+re-centrings, one per 0.5 % of drift (about 7 C), each with oe low for the duration above.
+Between re-centrings the null may move by the trigger times the null's move per unit of drift
+(0.4 ps at 0.8 ps per 1 %); that figure is the budget's "null's drift between re-centrings".
+
 ## Lock detection and the skew loop
 
 The div_clk domain counts rising edges in a 20-bit Gray-coded counter; the reference domain
@@ -448,6 +517,12 @@ the Gray count into the synchroniser at most 2000 ps; the detector inputs and `r
 | cells | 28,671 | 38,024 |
 | flip-flops | 2,394 | 3,078 |
 
+With the re-centring (its trigger, the entries' references and the count's correction through
+the band search's divider; development run on commit 1bd66c1, 2 minutes of one core) the worst
+`rclk` path is 3077 ps (ratio in use to the band's drift word, slack 889 ps), into the tracking
+2907 ps, into the sequencer 2983 ps, `div_clk` 726 ps; 40,073 cells and 3,266 flip-flops (188
+more, mostly the nine entries' 16-bit references).
+
 In the map of 042182b the stages of a conversion came to 1.9 to 2.2 ns each, a reciprocal's
 step to 2.4 ns. The
 reciprocal tables (56 bits an entry) and the fill account for most of the added flip-flops.
@@ -462,6 +537,13 @@ Not covered by this run:
   timed, and no hold check is meaningful without a clock tree.
 
 ## Known limits
+
+- A hop to an entry whose trim was found at a drift now more than RECENTRE away is followed by
+  that entry's re-centring, oe low for its duration: each entry's trim follows the drift only
+  when that entry is in use.
+- The re-centring leaves the ring within the count's residue (one count in T) of N f_ref, and
+  the trim search then sets the null at that ring's phase; the residue stays until the next
+  re-centring.
 
 - The drift is converted linearly with one gain and one step an entry. On the model's ring a
   4 % drift found at 16 was stored as -4.07 % and a hop to 8 landed +0.043 % off; 10 % was
