@@ -292,12 +292,33 @@ def model_figures(session, measured, say, note):
     note(f"the RTL's search took {(time.time() - started) / 60:.1f} min")
     say("rtl_landing_worst_pct", table["landing_worst_pct"])
     started = time.time()
-    figures = run.compute(data, table, dual=True, duty_pct=REFERENCE_DUTY_PCT)
-    note(f"the model took {(time.time() - started) / 60:.1f} min")
+    with_jitter = session.corner.name == "tt"
+    try:
+        figures = run.compute(data, table, dual=True, duty_pct=REFERENCE_DUTY_PCT, jitter=with_jitter)
+    except ValueError as error:
+        raise SimulationFailed(f"the model stopped: {error}") from None
+    note(f"the model took {(time.time() - started) / 60:.1f} min ({figures['model_cpu_s'] / 60:.1f} CPU min: hops "
+         f"{figures['hop_cpu_s'] / 60:.1f}, tracking {figures['track_cpu_s'] / 60:.1f})")
     (session.folder / "model_figures.json").write_text(json.dumps(figures, indent=1, default=float) + "\n")
-    for name in ("jitter_rms_ps", "jitter_ref_rms_ps", "hop_settle_cycles", "track_bw_mhz",
-                 "lock_range_predicted_pct"):
-        say(name, figures[name])
-    for source, value in figures["jitter_by_source_ps"].items():
-        note(f"jitter by source, {source}: {value:.3f} ps rms (model estimate from simulated sensitivities)")
+    say("hop_settle_cycles", figures["hop_settle_cycles"])
+    note(f"hop worst: {figures['hop_worst']}; ring drifts "
+         f"{', '.join(f'{100 * d:+.2f} %' for d in figures['hop_drifts'])}, reference duty {REFERENCE_DUTY_PCT} %")
+    say("track_bw_mhz", figures["track_bw_mhz"])
+    say("track_bw_estimate_mhz", figures["track_bw_estimate_mhz"])
+    note(f"tracking bandwidth at the logic's reset shift {figures['track_kgain']}, worst with T/2 "
+         f"{figures['track_worst_position']:+.2f} of a skew code ({figures['track_skew_step_ps']:.3f} ps) from the "
+         f"code, per-decision noise {figures['track_sigma_ps']:.3f} ps ({data.decision_noise.source})")
+    for shift, row in sorted(figures["track_bw_by_gain"].items()):
+        say(f"track_bw_k{shift}_mhz", row["fit_mhz"])
+        say(f"track_bw_estimate_k{shift}_mhz", row["estimate_mhz"])
+    over = figures["track_gains_over_1mhz"]
+    note(f"tracking shifts whose bandwidth passes 1 MHz: {', '.join(map(str, over)) if over else 'none'}")
+    say("lock_range_predicted_pct", figures["lock_range_predicted_pct"])
+    if with_jitter:
+        for name in ("jitter_rms_ps", "jitter_ref_rms_ps", "jitter_path_rms_ps"):
+            say(name, figures[name])
+        for source, value in figures["jitter_by_source_ps"].items():
+            note(f"jitter by source, {source}: {value:.3f} ps rms (model estimate from simulated sensitivities)")
+    else:
+        note(f"no jitter at {session.corner.name}: the model's jitter is a tt figure (block data without an ISF run)")
     note(f"model figures: {session.folder / 'model_figures.json'}")

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-SCHEMA = "kokinj.block_data.1"
+SCHEMA = "kokinj.block_data.2"
+REFERENCE_PATH_SOURCES = ("refbuf", "pulse_ramp_rise", "pulse_ramp_fall")
 RATIOS = (8, 12, 16)
 BANK_CODES = 128
 FINE_BITS = 10
@@ -77,11 +78,24 @@ def _by_ratio(entries, path, ratios=RATIOS):
 # SECTIONS
 
 @dataclass
+class TemperatureDrift:
+    cold_frac: float                # free-running frequency change to -40 C, signed
+    hot_frac: float                 # to 125 C, signed
+    codes: list                     # [(bank, fine)] measured
+
+    def span(self):
+        """Ring drifts from the cold end to the hot end through zero: both ends, their halves and zero."""
+        ends = (self.cold_frac, 0.5 * self.cold_frac, 0.0, 0.5 * self.hot_frac, self.hot_frac)
+        return tuple(sorted(set(float(x) for x in ends)))
+
+
+@dataclass
 class Ring:
     bank: np.ndarray                # measured bank codes
     f_fine0_hz: np.ndarray
     f_fine1023_hz: np.ndarray
     fine_load: dict                 # bank -> 10 relative bit loads (fraction of the fine-0 load)
+    temperature_drift: TemperatureDrift = None
 
     def _ends(self, bank):
         # 1/f (the load) is close to linear in bank, so unmeasured codes interpolate in period
@@ -211,6 +225,18 @@ class Noise:
 
 
 @dataclass
+class DecisionNoise:
+    detector_rms_ps: float          # the detector's input-referred noise as time
+    ring_rms_ps: float              # the ring's phase noise gathered over half a reference period
+    source: str
+
+    @property
+    def rms_ps(self):
+        """Random timing error of one decision: the two uncorrelated parts."""
+        return math.hypot(self.detector_rms_ps, self.ring_rms_ps)
+
+
+@dataclass
 class BlockData:
     corner: str
     f_ref_hz: float
@@ -218,7 +244,14 @@ class BlockData:
     injection: Injection
     detector: Detector
     pulse: Pulse
-    noise: Noise
+    decision_noise: DecisionNoise
+    noise: Noise = None             # absent at corners without an ISF run: no jitter there
+
+    def require_noise(self):
+        if self.noise is None:
+            raise BlockDataError("noise: missing; the jitter needs the ring's and the reference path's noise "
+                                 "(run without jitter where the block data carry none)")
+        return self.noise
 
 
 # ----------------------------------------------------------------------------------------------------------------
@@ -243,7 +276,38 @@ def _ring(doc):
         code = int(_number(entry.get("bank"), f"{path}.bank", 0, BANK_CODES - 1))
         drop = _numbers(entry.get("weight"), f"{path}.weight", FINE_BITS, 1e-9, 0.5)
         loads[code] = list(drop / (1.0 - drop))
-    return Ring(bank, f0, f1, loads)
+    return Ring(bank, f0, f1, loads, _temperature_drift(doc))
+
+
+def _temperature_drift(doc):
+    cold = _number(_at(doc, "ring.temperature_drift.cold_frac"), "ring.temperature_drift.cold_frac", -0.3, 0.3)
+    hot = _number(_at(doc, "ring.temperature_drift.hot_frac"), "ring.temperature_drift.hot_frac", -0.3, 0.3)
+    entries = _at(doc, "ring.temperature_drift.codes")
+    if not isinstance(entries, list) or not entries:
+        raise BlockDataError("ring.temperature_drift.codes: not a non-empty list")
+    codes = []
+    for i, pair in enumerate(entries):
+        path = f"ring.temperature_drift.codes[{i}]"
+        if not isinstance(pair, list) or len(pair) != 2:
+            raise BlockDataError(f"{path}: not a [bank, fine] pair")
+        bank = _number(pair[0], f"{path}[0]", 0, BANK_CODES - 1)
+        fine = _number(pair[1], f"{path}[1]", 0, FINE_FULL)
+        if bank != int(bank) or fine != int(fine):
+            raise BlockDataError(f"{path}: codes must be integers")
+        codes.append((int(bank), int(fine)))
+    return TemperatureDrift(cold, hot, codes)
+
+
+def _decision_noise(doc):
+    detector = _number(_at(doc, "decision_noise.detector_rms_ps"), "decision_noise.detector_rms_ps", 0, 50)
+    ring = _number(_at(doc, "decision_noise.ring_rms_ps"), "decision_noise.ring_rms_ps", 0, 50)
+    for value, name in ((detector, "detector_rms_ps"), (ring, "ring_rms_ps")):
+        if value <= 0:
+            raise BlockDataError(f"decision_noise.{name}: must be above zero ({value!r})")
+    source = _at(doc, "decision_noise.source")
+    if not isinstance(source, str) or not source.strip():
+        raise BlockDataError("decision_noise.source: not a text")
+    return DecisionNoise(detector, ring, source)
 
 
 def _injection(doc):
@@ -307,8 +371,8 @@ def _noise(doc):
             for key, high in (("sensitivity_hz_per_v", 1e12), ("white_v2_per_hz", 1e-10), ("flicker_v2", 1e-6))}
     path_sources = []
     entries = _at(doc, "noise.reference_path")
-    if not isinstance(entries, list):
-        raise BlockDataError("noise.reference_path: not a list")
+    if not isinstance(entries, list) or not entries:
+        raise BlockDataError("noise.reference_path: not a non-empty list (the reference path's noise sources)")
     for i, entry in enumerate(entries):
         path = f"noise.reference_path[{i}]"
         if not isinstance(entry, dict) or not isinstance(entry.get("name"), str):
@@ -317,6 +381,10 @@ def _noise(doc):
                              "white_s2_per_hz": _number(entry.get("white_s2_per_hz"), f"{path}.white_s2_per_hz",
                                                         0, 1e-20),
                              "flicker_s2": _number(entry.get("flicker_s2"), f"{path}.flicker_s2", 0, 1e-15)})
+    names = [entry["name"] for entry in path_sources]
+    for name in REFERENCE_PATH_SOURCES:
+        if name not in names:
+            raise BlockDataError(f"noise.reference_path: no source {name!r} (has {', '.join(names)})")
     return Noise(ratio, f_out, q_max, phase, isf, sources, bias, path_sources)
 
 
@@ -329,7 +397,9 @@ def parse(doc):
     if not isinstance(corner, str) or not corner:
         raise BlockDataError("corner: not a name")
     f_ref = _number(_at(doc, "f_ref_hz"), "f_ref_hz", 1e8, 1e9)
-    return BlockData(corner, f_ref, _ring(doc), _injection(doc), _detector(doc, f_ref), _pulse(doc), _noise(doc))
+    noise = _noise(doc) if "noise" in doc else None
+    return BlockData(corner, f_ref, _ring(doc), _injection(doc), _detector(doc, f_ref), _pulse(doc),
+                     _decision_noise(doc), noise)
 
 
 def load(path):
@@ -348,18 +418,24 @@ def load(path):
 # ----------------------------------------------------------------------------------------------------------------
 # CONVERSION FROM THE BLOCK BENCHES
 
-def ring_section(table):
+def ring_section(table, temperature_drift=None):
     """The ring section from benches/ring_tuning.py's measure_tuning table: the bank codes measured at both fine
-    ends, and the fine weights of every bank code that has them."""
+    ends, and the fine weights of every bank code that has them; temperature_drift ({cold_frac, hot_frac,
+    codes}) as measured at the ring's codes, where given."""
     f0 = table["f_fine0_hz"]
     f1 = table["f_fine1023_hz"]
     finite = lambda v: v is not None and math.isfinite(v)
     bank = [n for n in range(len(f0)) if finite(f0[n]) and finite(f1[n])]
-    return {"bank": bank,
-            "f_fine0_hz": [float(f0[n]) for n in bank],
-            "f_fine1023_hz": [float(f1[n]) for n in bank],
-            "fine_weights": [{"bank": int(w["bank"]), "weight": [float(x) for x in w["weight"]]}
-                             for w in table.get("fine", [])]}
+    section = {"bank": bank,
+               "f_fine0_hz": [float(f0[n]) for n in bank],
+               "f_fine1023_hz": [float(f1[n]) for n in bank],
+               "fine_weights": [{"bank": int(w["bank"]), "weight": [float(x) for x in w["weight"]]}
+                                for w in table.get("fine", [])]}
+    if temperature_drift is not None:
+        section["temperature_drift"] = {"cold_frac": float(temperature_drift["cold_frac"]),
+                                        "hot_frac": float(temperature_drift["hot_frac"]),
+                                        "codes": [[int(b), int(f)] for b, f in temperature_drift["codes"]]}
+    return section
 
 
 def injection_section(curves, width_ps):

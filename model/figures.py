@@ -1,3 +1,4 @@
+import copy
 import itertools
 import math
 import time
@@ -10,6 +11,16 @@ from .loop import TWO_PI, Logic, Loop, Ring, RingStep, reset_tap, wrap_half
 HOP_RATIOS = tuple(range(8, 17))
 FREQ_LIMIT = 1e-3             # 0.1 %
 PHASE_LIMIT_S = 5e-12
+
+# tracking gain: the register's shifts k (2^-(20 + k) of frequency a decision), as the RTL's registers take them
+TRACK_SHIFT_RESET = 2         # KGAIN after reset
+TRACK_SHIFT_MIN = 0           # the lowest shift the register takes
+TRACK_SHIFT_MAX = 13
+TRACK_SHIFTS = tuple(range(TRACK_SHIFT_MIN, TRACK_SHIFT_MAX + 1))
+TRACK_BW_MAX_MHZ = 1.0        # the architecture, Logic: below 1 MHz at every gain
+TRACK_POSITIONS = (-0.5, -0.25, 0.0, 0.25, 0.5)   # T/2 within a skew code, steps from the code
+TRACK_CYCLES_MAX = 20000
+TRACK_FIT_START = 16          # past the synchroniser and the conversion
 
 
 # ----------------------------------------------------------------------------------------------------------------
@@ -202,12 +213,15 @@ def settled_phase(theta):
 
 
 def hop(data, entries, skew, kgain, start, stop, drift=0.0, batch=32, seed=1, before=40, after=60, dual=True,
-        duty_pct=50.0, random_phase=True, register=None):
+        duty_pct=50.0, random_phase=True, register=None, sigma_s=None):
     """Hops start -> stop for a batch: locked at `start` with the drift register holding the ring's drift (or
     `register`), then a ratio write; the second half of the batch gets a random ring phase at the write (R1).
-    Returns the settling cycles per element, theta and advance per cycle, and the settled phase."""
+    sigma_s: each decision's random timing error (the twin's default without it). Returns the settling
+    cycles per element, theta and advance per cycle, and the settled phase."""
     loop = Loop(data, entries, batch=batch, seed=seed, ratio=start, kgain=kgain, dual=dual, skew=skew,
                 duty_pct=duty_pct)
+    if sigma_s is not None:
+        loop.ring.sigma_s = sigma_s
     loop.ring.drift[:] = drift
     loop.logic.load_drift(drift if register is None else register)
     loop.ring.set_codes(loop.logic.bank, loop.logic.fine)
@@ -259,14 +273,19 @@ def null_check(data, entries, ratio, dual=True):
             "tap": entries[ratio]["tap"], "trim": entries[ratio]["trim"]}
 
 
-def hop_settle(data, table, drifts=(0.0, 0.015, -0.015, 0.04, -0.04), batch=32, seed=1, dual=True, duty_pct=50.0,
-               calibration=None, after=60):
+def hop_settle(data, table, drifts=None, batch=32, seed=1, dual=True, duty_pct=50.0, calibration=None, after=60):
     """Worst hop settling over every ordered pair of ratios 8..16 and each ring drift (the drift register
-    preloaded with it, so drifted entries carry into neighbouring bank codes). With `calibration` (the block
-    data the table was searched on) the ring is this data's, and the drift register holds the ring's change
-    against the calibration at the start entry, as tracking would leave it."""
+    preloaded with it, so drifted entries carry into neighbouring bank codes). The drifts span the ring's
+    temperature drift at its codes (block data: both ends, their halves and zero) unless given. Each pair
+    and drift runs `batch` rings from its own fixed seed, with the per-decision noise of the block data.
+    With `calibration` (the block data the table was searched on) the ring is this data's, and the drift
+    register holds the ring's change against the calibration at the start entry, as tracking would leave
+    it."""
     entries, skew, kgain = check_table(table)
-    worst, rows = -1, []
+    if drifts is None:
+        drifts = data.ring.temperature_drift.span()
+    sigma = decision_sigma_s(data)
+    worst, rows = None, []
     for k, (drift, (a, b)) in enumerate(itertools.product(drifts, itertools.permutations(HOP_RATIOS, 2))):
         register = drift
         if calibration is not None:
@@ -274,15 +293,19 @@ def hop_settle(data, table, drifts=(0.0, 0.015, -0.015, 0.04, -0.04), batch=32, 
             register = (1 + drift) * data.ring.frequency(start["bank"], start["fine"]) / \
                 calibration.ring.frequency(start["bank"], start["fine"]) - 1.0
         cycles, *_ = hop(data, entries, skew, kgain, a, b, drift=drift, batch=batch, seed=seed + k, dual=dual,
-                         duty_pct=duty_pct, register=register, after=after)
+                         duty_pct=duty_pct, register=register, after=after, sigma_s=sigma)
         logic = Logic(entries, batch=1, ratio=b, kgain=kgain)
         logic.load_drift(register)
-        rows.append({"from": a, "to": b, "drift": drift, "cycles": int(cycles.max()), "judged": after,
-                     "bank_carry": int(logic.bank[0]) - entries[b]["bank"]})
-        worst = max(worst, int(cycles.max()))
-    worst_row = max(rows, key=lambda r: r["cycles"])
+        ring = int(np.argmax(cycles))
+        rows.append({"from": a, "to": b, "drift": drift, "cycles": int(cycles[ring]), "judged": after,
+                     "seed": seed + k, "ring": ring, "bank_carry": int(logic.bank[0]) - entries[b]["bank"]})
+        if worst is None or rows[-1]["cycles"] > worst["cycles"]:
+            worst = rows[-1]
     nulls = [null_check(data, entries, n, dual) for n in HOP_RATIOS]
-    return {"hop_settle_cycles": worst, "hop_worst": worst_row, "hops": rows,
+    text = (f"{worst['from']} to {worst['to']} at ring drift {100 * worst['drift']:+.2f} %, seed {worst['seed']} "
+            f"(ring {worst['ring']} of {batch}): {worst['cycles']} cycles")
+    return {"hop_settle_cycles": worst["cycles"], "hop_worst": text, "hop_worst_row": worst, "hops": rows,
+            "hop_drifts": list(drifts), "hop_duty_pct": duty_pct,
             "hop_pairs_with_carry": sum(1 for r in rows if r["bank_carry"]),
             "hop_unsettled": sum(1 for r in rows if r["cycles"] >= r["judged"]),
             "hop_null_offset_worst_ps": max((n["null_offset_ps"] for n in nulls), key=abs),
@@ -293,47 +316,125 @@ def hop_settle(data, table, drifts=(0.0, 0.015, -0.015, 0.04, -0.04), batch=32, 
 # ----------------------------------------------------------------------------------------------------------------
 # TRACKING BANDWIDTH
 
-def track_bandwidth(data, table, ratio=16, kgain=None, batch=256, seed=7, dual=True, duty_pct=50.0,
-                    extra_sigma_s=0.0):
-    """-3 dB bandwidth of the tracking loop from its mean step response: a small step of the ring's drift (well
-    inside the detector's noise, where the bang-bang loop is linear), the drift register's mean response fitted
-    as a first-order discrete loop."""
-    entries, skew, table_k = check_table(table)
-    kgain = table_k if kgain is None else kgain
-    sigma = math.hypot(data.detector.sigma_ps * 1e-12, extra_sigma_s)
-    if sigma <= 0:
-        raise ValueError("detector.sigma_ps is zero: the tracking loop has no small-signal bandwidth")
-    loop = Loop(data, entries, batch=batch, seed=seed, ratio=ratio, kgain=kgain, dual=dual, skew=skew,
-                duty_pct=duty_pct)
-    loop.ring.sigma_s = sigma
-    f_out = ratio * data.f_ref_hz
-    theta0 = lock_theta(data, f_out, ratio, edges=2 if dual else 1)
-    slope = float(data.injection.slope(theta0, ratio))
-    edges = 2 if dual else 1
-    sigma_theta = TWO_PI * f_out * sigma
-    step = 0.5 * sigma_theta * slope * edges / (TWO_PI * ratio)
-    mu = 2.0 ** -(20 + kgain)
-    gain_estimate = mu * edges * math.sqrt(2 / math.pi) / sigma_theta * TWO_PI * ratio / (slope * edges)
-    settle = int(min(max(6.0 / gain_estimate, 400), 200000))
-    loop.run(settle // 2)
-    base = loop.logic.drift.mean() * Logic.DRIFT_LSB
-    loop.ring.drift += step
-    loop.ring.set_codes(*loop.ring.codes)
-    response = np.empty(settle)
-    for k in range(settle):
-        loop.cycle()
-        response[k] = (loop.logic.drift.mean() * Logic.DRIFT_LSB - base) / step
-    span = (response > 0.1) & (response < 0.8)
-    k = np.nonzero(span)[0]
-    if len(k) < 5:
+def decision_sigma_s(data):
+    """Random timing error of one decision: the detector's own noise and the ring's phase noise at smp."""
+    return data.decision_noise.rms_ps * 1e-12
+
+
+def track_estimate(mu, sigma_s, slope, f_ref):
+    """Small-signal loop gain per reference cycle of the bang-bang tracking loop. A detune delta holds the
+    ring delta / (edges beta' f_ref) off the null in time; each of the edges decisions then reads early with
+    mean sqrt(2 / pi) x / sigma, and moves the drift by mu: g = mu sqrt(2 / pi) / (sigma beta' f_ref), the
+    number of edges cancelling. Returns (g, -3 dB in Hz)."""
+    g = mu * math.sqrt(2.0 / math.pi) / (sigma_s * slope * f_ref)
+    return g, g * f_ref / TWO_PI
+
+
+def first_order_fit(response, start=TRACK_FIT_START):
+    """Time constant, cycles, of 1 - exp(-(k - k0) / tau) fitted to a mean step response: over 0.1 to 0.8
+    where the run reaches half the step, else (a run shorter than its time constant) over every cycle from
+    `start` on, where the response is still below 0.8."""
+    k = np.arange(len(response))
+    if np.max(response) >= 0.5:
+        span = (response > 0.1) & (response < 0.8)
+    else:
+        span = (k >= start) & (response < 0.8) & (response > 0.0)
+    if np.count_nonzero(span) < 5:
         raise ValueError("tracking step response too short to fit")
-    tau = -1.0 / np.polyfit(k, np.log(1.0 - response[k]), 1)[0]
+    slope = np.polyfit(k[span], np.log(1.0 - response[span]), 1)[0]
+    if slope >= 0:
+        raise ValueError("tracking step response does not rise")
+    return -1.0 / slope
+
+
+def bandwidth_hz(tau, f_ref):
+    """-3 dB of the discrete first-order loop with pole exp(-1 / tau)."""
     a = math.exp(-1.0 / tau)
     cos_w = 1.0 - (1.0 - a) ** 2 / (2.0 * a)
-    f3db = math.acos(max(-1.0, cos_w)) / TWO_PI * data.f_ref_hz
-    return {"track_bw_mhz": f3db / 1e6, "track_tau_cycles": tau, "track_kgain": kgain,
-            "track_step_fraction": step, "track_bw_estimate_mhz": gain_estimate * data.f_ref_hz / TWO_PI / 1e6,
-            "track_sigma_ps": sigma * 1e12}
+    return math.acos(max(-1.0, cos_w)) / TWO_PI * f_ref
+
+
+def track_bandwidth(data, table, ratio=16, shifts=None, positions=TRACK_POSITIONS, batch=48, seed=7, dual=True,
+                    duty_pct=50.0, judged=TRACK_SHIFT_RESET, max_cycles=TRACK_CYCLES_MAX):
+    """-3 dB bandwidth of the tracking loop at each shift from its mean step response, worst over where half
+    the reference period falls within a skew code.
+
+    One batch holds every shift, every position and `batch` rings each. The position p moves the reference's
+    falling edge so that the table's skew code puts the falling pulse p skew steps past T/2; the skew loop
+    then runs as the logic runs it. The loop first settles at the fastest shift, then takes its own shift,
+    and is copied: the copy's ring steps in free-running frequency, the other does not, both draw the same
+    noise, and their drift registers' mean difference over the step is the response. The step holds the
+    ring past the dead band in which the rising and falling decisions cancel (|p| s / (2 - beta') for a skew
+    step s) by half the per-decision noise. The fit of each shift is the worst (fastest) over the
+    positions; the estimate is track_estimate's. Raises where fit and estimate differ by more than a factor
+    of two at the judged shift."""
+    entries, skew, _ = check_table(table)
+    shifts = TRACK_SHIFTS if shifts is None else tuple(shifts)
+    edges = 2 if dual else 1
+    sigma = decision_sigma_s(data)
+    f_ref = data.f_ref_hz
+    theta = null_phase(data, entries, ratio)
+    slope = float(data.injection.slope(theta, ratio))
+    if not 0.0 < slope < 2.0:
+        raise ValueError(f"ratio {ratio}: injection slope {slope:.3f} at the null, outside 0 to 2")
+
+    # positions of T/2 within the table's skew code
+    code_step = float(data.pulse.interval(min(skew + 1, 255), duty_pct) - data.pulse.interval(max(skew - 1, 0),
+                                                                                              duty_pct))
+    code_step /= (min(skew + 1, 255) - max(skew - 1, 0))
+    residual = data.pulse.interval(skew, duty_pct) - 0.5 / f_ref
+    grid = [(k, p) for k in shifts for p in positions]
+    rings = len(grid) * batch
+    shift_of = np.repeat([k for k, _ in grid], batch)
+    place = np.repeat([p for _, p in grid], batch)
+    duty = duty_pct + 100.0 * f_ref * (place * code_step - residual)
+    dead_band = np.abs(place) * code_step / (2.0 - slope)
+    step_s = dead_band + 0.5 * sigma
+    step = step_s * edges * slope * f_ref
+
+    # settle at the fastest shift, then each its own
+    loop = Loop(data, entries, batch=rings, seed=seed, ratio=ratio, kgain=min(shifts), dual=dual, skew=skew,
+                duty_pct=duty)
+    loop.ring.sigma_s = sigma
+    g_fast, _ = track_estimate(2.0 ** -(20 + min(shifts)), sigma, slope, f_ref)
+    loop.run(int(min(max(10.0 / g_fast, 600), 4000)))
+    loop.logic.kgain = shift_of
+    g_judged, _ = track_estimate(2.0 ** -(20 + judged), sigma, slope, f_ref)
+    cycles = int(min(max(5.0 / g_judged, 1000), max_cycles))
+    still = copy.deepcopy(loop, {id(data): data})
+    loop.ring.drift += step
+    loop.ring.set_codes(*loop.ring.codes)
+    moved = np.empty((cycles, rings))
+    for k in range(cycles):
+        loop.cycle()
+        still.cycle()
+        moved[k] = (loop.logic.drift - still.logic.drift) * Logic.DRIFT_LSB / step
+
+    by_shift, worst = {}, {}
+    for i, (k, p) in enumerate(grid):
+        response = moved[:, i * batch:(i + 1) * batch].mean(axis=1)
+        fit = bandwidth_hz(first_order_fit(response), f_ref) / 1e6
+        row = by_shift.setdefault(k, {"fit_mhz": -math.inf, "estimate_mhz": track_estimate(
+            2.0 ** -(20 + k), sigma, slope, f_ref)[1] / 1e6, "by_position_mhz": {}})
+        row["by_position_mhz"][p] = fit
+        if fit > row["fit_mhz"]:
+            row["fit_mhz"], worst[k] = fit, p
+    for k, row in by_shift.items():
+        row["worst_position"] = worst[k]
+    judged_row = by_shift[judged]
+    ratio_fit = judged_row["fit_mhz"] / judged_row["estimate_mhz"]
+    if not 0.5 <= ratio_fit <= 2.0:
+        raise ValueError(f"tracking bandwidth at shift {judged}: fit {judged_row['fit_mhz']:.4f} MHz against "
+                         f"estimate {judged_row['estimate_mhz']:.4f} MHz, more than a factor of two apart")
+    return {"track_bw_mhz": judged_row["fit_mhz"], "track_bw_estimate_mhz": judged_row["estimate_mhz"],
+            "track_kgain": judged, "track_worst_position": worst[judged],
+            "track_tau_cycles": f_ref / (TWO_PI * judged_row["fit_mhz"] * 1e6),
+            "track_bw_by_gain": by_shift,
+            "track_gains_over_1mhz": [k for k in shifts if by_shift[k]["fit_mhz"] > TRACK_BW_MAX_MHZ
+                                      or by_shift[k]["estimate_mhz"] > TRACK_BW_MAX_MHZ],
+            "track_sigma_ps": sigma * 1e12, "track_slope": slope, "track_skew_step_ps": code_step * 1e12,
+            "track_step_ps": {p: float(step_s[grid.index((judged, p)) * batch]) * 1e12 for p in positions},
+            "track_cycles": cycles}
 
 
 # ----------------------------------------------------------------------------------------------------------------

@@ -62,6 +62,19 @@ def reference_path_psd(entry, f, f_out):
     return (TWO_PI * f_out) ** 2 * (entry["white_s2_per_hz"] + entry["flicker_s2"] / f)
 
 
+def path_share(name, edges):
+    """Power share of a reference-path source in the pulses' timing sequence. Each ramp times one pulse of
+    the edges a cycle: in dual-edge mode its sequence, at every other pulse, holds a quarter of its PSD at
+    the pulse rate (zero-stuffed by two), and the falling ramp is off single-edge. The buffer and any other
+    source count on every pulse, as one sequence: the upper end of its share (independent noise on the
+    buffer's two edges would give half)."""
+    if name == "pulse_ramp_fall" and edges == 1:
+        return 0.0
+    if name in ("pulse_ramp_rise", "pulse_ramp_fall") and edges == 2:
+        return 0.25
+    return 1.0
+
+
 def dither_psd(f, ratio, f_ref, kgain, edges, tracking_pole):
     """Tracking dither: each decision moves the drift by 2^-(20 + k), a random sign where the detector's noise
     dominates; the steps, shaped by the tracking loop (pole at tracking_pole per cycle), are frequency noise of
@@ -94,31 +107,41 @@ def transfers(f, slope, f_ref, edges):
     return low, high
 
 
-def jitter(data, slope, ratio=None, edges=2, kgain=2, tracking_pole=None, points=4000):
+def jitter(data, slope, ratio=None, edges=2, kgain=2, tracking_pole=None, points=4000, spectrum_points=120):
     """Integrated jitter 10 kHz to 125 MHz at the noise data's output frequency, of the phase at the pulses.
     Every term is a noise PSD input shaped by the injection-locked loop; the ring's and the bias's noise fold
-    in from above the pulse rate. Returns jitter_rms_ps (everything but the reference), jitter_ref_rms_ps
-    (the reference profile) and a table by source (ps rms each)."""
-    noise = data.noise
+    in from above the pulse rate. Returns jitter_rms_ps (everything but the reference's own profile),
+    jitter_ref_rms_ps (the reference profile), jitter_path_rms_ps (the reference path's sources), a table by
+    source (ps rms each), and each source's output phase noise L(f), dBc/Hz, at spectrum_points
+    frequencies."""
+    noise = data.require_noise()
     ratio = noise.ratio if ratio is None else ratio
     f_out = noise.f_out_hz
     f = frequency_grid(points)
     low, high = transfers(f, slope, data.f_ref_hz, edges)
     to_ps = 1e12 / (TWO_PI * f_out)
-    table = {}
     rate = edges * data.f_ref_hz
+    spectra = {}
     for source in noise.sources:
-        psd = aliased(lambda x: ring_source_psd(noise, source, x), f, rate)
-        table[f"ring: {source.name}"] = integrate(psd * high, f)
-    table["bias"] = integrate(aliased(lambda x: bias_psd(noise, x), f, rate) * high, f)
+        spectra[f"ring: {source.name}"] = aliased(lambda x: ring_source_psd(noise, source, x), f, rate) * high
+    spectra["bias"] = aliased(lambda x: bias_psd(noise, x), f, rate) * high
+    path = []
     for entry in noise.reference_path:
-        table[f"reference path: {entry['name']}"] = integrate(reference_path_psd(entry, f, f_out) * low, f)
+        name = f"reference path: {entry['name']}"
+        spectra[name] = path_share(entry["name"], edges) * reference_path_psd(entry, f, f_out) * low
+        path.append(name)
     if tracking_pole is not None:
-        table["tracking dither"] = integrate(dither_psd(f, ratio, data.f_ref_hz, kgain, edges, tracking_pole) * high,
-                                             f)
-    reference = integrate(reference_psd(f, ratio) * low, f)
+        spectra["tracking dither"] = dither_psd(f, ratio, data.f_ref_hz, kgain, edges, tracking_pole) * high
+    reference = reference_psd(f, ratio) * low
+    table = {name: integrate(psd, f) for name, psd in spectra.items()}
     total = sum(table.values())
+    pick = np.unique(np.linspace(0, points - 1, spectrum_points).round().astype(int))
+    dbc = lambda psd: [float(x) for x in 10.0 * np.log10(np.maximum(psd[pick], 1e-300) / 2.0)]
     return {"jitter_rms_ps": math.sqrt(total) * to_ps,
-            "jitter_ref_rms_ps": math.sqrt(reference) * to_ps,
+            "jitter_ref_rms_ps": math.sqrt(integrate(reference, f)) * to_ps,
+            "jitter_path_rms_ps": math.sqrt(sum(table[name] for name in path)) * to_ps,
             "jitter_slope": slope,
-            "jitter_by_source_ps": {name: math.sqrt(v) * to_ps for name, v in table.items()}}
+            "jitter_by_source_ps": {name: math.sqrt(v) * to_ps for name, v in table.items()},
+            "jitter_spectra": {"f_hz": [float(x) for x in f[pick]], "f_out_hz": f_out,
+                               "reference": dbc(reference),
+                               "dbc_per_hz": {name: dbc(psd) for name, psd in spectra.items()}}}

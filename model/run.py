@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import figures, jitter
+from . import figures
+from .jitter import jitter as jitter_figures
 from .block_data import BlockDataError, load
 
 
@@ -18,22 +19,30 @@ def operating_slope(data, table, ratio):
 
 
 def compute(data, table, calibration=None, dual=True, duty_pct=50.0, seeds=32, step_ps=20.0, step_ratio=16,
-            hops=True, speed=True):
-    """Every model figure at one corner on one code table."""
+            hops=True, speed=True, jitter=True):
+    """Every model figure at one corner on one code table; duty_pct is the reference duty the table was
+    searched at. jitter=False leaves out the jitter, for block data without noise (ss and ff)."""
     figures.check_table(table)
-    out = {"corner": data.corner, "dual": dual, "duty_pct": duty_pct}
+    if jitter:
+        data.require_noise()
+    out = {"corner": data.corner, "dual": dual, "duty_pct": duty_pct,
+           "decision_noise_ps": data.decision_noise.rms_ps, "decision_noise_source": data.decision_noise.source}
     out.update(figures.lock_range(data))
     start = time.process_time()
     if hops:
         out.update(figures.hop_settle(data, table, batch=seeds, dual=dual, duty_pct=duty_pct,
                                       calibration=calibration))
+        out["hop_cpu_s"] = time.process_time() - start
+    mark = time.process_time()
     bandwidth = figures.track_bandwidth(data, table, dual=dual, duty_pct=duty_pct)
     out.update(bandwidth)
+    out["track_cpu_s"] = time.process_time() - mark
     out.update(figures.phase_step(data, table, ratio=step_ratio, step_ps=step_ps, dual=dual, duty_pct=duty_pct))
-    slope, theta = operating_slope(data, table, data.noise.ratio)
-    out["operating_theta_rad"] = theta
-    out.update(jitter.jitter(data, slope, edges=2 if dual else 1, kgain=bandwidth["track_kgain"],
-                             tracking_pole=float(np.exp(-1.0 / bandwidth["track_tau_cycles"]))))
+    if jitter:
+        slope, theta = operating_slope(data, table, data.noise.ratio)
+        out["operating_theta_rad"] = theta
+        out.update(jitter_figures(data, slope, edges=2 if dual else 1, kgain=bandwidth["track_kgain"],
+                                  tracking_pole=float(np.exp(-1.0 / bandwidth["track_tau_cycles"]))))
     if speed:
         out.update(figures.run_speed(data, table))
     out["model_cpu_s"] = time.process_time() - start
@@ -56,6 +65,8 @@ def main(argv=None):
     parser.add_argument("--step-ps", type=float, default=20.0, help="reference phase step, ps (default 20)")
     parser.add_argument("--step-ratio", type=int, default=16, help="ratio of the phase step (default 16)")
     parser.add_argument("--skip-hops", action="store_true", help="leave out the hop sweep (its figure is then absent)")
+    parser.add_argument("--no-jitter", action="store_true",
+                        help="leave out the jitter (block data without noise, as at ss and ff)")
     args = parser.parse_args(argv)
     try:
         data = load(args.block_data)
@@ -71,14 +82,15 @@ def main(argv=None):
         out = {"block_data": str(args.block_data), "calibrated_on": args.calibrated_on,
                "table": args.table or table["source"]}
         out.update(compute(data, table, calibration, dual=not args.single, duty_pct=args.duty, seeds=args.seeds,
-                           step_ps=args.step_ps, step_ratio=args.step_ratio, hops=not args.skip_hops))
+                           step_ps=args.step_ps, step_ratio=args.step_ratio, hops=not args.skip_hops,
+                           jitter=not args.no_jitter))
     except (BlockDataError, ValueError) as exc:
         print(f"model: {exc}", file=sys.stderr)
         return 2
     text = json.dumps(out, indent=1, default=float)
     if args.out:
         Path(args.out).write_text(text + "\n")
-    summary = {k: v for k, v in out.items() if k not in ("hops", "lock_range")}
+    summary = {k: v for k, v in out.items() if k not in ("hops", "lock_range", "hop_nulls", "jitter_spectra")}
     print(json.dumps(summary, indent=1, default=float))
     return 0
 

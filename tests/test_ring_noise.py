@@ -268,7 +268,9 @@ def test_noise_section_loads_in_the_model_and_agrees():
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
     from model import block_data, jitter
     r = synthetic_result()
-    section = ring_noise.noise_section(r, ratio=16)
+    path = [{"name": name, "white_s2_per_hz": 1e-35, "flicker_s2": 1e-31}
+            for name in block_data.REFERENCE_PATH_SOURCES]
+    section = ring_noise.noise_section(r, ratio=16, reference_path=path)
     noise = block_data._noise({"noise": section})
     assert noise.q_max_c == pytest.approx(40e-15)
     assert len(noise.sources) == 5 and all(s.count == 8 for s in noise.sources)

@@ -40,7 +40,10 @@ def _drop(doc, path):
 
 @pytest.mark.parametrize("path", ["corner", "f_ref_hz", "ring.f_fine0_hz", "injection.width_ps", "detector.sigma_ps",
                                   "pulse.interval_ps", "pulse.rclk_delay_ps", "noise.q_max_c", "noise.isf.gamma",
-                                  "noise.bias.sensitivity_hz_per_v", "noise.reference_path"])
+                                  "noise.bias.sensitivity_hz_per_v", "noise.reference_path",
+                                  "decision_noise.detector_rms_ps", "decision_noise.ring_rms_ps",
+                                  "decision_noise.source", "ring.temperature_drift.cold_frac",
+                                  "ring.temperature_drift.hot_frac", "ring.temperature_drift.codes"])
 def test_missing_figure_is_named(doc, path):
     _drop(doc, path)
     with pytest.raises(BlockDataError, match=path.replace(".", r"\.")):
@@ -65,6 +68,13 @@ def test_missing_ratio_is_named(doc):
     (lambda d: d["noise"]["sources"][0].__setitem__("white_a2_per_hz", [1e-23]), r"noise\.sources\[0\]\.white_a2"),
     (lambda d: d.__setitem__("schema", "kokinj.block_data.0"), "schema"),
     (lambda d: d["noise"].__setitem__("q_max_c", None), r"noise\.q_max_c"),
+    (lambda d: d["noise"].__setitem__("reference_path", []), r"noise\.reference_path: not a non-empty list"),
+    (lambda d: d["noise"]["reference_path"].pop(0), r"noise\.reference_path: no source 'refbuf'"),
+    (lambda d: d["noise"].__setitem__("sources", []), r"noise\.sources: not a non-empty list"),
+    (lambda d: d["decision_noise"].__setitem__("ring_rms_ps", 0.0), r"decision_noise\.ring_rms_ps: must be above"),
+    (lambda d: d["decision_noise"].__setitem__("source", ""), r"decision_noise\.source"),
+    (lambda d: d["ring"]["temperature_drift"]["codes"].append([3]), r"ring\.temperature_drift\.codes\[2\]"),
+    (lambda d: d["ring"]["temperature_drift"].__setitem__("hot_frac", "-4 %"), r"ring\.temperature_drift\.hot_frac"),
 ])
 def test_garbled_figure_is_named(doc, edit, match):
     edit(doc)
@@ -87,6 +97,53 @@ def test_command_line_fails_with_the_name(tmp_path, doc):
     run = subprocess.run([sys.executable, "-m", "model", str(tmp_path / "half.json")], cwd=ROOT,
                          capture_output=True, text=True)
     assert run.returncode == 2 and "not JSON" in run.stderr
+
+
+def test_schema_one_is_refused(doc):
+    assert block_data.SCHEMA == "kokinj.block_data.2"
+    doc["schema"] = "kokinj.block_data.1"
+    with pytest.raises(BlockDataError, match="kokinj.block_data.2' expected"):
+        parse(doc)
+
+
+def test_noise_is_optional_until_the_jitter_asks_for_it(doc):
+    del doc["noise"]
+    data = parse(doc)
+    assert data.noise is None
+    with pytest.raises(BlockDataError, match="noise: missing"):
+        data.require_noise()
+    assert data.decision_noise.rms_ps == pytest.approx(math.hypot(0.15, 0.4))
+    assert data.ring.temperature_drift.span() == (-0.05, -0.025, 0.0, 0.015, 0.03)
+
+
+def _model(tmp_path, doc, *args):
+    path = tmp_path / "data.json"
+    path.write_text(json.dumps(doc))
+    return subprocess.run([sys.executable, "-m", "model", str(path), *args], cwd=ROOT, capture_output=True,
+                          text=True)
+
+
+def test_command_stops_on_a_missing_noise_source(tmp_path, doc):
+    doc["noise"]["reference_path"] = [e for e in doc["noise"]["reference_path"] if e["name"] != "pulse_ramp_fall"]
+    run = _model(tmp_path, doc, "--skip-hops")
+    assert run.returncode == 2
+    assert "noise.reference_path: no source 'pulse_ramp_fall'" in run.stderr
+    doc["noise"]["reference_path"] = []
+    run = _model(tmp_path, doc, "--skip-hops")
+    assert run.returncode == 2 and "noise.reference_path: not a non-empty list" in run.stderr
+    del doc["noise"]
+    run = _model(tmp_path, doc, "--skip-hops")
+    assert run.returncode == 2 and "noise: missing" in run.stderr
+
+
+def test_command_stops_on_a_garbled_curve(tmp_path, doc):
+    beta = doc["injection"]["curves"][2]["beta_rad"]
+    doc["injection"]["curves"][2]["beta_rad"] = beta[:5] + ["0.3 rad"] + beta[6:]
+    run = _model(tmp_path, doc, "--skip-hops", "--no-jitter")
+    assert run.returncode == 2 and "injection.curves[2].beta_rad[5]: not a finite number" in run.stderr
+    doc["injection"]["curves"][2]["beta_rad"] = [abs(x) + 0.01 for x in beta]
+    run = _model(tmp_path, doc, "--skip-hops", "--no-jitter")
+    assert run.returncode == 2 and "no zero crossing" in run.stderr
 
 
 # ---- the detector ----------------------------------------------------------------------------------
@@ -124,12 +181,13 @@ def test_ring_section_from_tuning_table():
     f1[20] = 4.5e9                                          # one end alone is not a measured code
     table = {"f_fine0_hz": f0, "f_fine1023_hz": f1,
              "fine": [{"bank": 40, "weight": [1e-5 * 2 ** b for b in range(10)], "range": 0.0175}]}
-    section = ring_section(table)
+    section = ring_section(table, {"cold_frac": 0.02, "hot_frac": -0.04, "codes": [(40, 512)]})
     assert section["bank"] == [10, 11, 40]
     assert section["f_fine1023_hz"] == [4.9e9, 4.85e9, 3.93e9]
     doc = json.loads(EXAMPLE.read_text())
     doc["ring"] = section
     ring = parse(doc).ring
+    assert ring.temperature_drift.codes == [(40, 512)]
     # unmeasured codes interpolate in period
     assert 1 / ring.frequency(25, 0) == pytest.approx(0.5 * (1 / 4.95e9 + 1 / 4.0e9), rel=1e-9)
     assert ring.frequency(40, 1023) == pytest.approx(3.93e9, rel=1e-9)
@@ -149,10 +207,23 @@ def test_command_runs_and_refuses_a_broken_table(tmp_path):
                          capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     figures = json.loads(out.read_text())
-    for key in ("track_bw_mhz", "lock_range_predicted_pct", "phase_step_error_ps", "jitter_rms_ps",
-                "jitter_ref_rms_ps", "speed_ring_step_cycles_per_s"):
+    for key in ("track_bw_mhz", "track_bw_estimate_mhz", "lock_range_predicted_pct", "phase_step_error_ps",
+                "jitter_rms_ps", "jitter_ref_rms_ps", "jitter_path_rms_ps", "speed_ring_step_cycles_per_s"):
         assert math.isfinite(figures[key] if not isinstance(figures[key], list) else figures[key][0])
     assert "hop_settle_cycles" not in figures
+    assert sorted(int(k) for k in figures["track_bw_by_gain"]) == list(range(14))
+    assert isinstance(figures["track_gains_over_1mhz"], list)
+    assert {"reference path: refbuf", "reference path: pulse_ramp_rise",
+            "reference path: pulse_ramp_fall"} <= set(figures["jitter_by_source_ps"])
+
+
+def test_command_without_jitter_needs_no_noise(tmp_path, doc):
+    del doc["noise"]
+    out = tmp_path / "figures.json"
+    run = _model(tmp_path, doc, "--skip-hops", "--no-jitter", "--out", str(out))
+    assert run.returncode == 0, run.stderr
+    figures = json.loads(out.read_text())
+    assert figures["track_bw_mhz"] > 0 and "jitter_rms_ps" not in figures
 
 
 # ---- injection curve between samples ---------------------------------------------------------------

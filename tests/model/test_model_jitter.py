@@ -25,7 +25,8 @@ def silent_doc():
         source["white_a2_per_hz"] = [0.0] * len(source["phase_rad"])
         source["flicker_a2"] = [0.0] * len(source["phase_rad"])
     noise["bias"].update(white_v2_per_hz=0.0, flicker_v2=0.0)
-    noise["reference_path"] = []
+    for entry in noise["reference_path"]:
+        entry.update(white_s2_per_hz=0.0, flicker_s2=0.0)
     return doc
 
 
@@ -49,7 +50,7 @@ def test_reference_alone_is_n_squared_its_integral():
 @pytest.mark.parametrize("slope", [0.5, 1.0])
 def test_reference_path_first_order_bandwidth(slope):
     doc = silent_doc()
-    doc["noise"]["reference_path"] = [{"name": "flat", "white_s2_per_hz": 1e-34, "flicker_s2": 0.0}]
+    doc["noise"]["reference_path"][0].update(white_s2_per_hz=1e-34)
     data = parse(doc)
     out = jitter.jitter(data, slope=slope, edges=1)
     # single edge: f_ref / 2 is the Nyquist frequency; the first-order loop passes slope / (2 - slope) of it
@@ -142,11 +143,52 @@ def test_bias_noise_scale():
     assert two == pytest.approx(2 * one, rel=1e-9)
 
 
-def test_tracking_bandwidth_scales_with_gain():
-    data = load(EXAMPLE)
-    table = figures.search_table(data)
-    fast = figures.track_bandwidth(data, table, kgain=0, batch=128)
-    slow = figures.track_bandwidth(data, table, kgain=1, batch=128)
-    assert fast["track_bw_mhz"] / slow["track_bw_mhz"] == pytest.approx(2.0, rel=0.25)
-    assert fast["track_bw_mhz"] < 1.0
-    assert fast["track_bw_mhz"] == pytest.approx(fast["track_bw_estimate_mhz"], rel=0.6)
+def test_reference_path_share_apart_from_the_reference():
+    doc = silent_doc()
+    for entry in doc["noise"]["reference_path"]:
+        entry.update(white_s2_per_hz=1e-34)
+    out = jitter.jitter(parse(doc), slope=0.8)
+    by_source = out["jitter_by_source_ps"]
+    # dual edge: each ramp times every other pulse, a quarter of the buffer's power
+    assert by_source["reference path: pulse_ramp_rise"] == pytest.approx(by_source["reference path: refbuf"] / 2)
+    assert by_source["reference path: pulse_ramp_fall"] == pytest.approx(by_source["reference path: refbuf"] / 2)
+    assert out["jitter_path_rms_ps"] == pytest.approx(math.sqrt(1.5) * by_source["reference path: refbuf"])
+    assert out["jitter_rms_ps"] == pytest.approx(out["jitter_path_rms_ps"])
+    assert out["jitter_ref_rms_ps"] > 0
+    single = jitter.jitter(parse(doc), slope=0.8, edges=1)["jitter_by_source_ps"]
+    assert single["reference path: pulse_ramp_fall"] == 0.0
+    assert single["reference path: pulse_ramp_rise"] == pytest.approx(single["reference path: refbuf"])
+
+
+def test_one_pulse_in_two_is_a_quarter_of_the_power():
+    # white timing noise on the rising pulses alone, through the dual-edge loop, against its share of the PSD
+    slope, f_ref, sigma = 0.7, 250e6, 1.0
+    rng = np.random.default_rng(4)
+    pulses = 400000
+    u = np.zeros(pulses)
+    u[::2] = sigma * rng.standard_normal(pulses // 2)
+    theta = np.zeros(pulses)
+    for k in range(1, pulses):
+        theta[k] = (1 - slope) * theta[k - 1] + slope * u[k - 1]
+    measured = float(np.var(theta[100:]))
+    f = np.linspace(1.0, f_ref, 200001)                  # the whole band of the pulse rate 2 f_ref
+    low, _ = jitter.transfers(f, slope, f_ref, edges=2)
+    psd = 2 * sigma ** 2 / f_ref                          # the rising pulses' own sequence, one-sided
+    model = jitter.path_share("pulse_ramp_rise", 2) * np.trapezoid(psd * low, f)
+    assert model == pytest.approx(measured, rel=0.03)
+
+
+def test_spectra_for_the_plot():
+    out = jitter.jitter(load(EXAMPLE), slope=0.8, tracking_pole=0.99)
+    spectra = out["jitter_spectra"]
+    assert len(spectra["f_hz"]) == len(spectra["reference"]) <= 120
+    assert set(spectra["dbc_per_hz"]) == set(out["jitter_by_source_ps"])
+    assert spectra["f_hz"][0] == pytest.approx(1e4) and spectra["f_hz"][-1] == pytest.approx(125e6)
+    assert all(math.isfinite(x) for values in spectra["dbc_per_hz"].values() for x in values)
+
+
+def test_jitter_stops_without_noise():
+    doc = json.loads(EXAMPLE.read_text())
+    del doc["noise"]
+    with pytest.raises(ValueError, match="noise: missing"):
+        jitter.jitter(parse(doc), 0.8)

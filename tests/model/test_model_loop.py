@@ -375,8 +375,25 @@ def test_hop_worst_in_both_orders(data, table, monkeypatch):
         monkeypatch.setattr(figures, "hop", fake)
         out = figures.hop_settle(data, table, drifts=(0.0, 0.01))
         assert out["hop_settle_cycles"] == 7
-        assert (out["hop_worst"]["from"], out["hop_worst"]["to"]) == slow
+        assert (out["hop_worst_row"]["from"], out["hop_worst_row"]["to"]) == slow
+        assert out["hop_worst"].startswith(f"{slow[0]} to {slow[1]} at ring drift +0.00 %, seed ")
+        assert "(ring 0 of 32): 7 cycles" in out["hop_worst"]
         assert len(out["hops"]) == 2 * 72
+
+
+def test_hop_drifts_span_the_temperature_drift(data, table, monkeypatch):
+    seen = []
+
+    def fake(data, entries, skew, kgain, a, b, drift=0.0, seed=1, sigma_s=None, duty_pct=50.0, **kw):
+        seen.append((drift, seed, sigma_s, duty_pct))
+        return np.array([2, 3]), None, None, 0.0
+    monkeypatch.setattr(figures, "hop", fake)
+    out = figures.hop_settle(data, table, duty_pct=49.0)
+    drifts = sorted({d for d, *_ in seen})
+    assert drifts == [-0.05, -0.025, 0.0, 0.015, 0.03] == out["hop_drifts"]
+    assert len({s for _, s, *_ in seen}) == len(seen) == 5 * 72          # a fixed seed of its own each
+    assert {x for *_, x, _ in seen} == {data.decision_noise.rms_ps * 1e-12}
+    assert {d for *_, d in seen} == {49.0}
 
 
 def test_hop_settles_on_the_searched_table(data, table):
