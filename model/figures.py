@@ -413,13 +413,20 @@ def track_bandwidth(data, table, ratio=16, shifts=None, positions=TRACK_POSITION
     by_shift, worst = {}, {}
     for i, (k, p) in enumerate(grid):
         response = moved[:, i * batch:(i + 1) * batch].mean(axis=1)
-        fit = bandwidth_hz(first_order_fit(response), f_ref) / 1e6
         row = by_shift.setdefault(k, {"fit_mhz": -math.inf, "estimate_mhz": track_estimate(
             2.0 ** -(20 + k), sigma, slope, f_ref)[1] / 1e6, "by_position_mhz": {}})
+        try:
+            fit = bandwidth_hz(first_order_fit(response), f_ref) / 1e6
+        except ValueError:
+            fit = None                  # no rise: the step stays in the dead band
         row["by_position_mhz"][p] = fit
-        if fit > row["fit_mhz"]:
+        if fit is not None and fit > row["fit_mhz"]:
             row["fit_mhz"], worst[k] = fit, p
     for k, row in by_shift.items():
+        if k not in worst:
+            raise ValueError(f"tracking bandwidth at shift {k}: the drift does not follow the step at any position "
+                             f"of T/2 in a skew code ({cycles} cycles; per-decision noise {sigma * 1e12:.3f} ps "
+                             f"against a skew step of {code_step * 1e12:.3f} ps)")
         row["worst_position"] = worst[k]
     judged_row = by_shift[judged]
     ratio_fit = judged_row["fit_mhz"] / judged_row["estimate_mhz"]

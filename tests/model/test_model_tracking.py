@@ -96,3 +96,11 @@ def test_fit_far_from_the_estimate_stops_the_model(table):
     doc["decision_noise"].update(detector_rms_ps=0.03, ring_rms_ps=0.05)
     with pytest.raises(ValueError, match="more than a factor of two apart"):
         figures.track_bandwidth(parse(doc), table, shifts=(2,), judged=2, batch=16)
+
+
+def test_no_rise_at_any_position_stops_the_model(data, table, monkeypatch):
+    def stuck(response, start=0):
+        raise ValueError("tracking step response too short to fit")
+    monkeypatch.setattr(figures, "first_order_fit", stuck)
+    with pytest.raises(ValueError, match="shift 2: the drift does not follow the step at any position"):
+        figures.track_bandwidth(data, table, shifts=(2,), judged=2, batch=4)

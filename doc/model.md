@@ -68,16 +68,18 @@ An example with made-up figures is `tests/cases/model_block_data_example.json`.
 
 | key | unit | content |
 |---|---|---|
-| `schema` | | `kokinj.block_data.1` |
+| `schema` | | `kokinj.block_data.2` |
 | `corner` | | corner name (tt, ss, ff) |
 | `f_ref_hz` | Hz | reference frequency |
 | `ring.bank` | | measured bank codes, ascending (at least two) |
 | `ring.f_fine0_hz`, `ring.f_fine1023_hz` | Hz | free-running frequency at fine 0 and 1023, one per listed bank code |
 | `ring.fine_weights[]` | | optional: `bank` and `weight` (10 fractional frequency drops, one per fine bit from fine 0) |
+| `ring.temperature_drift` | | `cold_frac`, `hot_frac`: signed fractional change of the free-running frequency from the corner's temperature to -40 C and to 125 C, the largest of each sign over `codes` (`[[bank, fine], ...]`, the codes measured); at ss and ff one of the two is 0 |
 | `injection.width_ps` | ps | pulse width of the curves |
 | `injection.curves[]` | | `ratio` (8, 12 and 16 all required), `theta_rad`, `beta_rad` (at least 8 samples, beta crossing zero) |
 | `detector.null[]` | | `ratio` (8, 12, 16), `null_ps`: 256 values, one per trim code, rising with the code: tap 2's null (p1) |
-| `detector.sigma_ps` | ps | random timing error of one decision |
+| `detector.sigma_ps` | ps | the detector's part-to-part offset spread (the twin's default per-decision noise, kept for the phase step) |
+| `decision_noise` | ps | `detector_rms_ps` (the detector's input-referred noise from its .noise, as time at the tap's slope), `ring_rms_ps` (the ring's phase noise at smp gathered over half a reference period), both above zero, and `source` (text: which runs) |
 | `pulse.skew`, `pulse.interval_ps` | ps | rising-to-falling pulse interval against the skew code, rising |
 | `pulse.duty_pct` | % | reference duty in the pulse bench |
 | `pulse.rclk_delay_ps` | ps | rclk after the rising pulse (codes change here) |
@@ -86,7 +88,12 @@ An example with made-up figures is `tests/cases/model_block_data_example.json`.
 | `noise.isf.phase_rad`, `noise.isf.gamma` | | ISF over one period, phase from the rising crossing of that node |
 | `noise.sources[]` | | `name`, `count` (equivalent copies, uncorrelated), `phase_rad` (bias points over the cycle, one point means constant), `white_a2_per_hz`, `flicker_a2` (S(f) = flicker_a2 / f), referred to the ISF's node |
 | `noise.bias` | | `sensitivity_hz_per_v` (df/dvring), `white_v2_per_hz`, `flicker_v2` of vring |
-| `noise.reference_path[]` | | `name`, `white_s2_per_hz`, `flicker_s2`: timing noise of the pulse instant |
+| `noise.reference_path[]` | | `name`, `white_s2_per_hz`, `flicker_s2`: one-sided PSD of the edge's timing noise; not empty, and `refbuf`, `pulse_ramp_rise` and `pulse_ramp_fall` all present |
+
+`noise` is optional in the document: ss and ff carry no ISF run. The jitter needs it, so
+`python -m model` without `--no-jitter` (and `run.compute(..., jitter=True)`) stops on block data
+without it, as it stops on a missing or garbled figure: a message that names it and exit 2.
+A `noise` that is present is checked in full whether or not the jitter is asked for.
 
 `t_null(trim)` is the time from the rising crossing of p0 - n0 to the pulse centre at which tap
 2's decision is balanced (p1 crossing at the sampling instant). A larger trim puts smp earlier, so
@@ -147,7 +154,8 @@ the entry's codes:
 
 ```
 python -m model BLOCK_DATA [--table TABLE] [--calibrated-on BLOCK_DATA] [--duty PCT] [--single]
-                [--seeds N] [--step-ps PS] [--step-ratio N] [--skip-hops] [--out FIGURES.json]
+                [--seeds N] [--step-ps PS] [--step-ratio N] [--skip-hops] [--no-jitter]
+                [--out FIGURES.json]
 ```
 
 It prints the figures as JSON and writes them, with every hop, to `--out`. The same figures come
@@ -158,12 +166,14 @@ change at the start entry (the R4 case).
 
 | figure | how |
 |---|---|
-| `hop_settle_cycles` | worst over every ordered pair of ratios 8 to 16, at ring drifts 0, +-1.5 % and +-4 % with the drift register holding the drift (these carry into neighbouring bank codes); 32 seeds per pair, half of them with a random ring phase at the write. Cycles from the write until every later cycle holds 0.1 % in frequency and 5 ps in phase against the null of the new entry's tap and trim, where tracking leaves the loop. A hop that still misses at the run's last cycle counts as the run's length (60) and is counted in `hop_unsettled`. |
+| `hop_settle_cycles`, `hop_worst` | worst over every ordered pair of ratios 8 to 16, at the ring drifts of the hop sweep (below) with the drift register holding the drift (these carry into neighbouring bank codes); 32 rings per pair and drift from a fixed seed of their own, half of them with a random ring phase at the write; `hop_worst` names the pair, the drift, the seed and the ring. Cycles from the write until every later cycle holds 0.1 % in frequency and 5 ps in phase against the null of the new entry's tap and trim, where tracking leaves the loop. A hop that still misses at the run's last cycle counts as the run's length (60) and is counted in `hop_unsettled`. |
 | `hop_nulls`, `hop_null_offset_worst_ps`, `hop_null_unreachable` | per ratio, the null of the stored tap and trim less the injection's neutral point (the phase that holds a ring at exactly N f_ref), in ps, and the detune that would hold the ring at the null. A null outside the stretch where beta rises cannot be a lock point, and its ratio is listed as unreachable. An offset of more than a few ps means that hops to that ratio settle only as fast as tracking moves the ring |
-| `track_bw_mhz` | mean step response of the drift register to a ring drift step of half the detector's noise (256 rings), fitted as a first-order loop; -3 dB of that loop at the table's `kgain` |
+| `track_bw_mhz`, `track_bw_estimate_mhz` | the tracking bandwidth at the logic's reset shift (2), worst over where T/2 falls in a skew code, and its small-signal estimate (below) |
+| `track_bw_by_gain`, `track_gains_over_1mhz` | fit (worst over the positions) and estimate at every shift the register takes (0 to 13), and the shifts whose fit or estimate passes 1 MHz |
 | `lock_range_predicted_pct` | beta's sampled extremes at ratio 16: beta_max / (2 pi N) with the ring fast, -beta_min / (2 pi N) with it slow, doubled in dual-edge mode; the smaller side |
 | `phase_step_error_ps` | phase error at each rising pulse after the reference steps `--step-ps` later, mean over 16 seeds |
-| `jitter_rms_ps`, `jitter_ref_rms_ps` | phase PSD of each noise input, shaped by the linearised injection with beta' at the null of the noise ratio's tap and trim, integrated from 10 kHz to 125 MHz |
+| `jitter_rms_ps`, `jitter_ref_rms_ps`, `jitter_path_rms_ps`, `jitter_by_source_ps` | phase PSD of each noise input, shaped by the linearised injection with beta' at the null of the noise ratio's tap and trim, integrated from 10 kHz to 125 MHz: everything but the reference's own profile, the profile alone, the reference path's sources alone, and each source |
+| `jitter_spectra` | each source's output L(f) (dBc/Hz) and the reference profile's, at 120 frequencies from 10 kHz to 125 MHz, for `doc/phase_noise_by_source.py` |
 | `speed_*_cycles_per_s` | reference cycles per CPU second: the cocotb bench's ring step, and the closed loop for a batch of 256 rings |
 
 The jitter treats the ring and the bias as free-running phase noise: each ring source through its
@@ -176,29 +186,117 @@ beta' z^-1 / (1 - (1 - beta') z^-1). Tracking dither is the detector-noise-drive
 drift register, shaped by the tracking loop. Every term comes from a noise PSD input, never from a
 noiseless run.
 
+At ss and ff the block data carry no ISF run, so the model runs there without the jitter
+(`--no-jitter`, `run.compute(..., jitter=False)`); the blocks bench asks for the jitter at tt only.
+
+## Noise per decision
+
+Each decision of either detector carries its own Gaussian timing error of
+
+    sigma_d = sqrt(detector_rms^2 + ring_rms^2)
+
+from `decision_noise`: the detector's input-referred noise and the ring's phase noise gathered
+since the last injection (half a reference period), both random from one decision to the next.
+The detector's part-to-part offset spread (`detector.sigma_ps`) is a static offset of one part,
+not noise per decision: it stays out of the tracking bandwidth and the hops. The phase step keeps
+the twin's default (`detector.sigma_ps`), as the loop bench compares it with the whole deck.
+
+## Tracking bandwidth
+
+The tracking loop is a bang-bang loop: each decision moves the drift by mu = 2^-(20 + k) of
+frequency at shift k. A detune delta of the ring holds it x = delta / (E beta' f_ref) off the
+null in time (E pulses a reference cycle, beta' the injection's slope at the null), and each
+decision then reads early with mean sqrt(2 / pi) x / sigma_d. The loop gain per reference cycle
+is therefore
+
+    g = mu sqrt(2 / pi) / (sigma_d beta' f_ref),      f_3dB ~ g f_ref / (2 pi)
+
+with E cancelling. This is `track_bw_estimate_mhz`. The fit comes from the model's own response:
+
+- the position p of T/2 within a skew code: the reference's falling edge is moved so that the
+  table's skew code puts the falling pulse p codes past T/2, p = -0.5, -0.25, 0, 0.25, 0.5;
+  the skew loop then runs as the logic runs it;
+- the step: the ring's free-running frequency steps by the detune that holds it
+  |p| s / (2 - beta') + sigma_d / 2 off the null (s the skew code's step), i.e. half the
+  per-decision noise past the dead band in which the two edges' decisions cancel (a pulse pair
+  that disagrees by phi settles at +-phi / (2 - beta'), the design review, R13);
+- every shift 0 to 13 and every position run in one batch of 48 rings each, settled at shift 0,
+  then each at its own shift. The batch is copied; the copy's ring steps, the other does not,
+  both draw the same noise, and the mean difference of their drift registers over the step is
+  the response;
+- the response is fitted as 1 - exp(-(n - n0) / tau) over 0.1 to 0.8 of the step, or, where
+  the run (5 time constants of the reset shift, 1000 to 20,000 cycles) is shorter than the
+  shift's time constant, over its first part from cycle 16; f_3dB is that of the discrete
+  first-order loop with pole exp(-1 / tau).
+
+The fit at each shift is the worst over the positions: the fastest, since the row is a maximum.
+`track_bw_mhz` is the fit at the logic's reset shift (KGAIN = 2 after reset). The model stops
+with a message where the fit and the estimate at that shift differ by more than a factor of two,
+or where the drift follows the step at no position; the blocks bench then fails. Shifts whose
+fit or estimate passes 1 MHz (the architecture, Logic) are listed in `track_gains_over_1mhz`.
+
+The skew loop steps its code on a count difference of more than one in a window of 256 cycles,
+but the counts' own noise is about 11: the skew dithers by a code from one window to the next
+even with T/2 at the middle of a code. Over the windows it spends a code off, the two edges
+disagree by a whole code, and where a code is large against sigma_d the tracking gain drops by
+about exp(-(s / (2 - beta'))^2 / (2 sigma_d^2)) there. On the example data (s = 0.90 ps,
+sigma_d = 0.43 ps) the fit is 0.64 of the estimate at shift 2; with sigma_d below about a tenth of
+a code the drift barely follows the step and the model stops. If the row misses, the remedy is
+the tracking gain or the skew code's step, not the judgement.
+
+## Hop sweep
+
+Hops run on the table the RTL's band, trim and skew searches wrote on the corner's block data,
+with the reference at the duty those searches ran at (49 % in the blocks bench). The ring's
+drifts span `ring.temperature_drift`: the cold end, half of it, zero, half the hot end and the
+hot end (three drifts at ss and ff, where one end is the corner's own temperature), with the
+drift register preloaded with each. Every ordered pair of ratios 8 to 16 runs 32 rings at each
+drift from a fixed seed of its own (seed 1 upwards in sweep order), so a worst case is run again
+by its pair, drift and seed. The rings of one pair run in one batch; the pairs run one after
+another, as the twin holds one ratio for its batch. On the tt data the sweep takes about half a
+CPU minute.
+
+## Reference path
+
+The reference path's sources are the buffer (`refbuf`) and the pulse generator's two ramps
+(`pulse_ramp_rise`, `pulse_ramp_fall`), each a one-sided PSD of its edge's timing noise. Their
+share is low-passed by the injection as the reference is, and printed apart from the reference's
+own profile (`jitter_path_rms_ps`); it is part of `jitter_rms_ps`. In dual-edge mode each ramp
+times one pulse of two: its sequence, zero-stuffed into the pulse train, holds a quarter of its
+PSD at the pulse rate (a unit test runs such a sequence through the loop). The buffer times both
+pulses and is counted as one sequence on every pulse, the upper end of its share (independent
+noise on its two edges would give half). Single-edge, the falling ramp times nothing.
+
+`doc/phase_noise_by_source.py` draws each source's output phase noise and the reference profile
+from a `model_figures.json` that the blocks bench writes (its `jitter_spectra`).
+No plot is committed yet: the blocks bench has not yet written a tt run on schema-2 block data,
+and the older tt data hold no reference path.
+
 ## Figures on the example data
 
 The example block data are made up, so these figures only show that the chain runs
-(`python -m model tests/cases/model_block_data_example.json`, on the model's count-search table).
-The example's detector nulls are not measured at any code: they are straight lines over all 256
-trim codes, one per ratio, from the 64-code example's code-0 null with its mean step scaled by
-0.3 / 0.46 (about 0.98 ps a code), the ratio of the widened trim's unit capacitor to the 6-bit
-trim's. Codes 64 to 255 continue those lines.
+(`python -m model tests/cases/model_block_data_example.json`, on the model's count-search table,
+commit of this section). The example's detector nulls are not measured at any code: they are
+straight lines over all 256 trim codes, one per ratio, from the 64-code example's code-0 null with
+its mean step scaled by 0.3 / 0.46 (about 0.98 ps a code), the ratio of the widened trim's unit
+capacitor to the 6-bit trim's. Codes 64 to 255 continue those lines. Its per-decision noise
+(0.15 and 0.40 ps), temperature drift (+3 % cold, -5 % hot) and reference-path levels are made up
+as well.
 
 | figure | value |
 |---|---|
 | tap, trim stored | tap 1 at ratios 8 to 12 (trims 236, 211, 191, 176, 166), tap 2 at 13 to 16 (37, 183, 173, 166) |
 | null less neutral point | within 0.93 ps at every ratio (a trim step is 0.98 ps); every null where beta rises |
-| hop_settle_cycles | 5 (10 to 14 at -1.5 % drift); 0 of 360 hops unsettled; 288 carry into another bank code |
-| hops into each ratio, worst | 8: 4, 9: 3, 10: 3, 11: 4, 12: 4, 13: 4, 14: 5, 15: 4, 16: 4 cycles |
-| hop_settle_cycles, exact table | 5 (10 to 13 at +1.5 % drift), nulls within 0.45 ps |
-| hop_settle_cycles, single-edge | 7 (9 to 13 at +1.5 % drift, 8 seeds a pair) |
-| track_bw_mhz | 0.032 (kgain 2, detector sigma 0.6 ps) |
+| hop_settle_cycles | 4 at every drift (-5, -2.5, 0, +1.5, +3 %); worst 9 to 13 at -5 %, seed 13; 0 of 360 hops unsettled; 288 carry into another bank code |
+| hops into each ratio, worst | 8: 4, 9: 3, 10: 3, 11: 3, 12: 4, 13: 4, 14: 4, 15: 4, 16: 4 cycles |
+| hop_settle_cycles, exact table (`--exact-table`) | 5 (10 to 13 at -2.5 %, seed 93), nulls within 0.45 ps |
+| hop_settle_cycles, single-edge (`--single --seeds 8`) | 10 (11 to 15 at -5 %, seed 31); track_bw_mhz 0.086 against 0.087, no falling edge to disagree |
+| track_bw_mhz | 0.056 at shift 2 against an estimate of 0.087 (sigma_d 0.43 ps, skew step 0.90 ps, beta' 0.81); 0.23 at shift 0, halving with each shift to 2.5e-5 at 13; no shift passes 1 MHz |
 | lock_range_predicted_pct | 0.83 (ring fast 2.8 %, ring slow 0.83 %) |
-| phase step, 20 ps at ratio 16 | 20.0, 0.93, 0.05 ps at the first three pulses |
-| jitter_rms_ps | 0.65 (beta' 0.81); 1.16 single-edge |
+| phase step, 20 ps at ratio 16 | 20.0, 0.92, 0.04 ps at the first three pulses |
+| jitter_rms_ps | 0.65 (beta' 0.81), of which the reference path 0.042 (refbuf 0.027, each ramp 0.023); 1.16 single-edge |
 | jitter_ref_rms_ps | 0.30 |
-| speed | about 47,000 cycles/s for the ring step, 250,000 for the batch loop |
+| CPU | 38 s for the whole run: hops 20 s, tracking 16 s |
 
 At ratios 14 to 16 the example's trim spans more than half a period (T/2 is 125 ps at ratio 16
 against 249 ps of trim), so two codes reach the lock point and the search keeps the nearer one.
@@ -231,9 +329,10 @@ the 8-bit trim spans more than T/8 at ratio 8. With the null moved 100 ps later 
   not a separate input.
 - The model's count search follows the logic's band search but is not the RTL. The hop row must
   run on the table that the RTL's search wrote in the cocotb bench (`--table`).
-- The tracking bandwidth depends on the detector's noise and on how far the skew code leaves the
-  two edges apart (a bang-bang loop), so it moves with the table: 0.035 MHz on the exact table and
-  0.052 MHz on the count-search table of the example.
+- The tracking bandwidth is a bang-bang loop's: it scales with 1 / sigma_d and falls where the skew
+  leaves the two edges a code apart, so it holds only for the per-decision noise the block data
+  give. The fit is a first-order fit to a response that is not exactly first order (the
+  synchroniser and the conversion delay it by 5 to 12 edges).
 - The falling-edge detector and pulse use the same null and beta curve as the rising ones; the
   mismatch between the two copies is not an input yet.
 - The even detector's null is the odd one's less exactly T/8 of the ring's period, and both share
