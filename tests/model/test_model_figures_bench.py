@@ -36,6 +36,8 @@ def bench(tmp_path, monkeypatch):
                                                                               "pass"))
     quick = figures.hop_settle
     monkeypatch.setattr(figures, "hop_settle", lambda *a, **kw: quick(*a, **dict(kw, batch=2, drifts=(0.0,))))
+    bandwidth = figures.track_bandwidth
+    monkeypatch.setattr(figures, "track_bandwidth", lambda *a, **kw: bandwidth(*a, **dict(kw, batch=12)))
     said, notes = {}, []
 
     def go(corner, doc):
@@ -82,7 +84,9 @@ def test_model_refused_by_the_bench_when_fit_and_estimate_part(bench):
         bench("tt", doc)
 
 
-def test_phase_noise_plot_from_the_figures(tmp_path):
+def test_phase_noise_plot_from_the_figures(tmp_path, monkeypatch):
+    bandwidth = figures.track_bandwidth
+    monkeypatch.setattr(figures, "track_bandwidth", lambda *a, **kw: bandwidth(*a, **dict(kw, shifts=(2,), batch=8)))
     data = load(EXAMPLE)
     out = run.compute(data, figures.count_search_table(data), hops=False, speed=False)
     path = tmp_path / "model_figures.json"

@@ -276,7 +276,7 @@ and the older tt data hold no reference path.
 
 The example block data are made up, so these figures only show that the chain runs
 (`python -m model tests/cases/model_block_data_example.json`, on the model's count-search table,
-commit of this section). The example's detector nulls are not measured at any code: they are
+the model of commit 4712d10). The example's detector nulls are not measured at any code: they are
 straight lines over all 256 trim codes, one per ratio, from the 64-code example's code-0 null with
 its mean step scaled by 0.3 / 0.46 (about 0.98 ps a code), the ratio of the widened trim's unit
 capacitor to the 6-bit trim's. Codes 64 to 255 continue those lines. Its per-decision noise
