@@ -21,6 +21,7 @@ TRACK_BW_MAX_MHZ = 1.0        # the architecture, Logic: below 1 MHz at every ga
 TRACK_POSITIONS = (-0.5, -0.25, 0.0, 0.25, 0.5)   # T/2 within a skew code, steps from the code
 TRACK_CYCLES_MAX = 20000
 TRACK_FIT_START = 16          # past the synchroniser and the conversion
+DRIFT_WORD = Logic.DRIFT_MAX * Logic.DRIFT_LSB
 
 
 # ----------------------------------------------------------------------------------------------------------------
@@ -292,12 +293,15 @@ def hop_settle(data, table, drifts=None, batch=32, seed=1, dual=True, duty_pct=5
             start = entries[a]
             register = (1 + drift) * data.ring.frequency(start["bank"], start["fine"]) / \
                 calibration.ring.frequency(start["bank"], start["fine"]) - 1.0
+        # the drift word saturates at +-12.5 %
+        register = float(np.clip(register, -DRIFT_WORD, DRIFT_WORD))
         cycles, *_ = hop(data, entries, skew, kgain, a, b, drift=drift, batch=batch, seed=seed + k, dual=dual,
                          duty_pct=duty_pct, register=register, after=after, sigma_s=sigma)
         logic = Logic(entries, batch=1, ratio=b, kgain=kgain)
         logic.load_drift(register)
         ring = int(np.argmax(cycles))
-        rows.append({"from": a, "to": b, "drift": drift, "cycles": int(cycles[ring]), "judged": after,
+        rows.append({"from": a, "to": b, "drift": drift, "register": register, "cycles": int(cycles[ring]),
+                     "judged": after,
                      "seed": seed + k, "ring": ring, "bank_carry": int(logic.bank[0]) - entries[b]["bank"]})
         if worst is None or rows[-1]["cycles"] > worst["cycles"]:
             worst = rows[-1]

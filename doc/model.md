@@ -252,7 +252,8 @@ drifts span `ring.temperature_drift`: the cold end, half of it, zero, half the h
 hot end (three drifts at ss and ff, where one end is the corner's own temperature), with the
 drift register preloaded with each. Every ordered pair of ratios 8 to 16 runs 32 rings at each
 drift from a fixed seed of its own (seed 1 upwards in sweep order), so a worst case is run again
-by its pair, drift and seed. The rings of one pair run in one batch; the pairs run one after
+by its pair, drift and seed. The register saturates at +-12.5 %, as the drift word does: a ring
+drift past it is preloaded at the limit and its hops land off by the rest. The rings of one pair run in one batch; the pairs run one after
 another, as the twin holds one ratio for its batch. On the tt data the sweep takes about half a
 CPU minute.
 
