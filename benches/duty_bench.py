@@ -3,6 +3,7 @@ import argparse
 import math
 import os
 import random
+import resource
 import re
 import statistics
 import sys
@@ -20,6 +21,7 @@ from detector_timing import SIGMA_VT_1FIN, mismatch_copy  # noqa: E402
 from simulate import ROOT, Corner, Session, SimulationFailed  # noqa: E402
 
 DECK = ROOT / "benches" / "duty_lock.sp"
+KOKINJ = ROOT / "blocks" / "kokinj.spice"
 RING = ROOT / "blocks" / "ring.spice"
 F_REF = 250e6
 RATIO = 16
@@ -27,8 +29,13 @@ TSTEP = 3e-12             # the whole deck's step: larger steps stop at the refe
 WIDTH_CODE = 3            # a width code for decks that do not name one; the bench takes the logic's
 SKEW_MID = 128
 SEEDS = range(1, 33)
+FREE_SKIP = 1             # output cycles after a restart before a seed's free run is counted
+FREE_CYCLES = 6           # output cycles counted
+WARM_CYCLES = 3           # reference cycles of the nominal chain's cold start
+SETTLE_CYCLES = 0.25      # a restarted seed settles within the first pulse: 0.007 % of duty from one whole cycle
 LOAD_PER_BANK = 460       # fine LSBs in one bank code's load, by design
 PHASE_BOUND = math.pi / 2  # a slip of the pi-periodic injection curve moves the phase by pi
+COLD_START = ".ic v(xtop.p0)=0 v(xtop.n0)={0.9*vdd} v(xtop.vring)={0.88*vdd}\n"
 DRIFT_BOUND = 0.2          # rad over the duty bench's judged cycle: 0.2 % of frequency off lock
 
 
@@ -147,6 +154,11 @@ def ring_copy(cells, seed, suffix):
 
 
 # ---- THE DECK ---------------------------------------------------------------------------------
+# The whole deck (blocks/kokinj.spice) with every ring node's gates as the product has them: both
+# detectors' input pairs, the divider's clock input, the output buffer and the dummy gates. The
+# detectors' clocks are held low (precharged, as for all but tens of ps a reference cycle): clocked
+# by smp at the fixed 3 ps step, the transient stops as their latches regenerate
+# (notes/failures/duty-detector-regeneration-stop.md).
 
 def ports(cells, name):
     found = re.search(rf"(?im)^\.subckt\s+{name}\s+(.*(?:\n\+.*)*)", cells)
@@ -159,90 +171,85 @@ def has_dual(cells):
     return "dual" in ports(cells, "pulsegen")
 
 
-def pulsegen_nodes(cells, dual, width=WIDTH_CODE):
-    """pulsegen's instance nodes by port name (single-edge cell: ref w trim en pulse smp rclk; dual-edge
-    cell: also skew, dual and rise) and the levels of its controls, at width code `width`."""
-    names = ports(cells, "pulsegen")
-    trims = sorted(int(p[4:]) for p in names if re.fullmatch(r"trim\d+", p))
-    levels = {"en": 1}
-    nodes = []
-    for port in names:
-        bit = re.fullmatch(r"(w|trim|skew)(\d+)", port)
-        if bit:
-            code = {"w": width, "trim": 1 << (len(trims) - 1), "skew": SKEW_MID}[bit.group(1)]
-            levels[port] = (code >> int(bit.group(2))) & 1
-            nodes.append(f"c_{port}")
-        elif port in ("en", "dual"):
-            levels.setdefault(port, 1)
-            nodes.append(f"c_{port}")
-        elif port in ("ref", "pulse", "smp", "rclk", "rise", "vdd", "vss"):
-            nodes.append({"ref": "refb", "vss": "0"}.get(port, port))
-        else:
-            raise SimulationFailed(f"pulsegen port {port} is not known to this bench")
-    if "dual" in names:
-        levels["dual"] = int(bool(dual))
-    elif dual:
-        raise SimulationFailed("the pulsegen in this netlist has no dual port: single-edge injection only")
-    return nodes, levels
-
-
-def bbpd_nodes(cells):
-    """The detector as the ring's load, its clock held low (precharged, as for all but tens of ps a
-    reference cycle): clocked by smp, the transient stops at the latch's regeneration."""
-    table = {"clk": "0", "sel": "rise", "inp": "p3", "inn": "n3", "qp": "p1", "qn": "n1", "vdd": "vdd", "vss": "0"}
-    nodes = []
-    for port in ports(cells, "bbpd"):
-        if port in table:
-            nodes.append(table[port])
-        elif port.startswith("early"):
-            nodes.append(port)
-        else:
-            raise SimulationFailed(f"bbpd port {port} is not known to this bench")
-    return nodes
-
-
-def chain_deck(cells, seed=None, *, dual=False, inject=True, levels=None, width=WIDTH_CODE):
-    """The bench's circuit: nominal cells (seed None) or the seed's mismatch copies of the reference
-    path, injection device, bias, ring and output buffer. levels: {node: 0/1} held by sources."""
+def whole_copy(cells, seed=None):
+    """The whole deck's subcircuit as kokinj_nominal (seed None) or kokinj_sSEED, its detectors'
+    clocks tied to vss. A seed's copy instantiates its own mismatch copy of every cell (each detector
+    its own) and gives each dummy gate its own delvtrand. Returns (text, subcircuit name)."""
+    if ports(cells, "bbpd")[0] != "clk":
+        raise SimulationFailed("bbpd's first port is not clk: the bench cannot hold it low")
+    block = re.search(r"(?ims)^\.subckt\s+kokinj\s.*?^\.ends\b[^\n]*", KOKINJ.read_text())
+    if not block:
+        raise SimulationFailed(f"no .subckt kokinj in {KOKINJ}")
     suffix = f"s{seed}" if seed is not None else None
-    parts = []
+    name = f"kokinj_{suffix or 'nominal'}"
+    rng = random.Random(f"{seed}/dummies")
+    lines = block.group(0).replace("\n+", " ").split("\n")
+    lines[0] = re.sub(r"(?i)^(\.subckt\s+)kokinj\b", rf"\g<1>{name}", lines[0])
+    parts, held = [], 0
+    for i, line in enumerate(lines[1:], 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0][0] in "xX":
+            cell = words[-1]
+            if cell == "bbpd":
+                words[1], held = "vss", held + 1
+            if suffix is not None:
+                if cell == "ring":
+                    parts.append(ring_copy(cells, seed, suffix))
+                    words[-1] = f"ring_{suffix}"
+                else:
+                    own = suffix + (words[0][len("xbbpd_"):] if cell == "bbpd" else "")
+                    parts.append(mismatch_copy(cells, cell, f"{seed}/{words[0] if cell == 'bbpd' else cell}", own))
+                    words[-1] = f"{cell}_{own}"
+            lines[i] = " ".join(words)
+        elif words[0][0] in "nN" and suffix is not None:
+            nfin = re.search(r"(?i)\bnfin\s*=\s*([0-9.]+)", line)
+            if not nfin:
+                raise SimulationFailed(f"kokinj: device without nfin: {line}")
+            lines[i] = line + f" delvtrand={rng.gauss(0.0, SIGMA_VT_1FIN / math.sqrt(float(nfin.group(1)))):.6f}"
+    if held != 2:
+        raise SimulationFailed(f"kokinj holds {held} detectors, the bench expects two")
+    return "".join(parts) + "\n".join(lines) + "\n", name
 
-    def cell(name):
-        if suffix is None:
-            return name
-        parts.append(mismatch_copy(cells, name, f"{seed}/{name}", suffix))
-        return f"{name}_{suffix}"
 
-    pulse_nodes, controls = pulsegen_nodes(cells, dual, width)
-    if not inject:
-        controls["en"] = 0
-    ring = "ring"
-    if suffix is not None:
-        parts.append(ring_copy(cells, seed, suffix))
-        ring = f"ring_{suffix}"
-    lines = [f"Xrefbuf ref_in refb vdd 0 {cell('refbuf')}",
-             f"Xpulse {' '.join(pulse_nodes)} {cell('pulsegen')}",
-             f"Xinj p0 n0 pulse 0 {cell('inj')}",
-             f"Xbias c_bias_en vdd vring 0 {cell('bias')}",
-             "Xring p0 p1 p2 p3 n0 n1 n2 n3 bank6 bank5 bank4 bank3 bank2 bank1 bank0",
-             f"+ fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vring 0 {ring}",
-             f"Xbbpd {' '.join(bbpd_nodes(cells))} bbpd",
-             "Xdiv p2 c_n4 c_n3 c_n2 c_n1 c_n0 div_clk vdd 0 div",
-             f"Xoutbuf p2 n2 c_oe clk_out vdd 0 {cell('outbuf')}"]
-    lines += [f"Cw_{p} {p} 0 {{1f*cap_scale*wire_scale}}" for p in ports(cells, "bbpd") if p.startswith("early")]
-    if "rise" in ports(cells, "pulsegen"):
-        lines.append("Cw_rise rise 0 {1f*cap_scale*wire_scale}")
-    controls |= {"bias_en": 1, "oe": 1} | {f"n{b}": (RATIO >> b) & 1 for b in range(5)}
-    lines += [f"Vc_{node} c_{node} 0 {{{bit}*vdd}}" for node, bit in controls.items()]
-    lines += [f"Vl_{node} {node} 0 {{{bit}*vdd}}" for node, bit in (levels or {}).items()]
-    return "".join(parts), "\n".join(lines) + "\n"
+def top_line(name):
+    """The chain's instance: signal and supply ports by their own names, vss on ground, every other
+    port (the logic's static outputs) on a node c_PORT that a source holds."""
+    kokinj = KOKINJ.read_text()
+    words = []
+    for port in ports(kokinj, "kokinj"):
+        if re.fullmatch(r"(bank|fine)\d+|vdd_\w+|ref_in|clk_out|div_clk|rclk|early_\w+", port):
+            words.append(port)
+        elif port == "vss":
+            words.append("0")
+        else:
+            words.append(f"c_{port}")
+    return "xtop " + " ".join(words) + f" {name}\n"
 
 
-def deck_text(session, seed=None, *, dual=False, inject=True, levels=None, sources="", control="", width=WIDTH_CODE):
+def control_sources(width, dual, inject):
+    """The logic's static outputs other than the codes: ratio 16, the width code, the middle trim and
+    skew, injection on or off, the output and the bias enabled."""
+    levels = loop_run.control_levels(RATIO, width, loop_run.TRIM_MID, inj_en=int(bool(inject)), dual=int(bool(dual)),
+                                     skew=SKEW_MID)
+    wanted = {port for port in ports(KOKINJ.read_text(), "kokinj")
+              if not re.fullmatch(r"(bank|fine)\d+|vdd_\w+|vss|ref_in|clk_out|div_clk|rclk|early_\w+", port)}
+    if set(levels) != wanted:
+        raise SimulationFailed(f"kokinj's control ports {sorted(wanted ^ set(levels))} have no level or no port")
+    return "".join(f"Vc_{node} c_{node} 0 {{{bit}*vdd}}\n" for node, bit in levels.items())
+
+
+def deck_text(session, seed=None, *, dual=False, inject=True, levels=None, sources="", control="", width=WIDTH_CODE,
+              cold=True):
+    """A deck of one chain: nominal (seed None) or the seed's copy. levels: {node: 0/1} held by sources;
+    cold: the ring started with one side of stage 0 low (else `sources` carries the restart)."""
     cells = Path(session.netlist).read_text()
-    copies, lines = chain_deck(cells, seed, dual=dual, inject=inject, levels=levels, width=width)
+    copies, name = whole_copy(cells, seed)
     title, body = DECK.read_text().split("\n", 1)
-    return (title + "\n" + f'.include "{RING}"\n' + copies + body + lines + sources
+    lines = top_line(name) + control_sources(width, dual, inject)
+    lines += "".join(f"Vl_{node} {node} 0 {{{bit}*vdd}}\n" for node, bit in (levels or {}).items())
+    return (title + "\n" + copies + body + lines + (COLD_START if cold else "") + sources
             + ".control\n" + control + ".endc\n.end\n")
 
 
@@ -252,7 +259,7 @@ def code_levels(bank, fine):
 
 # ---- CODES NEAR N F_REF IN THE BENCH'S OWN LOADING --------------------------------------------
 
-def free_run(session, codes, periods, *, settle, cycles, name, params=None):
+def free_run(session, codes, periods, *, settle, cycles, name, params=None, width=WIDTH_CODE):
     """Free-running frequency of the nominal chain (injection off) at each code, stepped in one
     transient. Returns the frequencies."""
     holds = [(settle + cycles + 1.5) * p for p in periods]
@@ -260,10 +267,10 @@ def free_run(session, codes, periods, *, settle, cycles, name, params=None):
     starts = list(lead + np.cumsum([0.0] + holds[:-1]))
     tstop = lead + sum(holds)
     control = (f"tran {TSTEP:.1e} {tstop:.6e} 0 {TSTEP:.1e} uic\n"
-               "let vd = v(p0)-v(n0)\n"
+               "let vd = v(xtop.p0)-v(xtop.n0)\n"
                f"wrdata {name}_wave.txt vd\n")
-    session.run(deck_text(session, inject=False, sources=ring_tuning._code_sources(starts, codes), control=control),
-                params=params, name=name)
+    session.run(deck_text(session, inject=False, sources=ring_tuning._code_sources(starts, codes), control=control,
+                          width=width), params=params, name=name)
     t, (vd,) = read_wave(session.folder / f"{name}_wave.txt", 1)
     xs = ring_tuning.crossings(t, vd)
     stops = [start + hold for start, hold in zip(starts, holds)]
@@ -271,43 +278,55 @@ def free_run(session, codes, periods, *, settle, cycles, name, params=None):
     return [cycles / (b - a) for a, b in windows]
 
 
-def find_codes(session, f_hz, params=None, workers=2):
-    """(bank, fine) for f_hz in this bench's loading, two runs at a time: two bank codes at fine 0 place
+def probe_codes(session, params=None, workers=2):
+    """The nominal chain's free run at bank 0 and bank 32, fine 0, side by side: bank 0, fine 0 is the
+    logic's fixed code for its speed count (divider at 16, injection off), counted as the loop bench
+    counts it (four cycles settled, eight counted). Returns the two frequencies."""
+    def one(job):
+        k, codes, period, settle, cycles = job
+        return free_run(session.worker(f"codes_probe{k}"), [codes], [period], settle=settle, cycles=cycles,
+                        name="codes_probe", params=params)[0]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(one, [(0, (0, 0), 1 / 3.5e9, 4, 8), (1, (32, 0), 1 / 2.2e9, 2, 6)]))
+
+
+def find_codes(session, f_hz, f_probe, params=None, workers=2, width=WIDTH_CODE, rounds=3):
+    """(bank, fine) for f_hz in this bench's loading, two runs at a time: the two probes at fine 0 place
     the bank (the period is about linear in the load), then the two nearest bank codes at both fine
-    ends make a tuning table for ring_tuning.codes_for. Returns the codes and the table."""
+    ends make a tuning table for ring_tuning.codes_for. Where neither holds f_hz (at ff the period
+    bends over the probes' 32 bank codes), the line through the measured points nearest f_hz places the
+    next pair, up to `rounds` pairs. Returns the codes and the table."""
     def runs(jobs, name):
         def one(job):
             k, (codes, periods) = job
             return free_run(session.worker(f"{name}{k}"), codes, periods, settle=2, cycles=6, name=name,
-                            params=params)
+                            params=params, width=width)
         with ThreadPoolExecutor(max_workers=workers) as pool:
             return [f for found in pool.map(one, enumerate(jobs)) for f in found]
 
-    probe = [(0, 0), (32, 0)]
-    f_probe = runs([([(0, 0)], [1 / 3.5e9]), ([(32, 0)], [1 / 2.2e9])], "codes_probe")
-    slope, offset = np.polyfit([b for b, _ in probe], [1 / f for f in f_probe], 1)
-    x = (1 / f_hz - offset) / slope
-    if slope <= 0 or not -1023 / LOAD_PER_BANK <= x <= ring_tuning.BANK_CODES:
-        raise SimulationFailed(f"{f_hz / 1e9:.3f} GHz is outside the ring's range (probe: {f_probe})")
-    bank = int(min(max(round(x - 0.5 * 1023 / LOAD_PER_BANK), 0), ring_tuning.BANK_CODES - 2))
-    near = [bank, bank + 1] if x - 0.5 * 1023 / LOAD_PER_BANK >= bank else [max(bank - 1, 0), max(bank - 1, 0) + 1]
-    jobs = []
-    for n in near:
-        codes = [(n, 0), (n, ring_tuning.FINE_FULL)]
-        jobs.append((codes, [1.05 * (offset + slope * (c + m / LOAD_PER_BANK)) for c, m in codes]))
-    found = runs(jobs, "codes_near")
+    points = {0: 1 / f_probe[0], 32 * LOAD_PER_BANK: 1 / f_probe[1]}     # load in fine LSBs: period
     table = {"f_fine0_hz": [math.nan] * ring_tuning.BANK_CODES, "f_fine1023_hz": [math.nan] * ring_tuning.BANK_CODES,
              "fine": []}
-    for (n, m), f in zip([c for codes, _ in jobs for c in codes], found):
-        table["f_fine0_hz" if m == 0 else "f_fine1023_hz"][n] = f
-    if not any(table["f_fine1023_hz"][n] <= f_hz <= table["f_fine0_hz"][n] for n in near):
-        raise SimulationFailed(f"no measured bank code holds {f_hz / 1e9:.3f} GHz in its fine range: {found}")
-    return ring_tuning.codes_for(table, f_hz), table
-
-
-def measure_free(session, codes, *, cycles=24, name="free", params=None):
-    """Free-running frequency of the nominal chain at one code, injection off."""
-    return free_run(session, [codes], [1.05 / (RATIO * F_REF)], settle=6, cycles=cycles, name=name, params=params)[0]
+    found = []
+    for k in range(rounds):
+        nearest = sorted(points, key=lambda load: abs(points[load] - 1 / f_hz))[:2]
+        slope, offset = np.polyfit(nearest, [points[load] for load in nearest], 1)
+        x = (1 / f_hz - offset) / slope / LOAD_PER_BANK                  # bank codes, fine 0
+        if slope <= 0 or not -1023 / LOAD_PER_BANK <= x <= ring_tuning.BANK_CODES:
+            raise SimulationFailed(f"{f_hz / 1e9:.3f} GHz is outside the ring's range (measured: {points})")
+        bank = int(min(max(round(x - 0.5 * 1023 / LOAD_PER_BANK), 0), ring_tuning.BANK_CODES - 2))
+        near = [bank, bank + 1] if x - 0.5 * 1023 / LOAD_PER_BANK >= bank else [max(bank - 1, 0), max(bank - 1, 0) + 1]
+        jobs = []
+        for n in near:
+            codes = [(n, 0), (n, ring_tuning.FINE_FULL)]
+            jobs.append((codes, [1.05 * (offset + slope * (c * LOAD_PER_BANK + m)) for c, m in codes]))
+        found = runs(jobs, f"codes_near{k}_" if k else "codes_near")
+        for (n, m), f in zip([c for codes, _ in jobs for c in codes], found):
+            table["f_fine0_hz" if m == 0 else "f_fine1023_hz"][n] = f
+            points[n * LOAD_PER_BANK + m] = 1 / f
+        if any(table["f_fine1023_hz"][n] <= f_hz <= table["f_fine0_hz"][n] for n in near):
+            return ring_tuning.codes_for(table, f_hz), table
+    raise SimulationFailed(f"no measured bank code holds {f_hz / 1e9:.3f} GHz in its fine range: {found}")
 
 
 # ---- EACH SEED RE-CENTRED AS THE LOOP DOES ---------------------------------------------------
@@ -316,19 +335,19 @@ def measure_free(session, codes, *, cycles=24, name="free", params=None):
 # pi every reference cycle. The product's loop keeps each part's ring centred, so each seed gets its
 # own codes.
 
-def seed_free_run(session, codes, seed, state, *, dual, width, cycles=10, name="free"):
+def seed_free_run(session, codes, seed, state, *, dual, width, cycles=FREE_CYCLES, skip=FREE_SKIP, name="free"):
     """Free-running frequency of a seed's chain (injection off) at `codes`, restarted from the nominal
     state (operating point solved with the nodes held), over `cycles` output cycles after the first."""
-    tstop = (cycles + 3.5) / (RATIO * F_REF)
+    tstop = (skip + cycles + 2.5) / (RATIO * F_REF)
     control = (f"tran {TSTEP:.1e} {tstop:.6e} 0 {TSTEP:.1e}\n"
-               "let vd = v(p0)-v(n0)\n"
+               "let vd = v(xtop.p0)-v(xtop.n0)\n"
                f"wrdata {name}_wave.txt vd\n")
     text = deck_text(session, seed, dual=dual, inject=False, levels=code_levels(*codes),
-                     sources=restart_ic(state), control=control, width=width)
-    session.run(text.replace(".ic v(p0)=0 v(n0)={vdd}\n", ""), name=name)
+                     sources=restart_ic(state), control=control, width=width, cold=False)
+    session.run(text, name=name)
     t, (vd,) = read_wave(session.folder / f"{name}_wave.txt", 1)
     xs = ring_tuning.crossings(t, vd)
-    xs = xs[xs > 1.0 / (RATIO * F_REF)]
+    xs = xs[xs > skip / (RATIO * F_REF)]
     if len(xs) < cycles + 1:
         raise SimulationFailed(f"{name}: {len(xs)} ring cycles after the restart, {cycles + 1} needed (ring stopped?)")
     return cycles / (xs[cycles] - xs[0])
@@ -391,7 +410,7 @@ def restart_ic(state):
     the nodes inside the ring's bank and fine units, whose switches follow the codes; the operating
     point solves those."""
     lines = [f".ic v({node})={value:.6g}\n" for node, value in state.items()
-             if not re.fullmatch(r"(?i)(bank|fine)\d+|c_\w+|xring\.x[bf][^.]*\..*", node)]
+             if not re.fullmatch(r"(?i)(bank|fine)\d+|c_\w+|xtop\.xring\.x[bf][^.]*\..*", node)]
     return "".join(lines)
 
 
@@ -418,21 +437,19 @@ def locked_run(session, codes, seed=None, *, settle_cycles, judge_cycles, fref=F
     reference edge, a state for the next run."""
     tref0 = 0.5e-9 if state else 1e-9
     t_from = tref0 + settle_cycles / fref
-    tstop = t_from + judge_cycles / fref + 0.4e-9       # an output cycle and more past the last edge
+    tstop = t_from + judge_cycles / fref + 0.3e-9       # an output cycle and more past the last edge
     # From a state, the operating point is solved with the nodes held at it (no uic), so that the
     # devices' internal nodes, which .ic cannot set, start consistent with their terminals.
     control = (f"tran {TSTEP:.1e} {tstop:.6e} {t_from - 0.5e-9:.6e} {TSTEP:.1e}{'' if state else ' uic'}\n"
                "rusage tranpoints\n"
-               "let vd = v(p0)-v(n0)\n"
-               f"wrdata {name}_wave.txt vd v(clk_out) v(pulse)\n")
+               "let vd = v(xtop.p0)-v(xtop.n0)\n"
+               f"wrdata {name}_wave.txt vd v(clk_out) v(xtop.pulse)\n")
     keep = list(keep or [])
     t_keep = t_from + judge_cycles / fref - 0.5e-9
     control += "".join(f"meas tran keep{k} find v({node}) at={t_keep:.6e}\n" for k, node in enumerate(keep))
     start = restart_ic(state or {})
     text = deck_text(session, seed, dual=dual, levels=code_levels(*codes), sources=start, control=control,
-                     width=width)
-    if state:
-        text = text.replace(".ic v(p0)=0 v(n0)={vdd}\n", "")
+                     width=width, cold=not state)
     values = (params or {}) | {"fref": f"{fref:.9g}", "tref0": f"{tref0:.3g}"}
     held = bool(state)
     try:
@@ -477,15 +494,25 @@ def note(text):
     print(f"# {text}", flush=True)
 
 
-def duty_bench(session, seeds=SEEDS, warm_cycles=4, settle_cycles=1, judge_cycles=1, workers=2, dual=None):
+def core_minutes():
+    """Processor time of the bench's finished ngspice runs, in minutes of one core."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (used.ru_utime + used.ru_stime) / 60
+
+
+def duty_bench(session, seeds=SEEDS, warm_cycles=WARM_CYCLES, settle_cycles=SETTLE_CYCLES, judge_cycles=1, workers=2,
+               dual=None):
     started = time.time()
     if dual is None:
         dual = has_dual(Path(session.netlist).read_text())
     target = RATIO * F_REF
-    width, figures = loop_run.corner_width(session, RATIO)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        widths = pool.submit(loop_run.measure_widths, session)
+        f_probe = probe_codes(session, workers=max(workers - 1, 1))
+        width, figures = loop_run.logic_width(f_probe[0], widths.result(), RATIO)
     for name, value in figures.items():
         say(name, value)
-    codes, table = find_codes(session, target, workers=workers)
+    codes, table = find_codes(session, target, f_probe, workers=workers, width=width)
     say("bank", codes[0])
     say("fine", codes[1])
     say("codes_minutes", (time.time() - started) / 60)
@@ -494,11 +521,12 @@ def duty_bench(session, seeds=SEEDS, warm_cycles=4, settle_cycles=1, judge_cycle
     say("warm_minutes", (time.time() - begun) / 60)
     f_nominal = seed_free_run(session.worker("free"), codes, None, state, dual=dual, width=width)
     say("nominal_free_error_pct", 100 * (f_nominal / target - 1))
+    say("setup_core_minutes", core_minutes())
 
     def run(seed):
-        worker = session.worker(f"seed{seed}" if seed is not None else "nominal")
+        worker = session.worker(f"seed{seed}")
         begun = time.time()
-        f_seed = seed_free_run(worker, codes, seed, state, dual=dual, width=width) if seed is not None else f_nominal
+        f_seed = seed_free_run(worker, codes, seed, state, dual=dual, width=width)
         own = recentred_codes(codes, table, f_nominal, f_seed, target)
         out = locked_run(worker, own, seed, settle_cycles=settle_cycles, judge_cycles=judge_cycles, dual=dual,
                          state=state, width=width, name="duty")
@@ -509,16 +537,14 @@ def duty_bench(session, seeds=SEEDS, warm_cycles=4, settle_cycles=1, judge_cycle
         return seed, out
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        done = dict(pool.map(run, [None] + list(seeds)))
-    nominal = done.pop(None)
-    say("duty_nominal_pct", nominal["duty_pct"])
+        done = dict(pool.map(run, list(seeds)))
     spread = [done[s]["free_error_pct"] for s in seeds]
     say("seed_free_low_pct", min(spread))
     say("seed_free_high_pct", max(spread))
-    say("seeds_uic_restart", sum(not d["held_start"] for d in list(done.values()) + [nominal]))
+    say("seeds_uic_restart", sum(not d["held_start"] for d in done.values()))
     duties = [done[s]["duty_pct"] for s in seeds]
     low, high, mean, sigma = duty_limits(duties)
-    unlocked = [s for s in seeds if not done[s]["locked"]] + ([] if nominal["locked"] else ["nominal"])
+    unlocked = [s for s in seeds if not done[s]["locked"]]
     say("duty_low_pct", low)
     say("duty_high_pct", high)
     say("duty_min_pct", min(duties))
@@ -526,11 +552,13 @@ def duty_bench(session, seeds=SEEDS, warm_cycles=4, settle_cycles=1, judge_cycle
     say("duty_mean_pct", mean)
     say("duty_sigma_pct", sigma)
     say("seeds", len(duties))
-    say("judged_output_cycles", nominal["cycles"])
-    say("phase_drift_worst_rad", max(float(np.ptp(d["phases"])) for d in list(done.values()) + [nominal]))
+    say("judged_output_cycles", min(d["cycles"] for d in done.values()))
+    say("phase_drift_worst_rad", max(float(np.ptp(d["phases"])) for d in done.values()))
     say("seeds_unlocked", len(unlocked))
     say("seed_minutes_mean", statistics.fmean(d["seconds"] for d in done.values()) / 60)
     say("dual", int(bool(dual)))
+    say("workers", workers)
+    say("core_minutes", core_minutes())
     if unlocked:
         raise SimulationFailed(f"not locked over the judged cycles: {unlocked}")
     return 0
@@ -551,8 +579,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="output duty at 4 GHz under mismatch, ring and outbuf locked")
     parser.add_argument("--corner", help="run from the command line at this corner (not under signoff)")
     parser.add_argument("--seeds", type=int, default=len(SEEDS))
-    parser.add_argument("--warm", type=int, default=4, help="reference cycles of the nominal cold start")
-    parser.add_argument("--settle", type=int, default=1, help="reference cycles from the warm state to the judged ones")
+    parser.add_argument("--warm", type=int, default=WARM_CYCLES, help="reference cycles of the nominal cold start")
+    parser.add_argument("--settle", type=float, default=SETTLE_CYCLES, help="reference cycles from the first edge "
+                        "after a restart to the judged ones")
     parser.add_argument("--judge", type=int, default=1, help="reference cycles judged")
     parser.add_argument("--dual", type=int, choices=(0, 1), help="injection mode (default: dual-edge where the "
                         "pulsegen has a dual port)")

@@ -1,26 +1,31 @@
-* duty_lock: reference path, injection, ring with its product loads and the output buffer, codes held
-* The cells' instances (their mismatch copies per seed), the code and control levels and the
-* transient are appended by benches/duty_bench.py.
+* duty_lock: the whole deck with its codes held, the detectors precharged, one chain a deck
+* The chain (blocks/kokinj.spice, or a seed's mismatch copy of it), its code and control levels and
+* the transient are appended by benches/duty_bench.py.
 .param wire_scale=1
 .param fref=250meg duty_ref=0.5 tedge=100p rsrc=50 tref0=1n
+.include $ROOT/blocks/ring.spice
 
-Vdd vdd 0 {vdd}
+* SUPPLIES, one a block
+vref_sup vdd_ref  0 {vdd}
+vring_sup vdd_ring 0 {vdd}
+vdet_sup vdd_det  0 {vdd}
+vdiv_sup vdd_div  0 {vdd}
+vout_sup vdd_out  0 {vdd}
 
 * REFERENCE
 * a 50 ohm source with the slowest edges the reference may have
-Vsrc src 0 pulse(0 {vdd} {tref0} {tedge} {tedge} {duty_ref/fref - tedge} {1/fref})
-Rsrc src ref_in {rsrc}
+vsrc src 0 pulse(0 {vdd} {tref0} {tedge} {tedge} {duty_ref/fref - tedge} {1/fref})
+rsrc src ref_in {rsrc}
 
 * PRODUCT LOADS
-Cload clk_out 0 {20f*cap_scale}
-Cw_refb refb 0 {1f*cap_scale*wire_scale}
-Cw_pulse pulse 0 {1f*cap_scale*wire_scale}
-Cw_smp smp 0 {1f*cap_scale*wire_scale}
-Cw_rclk rclk 0 {1f*cap_scale*wire_scale}
-Cw_div div_clk 0 {1f*cap_scale*wire_scale}
-Cw_out clk_out 0 {1f*cap_scale*wire_scale}
-Cw_vring vring 0 {1f*cap_scale*wire_scale}
+* the tile's clock input and its wire
+cload clk_out 0 {20f*cap_scale}
+* the logic's flop gates on each net it takes
+cl_rclk rclk 0 {0.6f*cap_scale}
+cl_div div_clk 0 {0.6f*cap_scale}
+cl_eor early_odd_r 0 {0.6f*cap_scale}
+cl_eof early_odd_f 0 {0.6f*cap_scale}
+cl_eer early_even_r 0 {0.6f*cap_scale}
+cl_eef early_even_f 0 {0.6f*cap_scale}
 
-* start: one side of stage 0 low
-.ic v(p0)=0 v(n0)={vdd}
 .options method=trap

@@ -196,29 +196,88 @@ def test_every_ring_device_gets_its_own_draw_and_seeds_repeat():
     assert dcell.count("delvtrand=") == 2
 
 
-def test_the_committed_pulsegen_gets_its_controls_by_name():
-    nodes, levels = duty_bench.pulsegen_nodes(CELLS, dual=False)
-    assert nodes[0] == "refb" and nodes[-5:] == ["pulse", "smp", "rclk", "vdd", "0"]
-    assert [levels[f"w{b}"] for b in (2, 1, 0)] == [0, 1, 1]          # width code 3
-    assert [levels[f"trim{b}"] for b in (3, 2, 1, 0)] == [1, 0, 0, 0]  # middle of 4 bits
-    assert levels["en"] == 1
+WHOLE_CELLS = CELLS.split(".subckt pulsegen")[0] + """.subckt refbuf ref_in ref_out vdd vss
+N1 ref_out ref_in vss vss nmos_lvt l=20n nfin=4
+.ends
+.subckt pulsegen ref w2 w1 w0 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 skew7 skew6 skew5 skew4
++ skew3 skew2 skew1 skew0 dual en pulse smp rise rclk vdd vss
+N1 pulse ref vss vss nmos_lvt l=20n nfin=2
+.ends
+.subckt inj a b g vss
+N1 a g b vss nmos_lvt l=20n nfin=96
+.ends
+.subckt bias en vdd vring vss
+N1 vring en vdd vdd pmos_lvt l=20n nfin=8
+.ends
+.subckt bbpd clk sel inp inn qp qn early_r early_f vdd vss
+N1 x inp vss vss nmos_slvt l=20n nfin=12
+.ends
+.subckt div clk n4 n3 n2 n1 n0 out vdd vss
+N1 out clk vss vss nmos_lvt l=20n nfin=3
+.ends
+.subckt outbuf inp inn oe out vdd vss
+N1 out inp vss vss nmos_lvt l=20n nfin=2
+.ends
+"""
+
+
+def instances(text, name):
+    body = text[text.index(f".subckt {name} "):]
+    body = body[:body.index(".ends")]
+    return [line.split() for line in body.split("\n")[1:] if line[:1] and line[0] in "xX"]
+
+
+def test_the_nominal_chain_is_the_whole_deck_with_its_detectors_precharged():
+    text, name = duty_bench.whole_copy(WHOLE_CELLS)
+    assert name == "kokinj_nominal" and "delvtrand" not in text
+    found = instances(text, name)
+    assert sorted(words[-1] for words in found) == sorted(
+        ["refbuf", "pulsegen", "inj", "bias", "ring", "bbpd", "bbpd", "div", "outbuf"])
+    detectors = [words for words in found if words[-1] == "bbpd"]
+    assert [words[1] for words in detectors] == ["vss", "vss"]
+    assert all(words[3:5] in (["p1", "n1"], ["p0", "n0"]) for words in detectors)
+    # the dummy gates on the ring nodes stay as the whole deck has them
+    whole = duty_bench.KOKINJ.read_text()
+    dummies = [line for line in whole.split("\n") if line[:1] and line[0] in "nN"]
+    assert len(dummies) >= 26 and all(line in text for line in dummies)
+
+
+def test_a_seed_draws_every_device_of_its_own_chain_and_repeats():
+    text, name = duty_bench.whole_copy(WHOLE_CELLS, 7)
+    again, _ = duty_bench.whole_copy(WHOLE_CELLS, 7)
+    other, _ = duty_bench.whole_copy(WHOLE_CELLS, 8)
+    assert text == again and text.replace("s7", "s8") != other
+    assert name == "kokinj_s7"
+    cells = [words[-1] for words in instances(text, name)]
+    assert all(cell.endswith(("_s7", "_s7odd", "_s7even")) for cell in cells)
+    assert {"bbpd_s7odd", "bbpd_s7even", "ring_s7", "outbuf_s7", "div_s7"} <= set(cells)
+    for cell in set(cells) - {"ring_s7"}:
+        assert f".subckt {cell} " in text
+    odd = text[text.index(".subckt bbpd_s7odd"):]
+    even = text[text.index(".subckt bbpd_s7even"):]
+    assert odd[:odd.index(".ends")].split("delvtrand=")[1] != even[:even.index(".ends")].split("delvtrand=")[1]
+    body = text[text.index(".subckt kokinj_s7"):]
+    dummies = [line for line in body[:body.index(".ends")].split("\n") if line[:1] and line[0] in "nN"]
+    assert dummies and all(" delvtrand=" in line for line in dummies)
+
+
+def test_a_detector_without_its_clock_first_is_refused():
+    cells = WHOLE_CELLS.replace(".subckt bbpd clk sel", ".subckt bbpd sel clk")
     with pytest.raises(SimulationFailed):
-        duty_bench.pulsegen_nodes(CELLS, dual=True)
+        duty_bench.whole_copy(cells)
 
 
-def test_the_dual_edge_pulsegen_and_detector_ports_are_wired_by_name():
-    nodes, levels = duty_bench.pulsegen_nodes(NEW_PORTS, dual=True)
-    assert len(nodes) == 26 and nodes[-6:] == ["pulse", "smp", "rise", "rclk", "vdd", "0"]
-    assert levels["dual"] == 1
-    assert sum(levels[f"skew{b}"] << b for b in range(8)) == 128
-    assert sum(levels[f"trim{b}"] << b for b in range(6)) == 32
-    assert duty_bench.has_dual(NEW_PORTS) and not duty_bench.has_dual(CELLS)
-    assert duty_bench.bbpd_nodes(NEW_PORTS) == ["0", "rise", "p3", "n3", "p1", "n1", "early_r", "early_f", "vdd", "0"]
-
-
-def test_an_unknown_port_is_refused():
-    with pytest.raises(SimulationFailed):
-        duty_bench.pulsegen_nodes(".subckt pulsegen ref nokit pulse vdd vss\n.ends\n", dual=False)
+def test_the_chain_is_wired_by_port_name_and_every_control_is_held():
+    line = duty_bench.top_line("kokinj_s3")
+    words = line.split()
+    assert words[0] == "xtop" and words[-1] == "kokinj_s3"
+    assert words[1:3] == ["ref_in", "clk_out"] and "0" in words and "vss" not in words
+    assert "bank6" in words and "fine0" in words and "c_inj_en" in words and "c_w0" in words
+    sources = duty_bench.control_sources(width=5, dual=True, inject=False)
+    held = {line.split()[1]: line.split()[3] for line in sources.splitlines()}
+    assert set(held) == {w for w in words[1:-1] if w.startswith("c_")}
+    assert [held[f"c_w{b}"] for b in (2, 1, 0)] == ["{1*vdd}", "{0*vdd}", "{1*vdd}"]
+    assert held["c_inj_en"] == "{0*vdd}" and held["c_dual"] == "{1*vdd}" and held["c_ndiv4"] == "{1*vdd}"
 
 
 def test_a_state_is_read_from_the_last_point(tmp_path):
@@ -284,7 +343,39 @@ def test_a_seed_beyond_every_code_fails():
 
 
 def test_a_restart_holds_the_circuit_but_not_the_codes():
-    state = {"p0": 0.123, "n0": 0.6, "bank3": 0.7, "fine9": 0.0, "c_w0": 0.7, "xring.xb3p0.x": 0.2,
-             "xring.xf9n3.x": 0.1, "xpulse.a1": 0.35, "vring": 0.55}
+    state = {"xtop.p0": 0.123, "xtop.n0": 0.6, "bank3": 0.7, "fine9": 0.0, "c_w0": 0.7, "xtop.xring.xb3p0.x": 0.2,
+             "xtop.xring.xf9n3.x": 0.1, "xtop.xpulse.a1": 0.35, "xtop.vring": 0.55}
     lines = duty_bench.restart_ic(state).splitlines()
-    assert lines == [".ic v(p0)=0.123", ".ic v(n0)=0.6", ".ic v(xpulse.a1)=0.35", ".ic v(vring)=0.55"]
+    assert lines == [".ic v(xtop.p0)=0.123", ".ic v(xtop.n0)=0.6", ".ic v(xtop.xpulse.a1)=0.35", ".ic v(xtop.vring)=0.55"]
+
+
+# ---- CODES FOR N F_REF ----
+
+class FakeSession:
+    def worker(self, name):
+        return self
+
+
+def bent_ring(load):
+    """A ring whose period bends over the load: the probes' line misplaces the bank, as at ff."""
+    return 1 / (108e-12 + 0.004e-12 * load + 8.1e-20 * load ** 2)
+
+
+def test_the_codes_are_found_where_the_probes_line_misplaces_the_bank(monkeypatch):
+    calls = []
+
+    def free_run(session, codes, periods, **kw):
+        calls.append(codes)
+        return [bent_ring(n * duty_bench.LOAD_PER_BANK + m) for n, m in codes]
+    monkeypatch.setattr(duty_bench, "free_run", free_run)
+    f_probe = [bent_ring(0), bent_ring(32 * duty_bench.LOAD_PER_BANK)]
+    (bank, fine), table = duty_bench.find_codes(FakeSession(), 4e9, f_probe, workers=1)
+    assert len(calls) > 2                                   # the first pair missed
+    assert table["f_fine1023_hz"][bank] <= 4e9 <= table["f_fine0_hz"][bank]
+    assert bent_ring(bank * duty_bench.LOAD_PER_BANK + fine) == pytest.approx(4e9, rel=2e-3)
+
+
+def test_codes_out_of_reach_fail(monkeypatch):
+    monkeypatch.setattr(duty_bench, "free_run", lambda session, codes, periods, **kw: [3e9 for _ in codes])
+    with pytest.raises(SimulationFailed):
+        duty_bench.find_codes(FakeSession(), 4e9, [3.0e9, 2.9e9], workers=1)
