@@ -337,7 +337,7 @@ def find_codes(session, f_hz, f_probe, params=None, workers=2, width=WIDTH_CODE,
 
 def seed_free_run(session, codes, seed, state, *, dual, width, cycles=FREE_CYCLES, skip=FREE_SKIP, name="free"):
     """Free-running frequency of a seed's chain (injection off) at `codes`, restarted from the nominal
-    state (operating point solved with the nodes held), over `cycles` output cycles after the first."""
+    state (operating point solved with the nodes held), over `cycles` output cycles after the first `skip`."""
     tstop = (skip + cycles + 2.5) / (RATIO * F_REF)
     control = (f"tran {TSTEP:.1e} {tstop:.6e} 0 {TSTEP:.1e}\n"
                "let vd = v(xtop.p0)-v(xtop.n0)\n"
