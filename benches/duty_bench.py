@@ -158,7 +158,7 @@ def ring_copy(cells, seed, suffix):
 # detectors' input pairs, the divider's clock input, the output buffer and the dummy gates. The
 # detectors' clocks are held low (precharged, as for all but tens of ps a reference cycle): clocked
 # by smp at the fixed 3 ps step, the transient stops as their latches regenerate
-# (notes/failures/duty-detector-regeneration-stop.md).
+# (notes: duty-detector-regeneration-stop).
 
 def ports(cells, name):
     found = re.search(rf"(?im)^\.subckt\s+{name}\s+(.*(?:\n\+.*)*)", cells)
@@ -330,10 +330,11 @@ def find_codes(session, f_hz, f_probe, params=None, workers=2, width=WIDTH_CODE,
 
 
 # ---- EACH SEED RE-CENTRED AS THE LOOP DOES ---------------------------------------------------
-# Mismatch moves the free-running frequency at fixed codes by more than the locking range (-1.7 to
-# +1.8 % of the nominal chain over the 32 seeds at tt), and at the nominal codes such a seed slips by
-# pi every reference cycle. The product's loop keeps each part's ring centred, so each seed gets its
-# own codes.
+# Mismatch moves the free-running frequency at fixed codes by up to the locking range (-1.0 to +1.3 %
+# of the nominal chain over the 32 seeds at tt, ss and ff in signoff sim of 08c1a2c; 2 % on the cells
+# before the bias change, where such a seed slipped by pi every reference cycle), and an off-centre
+# seed locks at another phase. The product's loop keeps each part's ring centred, so each seed gets
+# its own codes.
 
 def seed_free_run(session, codes, seed, state, *, dual, width, cycles=FREE_CYCLES, skip=FREE_SKIP, name="free"):
     """Free-running frequency of a seed's chain (injection off) at `codes`, restarted from the nominal

@@ -383,8 +383,9 @@ exist yet, and the open part is listed in signoff/pending.
      - The lockrange, duty and injection-curve decks load the ring unlike the whole deck.
      - medium
      - Those decks built on the whole deck.
-     - lockrange bench on the whole deck (built); duty and injection curve (open, with the
-       next issue's model rows).
+     - lockrange and duty benches on the whole deck (built; the duty bench holds both detectors'
+       clocks low, so their kickback is left out); injection curve (open, with the next issue's
+       model rows).
      - partly built
    * - R24
      - The benches pick the pulse width per corner; the product cannot.

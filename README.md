@@ -155,12 +155,14 @@ e5e5ceb.
 | lockrange | ss | placement (codes, nulls, pulse fit, two probes, six free runs, the injection curve), then 12 lock tests | 12 x 14 reference cycles of the whole deck | 26 alone, 46 in the sign-off | 6 | ~95 (tests 77) | 21.4 | 46.0 |
 | pulse | tt, ss, ff | the pulse chain: trim and skew sweeps, 16 mismatch seeds | | | 2 | 7 (ss) | 4.6 (ss) | 12.2, 11.9, 9.2 |
 | logic | | 33 cocotb cases, three processes | | | 3 | | | 5.1 |
+| duty | tt, ss, ff | the whole deck, detectors precharged: width codes, two probes and a bank pair (two at ff), a warm start of 3 reference cycles; then for each of 32 seeds a free run and a locked run | 32 x (2.4 + 5.8 ns) | about 18 (tt) | 2 | 23.0, 26.0, 28.6 | 12.6, 14.2, 15.5 (signoff sim, beside other helpers' runs) | not yet run |
 
 In all about 390 core-minutes, about 49 minutes of full load on 8 cores; the sign-off ran 49
-minutes (its spec check 2950 s), nearly the whole CI. The next issue's model rows at ss and ff
-(the blocks bench's model benches, about 80 core-minutes a corner at tt) and the duty bench
-(about 37 minutes of two ngspice runs a corner) would bring it near 90 minutes of full load:
-those benches are to be made cheaper before they join.
+minutes (its spec check 2950 s), nearly the whole CI. The duty bench adds about 78 core-minutes
+over its three corners (notes: duty-bench-ci-cost), about 58 minutes of full load in
+all; the whole sign-off with it has not run yet. The next issue's model rows at ss and ff (the
+blocks bench's model benches, about 80 core-minutes a corner at tt) would bring it near 78
+minutes: those benches are to be made cheaper before they join.
 
 ## Where things are
 
