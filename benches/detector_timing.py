@@ -159,6 +159,49 @@ def bbpd_nulls(session, wire_scale=1):
     return _bbpd_null(session, 0)[0], _bbpd_null(session, 1)[0]
 
 
+def bbpd_aperture(session, tag=""):
+    """The detector's aperture (ps): clk's 50 % point to its sampling instant, the mean of the nulls at a
+    rising and a falling 4 GHz crossing, with the two nulls (ps)."""
+    rise, _ = _bbpd_null(session, 0, tag=tag)
+    fall, _ = _bbpd_null(session, 1, tag=tag)
+    return {"aperture_ps": -0.5 * (rise + fall) * 1e12, "rise_ps": rise * 1e12, "fall_ps": fall * 1e12}
+
+
+NOISE_FREQS = [10.0 ** k for k in range(3, 11)]
+NOISE_WHITE_FREQ = 1e9
+NOISE_FLICKER_FREQ = 1e3
+NOISE_LOW_HZ = 10e3          # flicker counted from the jitter band's low end
+
+
+def measure_bbpd_noise(session, aperture_ps, f_low=NOISE_LOW_HZ):
+    """The detector's input-referred noise as timing noise at the tap's slope (benches/bbpd_noise.sp):
+    the differential input noise density (white at 1 GHz, flicker from the excess at 1 kHz), integrated
+    over the noise bandwidth of a window as long as twice the aperture (the main latch integrates from clk's
+    edge to its sampling instant, the window's centre): ENBW = 1 / (4 aperture); flicker from f_low to it.
+    Returns white_v2_per_hz and flicker_v2 (differential), enbw_hz, sigma_mv, rms_ps."""
+    if not aperture_ps > 0:
+        raise SimulationFailed(f"detector noise: aperture {aperture_ps} ps, no integration window")
+    name = "bbpd_noise"
+    deck = (BENCHES / "bbpd_noise.sp").read_text().replace(
+        "\n.end", f"\n.control\nnoise v(sd) vinp dec 1 {NOISE_FREQS[0]:g} {NOISE_FREQS[-1]:g}\nsetplot noise1\n"
+                  f"wrdata {name}_in.txt inoise_spectrum\n.endc\n.end")
+    session.run(deck, name=name)
+    rows = [[float(x) for x in line.split()] for line in
+            (Path(session.folder) / f"{name}_in.txt").read_text().splitlines() if line.strip()]
+    if len(rows) != len(NOISE_FREQS) or any(len(r) != 2 or not math.isfinite(r[1]) for r in rows):
+        raise SimulationFailed(f"{name}: unexpected noise file")
+    freqs = [r[0] for r in rows]
+    psd = [4 * r[1] ** 2 for r in rows]          # inoise is v(inp)'s; the differential input is twice it
+    white = psd[freqs.index(min(freqs, key=lambda f: abs(f - NOISE_WHITE_FREQ)))]
+    low = psd[freqs.index(min(freqs, key=lambda f: abs(f - NOISE_FLICKER_FREQ)))]
+    flicker = max(low - white, 0.0) * NOISE_FLICKER_FREQ
+    enbw = 1.0 / (4 * aperture_ps * 1e-12)
+    var = white * enbw + flicker * math.log(enbw / f_low)
+    sigma = math.sqrt(var)
+    return {"white_v2_per_hz": white, "flicker_v2": flicker, "enbw_hz": enbw, "sigma_mv": sigma * 1e3,
+            "rms_ps": sigma / TAP_SLOPE * 1e12, "aperture_ps": aperture_ps}
+
+
 R_SIGNS = (1, 0, 1, 0)   # rising-edge decisions of cycles 0..3 in bbpd_delay.sp (1 = early)
 F_SIGNS = (1, 1, 0, 0)   # falling-edge decisions
 STEER_SETTLE = 0.3e-9    # s, from a decision's clk edge to the first instant its output is judged

@@ -27,9 +27,16 @@ def note(text):
 
 # ---- BENCHES ------------------------------------------------------------------------------------
 
+FULL_ISF_CORNERS = ("tt",)     # the jitter row's corner: the full ISF run and the reference path's noise
+
+
 def blocks(session, with_model=True):
     if with_model:
-        measured = model_inputs.measure_block_data(session, log=note)
+        full_isf = session.corner.name in FULL_ISF_CORNERS
+        if not full_isf:
+            note(f"no full ISF run at {session.corner.name}: a short one serves the per-decision noise, and the "
+                 "block data carry no noise section (the model runs with jitter off)")
+        measured = model_inputs.measure_block_data(session, log=note, full_isf=full_isf)
         table = measured[1]
     else:
         table = ring_tuning.measure_tuning(session)
@@ -44,6 +51,7 @@ def blocks(session, with_model=True):
     say("plan_covered", int(summary["plan_covered"]))
     say("bank_monotonic", int(summary["monotonic_bank"]))
     if with_model:
+        model_inputs.block_figures(session, measured, say, note)
         model_inputs.model_figures(session, measured, say, note)
     return 0
 

@@ -24,6 +24,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
 from model import block_data, run  # noqa: E402
+from model.loop import RECENTRE_DRIFT_DEFAULT  # noqa: E402
 
 F_REF = 250e6
 RATIOS = (8, 12, 16)
@@ -61,6 +62,137 @@ def detector_section(pulse, bbpd, ratios=RATIOS):
         values = per_code - bbpd["aperture_ps"] + MAIN_TAP_STAGES * stage_ps
         null.append({"ratio": int(ratio), "null_ps": [float(v) for v in values]})
     return {"null": null, "sigma_ps": float(bbpd["offset_sigma_ps"])}
+
+
+# THE DETECTOR'S NULL OVER TEMPERATURE (DESIGN REVIEW R12, R32)
+NULL_RATIO = 16                 # the trim in use: ratio 16's neutral point, tap 2 (the logic's tap there)
+COUNT_CENTRING_RESIDUE_PS = 1.0  # the architecture, Budgets: about 1 ps at 4096 cycles; not measured here
+TRIM_STEP_SPAN = 32             # half a trim step: the largest step within this many codes of a null's trim
+
+
+def null_per_trim(centres_ps, aperture_ps, ratio=NULL_RATIO, codes=pulse_timing.TRIM_TEMP_SWEEP):
+    """Tap 2's null at every trim code (ps), as detector_section forms it, from centres at `codes`."""
+    stage_ps = 1e12 / (ratio * F_REF) / 8
+    per_code = np.interp(np.asarray(list(TRIMS), dtype=float), np.asarray(codes, dtype=float),
+                         np.asarray(centres_ps, dtype=float))
+    return per_code - aperture_ps + MAIN_TAP_STAGES * stage_ps
+
+
+def trim_for(null_ps, target_ps):
+    """The trim code whose null lies nearest target_ps."""
+    return int(np.argmin(np.abs(np.asarray(null_ps) - target_ps)))
+
+
+def neutral_target_ps(null_ps, neutral_theta, ratio=NULL_RATIO):
+    """Where the null must sit: the injection's neutral point at `ratio` (rad of the output after the rising
+    crossing of p0 - n0), in ps, moved by whole half periods (a short cannot tell the two polarities) to the
+    value the trim reaches nearest."""
+    if not math.isfinite(neutral_theta):
+        raise SimulationFailed(f"no neutral point at ratio {ratio}: the trim in use cannot be placed")
+    half = 1e12 / (ratio * F_REF) / 2
+    base = neutral_theta / (2 * math.pi * ratio * F_REF) * 1e12
+    candidates = [base + k * half for k in range(-4, 8)]
+    null_ps = np.asarray(null_ps)
+    return min(candidates, key=lambda c: float(np.min(np.abs(null_ps - c))))
+
+
+def largest_step_near(codes, centres_ps, trims, span=TRIM_STEP_SPAN):
+    """The largest step between neighbouring measured codes within `span` codes of any of `trims` (ps)."""
+    steps = [centres_ps[i + 1] - centres_ps[i] for i in range(len(codes) - 1)
+             if codes[i + 1] - codes[i] == 1 and any(abs(codes[i] - t) <= span for t in trims)]
+    if not steps:
+        raise SimulationFailed(f"no neighbouring trim codes measured within {span} codes of {sorted(set(trims))}")
+    return max(steps)
+
+
+def null_over_temperature(centres, apertures, ring, neutral_theta, own_temp):
+    """The null at the trim in use over temperature. centres: {temp: rising centres at TRIM_TEMP_SWEEP},
+    apertures: {temp: ps}, ring: measure_temperature_drift's result (taken at the same temperatures),
+    neutral_theta: ratio 16's neutral point at the corner's own temperature. The trim in use puts the null on
+    the neutral point at the corner's own temperature. Returns, per temperature, the null at that trim, its
+    drift from the corner's own, the trim that nulls it there and the ring's drift there (the smallest
+    magnitude over its codes: the drift word moves least there, so the null moves most per unit of it), and
+    the largest null drift per unit of ring drift (ps per unit fraction)."""
+    temps = sorted(centres)
+    if own_temp not in centres or set(temps) - set(ring["frac"]):
+        raise SimulationFailed(f"null over temperature: centres at {temps}, ring at {sorted(ring['frac'])}, "
+                               f"corner at {own_temp}")
+    nulls = {t: null_per_trim(centres[t], apertures[t]) for t in temps}
+    target = neutral_target_ps(nulls[own_temp], neutral_theta)
+    trim_use = trim_for(nulls[own_temp], target)
+    at_use = {t: float(nulls[t][trim_use]) for t in temps}
+    out = {"trim_use": trim_use, "target_ps": target, "temps": temps, "null_at_use_ps": at_use,
+           "drift_ps": {t: at_use[t] - at_use[own_temp] for t in temps},
+           "trim_null": {t: trim_for(nulls[t], at_use[own_temp]) for t in temps},
+           "ring_frac": {t: float(min(ring["frac"][t], key=abs)) for t in temps}}
+    per_unit = [abs(out["drift_ps"][t] / out["ring_frac"][t]) for t in temps
+                if t != own_temp and out["ring_frac"][t] != 0]
+    if not per_unit:
+        raise SimulationFailed("null over temperature: no temperature where the ring moved")
+    out["span_ps"] = max(at_use.values()) - min(at_use.values())
+    out["ps_per_unit_drift"] = max(per_unit)
+    return out
+
+
+def timing_error_budget(bbpd, pulse, null_temp, recentre=RECENTRE_DRIFT_DEFAULT):
+    """blocks.detector_timing_error_ps and its parts (ps): the detector's systematic error (polarity skew and
+    the seeds' mean offset), three sigma of its offset over the seeds, half the largest trim step near the
+    nulls' trims, the count-centring residue (the architecture's figure) and the null's drift allowed between
+    re-centrings (its measured drift per unit of ring drift times the re-centring trigger)."""
+    codes = list(pulse_timing.TRIM_SWEEP)
+    trims = [null_temp["trim_use"], *null_temp["trim_null"].values()]
+    parts = {"systematic_ps": abs(bbpd["polarity_skew_ps"]) + abs(bbpd["offset_mean_ps"]),
+             "offset_3sigma_ps": 3 * bbpd["offset_sigma_ps"],
+             "half_trim_step_ps": 0.5 * largest_step_near(codes, pulse["centre_r_ps"], trims),
+             "count_centring_ps": COUNT_CENTRING_RESIDUE_PS,
+             "recentre_drift_ps": null_temp["ps_per_unit_drift"] * recentre}
+    return sum(parts.values()), parts
+
+
+def decision_noise_section(bbpd_noise, ring_noise_result, full_isf, tau_s=0.5 / F_REF):
+    """The per-decision timing noise at smp: the detector's from its .noise at the tap's slope, the ring's
+    accumulated over half a reference period since the last injection."""
+    ring_s = ring_noise.accumulated_rms_s(ring_noise_result["phase_psd"], ring_noise_result["f_hz"], tau_s)
+    isf = ("the full ISF run (kicks at two sizes)" if full_isf else
+           f"a short ISF run ({ring_noise_result['kicks']} kicks at one size, {ring_noise_result['harmonics']} "
+           "harmonics)")
+    return {"detector_rms_ps": float(bbpd_noise["rms_ps"]), "ring_rms_ps": ring_s * 1e12,
+            "source": (f"detector: .noise of its main latch frozen at the start of integration, "
+                       f"{bbpd_noise['sigma_mv']:.3f} mV differential over {bbpd_noise['enbw_hz'] / 1e9:.1f} GHz "
+                       f"(a window twice the {bbpd_noise['aperture_ps']:.1f} ps aperture), at the ideal tap's "
+                       f"slope {detector_timing.TAP_SLOPE * 1e-9:.1f} mV/ps; ring: .noise at 16 frozen points of "
+                       f"its cycle on {isf}, at {ring_noise_result['f_hz'] / 1e9:.2f} GHz, accumulated over "
+                       f"{tau_s * 1e9:.1f} ns, flicker from {ring_noise.DECISION_LOW_HZ / 1e3:.0f} kHz")}
+
+
+def check_new_sections(doc, with_noise):
+    """The schema-2 sections this bench adds (the design's interfaces, item 1), checked before the model
+    reads them."""
+    problems = []
+    dn = doc.get("decision_noise", {})
+    for key in ("detector_rms_ps", "ring_rms_ps"):
+        if not (isinstance(dn.get(key), float) and math.isfinite(dn[key]) and dn[key] > 0):
+            problems.append(f"decision_noise.{key}: {dn.get(key)!r}, a positive number expected")
+    if not (isinstance(dn.get("source"), str) and dn["source"]):
+        problems.append("decision_noise.source: missing")
+    td = doc.get("ring", {}).get("temperature_drift", {})
+    for key in ("cold_frac", "hot_frac"):
+        if not (isinstance(td.get(key), float) and math.isfinite(td[key])):
+            problems.append(f"ring.temperature_drift.{key}: {td.get(key)!r}")
+    if not td.get("codes") or any(len(c) != 2 for c in td["codes"]):
+        problems.append("ring.temperature_drift.codes: not a list of [bank, fine]")
+    if with_noise:
+        path = doc.get("noise", {}).get("reference_path", [])
+        names = {e.get("name") for e in path}
+        if not {"refbuf", "pulse_ramp_rise", "pulse_ramp_fall"} <= names:
+            problems.append(f"noise.reference_path: sources {sorted(n for n in names if n)}")
+        for e in path:
+            if not all(isinstance(e.get(k), float) and e[k] >= 0 for k in ("white_s2_per_hz", "flicker_s2")):
+                problems.append(f"noise.reference_path {e.get('name')}: PSD missing")
+    elif "noise" in doc:
+        problems.append("noise: written without the full ISF run")
+    if problems:
+        raise SimulationFailed("block data: " + "; ".join(problems))
 
 
 # AT MOST FIVE NGSPICE RUNS AT A TIME
@@ -181,17 +313,32 @@ def detector_figures(rise, fall, nulls, dly_rise=math.nan, dly_fall=math.nan):
 
 
 # EVERY BLOCK MEASUREMENT, SIDE BY SIDE
-def measure_block_data(session, slots=SLOTS, log=None):
+def measure_null_temperature(session, temp):
+    """The rising pulse's centres over the trim (TRIM_TEMP_SWEEP) and the detector's aperture at another
+    temperature, the corner's devices, supply and capacitors, the two side by side."""
+    there = ring_tuning.at_temperature(session, temp, f"null_{temp:g}C")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        centres = pool.submit(pulse_timing.trim_centres, there.worker("pulse"))
+        aperture = pool.submit(detector_timing.bbpd_aperture, detector_timing._WireScaled(there.worker("bbpd"), 1))
+        return {"centres": centres.result(), **aperture.result()}
+
+
+def measure_block_data(session, slots=SLOTS, log=None, full_isf=True):
     """The ring's tuning and every block measurement the model needs at the session's corner, at most
     `slots` ngspice runs at a time, each part in a folder of its own: the tuning (in the session's folder,
-    as without the model), pulse timing, ring noise and the detector side by side with it, and the
-    injection curve as soon as the pulse's width is there, on codes of its own. A part that fails stops
-    the others from starting runs and raises. Returns (block data, tuning table, {part: result}, curves,
-    {part: minutes from the start})."""
+    as without the model), pulse timing, ring noise and the detector side by side with it, the injection
+    curve as soon as the pulse's width is there, on codes of its own, the ring at its codes at the other
+    temperatures once the tuning is there, the null's parts at the other temperatures, the detector's
+    .noise once its aperture is there, and with full_isf (tt) the full ISF run and the reference path's
+    noise; without it a short ISF run serves the per-decision noise and the block data carry no noise
+    section. A part that fails stops the others from starting runs and raises. Returns (block data, tuning
+    table, {part: result}, curves, {part: minutes from the start})."""
     shared = Slots(slots)
     root = SlottedSession(session, shared, RANK_TUNING)
     started = time.time()
     minutes = {}
+    own = float(session.corner.temp)
+    others = [t for t in ring_tuning.TEMP_POINTS if abs(t - own) > 0.5]
 
     def timed(name, job):
         def go():
@@ -206,13 +353,25 @@ def measure_block_data(session, slots=SLOTS, log=None):
             return result
         return go
 
-    with ThreadPoolExecutor(max_workers=5) as pool:
+    with ThreadPoolExecutor(max_workers=12) as pool:
         tuning = pool.submit(timed("tuning", lambda: ring_tuning.measure_tuning(root, workers=3)))
         pulse = pool.submit(timed("pulse", lambda: pulse_timing.measure_pulse_timing(
             root.worker("model_pulse", RANK_PULSE), seeds=(), jobs=3)))
-        noise = pool.submit(timed("noise", lambda: ring_noise.measure_ring_noise(
-            root.worker("model_noise", RANK_NOISE))))
+        if full_isf:
+            noise = pool.submit(timed("noise", lambda: ring_noise.measure_ring_noise(
+                root.worker("model_noise", RANK_NOISE))))
+            refpath = pool.submit(timed("reference path", lambda: pulse_timing.measure_reference_path(
+                root.worker("model_refpath", RANK_DETECTOR))))
+        else:
+            noise = pool.submit(timed("noise", lambda: ring_noise.measure_ring_noise_short(
+                root.worker("model_noise", RANK_NOISE))))
         bbpd = pool.submit(timed("detector", lambda: measure_detector(root.worker("model_bbpd", RANK_DETECTOR))))
+        bbpd_noise = pool.submit(timed("detector noise", lambda: detector_timing.measure_bbpd_noise(
+            root.worker("model_bbpd_noise", RANK_DETECTOR), bbpd.result()["aperture_ps"])))
+        away = {t: pool.submit(timed(f"null at {t:g} C", lambda t=t: measure_null_temperature(
+            root.worker("model_null_temp", RANK_DETECTOR), t))) for t in others}
+        drift = pool.submit(timed("ring over temperature", lambda: ring_tuning.measure_temperature_drift(
+            root.worker("model_ring_temp", RANK_TUNING), tuning.result())))
 
         def injection():
             # codes from two short ring runs a ratio, not the tuning's table: the curve is taken pulse by
@@ -222,20 +381,90 @@ def measure_block_data(session, slots=SLOTS, log=None):
             return ring_tuning.measure_injection(root.worker("model_injection", RANK_TUNING), width_ps=width,
                                                  workers=3)
         curves = pool.submit(timed("injection", injection))
-        parts = {"tuning": tuning, "pulse": pulse, "noise": noise, "bbpd": bbpd, "injection": curves}
+        parts = {"tuning": tuning, "pulse": pulse, "noise": noise, "bbpd": bbpd, "bbpd_noise": bbpd_noise,
+                 "drift": drift, "injection": curves}
+        if full_isf:
+            parts["refpath"] = refpath
         got = {}
         for name, future in parts.items():
             got[name] = future.result()
+        got["null_away"] = {t: future.result() for t, future in away.items()}
     table, curves = got.pop("tuning"), got.pop("injection")
     width_ps = got["pulse"]["width_r_ps"][pulse_timing.DEFAULT_W]
+
+    # the null over temperature, the trim in use placed on ratio 16's neutral point
+    sweep = list(pulse_timing.TRIM_SWEEP)
+    centres = {own: [got["pulse"]["centre_r_ps"][sweep.index(c)] for c in pulse_timing.TRIM_TEMP_SWEEP]}
+    apertures = {own: got["bbpd"]["aperture_ps"]}
+    for t, away_t in got["null_away"].items():
+        centres[t], apertures[t] = away_t["centres"], away_t["aperture_ps"]
+    got["null_temp"] = null_over_temperature(centres, apertures, got["drift"],
+                                             curves[NULL_RATIO]["neutral_theta"], own)
+    got["null_temp"]["aperture_ps"] = apertures
+    got["timing_error"] = timing_error_budget(got["bbpd"], got["pulse"], got["null_temp"])
+
+    drift = got["drift"]
+    ring = block_data.ring_section(table)
+    ring["temperature_drift"] = {"cold_frac": drift["cold_frac"], "hot_frac": drift["hot_frac"],
+                                 "codes": drift["codes"]}
     data = {"schema": block_data.SCHEMA, "corner": session.corner.name, "f_ref_hz": F_REF,
-            "ring": block_data.ring_section(table),
+            "ring": ring,
             "injection": block_data.injection_section(curves, width_ps),
             "detector": detector_section(got["pulse"], got["bbpd"]),
             "pulse": pulse_section(got["pulse"]),
-            "noise": ring_noise.noise_section(got["noise"])}
+            "decision_noise": decision_noise_section(got["bbpd_noise"], got["noise"], full_isf)}
+    if full_isf:
+        data["noise"] = ring_noise.noise_section(got["noise"], reference_path=got["refpath"]["sources"])
+    check_new_sections(data, full_isf)
     minutes["busiest_slots"] = shared.busiest
     return data, table, got, curves, minutes
+
+
+def block_figures(session, measured, say, note):
+    """The figures of the block data that this bench adds (the null over temperature, the detector's
+    timing-error budget, the per-decision noise, the ring's drift over temperature), and the block data
+    file, written before the model reads it."""
+    data_doc, _, got, _, _ = measured
+    nt = got["null_temp"]
+    own = float(session.corner.temp)
+    note(f"the null at ratio {NULL_RATIO}, tap 2: trim in use {nt['trim_use']} puts it on the neutral point "
+         f"({nt['target_ps']:.2f} ps) at {own:g} C")
+    for t in nt["temps"]:
+        tag = f"{t:g}".replace("-", "m")
+        say(f"null_at_trim_{tag}c_ps", nt["null_at_use_ps"][t])
+        say(f"null_drift_{tag}c_ps", nt["drift_ps"][t])
+        say(f"null_trim_{tag}c", nt["trim_null"][t])
+        say(f"ring_drift_{tag}c_pct", 100 * nt["ring_frac"][t])
+        note(f"{t:g} C: aperture {nt['aperture_ps'][t]:.2f} ps, null at trim {nt['trim_use']} "
+             f"{nt['null_at_use_ps'][t]:.2f} ps, trim {nt['trim_null'][t]} nulls it")
+    say("null_span_ps", nt["span_ps"])
+    say("null_ps_per_pct_ring_drift", nt["ps_per_unit_drift"] / 100)
+    total, parts = got["timing_error"]
+    for name, value in parts.items():
+        say(f"detector_timing_{name}", value)
+    say("detector_timing_error_ps", total)
+    say("recentre_trigger", RECENTRE_DRIFT_DEFAULT)
+    fits = (2.6 - (total - parts["recentre_drift_ps"])) / nt["ps_per_unit_drift"]
+    say("recentre_trigger_fit", fits)
+    note(f"the re-centring trigger that spends the rest of 2.6 ps on the null's drift: {fits:.4f} "
+         f"(fraction of frequency; {RECENTRE_DRIFT_DEFAULT} in the logic)")
+    dn = data_doc["decision_noise"]
+    say("decision_noise_detector_ps", dn["detector_rms_ps"])
+    say("decision_noise_ring_ps", dn["ring_rms_ps"])
+    td = data_doc["ring"]["temperature_drift"]
+    say("ring_drift_cold_pct", 100 * td["cold_frac"])
+    say("ring_drift_hot_pct", 100 * td["hot_frac"])
+    for ratio, code, *_ in zip(got["drift"]["ratios"], got["drift"]["codes"]):
+        note(f"ring at ratio {ratio}'s code {code}: " + ", ".join(
+            f"{t:g} C {got['drift']['f_hz'][t][got['drift']['ratios'].index(ratio)] / 1e9:.4f} GHz"
+            for t in got["drift"]["temps"]))
+    if "refpath" in got:
+        for source in got["refpath"]["sources"]:
+            note(f"reference path, {source['name']}: white {source['white_s2_per_hz']:.3e} s^2/Hz, "
+                 f"flicker {source['flicker_s2']:.3e} s^2")
+    path = session.folder / "block_data.json"
+    path.write_text(json.dumps(data_doc, indent=1) + "\n")
+    note(f"block data: {path}")
 
 
 # THE RTL'S OWN SEARCH, IN THE MODEL

@@ -24,6 +24,8 @@ DEFAULT_W, DEFAULT_TRIM = 3, 128
 # every carry into trim bit 5 or above, the first carries into bits 2 to 4, the two lowest bits in full,
 # and both ends
 TRIM_SWEEP = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 95, 96, 127, 128, 159, 160, 191, 192, 223, 224, 254, 255)
+# the null over temperature: both ends, every carry into bit 5 or above (a subset of TRIM_SWEEP)
+TRIM_TEMP_SWEEP = (0, 31, 32, 63, 64, 95, 96, 127, 128, 159, 160, 191, 192, 223, 224, 255)
 # every carry into skew bit 4 or above, the two lowest bits in full, and both ends
 SKEW_SWEEP = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 95, 96, 127, 128, 129, 159, 160, 191, 192,
               223, 224, 254, 255)
@@ -278,9 +280,9 @@ def dither_codes():
     return [code for low, high in SKEW_DITHER for code in (low, high, low, high)]
 
 
-def _trim_run(session, width, params):
-    seq = held([_codes(w=width, trim=code) for code in TRIM_SWEEP])
-    return judged(_run_chains(session, [("a", None, seq)], len(seq), f"pulse_trim_w{width}", params)["a"])
+def _trim_run(session, width, params, codes=TRIM_SWEEP, tag=""):
+    seq = held([_codes(w=width, trim=code) for code in codes])
+    return judged(_run_chains(session, [("a", None, seq)], len(seq), f"pulse_trim_w{width}{tag}", params)["a"])
 
 
 def _skew_run(session, params):
@@ -428,6 +430,15 @@ def measure_trim_step(session, width, params=None):
     return steps["step_mean"]
 
 
+def trim_centres(session, codes=TRIM_TEMP_SWEEP, width=DEFAULT_W, params=None):
+    """The rising pulse's centre after its smp (ps) at each trim code of `codes`, each code held two
+    cycles and judged on the second."""
+    rows = _trim_run(session, width, params, codes=codes, tag="_centres")
+    if [row["codes"]["trim"] for row in rows] != list(codes):
+        raise SimulationFailed("trim centre run garbled")
+    return [row["rising"]["centre"] * 1e12 for row in rows]
+
+
 def _analysis_free(deck):
     """A deck's circuit without its own analysis (everything from the '* analysis' line on)."""
     text = deck.read_text()
@@ -517,6 +528,176 @@ def measure_refbuf_jitter(session, tr_in=125e-12, kick_q=0.01e-15, step=1e-12, f
             "white_fs": math.sqrt(white) * 1e15, "flicker_fs": math.sqrt(flicker) * 1e15,
             "ref_inv_fs": per_node[1], "ref_fs": per_node[2], "kicks": len(taus),
             "isf_peak_ps_per_fc": max(abs(g) for node in (1, 2) for g in sens[node]) * 1e12 * 1e-15}
+
+
+# REFERENCE PATH NOISE (DESIGN REVIEW R20)
+RAMPS = {"rising": ("ctr", "leadr", "wr"), "falling": ("skw", "leadr", "wr")}   # each edge's own ramp, shared
+RAMP_KICK_Q = 1e-16          # C: about 2.5 mV on the 40 fF ramps, 10 mV on wr's 10 fF
+RAMP_KICK_STEP = 4e-12       # s between kick instants
+RAMP_KICK_LEAD = 20e-12      # kicks from this long before ref's crossing to the pulse's end
+RAMP_BASELINE_EVERY = 4      # every fourth cycle unkicked: the edges' baseline
+PULSEGEN_PORTS = ("ref", "w2", "w1", "w0", "trim7", "trim6", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0",
+                  "skew7", "skew6", "skew5", "skew4", "skew3", "skew2", "skew1", "skew0", "dual", "en", "pulse",
+                  "smp", "rise", "rclk", "vdd", "vss")
+PATH_F_LOW, PATH_F_HIGH = 10e3, 125e6
+F_REF = 1 / PERIOD
+
+
+def _pulsegen_nodes(netlist):
+    """pulsegen's internal nodes (every device terminal that is not a port)."""
+    match = re.search(r"(?ims)^\.subckt\s+pulsegen\s.*?^\.ends\b", netlist)
+    if not match:
+        raise SimulationFailed("no .subckt pulsegen in the netlist")
+    nodes = set()
+    for line in match.group(0).split("\n"):
+        words = line.split()
+        if not words or words[0][0] in "*.+":
+            continue
+        if words[0][0] in "nNmM":
+            nodes.update(w.lower() for w in words[1:5])
+        elif words[0][0] in "cCrR":
+            nodes.update(w.lower() for w in words[1:3])
+    return sorted(nodes - set(PULSEGEN_PORTS) - {"0"})
+
+
+def _kick_sources(kicks):
+    """PWL currents into the chain's ramp nodes: kicks [(node, t_centre)], 0.2 ps wide, RAMP_KICK_Q each."""
+    amp = RAMP_KICK_Q / 0.2e-12
+    lines = []
+    for node in sorted({n for n, _ in kicks}):
+        pts = ["0 0"]
+        for _, c in sorted(k for k in kicks if k[0] == node):
+            pts.append(f"{c - 0.15e-12:.6e} 0 {c - 0.1e-12:.6e} {amp:.6e} {c + 0.1e-12:.6e} {amp:.6e} "
+                       f"{c + 0.15e-12:.6e} 0")
+        lines.append(f"Ik_{node} 0 xa.xgen.{node} pwl({' '.join(pts)})")
+    return "\n".join(lines) + "\n"
+
+
+def _edge_centres(t, waves, vdd, k):
+    """The pulse's centre after ref's crossing (s) at cycle k's falling and rising edges."""
+    falling, rising = cycle_edges(k)
+    out = {}
+    for edge, start, sense in (("falling", falling, -1), ("rising", rising, 1)):
+        e = edge_timing(t, waves, vdd, start + 80e-12, sense, True)
+        out[edge] = (_centre(e) - e["ref"], e)
+    return out
+
+
+def ramp_sensitivity(session, params=None):
+    """The pulse centre's shift per charge kicked into each ramp node (s/C) against the kick's time after ref's
+    crossing, at each edge: a nominal run for the edges' timing and every node's voltage, then one run in which
+    every cycle's two edges each take one kick (one node, one instant), every RAMP_BASELINE_EVERY-th cycle
+    none. A node is kicked only while it moves (between 5 and 95 % of vdd in the nominal run, RAMP_KICK_STEP
+    beyond at each end); elsewhere its driver holds it. Returns {'taus': {(edge, node): [s]}, 'g': {(edge,
+    node): [s/C]}, 'nominal': (t, {node: v}), 'ref': {edge: s}, 'spread_s': {edge: s}}."""
+    vdd = session.corner.vdd
+    internal = _pulsegen_nodes(Path(session.netlist).read_text())
+    codes = [_codes()] * 3
+    text, data = _deck(session, [("a", None, codes)], len(codes), "ramp_nominal")
+    probe = session.folder / "ramp_nominal_nodes.txt"
+    text = text.replace("wrdata ", f"wrdata {probe} " + " ".join(f"v(xa.xgen.{n})" for n in internal)
+                        + "\nwrdata ", 1).replace(" 0 3p uic", " 0 1p uic")
+    session.run(text, params, name="ramp_nominal")
+    t, waves = _waves(data, [("a", None, codes)])
+    nominal = _edge_centres(t, waves["a"], vdd, 2)
+    rows = np.loadtxt(probe, ndmin=2)
+    if rows.shape[1] != 2 * len(internal):
+        raise SimulationFailed(f"ramp_nominal: {rows.shape[1] // 2} node columns, {len(internal)} expected")
+    volts = {n: rows[:, 2 * i + 1] for i, n in enumerate(internal)}
+    tn = rows[:, 0]
+    taus = {}
+    for edge, (_, e) in nominal.items():
+        for node in RAMPS[edge]:
+            if node not in volts:
+                raise SimulationFailed(f"pulsegen has no node {node}")
+            k = (tn > e["ref"] - RAMP_KICK_LEAD) & (tn < e["pulse_fall"])
+            moving = tn[k][(volts[node][k] > 0.05 * vdd) & (volts[node][k] < 0.95 * vdd)]
+            if not len(moving):
+                raise SimulationFailed(f"ramp {node} does not move at the {edge} edge")
+            taus[(edge, node)] = list(np.arange(moving[0] - RAMP_KICK_STEP, moving[-1] + RAMP_KICK_STEP,
+                                                RAMP_KICK_STEP) - e["ref"])
+    frozen = (tn, volts | {n: np.interp(tn, t, waves["a"][n]) for n in ("ref", "smp", "pulse", "rise", "rclk")})
+    plan = {edge: [(node, tau) for node in RAMPS[edge] for tau in taus[(edge, node)]] for edge in RAMPS}
+    count = max(len(v) for v in plan.values())
+    slots, k = [], 1                                  # cycle 0 settles
+    while len(slots) < count:
+        if k % RAMP_BASELINE_EVERY:
+            slots.append(k)
+        k += 1
+    total = k + 1
+    kicks, where = [], {}
+    for edge in RAMPS:
+        offset = nominal[edge][1]["ref"] - cycle_edges(2)[0 if edge == "falling" else 1]
+        for (node, tau), cycle in zip(plan[edge], slots):
+            kicks.append((node, cycle_edges(cycle)[0 if edge == "falling" else 1] + offset + tau))
+            where[(edge, node, tau)] = cycle
+    codes = [_codes()] * total
+    text, data = _deck(session, [("a", None, codes)], total, "ramp_kicks", netlist_extra=_kick_sources(kicks))
+    session.run(text.replace(" 0 3p uic", " 0 1p uic"), params, name="ramp_kicks")
+    t, waves = _waves(data, [("a", None, codes)])
+    centres = {c: _edge_centres(t, waves["a"], vdd, c) for c in range(1, total)}
+    unkicked = [c for c in range(1, total) if c % RAMP_BASELINE_EVERY == 0]
+    base = {edge: float(np.mean([centres[c][edge][0] for c in unkicked])) for edge in RAMPS}
+    g = {(edge, node): [(centres[where[(edge, node, tau)]][edge][0] - base[edge]) / RAMP_KICK_Q
+                        for tau in taus[(edge, node)]] for edge in RAMPS for node in RAMPS[edge]}
+    return {"taus": taus, "g": g, "nominal": frozen, "ref": {e: nominal[e][1]["ref"] for e in RAMPS},
+            "spread_s": {edge: float(np.std([centres[c][edge][0] for c in unkicked])) for edge in RAMPS},
+            "cycles": total}
+
+
+def ramp_noise(session, sens, params=None):
+    """The noise current into each ramp node with every node of pulsegen held at its voltage at each kick
+    instant (benches/ramp_noise.sp's circuit), white at 1 GHz and flicker from the excess at 10 kHz, then each
+    edge's timing noise: white variance sum of integral G^2 S / 2 over the nodes, flicker PSD times f the sum
+    of (integral G sqrt(K))^2 (a node's devices taken as fully correlated: an upper bound)."""
+    t, volts = sens["nominal"]
+    holds = sorted(volts)
+    outside = ("ref", "smp", "pulse", "rise", "rclk")
+    lines, names = [], []
+    for (edge, node), taus in sens["taus"].items():
+        for k, tau in enumerate(taus):
+            when = sens["ref"][edge] + tau
+            for n in holds:
+                lines.append(f"alter vh_{n} dc = {float(np.interp(when, t, volts[n])):.6f}")
+            tag = f"{edge[0]}{node}_{k}"
+            lines += [f"noise v(s_{node}) vdd dec 1 {PATH_F_LOW:g} 1e9", "setplot previous",
+                      f"let l_{tag} = onoise_spectrum[0]", f"let w_{tag} = onoise_spectrum[5]",
+                      f"print l_{tag} w_{tag}", "setplot next"]
+            names += [f"l_{tag}", f"w_{tag}"]
+    sources = "\n".join(f"Vh_{n} {n if n in outside else 'xg.' + n} 0 dc 0" for n in holds)
+    ramps = sorted({x for r in RAMPS.values() for x in r})
+    sense = "\n".join(f"Hs_{n} s_{n} 0 Vh_{n} 1\nRs_{n} s_{n} 0 1meg" for n in ramps)
+    deck = (BENCHES / "ramp_noise.sp").read_text().replace("\n.end", "")
+    text = deck + "\n" + sources + "\n" + sense + "\n.control\n" + "\n".join(lines) + "\n.endc\n.end\n"
+    figures = session.run(text, params, name="ramp_noise")
+    dens = dict(zip(names, _need(figures, names, "ramp_noise")))
+    out = {edge: {"white_var_s2": 0.0, "flicker_s2": 0.0} for edge in RAMPS}
+    for (edge, node), g in sens["g"].items():
+        white = [dens[f"w_{edge[0]}{node}_{k}"] ** 2 for k in range(len(g))]
+        flick = [max(dens[f"l_{edge[0]}{node}_{k}"] ** 2 - white[k], 0.0) * PATH_F_LOW for k in range(len(g))]
+        out[edge]["white_var_s2"] += sum(gk * gk * w / 2 for gk, w in zip(g, white)) * RAMP_KICK_STEP
+        out[edge]["flicker_s2"] += (sum(gk * math.sqrt(f) for gk, f in zip(g, flick)) * RAMP_KICK_STEP) ** 2
+    return out
+
+
+def measure_reference_path(session, params=None):
+    """The reference path's own timing noise as one-sided PSDs of each edge's timing (s^2/Hz; flicker as
+    S(f) = flicker_s2 / f): the buffer's rising edge (measure_refbuf_jitter, standing for both of its edges)
+    and each edge's ramps in the pulse generator (kicks and frozen-point .noise). A per-edge white variance
+    sigma^2, once a reference period, is 2 sigma^2 / f_ref over 0 to f_ref / 2."""
+    buf = measure_refbuf_jitter(session.worker("refbuf"), f_low=PATH_F_LOW, f_high=PATH_F_HIGH, params=params)
+    ramps = session.worker("ramps")
+    sens = ramp_sensitivity(ramps, params)
+    noise = ramp_noise(ramps, sens, params)
+    sources = [{"name": "refbuf", "white_s2_per_hz": 2 * (buf["white_fs"] * 1e-15) ** 2 / F_REF,
+                "flicker_s2": (buf["flicker_fs"] * 1e-15) ** 2 / math.log(PATH_F_HIGH / PATH_F_LOW)}]
+    for edge, name in (("rising", "pulse_ramp_rise"), ("falling", "pulse_ramp_fall")):
+        sources.append({"name": name, "white_s2_per_hz": 2 * noise[edge]["white_var_s2"] / F_REF,
+                        "flicker_s2": noise[edge]["flicker_s2"]})
+    return {"sources": sources, "refbuf": buf, "ramp_noise": noise,
+            "ramp_g_peak_ps_per_fc": {f"{e}_{n}": max(abs(x) for x in g) * 1e-3 for (e, n), g in sens["g"].items()},
+            "kick_cycles": sens["cycles"],
+            "baseline_spread_ps": {e: v * 1e12 for e, v in sens["spread_s"].items()}}
 
 
 def _table(timing):

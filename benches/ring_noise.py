@@ -188,7 +188,7 @@ def measure_isf(session, codes, q_fractions=(0.005, 0.01), kicks=32, spacing=8, 
         t, cols = ring_tuning._read_wave(worker.folder / f"{name}_wave.txt", 2 + len(NODES))
         return t, cols
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         waves = list(pool.map(run, jobs))
     runs = []
     for (k, charge, _, _), (t, cols) in zip(jobs, waves):
@@ -349,10 +349,16 @@ def phase_noise_dbc(offset_hz, q_max, white, flicker, hz_per_a=0.0, bias_white=0
 
 # ---- BENCH --------------------------------------------------------------------------------------------------
 
-def measure_ring_noise(session, f_hz=4.0e9, kicks=32, q_fractions=(0.005, 0.01), points=16, codes=None):
+SHORT_KICKS = 12          # the short ISF run at ss and ff: one kick size, three harmonics
+SHORT_HARMONICS = 3
+
+
+def measure_ring_noise(session, f_hz=4.0e9, kicks=32, q_fractions=(0.005, 0.01), points=16, codes=None,
+                       harmonics=HARMONICS):
     """The ring's noise inputs at the session's corner: ISF from kicks at two sizes, device noise at the
     frozen points, the header's noise and the frequency's sensitivity to its current, and the combined
-    phase-noise coefficients. Returns a plain dict (see noise_section)."""
+    phase-noise coefficients. Returns a plain dict (see noise_section). With one kick size (the short run)
+    the ISF's spread between sizes is nan."""
     started = time.time()
     plan = {}
     if codes is None:
@@ -361,13 +367,16 @@ def measure_ring_noise(session, f_hz=4.0e9, kicks=32, q_fractions=(0.005, 0.01),
     isf = measure_isf(session, codes, q_fractions=q_fractions, kicks=kicks)
     noise = measure_device_noise(session, codes, isf, count=points)
     q_max = noise["c_node_f"] * isf["v_swing_v"]
-    fits = [isf_from_kicks(r["x"], r["dphi"], r["charge_c"], q_max) for r in isf["runs"]]
+    fits = [isf_from_kicks(r["x"], r["dphi"], r["charge_c"], q_max, harmonics) for r in isf["runs"]]
     # both sizes in one fit for the figures; the two apart for linearity
     x_all = np.concatenate([r["x"] for r in isf["runs"]])
     g_all = np.concatenate([r["dphi"] * q_max / r["charge_c"] for r in isf["runs"]])
-    both = isf_from_kicks(x_all, g_all, 1.0, 1.0)
+    both = isf_from_kicks(x_all, g_all, 1.0, 1.0, harmonics)
     grid = np.linspace(0, 2 * np.pi, 360, endpoint=False)
-    spread = float(np.sqrt(np.mean((fourier_eval(fits[0]["coef"], grid) - fourier_eval(fits[1]["coef"], grid)) ** 2)))
+    spread = math.nan
+    if len(fits) > 1:
+        spread = float(np.sqrt(np.mean((fourier_eval(fits[0]["coef"], grid)
+                                        - fourier_eval(fits[1]["coef"], grid)) ** 2)))
     white, flicker = effective_sources(both["coef"], noise["points"])
     bias = noise["bias"]
     total, ring, header = phase_noise_dbc(1e6, q_max, white, flicker, isf["hz_per_a"], bias["white"],
@@ -391,7 +400,32 @@ def measure_ring_noise(session, f_hz=4.0e9, kicks=32, q_fractions=(0.005, 0.01),
         "run_minutes": (time.time() - started) / 60, "scanned_codes": plan,
     }
     result["phase_psd"] = phase_psd_coefficients(result)
+    result["kicks"], result["harmonics"] = int(kicks), int(harmonics)
     return result
+
+
+def measure_ring_noise_short(session, f_hz=4.0e9, kicks=SHORT_KICKS, q_fraction=0.01, points=16):
+    """The ring's phase noise from a short run, for the per-decision noise where no full ISF run is made
+    (ss and ff): the frozen-point .noise as in the full run, on an ISF from SHORT_KICKS kicks of one size
+    fitted with SHORT_HARMONICS harmonics."""
+    return measure_ring_noise(session, f_hz, kicks=kicks, q_fractions=(q_fraction,), points=points,
+                              harmonics=SHORT_HARMONICS)
+
+
+DECISION_LOW_HZ = 10e3     # flicker counted from the jitter band's low end
+
+
+def accumulated_rms_s(phase_psd, f_out_hz, tau_s, f_low=DECISION_LOW_HZ):
+    """Timing noise (s rms) that the free-running ring accumulates over tau_s: the variance of the phase's
+    increment over tau of S_phi(f) = h2 / f^2 + h3 / f^3 (one-sided), integral of S_phi 4 sin^2(pi f tau),
+    the white part 2 pi^2 h2 tau exactly, the flicker part from f_low on; in seconds at f_out."""
+    h2, h3 = phase_psd["h2_rad2_hz2"], phase_psd["h3_rad2_hz3"]
+    if not (h2 >= 0 and h3 >= 0 and tau_s > 0 and f_out_hz > 0):
+        raise ValueError(f"accumulated noise: h2 {h2}, h3 {h3}, tau {tau_s}, f_out {f_out_hz}")
+    f = np.logspace(math.log10(f_low), math.log10(1e4 / tau_s), 20000)
+    flicker = float(np.trapezoid(h3 / f ** 3 * 4 * np.sin(np.pi * f * tau_s) ** 2, f))
+    var_phi = 2 * np.pi ** 2 * h2 * tau_s + flicker
+    return math.sqrt(var_phi) / (2 * np.pi * f_out_hz)
 
 
 def phase_psd_coefficients(r):

@@ -324,6 +324,55 @@ def codes_for(table, f_hz):
 
 
 # ----------------------------------------------------------------------------------------------------------------
+# temperature
+
+DRIFT_RATIOS = (8, 10, 12, 14, 16)
+TEMP_ENDS = (-40.0, 125.0)
+TEMP_POINTS = (-40.0, 25.0, 125.0)     # the ends and the middle, where the detector's null is also taken
+
+
+def at_temperature(session, temp, name):
+    """A worker of the session whose header holds the corner's devices, supply and capacitors at `temp` (C):
+    the corner's header with its .temp line replaced. A header without one raises."""
+    import re
+    worker = session.worker(name)
+    text = Path(session.header).read_text()
+    if not re.search(r"(?im)^\.temp\s+\S+", text):
+        raise SimulationFailed(f"{session.header}: no .temp line to move to {temp:g} C")
+    header = worker.folder / "header.spice"
+    header.write_text(re.sub(r"(?im)^\.temp\s+\S+", f".temp {temp:g}", text))
+    worker.header = header
+    worker.corner = session.corner.crossed(temp=temp)
+    return worker
+
+
+def measure_temperature_drift(session, table, ratios=DRIFT_RATIOS, ends=TEMP_ENDS, points=TEMP_POINTS):
+    """The ring's free-running frequency at the plan's codes (codes_for the ratio's N f_ref on the corner's
+    table) at the corner's own temperature and at each of `points`, the corner's devices,
+    supply and capacitors; one run a temperature, side by side, each in a folder of its own.
+    Returns {'codes': [[bank, fine], ...], 'temps': [C, ...], 'f_hz': {temp: [...]},
+    'frac': {temp: [f(temp) / f(corner) - 1, ...]}, 'cold_frac', 'hot_frac'}: cold_frac and hot_frac the
+    change of largest magnitude over the codes to -40 C and to 125 C (0 where the corner sits at that end)."""
+    codes = [codes_for(table, r * F_REF) for r in ratios]
+    own = float(session.corner.temp)
+    temps = [own] + [t for t in points if abs(t - own) > 0.5]
+
+    def one(temp):
+        worker = session if temp == own else at_temperature(session, temp, f"temp_{temp:g}C")
+        # the ring at -40 C at ss runs up to about 12 % away from the corner's own; 1.3 periods held
+        res = run_codes(worker, codes, [1.3 / (r * F_REF) for r in ratios], settle=2.0, cycles=4, spare=1.0,
+                        steps=60, name=f"ring_temp_{temp:g}C")
+        return temp, [f for f, _, _ in res]
+
+    with ThreadPoolExecutor(max_workers=len(temps)) as pool:
+        f_hz = dict(pool.map(one, temps))
+    frac = {t: [f / f0 - 1.0 for f, f0 in zip(f_hz[t], f_hz[own])] for t in temps}
+    worst = lambda t: max(frac[t], key=abs) if t in frac and t != own else 0.0
+    return {"codes": [[int(b), int(f)] for b, f in codes], "ratios": list(ratios), "temps": temps, "f_hz": f_hz,
+            "frac": frac, "cold_frac": float(worst(ends[0])), "hot_frac": float(worst(ends[1]))}
+
+
+# ----------------------------------------------------------------------------------------------------------------
 # injection
 
 F_REF = 250e6

@@ -7,6 +7,7 @@ from . import width as width_rule
 from .block_data import BANK_CODES, FINE_BITS, FINE_FULL, periodic_linear
 
 TWO_PI = 2.0 * math.pi
+RECENTRE_DRIFT_DEFAULT = 0.005
 
 
 def wrap_half(x):
