@@ -272,6 +272,10 @@ class SlottedSession(Session):
 # DETECTOR: WHAT THE MODEL TAKES OF IT
 BBPD_SEEDS = range(1, 17)    # a short fixed-seed run: sigma to about +-18 %
 BBPD_PARTS = 4             # the seeds' copies in four decks side by side; each copy has its own output
+# the copies' vernier: +-3 ps about the nominal null in 0.1 ps steps (at ss five of 16 seeds lay beyond
+# +-0.8 ps: notes/failures/bbpd-mismatch-span-ss.md); the step adds 0.03 ps rms of rounding to each null
+BBPD_SPAN = 3e-12
+BBPD_EPS = 0.1e-12
 
 
 def measure_detector(session, seeds=BBPD_SEEDS, parts=BBPD_PARTS):
@@ -288,7 +292,8 @@ def measure_detector(session, seeds=BBPD_SEEDS, parts=BBPD_PARTS):
     groups = [seeds[k::parts] for k in range(parts) if seeds[k::parts]]
     with ThreadPoolExecutor(max_workers=len(groups) + 1) as pool:
         falling = pool.submit(detector_timing._bbpd_null, scaled(session.worker("fall")), 1)
-        copies = [pool.submit(detector_timing._bbpd_mismatch, scaled(session.worker(f"seeds{k}")), group, rise)
+        copies = [pool.submit(detector_timing._bbpd_mismatch, scaled(session.worker(f"seeds{k}")), group, rise,
+                              BBPD_SPAN, BBPD_EPS)
                   for k, group in enumerate(groups)]
         fall, dly_f = falling.result()
         nulls = [v for future in copies for v in future.result()]

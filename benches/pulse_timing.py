@@ -536,6 +536,9 @@ RAMP_KICK_Q = 1e-16          # C: about 2.5 mV on the 40 fF ramps, 10 mV on wr's
 RAMP_KICK_STEP = 4e-12       # s between kick instants
 RAMP_KICK_LEAD = 20e-12      # kicks from this long before ref's crossing to the pulse's end
 RAMP_BASELINE_EVERY = 4      # every fourth cycle unkicked: the edges' baseline
+# capacitor nodes joined to a ramp by a switch that is on at the codes w 3, trim 128, skew 128: left free, so
+# the switch's channel noise circulates inside the ramp's capacitance as it does, not into the held ramp
+RAMP_JOINED = ("ccap", "scap7", "tcr7", "wcr0", "wcr1")
 PULSEGEN_PORTS = ("ref", "w2", "w1", "w0", "trim7", "trim6", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0",
                   "skew7", "skew6", "skew5", "skew4", "skew3", "skew2", "skew1", "skew0", "dual", "en", "pulse",
                   "smp", "rise", "rclk", "vdd", "vss")
@@ -647,11 +650,15 @@ def ramp_sensitivity(session, params=None):
 
 def ramp_noise(session, sens, params=None):
     """The noise current into each ramp node with every node of pulsegen held at its voltage at each kick
-    instant (benches/ramp_noise.sp's circuit), white at 1 GHz and flicker from the excess at 10 kHz, then each
+    instant (benches/ramp_noise.sp's circuit) but the capacitors switched onto the ramps (RAMP_JOINED), white
+    at 1 GHz and flicker from the excess at 10 kHz, then each
     edge's timing noise: white variance sum of integral G^2 S / 2 over the nodes, flicker PSD times f the sum
     of (integral G sqrt(K))^2 (a node's devices taken as fully correlated: an upper bound)."""
     t, volts = sens["nominal"]
-    holds = sorted(volts)
+    missing = [n for n in RAMP_JOINED if n not in volts]
+    if missing:
+        raise SimulationFailed(f"pulsegen has no node {', '.join(missing)}")
+    holds = sorted(set(volts) - set(RAMP_JOINED))
     outside = ("ref", "smp", "pulse", "rise", "rclk")
     lines, names = [], []
     for (edge, node), taus in sens["taus"].items():

@@ -1,7 +1,8 @@
 * ramp_noise: kokinj pulse generator frozen at one instant of an edge, noise current into its ramp nodes
 *
-* Every node of pulsegen is held at its voltage at that instant (benches/pulse_timing.py, ramp_noise, appends
-* one holding source a node and moves them all with alter from instant to instant); the noise current into
+* Every node of pulsegen but the capacitors switched onto a ramp is held at its voltage at that instant
+* (benches/pulse_timing.py, ramp_noise, appends one holding source a node and moves them all with alter from
+* instant to instant); the noise current into
 * each ramp node (ctr, skw, leadr, wr) is read through the source that holds it (a CCVS of 1 ohm each). The
 * codes are the reference path's own: w 3, trim 128, skew 128, dual and en high. Default solver: KLU breaks
 * .noise.

@@ -1,5 +1,6 @@
 import math
-from concurrent.futures import ThreadPoolExecutor
+import threading
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -335,6 +336,7 @@ def at_temperature(session, temp, name):
     """A worker of the session whose header holds the corner's devices, supply and capacitors at `temp` (C):
     the corner's header with its .temp line replaced. A header without one raises."""
     import re
+    corner = session.corner.crossed(temp=temp)
     worker = session.worker(name)
     text = Path(session.header).read_text()
     if not re.search(r"(?im)^\.temp\s+\S+", text):
@@ -342,7 +344,7 @@ def at_temperature(session, temp, name):
     header = worker.folder / "header.spice"
     header.write_text(re.sub(r"(?im)^\.temp\s+\S+", f".temp {temp:g}", text))
     worker.header = header
-    worker.corner = session.corner.crossed(temp=temp)
+    worker.corner = corner
     return worker
 
 
@@ -403,13 +405,39 @@ def _pulse_pwl(centres, width):
     return " ".join(pts)
 
 
+_SCANS = {}
+_SCANS_LOCK = threading.Lock()
+
+
+def _bank_scan(session, scan, name):
+    """The coarse bank scan of find_codes, run once for every ratio that asks for it with the same header and
+    netlist (the ratios' workers ask side by side; the first runs it, the others wait for its result)."""
+    key = (str(session.header), str(session.netlist), tuple(scan))
+    with _SCANS_LOCK:
+        entry = _SCANS.get(key)
+        if entry is None:
+            entry = _SCANS[key] = Future()
+            owner = True
+        else:
+            owner = False
+    if owner:
+        try:
+            entry.set_result(run_codes(session, scan, [1.0 / 0.5e9 if n > 48 else 1.0 / 1.2e9 for n, _ in scan],
+                                       settle=1.5, cycles=3, spare=0.5, steps=50 * 12e9 / 1.2e9, name=name))
+        except BaseException as error:
+            entry.set_exception(error)
+            with _SCANS_LOCK:
+                _SCANS.pop(key, None)
+            raise
+    return entry.result()
+
+
 def find_codes(session, f_hz, name="inj_codes"):
-    """(bank, fine) near f_hz from two short runs of the ring (a coarse bank scan at fine 512, then the three
-    nearest bank codes at fine 0, 512 and 1023); for the injection bench, where the ring's load matters and
-    its exact frequency does not (the curve is taken pulse by pulse, not in lock)."""
+    """(bank, fine) near f_hz from two short runs of the ring (a coarse bank scan at fine 512, shared by the
+    ratios, then the three nearest bank codes at fine 0, 512 and 1023); for the injection bench, where the
+    ring's load matters and its exact frequency does not (the curve is taken pulse by pulse, not in lock)."""
     scan = [(n, 512) for n in range(0, BANK_CODES, 16)] + [(BANK_CODES - 1, 512)]
-    res = run_codes(session, scan, [1.0 / 0.5e9 if n > 48 else 1.0 / 1.2e9 for n, _ in scan],
-                    settle=1.5, cycles=3, spare=0.5, steps=50 * 12e9 / 1.2e9, name=name + "0")
+    res = _bank_scan(session, scan, name + "0")
     per = np.array([1.0 / r[0] for r in res])
     banks = np.array([c[0] for c in scan])
     n0 = int(round(np.interp(1.0 / f_hz, per, banks))) if per[0] < 1.0 / f_hz < per[-1] else \
