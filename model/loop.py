@@ -6,8 +6,8 @@ import numpy as np
 from . import width as width_rule
 from .block_data import BANK_CODES, FINE_BITS, FINE_FULL, periodic_linear
 
+RECENTRE_DRIFT_DEFAULT = 0.005     # the drift word's move since the last trim search that starts a re-centring
 TWO_PI = 2.0 * math.pi
-RECENTRE_DRIFT_DEFAULT = 0.005
 
 
 def wrap_half(x):
