@@ -6,7 +6,7 @@ import time
 import numpy as np
 
 from .block_data import BANK_CODES, FINE_FULL, TRIM_CODES
-from .loop import TWO_PI, Logic, Loop, Ring, RingStep, reset_tap, wrap_half
+from .loop import TRACK_SHIFT_MAX, TRACK_SHIFT_MIN, TWO_PI, Logic, Loop, Ring, RingStep, reset_tap, wrap_half
 
 HOP_RATIOS = tuple(range(8, 17))
 FREQ_LIMIT = 1e-3             # 0.1 %
@@ -14,8 +14,6 @@ PHASE_LIMIT_S = 5e-12
 
 # tracking gain: the register's shifts k (2^-(20 + k) of frequency a decision), as the RTL's registers take them
 TRACK_SHIFT_RESET = 2         # KGAIN after reset
-TRACK_SHIFT_MIN = 0           # the lowest shift the register takes
-TRACK_SHIFT_MAX = 13
 TRACK_SHIFTS = tuple(range(TRACK_SHIFT_MIN, TRACK_SHIFT_MAX + 1))
 TRACK_BW_MAX_MHZ = 1.0        # the architecture, Logic: below 1 MHz at every gain
 TRACK_POSITIONS = (-0.5, -0.25, 0.0, 0.25, 0.5)   # T/2 within a skew code, steps from the code

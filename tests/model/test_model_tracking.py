@@ -34,7 +34,7 @@ def two_shifts(data, table):
 def test_shifts_are_the_registers():
     regs = (ROOT / "rtl" / "kokinj_regs.sv").read_text()
     reset = re.search(r"KGAIN_0\s*=\s*\d+'d(\d+)", regs)
-    top = re.search(r"refuse\[E_KGAIN\]\s*=.*wdata\s*>\s*(?:16'd)?(\d+)", regs)
+    top = re.search(r"TRACK_SHIFT_MAX\s*=\s*(?:\d+'d)?(\d+)", regs)
     lowest = re.search(r"TRACK_SHIFT_MIN\s*=\s*(?:\d+'d)?(\d+)", regs)
     assert reset and top, "the KGAIN register's reset value or its refusal not found in the RTL"
     assert figures.TRACK_SHIFT_RESET == int(reset.group(1))
