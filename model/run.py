@@ -34,7 +34,8 @@ def compute(data, table, calibration=None, dual=True, duty_pct=50.0, seeds=32, s
                                       calibration=calibration))
         out["hop_cpu_s"] = time.process_time() - start
     mark = time.process_time()
-    bandwidth = figures.track_bandwidth(data, table, dual=dual, duty_pct=duty_pct)
+    _, _, kgain = figures.check_table(table)
+    bandwidth = figures.track_bandwidth(data, table, dual=dual, duty_pct=duty_pct, judged=kgain)
     out.update(bandwidth)
     out["track_cpu_s"] = time.process_time() - mark
     out.update(figures.phase_step(data, table, ratio=step_ratio, step_ps=step_ps, dual=dual, duty_pct=duty_pct))

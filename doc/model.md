@@ -193,7 +193,7 @@ change at the start entry (the R4 case).
 |---|---|
 | `hop_settle_cycles`, `hop_worst` | worst over every ordered pair of ratios 8 to 16, at the ring drifts of the hop sweep (below) with the drift register holding the drift (these carry into neighbouring bank codes); 32 rings per pair and drift from a fixed seed of their own, half of them with a random ring phase at the write; `hop_worst` names the pair, the drift, the seed and the ring. Cycles from the write until every later cycle holds 0.1 % in frequency and 5 ps in phase against the null of the new entry's tap and trim, where tracking leaves the loop. A hop that still misses at the run's last cycle counts as the run's length (60) and is counted in `hop_unsettled`. |
 | `hop_nulls`, `hop_null_offset_worst_ps`, `hop_null_unreachable` | per ratio, the null of the stored tap and trim less the injection's neutral point (the phase that holds a ring at exactly N f_ref), in ps, and the detune that would hold the ring at the null. A null outside the stretch where beta rises cannot be a lock point, and its ratio is listed as unreachable. An offset of more than a few ps means that hops to that ratio settle only as fast as tracking moves the ring |
-| `track_bw_mhz`, `track_bw_estimate_mhz` | the tracking bandwidth at the logic's reset shift (2), worst over where T/2 falls in a skew code, and its small-signal estimate (below) |
+| `track_bw_mhz`, `track_bw_estimate_mhz` | the tracking bandwidth at the table's shift (the KGAIN the warm start writes: 0 in the RTL's search and the loop benches), worst over where T/2 falls in a skew code, and its small-signal estimate (below) |
 | `track_bw_by_gain`, `track_gains_over_1mhz` | fit (worst over the positions) and estimate at every shift the register takes (0 to 13), and the shifts whose fit or estimate passes 1 MHz |
 | `lock_range_predicted_pct` | beta's sampled extremes at ratio 16: beta_max / (2 pi N) with the ring fast, -beta_min / (2 pi N) with it slow, doubled in dual-edge mode; the smaller side |
 | `phase_step_error_ps` | phase error at each rising pulse after the reference steps `--step-ps` later, mean over 16 seeds |
@@ -250,12 +250,13 @@ with E cancelling. This is `track_bw_estimate_mhz`. The fit comes from the model
   both draw the same noise, and the mean difference of their drift registers over the step is
   the response;
 - the response is fitted as 1 - exp(-(n - n0) / tau) over 0.1 to 0.8 of the step, or, where
-  the run (5 time constants of the reset shift, 1000 to 20,000 cycles) is shorter than the
+  the run (5 time constants of the judged shift, 1000 to 20,000 cycles) is shorter than the
   shift's time constant, over its first part from cycle 16; f_3dB is that of the discrete
   first-order loop with pole exp(-1 / tau).
 
 The fit at each shift is the worst over the positions: the fastest, since the row is a maximum.
-`track_bw_mhz` is the fit at the logic's reset shift (KGAIN = 2 after reset). The model stops
+`track_bw_mhz` is the fit at the table's shift, the KGAIN that the warm start writes (0, the fastest, in
+the table the RTL's search writes and in the loop benches; 2 after reset). The model stops
 with a message where the fit and the estimate at that shift differ by more than a factor of two,
 or where the drift follows the step at no position; the blocks bench then fails. Shifts whose
 fit or estimate passes 1 MHz (the architecture, Logic) are listed in `track_gains_over_1mhz`.
