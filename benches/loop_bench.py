@@ -15,15 +15,24 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import detector_sign  # noqa: E402
+import injection_curve  # noqa: E402
 import loop_run  # noqa: E402
 import loop_settling  # noqa: E402
 import ring_tuning  # noqa: E402
 from simulate import ROOT, Corner, Session, SimulationFailed  # noqa: E402
 
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+from model import block_data, figures as model_figures  # noqa: E402
+
 # The loop bench is the specification's two runs in place of one transistor loop run to lock (over
 # 30 minutes a corner here): the settling run, behavioural ring, injection, detector and divider
-# fitted to their benches at the corner with the RTL through d_cosim, and ten reference cycles of
-# the whole transistor deck started in lock, which show the count and the correction's sign.
+# fitted to their benches at the corner with the RTL through d_cosim, and reference cycles of the
+# whole transistor deck with its codes held. The sign test's cycles (the ring 0.3 % fast, then slow)
+# show the count and the correction's sign; the operating point's cycles carry what the settling run
+# settles to (its codes, trim and skew) onto the whole deck, nominal and with the detector's whole
+# timing-error budget inserted either way, for the spur; the nominal one ends with a reference
+# phase step, against model/'s own step on this run's block data.
 
 F_REF = loop_run.F_REF
 T_REF = loop_run.T_REF
@@ -33,15 +42,25 @@ CYCLES_DECK = ROOT / "benches" / "loop_cycles.sp"
 START_CYCLES = 2          # pull-in from the first reference edge, injection on
 FAST_CYCLES = 5           # judged with the ring 0.3 % fast, then a cycle to settle on the slow code
 SLOW_CYCLES = 5           # judged slow: with the fast ones, the specification's ten cycles on transistors
+SPUR_CYCLES = 4           # judged at the operating point: every k f_ref, k = 1 to 4, over whole cycles
 STEP_CYCLES = 3           # after the reference's phase step
+HARMONICS = (1, 2, 3, 4)  # the spur row's offsets, k f_ref
 TSTEP = 3e-12             # largest time step, as the detector's sign deck
-REF_EDGE0 = 1e-9 + 62.5e-12   # the source's first rising 50 % point (1 ns, 125 ps edge)
+REF_EDGE0 = 1e-9 + 62.5e-12   # the sign test's source: its first rising 50 % point (1 ns, 125 ps edge)
+REF_HIGH = 1.96e-9        # the operating point's reference: 49 % duty,
+REF_EDGE = 50e-12         # 50 ps edges, through 50 ohm
+REF_EDGE0_OP = 1e-9 + REF_EDGE / 2
 FREE_CYCLES = (2, 8)      # whole-deck free run: ring cycles settled, then counted, per code
 OFFSET = detector_sign.OFFSET
+TIMING_ERROR_PS = 2.6     # the detector's timing-error budget (the architecture, Budgets), inserted either way
+ERROR_RUN_CYCLES = 1000   # settling runs with the error inserted: 2.6 ps asks about 1300 ppm at ss, about 19 fine
+                          # codes, which tracking walks at about 1.9 ppm a cycle (two decisions of 2^-20): 680 cycles
 SUPPLIES = ("ref", "ring", "det", "div", "out")
-WORKERS = 4               # ngspice runs side by side
+WORKERS = 3               # ngspice runs side by side, one thread each
 R8_PROBE_TRIM = 128       # the ratio-8 neutral probe's trim: the middle; the r16 probes give the step
-STEP_PS = 20.0            # reference phase step, later, for the model's agreement (row model_match)
+STEP_PS = 20.0            # reference phase step at the operating point, for the model's agreement (row model_match)
+NEAR_SPAN = (-0.3, 0.7)   # rad about the neutral point: the injection curve's second pass, over the step's 0.5 rad
+REFERENCE_DUTY_PCT = 100 * REF_HIGH / T_REF
 
 
 def say(name, value):
@@ -113,11 +132,11 @@ def count_bounds(edges, ref_edges, t_out, settled, name="cycles"):
     return ref_edges + lag - t_out / 2
 
 
-def spur_dbc(edges, t_from, t_to):
+def spur_dbc(edges, t_from, t_to, harmonics=HARMONICS):
     """Reference sidebands of the output from its rising edges over whole reference cycles: each edge's
-    time less a straight line through them is the output's phase (rad); its Fourier components at f_ref
-    and 2 f_ref, over the window's whole cycles, give each sideband as 20 log10(|phi_k| / 2) (dBc,
-    narrow-band phase modulation)."""
+    time less a straight line through them is the output's phase (rad); its Fourier components at k f_ref,
+    over the window's whole cycles, give each sideband as 20 log10(|phi_k| / 2) (dBc, narrow-band phase
+    modulation). One figure a harmonic, in the order given."""
     e = edges[(edges >= t_from) & (edges < t_to)]
     if len(e) < 16:
         raise SimulationFailed(f"{len(e)} output edges in the spur's window")
@@ -125,51 +144,62 @@ def spur_dbc(edges, t_from, t_to):
     slope, offset = np.polyfit(k, e, 1)
     phase = 2 * np.pi * (e - (offset + slope * k)) / slope
     out = []
-    for harmonic in (1, 2):
+    for harmonic in harmonics:
         comp = 2 / len(e) * np.sum(phase * np.exp(-2j * np.pi * harmonic * F_REF * e))
         out.append(20 * math.log10(max(abs(comp) / 2, 1e-12)))
     return out
 
 
-def stepped_reference(cycles, step_cycle, step_s, tr=125e-12):
-    """The reference source as a PWL: the deck's pulse, with every edge from reference cycle step_cycle on
-    (counted from the first, 0) step_s later."""
+def operating_reference(cycles, step_cycle=None, step_s=0.0):
+    """The operating point's reference, as the specification's: 49 % duty, 50 ps edges, from a 50 ohm
+    source; a PWL whose edges from reference cycle step_cycle on (counted from the first, 0) come step_s
+    later."""
     points = ["0 0"]
     for k in range(cycles):
-        t0 = 1e-9 + k * T_REF + (step_s if k >= step_cycle else 0.0)
-        points.append(f"{t0:.6e} 0 {t0 + tr:.6e} {{vdd}} {t0 + T_REF / 2:.6e} {{vdd}} {t0 + T_REF / 2 + tr:.6e} 0")
-    return f"vrefin ref_in 0 pwl({' '.join(points)})"
+        late = step_s if step_cycle is not None and k >= step_cycle else 0.0
+        t0 = 1e-9 + k * T_REF + late
+        points.append(f"{t0:.6e} 0 {t0 + REF_EDGE:.6e} {{vdd}} {t0 + REF_HIGH:.6e} {{vdd}} "
+                      f"{t0 + REF_HIGH + REF_EDGE:.6e} 0")
+    return f"vrefin ref_src 0 pwl({' '.join(points)})\nrrefin ref_src ref_in 50"
 
 
-def ring_phase_after_rising(t_ring, ref_edges, ratio):
-    """The ring's phase (s, circular mean over its crossings) between each reference cycle's rising pulse
-    and its falling one, against that cycle's reference edge."""
+def ring_phase_before_rising(t_ring, ref_edges, ratio):
+    """The ring's phase (s, circular mean over its crossings) in the free stretch between the falling pulse
+    and each reference cycle's rising one, against that cycle's reference edge: the phase the rising pulse
+    meets, as the model's theta at each rising pulse."""
     t_out = 1 / (ratio * F_REF)
     out = []
     for e in ref_edges:
-        x = t_ring[(t_ring > e + 0.4e-9) & (t_ring < e + 1.6e-9)]
+        x = t_ring[(t_ring > e - 1.2e-9) & (t_ring < e - 0.05e-9)]
         if len(x) < 3:
             raise SimulationFailed("the ring stopped within the judged cycles")
         out.append(float(np.angle(np.mean(np.exp(2j * np.pi * (x - e) / t_out)))) * t_out / (2 * np.pi))
     return np.array(out)
 
 
-def whole_deck_cycles(session, name, bank, fine_fast, fine_slow, trim, skew, width, step_s, dual=1, ratio=RATIO,
-                      tap=2):
-    """The whole transistor deck with its controls held at the loop's codes, injection on from the first
-    reference edge, in one transient: START_CYCLES of pull-in and FAST_CYCLES judged with the ring free-running
-    fast, the fine code moved to slow within a cycle left to settle, SLOW_CYCLES judged slow, then the reference
-    steps step_s later and STEP_CYCLES follow. Every cycle from the first judged one: ring and output edges,
-    divider edges; each judged part: the detector's decisions, supply power by block, the output's
-    reference sidebands; after the step: the ring's phase after each rising pulse against the stepped
-    reference (positive: the ring ahead of where it sat before the step)."""
+def deck_cycles_text(name, levels, reference=None, extra=""):
+    """loop_cycles.sp with the controls at `levels`, the reference line replaced where given, and `extra`
+    sources."""
+    text = CYCLES_DECK.read_text()
+    if reference is not None:
+        text, replaced = re.subn(r"(?m)^vrefin .*$", lambda _: reference, text)
+        if replaced != 1:
+            raise SimulationFailed(f"{CYCLES_DECK.name}: no single vrefin line to replace")
+    return text + loop_run.level_sources(levels) + extra
+
+
+def whole_deck_cycles(session, name, bank, fine_fast, fine_slow, trim, skew, width, dual=1, ratio=RATIO, tap=2):
+    """The sign test: the whole transistor deck with its controls held at the loop's codes, injection on from
+    the first reference edge, the sign deck's reference (ideal, 50 %, with the probes' skew), in one
+    transient: START_CYCLES of pull-in and FAST_CYCLES judged with the ring free-running fast, the fine code
+    moved to slow within a cycle left to settle, then SLOW_CYCLES judged slow. Every cycle from the first
+    judged one: ring and output edges, divider edges; each judged part: the detector's decisions, supply power
+    by block, the output's reference sidebands."""
     t_fast = REF_EDGE0 + START_CYCLES * T_REF
     t_switch = t_fast + FAST_CYCLES * T_REF + T_REF / 4      # after the settling cycle's rising pulse
     t_slow = t_fast + (FAST_CYCLES + 1) * T_REF
-    t_step = t_slow + SLOW_CYCLES * T_REF
-    t_end = t_step + STEP_CYCLES * T_REF
-    tstop = t_end + 0.6e-9 + step_s
-    step_cycle = START_CYCLES + FAST_CYCLES + 1 + SLOW_CYCLES
+    t_end = t_slow + SLOW_CYCLES * T_REF
+    tstop = t_end + 0.6e-9
     codes_fast, codes_slow = loop_run.code_levels(bank, fine_fast), loop_run.code_levels(bank, fine_slow)
     levels = loop_run.control_levels(ratio, width, trim, inj_en=1, dual=dual, skew=skew)
     node = detector_sign.tap_node(tap)
@@ -178,12 +208,8 @@ def whole_deck_cycles(session, name, bank, fine_fast, fine_slow, trim, skew, wid
                           "early_even_f", "div_clk", "clk_out"]
     probes = [f"xtop.{n}" for n in ring_nodes] + ["xtop.smp", "xtop.rise", "xtop.pulse", "rclk", "early_odd_r",
                                                   "early_odd_f", "early_even_r", "early_even_f", "div_clk", "clk_out"]
-    text, replaced = re.subn(r"(?m)^vrefin .*$", stepped_reference(step_cycle + STEP_CYCLES + 1, step_cycle, step_s),
-                             CYCLES_DECK.read_text())
-    if replaced != 1:
-        raise SimulationFailed(f"{CYCLES_DECK.name}: no single vrefin line to step")
-    text += loop_run.level_sources(levels) + loop_run.stepped_sources(codes_fast, codes_slow, t_switch)
-    parts = {"fast": (t_fast, t_fast + FAST_CYCLES * T_REF), "slow": (t_slow, t_step)}
+    text = deck_cycles_text(name, levels, extra=loop_run.stepped_sources(codes_fast, codes_slow, t_switch))
+    parts = {"fast": (t_fast, t_fast + FAST_CYCLES * T_REF), "slow": (t_slow, t_end)}
     text += (".control\n"
              f"tran {TSTEP:.1e} {tstop:.6e} {t_fast - T_REF:.6e} {TSTEP:.1e} uic\n"
              "rusage tranpoints\n"
@@ -191,7 +217,9 @@ def whole_deck_cycles(session, name, bank, fine_fast, fine_slow, trim, skew, wid
                        for part, (a, b) in parts.items() for s in SUPPLIES)
              + f"wrdata {name}_wave.txt " + " ".join(f"v({p})" for p in probes) + "\n"
              ".endc\n")
+    started = time.time()
     figures = session.run(text, name=name)
+    seconds = time.time() - started
     t, cols = ring_tuning._read_wave(session.folder / f"{name}_wave.txt", len(probes))
     wave = dict(zip(names, cols))
     wave["t"] = t
@@ -204,9 +232,8 @@ def whole_deck_cycles(session, name, bank, fine_fast, fine_slow, trim, skew, wid
     ring = ring_tuning.crossings(t, wave["p0"] - wave["n0"])
     out_edges = detector_sign.rising(t, wave["clk_out"], vdd / 2)
     div_edges = detector_sign.rising(t, wave["div_clk"], vdd / 2)
-    cycles = FAST_CYCLES + 1 + SLOW_CYCLES + STEP_CYCLES
+    cycles = FAST_CYCLES + 1 + SLOW_CYCLES
     ref_edges = t_fast + np.arange(cycles + 1) * T_REF
-    ref_edges[FAST_CYCLES + 1 + SLOW_CYCLES:] += step_s
     # each signal counted in windows about its own locked phase: the output lags the ring by its buffer
     ring_counts = count_cycles(ring, count_bounds(ring, ref_edges, t_out, FAST_CYCLES, name))
     out_counts = count_cycles(out_edges, count_bounds(out_edges, ref_edges, t_out, FAST_CYCLES, name))
@@ -216,7 +243,7 @@ def whole_deck_cycles(session, name, bank, fine_fast, fine_slow, trim, skew, wid
     found = {"count_ok": int(all(c == ratio for c in ring_counts) and all(c == ratio for c in out_counts)
                              and len(div_in) == cycles and len(ring_per_div) == cycles - 1
                              and all(c == ratio for c in ring_per_div)),
-             "counted_cycles": cycles}
+             "counted_cycles": cycles, "seconds_per_cycle": seconds / ((tstop - REF_EDGE0) / T_REF + 0.25)}
     record = {"ring_counts": ring_counts, "out_counts": out_counts, "ring_per_div": ring_per_div}
     for part, (a, b) in parts.items():
         mine = [r for r in rows if a - 0.3 * T_REF <= r[0] < b - 0.3 * T_REF]
@@ -227,13 +254,53 @@ def whole_deck_cycles(session, name, bank, fine_fast, fine_slow, trim, skew, wid
                                                                        round((b - a) / T_REF))[0]
         found[f"{part}_power_mw"] = -sum(figures[f"i_{s}_{part}"] for s in SUPPLIES) * vdd * 1e3
         found |= {f"{part}_power_{s}_mw": -figures[f"i_{s}_{part}"] * vdd * 1e3 for s in SUPPLIES}
-        found[f"{part}_spur_ref_dbc"], found[f"{part}_spur_2ref_dbc"] = spur_dbc(out_edges, a, b)
-    phase = ring_phase_after_rising(ring, ref_edges[FAST_CYCLES + 1:-1], ratio)
-    ahead = -((phase - np.mean(phase[:SLOW_CYCLES]) + t_out / 2) % t_out - t_out / 2)
-    found["step_response_ps"] = [float(x) * 1e12 for x in ahead[SLOW_CYCLES:]]
-    found["step_before_spread_ps"] = float(np.ptp(ahead[:SLOW_CYCLES])) * 1e12
-    record["step_response_ps"] = found["step_response_ps"]
+        found |= {f"{part}_spur_{k}_dbc": v for k, v in zip(HARMONICS, spur_dbc(out_edges, a, b))}
     (session.folder / f"{name}_cycles.json").write_text(json.dumps(record, indent=1))
+    return found
+
+
+def whole_deck_point(session, name, bank, fine, trim, skew, width, step_s=None, ratio=RATIO):
+    """The whole transistor deck held at an operating point (codes, trim and skew as the settling run left
+    them), the specification's reference (49 %, 50 ps edges, 50 ohm), injection on from the first reference
+    edge: START_CYCLES of pull-in, SPUR_CYCLES judged (the output's sidebands at k f_ref, the ring's frequency
+    against N f_ref, its phase spread); with step_s, the reference then steps step_s later and STEP_CYCLES
+    follow: the ring's phase before each rising pulse against the stepped reference (positive: the ring ahead
+    of where it sat before the step), the first at the first stepped rising edge."""
+    t_judge = REF_EDGE0_OP + START_CYCLES * T_REF
+    t_step = t_judge + SPUR_CYCLES * T_REF
+    step_cycle = START_CYCLES + SPUR_CYCLES
+    cycles = step_cycle + (STEP_CYCLES + 1 if step_s is not None else 0)
+    tstop = (REF_EDGE0_OP + (cycles - 1) * T_REF + (step_s or 0.0) + 0.05e-9 if step_s is not None
+             else t_step + 0.3e-9)
+    levels = loop_run.control_levels(ratio, width, trim, inj_en=1, dual=1, skew=skew) | loop_run.code_levels(bank, fine)
+    reference = operating_reference(cycles + 1, step_cycle if step_s is not None else None, step_s or 0.0)
+    text = deck_cycles_text(name, levels, reference)
+    text += (".control\n"
+             f"tran {TSTEP:.1e} {tstop:.6e} {t_judge - T_REF:.6e} {TSTEP:.1e} uic\n"
+             "rusage tranpoints\n"
+             f"wrdata {name}_wave.txt v(xtop.p0) v(xtop.n0) v(clk_out)\n"
+             ".endc\n")
+    started = time.time()
+    session.run(text, name=name)
+    seconds = time.time() - started
+    t, (p0, n0, clk) = ring_tuning._read_wave(session.folder / f"{name}_wave.txt", 3)
+    t_out = 1 / (ratio * F_REF)
+    ring = ring_tuning.crossings(t, p0 - n0)
+    out_edges = detector_sign.rising(t, clk, session.corner.vdd / 2)
+    found = {f"spur_{k}_dbc": v for k, v in zip(HARMONICS, spur_dbc(out_edges, t_judge, t_step))}
+    found["freq_error_ppm"] = loop_run.frequency_error_ppm(t, p0 - n0, 0.0, ratio, t_judge, SPUR_CYCLES)[0]
+    lag = np.array([ring[ring >= e][0] - e for e in t_judge + np.arange(SPUR_CYCLES) * T_REF])
+    found["phase_spread_ps"] = float(np.ptp((lag - lag[0] + t_out / 2) % t_out - t_out / 2)) * 1e12
+    found["seconds_per_cycle"] = seconds / ((tstop - 1e-9) / T_REF)
+    found["time_points"] = loop_run.time_points(session, name)
+    if step_s is not None:
+        edges = REF_EDGE0_OP + np.arange(START_CYCLES + 1, cycles) * T_REF
+        edges[edges >= t_step - T_REF / 4] += step_s
+        phase = ring_phase_before_rising(ring, edges, ratio)
+        before = SPUR_CYCLES - 1
+        ahead = -((phase - np.mean(phase[:before]) + t_out / 2) % t_out - t_out / 2)
+        found["step_response_ps"] = [float(x) * 1e12 for x in ahead[before:]]
+        found["step_before_spread_ps"] = float(np.ptp(ahead[:before])) * 1e12
     return found
 
 
@@ -258,33 +325,86 @@ def null_shifted(entry, error_ps, ratio):
     return shifted
 
 
-def model_step_response(entry, ratio, step_s, cycles, offset=0.0, dual=True):
-    """The model's injection step, theta -= beta(theta) at each pulse with the curve fitted at the corner,
-    the ring free-running `offset` (fraction) off N f_ref between pulses and the tracking too slow to act
-    in a few cycles: from the locked phase, the ring's phase after each rising pulse following a reference
-    step of step_s later, s ahead of the locked phase."""
-    th, be = np.asarray(entry["theta_pwl"]), np.asarray(entry["beta_pwl"])
-    f_out = ratio * F_REF
-    drift = 2 * np.pi * ratio * offset / (2 if dual else 1)
+def error_fit(fit, error_ps, ratio=RATIO):
+    """The settling fit at ratio 16 alone with the detector's timing error e (ps, smp after the null) added to
+    its null: the decision flips at a ring phase 2 pi N f_ref e behind the null the probes found. The ring
+    starts from the nominal run's warm start; tracking walks it to the new null."""
+    shifted = json.loads(json.dumps(fit))
+    shifted["ring"] = {ratio: shifted["ring"][str(ratio)]}
+    shifted["injection"] = {ratio: shifted["injection"][str(ratio)]}
+    shifted["detector"] = {ratio: shifted["detector"][str(ratio)]}
+    entry = shifted["injection"][ratio]
+    entry["detector_null"] = float(loop_settling.detector_null(entry) - 2 * math.pi * ratio * F_REF * error_ps * 1e-12)
+    return shifted
 
-    def beta(theta):
-        return float(np.interp(np.mod(theta, np.pi), th, be))
 
-    def pulse(theta):
-        return theta + drift - beta(theta + drift)
+def predicted_offset(fit, ratio=RATIO):
+    """The free-running offset (fraction) at which the fit's injection holds the ring on its detector's null:
+    edges x beta(null) / (2 pi N), two edges; beside the settled figure, a check of it."""
+    entry = fit["injection"][ratio]
+    null = loop_settling.detector_null(entry)
+    beta = float(np.interp(np.mod(null, np.pi), entry["theta_pwl"], entry["beta_pwl"]))
+    return 2 * beta / (2 * math.pi * ratio)
 
-    theta = entry["neutral"]
-    for _ in range(400):
-        theta = pulse(theta)
-    locked = theta
-    theta += 2 * np.pi * f_out * step_s
-    out = []
-    for _ in range(cycles):
-        theta = pulse(theta)
-        out.append((theta - locked) / (2 * np.pi * f_out))
-        if dual:
-            theta = pulse(theta)
-    return out
+
+def settled_offset(fit, settled, ratio=RATIO):
+    """The behavioural ring's free-running offset from N f_ref (fraction) at the codes the settling run
+    settled to: the fine code's mean over its last cycles, at the bank it ended on."""
+    ring = fit["ring"][ratio]
+    load = (round(settled["bank_end_r16"]) - ring["bank"]) * loop_run.FINE_PER_BANK + settled["fine_mean_r16"]
+    return 1 / (1 + ring["gain"] * (load - ring["exact"])) - 1
+
+
+# ---- THE MODEL ON THIS RUN'S BLOCK DATA -----------------------------------------------------------
+
+def model_block_data(corner, free_fines, free_hz, bank, curve16, fit, entry8=None, ring8=None):
+    """Block data of this corner from this run's own measurements: the ring at the bank in use, period
+    linear in the fine code through the whole deck's two free runs (extended to fine 0 and 1023); the
+    injection curve taken in the whole deck at ratio 16 (and the settling fit's at 8, whose weight at 16
+    is nil); the detector's null where the probes put it, a trim step a code about the trim in use; the
+    pulse interval against the skew code from the pulse fit. No decision noise: the step is judged over
+    cycles far shorter than tracking's time constant."""
+    (m1, m2), (p1, p2) = free_fines, (1 / free_hz[0], 1 / free_hz[1])
+    period = lambda m: p1 + (m - m1) * (p2 - p1) / (m2 - m1)
+    ring = block_data.Ring(np.array([bank]), np.array([1 / period(0)]), np.array([1 / period(1023)]), {})
+    curves = {RATIO: (np.asarray(curve16["theta"]), np.asarray(curve16["beta"]))}
+    entries = {RATIO: (fit["injection"][RATIO], fit["detector"][RATIO])}
+    if entry8 is not None:
+        curves[HOP_RATIO] = (np.asarray(entry8["theta"]), np.asarray(entry8["beta"]))
+        entries[HOP_RATIO] = (entry8, fit["detector"][HOP_RATIO])
+    else:
+        curves[HOP_RATIO] = curves[RATIO]          # no ratio-8 curve in a run without the hop: 16's stands in
+        entries[HOP_RATIO] = entries[RATIO]
+    injection = block_data.Injection(float(curve16["width_ps"]), curves)
+    nulls = {}
+    step = fit["trim_step_ps"]
+    for ratio, (entry, found) in entries.items():
+        f_out = ratio * F_REF
+        tap, trim = found["tap"], found["trim"]
+        at_trim = loop_settling.detector_null(entry) / (2 * math.pi * f_out) - (2 - tap) / (8 * f_out)
+        nulls[ratio] = (at_trim + (np.arange(block_data.TRIM_CODES) - trim) * step * 1e-12) * 1e12
+    detector = block_data.Detector(nulls, 0.0, F_REF)
+    pulse = fit["pulse"]
+    skew = np.array([0, 255])
+    interval = (T_REF / 2 + pulse["interval_excess_s"] + (skew - 128) * pulse["skew_step_s"]) * 1e12
+    pulses = block_data.Pulse(skew, interval, 50.0, (pulse["rclk_s"] - pulse["centre_s"]) * 1e12)
+    return block_data.BlockData(corner, F_REF, ring, injection, detector, pulses, None)
+
+
+def model_table(data, bank, fine, fit, skew):
+    """The twin's table for the step at ratio 16: the codes the whole deck holds, the fine gain of its ring
+    line, the tap and trim in use, tracking at the settling run's gain. The twin needs an entry at every ratio;
+    the step never leaves 16, so the others repeat its codes (ratio 8 its own where the run has them)."""
+    f = data.ring.frequency(bank, fine)
+    gain = abs(1 - data.ring.frequency(bank, fine + 1) / f)
+    entry = {"bank": int(bank), "fine": int(fine), "gain": int(round(gain * 2 ** 28)),
+             "trim": int(fit["detector"][RATIO]["trim"]), "tap": int(fit["detector"][RATIO]["tap"]),
+             "step_up": 0, "step_dn": 0}
+    entries = {n: dict(entry) for n in model_figures.HOP_RATIOS}
+    if HOP_RATIO in fit["detector"]:
+        entries[HOP_RATIO] |= {"trim": int(fit["detector"][HOP_RATIO]["trim"]),
+                               "tap": int(fit["detector"][HOP_RATIO]["tap"])}
+    return {"entries": entries, "skew": int(skew), "kgain": loop_run.KGAIN, "source": "the loop bench's own codes"}
 
 
 # ---- THE BENCH -----------------------------------------------------------------------------------
@@ -342,12 +462,14 @@ def run_bench(session, hop=True):
         out |= {"whole_fine_fast": fine_fast, "whole_fine_exact": fine_exact, "whole_fine_slow": fine_slow,
                 "whole_free_fast_pct": 100 * off_fast, "whole_free_exact_pct": 100 * off_exact,
                 "whole_free_slow_pct": 100 * off_slow}
-        run = pool.submit(whole_deck_cycles, session.worker("cycles"), "cycles", search16["bank"], fine_fast,
-                          fine_slow, trim, skew, width, STEP_PS * 1e-12, tap=tap)
+        entry16 = inj16.result()
         fit = {"corner": session.corner.name, "width_code": width, "pulse": pulse_fit,
                "ring": {RATIO: ring_entry(search16, RATIO)},
-               "injection": {RATIO: null_shifted(inj16.result(), found["residual_r_ps"], RATIO)},
-               "detector": {RATIO: {"tap": tap, "trim": trim}}}
+               "injection": {RATIO: null_shifted(entry16, found["residual_r_ps"], RATIO)},
+               "detector": {RATIO: {"tap": tap, "trim": trim}}, "trim_step_ps": found["trim_step_ps"]}
+        errors = {sign_: pool.submit(loop_settling.run_settling, session.worker(f"settling_{name}"),
+                                     error_fit(fit, sign_ * TIMING_ERROR_PS), cycles=ERROR_RUN_CYCLES)
+                  for sign_, name in ((1, "plus"), (-1, "minus"))}
         if hop:
             # the ratio-8 probe at the middle trim, moved by the ratio-16 probes' step to each tap's code
             e8 = probe8.result()
@@ -365,15 +487,73 @@ def run_bench(session, hop=True):
             out |= {f"trim_wanted_r8_tap{k}": v for k, v in wanted8.items()}
         out["trim_in_range"] = int(all(in_range))
         (session.folder / "settling_fit.json").write_text(json.dumps(fit, indent=1))
-        settling = loop_settling.run_settling(session.worker("settling"), fit, hop=hop)
-        cycles = run.result()
+        nominal = pool.submit(loop_settling.run_settling, session.worker("settling"), fit, hop=hop)
+        sign = pool.submit(whole_deck_cycles, session.worker("cycles"), "cycles", search16["bank"], fine_fast,
+                           fine_slow, trim, skew, width, tap=tap)
+        # the whole deck's own injection curve, at the codes and trim in use (the model's block data)
+        curve = pool.submit(injection_curve.measure, session.worker("injection_curve"), (RATIO,), width,
+                            codes={RATIO: exact}, trim=trim, skew=skew,
+                            prior={RATIO: (entry16["theta"], entry16["beta"])}, near_span=NEAR_SPAN, workers=1)
+        settling = nominal.result()
+
+        # THE OPERATING POINT: the settled codes' free-running offset carried onto the whole deck
+        settled = {0: settling} | {k: f.result() for k, f in errors.items()}
+        points = {}
+        for sign_, res in settled.items():
+            offset = settled_offset(fit, res)
+            (fine_op, off_op), = whole_deck_codes([fast[1], slow[1]], freqs, [f16 * (1 + offset)])
+            skew_op = int(round(res["skew_mean_r16"]))
+            points[sign_] = {"offset": offset, "fine": fine_op, "whole_offset": off_op, "skew": skew_op,
+                             "span": res["fine_span_r16"], "settled_fine": res["fine_mean_r16"],
+                             "predicted": predicted_offset(error_fit(fit, sign_ * TIMING_ERROR_PS))}
+        decks = {sign_: pool.submit(whole_deck_point, session.worker(f"point_{name}"), f"point_{name}",
+                                    search16["bank"], points[sign_]["fine"], trim, points[sign_]["skew"], width,
+                                    step_s=STEP_PS * 1e-12 if sign_ == 0 else None)
+                 for sign_, name in ((0, "nominal"), (1, "plus"), (-1, "minus"))}
+        curve16 = curve.result()[RATIO]
+        cycles = sign.result()
+        at_point = {k: f.result() for k, f in decks.items()}
     out |= {f"settling_{k}" if not k.startswith(("lock_r", "freq_error_r")) else k: v for k, v in settling.items()}
-    measured = cycles.pop("step_response_ps")
-    model = [e * 1e12 for e in model_step_response(fit["injection"][RATIO], RATIO, STEP_PS * 1e-12, len(measured),
-                                                   offset=off_slow)]
-    out["phase_step_error_pct"] = 100 * max(abs(m - x) for m, x in zip(model, measured)) / STEP_PS
+
+    # SPUR: the worst of k f_ref, k = 1 to 4, over both signs of the inserted error
+    names = {0: "nominal", 1: "plus", -1: "minus"}
+    for sign_, res in at_point.items():
+        tag = names[sign_]
+        pt = points[sign_]
+        out |= {f"point_{tag}_free_offset_pct": 100 * pt["offset"], f"point_{tag}_whole_fine": pt["fine"],
+                f"point_{tag}_whole_free_pct": 100 * pt["whole_offset"], f"point_{tag}_skew": pt["skew"],
+                f"point_{tag}_settled_fine_span": pt["span"], f"point_{tag}_settled_fine": pt["settled_fine"],
+                f"point_{tag}_predicted_offset_pct": 100 * pt["predicted"], f"point_{tag}_freq_error_ppm": res["freq_error_ppm"],
+                f"point_{tag}_phase_spread_ps": res["phase_spread_ps"]}
+        out |= {f"point_{tag}_spur_{k}fref_dbc": res[f"spur_{k}_dbc"] for k in HARMONICS}
+        out[f"spur_{tag}_dbc"] = max(res[f"spur_{k}_dbc"] for k in HARMONICS)
+    worst = max(((res[f"spur_{k}_dbc"], k, sign_) for sign_, res in at_point.items() if sign_ != 0
+                 for k in HARMONICS))
+    out["spur_dbc"], out["spur_worst_k"] = worst[0], worst[1]
+    out["spur_worst_sign"] = "+" if worst[2] > 0 else "-"
+    out["spur_inserted_error_ps"] = TIMING_ERROR_PS
+    out["point_seconds_per_cycle"] = max(res["seconds_per_cycle"] for res in at_point.values())
+
+    # MODEL MATCH: model/'s phase step on this run's block data against the whole deck's
+    measured = at_point[0]["step_response_ps"]
+    data = model_block_data(session.corner.name, [fast[1], slow[1]], freqs, search16["bank"], curve16, fit,
+                            fit["injection"].get(HOP_RATIO))
+    table = model_table(data, search16["bank"], points[0]["fine"], fit, points[0]["skew"])
+    step = model_figures.phase_step(data, table, ratio=RATIO, step_ps=STEP_PS, cycles=len(measured),
+                                    duty_pct=REFERENCE_DUTY_PCT)
+    model = step["phase_step_error_ps"]
+    out["phase_step_error_pct"] = model_figures.phase_step_agreement(model, measured, STEP_PS)
     out |= {f"step_measured_c{k}_ps": x for k, x in enumerate(measured)}
     out |= {f"step_model_c{k}_ps": m for k, m in enumerate(model)}
+    out["step_before_spread_ps"] = at_point[0]["step_before_spread_ps"]
+    out |= {f"curve_{k}": curve16[k] for k in ("neutral_theta", "slope_at_neutral", "slope_neutral_se",
+                                                "neutral_points", "beta_max", "beta_min", "width_ps",
+                                                "delay_rising_ps", "delay_falling_ps", "aim_miss_rad", "seconds",
+                                                "ms_per_point")}
+    (session.folder / "model_step.json").write_text(json.dumps(
+        {"model_ps": model, "measured_ps": measured, "table": table, "curve": curve16}, indent=1, default=float))
+
+    # THE SIGN TEST: the ring 0.3 % fast, then slow, on the sign deck's reference
     out |= {f"cycles_{k}": v for k, v in cycles.items()}
     fast_res = {k[5:]: v for k, v in cycles.items() if k.startswith("fast_")}
     slow_res = {k[5:]: v for k, v in cycles.items() if k.startswith("slow_")}
@@ -382,8 +562,9 @@ def run_bench(session, hop=True):
     out["power_mw"] = 0.5 * (fast_res["power_mw"] + slow_res["power_mw"])
     for s in SUPPLIES:
         out[f"power_{s}_mw"] = 0.5 * (fast_res[f"power_{s}_mw"] + slow_res[f"power_{s}_mw"])
-    out["spur_dbc"] = max(fast_res["spur_ref_dbc"], slow_res["spur_ref_dbc"])
-    out["spur_2ref_dbc"] = max(fast_res["spur_2ref_dbc"], slow_res["spur_2ref_dbc"])
+    for k in HARMONICS:
+        label = "fref" if k == 1 else f"{k}fref"
+        out[f"sign_test_spur_{label}_dbc"] = max(fast_res[f"spur_{k}_dbc"], slow_res[f"spur_{k}_dbc"])
     return out
 
 
@@ -414,9 +595,15 @@ def main(argv=None):
         print(f"Error: loop bench: figures not finite: {', '.join(bad)}", file=sys.stderr)
         return 1
     note("freq_error_r16_ppm, lock_r16, freq_error_r8_ppm, lock_r8: the settling run (folder settling)")
-    note("power, spur, p1_sign_ok, cycles_count_ok: the transistor cycles, five fast and five slow (folder cycles)")
-    note("phase_step_error_pct: the transistor cycles' reference step (folder cycles) against the model's "
-         "injection step on the curve fitted at the corner")
+    note("power, sign_test_spur_*, p1_sign_ok, cycles_count_ok: the sign test's transistor cycles, five with the "
+         "ring 0.3 % fast and five slow (folder cycles)")
+    note(f"spur_dbc: the worst of k f_ref, k = 1 to 4, over the whole deck at the operating points that the "
+         f"settling runs reach with {TIMING_ERROR_PS} ps added to the detector's null and taken from it "
+         f"(folders settling_plus, settling_minus, point_plus, point_minus); spur_nominal_dbc with no error "
+         f"(folders settling, point_nominal)")
+    note("phase_step_error_pct: the whole deck's reference step at the nominal operating point (folder "
+         "point_nominal) against model/'s phase_step on this run's block data (the whole deck's ring line and "
+         "injection curve, folder injection_curve; model_step.json)")
     for key, value in figures.items():
         say(key, value)
     say("bench_minutes", (time.time() - started) / 60)

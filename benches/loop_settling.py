@@ -454,8 +454,8 @@ def lock_cycle(times, locked, vdd, t_start, cycles):
     return int(np.argmax(high)) if np.any(high) else -1
 
 
-def run_settling(session, fit, hop=False, phase_error=PHASE_ERROR):
-    """The settling run: warm start from the fit, EN, RUN_CYCLES at ratio 16 from a preset phase error, then
+def run_settling(session, fit, hop=False, phase_error=PHASE_ERROR, cycles=RUN_CYCLES):
+    """The settling run: warm start from the fit, EN, `cycles` at ratio 16 from a preset phase error, then
     (hop) a write of ratio 8 and HOP_CYCLES more. A short run first finds the ring's starting phase that
     gives the preset error at the first injected pulse."""
     if not -math.pi / 2 < phase_error <= math.pi / 2:
@@ -469,8 +469,8 @@ def run_settling(session, fit, hop=False, phase_error=PHASE_ERROR):
     times, cols = run_deck(session, fit, writes, 0.0, pre_stop, name="settling_pre")
     error0, _ = first_injection_error(fit, times, cols, vdd, RATIO)
     phase0 = (phase_error - error0) / (2 * math.pi)
-    end16 = t_enable + RUN_CYCLES * T_REF
-    hop_cycle = enable + RUN_CYCLES + 1 if hop else None
+    end16 = t_enable + cycles * T_REF
+    hop_cycle = enable + cycles + 1 if hop else None
     tstop = (end16 + (HOP_CYCLES + 1) * T_REF if hop else end16) + T_REF / 2   # the last window whole
     started = time.time()
     times, cols = run_deck(session, fit, writes, phase0, tstop, hop_cycle=hop_cycle)
@@ -479,7 +479,7 @@ def run_settling(session, fit, hop=False, phase_error=PHASE_ERROR):
     at_end = end16 - 0.6 * T_REF
     result = {"lock_r16": int(np.interp(at_end, times, cols["locked"]) > vdd / 2),
               "freq_error_r16_ppm": abs(frequency_error_ppm(times, cols["ph"], end16, JUDGED_CYCLES, RATIO)),
-              "lock_cycle_r16": lock_cycle(times, cols["locked"], vdd, t_enable, RUN_CYCLES),
+              "lock_cycle_r16": lock_cycle(times, cols["locked"], vdd, t_enable, cycles),
               "initial_phase_error_rad": error,
               "warm_skew": skew,
               "skew_end_r16": float(np.interp(at_end, times, cols["skewv"])),
@@ -518,10 +518,13 @@ SPAN_CYCLES = 96          # the last reference cycles of each part over which th
 
 def fine_span(times, cols, t_end, tag):
     """The fine code's span (largest less smallest, codes) over the last SPAN_CYCLES cycles of a part, read
-    late in each cycle: a settled bang-bang tracking loop dithers over a code or two, a walking one spans more."""
+    late in each cycle: a settled bang-bang tracking loop dithers over a code or two, a walking one spans more;
+    the fine and skew codes' means over the same cycles (the settled operating point)."""
     reads = t_end - (np.arange(SPAN_CYCLES) + 0.1) * T_REF
     fine = np.round(np.interp(reads, times, cols["finev"]))
-    return {f"fine_span_{tag}": float(np.max(fine) - np.min(fine))}
+    skew = np.round(np.interp(reads, times, cols["skewv"]))
+    return {f"fine_span_{tag}": float(np.max(fine) - np.min(fine)), f"fine_mean_{tag}": float(np.mean(fine)),
+            f"skew_mean_{tag}": float(np.mean(skew))}
 
 
 def decision_shares(times, cols, vdd, t_end, tag):

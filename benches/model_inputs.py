@@ -15,6 +15,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import detector_timing  # noqa: E402
+import injection_curve  # noqa: E402
+import loop_run  # noqa: E402
 import pulse_timing  # noqa: E402
 import ring_noise  # noqa: E402
 import ring_tuning  # noqa: E402
@@ -215,12 +217,12 @@ def measure_block_data(session, slots=SLOTS, log=None):
         bbpd = pool.submit(timed("detector", lambda: measure_detector(root.worker("model_bbpd", RANK_DETECTOR))))
 
         def injection():
-            # codes from two short ring runs a ratio, not the tuning's table: the curve is taken pulse by
-            # pulse, where the ring's load matters and its exact frequency does not, and the chain no
-            # longer waits for the whole tuning
-            width = pulse.result()["width_r_ps"][pulse_timing.DEFAULT_W]
-            return ring_tuning.measure_injection(root.worker("model_injection", RANK_TUNING), width_ps=width,
-                                                 workers=3)
+            # the whole deck's curve at the width code the logic chooses at this corner; codes from two short
+            # ring runs a ratio, not the tuning's table: the curve is taken pulse by pulse, where the ring's
+            # load matters and its exact frequency does not, and the chain does not wait for the whole tuning
+            worker = root.worker("model_injection", RANK_TUNING)
+            width_code, _ = loop_run.corner_width(worker)
+            return injection_curve.measure(worker, RATIOS, width_code, workers=3)
         curves = pool.submit(timed("injection", injection))
         parts = {"tuning": tuning, "pulse": pulse, "noise": noise, "bbpd": bbpd, "injection": curves}
         got = {}

@@ -1,3 +1,4 @@
+import json
 import math
 import sys
 from pathlib import Path
@@ -24,15 +25,56 @@ def edges_with_pm(amplitude_rad, harmonic, cycles=10):
 
 def test_spur_of_a_known_phase_modulation():
     # 0.02 rad peak at f_ref: each sideband 20 log10(0.01) = -40 dBc
-    ref, ref2 = loop_bench.spur_dbc(edges_with_pm(0.02, 1), 0.0, 10 * loop_bench.T_REF)
+    ref, ref2, ref3, ref4 = loop_bench.spur_dbc(edges_with_pm(0.02, 1), 0.0, 10 * loop_bench.T_REF)
     assert ref == pytest.approx(-40.0, abs=0.2)
-    assert ref2 < -80
+    assert max(ref2, ref3, ref4) < -80
 
 
 def test_spur_at_twice_the_reference():
-    ref, ref2 = loop_bench.spur_dbc(edges_with_pm(0.05, 2), 0.0, 10 * loop_bench.T_REF)
+    ref, ref2, _, _ = loop_bench.spur_dbc(edges_with_pm(0.05, 2), 0.0, 10 * loop_bench.T_REF)
     assert ref2 == pytest.approx(20 * math.log10(0.025), abs=0.2)
     assert ref < -80
+
+
+def test_spur_at_four_times_the_reference():
+    found = loop_bench.spur_dbc(edges_with_pm(0.01, 4), 0.0, 10 * loop_bench.T_REF)
+    assert found[3] == pytest.approx(20 * math.log10(0.005), abs=0.2)
+    assert max(found[:3]) < -80
+
+
+# ---- THE OPERATING POINT -------------------------------------------------------------------------
+
+def test_operating_reference_is_49_percent_through_50_ohm():
+    text = loop_bench.operating_reference(3, step_cycle=2, step_s=20e-12)
+    assert "rrefin ref_src ref_in 50" in text
+    values = [float(x) for x in text.split("pwl(")[1].split(")")[0].replace("{vdd}", "1").split()]
+    times = values[2::2]
+    assert times[2] - times[0] == pytest.approx(1.96e-9)
+    assert times[8] - times[4] == pytest.approx(4e-9 + 20e-12)
+
+
+def settling_fit():
+    theta = np.linspace(0, np.pi, 9)
+    return {"ring": {16: {"bank": 20, "fine": 500, "exact": 500.0, "gain": 6e-5}},
+            "injection": {16: {"neutral": 1.0, "detector_null": 1.0, "theta_pwl": list(theta),
+                               "beta_pwl": list(theta - 1.0)}},
+            "detector": {16: {"tap": 2, "trim": 100}}}
+
+
+def test_an_error_after_the_null_moves_the_null_behind():
+    # smp 2.6 ps after the null: the null 0.065 rad behind, where beta is negative: a ring held there runs slow
+    fit = json.loads(json.dumps(settling_fit()))
+    shifted = loop_bench.error_fit(fit, 2.6)
+    assert shifted["injection"][16]["detector_null"] == pytest.approx(1.0 - 2 * np.pi * 4e9 * 2.6e-12)
+    assert shifted["ring"][16]["fine"] == 500
+    assert loop_bench.predicted_offset(shifted) == pytest.approx(-2 * 2 * np.pi * 4e9 * 2.6e-12 / (2 * np.pi * 16))
+    assert fit["injection"]["16"]["detector_null"] == 1.0
+
+
+def test_settled_offset_reads_the_fine_mean():
+    fit = settling_fit()
+    offset = loop_bench.settled_offset(fit, {"bank_end_r16": 20.0, "fine_mean_r16": 510.0})
+    assert offset == pytest.approx(1 / (1 + 6e-5 * 10) - 1)
 
 
 def test_spur_needs_edges():
@@ -87,31 +129,27 @@ def test_a_ring_that_stops_before_the_last_edge_fails():
 
 def linear_curve(slope):
     """A pi-periodic curve with a straight rising branch through a neutral point at 1.0 rad."""
-    theta = np.linspace(-0.2, np.pi + 0.2, 200)
+    theta = np.linspace(0.0, np.pi, 60, endpoint=False)
     beta = slope * (((theta - 1.0 + np.pi / 2) % np.pi) - np.pi / 2)
-    return {"theta_pwl": list(theta), "beta_pwl": list(beta), "neutral": 1.0}
+    return {"theta": list(theta), "beta": list(beta), "theta_pwl": list(theta), "beta_pwl": list(beta),
+            "neutral": 1.0, "detector_null": 1.0, "width_ps": 50.0}
 
 
-def test_model_step_decays_by_one_less_the_slope_each_pulse():
-    step = 5e-12
-    single = loop_bench.model_step_response(linear_curve(0.5), 16, step, 4, dual=False)
-    assert single == pytest.approx([step * 0.5 ** (k + 1) for k in range(4)], rel=1e-3)
-    dual = loop_bench.model_step_response(linear_curve(0.5), 16, step, 3, dual=True)
-    assert dual == pytest.approx([step * 0.5 ** (2 * k + 1) for k in range(3)], rel=1e-3)
+def test_model_step_on_the_bench_block_data_decays_by_the_slope():
+    # slope 0.5 at the neutral point, a pulse at each edge: the error falls to a quarter each cycle
+    curve = linear_curve(0.5)
+    fit = {"injection": {16: curve}, "detector": {16: {"tap": 2, "trim": 100}}, "trim_step_ps": 0.7,
+           "pulse": {"interval_excess_s": 0.0, "skew_step_s": 1e-12, "rclk_s": 200e-12, "centre_s": 100e-12}}
+    data = loop_bench.model_block_data("tt", [400, 600], [4.004e9, 3.996e9], 20, curve, fit)
+    assert data.ring.frequency(20, 500) == pytest.approx(4e9, rel=1e-5)
+    table = loop_bench.model_table(data, 20, 500, fit, 128)
+    step = loop_bench.model_figures.phase_step(data, table, ratio=16, step_ps=5.0, cycles=3, duty_pct=50.0)
+    assert step["phase_step_error_ps"] == pytest.approx([5.0, 1.25, 0.3125], abs=0.02)
 
 
-def test_stepped_reference_moves_later_edges_only():
-    line = loop_bench.stepped_reference(3, 2, 20e-12)
-    assert line.startswith("vrefin ref_in 0 pwl(")
-    times = [float(x) for x in line[line.index("(") + 1:-1].split()[::2]]
-    assert times[1] == pytest.approx(1e-9)
-    assert times[1 + 8] == pytest.approx(1e-9 + 2 * loop_bench.T_REF + 20e-12)
-    assert all(b > a for a, b in zip(times, times[1:]))
-
-
-def test_ring_phase_after_rising_reads_a_shift():
+def test_ring_phase_before_rising_reads_a_shift():
     t_out = 1 / F_OUT
     ring = np.arange(0, 3 * loop_bench.T_REF, t_out) + 30e-12
-    edges = np.array([0.0, loop_bench.T_REF])
-    phase = loop_bench.ring_phase_after_rising(ring, edges, 16)
+    edges = np.array([loop_bench.T_REF, 2 * loop_bench.T_REF])
+    phase = loop_bench.ring_phase_before_rising(ring, edges, 16)
     assert phase == pytest.approx([30e-12, 30e-12], abs=1e-15)
