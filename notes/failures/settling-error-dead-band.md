@@ -16,3 +16,9 @@ it: its settled offset was our prediction.
 new null (about 19 codes at ss, 1.9 ppm a cycle): 1000 cycles, the fine code's span over the last 96
 judged as in the settled rows. The bench prints the offset that the injection curve predicts at the
 shifted null beside the settled one (point_plus_predicted_offset_pct, point_minus_...).
+
+With the fix at ss (`signoff sim signoff/kokinj.toml loop --corner ss --out build/dev/loop-ss-2`, commit
+f3de867) the fine code walked from 685 to 701 with 2.6 ps added and to 666 with it taken away, each
+within about 600 cycles, and held (span 0 over the last 96): free-running offsets of -0.106 % and
++0.119 % in the behavioural ring, against -0.119 % and +0.128 % that the curve predicts at the moved
+null. On the whole deck through its own free runs: fine 716 (-0.108 %) and 681 (+0.117 %).
