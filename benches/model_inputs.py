@@ -26,7 +26,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
 from model import block_data, run  # noqa: E402
-from model.loop import RECENTRE_DRIFT_DEFAULT  # noqa: E402
+from model.loop import RECENTRE_DRIFT_DEFAULT, Logic  # noqa: E402
 
 F_REF = 250e6
 RATIOS = (8, 12, 16)
@@ -68,7 +68,6 @@ def detector_section(pulse, bbpd, ratios=RATIOS):
 
 # THE DETECTOR'S NULL OVER TEMPERATURE (DESIGN REVIEW R12, R32)
 NULL_RATIO = 16                 # the trim in use: ratio 16's neutral point, tap 2 (the logic's tap there)
-COUNT_CENTRING_RESIDUE_PS = 1.0  # the architecture, Budgets: about 1 ps at 4096 cycles; not measured here
 TRIM_STEP_SPAN = 32             # half a trim step: the largest step within this many codes of a null's trim
 
 
@@ -136,17 +135,26 @@ def null_over_temperature(centres, apertures, ring, neutral_theta, own_temp):
     return out
 
 
-def timing_error_budget(bbpd, pulse, null_temp, recentre=RECENTRE_DRIFT_DEFAULT):
+def count_centring_residue_ps(slope, window=Logic.BAND_WINDOW, f_ref=F_REF):
+    """The trim search's error after a count: one count in the band window leaves the free-running ring
+    1 / window off N f_ref; over half a reference period (a pulse at each edge) that is T_ref / (2 window) of
+    timing, which the injection takes back at the slope beta' of its curve, so the ring sits that much over
+    beta' from the neutral point while the trim is searched."""
+    return 1e12 / (2 * f_ref * window) / slope
+
+
+def timing_error_budget(bbpd, pulse, null_temp, slope, recentre=RECENTRE_DRIFT_DEFAULT):
     """blocks.detector_timing_error_ps and its parts (ps): the detector's systematic error (polarity skew and
     the seeds' mean offset), three sigma of its offset over the seeds, half the largest trim step near the
-    nulls' trims, the count-centring residue (the architecture's figure) and the null's drift allowed between
-    re-centrings (its measured drift per unit of ring drift times the re-centring trigger)."""
+    nulls' trims, the count-centring residue (one count in the band window, at the injection curve's slope
+    at ratio 16) and the null's drift allowed between re-centrings (its measured drift per unit of ring
+    drift times the re-centring trigger)."""
     codes = list(pulse_timing.TRIM_SWEEP)
     trims = [null_temp["trim_use"], *null_temp["trim_null"].values()]
     parts = {"systematic_ps": abs(bbpd["polarity_skew_ps"]) + abs(bbpd["offset_mean_ps"]),
              "offset_3sigma_ps": 3 * bbpd["offset_sigma_ps"],
              "half_trim_step_ps": 0.5 * largest_step_near(codes, pulse["centre_r_ps"], trims),
-             "count_centring_ps": COUNT_CENTRING_RESIDUE_PS,
+             "count_centring_ps": count_centring_residue_ps(slope),
              "recentre_drift_ps": null_temp["ps_per_unit_drift"] * recentre}
     return sum(parts.values()), parts
 
@@ -397,7 +405,7 @@ def measure_block_data(session, slots=SLOTS, log=None, full_isf=True):
             got[name] = future.result()
         got["null_away"] = {t: future.result() for t, future in away.items()}
     table, curves = got.pop("tuning"), got.pop("injection")
-    width_ps = got["pulse"]["width_r_ps"][pulse_timing.DEFAULT_W]
+    width_ps = curves[NULL_RATIO]["width_ps"]
 
     # the null over temperature, the trim in use placed on ratio 16's neutral point
     sweep = list(pulse_timing.TRIM_SWEEP)
@@ -408,7 +416,8 @@ def measure_block_data(session, slots=SLOTS, log=None, full_isf=True):
     got["null_temp"] = null_over_temperature(centres, apertures, got["drift"],
                                              curves[NULL_RATIO]["neutral_theta"], own)
     got["null_temp"]["aperture_ps"] = apertures
-    got["timing_error"] = timing_error_budget(got["bbpd"], got["pulse"], got["null_temp"])
+    got["timing_error"] = timing_error_budget(got["bbpd"], got["pulse"], got["null_temp"],
+                                              curves[NULL_RATIO]["slope_at_neutral"])
 
     drift = got["drift"]
     ring = block_data.ring_section(table)

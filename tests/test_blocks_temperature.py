@@ -65,11 +65,11 @@ def test_timing_error_sums_its_parts():
     pulse = {"centre_r_ps": [60.0 + 0.5 * c + (1.0 if c >= 128 else 0.0) for c in SWEEP]}
     null_temp = {"trim_use": 120, "trim_null": {-40.0: 126, 25.0: 123, 125.0: 120}, "ps_per_unit_drift": 40.0}
     bbpd = {"polarity_skew_ps": -0.2, "offset_mean_ps": 0.1, "offset_sigma_ps": 0.15}
-    total, parts = model_inputs.timing_error_budget(bbpd, pulse, null_temp, recentre=0.005)
+    total, parts = model_inputs.timing_error_budget(bbpd, pulse, null_temp, 0.8, recentre=0.005)
     assert parts["systematic_ps"] == pytest.approx(0.3)
     assert parts["offset_3sigma_ps"] == pytest.approx(0.45)
     assert parts["half_trim_step_ps"] == pytest.approx(0.75)       # 127 to 128: 1.5 ps
-    assert parts["count_centring_ps"] == model_inputs.COUNT_CENTRING_RESIDUE_PS
+    assert parts["count_centring_ps"] == pytest.approx(2000.0 / 4096 / 0.8)   # one count in 4096, half of 4 ns
     assert parts["recentre_drift_ps"] == pytest.approx(0.2)
     assert total == pytest.approx(sum(parts.values()))
 
