@@ -6,7 +6,8 @@ import numpy as np
 from . import width as width_rule
 from .block_data import BANK_CODES, FINE_BITS, FINE_FULL, periodic_linear
 
-RECENTRE_DRIFT_DEFAULT = 0.005     # the drift word's move since the last trim search that starts a re-centring
+# the null moves 2.93 ps per 1 % of drift at ss: 0.29 ps of the budget's 0.38 ps between re-centrings
+RECENTRE_DRIFT_DEFAULT = 0.001     # the drift word's move since the last trim search that starts a re-centring
 TRACK_SHIFT_MIN = 0                # the least tracking shift k the logic takes (KGAIN)
 TRACK_SHIFT_MAX = 13
 
@@ -318,7 +319,7 @@ class Logic:
 
     # RE-CENTRING (kokinj_seq, kokinj_band, kokinj_recentre)
     RECENTRE_LSB = 2.0 ** -18       # the trigger register: the drift word's bits 31:16
-    RECENTRE_RESET = round(RECENTRE_DRIFT_DEFAULT / RECENTRE_LSB)     # 1311
+    RECENTRE_RESET = round(RECENTRE_DRIFT_DEFAULT / RECENTRE_LSB)     # 262
     BAND_WINDOW = 4096              # T, the BWIN register's reset value
     COUNT_SETTLE = 6                # edges from the start to the count window's first
     COUNT_TAIL = 53                 # window's end to the drift load: the division, 48 steps

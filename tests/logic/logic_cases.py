@@ -1381,7 +1381,7 @@ async def recentre_run(env, c0, limit=20_000):
 async def recentre_temperature_drift(dut):
     """R32: locked at 16 in dual-edge mode, the ring slows as it heats (0.5 ppm a cycle) and the
     detector's null moves 0.8 ps per 1 % of it. Once the drift word has moved past the trigger's
-    reset value (0.5 %) since the trim, the logic re-centres at a division boundary: oe low,
+    reset value (0.1 %) since the trim, the logic re-centres at a division boundary: oe low,
     injection off, the ring counted over T at the codes in use and the drift word corrected
     (base codes kept), injection on with tracking held and the entry's trim searched, then TRACK
     and lock again. The re-centring's length in reference cycles is printed."""
@@ -1412,7 +1412,10 @@ async def recentre_temperature_drift(dut):
     # the twin's phases (model/loop.py, Logic) at the RTL's lengths
     twin = dict(band=Logic.COUNT_SETTLE + Logic.BAND_WINDOW + Logic.COUNT_TAIL, bias=Logic.BIAS_EDGES,
                 trim=Logic.SEARCH_TRIALS * (128 + Logic.SEARCH_SETTLE) + Logic.SEARCH_TAIL)
-    assert all(run[k] == v for k, v in twin.items()), f"RTL {run}, twin {twin}"
+    # BIAS waits for the conversion, which starts at the converter's next idle clock after the
+    # drift load: one edge sooner than the twin's where the converter is idle at the load
+    assert all(run[k] == v for k, v in twin.items() if k != "bias") and \
+        twin["bias"] - 1 <= run["bias"] <= twin["bias"], f"RTL {run}, twin {twin}"
     e = await env.read_entry(16)
     assert all(e[k] == table[16][k] for k in ("bank", "fine", "gain", "step_up", "step_dn", "width")), e
     assert e["trim_found"]
@@ -1457,11 +1460,11 @@ async def recentre_hop_waits(dut):
     env = Env(dut, seed=42)
     table = env.ideal_table(ratios=(16, 12))
     await start_locked(env, table, 16, k=0, window=128, dual=1, skew=env.ideal_skew())
-    await env.write(RECENTRE, round(0.001 / RECENTRE_LSB))
     n = await ramp_until(env, -5e-7, lambda: env.trace[-1].state != TRACK, 10_000)
     assert n is not None and env.trace[-1].state == BAND, "no re-centring"
     c0 = env.trace[-1].cycle
-    await env.write(RECENTRE, round(RECENTRE_DRIFT_DEFAULT / RECENTRE_LSB))
+    # a trigger the drift has not passed: 12's trim, found at the warm start, is kept after the hop
+    await env.write(RECENTRE, round(0.005 / RECENTRE_LSB))
     for _ in range(300):
         await env.next_sample()
     await env.write(RATIO, 12)

@@ -107,7 +107,7 @@ Global registers (R/W unless marked):
 | 0x13 | SKEW | [7:0], [15] found | 128 | skew code; the skew loop steps it in TRACK. A write, or a skew search, sets FOUND (read only) |
 | 0x14 | EARLY_F (RO) | | 0 | last lock window's early_f decisions |
 | 0x15 | SPEED (RO) | | 0 | the band search's speed count: div_clk edges over 4096 reference cycles at bank 0, fine 0, the divider at 16, injection off (saturating) |
-| 0x16 | RECENTRE | [15:0] | 1311 | re-centring trigger: the move of D since the trim of the entry in use, in units of 2^-18 of frequency (D's bits 31:16) that starts a re-centring (Re-centring). 1311 is 0.5001 %, `RECENTRE_DRIFT_DEFAULT` = 0.005 of `model/loop.py` rounded. **0 disables re-centring.** Any value is taken, in any state |
+| 0x16 | RECENTRE | [15:0] | 262 | re-centring trigger: the move of D since the trim of the entry in use, in units of 2^-18 of frequency (D's bits 31:16) that starts a re-centring (Re-centring). 262 is 0.0999 %, `RECENTRE_DRIFT_DEFAULT` = 0.001 of `model/loop.py` rounded: at ss the detector's null moves 2.93 ps per 1 % of the ring's drift, and the other parts of the 2.6 ps timing-error budget leave about 0.38 ps for the drift between re-centrings (Re-centring). **0 disables re-centring.** Any value is taken, in any state |
 | 0x17 | RECENTRES (RO) | | 0 | re-centrings begun since reset (saturating) |
 | 0x18..0x1F | WLIMIT0..7 | [15:0] | below | width rule: code k fits ratio N when 16 SPEED >= N WLIMITk; refused during BAND |
 
@@ -439,15 +439,15 @@ with oe low, and only then searches the trim:
   load, D' = D + (c - T) 2^34 / c, by the band search's restoring divider (48 steps, one a
   clock), clipped to +-(2^31 - 1) (ERR bit 9). The base codes are kept: the correction is
   stored as drift, as a loss of lock stores its own;
-- trim: BIAS waits for D's conversion (7 cycles), then TRIM searches the entry's trim from its
+- trim: BIAS waits for D's conversion (6 or 7 cycles), then TRIM searches the entry's trim from its
   tap with injection on (rising pulse only) and tracking held, and stores trim and tap with
   FOUND, and the entry's reference takes D;
 - then BIAS, INJECT (4 cycles) and TRACK: the lock windows restart after their 8 blanking
   cycles, and `oe` rises with `locked`, one window later.
 
 Duration, in reference cycles from the edge where the state leaves TRACK to `oe` high:
-(T + 59) counting, 7 in BIAS, 10 (W + 6) + 3 searching (one tap tried), 4 in INJECT, 8 + W + 2
-to lock, about T + 11 W + 144: 5648 cycles (22.6 us) at W = 128, T = 4096 in case
+(T + 59) counting, 6 or 7 in BIAS, 10 (W + 6) + 3 searching (one tap tried), 4 in INJECT, 8 + W + 2
+to lock, about T + 11 W + 144: 5647 cycles (22.6 us) at W = 128, T = 4096 in case
 `recentre_temperature_drift`, so 7056 (28.2 us) at the reset values W = 256, T = 4096, and 5296
 (21.2 us) at W = 96. `oe` is low for all of it. A trim search that steps the tap adds 10 (W + 6)
 a step.
@@ -469,8 +469,8 @@ W = 128), the detector's null moved 0.8 ps per 1 % of the ring's drift (the roug
 
 | case | figure |
 |---|---|
-| `recentre_temperature_drift` | ring slowed 0.5 ppm a cycle: re-centring 10,027 cycles into the ramp at a ring drift of -0.501 % (D -0.500 %, trigger 0.5001 %); count 4155 cycles, BIAS 7, trim search 1343, oe low 5648 cycles (22.6 us); ring +0.0205 % from 16 f_ref after the count (one count in T is 0.0244 %); trim 165 to 166 |
-| `recentre_null_drift` | RECENTRE 0 and a 3 % ramp: the null moved +2.40 ps, tracking parks the ring +0.094 % (3.9 counts in T) off 16 f_ref; RECENTRE written back to 1311: re-centred in 5650 cycles, ring +0.021 % after the count, +0.050 % once tracking holds it at the new trim's null (trim 165 to 164, null +2.18 ps to +1.20 ps from the injection's zero) |
+| `recentre_temperature_drift` | ring slowed 0.5 ppm a cycle: re-centring 2302 cycles into the ramp at a ring drift of -0.115 % (D -0.100 %, trigger 0.0999 %); count 4155 cycles, BIAS 6, trim search 1343, oe low 5647 cycles (22.6 us); ring +0.0080 % from 16 f_ref after the count (one count in T is 0.0244 %); trim 165 to 166 |
+| `recentre_null_drift` | RECENTRE 0 and a 3 % ramp: the null moved +2.40 ps, tracking parks the ring +0.094 % (3.9 counts in T) off 16 f_ref; the reset RECENTRE written back: re-centred in 5650 cycles, ring +0.021 % after the count, +0.050 % once tracking holds it at the new trim's null (trim 165 to 164, null +2.18 ps to +1.20 ps from the injection's zero) |
 
 After a re-centring the ring's free-running offset is the count's residue (up to one count in
 T, 0.024 % at 4096), and tracking then holds the null that the trim search found at the phase
@@ -478,11 +478,25 @@ where that residue puts the ring, within a trim step: in `recentre_null_drift` 0
 The count's residue is one of the parts of the 2.6 ps budget (the architecture, Budgets); a
 larger BWIN halves it per doubling, at the cost of T more cycles with oe low.
 
-Rate: the ring's free-running frequency moves about 12 % over -40 to 125 C at ss and at ff, so
-at the reset trigger (0.5 %) a full swing from one end to the other takes about 24
-re-centrings, one per 0.5 % of drift (about 7 C), each with oe low for the duration above.
-Between re-centrings the null may move by the trigger times the null's move per unit of drift
-(0.4 ps at 0.8 ps per 1 %); that figure is the budget's "null's drift between re-centrings".
+Reset trigger: 0.1 % of frequency. At ss the blocks bench measured the detector's null moving
+35 ps from 125 to -40 C at a fixed trim, 2.93 ps per 1 % of the ring's own drift. The 2.6 ps
+timing-error budget (the architecture, Budgets) holds:
+
+| part | ps |
+|---|---|
+| detector, systematic | 0.78 |
+| detector, 3 sigma | 0.62 |
+| half a trim step | 0.29 |
+| count's residue | about 0.53 |
+| null's drift between re-centrings | about 0.38 left |
+
+At 0.1 % the null moves at most 0.29 ps between re-centrings, inside what is left.
+
+Rate: the ring's free-running frequency moves 14.5 % from 125 to -40 C at ss (its 2 GHz codes;
+12 % at its 4 GHz codes, 12.7 % at ff), so a full swing from one end to the other takes about 145
+re-centrings at the reset trigger, one per 0.1 % of drift, about one per 1.1 C. Each holds oe low
+for the duration above: about 22 us at W = 128 (5647 cycles, 22.6 us, in
+`recentre_temperature_drift`).
 
 ## Lock detection and the skew loop
 
