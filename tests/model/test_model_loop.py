@@ -158,6 +158,7 @@ ENTRY = {"bank": 40, "fine": 500, "gain": 4096, "trim": 20, "tap": 2, "step_up":
 def test_tracking_sign_both_orders():
     for early, direction in ((True, 1), (False, -1)):
         logic = Logic({16: ENTRY}, ratio=16, kgain=0)
+        logic.recentre = 0                        # 0.3 % of drift: past the reset trigger
         fine0 = int(logic.fine[0])
         for _ in range(1600):
             logic.step(*tap2(early, early))
