@@ -148,8 +148,10 @@ exist yet, and the open part is listed in signoff/pending.
      - A re-search after a large drift cannot apply it through fine and one carry.
      - high
      - Drift as the fractional change of drive, split into any number of bank codes; word
-       covers +-12 %.
-     - cocotb drift_loss_10pct (built, passes; the hop lands 0.075 % off).
+       covers +-25 % (LSB 2^-33), the ring's 14.5 % over temperature at ss.
+     - cocotb drift_loss_10pct (built, passes; the hop lands 0.075 % off) and
+       drift_load_14pct_then_hop (built; a listed miss: the drift is stored unclipped, the hop
+       lands 0.096 % off against the 0.05 % hop budget).
      - built in the logic
    * - R12
      - A width write or temperature moves the detector's null off its stored trim.

@@ -309,7 +309,7 @@ class Logic:
     with N, the codes, the trim and the tap. Register units as the RTL's: gain UQ0.28 fractional frequency per
     fine LSB, bank steps UQ10.2 fine LSBs."""
 
-    DRIFT_LSB = 2.0 ** -34          # +-12.5 % in 32 bits
+    DRIFT_LSB = 2.0 ** -33          # +-25 % in 32 bits
     DRIFT_MAX = 2 ** 31 - 1
     OFFSET_MAX = 2 ** 17 - 1
     UP_ON, UP_OFF, DN_ON, DN_OFF = 4 * 991, 4 * 959, 4 * 32, 4 * 64
@@ -318,8 +318,8 @@ class Logic:
     CARRY_EDGES = 5                 # with the carry's estimate and correction
 
     # RE-CENTRING (kokinj_seq, kokinj_band, kokinj_recentre)
-    RECENTRE_LSB = 2.0 ** -18       # the trigger register: the drift word's bits 31:16
-    RECENTRE_RESET = round(RECENTRE_DRIFT_DEFAULT / RECENTRE_LSB)     # 262
+    RECENTRE_LSB = 2.0 ** -17       # the trigger register: the drift word's bits 31:16
+    RECENTRE_RESET = round(RECENTRE_DRIFT_DEFAULT / RECENTRE_LSB)     # 131
     BAND_WINDOW = 4096              # T, the BWIN register's reset value
     COUNT_SETTLE = 6                # edges from the start to the count window's first
     COUNT_TAIL = 53                 # window's end to the drift load: the division, 48 steps
@@ -401,7 +401,7 @@ class Logic:
     @property
     def step_size(self):
         """Drift change per decision, in drift LSBs: 2^-(20 + k) of frequency."""
-        return 1 << (14 - self.kgain)
+        return 1 << (13 - self.kgain)
 
     @property
     def trim(self):
@@ -419,8 +419,11 @@ class Logic:
 
     def load_drift(self, fraction):
         """Drift register loaded and every entry's conversion made current, as long after a load. As a warm start
-        with DRIFT0 does, every entry's trim is taken as found at this drift."""
-        self.drift[:] = int(round(fraction / self.DRIFT_LSB))
+        with DRIFT0 does, every entry's trim is taken as found at this drift. The word holds +-25 %."""
+        units = int(round(fraction / self.DRIFT_LSB))
+        if abs(units) > self.DRIFT_MAX:
+            raise ValueError(f"drift {fraction:+.4f} beyond the drift word's +-{self.DRIFT_MAX * self.DRIFT_LSB:.4f}")
+        self.drift[:] = units
         self.trim_drift = np.broadcast_to(self.drift >> 16, (len(self.ratios), self.batch)).copy()
         self.offsets = np.zeros((len(self.ratios), self.batch), dtype=np.int64)
         self.fresh_carry = np.zeros((len(self.ratios), self.batch), dtype=np.int64)
@@ -450,7 +453,7 @@ class Logic:
         entry's reciprocals, each with one correction, give these quotients exactly."""
         gain, fine, bank = self.tab_gain[index], self.tab_fine[index], self.tab_bank[index]
         up, dn = self.tab_up[index], self.tab_dn[index]
-        magnitude = np.minimum(np.abs(drift) // (16 * gain), self.OFFSET_MAX)
+        magnitude = np.minimum(np.abs(drift) // (8 * gain), self.OFFSET_MAX)
         offset = np.where(drift < 0, -magnitude, magnitude)
         f0 = 4 * fine + offset
         need_up = (f0 >= self.UP_ON) & (up != 0) & (bank != BANK_CODES - 1)
@@ -528,10 +531,10 @@ class Logic:
             self.recentres[start] += 1
 
     def _correct(self, k):
-        """The count's drift correction, D + (c - T) 2^34 / c, the quotient's magnitude floored as the divider's."""
+        """The count's drift correction, D + (c - T) 2^33 / c, the quotient's magnitude floored as the divider's."""
         count = int(self.count_cycles[k] // self.ratio)
         off = min(abs(count - self.band_window), 2 ** 14 - 1)
-        step = (off << 34) // max(count, 1)
+        step = (off << 33) // max(count, 1)
         moved = int(self.drift[k]) + (step if count > self.band_window else -step)
         self.drift[k] = max(-self.DRIFT_MAX, min(self.DRIFT_MAX, moved))
         self._reconvert(k)

@@ -176,10 +176,10 @@ module kokinj_band #(
                                                                   : base_step_dn});
   assign dq         = fq - $signed(22'({base_fine, 2'b00})) + bank_walk;
   assign drift_prod = dq * $signed({1'b0, base_gain});
-  assign drift_wide = 48'(drift_prod) <<< 4;
+  assign drift_wide = 48'(drift_prod) <<< 3;      // D, LSB 2^-33
 
   // RE-CENTRING: a ring counting c over T at the codes in use is (c - T) / c fast, and D takes
-  // that fraction more load: D' = D + (c - T) 2^34 / c
+  // that fraction more load: D' = D + (c - T) 2^33 / c
   logic [CW-1:0]      rc_off;             // |c - T| of the window just counted
   logic [13:0]        rc_num;             // limited: 2^14 / c is beyond the drift word at any T
   logic               rc_fast;            // c_f > T, once c_f holds the count
@@ -303,7 +303,7 @@ module kokinj_band #(
               c_f       <= m_result;
               step      <= B_DIVR;
               div_start <= 1'b1;
-              div_num   <= 48'(rc_num) << 34;
+              div_num   <= 48'(rc_num) << 33;
               div_den   <= 28'(m_result);
             end
           B_DIVR:

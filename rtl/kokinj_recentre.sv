@@ -5,8 +5,8 @@ module kokinj_recentre #(
 ) (
   input  logic             clk,
   input  logic             rst_n,
-  input  logic [31:0]      drift,           // D, LSB 2^-34
-  input  logic [15:0]      trigger,         // RECENTRE, LSB 2^-18 (D's bits 31:16); 0: never
+  input  logic [31:0]      drift,           // D, LSB 2^-33
+  input  logic [15:0]      trigger,         // RECENTRE, LSB 2^-17 (D's bits 31:16); 0: never
   input  logic [3:0]       cur_idx,
   input  logic             trim_we,         // pulse: the entry in use took a searched trim
   input  logic             drift_load,      // pulse: a start's load of D ...

@@ -54,7 +54,7 @@ module kokinj_regs (
   output logic             width_override, // ... in place of every entry's own
   output logic [7:0][15:0] width_limit,
   output logic [3:0]       kgain,
-  output logic [15:0]      recentre,       // re-centring trigger, LSB 2^-18 of frequency; 0: off
+  output logic [15:0]      recentre,       // re-centring trigger, LSB 2^-17 of frequency; 0: off
   output logic [11:0]      window,
   output logic [15:0]      band_window,
   output logic [31:0]      drift0,
@@ -108,9 +108,9 @@ module kokinj_regs (
   localparam logic [3:0]  KGAIN_0 = 4'd2;
   localparam logic [15:0] TRACK_SHIFT_MIN = 16'd0;  // the least k taken
   localparam logic [15:0] TRACK_SHIFT_MAX = 16'd13;
-  // 0.1 % of frequency (model/loop.py RECENTRE_DRIFT_DEFAULT) in 2^-18: 262.14. The null
+  // 0.1 % of frequency (model/loop.py RECENTRE_DRIFT_DEFAULT) in 2^-17: 131.07. The null
   // moves 2.93 ps per 1 % of drift at ss; the 2.6 ps timing budget's other parts leave 0.38 ps
-  localparam logic [15:0] RECENTRE_0 = 16'd262;
+  localparam logic [15:0] RECENTRE_0 = 16'd131;
   localparam logic [11:0] WINDOW_0 = 12'd256;
   localparam logic [15:0] WINDOW_MIN = 16'd96;      // 6 N at N = 16: N + 1/2 counts 3 away
   localparam logic [15:0] BWIN_0 = 16'd4096;

@@ -31,7 +31,7 @@ module kokinj_track (
   localparam logic signed [23:0] UP_OFF = 24'sd3836;       // 4 * 959
   localparam logic signed [23:0] DN_ON  = 24'sd128;        // 4 * 32
   localparam logic signed [23:0] DN_OFF = 24'sd256;        // 4 * 64
-  localparam logic signed [31:0] D_MAX  = 32'sh7FFF_FFFF;  // LSB 2^-34: +-12.5 %
+  localparam logic signed [31:0] D_MAX  = 32'sh7FFF_FFFF;  // LSB 2^-33: +-25 %
 
   // DRIFT ACCUMULATOR
   logic signed [31:0] d;
@@ -42,7 +42,7 @@ module kokinj_track (
 
   assign votes  = dual ? (early_r ? 3'sd1 : -3'sd1) + (early_f ? 3'sd1 : -3'sd1)
                        : (early_r ? 3'sd1 : -3'sd1);
-  assign d_step = 32'sd1 <<< (4'd14 - kgain);
+  assign d_step = 32'sd1 <<< (4'd13 - kgain);
   assign d_sum  = 34'(d) + 34'(votes) * 34'(d_step);
   assign hold   = (votes == 0) || (votes > 0 && sat_hi) || (votes < 0 && sat_lo);
 
@@ -57,21 +57,19 @@ module kokinj_track (
   assign drift = d;
 
   // RECIPROCALS, ONE ENTRY AT A TIME
-  // rg = floor(2^27 / G), ru = floor(2^18 / su), rd = floor(2^18 / sd), one restoring step a
+  // rg = floor(2^28 / G), ru = floor(2^18 / su), rd = floor(2^18 / sd), one restoring step a
   // clock each, side by side, after an entry is written: first the target, then the entry in use,
   // then the lowest entry waiting. A write to the entry under way, or a target or entry in use
   // waiting behind it, stops it; a fill starts in a clock without a table write.
   logic [8:0]        recip_ok;            // the entry's reciprocals are current
-  logic [8:0][17:0]  rg_tab;
+  logic [8:0][18:0]  rg_tab;
   logic [8:0][18:0]  ru_tab, rd_tab;
   logic [3:0]        fill_idx, fill_pick, fill_low;
   logic              fill_busy, fill_start, fill_abort, fill_done, fill_urgent;
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic [18:0]       rg_quo;              // G >= 1024: below 2^18
-  /* verilator lint_on UNUSEDSIGNAL */
+  logic [18:0]       rg_quo;              // G >= 1024: at most 2^18
   logic [18:0]       ru_quo, rd_quo;
 
-  kokinj_recip #(.K(27), .DW(16), .QW(19)) u_recip_gain (
+  kokinj_recip #(.K(28), .DW(16), .QW(19)) u_recip_gain (
     .clk(clk), .rst_n(rst_n), .start(fill_start), .den(tab_gain[fill_pick]),
     .done(fill_done), .quo(rg_quo));
   /* verilator lint_off PINCONNECTEMPTY */
@@ -111,7 +109,7 @@ module kokinj_track (
         fill_busy <= 1'b1;
       end else if (fill_busy && fill_done) begin
         fill_busy          <= 1'b0;
-        rg_tab[fill_idx]   <= rg_quo[17:0];
+        rg_tab[fill_idx]   <= rg_quo;
         ru_tab[fill_idx]   <= ru_quo;
         rd_tab[fill_idx]   <= rd_quo;
         recip_ok[fill_idx] <= 1'b1;
@@ -119,8 +117,8 @@ module kokinj_track (
     end
 
   // CONVERSION, ONE ENTRY AT A TIME
-  // o_n = D / g_n in quarter LSBs: D 2^-34 / (G 2^-28) LSBs = floor(m / G), m = floor(|D| / 16).
-  // m <= 2^27, so floor(m rg / 2^27) is the quotient or one below, and the remainder m - q G
+  // o_n = D / g_n in quarter LSBs: D 2^-33 / (G 2^-28) LSBs = floor(m / G), m = floor(|D| / 8).
+  // m <= 2^28, so floor(m rg / 2^28) is the quotient or one below, and the remainder m - q G
   // decides. c_n, the fresh carry: the fewest bank codes that bring 4F + o inside 32 .. 991,
   // floor(n / s) for n = f0 - 4*991 + su (or 4*32 - f0 + sd) below 2^18, by ru or rd alike.
   localparam logic [2:0] CV_IDLE = 3'd0, CV_OE = 3'd1, CV_OQ = 3'd2, CV_F0 = 3'd3,
@@ -132,11 +130,11 @@ module kokinj_track (
   logic [8:0][7:0]     c_tab;
   logic [OW-1:0]       o_hold;
   /* verilator lint_off UNUSEDSIGNAL */
-  logic [31:0]         d_mag;               // its four LSBs fall below a quarter LSB
+  logic [31:0]         d_mag;               // its three LSBs fall below a quarter LSB
   /* verilator lint_on UNUSEDSIGNAL */
-  logic [27:0]         m_q;                 // floor(|D| / 16)
-  logic [17:0]         rg_q;
-  logic [17:0]         qe_q, q_q;           // offset's estimate, then the offset
+  logic [28:0]         m_q;                 // floor(|D| / 8)
+  logic [18:0]         rg_q;
+  logic [18:0]         qe_q, q_q;           // offset's estimate, then the offset
   logic [17:0]         n_q;                 // carry's numerator
   logic [18:0]         rs_q;                // its step's reciprocal
   logic [11:0]         s_q;                 // and its step
@@ -153,22 +151,23 @@ module kokinj_track (
 
   // offset: estimate, remainder, correction
   /* verilator lint_off UNUSEDSIGNAL */
-  logic [44:0] o_prod;                                  // quotient bits 44:27
+  logic [46:0] o_prod;                                  // quotient bits 46:28
   /* verilator lint_on UNUSEDSIGNAL */
-  logic [17:0] qg, o_rem, q_new;
+  logic [17:0] qg, o_rem;
+  logic [18:0] q_new;
   logic [15:0] cv_gain;
   assign cv_gain = tab_gain[conv_idx];
   assign o_prod  = m_q * rg_q;
-  assign qg      = qe_q * cv_gain;                      // modulo 2^18
+  assign qg      = 18'(qe_q * cv_gain);                 // modulo 2^18
   assign o_rem   = m_q[17:0] - qg;                      // 0 .. 2G - 1
-  assign q_new   = qe_q + 18'(o_rem >= {2'b0, cv_gain});
+  assign q_new   = qe_q + 19'(o_rem >= {2'b0, cv_gain});
 
   // fine code and the carry's need
   logic [OW-1:0]      o_mag, o_new;
   logic signed [23:0] f0_new;
   logic [6:0]         cv_bank;
   logic [11:0]        cv_up, cv_dn;
-  assign o_mag   = (q_q > 18'((1 << (OW - 1)) - 1)) ? OW'((1 << (OW - 1)) - 1) : q_q;
+  assign o_mag   = (q_q > 19'((1 << (OW - 1)) - 1)) ? OW'((1 << (OW - 1)) - 1) : OW'(q_q);
   assign o_new   = conv_neg ? -o_mag : o_mag;
   assign cv_bank = tab_bank[conv_idx];
   assign cv_up   = tab_step_up[conv_idx];
@@ -229,7 +228,7 @@ module kokinj_track (
             turn_cur   <= !turn_cur;
             if (!turn_cur && fresh[target_idx] && fresh[cur_idx])
               rr_idx <= (rr_idx == 4'd8) ? 4'd0 : rr_idx + 1'b1;
-            m_q  <= d_mag[31:4];
+            m_q  <= d_mag[31:3];
             rg_q <= rg_tab[pick];
           end else if (fresh[target_idx] && fresh[cur_idx]) begin
             // an entry in turn whose reciprocals are still being filled: the next one
@@ -237,7 +236,7 @@ module kokinj_track (
             if (!turn_cur) rr_idx <= (rr_idx == 4'd8) ? 4'd0 : rr_idx + 1'b1;
           end
         CV_OE: begin
-          qe_q     <= o_prod[44:27];
+          qe_q     <= o_prod[46:28];
           cv_state <= CV_OQ;
         end
         CV_OQ: begin

@@ -7,7 +7,7 @@ import cocotb
 import numpy as np
 
 from logic_env import (BAND, BIAS, BWIN, COUNT, CTRL, DRIFT0_HI, DRIFT0_LO, DRIFT_LSB, DUAL,
-                       E_ADDRESS, E_BAND, E_GAIN, E_INIT, E_INJECTING, E_KGAIN, E_RATIO,
+                       E_ADDRESS, E_DRIFT, E_BAND, E_GAIN, E_INIT, E_INJECTING, E_KGAIN, E_RATIO,
                        E_TABLE_BUSY, E_TRIM, E_VALUE, E_WIDTH, E_WINDOW, EN, ERR, F_BANK, F_FINE,
                        F_GAIN, F_STEP_DN, F_STEP_UP, F_TRIM, F_WIDTH, FOUND, HALT, INIT, INJECT,
                        KGAIN, LOSSES, MISSES, OFF, OVERRIDE, RATIO, RECENTRE, RECENTRE_LSB,
@@ -468,7 +468,7 @@ async def hop_bank_boundary(dut):
 
 
 def fresh_codes(e, m, neg):
-    """Bank and fine that a fresh conversion gives entry e for |D| / 16 = m and D's sign: the rule
+    """Bank and fine that a fresh conversion gives entry e for |D| / 8 = m and D's sign: the rule
     of Tracking in floor divisions, as a restoring divider gives them."""
     q = min(m // e["gain"], 2**17 - 1)
     f0 = 4 * e["fine"] + (-q if neg else q)
@@ -852,10 +852,10 @@ async def track_fine_saturation(dut):
     env.drift_rate = 0.0
     assert sat_at is not None, "fine never reached 1023"
     assert min(fines[sat_at:]) >= 1020, f"fine fell to {min(fines[sat_at:])} (wrap)"
-    assert all(abs(b - a) <= 2**14 for a, b in zip(d_hist, d_hist[1:])), "accumulator jumped"
+    assert all(abs(b - a) <= 2**13 for a, b in zip(d_hist, d_hist[1:])), "accumulator jumped"
     gain = table[16]["gain"]
-    d_limit = (4094 - 4 * table[16]["fine"]) * 16 * gain + 16 * gain
-    lag = 30 * 2**14                                    # conversion lag at the full step
+    d_limit = (4094 - 4 * table[16]["fine"]) * 8 * gain + 8 * gain
+    lag = 30 * 2**13                                    # conversion lag at the full step
     assert max(d_hist) <= d_limit + lag, f"wind-up: D {max(d_hist)} past {d_limit}"
     dut._log.info("saturated %d cycles, D max %d, limit %d", len(fines) - sat_at, max(d_hist),
                   d_limit)
@@ -869,7 +869,7 @@ async def track_fine_saturation(dut):
 
 @cocotb.test()
 async def track_accumulator_saturation(dut):
-    """The accumulator stops at full scale, +-(2^31 - 1) x 2^-34 (12.5 %), and never wraps."""
+    """The accumulator stops at full scale, +-(2^31 - 1) x 2^-33 (25 %), and never wraps."""
     env = Env(dut, seed=8)
     table = env.ideal_table(ratios=(16,))
     table[16].update(bank=64, fine=512, gain=65535, step_up=2000, step_dn=2000)
@@ -878,7 +878,7 @@ async def track_accumulator_saturation(dut):
     for sign in (+1, -1):
         await env.warm_start(table, 16)
         await env.write(CTRL, 0)
-        du = (sign * (full - 200 * 2**14)) & 0xFFFF_FFFF
+        du = (sign * (full - 200 * 2**13)) & 0xFFFF_FFFF
         await env.write(DRIFT0_LO, du & 0xFFFF)
         await env.write(DRIFT0_HI, du >> 16)
         env.force_early = 1 if sign > 0 else 0
@@ -898,7 +898,7 @@ async def track_accumulator_saturation(dut):
             await env.next_sample()
             d_hist.append(env.drift_now())
         steps = [b - a for a, b in zip(d_hist[-50:], d_hist[-49:])]
-        assert all(x == -sign * 2**14 for x in steps[4:]), steps[:8]
+        assert all(x == -sign * 2**13 for x in steps[4:]), steps[:8]
         env.force_early = None
 
 
@@ -1095,6 +1095,20 @@ async def drift_loss_10pct(dut):
     env = Env(dut, seed=14)
     err = await drift_loss_then_hop(env, -0.10, 4000)
     assert abs(err) < 3e-3, f"hop to 8 lands {100 * err:+.3f} % off"
+
+
+@cocotb.test()
+async def drift_load_14pct_then_hop(dut):
+    """R11: the drift word holds +-25 %, the ring's whole move over temperature at any corner (14.5 %
+    at ss from 125 to -40 C at its 2 GHz codes). A 14.5 % slow drift, lock lost at 16, the band
+    search stores the drift unclipped and loads it, lock again at 16, and a hop to 8 lands within
+    the hop budget (0.05 %). A listed miss: the landing is +0.096 %, within the locking range and
+    lock held, but the linear conversion misses the budget, as at 10 % (drift_loss_10pct)."""
+    env = Env(dut, seed=15)
+    err = await drift_loss_then_hop(env, -0.145, 5800)
+    assert not (await env.read(ERR)) & E_DRIFT, "the drift found was clipped"
+    assert abs(err) < 3e-3, f"hop to 8 lands {100 * err:+.3f} % off, outside the locking range"
+    assert abs(err) < 5e-4, f"hop to 8 lands {100 * err:+.3f} % off, outside the hop budget"
 
 
 @cocotb.test()

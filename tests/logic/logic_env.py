@@ -34,8 +34,8 @@ FOUND = 0x8000
 OFF, BIAS, BAND, INJECT, TRACK, TRIM, SKEWSEARCH, HALT = range(8)
 (E_RATIO, E_INJECTING, E_WINDOW, E_KGAIN, E_GAIN, E_TABLE_BUSY, E_ADDRESS, E_VALUE, E_BAND,
  E_DRIFT, E_TRIM, E_INIT, E_WIDTH) = (1 << i for i in range(13))
-DRIFT_LSB = 2.0 ** -34
-RECENTRE_LSB = 2.0 ** -18        # the trigger register: D's bits 31:16
+DRIFT_LSB = 2.0 ** -33
+RECENTRE_LSB = 2.0 ** -17        # the trigger register: D's bits 31:16
 
 Sample = namedtuple("Sample", "cycle state locked oe bank fine ndiv inj_en dual bias_en err w "
                               "trim skew tap theta_r")

@@ -40,6 +40,7 @@ CASES = [
     "half_ratio_no_lock_min_window",
     "drift_loss_4pct_then_hop",
     "drift_loss_10pct",
+    "drift_load_14pct_then_hop",
     "band_search_divisions",
     "unreachable_ratio",
     "trim_search_tap_step",

@@ -17,7 +17,11 @@ def results():
 
 
 # listed misses (signoff/pending, logic_bench): each stays in, and passes the run when it fails
-MISSES = {}
+MISSES = {
+    "drift_load_14pct_then_hop": "hop to 8 after a 14.5 % drift lands +0.096 % off, outside the 0.05 % hop "
+                                 "budget: the drift is converted linearly with one gain and one bank step an "
+                                 "entry (registers, Known limits)",
+}
 
 
 @pytest.mark.parametrize("case", [pytest.param(c, marks=pytest.mark.xfail(strict=True, reason=MISSES[c]))

@@ -228,7 +228,7 @@ def test_signs_reach_the_drift_two_edges_late():
     for _ in range(4):
         logic.step(*early)
         moves.append(int(logic.drift[0]) - start)
-    assert moves == [0, 0, 2 * 2 ** 14, 4 * 2 ** 14]
+    assert moves == [0, 0, 2 * 2 ** 13, 4 * 2 ** 13]       # 2^-20 of frequency a decision, LSB 2^-33
 
 
 def test_codes_follow_the_drift_one_conversion_late():

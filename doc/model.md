@@ -61,10 +61,10 @@ returns the codes that the output register takes at that edge, from the state be
   window's end, and the lock flag needs sign balance and the count;
 - re-centring (the logic's registers, Re-centring): each entry keeps the drift word's high half at
   its trim (every entry's set by `load_drift`, as a warm start's DRIFT0 load sets them). Once it has
-  moved past the trigger (`recentre`, units of 2^-18, reset `round(RECENTRE_DRIFT_DEFAULT / 2^-18)` =
-  262, 0 off) in TRACK outside blanking, an element goes through the RTL's phases at the RTL's
+  moved past the trigger (`recentre`, units of 2^-17, reset `round(RECENTRE_DRIFT_DEFAULT / 2^-17)` =
+  131, 0 off) in TRACK outside blanking, an element goes through the RTL's phases at the RTL's
   lengths: T + 59 edges with injection off, oe low and tracking held, the ring's cycles counted over
-  T of them and the drift word corrected by D + (c - T) 2^34 / c; 7 edges of conversion; the trim
+  T of them and the drift word corrected by D + (c - T) 2^33 / c; 7 edges of conversion; the trim
   search's 10 (W + 6) + 3 edges with injection on and the falling pulse off; 4 of INJECT; then TRACK,
   tracking blanked 8 edges and the lock flag judged from the first whole window. The cocotb case
   `recentre_temperature_drift` checks these lengths against the RTL's. `RECENTRE_DRIFT_DEFAULT` (0.001
@@ -76,7 +76,7 @@ drift, 0 unless set), as the smp-to-pulse path's delay moves with temperature; t
 cases set 0.8 ps per 1 % (the rough tt figure).
 
 Re-centring, as the cocotb cases measured it on the example data (ratio 16, dual-edge, k = 0,
-W = 128, null moving 0.8 ps per 1 %): the trigger in drift units is the reset 0.1 % (RECENTRE 262);
+W = 128, null moving 0.8 ps per 1 %): the trigger in drift units is the reset 0.1 % (RECENTRE 131);
 a ring slowing 0.5 ppm a cycle re-centred 2302 cycles into the ramp, with oe low 5647 reference
 cycles (22.6 us: 4155 counting, 6 converting, 1343 searching the trim, 4 injecting, the rest to
 lock), about T + 11 W + 144 cycles in general, 7056 (28.2 us) at the reset W = 256, T = 4096. After

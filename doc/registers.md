@@ -107,7 +107,7 @@ Global registers (R/W unless marked):
 | 0x13 | SKEW | [7:0], [15] found | 128 | skew code; the skew loop steps it in TRACK. A write, or a skew search, sets FOUND (read only) |
 | 0x14 | EARLY_F (RO) | | 0 | last lock window's early_f decisions |
 | 0x15 | SPEED (RO) | | 0 | the band search's speed count: div_clk edges over 4096 reference cycles at bank 0, fine 0, the divider at 16, injection off (saturating) |
-| 0x16 | RECENTRE | [15:0] | 262 | re-centring trigger: the move of D since the trim of the entry in use, in units of 2^-18 of frequency (D's bits 31:16) that starts a re-centring (Re-centring). 262 is 0.0999 %, `RECENTRE_DRIFT_DEFAULT` = 0.001 of `model/loop.py` rounded: at ss the detector's null moves 2.93 ps per 1 % of the ring's drift, and the other parts of the 2.6 ps timing-error budget leave about 0.38 ps for the drift between re-centrings (Re-centring). **0 disables re-centring.** Any value is taken, in any state |
+| 0x16 | RECENTRE | [15:0] | 131 | re-centring trigger: the move of D since the trim of the entry in use, in units of 2^-17 of frequency (D's bits 31:16) that starts a re-centring (Re-centring). 131 is 0.0999 %, `RECENTRE_DRIFT_DEFAULT` = 0.001 of `model/loop.py` rounded: at ss the detector's null moves 2.93 ps per 1 % of the ring's drift, and the other parts of the 2.6 ps timing-error budget leave about 0.38 ps for the drift between re-centrings (Re-centring). **0 disables re-centring.** Any value is taken, in any state |
 | 0x17 | RECENTRES (RO) | | 0 | re-centrings begun since reset (saturating) |
 | 0x18..0x1F | WLIMIT0..7 | [15:0] | below | width rule: code k fits ratio N when 16 SPEED >= N WLIMITk; refused during BAND |
 
@@ -140,7 +140,7 @@ A refused write keeps the old value and sets its flag. The flags are sticky unti
 | 6 | a write to an unknown or read-only address |
 | 7 | a value that does not fit its field: WIDTH > 15, an entry's WIDTH > 7, DUAL > 1, SKEW > 255, BANK > 127, FINE > 1023, TRIM > 0x3FF (any of bits 15:10, FOUND included), a step > 4095, CTRL bits 14:2 |
 | 8 | band search: the ring cannot reach the ratio (the loop halts), or the fine-gain counts were not in order |
-| 9 | band search after a loss of lock: the drift found is beyond +-12.5 % and was clipped |
+| 9 | band search after a loss of lock: the drift found is beyond +-25 % and was clipped |
 | 10 | trim search: no tap's null inside the trim range after three tap steps (the entry keeps FOUND clear, the loop halts) |
 | 11 | CTRL with INIT outside OFF and HALT (R26) |
 | 12 | band search: even width code 0 is past the limit at a ratio; that entry takes code 0 and the loop goes on |
@@ -157,7 +157,7 @@ its TRIM: a new width clears that entry's trim.
 | 8..14 | 0x46, 0x40 .. 0x45 | the same for N = 8 | for a hop to 8 |
 | 15 | 0x03 | k | KGAIN |
 | 16 | 0x04 | W | WINDOW |
-| 17, 18 | 0x06, 0x07 | drift, low and high half | optional: a saved drift |
+| 17, 18 | 0x06, 0x07 | drift, low and high half | optional: a saved drift (D, LSB 2^-33) |
 | 19, 20 | 0x12, 0x13 | 1, skew | dual-edge mode and its skew; without a SKEW write the warm start searches it |
 | 21 | 0x01 | 16 | RATIO |
 | 22 | 0x00 | 0x0003 | EN and WARM |
@@ -367,18 +367,21 @@ A search takes 10 (W + 6) reference cycles a tap tried.
 
 ## Tracking
 
-D is one signed 32-bit accumulator, LSB 2^-34 (+-12.5 %): the fractional change of the
+D is one signed 32-bit accumulator, LSB 2^-33 (+-25 %): the fractional change of the
 ring's drive (frequency times load) since calibration, held once for every ratio; base codes
 are never written by tracking (R4). Each `rclk` cycle in TRACK outside blanking, with `v` the
 number of early decisions less the late ones (early_r alone, or early_r and early_f in
 dual-edge mode):
 
-    D <- clamp(D + v * 2^(14 - k), -(2^31 - 1), 2^31 - 1)
+    D <- clamp(D + v * 2^(13 - k), -(2^31 - 1), 2^31 - 1)
 
-except that D holds when v > 0 and fine is saturated high, or v < 0 and saturated low. For
+except that D holds when v > 0 and fine is saturated high, or v < 0 and saturated low. The
+range covers the ring's whole move over -40 to 125 C at any corner (14.5 % at ss at its 2 GHz
+codes; the design review, R11). The offset's limit, 2^17 - 1 quarter LSBs, is 25 % at G = 2048
+and 12.5 % at the least gain, G = 1024. For
 entry n (BANK B, FINE F, GAIN G, STEP_UP su, STEP_DN sd):
 
-    o   = sign(D) * floor(|D| / (16 G))        quarter LSBs, limited to +-(2^17 - 1)
+    o   = sign(D) * floor(|D| / (8 G))         quarter LSBs, limited to +-(2^17 - 1)
     f0  = 4 F + o
     rem(c) = f0 - c su (c > 0), f0 + |c| sd (c < 0)
     fresh carry (a hop, a reload of D): c = ceil((f0 - 3963) / su) when f0 >= 4*991,
@@ -392,7 +395,7 @@ No divider works inside a clock. Each entry holds three reciprocals beside its f
 by restoring division one quotient bit a clock, the three side by side, whenever the entry is
 written (any field, a band search's write or INIT):
 
-    rg = floor(2^27 / G)      ru = floor(2^18 / su)      rd = floor(2^18 / sd)
+    rg = floor(2^28 / G)      ru = floor(2^18 / su)      rd = floor(2^18 / sd)
 
 A fill takes 19 steps and is current about 21 cycles after the write; it serves one entry at a
 time, the target of a hop first, then the entry in use, then the lowest entry waiting, and it
@@ -401,8 +404,8 @@ pipeline stage a clock, and gives the floor divisions above exactly:
 
 | clock | stage |
 |---|---|
-| 1 | start: m = floor(\|D\| / 16) and the entry's rg taken |
-| 2 | estimate q' = floor(m rg / 2^27), the quotient or one below it (m <= 2^27) |
+| 1 | start: m = floor(\|D\| / 8) and the entry's rg taken |
+| 2 | estimate q' = floor(m rg / 2^28), the quotient or one below it (m <= 2^28) |
 | 3 | correction: q = q' + 1 where m - q' G >= G |
 | 4 | o, f0 and the carry's need; without a carry, o lands (c = 0) |
 | 5 | carry estimate c' = floor(n ru / 2^18), n = f0 - 3964 + su (or 128 - f0 + sd) below 2^18 |
@@ -426,7 +429,7 @@ the design review, R32). Tracking parks the ring where the moved null balances, 
 a trim search with tracking held finds the old null again. So the logic re-centres by count,
 with oe low, and only then searches the trim:
 
-- trigger: each entry keeps the high half of D (bits 31:16, 2^-18 of frequency) at its last
+- trigger: each entry keeps the high half of D (bits 31:16, 2^-17 of frequency) at its last
   trim search; a warm start's load of DRIFT0 (and a cold start's load of 0) sets every entry's
   to the loaded value, since the table's trims go with the drift saved beside them. In TRACK,
   outside the lock windows' blanking, not in the clock of a hop and with no hop waiting, once
@@ -436,7 +439,7 @@ with oe low, and only then searches the trim:
   the lock windows stop. The codes in use (the entry's base codes plus D's conversion, bank
   carry included) and N stay; after the band search's 6 settling cycles the div_clk edges are
   counted over T (BWIN). A ring counting c is (c - T) / c fast, so D takes that fraction more
-  load, D' = D + (c - T) 2^34 / c, by the band search's restoring divider (48 steps, one a
+  load, D' = D + (c - T) 2^33 / c, by the band search's restoring divider (48 steps, one a
   clock), clipped to +-(2^31 - 1) (ERR bit 9). The base codes are kept: the correction is
   stored as drift, as a loss of lock stores its own;
 - trim: BIAS waits for D's conversion (6 or 7 cycles), then TRIM searches the entry's trim from its
@@ -561,9 +564,12 @@ Not covered by this run:
 
 - The drift is converted linearly with one gain and one step an entry. On the model's ring a
   4 % drift found at 16 was stored as -4.07 % and a hop to 8 landed +0.043 % off; 10 % was
-  stored as -10.12 % and the hop landed +0.074 % off (cases `drift_loss_4pct_then_hop`,
+  stored as -10.12 % and the hop landed +0.075 % off (cases `drift_loss_4pct_then_hop`,
   `drift_loss_10pct`): within the locking range, but the second outside the 0.05 % hop
-  budget; tracking removes the rest.
+  budget; tracking removes the rest. At 14.5 %, the ring's move over temperature at ss, the
+  drift was stored as -14.67 % (unclipped, within the word's +-25 %) and the hop to 8 landed
+  +0.096 % off and held lock (case `drift_load_14pct_then_hop`, a listed miss against the hop
+  budget).
 - A carry moves the ring by the difference between the step measured at the base fine code
   and the step where it carries (9.3 fine LSBs, 0.016 %, up and 5.7 LSBs down at ratio 16 on
   the model's ring, case `track_carry_and_hysteresis`) until tracking follows.
