@@ -540,6 +540,11 @@ the band search's divider; development run on commit 1bd66c1, 2 minutes of one c
 2907 ps, into the sequencer 2983 ps, `div_clk` 726 ps; 40,073 cells and 3,266 flip-flops (188
 more, mostly the nine entries' 16-bit references).
 
+With the drift word at 2^-33 (the gain's reciprocal one bit wider, the conversion's quotient one
+bit wider; development run on commit 4af302a, 2 minutes of one core) the worst `rclk` path is
+3171 ps (ratio in use to the band's drift word, slack 794 ps), into the tracking 2953 ps, into
+the sequencer 3020 ps, `div_clk` 726 ps; 40,856 cells and 3,279 flip-flops.
+
 In the map of 042182b the stages of a conversion came to 1.9 to 2.2 ns each, a reciprocal's
 step to 2.4 ns. The
 reciprocal tables (56 bits an entry) and the fill account for most of the added flip-flops.
