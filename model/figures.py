@@ -291,7 +291,7 @@ def hop_settle(data, table, drifts=None, batch=32, seed=1, dual=True, duty_pct=5
             start = entries[a]
             register = (1 + drift) * data.ring.frequency(start["bank"], start["fine"]) / \
                 calibration.ring.frequency(start["bank"], start["fine"]) - 1.0
-        # the drift word saturates at +-12.5 %
+        # the drift word saturates at +-25 %
         register = float(np.clip(register, -DRIFT_WORD, DRIFT_WORD))
         cycles, *_ = hop(data, entries, skew, kgain, a, b, drift=drift, batch=batch, seed=seed + k, dual=dual,
                          duty_pct=duty_pct, register=register, after=after, sigma_s=sigma)

@@ -395,7 +395,8 @@ def test_run_deck_refuses_a_run_that_stopped_early(tmp_path, monkeypatch):
 def test_fine_span_reads_the_last_cycles_only():
     times = np.arange(0, 400) * T_REF
     fine = np.where(np.arange(400) < 250, np.arange(400) * 0.1, 690 + (np.arange(400) // 50) % 2)
-    span = loop_settling.fine_span(times, {"finev": fine}, times[-1], "r16")
-    assert span == {"fine_span_r16": 1.0}
-    walking = loop_settling.fine_span(times, {"finev": np.arange(400) / 8.0}, times[-1], "r8")
+    skew = np.full(400, 128.0)
+    span = loop_settling.fine_span(times, {"finev": fine, "skewv": skew}, times[-1], "r16")
+    assert span["fine_span_r16"] == 1.0 and span["skew_mean_r16"] == 128.0
+    walking = loop_settling.fine_span(times, {"finev": np.arange(400) / 8.0, "skewv": skew}, times[-1], "r8")
     assert walking["fine_span_r8"] >= 11

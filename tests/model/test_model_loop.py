@@ -389,10 +389,10 @@ def test_hop_register_saturates_with_the_drift_word(data, table, monkeypatch):
         seen.append((drift, register))
         return np.array([2]), None, None, 0.0
     monkeypatch.setattr(figures, "hop", fake)
-    out = figures.hop_settle(data, table, drifts=(-0.13, 0.02), batch=1)
-    assert {d for d, _ in seen} == {-0.13, 0.02}
+    out = figures.hop_settle(data, table, drifts=(-0.26, 0.02), batch=1)
+    assert {d for d, _ in seen} == {-0.26, 0.02}
     assert {r for d, r in seen if d == 0.02} == {0.02}
-    assert all(r == pytest.approx(-0.125, abs=1e-9) for d, r in seen if d == -0.13)
+    assert all(r == pytest.approx(-0.25, abs=1e-9) for d, r in seen if d == -0.26)
     assert {row["register"] for row in out["hops"] if row["drift"] == 0.02} == {0.02}
 
 
