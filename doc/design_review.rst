@@ -347,27 +347,35 @@ exist yet, and the open part is listed in signoff/pending.
      - high
      - Worst of k f_ref, k = 1 to 4, at the operating point the settling run reaches, with the
        detector's timing error inserted into its null.
-     - Loop bench spur rows at ss.
-     - open
+     - Loop bench at ss: the 2.6 ps budget inserted either way into the settling run's null,
+       tracking settles, the settled offset carried onto the whole deck (49 % reference through
+       50 ohm); worst of k f_ref and sign printed; the 0.3 % cycles print their spurs as the sign
+       test's. -34.2 dBc at ss (2 f_ref, -2.6 ps) in the loop bench's development run.
+     - built
    * - R18
      - model_match compared the deck with a recurrence inside the bench, not with model/.
      - high
      - model/'s own phase-step response on block data of the same corner against the whole
        deck; injection curve with the pulse generator and both detectors clocked.
-     - Row model_match at every corner on model/'s output.
-     - open
+     - Row model_match at every corner: model/'s figures.phase_step on block data the loop bench
+       measures itself, the curve from benches/injection_curve.py (0.32 % at ss, 0.53 % at tt in
+       development runs).
+     - built
    * - R19
      - The tracking bandwidth passes by a dead band, on the detector's part-to-part spread.
      - medium
      - Worst over the position of T/2 within a skew code; per-decision noise from .noise.
-     - track_bandwidth at every corner, fit and estimate printed.
-     - open
+     - track_bandwidth at every corner (blocks bench), fit and estimate at every shift; the
+       model stops where they part by two at the judged shift (0.170 against 0.299 MHz at ss in a
+       development run); the skew code's dither is listed (tracking_skew_dither).
+     - built
    * - R20
      - The jitter's reference-path sources are an empty list.
      - medium
      - Charge kicks and .noise on the buffer and both edges' ramps; an empty list fails.
-     - Jitter row with its sources printed; phase noise by source plot.
-     - open
+     - Jitter row with its sources printed (blocks bench at tt: refbuf and both ramps, kicks and
+       .noise); doc/phase_noise_by_source.py draws the plot from the run's model figures.
+     - built
    * - R21
      - No device carried junction areas: several fF missing on a ring node of about 35 fF.
      - high
@@ -386,9 +394,10 @@ exist yet, and the open part is listed in signoff/pending.
      - medium
      - Those decks built on the whole deck.
      - lockrange and duty benches on the whole deck (built; the duty bench holds both detectors'
-       clocks low, so their kickback is left out); injection curve (open, with the next issue's
-       model rows).
-     - partly built
+       clocks low, so their kickback is left out, listed); the injection curve on the whole deck,
+       pulse generator driving and both detectors clocked (benches/injection_curve.py, in the loop
+       and blocks benches).
+     - built
    * - R24
      - The benches pick the pulse width per corner; the product cannot.
      - high
@@ -447,8 +456,12 @@ exist yet, and the open part is listed in signoff/pending.
      - The detector null's drift over temperature cannot be removed by a trim search.
      - high
      - Keep the drift within budget, or re-centre with oe high, or by count with oe low.
-     - The null at -40, 25 and 125 C; spur row with both signs.
-     - open
+     - Blocks bench: the null at -40, 25 and 125 C at every corner and the timing-error budget
+       row (detector_timing_budget); the logic re-centres by count and trim search with oe low once
+       the drift word moves 0.1 % (cocotb recentre_temperature_drift, recentre_null_drift,
+       recentre_hop_waits); spur row with both signs. The re-centring has not run on transistors
+       (listed).
+     - built, open on transistors
    * - R33
      - A stored reciprocal of the fine gain leaves the carry's division.
      - medium
