@@ -86,7 +86,10 @@ counts over T = 4096 floored, not the RTL's search; BANK, FINE, trim and tap are
 | 4 | as 3, kappa per side from secants over 4 and 8 codes | landing -0.21 % worst | -0.08 % | 0 over 12 (worst 9) | 8 unsettled (into 16, +0.28 %) |
 | 5 | as 4, carry to the code nearest the base fine | 8 over 12 (into 13, 26 cycles) | 1 (13 cycles, 8 to 16) | 0 (worst 7) | 0 (worst 6) |
 | 6 | D / (1 + D) of frequency; steps and fine gain falling by kappa a code each side; carry nearest the base fine | 0 over 12 (worst 8) | 0 (worst 8) | 0 (worst 10) | 0 (worst 7) |
+| 7 | as 6 on the committed table, kappa taken as 1, 1.5 or 2 times the step's own fraction of frequency | landing +0.65, +0.38, -0.30 % worst | +0.35, +0.19, -0.24 % | +0.12, -0.19, -0.29 % | +0.40, -0.67, -1.33 % |
 
+Attempt 7 shows the curvature has to be measured: no fixed multiple of the step holds both corners, since
+the ring is close to linear in period at tt (kappa near 2 s) and closer to geometric near its top at ss.
 Attempt 1 shows the frequency form of GAIN and the steps is part of it, not all: the ring is not linear
 in period near its top. Attempt 2 fails because a secant over more codes is exact only for a conversion
 in frequency, and this one is not (first term above). Attempt 6's conversion, for entry B, F, G, steps
