@@ -103,7 +103,8 @@ su, sd, curvatures ku, kd (the steps' fall a code going up, measured above and b
 Its landing errors lie within +-0.071 % at both corners and drifts, except tt -10.45 % into 16
 (+0.159 %, where the block data's bank codes are measured sparsely and the steps change at a measured
 code) and into 15 (+0.084 %). With zero drift it gives the committed codes, and every hop settles within 8
-cycles, as before.
+cycles, as before. The secants' span matters little: over 2 or 8 codes a side in place of 4, the worst
+landing is +0.14 or +0.15 % at tt -10.45 % and -0.145 or -0.137 % at ss +14.53 % (landing runs only).
 
 ## State
 
