@@ -114,9 +114,10 @@ have it, so the twin and the RTL would part. What it takes in the logic:
 - band search: four more counts at F, at B + 4, B + 8, B - 4 and B - 8 (fewer codes where the bank ends),
   steps as secants, ku and kd from them; two new table fields (or the steps' registers widened to carry
   them), written by the search and by the host as the others;
-- conversion: a reciprocal of 1 + D (one more restoring division a reload of D, or a short series for
-  |D| <= 25 %), the c (c - 1) / 2 term, a reciprocal of 1 -+ c kd, and the carry nearest the base fine in
-  place of the fewest carry; the pipeline grows by about three stages;
+- conversion: a reciprocal of 1 + D from a restoring division running beside the converter (D moves at
+  most 2^-19 of frequency a cycle, so a result 20 cycles old is good to 1e-5), the c (c - 1) / 2 term,
+  reciprocals of 1 - c ku and 1 + m kd, and the carry nearest the base fine in place of the fewest carry;
+  the pipeline grows by about three stages;
 - the cocotb table search run again for both corners, then this row.
 
 The hop row stays a listed miss until then: at tt 64 and 16 hops, at ss 24 and 72 hops, past 12 cycles
