@@ -74,11 +74,25 @@ sensitivities).
 | rise_setup: rise settled before smp, ps | >= 10 | 44.1 | 62.3 | 32.3 | pulse |
 | logic_bench: failed cases of 33 | 0 | 0 | | | logic |
 
-The spur at twice the reference (the dual-edge pulses' own rate) is -29.9, -28.9 and -30.6 dBc at
-tt, ss and ff with the ring 0.3 % off centre; the row's about names the largest of k f_ref, k = 1
-to 4, at the loop's operating point with the detector's timing error inserted, which the loop
-bench does not run yet (listed as spur_operating_point). The lockrange bench tested twelve
-offsets in two rounds; each side's bracket is under 0.1 % (0.080 % below, 0.076 % above).
+The spur row is judged at the loop's operating point: the detector's whole 2.6 ps timing-error
+budget is inserted into the settling run's null, once each way, tracking settles, and the ring's
+settled free-running offset (about 0.11 % either way) is carried onto the whole transistor deck
+through its own free runs, with the reference at 49 % through 50 ohm. spur_dbc is the worst of
+k f_ref, k = 1 to 4, over both signs; with a pulse at each edge it sits at 2 f_ref. The sign
+test's 0.3 % cycles print their spurs under their own names. model_match is model/'s own
+phase-step response on block data that the loop bench measures itself (its injection curve on
+the whole deck, the pulse generator driving and both detectors clocked) against the whole deck.
+The lockrange bench tested twelve offsets in two rounds; each side's bracket is under 0.1 %.
+
+The detector's null moves with temperature at a fixed trim (12.7 ps from 125 to -40 C at ss,
+about 1.0 ps per 1 % of the ring's own drift at tt and ss). The logic re-centres by count and trim
+search with oe low once the drift word has moved 0.1 % since the entry's trim search: the ring
+is counted against N f_ref over the band window with injection off, the difference stored as
+drift, then the trim searched with injection on and tracking held (about 5650 reference cycles,
+22.6 us with oe low at W = 128; about 145 re-centrings over the ring's 14.5 % swing at ss;
+doc/registers.md, Re-centring). The blocks bench sums the detector's timing error at every
+corner (systematic, 3 sigma of the offset, half a trim step, one count's residue, the null's drift
+between re-centrings) against the 2.6 ps budget (row detector_timing_budget).
 
 The logic chooses the pulse width per table entry during band search, from the ring's own count
 at bank 0, fine 0: the widest code whose pulse stays within 0.22 of that ratio's output period
@@ -89,10 +103,11 @@ width_rule_ss.
 
 The logic has no divider inside a clock: each entry's reciprocals of its fine gain and bank
 steps fill one restoring step a clock after a write, and a drift conversion is multiplies
-(doc/registers.md, Tracking). `make logic-map` maps it with yosys to ASAP7's slow library and
-times it with OpenSTA, without placement: the worst `rclk` path is 3095 ps against 4000, with
-38,024 cells and 3,078 flip-flops (development run on commit b92f1bd; doc/registers.md, Timing at
-the slow library). It gates nothing; the flow rows stay open.
+(doc/registers.md, Tracking). The drift word covers +-25 % (the ring moves 14.5 % at ss from 125
+to -40 C). `make logic-map` maps it with yosys to ASAP7's slow library and times it with OpenSTA,
+without placement: the worst `rclk` path is 3171 ps against 4000, with 40,856 cells and 3,279
+flip-flops (development run on commit 4af302a; doc/registers.md, Timing at the slow library). It
+gates nothing; the flow rows stay open.
 
 A transistor loop run to lock takes over two hours a corner here, so the loop bench is the
 specification's two runs in its place (benches/loop_bench.py), and each figure names its run:
@@ -103,10 +118,13 @@ specification's two runs in its place (benches/loop_bench.py), and each figure n
   ratio 16 from a 1 rad phase error, 600 reference cycles after EN, then a hop to 8 and 150 more
   (frequency errors over the last 32 cycles of each, lock flags, the rows settled_r16 and
   settled_r8);
-- sixteen reference cycles of the whole transistor deck without the logic, started in lock: the
-  ring 0.3 % fast for five judged cycles, then 0.3 % slow for five (the specification's ten:
-  count, the detector's sign at both edges, power, the reference spur), then a 20 ps reference
-  step against the model's injection step (model_match).
+- two more settling runs at ratio 16 with the detector's null moved by +2.6 ps and -2.6 ps,
+  whose settled codes give the spur's operating points;
+- the whole transistor deck without the logic, started in lock: the ring 0.3 % fast for five
+  judged cycles, then 0.3 % slow for five (the specification's ten: count, the detector's sign
+  at both edges, power; their spurs printed as the sign test's); the ring at each error's
+  operating point (the spur row); the ring at the nominal point, then a 20 ps reference step
+  against model/'s phase step (model_match).
 
 The transistor loop with the logic from reset is `make loop-transistor CORNER=tt`. Its last run
 (commit 6de472b, junction areas in, before the bias that holds in the cold; 48 reference cycles,
