@@ -207,7 +207,7 @@ def check_new_sections(doc, with_noise):
 
 # AT MOST FIVE NGSPICE RUNS AT A TIME
 SLOTS = 5
-RANK_TUNING = 0            # tuning and the injection curves: the longest chains
+RANK_TUNING = 0            # tuning, the injection curves, the reference path's kick run: the longest chains
 RANK_NOISE = 1
 RANK_PULSE = 1
 RANK_DETECTOR = 2          # short runs that fill the gaps
@@ -376,7 +376,7 @@ def measure_block_data(session, slots=SLOTS, log=None, full_isf=True):
             noise = pool.submit(timed("noise", lambda: ring_noise.measure_ring_noise(
                 root.worker("model_noise", RANK_NOISE))))
             refpath = pool.submit(timed("reference path", lambda: pulse_timing.measure_reference_path(
-                root.worker("model_refpath", RANK_DETECTOR))))
+                root.worker("model_refpath", RANK_TUNING))))
         else:
             noise = pool.submit(timed("noise", lambda: ring_noise.measure_ring_noise_short(
                 root.worker("model_noise", RANK_NOISE))))
