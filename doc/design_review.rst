@@ -151,8 +151,11 @@ exist yet, and the open part is listed in signoff/pending.
        covers +-25 % (LSB 2^-33), the ring's 14.5 % over temperature at ss.
      - cocotb drift_loss_10pct (built, passes; the hop lands 0.075 % off) and
        drift_load_14pct_then_hop (built; a listed miss: the drift is stored unclipped, the hop
-       lands 0.096 % off against the 0.05 % hop budget).
-     - built in the logic
+       lands 0.096 % off against the 0.05 % hop budget); hop_settle over the ring's own drift to
+       -40 and 125 C at every corner (blocks bench): hops after a large drift land up to 0.5 %
+       (tt) and 1.05 % (ss) slow by the conversion's second-order error and miss (listed, seven
+       conversions tried in the model: notes model-hop-after-drift).
+     - built in the logic, open in the hop row
    * - R12
      - A width write or temperature moves the detector's null off its stored trim.
      - medium
@@ -479,6 +482,9 @@ exist yet, and the open part is listed in signoff/pending.
    * - R35
      - Searches on the whole deck do not fit CI as ordered.
      - high
-     - Tests side by side in at most two rounds; a CI budget table per bench.
-     - README budget table against the sign-off's bench times.
-     - partly built
+     - Tests side by side in at most two rounds; a CI budget table per bench; the duty bench and
+       the model's block benches at ss and ff cut before they joined (short ISF runs, whole-deck
+       duty copies judged over a quarter cycle).
+     - README budget table (about 660 core-minutes with duty and the model at every corner)
+       against the sign-off's bench times.
+     - built; the first CI run with every corner's model was still running at this record
