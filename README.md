@@ -62,9 +62,9 @@ extracted layout. Each cell names its run:
 | pulse width code at ratio 16 (the logic's rule) | | 1 | 0 (over, listed) | 3 | L (ff: S) |
 | detector_sign, cycles_count, detector_trim_reach | 1 | 1 | 1 | 1 | L (ff: S) |
 | power at 4 GHz, every analog block, mW | <= 12 | 1.44 | 0.94 | 2.21 | L (ff: S) |
-| spur: worst of k f_ref, k = 1 to 4, 2.6 ps inserted either way, dBc (k, sign) | <= -32 | -33.7 (2, +) | -34.2 (2, -) | | L |
+| spur: worst of k f_ref, k = 1 to 4, 2.6 ps inserted either way, dBc (k, sign) | <= -32 | -33.7 (2, +) | -35.0 (2, -) | | L (ss: C) |
 | spur with no error inserted, dBc | | -41.0 | -38.6 | | L |
-| spur_stretch | <= -35 (stretch) | | -34.2 (missed, listed) | | L |
+| spur_stretch | <= -35 (stretch) | | -34.97 (missed, listed) | | C |
 | sign test's spurs at f_ref / 2 f_ref, ring 0.3 % off, dBc | | -52.1 / -29.9 | -42.2 / -28.9 | | L |
 | model_match: model/'s phase step against the whole deck, % of the step | <= 20 | 0.53 | 0.32 | | L |
 | lock_range_below / above at ratio 16, % (slips at) | >= 0.8 | | 2.544 (2.624) / 1.115 (1.191) | | S |
@@ -76,7 +76,7 @@ extracted layout. Each cell names its run:
 | hop_settle: worst hop over every pair and the ring's drift to -40 and 125 C, cycles | <= 12 | 60 (listed) | 60 (listed) | | B, model on 4cda1b9 |
 | hop_settle with no drift, cycles | | 8 | 8 | | B, model on 4cda1b9 |
 | inj_slope_neutral at ratio 16 (whole-deck curve) | 0.5 to 1.2 | 0.912 | 0.908 | | B |
-| detector_timing_budget: the detector's timing error, its parts summed, ps | <= 2.6 | 1.27 | 2.46 | | B, the drift part at the 0.1 % trigger |
+| detector_timing_budget: the detector's timing error, its parts summed, ps | <= 2.6 | 1.27 | 2.46 | | B (tt, the drift part at the 0.1 % trigger), C (ss) |
 | duty_low / duty_high, mean -/+ 3 sigma over 32 seeds, % | >= 47 / <= 53 | 48.65 / 51.63 | 48.33 / 51.49 | 48.86 / 51.51 | D |
 | pulse_pair_match: 3 sigma of the two edges' pulse-centre difference, ps | <= 2 | 0.59 | 0.23 | 0.73 | S |
 | skew_range_below / above, ps | >= 60 | 88.1 / 83.3 | 140.9 / 132.8 | 56.3 / 53.7 (listed) | S |
