@@ -16,3 +16,7 @@ the injection curve at the width code the logic chooses at each corner (benches/
 that call is not the blocks bench's to change. Until then the blocks bench cannot finish at ss. The
 detector's null over temperature needs ratio 16's neutral point to place the trim in use; its figures at
 ss come from a development run with ratio 16's curve at width code 0 (build/dev/parts-ss).
+
+**Fix made afterwards.** The blocks bench takes its injection curve from benches/injection_curve.py
+at the logic's width code (code 0 at ss), with the injection section's width from that curve; the
+blocks bench at ss finished in the CI run of 4cda1b9.

@@ -21,3 +21,9 @@ no re-centring trigger fits: at 0.005 the drift allowed is 1.46 ps, at 0.001 sti
 **Fix.** Not made: the null's drift must shrink (an smp-to-pulse path that tracks less with
 temperature), the systematic offset and the count-centring residue must come down, or the budget
 changes. The logic's trigger of 0.005 is too large at ss.
+
+**Fix made afterwards.** The count-centring residue is now computed, not taken as the
+architecture's 1 ps: one count in the 4096-cycle band window over half a reference period, at the
+curve's slope (0.54 ps at ss). The logic's re-centring trigger is now 0.1 %. With the whole deck's
+injection curve the trim in use moved (4 at ss), and the null's drift per unit of ring drift with
+it (1.06 ps per 1 %). The CI run of 4cda1b9 gives 2.46 ps at ss against 2.6.
