@@ -5,15 +5,19 @@ Symptom: in the CI run of 4cda1b9 the blocks bench stopped at ff, 51 minutes in,
 with node xdut.t2"), every branch current NaN. Every row of the blocks bench at ff printed no
 figure. The same deck ran at tt and ss.
 
-Cause: not found yet. At ff and -40 C the deck's operating point fails (dynamic gmin, true gmin
-and source stepping all fail) at the tail node t2 of the detector, with the main latch's
-outputs and integration nodes held by ideal sources and the quadrature pair's inputs at their
-extremes.
+Cause: the deck froze only the main latch (o1p, o1n, a1, b1 held). The rest of the detector was
+left to the operating-point solver: the quadrature latch with qp high and qn low leaves b2
+floating behind two off devices, and both write latches (er/ebr, ef/ebf) see their PMOS stacks
+off (o1p = o1n = vdd) and keep only their cross-coupled inverters, a bistable pair whose
+metastable point the solver chases. At tt and ss leakage ties the floating nodes down and the
+solver lands on the metastable point (er = ebr = 0.346 V at tt); at ff and -40 C leakage is
+orders smaller and Newton fails. Tried on a copy of the CI deck: `.option rshunt=1e12`;
+`itl1=1000 itl6=1000 gminsteps=100 srcsteps=100`; `gmin=1e-9`; nodesets on the latches' nodes:
+all fail the same way. KLU finds a point, but ngspice's .noise does not run with KLU.
 
-Tried on a copy of the CI deck: `.option rshunt=1e12`; `itl1=1000 itl6=1000 gminsteps=100
-srcsteps=100`; `gmin=1e-9`: all fail the same way. KLU finds a point, but ngspice's .noise does
-not run with KLU.
-
-Next: hold t2 or the quadrature latch's internal nodes at their transient values at the start
-of integration (from the detector's own transient at ff), as the main latch's nodes are held;
-the rows of the blocks bench at ff are listed until then.
+Fix: the deck holds the quadrature latch resolved (o2p at vdd, o2n at 0, as qp high leaves it)
+and both write latches on a previous decision (er, ef at vdd). None of them reaches the measured
+currents: they touch a1 and b1 only through dec1's device, whose gate sits at 0 with o1p = o1n =
+vdd. The input-referred noise at tt is unchanged to every printed digit (1.0439 mV over a 10 ps
+aperture, before and after); ff now gives 0.812 mV and ss 1.430 mV (development runs of the
+function alone).
