@@ -11,7 +11,7 @@ VENV       := $(BUILD)/venv
 # the project's Python packages, first on PATH for the benches that signoff starts
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv netlists rtl logic-map test loop loop-transistor signoff plots clean
+.PHONY: all venv netlists rtl logic-map test loop loop-transistor signoff margins plots clean
 
 all: netlists rtl
 
@@ -57,6 +57,11 @@ loop-transistor: venv netlists rtl
 
 signoff: venv netlists rtl
 	signoff run signoff/kokinj.toml
+
+# the whole sign-off again with every wire load doubled (0.3 fF local, 2.0 fF on nets that leave a
+# cell), in a folder of its own; its figures go to the datasheet's margins table
+margins: venv netlists rtl
+	signoff run signoff/kokinj.toml -D wire_scale=2 --out $(BUILD)/margins
 
 # lock transient plot from the last `make loop`
 plots: venv

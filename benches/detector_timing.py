@@ -61,7 +61,8 @@ def mismatch_copy(netlist, cell, seed, suffix):
 
 
 class _WireScaled:
-    """The session, with wire_scale set in every deck it runs (1 nominal, 2 for doubled wire loads)."""
+    """The session, with wire_scale set in every deck it runs (1 nominal, 2 for doubled wire loads; None: the
+    run's own, simulate.RUN_PARAMS)."""
 
     def __init__(self, session, wire_scale):
         self._session, self._wire = session, wire_scale
@@ -70,8 +71,8 @@ class _WireScaled:
         return getattr(self._session, name)
 
     def run(self, deck, params=None, name=None, may_fail=()):
-        return self._session.run(deck, dict(params or {}) | {"wire_scale": self._wire}, name=name,
-                                 may_fail=may_fail)
+        wire = {} if self._wire is None else {"wire_scale": self._wire}
+        return self._session.run(deck, dict(params or {}) | wire, name=name, may_fail=may_fail)
 
 
 def _deck(name):
@@ -152,7 +153,7 @@ def _bbpd_mismatch(session, seeds, center, span=0.8e-12, eps=0.05e-12):
     return nulls
 
 
-def bbpd_nulls(session, wire_scale=1):
+def bbpd_nulls(session, wire_scale=None):
     """The detector's nulls (s, clk 50 % minus tap crossing) at a rising and a falling crossing of inp,
     ideal 4 GHz taps."""
     session = _WireScaled(session, wire_scale)
@@ -288,7 +289,7 @@ def _bbpd_delay(session, dnull, name, **params):
     return figures, read_steering(wave, session.corner.vdd)
 
 
-def measure_bbpd(session, seeds=range(1, 33), wire_scale=1):
+def measure_bbpd(session, seeds=range(1, 33), wire_scale=None):
     """Detector timing at the session's corner, taps as ideal 0..0.62 V trapezoids (25 ps ramps, 4 GHz).
 
     Returns (times in ps, charges in fC, power in uW):
@@ -338,7 +339,7 @@ def measure_bbpd(session, seeds=range(1, 33), wire_scale=1):
     return out | _bbpd_steering(session, rise, fall)
 
 
-def measure_bbpd_steering(session, wire_scale=1):
+def measure_bbpd_steering(session, wire_scale=None):
     """The nominal detector's decision delays, power, kickback and steering (the figures of
     measure_bbpd without the mismatch seeds), with its nulls at a rising and a falling crossing."""
     session = _WireScaled(session, wire_scale)
@@ -371,7 +372,7 @@ def _bbpd_steering(session, rise, fall):
 # outbuf
 # ----------------------------------------------------------------------------------------------
 
-def measure_outbuf_duty(session, seeds=range(1, 33), wire_scale=1):
+def measure_outbuf_duty(session, seeds=range(1, 33), wire_scale=None):
     """Output duty at 4 GHz (ideal taps, 25 ps ramps; out into 20 fF plus wire), nominal and over
     mismatch seeds, all copies in one deck on the same taps. Returns (duty in %, power in uW):
       duty_nominal_pct, duty_mean_pct, duty_sigma_pct, duty_low_pct (mean - 3 sigma),
@@ -441,7 +442,7 @@ def _pulses(path, vdd):
     return t, v, oe, widths, runts
 
 
-def measure_outbuf_oe(session, ftap="4g", dstep="6.1p", nedge=42, wire_scale=1):
+def measure_outbuf_oe(session, ftap="4g", dstep="6.1p", nedge=42, wire_scale=None):
     """oe toggled at nedge phases dstep apart across a tap period (benches/outbuf_oe.sp). Returns
     runts (count of runt pulses: narrower than 40 % of a period or never reaching 90 % of vdd),
     min_high_ps, max_high_ps, pulses, oe_low_vmax (highest out once oe has been low 3 periods,
@@ -489,7 +490,7 @@ def _div_ok(session, nsel, fclk, name):
     return all(r is not None and math.isfinite(r) and abs(r - nsel) < 0.05 for r in ratios), figures
 
 
-def measure_div(session, f_use=4e9, f_low=1.5e9, f_search=(4e9, 48e9), bisect=7, wire_scale=1):
+def measure_div(session, f_use=4e9, f_low=1.5e9, f_search=(4e9, 48e9), bisect=7, wire_scale=None):
     """Divider at the session's corner, clk an ideal tap (0..0.62 V, ramps a tenth of the period).
     Returns: ratios_ok (1 when N = 8..16 all divide exactly at f_use and at f_low), power_uw
     (N = 16 at f_use), fmax_ghz (highest clk frequency, found by bisection in f_search, at which
@@ -529,7 +530,7 @@ def _edges(path, vdd):
 
 
 def measure_div_hop(session, pairs=((8, 16), (15, 16), (8, 15), (10, 13), (12, 11), (9, 14)), fclk=4e9,
-                    nchange=16, nhold=3, wire_scale=1):
+                    nchange=16, nhold=3, wire_scale=None):
     """N switched between each pair nchange times per run, each change at a phase of the division
     cycle further along a golden-ratio sequence (benches/div_hop.sp). Across each change the
     periods must run old..., new...: the change takes effect at one division boundary. A change

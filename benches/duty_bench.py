@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop_run  # noqa: E402
 import ring_tuning  # noqa: E402
 from detector_timing import SIGMA_VT_1FIN, mismatch_copy  # noqa: E402
-from simulate import ROOT, Corner, Session, SimulationFailed  # noqa: E402
+from simulate import ROOT, Corner, Session, SimulationFailed, add_run_arguments, apply_run_arguments  # noqa: E402
 
 DECK = ROOT / "benches" / "duty_lock.sp"
 KOKINJ = ROOT / "blocks" / "kokinj.spice"
@@ -588,7 +588,9 @@ def main(argv=None):
                         "pulsegen has a dual port)")
     parser.add_argument("--folder", type=Path, help="work folder with --corner (build/dev/benches/duty-CORNER unless "
                         "told)")
+    add_run_arguments(parser)
     args = parser.parse_args(argv)
+    apply_run_arguments(args)
     session = open_session(args.corner, "duty", args.folder)
     note(f"duty bench at corner {session.corner.name}, work folder {session.folder}")
     started = time.time()

@@ -12,7 +12,7 @@ import loop_run  # noqa: E402
 import model_inputs  # noqa: E402
 import pulse_timing  # noqa: E402
 import ring_tuning  # noqa: E402
-from simulate import ROOT, Corner, Session, SimulationFailed  # noqa: E402
+from simulate import ROOT, Corner, Session, SimulationFailed, add_run_arguments, apply_run_arguments  # noqa: E402
 
 LOOP_TABLE = "loop_cycles_r16.csv"
 
@@ -100,7 +100,9 @@ def main(argv=None):
                              "and the model's figures (while designing)")
     parser.add_argument("--model-corners", default="tt,ss,ff",
                         help="blocks: the corners at which the model runs, comma-separated (the tuning runs at all)")
+    add_run_arguments(parser)
     args = parser.parse_args(argv)
+    apply_run_arguments(args)
     if args.corner:
         corner = Corner.from_limits(args.corner)
         tag = "-single" if args.single_edge else ""

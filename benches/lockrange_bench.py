@@ -17,7 +17,7 @@ import loop_run  # noqa: E402
 import loop_settling  # noqa: E402
 import ring_tuning  # noqa: E402
 from detector_timing import bbpd_nulls  # noqa: E402
-from simulate import ROOT, Corner, Session, SimulationFailed  # noqa: E402
+from simulate import ROOT, Corner, Session, SimulationFailed, add_run_arguments, apply_run_arguments  # noqa: E402
 
 DECK = ROOT / "benches" / "lockrange.sp"
 F_REF = 250e6
@@ -487,7 +487,9 @@ def main(argv=None):
     parser.add_argument("--folder", type=Path, help="work folder with --corner")
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs side by side")
     parser.add_argument("--per-round", type=int, default=PER_ROUND, help="lock tests a side in each round")
+    add_run_arguments(parser)
     args = parser.parse_args(argv)
+    apply_run_arguments(args)
     session = open_session(args.corner, args.folder)
     note(f"lockrange bench at corner {session.corner.name}, work folder {session.folder}")
     try:

@@ -19,7 +19,7 @@ import injection_curve  # noqa: E402
 import loop_run  # noqa: E402
 import loop_settling  # noqa: E402
 import ring_tuning  # noqa: E402
-from simulate import ROOT, Corner, Session, SimulationFailed  # noqa: E402
+from simulate import ROOT, Corner, Session, SimulationFailed, add_run_arguments, apply_run_arguments  # noqa: E402
 
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
@@ -574,7 +574,9 @@ def main(argv=None):
     parser.add_argument("--corner", help="run from the command line at this corner (not under signoff)")
     parser.add_argument("--folder", type=Path, help="with --corner: the work folder")
     parser.add_argument("--no-hop", dest="hop", action="store_false", help="ratio 16 only (while designing)")
+    add_run_arguments(parser)
     args = parser.parse_args(argv)
+    apply_run_arguments(args)
     if args.corner:
         corner = Corner.from_limits(args.corner)
         session = Session(args.folder or ROOT / "build" / "dev" / f"bench-loop2-{corner.name}", corner)

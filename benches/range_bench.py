@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from ring_tuning import crossings  # noqa: E402
-from simulate import ROOT, Corner, Session, SimulationFailed  # noqa: E402
+from simulate import ROOT, Corner, Session, SimulationFailed, add_run_arguments, apply_run_arguments  # noqa: E402
 
 DECK = ROOT / "benches" / "range.sp"
 
@@ -98,8 +98,9 @@ def main(argv=None):
     parser.add_argument("--corner", help="run from the command line at this corner (not under signoff)")
     parser.add_argument("--temp", type=float, help="with --corner: its devices, supply and capacitors at this temperature (C)")
     parser.add_argument("--folder", type=Path, help="with --corner: the work folder (build/dev/range-CORNER-TEMP by default)")
-    parser.add_argument("--wire-scale", type=float, default=1.0)
+    add_run_arguments(parser)
     args = parser.parse_args(argv)
+    apply_run_arguments(args)
     if args.corner:
         corner = Corner.from_limits(args.corner)
         if args.temp is not None:
@@ -114,7 +115,7 @@ def main(argv=None):
           flush=True)
     started = time.time()
     try:
-        ends = measure_range(session, {"wire_scale": args.wire_scale} if args.wire_scale != 1.0 else None)
+        ends = measure_range(session)
     except (SimulationFailed, FileNotFoundError, ValueError) as error:
         print(f"Error: range bench stopped: {error}", file=sys.stderr)
         return 1

@@ -36,6 +36,27 @@ FAILED = re.compile(r"^\s*(?:Error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:$|\s(?:at|from|targ|trig)\b)", re.M)
 
 
+# RUN-WIDE DECK PARAMETERS
+# Set once by a bench's command line and given to every deck its sessions run, below a run's own
+# parameters: wire_scale is 1 for the nominal wire loads and 2 for the doubled ones (make margins).
+RUN_PARAMS = {}
+
+
+def add_run_arguments(parser):
+    """The command-line options every bench takes for the whole run's decks."""
+    parser.add_argument("--wire-scale", type=float, default=1.0,
+                        help="every wire load times this in every deck (2: the doubled wire loads of make margins)")
+
+
+def apply_run_arguments(args):
+    """Keep the run-wide deck parameters that add_run_arguments parsed (the nominal ones leave decks as written)."""
+    if not args.wire_scale > 0:
+        raise SystemExit(f"Error: --wire-scale {args.wire_scale}: must be positive")
+    RUN_PARAMS.clear()
+    if args.wire_scale != 1.0:
+        RUN_PARAMS["wire_scale"] = args.wire_scale
+
+
 class SimulationFailed(RuntimeError):
     """ngspice stopped, or printed an error: nothing of that run may be used."""
 
@@ -180,6 +201,7 @@ class Session:
         A failed .meas gives nan, unless it is listed in may_fail, and nothing else of the run is
         voided by it; an ngspice error or a non-zero exit raises SimulationFailed."""
         self.runs += 1
+        params = RUN_PARAMS | dict(params or {})
         text = Path(deck).read_text() if isinstance(deck, Path) else deck
         stem = name or (Path(deck).stem if isinstance(deck, Path) else f"run{self.runs}")
         title = text.split("\n", 1)[0] if not text.startswith(".") else f"* {stem}"

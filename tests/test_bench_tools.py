@@ -57,6 +57,42 @@ def test_an_ngspice_error_fails_the_run(tmp_path):
         session_for(tmp_path).run(deck, name="broken")
 
 
+def wire_deck():
+    return ("* wire\n.param wire_scale=1\nv1 a 0 dc {wire_scale}\nr1 a 0 1k\n"
+            ".control\nop\nlet w = v(a)\nprint w\n.endc\n")
+
+
+def test_the_doubled_wire_loads_reach_every_deck_and_a_runs_own_parameter_wins(tmp_path):
+    parser = simulate.argparse.ArgumentParser()
+    simulate.add_run_arguments(parser)
+    try:
+        simulate.apply_run_arguments(parser.parse_args(["--wire-scale", "2"]))
+        session = session_for(tmp_path)
+        assert session.run(wire_deck(), name="doubled")["w"] == 2
+        assert session.run(wire_deck(), {"wire_scale": 1.5}, name="own")["w"] == 1.5
+    finally:
+        simulate.apply_run_arguments(parser.parse_args([]))
+    assert simulate.RUN_PARAMS == {}
+    assert ".param wire_scale=2" in (tmp_path / "doubled.sp").read_text()
+
+
+def test_the_nominal_wire_loads_leave_a_deck_as_written(tmp_path):
+    parser = simulate.argparse.ArgumentParser()
+    simulate.add_run_arguments(parser)
+    simulate.apply_run_arguments(parser.parse_args([]))
+    session = session_for(tmp_path)
+    assert session.run(wire_deck(), name="nominal")["w"] == 1
+    assert ".param wire_scale=1\nv1 a" in (tmp_path / "nominal.sp").read_text()
+    assert (tmp_path / "nominal.sp").read_text().count(".param wire_scale") == 1
+
+
+def test_a_wire_scale_that_is_not_positive_is_refused():
+    parser = simulate.argparse.ArgumentParser()
+    simulate.add_run_arguments(parser)
+    with pytest.raises(SystemExit):
+        simulate.apply_run_arguments(parser.parse_args(["--wire-scale", "0"]))
+
+
 def test_the_development_netlist_turns_device_lines_into_osdi_instances(tmp_path, monkeypatch):
     cells = tmp_path / "build" / "cells"
     cells.mkdir(parents=True)
