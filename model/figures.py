@@ -212,11 +212,12 @@ def settled_phase(theta):
 
 
 def hop(data, entries, skew, kgain, start, stop, drift=0.0, batch=32, seed=1, before=40, after=60, dual=True,
-        duty_pct=50.0, random_phase=True, register=None, sigma_s=None):
+        duty_pct=50.0, random_phase=True, register=None, sigma_s=None, trace=False):
     """Hops start -> stop for a batch: locked at `start` with the drift register holding the ring's drift (or
     `register`), then a ratio write; the second half of the batch gets a random ring phase at the write (R1).
     sigma_s: each decision's random timing error (the twin's default without it). Returns the settling
-    cycles per element, theta and advance per cycle, and the settled phase."""
+    cycles per element, theta and advance per cycle, and the settled phase; with `trace`, theta and advance
+    over the cycles before the write as well."""
     loop = Loop(data, entries, batch=batch, seed=seed, ratio=start, kgain=kgain, dual=dual, skew=skew,
                 duty_pct=duty_pct)
     if sigma_s is not None:
@@ -224,14 +225,17 @@ def hop(data, entries, skew, kgain, start, stop, drift=0.0, batch=32, seed=1, be
     loop.ring.drift[:] = drift
     loop.logic.load_drift(drift if register is None else register)
     loop.ring.set_codes(loop.logic.bank, loop.logic.fine)
-    loop.run(before)
+    theta_before, advance_before = loop.run(before)
     if random_phase:
         half = batch // 2
         loop.ring.phase[half:] = loop.ring.rng.uniform(0.0, 1.0, batch - half)
     loop.logic.write_ratio(stop)
     theta, advance = loop.run(after)
     reference = null_phase(data, entries, stop)
-    return settle_cycles(theta, advance, stop, data.f_ref_hz, reference), theta, advance, reference
+    cycles = settle_cycles(theta, advance, stop, data.f_ref_hz, reference)
+    if trace:
+        return cycles, theta, advance, reference, (theta_before, advance_before)
+    return cycles, theta, advance, reference
 
 
 def null_phase(data, entries, ratio):

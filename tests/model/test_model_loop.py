@@ -418,6 +418,17 @@ def test_hop_settles_on_the_searched_table(data, table):
     assert abs(advance[0, 0] / 8 - 2.0) < 0.02          # the write's own cycle still runs at 16
 
 
+def test_hop_trace_adds_the_cycles_before_the_write(data, table):
+    entries, skew, kgain = figures.check_table(table)
+    plain = figures.hop(data, entries, skew, kgain, 16, 8, batch=4, before=30, after=20)
+    *traced, (theta_before, advance_before) = figures.hop(data, entries, skew, kgain, 16, 8, batch=4, before=30,
+                                                          after=20, trace=True)
+    for a, b in zip(plain, traced):
+        assert np.array_equal(a, b)                       # the same run
+    assert theta_before.shape == advance_before.shape == (30, 4)
+    assert np.all(np.abs(advance_before[-10:] / 16 - 1.0) < 1e-3)
+
+
 def test_hop_from_a_landing_out_of_range_does_not_settle(data, table):
     entries, skew, kgain = figures.check_table(table)
     entries = {n: dict(e) for n, e in entries.items()}
