@@ -284,6 +284,12 @@ drift past it is preloaded at the limit and its hops land off by the rest. The r
 another, as the twin holds one ratio for its batch. On the tt data the sweep takes about half a
 CPU minute.
 
+`doc/hop_model.py` draws one hop of this sweep's kind (16 to 8 at tt unless asked otherwise) on
+the corner's block data and the table the RTL's search wrote: the frequency error over each
+cycle and the phase at each rising pulse less the entry's null, before and after the write, from
+`figures.hop(..., trace=True)`. A transistor run of the same hop can be drawn on the same axes
+(`--transistor-trace`, a CSV of `cycle`, `freq_error_ppm`, `phase_error_ps`); no such run exists yet.
+
 ## Reference path
 
 The reference path's sources are the buffer (`refbuf`) and the pulse generator's two ramps
