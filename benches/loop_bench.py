@@ -73,16 +73,16 @@ def note(text):
 
 # ---- THE WHOLE DECK ON TRANSISTORS ---------------------------------------------------------------
 
-def whole_deck_free(session, bank, fines, width, name="whole_free"):
+def whole_deck_free(session, bank, fines, width, name="whole_free", ratio=RATIO):
     """Free-running frequency of the whole deck (injection off) at each fine code of one bank, stepped in
-    one transient: the sign deck's codes moved onto the whole deck's own loading."""
+    one transient: the sign deck's codes moved onto the whole deck's own loading (the divider at N)."""
     codes = [(bank, fine) for fine in fines]
-    period = 1 / (RATIO * F_REF)
+    period = 1 / (ratio * F_REF)
     hold = (sum(FREE_CYCLES) + 2) * period
     lead = 3e-9
     starts = [lead + k * hold for k in range(len(codes))]
     tstop = lead + len(codes) * hold
-    levels = loop_run.control_levels(RATIO, width, loop_run.TRIM_MID, inj_en=0)
+    levels = loop_run.control_levels(ratio, width, loop_run.TRIM_MID, inj_en=0)
     text = CYCLES_DECK.read_text() + ring_tuning._code_sources(starts, codes) + loop_run.level_sources(levels)
     text += (".control\n"
              f"tran {TSTEP:.1e} {tstop:.6e} 0 {TSTEP:.1e} uic\n"
@@ -99,9 +99,9 @@ def whole_deck_free(session, bank, fines, width, name="whole_free"):
     return [FREE_CYCLES[1] / (b - a) for a, b in windows]
 
 
-def whole_deck_codes(fines, freqs, targets):
+def whole_deck_codes(fines, freqs, targets, ratio=RATIO):
     """Fine codes for the target frequencies, interpolated in period between two measured fine codes of
-    one bank; the offsets (fraction) that the rounded codes give."""
+    one bank; the offsets from N f_ref (fraction) that the rounded codes give."""
     (m1, m2), (p1, p2) = fines, (1 / freqs[0], 1 / freqs[1])
     if m1 == m2 or p1 == p2:
         raise SimulationFailed(f"whole-deck free runs do not tell the fine code's slope: {fines}, {freqs}")
@@ -110,7 +110,7 @@ def whole_deck_codes(fines, freqs, targets):
         exact = m1 + (1 / f - p1) * (m2 - m1) / (p2 - p1)
         code = int(min(max(round(exact), 0), 1023))
         period = p1 + (code - m1) * (p2 - p1) / (m2 - m1)
-        out.append((code, 1 / period / (RATIO * F_REF) - 1))
+        out.append((code, 1 / period / (ratio * F_REF) - 1))
     return out
 
 
@@ -304,6 +304,26 @@ def whole_deck_point(session, name, bank, fine, trim, skew, width, step_s=None, 
     return found
 
 
+# ---- THE DETECTOR'S NULL BY NEUTRAL PROBES -------------------------------------------------------
+
+def neutral_probe(session, instance, name, code, trim, skew, null, width, ratio=RATIO):
+    """Each tap's sampling error against the detector's null (ps, rising and falling edge) in an injected run
+    of the sign deck at these codes with the falling pulse off (detector_sign.tap_errors_ps)."""
+    res = detector_sign.injected_run(session.worker(name), instance, name, *code, trim, skew, 0, True,
+                                     ratio=ratio, width=width, other_taps=detector_sign.TAPS)
+    return detector_sign.tap_errors_ps(res, null)
+
+
+def probe_tap_trim(errors, step_ps, ratio, probe_trim=R8_PROBE_TRIM):
+    """A ratio's tap and trim from one neutral probe at probe_trim, each tap moved to its code by the ratio-16
+    probes' trim step (ps a code): the logic's tap rule, the trim held to its range. Returns the tap, the
+    trim, each tap's wanted trim and the error left at the tap and trim chosen (ps)."""
+    wanted = {k: probe_trim - e[0] / step_ps for k, e in errors.items()}
+    tap = detector_sign.choose_tap(wanted, ratio)
+    trim = int(min(max(round(wanted[tap]), 0), detector_sign.TRIM_FULL))
+    return tap, trim, wanted, errors[tap][0] + (trim - probe_trim) * step_ps
+
+
 # ---- THE SETTLING RUN'S FIT ----------------------------------------------------------------------
 
 def ring_entry(search, ratio):
@@ -430,22 +450,19 @@ def run_bench(session, hop=True):
         fast, exact, slow = (c16[f] for f in targets)
         out |= {"bank_r16": search16["bank"], "fine_exact_r16": exact[1]}
 
-        def probe(name, code, trim, skew, ratio=RATIO):
-            res = detector_sign.injected_run(session.worker(name), instance, name, *code, trim, skew, 0, True,
-                                             ratio=ratio, width=width, other_taps=detector_sign.TAPS)
-            return detector_sign.tap_errors_ps(res, null)
-
         t_a, t_b = detector_sign.TRIM_PROBE[8]
         skew_b = detector_sign.SKEW_MID + detector_sign.SKEW_PROBE
-        probe_a = pool.submit(probe, f"neutral_t{t_a}", exact, t_a, detector_sign.SKEW_MID)
-        probe_b = pool.submit(probe, f"neutral_t{t_b}_s{skew_b}", exact, t_b, skew_b)
+        probe_a = pool.submit(neutral_probe, session, instance, f"neutral_t{t_a}", exact, t_a, detector_sign.SKEW_MID,
+                              null, width)
+        probe_b = pool.submit(neutral_probe, session, instance, f"neutral_t{t_b}_s{skew_b}", exact, t_b, skew_b,
+                              null, width)
         free = pool.submit(whole_deck_free, session.worker("whole_free"), search16["bank"], [fast[1], slow[1]], width)
         pulse_fit = pulse.result()
         inj16 = pool.submit(loop_settling.fit_injection, session, RATIO, exact, pulse_fit["width_s"])
         if hop:
             c8, search8 = codes8.result()
-            probe8 = pool.submit(probe, f"neutral_r8_t{R8_PROBE_TRIM}", c8[f8], R8_PROBE_TRIM, detector_sign.SKEW_MID,
-                                 HOP_RATIO)
+            probe8 = pool.submit(neutral_probe, session, instance, f"neutral_r8_t{R8_PROBE_TRIM}", c8[f8],
+                                 R8_PROBE_TRIM, detector_sign.SKEW_MID, null, width, HOP_RATIO)
             inj8 = pool.submit(loop_settling.fit_injection, session, HOP_RATIO, c8[f8], pulse_fit["width_s"])
         e_a, e_b = probe_a.result(), probe_b.result()
         tap, found = detector_sign.tap_and_codes(e_a, e_b, t_a, t_b, skew_b, RATIO)
@@ -473,11 +490,7 @@ def run_bench(session, hop=True):
         if hop:
             # the ratio-8 probe at the middle trim, moved by the ratio-16 probes' step to each tap's code
             e8 = probe8.result()
-            step = found["trim_step_ps"]
-            wanted8 = {k: R8_PROBE_TRIM - e[0] / step for k, e in e8.items()}
-            tap8 = detector_sign.choose_tap(wanted8, HOP_RATIO)
-            trim8 = int(min(max(round(wanted8[tap8]), 0), full))
-            residual8 = e8[tap8][0] + (trim8 - R8_PROBE_TRIM) * step
+            tap8, trim8, wanted8, residual8 = probe_tap_trim(e8, found["trim_step_ps"], HOP_RATIO)
             in_range.append(0 <= wanted8[tap8] <= full)
             fit["ring"][HOP_RATIO] = ring_entry(search8, HOP_RATIO)
             fit["injection"][HOP_RATIO] = null_shifted(inj8.result(), residual8, HOP_RATIO)

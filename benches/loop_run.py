@@ -337,6 +337,28 @@ def stepped_sources(before, after, t_step):
     return "".join(lines)
 
 
+REGISTER_TAU = 9e-12      # 20 ps edges (2.2 tau), as the logic's drivers
+
+
+def clocked_sources(before, after, clock, t_open):
+    """Levels that change from `before` to `after` at the first rising crossing of `clock` through vdd/2
+    after it has been low past t_open, as the logic's output register takes them at that edge; the rest
+    held. Two latches held by their own RC: regarm, set while the clock is low past t_open, and regq, set
+    while regarm is and the clock is high; regq_rc (REGISTER_TAU) moves every changed line."""
+    def high(node):
+        return f"0.5*(1+tanh((v({node})-{{vdd/2}})/0.01))"
+
+    lines = [f"bregarm regarm 0 v = {{vdd}}*max(u(time-{t_open:.6e})*(1-{high(clock)}), {high('regarm_rc')})\n",
+             "rregarm regarm regarm_rc 1k\n",
+             "cregarm regarm_rc 0 1e-15\n",
+             f"bregq regq 0 v = {{vdd}}*max({high('regarm_rc')}*{high(clock)}, {high('regq_rc')})\n",
+             "rregq regq regq_rc 1k\n",
+             f"cregq regq_rc 0 {REGISTER_TAU / 1e3:.3e}\n"]
+    moved = {node: (int(b0), int(after[node])) for node, b0 in before.items() if after.get(node, b0) != b0}
+    lines += [f"bc_{node} {node} 0 v = {{{b0}*vdd}} + ({b1 - b0})*v(regq_rc)\n" for node, (b0, b1) in moved.items()]
+    return "".join(lines) + level_sources({node: b for node, b in before.items() if node not in moved})
+
+
 def smp_offsets(t, vd, smp, rise, vdd):
     """Each smp rising edge: the main tap's nearest crossing less the edge (s), and whether the
     reference was high there (a rising-edge smp). Returns (times, offsets, rising)."""

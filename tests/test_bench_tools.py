@@ -219,6 +219,18 @@ def test_stepped_levels_change_only_the_bits_that_differ():
     assert lines["vc_trim4"] == "trim4 0 pwl(0 {0*vdd} 5.000000e-09 {0*vdd} 5.020000e-09 {1*vdd})"
 
 
+def test_clocked_levels_follow_one_clock_edge():
+    text = loop_run.clocked_sources({"ndiv4": 1, "ndiv3": 0, "dual": 1}, {"ndiv4": 0, "ndiv3": 1, "dual": 1}, "rclk",
+                                    23e-9)
+    lines = dict(line.split(" ", 1) for line in text.strip().split("\n"))
+    assert lines["vc_dual"] == "dual 0 {1*vdd}"
+    assert lines["bc_ndiv4"] == "ndiv4 0 v = {1*vdd} + (-1)*v(regq_rc)"
+    assert lines["bc_ndiv3"] == "ndiv3 0 v = {0*vdd} + (1)*v(regq_rc)"
+    assert "u(time-2.300000e-08)*(1-" in lines["bregarm"] and "v(rclk)" in lines["bregarm"]
+    assert "v(regarm_rc)" in lines["bregq"] and "v(rclk)" in lines["bregq"] and "v(regq_rc)" in lines["bregq"]
+    assert lines["cregq"] == "regq_rc 0 9.000e-15"
+
+
 def test_smp_offsets_read_each_edge_and_its_half():
     vdd, f = 0.7, 4e9
     t = np.arange(0, 8e-9, 0.5e-12)

@@ -100,6 +100,22 @@ def test_whole_deck_codes_refuse_a_flat_slope():
         loop_bench.whole_deck_codes([700, 700], [4e9, 4e9], [4e9])
 
 
+def test_whole_deck_codes_at_ratio_eight():
+    (exact, offset), = loop_bench.whole_deck_codes([400, 600], [2.006e9, 1.994e9], [2.0e9], ratio=8)
+    assert 495 <= exact <= 505
+    assert abs(offset) < 1e-4
+
+
+def test_probe_tap_trim_by_the_logics_rule():
+    # trim step 1 ps: tap 1 (the reset tap at 8) wants 128 - 200 < 0, tap 2 wants 128 - 40 = 88
+    errors = {0: (330.0, 0.0), 1: (200.0, 0.0), 2: (40.3, 0.0), 3: (-60.0, 0.0)}
+    tap, trim, wanted, residual = loop_bench.probe_tap_trim(errors, 1.0, 8)
+    assert tap == 2
+    assert trim == 88
+    assert wanted[1] == pytest.approx(-72.0)
+    assert residual == pytest.approx(0.3)
+
+
 def test_count_cycles():
     edges = np.array([0.1, 0.2, 1.1, 1.5, 1.9, 2.5])
     assert loop_bench.count_cycles(edges, [0.0, 1.0, 2.0, 3.0]) == [2, 3, 1]
