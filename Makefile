@@ -11,7 +11,7 @@ VENV       := $(BUILD)/venv
 # the project's Python packages, first on PATH for the benches that signoff starts
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv netlists rtl logic-map test loop loop-transistor signoff margins plots clean
+.PHONY: all venv netlists rtl logic-map test loop loop-transistor hop-transistor signoff margins plots clean
 
 all: netlists rtl
 
@@ -54,6 +54,12 @@ loop: venv netlists rtl
 CORNER ?= tt
 loop-transistor: venv netlists rtl
 	$(PYTHON) benches/kokinj_bench.py loop --corner $(CORNER)
+
+# a hop from ratio 16 to ratio 8 on the whole transistor deck, no logic: each ratio's codes placed as the
+# loop bench places them, moved at one rclk edge (about half an hour of one core at tt, the hop itself 9
+# minutes; gates nothing); its CSV is doc/hop_model.py's --transistor-trace
+hop-transistor: venv netlists
+	$(PYTHON) benches/hop_transistor.py --corner $(CORNER)
 
 signoff: venv netlists rtl
 	signoff run signoff/kokinj.toml

@@ -288,7 +288,26 @@ CPU minute.
 the corner's block data and the table the RTL's search wrote: the frequency error over each
 cycle and the phase at each rising pulse less the entry's null, before and after the write, from
 `figures.hop(..., trace=True)`. A transistor run of the same hop can be drawn on the same axes
-(`--transistor-trace`, a CSV of `cycle`, `freq_error_ppm`, `phase_error_ps`); no such run exists yet.
+(`--transistor-trace`, a CSV of `cycle`, `freq_error_ppm`, `phase_error_ps`); `make hop-transistor`
+writes one. That bench places each ratio's codes with the loop bench's own runs (free runs, the tap
+rule, the trim at the null), but gives each ratio its own width code, as the logic does, where the
+loop bench gives 8 the width of 16, and takes the skew of the settling run's warm start (the falling
+pulse half a reference period after the rising one) where the loop bench's operating points take the
+settled skew. It starts the whole transistor deck in lock at 16 with those codes held and moves every
+code to 8's at one rclk edge, as a ratio write does; no logic runs, so nothing moves the ring to the
+null afterwards. Its phase is therefore taken against the run's own settled phase at each ratio, not
+against the entry's null, and the bench prints where the detector reads the settled ring
+(`settled_null_error_r8_ps`): at tt the two references lie 1.0 ps apart at 8.
+
+| tt, development run | |
+|---|---|
+| cycles from the write to within 0.1 % and 5 ps | 1 (the write's own cycle, +16.8 %) |
+| to 0.1 % alone / 5 ps alone at the rising pulses | 1 / 0 |
+| cycle 1: frequency error, phase at its rising pulse | -395 ppm, 1.6 ps |
+| the settled ring at the detector, rising / falling edge, ratio 16 | -0.4 / 3.6 ps |
+| the same at ratio 8 | -1.0 / 2.8 ps |
+| codes moved after the write's reference edge (rclk, then the register) | 482 + 6 ps |
+| the hop's run: 22 reference cycles at 3 ps | 9.3 minutes of one core |
 
 ## Reference path
 
