@@ -353,7 +353,8 @@ exist yet, and the open part is listed in signoff/pending.
      - Loop bench at ss: the 2.6 ps budget inserted either way into the settling run's null,
        tracking settles, the settled offset carried onto the whole deck (49 % reference through
        50 ohm); worst of k f_ref and sign printed; the 0.3 % cycles print their spurs as the sign
-       test's. -34.2 dBc at ss (2 f_ref, -2.6 ps) in the loop bench's development run.
+       test's. -34.97 dBc at ss (2 f_ref, -2.6 ps; -33.05 at tt, -37.42 at ff) in the CI run of
+       9fa3273.
      - built
    * - R18
      - model_match compared the deck with a recurrence inside the bench, not with model/.
@@ -361,16 +362,17 @@ exist yet, and the open part is listed in signoff/pending.
      - model/'s own phase-step response on block data of the same corner against the whole
        deck; injection curve with the pulse generator and both detectors clocked.
      - Row model_match at every corner: model/'s figures.phase_step on block data the loop bench
-       measures itself, the curve from benches/injection_curve.py (0.32 % at ss, 0.53 % at tt in
-       development runs).
+       measures itself, the curve from benches/injection_curve.py (0.53, 0.32 and 0.45 % at tt,
+       ss and ff in the CI run of 9fa3273).
      - built
    * - R19
      - The tracking bandwidth passes by a dead band, on the detector's part-to-part spread.
      - medium
      - Worst over the position of T/2 within a skew code; per-decision noise from .noise.
      - track_bandwidth at every corner (blocks bench), fit and estimate at every shift; the
-       model stops where they part by two at the judged shift (0.170 against 0.299 MHz at ss in a
-       development run); the skew code's dither is listed (tracking_skew_dither).
+       model stops where they part by two at the judged shift (0.254, 0.170 and 0.396 MHz at tt,
+       ss and ff against estimates of 0.351, 0.299 and 0.470, CI run of 9fa3273); the skew code's
+       dither is listed (tracking_skew_dither).
      - built
    * - R20
      - The jitter's reference-path sources are an empty list.
@@ -431,8 +433,8 @@ exist yet, and the open part is listed in signoff/pending.
      - high
      - Reciprocals one step a clock when an entry is written; the slang reader.
      - flow_setup at the slow corner (open: no flow yet); the development map (make
-       logic-map, yosys and OpenSTA, no placement) times the reciprocal design at 3095 ps
-       against 4000 at the slow library.
+       logic-map, yosys and OpenSTA, no placement) times the reciprocal design at 3171 ps
+       against 4000 at the slow library (commit 4af302a).
      - partly built
    * - R29
      - The bank's wire compensation ignored wire_scale, so doubled wire loads break its
@@ -485,6 +487,7 @@ exist yet, and the open part is listed in signoff/pending.
      - Tests side by side in at most two rounds; a CI budget table per bench; the duty bench and
        the model's block benches at ss and ff cut before they joined (short ISF runs, whole-deck
        duty copies judged over a quarter cycle).
-     - README budget table (about 660 core-minutes with duty and the model at every corner)
-       against the sign-off's bench times.
-     - built; the first CI run with every corner's model was still running at this record
+     - README budget table against the sign-off's bench times: the CI run of 9fa3273 with
+       every corner's model and the duty bench took 101 minutes (712 CPU minutes); the duty
+       bench's ff run ended alone, so the sign-off now runs ten benches at a time.
+     - built

@@ -35,55 +35,51 @@ every ratio from 8 to 16 (design review D7).
 
 The loop injects at both reference edges and samples the ring before each pulse. All figures
 are from the schematic: transistors with junction areas and estimated wire loads, none from an
-extracted layout. Each cell names its run:
+extracted layout. Every figure below is from one run, C: `.ci/run` on a clean clone of commit
+9fa3273 (empty HOME, 8 cores, 101 minutes, SIGNOFF OPEN), each bench at its corners in
+build/signoff/kokinj/spec/. Rows judged at one corner (the specification's) show the other
+corners' figures as the bench prints them.
 
-- S: the sign-off run of commit e5e5ceb (`.ci/run` on a clean clone, empty HOME, 8 cores,
-  SIGNOFF OPEN), for the benches whose circuits and code have not changed since;
-- B: the blocks bench's development runs at tt and ss on the merged branch of 2026-12-22
-  (`signoff sim signoff/kokinj.toml blocks --corner C`, the code of 4cda1b9 less the logic's last
-  change: the re-centring trigger at 0.5 % in those runs, 0.1 % in the logic now), with the model
-  rerun on 4cda1b9 where marked;
-- L: the loop bench's development runs at tt and ss on f3de867 (`signoff sim ... loop`);
-- D: the duty bench's `signoff sim` runs on 7bdb9e9 (tt) and 08c1a2c (ss, ff);
-- C: the sign-off run of 4cda1b9, on a clean clone, still running at this commit (ff figures
-  of the new benches come from it).
+| row | limit | tt | ss | ff |
+|---|---|---|---|---|
+| tuning_low: lowest ring frequency, GHz | <= 2.0 | 1.211 | 0.759 | 1.901 |
+| tuning_high: highest ring frequency, GHz | >= 4.0 | 6.285 | 4.262 | 9.138 |
+| tuning_high_cold: highest, ss devices and supply at -40 C, GHz | >= 4.0 | | 4.805 | |
+| tuning_low_hot: lowest, ff devices and supply at 125 C, GHz | <= 2.0 | | | 1.546 |
+| band_overlap: least overlap of adjacent bank codes, % | >= 0.5 | 1.15 | 2.11 | 0.61 |
+| locked_4g0, first_lock_typical: error at ratio 16, last 32 cycles, ppm | <= 100 | 0.004 | 0.001 | 0.475 |
+| lock_flag_4g0 / lock_flag_2g0 | 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| locked_2g0: error at ratio 8 after the hop, last 32 cycles, ppm | <= 100 | 0.105 | 0.031 | 0.012 |
+| settled_r16 / settled_r8: fine code's span, last 96 cycles | <= 2 | 0 / 0 | 0 / 0 | 1 / 2 |
+| pulse width code at ratio 16 (the logic's rule) | | 1 | 0 (over, listed) | 3 |
+| detector_sign, cycles_count, detector_trim_reach | 1 | 1 | 1 | 1 |
+| power at 4 GHz, every analog block, mW | <= 12 (tt) | 1.44 | 0.94 | 2.21 |
+| spur: worst of k f_ref, k = 1 to 4, 2.6 ps inserted either way, dBc (k, sign) | <= -32 (ss) | -33.05 (2, +) | -34.97 (2, -) | -37.42 (2, -) |
+| spur with no error inserted, dBc | | -41.0 | -38.6 | -41.7 |
+| spur_stretch | <= -35 (stretch) | | -34.97 (missed, listed) | |
+| sign test's spurs at f_ref / 2 f_ref, ring 0.3 % off, dBc | | -52.1 / -29.9 | -42.2 / -28.9 | -54.9 / -30.6 |
+| model_match: model/'s phase step against the whole deck, % of the step | <= 20 | 0.53 | 0.32 | 0.45 |
+| lock_range_below / above at ratio 16, % (bracket) | >= 0.8 (ss) | | 2.544 (0.080) / 1.115 (0.076) | |
+| lock_range_predicted (stretch), % | | | 1.064 | |
+| jitter, 10 kHz to 125 MHz at 4 GHz, reference excluded, ps rms | <= 3.0 (tt) | 0.50 | | |
+| jitter_reference (stretch), ps rms | | 0.313 | | |
+| reference path's share of the jitter (refbuf, both ramps), ps rms | | 0.42 | | |
+| track_bandwidth: worst over T/2 in a skew code, shift 0, MHz (estimate) | <= 1.0 | 0.254 (0.351) | 0.170 (0.299) | 0.396 (0.470) |
+| hop_settle: worst hop over every pair and the ring's drift to -40 and 125 C, cycles | <= 12 | 60 (listed) | 60 (listed) | 60 (listed) |
+| hop_settle with no drift, cycles | | 8 | 8 | 7 |
+| inj_slope_neutral at ratio 16 (whole-deck curve) | 0.5 to 1.2 | 0.912 | 0.908 | 0.983 |
+| detector_timing_budget: the detector's timing error, its parts summed, ps | <= 2.6 | 1.27 | 2.46 | 1.04 |
+| duty_low / duty_high, mean -/+ 3 sigma over 32 seeds, % | >= 47 / <= 53 | 48.65 / 51.63 | 48.33 / 51.49 | 48.86 / 51.51 |
+| pulse_pair_match: 3 sigma of the two edges' pulse-centre difference, ps | <= 2 | 0.59 | 0.23 | 0.73 |
+| skew_range_below / above, ps | >= 60 | 88.1 / 83.3 | 140.9 / 132.8 | 56.3 / 53.7 (listed) |
+| skew_step: largest step, ps | <= 1 | 0.85 | 1.14 (listed) | 0.66 |
+| trim_step: largest step, ps | <= 1.5 | 0.57 | 0.92 | 0.39 |
+| rise_setup: rise settled before smp, ps | >= 10 | 44.1 | 62.3 | 32.3 |
+| logic_bench: failed cases of 40 | 0 | 1 (a listed miss: drift_load_14pct_then_hop) | | |
 
-| row | limit | tt | ss | ff | run |
-|---|---|---|---|---|---|
-| tuning_low: lowest ring frequency, GHz | <= 2.0 | 1.211 | 0.759 | 1.901 | S (B: 0.759 at ss) |
-| tuning_high: highest ring frequency, GHz | >= 4.0 | 6.285 | 4.262 | 9.138 | S (B: 4.262 at ss) |
-| tuning_high_cold: highest, ss devices and supply at -40 C, GHz | >= 4.0 | | 4.805 | | S, C |
-| tuning_low_hot: lowest, ff devices and supply at 125 C, GHz | <= 2.0 | | | 1.546 | S, C |
-| band_overlap: least overlap of adjacent bank codes, % | >= 0.5 | 1.15 | 2.11 | 0.61 | S |
-| locked_4g0, first_lock_typical: error at ratio 16, last 32 cycles, ppm | <= 100 | 0.004 | 0.001 | 0.475 | L (ff: S) |
-| lock_flag_4g0 / lock_flag_2g0 | 1 | 1 / 1 | 1 / 1 | 1 / 1 | L (ff: S) |
-| locked_2g0: error at ratio 8 after the hop, last 32 cycles, ppm | <= 100 | 0.105 | 0.031 | 0.012 | L (ff: S) |
-| settled_r16 / settled_r8: fine code's span, last 96 cycles | <= 2 | 0 / 0 | 0 / 0 | 1 / 2 | L (ff: S) |
-| pulse width code at ratio 16 (the logic's rule) | | 1 | 0 (over, listed) | 3 | L (ff: S) |
-| detector_sign, cycles_count, detector_trim_reach | 1 | 1 | 1 | 1 | L (ff: S) |
-| power at 4 GHz, every analog block, mW | <= 12 | 1.44 | 0.94 | 2.21 | L (ff: S) |
-| spur: worst of k f_ref, k = 1 to 4, 2.6 ps inserted either way, dBc (k, sign) | <= -32 | -33.7 (2, +) | -35.0 (2, -) | | L (ss: C) |
-| spur with no error inserted, dBc | | -41.0 | -38.6 | | L |
-| spur_stretch | <= -35 (stretch) | | -34.97 (missed, listed) | | C |
-| sign test's spurs at f_ref / 2 f_ref, ring 0.3 % off, dBc | | -52.1 / -29.9 | -42.2 / -28.9 | | L |
-| model_match: model/'s phase step against the whole deck, % of the step | <= 20 | 0.53 | 0.32 | | L |
-| lock_range_below / above at ratio 16, % (slips at) | >= 0.8 | | 2.544 (2.624) / 1.115 (1.191) | | S |
-| lock_range_predicted (stretch), % | | | 1.064 | | S |
-| jitter, 10 kHz to 125 MHz at 4 GHz, reference excluded, ps rms | <= 3.0 | 0.50 | | | B |
-| jitter_reference (stretch), ps rms | | 0.313 | | | B |
-| reference path's share of the jitter (refbuf, both ramps), ps rms | | 0.42 | | | B |
-| track_bandwidth: worst over T/2 in a skew code, shift 0, MHz (estimate) | <= 1.0 | 0.254 (0.351) | 0.170 (0.299) | | B |
-| hop_settle: worst hop over every pair and the ring's drift to -40 and 125 C, cycles | <= 12 | 60 (listed) | 60 (listed) | | B, model on 4cda1b9 |
-| hop_settle with no drift, cycles | | 8 | 8 | | B, model on 4cda1b9 |
-| inj_slope_neutral at ratio 16 (whole-deck curve) | 0.5 to 1.2 | 0.912 | 0.908 | | B |
-| detector_timing_budget: the detector's timing error, its parts summed, ps | <= 2.6 | 1.27 | 2.46 | | B (tt, the drift part at the 0.1 % trigger), C (ss) |
-| duty_low / duty_high, mean -/+ 3 sigma over 32 seeds, % | >= 47 / <= 53 | 48.65 / 51.63 | 48.33 / 51.49 | 48.86 / 51.51 | D |
-| pulse_pair_match: 3 sigma of the two edges' pulse-centre difference, ps | <= 2 | 0.59 | 0.23 | 0.73 | S |
-| skew_range_below / above, ps | >= 60 | 88.1 / 83.3 | 140.9 / 132.8 | 56.3 / 53.7 (listed) | S |
-| skew_step: largest step, ps | <= 1 | 0.85 | 1.14 (listed) | 0.66 | S |
-| trim_step: largest step, ps | <= 1.5 | 0.57 | 0.92 | 0.39 | S |
-| rise_setup: rise settled before smp, ps | >= 10 | 44.1 | 62.3 | 32.3 | S |
-| logic_bench: failed cases of 40 | 0 | 1 (a listed miss: drift_load_14pct_then_hop) | | | make test on 4af302a |
+The hop row misses after large drifts only: of the 72 pairs at each drift, 64 and 16 miss at tt
+(-10.45 % and +8.88 %), 24 and 72 at ss (+7.26 %, +14.53 %), 56 and 32 at ff (-18.78 %, -9.39 %);
+the cause and seven conversions tried are in signoff/pending and the failure notes.
 
 The spur row is judged at the loop's operating point: the detector's whole 2.6 ps timing-error
 budget is inserted into the settling run's null, once each way, tracking settles, and the ring's
@@ -164,37 +160,45 @@ corner. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNO
 that everything that failed is on the list of open items, `signoff/pending`. CI (`.ci/run`)
 installs what it uses, runs `make test` beside the whole sign-off and prints `signoff/pending`.
 
-`make test` takes one thread for about 6 minutes. The last CI run that finished (commit e5e5ceb,
-a clean clone with an empty HOME, 8 cores) took 49 minutes, SIGNOFF OPEN; it ran neither the duty
-bench nor the model at ss and ff. The first CI run with them (commit 4cda1b9, a clean clone with an
-empty HOME) was still running at this commit: 45 minutes in, its blocks bench at ss had reached
-the null at -40 C (20.6 minutes into the bench when run alone), about 2.2 times its own time.
+`make test` takes one thread for about 12 minutes. The last CI run (commit 9fa3273, a clean
+clone with an empty HOME, 8 cores) took 101 minutes, SIGNOFF OPEN, every failing row in
+`signoff/pending`.
+
+Two runs outside the sign-off feed the datasheet: `make margins` runs the whole sign-off again
+with every wire load doubled (0.3 fF local, 2.0 fF on nets that leave a cell; the configuration's
+`wire_scale` variable, `-D wire_scale=2`) into build/margins, about as long as the CI run, and has
+not been run yet; `make hop-transistor CORNER=tt` moves every code of the whole transistor deck
+from ratio 16's entry to ratio 8's at one rclk edge and prints the cycles to 0.1 % and 5 ps
+(doc/model.md, Hop sweep).
 
 ### CI budget (design review R35)
 
-The sign-off starts the benches side by side and queues some corners behind others; about 32
-ngspice threads share the 8 cores at its start. Core-minutes are from `signoff sim` of one bench
-at one corner beside other runs (bash's `times` over the run, or the sum of its runs' own times
-where marked ~). The wall minutes in the sign-off are from the run of e5e5ceb where the bench
-has not changed since.
+`.ci/run` on a clean clone of 9fa3273 (empty HOME, 8 cores) took 101 minutes: 712 CPU minutes of
+user time and 6 of system, so the cores were busy 89 % of the wall time. The sign-off starts its
+bench runs side by side, eight at a time by default; about 30 ngspice threads share the cores
+while the long runs go. With eight at a time the duty bench's corners queued behind the long
+runs, and its ff run ended alone, seven minutes after the rest, so the sign-off now runs ten at a
+time (`-j 10`): the duty bench's three corners start at once, and the cores stay full to the
+end. We plan on about 92 minutes for the next run (the same CPU minutes at full load); it has not
+been measured yet.
 
-| bench | corner | decks | threads | core-min | wall min, alone | wall min, sign-off |
-|---|---|---|---|---|---|---|
-| blocks (with the model) | tt | ring tuning (ends, 4 sweeps, fine weights), pulse chain, full ISF run and ring noise, detector (16 seeds) and its .noise, the ring at its codes and the null's parts at -40 and 125 C, the reference path's kicks and .noise, the whole deck's injection curves at 8, 12, 16; the RTL's search (cocotb) and the model (0.5 CPU min) | 5 | about 110 | 42.4 (beside the ss run) | |
-| blocks (with the model) | ss, ff | as tt with a short ISF run and no reference path; the model with jitter off (0.3 CPU min) | 5 | about 80 | 31.2 (ss, beside the tt run) | |
-| range | ss -40 C, ff 125 C | the ring at its two end codes in the whole deck | 2 | 5.4 | 1.6 | 3.1, 3.4 (e5e5ceb); 5.0, 5.4 (4cda1b9) |
-| loop | tt, ss, ff | code searches, detector nulls, pulse fit, neutral probes, the whole deck's free runs and injection curve; the settling run (771 cycles, d_cosim) and two with the null moved +-2.6 ps (1000 cycles); whole-deck cycles: the sign test, the two error points, the nominal point with the step | 3 | 54.6, 56.7, (ff not run alone) | 22.0, 21.5 | |
-| lockrange | ss | placement (codes, nulls, pulse fit, two probes, six free runs, the injection curve), then 12 lock tests | 6 | ~95 (tests 77) | 21.4 | 46.0 |
-| pulse | tt, ss, ff | the pulse chain: trim and skew sweeps, 16 mismatch seeds | 2 | 7 (ss) | 4.6 (ss) | 12.2, 11.9, 9.2 |
-| logic | | 40 cocotb cases, three processes | 3 | about 7 | 2.4 | 5.1 (33 cases) |
-| duty | tt, ss, ff | the whole deck, detectors precharged: width codes, two probes and a bank pair (two at ff), a warm start of 3 reference cycles; then for each of 32 seeds a free run and a locked run | 2 | 23.0, 26.0, 28.6 | 12.6, 14.2, 15.5 | |
+| bench | corner | decks | threads | core-min (signoff sim) | wall min in the sign-off of 9fa3273 |
+|---|---|---|---|---|---|
+| blocks (with the model) | tt | ring tuning (ends, 4 sweeps, fine weights), pulse chain, full ISF run and ring noise, detector (16 seeds) and its .noise, the ring at its codes and the null's parts at -40 and 125 C, the reference path's kicks and .noise, the whole deck's injection curves at 8, 12, 16; the RTL's search (cocotb) and the model (0.5 CPU min) | 5 | about 110 | 91.0 |
+| blocks (with the model) | ss, ff | as tt with a short ISF run and no reference path; the model with jitter off (0.3 CPU min) | 5 | about 80, 91.8 (ff, 2026-12-23) | 83.4, 94.2 |
+| range | ss -40 C, ff 125 C | the ring at its two end codes in the whole deck | 2 | 5.4 | 4.8, 5.1 |
+| loop | tt, ss, ff | code searches, detector nulls, pulse fit, neutral probes, the whole deck's free runs and injection curve; the settling run (771 cycles, d_cosim) and two with the null moved +-2.6 ps (1000 cycles); whole-deck cycles: the sign test, the two error points, the nominal point with the step | 3 | 51.1 (tt, 2026-12-23), 56.7 (ss) | 83.7, 67.9, 93.7 |
+| lockrange | ss | placement (codes, nulls, pulse fit, two probes, six free runs, the injection curve), then 12 lock tests | 6 | ~95 (tests 77) | 78.0 |
+| pulse | tt, ss, ff | the pulse chain: trim and skew sweeps, 16 mismatch seeds | 2 | 7 (ss) | 9.0, 9.0, 6.6 |
+| logic | | 40 cocotb cases, three processes | 3 | about 7 | |
+| duty | tt, ss, ff | the whole deck, detectors precharged: width codes, two probes and a bank pair (two at ff), a warm start of 3 reference cycles; then for each of 32 seeds a free run and a locked run | 2 | 23.0, 26.0, 28.6 | 49.7, 40.0, 32.7 |
+| make test | | the project's tests beside the sign-off, one process | 1 | 12.4 | 12.4 |
 
-In all about 660 core-minutes, about 83 minutes of full load on 8 cores, against the plan of
-100 and CI's 120. The blocks bench at tt is the longest chain: its reference path's kick run now
-starts with the longest runs (it ended the development run 14 minutes after the rest). Cuts
-that keep every corner, if the CI run shows the need: the loop bench's error runs at 800 cycles
-(tracking settled within about 600), three judged spur cycles instead of four, and the blocks
-bench's detector seeds in fewer decks.
+Cuts that keep every corner, if a run shows the need: the loop bench's error runs at 800 cycles
+(tracking settled within about 600), three judged spur cycles instead of four, the injection
+curves' ring codes from the tuning's coarse sweep in place of their own scans (about 10
+core-minutes a corner in the blocks bench), and the reference path's kick run split into decks
+side by side (it ran 40 minutes of the blocks bench's 91 at tt).
 
 ## Where things are
 

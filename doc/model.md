@@ -279,7 +279,7 @@ drifts span `ring.temperature_drift`: the cold end, half of it, zero, half the h
 hot end (three drifts at ss and ff, where one end is the corner's own temperature), with the
 drift register preloaded with each. Every ordered pair of ratios 8 to 16 runs 32 rings at each
 drift from a fixed seed of its own (seed 1 upwards in sweep order), so a worst case is run again
-by its pair, drift and seed. The register saturates at +-12.5 %, as the drift word does: a ring
+by its pair, drift and seed. The register saturates at +-25 %, as the drift word does: a ring
 drift past it is preloaded at the limit and its hops land off by the rest. The rings of one pair run in one batch; the pairs run one after
 another, as the twin holds one ratio for its batch. On the tt data the sweep takes about half a
 CPU minute.
@@ -299,7 +299,7 @@ null afterwards. Its phase is therefore taken against the run's own settled phas
 against the entry's null, and the bench prints where the detector reads the settled ring
 (`settled_null_error_r8_ps`): at tt the two references lie 1.0 ps apart at 8.
 
-| tt, development run | |
+| tt, development run of `make hop-transistor` (2026-12-23, the bench of 96e396c before its last tidy of the code sources) | |
 |---|---|
 | cycles from the write to within 0.1 % and 5 ps | 1 (the write's own cycle, +16.8 %) |
 | to 0.1 % alone / 5 ps alone at the rising pulses | 1 / 0 |
