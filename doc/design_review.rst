@@ -110,8 +110,8 @@ exist yet, and the open part is listed in signoff/pending.
      - A re-search after loss of lock stores a hot base code and the drift is applied twice.
      - high
      - With a valid table, keep the base codes and store the difference as drift.
-     - cocotb case drift_loss_4pct_then_hop (built, passes; the hop lands 0.051 % off against
-       the 0.05 % budget).
+     - cocotb case drift_loss_4pct_then_hop (built, passes; the hop lands 0.043 % off against
+       the 0.05 % budget; larger drifts land further off, listed as drift_landing).
      - built in the logic
    * - P3
      - One count window of 64 cycles cannot find the fine code or its gain.
@@ -119,8 +119,9 @@ exist yet, and the open part is listed in signoff/pending.
      - Band window of at least 4096 cycles; hop row judged on the searched table.
      - cocotb cold_start_each_ratio, landing within 0.023 % (built); model hop row on the
        table the RTL's search writes (cocotb case band_search_table), run by the blocks bench
-       at tt; ss and ff open (hop_settle).
-     - built at tt
+       at tt, ss and ff (CI run of 9fa3273): with no drift every hop settles within 8 cycles;
+       after the ring's large drifts hop_settle misses (listed).
+     - built
    * - P4
      - Nothing sets the smp trim in the start-up sequence.
      - high
@@ -134,8 +135,8 @@ exist yet, and the open part is listed in signoff/pending.
      - medium
      - Band search measures both neighbouring bank steps in fine LSBs.
      - cocotb hop_bank_boundary (built); model hop row across bank boundaries, run by the
-       blocks bench at tt; ss and ff open (hop_settle).
-     - built at tt
+       blocks bench at tt, ss and ff (CI run of 9fa3273; hop_settle listed after large drifts).
+     - built
    * - R10
      - A short advances the ring by at most about 0.5 rad at ss, ratio 16: single-edge range
        above is 0.51 % against 0.8 %.
