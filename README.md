@@ -54,7 +54,7 @@ corners' figures as the bench prints them.
 | pulse width code at ratio 16 (the logic's rule) | | 1 | 0 (over, listed) | 3 |
 | detector_sign, cycles_count, detector_trim_reach | 1 | 1 | 1 | 1 |
 | power at 4 GHz, every analog block, mW | <= 12 (tt) | 1.44 | 0.94 | 2.21 |
-| spur: worst of k f_ref, k = 1 to 4, 2.6 ps inserted either way, dBc (k, sign) | <= -32 (ss) | -33.05 (2, +) | -34.97 (2, -) | -37.42 (2, -) |
+| spur: worst of k f_ref, k = 1 to 4, 2.6 ps inserted either way, dBc (k, sign) | <= -32 (ss) | -33.05 (2, +; the ring slips at that point, listed) | -34.97 (2, -) | -37.42 (2, -) |
 | spur with no error inserted, dBc | | -41.0 | -38.6 | -41.7 |
 | spur_stretch | <= -35 (stretch) | | -34.97 (missed, listed) | |
 | sign test's spurs at f_ref / 2 f_ref, ring 0.3 % off, dBc | | -52.1 / -29.9 | -42.2 / -28.9 | -54.9 / -30.6 |
@@ -105,7 +105,7 @@ The logic chooses the pulse width per table entry during band search, from the r
 at bank 0, fine 0: the widest code whose pulse stays within 0.22 of that ratio's output period
 over -40 to 125 C (doc/registers.md, Pulse width). The benches apply the same rule to their own
 count at the corner and print the code; at ratio 16 it picks codes 1, 0 and 3 at tt, ss and ff.
-At ss code 0 is past the rule's limit already at 25 C (count 4373 against 4745), listed as
+At ss (125 C) code 0 is past the rule's limit at ratios 15 and 16 (count 4373 against 4745), listed as
 width_rule_ss.
 
 The logic has no divider inside a clock: each entry's reciprocals of its fine gain and bank

@@ -322,9 +322,9 @@ noise on its two edges would give half). Single-edge, the falling ramp times not
 
 `doc/phase_noise_by_source.py` draws each source's output phase noise and the reference profile
 from a `model_figures.json` that the blocks bench writes (its `jitter_spectra`).
-doc/phase_noise_by_source_tt.png is drawn from the blocks bench's development run at tt of
-2026-12-22 (0.50 ps rms, reference excluded; the two ramps 0.29 and 0.30 ps, the ring's four
-device groups 0.10 to 0.15 ps each).
+doc/phase_noise_by_source_tt.png is drawn from the blocks bench at tt in the CI run of 9fa3273
+(0.50 ps rms, reference excluded; the two ramps 0.29 and 0.30 ps, the ring's four device groups
+0.10 to 0.15 ps each).
 
 ## Figures on the example data
 

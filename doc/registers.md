@@ -107,7 +107,7 @@ Global registers (R/W unless marked):
 | 0x13 | SKEW | [7:0], [15] found | 128 | skew code; the skew loop steps it in TRACK. A write, or a skew search, sets FOUND (read only) |
 | 0x14 | EARLY_F (RO) | | 0 | last lock window's early_f decisions |
 | 0x15 | SPEED (RO) | | 0 | the band search's speed count: div_clk edges over 4096 reference cycles at bank 0, fine 0, the divider at 16, injection off (saturating) |
-| 0x16 | RECENTRE | [15:0] | 131 | re-centring trigger: the move of D since the trim of the entry in use, in units of 2^-17 of frequency (D's bits 31:16) that starts a re-centring (Re-centring). 131 is 0.0999 %, `RECENTRE_DRIFT_DEFAULT` = 0.001 of `model/loop.py` rounded: at ss the detector's null moves 2.93 ps per 1 % of the ring's drift, and the other parts of the 2.6 ps timing-error budget leave about 0.38 ps for the drift between re-centrings (Re-centring). **0 disables re-centring.** Any value is taken, in any state |
+| 0x16 | RECENTRE | [15:0] | 131 | re-centring trigger: the move of D since the trim of the entry in use, in units of 2^-17 of frequency (D's bits 31:16) that starts a re-centring (Re-centring). 131 is 0.0999 %, `RECENTRE_DRIFT_DEFAULT` = 0.001 of `model/loop.py` rounded: at ss the detector's null moves 1.06 ps per 1 % of the ring's drift, 0.11 ps between re-centrings, inside the 2.6 ps timing-error budget with its other parts (Re-centring). **0 disables re-centring.** Any value is taken, in any state |
 | 0x17 | RECENTRES (RO) | | 0 | re-centrings begun since reset (saturating) |
 | 0x18..0x1F | WLIMIT0..7 | [15:0] | below | width rule: code k fits ratio N when 16 SPEED >= N WLIMITk; refused during BAND |
 
@@ -276,9 +276,9 @@ used at all the others. For each process the code's widest pulse over -40 to 125
 against its ring's fastest speed over the same range, and the largest over the processes sets
 WLIMITk = ceil(4096 Q_k / 0.22) (`model/width.py`, `width_limits`). Against one die at one
 temperature this is a margin of 14.8 % at every code, set by ff (ring 9.21 GHz at -40 C and
-8.02 GHz at 125 C, pulse widest at 125 C). At ss the ring is fastest and the pulse widest at
-125 C both, and in the cold its count falls while the pulse narrows, so the rule is conservative
-there.
+8.02 GHz at 125 C, pulse widest at 125 C). At every process the ring is fastest cold and the pulse widest hot
+(ss: 4.797 GHz at -40 C, 4.271 GHz at 125 C), so one die at one temperature never meets the pair
+the rule takes: the rule is conservative by the swing.
 
 Measured runs: pulse chain widths (both edges, middle trim and skew) and the whole deck at bank 0,
 fine 0 with injection off, each process at its corner's supply and capacitor spread
@@ -482,18 +482,18 @@ The count's residue is one of the parts of the 2.6 ps budget (the architecture, 
 larger BWIN halves it per doubling, at the cost of T more cycles with oe low.
 
 Reset trigger: 0.1 % of frequency. At ss the blocks bench measured the detector's null moving
-35 ps from 125 to -40 C at a fixed trim, 2.93 ps per 1 % of the ring's own drift. The 2.6 ps
-timing-error budget (the architecture, Budgets) holds:
+12.66 ps from 125 to -40 C at a fixed trim, 1.06 ps per 1 % of the ring's own drift (CI run of
+9fa3273). The 2.6 ps timing-error budget (the architecture, Budgets) holds at ss, row
+detector_timing_budget of the same run:
 
 | part | ps |
 |---|---|
 | detector, systematic | 0.78 |
 | detector, 3 sigma | 0.62 |
-| half a trim step | 0.29 |
-| count's residue | about 0.53 |
-| null's drift between re-centrings | about 0.38 left |
-
-At 0.1 % the null moves at most 0.29 ps between re-centrings, inside what is left.
+| half a trim step | 0.42 |
+| count's residue | 0.54 |
+| null's drift between re-centrings, at 0.1 % | 0.11 |
+| sum | 2.46 |
 
 Rate: the ring's free-running frequency moves 14.5 % from 125 to -40 C at ss (its 2 GHz codes;
 12 % at its 4 GHz codes, 12.7 % at ff), so a full swing from one end to the other takes about 145
