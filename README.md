@@ -39,6 +39,7 @@ extracted layout. Every figure below is from one run, C: `.ci/run` on a clean cl
 9fa3273 (empty HOME, 8 cores, 101 minutes, SIGNOFF OPEN), each bench at its corners in
 build/signoff/kokinj/spec/. Rows judged at one corner (the specification's) show the other
 corners' figures as the bench prints them.
+[doc/datasheet.md](doc/datasheet.md) is the datasheet, with code tables, hop timing and margins.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
