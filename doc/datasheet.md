@@ -676,7 +676,7 @@ others the project's own.
 | kokinj:spec:skew_range_below, skew_range_above | 56.3 / 53.7 ps at ff against 60 | the skew ramp's slope differs 2.49 times between ss and ff (design review D3) |
 | kokinj:spec:skew_step | 1.14 ps at ss against 1 | as skew_range_below |
 | fine_lsb_ss | 66 ppm at ss against the architecture's 50 | the band overlap at ff (0.61 %) sizes the fine load |
-| width_rule_ss | code 0 past its limit at ratio 16 at the ss corner (loop bench speed count 4373 against 4745; pulse 52.9 ps, 0.212 of the period), and at 15 and 16 in the RTL's ss table (CI run of 9fa3273) | the pulse chain's narrowest code is too wide at ss for the rule's margin; those entries take code 0 with ERR bit 12 |
+| width_rule_ss | code 0 past its limit at ratios 15 and 16 at the ss corner, 125 C (speed count 4373 against 4745 at 16; pulse 52.9 ps, 0.212 of the period; the RTL's ss table, CI run of 9fa3273) | the pulse chain's narrowest code is too wide at ss for the rule's margin; those entries take code 0 with ERR bit 12 |
 | crossing_bbpd_vernier | null -11.5 ps with a 1 ns clk pulse at ss devices, 0.665 V, -40 C | the detector's vernier null deck cannot measure the null there; a decision near the null ends at the close of the 190 ps write window |
 | crossings_not_run | | the crossing runs left out slow-cold with caps -10 % and fast-hot with caps +10 %, the detector at ss and ff, outbuf's oe, and duty at any crossing; they ran on the cells before the bias change |
 | loop_transistor_r30 | locked at 16 within 0.0003 ppm over cycles 18 to 48 (commit 6de472b, 122 minutes) | every detector decision read early, and the lock flag cannot rise within the 48-cycle run |
@@ -688,16 +688,18 @@ others the project's own.
 | model_twin_against_rtl | | the twin follows the RTL's timing but is not compared cycle by cycle; it has no BAND, TRIM, SKEW or INJECT states and no loss of lock |
 | recentre_residue | new null 1.20 and 1.16 ps from the injection's zero after a re-centring | the blocks bench budgets the count's residue at 0.54 ps and half a trim step at 0.42 ps at ss |
 | faults | | no fault planted yet |
-| logic_flow | rclk 3095 ps against 4000 in the development map (commit b92f1bd); 3171 ps on commit 4af302a (doc/registers.md, Timing at the slow library) | the flow script and its bench are not built; the map's reset net is unbuffered, and no I/O delays or hold are checked |
+| logic_flow | rclk 3171 ps against 4000 in the development map (commit 4af302a; doc/registers.md, Timing at the slow library) | the flow script and its bench are not built; the map's reset net is unbuffered, and no I/O delays or hold are checked |
 | tracking_skew_dither | fit 0.57 of the estimate at ss (0.170 against 0.299 MHz) | the skew code dithers by one code every window and a whole code opens a tracking dead band |
 | device_budget | 666 FinFETs in the whole deck | over the architecture's budget; kept as an expected failure in the netlist tests |
 | spur_stretch | -34.97 dBc at ss against -35 (stretch, gates nothing) | at 2 f_ref with 2.6 ps taken from the null; -38.6 dBc with no error |
+| spur_point_unsettled_tt | -3564 ppm and 57 ps phase spread at tt's +2.6 ps point | the whole deck does not hold over the judged cycles there, so tt's printed spur is not the operating point's; ss, where the row is judged, holds |
+| trim_in_use_differs | ratio 16 at ss: trim 4 (blocks bench), 147 (the RTL's table), 36 (loop bench) | the timing budget's half trim step may not be taken at the trim the logic uses |
+| settling_r8_fine_edge_ff | ratio 8 at ff ends on fine 1016 of 1023 in the settling run | the loop bench's own placement at 8 leaves tracking near the fine range's end |
 
 Beyond the list:
 
 - The doubled wire loads have not been run (Margins).
 - Single-edge mode does not meet the locking range row (0.47 % predicted at ss, ratio 16).
-- At tt the spur's plus operating point did not hold the ring in its whole-deck run (Spur).
 
 ## Plots
 
@@ -707,7 +709,5 @@ Beyond the list:
 | [injection_curves.png](injection_curves.png) | beta(theta) at ratios 8, 12, 16 per corner, neutral points | CI run of 9fa3273, blocks bench (doc/injection_curves.py, footer) |
 | [hop_16_to_8_tt.png](hop_16_to_8_tt.png) | hop 16 to 8: frequency and phase error per cycle, 8 model rings and the transistor trace | model: CI run of 9fa3273, blocks bench, tt; transistors: `make hop-transistor` at tt, development run of 2026-12-23 (doc/hop_model.py, footer) |
 | [phase_noise_by_source_tt.png](phase_noise_by_source_tt.png) | output phase noise by source at 4 GHz, tt, and the reference profile | CI run of 9fa3273, blocks bench, tt (doc/phase_noise_by_source.py, footer) |
-| [lock_transient_tt.png](lock_transient_tt.png) | settling run at tt: warm start at 16 from 1 rad, then a hop to 8 | `python3 benches/loop_settling.py --corner tt --hop`, development run at commit 9f0498e, not the CI run (doc/lock_transient.py, footer; the hash is cut at the image's edge after 9f0498) |
+| [lock_transient_tt.png](lock_transient_tt.png) | settling run at tt: warm start at 16 from 1 rad, then a hop to 8 | CI run of 9fa3273, loop bench, tt, settling run (doc/lock_transient.py, footer) |
 
-The lock transient predates the current loop bench: its codes (fine about 820 at 16 and 725 at 8)
-are not the CI run's (705 and 394 at tt). `make plots` redraws it from the last `make loop`.
