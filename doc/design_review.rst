@@ -7,7 +7,7 @@ generator, the two-output detector and the skew loop were built (D1 to D7, each 
 short run of one block at one corner), after the benches ran at ss and ff (D8 to D11), and
 when the loop bench became the two runs (D12, D13), when the detector took a tap per ratio
 (D14, D15), and once more on the built corners (R16 to R30) with the review of that change
-(R31 to R35).
+(R31 to R35). W1 to W4 were found while the datasheet was written from the CI run of 9fa3273.
 Each line below is a case that
 held against the plan. The status says only what has been run in this project: "built" means
 the part exists and the named test or run shows it, "open" means that test or run does not
@@ -491,4 +491,37 @@ exist yet, and the open part is listed in signoff/pending.
      - README budget table against the sign-off's bench times: the CI run of 9fa3273 with
        every corner's model and the duty bench took 101 minutes (712 CPU minutes); the duty
        bench's ff run ended alone, so the sign-off now runs ten benches at a time.
+     - built
+   * - W1
+     - At tt the whole deck at the +2.6 ps spur point pulls in on the ring's other polarity
+       inside the judged cycles (-3564 ppm, 57 ps spread), so tt's printed spur is not the
+       operating point's.
+     - medium
+     - A longer pull-in, or judge only cycles whose phase has settled and fail when none do.
+     - The point's waveform in the CI run of 9fa3273: the ring's lag goes 64, 70, 82, 130, then
+       holds at 138 ps, half an output period from the other points' 10 to 12 ps. ss, where the
+       row is judged, holds within 12 ppm.
+     - open (spur_point_unsettled_tt)
+   * - W2
+     - The trim in use at ratio 16 differs between the blocks bench (4 at ss), the RTL's table
+       (147) and the loop bench (36), so the timing budget's half trim step may not be the step
+       at the logic's trim.
+     - medium
+     - Take the budget's trim step and null drift at the trim the RTL's table holds.
+     - Bound: with half the largest step over every code (0.92 ps at ss) the sum at ss is
+       2.50 ps, inside 2.6.
+     - open (trim_in_use_differs)
+   * - W3
+     - At ff the settling run's tracking ends ratio 8 on fine 1016 of 1023.
+     - low
+     - Place ratio 8's codes as the RTL's table does (bank 121, fine 404 at ff).
+     - CI run of 9fa3273, loop bench at ff (settling_fine_end_r8).
+     - open (settling_r8_fine_edge_ff)
+   * - W4
+     - Records disagreed with the run: the null's drift at ss (2.93 against 1.06 ps per 1 %),
+       the width rule's temperature at ss, the ring's fastest temperature at ss, ratio 8's
+       widths, the logic map's figures, the plots' runs.
+     - low
+     - Each record now quotes the CI run of 9fa3273; the plots are redrawn from it.
+     - doc/registers.md, doc/model.md, signoff/pending, README and the plots' footers.
      - built
