@@ -62,12 +62,12 @@ hop-transistor: venv netlists
 	$(PYTHON) benches/hop_transistor.py --corner $(CORNER)
 
 signoff: venv netlists rtl
-	signoff run signoff/kokinj.toml -j 10
+	signoff run signoff/kokinj.toml
 
 # the whole sign-off again with every wire load doubled (0.3 fF local, 2.0 fF on nets that leave a
 # cell), in a folder of its own; its figures go to the datasheet's margins table
 margins: venv netlists rtl
-	signoff run signoff/kokinj.toml -j 10 -D wire_scale=2 --out $(BUILD)/margins
+	signoff run signoff/kokinj.toml -D wire_scale=2 --out $(BUILD)/margins
 
 # lock transient plot from the last `make loop`
 plots: venv

@@ -489,9 +489,10 @@ exist yet, and the open part is listed in signoff/pending.
        the model's block benches at ss and ff cut before they joined (short ISF runs, whole-deck
        duty copies judged over a quarter cycle).
      - README budget table against the sign-off's bench times: the CI run of 9fa3273 with
-       every corner's model and the duty bench took 101 minutes (712 CPU minutes); the duty
-       bench's ff run ended alone, so the sign-off now runs ten benches at a time.
-     - built
+       every corner's model and the duty bench took 101 minutes (712 CPU minutes), over the
+       plan of 100; ten runs at a time made the long chains later (notes:
+       ci-ten-runs-at-a-time). Cheaper benches are still to come.
+     - built, over the plan by one minute
    * - W1
      - At tt the whole deck at the +2.6 ps spur point pulls in on the ring's other polarity
        inside the judged cycles (-3564 ppm, 57 ps spread), so tt's printed spur is not the

@@ -176,12 +176,13 @@ from ratio 16's entry to ratio 8's at one rclk edge and prints the cycles to 0.1
 
 `.ci/run` on a clean clone of 9fa3273 (empty HOME, 8 cores) took 101 minutes: 712 CPU minutes of
 user time and 6 of system, so the cores were busy 89 % of the wall time. The sign-off starts its
-bench runs side by side, eight at a time by default; about 30 ngspice threads share the cores
-while the long runs go. With eight at a time the duty bench's corners queued behind the long
-runs, and its ff run ended alone, seven minutes after the rest, so the sign-off now runs ten at a
-time (`-j 10`): the duty bench's three corners start at once, and the cores stay full to the
-end. We plan on about 92 minutes for the next run (the same CPU minutes at full load); it has not
-been measured yet.
+bench runs side by side, eight at a time; about 30 ngspice threads share the cores while the long
+runs go. The duty bench's later corners queue behind the long runs, and its ff run ended alone,
+seven minutes after the rest. Ten runs at a time (commit a279985) made it worse: the three duty
+corners took 70 minutes each beside everything else and the long chains (blocks, loop, lockrange)
+ran past 100 minutes, near their 110-minute time-outs (notes: ci-ten-runs-at-a-time), so the
+sign-off keeps its default of eight. The run is CPU-bound: CI under 100 minutes needs cheaper
+benches (the cuts below), and the flow of the logic still has to join it.
 
 | bench | corner | decks | threads | core-min (signoff sim) | wall min in the sign-off of 9fa3273 |
 |---|---|---|---|---|---|
