@@ -179,9 +179,9 @@ user time and 6 of system, so the cores were busy 89 % of the wall time. The sig
 bench runs side by side, eight at a time; about 30 ngspice threads share the cores while the long
 runs go. The duty bench's later corners queue behind the long runs, and its ff run ended alone,
 seven minutes after the rest. Ten runs at a time (commit a279985) made it worse: the three duty
-corners took 70 minutes each beside everything else and the long chains (blocks, loop, lockrange)
-ran past 100 minutes, near their 110-minute time-outs (notes: ci-ten-runs-at-a-time), so the
-sign-off keeps its default of eight. The run is CPU-bound: CI under 100 minutes needs cheaper
+corners took 70 minutes each beside everything else, the blocks bench at tt and the loop bench at ff
+ran into their 110-minute time-outs (SIGNOFF FAIL at 110 minutes, 848 CPU minutes; notes:
+ci-ten-runs-at-a-time), so the sign-off keeps its default of eight. The run is CPU-bound: CI under 100 minutes needs cheaper
 benches (the cuts below), and the flow of the logic still has to join it.
 
 | bench | corner | decks | threads | core-min (signoff sim) | wall min in the sign-off of 9fa3273 |
