@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import csv
-import json
 import math
 import resource
 import sys
@@ -100,20 +99,6 @@ def place_codes(session, instance):
         (fine, offset), = loop_bench.whole_deck_codes([fast[1], slow[1]], freqs, [ratio * F_REF], ratio=ratio)
         entries[ratio] |= {"fine": fine, "free_offset_pct": 100 * offset}
     return {"entries": entries, "skew": loop_settling.skew_code(pulse), "nulls": [rise, fall]}, out
-
-
-def read_codes(path, corner):
-    """Codes that an earlier run of this bench placed (its codes.json), at the same corner."""
-    try:
-        placed = json.loads(Path(path).read_text())
-        placed["entries"] = {int(n): e for n, e in placed["entries"].items()}
-        missing = [f"{n}.{k}" for n in (START, STOP) for k in ENTRY_KEYS if k not in placed["entries"].get(n, {})]
-        if placed.get("corner") != corner or missing or "skew" not in placed or len(placed.get("nulls", [])) != 2:
-            raise ValueError(f"codes of corner {placed.get('corner')} for corner {corner}"
-                             + (f", missing {', '.join(missing)}" if missing else ""))
-    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
-        raise SimulationFailed(f"{path}: {error}") from None
-    return placed
 
 
 def levels(entry, ratio, skew):
@@ -265,20 +250,17 @@ def cpu_minutes():
     return (used.ru_utime + used.ru_stime) / 60
 
 
-def run_bench(session, placed=None, after=AFTER_CYCLES):
+def run_bench(session, after=AFTER_CYCLES):
     out = {}
     vdd = session.corner.vdd
     cpu = cpu_minutes()
-    if placed is None:
-        instance, both = detector_sign.pulsegen_lines(
-            detector_sign.subckt_ports(Path(session.netlist).read_text(), "pulsegen"))
-        if not both:
-            raise SimulationFailed("the hop bench needs the dual-edge pulse generator")
-        placed, found = place_codes(session, instance)
-        placed["corner"] = session.corner.name
-        out |= found
-        (session.folder / "codes.json").write_text(json.dumps(placed, indent=1))
-        out["placement_cpu_minutes"] = cpu_minutes() - cpu
+    instance, both = detector_sign.pulsegen_lines(
+        detector_sign.subckt_ports(Path(session.netlist).read_text(), "pulsegen"))
+    if not both:
+        raise SimulationFailed("the hop bench needs the dual-edge pulse generator")
+    placed, found = place_codes(session, instance)
+    out |= found
+    out["placement_cpu_minutes"] = cpu_minutes() - cpu
     entries = placed["entries"]
     for ratio in (START, STOP):
         out |= {f"{k}_r{ratio}": entries[ratio][k] for k in ENTRY_KEYS}
@@ -312,7 +294,6 @@ def main(argv=None):
                                                  "deck, codes held and moved at one rclk edge, no logic")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder", type=Path, help="the work folder (default build/dev/hop-CORNER)")
-    parser.add_argument("--codes", type=Path, help="the codes.json of an earlier run at this corner: no placement")
     parser.add_argument("--after", type=int, default=AFTER_CYCLES,
                         help=f"reference cycles from the write (default {AFTER_CYCLES}, at least {AFTER_LEAST})")
     add_run_arguments(parser)
@@ -326,8 +307,7 @@ def main(argv=None):
     loop_bench.note(f"hop {START} to {STOP} on the whole deck at corner {corner.name}, work folder {session.folder}")
     started = time.time()
     try:
-        placed = read_codes(args.codes, corner.name) if args.codes else None
-        figures, rows = run_bench(session, placed, args.after)
+        figures, rows = run_bench(session, args.after)
     except (SimulationFailed, FileNotFoundError, ValueError, KeyError) as error:
         print(f"Error: hop bench stopped: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,4 @@
 import csv
-import json
 import sys
 from pathlib import Path
 
@@ -122,29 +121,6 @@ def test_trace_has_the_plots_columns(tmp_path):
     assert list(read[0]) == ["cycle", "freq_error_ppm", "phase_error_ps"]
     assert [int(r["cycle"]) for r in read] == [-1, 0, 1]
     assert float(read[1]["freq_error_ppm"]) == pytest.approx(2.5e4)
-
-
-def placed(corner="tt"):
-    entry = {"bank": 40, "fine": 512, "tap": 2, "trim": 120, "width": 1, "free_offset_pct": 0.001}
-    return {"corner": corner, "entries": {"16": entry, "8": dict(entry, tap=1, width=6)}, "skew": 130,
-            "nulls": [-3e-12, -4e-12]}
-
-
-def test_codes_of_an_earlier_run(tmp_path):
-    path = tmp_path / "codes.json"
-    path.write_text(json.dumps(placed()))
-    codes = hop.read_codes(path, "tt")
-    assert codes["entries"][8]["width"] == 6
-    with pytest.raises(SimulationFailed, match="codes of corner tt for corner ss"):
-        hop.read_codes(path, "ss")
-    broken = placed()
-    del broken["entries"]["8"]["trim"]
-    path.write_text(json.dumps(broken))
-    with pytest.raises(SimulationFailed, match="8.trim"):
-        hop.read_codes(path, "tt")
-    path.write_text("{")
-    with pytest.raises(SimulationFailed, match="codes.json"):
-        hop.read_codes(path, "tt")
 
 
 def test_register_timing_reads_the_write_edge():

@@ -299,7 +299,7 @@ null afterwards. Its phase is therefore taken against the run's own settled phas
 against the entry's null, and the bench prints where the detector reads the settled ring
 (`settled_null_error_r8_ps`): at tt the two references lie 1.0 ps apart at 8.
 
-| tt, development run of `make hop-transistor` (2026-12-23, the bench of 96e396c before its last tidy of the code sources) | |
+| tt, development run of the hop bench (2026-12-23, before 96e396c's last tidy of the code sources; its codes came from an earlier placement run of the same bench at tt, taken in through an option since removed, so `make hop-transistor` now places them in every run) | |
 |---|---|
 | cycles from the write to within 0.1 % and 5 ps | 1 (the write's own cycle, +16.8 %) |
 | to 0.1 % alone / 5 ps alone at the rising pulses | 1 / 0 |
