@@ -298,6 +298,25 @@ def code_levels(bank, fine):
     return {f"bank{b}": (bank >> b) & 1 for b in range(7)} | {f"fine{b}": (fine >> b) & 1 for b in range(10)}
 
 
+# DIVIDER AS A LOAD
+# For a deck whose figures need the divider's load on p2 but not its count: the divider's own clock
+# inverter (3 + 3 fins lvt, as div's first devices) on a stub, and div_clk held low by one fin.
+DIVIDER_INPUT = """\
+Ndi_p ck0_div p2 vdd_div vdd_div pmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndi_n ck0_div p2 vss vss nmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+cw_ck0_div ck0_div vss {0.15f*cap_scale*wire_scale}
+Ndi_hold div_clk vdd_div vss vss nmos_lvt l=20n nfin=1 asej={27e-9*34e-9} adej={27e-9*34e-9} psej={27e-9+68e-9} pdej={27e-9+68e-9}
+"""
+
+
+def divider_input_only(kokinj_text):
+    """blocks/kokinj.spice's text with the divider cell replaced by its clock input stage alone."""
+    text, count = re.subn(r"(?im)^xdiv\s+p2\s.*\bdiv\s*$", DIVIDER_INPUT.rstrip("\n"), kokinj_text)
+    if count != 1:
+        raise SimulationFailed(f"kokinj: {count} divider instances on p2, one expected")
+    return text
+
+
 def measure_loaded_frequency(session, codes, periods, ratio, *, cycles, settle_cycles, name, width=WIDTH_CODE):
     """Free-running frequency of the ring in the whole deck's loading (injection off) at each
     (bank, fine) of codes, stepped in one transient. periods: an upper estimate of each code's

@@ -21,6 +21,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import tomllib
 from pathlib import Path
 
@@ -215,13 +216,14 @@ class Session:
         path.write_text("\n".join(lines[:3]) + "\n" + body + "\n" + "\n".join(lines[3:]) + "\n.end\n")
         log = path.with_suffix(".log")
         with open(log, "w") as stream:
-            done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=self.folder, env=self.env,
-                                  stdout=stream, stderr=subprocess.STDOUT,
-                                  timeout=None if timeout_minutes is None else timeout_minutes * 60)
+            returncode, cpu = _run_counted(["stdbuf", "-oL", "ngspice", "-b", path.name], self.folder, self.env,
+                                           stream, None if timeout_minutes is None else timeout_minutes * 60)
+        with open(self.folder / CPU_LOG, "a") as stream:
+            stream.write(f"{path.stem},{cpu:.2f}\n")
         out = log.read_text(errors="replace")
-        if done.returncode != 0 or ERROR.search(out):
+        if returncode != 0 or ERROR.search(out):
             first = ERROR.search(out)
-            raise SimulationFailed(f"{path.name}: " + (first.group(0) if first else f"exit code {done.returncode}")
+            raise SimulationFailed(f"{path.name}: " + (first.group(0) if first else f"exit code {returncode}")
                                    + f" (see {log})")
         if "Doing analysis at TEMP" not in out and "Transient Analysis" not in out and "No. of Data Rows" not in out:
             raise SimulationFailed(f"{path.name}: ran no analysis (see {log})")
@@ -235,6 +237,36 @@ class Session:
             else:
                 figures.pop(figure, None)
         return figures
+
+
+# CPU PER DECK
+# Every run appends "deck,cpu_seconds" to its folder's deck_cpu.csv: user and system time of that
+# ngspice process from the kernel's accounting (wait4), which a busy run's printed times are not.
+CPU_LOG = "deck_cpu.csv"
+
+
+def _run_counted(command, folder, env, stream, timeout_seconds):
+    """Run command to its end; returns (exit code, CPU seconds). Past the time-out the process is
+    killed and subprocess.TimeoutExpired raised, as subprocess.run does."""
+    process = subprocess.Popen(command, cwd=folder, env=env, stdout=stream, stderr=subprocess.STDOUT)
+    expired = threading.Event()
+
+    def kill():
+        expired.set()
+        process.kill()
+
+    timer = threading.Timer(timeout_seconds, kill) if timeout_seconds is not None else None
+    if timer:
+        timer.start()
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    finally:
+        if timer:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if expired.is_set():
+        raise subprocess.TimeoutExpired(command, timeout_seconds)
+    return process.returncode, usage.ru_utime + usage.ru_stime
 
 
 def main(argv=None):

@@ -31,6 +31,43 @@ def session_for(tmp_path):
     return session
 
 
+def test_cpu_of_a_run_is_the_process_own(tmp_path):
+    burn = [sys.executable, "-c", "import time\nt = time.process_time()\nwhile time.process_time() - t < 0.4: pass"]
+    with open(tmp_path / "out.log", "w") as stream:
+        code, cpu = simulate._run_counted(burn, tmp_path, dict(os.environ), stream, None)
+    assert code == 0 and 0.35 < cpu < 1.5
+    with open(tmp_path / "sleep.log", "w") as stream:
+        code, cpu = simulate._run_counted([sys.executable, "-c", "import time; time.sleep(0.5)"], tmp_path,
+                                          dict(os.environ), stream, None)
+    assert cpu < 0.2
+
+
+def test_cpu_run_keeps_exit_code_and_time_out(tmp_path):
+    with open(tmp_path / "out.log", "w") as stream:
+        code, _ = simulate._run_counted([sys.executable, "-c", "raise SystemExit(3)"], tmp_path, dict(os.environ),
+                                        stream, None)
+        assert code == 3
+        with pytest.raises(subprocess.TimeoutExpired):
+            simulate._run_counted([sys.executable, "-c", "import time; time.sleep(30)"], tmp_path, dict(os.environ),
+                                  stream, 0.3)
+
+
+def test_every_deck_run_logs_its_cpu(tmp_path):
+    session = session_for(tmp_path)
+    session.run(wire_deck(), name="rc_deck")
+    rows = (tmp_path / simulate.CPU_LOG).read_text().split()
+    assert len(rows) == 1 and rows[0].startswith("rc_deck,") and float(rows[0].split(",")[1]) >= 0
+
+
+def test_divider_as_load_keeps_one_input_stage():
+    text = (ROOT / "blocks" / "kokinj.spice").read_text()
+    loaded = loop_run.divider_input_only(text)
+    assert "xdiv" not in loaded.lower() and loaded.count("Ndi_") == 3
+    assert "Ndi_n ck0_div p2 vss vss nmos_lvt l=20n nfin=3" in loaded
+    with pytest.raises(simulate.SimulationFailed):
+        loop_run.divider_input_only(loaded)
+
+
 def test_corners_come_from_the_locked_limits():
     tt, ss = simulate.Corner.from_limits("tt"), simulate.Corner.from_limits("ss")
     assert (tt.vdd, tt.temp, tt.params["cap_scale"]) == (0.70, 25, 1.0)
