@@ -2,7 +2,9 @@
 .param wire_scale=1
 .param tedge=100p rsrc=50 tref0=1n
 .include $ROOT/blocks/ring.spice
-.include $ROOT/blocks/kokinj.spice
+* blocks/kokinj.spice with the divider as its clock input stage alone, which the bench writes into
+* each run folder: the tests need its load on p2, not its count
+.include kokinj_divider_input.spice
 
 * SUPPLIES, one a block
 vref_sup vdd_ref  0 {vdd}
@@ -34,6 +36,5 @@ cl_eef early_even_f 0 {0.6f*cap_scale}
 * START: one side of stage 0 low, the ring's supply near its working value
 .ic v(xtop.p0)=0 v(xtop.n0)={0.9*vdd} v(xtop.vring)={0.88*vdd}
 .options abstol=1e-9 vntol=1e-5 method=trap
-* The default charge tolerance (1e-14 C) is above every node's charge here, which turns the
-* truncation-error step control off (notes/failures/loop-bench-charge-tolerance.md)
-.options chgtol=1e-17
+* At the default charge tolerance the truncation error never sets the step, which stays at the bench's
+* 3 ps: at ss the ring runs 0.007 % slower than with the loop bench's chgtol=1e-17, at 30 % less CPU

@@ -17,25 +17,30 @@ import loop_run  # noqa: E402
 import loop_settling  # noqa: E402
 import ring_tuning  # noqa: E402
 from detector_timing import bbpd_nulls  # noqa: E402
-from simulate import ROOT, Corner, Session, SimulationFailed, add_run_arguments, apply_run_arguments  # noqa: E402
+from simulate import (CPU_LOG, ROOT, Corner, Session, SimulationFailed, add_run_arguments,  # noqa: E402
+                      apply_run_arguments)
 
 DECK = ROOT / "benches" / "lockrange.sp"
+KOKINJ = ROOT / "blocks" / "kokinj.spice"
 F_REF = 250e6
 T_REF = 1 / F_REF
 RATIO = 16
 TSTEP = 3e-12             # the whole deck's step, as the loop bench's transistor cycles
 REF_EDGE0 = 1e-9 + 50e-12  # the source's first rising 50 % point (tref0, 100 ps edge)
-LIMIT_PCT = 0.8           # the specification's locking range, each side
-LIMIT_AIM_PCT = 0.02      # the limit's test aimed past it (the table's interpolation missed by 0.015 % at ss)
 RESOLUTION_PCT = 0.1      # widest bracket a figure may stand on
-PER_ROUND = 3             # tests a side in each round
+# A test lands within about 0.01 % of its planned offset (the code table's interpolation), so tests
+# planned this share of the resolution apart bracket within it
+GRID = 0.8
+PER_ROUND = 3             # tests a side in the first round, and in a later one where nothing bounds the edge
 ROUNDS = 2
-SPREAD = 0.06             # the first round's bracket about the predicted edge, a fraction of it
-PULL_IN_CYCLES = 2        # injection on at the neutral codes, from a cold start
-SETTLE_CYCLES = 3         # after the step to the test's codes, before lock is judged
+PULL_IN_CYCLES = 1        # injection on at the neutral codes, from a cold start
+SETTLE_CYCLES = 1         # the first judged edge is the first after the step to the test's codes
 PHASE_BOUND = math.pi / 4  # largest phase span over the judged cycles of a locked test, rad of the output
 PAST_EDGE_PCT = 0.1       # an offset this far past the edge must walk past PHASE_BOUND within the judged cycles
-TAIL_NS = (1.0, 3.2)      # injection off after the judged cycles: free run settled, then measured to the end
+# Free run after the judged cycles: injection off a quarter cycle after the last judged edge, the ring
+# counted over one reference cycle from this long after that edge. Each reference edge still kicks the
+# ring by about 3.5 ps (ss): a whole cycle holds both kicks once, and its ends lie clear of them.
+FREE_FROM = 1.5e-9
 FREE_CYCLES = (2, 8)      # code table's free runs: ring cycles settled, then counted, per code
 WORKERS = 6               # ngspice runs side by side
 
@@ -50,13 +55,12 @@ def note(text):
 
 # ---- EDGE SEARCH ------------------------------------------------------------------------------
 
-def first_round(limit, predicted, count, spread=SPREAD):
-    """The first round's offsets (%): the row's limit and count - 1 points spread about the predicted
-    edge, within spread of it."""
-    if not (limit > 0 and predicted > 0 and count >= 2 and math.isfinite(predicted)):
-        raise ValueError(f"a first round needs a limit, a predicted edge and two tests: {limit}, {predicted}, {count}")
-    around = np.linspace(predicted * (1 - spread), predicted * (1 + spread), count - 1) if count > 2 else [predicted]
-    return distinct([limit] + list(around))
+def first_round(predicted, count, resolution=RESOLUTION_PCT):
+    """The first round's offsets (%): count tests a grid step apart, centred on the predicted edge."""
+    if not (predicted > 0 and math.isfinite(predicted) and count >= 1):
+        raise ValueError(f"a first round needs a predicted edge and a test: {predicted}, {count}")
+    grid = GRID * resolution
+    return distinct(predicted + grid * (k - (count - 1) / 2) for k in range(count))
 
 
 def distinct(offsets, apart=0.005):
@@ -89,33 +93,36 @@ def slip_estimate(offset, walk, ratio=RATIO):
     return 100 * math.sqrt(rate ** 2 - walk ** 2) / (2 * math.pi * ratio)
 
 
-def next_round(locked, unlocked, count, resolution=RESOLUTION_PCT, estimate=math.nan):
-    """Offsets (%) that narrow a bracket to the resolution: evenly inside it where count tests do it,
-    else count tests 0.9 resolution apart about the estimate (the middle without one), inside the
-    bracket; past the largest lock a test a step when nothing slipped; below the first slip when
-    nothing locked."""
-    step = 0.9 * resolution
+def next_round(locked, unlocked, count, resolution=RESOLUTION_PCT, estimate=math.nan, each=PER_ROUND):
+    """Offsets (%) that narrow a bracket to the resolution: the fewest, evenly inside it, that leave no gap
+    wider than a grid step, where count allows; else count tests a grid step apart about the estimate (the
+    middle without one), inside the bracket. Past the largest lock `each` tests a step apart when nothing
+    slipped; below the first slip when nothing locked and no estimate lies below it."""
+    grid = GRID * resolution
     if math.isinf(unlocked):
-        return [locked + step * k for k in range(1, count + 1)]
-    if locked <= 0:
-        return distinct(unlocked - step * k for k in range(1, count + 1))
-    if unlocked - locked <= (count + 1) * step:
-        return distinct(np.linspace(locked, unlocked, count + 2)[1:-1])
+        return [locked + grid * k for k in range(1, each + 1)]
+    if locked <= 0 and not 0 < estimate < unlocked:
+        return distinct(unlocked - grid * k for k in range(1, each + 1))
+    if unlocked - locked <= resolution + 1e-9:
+        return []
+    needed = math.ceil((unlocked - locked) / grid - 1e-9) - 1
+    if needed <= count:
+        return distinct(np.linspace(locked, unlocked, needed + 2)[1:-1])
     centre = estimate if locked < estimate < unlocked else 0.5 * (locked + unlocked)
-    low = min(max(centre - step * (count - 1) / 2, locked + step), unlocked - step * count)
-    return distinct(low + step * k for k in range(count))
+    low = min(max(centre - grid * (count - 1) / 2, locked + grid), unlocked - grid * count)
+    return distinct(low + grid * k for k in range(count))
 
 
 def search(run_round, sides, count=PER_ROUND, rounds=ROUNDS, resolution=RESOLUTION_PCT):
-    """Both edges, side by side, in at most `rounds` rounds. sides: {side: (limit, predicted)};
+    """Both edges, side by side, in at most `rounds` rounds. sides: {side: predicted edge (%)};
     run_round({side: [offsets]}) -> {side: [(measured offset, locked, walk)]}, every test of a round at
     once, walk the mean phase walk over the judged cycles (rad a cycle, nan if not known). A later round
-    runs only for a side whose bracket is still wider than resolution, with the round's tests shared
-    among those sides, aimed at the edge that the nearest slip's walk implies.
+    runs only the tests that a side whose bracket is still wider than resolution needs, at most the
+    first round's tests shared among those sides, aimed at the edge that the nearest slip's walk implies.
     Returns {side: {"locked", "unlocked", "width", "ok", "estimate", "tests": [(offset, locked, round)]}}."""
     found = {side: [] for side in sides}
     estimates = {side: math.nan for side in sides}
-    plan = {side: first_round(limit, predicted, count) for side, (limit, predicted) in sides.items()}
+    plan = {side: first_round(predicted, count, resolution) for side, predicted in sides.items()}
     for k in range(rounds):
         plan = {side: offsets for side, offsets in plan.items() if offsets}
         if not plan:
@@ -138,7 +145,7 @@ def search(run_round, sides, count=PER_ROUND, rounds=ROUNDS, resolution=RESOLUTI
         for n, (side, (locked, unlocked)) in enumerate(sorted(wide.items(), key=lambda item: item[1][0] - item[1][1])):
             share = count * len(sides) // len(wide) + (1 if n < count * len(sides) % len(wide) else 0)
             tried = [x for x, _, _, _ in found[side]]
-            plan[side] = [x for x in next_round(locked, unlocked, share, resolution, estimates[side])
+            plan[side] = [x for x in next_round(locked, unlocked, share, resolution, estimates[side], each=count)
                           if min(abs(x - t) for t in tried) > 0.005]
     out = {}
     for side in sides:
@@ -171,40 +178,37 @@ def predicted_range(theta, beta, pulses):
     return below, above
 
 
-def phase_walk(theta, beta, offset_pct, ratio=RATIO, points=1440):
-    """The ring's phase change over one reference cycle (two pulses) at each phase of a half turn, on the
-    folded curve, with the reference offset_pct above the free-running frequency (negative: below):
-    between pulses the ring gains pi N eps, eps its free-running frequency over N f_ref less 1."""
-    th, be = loop_settling.periodic_curve(theta, beta)
-    eps = 1 / (1 + offset_pct / 100) - 1
-    drift = np.pi * ratio * eps
-
-    def pulse(x):
-        return x + drift - np.interp(np.mod(x + drift, np.pi), th, be)
-
-    grid = np.linspace(0.0, np.pi, points, endpoint=False)
-    return pulse(pulse(grid)) - grid
+def slip_cycles(edge, past=PAST_EDGE_PCT, bound=PHASE_BOUND, ratio=RATIO, points=2001):
+    """Reference cycles that an offset `past` % beyond an edge at `edge` % takes to walk `bound` rad through
+    its slowest stretch, for a sinusoidal injection of that strength (Adler): the walk a cycle is
+    2 pi N (offset - edge cos 2 phi) / 100, and the slowest stretch is centred on its minimum."""
+    if not (edge > 0 and past > 0 and math.isfinite(edge)):
+        raise SimulationFailed(f"no slip time for an edge at {edge} % and an offset {past} % past it")
+    reach, rate = 2 * math.pi * ratio * edge / 100, 2 * math.pi * ratio * (edge + past) / 100
+    phi = np.linspace(-bound / 2, bound / 2, points)
+    walk = rate - reach * np.cos(2 * phi)
+    return float(np.sum((1 / walk[1:] + 1 / walk[:-1]) / 2 * np.diff(phi)))
 
 
-def judged_cycles(theta, beta, edges, past=PAST_EDGE_PCT, bound=PHASE_BOUND, ratio=RATIO):
-    """Reference cycles to judge so that an offset `past` % beyond each predicted edge walks further than
-    `bound` within them from any phase. edges: (below, above) in %. Returns (cycles, the slowest walk, rad
-    a cycle)."""
-    slowest = math.inf
-    for sign, edge in ((-1, edges[0]), (1, edges[1])):
-        walk = phase_walk(theta, beta, sign * (edge + past), ratio)
-        if not (np.all(walk > 0) or np.all(walk < 0)):
-            raise SimulationFailed(f"the injection curve holds lock {past} % past its own edge at {sign * edge:.3f} %")
-        slowest = min(slowest, float(np.min(np.abs(walk))))
-    return int(math.floor(bound / slowest)) + 1, slowest
+def judged_cycles(edges, past=PAST_EDGE_PCT, bound=PHASE_BOUND):
+    """Reference cycles to judge so that an offset `past` % beyond either predicted edge walks further than
+    `bound` within them, wherever they start. The curve's samples are too sparse at its extremes to give
+    the slowest stretch's width: its own interpolated map slipped one to two cycles sooner than the whole
+    deck, a sinusoid of its strength one later. edges: (below, above) in %. Returns (cycles, the longer
+    slip time in cycles)."""
+    longest = max(slip_cycles(edge, past, bound) for edge in edges)
+    return math.ceil(longest), longest
 
 
 # ---- CODES, TRIM, TAP AND SKEW AS THE LOOP BENCH PLACES THEM ---------------------------------
 
-def pulse_width_code(session):
-    """The width code that the logic gives ratio 16 at this corner (its rule on the ring's speed at the
-    fixed code). Returns (code, figures: the code's pulse and the count that chose it)."""
-    return loop_run.corner_width(session, RATIO)
+def pulse_width_code(session, pool):
+    """The width code that the logic gives ratio 16 at this corner: its rule on the ring's speed at the
+    fixed code (bank 0, fine 0, injection off) in this bench's deck, with the pulse chain's widths.
+    Returns (code, figures: the code's pulse and the count that chose it)."""
+    widths = pool.submit(loop_run.measure_widths, session)
+    speed = pool.submit(free_runs, session.worker("width_speed"), [(0, 0)], "width_speed", loop_run.WIDTH_CODE)
+    return loop_run.logic_width(speed.result()[0], widths.result(), RATIO)
 
 
 def code_table(session, bank, pool, width):
@@ -237,6 +241,12 @@ def codes_for(table, f_hz, prefer):
     return bank, int(min(max(round(fine), 0), ring_tuning.FINE_FULL))
 
 
+def deck_text(session):
+    """lockrange.sp, with the top level it includes written into the run's folder."""
+    (session.folder / "kokinj_divider_input.spice").write_text(loop_run.divider_input_only(KOKINJ.read_text()))
+    return DECK.read_text()
+
+
 def free_runs(session, codes, name, width):
     """The whole deck's free-running frequency (injection off) at each code, stepped in one transient."""
     period = 1.05 / (RATIO * F_REF)
@@ -244,7 +254,7 @@ def free_runs(session, codes, name, width):
     lead = 3e-9
     starts = [lead + k * hold for k in range(len(codes))]
     tstop = lead + len(codes) * hold
-    text = DECK.read_text() + ring_tuning._code_sources(starts, codes)
+    text = deck_text(session) + ring_tuning._code_sources(starts, codes)
     text += loop_run.level_sources(loop_run.control_levels(RATIO, width, loop_run.TRIM_MID, inj_en=0, dual=1))
     text += (".control\n"
              f"tran {TSTEP:.1e} {tstop:.6e} 0 {TSTEP:.1e} uic\n"
@@ -285,9 +295,9 @@ def placement(session, pool, width):
     skew_b = detector_sign.SKEW_MID + detector_sign.SKEW_PROBE
     probe_a = pool.submit(probe, f"neutral_t{t_a}", t_a, detector_sign.SKEW_MID)
     probe_b = pool.submit(probe, f"neutral_t{t_b}_s{skew_b}", t_b, skew_b)
-    table = code_table(session, search16["bank"], pool, width)
     width_s = pulse.result()["width_s"]
     curve = pool.submit(injection_curve, session.worker("curve"), exact, width_s)
+    table = code_table(session, search16["bank"], pool, width)
     tap, codes_found = detector_sign.tap_and_codes(probe_a.result(), probe_b.result(), t_a, t_b, skew_b, RATIO)
     theta, beta = curve.result()
     entry = loop_settling.injection_entry(theta, beta, RATIO)
@@ -336,27 +346,32 @@ def ring_phase(crossings, edges, ratio=RATIO):
     return 2 * math.pi * (out - out[0] - ratio * np.arange(len(out)))
 
 
-def free_frequency(crossings, t_from, t_to):
+def free_frequency(crossings, t_from, span=T_REF):
+    """The ring's mean frequency over `span` (a whole reference cycle): its cycles from the first crossing
+    after t_from to the first after t_from + span, so that both ends sit at the same phase of the
+    reference and each edge's kick counts once."""
     xs = np.asarray(crossings, dtype=float)
-    xs = xs[(xs >= t_from) & (xs <= t_to)]
-    if len(xs) < 5:
-        raise SimulationFailed(f"{len(xs)} ring cycles in the free run after the judged cycles (ring stopped?)")
-    return (len(xs) - 1) / (xs[-1] - xs[0])
+    begin, end = np.searchsorted(xs, t_from), np.searchsorted(xs, t_from + span)
+    if end >= len(xs) or end - begin < 5:
+        raise SimulationFailed(f"{max(end - begin, 0)} ring cycles in the free run after the judged cycles, "
+                               f"or none after it (ring stopped?)")
+    return (end - begin) / (xs[end] - xs[begin])
 
 
 def lock_test(session, name, place, neutral, codes, width, judged):
     """The whole deck injection-locked at the neutral codes from a cold start, the codes stepped to `codes`
     a quarter cycle after a rising edge, SETTLE_CYCLES, `judged` cycles judged, then injection off and the
     ring's free run at `codes` measured. Returns the offset (%: the reference above the free-running
-    frequency, negative below), the phase at each judged edge, its span and lock."""
+    frequency, negative below), the phase at each judged edge, its span and lock, and the run's CPU."""
     t_step = REF_EDGE0 + PULL_IN_CYCLES * T_REF + T_REF / 4
     first = PULL_IN_CYCLES + SETTLE_CYCLES
     edges = REF_EDGE0 + np.arange(first, first + judged + 1) * T_REF
     t_off = edges[-1] + T_REF / 4
-    tstop = t_off + TAIL_NS[1] * 1e-9
+    t_free = edges[-1] + FREE_FROM
+    tstop = t_free + T_REF + 0.5e-9
     levels = loop_run.control_levels(RATIO, width, place["trim"], inj_en=1, dual=1, skew=place["skew"])
     levels |= loop_run.code_levels(*neutral)
-    text = DECK.read_text() + schedule_sources(levels, [(t_step, loop_run.code_levels(*codes)),
+    text = deck_text(session) + schedule_sources(levels, [(t_step, loop_run.code_levels(*codes)),
                                                         (t_off, {"inj_en": 0})])
     text += (".control\n"
              f"tran {TSTEP:.1e} {tstop:.6e} {t_step - T_REF / 4:.6e} {TSTEP:.1e} uic\n"
@@ -370,11 +385,21 @@ def lock_test(session, name, place, neutral, codes, width, judged):
     if len(xs) < 10:
         raise SimulationFailed(f"{name}: {len(xs)} ring edges (ring stopped?)")
     phases = ring_phase(xs, edges)
-    f_free = free_frequency(xs, t_off + TAIL_NS[0] * 1e-9, tstop)
+    f_free = free_frequency(xs, t_free)
     offset = 100 * (RATIO * F_REF / f_free - 1)
     span = float(np.ptp(phases))
     return {"offset_pct": offset, "phases": phases, "span": span, "locked": span < PHASE_BOUND,
-            "free_hz": f_free, "points": loop_run.time_points(session, name)}
+            "free_hz": f_free, "points": loop_run.time_points(session, name), "cpu_s": run_cpu(session, name),
+            "simulated_s": tstop}
+
+
+def run_cpu(session, name):
+    """The CPU seconds that simulate.py logged for a run in its folder."""
+    for line in reversed((session.folder / CPU_LOG).read_text().splitlines()):
+        deck, _, seconds = line.partition(",")
+        if deck == name:
+            return float(seconds)
+    raise SimulationFailed(f"{name}: no CPU time in its folder's {CPU_LOG}")
 
 
 # ---- THE BENCH --------------------------------------------------------------------------------
@@ -383,7 +408,7 @@ def lockrange_bench(session, workers=WORKERS, per_round=PER_ROUND):
     started = time.time()
     f16 = RATIO * F_REF
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        width, width_figures = pulse_width_code(session)
+        width, width_figures = pulse_width_code(session, pool)
         for key, value in width_figures.items():
             say(key, value)
         place = placement(session, pool, width)
@@ -403,13 +428,13 @@ def lockrange_bench(session, workers=WORKERS, per_round=PER_ROUND):
     say("predicted_below_pct", pred_below)
     say("predicted_above_pct", pred_above)
     say("predicted_pct", min(pred_below, pred_above))
-    judged, slowest = judged_cycles(place["theta"], place["beta"], (pred_below, pred_above))
+    judged, slip = judged_cycles((pred_below, pred_above))
     say("judged_cycles", judged)
-    say("slowest_walk_past_edge_rad", slowest)
+    say("slip_cycles_past_edge", slip)
     say("phase_bound_rad", PHASE_BOUND)
-    note(f"each test: {PULL_IN_CYCLES} cycles of pull-in at the neutral codes, {SETTLE_CYCLES} after the step, "
-         f"{judged} judged; an offset {PAST_EDGE_PCT} % past the predicted edge walks at least {slowest:.3f} rad "
-         f"a cycle, {judged * slowest:.3f} rad over the judged cycles, against a bound of {PHASE_BOUND:.3f}")
+    note(f"each test: {PULL_IN_CYCLES} cycle of pull-in at the neutral codes, the step, {judged} cycles judged from "
+         f"the first edge after it; an offset {PAST_EDGE_PCT} % past the nearer predicted edge walks "
+         f"{PHASE_BOUND:.3f} rad in {slip:.2f} cycles at its slowest (a sinusoidal injection of the curve's strength)")
 
     runs = []
 
@@ -430,7 +455,7 @@ def lockrange_bench(session, workers=WORKERS, per_round=PER_ROUND):
                     "measured": sign * res["offset_pct"]}
             note(f"{name}: planned {x:.3f} %, codes {codes}, measured {res['measured']:.4f} %, "
                  f"{'locked' if res['locked'] else 'not locked'}, phase span {res['span']:.3f} rad, "
-                 f"{res['points']} time points, {res['minutes']:.1f} minutes")
+                 f"{res['points']} time points, {res['cpu_s']:.0f} CPU seconds, {res['minutes']:.1f} minutes")
             return res
         done = list(pool.map(one, jobs))
         runs.extend(done)
@@ -438,8 +463,7 @@ def lockrange_bench(session, workers=WORKERS, per_round=PER_ROUND):
                 for side in plan}
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        found = search(run_round, {"below": (LIMIT_PCT + LIMIT_AIM_PCT, pred_below),
-                               "above": (LIMIT_PCT + LIMIT_AIM_PCT, pred_above)}, per_round)
+        found = search(run_round, {"below": pred_below, "above": pred_above}, per_round)
 
     failed = []
     for side in ("below", "above"):
@@ -456,13 +480,15 @@ def lockrange_bench(session, workers=WORKERS, per_round=PER_ROUND):
             say(f"{side}_pct_unbracketed", res["locked"])
             failed.append(f"{side}: locked at {res['locked']:.4f} %, slipped at {res['unlocked']:.4f} %, a bracket "
                           f"wider than {RESOLUTION_PCT} %: no figure")
-    cycles = PULL_IN_CYCLES + SETTLE_CYCLES + judged
+    cycles = float(np.mean([r["simulated_s"] for r in runs])) / T_REF
+    cpu = [r["cpu_s"] for r in runs]
     say("tests", len(runs))
     say("rounds", max(r for side in found.values() for _, _, r in side["tests"]))
     say("sim_cycles_per_test", cycles)
     say("sim_cycles", len(runs) * cycles)
+    say("test_cpu_minutes", sum(cpu) / 60)
     say("test_minutes_mean", float(np.mean([r["minutes"] for r in runs])))
-    say("seconds_per_cycle", 60 * float(np.mean([r["minutes"] for r in runs])) / (cycles + TAIL_NS[1] / 4))
+    say("seconds_per_cycle", float(np.mean(cpu)) / cycles)
     say("workers", workers)
     say("bench_minutes", (time.time() - started) / 60)
     for text in failed:
