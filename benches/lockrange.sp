@@ -37,4 +37,5 @@ cl_eef early_even_f 0 {0.6f*cap_scale}
 .ic v(xtop.p0)=0 v(xtop.n0)={0.9*vdd} v(xtop.vring)={0.88*vdd}
 .options abstol=1e-9 vntol=1e-5 method=trap
 * At the default charge tolerance the truncation error never sets the step, which stays at the bench's
-* 3 ps: at ss the ring runs 0.007 % slower than with the loop bench's chgtol=1e-17, at 30 % less CPU
+* largest: at 3 ps and ss the ring ran 0.007 % slower than with the loop bench's chgtol=1e-17, for 30 %
+* less CPU

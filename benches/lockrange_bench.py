@@ -25,7 +25,9 @@ KOKINJ = ROOT / "blocks" / "kokinj.spice"
 F_REF = 250e6
 T_REF = 1 / F_REF
 RATIO = 16
-TSTEP = 3e-12             # the whole deck's step, as the loop bench's transistor cycles
+# Held by the deck's default charge tolerance: 50 steps an output cycle, the least a frequency takes. At
+# 3 and 4 ps every planned test came out the same, locked or not, the brackets' ends within 0.004 % (ss)
+TSTEP = 5e-12
 REF_EDGE0 = 1e-9 + 50e-12  # the source's first rising 50 % point (tref0, 100 ps edge)
 RESOLUTION_PCT = 0.1      # widest bracket a figure may stand on
 # A test lands within about 0.01 % of its planned offset (the code table's interpolation), so tests
@@ -192,10 +194,10 @@ def slip_cycles(edge, past=PAST_EDGE_PCT, bound=PHASE_BOUND, ratio=RATIO, points
 
 def judged_cycles(edges, past=PAST_EDGE_PCT, bound=PHASE_BOUND):
     """Reference cycles to judge so that an offset `past` % beyond either predicted edge walks further than
-    `bound` within them, wherever they start. The curve's samples are too sparse at its extremes to give
-    the slowest stretch's width: its own interpolated map slipped one to two cycles sooner than the whole
-    deck, a sinusoid of its strength one later. edges: (below, above) in %. Returns (cycles, the longer
-    slip time in cycles)."""
+    `bound` within them, wherever they start. edges: (below, above) in %. Returns (cycles, the longer slip
+    time in cycles). The curve's own samples are too sparse at its extremes to give the slowest stretch's
+    width: at ss its interpolated map walked an offset 0.1 % past each edge across the bound in 2 and 3
+    cycles, the whole deck in 3 and about 4, a sinusoid of the curve's strength in 3.4 and 4.6."""
     longest = max(slip_cycles(edge, past, bound) for edge in edges)
     return math.ceil(longest), longest
 
@@ -418,7 +420,7 @@ def lockrange_bench(session, workers=WORKERS, per_round=PER_ROUND):
     say("inj_slope_neutral", place["slope"])
     table = place["table"]
     for b, (f0, f1) in sorted(table.items()):
-        note(f"bank {b}: {f0 / 1e9:.5f} GHz at fine 0, {f1 / 1e9:.5f} GHz at fine 1023 (whole deck, injection off)")
+        note(f"bank {b}: {f0 / 1e9:.5f} GHz at fine 0, {f1 / 1e9:.5f} GHz at fine 1023 (the divider as its input stage, injection off)")
     neutral = codes_for(table, f16, place["bank"])
     say("neutral_bank", neutral[0])
     say("neutral_fine", neutral[1])
