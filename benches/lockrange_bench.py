@@ -26,7 +26,7 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 RATIO = 16
 # Held by the deck's default charge tolerance: 50 steps an output cycle, the least a frequency takes. At
-# 3 and 4 ps every planned test came out the same, locked or not, the brackets' ends within 0.004 % (ss)
+# 3 and 4 ps every planned test came out the same, locked or not, the brackets' ends within 0.005 % (ss)
 TSTEP = 5e-12
 REF_EDGE0 = 1e-9 + 50e-12  # the source's first rising 50 % point (tref0, 100 ps edge)
 RESOLUTION_PCT = 0.1      # widest bracket a figure may stand on
