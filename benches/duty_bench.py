@@ -155,7 +155,8 @@ def ring_copy(cells, seed, suffix):
 
 # ---- THE DECK ---------------------------------------------------------------------------------
 # The whole deck (blocks/kokinj.spice) with every ring node's gates as the product has them: both
-# detectors' input pairs, the divider's clock input, the output buffer and the dummy gates. The
+# detectors' input pairs, the divider's clock input, the output buffer and the dummy gates. The duty
+# needs the divider only as p2's load, so its clock input stage stands in for it. The
 # detectors' clocks are held low (precharged, as for all but tens of ps a reference cycle): clocked
 # by smp at the fixed 3 ps step, the transient stops as their latches regenerate
 # (notes: duty-detector-regeneration-stop).
@@ -173,16 +174,20 @@ def has_dual(cells):
 
 def whole_copy(cells, seed=None):
     """The whole deck's subcircuit as kokinj_nominal (seed None) or kokinj_sSEED, its detectors'
-    clocks tied to vss. A seed's copy instantiates its own mismatch copy of every cell (each detector
-    its own) and gives each dummy gate its own delvtrand. Returns (text, subcircuit name)."""
+    clocks tied to vss and its divider cut to its clock input stage (loop_run.divider_input_only).
+    A seed's copy instantiates its own mismatch copy of every cell (each detector its own) and gives
+    each dummy gate and each device of the divider's input stage its own delvtrand. Returns (text,
+    subcircuit name)."""
     if ports(cells, "bbpd")[0] != "clk":
         raise SimulationFailed("bbpd's first port is not clk: the bench cannot hold it low")
-    block = re.search(r"(?ims)^\.subckt\s+kokinj\s.*?^\.ends\b[^\n]*", KOKINJ.read_text())
+    block = re.search(r"(?ims)^\.subckt\s+kokinj\s.*?^\.ends\b[^\n]*", loop_run.divider_input_only(KOKINJ.read_text()))
     if not block:
         raise SimulationFailed(f"no .subckt kokinj in {KOKINJ}")
     suffix = f"s{seed}" if seed is not None else None
     name = f"kokinj_{suffix or 'nominal'}"
     rng = random.Random(f"{seed}/dummies")
+    # the input stage draws as the divider cell's first devices did, the dummy gates as before
+    divider, divider_rng = set(loop_run.DIVIDER_INPUT.split("\n")), random.Random(f"{seed}/div")
     lines = block.group(0).replace("\n+", " ").split("\n")
     lines[0] = re.sub(r"(?i)^(\.subckt\s+)kokinj\b", rf"\g<1>{name}", lines[0])
     parts, held = [], 0
@@ -207,7 +212,8 @@ def whole_copy(cells, seed=None):
             nfin = re.search(r"(?i)\bnfin\s*=\s*([0-9.]+)", line)
             if not nfin:
                 raise SimulationFailed(f"kokinj: device without nfin: {line}")
-            lines[i] = line + f" delvtrand={rng.gauss(0.0, SIGMA_VT_1FIN / math.sqrt(float(nfin.group(1)))):.6f}"
+            draw = (divider_rng if line in divider else rng).gauss(0.0, SIGMA_VT_1FIN / math.sqrt(float(nfin.group(1))))
+            lines[i] = line + f" delvtrand={draw:.6f}"
     if held != 2:
         raise SimulationFailed(f"kokinj holds {held} detectors, the bench expects two")
     return "".join(parts) + "\n".join(lines) + "\n", name

@@ -1,4 +1,5 @@
 import math
+import random
 import sys
 from pathlib import Path
 
@@ -232,7 +233,10 @@ def test_the_nominal_chain_is_the_whole_deck_with_its_detectors_precharged():
     assert name == "kokinj_nominal" and "delvtrand" not in text
     found = instances(text, name)
     assert sorted(words[-1] for words in found) == sorted(
-        ["refbuf", "pulsegen", "inj", "bias", "ring", "bbpd", "bbpd", "div", "outbuf"])
+        ["refbuf", "pulsegen", "inj", "bias", "ring", "bbpd", "bbpd", "outbuf"])
+    # the divider is p2's load only: its clock input stage stands in for it
+    stage = [line for line in duty_bench.loop_run.DIVIDER_INPUT.split("\n") if line]
+    assert len(stage) == 4 and all(line in text.split("\n") for line in stage)
     detectors = [words for words in found if words[-1] == "bbpd"]
     assert [words[1] for words in detectors] == ["vss", "vss"]
     assert all(words[3:5] in (["p1", "n1"], ["p0", "n0"]) for words in detectors)
@@ -250,7 +254,7 @@ def test_a_seed_draws_every_device_of_its_own_chain_and_repeats():
     assert name == "kokinj_s7"
     cells = [words[-1] for words in instances(text, name)]
     assert all(cell.endswith(("_s7", "_s7odd", "_s7even")) for cell in cells)
-    assert {"bbpd_s7odd", "bbpd_s7even", "ring_s7", "outbuf_s7", "div_s7"} <= set(cells)
+    assert {"bbpd_s7odd", "bbpd_s7even", "ring_s7", "outbuf_s7"} <= set(cells) and "div_s7" not in cells
     for cell in set(cells) - {"ring_s7"}:
         assert f".subckt {cell} " in text
     odd = text[text.index(".subckt bbpd_s7odd"):]
@@ -259,6 +263,24 @@ def test_a_seed_draws_every_device_of_its_own_chain_and_repeats():
     body = text[text.index(".subckt kokinj_s7"):]
     dummies = [line for line in body[:body.index(".ends")].split("\n") if line[:1] and line[0] in "nN"]
     assert dummies and all(" delvtrand=" in line for line in dummies)
+
+
+def test_the_divider_input_stage_keeps_the_draws_of_the_divider_cell():
+    text, _ = duty_bench.whole_copy(WHOLE_CELLS, 7)
+    stage = [line for line in text.split("\n") if line.split()[:1] and line.split()[0].startswith("Ndi_")]
+    assert [line.split()[0] for line in stage] == ["Ndi_p", "Ndi_n", "Ndi_hold"]
+    draws = [float(line.split("delvtrand=")[1]) for line in stage]
+    assert len(set(draws)) == 3
+    # the cell's own copy: its clock inverter is its first device (here the only one)
+    cell = duty_bench.mismatch_copy(WHOLE_CELLS, "div", "7/div", "s7")
+    assert draws[0] == float(cell.split("delvtrand=")[1].split()[0])
+    # the dummy gates draw from their own sequence, as with the whole divider in place
+    rng = random.Random("7/dummies")
+    dummies = [line for line in text.split("\n") if line.startswith(("Ndd_", "Ndo_"))]
+    assert len(dummies) == 26
+    for line in dummies:
+        nfin = float(line.split("nfin=")[1].split()[0])
+        assert float(line.split("delvtrand=")[1]) == round(rng.gauss(0.0, 0.015 / math.sqrt(nfin)), 6)
 
 
 def test_a_detector_without_its_clock_first_is_refused():
