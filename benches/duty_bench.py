@@ -25,14 +25,20 @@ KOKINJ = ROOT / "blocks" / "kokinj.spice"
 RING = ROOT / "blocks" / "ring.spice"
 F_REF = 250e6
 RATIO = 16
-TSTEP = 3e-12             # the whole deck's step: larger steps stop at the reference buffer's input
+# The whole deck's largest step: 50 steps an output cycle. It sets the duty's own error, about +0.05 %
+# against 1.5 ps (+0.02 % at 3 ps), and costs 0.7 of 3 ps (notes: duty-bench-step). With the
+# detectors' clocks held low it runs through the reference's edges at every corner.
+TSTEP = 5e-12
+# The free runs only give a seed's frequency against the nominal chain's, both run at this step: the
+# ratio holds to 3 fine codes of the 3 ps one, at 0.6 of its cost (8 and 10 ps cost more again).
+FREE_STEP = 6e-12
 WIDTH_CODE = 3            # a width code for decks that do not name one; the bench takes the logic's
 SKEW_MID = 128
 SEEDS = range(1, 33)
 FREE_SKIP = 1             # output cycles after a restart before a seed's free run is counted
 FREE_CYCLES = 6           # output cycles counted
 WARM_CYCLES = 3           # reference cycles of the nominal chain's cold start
-SETTLE_CYCLES = 0.25      # a restarted seed settles within the first pulse: 0.007 % of duty from one whole cycle
+SETTLE_CYCLES = 0.125     # a restarted seed settles within the first pulse: 0.007 % of duty from one whole cycle
 LOAD_PER_BANK = 460       # fine LSBs in one bank code's load, by design
 PHASE_BOUND = math.pi / 2  # a slip of the pi-periodic injection curve moves the phase by pi
 COLD_START = ".ic v(xtop.p0)=0 v(xtop.n0)={0.9*vdd} v(xtop.vring)={0.88*vdd}\n"
@@ -342,11 +348,12 @@ def find_codes(session, f_hz, f_probe, params=None, workers=2, width=WIDTH_CODE,
 # seed locks at another phase. The product's loop keeps each part's ring centred, so each seed gets
 # its own codes.
 
-def seed_free_run(session, codes, seed, state, *, dual, width, cycles=FREE_CYCLES, skip=FREE_SKIP, name="free"):
+def seed_free_run(session, codes, seed, state, *, dual, width, cycles=FREE_CYCLES, skip=FREE_SKIP, step=FREE_STEP,
+                  name="free"):
     """Free-running frequency of a seed's chain (injection off) at `codes`, restarted from the nominal
     state (operating point solved with the nodes held), over `cycles` output cycles after the first `skip`."""
     tstop = (skip + cycles + 2.5) / (RATIO * F_REF)
-    control = (f"tran {TSTEP:.1e} {tstop:.6e} 0 {TSTEP:.1e}\n"
+    control = (f"tran {step:.1e} {tstop:.6e} 0 {step:.1e}\n"
                "let vd = v(xtop.p0)-v(xtop.n0)\n"
                f"wrdata {name}_wave.txt vd\n")
     text = deck_text(session, seed, dual=dual, inject=False, levels=code_levels(*codes),
@@ -526,18 +533,22 @@ def duty_bench(session, seeds=SEEDS, warm_cycles=WARM_CYCLES, settle_cycles=SETT
     begun = time.time()
     state = warm_state(session.worker("warm"), codes, cycles=warm_cycles, dual=dual, width=width)
     say("warm_minutes", (time.time() - begun) / 60)
-    f_nominal = seed_free_run(session.worker("free"), codes, None, state, dual=dual, width=width)
+    # the nominal chain at the locked runs' step, for the codes, and at the free runs' step, for the ratio
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        f_nominal, f_nominal_free = pool.map(
+            lambda step: seed_free_run(session.worker(f"free{step * 1e12:g}ps"), codes, None, state, dual=dual,
+                                       width=width, step=step), [TSTEP, FREE_STEP])
     say("nominal_free_error_pct", 100 * (f_nominal / target - 1))
     say("setup_core_minutes", core_minutes())
 
     def run(seed):
         worker = session.worker(f"seed{seed}")
         begun = time.time()
-        f_seed = seed_free_run(worker, codes, seed, state, dual=dual, width=width)
-        own = recentred_codes(codes, table, f_nominal, f_seed, target)
+        ratio = seed_free_run(worker, codes, seed, state, dual=dual, width=width) / f_nominal_free
+        own = recentred_codes(codes, table, f_nominal, ratio * f_nominal, target)
         out = locked_run(worker, own, seed, settle_cycles=settle_cycles, judge_cycles=judge_cycles, dual=dual,
                          state=state, width=width, name="duty")
-        out |= {"seconds": time.time() - begun, "free_error_pct": 100 * (f_seed / f_nominal - 1), "codes": own}
+        out |= {"seconds": time.time() - begun, "free_error_pct": 100 * (ratio - 1), "codes": own}
         note(f"seed {seed}: free run {out['free_error_pct']:+.3f} % of the nominal chain's, codes {own}, "
              f"duty {out['duty_pct']:.3f} %, phase span {np.ptp(out['phases']):.3f} rad"
              + ("" if out["held_start"] else ", restarted with uic"))
