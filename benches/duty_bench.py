@@ -25,19 +25,22 @@ KOKINJ = ROOT / "blocks" / "kokinj.spice"
 RING = ROOT / "blocks" / "ring.spice"
 F_REF = 250e6
 RATIO = 16
-# The whole deck's largest step: 50 steps an output cycle. It sets the duty's own error, about +0.05 %
-# against 1.5 ps (+0.02 % at 3 ps), and costs 0.7 of 3 ps (notes: duty-bench-step). With the
-# detectors' clocks held low it runs through the reference's edges at every corner.
-TSTEP = 5e-12
-# The free runs only give a seed's frequency against the nominal chain's, both run at this step: the
-# ratio holds to 3 fine codes of the 3 ps one, at 0.6 of its cost (8 and 10 ps cost more again).
+# The whole deck's largest step. Each seed re-centred at the step, the duty reads low against 1.5 ps
+# by 0.013 % at 3 ps and 0.028 % at 4 ps, alike for every seed. At 5 ps it reads 0.06 to 0.11 % low
+# for most seeds and 0.01 % high for others, which widens the spread (notes: duty-bench-step).
+# 4 ps costs 0.84 of 3 ps. With the detectors' clocks held low it runs through the reference's edges.
+TSTEP = 4e-12
+# The free runs only give a seed's frequency against the nominal chain's, both at this step and with
+# the reference held low: the ratio holds to 1.3 fine codes of the 3 ps one, at 0.6 of its cost (8 and
+# 10 ps cost more again).
 FREE_STEP = 6e-12
 WIDTH_CODE = 3            # a width code for decks that do not name one; the bench takes the logic's
 SKEW_MID = 128
 SEEDS = range(1, 33)
 FREE_SKIP = 1             # output cycles after a restart before a seed's free run is counted
 FREE_CYCLES = 6           # output cycles counted
-WARM_CYCLES = 3           # reference cycles of the nominal chain's cold start
+WARM_CYCLES = 2           # reference cycles of the nominal chain's cold start: seeds from 3 differ by 1e-4 %
+RESTART_LEAD = 0.5e-9     # a restart's state, this long before a reference edge (reference low)
 SETTLE_CYCLES = 0.125     # a restarted seed settles within the first pulse: 0.007 % of duty from one whole cycle
 LOAD_PER_BANK = 460       # fine LSBs in one bank code's load, by design
 PHASE_BOUND = math.pi / 2  # a slip of the pi-periodic injection curve moves the phase by pi
@@ -351,14 +354,16 @@ def find_codes(session, f_hz, f_probe, params=None, workers=2, width=WIDTH_CODE,
 def seed_free_run(session, codes, seed, state, *, dual, width, cycles=FREE_CYCLES, skip=FREE_SKIP, step=FREE_STEP,
                   name="free"):
     """Free-running frequency of a seed's chain (injection off) at `codes`, restarted from the nominal
-    state (operating point solved with the nodes held), over `cycles` output cycles after the first `skip`."""
+    state (operating point solved with the nodes held), over `cycles` output cycles after the first `skip`.
+    The reference stays low, as in the state: at 6 ps its first edge stopped the run at ff ("timestep too
+    small" on ref_in)."""
     tstop = (skip + cycles + 2.5) / (RATIO * F_REF)
     control = (f"tran {step:.1e} {tstop:.6e} 0 {step:.1e}\n"
                "let vd = v(xtop.p0)-v(xtop.n0)\n"
                f"wrdata {name}_wave.txt vd\n")
     text = deck_text(session, seed, dual=dual, inject=False, levels=code_levels(*codes),
                      sources=restart_ic(state), control=control, width=width, cold=False)
-    session.run(text, name=name)
+    session.run(text, params={"tref0": f"{2 * tstop:.3g}"}, name=name)
     t, (vd,) = read_wave(session.folder / f"{name}_wave.txt", 1)
     xs = ring_tuning.crossings(t, vd)
     xs = xs[xs > skip / (RATIO * F_REF)]
@@ -430,9 +435,9 @@ def restart_ic(state):
 
 def warm_state(session, codes, *, cycles, fref=F_REF, dual=False, width=WIDTH_CODE, name="warm", params=None):
     """The nominal chain injection-locked from a cold start for `cycles` reference cycles, stopped
-    half a nanosecond before a reference edge (reference low): its node voltages there."""
+    RESTART_LEAD before a reference edge: its node voltages there."""
     tref0 = 1e-9
-    t_stop = tref0 + cycles / fref - 0.5e-9
+    t_stop = tref0 + cycles / fref - RESTART_LEAD
     control = ("set filetype=ascii\n"
                f"tran {TSTEP:.1e} {t_stop:.6e} {t_stop - 2 * TSTEP:.6e} {TSTEP:.1e} uic\n"
                f"write {name}.raw\n")
@@ -444,12 +449,12 @@ def warm_state(session, codes, *, cycles, fref=F_REF, dual=False, width=WIDTH_CO
 def locked_run(session, codes, seed=None, *, settle_cycles, judge_cycles, fref=F_REF, dual=False, state=None,
                keep=None, bound=DRIFT_BOUND, width=WIDTH_CODE, name, params=None):
     """The chain injection-locked at fixed codes for settle + judge reference cycles, from a cold start
-    or from `state` (node voltages half a nanosecond before a reference edge). Returns the clk_out duty
+    or from `state` (node voltages RESTART_LEAD before a reference edge). Returns the clk_out duty
     over the judged cycles (%), the ring's phase at each judged reference edge (radians of the output),
     lock (phase bounded), the output frequency, the injection pulses' widths at half swing, the run's
-    step count, and with `keep` (node names) their voltages half a nanosecond before the last judged
+    step count, and with `keep` (node names) their voltages RESTART_LEAD before the last judged
     reference edge, a state for the next run."""
-    tref0 = 0.5e-9 if state else 1e-9
+    tref0 = RESTART_LEAD if state else 1e-9
     t_from = tref0 + settle_cycles / fref
     tstop = t_from + judge_cycles / fref + 0.3e-9       # an output cycle and more past the last edge
     # From a state, the operating point is solved with the nodes held at it (no uic), so that the
@@ -459,7 +464,7 @@ def locked_run(session, codes, seed=None, *, settle_cycles, judge_cycles, fref=F
                "let vd = v(xtop.p0)-v(xtop.n0)\n"
                f"wrdata {name}_wave.txt vd v(clk_out) v(xtop.pulse)\n")
     keep = list(keep or [])
-    t_keep = t_from + judge_cycles / fref - 0.5e-9
+    t_keep = t_from + judge_cycles / fref - RESTART_LEAD
     control += "".join(f"meas tran keep{k} find v({node}) at={t_keep:.6e}\n" for k, node in enumerate(keep))
     start = restart_ic(state or {})
     text = deck_text(session, seed, dual=dual, levels=code_levels(*codes), sources=start, control=control,
