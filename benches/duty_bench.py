@@ -38,7 +38,7 @@ WIDTH_CODE = 3            # a width code for decks that do not name one; the ben
 SKEW_MID = 128
 SEEDS = range(1, 33)
 FREE_SKIP = 1             # output cycles after a restart before a seed's free run is counted
-FREE_CYCLES = 6           # output cycles counted
+FREE_CYCLES = 4           # output cycles counted: 6 move the figures by 0.004 % or less
 WARM_CYCLES = 2           # reference cycles of the nominal chain's cold start: seeds from 3 differ by 1e-4 %
 RESTART_LEAD = 0.5e-9     # a restart's state, this long before a reference edge (reference low)
 SETTLE_CYCLES = 0.125     # a restarted seed settles within the first pulse: 0.007 % of duty from one whole cycle
@@ -296,13 +296,14 @@ def free_run(session, codes, periods, *, settle, cycles, name, params=None, widt
 def probe_codes(session, params=None, workers=2):
     """The nominal chain's free run at bank 0 and bank 32, fine 0, side by side: bank 0, fine 0 is the
     logic's fixed code for its speed count (divider at 16, injection off), counted as the loop bench
-    counts it (four cycles settled, eight counted). Returns the two frequencies."""
+    counts it (four cycles settled, eight counted); bank 32 only places the bank search. Returns the two
+    frequencies."""
     def one(job):
         k, codes, period, settle, cycles = job
         return free_run(session.worker(f"codes_probe{k}"), [codes], [period], settle=settle, cycles=cycles,
                         name="codes_probe", params=params)[0]
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(one, [(0, (0, 0), 1 / 3.5e9, 4, 8), (1, (32, 0), 1 / 2.2e9, 2, 6)]))
+        return list(pool.map(one, [(0, (0, 0), 1 / 3.5e9, 4, 8), (1, (32, 0), 1 / 2.2e9, 1, 4)]))
 
 
 def find_codes(session, f_hz, f_probe, params=None, workers=2, width=WIDTH_CODE, rounds=3):
@@ -310,11 +311,13 @@ def find_codes(session, f_hz, f_probe, params=None, workers=2, width=WIDTH_CODE,
     the bank (the period is about linear in the load), then the two nearest bank codes at both fine
     ends make a tuning table for ring_tuning.codes_for. Where neither holds f_hz (at ff the period
     bends over the probes' 32 bank codes), the line through the measured points nearest f_hz places the
-    next pair, up to `rounds` pairs. Returns the codes and the table."""
+    next pair, up to `rounds` pairs. Each code settles one cycle and is counted over four: the
+    seeds' re-centring corrects the nominal codes, and the fine slope needs no more. Returns the codes
+    and the table."""
     def runs(jobs, name):
         def one(job):
             k, (codes, periods) = job
-            return free_run(session.worker(f"{name}{k}"), codes, periods, settle=2, cycles=6, name=name,
+            return free_run(session.worker(f"{name}{k}"), codes, periods, settle=1, cycles=4, name=name,
                             params=params, width=width)
         with ThreadPoolExecutor(max_workers=workers) as pool:
             return [f for found in pool.map(one, enumerate(jobs)) for f in found]
@@ -357,7 +360,7 @@ def seed_free_run(session, codes, seed, state, *, dual, width, cycles=FREE_CYCLE
     state (operating point solved with the nodes held), over `cycles` output cycles after the first `skip`.
     The reference stays low, as in the state: at 6 ps its first edge stopped the run at ff ("timestep too
     small" on ref_in)."""
-    tstop = (skip + cycles + 2.5) / (RATIO * F_REF)
+    tstop = (skip + cycles + 1.5) / (RATIO * F_REF)
     control = (f"tran {step:.1e} {tstop:.6e} 0 {step:.1e}\n"
                "let vd = v(xtop.p0)-v(xtop.n0)\n"
                f"wrdata {name}_wave.txt vd\n")

@@ -401,3 +401,40 @@ def test_codes_out_of_reach_fail(monkeypatch):
     monkeypatch.setattr(duty_bench, "free_run", lambda session, codes, periods, **kw: [3e9 for _ in codes])
     with pytest.raises(SimulationFailed):
         duty_bench.find_codes(FakeSession(), 4e9, [3.0e9, 2.9e9], workers=1)
+
+
+# ---- FREE RUNS ----
+
+class WaveSession:
+    """Writes a ring of frequency f (stopping at t_stop) where the deck asks for its wave."""
+
+    def __init__(self, folder, f, t_stop=None):
+        self.folder, self.f, self.t_stop, self.decks = folder, f, t_stop, []
+
+    def run(self, text, params=None, name=None):
+        self.decks.append((text, params))
+        words = text.split("tran ", 1)[1].split()
+        t = np.arange(0.0, float(words[1]), 1e-12)
+        vd = 0.6 * np.sin(2 * math.pi * self.f * t + 1.0)
+        if self.t_stop is not None:
+            vd[t > self.t_stop] = -0.3
+        np.savetxt(self.folder / f"{name}_wave.txt", np.column_stack([t, vd]))
+        return {}
+
+
+def test_a_free_run_counts_the_ring_at_its_step_with_the_reference_held_low(tmp_path, monkeypatch):
+    monkeypatch.setattr(duty_bench, "deck_text", lambda session, seed, **kw: kw["control"])
+    session = WaveSession(tmp_path, 4.03e9)
+    f = duty_bench.seed_free_run(session, (23, 700), 5, {}, dual=True, width=1)
+    assert f == pytest.approx(4.03e9, rel=1e-4)
+    text, params = session.decks[0]
+    step, t_stop = (float(x) for x in text.split("tran ", 1)[1].split()[:2])
+    assert step == duty_bench.FREE_STEP and float(params["tref0"]) > t_stop
+    duty_bench.seed_free_run(session, (23, 700), 5, {}, dual=True, width=1, step=duty_bench.TSTEP)
+    assert float(session.decks[1][0].split("tran ", 1)[1].split()[0]) == duty_bench.TSTEP
+
+
+def test_a_free_run_whose_ring_stops_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(duty_bench, "deck_text", lambda session, seed, **kw: kw["control"])
+    with pytest.raises(SimulationFailed):
+        duty_bench.seed_free_run(WaveSession(tmp_path, 4e9, t_stop=1.2e-9), (23, 700), 5, {}, dual=True, width=1)
