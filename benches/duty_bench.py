@@ -31,9 +31,9 @@ RATIO = 16
 # 4 ps costs 0.84 of 3 ps. With the detectors' clocks held low it runs through the reference's edges.
 TSTEP = 4e-12
 # The free runs only give a seed's frequency against the nominal chain's, both at this step and with
-# the reference held low: the ratio holds to 1.3 fine codes of the 3 ps one, at 0.6 of its cost (8 and
-# 10 ps cost more again).
-FREE_STEP = 6e-12
+# the reference held low: the ratio holds to 0.8 fine codes of the 3 ps one at tt, ss and ff, at 0.7
+# of its cost. At 6 ps it moved 5 codes at ff and cost more there.
+FREE_STEP = 5e-12
 WIDTH_CODE = 3            # a width code for decks that do not name one; the bench takes the logic's
 SKEW_MID = 128
 SEEDS = range(1, 33)
@@ -41,7 +41,7 @@ FREE_SKIP = 1             # output cycles after a restart before a seed's free r
 FREE_CYCLES = 4           # output cycles counted: 6 move the figures by 0.004 % or less
 WARM_CYCLES = 2           # reference cycles of the nominal chain's cold start: seeds from 3 differ by 1e-4 %
 RESTART_LEAD = 0.5e-9     # a restart's state, this long before a reference edge (reference low)
-SETTLE_CYCLES = 0.125     # a restarted seed settles within the first pulse: 0.007 % of duty from one whole cycle
+SETTLE_CYCLES = 0.25      # a restarted seed settles within the first pulse: 0.007 % of duty from one whole cycle
 LOAD_PER_BANK = 460       # fine LSBs in one bank code's load, by design
 PHASE_BOUND = math.pi / 2  # a slip of the pi-periodic injection curve moves the phase by pi
 COLD_START = ".ic v(xtop.p0)=0 v(xtop.n0)={0.9*vdd} v(xtop.vring)={0.88*vdd}\n"
