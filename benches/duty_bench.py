@@ -25,10 +25,11 @@ KOKINJ = ROOT / "blocks" / "kokinj.spice"
 RING = ROOT / "blocks" / "ring.spice"
 F_REF = 250e6
 RATIO = 16
-# The whole deck's largest step. Each seed re-centred at the step, the duty reads low against 1.5 ps
-# by 0.013 % at 3 ps and 0.028 % at 4 ps, alike for every seed. At 5 ps it reads 0.06 to 0.11 % low
-# for most seeds and 0.01 % high for others, which widens the spread (notes: duty-bench-step).
-# 4 ps costs 0.84 of 3 ps. With the detectors' clocks held low it runs through the reference's edges.
+# The whole deck's largest step. Each seed re-centred at its step, the duty reads low against 1.5 ps
+# by 0.009 to 0.014 % at 3 ps and 0.024 to 0.032 % at 4 ps, alike for every seed. At 5 ps it read
+# 0.06 to 0.12 % low for six seeds of eight and 0.012 % high for two, which widens the spread
+# (notes: duty-bench-step). 4 ps costs 0.84 of 3 ps. With the detectors' clocks held low it runs
+# through the reference's edges.
 TSTEP = 4e-12
 # The free runs only give a seed's frequency against the nominal chain's, both at this step and with
 # the reference held low: the ratio holds to 0.8 fine codes of the 3 ps one at tt, ss and ff, at 0.7
@@ -41,7 +42,7 @@ FREE_SKIP = 1             # output cycles after a restart before a seed's free r
 FREE_CYCLES = 4           # output cycles counted: 6 move the figures by 0.004 % or less
 WARM_CYCLES = 2           # reference cycles of the nominal chain's cold start: seeds from 3 differ by 1e-4 %
 RESTART_LEAD = 0.5e-9     # a restart's state, this long before a reference edge (reference low)
-SETTLE_CYCLES = 0.25      # a restarted seed settles within the first pulse: 0.007 % of duty from one whole cycle
+SETTLE_CYCLES = 0.25      # a restarted seed settles within the first pulse: 0.012 % of duty from one whole cycle
 LOAD_PER_BANK = 460       # fine LSBs in one bank code's load, by design
 PHASE_BOUND = math.pi / 2  # a slip of the pi-periodic injection curve moves the phase by pi
 COLD_START = ".ic v(xtop.p0)=0 v(xtop.n0)={0.9*vdd} v(xtop.vring)={0.88*vdd}\n"
