@@ -25,14 +25,24 @@ KOKINJ = ROOT / "blocks" / "kokinj.spice"
 RING = ROOT / "blocks" / "ring.spice"
 F_REF = 250e6
 RATIO = 16
-TSTEP = 3e-12             # the whole deck's step: larger steps stop at the reference buffer's input
+# The whole deck's largest step. Each seed re-centred at its step, the duty reads low against 1.5 ps
+# by 0.009 to 0.014 % at 3 ps and 0.024 to 0.032 % at 4 ps, alike for every seed. At 5 ps it read
+# 0.06 to 0.12 % low for six seeds of eight and 0.012 % high for two, which widens the spread
+# (notes: duty-bench-step). 4 ps costs 0.84 of 3 ps. With the detectors' clocks held low it runs
+# through the reference's edges.
+TSTEP = 4e-12
+# The free runs only give a seed's frequency against the nominal chain's, both at this step and with
+# the reference held low: the ratio holds to 0.8 fine codes of the 3 ps one at tt, ss and ff, at 0.7
+# of its cost. At 6 ps it moved 5 codes at ff and cost more there.
+FREE_STEP = 5e-12
 WIDTH_CODE = 3            # a width code for decks that do not name one; the bench takes the logic's
 SKEW_MID = 128
 SEEDS = range(1, 33)
 FREE_SKIP = 1             # output cycles after a restart before a seed's free run is counted
-FREE_CYCLES = 6           # output cycles counted
-WARM_CYCLES = 3           # reference cycles of the nominal chain's cold start
-SETTLE_CYCLES = 0.25      # a restarted seed settles within the first pulse: 0.007 % of duty from one whole cycle
+FREE_CYCLES = 4           # output cycles counted: 6 move the figures by 0.004 % or less
+WARM_CYCLES = 2           # reference cycles of the nominal chain's cold start: seeds from 3 differ by 1e-4 %
+RESTART_LEAD = 0.5e-9     # a restart's state, this long before a reference edge (reference low)
+SETTLE_CYCLES = 0.25      # a restarted seed settles within the first pulse: 0.012 % of duty from one whole cycle
 LOAD_PER_BANK = 460       # fine LSBs in one bank code's load, by design
 PHASE_BOUND = math.pi / 2  # a slip of the pi-periodic injection curve moves the phase by pi
 COLD_START = ".ic v(xtop.p0)=0 v(xtop.n0)={0.9*vdd} v(xtop.vring)={0.88*vdd}\n"
@@ -155,7 +165,8 @@ def ring_copy(cells, seed, suffix):
 
 # ---- THE DECK ---------------------------------------------------------------------------------
 # The whole deck (blocks/kokinj.spice) with every ring node's gates as the product has them: both
-# detectors' input pairs, the divider's clock input, the output buffer and the dummy gates. The
+# detectors' input pairs, the divider's clock input, the output buffer and the dummy gates. The duty
+# needs the divider only as p2's load, so its clock input stage stands in for it. The
 # detectors' clocks are held low (precharged, as for all but tens of ps a reference cycle): clocked
 # by smp at the fixed 3 ps step, the transient stops as their latches regenerate
 # (notes: duty-detector-regeneration-stop).
@@ -173,16 +184,20 @@ def has_dual(cells):
 
 def whole_copy(cells, seed=None):
     """The whole deck's subcircuit as kokinj_nominal (seed None) or kokinj_sSEED, its detectors'
-    clocks tied to vss. A seed's copy instantiates its own mismatch copy of every cell (each detector
-    its own) and gives each dummy gate its own delvtrand. Returns (text, subcircuit name)."""
+    clocks tied to vss and its divider cut to its clock input stage (loop_run.divider_input_only).
+    A seed's copy instantiates its own mismatch copy of every cell (each detector its own) and gives
+    each dummy gate and each device of the divider's input stage its own delvtrand. Returns (text,
+    subcircuit name)."""
     if ports(cells, "bbpd")[0] != "clk":
         raise SimulationFailed("bbpd's first port is not clk: the bench cannot hold it low")
-    block = re.search(r"(?ims)^\.subckt\s+kokinj\s.*?^\.ends\b[^\n]*", KOKINJ.read_text())
+    block = re.search(r"(?ims)^\.subckt\s+kokinj\s.*?^\.ends\b[^\n]*", loop_run.divider_input_only(KOKINJ.read_text()))
     if not block:
         raise SimulationFailed(f"no .subckt kokinj in {KOKINJ}")
     suffix = f"s{seed}" if seed is not None else None
     name = f"kokinj_{suffix or 'nominal'}"
     rng = random.Random(f"{seed}/dummies")
+    # the input stage draws as the divider cell's first devices did, the dummy gates as before
+    divider, divider_rng = set(loop_run.DIVIDER_INPUT.split("\n")), random.Random(f"{seed}/div")
     lines = block.group(0).replace("\n+", " ").split("\n")
     lines[0] = re.sub(r"(?i)^(\.subckt\s+)kokinj\b", rf"\g<1>{name}", lines[0])
     parts, held = [], 0
@@ -207,7 +222,8 @@ def whole_copy(cells, seed=None):
             nfin = re.search(r"(?i)\bnfin\s*=\s*([0-9.]+)", line)
             if not nfin:
                 raise SimulationFailed(f"kokinj: device without nfin: {line}")
-            lines[i] = line + f" delvtrand={rng.gauss(0.0, SIGMA_VT_1FIN / math.sqrt(float(nfin.group(1)))):.6f}"
+            draw = (divider_rng if line in divider else rng).gauss(0.0, SIGMA_VT_1FIN / math.sqrt(float(nfin.group(1))))
+            lines[i] = line + f" delvtrand={draw:.6f}"
     if held != 2:
         raise SimulationFailed(f"kokinj holds {held} detectors, the bench expects two")
     return "".join(parts) + "\n".join(lines) + "\n", name
@@ -281,13 +297,14 @@ def free_run(session, codes, periods, *, settle, cycles, name, params=None, widt
 def probe_codes(session, params=None, workers=2):
     """The nominal chain's free run at bank 0 and bank 32, fine 0, side by side: bank 0, fine 0 is the
     logic's fixed code for its speed count (divider at 16, injection off), counted as the loop bench
-    counts it (four cycles settled, eight counted). Returns the two frequencies."""
+    counts it (four cycles settled, eight counted); bank 32 only places the bank search. Returns the two
+    frequencies."""
     def one(job):
         k, codes, period, settle, cycles = job
         return free_run(session.worker(f"codes_probe{k}"), [codes], [period], settle=settle, cycles=cycles,
                         name="codes_probe", params=params)[0]
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(one, [(0, (0, 0), 1 / 3.5e9, 4, 8), (1, (32, 0), 1 / 2.2e9, 2, 6)]))
+        return list(pool.map(one, [(0, (0, 0), 1 / 3.5e9, 4, 8), (1, (32, 0), 1 / 2.2e9, 1, 4)]))
 
 
 def find_codes(session, f_hz, f_probe, params=None, workers=2, width=WIDTH_CODE, rounds=3):
@@ -295,11 +312,13 @@ def find_codes(session, f_hz, f_probe, params=None, workers=2, width=WIDTH_CODE,
     the bank (the period is about linear in the load), then the two nearest bank codes at both fine
     ends make a tuning table for ring_tuning.codes_for. Where neither holds f_hz (at ff the period
     bends over the probes' 32 bank codes), the line through the measured points nearest f_hz places the
-    next pair, up to `rounds` pairs. Returns the codes and the table."""
+    next pair, up to `rounds` pairs. Each code settles one cycle and is counted over four: the
+    seeds' re-centring corrects the nominal codes, and the fine slope needs no more. Returns the codes
+    and the table."""
     def runs(jobs, name):
         def one(job):
             k, (codes, periods) = job
-            return free_run(session.worker(f"{name}{k}"), codes, periods, settle=2, cycles=6, name=name,
+            return free_run(session.worker(f"{name}{k}"), codes, periods, settle=1, cycles=4, name=name,
                             params=params, width=width)
         with ThreadPoolExecutor(max_workers=workers) as pool:
             return [f for found in pool.map(one, enumerate(jobs)) for f in found]
@@ -336,16 +355,19 @@ def find_codes(session, f_hz, f_probe, params=None, workers=2, width=WIDTH_CODE,
 # seed locks at another phase. The product's loop keeps each part's ring centred, so each seed gets
 # its own codes.
 
-def seed_free_run(session, codes, seed, state, *, dual, width, cycles=FREE_CYCLES, skip=FREE_SKIP, name="free"):
+def seed_free_run(session, codes, seed, state, *, dual, width, cycles=FREE_CYCLES, skip=FREE_SKIP, step=FREE_STEP,
+                  name="free"):
     """Free-running frequency of a seed's chain (injection off) at `codes`, restarted from the nominal
-    state (operating point solved with the nodes held), over `cycles` output cycles after the first `skip`."""
-    tstop = (skip + cycles + 2.5) / (RATIO * F_REF)
-    control = (f"tran {TSTEP:.1e} {tstop:.6e} 0 {TSTEP:.1e}\n"
+    state (operating point solved with the nodes held), over `cycles` output cycles after the first `skip`.
+    The reference stays low, as in the state: at 6 ps its first edge stopped the run at ff ("timestep too
+    small" on ref_in)."""
+    tstop = (skip + cycles + 1.5) / (RATIO * F_REF)
+    control = (f"tran {step:.1e} {tstop:.6e} 0 {step:.1e}\n"
                "let vd = v(xtop.p0)-v(xtop.n0)\n"
                f"wrdata {name}_wave.txt vd\n")
     text = deck_text(session, seed, dual=dual, inject=False, levels=code_levels(*codes),
                      sources=restart_ic(state), control=control, width=width, cold=False)
-    session.run(text, name=name)
+    session.run(text, params={"tref0": f"{2 * tstop:.3g}"}, name=name)
     t, (vd,) = read_wave(session.folder / f"{name}_wave.txt", 1)
     xs = ring_tuning.crossings(t, vd)
     xs = xs[xs > skip / (RATIO * F_REF)]
@@ -417,9 +439,9 @@ def restart_ic(state):
 
 def warm_state(session, codes, *, cycles, fref=F_REF, dual=False, width=WIDTH_CODE, name="warm", params=None):
     """The nominal chain injection-locked from a cold start for `cycles` reference cycles, stopped
-    half a nanosecond before a reference edge (reference low): its node voltages there."""
+    RESTART_LEAD before a reference edge: its node voltages there."""
     tref0 = 1e-9
-    t_stop = tref0 + cycles / fref - 0.5e-9
+    t_stop = tref0 + cycles / fref - RESTART_LEAD
     control = ("set filetype=ascii\n"
                f"tran {TSTEP:.1e} {t_stop:.6e} {t_stop - 2 * TSTEP:.6e} {TSTEP:.1e} uic\n"
                f"write {name}.raw\n")
@@ -431,12 +453,12 @@ def warm_state(session, codes, *, cycles, fref=F_REF, dual=False, width=WIDTH_CO
 def locked_run(session, codes, seed=None, *, settle_cycles, judge_cycles, fref=F_REF, dual=False, state=None,
                keep=None, bound=DRIFT_BOUND, width=WIDTH_CODE, name, params=None):
     """The chain injection-locked at fixed codes for settle + judge reference cycles, from a cold start
-    or from `state` (node voltages half a nanosecond before a reference edge). Returns the clk_out duty
+    or from `state` (node voltages RESTART_LEAD before a reference edge). Returns the clk_out duty
     over the judged cycles (%), the ring's phase at each judged reference edge (radians of the output),
     lock (phase bounded), the output frequency, the injection pulses' widths at half swing, the run's
-    step count, and with `keep` (node names) their voltages half a nanosecond before the last judged
+    step count, and with `keep` (node names) their voltages RESTART_LEAD before the last judged
     reference edge, a state for the next run."""
-    tref0 = 0.5e-9 if state else 1e-9
+    tref0 = RESTART_LEAD if state else 1e-9
     t_from = tref0 + settle_cycles / fref
     tstop = t_from + judge_cycles / fref + 0.3e-9       # an output cycle and more past the last edge
     # From a state, the operating point is solved with the nodes held at it (no uic), so that the
@@ -446,7 +468,7 @@ def locked_run(session, codes, seed=None, *, settle_cycles, judge_cycles, fref=F
                "let vd = v(xtop.p0)-v(xtop.n0)\n"
                f"wrdata {name}_wave.txt vd v(clk_out) v(xtop.pulse)\n")
     keep = list(keep or [])
-    t_keep = t_from + judge_cycles / fref - 0.5e-9
+    t_keep = t_from + judge_cycles / fref - RESTART_LEAD
     control += "".join(f"meas tran keep{k} find v({node}) at={t_keep:.6e}\n" for k, node in enumerate(keep))
     start = restart_ic(state or {})
     text = deck_text(session, seed, dual=dual, levels=code_levels(*codes), sources=start, control=control,
@@ -520,18 +542,22 @@ def duty_bench(session, seeds=SEEDS, warm_cycles=WARM_CYCLES, settle_cycles=SETT
     begun = time.time()
     state = warm_state(session.worker("warm"), codes, cycles=warm_cycles, dual=dual, width=width)
     say("warm_minutes", (time.time() - begun) / 60)
-    f_nominal = seed_free_run(session.worker("free"), codes, None, state, dual=dual, width=width)
+    # the nominal chain at the locked runs' step, for the codes, and at the free runs' step, for the ratio
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        f_nominal, f_nominal_free = pool.map(
+            lambda step: seed_free_run(session.worker(f"free{step * 1e12:g}ps"), codes, None, state, dual=dual,
+                                       width=width, step=step), [TSTEP, FREE_STEP])
     say("nominal_free_error_pct", 100 * (f_nominal / target - 1))
     say("setup_core_minutes", core_minutes())
 
     def run(seed):
         worker = session.worker(f"seed{seed}")
         begun = time.time()
-        f_seed = seed_free_run(worker, codes, seed, state, dual=dual, width=width)
-        own = recentred_codes(codes, table, f_nominal, f_seed, target)
+        ratio = seed_free_run(worker, codes, seed, state, dual=dual, width=width) / f_nominal_free
+        own = recentred_codes(codes, table, f_nominal, ratio * f_nominal, target)
         out = locked_run(worker, own, seed, settle_cycles=settle_cycles, judge_cycles=judge_cycles, dual=dual,
                          state=state, width=width, name="duty")
-        out |= {"seconds": time.time() - begun, "free_error_pct": 100 * (f_seed / f_nominal - 1), "codes": own}
+        out |= {"seconds": time.time() - begun, "free_error_pct": 100 * (ratio - 1), "codes": own}
         note(f"seed {seed}: free run {out['free_error_pct']:+.3f} % of the nominal chain's, codes {own}, "
              f"duty {out['duty_pct']:.3f} %, phase span {np.ptp(out['phases']):.3f} rad"
              + ("" if out["held_start"] else ", restarted with uic"))
