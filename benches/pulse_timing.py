@@ -285,9 +285,9 @@ def _trim_run(session, width, params, codes=TRIM_SWEEP, tag=""):
     return judged(_run_chains(session, [("a", None, seq)], len(seq), f"pulse_trim_w{width}{tag}", params)["a"])
 
 
-def _skew_run(session, params):
-    """The sweep's rows, then the dither rows."""
-    seq = held([_codes(skew=code) for code in SKEW_SWEEP + tuple(dither_codes())])
+def _skew_run(session, params, dither=True):
+    """The sweep's rows, then, with dither, the dither rows."""
+    seq = held([_codes(skew=code) for code in SKEW_SWEEP + tuple(dither_codes() if dither else ())])
     return judged(_run_chains(session, [("a", None, seq)], len(seq), "pulse_skew", params)["a"])
 
 
@@ -353,11 +353,10 @@ def summarise(width_rows, trim_rows, skew_rows, mismatch=None, width=DEFAULT_W):
     out["match_centre_mean_ps"] = sum(diffs) / len(diffs)
 
     codes = [row["codes"]["skew"] for row in skew_rows]
-    dither = dither_codes()
-    if codes != list(SKEW_SWEEP) + dither:
+    if codes not in (list(SKEW_SWEEP) + dither_codes(), list(SKEW_SWEEP)):
         raise SimulationFailed("skew run garbled")
     dither_rows, skew_rows, codes = skew_rows[len(SKEW_SWEEP):], skew_rows[:len(SKEW_SWEEP)], list(SKEW_SWEEP)
-    for p, (low, high) in enumerate(SKEW_DITHER):
+    for p, (low, high) in enumerate(SKEW_DITHER if dither_rows else ()):
         values = [pulse_interval(row)["pulse"] * ps for row in dither_rows[4 * p:4 * p + 4]]
         out[f"skew_dither_step_{low}_ps"] = (values[1] + values[3] - values[0] - values[2]) / 2
         out[f"skew_dither_repeat_{low}_ps"] = max(values[2] - values[0], values[3] - values[1], key=abs)
@@ -401,13 +400,14 @@ def summarise(width_rows, trim_rows, skew_rows, mismatch=None, width=DEFAULT_W):
     return out
 
 
-def measure_pulse_timing(session, params=None, seeds=MISMATCH_SEEDS, jobs=1):
+def measure_pulse_timing(session, params=None, seeds=MISMATCH_SEEDS, jobs=1, dither=True):
     """Both edges' pulse width and smp-to-pulse timing over w, trim and skew, rclk and rise timing,
     the gated pulse, and the pulse-to-pulse interval over mismatch seeds, at the session's corner.
-    Every run goes in a folder of its own; jobs runs that many side by side. Figures in ps."""
+    Every run goes in a folder of its own; jobs runs that many side by side. Figures in ps. Without
+    dither the skew run leaves out the dither pairs and their figures."""
     tasks = {"width": lambda s: _width_run(s, params),
              "trim": lambda s: _trim_run(s, DEFAULT_W, params),
-             "skew": lambda s: _skew_run(s, params)}
+             "skew": lambda s: _skew_run(s, params, dither)}
     if seeds:
         tasks["mismatch"] = lambda s: _mismatch_run(s, list(seeds), params)
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
@@ -446,7 +446,14 @@ def _analysis_free(deck):
     return head + "\n"
 
 
-def measure_refbuf_jitter(session, tr_in=125e-12, kick_q=0.01e-15, step=1e-12, f_low=10e3, f_high=125e6,
+# The kick runs' largest step, and the time between kick instants: the kick's own edges are breakpoints; at
+# 0.25 ps and 2 ps the buffer's jitter is 4 % above that of 0.05 ps and 1 ps, its share of the jitter 0.001 ps
+# (notes/failures/reference-path-kicks.md). The nominal run keeps 0.05 ps for its node voltages.
+REFBUF_KICK_TSTEP = 0.25e-12
+REFBUF_KICK_STEP = 2e-12
+
+
+def measure_refbuf_jitter(session, tr_in=125e-12, kick_q=0.01e-15, step=REFBUF_KICK_STEP, f_low=10e3, f_high=125e6,
                           params=None):
     """Jitter that refbuf adds to the reference's rising edge, from its impulse sensitivity and noise.
 
@@ -482,11 +489,12 @@ def measure_refbuf_jitter(session, tr_in=125e-12, kick_q=0.01e-15, step=1e-12, f
 
     stop = cross + 15e-12
     amp = kick_q / 0.2e-12
-    lines = [".control", f"tran 0.05p {stop} 0 0.05p", f"meas tran base when v(ref)={vdd / 2} rise=1"]
+    kick_step = f"{REFBUF_KICK_TSTEP * 1e12:g}p"
+    lines = [".control", f"tran {kick_step} {stop} 0 {kick_step}", f"meas tran base when v(ref)={vdd / 2} rise=1"]
     for node in (1, 2):
         for k, tau in enumerate(taus):
             lines += [f"alter @ik{node}[pulse] = [ 0 {amp} {tau} 0.05p 0.05p 0.15p 1 ]",
-                      f"tran 0.05p {stop} 0 0.05p", f"meas tran c{node}_{k} when v(ref)={vdd / 2} rise=1"]
+                      f"tran {kick_step} {stop} 0 {kick_step}", f"meas tran c{node}_{k} when v(ref)={vdd / 2} rise=1"]
         lines.append(f"alter @ik{node}[pulse] = [ 0 0 1 0.05p 0.05p 0.15p 1 ]")
     lines += [".endc", ".end"]
     figures = session.run(base + "\n".join(lines), params, name="refbuf_jitter_isf")
@@ -533,9 +541,12 @@ def measure_refbuf_jitter(session, tr_in=125e-12, kick_q=0.01e-15, step=1e-12, f
 # REFERENCE PATH NOISE (DESIGN REVIEW R20)
 RAMPS = {"rising": ("ctr", "leadr", "wr"), "falling": ("skw", "leadr", "wr")}   # each edge's own ramp, shared
 RAMP_KICK_Q = 1e-16          # C: about 2.5 mV on the 40 fF ramps, 10 mV on wr's 10 fF
-RAMP_KICK_STEP = 4e-12       # s between kick instants
+RAMP_KICK_STEP = 8e-12       # s between kick instants: at 4 ps the edges' white variance is 1.7 % lower
 RAMP_KICK_LEAD = 20e-12      # kicks from this long before ref's crossing to the pulse's end
-RAMP_BASELINE_EVERY = 4      # every fourth cycle unkicked: the edges' baseline
+RAMP_BASELINE_EVERY = 8      # every eighth cycle unkicked: the edges' baseline (its spread is 1 to 3 fs at tt)
+# Kick a ramp from 5 % of vdd until it passes 75 %: past its comparator's threshold (about 0.45 V at tt) a kick
+# moves the pulse by under 0.2 % of the largest shift, and the ramp runs on to 0.67 V
+RAMP_KICK_BAND = (0.05, 0.75)
 # capacitor nodes joined to a ramp by a switch that is on at the codes w 3, trim 128, skew 128: left free, so
 # the switch's channel noise circulates inside the ramp's capacitance as it does, not into the held ramp
 RAMP_JOINED = ("ccap", "scap7", "tcr7", "wcr0", "wcr1")
@@ -564,14 +575,16 @@ def _pulsegen_nodes(netlist):
 
 
 def _kick_sources(kicks):
-    """PWL currents into the chain's ramp nodes: kicks [(node, t_centre)], 0.2 ps wide, RAMP_KICK_Q each."""
-    amp = RAMP_KICK_Q / 0.2e-12
+    """PWL currents into the chain's ramp nodes: kicks [(node, t_centre)], 0.25 ps wide at half height (0.2 ps
+    flat, 0.05 ps edges), RAMP_KICK_Q each."""
+    amp = RAMP_KICK_Q / 0.25e-12
     lines = []
     for node in sorted({n for n, _ in kicks}):
         pts = ["0 0"]
         for _, c in sorted(k for k in kicks if k[0] == node):
-            pts.append(f"{c - 0.15e-12:.6e} 0 {c - 0.1e-12:.6e} {amp:.6e} {c + 0.1e-12:.6e} {amp:.6e} "
-                       f"{c + 0.15e-12:.6e} 0")
+            # ten digits: past 100 ns six would round the kick's 0.05 ps corners to 0.1 ps
+            pts.append(f"{c - 0.15e-12:.9e} 0 {c - 0.1e-12:.9e} {amp:.6e} {c + 0.1e-12:.9e} {amp:.6e} "
+                       f"{c + 0.15e-12:.9e} 0")
         lines.append(f"Ik_{node} 0 xa.xgen.{node} pwl({' '.join(pts)})")
     return "\n".join(lines) + "\n"
 
@@ -590,8 +603,9 @@ def ramp_sensitivity(session, params=None):
     """The pulse centre's shift per charge kicked into each ramp node (s/C) against the kick's time after ref's
     crossing, at each edge: a nominal run for the edges' timing and every node's voltage, then one run in which
     every cycle's two edges each take one kick (one node, one instant), every RAMP_BASELINE_EVERY-th cycle
-    none. A node is kicked only while it moves (between 5 and 95 % of vdd in the nominal run, RAMP_KICK_STEP
-    beyond at each end); elsewhere its driver holds it. Returns {'taus': {(edge, node): [s]}, 'g': {(edge,
+    none. A node is kicked only while it moves below its comparator's threshold (within RAMP_KICK_BAND of vdd
+    in the nominal run, RAMP_KICK_STEP beyond at each end); below, its driver holds it, above, the pulse's
+    edge is already decided. Returns {'taus': {(edge, node): [s]}, 'g': {(edge,
     node): [s/C]}, 'nominal': (t, {node: v}), 'ref': {edge: s}, 'spread_s': {edge: s}}."""
     vdd = session.corner.vdd
     internal = _pulsegen_nodes(Path(session.netlist).read_text())
@@ -614,7 +628,8 @@ def ramp_sensitivity(session, params=None):
             if node not in volts:
                 raise SimulationFailed(f"pulsegen has no node {node}")
             k = (tn > e["ref"] - RAMP_KICK_LEAD) & (tn < e["pulse_fall"])
-            moving = tn[k][(volts[node][k] > 0.05 * vdd) & (volts[node][k] < 0.95 * vdd)]
+            low, high = RAMP_KICK_BAND
+            moving = tn[k][(volts[node][k] > low * vdd) & (volts[node][k] < high * vdd)]
             if not len(moving):
                 raise SimulationFailed(f"ramp {node} does not move at the {edge} edge")
             taus[(edge, node)] = list(np.arange(moving[0] - RAMP_KICK_STEP, moving[-1] + RAMP_KICK_STEP,

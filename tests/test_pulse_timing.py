@@ -309,3 +309,35 @@ def test_mismatch_copy_refuses_a_device_without_fins(tmp_path):
     netlist.write_text(".subckt pulsegen a b\nN1 d g s b nmos_lvt l=20n\n.ends\n")
     with pytest.raises(SimulationFailed):
         pt._mismatch_netlist(SimpleNamespace(netlist=netlist), 0)
+
+
+def test_summary_without_dither_keeps_the_sweep_figures():
+    width_rows, trim_rows, skew_rows = synthetic_runs()
+    full = pt.summarise(width_rows, trim_rows, skew_rows)
+    short = pt.summarise(width_rows, trim_rows, skew_rows[:len(pt.SKEW_SWEEP)])
+    assert short["skew_below_ps"] == full["skew_below_ps"] and short["skew_step_max_ps"] == full["skew_step_max_ps"]
+    assert "skew_dither_step_127_ps" in full and "skew_dither_step_127_ps" not in short
+    # half the dither pairs is neither run
+    with pytest.raises(SimulationFailed):
+        pt.summarise(width_rows, trim_rows, skew_rows[:len(pt.SKEW_SWEEP) + 4])
+
+
+# RAMP KICKS
+
+def kick_charges(text, node):
+    """The charge of each trapezoid in a node's PWL kick source."""
+    line = next(l for l in text.split("\n") if l.startswith(f"Ik_{node} "))
+    values = [float(v) for v in line.split("pwl(")[1].rstrip(")").split()]
+    t, i = np.array(values[0::2]), np.array(values[1::2])
+    assert np.all(np.diff(t) > 0), "kick corners out of order"
+    starts = np.where((i[:-1] == 0) & (i[1:] > 0))[0]
+    return [float(np.trapezoid(i[s:s + 4], t[s:s + 4])) for s in starts]
+
+
+@pytest.mark.parametrize("centre", [20e-9, 301.23456789e-9])
+def test_each_ramp_kick_carries_its_charge_early_and_late(centre):
+    text = pt._kick_sources([("ctr", centre), ("ctr", centre + 4e-9), ("wr", centre + 2e-9)])
+    for node, count in (("ctr", 2), ("wr", 1)):
+        charges = kick_charges(text, node)
+        assert len(charges) == count
+        assert charges == pytest.approx([pt.RAMP_KICK_Q] * count, rel=1e-3)
