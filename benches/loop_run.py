@@ -30,6 +30,10 @@ TSTEP = 5e-12
 # edge, "timestep too small" on ref_in (notes/failures/loop-bench-ff-range-deck.md). It costs about
 # 2.3 times the time points.
 STATIC_OPTIONS = ".options trtol=1\n"
+# The width rule's speed count at ngspice's own trtol of 7: the deck holds bank 0, fine 0, where the ring is
+# fastest and the ff stop does not occur, and at 7 it takes 0.4 of the points for the same count (the margins
+# to the nearest limits are in notes/failures/width-probe-trtol.md)
+WIDTH_SPEED_OPTIONS = ".options trtol=7\n"
 
 # Register-port timing: a write is presented half a reference cycle before the rclk edge
 # that takes it (rclk is the reference delayed by the pulse generator, about 0.1 ns). A write
@@ -251,7 +255,8 @@ def fixed_code_speed(session, name="width_speed"):
     """The ring's free-running frequency (Hz) at the logic's fixed code for its speed count (bank 0,
     fine 0, injection off) in the whole deck's loading, and the run's time points."""
     (f,), points = measure_loaded_frequency(session, [(0, 0)], [period_guess(0, 0)], 16, cycles=8,
-                                            settle_cycles=4, name=name, width=WIDTH_CODE)
+                                            settle_cycles=4, name=name, width=WIDTH_CODE,
+                                            options=WIDTH_SPEED_OPTIONS)
     return f, points
 
 
@@ -317,7 +322,8 @@ def divider_input_only(kokinj_text):
     return text
 
 
-def measure_loaded_frequency(session, codes, periods, ratio, *, cycles, settle_cycles, name, width=WIDTH_CODE):
+def measure_loaded_frequency(session, codes, periods, ratio, *, cycles, settle_cycles, name, width=WIDTH_CODE,
+                             options=STATIC_OPTIONS):
     """Free-running frequency of the ring in the whole deck's loading (injection off) at each
     (bank, fine) of codes, stepped in one transient. periods: an upper estimate of each code's
     period. Returns the frequencies and the run's time points."""
@@ -328,7 +334,7 @@ def measure_loaded_frequency(session, codes, periods, ratio, *, cycles, settle_c
     text = STATIC_DECK.read_text()
     text += ring_tuning._code_sources(starts, codes)
     text += level_sources(control_levels(ratio, width, TRIM_MID, inj_en=0))
-    text += ".ic v(xtop.p0)=0 v(xtop.n0)={vdd}\n" + STATIC_OPTIONS
+    text += ".ic v(xtop.p0)=0 v(xtop.n0)={vdd}\n" + options
     text += (".control\n"
              f"tran {TSTEP:.1e} {tstop:.6e} 0 {TSTEP:.1e} uic\n"
              "rusage tranpoints\n"

@@ -39,7 +39,8 @@ def test_speed_deck_holds_the_logics_fixed_code_with_injection_off(tmp_path):
     with pytest.raises(SimulationFailed):
         loop_run.fixed_code_speed(session)
     deck = session.decks["width_speed"]
-    assert deck.index(".options trtol=1") < deck.index(".control")
+    # the speed count's deck at ngspice's own trtol: the fixed code is the ring's fastest, clear of the ff stop
+    assert deck.index(".options trtol=7") < deck.index(".control") and "trtol=1" not in deck
     assert "Vbank6 bank6 0 pwl(0 {0*vdd})" in deck and "Vfine9 fine9 0 pwl(0 {0*vdd})" in deck
     assert "Vbank0 bank0 0 pwl(0 {0*vdd})" in deck and "Vfine0 fine0 0 pwl(0 {0*vdd})" in deck
     assert "vc_inj_en inj_en 0 {0*vdd}" in deck
