@@ -21,7 +21,9 @@ Cearlyf early_f 0 {1f*cap_scale*wire_scale}
 * uic: no operating point (the symmetric latches have none that converges at every corner); the
 * circuit starts from 0 V and settles before the first event
 .options minbreak=0.05p
-.tran 0.5p {tev0 + (nev + 0.5)*per} uic
+* tmax: the largest step; the clock's and the taps' corners are breakpoints
+.param tmax=0.5p
+.tran {tmax} {tev0 + (nev + 0.5)*per} uic
 .meas tran e_first find v(early) at={tev0 + per/2}
 .meas tran e_last find v(early) at={tev0 + (nev - 0.5)*per}
 .meas tran tflip when v(early)={vdd/2} rise=last

@@ -95,11 +95,12 @@ def _need(figures, *names):
 # bbpd
 # ----------------------------------------------------------------------------------------------
 
-def _bbpd_null(session, pol, ftap="4g", tedge="25p", tag=""):
+def _bbpd_null(session, pol, ftap="4g", tedge="25p", tag="", tmax=None):
     """The detector's null (clk 50 % minus tap crossing, s) for one crossing polarity: a coarse
-    vernier sweep, then a fine one around the coarse result."""
+    vernier sweep, then a fine one around the coarse result. tmax: the decks' largest step (the
+    deck's own 0.5 ps unless given)."""
     deck = BENCHES / "bbpd_offset.sp"
-    base = {"pol": pol, "ftap": ftap, "tedge": tedge, "nper": 1}
+    base = {"pol": pol, "ftap": ftap, "tedge": tedge, "nper": 1} | ({"tmax": tmax} if tmax else {})
     coarse = session.run(deck, base | {"dstart": "-16p", "eps": "0.4p", "nev": 45},
                          name=f"bbpd_null{tag}_p{pol}_coarse")
     _need(coarse, "e_first", "e_last")
@@ -117,7 +118,7 @@ def _bbpd_null(session, pol, ftap="4g", tedge="25p", tag=""):
     return dnull * 1e-12, dly * 1e-12
 
 
-def _bbpd_mismatch(session, seeds, center, span=0.8e-12, eps=0.05e-12):
+def _bbpd_mismatch(session, seeds, center, span=0.8e-12, eps=0.05e-12, tmax=None):
     """Nulls of mismatched copies (s), all in one deck on the same ideal taps (pol 0)."""
     netlist = _netlist(session)
     text = _deck("bbpd_offset.sp")
@@ -143,7 +144,8 @@ def _bbpd_mismatch(session, seeds, center, span=0.8e-12, eps=0.05e-12):
     deck = title + "\n" + "".join(cells) + rest
     nev = int(round(2 * span / eps))
     figures = session.run(deck, {"pol": 0, "nper": 1, "dstart": f"{(center - span) * 1e12:.4f}p",
-                                 "eps": f"{eps * 1e12:.4f}p", "nev": nev}, name="bbpd_mismatch")
+                                 "eps": f"{eps * 1e12:.4f}p", "nev": nev} | ({"tmax": tmax} if tmax else {}),
+                          name="bbpd_mismatch")
     nulls = []
     for seed in seeds:
         first, last, dn = _need(figures, f"ef{seed}", f"el{seed}", f"dn{seed}")
@@ -160,11 +162,11 @@ def bbpd_nulls(session, wire_scale=None):
     return _bbpd_null(session, 0)[0], _bbpd_null(session, 1)[0]
 
 
-def bbpd_aperture(session, tag=""):
+def bbpd_aperture(session, tag="", tmax=None):
     """The detector's aperture (ps): clk's 50 % point to its sampling instant, the mean of the nulls at a
     rising and a falling 4 GHz crossing, with the two nulls (ps)."""
-    rise, _ = _bbpd_null(session, 0, tag=tag)
-    fall, _ = _bbpd_null(session, 1, tag=tag)
+    rise, _ = _bbpd_null(session, 0, tag=tag, tmax=tmax)
+    fall, _ = _bbpd_null(session, 1, tag=tag, tmax=tmax)
     return {"aperture_ps": -0.5 * (rise + fall) * 1e12, "rise_ps": rise * 1e12, "fall_ps": fall * 1e12}
 
 
