@@ -15,18 +15,20 @@ Xring p0 p1 p2 p3 n0 n1 n2 n3 bank6 bank5 bank4 bank3 bank2 bank1 bank0
 * the injection device, gate low
 Xinj p0 n0 g 0 inj
 Vg g 0 0
-* LOADS as in the whole deck: detector (clock low, precharged), divider at N = 16, output buffer
+* LOADS as in the whole deck: detector (clock low, precharged), the divider's clock inverter, output buffer
 Xbbpd clk_d sel_d p3 n3 n1 p1 early_r early_f vdd_taps 0 bbpd
 Vclk_d clk_d 0 0
 Vsel_d sel_d 0 0
-Xdiv p2 n16_4 0 0 0 0 div_out vdd_taps 0 div
-Vn16 n16_4 0 {vdd}
+* the divider as its clock inverter alone (3 + 3 fins lvt, as div's first devices) on a stub: its count
+* loads no ring node
+Ndi_p2_p ddp2 p2 vdd_taps vdd_taps pmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndi_p2_n ddp2 p2 0 0 nmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Cw_ddp2 ddp2 0 {0.15f*cap_scale*wire_scale}
 Xoutbuf p2 n2 vdd_taps clk_out vdd_taps 0 outbuf
 * their own supply, so that i(Vdd) is the ring's and the header's alone
 Vtaps vdd_taps 0 {vdd}
 Cload clk_out 0 {20f*cap_scale}
 Cw_out clk_out 0 {1f*cap_scale*wire_scale}
-Cw_div div_out 0 {1f*cap_scale*wire_scale}
 Cw_early_r early_r 0 {1f*cap_scale*wire_scale}
 Cw_early_f early_f 0 {1f*cap_scale*wire_scale}
 

@@ -17,16 +17,19 @@ Xring p0 p1 p2 p3 n0 n1 n2 n3 bank6 bank5 bank4 bank3 bank2 bank1 bank0
 Xinj p0 n0 g 0 inj
 Vg g 0 0
 * the ring's other loads in the product (blocks/kokinj.spice): the odd detector on p1/n1 and p3/n3
-* (clock low: precharged, as for all but a few tens of ps of each reference cycle), the divider counting
-* at N = 16 from p2, the output buffer on p2/n2 driving its 20 fF load, and the dummy gates that give
+* (clock low: precharged, as for all but a few tens of ps of each reference cycle), the divider's clock
+* inverter on p2, the output buffer on p2/n2 driving its 20 fF load, and the dummy gates that give
 * every ring node the same gate load; the even detector on p0/n0 and p2/n2 stands here as its four
 * input devices (its clock held low, the rest of the latch loads no ring node): fewer devices to solve
 * in the longest run of the blocks bench
 Xbbpd_odd clk_d sel_d p1 n1 p3 n3 early_r_d early_f_d vdd_taps 0 bbpd
 Vclk_d clk_d 0 0
 Vsel_d sel_d 0 0
-Xdiv p2 n16_4 0 0 0 0 div_out vdd_taps 0 div
-Vn16 n16_4 0 {vdd}
+* the divider as its clock inverter alone (3 + 3 fins lvt, as div's first devices) on a stub: its count
+* loads no ring node, and without its 125 other devices the sweeps take a third less time
+Ndi_p2_p ddp2 p2 vdd_taps vdd_taps pmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Ndi_p2_n ddp2 p2 0 0 nmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
+Cw_ddp2 ddp2 0 {0.15f*cap_scale*wire_scale}
 Xoutbuf p2 n2 vdd_taps clk_out vdd_taps 0 outbuf
 * the even detector's input devices (12 fins nmos_slvt); drain on a stub
 Ndb_p0_n dbp0 p0 0 0 nmos_slvt l=20n nfin=12 asej={12*27e-9*34e-9} adej={12*27e-9*34e-9} psej={12*27e-9+68e-9} pdej={12*27e-9+68e-9}
@@ -65,7 +68,6 @@ Ndo_n3_n don3 n3 0 0 nmos_lvt l=20n nfin=2 asej={2*27e-9*34e-9} adej={2*27e-9*34
 Vtaps vdd_taps 0 {vdd}
 Cload clk_out 0 {20f*cap_scale}
 Cw_out clk_out 0 {1f*cap_scale*wire_scale}
-Cw_div div_out 0 {1f*cap_scale*wire_scale}
 Cw_early_r early_r_d 0 {1f*cap_scale*wire_scale}
 Cw_early_f early_f_d 0 {1f*cap_scale*wire_scale}
 * the stubs' local wire
