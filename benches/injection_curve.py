@@ -22,6 +22,8 @@ from simulate import ROOT, SimulationFailed  # noqa: E402
 # aimed at the neutral point and the stretch a reference phase step crosses.
 
 DECK = ROOT / "benches" / "loop_cycles.sp"
+KOKINJ = ROOT / "blocks" / "kokinj.spice"
+KOKINJ_INCLUDE = ".include $ROOT/blocks/kokinj.spice"
 F_REF = 250e6
 TSTEP = 3e-12             # largest time step, as the loop bench's transistor cycles
 GAP = 9                   # output cycles from one pulse to the next: 4 to settle, 4 to read
@@ -46,9 +48,14 @@ def reference_pwl(edges, vdd_expr="{vdd}"):
     return f"vrefin ref_in 0 pwl({' '.join(points)})"
 
 
-def deck(ratio, codes, width_code, trim, skew, edges, tstop, name):
-    """The whole deck with its controls held and the reference's edges at `edges`."""
+def deck(ratio, codes, width_code, trim, skew, edges, tstop, name, divider_input=False):
+    """The whole deck with its controls held and the reference's edges at `edges`; with divider_input, the
+    divider as its clock input stage alone (the curve needs its load on p2, not its count)."""
     text = DECK.read_text()
+    if divider_input:
+        if text.count(KOKINJ_INCLUDE) != 1:
+            raise SimulationFailed(f"{DECK.name}: no single include of kokinj.spice to replace")
+        text = text.replace(KOKINJ_INCLUDE, loop_run.divider_input_only(KOKINJ.read_text()))
     lines = text.split("\n")
     found = [i for i, line in enumerate(lines) if line.startswith("vrefin ")]
     if len(found) != 1:
@@ -77,12 +84,12 @@ def pulses(t, gate, level):
     return out
 
 
-def run_pass(session, ratio, codes, width_code, trim, skew, edges, name):
+def run_pass(session, ratio, codes, width_code, trim, skew, edges, name, divider_input=False):
     """One transient; returns the ring's rising crossings, the pulses (centre, width) and the run's cost."""
     t_out = 1 / (ratio * F_REF)
     tstop = edges[-1] + (GAP + 1) * t_out if len(edges) else LEAD + (FREE_CYCLES + 1) * t_out
     started = time.time()
-    session.run(deck(ratio, codes, width_code, trim, skew, edges, tstop, name), name=name)
+    session.run(deck(ratio, codes, width_code, trim, skew, edges, tstop, name, divider_input), name=name)
     seconds = time.time() - started
     t, (vd, gate) = ring_tuning._read_wave(session.folder / f"{name}_wave.txt", 2)
     xs = ring_tuning.crossings(t, vd)
@@ -134,7 +141,7 @@ def place(t_start, period, phase_ref, targets, delays, model=None, limits=None):
 
 
 def measure_one(session, ratio, codes, width_code, trim=loop_run.TRIM_MID, skew=loop_run.SKEW_MID, prior=None,
-                near_span=NEAR_SPAN, scatter=SCATTER, near=NEAR):
+                near_span=NEAR_SPAN, scatter=SCATTER, near=NEAR, divider_input=False):
     """beta(theta) at one ratio in the whole deck: the scatter pass, then the pass about the neutral point."""
     name = f"inj_r{ratio}"
     t_out = 1 / (ratio * F_REF)
@@ -145,7 +152,8 @@ def measure_one(session, ratio, codes, width_code, trim=loop_run.TRIM_MID, skew=
     edges = [t_first]
     for k in range(1, scatter):
         edges.append(edges[-1] + (GAP + (k * 0.6180339887) % 1.0) * t_out)
-    xs, found, cost0 = run_pass(session, ratio, codes, width_code, trim, skew, edges, name + "_scatter")
+    xs, found, cost0 = run_pass(session, ratio, codes, width_code, trim, skew, edges, name + "_scatter",
+                                divider_input)
     t0, phase_ref = free_line(xs, edges[0])
     theta0, beta0, delays, width = samples(xs, found, edges, t0)
     seen_t, seen_b = list(theta0), list(beta0)
@@ -160,7 +168,8 @@ def measure_one(session, ratio, codes, width_code, trim=loop_run.TRIM_MID, skew=
     targets = [targets[i] for i in order]
     model = ring_tuning.sample_curve(seen_t, seen_b)
     edges1 = place(t_first, t0, phase_ref, targets, delays, model, (float(np.min(seen_b)), float(np.max(seen_b))))
-    xs1, found1, cost1 = run_pass(session, ratio, codes, width_code, trim, skew, edges1, name + "_near")
+    xs1, found1, cost1 = run_pass(session, ratio, codes, width_code, trim, skew, edges1, name + "_near",
+                                  divider_input)
     theta1, beta1, _, width1 = samples(xs1, found1, edges1, t0)
     theta, beta = np.concatenate([theta0, theta1]), np.concatenate([beta0, beta1])
     figures = ring_tuning.injection_figures(theta, beta, ratio)
@@ -177,16 +186,18 @@ def measure_one(session, ratio, codes, width_code, trim=loop_run.TRIM_MID, skew=
            "skew": int(skew), "aim_miss_rad": float(np.max(np.abs(np.angle(np.exp(2j * (theta1 - np.array(targets)))))
                                                            / 2)),
            "time_points": points, "seconds": seconds, "ms_per_point": 1e3 * seconds / max(points, 1),
-           "source": f"whole deck, pulse generator on the injector, both detectors clocked, width code {width_code}, "
+           "source": f"whole deck{' (the divider as its clock input stage)' if divider_input else ''}, pulse "
+                     f"generator on the injector, both detectors clocked, width code {width_code}, "
                      f"trim {trim}, skew {skew}, {len(theta)} pulses in two transients"}
     (session.folder / f"{name}.json").write_text(json.dumps(out, indent=1))
     return out
 
 
 def measure(session, ratios, width_code, codes=None, trim=loop_run.TRIM_MID, skew=loop_run.SKEW_MID, prior=None,
-            near_span=NEAR_SPAN, workers=3):
+            near_span=NEAR_SPAN, workers=3, divider_input=False):
     """beta(theta) at each ratio, in the whole deck at the width code given (the logic's at the corner), each
-    ratio in a folder of its own, `workers` side by side. codes: {ratio: (bank, fine)}, else ring_tuning's
+    ratio in a folder of its own, `workers` side by side; with divider_input, the divider as its clock input
+    stage alone. codes: {ratio: (bank, fine)}, else ring_tuning's
     find_codes (the curve is taken pulse by pulse: the ring's load matters, its exact frequency does not).
     prior: {ratio: (theta, beta)} of a curve taken before, which joins the first pass's samples in placing the
     second. Returns {ratio: dict} with ring_tuning.measure_injection's keys (theta, beta, slope_at_neutral,
@@ -197,7 +208,7 @@ def measure(session, ratios, width_code, codes=None, trim=loop_run.TRIM_MID, ske
         if code is None:
             code = ring_tuning.find_codes(worker, ratio * F_REF, name=f"inj_r{ratio}_codes")[0]
         return ratio, measure_one(worker, ratio, code, width_code, trim, skew, (prior or {}).get(ratio),
-                                  near_span=near_span)
+                                  near_span=near_span, divider_input=divider_input)
 
     with ThreadPoolExecutor(max_workers=max(1, min(workers, len(ratios)))) as pool:
         return dict(pool.map(one, ratios))

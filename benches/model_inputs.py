@@ -7,7 +7,7 @@ import statistics
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -33,6 +33,7 @@ RATIOS = (8, 12, 16)
 TRIMS = range(block_data.TRIM_CODES)
 MAIN_TAP_STAGES = 1       # stored null: tap 2, the odd detector's main latch on p1/n1, one stage after p0
 REFERENCE_DUTY_PCT = 49.0  # the loop bench's reference duty
+NOISE_F_HZ = 4.0e9         # the ring's noise is taken near 4 GHz
 
 
 # BLOCK DATA FROM THE BENCHES' RESULTS
@@ -286,6 +287,9 @@ BBPD_PARTS = 4             # the seeds' copies in four decks side by side; each 
 # +-0.8 ps: notes/failures/bbpd-mismatch-span-ss.md); the step adds 0.03 ps rms of rounding to each null
 BBPD_SPAN = 3e-12
 BBPD_EPS = 0.1e-12
+# the vernier decks' largest step: at 2 ps every null of the 0.5 ps step holds but the rising one, a step of the
+# fine sweep (0.04 ps) off; at 4 ps the seeds' nulls move (notes/failures/bbpd-vernier-step.md)
+BBPD_TMAX = "2p"
 
 
 def measure_detector(session, seeds=BBPD_SEEDS, parts=BBPD_PARTS):
@@ -298,12 +302,12 @@ def measure_detector(session, seeds=BBPD_SEEDS, parts=BBPD_PARTS):
     if len(seeds) < 2 or parts < 1:
         raise ValueError(f"detector: {len(seeds)} seeds in {parts} decks; two seeds and one deck needed")
     scaled = lambda s: detector_timing._WireScaled(s, 1)
-    rise, dly_r = detector_timing._bbpd_null(scaled(session), 0)
+    rise, dly_r = detector_timing._bbpd_null(scaled(session), 0, tmax=BBPD_TMAX)
     groups = [seeds[k::parts] for k in range(parts) if seeds[k::parts]]
     with ThreadPoolExecutor(max_workers=len(groups) + 1) as pool:
-        falling = pool.submit(detector_timing._bbpd_null, scaled(session.worker("fall")), 1)
+        falling = pool.submit(detector_timing._bbpd_null, scaled(session.worker("fall")), 1, tmax=BBPD_TMAX)
         copies = [pool.submit(detector_timing._bbpd_mismatch, scaled(session.worker(f"seeds{k}")), group, rise,
-                              BBPD_SPAN, BBPD_EPS)
+                              BBPD_SPAN, BBPD_EPS, BBPD_TMAX)
                   for k, group in enumerate(groups)]
         fall, dly_f = falling.result()
         nulls = [v for future in copies for v in future.result()]
@@ -334,15 +338,16 @@ def measure_null_temperature(session, temp):
     there = ring_tuning.at_temperature(session, temp, f"null_{temp:g}C")
     with ThreadPoolExecutor(max_workers=2) as pool:
         centres = pool.submit(pulse_timing.trim_centres, there.worker("pulse"))
-        aperture = pool.submit(detector_timing.bbpd_aperture, detector_timing._WireScaled(there.worker("bbpd"), 1))
+        aperture = pool.submit(detector_timing.bbpd_aperture, detector_timing._WireScaled(there.worker("bbpd"), 1),
+                               tmax=BBPD_TMAX)
         return {"centres": centres.result(), **aperture.result()}
 
 
 def measure_block_data(session, slots=SLOTS, log=None, full_isf=True):
     """The ring's tuning and every block measurement the model needs at the session's corner, at most
     `slots` ngspice runs at a time, each part in a folder of its own: the tuning (in the session's folder,
-    as without the model), pulse timing, ring noise and the detector side by side with it, the injection
-    curve as soon as the pulse's width is there, on codes of its own, the ring at its codes at the other
+    as without the model), pulse timing and the detector side by side with it, ring noise and the injection
+    curve (once the pulse's width is there) on codes from the tuning's coarse sweep, the ring at its codes at the other
     temperatures once the tuning is there, the null's parts at the other temperatures, the detector's
     .noise once its aperture is there, and with full_isf (tt) the full ISF run and the reference path's
     noise; without it a short ISF run serves the per-decision noise and the block data carry no noise
@@ -368,18 +373,33 @@ def measure_block_data(session, slots=SLOTS, log=None, full_isf=True):
             return result
         return go
 
+    coarse = Future()
+
+    def tune():
+        try:
+            return ring_tuning.measure_tuning(root, workers=3, coarse_done=coarse.set_result)
+        except BaseException as error:
+            if not coarse.done():
+                coarse.set_exception(error)
+            raise
+
+    def noise_codes():
+        # the ISF's code near 4 GHz from the tuning's coarse sweep, in place of a scan of its own
+        return ring_tuning.coarse_code(coarse.result(), NOISE_F_HZ)
+
     with ThreadPoolExecutor(max_workers=12) as pool:
-        tuning = pool.submit(timed("tuning", lambda: ring_tuning.measure_tuning(root, workers=3)))
+        tuning = pool.submit(timed("tuning", tune))
+        # no skew dither pairs: the model takes none of their figures
         pulse = pool.submit(timed("pulse", lambda: pulse_timing.measure_pulse_timing(
-            root.worker("model_pulse", RANK_PULSE), seeds=(), jobs=3)))
+            root.worker("model_pulse", RANK_PULSE), seeds=(), jobs=3, dither=False)))
         if full_isf:
             noise = pool.submit(timed("noise", lambda: ring_noise.measure_ring_noise(
-                root.worker("model_noise", RANK_NOISE))))
+                root.worker("model_noise", RANK_NOISE), NOISE_F_HZ, codes=noise_codes())))
             refpath = pool.submit(timed("reference path", lambda: pulse_timing.measure_reference_path(
                 root.worker("model_refpath", RANK_TUNING))))
         else:
             noise = pool.submit(timed("noise", lambda: ring_noise.measure_ring_noise_short(
-                root.worker("model_noise", RANK_NOISE))))
+                root.worker("model_noise", RANK_NOISE), NOISE_F_HZ, codes=noise_codes())))
         bbpd = pool.submit(timed("detector", lambda: measure_detector(root.worker("model_bbpd", RANK_DETECTOR))))
         bbpd_noise = pool.submit(timed("detector noise", lambda: detector_timing.measure_bbpd_noise(
             root.worker("model_bbpd_noise", RANK_DETECTOR), bbpd.result()["aperture_ps"])))
@@ -389,12 +409,14 @@ def measure_block_data(session, slots=SLOTS, log=None, full_isf=True):
             root.worker("model_ring_temp", RANK_TUNING), tuning.result())))
 
         def injection():
-            # the whole deck's curve at the width code the logic chooses at this corner; codes from two short
-            # ring runs a ratio, not the tuning's table: the curve is taken pulse by pulse, where the ring's
-            # load matters and its exact frequency does not, and the chain does not wait for the whole tuning
+            # the whole deck's curve at the width code the logic chooses at this corner, the divider as its
+            # clock input stage (its load on p2, not its count), on codes from the tuning's coarse sweep: the
+            # curve is taken pulse by pulse, where the ring's load matters and its exact frequency does not,
+            # and the chain does not wait for the whole tuning
             worker = root.worker("model_injection", RANK_TUNING)
             width_code, _ = loop_run.corner_width(worker)
-            return injection_curve.measure(worker, RATIOS, width_code, workers=3)
+            codes = {r: ring_tuning.coarse_code(coarse.result(), r * F_REF) for r in RATIOS}
+            return injection_curve.measure(worker, RATIOS, width_code, codes=codes, workers=3, divider_input=True)
         curves = pool.submit(timed("injection", injection))
         parts = {"tuning": tuning, "pulse": pulse, "noise": noise, "bbpd": bbpd, "bbpd_noise": bbpd_noise,
                  "drift": drift, "injection": curves}

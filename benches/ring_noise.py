@@ -404,11 +404,11 @@ def measure_ring_noise(session, f_hz=4.0e9, kicks=32, q_fractions=(0.005, 0.01),
     return result
 
 
-def measure_ring_noise_short(session, f_hz=4.0e9, kicks=SHORT_KICKS, q_fraction=0.01, points=16):
+def measure_ring_noise_short(session, f_hz=4.0e9, kicks=SHORT_KICKS, q_fraction=0.01, points=16, codes=None):
     """The ring's phase noise from a short run, for the per-decision noise where no full ISF run is made
     (ss and ff): the frozen-point .noise as in the full run, on an ISF from SHORT_KICKS kicks of one size
     fitted with SHORT_HARMONICS harmonics."""
-    return measure_ring_noise(session, f_hz, kicks=kicks, q_fractions=(q_fraction,), points=points,
+    return measure_ring_noise(session, f_hz, kicks=kicks, q_fractions=(q_fraction,), points=points, codes=codes,
                               harmonics=SHORT_HARMONICS)
 
 

@@ -173,7 +173,24 @@ COARSE_BANKS = (0, 16, 32, 48, 64, 80, 96, 112, 127)
 PLAN_MARGIN = 0.01        # on the interpolated ranges, when choosing the codes to measure
 
 
-def measure_tuning(session, fine_banks=None, params=None, workers=2):
+def coarse_code(coarse, f_hz):
+    """(bank, fine) near f_hz from the coarse sweep ({'banks', 'f_fine0_hz', 'f_fine1023_hz'} at its bank codes):
+    the bank whose period at the middle of its fine range interpolates to 1 / f_hz, then the fine word along
+    that bank's interpolated range (period linear in the load, the load linear in the fine word), each held to
+    its codes."""
+    banks = np.asarray(coarse["banks"], dtype=float)
+    top = 1.0 / np.asarray(coarse["f_fine0_hz"], dtype=float)
+    bottom = 1.0 / np.asarray(coarse["f_fine1023_hz"], dtype=float)
+    middle = 0.5 * (top + bottom)
+    rising = len(banks) == len(middle) and np.all(np.isfinite(middle)) and np.all(np.diff(middle) > 0)
+    if len(banks) < 2 or not rising or not np.all(bottom > top) or not f_hz > 0:
+        raise SimulationFailed(f"coarse sweep: period not rising with the code, or target {f_hz} garbled")
+    bank = int(np.clip(round(float(np.interp(1.0 / f_hz, middle, banks))), 0, BANK_CODES - 1))
+    p0, p1 = float(np.interp(bank, banks, top)), float(np.interp(bank, banks, bottom))
+    return bank, int(np.clip(round((1.0 / f_hz - p0) / (p1 - p0) * FINE_FULL), 0, FINE_FULL))
+
+
+def measure_tuning(session, fine_banks=None, params=None, workers=2, coarse_done=None):
     """The ring's frequency against its codes at the session's corner.
 
     Returns a dict:
@@ -187,9 +204,10 @@ def measure_tuning(session, fine_banks=None, params=None, workers=2):
     A calibration run through the two ends; a coarse run at every 16th bank code, both fine ends; then
     every bank code whose interpolated fine range comes within PLAN_MARGIN of a plan frequency
     +- 1.2 %, with its neighbours, at both fine ends, and the fine weights, `workers` runs at a time,
-    each in its own folder under the session's."""
+    each in its own folder under the session's. coarse_done, if given, takes the coarse sweep ({'banks',
+    'f_fine0_hz', 'f_fine1023_hz'}) as soon as it is there."""
     ends = run_codes(session, [(0, 0), (BANK_CODES - 1, FINE_FULL)], [1.0 / 3.0e9, 1.0 / 0.55e9],
-                     settle=2.0, cycles=4, spare=0.5, steps=200, name="ring_ends", params=params)
+                     settle=2.0, cycles=4, spare=0.5, steps=80, name="ring_ends", params=params)
     period = _period_model(ends[0][0], ends[1][0])
     f0 = [math.nan] * BANK_CODES
     f1 = [math.nan] * BANK_CODES
@@ -213,6 +231,9 @@ def measure_tuning(session, fine_banks=None, params=None, workers=2):
     with ThreadPoolExecutor(max_workers=workers) as pool:
         for codes, res in zip(coarse, pool.map(sweep, enumerate(coarse))):
             store(codes, res)
+    if coarse_done is not None:
+        coarse_done({"banks": list(COARSE_BANKS), "f_fine0_hz": [f0[n] for n in COARSE_BANKS],
+                     "f_fine1023_hz": [f1[n] for n in COARSE_BANKS]})
     banks = np.arange(BANK_CODES)
     est0 = 1.0 / np.interp(banks, COARSE_BANKS, [1.0 / f0[n] for n in COARSE_BANKS])
     est1 = 1.0 / np.interp(banks, COARSE_BANKS, [1.0 / f1[n] for n in COARSE_BANKS])

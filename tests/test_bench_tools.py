@@ -68,6 +68,53 @@ def test_divider_as_load_keeps_one_input_stage():
         loop_run.divider_input_only(loaded)
 
 
+def test_the_injection_curve_takes_the_divider_as_its_input_stage_only_when_asked():
+    import injection_curve
+    args = (16, (23, 512), 1, 128, 128, [5e-9, 7e-9], 9e-9, "inj")
+    whole = injection_curve.deck(*args)
+    light = injection_curve.deck(*args, divider_input=True)
+    assert ".include $ROOT/blocks/kokinj.spice" in whole and "Ndi_" not in whole
+    assert ".include $ROOT/blocks/kokinj.spice" not in light and "xdiv" not in light.lower()
+    assert light.count("Ndi_") == 3 and ".subckt kokinj" in light
+    # the rest of the deck is the same
+    assert whole.split("\n* SUPPLIES", 1)[1] == light.split("\n* SUPPLIES", 1)[1]
+
+
+def test_the_injection_curve_without_its_include_fails(monkeypatch):
+    import injection_curve
+    real = Path.read_text
+    monkeypatch.setattr(Path, "read_text", lambda self, *a, **k: real(self, *a, **k).replace(
+        ".include $ROOT/blocks/kokinj.spice", "") if self.name == "loop_cycles.sp" else real(self, *a, **k))
+    with pytest.raises(simulate.SimulationFailed):
+        injection_curve.deck(16, (23, 512), 1, 128, 128, [5e-9], 9e-9, "inj", divider_input=True)
+
+
+def test_coarse_code_interpolates_the_middle_period():
+    import ring_tuning
+    banks = [0, 16, 32]
+    # periods at fine 0 and fine 1023: middle 100, 200, 300 ps
+    coarse = {"banks": banks, "f_fine0_hz": [1 / 90e-12, 1 / 190e-12, 1 / 290e-12],
+              "f_fine1023_hz": [1 / 110e-12, 1 / 210e-12, 1 / 310e-12]}
+    # bank 8.3 of the middle, then 0.6 of bank 8's range of 140 to 160 ps
+    assert ring_tuning.coarse_code(coarse, 1 / 152e-12) == (8, 614)
+    assert ring_tuning.coarse_code(coarse, 1 / 268e-12) == (27, 473)
+    # beyond the swept banks: held to the bank codes' and the fine word's ends
+    assert ring_tuning.coarse_code(coarse, 1 / 50e-12) == (0, 0)
+    assert ring_tuning.coarse_code(coarse, 1 / 900e-12) == (32, 1023)
+
+
+def test_coarse_code_refuses_a_garbled_sweep():
+    import ring_tuning
+    good = {"banks": [0, 16], "f_fine0_hz": [4e9, 3e9], "f_fine1023_hz": [3.8e9, 2.9e9]}
+    for bad in ({**good, "f_fine0_hz": [3e9, 4e9], "f_fine1023_hz": [2.9e9, 3.8e9]},
+                {**good, "f_fine0_hz": [3.8e9, 2.9e9], "f_fine1023_hz": [4e9, 3e9]},
+                {**good, "f_fine0_hz": [4e9, float("nan")]}, {**good, "banks": [0]}):
+        with pytest.raises(simulate.SimulationFailed):
+            ring_tuning.coarse_code(bad, 3.5e9)
+    with pytest.raises(simulate.SimulationFailed):
+        ring_tuning.coarse_code(good, 0.0)
+
+
 def test_corners_come_from_the_locked_limits():
     tt, ss = simulate.Corner.from_limits("tt"), simulate.Corner.from_limits("ss")
     assert (tt.vdd, tt.temp, tt.params["cap_scale"]) == (0.70, 25, 1.0)
