@@ -447,7 +447,7 @@ def _analysis_free(deck):
 
 
 # The kick runs' largest step, and the time between kick instants: the kick's own edges are breakpoints; at
-# 0.25 ps and 2 ps the buffer's jitter is 4 % above that of 0.05 ps and 1 ps, its share of the jitter 0.001 ps
+# 0.25 ps and 2 ps the buffer's jitter is 5 % above that of 0.05 ps and 1 ps, 0.001 ps of the jitter at tt
 # (notes/failures/reference-path-kicks.md). The nominal run keeps 0.05 ps for its node voltages.
 REFBUF_KICK_TSTEP = 0.25e-12
 REFBUF_KICK_STEP = 2e-12
@@ -541,7 +541,7 @@ def measure_refbuf_jitter(session, tr_in=125e-12, kick_q=0.01e-15, step=REFBUF_K
 # REFERENCE PATH NOISE (DESIGN REVIEW R20)
 RAMPS = {"rising": ("ctr", "leadr", "wr"), "falling": ("skw", "leadr", "wr")}   # each edge's own ramp, shared
 RAMP_KICK_Q = 1e-16          # C: about 2.5 mV on the 40 fF ramps, 10 mV on wr's 10 fF
-RAMP_KICK_STEP = 8e-12       # s between kick instants: at 4 ps the edges' white variance is 1.7 % lower
+RAMP_KICK_STEP = 8e-12       # s between kick instants: at 4 ps the edges' white variance is 4 to 6 % lower
 RAMP_KICK_LEAD = 20e-12      # kicks from this long before ref's crossing to the pulse's end
 RAMP_BASELINE_EVERY = 8      # every eighth cycle unkicked: the edges' baseline (its spread is 1 to 3 fs at tt)
 # Kick a ramp from 5 % of vdd until it passes 75 %: past its comparator's threshold (about 0.45 V at tt) a kick
