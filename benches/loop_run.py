@@ -34,6 +34,7 @@ STATIC_OPTIONS = ".options trtol=1\n"
 # fastest and the ff stop does not occur, and at 7 it takes 0.4 of the points for the same count (the margins
 # to the nearest limits are in notes/failures/width-probe-trtol.md)
 WIDTH_SPEED_OPTIONS = ".options trtol=7\n"
+WIDTH_SPEED_LEAD = 2.5e-9   # the ring's start before its code's hold: its period settles to 0.02 % in 2 ns
 
 # Register-port timing: a write is presented half a reference cycle before the rclk edge
 # that takes it (rclk is the reference delayed by the pulse generator, about 0.1 ns). A write
@@ -256,7 +257,7 @@ def fixed_code_speed(session, name="width_speed"):
     fine 0, injection off) in the whole deck's loading, and the run's time points."""
     (f,), points = measure_loaded_frequency(session, [(0, 0)], [period_guess(0, 0)], 16, cycles=8,
                                             settle_cycles=4, name=name, width=WIDTH_CODE,
-                                            options=WIDTH_SPEED_OPTIONS)
+                                            options=WIDTH_SPEED_OPTIONS, lead=WIDTH_SPEED_LEAD)
     return f, points
 
 
@@ -323,12 +324,11 @@ def divider_input_only(kokinj_text):
 
 
 def measure_loaded_frequency(session, codes, periods, ratio, *, cycles, settle_cycles, name, width=WIDTH_CODE,
-                             options=STATIC_OPTIONS):
+                             options=STATIC_OPTIONS, lead=4e-9):
     """Free-running frequency of the ring in the whole deck's loading (injection off) at each
     (bank, fine) of codes, stepped in one transient. periods: an upper estimate of each code's
     period. Returns the frequencies and the run's time points."""
     holds = [(settle_cycles + cycles + 2) * p for p in periods]
-    lead = 4e-9
     starts = list(lead + np.cumsum([0.0] + holds[:-1]))
     tstop = lead + sum(holds)
     text = STATIC_DECK.read_text()

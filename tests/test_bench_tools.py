@@ -89,6 +89,22 @@ def test_the_injection_curve_without_its_include_fails(monkeypatch):
         injection_curve.deck(16, (23, 512), 1, 128, 128, [5e-9], 9e-9, "inj", divider_input=True)
 
 
+def test_gap_targets_fill_the_widest_gap_on_both_crossings():
+    import injection_curve
+    theta = [0.1, 0.3, 0.5, 2.5 + np.pi, 2.7]           # widest gap 0.5 to 2.5, folded
+    targets = injection_curve.gap_targets(theta, 3)
+    folded = sorted(np.mod(targets, np.pi))
+    assert folded == pytest.approx([1.0, 1.5, 2.0])
+    assert sorted(t >= np.pi for t in targets) == [False, False, True]
+    # the widest gap across the fold: 2.0 to 0.2 + pi
+    folded = sorted(np.mod(injection_curve.gap_targets([0.2, 1.0, 2.0], 1), np.pi))
+    assert folded == pytest.approx([np.mod(2.0 + (np.pi - 1.8) / 2, np.pi)])
+    with pytest.raises(ValueError):
+        injection_curve.gap_targets([0.3], 4)
+    with pytest.raises(ValueError):
+        injection_curve.gap_targets([0.3, float("nan")], 4)
+
+
 def test_coarse_code_interpolates_the_middle_period():
     import ring_tuning
     banks = [0, 16, 32]
