@@ -207,7 +207,9 @@ def measure_one(session, ratio, codes, width_code, trim=loop_run.TRIM_MID, skew=
     passes.append((theta1, beta1, width1, cost1))
     theta, beta = np.concatenate([p[0] for p in passes]), np.concatenate([p[1] for p in passes])
     figures = ring_tuning.injection_figures(theta, beta, ratio)
-    fit = ring_tuning.neutral_local(theta, beta, centre)
+    # the local fit about the neutral point that every sample gives: a guess from the first pass's samples
+    # alone can sit 0.3 rad off and leave the fit few samples (tt ratio 12, ff ratio 16 in earlier runs)
+    fit = ring_tuning.neutral_local(theta, beta, ring_tuning.neutral_guess(theta, beta))
     points = sum(p[3]["points"] for p in passes)
     seconds = sum(p[3]["seconds"] for p in passes)
     out = {"codes": [int(c) for c in codes], "theta": theta.tolist(), "beta": beta.tolist(), **figures,
