@@ -32,7 +32,13 @@ PHASE_ERROR = 1.0         # rad of the output, ahead of the neutral point at the
 SKEW_STEP_CODES = 32      # skew codes between the pulse fit's two settings
 INJ_PHASES = 12
 INJ_SPACING = 10          # output cycles between the injection fit's pulses
-TSTEP_MAX = 2.5e-12       # 20 points across a 50 ps pulse window
+# The time step: corners every WINDOW_CORNERS across each pulse's windows, after each of which the step
+# restarts at a tenth of the gap and doubles, so that it stays within 2.7 ps there and falls on the same
+# times every cycle; between the windows the phase moves linearly and the step may grow to STEP_BETWEEN.
+# A step held at 2.5 ps throughout took 3.7 times the time points for the same cycle table (ss).
+WINDOW_CORNERS = 5e-12
+WINDOW_MARGIN = 10e-12    # the corners this far outside the windows (the falling ones move a skew step a code)
+STEP_BETWEEN = 50e-12
 WAVE_STEP = 50e-12        # the kept waveform's grid
 
 # BEHAVIOURAL TIMING
@@ -243,6 +249,7 @@ def settling_deck(fit, vdd, phase0, tstop, hop=None):
         lines.append(f"bpw{edge} pw{edge} 0 v = {window(x, -w / 2, w / 2)}")
         lines.append(f"bsw{edge} sw{edge} 0 v = {window(x, front - SAMPLE_LEAD[0], front - SAMPLE_LEAD[1])}")
         lines.append(f"bdw{edge} dw{edge} 0 v = {window(x, front - DECIDE_LEAD[0], front - DECIDE_LEAD[1])}")
+    lines += window_corners(centre_r, centre_f + (skew_code(p) - 128) * p["skew_step_s"], w)
     lines.append("")
     lines.append("* RING PHASE: integrates the free-running frequency and the injection's pull (phase store, no cap_scale)")
     lines.append("cph ph 0 1n")
@@ -290,6 +297,21 @@ def settling_deck(fit, vdd, phase0, tstop, hop=None):
     lines.append(f".param phase0={phase0:.9g}")
     lines.append(".options method=trap reltol=1e-7 abstol=1e-15 vntol=1e-9")
     return "\n".join(lines) + "\n"
+
+
+def window_corners(centre_r, centre_f, width):
+    """Sources whose corners fall every WINDOW_CORNERS across each edge's windows, from the sampling window's
+    opening to the pulse's end, four corners a source (a pulse source's own), one reference period apart."""
+    lines = ["* TIME STEP: corners across the windows"]
+    for edge, centre in (("r", centre_r), ("f", centre_f)):
+        start = centre - width / 2 - SAMPLE_LEAD[0] - 3 * EDGE - WINDOW_MARGIN
+        count = int(math.ceil((width + SAMPLE_LEAD[0] + 6 * EDGE + 2 * WINDOW_MARGIN) / WINDOW_CORNERS)) + 1
+        for k in range(0, count, 4):
+            node = f"corner{edge}{k // 4}"
+            lines.append(f"v{node} {node} 0 pulse(0 1 {start + k * WINDOW_CORNERS:.6e} {WINDOW_CORNERS:.4e} "
+                         f"{WINDOW_CORNERS:.4e} {WINDOW_CORNERS:.4e} {T_REF:.4e})")
+            lines.append(f"r{node} {node} 0 1k")
+    return lines
 
 
 def beta_by_ratio(inj, hold):
@@ -425,7 +447,7 @@ def run_deck(session, fit, writes, phase0, tstop, hop_cycle=None, name="settling
     loop_run.link_logic(session.folder)
     text = settling_deck(fit, vdd, phase0, tstop)
     text += (".control\n"
-             f"tran {WAVE_STEP:.1e} {tstop:.6e} 0 {TSTEP_MAX:.1e} uic\n"
+             f"tran {WAVE_STEP:.1e} {tstop:.6e} 0 {STEP_BETWEEN:.1e} uic\n"
              "rusage tranpoints\n"
              "linearize " + " ".join(f"v({n})" for n in WAVE) + "\n"
              f"wrdata {name}_wave.txt " + " ".join(f"v({n})" for n in WAVE) + "\n"

@@ -400,3 +400,37 @@ def test_fine_span_reads_the_last_cycles_only():
     assert span["fine_span_r16"] == 1.0 and span["skew_mean_r16"] == 128.0
     walking = loop_settling.fine_span(times, {"finev": np.arange(400) / 8.0, "skewv": skew}, times[-1], "r8")
     assert walking["fine_span_r8"] >= 11
+
+
+# ---- TIME STEP -----------------------------------------------------------------------------------
+
+def test_window_corners_cover_each_edge_windows():
+    centre_r, centre_f, width = 1.36e-9, 3.33e-9, 50e-12
+    text = "\n".join(loop_settling.window_corners(centre_r, centre_f, width))
+    corners = []
+    for match in re.finditer(r"pulse\(0 1 (\S+) (\S+) (\S+) (\S+) (\S+)\)", text):
+        td, tr, tf, pw, per = (float(x) for x in match.groups())
+        assert per == pytest.approx(T_REF)
+        corners += [td, td + tr, td + tr + pw, td + tr + pw + tf]
+    corners = np.sort(corners)
+    gap = loop_settling.WINDOW_CORNERS
+    for centre in (centre_r, centre_f):
+        mine = corners[np.abs(corners - centre) < 0.5e-9]
+        opening = centre - width / 2 - loop_settling.SAMPLE_LEAD[0]
+        assert mine[0] < opening - 3 * loop_settling.EDGE and mine[-1] > centre + width / 2 + 3 * loop_settling.EDGE
+        assert np.max(np.diff(mine)) == pytest.approx(gap, rel=1e-6)
+
+
+def test_run_deck_steps_up_to_the_gap_between_windows(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop_run, "link_logic", lambda folder: None)
+    texts = []
+
+    class Recording(ShortSession):
+        def run(self, text, name, timeout_minutes):
+            texts.append(text)
+            return super().run(text, name, timeout_minutes)
+
+    loop_settling.run_deck(Recording(tmp_path, 1.0), two_ratio_fit(), [(0x02, 3)], 0.0, 100e-9)
+    largest = float(re.search(r"(?m)^tran \S+ \S+ \S+ (\S+)", texts[0]).group(1))
+    assert largest == pytest.approx(loop_settling.STEP_BETWEEN)
+    assert "* TIME STEP: corners across the windows" in texts[0]
