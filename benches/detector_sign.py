@@ -232,15 +232,19 @@ def free_runs(session, instance, codes, name):
         return list(pool.map(one, enumerate(codes)))
 
 
-def find_codes(session, instance, targets, bank=None):
+RANGE_CODES = [(0, 0), (32, 512)]
+
+
+def find_codes(session, instance, targets, bank=None, range_hz=None):
     """(bank, fine) for each target frequency, from short free runs in this deck's loading: the range's
     codes (0, 0) and (32, 512) place the bank (period about linear in the load) unless a start bank is given, then fine 0
     and 1023 at that bank, the fine code interpolated in period; the bank moves by one while the targets
-    fall outside its fine range. Returns {target: (bank, fine)} and the runs' frequencies."""
+    fall outside its fine range. range_hz: the free runs' frequencies at RANGE_CODES where a search for
+    another ratio has run them. Returns {target: (bank, fine)} and the runs' frequencies."""
     centre = float(np.mean(targets))
     if bank is None:
-        ends = [(0, 0), (32, 512)]
-        f_ends = free_runs(session, instance, ends, "free_ends")
+        ends = RANGE_CODES
+        f_ends = free_runs(session, instance, ends, "free_ends") if range_hz is None else range_hz
         if not f_ends[1] < f_ends[0] or max(targets) > f_ends[0]:
             raise SimulationFailed(f"{max(targets):.4g} Hz is above the ring's fastest code ({f_ends[0]:.4g} Hz), "
                                    f"or the load does not slow it ({f_ends[1]:.4g} Hz at (32, 512))")

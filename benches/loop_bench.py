@@ -30,9 +30,9 @@ from model import block_data, figures as model_figures  # noqa: E402
 # fitted to their benches at the corner with the RTL through d_cosim, and reference cycles of the
 # whole transistor deck with its codes held. The sign test's cycles (the ring 0.3 % fast, then slow)
 # show the count and the correction's sign; the operating point's cycles carry what the settling run
-# settles to (its codes, trim and skew) onto the whole deck, nominal and with the detector's whole
-# timing-error budget inserted either way, for the spur; the nominal one ends with a reference
-# phase step, against model/'s own step on this run's block data.
+# settles to (its codes, trim and skew) onto the whole deck, nominal and, at the spur row's corner
+# alone, with the detector's whole timing-error budget inserted either way; the nominal one ends with
+# a reference phase step, against model/'s own step on this run's block data.
 
 F_REF = loop_run.F_REF
 T_REF = loop_run.T_REF
@@ -43,6 +43,7 @@ START_CYCLES = 2          # pull-in from the first reference edge, injection on
 FAST_CYCLES = 5           # judged with the ring 0.3 % fast, then a cycle to settle on the slow code
 SLOW_CYCLES = 5           # judged slow: with the fast ones, the specification's ten cycles on transistors
 SPUR_CYCLES = 4           # judged at the operating point: every k f_ref, k = 1 to 4, over whole cycles
+SETTLED_PS = 1.0          # a judged cycle has settled when the ring's lag behind each edge from its own on holds within this
 STEP_CYCLES = 3           # after the reference's phase step
 HARMONICS = (1, 2, 3, 4)  # the spur row's offsets, k f_ref
 TSTEP = 3e-12             # largest time step, as the detector's sign deck
@@ -53,8 +54,10 @@ REF_EDGE0_OP = 1e-9 + REF_EDGE / 2
 FREE_CYCLES = (2, 8)      # whole-deck free run: ring cycles settled, then counted, per code
 OFFSET = detector_sign.OFFSET
 TIMING_ERROR_PS = 2.6     # the detector's timing-error budget (the architecture, Budgets), inserted either way
-ERROR_RUN_CYCLES = 1000   # settling runs with the error inserted: 2.6 ps asks about 1300 ppm at ss, about 19 fine
-                          # codes, which tracking walks at about 1.9 ppm a cycle (two decisions of 2^-20): 680 cycles
+SPUR_CORNERS = ("ss",)    # the spur row's corner: the error points run there alone
+ERROR_SIGNS = {1: "plus", -1: "minus"}
+ERROR_RUN_CYCLES = 800    # settling runs with the error inserted: at ss tracking walked the fine code 16 codes and
+                          # held it from cycle 561 (+2.6 ps) and 537 (-2.6 ps); the last 96 cycles are read
 SUPPLIES = ("ref", "ring", "det", "div", "out")
 WORKERS = 3               # ngspice runs side by side, one thread each
 R8_PROBE_TRIM = 128       # the ratio-8 neutral probe's trim: the middle; the r16 probes give the step
@@ -259,11 +262,49 @@ def whole_deck_cycles(session, name, bank, fine_fast, fine_slow, trim, skew, wid
     return found
 
 
+def lags_behind(ring, ref_edges, t_out):
+    """The ring's lag behind each reference edge (s): its first rising crossing after the edge, unwrapped
+    about the last edge's lag within half an output period (a lag near 0 reads on either side)."""
+    ring = np.asarray(ring, dtype=float)
+    if len(ring) == 0 or ring[-1] < ref_edges[-1]:
+        raise SimulationFailed("the ring's crossings stop within the judged cycles")
+    lags = np.array([ring[ring >= e][0] - e for e in ref_edges])
+    return lags[-1] + (lags - lags[-1] + t_out / 2) % t_out - t_out / 2
+
+
+def settled_cycles(lags, name, steady=SETTLED_PS * 1e-12):
+    """The first judged cycle from which the ring's phase has settled: its lag behind every reference edge
+    from that cycle's start to the window's end holds within `steady`. Raises where no judged cycle has."""
+    for first in range(len(lags) - 1):
+        if np.ptp(lags[first:]) <= steady:
+            return first
+    raise SimulationFailed(f"{name}: no judged cycle has settled: the ring's lag behind the reference edges is "
+                           + ", ".join(f"{x * 1e12:.1f}" for x in lags)
+                           + f" ps, steady within {steady * 1e12:g} ps over a whole cycle to the end needed")
+
+
+def point_spur(ring, out_edges, ref_edges, ratio, name):
+    """The operating point's figures over the judged cycles whose phase has settled (settled_cycles): the
+    output's sidebands at k f_ref, the ring's frequency against N f_ref from its first crossing after the first
+    settled edge to its first after the last, and the spread of its lag at those cycles' own edges."""
+    t_out = 1 / (ratio * F_REF)
+    lags = lags_behind(ring, ref_edges, t_out)
+    first = settled_cycles(lags, name)
+    a, b = ref_edges[first], ref_edges[-1]
+    found = {f"spur_{k}_dbc": v for k, v in zip(HARMONICS, spur_dbc(out_edges, a, b))}
+    i_a, i_b = (int(np.argmin(np.abs(ring - c))) for c in (a + lags[first], b + lags[-1]))
+    found["freq_error_ppm"] = ((i_b - i_a) / (ring[i_b] - ring[i_a]) / (ratio * F_REF) - 1) * 1e6
+    found["phase_spread_ps"] = float(np.ptp(lags[first:-1])) * 1e12
+    found["settled_cycles"] = len(lags) - 1 - first
+    found["lags_ps"] = [float(x) * 1e12 for x in lags]
+    return found
+
+
 def whole_deck_point(session, name, bank, fine, trim, skew, width, step_s=None, ratio=RATIO):
     """The whole transistor deck held at an operating point (codes, trim and skew as the settling run left
     them), the specification's reference (49 %, 50 ps edges, 50 ohm), injection on from the first reference
     edge: START_CYCLES of pull-in, SPUR_CYCLES judged (the output's sidebands at k f_ref, the ring's frequency
-    against N f_ref, its phase spread); with step_s, the reference then steps step_s later and STEP_CYCLES
+    against N f_ref, its phase spread, over the judged cycles whose phase has settled); with step_s, the reference then steps step_s later and STEP_CYCLES
     follow: the ring's phase before each rising pulse against the stepped reference (positive: the ring ahead
     of where it sat before the step), the first at the first stepped rising edge."""
     t_judge = REF_EDGE0_OP + START_CYCLES * T_REF
@@ -276,7 +317,7 @@ def whole_deck_point(session, name, bank, fine, trim, skew, width, step_s=None, 
     reference = operating_reference(cycles + 1, step_cycle if step_s is not None else None, step_s or 0.0)
     text = deck_cycles_text(name, levels, reference)
     text += (".control\n"
-             f"tran {TSTEP:.1e} {tstop:.6e} {t_judge - T_REF:.6e} {TSTEP:.1e} uic\n"
+             f"tran {TSTEP:.1e} {tstop:.6e} {REF_EDGE0_OP - T_REF / 4:.6e} {TSTEP:.1e} uic\n"
              "rusage tranpoints\n"
              f"wrdata {name}_wave.txt v(xtop.p0) v(xtop.n0) v(clk_out)\n"
              ".endc\n")
@@ -287,10 +328,11 @@ def whole_deck_point(session, name, bank, fine, trim, skew, width, step_s=None, 
     t_out = 1 / (ratio * F_REF)
     ring = ring_tuning.crossings(t, p0 - n0)
     out_edges = detector_sign.rising(t, clk, session.corner.vdd / 2)
-    found = {f"spur_{k}_dbc": v for k, v in zip(HARMONICS, spur_dbc(out_edges, t_judge, t_step))}
-    found["freq_error_ppm"] = loop_run.frequency_error_ppm(t, p0 - n0, 0.0, ratio, t_judge, SPUR_CYCLES)[0]
-    lag = np.array([ring[ring >= e][0] - e for e in t_judge + np.arange(SPUR_CYCLES) * T_REF])
-    found["phase_spread_ps"] = float(np.ptp((lag - lag[0] + t_out / 2) % t_out - t_out / 2)) * 1e12
+    found = point_spur(ring, out_edges, t_judge + np.arange(SPUR_CYCLES + 1) * T_REF, ratio, name)
+    # the pull-in, for the record: the lag behind every edge before the judged ones
+    pull_in = lags_behind(ring, REF_EDGE0_OP + np.arange(START_CYCLES + 1) * T_REF, t_out)
+    (session.folder / f"{name}_lags.json").write_text(json.dumps(
+        {"pull_in_ps": [float(x) * 1e12 for x in pull_in], "judged_ps": found["lags_ps"]}, indent=1))
     found["seconds_per_cycle"] = seconds / ((tstop - 1e-9) / T_REF)
     found["time_points"] = loop_run.time_points(session, name)
     if step_s is not None:
@@ -441,10 +483,15 @@ def run_bench(session, hop=True):
     targets = [f16 * (1 + OFFSET), f16, f16 * (1 - OFFSET)]
     detector_sign.WORKERS = 1
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        codes16 = pool.submit(detector_sign.find_codes, session.worker("codes_r16"), instance, targets)
-        codes8 = pool.submit(detector_sign.find_codes, session.worker("codes_r8"), instance, [f8]) if hop else None
+        # the range's free runs once, for both ratios' bank searches
+        range_hz = pool.submit(detector_sign.free_runs, session.worker("codes_range"), instance,
+                               detector_sign.RANGE_CODES, "free_ends")
         nulls = pool.submit(detector_sign.bbpd_nulls, session.worker("nulls"))
         pulse = pool.submit(loop_settling.fit_pulse, session.worker("settling_pulse"), width)
+        codes16 = pool.submit(lambda: detector_sign.find_codes(session.worker("codes_r16"), instance, targets,
+                                                               range_hz=range_hz.result()))
+        codes8 = pool.submit(lambda: detector_sign.find_codes(session.worker("codes_r8"), instance, [f8],
+                                                              range_hz=range_hz.result())) if hop else None
         (c16, search16), (rise, fall) = codes16.result(), nulls.result()
         null = {1: rise, -1: fall}
         fast, exact, slow = (c16[f] for f in targets)
@@ -484,9 +531,10 @@ def run_bench(session, hop=True):
                "ring": {RATIO: ring_entry(search16, RATIO)},
                "injection": {RATIO: null_shifted(entry16, found["residual_r_ps"], RATIO)},
                "detector": {RATIO: {"tap": tap, "trim": trim}}, "trim_step_ps": found["trim_step_ps"]}
+        signs = ERROR_SIGNS if session.corner.name in SPUR_CORNERS else {}
         errors = {sign_: pool.submit(loop_settling.run_settling, session.worker(f"settling_{name}"),
                                      error_fit(fit, sign_ * TIMING_ERROR_PS), cycles=ERROR_RUN_CYCLES)
-                  for sign_, name in ((1, "plus"), (-1, "minus"))}
+                  for sign_, name in signs.items()}
         if hop:
             # the ratio-8 probe at the middle trim, moved by the ratio-16 probes' step to each tap's code
             e8 = probe8.result()
@@ -522,29 +570,30 @@ def run_bench(session, hop=True):
         decks = {sign_: pool.submit(whole_deck_point, session.worker(f"point_{name}"), f"point_{name}",
                                     search16["bank"], points[sign_]["fine"], trim, points[sign_]["skew"], width,
                                     step_s=STEP_PS * 1e-12 if sign_ == 0 else None)
-                 for sign_, name in ((0, "nominal"), (1, "plus"), (-1, "minus"))}
+                 for sign_, name in ({0: "nominal"} | signs).items()}
         curve16 = curve.result()[RATIO]
         cycles = sign.result()
         at_point = {k: f.result() for k, f in decks.items()}
     out |= {f"settling_{k}" if not k.startswith(("lock_r", "freq_error_r")) else k: v for k, v in settling.items()}
 
-    # SPUR: the worst of k f_ref, k = 1 to 4, over both signs of the inserted error
-    names = {0: "nominal", 1: "plus", -1: "minus"}
+    # SPUR: the worst of k f_ref, k = 1 to 4, over both signs of the inserted error (at the row's corner)
     for sign_, res in at_point.items():
-        tag = names[sign_]
+        tag = ({0: "nominal"} | ERROR_SIGNS)[sign_]
         pt = points[sign_]
         out |= {f"point_{tag}_free_offset_pct": 100 * pt["offset"], f"point_{tag}_whole_fine": pt["fine"],
                 f"point_{tag}_whole_free_pct": 100 * pt["whole_offset"], f"point_{tag}_skew": pt["skew"],
                 f"point_{tag}_settled_fine_span": pt["span"], f"point_{tag}_settled_fine": pt["settled_fine"],
                 f"point_{tag}_predicted_offset_pct": 100 * pt["predicted"], f"point_{tag}_freq_error_ppm": res["freq_error_ppm"],
-                f"point_{tag}_phase_spread_ps": res["phase_spread_ps"]}
+                f"point_{tag}_phase_spread_ps": res["phase_spread_ps"],
+                f"point_{tag}_settled_cycles": res["settled_cycles"]}
         out |= {f"point_{tag}_spur_{k}fref_dbc": res[f"spur_{k}_dbc"] for k in HARMONICS}
         out[f"spur_{tag}_dbc"] = max(res[f"spur_{k}_dbc"] for k in HARMONICS)
-    worst = max(((res[f"spur_{k}_dbc"], k, sign_) for sign_, res in at_point.items() if sign_ != 0
-                 for k in HARMONICS))
-    out["spur_dbc"], out["spur_worst_k"] = worst[0], worst[1]
-    out["spur_worst_sign"] = "+" if worst[2] > 0 else "-"
-    out["spur_inserted_error_ps"] = TIMING_ERROR_PS
+    if signs:
+        worst = max(((res[f"spur_{k}_dbc"], k, sign_) for sign_, res in at_point.items() if sign_ != 0
+                     for k in HARMONICS))
+        out["spur_dbc"], out["spur_worst_k"] = worst[0], worst[1]
+        out["spur_worst_sign"] = "+" if worst[2] > 0 else "-"
+        out["spur_inserted_error_ps"] = TIMING_ERROR_PS
     out["point_seconds_per_cycle"] = max(res["seconds_per_cycle"] for res in at_point.values())
 
     # MODEL MATCH: model/'s phase step on this run's block data against the whole deck's
@@ -612,10 +661,16 @@ def main(argv=None):
     note("freq_error_r16_ppm, lock_r16, freq_error_r8_ppm, lock_r8: the settling run (folder settling)")
     note("power, sign_test_spur_*, p1_sign_ok, cycles_count_ok: the sign test's transistor cycles, five with the "
          "ring 0.3 % fast and five slow (folder cycles)")
-    note(f"spur_dbc: the worst of k f_ref, k = 1 to 4, over the whole deck at the operating points that the "
-         f"settling runs reach with {TIMING_ERROR_PS} ps added to the detector's null and taken from it "
-         f"(folders settling_plus, settling_minus, point_plus, point_minus); spur_nominal_dbc with no error "
-         f"(folders settling, point_nominal)")
+    if session.corner.name in SPUR_CORNERS:
+        note(f"spur_dbc: the worst of k f_ref, k = 1 to 4, over the whole deck at the operating points that the "
+             f"settling runs reach with {TIMING_ERROR_PS} ps added to the detector's null and taken from it "
+             f"(folders settling_plus, settling_minus, point_plus, point_minus); spur_nominal_dbc with no error "
+             f"(folders settling, point_nominal); each over the judged cycles whose phase has settled")
+    else:
+        note(f"spur_nominal_dbc: the worst of k f_ref, k = 1 to 4, over the whole deck at the nominal operating "
+             f"point (folders settling, point_nominal), over the judged cycles whose phase has settled. The error "
+             f"points ({TIMING_ERROR_PS} ps added to the detector's null and taken from it) and spur_dbc are run at "
+             f"{', '.join(SPUR_CORNERS)} only, the spur row's corner: not at {session.corner.name}")
     note("phase_step_error_pct: the whole deck's reference step at the nominal operating point (folder "
          "point_nominal) against model/'s phase_step on this run's block data (the whole deck's ring line and "
          "injection curve, folder injection_curve; model_step.json)")

@@ -153,6 +153,29 @@ def test_find_codes_on_a_model_ring(monkeypatch):
     assert codes_rev == codes
 
 
+def test_find_codes_takes_the_range_from_another_search(monkeypatch):
+    def model(bank, fine):
+        return 1 / (0.2e-9 + 0.0045e-9 * (bank + fine / ds.FINE_PER_BANK))
+
+    calls = []
+
+    def runs(session, instance, codes, name):
+        calls.append(list(codes))
+        return [model(*c) for c in codes]
+
+    monkeypatch.setattr(ds, "free_runs", runs)
+    range_hz = [model(*c) for c in ds.RANGE_CODES]
+    for targets in ([4e9], [2e9]):
+        alone, _ = ds.find_codes(None, "", targets)
+        calls.clear()
+        shared, _ = ds.find_codes(None, "", targets, range_hz=range_hz)
+        assert shared == alone
+        assert ds.RANGE_CODES not in calls
+    # the range run at the fast end too slow for the target: refused as when run here
+    with pytest.raises(SimulationFailed):
+        ds.find_codes(None, "", [4e9], range_hz=[3e9, 2.5e9])
+
+
 def test_find_codes_out_of_range_fails(monkeypatch):
     monkeypatch.setattr(ds, "free_runs", lambda session, instance, codes, name: [3e9 for _ in codes])
     with pytest.raises(SimulationFailed):

@@ -77,6 +77,51 @@ def test_settled_offset_reads_the_fine_mean():
     assert offset == pytest.approx(1 / (1 + 6e-5 * 10) - 1)
 
 
+def ring_with_lags(lags_ps, cycles_per_edge=16):
+    """Rising ring crossings at 4 GHz whose lag behind reference edge k is lags_ps[k], the cycle's crossings
+    evenly spread to the next edge's."""
+    ring = []
+    for k, (a, b) in enumerate(zip(lags_ps[:-1], lags_ps[1:])):
+        start, end = k * loop_bench.T_REF + a * 1e-12, (k + 1) * loop_bench.T_REF + b * 1e-12
+        ring += list(start + np.arange(cycles_per_edge) * (end - start) / cycles_per_edge)
+    return np.array(ring + [len(lags_ps) * loop_bench.T_REF - loop_bench.T_REF + lags_ps[-1] * 1e-12])
+
+
+REF_EDGES = np.arange(5) * loop_bench.T_REF
+
+
+def test_point_spur_judges_only_settled_cycles():
+    # the tt +2.6 ps point of the CI run of 9fa3273: 82, then 130 ps, holding at 138 to 139 ps
+    ring = ring_with_lags([82.0, 130.0, 138.0, 138.6, 138.9])
+    found = loop_bench.point_spur(ring, ring, REF_EDGES, 16, "point_plus")
+    assert found["settled_cycles"] == 2
+    assert found["phase_spread_ps"] == pytest.approx(0.6, abs=0.01)
+    assert found["freq_error_ppm"] == pytest.approx(-0.9e-12 / (2 * loop_bench.T_REF) * 1e6, rel=1e-3)
+
+
+def test_point_spur_keeps_every_cycle_of_a_settled_ring():
+    ring = ring_with_lags([12.0, 12.2, 12.1, 12.3, 12.2])
+    found = loop_bench.point_spur(ring, ring, REF_EDGES, 16, "point_nominal")
+    assert found["settled_cycles"] == 4
+    assert found["lags_ps"] == pytest.approx([12.0, 12.2, 12.1, 12.3, 12.2], abs=1e-6)
+
+
+def test_point_spur_reads_a_lag_across_the_wrap():
+    # lags about 0: the first crossing after some edges is a whole output period later
+    ring = ring_with_lags([0.3, -0.2, 0.2, -0.1, 0.1])
+    ring = ring[ring >= 0]
+    found = loop_bench.point_spur(ring, ring, REF_EDGES, 16, "point_nominal")
+    assert found["settled_cycles"] == 4
+    assert found["phase_spread_ps"] == pytest.approx(0.5, abs=0.05)
+
+
+def test_point_spur_with_no_settled_cycle_fails():
+    # the lag still moving 3 ps a cycle at the window's end
+    ring = ring_with_lags([64.0, 70.0, 73.0, 76.0, 79.0])
+    with pytest.raises(SimulationFailed, match="no judged cycle has settled"):
+        loop_bench.point_spur(ring, ring, REF_EDGES, 16, "point_plus")
+
+
 def test_spur_needs_edges():
     with pytest.raises(SimulationFailed):
         loop_bench.spur_dbc(np.arange(5) / F_OUT, 0.0, 1e-9)
