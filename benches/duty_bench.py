@@ -132,15 +132,25 @@ def read_wave(path, columns):
 # ---- MISMATCH COPIES --------------------------------------------------------------------------
 
 def ring_copy(cells, seed, suffix):
-    """blocks/ring.spice's ring renamed RING_SUFFIX with every device given delvtrand: its dcells as
-    mismatch copies, and each bank and fine unit instance its own normal draws (their switch's fins
-    are an instance parameter, so the draw is scaled inside the copied unit)."""
+    """blocks/ring.spice's ring renamed RING_SUFFIX with every device given delvtrand: each stage its
+    own mismatch copy of dcell (DCELL_SUFFIXXSK), and each bank and fine unit instance its own normal
+    draws (their switch's fins are an instance parameter, so the draw is scaled inside the copied
+    unit)."""
     rng = random.Random(f"{seed}/ring")
     text = RING.read_text()
     ring = re.search(r"(?ims)^\.subckt\s+ring\s.*?^\.ends\b[^\n]*", text).group(0)
     ring = re.sub(r"(?im)^(\.subckt\s+)ring\b", rf"\g<1>ring_{suffix}", ring)
-    ring = re.sub(r"(?im)\bdcell\s*$", f"dcell_{suffix}", ring)
-    out = [mismatch_copy(cells, "dcell", f"{seed}/dcell", suffix)]
+    out = []
+
+    def stage(match):
+        # stage 0 keeps the draw that one copy once gave all four stages
+        name = match.group(1).lower()
+        out.append(mismatch_copy(cells, "dcell", f"{seed}/dcell" + ("" if name == "xs0" else f"/{name}"),
+                                 suffix + name))
+        return f"{match.group(1)}{match.group(2)}dcell_{suffix}{name}"
+    ring = re.sub(r"(?im)^(x\S+)(\s.*\s)dcell[ \t]*$", stage, ring)
+    if len(out) != 4:
+        raise SimulationFailed(f"{RING}: {len(out)} dcell stages, the ring has four")
     for unit in ("bankunit", "fineunit"):
         body = re.search(rf"(?ims)^\.subckt\s+{unit}\s.*?^\.ends\b[^\n]*", cells)
         if not body:

@@ -197,6 +197,36 @@ def test_every_ring_device_gets_its_own_draw_and_seeds_repeat():
     assert dcell.count("delvtrand=") == 2
 
 
+def stage_draws(text, stage):
+    body = text[text.index(f".subckt dcell_s7{stage} "):]
+    return [float(line.split("delvtrand=")[1]) for line in body[:body.index(".ends")].split("\n")
+            if "delvtrand=" in line]
+
+
+def test_each_ring_stage_carries_its_own_draw():
+    text = duty_bench.ring_copy(CELLS, 7, "s7")
+    stages = [line.split() for line in text.split("\n") if line.startswith("Xs")]
+    assert [words[-1] for words in stages] == ["dcell_s7xs0", "dcell_s7xs1", "dcell_s7xs2", "dcell_s7xs3"]
+    assert [words[1:5] for words in stages] == [["n3", "p3", "p0", "n0"], ["p0", "n0", "p1", "n1"],
+                                                ["p1", "n1", "p2", "n2"], ["p2", "n2", "p3", "n3"]]
+    draws = [stage_draws(text, f"xs{k}") for k in range(4)]
+    assert all(len(d) == 2 for d in draws)
+    assert len({tuple(d) for d in draws}) == 4 and len({x for d in draws for x in d}) == 8
+    # stage 0 keeps the draw that one copy gave all four stages; the sigma is 15 mV / sqrt(28)
+    assert draws[0] == [float(line.split("delvtrand=")[1]) for line in duty_bench.mismatch_copy(
+        CELLS, "dcell", "7/dcell", "s7xs0").split("\n") if "delvtrand=" in line]
+    rng = random.Random("7/dcell/xs2")
+    assert draws[2] == [round(rng.gauss(0.0, 0.015 / math.sqrt(28)), 6) for _ in range(2)]
+
+
+def test_a_ring_without_its_four_stages_is_refused(monkeypatch, tmp_path):
+    ring = tmp_path / "ring.spice"
+    ring.write_text(duty_bench.RING.read_text().replace("Xs3 p2 n2 p3 n3 vring vss dcell", "Rs3 p3 n3 1k"))
+    monkeypatch.setattr(duty_bench, "RING", ring)
+    with pytest.raises(SimulationFailed, match="dcell stages"):
+        duty_bench.ring_copy(CELLS, 7, "s7")
+
+
 WHOLE_CELLS = CELLS.split(".subckt pulsegen")[0] + """.subckt refbuf ref_in ref_out vdd vss
 N1 ref_out ref_in vss vss nmos_lvt l=20n nfin=4
 .ends
