@@ -9,7 +9,7 @@
 * on p1/n1 with its quadrature p3/n3, the even one on p0/n0 with its quadrature p2/n2, so every ring
 * node carries one detector input. Each detector's XOR of two quadrature latches has a stable null at
 * its main pair's crossing and, inverted, at its quadrature pair's: the logic's tap code per ratio
-* picks one of the four crossings, T/8 apart, whose null the smp trim can reach at that ratio
+* picks one of the four crossings, about T/8 apart, whose null the smp trim can reach at that ratio
 * (notes/failures/detector-tap-per-ratio.md). Each block has its own supply port, so a bench
 * measures its power apart.
 xrefbuf  ref_in refb vdd_ref vss refbuf
@@ -27,7 +27,10 @@ xoutbuf  p2 n2 oe clk_out vdd_out vss outbuf
 
 * DUMMY GATES: every ring node carries one divider clock inverter and one output buffer input
 * inverter, real or dummy, so the eight nodes see the same gate load (the detectors already sit on all
-* eight)
+* eight). The injector has no dummies: its off 96-fin device puts 2.35 fF on p0 and n0 alone, stage 0
+* runs about 7 % slower (about 2 ps at 4 GHz) and the crossings are not T/8 apart. The tap rule's budget
+* carries that offset; dummies on the other six nodes would slow the ring as much and cost the top of the
+* range at ss (the design review, R45).
 * divider clock inverter (3 + 3 fins lvt, as div's input); output to a stub
 Ndd_p0_p ddp0 p0 vdd_div vdd_div pmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}
 Ndd_p0_n ddp0 p0 vss vss nmos_lvt l=20n nfin=3 asej={3*27e-9*34e-9} adej={3*27e-9*34e-9} psej={3*27e-9+68e-9} pdej={3*27e-9+68e-9}

@@ -5,10 +5,12 @@
 * (stage 0's outputs) at the level above. vring is the ring supply from the bias cell.
 *
 * Loads. Every ring node carries its 1.0 fF wire load, one bankunit per bank bit and one fineunit per fine bit:
-* the bank and fine loads are split equally over all eight nodes, so every stage and both polarities see the
-* same capacitance and the outputs stay symmetric.
-* The gates that tap the ring (detector, divider, output buffer) are evened over the eight nodes by
-* dummy gates in the level above (blocks/kokinj.spice).
+* the bank and fine loads are split equally over all eight nodes, and the gates that tap the ring (detector,
+* divider, output buffer) are evened over them by dummy gates in the level above (blocks/kokinj.spice). The
+* injector there is not: its off 96-fin device puts 2.35 fF on p0 and n0 alone, so stage 0 is about 7 %
+* slower (about 2 ps at 4 GHz) and the four crossings are not T/8 apart. The detector's tap rule carries that
+* offset in its budget; matching dummies on the other six nodes would slow the ring as much and cost the top
+* of the range at ss (the design review, R45).
 *
 * bank6..bank0 (binary, 127 unit steps): a least unit of about 1.4 fF per node at tt (explicit 1.15 fF, the
 * cell's 0.15 fF wire load, 63 aF of fixed junction perimeter and its one-fin switch and pull-down). An off unit
@@ -62,7 +64,7 @@ Cwn1 n1 vss {1f*cap_scale*wire_scale}
 Cwn2 n2 vss {1f*cap_scale*wire_scale}
 Cwn3 n3 vss {1f*cap_scale*wire_scale}
 
-* bank: bit b on every node, c = 2^b*bank_c0 + (2^b-1)*bank_xpar, switch 2^b*3 fins
+* bank: bit b on every node, c = 2^b*bank_c0 + (2^b-1)*bank_xpar, switch and pull-down 2^b fins each
 * bank6: weight 64
 Xb6p0 p0 bank6 vss vring bankunit c={64*bank_c0+63*bank_xpar} nfin={64*bank_nfin0}
 Xb6p1 p1 bank6 vss vring bankunit c={64*bank_c0+63*bank_xpar} nfin={64*bank_nfin0}
