@@ -5,8 +5,11 @@ K {}
 V {}
 S {}
 E {}
-T {bias: the ring's supply vring through a pMOS header current source, lightly starved (54 mV across it at ss
-and 125 C). The header mirrors a reference branch of two stacked diodes across vdd, a pMOS (slvt) and an nMOS (rvt).
+T {bias: the ring's supply vring through a pMOS header, lightly starved. The header is no current source: at ss
+and 125 C it is in triode with 54 mV across it, so vring follows vdd (0.998 mV a mV) and the ring moves 0.144 % a mV
+of supply near 4 GHz at ss (pushing bench). A saturated header needs 100 to 140 mV at 125 C, more than the top of the
+range at ss leaves; a regulated ring supply comes later. The header's gate comes from a reference branch of two
+stacked diodes across vdd, a pMOS (slvt) and an nMOS (rvt).
 Two thresholds leave headroom in 0.665 V with slow devices at -40 C, so the reference keeps its current in the cold and
 vring holds: 0.596 V at ss and -40 C against 0.611 V at 125 C (ring_free at 2595816, bank 0, fine 0). A stack of three starved
 there (vring 0.50 V, notes/failures/ring-bias-overcompensated.md). With vring held, the ring at about 0.6 V is
@@ -40,7 +43,7 @@ C {lab_pin.sym} -280 190 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} -280 160 0 1 {name=l16 lab=vss}
 T {header and switches} 60 -215 0 0 0.3 0.3 {}
 C {asap7_pfet.sym} 100 -140 0 0 {name=N5 model=pmos_slvt l=40n nfin=720}
-T {720 fins, 40 nm: 1.17 mA with 54 mV across it at ss and 125 C, where the top of the range binds (vring 0.611 V, ring_free, bank 0); long and wide for flicker} 160 -180 0 0 0.15 0.15 {}
+T {720 fins, 40 nm, in triode: 1.17 mA with 54 mV across it at ss and 125 C, where the top of the range binds (vring 0.611 V, ring_free, bank 0); long and wide for flicker} 160 -180 0 0 0.15 0.15 {}
 C {lab_pin.sym} 120 -170 0 1 {name=l17 lab=vring}
 C {lab_pin.sym} 80 -140 0 0 {name=l18 lab=g}
 C {lab_pin.sym} 120 -110 0 1 {name=l19 lab=vdd}
