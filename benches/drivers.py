@@ -1,14 +1,4 @@
 #!/usr/bin/env python3
-"""The logic's code lines as the product drives them: each line's load in the whole deck, the kit
-buffer that drives it, and that buffer's output resistance and edges on it, at one corner.
-
-    python3 benches/drivers.py [--corner ss]
-
-prints a row a line (load, cell, R rising and falling, 10-90 edges, the rule's limit) and rclk's
-load, the logic's clock buffer input. Under signoff the corner is the one signoff gives.
-Benches call line_drivers(session) at their own corner, then stimulus(...) for their deck text.
-"""
-
 import argparse
 import math
 import os
@@ -79,8 +69,11 @@ HELD_SLOTS = (("inj_en", "oe"), ("dual",), ("bias_en",))
 
 # CELL RUN
 CELL_START = 0.1e-9
-CELL_HOLD = 3e-9     # 6 time constants of BUFx2 on twice fine9's load at ss
 CELL_STEP = 2e-12
+# Each level is held 5 time constants of the slowest line on twice its load, its cell's output
+# resistance taken as 4 kohm for BUFx2's 16 fins (3.55 kohm at ss, the most met) over its fins.
+BUFx2_OHMS_FINS = 4000 * 16
+SETTLED = 0.01
 
 
 def fail(message):
@@ -323,23 +316,27 @@ class Driver:
         return self
 
 
-def edge_meas(line):
+def edge_meas(line, hold):
     """.meas of a line's edges on its load (y_LINE_1) and on twice it (y_LINE_2), its delays from the
-    input a, and its level at the ends of the hold."""
+    input a, and both loads' levels at the ends of the hold (s)."""
     out = []
     for k in (1, 2):
         y = f"y_{line}_{k}"
         out.append(f".meas tran er_{line}_{k} trig v({y}) val={{0.1*vdd}} rise=1 targ v({y}) val={{0.9*vdd}} rise=1")
         out.append(f".meas tran ef_{line}_{k} trig v({y}) val={{0.9*vdd}} fall=1 targ v({y}) val={{0.1*vdd}} fall=1")
+        out.append(f".meas tran hi_{line}_{k} find v({y}) at={CELL_START + hold:.4e}")
+        out.append(f".meas tran lo_{line}_{k} find v({y}) at={CELL_START + 2 * hold:.4e}")
     y = f"y_{line}_1"
     out.append(f".meas tran dr_{line} trig v(a) val={{0.5*vdd}} rise=1 targ v({y}) val={{0.5*vdd}} rise=1")
     out.append(f".meas tran df_{line} trig v(a) val={{0.5*vdd}} fall=1 targ v({y}) val={{0.5*vdd}} fall=1")
-    out.append(f".meas tran hi_{line} find v({y}) at={CELL_START + CELL_HOLD:.4e}")
-    out.append(f".meas tran lo_{line} find v({y}) at={CELL_START + 2 * CELL_HOLD:.4e}")
     return "\n".join(out)
 
 
-def cell_text(assign, loads, netlist=KIT):
+def cell_hold(assign, loads, fins):
+    return max(5 * 2 * loads[line] * BUFx2_OHMS_FINS / fins[cell] for line, cell in assign.items())
+
+
+def cell_text(assign, loads, hold, netlist=KIT):
     """The cell run's instances: each line's cell on its load and on twice it, its .meas, and the
     clock buffer's input on its own source. assign: {line: cell}."""
     cells, _ = kit_cells(sorted(set(assign.values()) | {CLOCK_BUFFER}), netlist)
@@ -349,13 +346,13 @@ def cell_text(assign, loads, netlist=KIT):
             out.append(f"x_{line}_{k} a vdd_logic 0 y_{line}_{k} {cell}{KIT_SUFFIX}")
             # the line's load as measured at this corner: already spread, so not times cap_scale
             out.append(f"c_{line}_{k} y_{line}_{k} 0 {k * loads[line]:.6e}")
-        out.append(edge_meas(line))
+        out.append(edge_meas(line, hold))
     out.append("* the logic's clock buffer, its input charged from its own source: rclk's load")
     out.append("vclk clk_in 0 pwl(0 0 {t_rise} 0 {t_rise+tin} {vdd} {t_fall} {vdd} {t_fall+tin} 0)")
     out.append(f"x_clock clk_in vdd_logic 0 clk_tree {CLOCK_BUFFER}{KIT_SUFFIX}")
     out.append("cw_clock clk_tree 0 {1f*cap_scale*wire_scale}")
-    out.append(f".meas tran q_clock integ i(vclk) from={CELL_START - 10e-12:.4e} to={CELL_START + CELL_HOLD - 10e-12:.4e}")
-    out.append(f".tran {CELL_STEP / 2:.1e} {CELL_START + 2 * CELL_HOLD:.4e} 0 {CELL_STEP:.1e}")
+    out.append(f".meas tran q_clock integ i(vclk) from={CELL_START - 10e-12:.4e} to={CELL_START + hold - 10e-12:.4e}")
+    out.append(f".tran {CELL_STEP / 2:.1e} {CELL_START + 2 * hold + 20e-12:.4e} 0 {CELL_STEP:.1e}")
     return "\n".join(out) + "\n"
 
 
@@ -365,14 +362,15 @@ def read_drivers(figures, assign, loads, vdd):
     drivers = {}
     for line, cell in assign.items():
         names = [f"er_{line}_1", f"er_{line}_2", f"ef_{line}_1", f"ef_{line}_2", f"dr_{line}", f"df_{line}",
-                 f"hi_{line}", f"lo_{line}"]
+                 f"hi_{line}_1", f"hi_{line}_2", f"lo_{line}_1", f"lo_{line}_2"]
         values = [figures.get(name, math.nan) for name in names]
         bad = [name for name, value in zip(names, values) if not math.isfinite(value)]
         if bad:
             fail(f"{line} on {cell}: no {', '.join(bad)} in the cell run")
-        er1, er2, ef1, ef2, dr, df, hi, lo = values
-        if hi < 0.99 * vdd or lo > 0.01 * vdd:
-            fail(f"{line} on {cell}: {hi:.3f} V high and {lo:.3f} V low at the ends of the hold, not settled")
+        er1, er2, ef1, ef2, dr, df = values[:6]
+        if min(values[6:8]) < (1 - SETTLED) * vdd or max(values[8:]) > SETTLED * vdd:
+            fail(f"{line} on {cell}: {min(values[6:8]):.3f} V high and {max(values[8:]):.3f} V low at the ends "
+                 "of the hold, not settled")
         drivers[line] = Driver(cell, loads[line], er1, ef1, dr, df).fit(er2, ef2)
     return drivers
 
@@ -387,8 +385,10 @@ def read_clock_load(figures, vdd):
 
 def characterise(session, assign, loads, name="driver_cell", netlist=KIT):
     """Each line's assigned cell on its load at the session's corner."""
-    params = {"t_rise": CELL_START, "t_fall": CELL_START + CELL_HOLD}
-    figures = session.run(CELL_DECK.read_text() + cell_text(assign, loads, netlist), params=params, name=name)
+    _, fins = kit_cells(set(assign.values()), netlist)
+    hold = cell_hold(assign, loads, fins)
+    params = {"t_rise": CELL_START, "t_fall": CELL_START + hold}
+    figures = session.run(CELL_DECK.read_text() + cell_text(assign, loads, hold, netlist), params=params, name=name)
     vdd = session.corner.vdd
     return read_drivers(figures, assign, loads, vdd), read_clock_load(figures, vdd)
 
@@ -483,7 +483,9 @@ def rclk_load(netlist=KIT):
 # ---- COMMAND ----
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser = argparse.ArgumentParser(description="Every code line's load in the whole deck, the kit buffer that "
+                                     "drives it, its output resistance and 10-90 edges, at one corner (signoff's, or "
+                                     "--corner), and rclk's load, the logic's clock buffer input.")
     add_crossing_arguments(parser)
     add_run_arguments(parser)
     parser.add_argument("--netlist", type=Path, default=KIT, help="the kit's standard-cell netlist (CDL)")

@@ -51,13 +51,14 @@ def test_a_second_edge_no_longer_than_the_first_fails():
 def test_a_known_resistor_on_a_known_capacitor_is_measured_in_ngspice(session):
     # the input's own 25 ps ramp through 2 kohm rising and 1 kohm falling into 40 fF and 80 fF
     line, load, tin = "fine9", 40e-15, 25e-12
-    t_fall = drivers.CELL_START + drivers.CELL_HOLD
+    hold = 1e-9
+    t_fall = drivers.CELL_START + hold
     text = drivers.CELL_DECK.read_text()
     for k in (1, 2):
         text += (f"e_{k} src_{k} 0 a 0 1\n"
                  f"r_{k} src_{k} y_{line}_{k} r={{time < {t_fall:.4e} ? 2000 : 1000}}\n"
                  f"c_{k} y_{line}_{k} 0 {k * load:.6e}\n")
-    text += drivers.edge_meas(line) + f"\n.tran 0.25p {drivers.CELL_START + 2 * drivers.CELL_HOLD:.4e} 0 0.5p\n"
+    text += drivers.edge_meas(line, hold) + f"\n.tran 0.25p {drivers.CELL_START + 2 * hold:.4e} 0 0.5p\n"
     figures = session.run(text, params={"t_rise": drivers.CELL_START, "t_fall": t_fall}, name="known_rc")
     driver = drivers.read_drivers(figures, {line: "known"}, {line: load}, session.corner.vdd)[line]
     assert driver.r_rise == pytest.approx(2000, rel=0.03)
@@ -71,10 +72,12 @@ def test_a_known_resistor_on_a_known_capacitor_is_measured_in_ngspice(session):
 
 def test_a_line_that_does_not_settle_in_the_hold_fails():
     figures = {f"{kind}_fine9_{k}": 1e-11 * k for kind in ("er", "ef") for k in (1, 2)}
-    figures |= {"dr_fine9": 1e-11, "df_fine9": 1e-11, "hi_fine9": 0.6, "lo_fine9": 0.0}
-    with pytest.raises(SimulationFailed, match="not settled"):
-        drivers.read_drivers(figures, {"fine9": "BUFx2"}, {"fine9": 1e-14}, 0.7)
-    figures["hi_fine9"] = 0.7
+    figures |= {"dr_fine9": 1e-11, "df_fine9": 1e-11, "hi_fine9_1": 0.7, "hi_fine9_2": 0.695, "lo_fine9_1": 0.0,
+                "lo_fine9_2": 0.0}
+    drivers.read_drivers(figures, {"fine9": "BUFx2"}, {"fine9": 1e-14}, 0.7)
+    for name, level in (("hi_fine9_2", 0.68), ("lo_fine9_1", 0.02)):
+        with pytest.raises(SimulationFailed, match="not settled"):
+            drivers.read_drivers(figures | {name: level}, {"fine9": "BUFx2"}, {"fine9": 1e-14}, 0.7)
     del figures["ef_fine9_2"]
     with pytest.raises(SimulationFailed, match="ef_fine9_2"):
         drivers.read_drivers(figures, {"fine9": "BUFx2"}, {"fine9": 1e-14}, 0.7)
