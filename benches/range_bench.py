@@ -58,6 +58,21 @@ def ring_frequency(time, vd, start, cycles=CYCLES, stop=math.inf):
     return cycles / (last - first), first, last
 
 
+def half_period_frequency(time, vd, start, stop=math.inf):
+    """Frequency of vd from its first half period after `start` (before `stop`): the two sides of the
+    ring swing alike, so half a period reads the whole one (to 0.01 % in the whole deck)."""
+    if len(time) != len(vd) or np.any(np.diff(time) <= 0):
+        raise SimulationFailed("waveform: time and value differ in length, or time does not rise")
+    time, vd = np.asarray(time, dtype=float), np.asarray(vd, dtype=float)
+    xs = np.sort(np.concatenate([crossings(time, vd), crossings(time, -vd)]))
+    xs = xs[(xs > start) & (xs < stop)]
+    if len(xs) < 2:
+        until = f" and before {stop * 1e9:.2f}" if math.isfinite(stop) else ""
+        raise SimulationFailed(f"the ring gave {len(xs)} crossings after {start * 1e9:.2f}{until} ns, "
+                               "2 needed (stopped, or slower than the run allows)")
+    return 0.5 / (xs[1] - xs[0])
+
+
 def measure_end(session, name, code, f_low, f_high, params=None):
     """One end code: frequency, the ring's supply power (header and ring) and vring over the measured
     cycles, and the injector gate's highest level."""
@@ -103,15 +118,20 @@ def measure_range(session, params=None):
 F_REF = 250e6
 PUSH_RATIOS = (16, 8)
 PUSH_MV = 10.0
-PROBES = [(0, 0), (64, 0), (127, 0)]          # fine 0, so that the bank code is their abscissa
+# the fine range at bank 0 first (its width in period, about the same at every bank code), then fine 0
+# at three bank codes, whose abscissa the bank code is
+PROBES = [(0, ring_tuning.FINE_FULL), (0, 0), (64, 0), (127, 0)]
 # vring's 5 pF through the header (about 50 ohm in triode) settles in about 0.25 ns. From a cold
 # start the ring is within 0.01 % of its frequency after 2 ns; after the 20 mV step within 0.01 %
 # after 1.2 ns (ss, bank 2 and bank 31).
 PUSH_LEAD = 2e-9
 PUSH_SETTLE = 1.5e-9
-PUSH_COUNTED = 2e-9         # counted at each supply: 8 cycles at 4 GHz, 4 at 2 GHz
-PROBE_SETTLE = 1e-9         # after a code step: a vring dip of under 10 mV settles to 0.2 mV
-PROBE_CYCLES = 1
+PUSH_COUNTED = 1e-9         # counted at each supply: 4 cycles at 4 GHz, 2 at 2 GHz
+PROBE_LEAD = 1e-9           # the first probe: within 1 % of its frequency from a cold start
+PROBE_SETTLE = 0.5e-9       # after a step of 64 bank codes: within 1 %, enough to place a bank code
+BANK_LEAD = 1.3e-9          # a bank code's fine 0 from a cold start: within 0.2 %
+BANK_SETTLE = 0.4e-9        # after its fine range's step: within 0.05 %
+PROBE_HOLD = 1.1            # half a period read: at most one period after the settling, on an upper estimate
 CODE_TOLERANCE = 0.005      # a code within 0.5 % of N f_ref, inside the locking range there
 CODE_ROUNDS = 3
 
@@ -125,23 +145,26 @@ def pushing(f_low, f_high, dv_mv=PUSH_MV):
     return 100 * (f_high - f_low) / mean / (2 * dv_mv), (f_high - f_low) / (2 * dv_mv), mean
 
 
-def bank_for(points, f_hz):
+def bank_for(points, f_hz, log=False):
     """Where the ring at fine 0 reaches f_hz, in bank codes (fractional), from [(bank, frequency at
     fine 0)]: a parabola through the nearest points on either side of it and the next nearest (a
-    line through two), its root between the two. Beyond the last bank code: that code."""
+    line through two), its root between the two; in the period's logarithm with log. Beyond the last
+    bank code: that code."""
     if len(points) < 2 or not all(math.isfinite(x) and math.isfinite(f) and f > 0 for x, f in points):
         raise SimulationFailed(f"no frequencies to place a bank code by: {points}")
-    points = sorted((x, 1 / f) for x, f in points)
+    axis = (lambda f: -math.log(f)) if log else (lambda f: 1 / f)
+    f_top, f_bottom = max(f for _, f in points), min(f for _, f in points)
+    points = sorted((x, axis(f)) for x, f in points)
     if np.any(np.diff([x for x, _ in points]) <= 0) or np.any(np.diff([t for _, t in points]) <= 0):
         raise SimulationFailed(f"the ring does not slow with its bank code: {points}")
-    period = 1 / f_hz
+    period = axis(f_hz)
     if points[-1][0] == ring_tuning.BANK_CODES - 1 and period > points[-1][1]:
         return float(points[-1][0])
     faster = [p for p in points if p[1] <= period]
     slower = [p for p in points if p[1] >= period]
     if not faster or not slower:
         raise SimulationFailed(f"{f_hz / 1e9:.3f} GHz is outside the ring's range at fine 0 "
-                               f"({1e-9 / points[-1][1]:.3f} to {1e-9 / points[0][1]:.3f} GHz)")
+                               f"({f_bottom / 1e9:.3f} to {f_top / 1e9:.3f} GHz)")
     low, high = faster[-1], slower[0]
     if low == high:
         return low[0]
@@ -176,10 +199,14 @@ def deck_with_codes(starts, codes):
     return "\n".join(lines) + ring_tuning._code_sources(starts, codes)
 
 
-def probe_codes(session, codes, params=None, name="push_probe"):
-    """The ring's frequency at each code, stepped in one transient at the corner's supply."""
-    holds = [PROBE_SETTLE + (PROBE_CYCLES + 1) * period_guess(*c) for c in codes]
-    starts = list(PUSH_LEAD - PROBE_SETTLE + np.cumsum([0.0] + holds[:-1]))
+def probe_codes(session, codes, params=None, name="push_probe", lead=PROBE_LEAD, settle=PROBE_SETTLE, periods=None):
+    """The ring's frequency at each code, stepped in one transient at the corner's supply: half a
+    period read `lead` after the cold start at the first code, `settle` after each step to the next.
+    periods: an upper estimate of each code's period (period_guess by default)."""
+    periods = periods or [period_guess(*c) for c in codes]
+    waits = [lead] + [settle] * (len(codes) - 1)
+    holds = [w + PROBE_HOLD * p for w, p in zip(waits, periods)]
+    starts = list(np.cumsum([0.0] + holds[:-1]))
     tstop = starts[-1] + holds[-1]
     text = deck_with_codes(starts, codes)
     text += (".control\n"
@@ -189,15 +216,17 @@ def probe_codes(session, codes, params=None, name="push_probe"):
              ".endc\n.end\n")
     session.run(text, params=params, name=name)
     time_s, (vd,) = read_wave(session.folder / f"{name}_wave.txt", 1)
-    return [ring_frequency(time_s, vd, start + PROBE_SETTLE, PROBE_CYCLES, start + hold)[0]
-            for start, hold in zip(starts, holds)]
+    return [half_period_frequency(time_s, vd, start + wait, start + hold)
+            for start, wait, hold in zip(starts, waits, holds)]
 
 
 def measure_pushing(session, code, f_hz, params=None, name="push"):
     """The ring at `code` (about f_hz) free-running at vdd - PUSH_MV, then stepped to vdd + PUSH_MV:
     the frequency and vring's mean over each counted window."""
     tmax = min(1.0 / (STEPS * f_hz), STEP_MAX)
-    span = PUSH_COUNTED + 2.5 / f_hz
+    cycles = int(PUSH_COUNTED * f_hz)
+    # the first crossing and the cycles, the ring up to 2 % slow at the lower supply
+    span = (cycles + 1.5) / f_hz
     t_step = PUSH_LEAD + span
     tstop = t_step + PUSH_SETTLE + span
     text = DECK.read_text()
@@ -210,7 +239,6 @@ def measure_pushing(session, code, f_hz, params=None, name="push"):
     session.run(text, params={"bank": code[0], "fine": code[1], "dv0": -dv, "dv1": dv, "tsupply": f"{t_step:.6e}",
                               **(params or {})}, name=name)
     time_s, (vd, vring) = read_wave(session.folder / f"{name}_wave.txt", 2)
-    cycles = int(PUSH_COUNTED * f_hz)
     out = []
     for start, stop in ((PUSH_LEAD, t_step), (t_step + PUSH_SETTLE, tstop)):
         freq, first, last = ring_frequency(time_s, vd, start, cycles, stop)
@@ -219,22 +247,30 @@ def measure_pushing(session, code, f_hz, params=None, name="push"):
     return out
 
 
-def place_code(session, ratio, probes, params=None):
-    """ratio x F_REF's code: the bank code below where the fine-0 frequencies reach it, whose fine
-    range then holds it (neighbouring ranges overlap), and that bank's two fine ends in one run, the
-    fine word between them. Where the range misses, the bank's own fine-0 point joins the probes.
-    Returns the code and the bank's two ends."""
+def place_code(session, ratio, probes, params=None, span=0.0):
+    """ratio x F_REF's code: the bank code whose fine-0 period lies half the fine range (`span`, in
+    seconds of period) short of the target, so that its fine range holds it with room either side
+    (with no span, the bank code below where the fine-0 frequencies reach it), and that bank's two
+    fine ends in one short run, the fine word between them. Where the range misses, the bank's own
+    fine-0 point joins the probes. Returns the code and the bank's two ends."""
     target, points, tried = ratio * F_REF, list(probes), []
     for k in range(CODE_ROUNDS):
-        bank = min(int(math.floor(bank_for(points, target) + 1e-9)), ring_tuning.BANK_CODES - 1)
+        aim = 1 / (1 / target - span / 2)
+        if aim > max(f for _, f in points):
+            bank = 0
+        else:
+            x = bank_for(points, aim, log=True)
+            bank = min(int(math.floor(x + 1e-9) if span == 0 else round(x)), ring_tuning.BANK_CODES - 1)
         if bank in tried:
             bank = tried[-1] + (1 if target < ends[1][1] else -1)
         if bank in tried or not 0 <= bank < ring_tuning.BANK_CODES:
             break
         tried.append(bank)
         codes = [(bank, 0), (bank, ring_tuning.FINE_FULL)]
-        found = probe_codes(session, codes, params, name=f"push_bank_r{ratio}_{k}")
+        found = probe_codes(session, codes, params, name=f"push_bank_r{ratio}_{k}", lead=BANK_LEAD,
+                            settle=BANK_SETTLE, periods=[1.25 / target] * 2)
         ends = [(m, f) for (_, m), f in zip(codes, found)]
+        span = 1 / ends[1][1] - 1 / ends[0][1]
         fine = round(fine_for(*ends, target))
         if 0 <= fine <= ring_tuning.FINE_FULL:
             return (bank, int(fine)), ends
@@ -244,11 +280,11 @@ def place_code(session, ratio, probes, params=None):
                            f"(banks tried {tried})")
 
 
-def push_at_ratio(session, ratio, probes, params=None):
+def push_at_ratio(session, ratio, probes, params=None, span=0.0):
     """The pushing at ratio x F_REF's code. Where the run's mean frequency misses N f_ref by more than
     CODE_TOLERANCE, the fine word moves by the secant through the bank's two nearest points."""
     target = ratio * F_REF
-    (bank, fine), points = place_code(session, ratio, probes, params)
+    (bank, fine), points = place_code(session, ratio, probes, params, span)
     for k in range(CODE_ROUNDS):
         (f_low, v_low), (f_high, v_high) = measure_pushing(session, (bank, fine), target, params,
                                                            name=f"push_r{ratio}_{k}")
@@ -265,12 +301,22 @@ def push_at_ratio(session, ratio, probes, params=None):
                            f"(bank {bank}, last {mean / 1e9:.4f} GHz)")
 
 
+def probe_points(codes, found):
+    """The probes' fine-0 points [(bank, frequency)] and the fine range's width in period at bank 0."""
+    found = dict(zip(codes, found))
+    if (0, 0) not in found or (0, ring_tuning.FINE_FULL) not in found:
+        raise SimulationFailed(f"the probes {codes} hold no fine range at bank 0")
+    span = 1 / found[(0, ring_tuning.FINE_FULL)] - 1 / found[(0, 0)]
+    if not span > 0:
+        raise SimulationFailed(f"the fine word does not slow the ring at bank 0: {found}")
+    return [(bank, f) for (bank, fine), f in found.items() if fine == 0], span
+
+
 def measure_push(session, params=None):
     """The probes, then each ratio's pushing side by side, each in a folder of its own."""
-    found = probe_codes(session.worker("push_probe"), PROBES, params)
-    points = [(bank, f) for (bank, _), f in zip(PROBES, found)]
+    points, span = probe_points(PROBES, probe_codes(session.worker("push_probe"), PROBES, params))
     with ThreadPoolExecutor(max_workers=len(PUSH_RATIOS)) as pool:
-        found = pool.map(lambda ratio: push_at_ratio(session.worker(f"push_r{ratio}"), ratio, points, params),
+        found = pool.map(lambda ratio: push_at_ratio(session.worker(f"push_r{ratio}"), ratio, points, params, span),
                          PUSH_RATIOS)
         return dict(zip(PUSH_RATIOS, found))
 

@@ -277,9 +277,9 @@ def test_a_bent_ring_lands_within_the_tolerance(tmp_path, monkeypatch, fine_per_
     period = "0.2n + 1p*load + 0.0005p*load*load*load"
     monkeypatch.setattr(range_bench, "DECK", vco(tmp_path, period=period, fine_per_bank=fine_per_bank))
     session = session_for(tmp_path)
-    points = [(bank, f) for (bank, _), f in zip(range_bench.PROBES, range_bench.probe_codes(session, range_bench.PROBES))]
+    points, span = range_bench.probe_points(range_bench.PROBES, range_bench.probe_codes(session, range_bench.PROBES))
     for ratio in (16, 8):
-        found = range_bench.push_at_ratio(session, ratio, points)
+        found = range_bench.push_at_ratio(session, ratio, points, span=span)
         assert abs(found["freq_hz"] / (ratio * 250e6) - 1) <= range_bench.CODE_TOLERANCE
 
 
