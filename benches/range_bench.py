@@ -118,9 +118,7 @@ def measure_range(session, params=None):
 F_REF = 250e6
 PUSH_RATIOS = (16, 8)
 PUSH_MV = 10.0
-# the fine range at bank 0 first (its width in period, about the same at every bank code), then fine 0
-# at three bank codes, whose abscissa the bank code is
-PROBES = [(0, ring_tuning.FINE_FULL), (0, 0), (64, 0), (127, 0)]
+PROBES = [(0, 0), (64, 0), (127, 0)]          # fine 0, so that the bank code is their abscissa
 # vring's 5 pF through the header (about 50 ohm in triode) settles in about 0.25 ns. From a cold
 # start the ring is within 0.01 % of its frequency after 2 ns; after the 20 mV step within 0.01 %
 # after 1.2 ns (ss, bank 2 and bank 31).
@@ -247,20 +245,15 @@ def measure_pushing(session, code, f_hz, params=None, name="push"):
     return out
 
 
-def place_code(session, ratio, probes, params=None, span=0.0):
-    """ratio x F_REF's code: the bank code whose fine-0 period lies half the fine range (`span`, in
-    seconds of period) short of the target, so that its fine range holds it with room either side
-    (with no span, the bank code below where the fine-0 frequencies reach it), and that bank's two
-    fine ends in one short run, the fine word between them. Where the range misses, the bank's own
-    fine-0 point joins the probes. Returns the code and the bank's two ends."""
+def place_code(session, ratio, probes, params=None):
+    """ratio x F_REF's code: the bank code below where the fine-0 frequencies reach it (a parabola in
+    the period's logarithm through the probes around it), whose fine range then holds it (neighbouring
+    ranges overlap), and that bank's two fine ends in one short run, the fine word between them.
+    Where the range misses, the bank's own fine-0 point joins the probes. Returns the code and the
+    bank's two ends."""
     target, points, tried = ratio * F_REF, list(probes), []
     for k in range(CODE_ROUNDS):
-        aim = 1 / (1 / target - span / 2)
-        if aim > max(f for _, f in points):
-            bank = 0
-        else:
-            x = bank_for(points, aim, log=True)
-            bank = min(int(math.floor(x + 1e-9) if span == 0 else round(x)), ring_tuning.BANK_CODES - 1)
+        bank = min(int(math.floor(bank_for(points, target, log=True) + 1e-9)), ring_tuning.BANK_CODES - 1)
         if bank in tried:
             bank = tried[-1] + (1 if target < ends[1][1] else -1)
         if bank in tried or not 0 <= bank < ring_tuning.BANK_CODES:
@@ -270,7 +263,6 @@ def place_code(session, ratio, probes, params=None, span=0.0):
         found = probe_codes(session, codes, params, name=f"push_bank_r{ratio}_{k}", lead=BANK_LEAD,
                             settle=BANK_SETTLE, periods=[1.25 / target] * 2)
         ends = [(m, f) for (_, m), f in zip(codes, found)]
-        span = 1 / ends[1][1] - 1 / ends[0][1]
         fine = round(fine_for(*ends, target))
         if 0 <= fine <= ring_tuning.FINE_FULL:
             return (bank, int(fine)), ends
@@ -280,11 +272,11 @@ def place_code(session, ratio, probes, params=None, span=0.0):
                            f"(banks tried {tried})")
 
 
-def push_at_ratio(session, ratio, probes, params=None, span=0.0):
+def push_at_ratio(session, ratio, probes, params=None):
     """The pushing at ratio x F_REF's code. Where the run's mean frequency misses N f_ref by more than
     CODE_TOLERANCE, the fine word moves by the secant through the bank's two nearest points."""
     target = ratio * F_REF
-    (bank, fine), points = place_code(session, ratio, probes, params, span)
+    (bank, fine), points = place_code(session, ratio, probes, params)
     for k in range(CODE_ROUNDS):
         (f_low, v_low), (f_high, v_high) = measure_pushing(session, (bank, fine), target, params,
                                                            name=f"push_r{ratio}_{k}")
@@ -301,22 +293,12 @@ def push_at_ratio(session, ratio, probes, params=None, span=0.0):
                            f"(bank {bank}, last {mean / 1e9:.4f} GHz)")
 
 
-def probe_points(codes, found):
-    """The probes' fine-0 points [(bank, frequency)] and the fine range's width in period at bank 0."""
-    found = dict(zip(codes, found))
-    if (0, 0) not in found or (0, ring_tuning.FINE_FULL) not in found:
-        raise SimulationFailed(f"the probes {codes} hold no fine range at bank 0")
-    span = 1 / found[(0, ring_tuning.FINE_FULL)] - 1 / found[(0, 0)]
-    if not span > 0:
-        raise SimulationFailed(f"the fine word does not slow the ring at bank 0: {found}")
-    return [(bank, f) for (bank, fine), f in found.items() if fine == 0], span
-
-
 def measure_push(session, params=None):
     """The probes, then each ratio's pushing side by side, each in a folder of its own."""
-    points, span = probe_points(PROBES, probe_codes(session.worker("push_probe"), PROBES, params))
+    found = probe_codes(session.worker("push_probe"), PROBES, params)
+    points = [(bank, f) for (bank, _), f in zip(PROBES, found)]
     with ThreadPoolExecutor(max_workers=len(PUSH_RATIOS)) as pool:
-        found = pool.map(lambda ratio: push_at_ratio(session.worker(f"push_r{ratio}"), ratio, points, params, span),
+        found = pool.map(lambda ratio: push_at_ratio(session.worker(f"push_r{ratio}"), ratio, points, params),
                          PUSH_RATIOS)
         return dict(zip(PUSH_RATIOS, found))
 

@@ -37,6 +37,19 @@ def test_a_swapped_sign_reads_the_same_frequency_and_not_twice_it():
     assert up == pytest.approx(3.0e9, rel=1e-5) and down == pytest.approx(3.0e9, rel=1e-5)
 
 
+@pytest.mark.parametrize("freq", [6.3e9, 1.2e9])
+def test_half_a_period_reads_a_known_frequency_from_either_edge(freq):
+    for phase in (0.3, 0.3 + math.pi):
+        time, vd = wave(freq, stop=3e-9, phase=phase)
+        assert range_bench.half_period_frequency(time, vd, start=1e-9) == pytest.approx(freq, rel=1e-4)
+
+
+def test_half_a_period_after_its_window_fails():
+    time, vd = wave(2.0e9, stop=3e-9)
+    with pytest.raises(SimulationFailed, match="crossings"):
+        range_bench.half_period_frequency(time, vd, start=1e-9, stop=1.2e-9)
+
+
 def test_a_ring_with_no_edges_fails():
     time = np.linspace(0.0, 10e-9, 2000)
     with pytest.raises(SimulationFailed, match="rising crossings"):
@@ -168,6 +181,14 @@ def test_a_bank_code_is_placed_on_a_known_parabola_from_the_points_around_it():
     assert range_bench.bank_for(points, 4e9) == pytest.approx((-75 + math.sqrt(75 ** 2 + 4 * 1250)) / 2, abs=1e-6)
 
 
+def test_a_bank_code_is_placed_on_a_known_exponential_in_the_period_logarithm():
+    def exponential(load):
+        return 1 / (0.16e-9 * math.exp(0.015 * load))
+    points = [(x, exponential(x)) for x in (0, 64, 127)]
+    assert range_bench.bank_for(points, 4e9, log=True) == pytest.approx(math.log(2.5 / 1.6) / 0.015, abs=1e-6)
+    assert range_bench.bank_for(points, 2e9, log=True) == pytest.approx(math.log(5.0 / 1.6) / 0.015, abs=1e-6)
+
+
 def test_a_frequency_below_the_last_bank_code_at_fine_0_takes_that_code():
     points = [(x, linear_ring(x)) for x in (0, 64, 127)]
     assert range_bench.bank_for(points, 0.99 * linear_ring(127)) == 127
@@ -277,9 +298,9 @@ def test_a_bent_ring_lands_within_the_tolerance(tmp_path, monkeypatch, fine_per_
     period = "0.2n + 1p*load + 0.0005p*load*load*load"
     monkeypatch.setattr(range_bench, "DECK", vco(tmp_path, period=period, fine_per_bank=fine_per_bank))
     session = session_for(tmp_path)
-    points, span = range_bench.probe_points(range_bench.PROBES, range_bench.probe_codes(session, range_bench.PROBES))
+    points = [(bank, f) for (bank, _), f in zip(range_bench.PROBES, range_bench.probe_codes(session, range_bench.PROBES))]
     for ratio in (16, 8):
-        found = range_bench.push_at_ratio(session, ratio, points, span=span)
+        found = range_bench.push_at_ratio(session, ratio, points)
         assert abs(found["freq_hz"] / (ratio * 250e6) - 1) <= range_bench.CODE_TOLERANCE
 
 
