@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import loop_run  # noqa: E402
 import ring_tuning  # noqa: E402
-from detector_timing import SIGMA_VT_1FIN, mismatch_copy  # noqa: E402
+from detector_timing import SIGMA_VT_1FIN, _subckt, mismatch_copy  # noqa: E402
 from simulate import ROOT, Corner, Session, SimulationFailed, add_run_arguments, apply_run_arguments  # noqa: E402
 
 DECK = ROOT / "benches" / "duty_lock.sp"
@@ -42,7 +42,8 @@ FREE_SKIP = 1             # output cycles after a restart before a seed's free r
 FREE_CYCLES = 4           # output cycles counted: 6 move the figures by 0.004 % or less
 WARM_CYCLES = 2           # reference cycles of the nominal chain's cold start: seeds from 3 differ by 1e-4 %
 RESTART_LEAD = 0.5e-9     # a restart's state, this long before a reference edge (reference low)
-SETTLE_CYCLES = 0.25      # a restarted seed settles within the first pulse: 0.012 % of duty from one whole cycle
+SETTLE_CYCLES = 0.125     # a restarted seed settles within the first pulse (0.3 ns after the edge): 0.012 % of
+                          # duty from one whole cycle, 0.0005 % from a quarter (seed 1, tt)
 LOAD_PER_BANK = 460       # fine LSBs in one bank code's load, by design
 PHASE_BOUND = math.pi / 2  # a slip of the pi-periodic injection curve moves the phase by pi
 COLD_START = ".ic v(xtop.p0)=0 v(xtop.n0)={0.9*vdd} v(xtop.vring)={0.88*vdd}\n"
@@ -192,6 +193,28 @@ def has_dual(cells):
     return "dual" in ports(cells, "pulsegen")
 
 
+def idle_detector(text):
+    """A detector subcircuit held idle (clock low, precharged) as the devices that load its inputs:
+    the devices gated by an input other than the clock, and the clock's devices on their channels
+    (tail and precharge), each with its own draw as given; each output held low through 1 kohm. The
+    latch, its write stage and the clock's own chain load no input while the clock stays low."""
+    lines = text.strip().split("\n")
+    if not re.match(r"(?i)^\.subckt\s", lines[0]):
+        raise SimulationFailed("a detector subcircuit without its header")
+    pins = lines[0].split()[2:]
+    clk, vss = pins[0], pins[-1]
+    outputs = [pin for pin in pins if pin.lower().startswith("early")]
+    inputs = set(pins[1:-2]) - set(outputs)
+    devices = [line for line in lines if re.match(r"(?i)^[nm]\S*\s", line)]
+    kept = [line for line in devices if line.split()[2] in inputs]
+    channels = {node for line in kept for node in (line.split()[1], line.split()[3])} - set(pins[-2:])
+    kept += [line for line in devices if line.split()[2] == clk and {line.split()[1], line.split()[3]} & channels]
+    if not kept or not outputs:
+        raise SimulationFailed(f"a detector with {len(kept)} devices on its inputs {sorted(inputs)}")
+    held = [f"Ridle_{pin} {pin} {vss} 1k" for pin in outputs]
+    return "\n".join([lines[0]] + [line for line in devices if line in kept] + held + [".ends"]) + "\n"
+
+
 def whole_copy(cells, seed=None):
     """The whole deck's subcircuit as kokinj_nominal (seed None) or kokinj_sSEED, its detectors'
     clocks tied to vss and its divider cut to its clock input stage (loop_run.divider_input_only).
@@ -219,14 +242,22 @@ def whole_copy(cells, seed=None):
             cell = words[-1]
             if cell == "bbpd":
                 words[1], held = "vss", held + 1
+                if suffix is None:
+                    if held == 1:
+                        parts.append(idle_detector(re.sub(r"(?i)^(\.subckt\s+)bbpd\b", r"\g<1>bbpd_idle",
+                                                          _subckt(cells, "bbpd"))))
+                    words[-1] = "bbpd_idle"
             if suffix is not None:
                 if cell == "ring":
                     parts.append(ring_copy(cells, seed, suffix))
                     words[-1] = f"ring_{suffix}"
-                else:
-                    own = suffix + (words[0][len("xbbpd_"):] if cell == "bbpd" else "")
-                    parts.append(mismatch_copy(cells, cell, f"{seed}/{words[0] if cell == 'bbpd' else cell}", own))
+                elif cell == "bbpd":
+                    own = suffix + words[0][len("xbbpd_"):]
+                    parts.append(idle_detector(mismatch_copy(cells, cell, f"{seed}/{words[0]}", own)))
                     words[-1] = f"{cell}_{own}"
+                else:
+                    parts.append(mismatch_copy(cells, cell, f"{seed}/{cell}", suffix))
+                    words[-1] = f"{cell}_{suffix}"
             lines[i] = " ".join(words)
         elif words[0][0] in "nN" and suffix is not None:
             nfin = re.search(r"(?i)\bnfin\s*=\s*([0-9.]+)", line)

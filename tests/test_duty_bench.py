@@ -263,11 +263,12 @@ def test_the_nominal_chain_is_the_whole_deck_with_its_detectors_precharged():
     assert name == "kokinj_nominal" and "delvtrand" not in text
     found = instances(text, name)
     assert sorted(words[-1] for words in found) == sorted(
-        ["refbuf", "pulsegen", "inj", "bias", "ring", "bbpd", "bbpd", "outbuf"])
+        ["refbuf", "pulsegen", "inj", "bias", "ring", "bbpd_idle", "bbpd_idle", "outbuf"])
+    assert text.count(".subckt bbpd_idle ") == 1
     # the divider is p2's load only: its clock input stage stands in for it
     stage = [line for line in duty_bench.loop_run.DIVIDER_INPUT.split("\n") if line]
     assert len(stage) == 4 and all(line in text.split("\n") for line in stage)
-    detectors = [words for words in found if words[-1] == "bbpd"]
+    detectors = [words for words in found if words[-1] == "bbpd_idle"]
     assert [words[1] for words in detectors] == ["vss", "vss"]
     assert all(words[3:5] in (["p1", "n1"], ["p0", "n0"]) for words in detectors)
     # the dummy gates on the ring nodes stay as the whole deck has them
@@ -311,6 +312,25 @@ def test_the_divider_input_stage_keeps_the_draws_of_the_divider_cell():
     for line in dummies:
         nfin = float(line.split("nfin=")[1].split()[0])
         assert float(line.split("delvtrand=")[1]) == round(rng.gauss(0.0, 0.015 / math.sqrt(nfin)), 6)
+
+
+def test_an_idle_detector_keeps_the_devices_on_its_inputs_with_their_draws():
+    cells = Path(ROOT / "build" / "cells" / "bbpd.spice").read_text()
+    full = duty_bench.mismatch_copy(cells, "bbpd", "7/xbbpd_odd", "s7odd")
+    idle = duty_bench.idle_detector(full)
+    devices = {line.split()[0]: line for line in idle.split("\n") if line[:1] in ("N", "n")}
+    # both pairs' inputs, their tails and precharge, and the gates on sel
+    assert set(devices) == {"N101", "N102", "N103", "N110", "N111", "N201", "N202", "N203", "N210", "N211",
+                            "N607", "N608", "N609", "N611"}
+    assert all(line in full.split("\n") for line in devices.values())
+    assert idle.startswith(".subckt bbpd_s7odd clk sel inp inn qp qn early_r early_f vdd vss\n")
+    assert "Ridle_early_r early_r vss 1k" in idle and idle.rstrip().endswith(".ends")
+
+
+def test_a_detector_with_nothing_on_its_inputs_is_refused():
+    with pytest.raises(SimulationFailed):
+        duty_bench.idle_detector(".subckt bbpd clk sel inp inn qp qn early_r early_f vdd vss\n"
+                                 "N1 x clk vss vss nmos_lvt l=20n nfin=1\n.ends\n")
 
 
 def test_a_detector_without_its_clock_first_is_refused():
