@@ -180,7 +180,8 @@ def ring_copy(cells, seed, suffix):
 # needs the divider only as p2's load, so its clock input stage stands in for it. The
 # detectors' clocks are held low (precharged, as for all but tens of ps a reference cycle): clocked
 # by smp at the fixed 3 ps step, the transient stops as their latches regenerate
-# (notes: duty-detector-regeneration-stop).
+# (notes: duty-detector-regeneration-stop). Held idle, each stands as the devices on its inputs,
+# each with its own draw: a quarter less time a run, the same duty (notes: duty-bench-ci-cost).
 
 def ports(cells, name):
     found = re.search(rf"(?im)^\.subckt\s+{name}\s+(.*(?:\n\+.*)*)", cells)

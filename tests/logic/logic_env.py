@@ -78,6 +78,13 @@ def detector_input(decision, tap):
     return int(decision) ^ (1 - (tap >> 1))
 
 
+def read_int(handle):
+    """A signal's value as an unsigned number, -1 where a bit is X or Z: its bits as the
+    simulator gives them, without building a BinaryValue."""
+    bits = handle._handle.get_signal_val_binstr()
+    return int(bits, 2) if bits.strip("01") == "" else -1
+
+
 class Forced:
     """Faults the logic must not call lock: a ring at (N + 1/2) f_ref with alternating signs
     ('half'), or beating at N (1 + beat) f_ref ('beat'); or a ring at exactly N f_ref whatever
@@ -149,6 +156,7 @@ class Env:
         self._edge_event = Event()
         self._tick = Event()
         self._started = False
+        self._watched = self._early = self._sent = None
 
     # RING
     def freq(self, bank, fine):
@@ -174,8 +182,13 @@ class Env:
         d.reg_we.value = 0
         d.reg_addr.value = 0
         d.reg_wdata.value = 0
-        for name in ("early_odd_r", "early_odd_f", "early_even_r", "early_even_f"):
-            getattr(d, name).value = 0
+        # the handles read and driven every reference cycle, looked up once
+        self._watched = [d.u_seq.state, d.locked, d.oe, d.bank, d.fine, d.ndiv, d.inj_en, d.dual,
+                         d.bias_en, d.reg_err, d.w, d.trim, d.skew, d.tap]
+        self._early = [d.early_odd_r, d.early_odd_f, d.early_even_r, d.early_even_f]
+        for handle in self._early:
+            handle.value = 0
+        self._sent = [0, 0, 0, 0]
         d.div_clk.value = 0
         cocotb.start_soon(Clock(d.rclk, T_REF_PS, units="ps").start(start_high=False))
         cocotb.start_soon(self._ring_task())
@@ -370,9 +383,7 @@ class Env:
             await ReadOnly()
             t0 = get_sim_time("ps")
             self.cycle += 1
-            out = [d.u_seq.state, d.locked, d.oe, d.bank, d.fine, d.ndiv, d.inj_en, d.dual,
-                   d.bias_en, d.reg_err, d.w, d.trim, d.skew, d.tap]
-            vals = [int(x.value) if x.value.is_resolvable else -1 for x in out]
+            vals = [read_int(x) for x in self._watched]
             s = Sample(self.cycle, *vals, self.theta())
             self.trace.append(s)
             tick, self._tick = self._tick, Event()
@@ -394,9 +405,10 @@ class Env:
                 x = detector_input(self.force_early, s.tap)
                 early = (x, x, x, x)
             await Timer(1, units="ps")
-            for name, value in zip(("early_odd_r", "early_odd_f", "early_even_r",
-                                    "early_even_f"), early):
-                getattr(d, name).value = int(value)
+            # a detector output is driven only when it changes: the same value again is no event
+            for k, value in enumerate(early):
+                if int(value) != self._sent[k]:
+                    self._early[k].value = self._sent[k] = int(value)
             for e in edges:
                 self._edges.append(t0 + max(1, int(round(e * 1e12))))
             if edges:
