@@ -41,9 +41,9 @@ SEEDS = range(1, 33)
 FREE_SKIP = 1             # output cycles after a restart before a seed's free run is counted
 FREE_CYCLES = 4           # output cycles counted: 6 move the figures by 0.004 % or less
 WARM_CYCLES = 2           # reference cycles of the nominal chain's cold start: seeds from 3 differ by 1e-4 %
-RESTART_LEAD = 0.5e-9     # a restart's state, this long before a reference edge (reference low)
-SETTLE_CYCLES = 0.125     # a restarted seed settles within the first pulse (0.3 ns after the edge): 0.012 % of
-                          # duty from one whole cycle, 0.0005 % from a quarter (seed 1, tt)
+RESTART_LEAD = 0.25e-9    # a restart's state, this long before a reference edge (reference low): seeds 1 to 6
+                          # at tt within 0.003 % of duty of a 0.5 ns lead
+SETTLE_CYCLES = 0.25      # a restarted seed settles within the first pulse: 0.012 % of duty from one whole cycle
 LOAD_PER_BANK = 460       # fine LSBs in one bank code's load, by design
 PHASE_BOUND = math.pi / 2  # a slip of the pi-periodic injection curve moves the phase by pi
 COLD_START = ".ic v(xtop.p0)=0 v(xtop.n0)={0.9*vdd} v(xtop.vring)={0.88*vdd}\n"
