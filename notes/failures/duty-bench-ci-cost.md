@@ -98,3 +98,40 @@ run's warm state (build/dev/step-tt), duty in %:
 **Left out, written down.** The detectors' kickback (their clocks held low); the skew at its
 middle code with a 50 % reference (the skew loop's code at 49 % is not searched here); the
 crossings of the ranges (corners only).
+
+## Second cut: the sign-off within 400 CPU-minutes
+
+**Symptom.** The bench took 16.6, 13.8 and 15.7 core-minutes at tt, ss and ff (signoff sim on
+e409229's tree), against at most 12 a corner that the sign-off's 400 CPU-minutes leave it. The 32
+locked runs were two thirds of it (21.2, 18.0 and 19.3 s each), the 34 free runs 5.3, 4.4 and 4.9 s.
+
+**The idle detectors.** With their clocks held low the detectors' latches, write stages and clock
+chains load no ring node. Each now stands as the devices on its inputs: both pairs, their tails and
+precharge devices, and the four gates on sel (the pulse generator's rise output), each with the draw
+it has in the detector's whole copy; its outputs are held low through 1 kohm (they load only the
+logic's input caps). 14 devices for 73. Seed 1's locked run at tt, the earlier sign-off run's deck with and without
+its detectors cut (/usr/bin/time, side by side): 12.1 s against 15.9 s, duty 50.3056 % against 50.3054 %.
+
+**The restart.** The restart's state is taken 0.25 ns before its reference edge (from 0.5 ns), and
+the judged cycle starts a quarter cycle after that edge as before: 5.55 ns a locked run from 5.8.
+Six seeds at tt (build/dev/duty-lead25-tt): duty within 0.003 % of the 0.5 ns lead, phase spans
+0.001 to 0.020 rad (0.001 to 0.014). Tried and not kept: judging from 0.125 cycle after the edge
+(0.5 ns shorter), which kept the duty (48.369 / 51.474 % at ss, 48.881 / 51.472 % at ff) but read a
+phase span of 0.152 rad at ss (one seed, against the 0.2 rad lock bound), so close after the first
+pulse that the phase still moved. Fewer free-run cycles were not tried: two cycles move a seed's
+ratio by up to 0.07 % against four (seeds 1 to 11 of the tt run), about 15 fine codes.
+
+**Result.** `signoff sim signoff/kokinj.toml duty --corner CORNER`, one corner at a time, beside
+other runs (load 7 to 9; the ff run beside the test suite):
+
+| figure | tt before | tt | ss before | ss | ff before | ff |
+|---|---|---|---|---|---|---|
+| duty_low_pct | 48.6738 | 48.6731 | 48.3690 | 48.3683 | 48.8817 | 48.8804 |
+| duty_high_pct | 51.6045 | 51.6054 | 51.4752 | 51.4739 | 51.4704 | 51.4723 |
+| sigma over the seeds, % | 0.4884 | 0.4887 | 0.5177 | 0.5176 | 0.4315 | 0.4320 |
+| worst phase span, rad | 0.023 | 0.025 | 0.022 | 0.023 | 0.016 | 0.017 |
+| a locked run, s | 21.2 | 13.5 | 18.0 | 13.3 | 19.3 | 13.8 |
+| a free run, s | 5.3 | 3.7 | 4.4 | 3.1 | 4.9 | 3.5 |
+| bench, core-minutes | 16.56 | 11.07 | 13.85 | 10.08 | 15.68 | 11.49 |
+
+Codes, width codes and every seed's re-centred codes are as before; no seed needed a `uic` restart.

@@ -9,7 +9,7 @@ printed the supply pushing, and the datasheet gave no supply step or slew.
 deck, the whole deck free-running with injection off and the reference held low, at the codes for
 ratio 16 and ratio 8 (4.0 and 2.0 GHz) found in that loading at the corner. In one transient a
 code, every supply and the logic's levels start 10 mV below the corner's and step to 10 mV above
-it (20 ps edge); each side is counted over 2 ns. A droop of the shared supply moves them all, so
+it (20 ps edge); each side is counted over 2 ns (1 ns since the cut in pushing-bench-cost). A droop of the shared supply moves them all, so
 the figure moves them all. The header stays as it is; the regulated ring supply comes later.
 
 **The windows.** From the prototype runs (build/dev/push, ss, bank 2 fine 433 and bank 31 fine 300,
@@ -71,3 +71,6 @@ which includes signoff/kokinj.toml), on 427b2ba, one corner at a time:
 
 vring follows vdd at every corner, and at tt and ff the header's gate reference makes it move a
 little more than vdd.
+
+**Later.** The bench's probes, bank runs and counted windows were cut to less than half its
+cost, the figures the same (notes: pushing-bench-cost).
