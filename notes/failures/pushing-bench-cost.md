@@ -36,7 +36,7 @@ code took three bank runs, 21, 25 and 24), then the two pushing runs (77 and 57 
 Tried and not kept: the bank code whose fine range puts the target in its middle (from a probe of
 bank 0's fine range). It placed 4 GHz at tt at 23/729 in one bank run, where the old search had
 24/350, and the pushing there is 0.1476 % a mV against 0.1481: two codes at 4.00 GHz push
-differently by 0.3 % (the bank switches' gate drive moves with the logic's levels). The same run
+differently by 0.3 % (why was not measured). The same run
 with the new windows at the old code, 24/350 (build/dev/pushchk-tt): 0.148078 against 0.148098.
 
 **Result.** `signoff sim signoff/kokinj.toml pushing --corner CORNER`, one corner at a time beside
