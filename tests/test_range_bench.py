@@ -37,6 +37,19 @@ def test_a_swapped_sign_reads_the_same_frequency_and_not_twice_it():
     assert up == pytest.approx(3.0e9, rel=1e-5) and down == pytest.approx(3.0e9, rel=1e-5)
 
 
+@pytest.mark.parametrize("freq", [6.3e9, 1.2e9])
+def test_half_a_period_reads_a_known_frequency_from_either_edge(freq):
+    for phase in (0.3, 0.3 + math.pi):
+        time, vd = wave(freq, stop=3e-9, phase=phase)
+        assert range_bench.half_period_frequency(time, vd, start=1e-9) == pytest.approx(freq, rel=1e-4)
+
+
+def test_half_a_period_after_its_window_fails():
+    time, vd = wave(2.0e9, stop=3e-9)
+    with pytest.raises(SimulationFailed, match="crossings"):
+        range_bench.half_period_frequency(time, vd, start=1e-9, stop=1.2e-9)
+
+
 def test_a_ring_with_no_edges_fails():
     time = np.linspace(0.0, 10e-9, 2000)
     with pytest.raises(SimulationFailed, match="rising crossings"):
@@ -166,6 +179,14 @@ def test_a_bank_code_is_placed_on_a_known_parabola_from_the_points_around_it():
     points = [(x, curved(x)) for x in (0, 64, 127, 100)]
     # 4 GHz where 3 x + 0.04 x^2 = 50 ps, from banks 0, 64 and 100
     assert range_bench.bank_for(points, 4e9) == pytest.approx((-75 + math.sqrt(75 ** 2 + 4 * 1250)) / 2, abs=1e-6)
+
+
+def test_a_bank_code_is_placed_on_a_known_exponential_in_the_period_logarithm():
+    def exponential(load):
+        return 1 / (0.16e-9 * math.exp(0.015 * load))
+    points = [(x, exponential(x)) for x in (0, 64, 127)]
+    assert range_bench.bank_for(points, 4e9, log=True) == pytest.approx(math.log(2.5 / 1.6) / 0.015, abs=1e-6)
+    assert range_bench.bank_for(points, 2e9, log=True) == pytest.approx(math.log(5.0 / 1.6) / 0.015, abs=1e-6)
 
 
 def test_a_frequency_below_the_last_bank_code_at_fine_0_takes_that_code():
