@@ -36,7 +36,8 @@ def blocks(session, with_model=True):
         if not full_isf:
             note(f"no full ISF run at {session.corner.name}: a short one serves the per-decision noise, and the "
                  "block data carry no noise section (the model runs with jitter off)")
-        measured = model_inputs.measure_block_data(session, log=note, full_isf=full_isf)
+        measured = model_inputs.measure_block_data(session, log=note, full_isf=full_isf,
+                                                   pulse_seeds=range(PULSE_SEEDS))
         table = measured[1]
     else:
         table = ring_tuning.measure_tuning(session)
@@ -51,6 +52,7 @@ def blocks(session, with_model=True):
     say("plan_covered", int(summary["plan_covered"]))
     say("bank_monotonic", int(summary["monotonic_bank"]))
     if with_model:
+        pulse_figures(measured[2]["pulse"])
         model_inputs.block_figures(session, measured, say, note)
         model_inputs.model_figures(session, measured, say, note)
     return 0
@@ -63,13 +65,18 @@ PULSE_FIGURES = ("trim_step_max_r_ps", "trim_step_max_f_ps", "trim_range_r_ps", 
                  "rise_setup_min_ps", "rise_hold_min_ps", "rclk_after_pulse_min_ps", "pulse_peak_off_mv", "power_uw")
 
 
-def pulse(session):
-    figures = pulse_timing.measure_pulse_timing(session, seeds=range(PULSE_SEEDS), jobs=2)
+def pulse_figures(figures):
+    """The pulse bench's figures, under the same names in both benches."""
     for name in PULSE_FIGURES:
         say(name, figures[name])
     say("width_w3_r_ps", figures["width_r_ps"][pulse_timing.DEFAULT_W])
     say("mismatch_match_3sigma_ps", 3 * figures["mismatch_match_sigma_ps"])
     say("mismatch_seeds", figures["mismatch_seeds"])
+
+
+def pulse(session):
+    # the blocks bench runs the same measurement; this mode serves while designing the pulse generator
+    pulse_figures(pulse_timing.measure_pulse_timing(session, seeds=range(PULSE_SEEDS), jobs=2))
     return 0
 
 

@@ -343,10 +343,11 @@ def measure_null_temperature(session, temp):
         return {"centres": centres.result(), **aperture.result()}
 
 
-def measure_block_data(session, slots=SLOTS, log=None, full_isf=True):
+def measure_block_data(session, slots=SLOTS, log=None, full_isf=True, pulse_seeds=pulse_timing.MISMATCH_SEEDS):
     """The ring's tuning and every block measurement the model needs at the session's corner, at most
     `slots` ngspice runs at a time, each part in a folder of its own: the tuning (in the session's folder,
-    as without the model), pulse timing and the detector side by side with it, ring noise and the injection
+    as without the model), pulse timing (the pulse bench's, with pulse_seeds mismatch seeds and the skew dither
+    pairs) and the detector side by side with it, ring noise and the injection
     curve (once the pulse's width is there) on codes from the tuning's coarse sweep, the ring at its codes at the other
     temperatures once the tuning is there, the null's parts at the other temperatures, the detector's
     .noise once its aperture is there, and with full_isf (tt) the full ISF run and the reference path's
@@ -389,9 +390,10 @@ def measure_block_data(session, slots=SLOTS, log=None, full_isf=True):
 
     with ThreadPoolExecutor(max_workers=12) as pool:
         tuning = pool.submit(timed("tuning", tune))
-        # no skew dither pairs: the model takes none of their figures
+        # the pulse bench's whole measurement (mismatch seeds, skew dither pairs): the model takes the sweeps,
+        # the bench prints the rest
         pulse = pool.submit(timed("pulse", lambda: pulse_timing.measure_pulse_timing(
-            root.worker("model_pulse", RANK_PULSE), seeds=(), jobs=3, dither=False)))
+            root.worker("model_pulse", RANK_PULSE), seeds=pulse_seeds, jobs=4, dither=True)))
         if full_isf:
             noise = pool.submit(timed("noise", lambda: ring_noise.measure_ring_noise(
                 root.worker("model_noise", RANK_NOISE), NOISE_F_HZ, codes=noise_codes())))
@@ -541,8 +543,6 @@ def model_figures(session, measured, say, note):
              f"its slope at {curve['fit_slope_at_neutral']:.3f}")
     say("bbpd_timing_error_ps", got["bbpd"]["timing_error_ps"])
     say("bbpd_seeds", got["bbpd"]["seeds"])
-    say("skew_below_ps", got["pulse"]["skew_below_ps"])
-    say("skew_above_ps", got["pulse"]["skew_above_ps"])
     for name, value in minutes.items():
         if name != "busiest_slots":
             note(f"model input {name} done {value:.1f} min after the bench's start")
