@@ -32,6 +32,11 @@ LEAD = 4e-9               # the ring's start from its initial condition, injecti
 # The blocks bench's curves: 4 cycles to settle and 4 to read, no spare, and the free count from 2.5 ns,
 # where the ring's period has settled to 0.02 % at every corner (notes/failures/blocks-ci-cost.md)
 BLOCKS_GAP, BLOCKS_LEAD = 8, 2.5e-9
+# and the loop deck's charge tolerance ten times larger: a third fewer steps, the ring's period 0.002 %
+# and the samples about the neutral point 1.4 mrad rms off those at 1e-17 C at tt
+# (notes/failures/blocks-cost-injection-chgtol.md)
+BLOCKS_CHGTOL = 1e-16
+DECK_CHGTOL = ".options chgtol=1e-17"
 FREE_CYCLES = 12          # then counted free: its period and phase
 EDGE = 125e-12            # the reference's edges, as the deck's own source
 SCATTER = 10              # pulses of the first pass, spread over the half turn
@@ -52,10 +57,15 @@ def reference_pwl(edges, vdd_expr="{vdd}"):
     return f"vrefin ref_in 0 pwl({' '.join(points)})"
 
 
-def deck(ratio, codes, width_code, trim, skew, edges, tstop, name, divider_input=False):
+def deck(ratio, codes, width_code, trim, skew, edges, tstop, name, divider_input=False, chgtol=None):
     """The whole deck with its controls held and the reference's edges at `edges`; with divider_input, the
-    divider as its clock input stage alone (the curve needs its load on p2, not its count)."""
+    divider as its clock input stage alone (the curve needs its load on p2, not its count); chgtol (C) in
+    place of the deck's charge tolerance."""
     text = DECK.read_text()
+    if chgtol is not None:
+        if text.count(DECK_CHGTOL) != 1:
+            raise SimulationFailed(f"{DECK.name}: no single charge tolerance line to replace")
+        text = text.replace(DECK_CHGTOL, f".options chgtol={chgtol:.0e}")
     if divider_input:
         if text.count(KOKINJ_INCLUDE) != 1:
             raise SimulationFailed(f"{DECK.name}: no single include of kokinj.spice to replace")
@@ -88,12 +98,12 @@ def pulses(t, gate, level):
     return out
 
 
-def run_pass(session, ratio, codes, width_code, trim, skew, edges, name, divider_input=False, gap=GAP):
+def run_pass(session, ratio, codes, width_code, trim, skew, edges, name, divider_input=False, gap=GAP, chgtol=None):
     """One transient; returns the ring's rising crossings, the pulses (centre, width) and the run's cost."""
     t_out = 1 / (ratio * F_REF)
     tstop = edges[-1] + (gap + 1) * t_out
     started = time.time()
-    session.run(deck(ratio, codes, width_code, trim, skew, edges, tstop, name, divider_input), name=name)
+    session.run(deck(ratio, codes, width_code, trim, skew, edges, tstop, name, divider_input, chgtol), name=name)
     seconds = time.time() - started
     t, (vd, gate) = ring_tuning._read_wave(session.folder / f"{name}_wave.txt", 2)
     xs = ring_tuning.crossings(t, vd)
@@ -158,7 +168,7 @@ def gap_targets(theta, count):
 
 
 def measure_one(session, ratio, codes, width_code, trim=loop_run.TRIM_MID, skew=loop_run.SKEW_MID, prior=None,
-                near_span=NEAR_SPAN, scatter=SCATTER, near=NEAR, divider_input=False, gap=GAP, lead=LEAD):
+                near_span=NEAR_SPAN, scatter=SCATTER, near=NEAR, divider_input=False, gap=GAP, lead=LEAD, chgtol=None):
     """beta(theta) at one ratio in the whole deck: the scatter pass, then the pass about the neutral point."""
     name = f"inj_r{ratio}"
     t_out = 1 / (ratio * F_REF)
@@ -170,7 +180,7 @@ def measure_one(session, ratio, codes, width_code, trim=loop_run.TRIM_MID, skew=
     for k in range(1, scatter):
         edges.append(edges[-1] + (gap + (k * 0.6180339887) % 1.0) * t_out)
     xs, found, cost0 = run_pass(session, ratio, codes, width_code, trim, skew, edges, name + "_scatter",
-                                divider_input, gap)
+                                divider_input, gap, chgtol)
     t0, phase_ref = free_line(xs, edges[0], lead)
     theta0, beta0, delays, width = samples(xs, found, edges, t0, gap)
     seen_t, seen_b = list(theta0), list(beta0)
@@ -187,7 +197,7 @@ def measure_one(session, ratio, codes, width_code, trim=loop_run.TRIM_MID, skew=
         edges2 = place(t_first, t0, phase_ref, targets, delays, model, (float(np.min(seen_b)), float(np.max(seen_b))),
                        gap)
         xs2, found2, cost2 = run_pass(session, ratio, codes, width_code, trim, skew, edges2, name + "_gap",
-                                      divider_input, gap)
+                                      divider_input, gap, chgtol)
         theta2, beta2, _, width2 = samples(xs2, found2, edges2, t0, gap)
         passes.append((theta2, beta2, width2, cost2))
         seen_t, seen_b = seen_t + list(theta2), seen_b + list(beta2)
@@ -202,7 +212,7 @@ def measure_one(session, ratio, codes, width_code, trim=loop_run.TRIM_MID, skew=
     edges1 = place(t_first, t0, phase_ref, targets, delays, model, (float(np.min(seen_b)), float(np.max(seen_b))),
                    gap)
     xs1, found1, cost1 = run_pass(session, ratio, codes, width_code, trim, skew, edges1, name + "_near",
-                                  divider_input, gap)
+                                  divider_input, gap, chgtol)
     theta1, beta1, _, width1 = samples(xs1, found1, edges1, t0, gap)
     passes.append((theta1, beta1, width1, cost1))
     theta, beta = np.concatenate([p[0] for p in passes]), np.concatenate([p[1] for p in passes])
@@ -230,7 +240,7 @@ def measure_one(session, ratio, codes, width_code, trim=loop_run.TRIM_MID, skew=
 
 
 def measure(session, ratios, width_code, codes=None, trim=loop_run.TRIM_MID, skew=loop_run.SKEW_MID, prior=None,
-            near_span=NEAR_SPAN, workers=3, divider_input=False, gap=GAP, lead=LEAD):
+            near_span=NEAR_SPAN, workers=3, divider_input=False, gap=GAP, lead=LEAD, chgtol=None):
     """beta(theta) at each ratio, in the whole deck at the width code given (the logic's at the corner), each
     ratio in a folder of its own, `workers` side by side; with divider_input, the divider as its clock input
     stage alone; gap output cycles from one pulse to the next, the free count from lead. codes: {ratio: (bank, fine)}, else ring_tuning's
@@ -244,7 +254,8 @@ def measure(session, ratios, width_code, codes=None, trim=loop_run.TRIM_MID, ske
         if code is None:
             code = ring_tuning.find_codes(worker, ratio * F_REF, name=f"inj_r{ratio}_codes")[0]
         return ratio, measure_one(worker, ratio, code, width_code, trim, skew, (prior or {}).get(ratio),
-                                  near_span=near_span, divider_input=divider_input, gap=gap, lead=lead)
+                                  near_span=near_span, divider_input=divider_input, gap=gap, lead=lead,
+                                  chgtol=chgtol)
 
     with ThreadPoolExecutor(max_workers=max(1, min(workers, len(ratios)))) as pool:
         return dict(pool.map(one, ratios))

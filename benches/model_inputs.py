@@ -419,7 +419,8 @@ def measure_block_data(session, slots=SLOTS, log=None, full_isf=True, pulse_seed
             width_code, _ = loop_run.corner_width(worker)
             codes = {r: ring_tuning.coarse_code(coarse.result(), r * F_REF) for r in RATIOS}
             return injection_curve.measure(worker, RATIOS, width_code, codes=codes, workers=3, divider_input=True,
-                                           gap=injection_curve.BLOCKS_GAP, lead=injection_curve.BLOCKS_LEAD)
+                                           gap=injection_curve.BLOCKS_GAP, lead=injection_curve.BLOCKS_LEAD,
+                                           chgtol=injection_curve.BLOCKS_CHGTOL)
         curves = pool.submit(timed("injection", injection))
         parts = {"tuning": tuning, "pulse": pulse, "noise": noise, "bbpd": bbpd, "bbpd_noise": bbpd_noise,
                  "drift": drift, "injection": curves}

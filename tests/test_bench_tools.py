@@ -89,6 +89,16 @@ def test_the_injection_curve_without_its_include_fails(monkeypatch):
         injection_curve.deck(16, (23, 512), 1, 128, 128, [5e-9], 9e-9, "inj", divider_input=True)
 
 
+def test_the_blocks_curve_sets_its_own_charge_tolerance_only():
+    import injection_curve
+    args = (16, (23, 512), 1, 128, 128, [5e-9, 7e-9], 9e-9, "inj")
+    own = injection_curve.deck(*args)
+    blocks = injection_curve.deck(*args, chgtol=injection_curve.BLOCKS_CHGTOL)
+    assert own.count(".options chgtol=1e-17") == 1 and "chgtol=1e-16" not in own
+    assert blocks.count(".options chgtol=1e-16") == 1 and "chgtol=1e-17" not in blocks
+    assert own.replace("chgtol=1e-17", "chgtol=1e-16") == blocks
+
+
 def test_gap_targets_fill_the_widest_gap_on_both_crossings():
     import injection_curve
     theta = [0.1, 0.3, 0.5, 2.5 + np.pi, 2.7]           # widest gap 0.5 to 2.5, folded
