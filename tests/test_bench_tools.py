@@ -457,3 +457,16 @@ def test_code_windows_times_each_code_from_its_settled_crossings():
     assert [10 / (b - a) for a, b in windows] == pytest.approx([4e9, 2e9])
     with pytest.raises(ring_tuning.SimulationFailed):
         ring_tuning.code_windows(xs, [0.0], ["a"], [period], [3e-9], settle=2, cycles=10, name="t")
+
+
+def test_the_blocks_and_pulse_benches_print_the_same_pulse_figures(capsys):
+    import kokinj_bench
+    import pulse_timing
+    figures = {name: float(k) for k, name in enumerate(kokinj_bench.PULSE_FIGURES)}
+    figures |= {"width_r_ps": {pulse_timing.DEFAULT_W: 64.0}, "mismatch_match_sigma_ps": 0.2, "mismatch_seeds": 16}
+    kokinj_bench.pulse_figures(figures)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == set(kokinj_bench.PULSE_FIGURES) | {"width_w3_r_ps", "mismatch_match_3sigma_ps",
+                                                               "mismatch_seeds"}
+    assert float(printed["width_w3_r_ps"]) == 64.0
+    assert float(printed["mismatch_match_3sigma_ps"]) == pytest.approx(0.6)
