@@ -53,14 +53,14 @@ loop deck at 1e-16 with an ideal source before the pulse generator changed, loop
 A 5 ps largest step at 1e-17 bought nothing: the truncation error sets the step, points fell 2 to 8 %,
 and the ring's period moved 0.03 to 0.08 % (r16 slope 0.9117 -> 0.9153).
 
-**The sign-off run at tt.** `signoff sim signoff/kokinj.toml blocks --corner tt` on 587ae07 (21 minutes,
+**The sign-off run at tt.** `signoff sim signoff/kokinj.toml blocks --corner tt` on 81a25db (21 minutes,
 beside other helpers' runs): 62.0 CPU-minutes, the pulse bench's measurement included, against 68.9
 for the blocks bench and 6.9 for the pulse bench in the run of e409229 (a busier machine: the tuning's
 sweeps, unchanged, took 10 to 18 % less CPU here). Every pulse figure is the pulse bench's of that run
 to the last digit, and so is every figure of the ring's tuning, the detector, the ring's noise and the
 reference path. The figures that move all come from the injection curves:
 
-| figure (tt) | e409229 | 587ae07 |
+| figure (tt) | e409229 | 81a25db |
 |---|---|---|
 | inj_slope_neutral_r8 (se) | 0.90660 (0.0025) | 0.90607 (0.0023) |
 | inj_slope_neutral_r12 (se) | 0.92084 (0.0010) | 0.91803 (0.0009) |
