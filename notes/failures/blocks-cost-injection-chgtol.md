@@ -91,8 +91,23 @@ reference path. The figures that move all come from the injection curves:
   figures under sample placement; the track_bandwidth row's limit is 1 MHz, and lockrange's own
   predicted_pct is the row's figure.
 
-ss and ff: the ff r8 and r16 scatter decks above ran; the sign-off runs at ss and ff are listed in
-the next section when made.
+**The sign-off run at ss** (81a25db, 14 minutes): 50.6 CPU-minutes against 55.0 + 7.0 for the two
+benches of e409229; the injection curves' seven decks (ss needs the gap pass at ratio 16 in both runs)
+883 s against 1068, the tuning's sweeps, unchanged, 8 to 13 % less than in that run. Every pulse figure
+is the pulse bench's to the last digit; the moves:
+
+| figure (ss) | e409229 | 81a25db |
+|---|---|---|
+| inj_slope_neutral_r8 (se) | 0.89851 (0.0027) | 0.89861 (0.0026) |
+| inj_slope_neutral_r12 (se) | 0.92617 (0.0021) | 0.92496 (0.0022) |
+| inj_slope_neutral_r16 (se) | 0.91230 (0.0023) | 0.91298 (0.0027) |
+| detector_timing_error_ps | 2.5174 | 2.5170 |
+| detector_timing_count_centring_ps | 0.53522 | 0.53482 |
+| recentre_trigger_fit | 0.001282 | 0.001284 |
+| track_bw_mhz (estimate) | 0.1760 (0.2980) | 0.1605 (0.2997) |
+| lock_range_predicted_pct | 0.861 | 0.854 |
+
+The trims and nulls over temperature do not move at ss.
 
 **Not met.** The 43 CPU-minute target: at tt the bench stays near 62 (about 66 at the e409229 run's
 load). Left for later, not run here: the neutral pass without the scatter pass's 12 free cycles (about
