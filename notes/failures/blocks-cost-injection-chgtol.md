@@ -109,6 +109,27 @@ is the pulse bench's to the last digit; the moves:
 
 The trims and nulls over temperature do not move at ss.
 
+**The sign-off run at ff** (81a25db, 13 minutes): 53.5 CPU-minutes against 64.3 + 6.3; the injection
+curves' six decks 876 s against 1399, the tuning's sweeps, unchanged, 5 to 15 % less than in that run.
+Every pulse figure is the pulse bench's to the last digit; the moves:
+
+| figure (ff) | e409229 | 81a25db |
+|---|---|---|
+| inj_slope_neutral_r8 (se) | 0.93132 (0.0019) | 0.93102 (0.0019) |
+| inj_slope_neutral_r12 (se) | 0.93797 (0.0020) | 0.93604 (0.0022) |
+| inj_slope_neutral_r16 (se) | 0.91509 (0.0018) | 0.91571 (0.0016) |
+| detector_timing_error_ps | 1.1121 | 1.1117 |
+| detector_timing_count_centring_ps | 0.53359 | 0.53323 |
+| recentre_trigger_fit | 0.01661 | 0.01661 |
+| track_bw_mhz (estimate) | 0.4221 (0.5055) | 0.3875 (0.4858) |
+| lock_range_predicted_pct | 0.690 | 0.697 |
+
+| corner | e409229, blocks + pulse | 81a25db, blocks |
+|---|---|---|
+| tt | 68.9 + 6.9 | 62.0 |
+| ss | 55.0 + 7.0 | 50.6 |
+| ff | 64.3 + 6.3 | 53.5 |
+
 **Not met.** The 43 CPU-minute target: at tt the bench stays near 62 (about 66 at the e409229 run's
 load). Left for later, not run here: the neutral pass without the scatter pass's 12 free cycles (about
 12 % of each neutral pass), an ISF kick every 6.6 periods in place of 8.6 (about 23 % of the tt-only
