@@ -89,6 +89,16 @@ def test_the_injection_curve_without_its_include_fails(monkeypatch):
         injection_curve.deck(16, (23, 512), 1, 128, 128, [5e-9], 9e-9, "inj", divider_input=True)
 
 
+def test_the_blocks_curve_sets_its_own_charge_tolerance_only():
+    import injection_curve
+    args = (16, (23, 512), 1, 128, 128, [5e-9, 7e-9], 9e-9, "inj")
+    own = injection_curve.deck(*args)
+    blocks = injection_curve.deck(*args, chgtol=injection_curve.BLOCKS_CHGTOL)
+    assert own.count(".options chgtol=1e-17") == 1 and "chgtol=1e-16" not in own
+    assert blocks.count(".options chgtol=1e-16") == 1 and "chgtol=1e-17" not in blocks
+    assert own.replace("chgtol=1e-17", "chgtol=1e-16") == blocks
+
+
 def test_gap_targets_fill_the_widest_gap_on_both_crossings():
     import injection_curve
     theta = [0.1, 0.3, 0.5, 2.5 + np.pi, 2.7]           # widest gap 0.5 to 2.5, folded
@@ -447,3 +457,16 @@ def test_code_windows_times_each_code_from_its_settled_crossings():
     assert [10 / (b - a) for a, b in windows] == pytest.approx([4e9, 2e9])
     with pytest.raises(ring_tuning.SimulationFailed):
         ring_tuning.code_windows(xs, [0.0], ["a"], [period], [3e-9], settle=2, cycles=10, name="t")
+
+
+def test_the_blocks_and_pulse_benches_print_the_same_pulse_figures(capsys):
+    import kokinj_bench
+    import pulse_timing
+    figures = {name: float(k) for k, name in enumerate(kokinj_bench.PULSE_FIGURES)}
+    figures |= {"width_r_ps": {pulse_timing.DEFAULT_W: 64.0}, "mismatch_match_sigma_ps": 0.2, "mismatch_seeds": 16}
+    kokinj_bench.pulse_figures(figures)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == set(kokinj_bench.PULSE_FIGURES) | {"width_w3_r_ps", "mismatch_match_3sigma_ps",
+                                                               "mismatch_seeds"}
+    assert float(printed["width_w3_r_ps"]) == 64.0
+    assert float(printed["mismatch_match_3sigma_ps"]) == pytest.approx(0.6)
