@@ -501,8 +501,10 @@ exist yet, and the open part is listed in signoff/pending.
      - A longer pull-in, or judge only cycles whose phase has settled and fail when none do.
      - The point's waveform in the CI run of 9fa3273: the ring's lag goes 64, 70, 82, 130, then
        holds at 138 ps, half an output period from the other points' 10 to 12 ps. ss, where the
-       row is judged, holds within 12 ppm.
-     - open (spur_point_unsettled_tt)
+       row is judged, holds within 12 ppm. Mended: the error points run at ss alone and each
+       point is judged on the cycles whose lag holds within 1 ps; a point with none stops the
+       bench (tests/test_loop_bench.py; notes: loop-bench-spur-settled-cycles).
+     - built
    * - W2
      - The trim in use at ratio 16 differs between the blocks bench (4 at ss), the RTL's table
        (147) and the loop bench (36), so the timing budget's half trim step may not be the step

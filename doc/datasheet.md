@@ -692,7 +692,7 @@ others the project's own.
 | tracking_skew_dither | fit 0.57 of the estimate at ss (0.170 against 0.299 MHz) | the skew code dithers by one code every window and a whole code opens a tracking dead band |
 | device_budget | 666 FinFETs in the whole deck | over the architecture's budget; kept as an expected failure in the netlist tests |
 | spur_stretch | -34.97 dBc at ss against -35 (stretch, gates nothing) | at 2 f_ref with 2.6 ps taken from the null; -38.6 dBc with no error |
-| spur_point_unsettled_tt | -3564 ppm and 57 ps phase spread at tt's +2.6 ps point | the whole deck pulls in on the ring's other polarity (half an output period) inside the judged cycles, so tt's printed spur is not the operating point's; ss, where the row is judged, holds |
+| spur_time_step | -34.97 dBc at 3 ps, -32.45 at 0.5 ps (ss, -2.6 ps point, 2 f_ref) | the spur row's figure is taken at 3 ps, where it has not converged; about -32.2 dBc extrapolated, 0.2 dB inside the limit |
 | trim_in_use_differs | ratio 16 at ss: trim 4 (blocks bench), 147 (the RTL's table), 36 (loop bench) | the timing budget's half trim step may not be taken at the trim the logic uses |
 | settling_r8_fine_edge_ff | ratio 8 at ff ends on fine 1016 of 1023 in the settling run | the loop bench's own placement at 8 leaves tracking near the fine range's end |
 
