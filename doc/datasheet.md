@@ -414,6 +414,42 @@ architecture's (kokinj architecture: blocks, ports and budgets, Budgets) at tt.
 
 The logic's power is not included. It comes from the OpenROAD flow, which is not built.
 
+## Supply pushing
+
+The ring's bias header is in triode (about 54 mV across it at ss, 125 C), so vring follows vdd
+and the ring has no supply rejection (design review R36). The pushing bench runs the whole deck
+free-running, injection off, at its 4 GHz and 2 GHz codes, with every supply and the logic's
+levels stepped from 10 mV below the corner's to 10 mV above (`python3 benches/range_bench.py
+pushing`; signoff sim of the pushing bench on branch h19-m, one corner at a time; notes:
+ring-supply-pushing, pushing-bench-cost).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| pushing at 4 GHz, % a mV | 0.1479 | 0.1446 | 0.1243 |
+| code (bank/fine) | 24/336 | 2/412 | 51/307 |
+| pushing at 2 GHz, % a mV | 0.1375 | 0.1435 | 0.1152 |
+| code (bank/fine) | 72/395 | 39/419 | 121/491 |
+
+Neighbouring bank codes that reach the same frequency push differently by up to 0.4 %.
+
+### Supply step and slew the loop holds through
+
+A supply step faster than tracking moves the ring by the pushing times the step; the injection
+holds it while that offset stays inside the locking range. At ratio 16 and ss, where the
+locking range is measured on transistors (lockrange bench in the sign-off run of e409229: 2.620 %
+below, 1.137 % above N f_ref):
+
+| supply move at ss, ratio 16 | limit | how |
+|---|---|---|
+| droop step (ring slows) | 7.9 mV | 1.137 % / 0.1446 % a mV |
+| rise step (ring speeds up) | 18.1 mV | 2.620 % / 0.1446 % a mV |
+| slew that tracking follows | about 0.33 mV/us | tracking's slew, about 1.9 ppm a reference cycle (design review R36), over the pushing |
+
+At tt and ff the locking range is not measured on transistors; the blocks bench's predicted
+half range (0.99 % at tt, 0.69 % at ff, sign-off run of e409229) over the pushing gives about
+6.7 mV and 5.5 mV. A regulated ring supply and the droop response come after the specification
+is built (signoff/pending, supply_rejection).
+
 ## Jitter, spur, locking range, duty, tracking
 
 ### Jitter
