@@ -155,11 +155,11 @@ def _bbpd_mismatch(session, seeds, center, span=0.8e-12, eps=0.05e-12, tmax=None
     return nulls
 
 
-def bbpd_nulls(session, wire_scale=None):
+def bbpd_nulls(session, wire_scale=None, tmax=None):
     """The detector's nulls (s, clk 50 % minus tap crossing) at a rising and a falling crossing of inp,
-    ideal 4 GHz taps."""
+    ideal 4 GHz taps; tmax: the decks' largest step (the deck's own 0.5 ps unless given)."""
     session = _WireScaled(session, wire_scale)
-    return _bbpd_null(session, 0)[0], _bbpd_null(session, 1)[0]
+    return _bbpd_null(session, 0, tmax=tmax)[0], _bbpd_null(session, 1, tmax=tmax)[0]
 
 
 def bbpd_aperture(session, tag="", tmax=None):

@@ -45,6 +45,7 @@ PAST_EDGE_PCT = 0.1       # an offset this far past the edge must walk past PHAS
 FREE_FROM = 1.5e-9
 FREE_CYCLES = (2, 8)      # code table's free runs: ring cycles settled, then counted, per code
 WORKERS = 6               # ngspice runs side by side
+NULL_TMAX = "2p"          # the null decks' largest step, the blocks bench's (notes/failures/bbpd-vernier-step.md)
 
 
 def say(name, value):
@@ -282,7 +283,7 @@ def placement(session, pool, width):
     f16 = RATIO * F_REF
     detector_sign.WORKERS = 1
     codes = pool.submit(detector_sign.find_codes, session.worker("codes_r16"), instance, [f16])
-    nulls = pool.submit(bbpd_nulls, session.worker("nulls"))
+    nulls = pool.submit(bbpd_nulls, session.worker("nulls"), tmax=NULL_TMAX)
     pulse = pool.submit(loop_settling.fit_pulse, session.worker("pulse"), width)
     found, search16 = codes.result()
     exact = found[f16]

@@ -63,6 +63,7 @@ WORKERS = 3               # ngspice runs side by side, one thread each
 R8_PROBE_TRIM = 128       # the ratio-8 neutral probe's trim: the middle; the r16 probes give the step
 STEP_PS = 20.0            # reference phase step at the operating point, for the model's agreement (row model_match)
 NEAR_SPAN = (-0.3, 0.7)   # rad about the neutral point: the injection curve's second pass, over the step's 0.5 rad
+NULL_TMAX = "2p"          # the null decks' largest step, the blocks bench's (notes/failures/bbpd-vernier-step.md)
 REFERENCE_DUTY_PCT = 100 * REF_HIGH / T_REF
 
 
@@ -486,7 +487,7 @@ def run_bench(session, hop=True):
         # the range's free runs once, for both ratios' bank searches
         range_hz = pool.submit(detector_sign.free_runs, session.worker("codes_range"), instance,
                                detector_sign.RANGE_CODES, "free_ends")
-        nulls = pool.submit(detector_sign.bbpd_nulls, session.worker("nulls"))
+        nulls = pool.submit(detector_sign.bbpd_nulls, session.worker("nulls"), tmax=NULL_TMAX)
         pulse = pool.submit(loop_settling.fit_pulse, session.worker("settling_pulse"), width)
         codes16 = pool.submit(lambda: detector_sign.find_codes(session.worker("codes_r16"), instance, targets,
                                                                range_hz=range_hz.result()))
@@ -505,7 +506,6 @@ def run_bench(session, hop=True):
                               null, width)
         free = pool.submit(whole_deck_free, session.worker("whole_free"), search16["bank"], [fast[1], slow[1]], width)
         pulse_fit = pulse.result()
-        inj16 = pool.submit(loop_settling.fit_injection, session, RATIO, exact, pulse_fit["width_s"])
         if hop:
             c8, search8 = codes8.result()
             probe8 = pool.submit(neutral_probe, session, instance, f"neutral_r8_t{R8_PROBE_TRIM}", c8[f8],
@@ -520,13 +520,21 @@ def run_bench(session, hop=True):
                 "trim_step_ps": found["trim_step_ps"], "skew_step_ps": found["skew_step_ps"]}
         out |= {f"trim_wanted_r16_tap{k}": found[f"trim_wanted_tap{k}"] for k in detector_sign.TAPS}
         in_range = [0 <= found["trim_wanted"] <= full]
+        # the whole deck's own injection curve at the codes and trim in use, as the blocks bench takes it: the
+        # settling run's fit at ratio 16 and the model's block data
+        curve = pool.submit(injection_curve.measure, session.worker("injection_curve"), (RATIO,), width,
+                            codes={RATIO: exact}, trim=trim, skew=skew, near_span=NEAR_SPAN, workers=1,
+                            divider_input=True, gap=injection_curve.BLOCKS_GAP, lead=injection_curve.BLOCKS_LEAD)
         freqs = free.result()
         whole = whole_deck_codes([fast[1], slow[1]], freqs, targets)
         (fine_fast, off_fast), (fine_exact, off_exact), (fine_slow, off_slow) = whole
         out |= {"whole_fine_fast": fine_fast, "whole_fine_exact": fine_exact, "whole_fine_slow": fine_slow,
                 "whole_free_fast_pct": 100 * off_fast, "whole_free_exact_pct": 100 * off_exact,
                 "whole_free_slow_pct": 100 * off_slow}
-        entry16 = inj16.result()
+        sign = pool.submit(whole_deck_cycles, session.worker("cycles"), "cycles", search16["bank"], fine_fast,
+                           fine_slow, trim, skew, width, tap=tap)
+        curve16 = curve.result()[RATIO]
+        entry16 = loop_settling.injection_entry(curve16["theta"], curve16["beta"], RATIO)
         fit = {"corner": session.corner.name, "width_code": width, "pulse": pulse_fit,
                "ring": {RATIO: ring_entry(search16, RATIO)},
                "injection": {RATIO: null_shifted(entry16, found["residual_r_ps"], RATIO)},
@@ -549,12 +557,6 @@ def run_bench(session, hop=True):
         out["trim_in_range"] = int(all(in_range))
         (session.folder / "settling_fit.json").write_text(json.dumps(fit, indent=1))
         nominal = pool.submit(loop_settling.run_settling, session.worker("settling"), fit, hop=hop)
-        sign = pool.submit(whole_deck_cycles, session.worker("cycles"), "cycles", search16["bank"], fine_fast,
-                           fine_slow, trim, skew, width, tap=tap)
-        # the whole deck's own injection curve, at the codes and trim in use (the model's block data)
-        curve = pool.submit(injection_curve.measure, session.worker("injection_curve"), (RATIO,), width,
-                            codes={RATIO: exact}, trim=trim, skew=skew,
-                            prior={RATIO: (entry16["theta"], entry16["beta"])}, near_span=NEAR_SPAN, workers=1)
         settling = nominal.result()
 
         # THE OPERATING POINT: the settled codes' free-running offset carried onto the whole deck
@@ -571,7 +573,6 @@ def run_bench(session, hop=True):
                                     search16["bank"], points[sign_]["fine"], trim, points[sign_]["skew"], width,
                                     step_s=STEP_PS * 1e-12 if sign_ == 0 else None)
                  for sign_, name in ({0: "nominal"} | signs).items()}
-        curve16 = curve.result()[RATIO]
         cycles = sign.result()
         at_point = {k: f.result() for k, f in decks.items()}
     out |= {f"settling_{k}" if not k.startswith(("lock_r", "freq_error_r")) else k: v for k, v in settling.items()}
