@@ -38,7 +38,10 @@ INJ_SPACING = 10          # output cycles between the injection fit's pulses
 # A step held at 2.5 ps throughout took 3.7 times the time points for the same cycle table (ss).
 WINDOW_CORNERS = 5e-12
 WINDOW_MARGIN = 10e-12    # the corners this far outside the windows (the falling ones move a skew step a code)
-STEP_BETWEEN = 50e-12
+# At ff, after the hop to 8 (fine near 1016), steps of 20 and 50 ps between the windows collapsed the
+# transient past 2.8 us (no end within 30 minutes); 10 ps and 2.5 ps gave the same cycle table
+# (notes: settling-run-step-collapse-ff)
+STEP_BETWEEN = 10e-12
 WAVE_STEP = 50e-12        # the kept waveform's grid
 
 # BEHAVIOURAL TIMING
