@@ -27,7 +27,8 @@ from model import block_data, figures as model_figures  # noqa: E402
 
 # The loop bench is the specification's two runs in place of one transistor loop run to lock (over
 # 30 minutes a corner here): the settling run, behavioural ring, injection, detector and divider
-# fitted to their benches at the corner with the RTL through d_cosim, and reference cycles of the
+# fitted to their benches at the corner (the injection at 16 to the whole deck's own curve, which
+# the model's block data also take) with the RTL through d_cosim, and reference cycles of the
 # whole transistor deck with its codes held. The sign test's cycles (the ring 0.3 % fast, then slow)
 # show the count and the correction's sign; the operating point's cycles carry what the settling run
 # settles to (its codes, trim and skew) onto the whole deck, nominal and, at the spur row's corner
