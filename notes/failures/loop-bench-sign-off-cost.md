@@ -15,7 +15,7 @@ and ff in the sign-off run's samples).
 its clock input stage, 8 output cycles a pulse, the free count from 2.5 ns), at the codes, trim and
 skew in use. It serves both the settling run's fit at 16 (loop_settling.injection_entry on its
 samples) and the model's block data. The nulls run at the blocks bench's 2 ps step, in the loop and
-the lockrange benches (notes/failures/bbpd-vernier-step.md: the nulls move by one fine step, 0.04 ps).
+the lockrange benches (the note on the detector's vernier step: the nulls move by one fine step, 0.04 ps).
 
 **Runs.** Sign-off run (before) against `signoff sim signoff/kokinj.toml loop` on d636c05 (after,
 build/runs/l1-tt, l1-ss), CPU by deck_cpu.csv:
