@@ -46,3 +46,21 @@ buffer), 0.03 to 0.05 rad later at its neutral point and weaker at its peak than
 tracking loop settles to the same codes, so the predicted offset (a check beside the settled figure)
 moves by 0.002 % and nothing that is judged moves. The model's step error moves within its scatter
 between curves (0.2 to 0.5 %).
+
+The lockrange bench at ss (`signoff sim signoff/kokinj.toml lockrange --corner ss`, build/runs/l1-lr-ss):
+28.6 CPU-minutes before, 24.9 after, the null decks 139 -> 39 CPU-s; every test took the same codes and
+read the same offset and phase span, the figures unchanged but trim_wanted (35.888 -> 35.841, trim 36).
+
+**Cuts tried and left out**, each from the sign-off run's own waveforms (a shorter run is the longer
+one's first part):
+
+- Shorter neutral probes: the judged mean takes the probe's third to sixth cycles, and at tt the t64
+  probe is still pulling in over the first of them (tap 2, rising: -3.0, 4.3, 4.9 ps). Five cycles would
+  move its rising error by -1.4 ps, about 2.7 trim codes.
+- Shorter free runs in the code searches: the sign deck's ring frequency over 2.5 to 4 ns differs from
+  that over 2.5 to 5 ns by 650 to 1140 ppm (tt), several fine codes.
+- A better first bank for ratio 8 (a fit through the range runs and ratio 16's bank): a search stops at
+  the first bank whose fine range holds the target, and two neighbouring banks hold it; at tt it would
+  stop on 71, not 72.
+- One pass of ratio 8's settling fit: at ss its slope at the neutral point reads 0.53 against 0.90 from
+  both passes.
