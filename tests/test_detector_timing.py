@@ -115,3 +115,13 @@ def test_a_decision_at_the_very_end_is_not_judged():
     res = dt.steering(t[keep], clk[keep], sel[keep], er[keep], ef[keep], VDD)
     assert res["events"] == 11
     assert res["wrong"] == 0
+
+
+def test_bbpd_nulls_pass_the_largest_step_to_both_polarities(monkeypatch):
+    seen = []
+    monkeypatch.setattr(dt, "_bbpd_null", lambda session, pol, tmax=None: (seen.append((pol, tmax)) or (pol * 1e-12, 0.0)))
+    assert dt.bbpd_nulls(object(), tmax="2p") == (0.0, 1e-12)
+    assert seen == [(0, "2p"), (1, "2p")]
+    seen.clear()
+    dt.bbpd_nulls(object())
+    assert seen == [(0, None), (1, None)]
