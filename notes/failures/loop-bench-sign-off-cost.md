@@ -24,6 +24,13 @@ build/runs/l1-tt, l1-ss), CPU by deck_cpu.csv:
 |---|---|---|---|---|
 | tt | 46.0 | 36.0 | 465 + 198 (settling fit) -> 319 | 137 -> 44 |
 | ss | 46.2 | 37.2 | 386 + 193 -> 256 | 141 -> 40 |
+| ff | 44.6, settling and point_nominal not run | 43.6 with both (173 and 386 CPU-s) | 537 + 198 -> 373 | 140 -> 42 |
+
+At ff the sign-off run's loop bench stopped within the settling run (its folder holds the settling
+deck's start alone, its command log one line), so its 44.6 leaves out the settling run and the nominal
+point; the ff run after (build/runs/l1-ff) finished: width code 3, bank 50, tap 2, trim 153 and skew
+123 at 16, tap 0 and trim 71 at 8, both ratios locked, the sign test and the count passed,
+spur_nominal_dbc -41.69, phase_step_error_pct 0.27.
 
 Every code, trim, tap, skew, settled code and judged figure holds: bank, tap, trim and skew at both
 ratios, the settled fine and skew codes, lock cycles, the operating points' codes, spur_dbc (ss,
