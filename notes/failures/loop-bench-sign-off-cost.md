@@ -26,6 +26,10 @@ build/runs/l1-tt, l1-ss), CPU by deck_cpu.csv:
 | ss | 46.2 | 37.2 | 386 + 193 -> 256 | 141 -> 40 |
 | ff | 44.6, settling and point_nominal not run | 43.6 with both (173 and 386 CPU-s) | 537 + 198 -> 373 | 140 -> 42 |
 
+The tt and ss runs after ran before the settling run's largest step between its windows went from 50
+to 10 ps (the note on the settling run's stalled step at ff), which that note puts at 48 -> 74 CPU-s a
+settling run at tt; the ff run after has it.
+
 At ff the sign-off run's loop bench stopped within the settling run (its folder holds the settling
 deck's start alone, its command log one line), so its 44.6 leaves out the settling run and the nominal
 point; the ff run after (build/runs/l1-ff) finished: width code 3, bank 50, tap 2, trim 153 and skew
