@@ -28,7 +28,10 @@ build/runs/l1-tt, l1-ss), CPU by deck_cpu.csv:
 
 The tt and ss runs after ran before the settling run's largest step between its windows went from 50
 to 10 ps (the note on the settling run's stalled step at ff), which that note puts at 48 -> 74 CPU-s a
-settling run at tt; the ff run after has it.
+settling run at tt; the ff run after has it. A second tt run with it (build/runs/l2-tt, less
+contended: the sign test's cycles 373 CPU-s against 454) took 32.6 CPU-minutes, the settling run 83
+CPU-s, every figure as the first tt run's but the settling run's frequency errors (0.0002 -> 0.005 ppm
+at 16, 0.0000 -> 0.020 ppm at 8).
 
 At ff the sign-off run's loop bench stopped within the settling run (its folder holds the settling
 deck's start alone, its command log one line), so its 44.6 leaves out the settling run and the nominal
