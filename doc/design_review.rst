@@ -8,6 +8,8 @@ short run of one block at one corner), after the benches ran at ss and ff (D8 to
 when the loop bench became the two runs (D12, D13), when the detector took a tap per ratio
 (D14, D15), and once more on the built corners (R16 to R30) with the review of that change
 (R31 to R35). W1 to W4 were found while the datasheet was written from the CI run of 9fa3273.
+The fourth review read the benches against the deck and measured the sign-off's cost (R36,
+R37, R41 to R45, R50).
 Each line below is a case that
 held against the plan. The status says only what has been run in this project: "built" means
 the part exists and the named test or run shows it, "open" means that test or run does not
@@ -528,3 +530,68 @@ exist yet, and the open part is listed in signoff/pending.
      - Each record now quotes the CI run of 9fa3273; the plots are redrawn from it.
      - doc/registers.md, doc/model.md, signoff/pending, README and the plots' footers.
      - built
+   * - R36
+     - The ring's bias header is in triode (54 mV across it at ss), so vring follows vdd and a
+       droop faster than tracking leaves the locking range.
+     - high
+     - Say what the header is; print the supply pushing at every corner; state the supply
+       step and slew in the datasheet; the regulated ring supply comes after the
+       specification is built.
+     - Pushing bench (signoff sim on h19-m): 0.1479, 0.1446, 0.1243 % a mV at 4 GHz at tt,
+       ss, ff; stretch rows supply_pushing_4g0 and supply_pushing_2g0; the datasheet's Supply
+       pushing (droop step 7.9 mV at ss); cells/bias.sch's comment.
+     - built, open (supply_rejection)
+   * - R37
+     - The code lines and rclk are driven and loaded ideally, so a carry through real buffers
+       is never simulated.
+     - high
+     - Feed each line through the kit buffer that would drive its load; run the fine and bank
+       carries through them locked at ratio 16; a row on the phase disturbance.
+     - benches/drivers.py (each line's load from the whole deck, the kit buffer's output
+       resistance and edges; tests/test_drivers.py). The benches do not use it yet, and the
+       carry row is not built; bank6 meets its edge on no kit buffer (notes: code-line-drivers).
+     - open (code_line_drivers, carry_phase)
+   * - R41
+     - The sign-off used 712 CPU-minutes, leaving no room for the flow and the faults.
+     - high
+     - Cut each bench to the run its figure needs: the spur's error points at ss alone, the
+       injection curves on the tuning's codes and at the charge tolerance their figures need,
+       one whole-deck curve at 16 for the settling fit and model_match, the divider or the
+       detectors as their input stages where a bench needs them only as loads, the pulse bench
+       folded into the blocks bench, the nulls at 2 ps, cheaper lockrange, duty and pushing
+       searches.
+     - CI_RESULT_R41
+     - CI_STATUS_R41
+   * - R42
+     - The pulse measurement loads smp and rise with one detector; the deck has two.
+     - medium
+     - Both detectors on smp and rise.
+     - Not changed yet.
+     - open (pulse_two_detectors)
+   * - R43
+     - detector_sign.sp and loop_cycles.sp drive the reference from 0 ohm at 50 %.
+     - medium
+     - 50 ohm, 49 %, as the other decks.
+     - Not changed yet.
+     - open (reference_ideal_source)
+   * - R44
+     - The duty bench gave all four ring stages one mismatch draw.
+     - medium
+     - Each stage its own dcell copy and draw.
+     - Duty rows at tt, ss and ff with each stage drawn apart (notes: duty-stage-draws):
+       48.67 / 51.61, 48.37 / 51.47, 48.88 / 51.47 % (signoff sim on h19-m).
+     - built
+   * - R45
+     - The injector loads p0 and n0 alone, so the crossings are not T/8 apart, and the
+       comments said otherwise.
+     - medium
+     - Comments that say what the circuit is; the tap rule's budget carries the offset.
+     - blocks/ring.spice and blocks/kokinj.spice comments (the injector's 2.35 fF on p0 and n0,
+       a bank unit's 2^b fins). The tap rule's budget does not carry the offset yet.
+     - comments built, open (tap_rule_injector_offset)
+   * - R50
+     - The CI budget did not close with the flow and the faults.
+     - high
+     - A per-bench allotment; cuts from the whole deck's cost a cycle.
+     - CI_RESULT_R50
+     - CI_STATUS_R50
