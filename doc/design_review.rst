@@ -560,8 +560,10 @@ exist yet, and the open part is listed in signoff/pending.
        detectors as their input stages where a bench needs them only as loads, the pulse bench
        folded into the blocks bench, the nulls at 2 ps, cheaper lockrange, duty and pushing
        searches.
-     - CI_RESULT_R41
-     - CI_STATUS_R41
+     - `.ci/run` on a clean clone of b28f625: 419 CPU minutes (ngspice 396.2 core-min, make
+       test 9.4) and 58 minutes on 8 cores, against 712 and 101 for 9fa3273; each cut's run and
+       figure moves in its failure note (README, CI budget).
+     - built, over the budget by 19 CPU minutes (ci_budget)
    * - R42
      - The pulse measurement loads smp and rise with one detector; the deck has two.
      - medium
@@ -593,5 +595,8 @@ exist yet, and the open part is listed in signoff/pending.
      - The CI budget did not close with the flow and the faults.
      - high
      - A per-bench allotment; cuts from the whole deck's cost a cycle.
-     - CI_RESULT_R50
-     - CI_STATUS_R50
+     - README budget table from the clean-clone CI run of b28f625 against the architecture's
+       allotments: loop 134.4 against 110, blocks with the pulse measurement 183.4 against 150
+       and the pulse's share, lockrange 26.9 against 45, duty 36.2 against 45; the sign-off and
+       tests 419 against 400, so the flow and the faults do not fit yet.
+     - open (ci_budget)

@@ -36,47 +36,51 @@ every ratio from 8 to 16 (design review D7).
 The loop injects at both reference edges and samples the ring before each pulse. All figures
 are from the schematic: transistors with junction areas and estimated wire loads, none from an
 extracted layout. Every figure below is from one run, C: `.ci/run` on a clean clone of commit
-9fa3273 (empty HOME, 8 cores, 101 minutes, SIGNOFF OPEN), each bench at its corners in
-build/signoff/kokinj/spec/. Rows judged at one corner (the specification's) show the other
-corners' figures as the bench prints them.
-[doc/datasheet.md](doc/datasheet.md) is the datasheet, with code tables, hop timing and margins.
+b28f625 (empty HOME, 8 cores, 58 minutes, SIGNOFF FAIL on settled_r8 at ff, now listed), each
+bench at its corners in build/signoff/kokinj/spec/; the supply pushing is from the same run.
+Rows judged at one corner (the specification's) show the other corners' figures as the bench
+prints them. [doc/datasheet.md](doc/datasheet.md) is the datasheet, with code tables, hop timing
+and margins.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
 | tuning_low: lowest ring frequency, GHz | <= 2.0 | 1.211 | 0.759 | 1.901 |
-| tuning_high: highest ring frequency, GHz | >= 4.0 | 6.285 | 4.262 | 9.138 |
+| tuning_high: highest ring frequency, GHz | >= 4.0 | 6.285 | 4.261 | 9.137 |
 | tuning_high_cold: highest, ss devices and supply at -40 C, GHz | >= 4.0 | | 4.805 | |
 | tuning_low_hot: lowest, ff devices and supply at 125 C, GHz | <= 2.0 | | | 1.546 |
 | band_overlap: least overlap of adjacent bank codes, % | >= 0.5 | 1.15 | 2.11 | 0.61 |
-| locked_4g0, first_lock_typical: error at ratio 16, last 32 cycles, ppm | <= 100 | 0.004 | 0.001 | 0.475 |
+| locked_4g0, first_lock_typical: error at ratio 16, last 32 cycles, ppm | <= 100 | 0.005 | 0.001 | 0.428 |
 | lock_flag_4g0 / lock_flag_2g0 | 1 | 1 / 1 | 1 / 1 | 1 / 1 |
-| locked_2g0: error at ratio 8 after the hop, last 32 cycles, ppm | <= 100 | 0.105 | 0.031 | 0.012 |
-| settled_r16 / settled_r8: fine code's span, last 96 cycles | <= 2 | 0 / 0 | 0 / 0 | 1 / 2 |
+| locked_2g0: error at ratio 8 after the hop, last 32 cycles, ppm | <= 100 | 0.020 | 0.016 | 0.203 |
+| settled_r16 / settled_r8: fine code's span, last 96 cycles | <= 2 | 0 / 0 | 0 / 0 | 1 / 3 (listed) |
 | pulse width code at ratio 16 (the logic's rule) | | 1 | 0 (over, listed) | 3 |
 | detector_sign, cycles_count, detector_trim_reach | 1 | 1 | 1 | 1 |
 | power at 4 GHz, every analog block, mW | <= 12 (tt) | 1.44 | 0.94 | 2.21 |
-| spur: worst of k f_ref, k = 1 to 4, 2.6 ps inserted either way, dBc (k, sign) | <= -32 (ss) | -33.05 (2, +; the ring slips at that point, listed) | -34.97 (2, -) | -37.42 (2, -) |
-| spur with no error inserted, dBc | | -41.0 | -38.6 | -41.7 |
+| spur: worst of k f_ref, k = 1 to 4, 2.6 ps inserted either way, dBc (k, sign) | <= -32 (ss) | | -34.97 (2, -; at the 3 ps step, listed: spur_time_step) | |
+| spur with no error inserted, dBc | | -41.3 | -38.6 | -41.7 |
 | spur_stretch | <= -35 (stretch) | | -34.97 (missed, listed) | |
 | sign test's spurs at f_ref / 2 f_ref, ring 0.3 % off, dBc | | -52.1 / -29.9 | -42.2 / -28.9 | -54.9 / -30.6 |
-| model_match: model/'s phase step against the whole deck, % of the step | <= 20 | 0.53 | 0.32 | 0.45 |
-| lock_range_below / above at ratio 16, % (bracket) | >= 0.8 (ss) | | 2.544 (0.080) / 1.115 (0.076) | |
+| model_match: model/'s phase step against the whole deck, % of the step | <= 20 | 0.21 | 0.23 | 0.27 |
+| lock_range_below / above at ratio 16, % (bracket) | >= 0.8 (ss) | | 2.620 (0.071) / 1.137 (0.083) | |
 | lock_range_predicted (stretch), % | | | 1.064 | |
-| jitter, 10 kHz to 125 MHz at 4 GHz, reference excluded, ps rms | <= 3.0 (tt) | 0.50 | | |
-| jitter_reference (stretch), ps rms | | 0.313 | | |
-| reference path's share of the jitter (refbuf, both ramps), ps rms | | 0.42 | | |
-| track_bandwidth: worst over T/2 in a skew code, shift 0, MHz (estimate) | <= 1.0 | 0.254 (0.351) | 0.170 (0.299) | 0.396 (0.470) |
+| jitter, 10 kHz to 125 MHz at 4 GHz, reference excluded, ps rms | <= 3.0 (tt) | 0.300 | | |
+| jitter_reference (stretch), ps rms | | 0.310 | | |
+| reference path's share of the jitter (refbuf, both ramps), ps rms | | 0.112 | | |
+| track_bandwidth: worst over T/2 in a skew code, shift 0, MHz (estimate) | <= 1.0 | 0.356 (0.363) | 0.160 (0.300) | 0.388 (0.486) |
 | hop_settle: worst hop over every pair and the ring's drift to -40 and 125 C, cycles | <= 12 | 60 (listed) | 60 (listed) | 60 (listed) |
-| hop_settle with no drift, cycles | | 8 | 8 | 7 |
-| inj_slope_neutral at ratio 16 (whole-deck curve) | 0.5 to 1.2 | 0.912 | 0.908 | 0.983 |
-| detector_timing_budget: the detector's timing error, its parts summed, ps | <= 2.6 | 1.27 | 2.46 | 1.04 |
-| duty_low / duty_high, mean -/+ 3 sigma over 32 seeds, % | >= 47 / <= 53 | 48.65 / 51.63 | 48.33 / 51.49 | 48.86 / 51.51 |
+| inj_slope_neutral at ratio 16 (whole-deck curve) | 0.5 to 1.2 | 0.912 | 0.913 | 0.916 |
+| detector_timing_budget: the detector's timing error, its parts summed, ps | <= 2.6 | 1.26 | 2.52 | 1.11 |
+| duty_low / duty_high, mean -/+ 3 sigma over 32 seeds, % | >= 47 / <= 53 | 48.67 / 51.61 | 48.37 / 51.47 | 48.88 / 51.47 |
 | pulse_pair_match: 3 sigma of the two edges' pulse-centre difference, ps | <= 2 | 0.59 | 0.23 | 0.73 |
 | skew_range_below / above, ps | >= 60 | 88.1 / 83.3 | 140.9 / 132.8 | 56.3 / 53.7 (listed) |
 | skew_step: largest step, ps | <= 1 | 0.85 | 1.14 (listed) | 0.66 |
 | trim_step: largest step, ps | <= 1.5 | 0.57 | 0.92 | 0.39 |
 | rise_setup: rise settled before smp, ps | >= 10 | 44.1 | 62.3 | 32.3 |
+| supply_pushing_4g0 / 2g0 (stretch), % a mV | | 0.1479 / 0.1375 | 0.1446 / 0.1435 | 0.1243 / 0.1152 |
 | logic_bench: failed cases of 40 | 0 | 1 (a listed miss: drift_load_14pct_then_hop) | | |
+
+The pulse generator's rows now take the blocks bench's figures: the blocks bench runs the pulse
+measurement once, with its 16 mismatch seeds and skew dither pairs, for the model and the rows.
 
 The hop row misses after large drifts only: of the 72 pairs at each drift, 64 and 16 miss at tt
 (-10.45 % and +8.88 %), 24 and 72 at ss (+7.26 %, +14.53 %), 56 and 32 at ff (-18.78 %, -9.39 %);
@@ -90,7 +94,8 @@ k f_ref, k = 1 to 4, over both signs; with a pulse at each edge it sits at 2 f_r
 test's 0.3 % cycles print their spurs under their own names. model_match is model/'s own
 phase-step response on block data that the loop bench measures itself (its injection curve on
 the whole deck, the pulse generator driving and both detectors clocked) against the whole deck.
-The lockrange bench tested twelve offsets in two rounds; each side's bracket is under 0.1 %.
+The lockrange bench places three tests a side about the injection curve's prediction, then only
+what is still open; each side's bracket is under 0.1 %.
 
 The detector's null moves with temperature at a fixed trim (12.7 ps from 125 to -40 C at ss,
 about 1.0 ps per 1 % of the ring's own drift at tt and ss). The logic re-centres by count and trim
@@ -121,13 +126,15 @@ A transistor loop run to lock takes over two hours a corner here, so the loop be
 specification's two runs in its place (benches/loop_bench.py), and each figure names its run:
 
 - the settling run: ring, injection, detector and divider as equations fitted to their own
-  benches at the corner (the detector's sign deck, the injection deck, the pulse chain), the
+  benches at the corner (the detector's sign deck, the whole deck's injection curve at 16 and the
+  injection deck at 8, the pulse chain), the
   detector's null where the transistors put it, the logic's RTL through d_cosim; warm start at
   ratio 16 from a 1 rad phase error, 600 reference cycles after EN, then a hop to 8 and 150 more
   (frequency errors over the last 32 cycles of each, lock flags, the rows settled_r16 and
   settled_r8);
-- two more settling runs at ratio 16 with the detector's null moved by +2.6 ps and -2.6 ps,
-  whose settled codes give the spur's operating points;
+- at ss, the spur row's corner, two more settling runs at ratio 16 with the detector's null
+  moved by +2.6 ps and -2.6 ps, whose settled codes give the spur's operating points (each judged
+  on the cycles whose phase has settled);
 - the whole transistor deck without the logic, started in lock: the ring 0.3 % fast for five
   judged cycles, then 0.3 % slow for five (the specification's ten: count, the detector's sign
   at both edges, power; their spurs printed as the sign test's); the ring at each error's
@@ -172,35 +179,55 @@ not been run yet; `make hop-transistor CORNER=tt` moves every code of the whole 
 from ratio 16's entry to ratio 8's at one rclk edge and prints the cycles to 0.1 % and 5 ps
 (doc/model.md, Hop sweep).
 
-### CI budget (design review R35)
+### CI budget (design review R35, R41, R50)
 
-`.ci/run` on a clean clone of 9fa3273 (empty HOME, 8 cores) took 101 minutes: 712 CPU minutes of
-user time and 6 of system, so the cores were busy 89 % of the wall time. The sign-off starts its
-bench runs side by side, eight at a time; about 30 ngspice threads share the cores while the long
-runs go. The duty bench's later corners queue behind the long runs, and its ff run ended alone,
-seven minutes after the rest. Ten runs at a time (commit a279985) made it worse: the three duty
-corners took 70 minutes each beside everything else, the blocks bench at tt and the loop bench at ff
-ran into their 110-minute time-outs (SIGNOFF FAIL at 110 minutes, 848 CPU minutes; notes:
-ci-ten-runs-at-a-time), so the sign-off keeps its default of eight. The run is CPU-bound: CI under 100 minutes needs cheaper
-benches (the cuts below), and the flow of the logic still has to join it.
+`.ci/run` on a clean clone of b28f625 (empty HOME, 8 cores) took 58 minutes and 419 CPU minutes:
+416.6 user and 2.5 system over every process it started, by the kernel's accounting (bash's
+`times`), the venv's install included. The budget for `make test` and the sign-off together is
+400 CPU minutes and 60 minutes, so the run is 19 CPU minutes over it and inside its time (listed
+as ci_budget). The sign-off ended SIGNOFF FAIL on settled_r8 at ff (3 codes against 2), now
+listed. The CI run of 9fa3273 took 712 CPU minutes and 101 minutes.
 
-| bench | corner | decks | threads | core-min (signoff sim) | wall min in the sign-off of 9fa3273 |
+ngspice's CPU by bench and corner (each run's deck_cpu.csv; `benches/cpu_by_bench.py`), against
+the architecture's allotments (kokinj architecture, CI):
+
+| bench | corner | decks | ngspice core-min | bench wall min | allotment, core-min |
 |---|---|---|---|---|---|
-| blocks (with the model) | tt | ring tuning (ends, 4 sweeps, fine weights), pulse chain, full ISF run and ring noise, detector (16 seeds) and its .noise, the ring at its codes and the null's parts at -40 and 125 C, the reference path's kicks and .noise, the whole deck's injection curves at 8, 12, 16; the RTL's search (cocotb) and the model (0.5 CPU min) | 5 | about 110 | 91.0 |
-| blocks (with the model) | ss, ff | as tt with a short ISF run and no reference path; the model with jitter off (0.3 CPU min) | 5 | about 80, 91.8 (ff, 2026-12-23) | 83.4, 94.2 |
-| range | ss -40 C, ff 125 C | the ring at its two end codes in the whole deck | 2 | 5.4 | 4.8, 5.1 |
-| loop | tt, ss, ff | code searches, detector nulls, pulse fit, neutral probes, the whole deck's free runs and injection curve; the settling run (771 cycles, d_cosim) and two with the null moved +-2.6 ps (1000 cycles); whole-deck cycles: the sign test, the two error points, the nominal point with the step | 3 | 51.1 (tt, 2026-12-23), 56.7 (ss) | 83.7, 67.9, 93.7 |
-| lockrange | ss | placement (codes, nulls, pulse fit, two probes, six free runs, the injection curve), then 12 lock tests | 6 | ~95 (tests 77) | 78.0 |
-| pulse | tt, ss, ff | the pulse chain: trim and skew sweeps, 16 mismatch seeds | 2 | 7 (ss) | 9.0, 9.0, 6.6 |
-| logic | | 40 cocotb cases, three processes | 3 | about 7 | |
-| duty | tt, ss, ff | the whole deck, detectors precharged: width codes, two probes and a bank pair (two at ff), a warm start of 3 reference cycles; then for each of 32 seeds a free run and a locked run | 2 | 23.0, 26.0, 28.6 | 49.7, 40.0, 32.7 |
-| make test | | the project's tests beside the sign-off, one process | 1 | 12.4 | 12.4 |
+| blocks, with the pulse measurement | tt / ss / ff | 66 / 60 / 59 | 68.6 / 53.9 / 60.9 | 49.1 / 44.7 / 46.3 | 150 (blocks), and the pulse's share of 50 |
+| loop | tt / ss / ff | 32 / 34 / 30 | 40.6 / 45.9 / 47.9 | 52.4 / 51.8 / 58.2 | 110 |
+| lockrange | ss | 27 | 26.9 | 33.2 | 45 |
+| duty | tt / ss / ff | 72 / 72 / 74 | 11.7 / 11.5 / 13.0 | 21.2 / 17.7 / 12.3 | 45 |
+| range | ss -40 C / ff 125 C | 2 / 2 | 3.2 / 3.7 | 6.1 / 6.7 | in the 50 |
+| pushing | tt / ss / ff | 5 / 6 / 5 | 2.6 / 2.5 / 3.4 | 3.3 / 2.9 / 2.5 | in the 50 |
+| all ngspice | | 546 | 396.2 | | |
+| make test | | one process | 9.4 (557 s user, 9 s system) | 15.3 | in the 50 |
+| the rest (logic bench, the RTL's searches, the model, builds) | | | about 13 | | in the 50 |
 
-Cuts that keep every corner, if a run shows the need: the loop bench's error runs at 800 cycles
-(tracking settled within about 600), three judged spur cycles instead of four, the injection
-curves' ring codes from the tuning's coarse sweep in place of their own scans (about 10
-core-minutes a corner in the blocks bench), and the reference path's kick run split into decks
-side by side (it ran 40 minutes of the blocks bench's 91 at tt).
+The loop bench is 24 core-minutes over its allotment and the blocks bench with the pulse
+measurement 33 over the blocks' (the pulse bench's 21 of the CI run of 9fa3273 now run in it);
+lockrange and duty are under theirs. Under CI's contention the decks cost 10 to 25 % more than
+the same benches in `signoff sim` beside two other runs (blocks at tt 62.0, loop at tt 32.6 to
+36.0). The cuts, each shown by a run to give the same figure or its move explained
+(notes: blocks-cost-injection-chgtol, loop-bench-sign-off-cost, lockrange-bench-ci-cost,
+duty-bench-ci-cost, pushing-bench-cost, loop-bench-spur-settled-cycles, width-probe-trtol,
+bbpd-vernier-step, reference-path-kicks, settling-run-step-collapse-ff):
+
+- the spur's error points (their settling runs and whole-deck points) at ss alone, the row's
+  corner; the injection curves on the tuning's coarse-sweep codes, with the divider as its clock
+  input stage, at a charge tolerance of 1e-16 C; the width probe at trtol 7; the detector's
+  vernier and null decks at 2 ps; the ring's ends at 80 steps a cycle;
+- one whole-deck curve at ratio 16 serves the settling run's fit and model_match;
+- the pulse bench folded into the blocks bench, which ran the same trim and skew sweeps;
+- lockrange placed from the curve's prediction (three tests a side first), on the divider's
+  input stage at 5 ps; duty on the divider's and the detectors' input devices; pushing on a
+  code search of half-period probes;
+- the settling run's step at most 10 ps between the pulse windows (at 50 ps the ff run stalled
+  after the hop, which failed the loop bench at ff in the sign-off run of e409229).
+
+Still to cut, each of which moved a code or a figure when tried: the loop bench's sign test
+(about 7 core-minutes a corner), its nominal point, curve, three neutral probes, ratio 8's
+settling fit and code searches; the blocks bench's ring sweeps, ISF run and pulse decks at a
+fixed 3 ps step through idle cycles.
 
 ## Where things are
 
