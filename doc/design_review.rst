@@ -537,7 +537,7 @@ exist yet, and the open part is listed in signoff/pending.
      - Say what the header is; print the supply pushing at every corner; state the supply
        step and slew in the datasheet; the regulated ring supply comes after the
        specification is built.
-     - Pushing bench (signoff sim on h19-m): 0.1479, 0.1446, 0.1243 % a mV at 4 GHz at tt,
+     - Pushing bench (CI run of b28f625): 0.1479, 0.1446, 0.1243 % a mV at 4 GHz at tt,
        ss, ff; stretch rows supply_pushing_4g0 and supply_pushing_2g0; the datasheet's Supply
        pushing (droop step 7.9 mV at ss); cells/bias.sch's comment.
      - built, open (supply_rejection)
@@ -581,7 +581,7 @@ exist yet, and the open part is listed in signoff/pending.
      - medium
      - Each stage its own dcell copy and draw.
      - Duty rows at tt, ss and ff with each stage drawn apart (notes: duty-stage-draws):
-       48.67 / 51.61, 48.37 / 51.47, 48.88 / 51.47 % (signoff sim on h19-m).
+       48.67 / 51.61, 48.37 / 51.47, 48.88 / 51.47 % (CI run of b28f625).
      - built
    * - R45
      - The injector loads p0 and n0 alone, so the crossings are not T/8 apart, and the

@@ -420,7 +420,7 @@ The ring's bias header is in triode (about 54 mV across it at ss, 125 C), so vri
 and the ring has no supply rejection (design review R36). The pushing bench runs the whole deck
 free-running, injection off, at its 4 GHz and 2 GHz codes, with every supply and the logic's
 levels stepped from 10 mV below the corner's to 10 mV above (`python3 benches/range_bench.py
-pushing`; signoff sim of the pushing bench on branch h19-m, one corner at a time; notes:
+pushing`; the pushing bench in the clean-clone CI run of b28f625; notes:
 ring-supply-pushing, pushing-bench-cost).
 
 | figure | tt | ss | ff |
@@ -436,7 +436,7 @@ Neighbouring bank codes that reach the same frequency push differently by up to 
 
 A supply step faster than tracking moves the ring by the pushing times the step; the injection
 holds it while that offset stays inside the locking range. At ratio 16 and ss, where the
-locking range is measured on transistors (lockrange bench in the sign-off run of e409229: 2.620 %
+locking range is measured on transistors (lockrange bench in the CI run of b28f625: 2.620 %
 below, 1.137 % above N f_ref):
 
 | supply move at ss, ratio 16 | limit | how |
@@ -446,8 +446,8 @@ below, 1.137 % above N f_ref):
 | slew that tracking follows | about 0.33 mV/us | tracking's slew, about 1.9 ppm a reference cycle (design review R36), over the pushing |
 
 At tt and ff the locking range is not measured on transistors; the blocks bench's predicted
-half range (0.99 % at tt, 0.69 % at ff, sign-off run of e409229) over the pushing gives about
-6.7 mV and 5.5 mV. A regulated ring supply and the droop response come after the specification
+half range (1.04 % at tt, 0.70 % at ff, CI run of b28f625) over the pushing gives about
+7.0 mV and 5.6 mV. A regulated ring supply and the droop response come after the specification
 is built (signoff/pending, supply_rejection).
 
 ## Jitter, spur, locking range, duty, tracking
