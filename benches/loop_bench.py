@@ -26,7 +26,7 @@ if str(ROOT) not in sys.path:
 from model import block_data, figures as model_figures  # noqa: E402
 
 # The loop bench is the specification's two runs in place of one transistor loop run to lock (over
-# 30 minutes a corner here): the settling run, behavioural ring, injection, detector and divider
+# two hours a corner here): the settling run, behavioural ring, injection, detector and divider
 # fitted to their benches at the corner (the injection at 16 to the whole deck's own curve, which
 # the model's block data also take) with the RTL through d_cosim, and reference cycles of the
 # whole transistor deck with its codes held. The sign test's cycles (the ring 0.3 % fast, then slow)
@@ -521,8 +521,9 @@ def run_bench(session, hop=True):
                 "trim_step_ps": found["trim_step_ps"], "skew_step_ps": found["skew_step_ps"]}
         out |= {f"trim_wanted_r16_tap{k}": found[f"trim_wanted_tap{k}"] for k in detector_sign.TAPS}
         in_range = [0 <= found["trim_wanted"] <= full]
-        # the whole deck's own injection curve at the codes and trim in use, as the blocks bench takes it: the
-        # settling run's fit at ratio 16 and the model's block data
+        # the whole deck's own injection curve at the codes and trim in use, with the blocks bench's divider
+        # stage, gap and lead (the loop deck's charge tolerance kept): the settling run's fit at ratio 16 and
+        # the model's block data
         curve = pool.submit(injection_curve.measure, session.worker("injection_curve"), (RATIO,), width,
                             codes={RATIO: exact}, trim=trim, skew=skew, near_span=NEAR_SPAN, workers=1,
                             divider_input=True, gap=injection_curve.BLOCKS_GAP, lead=injection_curve.BLOCKS_LEAD)
