@@ -64,7 +64,8 @@ exist yet, and the open part is listed in signoff/pending.
      - Window counter on div_clk read through Gray code; lock on count and sign balance;
        windows blanked at a hop; oe low until lock.
      - cocotb cases hop_mid_window, pullin_tail_after_hop, beat_note_no_lock,
-       half_ratio_no_lock (built); no clk_out edge while oe is low in the loop bench (open).
+       half_ratio_no_lock (built); no clk_out edge while oe is low in the loop bench, except for
+       one pulse that can pass as the ring starts (`bias_en` rising) (open).
      - partly built
    * - R6
      - Codes leaving reference-clocked flops reach the bank after the pulse; one fitted curve
@@ -600,3 +601,10 @@ exist yet, and the open part is listed in signoff/pending.
        and the pulse's share, lockrange 26.9 against 45, duty 36.2 against 45; the sign-off and
        tests 419 against 400, so the flow and the faults do not fit yet.
      - open (ci_budget)
+   * - W5
+     - clk_out can pass one pulse with oe low as the ring starts, before the gate's
+       synchroniser has been clocked.
+     - low
+     - The datasheet's port table says so; no requirement binds clk_out before lock.
+     - No deck in the project.
+     - datasheet changed

@@ -48,7 +48,7 @@ pins to the tile and to the power manager:
 | port | dir | width | function |
 |---|---|---|---|
 | `ref_in` | in | 1 | 250 MHz reference, edges up to 100 ps, duty 50 +-1 % |
-| `clk_out` | out | 1 | tile clock, N f_ref, gated by `oe` (low until lock); load 20 fF plus wires |
+| `clk_out` | out | 1 | tile clock, N f_ref, gated by `oe`, low until lock except for one pulse that can pass as the ring starts (`bias_en` rising), before the gate's synchroniser has been clocked; load 20 fF plus wires |
 | `rclk` | out | 1 | the reference just after the rising-edge pulse; the logic and the register port run on its rising edge |
 | `rst_n` | in | 1 | active low, asynchronous assert, synchronised release; resets loop and registers |
 | `reg_we` | in | 1 | register write strobe, taken at an `rclk` rising edge |
