@@ -65,7 +65,7 @@ exist yet, and the open part is listed in signoff/pending.
        windows blanked at a hop; oe low until lock.
      - cocotb cases hop_mid_window, pullin_tail_after_hop, beat_note_no_lock,
        half_ratio_no_lock (built); no clk_out edge while oe is low in the loop bench, except for
-       one pulse that can pass as the ring starts (`bias_en` rising) (open).
+       one pulse that can pass as the ring starts, bias_en rising (open).
      - partly built
    * - R6
      - Codes leaving reference-clocked flops reach the bank after the pulse; one fitted curve
@@ -605,6 +605,6 @@ exist yet, and the open part is listed in signoff/pending.
      - clk_out can pass one pulse with oe low as the ring starts, before the gate's
        synchroniser has been clocked.
      - low
-     - The datasheet's port table says so; no requirement binds clk_out before lock.
+     - The datasheet's Ports section says so; no requirement binds clk_out before lock.
      - No deck in the project.
      - datasheet changed
